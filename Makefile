@@ -1,0 +1,51 @@
+# Unmurk receive slice: make targets.  `make` alone prints this help.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/unmurk.toml
+CORNER ?= tt
+
+.PHONY: help test lane channel ctle budget plots signoff lane-corners clean
+
+help:
+	@echo "Unmurk receive slice: targets"
+	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse)"
+	@echo "  make lane          the whole lane in transistors at typical, through signoff sim"
+	@echo "  make lane-corners  the lane at ss and ff as well (about 6 CPU minutes each)"
+	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
+	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
+	@echo "  make budget        the link budget at CORNER"
+	@echo "  make plots         regenerate the PNG plots in plots/"
+	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+lane-corners:
+	$(SIGNOFF) sim $(CONFIG) lane --corner ss
+	$(SIGNOFF) sim $(CONFIG) lane --corner ff
+
+channel:
+	$(SIGNOFF) sim $(CONFIG) channel
+
+ctle:
+	$(SIGNOFF) sim $(CONFIG) ctle_ac --corner $(CORNER)
+
+budget:
+	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNER)
+
+plots:
+	$(PYTHON) benches/channel.py --plot
+	$(PYTHON) benches/ctle_ac.py --plot
+	$(PYTHON) scripts/plot_eye.py
+
+signoff:
+	@for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$c || exit 1; \
+	done
+
+clean:
+	rm -rf build

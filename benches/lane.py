@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Bench `lane`: the whole Unmurk receive slice in transistors, at one corner.
+
+PRBS7 at 12.5 Gb/s from the bench transmitter (800 mVppd, 15 ps 20-80 % edges,
+50 ohm per side, AC-coupled) through the 16 dB channel, the 150 fF pads and
+ESD, rx_term, the two-stage CTLE, the four StrongARM slicers and the four 1:4
+deserialisers, to the 8-bit word at 1.5625 GHz, which is captured and compared
+bit by bit with what was sent.
+
+Run by signoff (`signoff sim signoff/unmurk.toml lane --corner tt`), with the
+corner header in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST, or by
+hand (`UNMURK_CORNER=tt python3 benches/lane.py`).  Under signoff it takes no
+options.  While the bench was brought up, `--standin CELL,...` replaced named
+leaf cells by the behavioural stand-ins of benches/standins/standins.sp; such a
+run prints `standins = N` and is never a figure of the slice.
+
+Steps, all at this corner and in this run:
+  1. the CTLE codes: an ac sweep of the CTLE over every (boost, peak-width)
+     code as the lane loads it (scripts/unmurk/ctle.py) and an ac sweep of the
+     channel's S21 (scripts/unmurk/channel.py); the rule, stated in the README,
+     takes the code pair whose combined channel x CTLE pulse response gives the
+     largest peak-distortion eye opening, and ties go to the lower boost;
+  2. the sampling phase: the cursor (peak) of that combined pulse response,
+     less the clock path's delay from the bench clock source to the slicers'
+     clock pins, measured by a short transient of the clock buffer here;
+  3. one deck: an ac run of the channel alone between 50 ohm ports (its loss at
+     6.25 GHz, printed as channel_loss_db), then the transient of the lane;
+  4. capture of d0..d7 at each rising edge of ck_word plus the capture delay,
+     the latency found once, every bit after settling compared;
+  5. eye width at the CTLE output (+-25 mV differential mask) over the compared
+     bits, energy from every supply of the slice over the same bits.
+It exits non-zero, naming what failed, when ngspice fails or stops early, a
+measure is missing, or the captured bits can't be aligned with those sent.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from unmurk import ngspice  # noqa: E402
+
+UI = 80e-12                 # 12.5 Gb/s
+T_CK = 2 * UI               # 6.25 GHz half-rate clock
+EDGE_0_100 = 25e-12         # a linear edge of 25 ps is 15 ps from 20 % to 80 %
+TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
+SETTLE_BITS = 64            # bits left out of the comparison while the lane settles
+COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
+LATENCY_BITS = 40           # the pipeline's latency in bits, with margin
+MASK_V = 0.025              # eye mask, +-25 mV differential
+CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
+
+
+def fail(msg):
+    print(f"lane: FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def standin_cells(names):
+    """The stand-in subcircuits named, from the bench-only stand-in file."""
+    text = (ROOT / "benches" / "standins" / "standins.sp").read_text()
+    out, keep = [], False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            keep = low.split()[1] in names
+        if keep:
+            out.append(line)
+        if low.startswith(".ends"):
+            keep = False
+    return "\n".join(out) + "\n"
+
+
+def cell_netlists(standins):
+    """The leaf cells: signoff's netlist (or circuits/), with any stand-ins swapped in."""
+    if not standins:
+        return ngspice.cells_text(CELLS)
+    real = [c for c in CELLS if c not in standins]
+    text = ""
+    for c in real:
+        text += (ROOT / "circuits" / f"{c}.sp").read_text() + "\n"
+    return text + standin_cells(standins)
+
+
+def pwl_nrz(bits, t0, amp, name):
+    """PWL points of an NRZ stream: +-amp/2, linear 25 ps edges at each bit start."""
+    pts = [(0.0, 0.0)]
+    level = 0.0
+    for k, b in enumerate(bits):
+        target = amp / 2 if b else -amp / 2
+        t = t0 + k * UI
+        if target != level:
+            pts.append((t, level))
+            pts.append((t + EDGE_0_100, target))
+            level = target
+    pts.append((t0 + len(bits) * UI + UI, level))
+    body = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
+    return f"{name} PWL({body})"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standin", default="", help="bring-up only: leaf cells to replace by stand-ins")
+    ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes")
+    ap.add_argument("--phase-ps", type=float, default=None, help="bring-up only: fixed ck_i delay")
+    args = ap.parse_args()
+    standins = [s for s in args.standin.split(",") if s]
+    bad = [s for s in standins if s not in CELLS]
+    if bad:
+        fail(f"no stand-in for {bad}")
+    if standins and os.environ.get("SIGNOFF_DIR"):
+        fail("stand-ins are for bring-up by hand, never in a signoff run")
+
+    from unmurk import bits as bitlib
+    from unmurk import eye as eyelib
+    from unmurk import energy as energylib
+    from unmurk import lanepick
+
+    work = ngspice.work_dir("lane")
+    vdd = ngspice.corner_value("vdd")
+    corner = ngspice.corner_name()
+
+    # 1-2: codes and sampling phase from this corner's ac runs
+    if args.codes:
+        boost, pw = (int(x) for x in args.codes.split(","))
+        pick = None
+    else:
+        pick = lanepick.pick_codes(work, standins)
+        boost, pw = pick["boost"], pick["pw"]
+    if args.phase_ps is not None:
+        ck_delay = args.phase_ps * 1e-12
+        clk_path = None
+    else:
+        if pick is None:
+            pick = lanepick.pulse_for_codes(work, standins, boost, pw)
+        clk_path = lanepick.clock_path_delay(work, standins)
+        ck_delay = lanepick.clock_delay_for(pick["cursor_s"], clk_path, T_CK)
+
+    n_bits = SETTLE_BITS + COMPARE_BITS + LATENCY_BITS
+    n_bits += (-n_bits) % 8
+    sent = bitlib.prbs7(n_bits)
+    t_tx0 = 1.0e-9                       # the transmitter starts after the reset
+    t_stop = t_tx0 + (n_bits + 2) * UI
+
+    deck = build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd)
+    log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE")
+    loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
+
+    data = read_table(work / "lane.dat")
+    t = data["time"]
+    v_eye = data["v(xrx.ctle_out_p)"] - data["v(xrx.ctle_out_n)"]
+
+    # 4: capture and comparison
+    ckw = data["v(ck_word)"]
+    t_cap = lanepick.CAPTURE_AFTER_RISE_S
+    rises = rising_edges(t, ckw, vdd / 2)
+    rises = rises[rises + t_cap < t[-1]]
+    if len(rises) < (COMPARE_BITS + SETTLE_BITS) // 8:
+        fail(f"only {len(rises)} ck_word edges were seen")
+    words = np.stack([bitlib.sample_logic(t, data[f"v(d{i})"], rises + t_cap, vdd) for i in range(8)],
+                     axis=1)
+    received = bitlib.words_to_bits(words)
+    errors, compared, latency = bitlib.compare(sent, received, SETTLE_BITS)
+    period = np.mean(np.diff(rises[len(rises) // 4:]))
+    rate_gbps = 8.0 / period / 1e9
+
+    # 5: eye width and energy over the compared bits (sent bits first .. first+compared-1)
+    first = SETTLE_BITS - latency
+    settled = sent[first:first + compared]
+    align = eyelib.find_t0(t, v_eye, UI, settled, t_tx0 + first * UI, 0.0, 3e-9)
+    width = eyelib.eye_width(t, v_eye, UI, settled, align.t0, MASK_V)
+    i_sup = [data["i(vvdd)"], data["i(viref)"]]
+    t_a = align.t0
+    energy = energylib.energy_pj_per_bit(t, i_sup, [vdd, vdd], t_a, t_a + compared * UI, compared)
+    delay = align.delay
+
+    if standins:
+        print(f"standins = {len(standins)}")
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"rate_gbps = {rate_gbps:.4f}")
+    print(f"channel_loss_db = {loss:.3f}")
+    print(f"eye_width_ui = {width:.4f}")
+    print(f"energy_pj_bit = {energy:.4f}")
+    print(f"boost_code = {boost}")
+    print(f"peak_width_code = {pw}")
+    print(f"latency_bits = {latency}")
+    print(f"ck_i_delay_ps = {ck_delay * 1e12:.2f}")
+    if clk_path is not None:
+        print(f"clock_path_ps = {clk_path * 1e12:.2f}")
+    print(f"ctle_delay_ps = {delay * 1e12:.2f}")
+    print(f"bits_simulated = {n_bits}")
+    return 0
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        fail(f"{path} was not written")
+    with open(path) as f:
+        names = f.readline().split()
+        try:
+            a = np.loadtxt(f)
+        except ValueError as e:
+            fail(f"{path}: unreadable ({e})")
+    if a.ndim != 2 or a.shape[1] != len(names) or a.shape[0] < 100:
+        fail(f"{path}: {a.shape} does not match its {len(names)} names")
+    if not np.all(np.isfinite(a)):
+        fail(f"{path}: holds values that are not finite")
+    return {n.lower(): a[:, i] for i, n in enumerate(names)}
+
+
+def build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
+    ch = ROOT / "benches" / "channels"
+    code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731
+    bsrc = []
+
+    def static(name, node, level):
+        # A static control bit from the logic: a CMOS driver's 100 ohm.
+        bsrc.append(f"V{name} {node}_s 0 {vdd if level else 0}")
+        bsrc.append(f"R{name} {node}_s {node} 100")
+
+    for i, b in enumerate(code(boost, 4)):
+        static(f"b{i}", f"b{i}", b)
+    for i, b in enumerate(code(pw, 3)):
+        static(f"pw{i}", f"pw{i}", b)
+    for s in ("te", "to", "ta", "tb"):
+        for i in range(6):
+            static(f"{s}{i}", f"{s}{i}", 0)
+    tha = 10                                   # error-slicer thresholds: +-10 codes
+    for i, b in enumerate(code(tha, 6)):
+        static(f"tha{i}", f"tha{i}", b)
+        static(f"thb{i}", f"thb{i}", b)
+    static("sga", "sga", 0)
+    static("sgb", "sgb", 1)
+
+    def clock(name, delay):
+        d = delay % T_CK
+        return (f"V{name} {name}_s 0 PULSE(0 {vdd} {d * 1e12:.3f}p {EDGE_0_100 * 1e12:.0f}p "
+                f"{EDGE_0_100 * 1e12:.0f}p {(T_CK / 2 - EDGE_0_100) * 1e12:.3f}p {T_CK * 1e12:.3f}p)\n"
+                f"R{name} {name}_s {name} 50")
+
+    e_off = 10e-12                             # interpolator phases: +-10 ps of ck_i
+    lines = [
+        f"* Unmurk lane, corner {ngspice.corner_name()} (deck written by benches/lane.py)",
+        ngspice.header_text(),
+        cell_netlists(standins),
+        f".include {ROOT / 'circuits' / 'ctle.sp'}",
+        f".include {ROOT / 'circuits' / 'rx_slice.sp'}",
+        f".include {ch / 'channel_16db.sp'}",
+        f".include {ch / 'pad_esd.sp'}",
+        "* supplies and the reference current (the chip's bias: 1 Mohm of output resistance)",
+        "Vvdd vdd 0 {vdd}",
+        f"Viref vdd iref_s 0",
+        f"Iref iref_s iref {lanepick.IREF_A}",
+        "Riref iref_s iref 1meg",
+        "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",
+        pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
+        pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
+        "Rtxp txp_s txp 50", "Rtxn txn_s txn 50",
+        "Cacp txp chin_p 100n", "Cacn txn chin_n 100n",
+        "Xch chin_p chin_n pad_p pad_n 0 channel_16db",
+        "Xpad pad_p pad_n 0 pad_esd",
+        "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm source",
+        clock("ck_i", ck_delay), clock("ck_ib", ck_delay + UI),
+        clock("ck_ea", ck_delay - e_off), clock("ck_eb", ck_delay + e_off),
+        f"Vrst rst_s 0 PULSE(0 {vdd} 0.5n 25p 25p 1 2)", "Rrst rst_s rst_n 50",
+        *bsrc,
+        "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n b0 b1 b2 b3 pw0 pw1 pw2",
+        "+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5",
+        "+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb",
+        "+ d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd 0 rx_slice",
+        "* the word's next stage: a flip-flop input of the logic, about 1 fF a bit",
+        *[f"Cld{i} d{i} 0 1f" for i in range(8)],
+        *[f"Clea{i} ea{i} 0 1f\nCleb{i} eb{i} 0 1f" for i in range(4)],
+        "Clckw ck_word 0 2f",
+        "* the channel alone between 50 ohm ports, for its loss at 6.25 GHz",
+        "Vacp acp_s 0 DC 0 AC 0.5", "Vacn acn_s 0 DC 0 AC -0.5",
+        "Racp acp_s acp 50", "Racn acn_s acn 50",
+        "Xchac acp acn aco_p aco_n 0 channel_16db",
+        "Raop aco_p 0 50", "Raon aco_n 0 50",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=14",
+        "ac lin 1 6.25e9 6.25e9",
+        "let s21 = 2 * (v(aco_p) - v(aco_n))",
+        "let lossdb = -db(s21)",
+        "echo \"channel_loss_raw_db = $&lossdb\"",
+        "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
+        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd) i(viref)",
+        f"tran 0.5p {t_stop * 1e12:.1f}p 0 1p",
+        f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
+        "  echo UNMURK_TRAN_DONE",
+        "end",
+        "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
+        + " ".join(f"v(d{i})" for i in range(8)) + " i(vvdd) i(viref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ngspice.SpiceError as e:
+        fail(str(e))

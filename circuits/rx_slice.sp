@@ -1,0 +1,81 @@
+* rx_slice: the Unmurk receive slice, pads to deserialised word (parent; included by decks)
+* ports : pad_p pad_n   receiver ends of the channel (AC-coupled at the transmitter;
+*                       common mode set here by rx_term)
+*         ck_i ck_ib    6.25 GHz half-rate clocks from the bench quadrature source
+*                       (rail to rail); rising ck_i samples the even bits, ck_ib the odd
+*         ck_ea ck_eb   the bench interpolator's early and late phases for the error slicers
+*         iref          the one reference current (sunk from vdd by the chip's bias)
+*         rst_n         active-low reset of the clock divider
+*         b0..b3 pw0..pw2               CTLE boost and peak-width codes (both stages)
+*         te0..te5 to0..to5 ta0..ta5 tb0..tb5   offset trim of the slicers data_e, data_o,
+*                       err_a, err_b (t5 sign, t0..t4 magnitude)
+*         tha0..tha5 sga thb0..thb5 sgb         threshold codes of err_a and err_b
+*         d0..d7        deserialised data word (d0 earliest), ea0..ea3 eb0..eb3 the
+*                       error-slicer decisions of the even bits d0 d2 d4 d6
+*         ck_word       1.5625 GHz word clock; vdd vss
+* topology: rx_term -> ctle (two ctle_stage) -> four strongarm slicers on ctle_out;
+*         each bench clock phase through its own clk_buf; clk_div on a second buffer
+*         of ck_i makes ck2 and ck4 (= ck_word); one deser_1to4 per slicer.
+*         The data slicers' zero threshold is a thr_dac held at code zero, so that all
+*         four slicers see the same reference common mode.
+.subckt rx_slice pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n
++ b0 b1 b2 b3 pw0 pw1 pw2
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
++ ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
++ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb
++ d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd vss
+
+* front end
+Xterm pad_p pad_n vcm_in vdd vss rx_term
+Xbias iref vbn vdd vss bias_gen
+Xctle pad_p pad_n ctle_out_p ctle_out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd vss ctle
+Cw_vcm_in vcm_in vss {cwire}
+Cw_vbn vbn vss {cwire}
+Cw_ctle_out_p ctle_out_p vss {cwire}
+Cw_ctle_out_n ctle_out_n vss {cwire}
+
+* thresholds: zero for the data slicers, the DAC codes for the error slicers
+Xthz vss vss vss vss vss vss vss ref0_p ref0_n vdd vss thr_dac
+Xtha tha0 tha1 tha2 tha3 tha4 tha5 sga refa_p refa_n vdd vss thr_dac
+Xthb thb0 thb1 thb2 thb3 thb4 thb5 sgb refb_p refb_n vdd vss thr_dac
+Cw_ref0_p ref0_p vss {cwire}
+Cw_ref0_n ref0_n vss {cwire}
+Cw_refa_p refa_p vss {cwire}
+Cw_refa_n refa_n vss {cwire}
+Cw_refb_p refb_p vss {cwire}
+Cw_refb_n refb_n vss {cwire}
+
+* clocks
+Xcbe ck_i cke vdd vss clk_buf
+Xcbd ck_i ckd vdd vss clk_buf
+Xcbo ck_ib cko vdd vss clk_buf
+Xcba ck_ea cka vdd vss clk_buf
+Xcbb ck_eb ckb vdd vss clk_buf
+Xdiv ckd rst_n ck2 ck_word vdd vss clk_div
+Cw_cke cke vss {cwire}
+Cw_ckd ckd vss {cwire}
+Cw_cko cko vss {cwire}
+Cw_cka cka vss {cwire}
+Cw_ckb ckb vss {cwire}
+Cw_ck2 ck2 vss {cwire}
+
+* slicers
+Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n te0 te1 te2 te3 te4 te5 vdd vss strongarm
+Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n to0 to1 to2 to3 to4 to5 vdd vss strongarm
+Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n ta0 ta1 ta2 ta3 ta4 ta5 vdd vss strongarm
+Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n tb0 tb1 tb2 tb3 tb4 tb5 vdd vss strongarm
+Cw_se_p se_p vss {cwire}
+Cw_se_n se_n vss {cwire}
+Cw_so_p so_p vss {cwire}
+Cw_so_n so_n vss {cwire}
+Cw_sa_p sa_p vss {cwire}
+Cw_sa_n sa_n vss {cwire}
+Cw_sb_p sb_p vss {cwire}
+Cw_sb_n sb_n vss {cwire}
+
+* deserialisers
+Xdse se_p cke ck2 ck_word d0 d2 d4 d6 vdd vss deser_1to4
+Xdso so_p cko ck2 ck_word d1 d3 d5 d7 vdd vss deser_1to4
+Xdsa sa_p cka ck2 ck_word ea0 ea1 ea2 ea3 vdd vss deser_1to4
+Xdsb sb_p ckb ck2 ck_word eb0 eb1 eb2 eb3 vdd vss deser_1to4
+.ends rx_slice

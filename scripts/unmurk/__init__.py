@@ -1,0 +1,1 @@
+"""Unmurk bench and measurement code: ngspice runs, eye and bit measurements."""

@@ -1,0 +1,159 @@
+"""Run ngspice decks for the Unmurk benches.
+
+Every bench that this project writes runs its decks through this module, so that
+each run has the same start-up file (the ASAP7 BSIM-CMG OSDI model, one thread),
+the same corner header and the same failure rules: a run that ngspice reports as
+failed, that prints an error, or whose analysis stopped short raises SpiceError,
+and no figure is printed from it.
+
+Under `signoff` the corner header and the cells' netlists come from the files
+that $SIGNOFF_HEADER and $SIGNOFF_NETLIST name.  Outside it (`make` targets
+while designing) the same header is written here from the corner table below,
+which copies the corners of the specification's locked limits.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# The specification's corners (process, supply, temperature, R and C spread,
+# wire load, mismatch sigma), as the locked limits file gives them.
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0, cwire=1.5e-16, vt_sigma=0.010),
+    "ss": dict(process="SS", vdd=0.665, temp=105, rscale=1.15, cscale=1.15, cwire=1.5e-16, vt_sigma=0.010),
+    "ff": dict(process="FF", vdd=0.735, temp=-10, rscale=0.85, cscale=0.85, cwire=1.5e-16, vt_sigma=0.010),
+}
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed, printed an error, or stopped short."""
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", os.environ.get("UNMURK_CORNER", "tt"))
+
+
+def corner_value(key):
+    """A corner parameter (vdd, temp, rscale, cscale, cwire, vt_sigma) as a float."""
+    env = os.environ.get("SIGNOFF_" + key.upper())
+    if env not in (None, "", "none"):
+        return float(env)
+    return float(CORNERS[corner_name()][key])
+
+
+def work_dir(default_name):
+    """The run folder: $SIGNOFF_DIR under signoff, else build/<name>/<corner>."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if d:
+        p = Path(d)
+    else:
+        p = ROOT / "build" / default_name / corner_name()
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def header_text():
+    """The corner header: models, temperature and parameters."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h:
+        return Path(h).read_text()
+    c = CORNERS[corner_name()]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [
+        f"* corner {corner_name()} (written by scripts/unmurk/ngspice.py)",
+        f".include {pdk}/asap7/models/ngspice/7nm_{c['process']}.pm",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    for k in ("rscale", "cscale", "cwire", "vt_sigma"):
+        lines.append(f".param {k}={c[k]}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(cells):
+    """The leaf cells' netlists: $SIGNOFF_NETLIST under signoff, else circuits/<cell>.sp."""
+    n = os.environ.get("SIGNOFF_NETLIST")
+    if n:
+        return Path(n).read_text()
+    return "".join((ROOT / "circuits" / f"{c}.sp").read_text() + "\n" for c in cells)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+# Lines of an ngspice log that void a run.
+_BAD = re.compile(r"(^|\s)(error|fatal|aborted|abort|timestep too small|singular matrix|"
+                  r"no such vector|not available|failed)\b", re.IGNORECASE)
+_IGNORED = (
+    "unrecognized parameter (capmod)", "unrecognized parameter (nseg)",
+)
+
+
+def run(deck, folder, name="deck", timeout=None, done_marker=None):
+    """Run one deck in batch mode; return its log text.
+
+    The deck's .control block should echo `done_marker` after its last analysis
+    completes, so that a run which ngspice ends early (exit code 0, no data)
+    is caught.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        p = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
+    text = p.stdout + p.stderr
+    log.write_text(text)
+    if p.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit code {p.returncode}; see {log}")
+    for line in text.splitlines():
+        low = line.lower()
+        if any(s in low for s in _IGNORED):
+            continue
+        if _BAD.search(line):
+            raise SpiceError(f"{name}: ngspice said '{line.strip()}'; see {log}")
+    if done_marker and done_marker not in text:
+        raise SpiceError(f"{name}: the analysis did not finish ('{done_marker}' missing); see {log}")
+    return text
+
+
+def measures(log, names):
+    """Values of `name = number` lines in a log; every name must be there."""
+    out = {}
+    for n in names:
+        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if not m:
+            raise SpiceError(f"measure '{n}' is missing from the ngspice log")
+        out[n] = float(m[-1])
+    return out
+
+
+def read_wrdata(path, ncols):
+    """Read an ngspice `wrdata` file of `ncols` vectors (x, y pairs) into arrays.
+
+    Returns (x, [y1, y2, ...]).  A missing, empty or ragged file raises SpiceError.
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SpiceError(f"{path}: no data written")
+    try:
+        a = np.loadtxt(path)
+    except ValueError as e:
+        raise SpiceError(f"{path}: unreadable data ({e})") from e
+    if a.ndim != 2 or a.shape[1] != 2 * ncols:
+        raise SpiceError(f"{path}: expected {2 * ncols} columns, found {a.shape}")
+    return a[:, 0], [a[:, 2 * i + 1] for i in range(ncols)]
