@@ -42,15 +42,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from unmurk import bits as bitlib  # noqa: E402
+from unmurk import channel as chanlib  # noqa: E402
+from unmurk import energy as energylib  # noqa: E402
+from unmurk import eye as eyelib  # noqa: E402
+from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
 T_CK = 2 * UI               # 6.25 GHz half-rate clock
 EDGE_0_100 = 25e-12         # a linear edge of 25 ps is 15 ps from 20 % to 80 %
 TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
-SETTLE_BITS = 64            # bits left out of the comparison while the lane settles
+SETTLE_BITS = 40            # received bits left out, after the first bit arrives, while the lane settles
 COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
-LATENCY_BITS = 40           # the pipeline's latency in bits, with margin
+LATENCY_BITS = 48           # the latency in bits: the channel's 2.35 ns of flight, the pipeline, margin
+T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
 MASK_V = 0.025              # eye mask, +-25 mV differential
 CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
 
@@ -106,6 +112,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standin", default="", help="bring-up only: leaf cells to replace by stand-ins")
     ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes")
+    ap.add_argument("--compare", type=int, default=COMPARE_BITS, help="bring-up only: fewer bits compared")
     ap.add_argument("--phase-ps", type=float, default=None, help="bring-up only: fixed ck_i delay")
     args = ap.parse_args()
     standins = [s for s in args.standin.split(",") if s]
@@ -115,38 +122,34 @@ def main():
     if standins and os.environ.get("SIGNOFF_DIR"):
         fail("stand-ins are for bring-up by hand, never in a signoff run")
 
-    from unmurk import bits as bitlib
-    from unmurk import eye as eyelib
-    from unmurk import energy as energylib
-    from unmurk import lanepick
-
     work = ngspice.work_dir("lane")
     vdd = ngspice.corner_value("vdd")
     corner = ngspice.corner_name()
+
+    cells = cell_netlists(standins)
+    t_tx0 = T_RESET
 
     # 1-2: codes and sampling phase from this corner's ac runs
     if args.codes:
         boost, pw = (int(x) for x in args.codes.split(","))
         pick = None
     else:
-        pick = lanepick.pick_codes(work, standins)
+        pick = lanepick.pick_codes(work, cells)
         boost, pw = pick["boost"], pick["pw"]
+    clk_path = None
     if args.phase_ps is not None:
         ck_delay = args.phase_ps * 1e-12
-        clk_path = None
     else:
         if pick is None:
-            pick = lanepick.pulse_for_codes(work, standins, boost, pw)
-        clk_path = lanepick.clock_path_delay(work, standins)
-        ck_delay = lanepick.clock_delay_for(pick["cursor_s"], clk_path, T_CK)
+            pick = lanepick.pulse_for_codes(work, cells, boost, pw)
+        clk_path = lanepick.clock_path_delay(work, cells)
+        ck_delay = lanepick.clock_delay_for(pick["cursor_s"], clk_path, t_tx0)
 
-    n_bits = SETTLE_BITS + COMPARE_BITS + LATENCY_BITS
-    n_bits += (-n_bits) % 8
+    t_stop = t_tx0 + (LATENCY_BITS + SETTLE_BITS + args.compare + 12) * UI
+    n_bits = int(np.ceil((t_stop - t_tx0) / UI)) + 1
     sent = bitlib.prbs7(n_bits)
-    t_tx0 = 1.0e-9                       # the transmitter starts after the reset
-    t_stop = t_tx0 + (n_bits + 2) * UI
 
-    deck = build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd)
+    deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd)
     log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE")
     loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
 
@@ -159,23 +162,29 @@ def main():
     t_cap = lanepick.CAPTURE_AFTER_RISE_S
     rises = rising_edges(t, ckw, vdd / 2)
     rises = rises[rises + t_cap < t[-1]]
-    if len(rises) < (COMPARE_BITS + SETTLE_BITS) // 8:
+    if len(rises) < (args.compare + SETTLE_BITS) // 8:
         fail(f"only {len(rises)} ck_word edges were seen")
     words = np.stack([bitlib.sample_logic(t, data[f"v(d{i})"], rises + t_cap, vdd) for i in range(8)],
                      axis=1)
     received = bitlib.words_to_bits(words)
-    errors, compared, latency = bitlib.compare(sent, received, SETTLE_BITS)
+    latency = bitlib.align(sent, received, settle=LATENCY_BITS + SETTLE_BITS).latency
+    errors, compared, latency2 = bitlib.compare(sent, received, latency + SETTLE_BITS)
+    if latency2 != latency:
+        fail(f"the latency moved from {latency} to {latency2} bits between the two alignments")
     period = np.mean(np.diff(rises[len(rises) // 4:]))
     rate_gbps = 8.0 / period / 1e9
 
     # 5: eye width and energy over the compared bits (sent bits first .. first+compared-1)
-    first = SETTLE_BITS - latency
+    first = SETTLE_BITS
     settled = sent[first:first + compared]
     align = eyelib.find_t0(t, v_eye, UI, settled, t_tx0 + first * UI, 0.0, 3e-9)
     width = eyelib.eye_width(t, v_eye, UI, settled, align.t0, MASK_V)
-    i_sup = [data["i(vvdd)"], data["i(viref)"]]
+    # Vvdd feeds every supply pin of the slice and the reference current's branch.
     t_a = align.t0
-    energy = energylib.energy_pj_per_bit(t, i_sup, [vdd, vdd], t_a, t_a + compared * UI, compared)
+    energy = None
+    if not standins:
+        energy = energylib.energy_pj_per_bit(t, [data["i(vvdd)"]], [vdd], t_a, t_a + compared * UI,
+                                             compared)
     delay = align.delay
 
     if standins:
@@ -185,13 +194,16 @@ def main():
     print(f"rate_gbps = {rate_gbps:.4f}")
     print(f"channel_loss_db = {loss:.3f}")
     print(f"eye_width_ui = {width:.4f}")
-    print(f"energy_pj_bit = {energy:.4f}")
+    if energy is not None:
+        print(f"energy_pj_bit = {energy:.4f}")
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
     print(f"latency_bits = {latency}")
     print(f"ck_i_delay_ps = {ck_delay * 1e12:.2f}")
     if clk_path is not None:
         print(f"clock_path_ps = {clk_path * 1e12:.2f}")
+    if pick is not None:
+        print(f"pulse_eye_mv = {pick['opening_v'] * 1e3:.2f}")
     print(f"ctle_delay_ps = {delay * 1e12:.2f}")
     print(f"bits_simulated = {n_bits}")
     return 0
@@ -222,7 +234,7 @@ def read_table(path):
     return {n.lower(): a[:, i] for i, n in enumerate(names)}
 
 
-def build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
+def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
     ch = ROOT / "benches" / "channels"
     code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731
     bsrc = []
@@ -253,19 +265,21 @@ def build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
                 f"R{name} {name}_s {name} 50")
 
     e_off = 10e-12                             # interpolator phases: +-10 ps of ck_i
+    _, loss_ctl = chanlib.ac_lines("channel_16db", figure="channel_loss_raw_db",
+                                   own_circuit=chanlib.channel_path("channel_16db"))
     lines = [
         f"* Unmurk lane, corner {ngspice.corner_name()} (deck written by benches/lane.py)",
         ngspice.header_text(),
-        cell_netlists(standins),
+        cells,
         f".include {ROOT / 'circuits' / 'ctle.sp'}",
         f".include {ROOT / 'circuits' / 'rx_slice.sp'}",
         f".include {ch / 'channel_16db.sp'}",
         f".include {ch / 'pad_esd.sp'}",
-        "* supplies and the reference current (the chip's bias: 1 Mohm of output resistance)",
+        "* the supply, and the reference current from it (the chip's bias: 1 Mohm of output",
+        "* resistance)",
         "Vvdd vdd 0 {vdd}",
-        f"Viref vdd iref_s 0",
-        f"Iref iref_s iref {lanepick.IREF_A}",
-        "Riref iref_s iref 1meg",
+        f"Iref vdd iref {lanepick.IREF_A}",
+        "Riref vdd iref 1meg",
         "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",
         pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
         pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
@@ -276,7 +290,7 @@ def build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
         "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm source",
         clock("ck_i", ck_delay), clock("ck_ib", ck_delay + UI),
         clock("ck_ea", ck_delay - e_off), clock("ck_eb", ck_delay + e_off),
-        f"Vrst rst_s 0 PULSE(0 {vdd} 0.5n 25p 25p 1 2)", "Rrst rst_s rst_n 50",
+        f"Vrst rst_s 0 PULSE(0 {vdd} {T_RESET * 1e12 - 100:.0f}p 25p 25p 1 2)", "Rrst rst_s rst_n 50",
         *bsrc,
         "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n b0 b1 b2 b3 pw0 pw1 pw2",
         "+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5",
@@ -286,27 +300,21 @@ def build_deck(standins, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
         *[f"Cld{i} d{i} 0 1f" for i in range(8)],
         *[f"Clea{i} ea{i} 0 1f\nCleb{i} eb{i} 0 1f" for i in range(4)],
         "Clckw ck_word 0 2f",
-        "* the channel alone between 50 ohm ports, for its loss at 6.25 GHz",
-        "Vacp acp_s 0 DC 0 AC 0.5", "Vacn acn_s 0 DC 0 AC -0.5",
-        "Racp acp_s acp 50", "Racn acn_s acn 50",
-        "Xchac acp acn aco_p aco_n 0 channel_16db",
-        "Raop aco_p 0 50", "Raon aco_n 0 50",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=14",
-        "ac lin 1 6.25e9 6.25e9",
-        "let s21 = 2 * (v(aco_p) - v(aco_n))",
-        "let lossdb = -db(s21)",
-        "echo \"channel_loss_raw_db = $&lossdb\"",
+        "* the channel alone between 50 ohm ports, for its loss at 6.25 GHz: a second",
+        "* circuit of this run, so that the transient does not carry it",
+        *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
-        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd) i(viref)",
+        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
         f"tran 0.5p {t_stop * 1e12:.1f}p 0 1p",
         f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
         "  echo UNMURK_TRAN_DONE",
         "end",
         "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
-        + " ".join(f"v(d{i})" for i in range(8)) + " i(vvdd) i(viref)",
+        + " ".join(f"v(d{i})" for i in range(8)) + " i(vvdd)",
         ".endc",
         ".end",
     ]

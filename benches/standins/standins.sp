@@ -76,10 +76,13 @@ Adac [q2 q4] [ck2 ck4] cd_dac
 .model cd_dac dac_bridge(out_low=0 out_high=0.7 t_rise=8e-12 t_fall=8e-12)
 .ends clk_div
 
-* deser_1to4: a four-bit shift register on ck, loaded in parallel on the
-* rising edge of ck4; q0 is the earliest bit.
+* deser_1to4: a four-bit shift register on ck, loaded in parallel 100 ps
+* after the rising edge of ck4, that is between the odd half's sampling edge
+* and the next even one, so that each odd bit follows its even bit in the
+* word; q0 is the earliest bit.
 .subckt deser_1to4 d ck ck2 ck4 q0 q1 q2 q3 vdd vss
-Aadc [d ck ck4] [dd ckd ck4d] ds_adc
+Aadc [d ck ck4] [dd ckd ck4a] ds_adc
+Ad4 ck4a ck4d ds_dly
 As0 dd ckd NULL NULL s0 s0b ds_dff
 As1 s0 ckd NULL NULL s1 s1b ds_dff
 As2 s1 ckd NULL NULL s2 s2b ds_dff
@@ -89,6 +92,7 @@ Aq1 s2 ck4d NULL NULL r1 r1b ds_dff
 Aq2 s1 ck4d NULL NULL r2 r2b ds_dff
 Aq3 s0 ck4d NULL NULL r3 r3b ds_dff
 Adac [r0 r1 r2 r3] [q0 q1 q2 q3] ds_dac
+.model ds_dly d_buffer(rise_delay=100e-12 fall_delay=100e-12)
 .model ds_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
 .model ds_dff d_dff(clk_delay=10e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model ds_dac dac_bridge(out_low=0 out_high=0.7 t_rise=8e-12 t_fall=8e-12)

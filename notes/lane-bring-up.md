@@ -1,0 +1,16 @@
+# Lane bring-up: from behavioural stand-ins to transistors
+
+The lane bench (`benches/lane.py`) was first closed on the behavioural stand-ins
+of `benches/standins/standins.sp` (bench-only: B-sources and XSPICE digital
+models, never in `circuits/`), so that the transmitter, channel, clocks, capture
+and comparison were proven before any transistor block joined. Then the stand-ins
+were swapped for the transistor blocks one at a time. Each row below is one run
+of `UNMURK_CORNER=tt python3 benches/lane.py --standin ...` at the typical
+corner; the run folder was build/lane/tt/.
+
+| Step | Stand-ins left | Bit errors / compared | Eye width (UI) | Codes (boost, pw) | Notes |
+|---|---|---|---|---|---|
+| 0a | all eight | 7 / 32 (no alignment) | - | 10, 4 (fixed) | the stand-in deserialiser loaded its word on the ck4 edge that follows an even sample, so each odd bit came a UI before its even one; the stand-in now loads 100 ps later, between the odd sample and the next even one, as the interfaces require |
+| 0b | all eight | 0 / 42 | 0.548 | 10, 4 (fixed) | a short run (--compare 24) |
+| 0c | all eight | 0 / 274 | 0.427 | 14, 0 (picked) | the whole run, codes and phase picked in the run; 357 bits simulated, 22 s |
+| 1 | strongarm, thr_dac, clk_buf, clk_div, deser_1to4 | 0 / 274 | 0.761 | 15, 0 (picked) | rx_term, bias_gen and both ctle_stage in transistors; 72 s |
