@@ -72,6 +72,7 @@ UI = 80e-12
 DF = 50e6            # frequency grid of the combined response (1/DF = 20 ns of pulse)
 FMAX = 100e9
 DT = 1e-12
+CTLE_F_STOP = 40e9   # the CTLE's widest codes still rise at 10 GHz: sweep it to 40 GHz
 
 
 def ctle_on_grid(f, fc, hc, f_top):
@@ -81,7 +82,7 @@ def ctle_on_grid(f, fc, hc, f_top):
     the sweep's first point the gain is that point's (real at DC); above its
     last point, f_top, the gain falls off by a raised cosine over the last 20 %
     of the sweep, so that the FFT sees no step.  The channel's S21, which
-    multiplies it, is below -24 dB there on the 16 dB channel.
+    multiplies it, is below -60 dB there (f_top = 40 GHz) on the 16 dB channel.
     """
     mag = np.interp(f, fc, 20 * np.log10(np.abs(hc)))
     ph = np.interp(f, fc, np.unwrap(np.angle(hc)))
@@ -126,7 +127,7 @@ def combined_pulses(folder, cells_text, codes):
     """
     from . import channel, ctle
     f, s21 = channel.sweep("channel_16db", fmax=FMAX, df=DF, folder=folder)
-    _, results = ctle.sweep(codes, folder, cells=cells_text)
+    _, results = ctle.sweep(codes, folder, cells=cells_text, f_stop=CTLE_F_STOP)
     x = channel.pulse_spectrum(f, amp=1.0, bit=UI, t_start=0.0)
     out = {}
     for code in codes:

@@ -1,0 +1,275 @@
+"""The CTLE's ac sweep, as functions that the benches call.
+
+One ngspice deck at the corner: a 50 ohm per side differential source (ac 1,
+AC-coupled by bench capacitors) drives the pads, rx_term sets their common
+mode, the two-stage CTLE (circuits/ctle.sp, the parent of two ctle_stage) is
+biased by bias_gen from the bench reference current into `iref`, and its
+output is loaded by four StrongARM slicers (clock held low, that is in reset,
+trim codes 0, reference inputs at the CTLE output common mode through 100 kohm
+resistors), as the lane loads it.  The code bits come from static sources
+through 100 ohm, like the logic's CMOS drivers.  For every (boost, peak-width)
+code asked for, the deck alters the code sources and runs an ac sweep from
+1 MHz to 10 GHz (or the f_stop asked for); the gain is the differential output over the differential
+pad voltage (the CTLE's own gain, rx_term's divide by two is not in it).
+
+sweep() returns the deck's operating point (common modes, supply currents)
+and, for each code, the frequency points, the complex gain and the gain in dB
+at DC (1 MHz), 3 GHz and 6.25 GHz.  selftest() holds the known-answer checks
+of the curve measurements (`python3 benches/ctle_ac.py --selftest`).
+
+Every failure (ngspice error, unfinished analysis, a missing or ragged data
+file, a missing measure) raises ngspice.SpiceError naming what failed.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+
+IREF_A = 20e-6          # the bench reference current into bias_gen's iref pin
+F_START = 1e6           # "DC": the ac sweep's first point, above the bench coupling corner
+F_STOP = 10e9
+POINTS_PER_DECADE = 40
+F_MID = 3e9             # the peak-width figure's lower frequency
+F_NYQ = 6.25e9          # Nyquist of 12.5 Gb/s
+CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm"]
+ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]   # every (boost, peak-width) pair
+DONE = "UNMURK_CTLE_AC_DONE"
+
+
+def _bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+def deck_text(codes, cells=None, slicer_load="strongarm", f_stop=F_STOP):
+    """The ac deck over `codes`, a list of (boost, peak_width) pairs.
+
+    slicer_load "strongarm" (every committed run) loads the output with four
+    circuits/strongarm.sp instances; "reset_equivalent" with the slicers'
+    input network in reset, in transistors (bring-up by hand while the
+    slicer's own operating point is not clean); a number (farads per side)
+    puts that capacitance there, for design runs.
+    """
+    for b, pw in codes:
+        if not (0 <= b <= 15 and 0 <= pw <= 7):
+            raise ngspice.SpiceError(f"CTLE code out of range: boost {b}, peak width {pw}")
+    if cells is None:
+        names = CELLS if slicer_load == "strongarm" else CELLS[:-1]
+        cells = ngspice.cells_text(names)
+    lines = [
+        f"* CTLE ac sweep, corner {ngspice.corner_name()} (deck written by scripts/unmurk/ctle.py)",
+        ngspice.header_text(),
+        cells,
+        f".include {ROOT / 'circuits' / 'ctle.sp'}",
+        "* supplies: the CTLE, rx_term, the reference current and the slicers each their own",
+        "Vvdd vdd 0 {vdd}",
+        "Vvterm vdd_term 0 {vdd}",
+        "Vviref vdd_iref 0 {vdd}",
+        "Vvsa vdd_sa 0 {vdd}",
+        f"Iref vdd_iref iref {IREF_A:.6g}",
+        "Xbias iref vbn vdd 0 bias_gen",
+        "* bench source: 50 ohm per side, ac 1 differential, AC-coupled",
+        "Vsp src_p 0 dc 0 ac 0.5",
+        "Vsn src_n 0 dc 0 ac 0.5 180",
+        "Rsp src_p tx_p 50",
+        "Rsn src_n tx_n 50",
+        "Csp tx_p pad_p 10n",
+        "Csn tx_n pad_n 10n",
+        "Xterm pad_p pad_n vcm vdd_term 0 rx_term",
+        "Xctle pad_p pad_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle",
+        "* code bits: static sources through a CMOS driver's 100 ohm",
+    ]
+    for i in range(4):
+        lines += [f"Vb{i} b{i}_s 0 0", f"Rb{i} b{i}_s b{i} 100"]
+    for i in range(3):
+        lines += [f"Vpw{i} pw{i}_s 0 0", f"Rpw{i} pw{i}_s pw{i} 100"]
+    lines.append("* the bench's wire loads on the nets between blocks")
+    for n in ("pad_p", "pad_n", "vcm", "out_p", "out_n", "vbn", "iref"):
+        lines.append(f"Cw_{n} {n} 0 {{cwire}}")
+    if slicer_load == "reset_equivalent":
+        lines += [
+            "* load: the front of each of the four StrongARM slicers as it stands in reset",
+            "* (clock low), in transistors: input pair and threshold pair on one tail node,",
+            "* the clocked tail off, the reset devices holding the integrating nodes at vdd",
+            "* (sizes as circuits/strongarm.sp gives them); by-hand runs only",
+            "Rrefp out_p refc 100k",
+            "Rrefn out_n refc 100k",
+            "Cref refc 0 1p",
+        ]
+        for k in range(4):
+            lines += [
+                f"NsaT{k} sat{k} 0 0 0 nmos_lvt l=20n nfin=12",
+                f"NsaIp{k} sadn{k} out_p sat{k} 0 nmos_slvt l=20n nfin=6",
+                f"NsaIn{k} sadp{k} out_n sat{k} 0 nmos_slvt l=20n nfin=6",
+                f"NsaRn{k} sadn{k} refc sat{k} 0 nmos_slvt l=20n nfin=6",
+                f"NsaRp{k} sadp{k} refc sat{k} 0 nmos_slvt l=20n nfin=6",
+                f"NsaSn{k} sadn{k} 0 vdd_sa vdd_sa pmos_lvt l=20n nfin=2",
+                f"NsaSp{k} sadp{k} 0 vdd_sa vdd_sa pmos_lvt l=20n nfin=2",
+                f"Cw_sat{k} sat{k} 0 {{cwire}}",
+                f"Cw_sadn{k} sadn{k} 0 {{cwire}}",
+                f"Cw_sadp{k} sadp{k} 0 {{cwire}}",
+            ]
+    elif slicer_load == "strongarm":
+        lines += [
+            "* load: the four StrongARM slicers, clock held low (reset), trim 0,",
+            "* reference inputs at the output common mode through 100 kohm",
+            "Rrefp out_p refc 100k",
+            "Rrefn out_n refc 100k",
+            "Cref refc 0 1p",
+            "Vck ck_s 0 0",
+            "Rck ck_s ck 50",
+        ]
+        for k in range(4):
+            lines.append(f"Xsa{k} out_p out_n refc refc ck q{k}_p q{k}_n 0 0 0 0 0 0 vdd_sa 0 strongarm")
+    else:
+        c = float(slicer_load)
+        lines += ["* design-run load in place of the slicers (not a committed figure)",
+                  f"Cldp out_p 0 {c:.4g}", f"Cldn out_n 0 {c:.4g}"]
+    # The first plain Newton step of some codes' operating point meets a singular
+    # matrix (an off triode device of the peak-width array with zero Vds); gmin
+    # stepping, which follows it anyway, converges, so the deck starts there.
+    lines += [".option noopiter", ".control", "set wr_singlescale", "let vh = @vvdd[dc]",
+              "op",
+              "let ctle_ua = -i(vvdd)*1e6",
+              "let term_ua = -i(vvterm)*1e6",
+              "let iref_ua = -i(vviref)*1e6",
+              "let out_cm = (v(out_p)+v(out_n))/2",
+              "let out_dm = v(out_p)-v(out_n)",
+              "let mid_cm = (v(xctle.mid_p)+v(xctle.mid_n))/2",
+              "let pad_cm = (v(pad_p)+v(pad_n))/2",
+              "let vbn_v = v(vbn)",
+              "print ctle_ua term_ua iref_ua out_cm out_dm mid_cm pad_cm vbn_v"]
+    for k, (b, pw) in enumerate(codes):
+        for i, bit in enumerate(_bits(b, 4)):
+            lines.append(f"alter vb{i} dc = {'vh' if bit else '0'}")
+        for i, bit in enumerate(_bits(pw, 3)):
+            lines.append(f"alter vpw{i} dc = {'vh' if bit else '0'}")
+        lines += [f"ac dec {POINTS_PER_DECADE} {F_START:g} {f_stop:g}",
+                  "let h = (v(out_p)-v(out_n))/(v(pad_p)-v(pad_n))",
+                  "let hr = real(h)",
+                  "let hi = imag(h)",
+                  f"wrdata ac_{k}.txt hr hi",
+                  f"echo UNMURK_CODE_DONE {k}"]
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _at(f, g_db, f0):
+    if f0 < f[0] or f0 > f[-1]:
+        raise ngspice.SpiceError(f"{f0:g} Hz is outside the sweep")
+    return float(np.interp(np.log10(f0), np.log10(f), g_db))
+
+
+def n_points(f_stop=F_STOP):
+    """Points of the sweep from F_START to f_stop at POINTS_PER_DECADE."""
+    return int(round(POINTS_PER_DECADE * np.log10(f_stop / F_START))) + 1
+
+
+N_POINTS = n_points()
+
+
+def read_curve(path, n_expect=N_POINTS):
+    """(f, h) from a wrdata file of the real and imaginary gain (3 columns)."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise ngspice.SpiceError(f"{path}: no data written")
+    try:
+        a = np.loadtxt(path)
+    except ValueError as e:
+        raise ngspice.SpiceError(f"{path}: unreadable ({e})") from e
+    if a.ndim != 2 or a.shape[1] != 3 or abs(a.shape[0] - n_expect) > 1:
+        raise ngspice.SpiceError(f"{path}: expected about {n_expect} rows of 3 columns, found {a.shape}")
+    f, h = a[:, 0], a[:, 1] + 1j * a[:, 2]
+    if not (np.all(np.isfinite(h)) and np.all(np.diff(f) > 0)) or np.any(h == 0):
+        raise ngspice.SpiceError(f"{path}: zero or non-finite gain, or unordered frequencies")
+    return f, h
+
+
+def figures(f, h):
+    """The figures of one code's curve: dc_db (first point), g3_db, g625_db."""
+    db = 20 * np.log10(np.abs(h))
+    return dict(f=f, h=h, db=db, dc_db=float(db[0]),
+                g3_db=_at(f, db, F_MID), g625_db=_at(f, db, F_NYQ))
+
+
+def sweep(codes, folder, cells=None, slicer_load="strongarm", name="ctle_ac", f_stop=F_STOP):
+    """Run the ac sweep over `codes` in `folder`.
+
+    Returns (op, results): op is a dict of the operating point (ctle_ua,
+    term_ua, iref_ua, out_cm, out_dm, mid_cm, pad_cm, vbn_v), and results a
+    dict keyed by (boost, peak_width) with f (Hz), h (complex gain), db
+    (gain in dB), and dc_db, g3_db, g625_db.  f_stop (default 10 GHz, at
+    least 6.25 GHz) ends the sweep: the narrow-peak codes still rise at 10 GHz.
+    """
+    codes = [tuple(int(x) for x in c) for c in codes]
+    if not codes:
+        raise ngspice.SpiceError("no CTLE codes to sweep")
+    folder = Path(folder)
+    for old in folder.glob("ac_*.txt"):
+        old.unlink()
+    if not F_NYQ < f_stop <= 1e12:
+        raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
+    log = ngspice.run(deck_text(codes, cells, slicer_load, f_stop), folder, name=name, done_marker=DONE)
+    for k in range(len(codes)):
+        if f"UNMURK_CODE_DONE {k}" not in log:
+            raise ngspice.SpiceError(f"{name}: the ac run of code {codes[k]} did not finish")
+    op = ngspice.measures(log, ["ctle_ua", "term_ua", "iref_ua", "out_cm", "out_dm",
+                                "mid_cm", "pad_cm", "vbn_v"])
+    results = {}
+    for k, c in enumerate(codes):
+        f, h = read_curve(folder / f"ac_{k}.txt", n_points(f_stop))
+        results[c] = figures(f, h)
+    return op, results
+
+
+def boost_db(r):
+    """Gain at 6.25 GHz over the gain at DC, dB."""
+    return r["g625_db"] - r["dc_db"]
+
+
+def slope_db(r):
+    """gain(3 GHz) - gain(6.25 GHz), dB: the figure the peak-width code moves."""
+    return r["g3_db"] - r["g625_db"]
+
+
+def selftest(folder):
+    """Known-answer checks of the figures taken from a curve, and of the reader.
+
+    A synthetic stage 1 x (1 + s/wz) / (1 + s/wp) with fz = 1 GHz, fp = 10 GHz
+    has exact gains at 3 and 6.25 GHz; the figures must match them to 0.05 dB
+    (a factor of 2 in a frequency, or a swapped 3/6.25 GHz pair, is many times
+    that).  Garbled, short and missing data files must raise.
+    Returns the number of checks passed; raises AssertionError on a miss.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    f = np.logspace(np.log10(F_START), np.log10(F_STOP), N_POINTS)
+    fz, fp, k = 1e9, 10e9, 0.5
+    h = k * (1 + 1j * f / fz) / (1 + 1j * f / fp)
+    exact = lambda x: 20 * np.log10(abs(k * (1 + 1j * x / fz) / (1 + 1j * x / fp)))  # noqa: E731
+    path = folder / "selftest_ok.txt"
+    np.savetxt(path, np.column_stack([f, h.real, h.imag]))
+    r = figures(*read_curve(path))
+    n = 0
+    for got, want in ((r["dc_db"], exact(F_START)), (r["g3_db"], exact(3e9)), (r["g625_db"], exact(6.25e9)),
+                      (boost_db(r), exact(6.25e9) - exact(F_START)), (slope_db(r), exact(3e9) - exact(6.25e9))):
+        assert abs(got - want) < 0.05, f"figure {got:.3f} dB where {want:.3f} dB is exact"
+        n += 1
+    assert slope_db(r) < -3 and boost_db(r) > 10, "sign of the boost or the slope is wrong"
+    n += 1
+    bad = {"selftest_garbled.txt": "1e6 0.5 0.0\n2e6 abc 0.1\n",
+           "selftest_short.txt": "\n".join(f"{x:g} 0.5 0.0" for x in f[:10]) + "\n",
+           "selftest_cols.txt": "\n".join(f"{x:g} 0.5" for x in f) + "\n",
+           "selftest_empty.txt": ""}
+    for name, text in bad.items():
+        (folder / name).write_text(text)
+    for name in list(bad) + ["selftest_missing.txt"]:
+        try:
+            read_curve(folder / name)
+        except ngspice.SpiceError:
+            n += 1
+            continue
+        raise AssertionError(f"{name} was read without an error")
+    return n
