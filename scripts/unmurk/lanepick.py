@@ -8,7 +8,8 @@
   clock edge on the cursor of the combined pulse response.
 """
 
-CAPTURE_AFTER_RISE_S = 320e-12  # the word is read this long after each ck_word rising edge
+CAPTURE_AFTER_RISE_S = 0.0      # the word is read at each ck_word rising edge, the centre of its
+                                # stable window (deser_1to4 changes it on the falling edge)
 
 import numpy as np
 

@@ -14,3 +14,4 @@ corner; the run folder was build/lane/tt/.
 | 0b | all eight | 0 / 42 | 0.548 | 10, 4 (fixed) | a short run (--compare 24) |
 | 0c | all eight | 0 / 274 | 0.427 | 14, 0 (picked) | the whole run, codes and phase picked in the run; 357 bits simulated, 22 s |
 | 1 | strongarm, thr_dac, clk_buf, clk_div, deser_1to4 | 0 / 274 | 0.761 | 15, 0 (picked) | rx_term, bias_gen and both ctle_stage in transistors; 72 s |
+| 2 | strongarm, thr_dac | 0 / 274 | 0.841 | 15, 0 (picked) | clk_buf, clk_div and the four deser_1to4 in transistors; the word is read at the rising edge of ck_word (the deserialiser changes it on the falling edge; the first try read it 320 ps after the rising edge, on its transition, and was stopped); 357 bits, 950 s of ngspice |
