@@ -33,6 +33,7 @@ It exits non-zero, naming what failed, when ngspice fails or stops early, a
 measure is missing, or the captured bits can't be aligned with those sent.
 """
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -178,7 +179,12 @@ def main():
     first = SETTLE_BITS
     settled = sent[first:first + compared]
     align = eyelib.find_t0(t, v_eye, UI, settled, t_tx0 + first * UI, 0.0, 3e-9)
-    width = eyelib.eye_width(t, v_eye, UI, settled, align.t0, MASK_V)
+    scan = eyelib.eye_scan(t, v_eye, UI, settled, align.t0, MASK_V)
+    width = scan.width
+    # what scripts/plot_eye.py needs to fold this run's CTLE output (lane.dat) into its eye
+    (work / "eye.json").write_text(json.dumps(dict(
+        corner=corner, ui_s=UI, first_bit_s=align.t0, centre_s=scan.centre, bits=int(compared),
+        mask_v=MASK_V, eye_width_ui=width, boost=boost, peak_width=pw, bits_simulated=int(n_bits))) + "\n")
     # Vvdd feeds every supply pin of the slice and the reference current's branch.
     t_a = align.t0
     energy = None

@@ -98,6 +98,52 @@ _IGNORED = (
 )
 
 
+# An operating-point homotopy: ngspice's gmin and source stepping.  While one runs,
+# a trial step may hit a singular matrix and a stage may fail before the next
+# stage starts; what counts is how the homotopy ends.
+_HOMOTOPY_START = re.compile(r"^\s*Note: Starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)
+_HOMOTOPY_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.IGNORECASE)
+_HOMOTOPY_TRIAL = re.compile(r"^\s*Warning: (singular matrix:|(dynamic gmin|true gmin|source) stepping failed)",
+                             re.IGNORECASE)
+
+
+def bad_lines(text):
+    """The lines of an ngspice log that void its run, in order.
+
+    Any line naming an error, an abort, a failure, a singular matrix, a time step
+    too small or a missing vector voids the run, with one exception: the trial
+    warnings of an operating-point homotopy (a singular matrix in the direct
+    Newton try just before ngspice starts gmin stepping, a singular matrix at a
+    gmin or source step, a stepping stage that failed) when that homotopy then
+    ends with "stepping completed" before anything else is printed.  A homotopy
+    that never completes, or a singular matrix anywhere else (in a transient
+    step, say), still voids the run.
+    """
+    bad, pending, in_homotopy = [], [], False
+    for line in text.splitlines():
+        low = line.lower()
+        if any(s in low for s in _IGNORED) or not line.strip():
+            continue
+        if _HOMOTOPY_START.search(line):
+            in_homotopy = True        # the warnings held back so far were the homotopy's first try
+            continue
+        if _HOMOTOPY_DONE.search(line) and in_homotopy:
+            in_homotopy, pending = False, []
+            continue
+        if _HOMOTOPY_TRIAL.search(line):
+            pending.append(line.strip())
+            continue
+        # anything else: what was held back did not lead into a completed homotopy
+        bad += pending
+        in_homotopy, pending = False, []
+        if _BAD.search(line):
+            bad.append(line.strip())
+    bad += pending
+    if in_homotopy:
+        bad.append("an operating-point homotopy did not complete")
+    return bad
+
+
 def run(deck, folder, name="deck", timeout=None, done_marker=None):
     """Run one deck in batch mode; return its log text.
 
@@ -120,12 +166,9 @@ def run(deck, folder, name="deck", timeout=None, done_marker=None):
     log.write_text(text)
     if p.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit code {p.returncode}; see {log}")
-    for line in text.splitlines():
-        low = line.lower()
-        if any(s in low for s in _IGNORED):
-            continue
-        if _BAD.search(line):
-            raise SpiceError(f"{name}: ngspice said '{line.strip()}'; see {log}")
+    bad = bad_lines(text)
+    if bad:
+        raise SpiceError(f"{name}: ngspice said '{bad[0]}'; see {log}")
     if done_marker and done_marker not in text:
         raise SpiceError(f"{name}: the analysis did not finish ('{done_marker}' missing); see {log}")
     return text

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""slicer_char: characterisation of the strongarm slicer and its thr_dac.
+
+Shows, at one corner (UNMURK_CORNER=tt|ss|ff, or $SIGNOFF_HEADER under signoff):
+the input-referred trip point at trim and threshold code zero, the offset-trim
+step and range, the threshold step and range (strongarm fed by thr_dac), the
+clock-to-q of the set-reset latch output, the smallest input resolved within the
+80 ps evaluation phase at 6.25 GHz, the slicer's supply current at 6.25 GHz, the
+thr_dac current and output common mode, and the small-signal capacitance of
+in_p and ck.
+
+Run:  UNMURK_CORNER=ss python3 benches/slicer_char.py [--dir FOLDER]
+
+Stimulus (transient decks): the 6.25 GHz clock comes from a 50 ohm source with
+15 ps 20-80 % edges through a CMOS inverter pair in the deck (the slicer sees a
+real CMOS edge); in_p/in_n come from 50 ohm sources; each output carries 1 fF and
+a 1-fin inverter (a flip-flop input).  A trip point is found by a staircase
+search: each round holds one differential DC level per clock cycle (changed at
+the falling clock edge, so it is held through the whole cycle around the rising
+edge), reads each decision from q_p just before the next rising edge, and
+narrows the window to the 0 -> 1 transition; the last round's level spacing is
+printed as the resolution.  All runs start from `uic` (every node at zero but
+the supplies, and the thr_dac outputs set to their DC operating point, which a
+separate .op of the thr_dac gives), and the first cycles are warm-up.
+
+Figures are printed as `name = number`; the script exits non-zero, naming the
+failure, when a run fails, a decision is missing or a trip point falls outside
+its search window.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import ngspice as ng  # noqa: E402
+
+PER = 160e-12        # 6.25 GHz half-rate clock period
+T0 = 400e-12         # first rising edge (50 %) of the bench clock source
+TR = 25e-12          # 0-100 % edge of the source: 15 ps 20-80 %
+VCM_MID = 0.525      # middle of the CTLE output common-mode range 0.45..0.60 V
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def vdd():
+    return ng.corner_value("vdd")
+
+
+def bits_of(code, nbits):
+    """Sign-magnitude code -> (magnitude bits LSB first, sign bit)."""
+    m = abs(int(code))
+    if m >= 2 ** nbits:
+        raise BenchError(f"code {code} outside {nbits} magnitude bits")
+    return [(m >> i) & 1 for i in range(nbits)], int(code < 0)
+
+
+def dac_op(thr_code):
+    """DC operating point of thr_dac alone at a threshold code: (ref_p, ref_n, supply current)."""
+    v = vdd()
+    b, s = bits_of(thr_code, 6)
+    deck = ng.header_text() + ng.cells_text(["thr_dac"]) + f"\nVdd vdd 0 {v}\n"
+    deck += "\n".join(f"Vth{i} th{i} 0 {x * v}" for i, x in enumerate(b))
+    deck += f"\nVsg sg 0 {s * v}\nXd th0 th1 th2 th3 th4 th5 sg ref_p ref_n vdd 0 thr_dac\n"
+    deck += ".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\necho RUN_DONE\n.endc\n.end\n"
+    try:
+        log = ng.run(deck, FOLDER / "dac_op", "dac_op", done_marker="RUN_DONE")
+        r = ng.measures(log, ["v(ref_p)", "v(ref_n)", "i(vdd)"])
+        return r["v(ref_p)"], r["v(ref_n)"], -r["i(vdd)"]
+    except ng.SpiceError as e:
+        # the .op of the NAND decoder can stall: settle the DAC in a `uic` transient instead
+        # (100 ns, about 16 output time constants) and read its end values
+        print(f"# thr_dac .op at code {thr_code} failed ({e}); settling it in a transient", flush=True)
+        deck = deck.replace(".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\n",
+                            ".control\ntran 10p 100n 0 20p uic\nmeas tran vp find v(ref_p) at=100n\n"
+                            "meas tran vn find v(ref_n) at=100n\nmeas tran idd avg i(Vdd) from=90n to=100n\n")
+        log = ng.run(deck, FOLDER / "dac_op", "dac_tran", done_marker="RUN_DONE")
+        r = ng.measures(log, ["vp", "vn", "idd"])
+        return r["vp"], r["vn"], -r["idd"]
+
+
+def clk_buf_available():
+    """True when the cells' netlist holds a clk_buf (circuits/clk_buf.sp outside signoff)."""
+    try:
+        return ".subckt clk_buf" in ng.cells_text(["clk_buf"]).lower()
+    except OSError:
+        return False
+
+
+def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False):
+    """Transient deck: strongarm fed by thr_dac at thr_code; the differential input
+    vd_list[k] is held through clock cycle k.  The clock reaches ck through the
+    project's clk_buf when ckbuf is set, else through a CMOS inverter pair here."""
+    v = vdd()
+    pts_p, pts_n = [(0.0, vcm + vd_list[0] / 2)], [(0.0, vcm - vd_list[0] / 2)]
+    for k, vd in enumerate(vd_list[1:], start=1):
+        tc = T0 + PER / 2 + (k - 1) * PER          # falling edge after rising edge k-1
+        pts_p += [(tc, pts_p[-1][1]), (tc + 5e-12, vcm + vd / 2)]
+        pts_n += [(tc, pts_n[-1][1]), (tc + 5e-12, vcm - vd / 2)]
+    pwl = lambda pts: " ".join(f"{a:.5e} {b:.6f}" for a, b in pts)
+    tb, ts = bits_of(trim, 5)
+    hb, hs = bits_of(thr_code, 6)
+    rp, rn, _ = dac_op(thr_code)
+    tstop = T0 + len(vd_list) * PER
+    cells = ["strongarm", "thr_dac"] + (["clk_buf"] if ckbuf else [])
+    if ckbuf:
+        buf = "Xckb ck_in ck vdd 0 clk_buf\n"
+    else:
+        buf = ("Nb1n ckb ck_in 0 0 nmos_lvt l=20n nfin=3\nNb1p ckb ck_in vdd vdd pmos_lvt l=20n nfin=4\n"
+               "Nb2n ck ckb 0 0 nmos_lvt l=20n nfin=8\nNb2p ck ckb vdd vdd pmos_lvt l=20n nfin=10\n"
+               "Cwb ckb 0 {cwire}\n")
+    d = ng.header_text() + ng.cells_text(cells) + f"""
+* supplies: vdds the slicer, vdda the thr_dac, vdd the bench clock buffer and loads
+Vdd vdd 0 {v}
+Vdds vdds 0 {v}
+Vdda vdda 0 {v}
+* clock: 50 ohm source, 15 ps 20-80 % edges, then a CMOS buffer
+Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})
+Rck cks ck_in 50
+{buf}Cwc ck 0 {{cwire}}
+* inputs through 50 ohm
+Vip ips 0 PWL({pwl(pts_p)})
+Rip ips in_p 50
+Vin ins 0 PWL({pwl(pts_n)})
+Rin ins in_n 50
+* codes (static CMOS levels)
+""" + "\n".join(f"Vt{i} t{i} 0 {x * v}" for i, x in enumerate(tb + [ts])) + "\n" \
+        + "\n".join(f"Vth{i} th{i} 0 {x * v}" for i, x in enumerate(hb)) + f"""
+Vsg sg 0 {hs * v}
+Xdac th0 th1 th2 th3 th4 th5 sg ref_p ref_n vdda 0 thr_dac
+.ic v(ref_p)={rp:.6f} v(ref_n)={rn:.6f}
+Xsa in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdds 0 strongarm
+* output loads: 1 fF and a 1-fin inverter each (a flip-flop input)
+Clp q_p 0 1f
+Cln q_n 0 1f
+Nlpn lp q_p 0 0 nmos_lvt l=20n nfin=1
+Nlpp lp q_p vdd vdd pmos_lvt l=20n nfin=1
+Nlnn ln q_n 0 0 nmos_lvt l=20n nfin=1
+Nlnp ln q_n vdd vdd pmos_lvt l=20n nfin=1
+Cwlp lp 0 {{cwire}}
+Cwln ln 0 {{cwire}}
+.control
+tran 0.5p {tstop:.5e} 0 1p uic
+wrdata wave.txt v(ck) v(q_p) v(q_n) i(Vdds) {'v(ref_p) v(ref_n)' if probe_dac else 'v(ck) v(ck)'}
+echo RUN_DONE
+.endc
+.end
+"""
+    return d
+
+
+def run_tran(vd_list, vcm, name, **kw):
+    folder = FOLDER / name
+    ng.run(tran_deck(vd_list, vcm, **kw), folder, name, done_marker="RUN_DONE")
+    t, cols = ng.read_wrdata(folder / "wave.txt", 6)
+    return t, cols
+
+
+def crossings(t, v, th, rising):
+    s = v > th
+    idx = np.where((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def decisions(t, ck, qp, n):
+    """Rising ck edges (at the slicer) and q_p read 15 ps before the next one."""
+    er = crossings(t, ck, vdd() / 2, True)
+    er = er[er > T0 - 60e-12]
+    if len(er) < n:
+        raise BenchError(f"{len(er)} clock edges found, {n} expected")
+    er = er[:n]
+    return er, np.interp(er + PER - 15e-12, t, qp) > vdd() / 2
+
+
+def trip(name, vcm, lo, hi, nlev=32, rounds=2, **kw):
+    """Input-referred trip point (V) by the staircase search; returns (trip, resolution)."""
+    for r in range(rounds):
+        levels = np.linspace(lo, hi, nlev)
+        vals = [lo - 0.02] * 2 + list(levels)
+        t, (ck, qp, qn, ii, _, _) = run_tran(vals, vcm, f"{name}_r{r}", **kw)
+        _, d = decisions(t, ck, qp, len(vals))
+        d = d[2:]
+        if d[0] or not d[-1]:
+            raise BenchError(f"{name}: trip point outside [{lo * 1e3:.1f}, {hi * 1e3:.1f}] mV "
+                             f"(decisions {''.join(str(int(x)) for x in d)})")
+        step = levels[1] - levels[0]
+        tp = levels[0] + (int(np.sum(~d)) - 0.5) * step
+        lo, hi = tp - 1.5 * step, tp + 1.5 * step
+    return tp, step
+
+
+def alternating(name, vcm, amp, center, n=12, **kw):
+    """Alternate +amp/-amp around center for n cycles: decisions, clock-to-q, current."""
+    vals = [center + amp * (1 if k % 2 == 0 else -1) for k in range(n)]
+    t, (ck, qp, qn, ii, _, _) = run_tran(vals, vcm, name, **kw)
+    er, d = decisions(t, ck, qp, n)
+    want = np.array([k % 2 == 0 for k in range(n)])
+    ok = bool(np.all(d[2:] == want[2:]))
+    # clock-to-q: from each rising ck edge to the q_p crossing that follows within one period
+    qr = crossings(t, qp, vdd() / 2, True)
+    qf = crossings(t, qp, vdd() / 2, False)
+    tr, tf = [], []
+    for k, e in enumerate(er[2:], start=2):
+        a = qr[(qr > e) & (qr < e + PER)] if want[k] else qf[(qf > e) & (qf < e + PER)]
+        if len(a):
+            (tr if want[k] else tf).append(a[0] - e)
+    # supply current over whole periods after the warm-up
+    i0, i1 = er[2], er[-1]
+    m = (t >= i0) & (t <= i1)
+    iavg = -np.trapezoid(ii[m], t[m]) / (t[m][-1] - t[m][0])
+    return ok, (max(tr) if tr else np.nan), (max(tf) if tf else np.nan), len(tr) + len(tf), iavg
+
+
+SENSE_AMPLITUDES = (0.005, 0.002, 0.001, 0.0005)   # alternating inputs tried, largest first (V)
+
+
+def min_input_resolved(prefix, vcm, center, **kw):
+    """The smallest amplitude of SENSE_AMPLITUDES that the slicer resolves: inputs
+    alternating by +-amp about `center`, every decision right and the slowest
+    clock-to-q inside the 80 ps high phase.  Returns (amplitude in V, that
+    clock-to-q in s); stops at the first amplitude that fails.  The smallest
+    one tried being resolved makes the figure an upper bound, which it says."""
+    vmin = worst = None
+    for amp in SENSE_AMPLITUDES:
+        ok, tr, tf, n, _ = alternating(f"{prefix}_{amp * 1e4:.0f}", vcm, amp, center, **kw)
+        late = max(tr, tf) if n >= 8 else np.inf
+        print(f"# +-{amp * 1e3:.1f} mV about the trip point: correct={ok} tcq_max={late * 1e12:.1f} ps")
+        if not (ok and late < PER / 2):
+            break
+        vmin, worst = amp, late
+    if vmin is None:
+        raise BenchError(f"+-{SENSE_AMPLITUDES[0] * 1e3:.0f} mV not resolved within the high phase")
+    if vmin == SENSE_AMPLITUDES[-1]:
+        print(f"# the smallest amplitude tried ({vmin * 1e3:.1f} mV) was resolved: the figure is an upper bound")
+    return vmin, worst
+
+
+def input_caps():
+    """Capacitance of in_p and of ck, with ck held low and held high: a 10 mV step on
+    the pin (ideal source, 10 ps ramp) in a `uic` transient, C = charge / 10 mV, the
+    charge integrated over 150 ps after the step less the same span before it."""
+    v = vdd()
+    rp, rn, _ = dac_op(0)
+    out = {}
+    for pin in ("in_p", "ck"):
+        for ckv in (0.0, v):
+            base_in, base_ck = VCM_MID, ckv
+            dv = 0.01 if (pin == "in_p" or ckv == 0.0) else -0.01
+            step = lambda b: f"PWL(0 {b} 300p {b} 310p {b + dv})"
+            d = ng.header_text() + ng.cells_text(["strongarm"]) + f"""
+Vdd vdd 0 {v}
+Vck ck 0 {step(base_ck) if pin == "ck" else base_ck}
+Vip in_p 0 {step(base_in) if pin == "in_p" else base_in}
+Vin in_n 0 {VCM_MID}
+Vrp ref_p 0 {rp}
+Vrn ref_n 0 {rn}
+""" + "\n".join(f"Vt{i} t{i} 0 0" for i in range(6)) + f"""
+Xsa in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd 0 strongarm
+.control
+tran 0.2p 460p 0 0.5p uic
+meas tran q_before integ i({'Vip' if pin == 'in_p' else 'Vck'}) from=140p to=290p
+meas tran q_after integ i({'Vip' if pin == 'in_p' else 'Vck'}) from=295p to=445p
+echo RUN_DONE
+.endc
+.end
+"""
+            name = f"c_{pin}_{int(ckv > 0)}"
+            log = ng.run(d, FOLDER / "cin", name, done_marker="RUN_DONE")
+            r = ng.measures(log, ["q_before", "q_after"])
+            out[f"{pin}_ck{int(ckv > 0)}"] = -(r["q_after"] - r["q_before"]) / dv
+    return out
+
+
+def say(name, value, fmt="{:.3f}"):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"{name}: not measured")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def main():
+    global FOLDER
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/slicer_char/<corner>)")
+    ap.add_argument("--quick", action="store_true", help="skip the common-mode ends of the threshold runs")
+    ap.add_argument("--caps-only", action="store_true", help="measure the pin capacitances only")
+    ap.add_argument("--no-trim", action="store_true", help="skip the trim and code-zero trip runs")
+    a = ap.parse_args()
+    FOLDER = Path(a.dir) if a.dir else ng.work_dir("slicer_char")
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    print(f"# corner {ng.corner_name()}")
+    say("vdd_v", vdd())
+    if a.caps_only:
+        report_caps()
+        return
+
+    # thr_dac alone: output common mode and current
+    rp0, rn0, idac = dac_op(0)
+    rp63, rn63, _ = dac_op(63)
+    say("dac_cm_code0_v", (rp0 + rn0) / 2, "{:.4f}")
+    say("dac_diff_code0_mv", (rp0 - rn0) * 1e3, "{:.4f}")
+    say("dac_cm_code63_v", (rp63 + rn63) / 2, "{:.4f}")
+    say("dac_diff_code63_mv", (rp63 - rn63) * 1e3)
+    say("dac_current_ua", idac * 1e6)
+
+    # trip point at code zero, both ends of the input common mode
+    for vcm in (() if a.no_trim else (0.45, 0.60)):
+        tp, res = trip(f"trip0_{vcm}", vcm, -0.06, 0.06, nlev=24)
+        say(f"trip0_cm{int(vcm * 1000)}_mv", tp * 1e3)
+    if not a.no_trim:
+        say("trip_resolution_mv", res * 1e3)
+
+    # offset trim (threshold code 0), middle common mode
+    tt = {}
+    for code in (() if a.no_trim else (1, -1, 7, 8, 15, 16, 31, -31)):
+        tp, res = trip(f"trim{code}", VCM_MID, -0.18, 0.18, trim=code)
+        tt[code] = tp
+        say(f"trim_{'m' if code < 0 else 'p'}{abs(code)}_mv", tp * 1e3)
+    if not a.no_trim:
+        say("trim_range_mv", min(tt[31], -tt[-31]) * 1e3)
+        say("trim_step_avg_mv", (tt[31] - tt[-31]) / 62 * 1e3)
+        say("trim_step_max_mv", max(tt[1], -tt[-1], tt[8] - tt[7], tt[16] - tt[15]) * 1e3)
+        say("trim_step_min_mv", min(tt[1], -tt[-1], tt[8] - tt[7], tt[16] - tt[15]) * 1e3)
+
+    # threshold: thr_dac codes at the input common-mode ends
+    for vcm in ((0.45, VCM_MID, 0.60) if not a.quick else (VCM_MID,)):
+        th = {}
+        for code in (63, -63, 1, 31, 32):
+            lo, hi = (-0.4, 0.4) if abs(code) > 40 else (-0.05, 0.25) if code > 1 else (-0.03, 0.03)
+            tp, res = trip(f"thr{code}_{vcm}", vcm, lo, hi, rounds=2 if abs(code) > 40 else 3, thr_code=code)
+            th[code] = tp
+        cm = int(vcm * 1000)
+        say(f"thr_p63_cm{cm}_mv", th[63] * 1e3)
+        say(f"thr_m63_cm{cm}_mv", th[-63] * 1e3)
+        say(f"thr_range_cm{cm}_mv", min(th[63], -th[-63]) * 1e3)
+        say(f"thr_step_avg_cm{cm}_mv", (th[63] - th[-63]) / 126 * 1e3)
+        say(f"thr_step_code1_cm{cm}_mv", th[1] * 1e3)
+        say(f"thr_step_msb_cm{cm}_mv", (th[32] - th[31]) * 1e3)
+
+    # clock-to-q and current at 50 mV, then the smallest input resolved in the high phase
+    center, _ = trip("trip0_mid", VCM_MID, -0.06, 0.06, nlev=24)
+    ok, tr, tf, n, iavg = alternating("tcq50", VCM_MID, 0.05, center)
+    if not ok or n < 8:
+        raise BenchError("alternating +-50 mV input not resolved")
+    say("tcq_rise_50mv_ps", tr * 1e12, "{:.1f}")
+    say("tcq_fall_50mv_ps", tf * 1e12, "{:.1f}")
+    say("supply_current_6g25_ua", iavg * 1e6, "{:.1f}")
+    say("energy_per_decision_fj", iavg * vdd() * PER * 1e15, "{:.1f}")
+    vmin, worst = min_input_resolved("tcq", VCM_MID, center)
+    say("min_input_resolved_mv", vmin * 1e3, "{:.2f}")
+    say("tcq_at_min_input_ps", worst * 1e12, "{:.1f}")
+
+    report_caps()
+
+
+def report_caps():
+    caps = input_caps()
+    say("cin_in_p_ck_low_ff", caps["in_p_ck0"] * 1e15)
+    say("cin_in_p_ck_high_ff", caps["in_p_ck1"] * 1e15)
+    say("cin_ck_low_ff", caps["ck_ck0"] * 1e15)
+    say("cin_ck_high_ff", caps["ck_ck1"] * 1e15)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ng.SpiceError, BenchError, OSError, ValueError) as e:
+        print(f"slicer_char: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

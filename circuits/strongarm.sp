@@ -1,0 +1,242 @@
+* strongarm: StrongARM slicer with threshold pair, offset trim and set-reset latch
+*   (specification: each half has one StrongARM data slicer; error slicers with a threshold DAC;
+*    all four slicers have offset trim)
+* ports : in_p in_n   CTLE output, 0.45..0.60 V common mode, differential up to +-0.4 V;
+*                      0.18 / 0.39 fF each (ck low / ck high, tt), 0.18 / 0.33 fF (ss),
+*                      0.19 / 0.43 fF (ff) (slicer_char, 0.525 V common mode)
+*         ref_p ref_n  thr_dac outputs, common mode 0.48..0.59 V; trip point of in_p-in_n =
+*                      G x (ref_p-ref_n) with G = 1.51 / 1.12 / 0.91 at 0.45 / 0.525 / 0.60 V input
+*                      common mode (tt, thr_dac code 63, 2.04 mV a code), 1.34 / 1.02 / 0.85 (ss),
+*                      1.73 / 1.21 / 0.98 (ff) (slicer_char: trip point at code 63 over the
+*                      thr_dac's own output difference at code 63)
+*         ck           6.25 GHz half-rate clock, CMOS levels: evaluate while high (80 ps),
+*                      reset while low; 0.90 / 0.98 fF (ck low / high, tt), 0.84 / 0.83 fF (ss),
+*                      1.04 / 1.28 fF (ff) (slicer_char)
+*         q_p q_n      full-swing CMOS; q_p = 1 when in_p-in_n is above the trip point; valid a
+*                      clock-to-q after the rising ck edge and held until a clock-to-q after the
+*                      next one: 28.9 / 35.2 ps rising / falling q_p at +-50 mV, 43.7 ps at +-0.5 mV
+*                      (tt); 38.5 / 46.5 ps and 58.2 ps (ss); 23.1 / 28.2 ps and 34.7 ps (ff)
+*                      (slicer_char, 0.525 V common mode, around the code-zero trip point)
+*         t0..t5       offset trim, CMOS levels: t0..t4 magnitude, t5 sign (0 = trip point up);
+*                      step 3.23 mV average, 2.6..4.5 mV between the codes measured (tt);
+*                      2.89 mV average with two steps back, -2.2 mV at 7/8 and -3.4 mV at 15/16 (ss);
+*                      3.93 mV average, up to 8.2 mV at 7/8 and 7.1 mV at 15/16 (ff); range
+*                      +-100.0 (tt), +-89.5 (ss), +-121.7 mV (ff) (slicer_char, 0.525 V common
+*                      mode, trip points at 1.1 mV resolution, measured with the PMOS capacitors'
+*                      bulk on their select lines: the same figures, at that resolution, as with
+*                      their bulk at vdd; see the trim note)
+*         vdd vss      0.665..0.735 V; 30.6 (tt), 27.7 (ss), 35.0 (ff) uA at 6.25 GHz
+*                      (slicer_char, alternating +-50 mV, 0.525 V common mode; 3.4 / 2.9 / 4.1 fJ
+*                      a decision at tt / ss / ff)
+* topology: clocked NMOS tail -> input pair (in_p on di_n) || threshold pair (ref_n on di_n,
+*         ref_p on di_p), sharing the tail -> cross-coupled inverters (o_n/o_p) with PMOS reset of
+*         o_n, o_p, di_n, di_p while ck is low -> isolation inverters (both low in reset, so the
+*         StrongARM load does not depend on the held decision) -> NOR set-reset latch -> output
+*         inverters. Trim: per bit and side a MOS capacitor from the integrating node (gate) to a
+*         select line driven by NAND(t_k, side) and equal-size inverters on both sides; t5 picks
+*         the side (t5 = 0: di_n, which slows the in_p side and moves the trip point up).
+*         The reference is subtracted at the input pairs, (in_p - in_n) - (ref_p - ref_n), as the
+*         difference amplifier of "Eye opening monitor for optimized self-adaptation of low-power
+*         equalizers in multi-gigabit serial links" (section 4.2.1) does; the trim unbalances
+*         the two sides of the latch as its current calibration does (section 4.2.3.2), here
+*         with capacitance instead of current, so that no bias is needed.
+* sizes : Nin/Nref slvt nfin=6: equal pairs give G near 1 when the common modes match; slvt
+*           rather than lvt for more overdrive, which narrows G from 1.51..0.83 to 1.35..0.87
+*           over 0.45..0.60 V input common mode (tt, ideal references at 0.54 V);
+*           input-referred offset from 10 mV per device is about 20 mV sigma with G = 1;
+*           trip point at code zero without mismatch 0.0 mV at 0.68 mV resolution (0.45 and 0.60 V,
+*           tt/ss/ff, slicer_char)
+*         Ntail lvt nfin=12: drains both pairs (24 fins) at 0.665 V; smallest input resolved
+*           at ss (0.525 V common mode) within the high phase is 0.5 mV or less (the smallest tried;
+*           q_p valid 58.2 ps after the edge, slicer_char)
+*         Nxn/Nxp, Npn/Npp lvt nfin=4: regeneration well inside 80 ps at ss (38.5 / 46.5 ps rising /
+*           falling to q_p at 50 mV, slicer_char); reset PMOS nfin=2: no dependence of the
+*           decision on the previous one at 5 mV resolution (alternating test at tt, ss, ff on
+*           the cell before the trim was added, with the same reset; see the hysteresis note)
+*         trim capacitors: PMOS 2/4/8 fins (bits 0-2, about 0.75 mV a fin) and NMOS rvt 6/12 fins
+*           (bits 3-4, about 4 mV a fin): a 1-fin unit is the smallest device, and switched ideal
+*           capacitors could not reach a small step because each switched node carries its own
+*           0.15 fF wire load (see the trim note); step and range measured by slicer_char.
+*           The PMOS ones are S=D=B inversion-mode varactors: source, drain and bulk on the
+*           select line, gate on the integrating node. With their bulk at vdd, a net apart
+*           from the select line, the operating point met a singular matrix at the internal
+*           nodes of these capacitors (see the bench start-up note). The NMOS ones keep their
+*           bulk at vss.
+*         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
+*           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
+.subckt strongarm in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd vss
+* clocked tail
+Ntail tail ck vss vss nmos_lvt l=20n nfin=12
+* input pair (in_p discharges di_n) and threshold pair (ref_n on di_n, ref_p on di_p)
+Nin_p di_n in_p tail vss nmos_slvt l=20n nfin=6
+Nin_n di_p in_n tail vss nmos_slvt l=20n nfin=6
+Nref_n di_n ref_n tail vss nmos_slvt l=20n nfin=6
+Nref_p di_p ref_p tail vss nmos_slvt l=20n nfin=6
+* cross-coupled inverters
+Nxn o_n o_p di_n vss nmos_lvt l=20n nfin=4
+Nxp o_p o_n di_p vss nmos_lvt l=20n nfin=4
+Npn o_n o_p vdd vdd pmos_lvt l=20n nfin=4
+Npp o_p o_n vdd vdd pmos_lvt l=20n nfin=4
+* reset (ck low) of the outputs and the integrating nodes
+Nrs1 o_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nrs2 o_p ck vdd vdd pmos_lvt l=20n nfin=2
+Nrs3 di_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nrs4 di_p ck vdd vdd pmos_lvt l=20n nfin=2
+* offset trim: sign t5 (0: capacitors on di_n, trip point up; 1: on di_p, down)
+Ninv5n di_t5b t5 vss vss nmos_lvt l=20n nfin=1
+Ninv5p di_t5b t5 vdd vdd pmos_lvt l=20n nfin=1
+* bit 0, side n: select = t0 and not t5
+Ndn0a di_hn0 t0 vdd vdd pmos_lvt l=20n nfin=1
+Ndn0b di_hn0 di_t5b vdd vdd pmos_lvt l=20n nfin=1
+Ndn0c di_hn0 t0 di_xn0 vss nmos_lvt l=20n nfin=1
+Ndn0d di_xn0 di_t5b vss vss nmos_lvt l=20n nfin=1
+Nen0a di_en0 di_hn0 vdd vdd pmos_lvt l=20n nfin=1
+Nen0b di_en0 di_hn0 vss vss nmos_lvt l=20n nfin=1
+Nmn0 di_en0 di_n di_en0 di_en0 pmos_lvt l=20n nfin=2
+* bit 0, side p: select = t0 and t5
+Ndp0a di_hp0 t0 vdd vdd pmos_lvt l=20n nfin=1
+Ndp0b di_hp0 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndp0c di_hp0 t0 di_xp0 vss nmos_lvt l=20n nfin=1
+Ndp0d di_xp0 t5 vss vss nmos_lvt l=20n nfin=1
+Nep0a di_ep0 di_hp0 vdd vdd pmos_lvt l=20n nfin=1
+Nep0b di_ep0 di_hp0 vss vss nmos_lvt l=20n nfin=1
+Nmp0 di_ep0 di_p di_ep0 di_ep0 pmos_lvt l=20n nfin=2
+* bit 1, side n: select = t1 and not t5
+Ndn1a di_hn1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Ndn1b di_hn1 di_t5b vdd vdd pmos_lvt l=20n nfin=1
+Ndn1c di_hn1 t1 di_xn1 vss nmos_lvt l=20n nfin=1
+Ndn1d di_xn1 di_t5b vss vss nmos_lvt l=20n nfin=1
+Nen1a di_en1 di_hn1 vdd vdd pmos_lvt l=20n nfin=2
+Nen1b di_en1 di_hn1 vss vss nmos_lvt l=20n nfin=2
+Nmn1 di_en1 di_n di_en1 di_en1 pmos_lvt l=20n nfin=4
+* bit 1, side p: select = t1 and t5
+Ndp1a di_hp1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Ndp1b di_hp1 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndp1c di_hp1 t1 di_xp1 vss nmos_lvt l=20n nfin=1
+Ndp1d di_xp1 t5 vss vss nmos_lvt l=20n nfin=1
+Nep1a di_ep1 di_hp1 vdd vdd pmos_lvt l=20n nfin=2
+Nep1b di_ep1 di_hp1 vss vss nmos_lvt l=20n nfin=2
+Nmp1 di_ep1 di_p di_ep1 di_ep1 pmos_lvt l=20n nfin=4
+* bit 2, side n: select = t2 and not t5
+Ndn2a di_hn2 t2 vdd vdd pmos_lvt l=20n nfin=1
+Ndn2b di_hn2 di_t5b vdd vdd pmos_lvt l=20n nfin=1
+Ndn2c di_hn2 t2 di_xn2 vss nmos_lvt l=20n nfin=1
+Ndn2d di_xn2 di_t5b vss vss nmos_lvt l=20n nfin=1
+Nen2a di_en2 di_hn2 vdd vdd pmos_lvt l=20n nfin=4
+Nen2b di_en2 di_hn2 vss vss nmos_lvt l=20n nfin=4
+Nmn2 di_en2 di_n di_en2 di_en2 pmos_lvt l=20n nfin=8
+* bit 2, side p: select = t2 and t5
+Ndp2a di_hp2 t2 vdd vdd pmos_lvt l=20n nfin=1
+Ndp2b di_hp2 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndp2c di_hp2 t2 di_xp2 vss nmos_lvt l=20n nfin=1
+Ndp2d di_xp2 t5 vss vss nmos_lvt l=20n nfin=1
+Nep2a di_ep2 di_hp2 vdd vdd pmos_lvt l=20n nfin=4
+Nep2b di_ep2 di_hp2 vss vss nmos_lvt l=20n nfin=4
+Nmp2 di_ep2 di_p di_ep2 di_ep2 pmos_lvt l=20n nfin=8
+* bit 3, side n: select = t3 and not t5
+Ndn3a di_hn3 t3 vdd vdd pmos_lvt l=20n nfin=1
+Ndn3b di_hn3 di_t5b vdd vdd pmos_lvt l=20n nfin=1
+Ndn3c di_hn3 t3 di_xn3 vss nmos_lvt l=20n nfin=1
+Ndn3d di_xn3 di_t5b vss vss nmos_lvt l=20n nfin=1
+Nen3a di_en3 di_hn3 vdd vdd pmos_lvt l=20n nfin=1
+Nen3b di_en3 di_hn3 vss vss nmos_lvt l=20n nfin=1
+Nfn3a di_gn3 di_en3 vdd vdd pmos_lvt l=20n nfin=2
+Nfn3b di_gn3 di_en3 vss vss nmos_lvt l=20n nfin=2
+Nmn3 di_gn3 di_n di_gn3 vss nmos_rvt l=20n nfin=6
+* bit 3, side p: select = t3 and t5
+Ndp3a di_hp3 t3 vdd vdd pmos_lvt l=20n nfin=1
+Ndp3b di_hp3 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndp3c di_hp3 t3 di_xp3 vss nmos_lvt l=20n nfin=1
+Ndp3d di_xp3 t5 vss vss nmos_lvt l=20n nfin=1
+Nep3a di_ep3 di_hp3 vdd vdd pmos_lvt l=20n nfin=1
+Nep3b di_ep3 di_hp3 vss vss nmos_lvt l=20n nfin=1
+Nfp3a di_gp3 di_ep3 vdd vdd pmos_lvt l=20n nfin=2
+Nfp3b di_gp3 di_ep3 vss vss nmos_lvt l=20n nfin=2
+Nmp3 di_gp3 di_p di_gp3 vss nmos_rvt l=20n nfin=6
+* bit 4, side n: select = t4 and not t5
+Ndn4a di_hn4 t4 vdd vdd pmos_lvt l=20n nfin=1
+Ndn4b di_hn4 di_t5b vdd vdd pmos_lvt l=20n nfin=1
+Ndn4c di_hn4 t4 di_xn4 vss nmos_lvt l=20n nfin=1
+Ndn4d di_xn4 di_t5b vss vss nmos_lvt l=20n nfin=1
+Nen4a di_en4 di_hn4 vdd vdd pmos_lvt l=20n nfin=1
+Nen4b di_en4 di_hn4 vss vss nmos_lvt l=20n nfin=1
+Nfn4a di_gn4 di_en4 vdd vdd pmos_lvt l=20n nfin=4
+Nfn4b di_gn4 di_en4 vss vss nmos_lvt l=20n nfin=4
+Nmn4 di_gn4 di_n di_gn4 vss nmos_rvt l=20n nfin=12
+* bit 4, side p: select = t4 and t5
+Ndp4a di_hp4 t4 vdd vdd pmos_lvt l=20n nfin=1
+Ndp4b di_hp4 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndp4c di_hp4 t4 di_xp4 vss nmos_lvt l=20n nfin=1
+Ndp4d di_xp4 t5 vss vss nmos_lvt l=20n nfin=1
+Nep4a di_ep4 di_hp4 vdd vdd pmos_lvt l=20n nfin=1
+Nep4b di_ep4 di_hp4 vss vss nmos_lvt l=20n nfin=1
+Nfp4a di_gp4 di_ep4 vdd vdd pmos_lvt l=20n nfin=4
+Nfp4b di_gp4 di_ep4 vss vss nmos_lvt l=20n nfin=4
+Nmp4 di_gp4 di_p di_gp4 vss nmos_rvt l=20n nfin=12
+* isolation inverters: both low in reset whatever the held decision
+Nis1 s_set o_n vdd vdd pmos_lvt l=20n nfin=2
+Nis2 s_set o_n vss vss nmos_lvt l=20n nfin=1
+Nis3 s_rst o_p vdd vdd pmos_lvt l=20n nfin=2
+Nis4 s_rst o_p vss vss nmos_lvt l=20n nfin=1
+* set-reset latch: lat_n = NOR(s_set, lat_p), lat_p = NOR(s_rst, lat_n)
+Nna1 na_x s_set vdd vdd pmos_lvt l=20n nfin=4
+Nna2 lat_n lat_p na_x vdd pmos_lvt l=20n nfin=4
+Nna3 lat_n s_set vss vss nmos_lvt l=20n nfin=2
+Nna4 lat_n lat_p vss vss nmos_lvt l=20n nfin=1
+Nnb1 nb_x s_rst vdd vdd pmos_lvt l=20n nfin=4
+Nnb2 lat_p lat_n nb_x vdd pmos_lvt l=20n nfin=4
+Nnb3 lat_p s_rst vss vss nmos_lvt l=20n nfin=2
+Nnb4 lat_p lat_n vss vss nmos_lvt l=20n nfin=1
+* output buffers: q_p = not lat_n, q_n = not lat_p
+Nbq1 q_p lat_n vdd vdd pmos_lvt l=20n nfin=3
+Nbq2 q_p lat_n vss vss nmos_lvt l=20n nfin=3
+Nbq3 q_n lat_p vdd vdd pmos_lvt l=20n nfin=3
+Nbq4 q_n lat_p vss vss nmos_lvt l=20n nfin=3
+* wire loads
+Cw_tail tail vss {cwire}
+Cw_di_n di_n vss {cwire}
+Cw_di_p di_p vss {cwire}
+Cw_o_n o_n vss {cwire}
+Cw_o_p o_p vss {cwire}
+Cw_di_t5b di_t5b vss {cwire}
+Cw_di_hn0 di_hn0 vss {cwire}
+Cw_di_xn0 di_xn0 vss {cwire}
+Cw_di_en0 di_en0 vss {cwire}
+Cw_di_hp0 di_hp0 vss {cwire}
+Cw_di_xp0 di_xp0 vss {cwire}
+Cw_di_ep0 di_ep0 vss {cwire}
+Cw_di_hn1 di_hn1 vss {cwire}
+Cw_di_xn1 di_xn1 vss {cwire}
+Cw_di_en1 di_en1 vss {cwire}
+Cw_di_hp1 di_hp1 vss {cwire}
+Cw_di_xp1 di_xp1 vss {cwire}
+Cw_di_ep1 di_ep1 vss {cwire}
+Cw_di_hn2 di_hn2 vss {cwire}
+Cw_di_xn2 di_xn2 vss {cwire}
+Cw_di_en2 di_en2 vss {cwire}
+Cw_di_hp2 di_hp2 vss {cwire}
+Cw_di_xp2 di_xp2 vss {cwire}
+Cw_di_ep2 di_ep2 vss {cwire}
+Cw_di_hn3 di_hn3 vss {cwire}
+Cw_di_xn3 di_xn3 vss {cwire}
+Cw_di_en3 di_en3 vss {cwire}
+Cw_di_gn3 di_gn3 vss {cwire}
+Cw_di_hp3 di_hp3 vss {cwire}
+Cw_di_xp3 di_xp3 vss {cwire}
+Cw_di_ep3 di_ep3 vss {cwire}
+Cw_di_gp3 di_gp3 vss {cwire}
+Cw_di_hn4 di_hn4 vss {cwire}
+Cw_di_xn4 di_xn4 vss {cwire}
+Cw_di_en4 di_en4 vss {cwire}
+Cw_di_gn4 di_gn4 vss {cwire}
+Cw_di_hp4 di_hp4 vss {cwire}
+Cw_di_xp4 di_xp4 vss {cwire}
+Cw_di_ep4 di_ep4 vss {cwire}
+Cw_di_gp4 di_gp4 vss {cwire}
+Cw_s_set s_set vss {cwire}
+Cw_s_rst s_rst vss {cwire}
+Cw_na_x na_x vss {cwire}
+Cw_nb_x nb_x vss {cwire}
+Cw_lat_n lat_n vss {cwire}
+Cw_lat_p lat_p vss {cwire}
+.ends strongarm

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Draw the eye at the CTLE output from one lane run: plots/eye_ctle_<corner>.png.
+
+Reads the run folder of benches/lane.py (default build/lane/tt): lane.dat, the
+transient's waveforms, and eye.json, which the lane bench writes beside it with
+the start of the first compared UI, the eye centre that its eye-width measurement
+found, the number of bits compared and the width it printed.  Each compared bit's
+differential CTLE output is drawn over two UI centred on that bit's eye centre,
+with the +-25 mV mask and the measured width.  The plot shows the run's figures;
+it measures nothing of its own.
+
+Run: `python3 scripts/plot_eye.py [RUN_FOLDER] [--run NAME]`; NAME (for example the
+signoff run that made the folder) is written in the title.  Exits non-zero when a
+file is missing or garbled.
+"""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("folder", nargs="?", default=str(ROOT / "build" / "lane" / "tt"))
+    ap.add_argument("--run", default="", help="name of the run, for the title")
+    a = ap.parse_args()
+    folder = Path(a.folder)
+    try:
+        meta = json.loads((folder / "eye.json").read_text())
+        with open(folder / "lane.dat") as f:
+            names = [n.lower() for n in f.readline().split()]
+            data = np.loadtxt(f)
+    except (OSError, ValueError) as e:
+        print(f"plot_eye: FAILED: {e}", file=sys.stderr)
+        return 1
+    col = {n: i for i, n in enumerate(names)}
+    for n in ("time", "v(xrx.ctle_out_p)", "v(xrx.ctle_out_n)"):
+        if n not in col:
+            print(f"plot_eye: FAILED: {folder / 'lane.dat'} has no {n}", file=sys.stderr)
+            return 1
+    t = data[:, col["time"]]
+    v = data[:, col["v(xrx.ctle_out_p)"]] - data[:, col["v(xrx.ctle_out_n)"]]
+    ui = meta["ui_s"]
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    tg = np.linspace(-ui, ui, 161)
+    for k in range(meta["bits"]):
+        c = meta["first_bit_s"] + k * ui + meta["centre_s"]
+        ax.plot(tg / ui, 1e3 * np.interp(c + tg, t, v), color="tab:blue", lw=0.4, alpha=0.35)
+    w = meta["eye_width_ui"]
+    m = 1e3 * meta["mask_v"]
+    ax.fill_between([-w / 2, w / 2], -m, m, color="tab:red", alpha=0.25, lw=0,
+                    label=f"+-{m:.0f} mV mask, {w:.3f} UI open")
+    ax.set_xlabel("time from the eye centre (UI)")
+    ax.set_ylabel("CTLE output, differential (mV)")
+    run = f", run {a.run}" if a.run else ""
+    ax.set_title(f"Lane at {meta['corner']}, schematic: {meta['bits']} bits, codes "
+                 f"{meta['boost']},{meta['peak_width']}{run}", fontsize=8)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    out = ROOT / "plots" / f"eye_ctle_{meta['corner']}.png"
+    fig.savefig(out)
+    print(f"plot_eye: wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
