@@ -3,18 +3,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/unmurk.toml
 CORNER ?= tt
+LANE_DIR ?= build/lane/tt
 
 .PHONY: help test lane channel ctle budget plots signoff lane-corners clean
 
 help:
 	@echo "Unmurk receive slice: targets"
-	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse)"
+	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse, budget, CTLE curves, run rule)"
 	@echo "  make lane          the whole lane in transistors at typical, through signoff sim"
-	@echo "  make lane-corners  the lane at ss and ff as well (about 6 CPU minutes each)"
+	@echo "  make lane-corners  the lane at ss and ff as well (about 30 CPU minutes each)"
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
-	@echo "  make plots         regenerate the PNG plots in plots/"
+	@echo "  make plots         regenerate the PNG plots in plots/ (the eye from the lane run in LANE_DIR)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
 
 test:
@@ -39,7 +40,7 @@ budget:
 plots:
 	$(PYTHON) benches/channel.py --plot
 	$(PYTHON) benches/ctle_ac.py --plot
-	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_eye.py $(LANE_DIR)
 
 signoff:
 	@for c in signoff/*.toml; do \
