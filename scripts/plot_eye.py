@@ -48,7 +48,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=90)
     tg = np.linspace(-ui, ui, 161)
     for k in range(meta["bits"]):
         c = meta["first_bit_s"] + k * ui + meta["centre_s"]

@@ -29,7 +29,9 @@ monitor, and the real-number models around it, are not built yet (see
 ## Results
 
 Figures of the signoff run named below (`signoff run signoff/unmurk.toml`,
-RUN_NAME). "Schematic" means the project's transistor netlists in ngspice at
+the CI run of 2026-12-19 by `.ci/run` on a clean clone of commit 4ba3a40
+with an empty HOME: SIGNOFF OPEN, 15 of 36 items passed, every failure on the
+pending list; 29 minutes for the benches on 8 cores). "Schematic" means the project's transistor netlists in ngspice at
 the corner (pre-layout, with 0.15 fF of wire on every local net); no figure here
 comes from a model, which is not built yet. Bits: those simulated by the lane
 deck (357) and compared after it settled (274). Limits are the specification's.
@@ -68,7 +70,8 @@ Nyquist swing, 219.5 mV of linear peak-distortion eye half-height, against
 37.5 mV of needs (25 mV mask, 12 mV residual offset, the specification's limit,
 and 0.5 mV of measured slicer sensitivity, an upper bound). Every bench picked
 codes 15, 0 at every corner. The eye at the CTLE output at tt, from the same
-lane run: `plots/eye_ctle_tt.png`.
+lane run: `plots/eye_ctle_tt.png` (drawn by `scripts/plot_eye.py` from that run's
+lane folder).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
