@@ -26,12 +26,11 @@ the bench prints each stage's setup and hold slack from them.
 
 Run: UNMURK_CORNER=tt|ss|ff python3 benches/deser_char.py [--dly 20 40 60] [--ea -40] [--eb 40]
 (`--dly` with no value runs only the instants deck.)  About 25 minutes a corner.
-Scratch runs go to $SIGNOFF_DIR or /tmp/deser_char/<corner>.
+Scratch runs go to $SIGNOFF_DIR or build/deser_char/<corner>.
 Exit status is non-zero, with a message naming what failed, if ngspice fails,
 a waveform is missing or garbled, or any bit is wrong.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -497,7 +496,7 @@ def main():
     a = ap.parse_args()
     corner = ng.corner_name()
     vdd = ng.corner_value("vdd")
-    base = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/deser_char/{corner}")
+    base = ng.work_dir("deser_char")
     phases = {"e": 0.0, "o": PER / 2, "a": a.ea * 1e-12, "b": a.eb * 1e-12}
     total = 0
     worst = {}

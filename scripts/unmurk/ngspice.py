@@ -133,7 +133,7 @@ def bad_lines(text):
         if _HOMOTOPY_TRIAL.search(line):
             pending.append(line.strip())
             continue
-        # anything else: what was held back did not lead into a completed homotopy
+        # anything else: what was held back did not end in a completed homotopy
         bad += pending
         in_homotopy, pending = False, []
         if _BAD.search(line):

@@ -122,6 +122,13 @@ codes from the eye-opening monitor is not built yet.
   supply that feeds every supply pin of the slice (and the reference current's
   branch), times its voltage, over the compared bits.
 - Link budget (`scripts/unmurk/budget.py`): its equations are in the file.
+- Slicer trip point and sensitivity (`benches/slicer_char.py`, which the budget
+  bench uses): a staircase search of the trip point, one DC level a clock cycle,
+  and inputs alternating about it by +-5, 2, 1, 0.5 mV; its tests replace the
+  ngspice run by an ideal comparator with a known trip point and clock-to-q.
+- The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
+  any error, failure or singular matrix, except the trial warnings of an
+  operating-point homotopy that ngspice then completes.
 
 Each has known-answer tests under `tests/` (`make test`). The specification
 names ngspice, Verilator and NumPy; each is served here (ngspice 45, and NumPy
