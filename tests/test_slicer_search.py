@@ -47,13 +47,16 @@ def fake_slicer(trip_v, tcq=lambda vd: 30e-12, inverted=False, clock=True):
     return run
 
 
-class TripSearch(unittest.TestCase):
+class FakeRun(unittest.TestCase):
+    """Puts slicer_char's own run_tran back after each test."""
     def setUp(self):
         self.saved = sc.run_tran
 
     def tearDown(self):
         sc.run_tran = self.saved
 
+
+class TripSearch(FakeRun):
     def test_positive_trip_point(self):
         sc.run_tran = fake_slicer(0.0073)
         tp, res = sc.trip("t", 0.525, -0.06, 0.06, nlev=24)
@@ -81,13 +84,7 @@ class TripSearch(unittest.TestCase):
             sc.trip("t", 0.525, -0.06, 0.06, nlev=24)
 
 
-class Sensitivity(unittest.TestCase):
-    def setUp(self):
-        self.saved = sc.run_tran
-
-    def tearDown(self):
-        sc.run_tran = self.saved
-
+class Sensitivity(FakeRun):
     def test_every_amplitude_resolved(self):
         sc.run_tran = fake_slicer(0.0, tcq=lambda vd: 30e-12 + 5e-12 * math.log(0.005 / max(abs(vd), 1e-6)))
         amp, late = sc.min_input_resolved("s", 0.525, 0.0)
