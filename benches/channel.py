@@ -114,13 +114,7 @@ def ladder_values():
     if np.any(rk <= 0) or np.any(ck <= 0):
         raise ValueError("a skin or dielectric branch came out negative: move the corners")
     v = dict(rdc=TRACE["rdc"], rk=rk, lk=lk, ck=ck, rd=rd, c_ref=c_ref)
-    w0 = 2 * np.pi * chl.F_LOSS
-    yb = branch_y(v, np.array([chl.F_LOSS]))[0]
-    v["c_inf"] = c_ref - yb.imag / w0
-    y = 1j * w0 * v["c_inf"] + yb
-    zs = branch_z(v, np.array([chl.F_LOSS]))[0] + TRACE["rdc"]
-    mag = TRACE["z0"] ** 2 * abs(y)
-    v["l_ext"] = (math.sqrt(mag ** 2 - zs.real ** 2) - zs.imag) / w0
+    v["l_ext"], v["c_inf"] = compressed_values(v, 1.0)      # the trace's own: no compression
     return v
 
 
@@ -146,7 +140,7 @@ def fit_quality(v):
 
 
 def compressed_values(v, s):
-    """Per-metre L_ext and C_inf of the compressed ladder, whose delay is s times the trace's.
+    """Per-metre L_ext and C_inf of a ladder whose delay is s times the trace's (s = 1: the trace's).
 
     The skin pairs and dielectric branches stay as they are (the same R(f) and
     G(f) per metre, so the same totals over the trace), and so do the internal
@@ -294,20 +288,8 @@ def compare(v, length, freqs=COMPARE_FREQS):
         return -20 * np.log10(np.abs(s_params(abcd_line(v, ln, ff, kind))[0]))
 
     target = loss("netlist", length, f0)[0]
-    refs = {}
-    for kind in ("fine", "distributed"):
-        pts, ln = [], length
-        for _ in range(30):
-            a = loss(kind, ln, f0)[0]
-            pts.append((ln, a))
-            if abs(a - target) < 1e-6:
-                break
-            if len(pts) == 1:
-                ln = ln * target / a
-            else:
-                (l0, a0), (l1, a1) = pts[-2], pts[-1]
-                ln = l1 + (target - a1) * (l1 - l0) / (a1 - a0)
-        refs[kind] = ln
+    refs = {kind: secant_length(lambda ln, k=kind: loss(k, ln, f0)[0], length, target, 1e-6, 30)[0]
+            for kind in ("fine", "distributed")}
     fq = np.asarray(freqs, float)
     band = np.arange(1, 401) * 50e6
     new = loss("netlist", length, fq)
@@ -328,6 +310,24 @@ def compare(v, length, freqs=COMPARE_FREQS):
                 max_vs_fine=float(np.max(np.abs(d_band))), s11=s11, s22_hf=s22_hf,
                 fine_length=refs["fine"],
                 phase_delay=ph)
+
+
+def secant_length(loss_of, length, target, tol, tries):
+    """The length (m) at which loss_of(length) (dB) is `target` within `tol`: a secant
+    on the length from `length`, the first step proportional.  Returns (length, loss);
+    raises ValueError when `tries` steps do not get there."""
+    pts = []
+    for _ in range(tries):
+        a = loss_of(length)
+        pts.append((length, a))
+        if abs(a - target) < tol:
+            return length, a
+        if len(pts) == 1:
+            length = length * target / a
+        else:
+            (l0, a0), (l1, a1) = pts[-2], pts[-1]
+            length = l1 + (target - a1) * (l1 - l0) / (a1 - a0)
+    raise ValueError(f"the length fit did not reach {target} dB: {pts}")
 
 
 def write_netlist(name, length, path, v=None, loss=None, dc_loss=None, delay=None):
@@ -476,22 +476,14 @@ def fit(names):
         target = chl.CHANNELS[name]
         tmp = work / f"{name}.sp"
         work.mkdir(parents=True, exist_ok=True)
-        pts = []
-        length = START[name]
-        for it in range(12):
+
+        def netlist_loss(length):
             write_netlist(name, length, tmp, v)
-            loss = chl.loss_db(name, path=tmp, folder=work)
-            pts.append((length, loss))
-            print(f"fit {name}: length {length * 1e3:.4f} mm -> {loss:.5f} dB")
-            if abs(loss - target) < 2e-4:
-                break
-            if len(pts) == 1:
-                length = length * target / loss
-            else:
-                (l0, a0), (l1, a1) = pts[-2], pts[-1]
-                length = l1 + (target - a1) * (l1 - l0) / (a1 - a0)
-        else:
-            fail(f"{name}: the length fit did not converge: {pts}")
+            a = chl.loss_db(name, path=tmp, folder=work)
+            print(f"fit {name}: length {length * 1e3:.4f} mm -> {a:.5f} dB")
+            return a
+
+        length, loss = secant_length(netlist_loss, START[name], target, 2e-4, 12)
         f, s21 = chl.sweep(name, fmax=FMAX, df=DF, path=tmp, folder=work)
         dc = -20 * math.log10(abs(s21[0]))
         t_f, y_f = chl.fft_pulse(f, s21 / 2, chl.pulse_spectrum(f), DT)

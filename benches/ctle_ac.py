@@ -26,12 +26,7 @@ Run: `python3 benches/ctle_ac.py` from the project root, under signoff with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR, or by hand with
 UNMURK_CORNER=tt|ss|ff.  `--plot` also draws plots/ctle_boost.png and
 plots/ctle_peak_width.png from the same run (the committed plots are the tt
-run).  `--selftest` runs the known-answer checks of the curve measurements
-only.  `--slicer-equivalent` (by hand only, refused under signoff; such a run
-prints `slicer_equivalent = 1` and is never a figure of the CTLE) loads the
-output with the slicers' input network in reset, in transistors, in place of
-the four slicers, for bring-up while the slicer's own operating point is not
-clean.  It exits non-zero, naming what failed, when ngspice fails or stops
+run).  It exits non-zero, naming what failed, when ngspice fails or stops
 early, a measure or a data file is missing or garbled.
 """
 import argparse
@@ -92,30 +87,16 @@ def plot(res, corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also draw the two response plots")
-    ap.add_argument("--selftest", action="store_true", help="known-answer checks of the measurements only")
-    ap.add_argument("--slicer-equivalent", action="store_true",
-                    help="bring-up only: load with the slicers' input network in reset, not the slicers")
     args = ap.parse_args()
-    if args.slicer_equivalent and os.environ.get("SIGNOFF_DIR"):
-        fail("--slicer-equivalent is for bring-up by hand, never in a signoff run")
     work = ngspice.work_dir("ctle_ac")
-    if args.selftest:
-        try:
-            n = ctle.selftest(work / "selftest")
-        except AssertionError as e:
-            fail(f"selftest: {e}")
-        print(f"selftest_checks_passed = {n}")
-        return 0
     if not (ROOT / "circuits" / "ctle.sp").exists():
         fail("circuits/ctle.sp is missing")
-    load = "reset_equivalent" if args.slicer_equivalent else "strongarm"
-    cells = ctle.CELLS if load == "strongarm" else ctle.CELLS[:-1]
     if not os.environ.get("SIGNOFF_NETLIST"):
-        for c in cells:
+        for c in ctle.CELLS:
             if not (ROOT / "circuits" / f"{c}.sp").exists():
                 fail(f"circuits/{c}.sp is missing: the bench loads the CTLE with the real cell")
     try:
-        op, res = ctle.sweep(codes_swept(), work, slicer_load=load)
+        op, res = ctle.sweep(codes_swept(), work)
     except ngspice.SpiceError as e:
         fail(str(e))
     corner = ngspice.corner_name()
@@ -145,8 +126,6 @@ def main():
     print(f"vbn_v = {op['vbn_v']:.4f}")
     print(f"codes_swept = {len(res)}")
     print("slicer_loads = 4")
-    if args.slicer_equivalent:
-        print("slicer_equivalent = 1")
     if args.plot:
         plot(res, corner)
     return 0

@@ -37,7 +37,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import bits as bitlib  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
+from unmurk import wave  # noqa: E402
+from unmurk.wave import crossings  # noqa: E402
 
 PER = 160e-12          # half-rate clock period (6.25 GHz)
 T0 = 300e-12           # first ck_i rising 50 % point at the bench source
@@ -52,19 +55,6 @@ INST = {"e": "even (ck_i)", "o": "odd (ck_ib)", "a": "error a (ck_ea)", "b": "er
 
 class BenchError(RuntimeError):
     pass
-
-
-def prbs7(n, seed=SEED):
-    """x^7 + x^6 + 1 sequence, n bits."""
-    s = seed & 0x7F
-    if s == 0:
-        raise BenchError("PRBS7 seed must be non-zero")
-    out = []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out, dtype=int)
 
 
 def pwl_bits(bits, t_first, per, edge, vdd):
@@ -155,35 +145,11 @@ def deck_text(vdd, tstop, phases, dly_src, bits, with_div=True, insts="eoab"):
 
 
 def load(folder, vecs):
-    path = Path(folder) / "waves.txt"
-    if not path.exists() or path.stat().st_size == 0:
-        raise BenchError(f"{path}: no waveform written")
-    with open(path) as f:
-        head = f.readline().split()
-    try:
-        a = np.loadtxt(path, skiprows=1)
-    except ValueError as e:
-        raise BenchError(f"{path}: unreadable ({e})") from e
-    if a.ndim != 2 or a.shape[1] != len(vecs) + 1 or len(head) != len(vecs) + 1:
-        raise BenchError(f"{path}: expected {len(vecs) + 1} columns, found {a.shape}")
-    w = {"t": a[:, 0]}
-    for k, v in enumerate(vecs):
-        if head[k + 1].lower() != v.lower():
-            raise BenchError(f"{path}: column {k + 1} is {head[k + 1]}, expected {v}")
-        w[v] = a[:, k + 1]
-    if not np.all(np.diff(w["t"]) >= 0):
-        raise BenchError(f"{path}: time axis not monotonic")
+    """The run's waves.txt as {vector: array}, with its time as "t"."""
+    table = wave.read_table(Path(folder) / "waves.txt", required=vecs)
+    w = {v: table[v.lower()] for v in vecs}
+    w["t"] = table["time"]
     return w
-
-
-def crossings(t, v, level, edge):
-    """Times where v crosses level: edge 'r' rising, 'f' falling, 'a' any (linear interpolation)."""
-    s = v - level
-    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if edge == "r" else \
-        np.nonzero((s[:-1] >= 0) & (s[1:] < 0))[0] if edge == "f" else \
-        np.nonzero(np.sign(s[:-1]) != np.sign(s[1:]))[0]
-    i = i[s[i + 1] != s[i]]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
 def value_at(t, v, tq):
@@ -205,7 +171,7 @@ def separations(tdat, tclk, t_from, t_to):
 
 
 def make_bits(nbits):
-    p = prbs7(2 * nbits + 16)
+    p = bitlib.prbs7(2 * nbits + 16, seed=SEED).astype(int)
     ev, od = p[0:2 * nbits:2], p[1:2 * nbits:2]
     return {"e": ev, "o": od, "a": ev.copy(), "b": ev.copy()}
 
@@ -556,4 +522,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ng.SpiceError, BenchError, ValueError) as e:
+        print(f"deser_char: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -49,6 +49,7 @@ from unmurk import energy as energylib  # noqa: E402
 from unmurk import eye as eyelib  # noqa: E402
 from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
+from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
 T_CK = 2 * UI               # 6.25 GHz half-rate clock
@@ -154,14 +155,14 @@ def main():
     log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE")
     loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
 
-    data = read_table(work / "lane.dat")
+    data = wave.read_table(work / "lane.dat", min_rows=100)
     t = data["time"]
     v_eye = data["v(xrx.ctle_out_p)"] - data["v(xrx.ctle_out_n)"]
 
     # 4: capture and comparison
     ckw = data["v(ck_word)"]
     t_cap = lanepick.CAPTURE_AFTER_RISE_S
-    rises = rising_edges(t, ckw, vdd / 2)
+    rises = wave.crossings(t, ckw, vdd / 2, "r")
     rises = rises[rises + t_cap < t[-1]]
     if len(rises) < (args.compare + SETTLE_BITS) // 8:
         fail(f"only {len(rises)} ck_word edges were seen")
@@ -213,31 +214,6 @@ def main():
     print(f"ctle_delay_ps = {delay * 1e12:.2f}")
     print(f"bits_simulated = {n_bits}")
     return 0
-
-
-def rising_edges(t, v, level):
-    """Times at which v rises through level (linear interpolation)."""
-    above = v > level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def read_table(path):
-    """A wrdata table written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        fail(f"{path} was not written")
-    with open(path) as f:
-        names = f.readline().split()
-        try:
-            a = np.loadtxt(f)
-        except ValueError as e:
-            fail(f"{path}: unreadable ({e})")
-    if a.ndim != 2 or a.shape[1] != len(names) or a.shape[0] < 100:
-        fail(f"{path}: {a.shape} does not match its {len(names)} names")
-    if not np.all(np.isfinite(a)):
-        fail(f"{path}: holds values that are not finite")
-    return {n.lower(): a[:, i] for i, n in enumerate(names)}
 
 
 def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):

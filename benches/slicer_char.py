@@ -36,6 +36,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from unmurk import ngspice as ng  # noqa: E402
+from unmurk.wave import crossings  # noqa: E402
 
 PER = 160e-12        # 6.25 GHz half-rate clock period
 T0 = 400e-12         # first rising edge (50 %) of the bench clock source
@@ -160,15 +161,9 @@ def run_tran(vd_list, vcm, name, **kw):
     return t, cols
 
 
-def crossings(t, v, th, rising):
-    s = v > th
-    idx = np.where((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def decisions(t, ck, qp, n):
     """Rising ck edges (at the slicer) and q_p read 15 ps before the next one."""
-    er = crossings(t, ck, vdd() / 2, True)
+    er = crossings(t, ck, vdd() / 2, "r")
     er = er[er > T0 - 60e-12]
     if len(er) < n:
         raise BenchError(f"{len(er)} clock edges found, {n} expected")
@@ -201,8 +196,8 @@ def alternating(name, vcm, amp, center, n=12, **kw):
     want = np.array([k % 2 == 0 for k in range(n)])
     ok = bool(np.all(d[2:] == want[2:]))
     # clock-to-q: from each rising ck edge to the q_p crossing that follows within one period
-    qr = crossings(t, qp, vdd() / 2, True)
-    qf = crossings(t, qp, vdd() / 2, False)
+    qr = crossings(t, qp, vdd() / 2, "r")
+    qf = crossings(t, qp, vdd() / 2, "f")
     tr, tf = [], []
     for k, e in enumerate(er[2:], start=2):
         a = qr[(qr > e) & (qr < e + PER)] if want[k] else qf[(qf > e) & (qf < e + PER)]

@@ -15,8 +15,8 @@ Each trip point comes from a staircase search on a differential DC input at the
 middle of the CTLE output common-mode range (0.525 V), each level held through a
 whole 6.25 GHz clock cycle and each decision read from q_p (see
 benches/slicer_char.py, whose deck and search this bench uses).  The clock is a
-50 ohm source with 15 ps 20-80 % edges through the project's clk_buf (or, when
-the netlist has none, a CMOS inverter pair in the deck; the log says which).
+50 ohm source with 15 ps 20-80 % edges through the project's clk_buf; a netlist
+without clk_buf fails the bench.
 
 Run:  python3 benches/threshold.py   (under signoff: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST with strongarm and thr_dac, $SIGNOFF_DIR; else UNMURK_CORNER).
@@ -36,8 +36,9 @@ MAGS = [0, 1, 2, 31, 32, 62, 63]
 def main():
     sc.FOLDER = sc.ng.work_dir("threshold")
     vcm = sc.VCM_MID
-    ckbuf = sc.clk_buf_available()
-    print(f"# clock buffer: {'clk_buf' if ckbuf else 'inverter pair in the deck'}")
+    if not sc.clk_buf_available():
+        raise sc.BenchError("the netlist has no clk_buf: the slicer's clock must come through it")
+    ckbuf = True
     trips = {}
     # the ends first (wide window), then the rest from a straight-line estimate
     for code in (63, -63):

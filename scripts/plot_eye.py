@@ -21,6 +21,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from unmurk import wave  # noqa: E402
 
 
 def main():
@@ -29,21 +32,15 @@ def main():
     ap.add_argument("--run", default="", help="name of the run, for the title")
     a = ap.parse_args()
     folder = Path(a.folder)
+    need = ["v(xrx.ctle_out_p)", "v(xrx.ctle_out_n)"]
     try:
         meta = json.loads((folder / "eye.json").read_text())
-        with open(folder / "lane.dat") as f:
-            names = [n.lower() for n in f.readline().split()]
-            data = np.loadtxt(f)
-    except (OSError, ValueError) as e:
+        data = wave.read_table(folder / "lane.dat", required=need)
+    except (OSError, ValueError, wave.SpiceError) as e:
         print(f"plot_eye: FAILED: {e}", file=sys.stderr)
         return 1
-    col = {n: i for i, n in enumerate(names)}
-    for n in ("time", "v(xrx.ctle_out_p)", "v(xrx.ctle_out_n)"):
-        if n not in col:
-            print(f"plot_eye: FAILED: {folder / 'lane.dat'} has no {n}", file=sys.stderr)
-            return 1
-    t = data[:, col["time"]]
-    v = data[:, col["v(xrx.ctle_out_p)"]] - data[:, col["v(xrx.ctle_out_n)"]]
+    t = data["time"]
+    v = data[need[0]] - data[need[1]]
     ui = meta["ui_s"]
     import matplotlib
     matplotlib.use("Agg")

@@ -185,8 +185,8 @@ class LossReading(unittest.TestCase):
             chl.loss_at(f, np.array([1, 0.5, 0.1]), 6.0e9)
 
 
-class NgspiceRuns(unittest.TestCase):
-    """The ac, sweep and transient decks on the two test channels of tests/cases."""
+class RunFolder(unittest.TestCase):
+    """A temporary run folder for the ngspice runs of a test class."""
 
     @classmethod
     def setUpClass(cls):
@@ -196,6 +196,10 @@ class NgspiceRuns(unittest.TestCase):
     @classmethod
     def tearDownClass(cls):
         cls.tmp.cleanup()
+
+
+class NgspiceRuns(RunFolder):
+    """The ac, sweep and transient decks on the two test channels of tests/cases."""
 
     def test_loss_of_a_6db_pad(self):
         loss = chl.loss_db("channel_attn6db", path=CASES / "channel_attn6db.sp", folder=self.dir)
@@ -237,21 +241,16 @@ class NgspiceRuns(unittest.TestCase):
         self.assertLess(chl.pulse_error_pct(t_t, y_t, t_f, y_f), 0.5)
 
 
-class BenchChannelNetlist(unittest.TestCase):
+class BenchChannelNetlist(RunFolder):
     """A channel written by benches/channel.py, run in ngspice, against the script's ABCD."""
 
     @classmethod
     def setUpClass(cls):
+        super().setUpClass()
         spec = importlib.util.spec_from_file_location(
             "bench_channel", Path(__file__).resolve().parents[1] / "benches" / "channel.py")
         cls.bench = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(cls.bench)
-        cls.tmp = tempfile.TemporaryDirectory()
-        cls.dir = Path(cls.tmp.name)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.tmp.cleanup()
 
     def test_netlist_matches_its_abcd_model(self):
         b = self.bench

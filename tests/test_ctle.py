@@ -1,23 +1,55 @@
-"""The CTLE curve measurements' known-answer checks (scripts/unmurk/ctle.py selftest).
+"""Known-answer tests of the CTLE curve measurements (scripts/unmurk/ctle.py).
 
-A synthetic single-zero, single-pole stage has exact gains at DC, 3 and 6.25 GHz;
-the figures taken from its curve must match them to 0.05 dB, with the signs of
-the boost and the slope right; garbled, short, missing and empty data files must
-raise.  No ngspice run is involved.
+A synthetic stage k (1 + s/wz) / (1 + s/wp), fz = 1 GHz, fp = 10 GHz, k = 0.5,
+written as an ac data file, has exact gains at DC, 3 and 6.25 GHz: the figures
+taken from its curve must match them to 0.05 dB (a factor of 2 in a frequency,
+or a swapped 3/6.25 GHz pair, is many times that), with the boost and the slope
+of the right sign.  Garbled, short, ragged, empty and missing files must raise.
+No ngspice run is involved.
 """
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from tests.tempdir import TempDirCase  # noqa: E402
 from unmurk import ctle  # noqa: E402
+from unmurk.ngspice import SpiceError  # noqa: E402
+
+FZ, FP, K = 1e9, 10e9, 0.5
+F = np.logspace(np.log10(ctle.F_START), np.log10(ctle.F_STOP), ctle.N_POINTS)
 
 
-class CtleCurves(unittest.TestCase):
-    def test_selftest(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.assertGreaterEqual(ctle.selftest(d), 11)
+def exact_db(x):
+    return 20 * np.log10(abs(K * (1 + 1j * x / FZ) / (1 + 1j * x / FP)))
+
+
+class Curves(TempDirCase):
+    def test_figures_of_a_known_stage(self):
+        h = K * (1 + 1j * F / FZ) / (1 + 1j * F / FP)
+        path = self.dir / "ok.txt"
+        np.savetxt(path, np.column_stack([F, h.real, h.imag]))
+        r = ctle.figures(*ctle.read_curve(path))
+        for got, want in ((r["dc_db"], exact_db(ctle.F_START)), (r["g3_db"], exact_db(3e9)),
+                          (r["g625_db"], exact_db(6.25e9)),
+                          (ctle.boost_db(r), exact_db(6.25e9) - exact_db(ctle.F_START)),
+                          (ctle.slope_db(r), exact_db(3e9) - exact_db(6.25e9))):
+            self.assertAlmostEqual(got, want, delta=0.05)
+        self.assertGreater(ctle.boost_db(r), 10)
+        self.assertLess(ctle.slope_db(r), -3)
+
+    def test_bad_files_raise(self):
+        bad = {"garbled.txt": "1e6 0.5 0.0\n2e6 abc 0.1\n",
+               "short.txt": "\n".join(f"{x:g} 0.5 0.0" for x in F[:10]) + "\n",
+               "cols.txt": "\n".join(f"{x:g} 0.5" for x in F) + "\n",
+               "empty.txt": ""}
+        for name, text in bad.items():
+            (self.dir / name).write_text(text)
+        for name in list(bad) + ["missing.txt"]:
+            with self.assertRaises(SpiceError, msg=name):
+                ctle.read_curve(self.dir / name)
 
 
 if __name__ == "__main__":

@@ -14,8 +14,8 @@ pad voltage (the CTLE's own gain, rx_term's divide by two is not in it).
 
 sweep() returns the deck's operating point (common modes, supply currents)
 and, for each code, the frequency points, the complex gain and the gain in dB
-at DC (1 MHz), 3 GHz and 6.25 GHz.  selftest() holds the known-answer checks
-of the curve measurements (`python3 benches/ctle_ac.py --selftest`).
+at DC (1 MHz), 3 GHz and 6.25 GHz.  The known-answer tests of the curve
+measurements are in tests/test_ctle.py.
 
 Every failure (ngspice error, unfinished analysis, a missing or ragged data
 file, a missing measure) raises ngspice.SpiceError naming what failed.
@@ -43,21 +43,14 @@ def _bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck_text(codes, cells=None, slicer_load="strongarm", f_stop=F_STOP):
-    """The ac deck over `codes`, a list of (boost, peak_width) pairs.
-
-    slicer_load "strongarm" (every committed run) loads the output with four
-    circuits/strongarm.sp instances; "reset_equivalent" with the slicers'
-    input network in reset, in transistors (bring-up by hand while the
-    slicer's own operating point is not clean); a number (farads per side)
-    puts that capacitance there, for design runs.
-    """
+def deck_text(codes, cells=None, f_stop=F_STOP):
+    """The ac deck over `codes`, a list of (boost, peak_width) pairs; `cells` is the
+    leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST)."""
     for b, pw in codes:
         if not (0 <= b <= 15 and 0 <= pw <= 7):
             raise ngspice.SpiceError(f"CTLE code out of range: boost {b}, peak width {pw}")
     if cells is None:
-        names = CELLS if slicer_load == "strongarm" else CELLS[:-1]
-        cells = ngspice.cells_text(names)
+        cells = ngspice.cells_text(CELLS)
     lines = [
         f"* CTLE ac sweep, corner {ngspice.corner_name()} (deck written by scripts/unmurk/ctle.py)",
         ngspice.header_text(),
@@ -88,45 +81,17 @@ def deck_text(codes, cells=None, slicer_load="strongarm", f_stop=F_STOP):
     lines.append("* the bench's wire loads on the nets between blocks")
     for n in ("pad_p", "pad_n", "vcm", "out_p", "out_n", "vbn", "iref"):
         lines.append(f"Cw_{n} {n} 0 {{cwire}}")
-    if slicer_load == "reset_equivalent":
-        lines += [
-            "* load: the front of each of the four StrongARM slicers as it stands in reset",
-            "* (clock low), in transistors: input pair and threshold pair on one tail node,",
-            "* the clocked tail off, the reset devices holding the integrating nodes at vdd",
-            "* (sizes as circuits/strongarm.sp gives them); by-hand runs only",
-            "Rrefp out_p refc 100k",
-            "Rrefn out_n refc 100k",
-            "Cref refc 0 1p",
-        ]
-        for k in range(4):
-            lines += [
-                f"NsaT{k} sat{k} 0 0 0 nmos_lvt l=20n nfin=12",
-                f"NsaIp{k} sadn{k} out_p sat{k} 0 nmos_slvt l=20n nfin=6",
-                f"NsaIn{k} sadp{k} out_n sat{k} 0 nmos_slvt l=20n nfin=6",
-                f"NsaRn{k} sadn{k} refc sat{k} 0 nmos_slvt l=20n nfin=6",
-                f"NsaRp{k} sadp{k} refc sat{k} 0 nmos_slvt l=20n nfin=6",
-                f"NsaSn{k} sadn{k} 0 vdd_sa vdd_sa pmos_lvt l=20n nfin=2",
-                f"NsaSp{k} sadp{k} 0 vdd_sa vdd_sa pmos_lvt l=20n nfin=2",
-                f"Cw_sat{k} sat{k} 0 {{cwire}}",
-                f"Cw_sadn{k} sadn{k} 0 {{cwire}}",
-                f"Cw_sadp{k} sadp{k} 0 {{cwire}}",
-            ]
-    elif slicer_load == "strongarm":
-        lines += [
-            "* load: the four StrongARM slicers, clock held low (reset), trim 0,",
-            "* reference inputs at the output common mode through 100 kohm",
-            "Rrefp out_p refc 100k",
-            "Rrefn out_n refc 100k",
-            "Cref refc 0 1p",
-            "Vck ck_s 0 0",
-            "Rck ck_s ck 50",
-        ]
-        for k in range(4):
-            lines.append(f"Xsa{k} out_p out_n refc refc ck q{k}_p q{k}_n 0 0 0 0 0 0 vdd_sa 0 strongarm")
-    else:
-        c = float(slicer_load)
-        lines += ["* design-run load in place of the slicers (not a committed figure)",
-                  f"Cldp out_p 0 {c:.4g}", f"Cldn out_n 0 {c:.4g}"]
+    lines += [
+        "* load: the four StrongARM slicers, clock held low (reset), trim 0,",
+        "* reference inputs at the output common mode through 100 kohm",
+        "Rrefp out_p refc 100k",
+        "Rrefn out_n refc 100k",
+        "Cref refc 0 1p",
+        "Vck ck_s 0 0",
+        "Rck ck_s ck 50",
+    ]
+    for k in range(4):
+        lines.append(f"Xsa{k} out_p out_n refc refc ck q{k}_p q{k}_n 0 0 0 0 0 0 vdd_sa 0 strongarm")
     # The first plain Newton step of some codes' operating point meets a singular
     # matrix (an off triode device of the peak-width array with zero Vds); gmin
     # stepping, which follows it anyway, converges, so the deck starts there.
@@ -194,7 +159,7 @@ def figures(f, h):
                 g3_db=_at(f, db, F_MID), g625_db=_at(f, db, F_NYQ))
 
 
-def sweep(codes, folder, cells=None, slicer_load="strongarm", name="ctle_ac", f_stop=F_STOP):
+def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
     """Run the ac sweep over `codes` in `folder`.
 
     Returns (op, results): op is a dict of the operating point (ctle_ua,
@@ -211,7 +176,7 @@ def sweep(codes, folder, cells=None, slicer_load="strongarm", name="ctle_ac", f_
         old.unlink()
     if not F_NYQ < f_stop <= 1e12:
         raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
-    log = ngspice.run(deck_text(codes, cells, slicer_load, f_stop), folder, name=name, done_marker=DONE)
+    log = ngspice.run(deck_text(codes, cells, f_stop), folder, name=name, done_marker=DONE)
     for k in range(len(codes)):
         if f"UNMURK_CODE_DONE {k}" not in log:
             raise ngspice.SpiceError(f"{name}: the ac run of code {codes[k]} did not finish")
@@ -232,44 +197,3 @@ def boost_db(r):
 def slope_db(r):
     """gain(3 GHz) - gain(6.25 GHz), dB: the figure the peak-width code moves."""
     return r["g3_db"] - r["g625_db"]
-
-
-def selftest(folder):
-    """Known-answer checks of the figures taken from a curve, and of the reader.
-
-    A synthetic stage 1 x (1 + s/wz) / (1 + s/wp) with fz = 1 GHz, fp = 10 GHz
-    has exact gains at 3 and 6.25 GHz; the figures must match them to 0.05 dB
-    (a factor of 2 in a frequency, or a swapped 3/6.25 GHz pair, is many times
-    that).  Garbled, short and missing data files must raise.
-    Returns the number of checks passed; raises AssertionError on a miss.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    f = np.logspace(np.log10(F_START), np.log10(F_STOP), N_POINTS)
-    fz, fp, k = 1e9, 10e9, 0.5
-    h = k * (1 + 1j * f / fz) / (1 + 1j * f / fp)
-    exact = lambda x: 20 * np.log10(abs(k * (1 + 1j * x / fz) / (1 + 1j * x / fp)))  # noqa: E731
-    path = folder / "selftest_ok.txt"
-    np.savetxt(path, np.column_stack([f, h.real, h.imag]))
-    r = figures(*read_curve(path))
-    n = 0
-    for got, want in ((r["dc_db"], exact(F_START)), (r["g3_db"], exact(3e9)), (r["g625_db"], exact(6.25e9)),
-                      (boost_db(r), exact(6.25e9) - exact(F_START)), (slope_db(r), exact(3e9) - exact(6.25e9))):
-        assert abs(got - want) < 0.05, f"figure {got:.3f} dB where {want:.3f} dB is exact"
-        n += 1
-    assert slope_db(r) < -3 and boost_db(r) > 10, "sign of the boost or the slope is wrong"
-    n += 1
-    bad = {"selftest_garbled.txt": "1e6 0.5 0.0\n2e6 abc 0.1\n",
-           "selftest_short.txt": "\n".join(f"{x:g} 0.5 0.0" for x in f[:10]) + "\n",
-           "selftest_cols.txt": "\n".join(f"{x:g} 0.5" for x in f) + "\n",
-           "selftest_empty.txt": ""}
-    for name, text in bad.items():
-        (folder / name).write_text(text)
-    for name in list(bad) + ["selftest_missing.txt"]:
-        try:
-            read_curve(folder / name)
-        except ngspice.SpiceError:
-            n += 1
-            continue
-        raise AssertionError(f"{name} was read without an error")
-    return n

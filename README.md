@@ -127,6 +127,8 @@ codes from the eye-opening monitor is not built yet.
   bench uses): a staircase search of the trip point, one DC level a clock cycle,
   and inputs alternating about it by +-5, 2, 1, 0.5 mV; its tests replace the
   ngspice run by an ideal comparator with a known trip point and clock-to-q.
+- Waveform tables and level crossings (`scripts/unmurk/wave.py`), which the lane,
+  slicer and deserialiser benches read their transients with.
 - The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
   any error, failure or singular matrix, except the trial warnings of an
   operating-point homotopy that ngspice then completes.

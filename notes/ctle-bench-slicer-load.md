@@ -21,3 +21,9 @@ loads the output with the slicers' input network in reset in transistors
 the integrating nodes at vdd).  Its figures match, to the third decimal at tt,
 ss and ff, those computed from the ac data of the failed real-slicer runs: the
 load in reset is the input network.
+
+**Fix.** The cause was in the slicer, so the fix went there: the PMOS trim
+capacitors became S=D=B varactors, and the run rule accepts the trial warnings
+of an operating-point homotopy that then completes (see the strongarm bench
+note).  The bench has loaded the CTLE with the four real slicers in every run
+since, and the bring-up option was removed with its load.
