@@ -31,8 +31,8 @@ monitor, and the real-number models around it, are not built yet (see
 Figures of the signoff run named below (`signoff run signoff/unmurk.toml`,
 the CI run of 2026-12-19 by `.ci/run` on a clean clone of commit 4ba3a40
 with an empty HOME: SIGNOFF OPEN, 15 of 36 items passed, every failure on the
-pending list; 29 minutes for the benches on 8 cores; the same run on commit
-ec8ffe6 gave the same figures, in 27 minutes). "Schematic" means the project's transistor netlists in ngspice at
+pending list; 29 minutes for the benches on 8 cores; the same run on commits
+ec8ffe6 and dfe376d gave the same figures, in 27 and 31 minutes). "Schematic" means the project's transistor netlists in ngspice at
 the corner (pre-layout, with 0.15 fF of wire on every local net); no figure here
 comes from a model, which is not built yet. Bits: those simulated by the lane
 deck (357) and compared after it settled (274). Limits are the specification's.
