@@ -59,3 +59,102 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   `d0 d2 d4 d6`, odd bits on `d1 d3 d5 d7`.
 - The error-slicer decisions are deserialised the same way into `ea0..ea3` and
   `eb0..eb3`, each of the same even bit as `d0 d2 d4 d6`.
+
+## The logic: `unmurk_ctrl` (rtl/)
+Two clocks from the slice: `clk_word_i`, the 1.5625 GHz word clock `ck_word`
+(0.64 ns), and `clk_i`, the 781.25 MHz core clock (1.28 ns), `ck_word` divided
+by two, whose rising edges coincide with every other rising edge of
+`clk_word_i`. Active-low asynchronous reset `rst_ni`. Everything but
+`deser_1to2`'s input register runs on `clk_i`.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_word_i | in | 1 | word clock, 1.5625 GHz |
+| clk_i | in | 1 | core clock, 781.25 MHz |
+| rst_ni | in | 1 | active-low asynchronous reset |
+| d_i | in | 8 | `d0..d7` of the slice at `clk_word_i`, bit 0 earliest, even bits on 0, 2, 4, 6 |
+| ea_i, eb_i | in | 4 each | `ea0..ea3`, `eb0..eb3`: the error slicers' decisions of the data bits `d_i[0]`, `d_i[2]`, `d_i[4]`, `d_i[6]` |
+| psel_i, penable_i, pwrite_i | in | 1 each | APB-style port on `clk_i` (setup phase: psel; access phase: psel and penable) |
+| paddr_i | in | 8 | byte address, word-aligned |
+| pwdata_i | in | 32 | write data |
+| prdata_o | out | 32 | read data |
+| pready_o | out | 1 | 1 in every access phase (no wait states) |
+| pslverr_o | out | 1 | 1 in the access phase of a write to a read-only or unknown address, or a read of an unknown one; such a write changes nothing |
+| boost_o | out | 4 | CTLE boost `b0..b3` |
+| pw_o | out | 3 | CTLE peak width `pw0..pw2` |
+| trim_de_o, trim_do_o, trim_ea_o, trim_eb_o | out | 6 each | slicer trim `{t5, t4..t0}`: t5 the sign (0: trip point up, +), t4..t0 the magnitude; value -31..+31 |
+| thr_a_o, thr_b_o | out | 6 each | threshold magnitude `th0..th5` of err_a, err_b |
+| thr_a_sg_o, thr_b_sg_o | out | 1 each | threshold sign `sga`, `sgb` (0: +, 1: -); value -63..+63 |
+| ph_a_o, ph_b_o | out | 7 each | the bench interpolator's phase of `ck_ea`, `ck_eb` relative to the data clock `ck_i`, two's complement, in steps of UI/64 (1.25 ps); negative is early |
+| cal_o | out | 1 | 1 while the slicers' inputs must be at zero difference (offset calibration) |
+| state_o | out | 3 | sequencer state: 0 reset, 1 calibration, 2 adaptation, 3 lock (mission mode, waiting for PRBS7 lock), 4 mission (locked), 5 failed |
+| status_o | out | 4 | status code: 0 idle, 1 calibrating, 2 adapting, 3 waiting for lock, 4 locked; 8 calibration time-out, 9 a trim ran out of range, 10 adaptation time-out, 11 lock time-out |
+| lock_o | out | 1 | PRBS7 checker locked |
+| done_o | out | 1 | the sequence has ended: locked (status 4) or failed (status 8 to 11) |
+
+The EOM's mask is rectangular: a half-height of V threshold codes and a
+half-width of H phase codes about the data clock. err_a always takes +V
+(`thr_a = V`, `sga = 0`) and err_b -V; one count window has err_a early
+(`ph_a = -H`) and err_b late (`ph_b = +H`), the next has them swapped, and a
+mask violation count is the sum over both windows, so that each corner of the
+rectangle is checked. A violation is an error decision that differs from the
+data decision of the same bit. In mission mode the mask stays at its last size
+with err_a early and err_b late, as a monitor.
+
+Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in brackets):
+
+| Addr | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] start: writing 1 restarts the sequence (reads 0); [1] auto_start [1]: start after reset; [2] force_ctle; [3] force_trim; [4] force_mask: drive the outputs from the FORCE registers instead of the logic's own codes; [5] skip_cal; [6] skip_adapt; [7] clear_errors: writing 1 clears the PRBS7 error counter (reads 0) |
+| 0x04 | STATUS | RO | [2:0] state, [7:4] status code, [8] lock, [9] done, [13:10] trim out of range, one bit a slicer (de, do, ea, eb) |
+| 0x08 | CODES | RO | the driven codes: [3:0] boost, [6:4] peak width, [13:8] mask H, [21:16] mask V |
+| 0x0C | TRIMS | RO | driven trims: [5:0] de, [13:8] do, [21:16] ea, [29:24] eb |
+| 0x10 | FORCE_CTLE | RW | [3:0] boost [0], [6:4] peak width [0] |
+| 0x14 | FORCE_TRIM | RW | as TRIMS [0] |
+| 0x18 | FORCE_MASK | RW | [5:0] V [0], [13:8] H [0] |
+| 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
+| 0x20 | MASK_CFG | RW | [5:0] V during adaptation [11], [13:8] H at the start of adaptation [32], [23:16] the count at or below which neighbours are compared [20] |
+| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] |
+| 0x28 | TIMEOUT_CAL | RW | core cycles [65536] |
+| 0x2C | TIMEOUT_ADAPT | RW | core cycles [4194304] |
+| 0x30 | TIMEOUT_LOCK | RW | core cycles [4096] |
+| 0x34 | PRBS_ERR | RO | saturating PRBS7 error count of mission mode |
+| 0x38 | EOM_COUNT | RO | last mask violation count |
+| 0x3C | TRAIN_CYCLES | RO | core cycles from the start of calibration to lock |
+| 0x40 | ID | RO | 0x554D0001 |
+
+## Model parameters (`model_params.txt`, written into the run folder)
+The block runs at the corner write one text file that the models read
+(`+params=PATH`); nothing of it is committed. Tokens are separated by
+white space; records come in this order, each a key and then its values; an
+array is its count and then its values. All values are SI (V, s). A missing
+file, a key out of order, a count that differs from the one stated, or a value
+that is not a finite number stops the model with a message naming the file and
+the key.
+
+| Key | Values | Meaning |
+|---|---|---|
+| unmurk_model_params | 1 | format version |
+| provenance | one token | what wrote it, e.g. `benches/model.py:tt` |
+| ui_s | 1 | 80e-12 |
+| dt_s | 1 | waveform step of the channel and CTLE models, 2.5e-12 (UI/32) |
+| tx_swing_v | 1 | the transmitter's open-circuit differential swing, peak to peak (each side 0.8 Vpp, so 1.6) |
+| tx_edge_s | 1 | its linear 0-100 % edge (25e-12: 15 ps 20-80 %) |
+| ch8_delay_s, ch8_taps | 1; N and N values | the 8 dB channel: bulk delay taken out, and the impulse response h[k] on dt: pad voltage (differential) = sum over k of h[k] x[n-k], x the transmitter's open-circuit differential voltage |
+| ch12_delay_s, ch12_taps | as above | 12 dB channel |
+| ch16_delay_s, ch16_taps | as above | 16 dB channel |
+| ctle_delay_s | 1 | bulk delay taken out of every code's response |
+| ctle_taps | 1 | L, taps a code |
+| ctle_h | 128 records: boost, peak width, then L values | CTLE output (differential) = sum over k of g[k] u[n-k], u the differential pad voltage; boost-major order (b = 0..15, each with pw = 0..7) |
+| ctle_comp_in_v | M and M values | compression (DC transfer at code 0, 0): the linear output that the DC gain predicts ... |
+| ctle_comp_out_v | M and M values | ... and the measured differential output; the model maps its linear output through this table, clamped at its ends |
+| ctle_noise_v | 128 values | rms differential output noise of each code over the CTLE's whole bandwidth (`.noise`), same order as ctle_h |
+| sl_trim_trip_v | 63 values | input-referred trip point at trim -31..+31, threshold code 0 |
+| sl_thr_trip_v | 127 values | input-referred trip point of an error slicer at threshold -63..+63, trim 0, at the CTLE's output common mode |
+| sl_sens_v | 1 | the smallest input difference that the slicer resolves within a clock phase |
+| sl_clk_q_s | 1 | clock-to-q of the slicer's latch output |
+| thr_step_v | 1 | thr_dac's differential output step a code |
+| sl_offset_v | 4 values | extra input-referred offsets of data_e, data_o, err_a, err_b (0 in the corner runs; test cases set them) |
+| clk_rj_s | 1 | rms random jitter of every sampling clock (a stated assumption) |
+| noise_seed | 1 | seed of the model's noise and jitter |
+| end | 0 | end of the file |
