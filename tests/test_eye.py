@@ -258,6 +258,59 @@ class FindT0(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "ambiguous"):
             find_t0(t, v, UI, clock, T_START, 0.0, 8 * UI)
 
+    def test_a_bit_near_zero_does_not_pull_the_centre(self):
+        # One 1 between two 1s dips to -A over the last 75 % of its UI (from
+        # 0.3 UI before its centre): every delay but a narrow run at the left
+        # side of the eye then scores 127/128, and only that run scores 1.  The
+        # eye that carries the bits is still centred on D: the delay must come
+        # out there (the middle of the near-best plateau), not 0.4 UI early at
+        # the middle of the narrow run, and no rival whole-UI shift scores
+        # near the best.
+        ones = [k for k in range(2, ALL.size - 2) if ALL[k - 1] == ALL[k] == ALL[k + 1] == 1]
+        j = ones[3]
+        t, v = nrz(ALL, T_START + self.D, tr_rise=6 * PS, tr_fall=6 * PS)
+        c = T_START + self.D + (j + 0.5) * UI
+        ta, tb = c - 0.3 * UI, c + 0.45 * UI
+        keep = (t < ta - PS) | (t > tb + PS)
+        t2 = np.concatenate((t[keep], [ta - PS, ta, tb, tb + PS]))
+        v2 = np.concatenate((v[keep], [A, -A, -A, A]))
+        o = np.argsort(t2)
+        t2 = np.concatenate(([T_START], t2[o]))
+        v2 = np.concatenate(([v2[o][0]], v2[o]))
+        a = find_t0(t2, v2, UI, ALL, T_START, 0.0, 8 * UI)
+        self.assertAlmostEqual(a.delay, self.D, delta=UI / 32)
+        self.assertEqual(a.score, 1.0)
+
+    def test_a_wide_eye_over_a_long_flight_is_not_ambiguous(self):
+        # A short channel's wide eye, far from the transmitter: NRZ of +-0.4 V
+        # through two equal 30 ps poles (an eye of about 0.82 UI at +-25 mV)
+        # and 1.2 ns of flight, aligned over a 0..3 ns window.  Delays a UI
+        # and a half from the centre sit at the crossings of later bits and
+        # score about 0.5 there; the whole-UI shifts score about 0.  The rule
+        # must not call this ambiguous, and must centre on the eye.
+        ui, dt, tau, flight = 80e-12, 0.5e-12, 30e-12, 1.2e-9
+        n = 300
+        sent = prbs7(n)
+        t = np.arange(0.0, (n + 40) * ui, dt)
+        x = np.where(sent[np.clip((t // ui).astype(int), 0, n - 1)] > 0, 0.4, -0.4)
+        y = x.copy()
+        for _ in range(2):
+            z = np.empty_like(y)
+            z[0] = y[0]
+            a = dt / tau
+            for i in range(1, y.size):
+                z[i] = z[i - 1] + a * (y[i] - z[i - 1])
+            y = z
+        t = t + flight
+        a = find_t0(t, y, ui, sent[:288], 0.0, 0.0, 3e-9)
+        e = eye_scan(t, y, ui, sent[8:280], a.t0 + 8 * ui, 0.025)
+        self.assertGreater(e.width, 0.75)
+        self.assertLess(e.width, 0.9)
+        # The eye's centre is a phase within each UI of the alignment: mid-UI.
+        self.assertAlmostEqual(e.centre, 0.5 * ui, delta=0.05 * ui)
+        self.assertGreater(a.delay, flight)
+        self.assertLess(a.delay, flight + 2 * tau + ui / 4)
+
     def test_too_few_bits_raises(self):
         t, v = self.wave()
         with self.assertRaises(ValueError):

@@ -28,6 +28,7 @@ from typing import NamedTuple
 import numpy as np
 
 PHASE_SPAN = (-0.5, 1.5)   # phases searched, in UI, relative to each UI's nominal start
+PLATEAU = 0.05             # find_t0: delays scoring within this of the best form the eye it centres on
 
 
 class Eye(NamedTuple):
@@ -164,14 +165,23 @@ def find_t0(t, v, ui, bits, t_launch, delay_min, delay_max, step=None, min_score
     delay d on a grid of `step` (default ui/32) in [delay_min, delay_max] the
     score is the mean over k of sign(v(t_launch + d + (k + 1/2)*ui)) * (2*bits[k] - 1),
     using the bits whose sample lies inside the waveform at every delay.  The
-    delay returned is the middle of the widest run of delays at the best score,
-    so UI k of the result is centred on the eye of bit k at zero threshold.
+    delay returned is the middle of the widest run of delays that score within
+    `PLATEAU` (0.05) of the best, so UI k of the result is centred on the eye of
+    bit k at zero threshold even where a bit that sits close to zero makes the
+    exactly-best delays a narrow run at one side of that eye.
     Returns Alignment(t0 = t_launch + delay, delay, score).
+
+    A rival alignment would peak a whole number of UIs away from the one found,
+    at the centre of another bit's eye, so ambiguity is judged there: the score
+    at delay + m * ui for every m != 0 that lies inside [delay_min, delay_max].
+    (A delay about one UI away on the grid is the crossing of the next bit,
+    where every pair of equal neighbours agrees: about half the best score on
+    any healthy wide eye, so it tells nothing about ambiguity.)
 
     Raises ValueError on a garbled input, when fewer than 14 bits can be
     scored, when the best score is below `min_score` (the message says when
-    the waveform is inverted instead), and when a delay at least one UI away
-    from the best scores within 0.5 of it (ambiguous: a periodic pattern, or a
+    the waveform is inverted instead), and when a whole-UI shift of the delay
+    found scores within 0.5 of the best (ambiguous: a periodic pattern, or a
     delay range wider than the pattern's period).
     """
     who = "find_t0"
@@ -200,14 +210,20 @@ def find_t0(t, v, ui, bits, t_launch, delay_min, delay_max, step=None, min_score
                 f"{delays[int(np.argmin(score))]:.4e} s)" if -worst >= min_score else "")
         raise ValueError(f"{who}: no delay in [{dmin:.4e}, {dmax:.4e}] s carries the bits: best "
                          f"score {best:.3f} < {min_score}{hint}")
-    at = score >= best - 1e-12
+    at = score >= best - PLATEAU
     d = np.diff(np.concatenate(([0], at.astype(np.int8), [0])))
     ra, rb = np.flatnonzero(d == 1), np.flatnonzero(d == -1) - 1
     r = int(np.argmax(rb - ra))
     dbest = 0.5 * (delays[ra[r]] + delays[rb[r]])
-    far = np.abs(delays - dbest) >= ui
-    if far.any() and score[far].max() > best - 0.5:
-        k = int(np.flatnonzero(far)[np.argmax(score[far])])
-        raise ValueError(f"{who}: ambiguous: delay {delays[k]:.4e} s scores {score[k]:.3f}, close "
-                         f"to the best {best:.3f} at {dbest:.4e} s")
+    m_lo = int(np.ceil((dmin - dbest) / ui - 1e-9))
+    m_hi = int(np.floor((dmax - dbest) / ui + 1e-9))
+    shifts = [m for m in range(m_lo, m_hi + 1) if m != 0]
+    if shifts:
+        rival = dbest + ui * np.array(shifts, dtype=float)
+        tr = mids[use][None, :] + rival[:, None]
+        sr = (np.sign(np.interp(tr.ravel(), t, v).reshape(tr.shape)) * sgn[None, :]).mean(axis=1)
+        k = int(np.argmax(sr))
+        if sr[k] > best - 0.5:
+            raise ValueError(f"{who}: ambiguous: delay {rival[k]:.4e} s ({shifts[k]:+d} UI) scores "
+                             f"{sr[k]:.3f}, close to the best {best:.3f} at {dbest:.4e} s")
     return Alignment(float(t_launch + dbest), float(dbest), best)
