@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from unmurk.bits import (AlignError, PolarityError, align, compare, prbs7, sample_logic,
+from unmurk.bits import (AlignError, PolarityError, align, compare, mask_violations, prbs7, sample_logic,
                          words_to_bits)
 
 # The first 28 bits from the all-ones state, worked out by hand from the
@@ -172,6 +172,45 @@ class Align(unittest.TestCase):
         rev = (stream.reshape(40, 8)[:, ::-1].astype(int) << np.arange(8)).sum(axis=1)
         with self.assertRaises(AlignError):
             compare(self.sent, words_to_bits(rev), 24)
+
+
+class MaskViolations(unittest.TestCase):
+    def setUp(self):
+        rng = np.random.default_rng(7)
+        self.d = rng.integers(0, 2, size=(20, 8)).astype(np.uint8)
+        self.e = self.d[:, 0::2].copy()            # error decisions equal to the even data bits
+
+    def test_none_when_equal(self):
+        self.assertEqual(mask_violations(self.d, self.e), (0, 80))
+
+    def test_known_count_and_both_slicers_in_both_orders(self):
+        a, b = self.e.copy(), self.e.copy()
+        for w, k in ((0, 0), (3, 2), (7, 3)):
+            a[w, k] ^= 1
+        for w, k in ((1, 1), (2, 0), (9, 3), (10, 2), (19, 0), (19, 1), (19, 3)):
+            b[w, k] ^= 1
+        self.assertEqual(mask_violations(self.d, a)[0], 3)
+        self.assertEqual(mask_violations(self.d, b)[0], 7)
+
+    def test_odd_bits_take_no_part(self):
+        d = self.d.copy()
+        d[:, 1::2] ^= 1                              # every odd bit flipped
+        self.assertEqual(mask_violations(d, self.e)[0], 0)
+
+    def test_pairing_with_the_odd_bit_is_caught(self):
+        # Error decisions that copy the odd bits d1, d3, d5, d7 differ from the
+        # even ones wherever the two differ.
+        wrong = self.d[:, 1::2]
+        expect = int(np.sum(self.d[:, 1::2] != self.d[:, 0::2]))
+        self.assertGreater(expect, 10)
+        self.assertEqual(mask_violations(self.d, wrong)[0], expect)
+
+    def test_garbled_input_raises(self):
+        for d, e in ((self.d[:, :7], self.e), (self.d, self.e[:, :3]), (self.d[:5], self.e),
+                     (self.d[:0], self.e[:0]), (self.d * 2, self.e),
+                     (self.d.astype(float) * np.nan, self.e)):
+            with self.assertRaises(ValueError):
+                mask_violations(d, e)
 
 
 class SampleLogic(unittest.TestCase):

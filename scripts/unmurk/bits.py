@@ -232,3 +232,29 @@ def sample_logic(t, v, times, vdd, low=0.3, high=0.7):
         raise ValueError(f"sample_logic: sample {k} at {times[k]:.4e} s is {s[k]:.3f} V, between "
                          f"{low:.0%} and {high:.0%} of vdd={vdd} V: not a valid logic level")
     return (s > high * vdd).astype(np.uint8)
+
+
+def mask_violations(d_words, e_words):
+    """Mask violations of one error slicer over captured words: (count, decisions).
+
+    `d_words` is an (n, 8) array of 0/1, columns d0..d7 of each captured word;
+    `e_words` an (n, 4) array of 0/1, columns e0..e3 of the same words, where
+    e_k is the error slicer's decision of the even bit d_{2k} ("Unmurk:
+    interfaces between the blocks", section "Deserialised word").  A violation
+    is an error decision that differs from the data decision of the same bit,
+    as the logic's eom_count counts it; the odd bits d1, d3, d5, d7 are not
+    seen by the error slicers and take no part.  Returns the number of
+    violations and the number of decisions compared (4 a word).
+    """
+    d = np.asarray(d_words)
+    e = np.asarray(e_words)
+    if d.ndim != 2 or d.shape[1] != 8:
+        raise ValueError(f"mask_violations: d_words must be (n, 8), got {d.shape}")
+    if e.ndim != 2 or e.shape[1] != 4:
+        raise ValueError(f"mask_violations: e_words must be (n, 4), got {e.shape}")
+    if d.shape[0] != e.shape[0] or d.shape[0] == 0:
+        raise ValueError(f"mask_violations: need the same number (>= 1) of data and error words, "
+                         f"got {d.shape[0]} and {e.shape[0]}")
+    db = _as_bits(d.reshape(-1), "mask_violations").reshape(d.shape)
+    eb = _as_bits(e.reshape(-1), "mask_violations").reshape(e.shape)
+    return int(np.sum(eb != db[:, 0::2])), int(eb.size)
