@@ -22,3 +22,20 @@ significant digits by default, so two time points less than about 1e-16 s
 apart in a run of tens of ns can print as equal; the measurements refuse a
 time axis that is not strictly increasing.  `set numdgt=14` in the deck's
 control block writes 15 digits (checked on a scratch RC deck).
+
+**A healthy short channel called ambiguous.** Over the 8 dB channel (codes
+4, 1; 288 bits compared without an error, an eye of about 0.92 UI at
++-25 mV) the alignment stopped with "ambiguous: delay 1.325e-09 s scores
+0.505, close to the best 1.000".  Cause: the rule compared the best score
+with every delay at least one UI from it, and a delay about one and a half
+UI away samples the crossings of later bits, where every pair of equal
+neighbours still agrees: about half the best score on any wide eye, which
+tells nothing about a rival alignment.  A second slip sat beside it: the
+delay taken was the middle of the exactly-best run, and one bit close to zero
+can make that run a narrow strip at one side of the eye, 0.4 UI off its
+centre.  Fix: a rival alignment is judged only at whole-UI shifts of the delay
+found (the centres of other bits' eyes), and the delay is the middle of the
+widest run scoring within 0.05 of the best.  The lane's alignment window is no
+longer a fixed 0..3 ns (a 21 dB trace's 3.1 ns of flight fell outside it): it
+is the adapted code's own cursor, +-3 UI.  Caught by the tests of a bit near
+zero and of a wide eye after a long flight in tests/test_eye.py.
