@@ -1,0 +1,233 @@
+"""The lane trains itself: the block runs, the model and the real logic, as the benches call them.
+
+Both benches `model` and `lane` start here, at their corner and in their own
+run folder:
+
+1. `block_params`: the project's blocks run in ngspice at this corner
+   (scripts/unmurk/modelparams.py) and write the model's parameter file,
+   `model_params.txt`, into the run folder;
+2. `build`: Verilator compiles the real-number models (model/) around the
+   real logic (rtl/) once;
+3. `train`: from reset, the logic calibrates the four slicers and adapts the
+   CTLE on the model of one channel, and locks to PRBS7 (scripts/unmurk/rnm.py);
+4. `sweep_widths`: every (boost, peak-width) code in the model, noise off, at
+   the same phase rule (the data clock on the cursor of each code's pulse
+   response), measured by the project's one eye measurement
+   (scripts/unmurk/eye.py, eye_scan at the +-25 mV mask);
+5. `margins_1e12`: the 1e-12 estimates of the adapted code, from its
+   noise-free eye and the model's stated noise and jitter.
+
+The gap of a channel (the specification's adaptation rows) is the sweep's best
+eye width less the adapted code's, both from the same sweep.  A training run
+that ends without lock has adapted nothing: its code's eye width is taken as
+0 UI, so its gap is the sweep's best width.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from . import eye as eyelib
+
+UI = 80e-12
+MASK_V = 0.025              # the specification's +-25 mV eye mask
+Q_1E12 = 7.034              # the Gaussian tail at 1e-12: Q with 0.5 erfc(Q / sqrt 2) = 1e-12
+CHANNELS = (8, 12, 16)
+STATUS_LOCKED = 4
+
+
+def block_params(folder, corner, provenance):
+    """The model's parameter file from this corner's block runs; its path and the runs' summary."""
+    from . import modelparams
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = modelparams.write(folder, corner=corner, provenance=provenance)
+    return out
+
+
+def code_width(entry, mask=MASK_V):
+    """Eye width (UI) of one code's noise-free sweep waveform at the mask.
+
+    `entry` is (t, y, bits, t_first_bit, cursor_s): the bits' eyes are centred
+    a cursor after each bit's launch, so the nominal UI of bit k starts half a
+    UI before that; eye_scan searches every phase around it.
+    """
+    t, y, bits, t_first, cursor = entry
+    t0 = t_first + cursor - 0.5 * UI
+    return eyelib.eye_scan(t, y, UI, bits, t0, mask)
+
+
+def sweep_widths(sweep, mask=MASK_V):
+    """{code: Eye} over every code of a sweep."""
+    return {code: code_width(entry, mask) for code, entry in sweep.items()}
+
+
+def best_code(widths):
+    """The sweep's widest code: (code, width); a tie goes to the lower boost, then peak width."""
+    top = max(e.width for e in widths.values())
+    code = min(c for c, e in widths.items() if e.width >= top - 1e-9)
+    return code, widths[code].width
+
+
+def adapt_gap(widths, trained):
+    """(gap in UI, adapted width, best code, best width) of one channel."""
+    code, best = best_code(widths)
+    if trained["status"] != STATUS_LOCKED:
+        adapted = 0.0
+    else:
+        adapted = widths[(trained["boost"], trained["pw"])].width
+    return best - adapted, adapted, code, best
+
+
+def margins_1e12(entry, sigma_v, sigma_t, q=Q_1E12):
+    """The 1e-12 estimates of one code from its noise-free eye: (width in UI, height in V).
+
+    Dual-tail estimate with Gaussian tails: the horizontal margin is the eye's
+    width at a mask of q x sigma_v (where the noise alone errs at 1e-12) less
+    2 q x sigma_t of clock jitter; the vertical margin is the inner eye height
+    at the data clock (the cursor), the worst over the jitter's +-q x sigma_t
+    about it, less 2 q x sigma_v.  Either is negative where the estimate errs
+    more often than 1e-12.
+    """
+    t, y, bits, t_first, cursor = entry
+    if not (np.isfinite(sigma_v) and sigma_v >= 0 and np.isfinite(sigma_t) and sigma_t >= 0):
+        raise ValueError(f"margins_1e12: noise and jitter must be finite and >= 0 "
+                         f"(got {sigma_v}, {sigma_t})")
+    b = np.asarray(bits)
+    t0 = t_first + cursor - 0.5 * UI
+    e = eyelib.eye_scan(t, y, UI, b, t0, q * sigma_v)
+    width = e.width - 2 * q * sigma_t / UI
+    centres = t_first + cursor + np.arange(b.size) * UI
+    worst = np.inf
+    for dtj in (-q * sigma_t, 0.0, q * sigma_t):
+        s = np.interp(centres + dtj, t, y)
+        ones, zeros = s[b == 1], s[b == 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise ValueError("margins_1e12: the bits need both ones and zeros")
+        worst = min(worst, float(ones.min() - zeros.max()))
+    height = worst - 2 * q * sigma_v
+    return float(width), float(height)
+
+
+# The records of the model's parameter file, in order ("Unmurk: interfaces between the blocks",
+# section "Model parameters"): key, kind.  "n" is one number, "arr" a count and its values,
+# "tok" one token, "ctle_h" 128 records of boost, peak width and L values, "end" nothing.
+PARAM_RECORDS = [
+    ("unmurk_model_params", "n"), ("provenance", "tok"), ("ui_s", "n"), ("dt_s", "n"),
+    ("tx_swing_v", "n"), ("tx_edge_s", "n"),
+    ("ch8_delay_s", "n"), ("ch8_taps", "arr"), ("ch12_delay_s", "n"), ("ch12_taps", "arr"),
+    ("ch16_delay_s", "n"), ("ch16_taps", "arr"),
+    ("ctle_delay_s", "n"), ("ctle_taps", "n"), ("ctle_h", "ctle_h"),
+    ("ctle_comp_in_v", "arr"), ("ctle_comp_out_v", "arr"), ("ctle_noise_v", "fixed128"),
+    ("sl_trim_trip_v", "fixed63"), ("sl_thr_trip_v", "fixed127"), ("sl_sens_v", "n"),
+    ("sl_clk_q_s", "n"), ("thr_step_v", "n"), ("sl_offset_v", "fixed4"), ("clk_rj_s", "n"),
+    ("noise_seed", "n"), ("end", "end"),
+]
+
+
+def read_params(path):
+    """The model's parameter file as a dict (arrays as numpy arrays, ctle_h as {(b, pw): taps}).
+
+    The same rules as the model's own reader: records in order, every count as
+    stated, every value a finite number; anything else raises ValueError naming
+    the file and the key.
+    """
+    path = Path(path)
+    try:
+        tok = path.read_text().split()
+    except OSError as e:
+        raise ValueError(f"model parameters {path}: can't be read ({e})") from None
+    pos = 0
+    out = {}
+
+    def take(key):
+        nonlocal pos
+        if pos >= len(tok):
+            raise ValueError(f"model parameters {path}: ends early, in {key}")
+        pos += 1
+        return tok[pos - 1]
+
+    def num(key):
+        s = take(key)
+        try:
+            x = float(s)
+        except ValueError:
+            raise ValueError(f"model parameters {path}: {key}: {s!r} is not a number") from None
+        if not np.isfinite(x):
+            raise ValueError(f"model parameters {path}: {key}: {s!r} is not finite")
+        return x
+
+    def count(key, expect=None):
+        x = num(key)
+        if x != int(x) or x < 1 or (expect is not None and int(x) != expect):
+            raise ValueError(f"model parameters {path}: {key}: count {x:g}"
+                             + (f", expected {expect}" if expect is not None else ""))
+        return int(x)
+
+    for key, kind in PARAM_RECORDS:
+        k = take(key)
+        if k != key:
+            raise ValueError(f"model parameters {path}: expected key {key}, found {k!r}")
+        if kind == "n":
+            out[key] = num(key)
+        elif kind == "tok":
+            out[key] = take(key)
+        elif kind == "arr":
+            n = count(key)
+            out[key] = np.array([num(key) for _ in range(n)])
+        elif kind.startswith("fixed"):
+            n = count(key, int(kind[5:]))
+            out[key] = np.array([num(key) for _ in range(n)])
+        elif kind == "ctle_h":
+            n_taps = out["ctle_taps"]
+            if n_taps != int(n_taps) or n_taps < 1:
+                raise ValueError(f"model parameters {path}: ctle_taps: {n_taps:g} is not a count")
+            count(key, 128)
+            h = {}
+            for b in range(16):
+                for pw in range(8):
+                    got = (num(key), num(key))
+                    if got != (b, pw):
+                        raise ValueError(f"model parameters {path}: ctle_h: record ({got[0]:g}, "
+                                         f"{got[1]:g}) where ({b}, {pw}) was due")
+                    h[(b, pw)] = np.array([num(key) for _ in range(int(n_taps))])
+            out[key] = h
+        elif kind == "end":
+            pass
+    return out
+
+
+def pulse(p, ch, code):
+    """The linear pulse at the CTLE output for one transmitted bit of 1 V, from the parameters.
+
+    The bit rises linearly over tx_edge_s from its launch at t = 0, holds to one
+    UI and falls over tx_edge_s, on the dt grid; it goes through the channel's
+    taps and the code's CTLE taps (no compression).  Returns (t, y) with the
+    bulk delays added back, so t is from the bit's launch.
+    """
+    dt, ui, edge = p["dt_s"], p["ui_s"], p["tx_edge_s"]
+    n = int(round((ui + edge) / dt)) + 2
+    tt = np.arange(n) * dt
+    x = np.clip(np.minimum(tt / edge, (ui + edge - tt) / edge), 0.0, 1.0)
+    y = np.convolve(np.convolve(x, p[f"ch{ch}_taps"]), p["ctle_h"][tuple(code)])
+    t = np.arange(y.size) * dt + p[f"ch{ch}_delay_s"] + p["ctle_delay_s"]
+    return t, y
+
+
+def rule_code(p, ch):
+    """The first lane's bench rule on the model's own responses (the cross-check, never the pick).
+
+    The code whose pulse has the largest peak-distortion eye (lanepick.pulse_eye);
+    among openings within 1e-4 of the best (for a 1 V bit), the lower boost, then
+    the lower peak width.  Returns (code, opening).
+    """
+    from .lanepick import pulse_eye
+    if abs(p["ui_s"] - UI) > 1e-15:
+        raise ValueError(f"rule_code: the pulse-eye rule is written for a UI of {UI} s")
+    scored = []
+    for b in range(16):
+        for pw in range(8):
+            t, y = pulse(p, ch, (b, pw))
+            scored.append((pulse_eye(t, y)[0], (b, pw)))
+    top = max(s[0] for s in scored)
+    opening, code = min(((o, c) for o, c in scored if o >= top - 1e-4), key=lambda s: s[1])
+    return code, float(opening)
