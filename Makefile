@@ -5,7 +5,9 @@ CONFIG := signoff/unmurk.toml
 CORNER ?= tt
 LANE_DIR ?= build/lane/tt
 
-.PHONY: help test lane channel ctle budget plots signoff lane-corners clean
+RTL_SV := $(wildcard rtl/*.sv)
+
+.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model
 
 help:
 	@echo "Unmurk receive slice: targets"
@@ -16,6 +18,11 @@ help:
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
 	@echo "  make plots         regenerate the PNG plots in plots/ (the eye from the lane run in LANE_DIR)"
+	@echo "  make lint          Verilator lint of the logic (rtl/)"
+	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
+	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
+	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
+	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
 
 test:
@@ -47,6 +54,24 @@ signoff:
 	  case $$c in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$c || exit 1; \
 	done
+
+lint:
+	verilator --lint-only -Wall --top-module unmurk_ctrl $(RTL_SV)
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
+	@grep -E '^ +[0-9]+ +cells$$' build/synth/stat.txt
+	@grep 'Longest topological path' build/synth/ltp.txt
+
+reset:
+	$(PYTHON) benches/reset.py
+
+logic:
+	$(PYTHON) benches/logic.py
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,0 +1,315 @@
+// regs: the control and status registers of unmurk_ctrl on an APB-style port
+// (register map of the interfaces document, section "The logic:
+// unmurk_ctrl").
+//
+// Protocol (clk_i): a setup phase (psel_i = 1, penable_i = 0) names the
+// address and direction; the access phase (psel_i = 1, penable_i = 1)
+// follows it and ends in the same cycle, since pready_o is 1 in every access
+// phase (no wait states).  At the setup phase the read data of paddr_i and the
+// error flag of the access are registered (rdata_q, err_q), so that prdata_o
+// comes from a register and holds the read data through the access phase
+// (and after it, until the next setup phase).  pslverr_o = 1 in the access
+// phase of a write to a read-only or unknown address, or a read of an unknown
+// one; such a write changes nothing.  A good write takes effect at the clock
+// edge that ends its access phase.
+//
+// Known addresses are the word-aligned ones of the map (0x00..0x40); any
+// other address (past 0x40 or with paddr_i[1:0] != 0) is unknown.  Bits of a
+// RW register outside its fields are not stored and read 0.
+//
+// Pulses: CTRL.start and CTRL.clear_errors are not stored: a write of 1 gives
+// a one-cycle pulse (start_o, clear_errors_o) in the cycle after the access
+// phase; both read 0.
+//
+// Timing (1.28 ns): the read multiplexer (17 words of 32 bits, an 8-bit
+// address decode) ends in a register; a write is an address decode and an
+// enable.
+// No parameters: the map is the interfaces document's.
+`default_nettype none
+
+module regs (
+  input  wire logic        clk_i,           // core clock
+  input  wire logic        rst_ni,          // active-low asynchronous reset
+  // APB-style port
+  input  wire logic        psel_i,
+  input  wire logic        penable_i,
+  input  wire logic        pwrite_i,
+  input  wire logic [7:0]  paddr_i,
+  input  wire logic [31:0] pwdata_i,
+  output logic      [31:0] prdata_o,
+  output logic             pready_o,
+  output logic             pslverr_o,
+  // CTRL
+  output logic             start_o,         // start written 1 (pulse)
+  output logic             auto_start_o,
+  output logic             force_ctle_o,
+  output logic             force_trim_o,
+  output logic             force_mask_o,
+  output logic             skip_cal_o,
+  output logic             skip_adapt_o,
+  output logic             clear_errors_o,  // clear_errors written 1 (pulse)
+  // FORCE_CTLE, FORCE_TRIM, FORCE_MASK
+  output logic      [3:0]  f_boost_o,
+  output logic      [2:0]  f_pw_o,
+  output logic      [23:0] f_trims_o,       // {eb, ea, do, de}, 6 bits each
+  output logic      [5:0]  f_v_o,
+  output logic      [5:0]  f_h_o,
+  // EOM_BITS, MASK_CFG, CAL_CFG, time-outs
+  output logic      [15:0] eom_bits_o,
+  output logic      [5:0]  cfg_v_o,
+  output logic      [5:0]  cfg_h0_o,
+  output logic      [7:0]  cfg_thr_o,
+  output logic      [15:0] cal_ndec_o,
+  output logic      [15:0] cal_settle_o,
+  output logic      [31:0] tmo_cal_o,
+  output logic      [31:0] tmo_adapt_o,
+  output logic      [31:0] tmo_lock_o,
+  // read-only values
+  input  wire logic [2:0]  state_i,
+  input  wire logic [3:0]  status_i,
+  input  wire logic        lock_i,
+  input  wire logic        done_i,
+  input  wire logic [3:0]  flags_i,         // trim out of range: de, do, ea, eb
+  input  wire logic [3:0]  boost_i,         // driven codes
+  input  wire logic [2:0]  pw_i,
+  input  wire logic [5:0]  mask_h_i,        // the mask the sequencer drives to mask_ctrl
+  input  wire logic [5:0]  mask_v_i,        // (mask_ctrl zeroes it during calibration)
+  input  wire logic [23:0] trims_i,         // driven trims {eb, ea, do, de}
+  input  wire logic [31:0] prbs_err_i,
+  input  wire logic [31:0] eom_count_i,
+  input  wire logic [31:0] train_cycles_i
+);
+
+  // ------------------------------------------------ the map
+  localparam logic [7:0] AddrCtrl      = 8'h00;
+  localparam logic [7:0] AddrStatus    = 8'h04;
+  localparam logic [7:0] AddrCodes     = 8'h08;
+  localparam logic [7:0] AddrTrims     = 8'h0C;
+  localparam logic [7:0] AddrFCtle     = 8'h10;
+  localparam logic [7:0] AddrFTrim     = 8'h14;
+  localparam logic [7:0] AddrFMask     = 8'h18;
+  localparam logic [7:0] AddrEomBits   = 8'h1C;
+  localparam logic [7:0] AddrMaskCfg   = 8'h20;
+  localparam logic [7:0] AddrCalCfg    = 8'h24;
+  localparam logic [7:0] AddrTmoCal    = 8'h28;
+  localparam logic [7:0] AddrTmoAdapt  = 8'h2C;
+  localparam logic [7:0] AddrTmoLock   = 8'h30;
+  localparam logic [7:0] AddrPrbsErr   = 8'h34;
+  localparam logic [7:0] AddrEomCount  = 8'h38;
+  localparam logic [7:0] AddrTrainCyc  = 8'h3C;
+  localparam logic [7:0] AddrId        = 8'h40;
+
+  localparam logic [31:0] IdValue      = 32'h554D_0001;
+
+  // Reset values of the RW fields.
+  localparam logic [15:0] EomBitsReset   = 16'd256;
+  localparam logic [5:0]  MaskVReset     = 6'd11;
+  localparam logic [5:0]  MaskH0Reset    = 6'd32;
+  localparam logic [7:0]  MaskThrReset   = 8'd20;
+  localparam logic [15:0] CalNdecReset   = 16'd64;
+  localparam logic [15:0] CalSettleReset = 16'd16;
+  localparam logic [31:0] TmoCalReset    = 32'd65536;
+  localparam logic [31:0] TmoAdaptReset  = 32'd4194304;
+  localparam logic [31:0] TmoLockReset   = 32'd4096;
+
+  // ------------------------------------------------ registers
+  logic        auto_start_q, force_ctle_q, force_trim_q, force_mask_q;
+  logic        skip_cal_q, skip_adapt_q;
+  logic        start_q, clear_q;
+  logic [3:0]  f_boost_q;
+  logic [2:0]  f_pw_q;
+  logic [23:0] f_trims_q;
+  logic [5:0]  f_v_q, f_h_q;
+  logic [15:0] eom_bits_q;
+  logic [5:0]  cfg_v_q, cfg_h0_q;
+  logic [7:0]  cfg_thr_q;
+  logic [15:0] cal_ndec_q, cal_settle_q;
+  logic [31:0] tmo_cal_q, tmo_adapt_q, tmo_lock_q;
+  logic [31:0] rdata_q;
+  logic        err_q;
+
+  // ------------------------------------------------ decode
+  logic setup, access;
+  assign setup  = psel_i && !penable_i;
+  assign access = psel_i &&  penable_i;
+
+  logic known, writable;   // of paddr_i
+  always_comb begin : p_decode
+    known    = 1'b0;
+    writable = 1'b0;
+    unique case (paddr_i)
+      AddrCtrl, AddrFCtle, AddrFTrim, AddrFMask, AddrEomBits, AddrMaskCfg, AddrCalCfg,
+      AddrTmoCal, AddrTmoAdapt, AddrTmoLock: begin
+        known    = 1'b1;
+        writable = 1'b1;
+      end
+      AddrStatus, AddrCodes, AddrTrims, AddrPrbsErr, AddrEomCount, AddrTrainCyc, AddrId: begin
+        known = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  // The value read at paddr_i (0 for an unknown address).
+  logic [31:0] rmux;
+  always_comb begin : p_read
+    rmux = '0;
+    unique case (paddr_i)
+      AddrCtrl:     rmux = {24'd0, 1'b0, skip_adapt_q, skip_cal_q, force_mask_q, force_trim_q,
+                            force_ctle_q, auto_start_q, 1'b0};
+      AddrStatus:   rmux = {18'd0, flags_i, done_i, lock_i, status_i, 1'b0, state_i};
+      AddrCodes:    rmux = {10'd0, mask_v_i, 2'd0, mask_h_i, 1'b0, pw_i, boost_i};
+      AddrTrims:    rmux = {2'd0, trims_i[23:18], 2'd0, trims_i[17:12], 2'd0, trims_i[11:6],
+                            2'd0, trims_i[5:0]};
+      AddrFCtle:    rmux = {25'd0, f_pw_q, f_boost_q};
+      AddrFTrim:    rmux = {2'd0, f_trims_q[23:18], 2'd0, f_trims_q[17:12], 2'd0, f_trims_q[11:6],
+                            2'd0, f_trims_q[5:0]};
+      AddrFMask:    rmux = {18'd0, f_h_q, 2'd0, f_v_q};
+      AddrEomBits:  rmux = {16'd0, eom_bits_q};
+      AddrMaskCfg:  rmux = {8'd0, cfg_thr_q, 2'd0, cfg_h0_q, 2'd0, cfg_v_q};
+      AddrCalCfg:   rmux = {cal_settle_q, cal_ndec_q};
+      AddrTmoCal:   rmux = tmo_cal_q;
+      AddrTmoAdapt: rmux = tmo_adapt_q;
+      AddrTmoLock:  rmux = tmo_lock_q;
+      AddrPrbsErr:  rmux = prbs_err_i;
+      AddrEomCount: rmux = eom_count_i;
+      AddrTrainCyc: rmux = train_cycles_i;
+      AddrId:       rmux = IdValue;
+      default:      rmux = '0;
+    endcase
+  end
+
+  // A write that takes effect: the access phase of a write to a RW address.
+  logic wr;
+  assign wr = access && pwrite_i && writable;
+
+  // ------------------------------------------------ state
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_regs
+    if (!rst_ni) begin
+      auto_start_q <= 1'b1;
+      force_ctle_q <= 1'b0;
+      force_trim_q <= 1'b0;
+      force_mask_q <= 1'b0;
+      skip_cal_q   <= 1'b0;
+      skip_adapt_q <= 1'b0;
+      start_q      <= 1'b0;
+      clear_q      <= 1'b0;
+      f_boost_q    <= '0;
+      f_pw_q       <= '0;
+      f_trims_q    <= '0;
+      f_v_q        <= '0;
+      f_h_q        <= '0;
+      eom_bits_q   <= EomBitsReset;
+      cfg_v_q      <= MaskVReset;
+      cfg_h0_q     <= MaskH0Reset;
+      cfg_thr_q    <= MaskThrReset;
+      cal_ndec_q   <= CalNdecReset;
+      cal_settle_q <= CalSettleReset;
+      tmo_cal_q    <= TmoCalReset;
+      tmo_adapt_q  <= TmoAdaptReset;
+      tmo_lock_q   <= TmoLockReset;
+      rdata_q      <= '0;
+      err_q        <= 1'b0;
+    end else begin
+      start_q <= 1'b0;
+      clear_q <= 1'b0;
+      if (setup) begin
+        rdata_q <= rmux;
+        err_q   <= pwrite_i ? !writable : !known;
+      end
+      if (wr) begin
+        unique case (paddr_i)
+          AddrCtrl: begin
+            start_q      <= pwdata_i[0];
+            auto_start_q <= pwdata_i[1];
+            force_ctle_q <= pwdata_i[2];
+            force_trim_q <= pwdata_i[3];
+            force_mask_q <= pwdata_i[4];
+            skip_cal_q   <= pwdata_i[5];
+            skip_adapt_q <= pwdata_i[6];
+            clear_q      <= pwdata_i[7];
+          end
+          AddrFCtle: begin
+            f_boost_q <= pwdata_i[3:0];
+            f_pw_q    <= pwdata_i[6:4];
+          end
+          AddrFTrim:    f_trims_q <= {pwdata_i[29:24], pwdata_i[21:16], pwdata_i[13:8],
+                                      pwdata_i[5:0]};
+          AddrFMask: begin
+            f_v_q <= pwdata_i[5:0];
+            f_h_q <= pwdata_i[13:8];
+          end
+          AddrEomBits:  eom_bits_q <= pwdata_i[15:0];
+          AddrMaskCfg: begin
+            cfg_v_q   <= pwdata_i[5:0];
+            cfg_h0_q  <= pwdata_i[13:8];
+            cfg_thr_q <= pwdata_i[23:16];
+          end
+          AddrCalCfg: begin
+            cal_ndec_q   <= pwdata_i[15:0];
+            cal_settle_q <= pwdata_i[31:16];
+          end
+          AddrTmoCal:   tmo_cal_q   <= pwdata_i;
+          AddrTmoAdapt: tmo_adapt_q <= pwdata_i;
+          AddrTmoLock:  tmo_lock_q  <= pwdata_i;
+          default: ;   // not writable: wr is 0
+        endcase
+      end
+    end
+  end
+
+  // ------------------------------------------------ outputs
+  assign prdata_o  = rdata_q;
+  assign pready_o  = 1'b1;
+  assign pslverr_o = access && err_q;
+
+  assign start_o        = start_q;
+  assign auto_start_o   = auto_start_q;
+  assign force_ctle_o   = force_ctle_q;
+  assign force_trim_o   = force_trim_q;
+  assign force_mask_o   = force_mask_q;
+  assign skip_cal_o     = skip_cal_q;
+  assign skip_adapt_o   = skip_adapt_q;
+  assign clear_errors_o = clear_q;
+  assign f_boost_o      = f_boost_q;
+  assign f_pw_o         = f_pw_q;
+  assign f_trims_o      = f_trims_q;
+  assign f_v_o          = f_v_q;
+  assign f_h_o          = f_h_q;
+  assign eom_bits_o     = eom_bits_q;
+  assign cfg_v_o        = cfg_v_q;
+  assign cfg_h0_o       = cfg_h0_q;
+  assign cfg_thr_o      = cfg_thr_q;
+  assign cal_ndec_o     = cal_ndec_q;
+  assign cal_settle_o   = cal_settle_q;
+  assign tmo_cal_o      = tmo_cal_q;
+  assign tmo_adapt_o    = tmo_adapt_q;
+  assign tmo_lock_o     = tmo_lock_q;
+
+`ifndef SYNTHESIS
+  // An access phase follows a setup phase of the same address and direction
+  // (the APB rule that err_q and rdata_q rely on).
+  logic       setup_q;
+  logic [7:0] setup_addr_q;
+  logic       setup_wr_q;
+  always @(posedge clk_i or negedge rst_ni) begin : p_check
+    if (!rst_ni) begin
+      setup_q      <= 1'b0;
+      setup_addr_q <= '0;
+      setup_wr_q   <= 1'b0;
+    end else begin
+      if (access) begin
+        AccessAfterSetup: assert (setup_q && setup_addr_q == paddr_i && setup_wr_q == pwrite_i)
+          else $error("regs: access phase at 0x%02h without a setup phase of the same access",
+                      paddr_i);
+      end
+      setup_q      <= setup;
+      setup_addr_q <= paddr_i;
+      setup_wr_q   <= pwrite_i;
+    end
+  end
+`endif
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,369 @@
+// sequencer: reset -> calibration -> adaptation -> lock -> mission, each
+// phase with its own time-out, and the codes that the logic drives.
+//
+// States (state_o) and status codes (status_o), as in the interfaces
+// document:
+//   0 Reset   idle; status 0.  Left by a start: CTRL.start, or the first cycle
+//             after reset when CTRL.auto_start is 1 (its reset value).
+//   1 Cal     offset_cal runs, cal_o = 1; status 1.  Ends when it is done:
+//             a trim out of range -> Failed, status 9; else -> Adapt.
+//             More than TIMEOUT_CAL cycles -> Failed, status 8.
+//   2 Adapt   adapt_search runs; status 2.  Done -> Lock; more than
+//             TIMEOUT_ADAPT cycles -> Failed, status 10.
+//   3 Lock    mission mode, the mask at its last size with err_a early and
+//             err_b late, waiting for the PRBS7 lock; status 3.  Locked ->
+//             Mission; more than TIMEOUT_LOCK cycles -> Failed, status 11.
+//   4 Mission locked; status 4, done_o = 1; the PRBS7 errors are counted and
+//             the eye-opening monitor counts window 0 again and again
+//             (eom_count_o).  A loss of lock returns to Lock with a fresh
+//             time-out.
+//   5 Failed  status 8..11, done_o = 1; the codes hold.
+// skip_cal leaves Cal out (the trims hold), skip_adapt leaves Adapt out (the
+// CTLE codes and H hold).  A start from any state clears the PRBS7 error
+// counter and TRAIN_CYCLES and starts again; so does nothing else.
+// TRAIN_CYCLES counts the core cycles from the start to the first entry into
+// Mission (or Failed), saturating.
+//
+// Codes at the outputs (registered): boost, peak width from adapt_search or,
+// with force_ctle, from FORCE_CTLE; the trims from offset_cal or, with
+// force_trim, FORCE_TRIM; the mask (V, H, window, zero) from the state
+// (Cal: zero; Adapt: MASK_CFG V, adapt_search's H and window; otherwise
+// MASK_CFG V, adapt_search's H, window 0) or, with force_mask, V and H from
+// FORCE_MASK with the state's window and no zeroing.  A forced code is
+// driven in every state, calibration and adaptation included.
+//
+// Time-outs: a down-counter loaded with the phase's limit on entry; the
+// phase fails in the cycle it is found at zero with the phase not done, that
+// is after limit + 1 cycles.  The counter's decrement and its zero test are of
+// the register itself, not chained.
+//
+// Timing: clk_i (1.28 ns); the widest paths are the 32-bit decrement and the
+// 32-bit saturating increment of TRAIN_CYCLES.
+// Parameters and the reason for the default:
+//   SUM_W = 18: adapt_search's count width (eom_count's 16 + 2).
+`default_nettype none
+
+module sequencer #(
+  parameter int unsigned SUM_W = 18   // width of a mask violation count (6..32)
+) (
+  input  wire logic             clk_i,           // core clock
+  input  wire logic             rst_ni,          // active-low asynchronous reset
+  // control (regs)
+  input  wire logic             start_i,         // CTRL.start written 1 (pulse)
+  input  wire logic             auto_start_i,    // CTRL.auto_start
+  input  wire logic             force_ctle_i,
+  input  wire logic             force_trim_i,
+  input  wire logic             force_mask_i,
+  input  wire logic             skip_cal_i,
+  input  wire logic             skip_adapt_i,
+  input  wire logic [3:0]       f_boost_i,       // FORCE_CTLE
+  input  wire logic [2:0]       f_pw_i,
+  input  wire logic [23:0]      f_trims_i,       // FORCE_TRIM: {eb, ea, do, de}, 6 bits each
+  input  wire logic [5:0]       f_v_i,           // FORCE_MASK
+  input  wire logic [5:0]       f_h_i,
+  input  wire logic [5:0]       cfg_v_i,         // MASK_CFG V
+  input  wire logic [31:0]      tmo_cal_i,
+  input  wire logic [31:0]      tmo_adapt_i,
+  input  wire logic [31:0]      tmo_lock_i,
+  // offset_cal
+  output logic                  cal_start_o,
+  output logic                  cal_abort_o,
+  input  wire logic             cal_done_i,
+  input  wire logic [3:0]       cal_flags_i,
+  input  wire logic [23:0]      cal_trims_i,     // {eb, ea, do, de}
+  // adapt_search
+  output logic                  ad_start_o,
+  output logic                  ad_abort_o,
+  input  wire logic             ad_done_i,
+  input  wire logic             ad_meas_done_i,
+  input  wire logic [SUM_W-1:0] ad_count_i,
+  input  wire logic [3:0]       ad_boost_i,
+  input  wire logic [2:0]       ad_pw_i,
+  input  wire logic [5:0]       ad_h_i,
+  input  wire logic             ad_win_i,
+  // eom_count (the mission-mode monitor)
+  output logic                  mon_start_o,
+  input  wire logic             eom_busy_i,
+  input  wire logic             eom_done_i,
+  input  wire logic [SUM_W-3:0] eom_a_i,
+  input  wire logic [SUM_W-3:0] eom_b_i,
+  // prbs7_check
+  input  wire logic             lock_i,
+  output logic                  prbs_count_o,    // count PRBS7 errors
+  output logic                  prbs_clear_o,    // clear the PRBS7 error count
+  // outputs of the logic
+  output logic      [3:0]       boost_o,
+  output logic      [2:0]       pw_o,
+  output logic      [23:0]      trims_o,         // {eb, ea, do, de}
+  output logic      [5:0]       mask_v_o,
+  output logic      [5:0]       mask_h_o,
+  output logic                  mask_win_o,
+  output logic                  mask_zero_o,
+  output logic                  cal_o,
+  output logic      [2:0]       state_o,
+  output logic      [3:0]       status_o,
+  output logic                  done_o,
+  output logic      [3:0]       flags_o,         // trims out of range of the last calibration
+  output logic      [31:0]      eom_count_o,     // the last mask violation count
+  output logic      [31:0]      train_cycles_o
+);
+
+  typedef enum logic [2:0] {
+    Reset   = 3'd0,
+    Cal     = 3'd1,
+    Adapt   = 3'd2,
+    Lock    = 3'd3,
+    Mission = 3'd4,
+    Failed  = 3'd5
+  } state_e;
+
+  localparam logic [3:0] StIdle       = 4'd0;
+  localparam logic [3:0] StCal        = 4'd1;
+  localparam logic [3:0] StAdapt      = 4'd2;
+  localparam logic [3:0] StLock       = 4'd3;
+  localparam logic [3:0] StLocked     = 4'd4;
+  localparam logic [3:0] StCalTmo     = 4'd8;
+  localparam logic [3:0] StTrimRange  = 4'd9;
+  localparam logic [3:0] StAdaptTmo   = 4'd10;
+  localparam logic [3:0] StLockTmo    = 4'd11;
+
+  state_e      state_q, state_d;
+  logic [3:0]  status_q, status_d;
+  logic [31:0] tmo_q;
+  logic        boot_q;       // the first cycle after reset
+  logic        training_q;   // TRAIN_CYCLES counts
+  logic [31:0] train_q;
+  logic [3:0]  flags_q;
+  logic        cal_start_q, ad_start_q, clear_q;
+  logic        mon_q;        // a monitor count was started and not yet taken
+  logic [31:0] eomc_q;
+  logic        go;           // start the sequence
+
+  assign go = start_i || (boot_q && auto_start_i);
+
+  // The state entered at a start, or after Cal / Adapt.
+  state_e after_start, after_cal;
+  always_comb begin : p_after
+    if (skip_adapt_i) after_cal = Lock;
+    else              after_cal = Adapt;
+    if (skip_cal_i)   after_start = after_cal;
+    else              after_start = Cal;
+  end
+
+  // ------------------------------------------------ next state
+  logic tmo_zero;
+  assign tmo_zero = (tmo_q == 32'd0);
+
+  always_comb begin : p_next
+    state_d  = state_q;
+    status_d = status_q;
+    if (go) begin
+      state_d = after_start;
+    end else begin
+      unique case (state_q)
+        Reset: ;
+        Cal: begin
+          if (cal_done_i) begin
+            if (cal_flags_i != 4'd0) begin
+              state_d  = Failed;
+              status_d = StTrimRange;
+            end else begin
+              state_d = after_cal;
+            end
+          end else if (tmo_zero) begin
+            state_d  = Failed;
+            status_d = StCalTmo;
+          end
+        end
+        Adapt: begin
+          if (ad_done_i) begin
+            state_d = Lock;
+          end else if (tmo_zero) begin
+            state_d  = Failed;
+            status_d = StAdaptTmo;
+          end
+        end
+        Lock: begin
+          if (lock_i) begin
+            state_d = Mission;
+          end else if (tmo_zero) begin
+            state_d  = Failed;
+            status_d = StLockTmo;
+          end
+        end
+        Mission: begin
+          if (!lock_i) state_d = Lock;
+        end
+        Failed: ;
+        default: begin
+          state_d  = Reset;
+          status_d = StIdle;
+        end
+      endcase
+    end
+    // The status code of a running phase follows its state.
+    unique case (state_d)
+      Reset:   status_d = StIdle;
+      Cal:     status_d = StCal;
+      Adapt:   status_d = StAdapt;
+      Lock:    status_d = StLock;
+      Mission: status_d = StLocked;
+      default: ;   // Failed keeps the code set above
+    endcase
+  end
+
+  // ------------------------------------------------ state registers
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_state
+    if (!rst_ni) begin
+      state_q     <= Reset;
+      status_q    <= StIdle;
+      tmo_q       <= '0;
+      boot_q      <= 1'b1;
+      training_q  <= 1'b0;
+      train_q     <= '0;
+      flags_q     <= '0;
+      cal_start_q <= 1'b0;
+      ad_start_q  <= 1'b0;
+      clear_q     <= 1'b0;
+    end else begin
+      boot_q   <= 1'b0;
+      state_q  <= state_d;
+      status_q <= status_d;
+      // Engine starts: one pulse on entry (or re-entry at a start).
+      cal_start_q <= (state_d == Cal)   && (go || state_q != Cal);
+      ad_start_q  <= (state_d == Adapt) && (go || state_q != Adapt);
+      clear_q     <= go;
+      // Time-out of the phase entered.
+      if (go || state_d != state_q) begin
+        unique case (state_d)
+          Cal:     tmo_q <= tmo_cal_i;
+          Adapt:   tmo_q <= tmo_adapt_i;
+          Lock:    tmo_q <= tmo_lock_i;
+          default: tmo_q <= '0;
+        endcase
+      end else if (!tmo_zero) begin
+        tmo_q <= tmo_q - 32'd1;
+      end
+      // Calibration flags, kept for STATUS.
+      if (go)                           flags_q <= '0;
+      else if (state_q == Cal && cal_done_i) flags_q <= cal_flags_i;
+      // Training time.
+      if (go) begin
+        training_q <= 1'b1;
+        train_q    <= '0;
+      end else if (training_q) begin
+        if (state_d == Mission || state_d == Failed) training_q <= 1'b0;
+        if (train_q != 32'hFFFF_FFFF) train_q <= train_q + 32'd1;
+      end
+    end
+  end
+
+  assign cal_start_o  = cal_start_q;
+  assign cal_abort_o  = (state_q != Cal);
+  assign ad_start_o   = ad_start_q;
+  assign ad_abort_o   = (state_q != Adapt);
+  assign prbs_count_o = (state_q == Mission);
+  assign prbs_clear_o = clear_q;
+
+  // ------------------------------------------------ the eye-opening monitor
+  // Adaptation: EOM_COUNT is adapt_search's last measurement (both windows).
+  // Mission: window 0 is counted again and again (a start whenever
+  // eom_count is idle and no count of the monitor is in flight); EOM_COUNT
+  // is a + b of the last count.
+  logic [SUM_W-1:0] mon_sum;
+  logic             mon_start_q;
+  assign mon_sum = {2'b00, eom_a_i} + {2'b00, eom_b_i};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_monitor
+    if (!rst_ni) begin
+      mon_q       <= 1'b0;
+      mon_start_q <= 1'b0;
+      eomc_q      <= '0;
+    end else begin
+      mon_start_q <= 1'b0;
+      if (state_q != Mission) begin
+        mon_q <= 1'b0;
+      end else if (!mon_q && !eom_busy_i) begin
+        mon_q       <= 1'b1;
+        mon_start_q <= 1'b1;
+      end else if (mon_q && eom_done_i) begin
+        mon_q <= 1'b0;
+      end
+      if (go) begin
+        eomc_q <= '0;
+      end else if (state_q == Adapt && ad_meas_done_i) begin
+        eomc_q <= 32'(ad_count_i);
+      end else if (state_q == Mission && mon_q && eom_done_i) begin
+        eomc_q <= 32'(mon_sum);
+      end
+    end
+  end
+
+  assign mon_start_o = mon_start_q;
+
+  // ------------------------------------------------ driven codes
+  logic [3:0]  boost_q;
+  logic [2:0]  pw_q;
+  logic [23:0] trims_q;
+  logic [5:0]  v_q, h_q;
+  logic        win_q, zero_q, cal_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_codes
+    if (!rst_ni) begin
+      boost_q <= 4'd8;     // adapt_search's start codes
+      pw_q    <= 3'd4;
+      trims_q <= '0;
+      v_q     <= '0;
+      h_q     <= '0;
+      win_q   <= 1'b0;
+      zero_q  <= 1'b0;
+      cal_q   <= 1'b0;
+    end else begin
+      boost_q <= force_ctle_i ? f_boost_i : ad_boost_i;
+      pw_q    <= force_ctle_i ? f_pw_i    : ad_pw_i;
+      trims_q <= force_trim_i ? f_trims_i : cal_trims_i;
+      v_q     <= force_mask_i ? f_v_i     : cfg_v_i;
+      h_q     <= force_mask_i ? f_h_i     : ad_h_i;
+      win_q   <= (state_q == Adapt) ? ad_win_i : 1'b0;
+      zero_q  <= (state_q == Cal) && !force_mask_i;
+      cal_q   <= (state_q == Cal);
+    end
+  end
+
+  assign boost_o        = boost_q;
+  assign pw_o           = pw_q;
+  assign trims_o        = trims_q;
+  assign mask_v_o       = v_q;
+  assign mask_h_o       = h_q;
+  assign mask_win_o     = win_q;
+  assign mask_zero_o    = zero_q;
+  assign cal_o          = cal_q;
+  assign state_o        = state_q;
+  assign status_o       = status_q;
+  assign done_o         = (state_q == Mission) || (state_q == Failed);
+  assign flags_o        = flags_q;
+  assign eom_count_o    = eomc_q;
+  assign train_cycles_o = train_q;
+
+`ifndef SYNTHESIS
+  initial begin : p_params
+    SumWidthRange: assert (SUM_W >= 6 && SUM_W <= 32)
+      else $error("sequencer: SUM_W = %0d is outside 6..32", SUM_W);
+  end
+  // Clocked like the registers (reset as an asynchronous input only), so
+  // that rst_ni is never sampled as data.
+  always @(posedge clk_i or negedge rst_ni) begin : p_check
+    if (!rst_ni) begin
+      // nothing is checked in reset
+    end else begin
+      StateKnown: assert (state_q <= Failed)
+        else $error("sequencer: state %0d is not a state", state_q);
+      FailedCode: assert (state_q != Failed || status_q[3])
+        else $error("sequencer: failed with status %0d", status_q);
+    end
+  end
+`endif
+
+endmodule
+
+`default_nettype wire
