@@ -1,0 +1,468 @@
+// tb_logic: the `logic` bench's top (Verilator): the real unmurk_ctrl inside the
+// real-number lane (model/lane_model.sv), its loops closed around the models,
+// one self-checking case a run.  Built and run by benches/logic.py.
+//
+// Plusargs: +params=PATH (the model parameter file, read by the models),
+// +case=NAME (below), +channel=8|12|16 (default 8), +seed=N (the models'
+// noise seed, default the file's), +mission_bits=N (default 1048576),
+// +max_cycles=N (core cycles a case may take before it fails, default
+// 400000), +tol=N (trim tolerance in codes, default 1).
+// Cases (noise and jitter on in all, PRBS7 unless stated):
+//   train    from reset with the registers at their reset values
+//            (auto_start): calibration, adaptation, lock.  Checks: done with
+//            status 4, state 4, lock; each trim within tol codes of the code
+//            nearest the slicer's planted offset (the trim table and offsets
+//            of the parameter file, zero input); the adapted code's count at
+//            its final H (adapt_search's ME) at or below the MASK_CFG
+//            threshold; then mission_bits more bits: PRBS_ERR 0, no loss of
+//            lock, the monitor's EOM_COUNT at or below the threshold.
+//   offset   as train, on a set with an offset beyond the trim range on one
+//            slicer (err_a): done with status 9, state 5, STATUS[13:10] with
+//            that slicer's bit alone, and the other three trims found (within
+//            tol); err_a's trim at -31.  Prints FLAG trim_fail 1 when all of
+//            these hold, else 0.
+//   nolock   the transmitter sends PRBS9 (never PRBS7).  TIMEOUT_LOCK written
+//            (300 cycles, read back), then CTRL.start: done with status 11,
+//            state 5, no lock, and exactly 301 core cycles in state 3 (the
+//            time-out's limit + 1).
+//   force    FORCE_CTLE, FORCE_TRIM, FORCE_MASK written, then CTRL with the
+//            three force bits, skip_cal, skip_adapt and start: the outputs
+//            (boost, pw, four trims, thresholds and signs, phases of window
+//            0) and CODES / TRIMS are the forced values; once done, writes
+//            to a read-only address (STATUS) and to unknown ones (past the
+//            map, aliases of mapped ones, unaligned) give pslverr, a read of
+//            an unknown address gives pslverr, and every register reads the
+//            same before and after (EOM_COUNT, which the monitor rewrites,
+//            left out); pready 1 in every access phase.
+//   errors   as train to lock; then 5 single-bit flips at the transmitter,
+//            1024 bits apart: PRBS_ERR reads 5 more than before; CTRL with
+//            clear_errors: PRBS_ERR 0 with the state still 4; 3 more flips:
+//            PRBS_ERR 3.
+// Prints one line a check, "CHECK case ok|FAIL: what", a line "INFO ..."
+// with the run's figures of interest, "RESULT case pass|fail", and the end
+// marker "tb_logic: end".  Assertions (below) stop the run with an error.
+`default_nettype none
+
+module tb_logic;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  import model_params::*;
+
+  // ------------------------------------------------------------ the lane
+  logic        rst_n = 1'b0;
+  logic [1:0]  chan = 2'd0;
+  logic [1:0]  tx_mode = 2'd0;
+  logic        flip = 1'b0;
+  logic        noise_en = 1'b1;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  logic        clk_word, clk;
+  logic [3:0]  boost;
+  logic [2:0]  pw;
+  logic [5:0]  trim_de, trim_do, trim_ea, trim_eb, thr_a, thr_b;
+  logic        thr_a_sg, thr_b_sg, cal, lock, done, ready;
+  logic [6:0]  ph_a, ph_b;
+  logic [2:0]  state;
+  logic [3:0]  status;
+  logic [63:0] tx_bits, word;
+  logic [7:0]  d;
+  logic [3:0]  ea, eb;
+  logic [31:0] latency;
+
+  lane_model u_lane (
+    .rst_ni (rst_n), .chan_i (chan), .tx_mode_i (tx_mode), .flip_i (flip),
+    .noise_en_i (noise_en), .ovr_en_i (1'b0), .ovr_boost_i (4'd0), .ovr_pw_i (3'd0),
+    .ovr_trim_de_i (6'd0), .ovr_trim_do_i (6'd0), .ovr_trim_ea_i (6'd0),
+    .ovr_trim_eb_i (6'd0), .ovr_thr_a_i (6'd0), .ovr_thr_b_i (6'd0),
+    .ovr_thr_a_sg_i (1'b0), .ovr_thr_b_sg_i (1'b0), .ovr_ph_a_i (7'd0),
+    .ovr_ph_b_i (7'd0), .ovr_cal_i (1'b0),
+    .psel_i (psel), .penable_i (penable), .pwrite_i (pwrite), .paddr_i (paddr),
+    .pwdata_i (pwdata), .prdata_o (prdata), .pready_o (pready), .pslverr_o (pslverr),
+    .clk_word_o (clk_word), .clk_o (clk),
+    .boost_o (boost), .pw_o (pw), .trim_de_o (trim_de), .trim_do_o (trim_do),
+    .trim_ea_o (trim_ea), .trim_eb_o (trim_eb), .thr_a_o (thr_a), .thr_b_o (thr_b),
+    .thr_a_sg_o (thr_a_sg), .thr_b_sg_o (thr_b_sg), .ph_a_o (ph_a), .ph_b_o (ph_b),
+    .cal_o (cal), .state_o (state), .status_o (status), .lock_o (lock), .done_o (done),
+    .ready_o (ready), .tx_bits_o (tx_bits), .word_o (word), .d_o (d), .ea_o (ea),
+    .eb_o (eb), .latency_o (latency)
+  );
+
+  // ------------------------------------------------------------ register map
+  localparam logic [7:0] A_CTRL = 8'h00, A_STATUS = 8'h04, A_CODES = 8'h08, A_TRIMS = 8'h0C,
+                         A_FCTLE = 8'h10, A_FTRIM = 8'h14, A_FMASK = 8'h18, A_EOMBITS = 8'h1C,
+                         A_MASKCFG = 8'h20, A_CALCFG = 8'h24, A_TMOCAL = 8'h28,
+                         A_TMOADAPT = 8'h2C, A_TMOLOCK = 8'h30, A_PRBSERR = 8'h34,
+                         A_EOMCOUNT = 8'h38, A_TRAINCYC = 8'h3C, A_ID = 8'h40;
+
+  // ------------------------------------------------------------ bookkeeping
+  string  case_name = "none";
+  int     nfail = 0;
+  longint cyc = 0;            // core cycles since time 0
+  longint lock_cycles = 0;    // core cycles in state 3 since the counter was cleared
+  longint lock_drops = 0;     // falls of lock_o while counted
+  bit     count_drops = 1'b0;
+  logic   lock_q = 1'b0;
+
+  always @(posedge clk) begin
+    cyc <= cyc + 1;
+    if (state == 3'd3) lock_cycles <= lock_cycles + 1;
+    lock_q <= lock;
+    if (count_drops && lock_q && !lock) lock_drops <= lock_drops + 1;
+  end
+
+  function automatic void check(bit ok, string what);
+    string verdict;
+    if (ok) verdict = "ok";
+    else    verdict = "FAIL";
+    $display("CHECK %s %s: %s", case_name, verdict, what);
+    if (!ok) nfail++;
+  endfunction
+
+  // ------------------------------------------------------------ assertions
+  // pready is 1 in every access phase; done only with a final status; the
+  // error slicers' thresholds keep the mask's signs; cal_o only in
+  // calibration (state 1, a cycle later).
+  ReadyInAccess: assert property (@(posedge clk) disable iff (!rst_n)
+                                  (psel && penable) |-> pready)
+    else $error("tb_logic: pready is 0 in an access phase");
+  DoneFinal: assert property (@(posedge clk) disable iff (!rst_n)
+                              done |-> (status == 4'd4 || status[3]))
+    else $error("tb_logic: done with status %0d", status);
+  MaskSigns: assert property (@(posedge clk) disable iff (!rst_n)
+                              !thr_a_sg && (thr_b_sg || thr_b == 6'd0))
+    else $error("tb_logic: threshold signs %0d/%0d", thr_a_sg, thr_b_sg);
+  CalOnlyInCal: assert property (@(posedge clk) disable iff (!rst_n)
+                                 cal |-> $past(state) == 3'd1)
+    else $error("tb_logic: cal_o outside calibration");
+
+  // ------------------------------------------------------------ APB (away from the edges)
+  // Mid-cycle of the core clock: the first falling word-clock edge after its
+  // rising edge, a quarter core cycle from every edge of both clocks.
+  task automatic mid_cycle();
+    @(posedge clk);
+    @(negedge clk_word);
+  endtask
+
+  task automatic apb(input logic wr, input logic [7:0] a, input logic [31:0] wdata,
+                     output logic [31:0] rdata, output logic err);
+    mid_cycle();
+    psel = 1'b1; penable = 1'b0; pwrite = wr; paddr = a; pwdata = wdata;
+    mid_cycle();
+    penable = 1'b1;
+    @(negedge clk_word);                    // late in the access phase
+    if (pready !== 1'b1) check(1'b0, $sformatf("pready 1 in the access phase at 0x%02h", a));
+    err   = pslverr;
+    rdata = prdata;
+    mid_cycle();
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic rd(input logic [7:0] a, output logic [31:0] v);
+    logic e;
+    apb(1'b0, a, 32'h0, v, e);
+    if (e) check(1'b0, $sformatf("a read of 0x%02h gives no pslverr", a));
+  endtask
+
+  task automatic wr(input logic [7:0] a, input logic [31:0] v);
+    logic e;
+    logic [31:0] r;
+    apb(1'b1, a, v, r, e);
+    if (e) check(1'b0, $sformatf("a write of 0x%02h gives no pslverr", a));
+  endtask
+
+  task automatic cycles(input longint n);
+    repeat (int'(n)) @(posedge clk);
+  endtask
+
+  // ------------------------------------------------------------ helpers
+  function automatic int sval(logic [5:0] t);   // {sign, magnitude} to its value
+    return t[5] ? -int'(t[4:0]) : int'(t[4:0]);
+  endfunction
+
+  // The trim nearest slicer s's 50 % point at zero input: the code whose
+  // trip point (trim table plus the planted offset) is nearest 0.
+  function automatic int expected_trim(int s);
+    int  best = 0;
+    real bv = 1.0e9;
+    for (int t = -31; t <= 31; t++) begin
+      real v = sl_trim_trip_v[t + 31] + sl_offset_v[s];
+      if (v < 0.0) v = -v;
+      if (v < bv) begin
+        bv = v;
+        best = t;
+      end
+    end
+    return best;
+  endfunction
+
+  function automatic bit in_range(int s);   // the offset can be trimmed
+    return (sl_trim_trip_v[0] + sl_offset_v[s] <= 0.0) &&
+           (sl_trim_trip_v[62] + sl_offset_v[s] >= 0.0);
+  endfunction
+
+  longint max_cycles = 400000;
+  longint mission_bits = 1048576;
+  int     tol = 1;
+
+  task automatic release_reset();
+    repeat (8) mid_cycle();
+    rst_n = 1'b1;
+  endtask
+
+  // Wait for done_o, at most max_cycles from now; returns 1 when it came.
+  task automatic wait_done(output bit ok);
+    longint c0 = cyc;
+    ok = 1'b0;
+    while (cyc - c0 < max_cycles) begin
+      @(posedge clk);
+      if (done === 1'b1) begin
+        ok = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic flip_bit();
+    mid_cycle();
+    flip = 1'b1;
+    mid_cycle();
+    flip = 1'b0;
+  endtask
+
+  string slname[4] = '{"de", "do", "ea", "eb"};
+
+  // The four trims as TRIMS reads them, checked against the expected codes
+  // (skip: a slicer left out of the check).
+  task automatic check_trims(input logic [31:0] r, input int skip);
+    logic [5:0] t[4];
+    t[0] = r[5:0]; t[1] = r[13:8]; t[2] = r[21:16]; t[3] = r[29:24];
+    for (int s = 0; s < 4; s++) begin
+      int e = expected_trim(s);
+      int v = sval(t[s]);
+      if (s == skip) continue;
+      check(v >= e - tol && v <= e + tol,
+            $sformatf("trim %s %0d within %0d of %0d (offset %.1f mV)", slname[s], v, tol, e,
+                      sl_offset_v[s] * 1e3));
+    end
+  endtask
+
+  // ------------------------------------------------------------ cases
+  task automatic case_train(input bit errors_after);
+    bit ok;
+    logic [31:0] st, codes, trims, mcfg, perr, eomc, tcyc, p0;
+    longint me, steps;
+    release_reset();
+    wait_done(ok);
+    check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
+    if (!ok) return;
+    me    = longint'(u_lane.u_ctrl.u_adapt.me_q);
+    steps = longint'(u_lane.u_ctrl.u_adapt.steps_q);
+    rd(A_STATUS, st);
+    rd(A_CODES, codes);
+    rd(A_TRIMS, trims);
+    rd(A_MASKCFG, mcfg);
+    rd(A_TRAINCYC, tcyc);
+    check(st[7:4] == 4'd4 && st[2:0] == 3'd4 && st[8] && st[9],
+          $sformatf("STATUS status %0d state %0d lock %0d done %0d (4, 4, 1, 1)", st[7:4], st[2:0],
+                    st[8], st[9]));
+    check(st[13:10] == 4'd0, $sformatf("no trim out of range (STATUS[13:10] %b)", st[13:10]));
+    check_trims(trims, -1);
+    check(me <= longint'(mcfg[23:16]),
+          $sformatf("adapted code (%0d, %0d) count %0d at H %0d at or below the threshold %0d",
+                    codes[3:0], codes[6:4], me, codes[13:8], mcfg[23:16]));
+    $display("INFO %s boost %0d pw %0d H %0d V %0d adapt_steps %0d converged %0d train_cycles %0d train_bits %0d",
+             case_name, codes[3:0], codes[6:4], codes[13:8], codes[21:16], steps,
+             u_lane.u_ctrl.u_adapt.conv_q, tcyc, 16 * tcyc);
+    // mission
+    lock_drops  = 0;
+    count_drops = 1'b1;
+    rd(A_PRBSERR, p0);
+    cycles(mission_bits / 16);
+    rd(A_PRBSERR, perr);
+    rd(A_EOMCOUNT, eomc);
+    rd(A_STATUS, st);
+    check(perr == 0 && p0 == 0,
+          $sformatf("PRBS_ERR %0d after %0d mission bits (0; %0d at lock)", perr, mission_bits, p0));
+    check(lock_drops == 0 && st[7:4] == 4'd4,
+          $sformatf("lock held over the mission bits (%0d losses, status %0d)", lock_drops, st[7:4]));
+    check(eomc <= mcfg[23:16],
+          $sformatf("monitor EOM_COUNT %0d at or below the threshold %0d", eomc, mcfg[23:16]));
+    if (errors_after) begin
+      logic [31:0] e1, e2, e3, c;
+      rd(A_PRBSERR, e1);
+      for (int k = 0; k < 5; k++) begin
+        flip_bit();
+        cycles(1024 / 16);
+      end
+      cycles(64);
+      rd(A_PRBSERR, e2);
+      check(e2 == e1 + 5, $sformatf("5 flips: PRBS_ERR %0d -> %0d (+5)", e1, e2));
+      rd(A_CTRL, c);
+      wr(A_CTRL, (c & 32'h7E) | 32'h80);   // clear_errors, the other fields kept, no start
+      cycles(8);
+      rd(A_PRBSERR, e3);
+      rd(A_STATUS, st);
+      check(e3 == 0 && st[2:0] == 3'd4,
+            $sformatf("clear_errors: PRBS_ERR %0d (0), state %0d (4)", e3, st[2:0]));
+      for (int k = 0; k < 3; k++) begin
+        flip_bit();
+        cycles(1024 / 16);
+      end
+      cycles(64);
+      rd(A_PRBSERR, e3);
+      check(e3 == 3, $sformatf("3 more flips: PRBS_ERR %0d (3)", e3));
+      check(lock_drops == 0, $sformatf("lock held through the flips (%0d losses)", lock_drops));
+    end
+  endtask
+
+  task automatic case_offset();
+    bit ok;
+    logic [31:0] st, trims;
+    int  bad = -1, nbad = 0;
+    bit  flagged;
+    for (int s = 0; s < 4; s++) begin
+      if (!in_range(s)) begin
+        bad = s;
+        nbad++;
+      end
+    end
+    check(nbad == 1, $sformatf("the parameter set has one slicer beyond the trim range (%0d: %s)",
+                               nbad, (bad >= 0) ? slname[bad] : "-"));
+    release_reset();
+    wait_done(ok);
+    check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
+    if (!ok || nbad != 1) begin
+      $display("FLAG trim_fail 0");
+      return;
+    end
+    rd(A_STATUS, st);
+    rd(A_TRIMS, trims);
+    flagged = 1'b1;
+    if (!(st[7:4] == 4'd9 && st[2:0] == 3'd5 && st[9])) flagged = 1'b0;
+    check(st[7:4] == 4'd9 && st[2:0] == 3'd5 && st[9],
+          $sformatf("STATUS status %0d state %0d done %0d (9, 5, 1)", st[7:4], st[2:0], st[9]));
+    if (st[13:10] != 4'(1 << bad)) flagged = 1'b0;
+    check(st[13:10] == 4'(1 << bad),
+          $sformatf("STATUS[13:10] %b: the bit of %s alone", st[13:10], slname[bad]));
+    begin
+      int n0 = nfail;
+      check_trims(trims, bad);
+      if (nfail != n0) flagged = 1'b0;
+    end
+    begin
+      logic [5:0] tb = (bad == 0) ? trims[5:0] : (bad == 1) ? trims[13:8] :
+                       (bad == 2) ? trims[21:16] : trims[29:24];
+      int want = (sl_trim_trip_v[0] + sl_offset_v[bad] > 0.0) ? -31 : 31;
+      check(sval(tb) == want, $sformatf("trim %s at %0d (%0d: the end it ran out at)",
+                                        slname[bad], sval(tb), want));
+    end
+    $display("FLAG trim_fail %0d", flagged);
+  endtask
+
+  task automatic case_nolock();
+    bit ok;
+    logic [31:0] v, st;
+    tx_mode = 2'd1;                       // PRBS9 from time 0
+    release_reset();
+    wr(A_TMOLOCK, 32'd300);
+    rd(A_TMOLOCK, v);
+    check(v == 32'd300, $sformatf("TIMEOUT_LOCK reads %0d (300)", v));
+    wr(A_CTRL, 32'h3);                    // auto_start kept, start
+    @(posedge clk);
+    lock_cycles = 0;
+    wait_done(ok);
+    check(ok, $sformatf("done within %0d core cycles of the start", max_cycles));
+    if (!ok) return;
+    cycles(4);
+    rd(A_STATUS, st);
+    check(st[7:4] == 4'd11 && st[2:0] == 3'd5 && !st[8],
+          $sformatf("STATUS status %0d state %0d lock %0d (11, 5, 0)", st[7:4], st[2:0], st[8]));
+    check(lock_cycles == 301, $sformatf("%0d core cycles waiting for lock (301)", lock_cycles));
+  endtask
+
+  task automatic case_force();
+    bit ok;
+    logic [31:0] v, snap0[17], snap1[17], r;
+    logic        e;
+    logic [7:0]  bad_wr[8] = '{8'h04, 8'h44, 8'h50, 8'h60, 8'h9C, 8'hE0, 8'h11, 8'h22};
+    logic [7:0]  bad_rd[3] = '{8'h44, 8'h80, 8'h13};
+    release_reset();
+    wr(A_FCTLE, 32'h0000_0025);           // boost 5, pw 2
+    wr(A_FTRIM, 32'h2107_2403);           // de +3, do -4, ea +7, eb -1
+    wr(A_FMASK, 32'h0000_0C09);           // V 9, H 12
+    wr(A_CTRL,  32'h0000_007F);           // start, auto_start, force x3, skip_cal, skip_adapt
+    cycles(40);
+    check(boost == 4'd5 && pw == 3'd2, $sformatf("boost %0d pw %0d driven (5, 2)", boost, pw));
+    check(sval(trim_de) == 3 && sval(trim_do) == -4 && sval(trim_ea) == 7 && sval(trim_eb) == -1,
+          $sformatf("trims %0d %0d %0d %0d driven (3 -4 7 -1)", sval(trim_de), sval(trim_do),
+                    sval(trim_ea), sval(trim_eb)));
+    check(thr_a == 6'd9 && !thr_a_sg && thr_b == 6'd9 && thr_b_sg,
+          $sformatf("thresholds +%0d / %s%0d driven (+9 / -9)", thr_a, thr_b_sg ? "-" : "+", thr_b));
+    check($signed(ph_a) == -7'sd12 && $signed(ph_b) == 7'sd12,
+          $sformatf("phases %0d / %0d driven (-12 / +12, window 0)", $signed(ph_a), $signed(ph_b)));
+    rd(A_CODES, v);
+    check(v == 32'h0009_0C25, $sformatf("CODES 0x%08h (0x00090c25)", v));
+    rd(A_TRIMS, v);
+    check(v == 32'h2107_2403, $sformatf("TRIMS 0x%08h (0x21072403)", v));
+    wait_done(ok);
+    check(ok, "done (lock or lock time-out) after the forced start");
+    cycles(8);
+    for (int i = 0; i < 17; i++) rd(8'(4 * i), snap0[i]);
+    for (int i = 0; i < 8; i++) begin
+      apb(1'b1, bad_wr[i], 32'hFFFF_FFFF, r, e);
+      check(e, $sformatf("write to 0x%02h gives pslverr", bad_wr[i]));
+    end
+    for (int i = 0; i < 3; i++) begin
+      apb(1'b0, bad_rd[i], 32'h0, r, e);
+      check(e, $sformatf("read of 0x%02h gives pslverr", bad_rd[i]));
+    end
+    apb(1'b1, A_EOMBITS, 32'd256, r, e);  // a good write (the same value): no pslverr
+    check(!e, "write to EOM_BITS gives no pslverr");
+    cycles(8);
+    for (int i = 0; i < 17; i++) rd(8'(4 * i), snap1[i]);
+    for (int i = 0; i < 17; i++) begin
+      if (8'(4 * i) == A_EOMCOUNT) continue;
+      check(snap0[i] == snap1[i], $sformatf("0x%02h reads 0x%08h before and 0x%08h after", 4 * i,
+                                             snap0[i], snap1[i]));
+    end
+    check(snap1[16] == 32'h554D_0001, $sformatf("ID 0x%08h", snap1[16]));
+  endtask
+
+  // ------------------------------------------------------------ main
+  initial begin : p_main
+    int ch_db;
+    ch_db = 8;
+    void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("channel=%d", ch_db));
+    void'($value$plusargs("mission_bits=%d", mission_bits));
+    void'($value$plusargs("max_cycles=%d", max_cycles));
+    void'($value$plusargs("tol=%d", tol));
+    unique case (ch_db)
+      8:  chan = 2'd0;
+      12: chan = 2'd1;
+      16: chan = 2'd2;
+      default: $fatal(1, "tb_logic: +channel=%0d is not 8, 12 or 16", ch_db);
+    endcase
+    wait (ready === 1'b1);
+    $display("INFO %s channel %0d dB, parameters %s, mission bits %0d, trim tolerance %0d",
+             case_name, ch_db, path, mission_bits, tol);
+    if (case_name == "train")       case_train(1'b0);
+    else if (case_name == "errors") case_train(1'b1);
+    else if (case_name == "offset") case_offset();
+    else if (case_name == "nolock") case_nolock();
+    else if (case_name == "force")  case_force();
+    else $fatal(1, "tb_logic: +case=%s is not train, errors, offset, nolock or force", case_name);
+    $display("INFO %s bits launched %0d, core cycles %0d", case_name, tx_bits, cyc);
+    if (nfail == 0) $display("RESULT %s pass", case_name);
+    else            $display("RESULT %s fail", case_name);
+    $display("tb_logic: end");
+    $finish;
+  end
+
+endmodule
+
+`default_nettype wire

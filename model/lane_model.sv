@@ -1,0 +1,348 @@
+// lane_model: the Unmurk receive slice in real-number models around the real
+// logic (an unmurk_ctrl instance), from the transmitter to the deserialised
+// words.
+//
+// Ports (this list is kept; new ports are added, none renamed):
+//   bench controls (inputs)
+//     rst_ni          active-low reset of the logic (asynchronous); the models
+//                     and clocks run from time 0 whatever it is
+//     chan_i [1:0]    channel: 0 = 8 dB, 1 = 12 dB, 2 = 16 dB (3 stops the run);
+//                     static during a run (a change applies from the next
+//                     word computed)
+//     tx_mode_i [1:0] pattern: 0 PRBS7 (bits.py prbs7(), seed 0x7F), 1 PRBS9,
+//                     2 a fixed random stream, 3 the clock pattern 1010
+//                     (tx_model); 1..3 never lock the PRBS7 checker
+//     flip_i          a rising edge inverts the next bit launched
+//     noise_en_i      1: slicer noise and sampling jitter on; 0: off (the
+//                     sensitivity band's seeded coin stays)
+//     ovr_en_i        1: the models take the codes from the ovr_* inputs
+//                     instead of the logic's outputs (the logic still runs)
+//     ovr_boost_i [3:0], ovr_pw_i [2:0], ovr_trim_de_i/do/ea/eb [5:0]
+//     ({t5 sign, t4..t0}), ovr_thr_a_i/ovr_thr_b_i [5:0], ovr_thr_a_sg_i,
+//     ovr_thr_b_sg_i, ovr_ph_a_i/ovr_ph_b_i [6:0], ovr_cal_i: as the logic's
+//                     outputs of the same names
+//   the logic's APB port, passed through (on clk_o; drive it away from the
+//   edges of clk_o):
+//     psel_i, penable_i, pwrite_i, paddr_i [7:0], pwdata_i [31:0] (in),
+//     prdata_o [31:0], pready_o, pslverr_o (out)
+//   clocks made by the model (out)
+//     clk_word_o      the word clock, period 8 ui (0.64 ns at 80 ps); its
+//                     falling edges are at 8 m ui (m = 0, 1, ..), its rising
+//                     edges half-way between
+//     clk_o           the core clock, clk_word_o / 2: it toggles at every
+//                     rising edge of clk_word_o (first rising at 4 ui)
+//   the logic's outputs (out), as unmurk_ctrl's: boost_o, pw_o, trim_de_o,
+//     trim_do_o, trim_ea_o, trim_eb_o, thr_a_o, thr_b_o, thr_a_sg_o,
+//     thr_b_sg_o, ph_a_o, ph_b_o, cal_o, state_o, status_o, lock_o, done_o
+//   observation (out)
+//     ready_o         1 once the parameter file is read and the pulses computed
+//     tx_bits_o [63:0]  bits launched so far (at each falling clk_word_o edge)
+//     word_o [63:0]   index w of the word on d_o (its bits are 8w .. 8w+7);
+//                     all ones before the first word
+//     d_o [7:0], ea_o [3:0], eb_o [3:0]  the word presented to the logic
+//     latency_o [31:0]  words from a word's last bit launched to its
+//                     presentation (fixed for a parameter file)
+//
+// Plusargs read here: +params=PATH (required), +seed=N (overrides noise_seed).
+//
+// Timing (time 0 = the launch of bit 0 at the transmitter; simulation time
+// in ps is physical time):
+//   - the data clock: bit k is sampled at t_k = k ui + cursor(channel, code),
+//     the cursor rule of ctle_model, the code being the one driven at
+//     k ui + the bulk delays (when the bit reaches the CTLE's output);
+//     data_e takes the even bits, data_o the odd; err_a and err_b the even
+//     bits at t_k + ph_a ui/64 and t_k + ph_b ui/64 (eom_model).  Each
+//     instant gets its own jitter (slicer_model).
+//   - the logic's outputs are sampled at every falling clk_word_o edge; a
+//     value seen there is taken to hold from the rising edge before it (the
+//     logic's outputs are registers on clk_i) to the next one.  Each sample
+//     uses the codes, trims, cal_o and noise enable of its own instant.
+//   - word w (bits 8w .. 8w+7; d[0] the earliest, d[2i] = data_e, d[2i+1] =
+//     data_o, ea[i]/eb[i] the error decisions of d[2i]) is computed and
+//     driven at the falling clk_word_o edge m = w + latency, so it changes
+//     half a word clock away from the logic's clock edges and is stable
+//     around the rising edge that captures it.  latency = ceil((7 ui +
+//     the largest cursor + 63/64 ui + 8 clk_rj_s + sl_clk_q_s) / (8 ui)) + 1:
+//     every decision of the word exists (clk-to-q included) before it is
+//     driven, plus one word for the deserialiser's register.
+// Leaves out: the transistor deserialisers' and clock dividers' own timing
+// (a fixed latency stands for them), clock-tree skew between the four
+// slicers, the CDR (the cursor rule stands for it).
+`default_nettype none
+
+module lane_model (
+  input  wire logic        rst_ni,
+  input  wire logic [1:0]  chan_i,
+  input  wire logic [1:0]  tx_mode_i,
+  input  wire logic        flip_i,
+  input  wire logic        noise_en_i,
+  input  wire logic        ovr_en_i,
+  input  wire logic [3:0]  ovr_boost_i,
+  input  wire logic [2:0]  ovr_pw_i,
+  input  wire logic [5:0]  ovr_trim_de_i,
+  input  wire logic [5:0]  ovr_trim_do_i,
+  input  wire logic [5:0]  ovr_trim_ea_i,
+  input  wire logic [5:0]  ovr_trim_eb_i,
+  input  wire logic [5:0]  ovr_thr_a_i,
+  input  wire logic [5:0]  ovr_thr_b_i,
+  input  wire logic        ovr_thr_a_sg_i,
+  input  wire logic        ovr_thr_b_sg_i,
+  input  wire logic [6:0]  ovr_ph_a_i,
+  input  wire logic [6:0]  ovr_ph_b_i,
+  input  wire logic        ovr_cal_i,
+  input  wire logic        psel_i,
+  input  wire logic        penable_i,
+  input  wire logic        pwrite_i,
+  input  wire logic [7:0]  paddr_i,
+  input  wire logic [31:0] pwdata_i,
+  output logic      [31:0] prdata_o,
+  output logic             pready_o,
+  output logic             pslverr_o,
+  output logic             clk_word_o,
+  output logic             clk_o,
+  output logic      [3:0]  boost_o,
+  output logic      [2:0]  pw_o,
+  output logic      [5:0]  trim_de_o,
+  output logic      [5:0]  trim_do_o,
+  output logic      [5:0]  trim_ea_o,
+  output logic      [5:0]  trim_eb_o,
+  output logic      [5:0]  thr_a_o,
+  output logic      [5:0]  thr_b_o,
+  output logic             thr_a_sg_o,
+  output logic             thr_b_sg_o,
+  output logic      [6:0]  ph_a_o,
+  output logic      [6:0]  ph_b_o,
+  output logic             cal_o,
+  output logic      [2:0]  state_o,
+  output logic      [3:0]  status_o,
+  output logic             lock_o,
+  output logic             done_o,
+  output logic             ready_o,
+  output logic      [63:0] tx_bits_o,
+  output logic      [63:0] word_o,
+  output logic      [7:0]  d_o,
+  output logic      [3:0]  ea_o,
+  output logic      [3:0]  eb_o,
+  output logic      [31:0] latency_o
+);
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  import model_params::*;
+  import tx_model::*;
+  import slicer_model::*;
+
+  localparam longint NSLOT = 256;   // control history kept, in word-clock periods
+
+  // ------------------------------------------------------------ the logic
+  unmurk_ctrl u_ctrl (
+    .clk_word_i (clk_word_o),
+    .clk_i      (clk_o),
+    .rst_ni     (rst_ni),
+    .d_i        (d_o),
+    .ea_i       (ea_o),
+    .eb_i       (eb_o),
+    .psel_i     (psel_i),
+    .penable_i  (penable_i),
+    .pwrite_i   (pwrite_i),
+    .paddr_i    (paddr_i),
+    .pwdata_i   (pwdata_i),
+    .prdata_o   (prdata_o),
+    .pready_o   (pready_o),
+    .pslverr_o  (pslverr_o),
+    .boost_o    (boost_o),
+    .pw_o       (pw_o),
+    .trim_de_o  (trim_de_o),
+    .trim_do_o  (trim_do_o),
+    .trim_ea_o  (trim_ea_o),
+    .trim_eb_o  (trim_eb_o),
+    .thr_a_o    (thr_a_o),
+    .thr_b_o    (thr_b_o),
+    .thr_a_sg_o (thr_a_sg_o),
+    .thr_b_sg_o (thr_b_sg_o),
+    .ph_a_o     (ph_a_o),
+    .ph_b_o     (ph_b_o),
+    .cal_o      (cal_o),
+    .state_o    (state_o),
+    .status_o   (status_o),
+    .lock_o     (lock_o),
+    .done_o     (done_o)
+  );
+
+  // ------------------------------------------------------------ the models
+  transmitter tx;
+  slicer      sl[4];
+  real        ui_ps;       // ui in simulation time units
+  real        word_ps;     // 8 ui
+  longint     lat_words;
+  longint     seed;
+
+  // Control history: slot j holds what the logic drove over
+  // [(j + 1/2) 8 ui, (j + 3/2) 8 ui), sampled at the falling edge j + 1.
+  int  s_code [int'(NSLOT)];     // 8 boost + pw
+  int  s_trim [4 * int'(NSLOT)]; // signed trims of DE, DO, EA, EB at 4 j + i
+  int  s_thr_a[int'(NSLOT)], s_thr_b[int'(NSLOT)];   // signed thresholds
+  int  s_ph_a [int'(NSLOT)], s_ph_b [int'(NSLOT)];   // signed phases
+  bit  s_cal  [int'(NSLOT)];
+  bit  s_noise[int'(NSLOT)];
+  longint slot_last;       // the latest slot written
+
+  function automatic int slot_index(longint j);
+    return int'(((j % NSLOT) + NSLOT) % NSLOT);
+  endfunction
+
+  // The slot holding physical time t (s): later than the last written -> the last.
+  function automatic int slot_at(real t);
+    longint j = longint'($floor(t / (8.0 * ui_s) - 0.5));
+    if (j > slot_last) j = slot_last;
+    if (j < -1) j = -1;
+    if (j <= slot_last - NSLOT)
+      $fatal(1, "lane_model: time %g s is older than the %0d word clocks of control history",
+             t, NSLOT);
+    return slot_index(j);
+  endfunction
+
+  function automatic void store_slot(longint j);
+    int i = slot_index(j);
+    if (ovr_en_i) begin
+      s_code[i]        = int'(ovr_boost_i) * 8 + int'(ovr_pw_i);
+      s_trim[4 * i + DE] = trim_value(ovr_trim_de_i);
+      s_trim[4 * i + DO] = trim_value(ovr_trim_do_i);
+      s_trim[4 * i + EA] = trim_value(ovr_trim_ea_i);
+      s_trim[4 * i + EB] = trim_value(ovr_trim_eb_i);
+      s_thr_a[i]       = eom_model::thr_value(ovr_thr_a_sg_i, ovr_thr_a_i);
+      s_thr_b[i]       = eom_model::thr_value(ovr_thr_b_sg_i, ovr_thr_b_i);
+      s_ph_a[i]        = eom_model::phase_value(ovr_ph_a_i);
+      s_ph_b[i]        = eom_model::phase_value(ovr_ph_b_i);
+      s_cal[i]         = ovr_cal_i;
+    end else begin
+      s_code[i]        = int'(boost_o) * 8 + int'(pw_o);
+      s_trim[4 * i + DE] = trim_value(trim_de_o);
+      s_trim[4 * i + DO] = trim_value(trim_do_o);
+      s_trim[4 * i + EA] = trim_value(trim_ea_o);
+      s_trim[4 * i + EB] = trim_value(trim_eb_o);
+      s_thr_a[i]       = eom_model::thr_value(thr_a_sg_o, thr_a_o);
+      s_thr_b[i]       = eom_model::thr_value(thr_b_sg_o, thr_b_o);
+      s_ph_a[i]        = eom_model::phase_value(ph_a_o);
+      s_ph_b[i]        = eom_model::phase_value(ph_b_o);
+      s_cal[i]         = cal_o;
+    end
+    s_noise[i] = noise_en_i;
+    slot_last  = j;
+  endfunction
+
+  // One decision of slicer s, nominally at t_nom (s), with a threshold offset.
+  function automatic bit sample(int s, int ch, real t_nom, real thr_off_v);
+    int  i0 = slot_at(t_nom);
+    real t  = t_nom + sl[s].jitter(s_noise[i0]);
+    int  i  = slot_at(t);
+    int  code = s_code[i];
+    real y  = s_cal[i] ? 0.0 : ctle_model::y_at(tx, ch, code, t);
+    real trip = sl[s].trip_v(s_trim[4 * i + s], thr_off_v);
+    return sl[s].decide(y, trip, ctle_noise_v[code], s_noise[i]);
+  endfunction
+
+  // Word w's decisions.
+  function automatic void compute_word(longint w, int ch, output logic [7:0] d,
+                                       output logic [3:0] ea, output logic [3:0] eb);
+    for (int b = 0; b < 8; b++) begin
+      longint k = 8 * w + longint'(b);
+      real tl = real'(k) * ui_s;                                   // launch of bit k
+      int  ia = slot_at(tl + ctle_model::delay_s(ch));
+      real tk = tl + ctle_model::cursor(ch, s_code[ia]);           // the data clock
+      d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0);
+      if (b % 2 == 0) begin
+        int ik = slot_at(tk);
+        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]),
+                           eom_model::thr_offset_v(s_thr_a[ik]));
+        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]),
+                           eom_model::thr_offset_v(s_thr_b[ik]));
+      end
+    end
+  endfunction
+
+  // ------------------------------------------------------------ start
+  initial begin : p_start
+    string p;
+    real   worst;
+    ready_o    = 1'b0;
+    clk_word_o = 1'b0;
+    clk_o      = 1'b0;
+    tx_bits_o  = '0;
+    word_o     = '1;
+    d_o        = '0;
+    ea_o       = '0;
+    eb_o       = '0;
+    latency_o  = '0;
+    slot_last  = -2;
+    if (!$value$plusargs("params=%s", p))
+      $fatal(1, "lane_model: no parameter file: give +params=PATH");
+    load(p);
+    ctle_model::init();
+    seed = longint'(noise_seed);
+    if ($value$plusargs("seed=%d", seed))
+      $display("lane_model: seed %0d from +seed (the file's noise_seed is %0d)", seed, noise_seed);
+    ui_ps   = ui_s * 1e12;
+    word_ps = 8.0 * ui_ps;
+    tx = new(ui_s);
+    for (int i = 0; i < 4; i++) sl[i] = new(i, longint'(seed));
+    worst = 7.0 * ui_s + ctle_model::cursor_max_s + 63.0 / 64.0 * ui_s + 8.0 * clk_rj_s
+            + eom_model::latency_s();
+    lat_words = longint'($ceil(worst / (8.0 * ui_s))) + 1;
+    latency_o = 32'(lat_words);
+    begin
+      real nmin, nmax;
+      nmin = ctle_noise_v[0];
+      nmax = ctle_noise_v[0];
+      for (int c = 1; c < N_CODES; c++) begin
+        if (ctle_noise_v[c] < nmin) nmin = ctle_noise_v[c];
+        if (ctle_noise_v[c] > nmax) nmax = ctle_noise_v[c];
+      end
+      $display("lane_model: parameters %s (provenance %s): ui %g s, dt %g s (%0d a UI)",
+               path, provenance, ui_s, dt_s, ui_steps);
+      $display("lane_model: noise when on: CTLE output %.4g..%.4g V rms over the codes, independent a decision; clock jitter %.4g s rms a sampling instant; sensitivity band %.4g V; seed %0d",
+               nmin, nmax, clk_rj_s, sl_sens_v, seed);
+      $display("lane_model: cursor at code (0,0): %.6g / %.6g / %.6g s (8 / 12 / 16 dB); word latency %0d words",
+               ctle_model::cursor(0, 0), ctle_model::cursor(1, 0), ctle_model::cursor(2, 0), lat_words);
+    end
+    ready_o = 1'b1;
+  end
+
+  always @(posedge flip_i) if (ready_o) tx.flip_at($realtime * 1e-12);
+
+  // ------------------------------------------------------------ clocks and words
+  initial begin : p_run
+    longint m;
+    logic [7:0] d;
+    logic [3:0] ea, eb;
+    wait (ready_o);
+    m = 0;
+    forever begin
+      // falling edge m of the word clock, at 8 m ui
+      int ch;
+      ch = int'(chan_i);
+      clk_word_o = 1'b0;
+      if (ch > 2) $fatal(1, "lane_model: channel select %0d is not 0..2", ch);
+      store_slot(m - 1);
+      tx.set_mode(int'(tx_mode_i));
+      tx.generate_to(longint'($floor(real'(8 * m) + 1e-9)));
+      tx_bits_o = 64'(tx.n_gen);
+      if (m - lat_words >= 0) begin
+        compute_word(m - lat_words, ch, d, ea, eb);
+        d_o    = d;
+        ea_o   = ea;
+        eb_o   = eb;
+        word_o = 64'(m - lat_words);
+      end
+      // rising edge, half a word clock later; the core clock toggles with it
+      #((real'(m) + 0.5) * word_ps - $realtime);
+      clk_word_o = 1'b1;
+      clk_o      = ~clk_o;
+      m++;
+      #(real'(m) * word_ps - $realtime);
+    end
+  end
+
+endmodule
+
+`default_nettype wire
