@@ -15,26 +15,39 @@ leaf cells by the behavioural stand-ins of benches/standins/standins.sp; such a
 run prints `standins = N` and is never a figure of the slice.
 
 Steps, all at this corner and in this run:
-  1. the CTLE codes: an ac sweep of the CTLE over every (boost, peak-width)
-     code as the lane loads it (scripts/unmurk/ctle.py) and an ac sweep of the
-     channel's S21 (scripts/unmurk/channel.py); the rule, stated in the README,
-     takes the code pair whose combined channel x CTLE pulse response gives the
-     largest peak-distortion eye opening, and ties go to the lower boost;
-  2. the sampling phase: the cursor (peak) of that combined pulse response,
-     less the clock path's delay from the bench clock source to the slicers'
-     clock pins, measured by a short transient of the clock buffer here;
+  1. the codes: the block runs at the corner write the real-number model's
+     parameters, and the real logic (rtl/, in Verilator around the models of
+     model/) calibrates the four slicers and adapts the CTLE on the model of
+     the 16 dB channel from reset (scripts/unmurk/training.py, as the bench
+     `model` does); the lane takes the logic's boost, peak-width, trim and mask
+     codes: err_a at +V and early by H phase steps, err_b at -V and late by H
+     (the mission mask);
+  2. the sampling phase: the cursor (peak) of the adapted code's pulse
+     response through the channel and CTLE (the model's phase rule, from the
+     same parameters), less the clock path's delay from the bench clock source
+     to the slicers' clock pins, measured by a short transient of the clock
+     buffer here;
   3. one deck: an ac run of the channel alone between 50 ohm ports (its loss at
      6.25 GHz, printed as channel_loss_db), then the transient of the lane;
-  4. capture of d0..d7 at each rising edge of ck_word plus the capture delay,
-     the latency found once, every bit after settling compared;
+  4. capture of d0..d7, ea0..ea3 and eb0..eb3 at each rising edge of ck_word
+     plus the capture delay, the latency found once, every bit after settling
+     compared; the error slicers' decisions against the data decisions of the
+     same even bits (the eye-opening monitor's mask violations);
   5. eye width at the CTLE output (+-25 mV differential mask) over the compared
-     bits, energy from every supply of the slice over the same bits.
+     bits, aligned in a window of +-3 UI about the cursor, energy from every
+     supply of the slice over the same bits;
+  6. the model at the same corner, channel, codes, trims and mask, noise off,
+     over the same bits: its eye width by the same measurement, against the
+     transistors' (eye_width_model_error_pct), and its mask violations beside
+     the transistors'.
+The transient's cost is printed in CPU seconds a bit.
 It exits non-zero, naming what failed, when ngspice fails or stops early, a
 measure is missing, or the captured bits can't be aligned with those sent.
 """
 import argparse
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -49,6 +62,8 @@ from unmurk import energy as energylib  # noqa: E402
 from unmurk import eye as eyelib  # noqa: E402
 from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
+from unmurk import rnm  # noqa: E402
+from unmurk import training  # noqa: E402
 from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
@@ -110,10 +125,28 @@ def pwl_nrz(bits, t0, amp, name):
     return f"{name} PWL({body})"
 
 
+def cpu_children():
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return c.ru_utime + c.ru_stime
+
+
+def cpu_all():
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return s.ru_utime + s.ru_stime + cpu_children()
+
+
+def sign_mag(value, width=5):
+    """A signed code as the slicers take it: (sign bit, magnitude); sign 1 is negative."""
+    value = int(value)
+    if abs(value) >= 1 << width:
+        raise ValueError(f"code {value} out of range for a {width}-bit magnitude")
+    return (1 if value < 0 else 0), abs(value)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standin", default="", help="bring-up only: leaf cells to replace by stand-ins")
-    ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes")
+    ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes (no training)")
     ap.add_argument("--compare", type=int, default=COMPARE_BITS, help="bring-up only: fewer bits compared")
     ap.add_argument("--phase-ps", type=float, default=None, help="bring-up only: fixed ck_i delay")
     args = ap.parse_args()
@@ -121,38 +154,64 @@ def main():
     bad = [s for s in standins if s not in CELLS]
     if bad:
         fail(f"no stand-in for {bad}")
-    if standins and os.environ.get("SIGNOFF_DIR"):
-        fail("stand-ins are for bring-up by hand, never in a signoff run")
+    if (standins or args.codes or args.phase_ps is not None or args.compare != COMPARE_BITS) \
+            and os.environ.get("SIGNOFF_DIR"):
+        fail("bring-up options are for runs by hand, never in a signoff run")
 
     work = ngspice.work_dir("lane")
     vdd = ngspice.corner_value("vdd")
     corner = ngspice.corner_name()
+    cpu0 = cpu_all()
 
     cells = cell_netlists(standins)
     t_tx0 = T_RESET
 
-    # 1-2: codes and sampling phase from this corner's ac runs
+    # 1. The logic's codes: block runs at this corner, the model, the real logic trained on the 16 dB channel.
+    exe = params = None
     if args.codes:
         boost, pw = (int(x) for x in args.codes.split(","))
-        pick = None
+        trims, mask_v, mask_h = (0, 0, 0, 0), 0, 0
+        tr = None
     else:
-        pick = lanepick.pick_codes(work, cells)
-        boost, pw = pick["boost"], pick["pw"]
-    clk_path = None
-    if args.phase_ps is not None:
-        ck_delay = args.phase_ps * 1e-12
-    else:
-        if pick is None:
-            pick = lanepick.pulse_for_codes(work, cells, boost, pw)
-        clk_path = lanepick.clock_path_delay(work, cells)
-        ck_delay = lanepick.clock_delay_for(pick["cursor_s"], clk_path, t_tx0)
+        params, _ = training.block_params(work / "params", corner, f"benches/lane.py:{corner}")
+        exe = rnm.build(work / "obj")
+        training.read_params(params)           # refuses a garbled file before anything runs on it
+        tr = rnm.train(exe, params, 16, work / "train_16db", seed=1)
+        if tr["status"] != training.STATUS_LOCKED:
+            fail(f"the logic did not train on the model (status {tr['status']}, state {tr['state']}): "
+                 "the lane has no codes to run on")
+        boost, pw = tr["boost"], tr["pw"]
+        trims, mask_v, mask_h = tuple(tr["trims"]), tr["v"], tr["h"]
+    cpu1 = cpu_all()
 
+    # 2. The sampling phase: the data clock on the cursor of the adapted code's pulse (the model's
+    # phase rule), less the clock path's delay measured here.
+    clk_path = None
     t_stop = t_tx0 + (LATENCY_BITS + SETTLE_BITS + args.compare + 12) * UI
     n_bits = int(np.ceil((t_stop - t_tx0) / UI)) + 1
     sent = bitlib.prbs7(n_bits)
+    fx = None
+    if exe is not None:
+        # The model at the same corner, channel, codes, trims, mask and bits, noise off (step 6);
+        # its cursor for this code sets the clock.
+        fx = rnm.fixed(exe, params, 16, (boost, pw), trims, (mask_v, mask_h), 0, n_bits, False,
+                       work / "fixed_16db")
+        cursor = fx["cursor_s"]
+    else:
+        cursor = lanepick.pulse_for_codes(work, cells, boost, pw)["cursor_s"]
+    if args.phase_ps is not None:
+        ck_delay = args.phase_ps * 1e-12
+    else:
+        clk_path = lanepick.clock_path_delay(work, cells)
+        ck_delay = lanepick.clock_delay_for(cursor, clk_path, t_tx0)
+    e_early = -mask_h * UI / 64                # err_a early by H, err_b late by H (mission mask)
+    e_late = mask_h * UI / 64
 
-    deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd)
+    deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
+                      e_early, e_late)
+    cpu_a = cpu_children()
     log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE")
+    cpu_tran = cpu_children() - cpu_a
     loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
 
     data = wave.read_table(work / "lane.dat", min_rows=100)
@@ -168,6 +227,10 @@ def main():
         fail(f"only {len(rises)} ck_word edges were seen")
     words = np.stack([bitlib.sample_logic(t, data[f"v(d{i})"], rises + t_cap, vdd) for i in range(8)],
                      axis=1)
+    ea_w = np.stack([bitlib.sample_logic(t, data[f"v(ea{i})"], rises + t_cap, vdd) for i in range(4)],
+                    axis=1)
+    eb_w = np.stack([bitlib.sample_logic(t, data[f"v(eb{i})"], rises + t_cap, vdd) for i in range(4)],
+                    axis=1)
     received = bitlib.words_to_bits(words)
     latency = bitlib.align(sent, received, settle=LATENCY_BITS + SETTLE_BITS).latency
     errors, compared, latency2 = bitlib.compare(sent, received, latency + SETTLE_BITS)
@@ -176,10 +239,21 @@ def main():
     period = np.mean(np.diff(rises[len(rises) // 4:]))
     rate_gbps = 8.0 / period / 1e9
 
-    # 5: eye width and energy over the compared bits (sent bits first .. first+compared-1)
+    # The eye-opening monitor in transistors: each error slicer's decisions against the data
+    # decisions of the same even bits, over the words whose bits are all compared.
+    w_first = int(np.ceil((latency + SETTLE_BITS) / 8))
+    w_last = len(words)                         # words past the compared bits hold bits sent late
+    viol_a, n_dec = bitlib.mask_violations(words[w_first:w_last], ea_w[w_first:w_last])
+    viol_b, _ = bitlib.mask_violations(words[w_first:w_last], eb_w[w_first:w_last])
+    eom_first = w_first * 8 - latency          # the sent bit of the first word's d0
+    eom_bits = (w_last - w_first) * 8
+
+    # 5: eye width and energy over the compared bits (sent bits first .. first+compared-1); the
+    # alignment window is the adapted code's own cursor, +-3 UI.
     first = SETTLE_BITS
     settled = sent[first:first + compared]
-    align = eyelib.find_t0(t, v_eye, UI, settled, t_tx0 + first * UI, 0.0, 3e-9)
+    d_nom = cursor - 0.5 * UI
+    align = eyelib.find_t0(t, v_eye, UI, settled, t_tx0 + first * UI, d_nom - 3 * UI, d_nom + 3 * UI)
     scan = eyelib.eye_scan(t, v_eye, UI, settled, align.t0, MASK_V)
     width = scan.width
     # what scripts/plot_eye.py needs to fold this run's CTLE output (lane.dat) into its eye
@@ -194,6 +268,16 @@ def main():
                                              compared)
     delay = align.delay
 
+    # 6. The model at the same corner, channel, codes, trims, mask and bits, noise off.
+    model_width = None
+    if fx is not None:
+        m_bits = np.asarray(fx["bits"])
+        if not np.array_equal(m_bits[:n_bits], sent[:len(m_bits[:n_bits])]):
+            fail("the model's transmitted bits differ from the transistor bench's")
+        m_t0 = fx["launch"][first] + fx["cursor_s"] - 0.5 * UI
+        model_width = eyelib.eye_scan(fx["t"], fx["y"], UI, settled, m_t0, MASK_V).width
+        mv_a, mv_b = model_violations(fx, eom_first, eom_bits)
+
     if standins:
         print(f"standins = {len(standins)}")
     print(f"bit_errors = {errors}")
@@ -201,22 +285,47 @@ def main():
     print(f"rate_gbps = {rate_gbps:.4f}")
     print(f"channel_loss_db = {loss:.3f}")
     print(f"eye_width_ui = {width:.4f}")
+    if model_width is not None:
+        print(f"eye_width_model_ui = {model_width:.4f}")
+        print(f"eye_width_model_error_pct = {abs(model_width - width) / width * 100 if width > 0 else 100.0:.2f}")
     if energy is not None:
         print(f"energy_pj_bit = {energy:.4f}")
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
+    print(f"trims = {','.join(str(x) for x in trims)}")
+    print(f"mask_v_code = {mask_v}")
+    print(f"mask_h_code = {mask_h}")
+    print(f"eom_decisions = {n_dec}")
+    print(f"eom_violations_a = {viol_a}")
+    print(f"eom_violations_b = {viol_b}")
+    if model_width is not None:
+        print(f"eom_violations_model_a = {mv_a}")
+        print(f"eom_violations_model_b = {mv_b}")
+    if tr is not None:
+        print(f"train_bits = {tr['train_bits']}")
     print(f"latency_bits = {latency}")
     print(f"ck_i_delay_ps = {ck_delay * 1e12:.2f}")
     if clk_path is not None:
         print(f"clock_path_ps = {clk_path * 1e12:.2f}")
-    if pick is not None:
-        print(f"pulse_eye_mv = {pick['opening_v'] * 1e3:.2f}")
+    print(f"cursor_ps = {cursor * 1e12:.2f}")
     print(f"ctle_delay_ps = {delay * 1e12:.2f}")
     print(f"bits_simulated = {n_bits}")
+    print(f"cpu_s_training = {cpu1 - cpu0:.1f}")
+    print(f"cpu_s_transient = {cpu_tran:.1f}")
+    print(f"cpu_s_per_bit = {cpu_tran / n_bits:.3f}")
+    print(f"cpu_s_total = {cpu_all() - cpu0:.1f}")
     return 0
 
 
-def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
+def model_violations(fx, first_bit, nbits):
+    """The model's mask violations of err_a and err_b over sent bits first_bit .. first_bit+nbits-1
+    (the fixed run starts at bit 0, so its arrays are indexed by the bit)."""
+    k = np.arange(first_bit + (first_bit % 2), first_bit + nbits, 2)   # the even bits the error slicers see
+    d = np.asarray(fx["d"])[k]
+    return int(np.sum(np.asarray(fx["ea"])[k] != d)), int(np.sum(np.asarray(fx["eb"])[k] != d))
+
+
+def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v, e_early, e_late):
     ch = ROOT / "benches" / "channels"
     code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731
     bsrc = []
@@ -230,11 +339,13 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
         static(f"b{i}", f"b{i}", b)
     for i, b in enumerate(code(pw, 3)):
         static(f"pw{i}", f"pw{i}", b)
-    for s in ("te", "to", "ta", "tb"):
-        for i in range(6):
-            static(f"{s}{i}", f"{s}{i}", 0)
-    tha = 10                                   # error-slicer thresholds: +-10 codes
-    for i, b in enumerate(code(tha, 6)):
+    for s, trim in zip(("te", "to", "ta", "tb"), trims):
+        sg, mag = sign_mag(trim)
+        for i, b in enumerate(code(mag, 5)):
+            static(f"{s}{i}", f"{s}{i}", b)
+        static(f"{s}5", f"{s}5", sg)
+    # The mission mask of the eye-opening monitor: err_a at +V, err_b at -V.
+    for i, b in enumerate(code(int(mask_v), 6)):
         static(f"tha{i}", f"tha{i}", b)
         static(f"thb{i}", f"thb{i}", b)
     static("sga", "sga", 0)
@@ -246,7 +357,6 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
                 f"{EDGE_0_100 * 1e12:.0f}p {(T_CK / 2 - EDGE_0_100) * 1e12:.3f}p {T_CK * 1e12:.3f}p)\n"
                 f"R{name} {name}_s {name} 50")
 
-    e_off = 10e-12                             # interpolator phases: +-10 ps of ck_i
     _, loss_ctl = chanlib.ac_lines("channel_16db", figure="channel_loss_raw_db",
                                    own_circuit=chanlib.channel_path("channel_16db"))
     lines = [
@@ -271,7 +381,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
         "Xpad pad_p pad_n 0 pad_esd",
         "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm source",
         clock("ck_i", ck_delay), clock("ck_ib", ck_delay + UI),
-        clock("ck_ea", ck_delay - e_off), clock("ck_eb", ck_delay + e_off),
+        clock("ck_ea", ck_delay + e_early), clock("ck_eb", ck_delay + e_late),
         f"Vrst rst_s 0 PULSE(0 {vdd} {T_RESET * 1e12 - 100:.0f}p 25p 25p 1 2)", "Rrst rst_s rst_n 50",
         *bsrc,
         "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n b0 b1 b2 b3 pw0 pw1 pw2",
@@ -296,7 +406,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd):
         "  echo UNMURK_TRAN_DONE",
         "end",
         "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
-        + " ".join(f"v(d{i})" for i in range(8)) + " i(vvdd)",
+        + " ".join(f"v(d{i})" for i in range(8)) + " "
+        + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
         ".endc",
         ".end",
     ]

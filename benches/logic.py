@@ -82,10 +82,8 @@ def run_dir():
 
 
 def sources():
-    """The models in rnm's order, with tb_logic in place of the lane's own bench, then rtl/*.sv."""
-    src = rnm._sources()
-    tb_lane = rnm.MODEL / "tb_lane.sv"
-    return [TB if p == tb_lane else p for p in src]
+    """The models and rtl/*.sv in rnm's order (without the lane's own bench), then tb_logic."""
+    return rnm.sources(top=False) + [TB]
 
 
 def build(folder):

@@ -43,9 +43,22 @@ def _bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck_text(codes, cells=None, f_stop=F_STOP):
+def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
     """The ac deck over `codes`, a list of (boost, peak_width) pairs; `cells` is the
-    leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST)."""
+    leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST).
+
+    noise = (f_start, f_stop, points a decade): the same deck, but each code
+    runs a .noise analysis of the differential output v(out_p, out_n) instead
+    of the ac sweep and writes its output noise density (V/sqrt(Hz)) to
+    noise_<k>.txt (see noise_sweep).
+
+    dc = (pad_cm, v_max, v_step): the bench source is DC-coupled instead (no
+    bench capacitors): a balanced source, src_p = pad_cm + vsd and src_n =
+    pad_cm - vsd (a differential EMF of 2 vsd, which rx_term's 50 ohm per side
+    halves, so the pads see about vsd), each behind its 50 ohm, so that the
+    pads keep the common mode that rx_term gives them when pad_cm is that
+    common mode; the first code then runs `dc vsd -v_max v_max v_step` and
+    writes dc_transfer.txt (see dc_transfer)."""
     for b, pw in codes:
         if not (0 <= b <= 15 and 0 <= pw <= 7):
             raise ngspice.SpiceError(f"CTLE code out of range: boost {b}, peak width {pw}")
@@ -63,13 +76,27 @@ def deck_text(codes, cells=None, f_stop=F_STOP):
         "Vvsa vdd_sa 0 {vdd}",
         f"Iref vdd_iref iref {IREF_A:.6g}",
         "Xbias iref vbn vdd 0 bias_gen",
-        "* bench source: 50 ohm per side, ac 1 differential, AC-coupled",
-        "Vsp src_p 0 dc 0 ac 0.5",
-        "Vsn src_n 0 dc 0 ac 0.5 180",
-        "Rsp src_p tx_p 50",
-        "Rsn src_n tx_n 50",
-        "Csp tx_p pad_p 10n",
-        "Csn tx_n pad_n 10n",
+    ]
+    if dc is None:
+        lines += [
+            "* bench source: 50 ohm per side, ac 1 differential, AC-coupled",
+            "Vsp src_p 0 dc 0 ac 0.5",
+            "Vsn src_n 0 dc 0 ac 0.5 180",
+            "Rsp src_p tx_p 50",
+            "Rsn src_n tx_n 50",
+            "Csp tx_p pad_p 10n",
+            "Csn tx_n pad_n 10n",
+        ]
+    else:
+        lines += [
+            "* bench source: DC-coupled and balanced about the pads' common mode, 50 ohm per side",
+            f"Vscm src_cm 0 dc {dc[0]:.9g}",
+            "Vsd src_p src_cm dc 0",
+            "Esn src_n src_cm src_cm src_p 1",
+            "Rsp src_p pad_p 50",
+            "Rsn src_n pad_n 50",
+        ]
+    lines += [
         "Xterm pad_p pad_n vcm vdd_term 0 rx_term",
         "Xctle pad_p pad_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle",
         "* code bits: static sources through a CMOS driver's 100 ohm",
@@ -107,10 +134,29 @@ def deck_text(codes, cells=None, f_stop=F_STOP):
               "let vbn_v = v(vbn)",
               "print ctle_ua term_ua iref_ua out_cm out_dm mid_cm pad_cm vbn_v"]
     for k, (b, pw) in enumerate(codes):
+        if dc is not None and k > 0:
+            break
         for i, bit in enumerate(_bits(b, 4)):
             lines.append(f"alter vb{i} dc = {'vh' if bit else '0'}")
         for i, bit in enumerate(_bits(pw, 3)):
             lines.append(f"alter vpw{i} dc = {'vh' if bit else '0'}")
+        if dc is not None:
+            lines += [f"dc vsd {-dc[1]:.6g} {dc[1]:.6g} {dc[2]:.6g}",
+                      "let vout = v(out_p)-v(out_n)",
+                      "let vpad = v(pad_p)-v(pad_n)",
+                      "let vpcm = (v(pad_p)+v(pad_n))/2",
+                      "set numdgt=12",
+                      "wrdata dc_transfer.txt vpad vout vpcm",
+                      f"echo UNMURK_CODE_DONE {k}"]
+            continue
+        if noise is not None:
+            # each noise analysis makes two plots: noise<2k+1> the density, noise<2k+2> the total
+            n0, n1, ppd = noise
+            lines += [f"noise v(out_p,out_n) vsp dec {int(ppd)} {n0:g} {n1:g}",
+                      f"setplot noise{2 * k + 1}",
+                      f"wrdata noise_{k}.txt onoise_spectrum",
+                      f"echo UNMURK_CODE_DONE {k}"]
+            continue
         lines += [f"ac dec {POINTS_PER_DECADE} {F_START:g} {f_stop:g}",
                   "let h = (v(out_p)-v(out_n))/(v(pad_p)-v(pad_n))",
                   "let hr = real(h)",
@@ -197,3 +243,67 @@ def boost_db(r):
 def slope_db(r):
     """gain(3 GHz) - gain(6.25 GHz), dB: the figure the peak-width code moves."""
     return r["g3_db"] - r["g625_db"]
+
+
+def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=20, name="ctle_noise"):
+    """The differential output noise density of each code, by ngspice .noise.
+
+    The deck is deck_text's (the CTLE as the lane loads it, the bench source's
+    50 ohm per side and rx_term included), with one .noise analysis a code over
+    `band` (Hz) at `points_per_decade`.  Returns {code: (f, density)}, the
+    density in V/sqrt(Hz).  A missing, short or non-positive spectrum raises.
+    """
+    codes = [tuple(int(x) for x in c) for c in codes]
+    if not codes:
+        raise ngspice.SpiceError("no CTLE codes for the noise runs")
+    folder = Path(folder)
+    for old in folder.glob("noise_*.txt"):
+        old.unlink()
+    f0, f1 = band
+    log = ngspice.run(deck_text(codes, cells, noise=(f0, f1, points_per_decade)), folder, name=name,
+                      done_marker=DONE)
+    n_expect = int(round(points_per_decade * np.log10(f1 / f0))) + 1
+    out = {}
+    for k, c in enumerate(codes):
+        if f"UNMURK_CODE_DONE {k}" not in log:
+            raise ngspice.SpiceError(f"{name}: the noise run of code {c} did not finish")
+        f, (v,) = ngspice.read_wrdata(folder / f"noise_{k}.txt", 1)
+        if abs(len(f) - n_expect) > 1 or not (np.all(np.diff(f) > 0) and np.all(v > 0)
+                                              and np.all(np.isfinite(v))):
+            raise ngspice.SpiceError(f"noise_{k}.txt: {len(f)} points (expected about {n_expect}), "
+                                     "unordered, or a density that is not positive and finite")
+        if f[0] > f0 * 1.001 or f[-1] < f1 * 10 ** (-0.5 / points_per_decade):
+            raise ngspice.SpiceError(f"noise_{k}.txt: spans {f[0]:g}..{f[-1]:g} Hz, not the band")
+        out[c] = (f, v)
+    return out
+
+
+def dc_transfer(code, folder, cells=None, pad_cm=0.5, v_max=0.6, v_step=0.01, name="ctle_dc"):
+    """The CTLE's DC transfer at one code: (vpad, vout, vpad_cm) arrays.
+
+    deck_text with dc=(pad_cm, v_max, v_step): the balanced DC-coupled source's
+    vsd swept from -v_max to +v_max (the pads see about vsd); vpad is the differential
+    pad voltage, vout the differential output, vpad_cm the pads' common mode
+    at each point.  A missing, short or garbled table raises.
+    """
+    folder = Path(folder)
+    data = folder / "dc_transfer.txt"
+    if data.exists():
+        data.unlink()
+    log = ngspice.run(deck_text([tuple(code)], cells, dc=(pad_cm, v_max, v_step)), folder, name=name,
+                      done_marker=DONE)
+    if "UNMURK_CODE_DONE 0" not in log:
+        raise ngspice.SpiceError(f"{name}: the dc sweep did not finish")
+    if not data.exists() or data.stat().st_size == 0:
+        raise ngspice.SpiceError(f"{data}: no data written")
+    try:
+        a = np.loadtxt(data, ndmin=2)       # wr_singlescale: the sweep, then the three vectors
+    except ValueError as e:
+        raise ngspice.SpiceError(f"{data}: unreadable ({e})") from e
+    if a.shape[1] != 4 or not np.all(np.isfinite(a)):
+        raise ngspice.SpiceError(f"{data}: expected 4 finite columns, found {a.shape}")
+    vsd, vpad, vout, vcm = a.T
+    n_expect = int(round(2 * v_max / v_step)) + 1
+    if len(vsd) != n_expect or not np.all(np.diff(vsd) > 0):
+        raise ngspice.SpiceError(f"{data}: {len(vsd)} points, expected {n_expect} in rising order")
+    return vpad, vout, vcm
