@@ -20,8 +20,11 @@
 //     ctle_noise_v 128; sl_trim_trip_v 63; sl_thr_trip_v 127; sl_offset_v 4;
 //     ctle_comp_in_v and ctle_comp_out_v of one count M >= 2);
 //   - the file ends with `end` and nothing after it;
-//   - ui_s / dt_s is an integer (to 1e-6), 0 < tx_edge_s <= ui_s, the delays
-//     are >= 0, the table that is interpolated (ctle_comp_in_v) rises
+//   - ui_s / dt_s is an integer (to 1e-6), 0 < tx_edge_s <= ui_s, the
+//     channels' delays are >= 0 and so is each channel's delay plus the
+//     CTLE's (the CTLE's alone may be negative: its taps can start before the
+//     input's own bulk delay where a band-limited response rings ahead of its
+//     peak), the table that is interpolated (ctle_comp_in_v) rises
 //     strictly and its outputs (ctle_comp_out_v) do not fall, the noise,
 //     sensitivity, clock-to-q and jitter are >= 0.
 // Not checked: the physical sense of the values (a channel's loss, the trim
@@ -194,7 +197,9 @@ package model_params;
     end
 
     read_scalar("ctle_delay_s", ctle_delay_s);
-    need(ctle_delay_s >= 0.0, "must be >= 0");
+    for (int c = 0; c < 3; c++)
+      need(ch_delay_s[c] + ctle_delay_s >= 0.0,
+           $sformatf("%s_delay_s + ctle_delay_s = %g s must be >= 0", names[c], ch_delay_s[c] + ctle_delay_s));
     expect_key("ctle_taps");
     ctle_taps = int'(next_int());
     need(ctle_taps >= 1 && ctle_taps <= 100000, $sformatf("L = %0d is not 1..100000", ctle_taps));
