@@ -86,7 +86,7 @@ def build(folder):
     mdir = folder / "obj"
     inst = adapt_instance()
     cmd = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ps/1fs",
-           "-j", "2", "--top-module", "tb_lane", "-o", EXE_NAME, "--Mdir", str(mdir)]
+           "-j", "2", "-CFLAGS", "-O2", "--top-module", "tb_lane", "-o", EXE_NAME, "--Mdir", str(mdir)]
     if inst:
         cmd.append(f"+define+UNMURK_ADAPT_INST={inst}")
     cmd += [str(p) for p in sources()]
