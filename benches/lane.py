@@ -236,7 +236,12 @@ def main():
     errors, compared, latency2 = bitlib.compare(sent, received, latency + SETTLE_BITS)
     if latency2 != latency:
         fail(f"the latency moved from {latency} to {latency2} bits between the two alignments")
-    period = np.mean(np.diff(rises[len(rises) // 4:]))
+    # The word clock's period: the slope of a least-squares line through its rising edges after
+    # the first quarter (each edge's time is interpolated between steps of up to 3 ps, about
+    # 0.3 ps of error; the fit over some 30 edges leaves about 1e-5 of the rate, so the rate is
+    # printed to 1 Mb/s).
+    r_late = rises[len(rises) // 4:]
+    period = float(np.polyfit(np.arange(r_late.size), r_late, 1)[0])
     rate_gbps = 8.0 / period / 1e9
 
     # The eye-opening monitor in transistors: each error slicer's decisions against the data
@@ -282,7 +287,7 @@ def main():
         print(f"standins = {len(standins)}")
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
-    print(f"rate_gbps = {rate_gbps:.4f}")
+    print(f"rate_gbps = {rate_gbps:.3f}")
     print(f"channel_loss_db = {loss:.3f}")
     print(f"eye_width_ui = {width:.4f}")
     if model_width is not None:
@@ -352,10 +357,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
     static("sgb", "sgb", 1)
 
     def clock(name, delay):
-        d = delay % T_CK
-        return (f"V{name} {name}_s 0 PULSE(0 {vdd} {d * 1e12:.3f}p {EDGE_0_100 * 1e12:.0f}p "
-                f"{EDGE_0_100 * 1e12:.0f}p {(T_CK / 2 - EDGE_0_100) * 1e12:.3f}p {T_CK * 1e12:.3f}p)\n"
-                f"R{name} {name}_s {name} 50")
+        return lanepick.clock_source(name, delay, vdd)
 
     _, loss_ctl = chanlib.ac_lines("channel_16db", figure="channel_loss_raw_db",
                                    own_circuit=chanlib.channel_path("channel_16db"))
@@ -372,6 +374,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "Vvdd vdd 0 {vdd}",
         f"Iref vdd iref {lanepick.IREF_A}",
         "Riref vdd iref 1meg",
+        "* and the bias line's wire to the slice, about 20 fF",
+        "Ciref iref 0 20f",
         "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",
         pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
         pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
@@ -392,6 +396,9 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *[f"Cld{i} d{i} 0 1f" for i in range(8)],
         *[f"Clea{i} ea{i} 0 1f\nCleb{i} eb{i} 0 1f" for i in range(4)],
         "Clckw ck_word 0 2f",
+        "* KLU, the sparse solver for a deck of this size (the same figures as the default one,",
+        "* in a run by hand at tt, in 13 % less time)",
+        ".options klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -401,7 +408,9 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
         + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
-        f"tran 0.5p {t_stop * 1e12:.1f}p 0 1p",
+        "* steps of at most 3 ps: 25 ps edges get eight points or more; 4 and 5 ps stopped with",
+        "* 'timestep too small' early in runs by hand (notes: the lane's cost)",
+        f"tran 1p {t_stop * 1e12:.1f}p 0 3p",
         f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
         "  echo UNMURK_TRAN_DONE",
         "end",

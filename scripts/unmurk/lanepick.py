@@ -20,6 +20,27 @@ T_CK = 160e-12
 EDGE_0_100 = 25e-12
 
 
+CLOCK_K = 2.3276     # steepness of the bench clocks' edges: 15.0 ps from 20 % to 80 % at 6.25 GHz
+
+
+def clock_source(name, delay, vdd):
+    """A bench clock: 6.25 GHz, rail to rail, 15 ps 20-80 % edges, through 50 ohm.
+
+    v = vdd/2 (1 + tanh(k sin(2 pi f (t - t_mid))) / tanh(k)), k = CLOCK_K: its
+    rising edges cross vdd/2 at t_mid + n T, with t_mid = delay + 12.5 ps (where
+    a trapezoid of 25 ps linear edges started at `delay` crosses it), and it
+    is 20 % to 80 % in 15.0 ps.  The shape is smooth, so it sets no breakpoint
+    in the transient: a PULSE source's four corners a period made ngspice
+    restart its step at every edge of every clock (the lane's time steps were
+    then mostly under 1 ps).  Returns the source line (node NAME_s) and the
+    50 ohm to node NAME.
+    """
+    t_mid = (delay % T_CK) + EDGE_0_100 / 2
+    return (f"B{name} {name}_s 0 V={vdd}/2*(1+tanh({CLOCK_K}*sin(2*pi*{1 / T_CK:.7e}*(time-{t_mid:.7e})))"
+            f"/tanh({CLOCK_K}))\n"
+            f"R{name} {name}_s {name} 50")
+
+
 def clock_path_delay(folder, cells_text):
     """Delay from a bench clock source's mid-edge to the slicer's clock pin.
 
@@ -35,9 +56,7 @@ def clock_path_delay(folder, cells_text):
         ngspice.header_text(),
         cells_text,
         "Vvdd vdd 0 {vdd}",
-        f"Vck cks 0 PULSE(0 {vdd} {td * 1e12:.1f}p 25p 25p {(T_CK / 2 - EDGE_0_100) * 1e12:.1f}p "
-        f"{T_CK * 1e12:.1f}p)",
-        "Rck cks ck_in 50",
+        clock_source("ck_in", td, vdd),
         "Xbuf ck_in ck vdd 0 clk_buf",
         "Vmid mid 0 {vdd/2}",
         "Vlo lo 0 0",
@@ -45,7 +64,7 @@ def clock_path_delay(folder, cells_text):
         "Xds qp ck lo lo q0 q1 q2 q3 vdd 0 deser_1to4",
         ".control",
         f"tran 0.2p {(td + n_per * T_CK) * 1e12:.1f}p 0 0.5p",
-        *[f"meas tran dly{k} trig v(cks) val={vdd / 2} rise={k + 1} targ v(ck) val={vdd / 2} rise={k + 1}"
+        *[f"meas tran dly{k} trig v(ck_in_s) val={vdd / 2} rise={k + 1} targ v(ck) val={vdd / 2} rise={k + 1}"
           for k in range(2, n_per - 1)],
         "echo UNMURK_CLK_DONE",
         ".endc",

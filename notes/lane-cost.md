@@ -1,0 +1,31 @@
+# The lane's cost: five CPU seconds a bit, and what brought it down
+
+The first lane took about 5 CPU seconds a bit at tt (357 bits, 25 minutes of
+ngspice; 43 minutes with four lanes side by side on one machine, against a
+50-minute time-out).  Runs by hand at tt, codes 15, 0, 149 bits simulated
+(66 compared), one ngspice thread each, up to three runs side by side, in copies of
+the bench (run folders under /tmp, not kept):
+
+| run | transient options | CPU s (whole bench) | eye width (UI) | result |
+|---|---|---|---|---|
+| 0 | `tran 0.5p ... 0 1p` (as it was) | 694 | 0.8867 | 0 errors |
+| a | `tran 1p ... 0 2p` | 484 | 0.8870 | 0 errors |
+| b | `tran 1p ... 0 4p` | - | - | stopped: timestep too small at 156 ps, node iref (again with gear) |
+| KLU | as 0, `.options klu` | 606 | 0.8867 | 0 errors, figures equal to run 0 |
+| c | KLU, 2p | 447 | 0.8870 | 0 errors |
+| d | KLU, 3p, 20 fF on iref | 382 | 0.8871 | 0 errors |
+| e, f | as d, reltol 3e-3, 1e-2 | 344, 340 | 0.8871 | not taken: a looser tolerance |
+| g | as d, smooth clock sources | 284 | 0.8869 | 0 errors; 84 % of the steps at the 3 ps limit |
+| h | as g, 5p (and itl4=40; and gear) | - | - | stopped: timestep too small at 100..170 ps, node iref |
+
+Cause: the time step, not the solver.  Every PULSE clock source has four
+corners a period, and four clocks put a breakpoint about every 10 ps; ngspice
+restarts its step small after each, so most steps were under 1 ps whatever
+the step limit.  Fix: the bench clocks are smooth sources of the same edge
+(15 ps 20-80 %, through 50 ohm; scripts/unmurk/lanepick.py clock_source), the
+solver is KLU, the step limit is 3 ps, and the reference current's node
+carries 20 fF of bias-line wire.  The eye width moved by 0.0004 UI and the
+energy by 0.1 %.  The cost fell from about 4.5 to about 1.7 CPU seconds a bit
+of transient (4526 steps for 149 bits, 57 ms a step).  What stops a larger
+step limit at node iref is not understood yet; the field's guide of about one
+CPU second a bit is not reached.
