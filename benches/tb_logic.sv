@@ -12,10 +12,11 @@
 //            (auto_start): calibration, adaptation, lock.  Checks: done with
 //            status 4, state 4, lock; each trim within tol codes of the code
 //            nearest the slicer's planted offset (the trim table and offsets
-//            of the parameter file, zero input); the adapted code's count at
-//            its final H (adapt_search's ME) at or below the MASK_CFG
-//            threshold; then mission_bits more bits: PRBS_ERR 0, no loss of
-//            lock, the monitor's EOM_COUNT at or below the threshold.
+//            of the parameter file, zero input); adapt_search's confirming
+//            measurement of the adapted code at its final H: the larger of
+//            its two side counts (adapt_search's me_q) at or below the
+//            MASK_CFG threshold; then mission_bits more bits: PRBS_ERR 0, no
+//            loss of lock, the monitor's EOM_COUNT at or below the threshold.
 //   offset   as train, on a set with an offset beyond the trim range on one
 //            slicer (err_a): done with status 9, state 5, STATUS[13:10] with
 //            that slicer's bit alone, and the other three trims found (within
@@ -272,7 +273,7 @@ module tb_logic;
     check(st[13:10] == 4'd0, $sformatf("no trim out of range (STATUS[13:10] %b)", st[13:10]));
     check_trims(trims, -1);
     check(me <= longint'(mcfg[23:16]),
-          $sformatf("adapted code (%0d, %0d) count %0d at H %0d at or below the threshold %0d",
+          $sformatf("adapted code (%0d, %0d) larger side count %0d at H %0d at or below the threshold %0d",
                     codes[3:0], codes[6:4], me, codes[13:8], mcfg[23:16]));
     $display("INFO %s boost %0d pw %0d H %0d V %0d adapt_steps %0d converged %0d train_cycles %0d train_bits %0d",
              case_name, codes[3:0], codes[6:4], codes[13:8], codes[21:16], steps,

@@ -1,67 +1,134 @@
 // adapt_search: the CTLE's boost and peak-width search from the eye-opening
-// monitor's mask-violation counts, the neighbour search with a shrinking mask
-// of "Eye opening monitor for optimized self-adaptation of low-power
-// equalizers in multi-gigabit serial links", section 5.2 (its flowchart,
-// figure 5.3).
+// monitor's mask-violation counts.  A full scan of the 128 codes, each code
+// scored by the width of its eye at the mask height V, measured on each side
+// of the data clock apart, with a bound that drops a code as soon as it can
+// no longer beat the best so far.  It takes the place of the neighbour
+// search with a shrinking mask of "Eye opening monitor for optimized
+// self-adaptation of low-power equalizers in multi-gigabit serial links",
+// section 5.2 (the search the block table names), for the reasons below.
 //
-// A measurement of a code (boost b, peak width p) at half-width H: drive the
-// code and H with window 0 (err_a early, err_b late), wait settle_i + 1
-// cycles, count (eom_count: a + b over the EOM_BITS even bits), then window 1
-// (swapped), wait, count again; the result ME is the sum of the four counts,
-// so each corner of the rectangular mask is checked.  Steps counts the
-// measurements.
+// Why not the neighbour search.  With the mask centred on the data clock,
+// a code passes at H only when both sides of its eye reach H: its score is
+// twice the narrower side.  The data clock sits on each code's cursor (the
+// pulse's peak), not in the middle of its eye, so that score ranks codes by
+// where their cursor falls as much as by how wide their eye is; and the
+// search stops at the first code that passes once at H + 2.  On the model
+// with the tt transistor parameters it ended 0.13 UI (8 dB) and 0.16 UI
+// (16 dB) short of the sweep's best eye.  On the noise-free sweep of those
+// parameters, the code with the widest opening counted one side at a time
+// (left plus right, in phase codes) is within 0.02 UI of the sweep's best on
+// all three channels at every mask height from 10 to 45 mV, while the code
+// with the widest centred score is 0.13 to 0.15 UI off at 8 dB at every
+// height: the two sides must be measured apart.  And the search must look at
+// every code, or argue that the score has a single peak over the codes,
+// which nothing promises (on the same sweep the cursor moves by about 0.2 UI
+// within its eye from boost 2 to 3 at peak width 0, 8 dB): a full scan needs
+// no such argument, and the bound below makes it cheap.
 //
-// Search (ME(c) the count of code c at the present H; thr_i the MASK_CFG
-// threshold, 20 at reset as in the thesis):
-//   start:  c = (8, 4), mid-range of 16 boost and 8 peak-width codes; H = h0_i;
-//           run 1; measure c.
-//   check:  ME(c) = 0          -> zero.
-//           ME(c) > thr_i, H>0 -> H = H - 1, measure c, check.
-//           otherwise          -> neighbours.
-//   neighbours: measure (b+1, p), (b-1, p), (b, p+1), (b, p-1), those inside
-//           0..15 and 0..7, in that order; the first with the fewest
-//           violations, if fewer than ME(c), becomes c (with its count) ->
-//           check.  If none has fewer: H = 0 -> end (not converged: the
-//           degenerate channel, c is the best code at the smallest mask);
-//           else H = H - 1, measure c, check.
-//   zero:   run 1 -> run 2, H = min(H + 2, 63), measure c, check (the
-//           thesis's Tmask += 2, which lets the search leave a local minimum).
-//           run 2 -> end (converged).
-// A move needs a strictly smaller count at the same H, H only falls except
-// for the one widening, and every measurement counts a step: the search ends
-// after at most MAX_STEPS measurements (then not converged), whatever the
-// counts.  The sequencer's adaptation time-out bounds it in time as well.
+// A measurement at half-width H (as before: drive the code under test and H;
+// window 0, err_a early at +V and err_b late at -V; wait settle_i + 1 cycles;
+// count EOM_BITS even bits with eom_count; then window 1, swapped; wait;
+// count).  err_a at +V checks the ones (a one below +V is a violation) and
+// err_b at -V the zeros, so the four counts split into the two sides of the
+// data clock, each checking ones and zeros there:
+//     early = a(window 0) + b(window 1)    phase -H, both rails
+//     late  = b(window 0) + a(window 1)    phase +H, both rails
+// A side passes at H when its count is at or below thr_i (MASK_CFG[23:16]).
+// last_count_o is early + late, the four counts summed (as EOM_COUNT shows).
+//
+// The score of a code: the opening of each side, pL (pR) = the number of
+// phases 0, 1, .. H that pass on the early (late) side, found by bisection
+// over 0 .. hmax_i (MASK_CFG[13:8]), and W = pL + pR, the eye's width at the
+// mask in phase codes (UI/64).  Each side keeps a bracket: pL phases are known
+// to pass, phase fL is known to fail (fL = hmax_i + 1 at first), so the side's
+// opening is in pL .. fL.  One measurement at H updates each side whose
+// bracket holds H (pass: pL = H + 1; fail: fL = H), so a probe chosen for one
+// side often narrows the other as well.  Probe: for the code's first
+// measurement H = Wbest / 2 (if both sides fail there, W <= Wbest and the
+// code is dropped at once); after it, the middle of the wider bracket.
+// Bound: the code can score at most fL + fR; when that is <= Wbest the code
+// is dropped.  A code whose brackets close (pL = fL, pR = fR) without being
+// dropped scores W = pL + pR > Wbest and becomes the best (ties keep the
+// earlier code).  The scan order is boost-major, (0, 0), (0, 1) .. (15, 7);
+// the best starts as (8, 4) with Wbest = 0, so a lane with no opening at V
+// anywhere keeps the mid-range code.
+//
+// Too tall a mask: V is a number of threshold codes, a different height in
+// mV at each corner.  When a whole scan ends with Wbest below MIN_W (no code
+// opens UI x MIN_W / 64 at V) and V > 0, V is halved (v_o) and the scan runs
+// again from the first code; at V = 0 the eye's width at the slicers' own
+// threshold is compared.  v_o = v0_i >> (the halvings so far), which hold
+// until the next start.
+//
+// End: the best code is driven with H = min(pL, pR) - 1 - H_MARGIN (the
+// widest centred mask that both its sides passed, less a margin; 0 when
+// that is below 0), and one confirming measurement is made there: its larger
+// side count is me_o.  converged_o = 1 when the scan ran to the end, Wbest >=
+// MIN_W, and both sides of the confirming measurement pass.  Codes, V, H and
+// the trace outputs then hold until the next start; in mission mode the
+// sequencer keeps this mask as the monitor (window 0).
+//
+// Bounds: every measurement counts a step; a code takes at most
+// 2 x ceil(log2(hmax + 2)) + 1 of them (15 at hmax 63: the first probe, then
+// each one halves the wider bracket);
+// at MAX_STEPS the scan stops with the best so far (not converged) and the
+// confirming measurement is made, so the search ends after at most
+// MAX_STEPS + 1 measurements, whatever the counts.  The sequencer's
+// adaptation time-out bounds it in time as well.  Cost on the model (the tt
+// transistor parameters, three variants of them and four synthetic sets,
+// three channels, seeds 1 to 3): 176 to 486 measurements, and 0.32 to
+// 0.86 M bits from the start of calibration to lock (26 to 69 us of link
+// time), at the reset values of the registers.
 //
 // Handshake: start_i (pulse) starts from any state; abort_i returns to idle.
-// done_o is a one-cycle pulse; the codes, H, steps, the last count and
-// converged_o then hold until the next start.  meas_done_o pulses after each
-// measurement, with last_count_o, steps_o, the code measured (boost_o, pw_o)
-// and h_o: the training trace.
+// done_o is a one-cycle pulse; the codes, V, H, steps, me_o, the last count
+// and converged_o then hold until the next start.  meas_done_o pulses after
+// each measurement, with last_count_o, steps_o, the code measured (boost_o,
+// pw_o), h_o and win_o (1: the second window was the last): the training
+// trace.
 //
-// Timing (clk_i, 1.28 ns): one operation a state; the widest is the
-// three-operand add of the accumulated count and the two slicers' counts,
-// or one SUM_W-bit compare.
+// Timing (clk_i, 1.28 ns): one operation a state.  The widest paths are the
+// SUM_W-bit add of a count into a side's sum (after a 2:1 choice of a or b),
+// the SUM_W-bit compare of a side's count with thr_i, and the 8-bit compare
+// of fL + fR (registered) with Wbest; the bracket sums and midpoints are
+// 7-bit adds registered in their own state.
 //
 // Parameters and the reason for each default:
 //   COUNT_W   = 16:   eom_count's counter width (one slicer, one window).
-//   MAX_STEPS = 4095: measurements before the search gives up; at the reset
+//   MAX_STEPS = 4095: measurements before the scan gives up; at the reset
 //                     values of the registers a measurement takes about 105
-//                     cycles, so 4095 of them (430 k cycles) end well inside
-//                     the adaptation time-out (4194304 cycles); a search on a
-//                     sound channel takes tens.
+//                     cycles, so 4096 of them (430 k cycles) end well inside
+//                     the adaptation time-out (4194304 cycles); a scan on a
+//                     sound channel takes a few hundred, a scan at most
+//                     128 x 15.
+//   MIN_W     = 8:    the smallest best opening (phase codes, UI/64) that a
+//                     scan accepts at V: below UI/8 the widths at V say little
+//                     about the widths at the specification's mask, and V is
+//                     halved.
+//   H_MARGIN  = 1:    phase codes taken off the final H.  At the edge itself
+//                     the noise decides: in an emulation of the counts on the
+//                     model's noise-free sweeps (the tt set, one variant of
+//                     it, three synthetic sets; 120 runs) the worst of five
+//                     repeats of the edge measurement exceeded the
+//                     threshold in 32 runs, one code inside the edge in 1;
+//                     so the confirming count and the mission monitor read
+//                     about 0 on a sound lane.
 `default_nettype none
 
 module adapt_search #(
   parameter int unsigned COUNT_W   = 16,    // eom_count's counter width (4..32)
   parameter int unsigned MAX_STEPS = 4095,  // measurement limit (1..65535)
+  parameter int unsigned MIN_W     = 8,     // smallest accepted best opening, UI/64 (1..127)
+  parameter int unsigned H_MARGIN  = 1,     // phase codes off the final H (0..62)
   localparam int unsigned SUM_W    = COUNT_W + 2  // four counts summed
 ) (
   input  wire logic               clk_i,        // core clock
   input  wire logic               rst_ni,       // active-low asynchronous reset
   input  wire logic               start_i,      // start the search (pulse)
   input  wire logic               abort_i,      // stop, hold the codes
-  input  wire logic [5:0]         h0_i,         // H at the start (MASK_CFG[13:8])
-  input  wire logic [7:0]         thr_i,        // count at or below which neighbours are compared
+  input  wire logic [5:0]         v0_i,         // V at the start (MASK_CFG[5:0])
+  input  wire logic [5:0]         hmax_i,       // the largest H tried (MASK_CFG[13:8])
+  input  wire logic [7:0]         thr_i,        // a side passes at or below this count
   input  wire logic [15:0]        settle_i,     // cycles after a code or window change
   output logic                    eom_start_o,  // start a count (pulse)
   input  wire logic               eom_done_i,   // count final (pulse)
@@ -69,133 +136,202 @@ module adapt_search #(
   input  wire logic [COUNT_W-1:0] eom_b_i,      // err_b violations
   output logic      [3:0]         boost_o,      // code under measurement, or the result
   output logic      [2:0]         pw_o,
+  output logic      [5:0]         v_o,          // mask half-height, threshold codes
   output logic      [5:0]         h_o,          // mask half-width
   output logic                    win_o,        // mask window
   output logic                    busy_o,
   output logic                    done_o,       // search ended (one-cycle pulse)
-  output logic                    converged_o,  // ended by a zero count in run 2
-  output logic                    run2_o,       // in (or ended in) run 2
+  output logic                    converged_o,  // see the notes above
+  output logic                    final_o,      // in (or ended with) the confirming measurement
   output logic                    meas_done_o,  // a measurement ended (one-cycle pulse)
   output logic      [15:0]        steps_o,      // measurements so far
-  output logic      [SUM_W-1:0]   last_count_o  // the last measurement's count
+  output logic      [SUM_W-1:0]   me_o,         // larger side count of the confirming measurement
+  output logic      [SUM_W-1:0]   last_count_o  // the last measurement's count (both sides)
 );
 
   localparam logic [3:0] BoostStart = 4'd8;
   localparam logic [2:0] PwStart    = 3'd4;
+  localparam logic [7:0] MinW       = 8'(MIN_W);
+  localparam logic [6:0] HBack      = 7'(H_MARGIN + 1);
 
   typedef enum logic [3:0] {
-    Idle    = 4'd0,
-    Launch  = 4'd1,   // begin a measurement of (cand_b, cand_p), or end at the step limit
-    MSettle = 4'd2,   // wait after a change
-    MStart  = 4'd3,   // start the count
-    MWait   = 4'd4,   // wait for it, add it
-    MDone   = 4'd5,   // the measurement's result
-    Check   = 4'd6,
-    NbNext  = 4'd7,   // the next neighbour inside the range
-    NbCmp   = 4'd8,   // compare its count
-    NbEnd   = 4'd9,   // move, or shrink H
-    Zero    = 4'd10,  // a zero count
-    Finish  = 4'd11
+    Idle     = 4'd0,
+    ScanInit = 4'd1,   // a scan from the first code at the present V
+    CodeInit = 4'd2,   // brackets of the code idx_q
+    Sum      = 4'd3,   // bracket sums, widths and midpoints
+    Decide   = 4'd4,   // drop, score, or the next probe
+    Launch   = 4'd5,   // begin a measurement, or stop at the step limit
+    MSettle  = 4'd6,   // wait after a change
+    MStart   = 4'd7,   // start the count
+    MWait    = 4'd8,   // wait for it, add it to the sides
+    MDone    = 4'd9,   // the measurement's result
+    Update   = 4'd10,  // brackets from the side counts
+    NextCode = 4'd11,
+    ScanEnd  = 4'd12,  // accept the scan, or halve V
+    FinalH   = 4'd13,  // the narrower opening of the best code
+    FinalSet = 4'd14,  // drive the best code and its centred H
+    FinalChk = 4'd15   // the confirming measurement's verdict, end
   } state_e;
 
   state_e           state_q;
-  logic [3:0]       cur_b_q, cand_b_q, best_b_q;
-  logic [2:0]       cur_p_q, cand_p_q, best_p_q;
+  logic [6:0]       idx_q;      // code under scan: {boost, pw}
+  logic [3:0]       cand_b_q;   // code driven
+  logic [2:0]       cand_p_q;
+  logic [3:0]       best_b_q;
+  logic [2:0]       best_p_q;
+  logic [7:0]       wb_q;       // Wbest, 0..128
+  logic [6:0]       bpl_q, bpr_q;   // the best code's openings
+  logic [6:0]       pl_q, pr_q;     // phases known to pass, 0..64
+  logic [6:0]       fl_q, fr_q;     // first phase known to fail, 0..64
+  logic [7:0]       fsum_q, psum_q; // fL + fR, pL + pR
+  logic [6:0]       dl_q, dr_q;     // fL - pL, fR - pR
+  logic [5:0]       midl_q, midr_q; // (pX + fX - 1) / 2
+  logic             first_q;    // the code's first probe is next
+  logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
   logic             win_q;
   logic [15:0]      wait_q;
-  logic [SUM_W-1:0] acc_q;      // the measurement being summed
-  logic [SUM_W-1:0] me_q;       // ME of the current code at the present H
-  logic [SUM_W-1:0] best_q;     // fewest violations among the neighbours so far
-  logic             has_best_q; // a neighbour with fewer than me_q
-  logic [2:0]       nb_q;       // neighbour index 0..3, 4 when all are done
-  logic             meas_nb_q;  // the measurement is of a neighbour
-  logic             run2_q;
+  logic [SUM_W-1:0] early_q, late_q;
+  logic             final_q;
+  logic             limit_q;    // the scan stopped at MAX_STEPS
   logic             conv_q;
   logic             done_q;
   logic             mdone_q;
   logic [15:0]      steps_q;
   logic [SUM_W-1:0] last_q;
-
-  // ------------------------------------------------ the neighbour nb_q
-  logic [3:0] nb_b;
-  logic [2:0] nb_p;
-  logic       nb_ok;   // inside the code range
-
-  always_comb begin : p_neighbour
-    nb_b  = cur_b_q;
-    nb_p  = cur_p_q;
-    nb_ok = 1'b0;
-    unique case (nb_q)
-      3'd0: begin nb_b = cur_b_q + 4'd1; nb_ok = (cur_b_q != 4'd15); end
-      3'd1: begin nb_b = cur_b_q - 4'd1; nb_ok = (cur_b_q != 4'd0);  end
-      3'd2: begin nb_p = cur_p_q + 3'd1; nb_ok = (cur_p_q != 3'd7);  end
-      3'd3: begin nb_p = cur_p_q - 3'd1; nb_ok = (cur_p_q != 3'd0);  end
-      default: nb_ok = 1'b0;
-    endcase
-  end
+  logic [SUM_W-1:0] me_q;
+  logic [6:0]       mn_q;       // min(bpl_q, bpr_q)
 
   logic [SUM_W-1:0] thr_w;
-  logic [SUM_W-1:0] acc_add;
-  logic [5:0]       h_wide;
+  logic [SUM_W-1:0] a_w, b_w;
+  logic             pass_e, pass_l;
+  logic             in_l, in_r;   // h_q inside the side's bracket
+  logic [6:0]       h_w, h_inc;
+  logic [5:0]       v_cur;
 
-  assign thr_w   = {{(SUM_W - 8){1'b0}}, thr_i};
-  assign acc_add = acc_q + {2'b00, eom_a_i} + {2'b00, eom_b_i};
-  assign h_wide  = (h_q >= 6'd62) ? 6'd63 : h_q + 6'd2;
+  assign thr_w  = {{(SUM_W - 8){1'b0}}, thr_i};
+  assign a_w    = {2'b00, eom_a_i};
+  assign b_w    = {2'b00, eom_b_i};
+  assign pass_e = (early_q <= thr_w);
+  assign pass_l = (late_q <= thr_w);
+  assign h_w    = {1'b0, h_q};
+  assign h_inc  = h_w + 7'd1;
+  assign in_l   = (pl_q <= h_w) && (h_w < fl_q);
+  assign in_r   = (pr_q <= h_w) && (h_w < fr_q);
+  assign v_cur  = v0_i >> vsh_q;
 
   // ------------------------------------------------ state
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_state
     if (!rst_ni) begin
-      state_q    <= Idle;
-      cur_b_q    <= BoostStart;
-      cur_p_q    <= PwStart;
-      cand_b_q   <= BoostStart;
-      cand_p_q   <= PwStart;
-      best_b_q   <= BoostStart;
-      best_p_q   <= PwStart;
-      h_q        <= '0;
-      win_q      <= 1'b0;
-      wait_q     <= '0;
-      acc_q      <= '0;
-      me_q       <= '0;
-      best_q     <= '0;
-      has_best_q <= 1'b0;
-      nb_q       <= '0;
-      meas_nb_q  <= 1'b0;
-      run2_q     <= 1'b0;
-      conv_q     <= 1'b0;
-      done_q     <= 1'b0;
-      mdone_q    <= 1'b0;
-      steps_q    <= '0;
-      last_q     <= '0;
+      state_q  <= Idle;
+      idx_q    <= '0;
+      cand_b_q <= BoostStart;
+      cand_p_q <= PwStart;
+      best_b_q <= BoostStart;
+      best_p_q <= PwStart;
+      wb_q     <= '0;
+      bpl_q    <= '0;
+      bpr_q    <= '0;
+      pl_q     <= '0;
+      pr_q     <= '0;
+      fl_q     <= '0;
+      fr_q     <= '0;
+      fsum_q   <= '0;
+      psum_q   <= '0;
+      dl_q     <= '0;
+      dr_q     <= '0;
+      midl_q   <= '0;
+      midr_q   <= '0;
+      first_q  <= 1'b0;
+      vsh_q    <= '0;
+      h_q      <= '0;
+      win_q    <= 1'b0;
+      wait_q   <= '0;
+      early_q  <= '0;
+      late_q   <= '0;
+      final_q  <= 1'b0;
+      limit_q  <= 1'b0;
+      conv_q   <= 1'b0;
+      done_q   <= 1'b0;
+      mdone_q  <= 1'b0;
+      steps_q  <= '0;
+      last_q   <= '0;
+      me_q     <= '0;
+      mn_q     <= '0;
     end else begin
       done_q  <= 1'b0;
       mdone_q <= 1'b0;
       if (start_i) begin
-        cur_b_q   <= BoostStart;
-        cur_p_q   <= PwStart;
-        cand_b_q  <= BoostStart;
-        cand_p_q  <= PwStart;
-        h_q       <= h0_i;
-        win_q     <= 1'b0;
-        run2_q    <= 1'b0;
-        conv_q    <= 1'b0;
-        steps_q   <= '0;
-        last_q    <= '0;
-        meas_nb_q <= 1'b0;
-        state_q   <= Launch;
+        vsh_q   <= '0;
+        h_q     <= '0;
+        win_q   <= 1'b0;
+        final_q <= 1'b0;
+        limit_q <= 1'b0;
+        conv_q  <= 1'b0;
+        steps_q <= '0;
+        last_q  <= '0;
+        me_q    <= '0;
+        state_q <= ScanInit;
       end else if (abort_i) begin
         win_q   <= 1'b0;
         state_q <= Idle;
       end else begin
         unique case (state_q)
           Idle: ;
+          ScanInit: begin
+            idx_q    <= '0;
+            wb_q     <= '0;
+            best_b_q <= BoostStart;
+            best_p_q <= PwStart;
+            bpl_q    <= '0;
+            bpr_q    <= '0;
+            state_q  <= CodeInit;
+          end
+          CodeInit: begin
+            cand_b_q <= idx_q[6:3];
+            cand_p_q <= idx_q[2:0];
+            pl_q     <= '0;
+            pr_q     <= '0;
+            fl_q     <= {1'b0, hmax_i} + 7'd1;
+            fr_q     <= {1'b0, hmax_i} + 7'd1;
+            first_q  <= 1'b1;
+            state_q  <= Sum;
+          end
+          Sum: begin
+            fsum_q  <= {1'b0, fl_q} + {1'b0, fr_q};
+            psum_q  <= {1'b0, pl_q} + {1'b0, pr_q};
+            dl_q    <= fl_q - pl_q;
+            dr_q    <= fr_q - pr_q;
+            midl_q  <= 6'((pl_q + fl_q - 7'd1) >> 1);
+            midr_q  <= 6'((pr_q + fr_q - 7'd1) >> 1);
+            state_q <= Decide;
+          end
+          Decide: begin
+            if (fsum_q <= wb_q) begin
+              state_q <= NextCode;                 // cannot beat the best
+            end else if (dl_q == 7'd0 && dr_q == 7'd0) begin
+              wb_q     <= psum_q;                  // psum = fsum > wb: the new best
+              best_b_q <= cand_b_q;
+              best_p_q <= cand_p_q;
+              bpl_q    <= pl_q;
+              bpr_q    <= pr_q;
+              state_q  <= NextCode;
+            end else begin
+              if (first_q)           h_q <= wb_q[6:1];
+              else if (dl_q >= dr_q) h_q <= midl_q;
+              else                   h_q <= midr_q;
+              first_q <= 1'b0;
+              state_q <= Launch;
+            end
+          end
           Launch: begin
-            if (steps_q >= 16'(MAX_STEPS)) begin
-              state_q <= Finish;
+            if (!final_q && steps_q >= 16'(MAX_STEPS)) begin
+              limit_q <= 1'b1;
+              state_q <= FinalH;
             end else begin
               win_q   <= 1'b0;
-              acc_q   <= '0;
+              early_q <= '0;
+              late_q  <= '0;
               wait_q  <= settle_i;
               state_q <= MSettle;
             end
@@ -207,7 +343,8 @@ module adapt_search #(
           MStart: state_q <= MWait;
           MWait: begin
             if (eom_done_i) begin
-              acc_q <= acc_add;
+              early_q <= early_q + (win_q ? b_w : a_w);
+              late_q  <= late_q + (win_q ? a_w : b_w);
               if (!win_q) begin
                 win_q   <= 1'b1;
                 wait_q  <= settle_i;
@@ -218,91 +355,56 @@ module adapt_search #(
             end
           end
           MDone: begin
-            win_q   <= 1'b0;
             steps_q <= steps_q + 16'd1;
-            last_q  <= acc_q;
+            last_q  <= early_q + late_q;
             mdone_q <= 1'b1;
-            if (meas_nb_q) begin
-              state_q <= NbCmp;
+            if (final_q) state_q <= FinalChk;
+            else         state_q <= Update;
+          end
+          Update: begin
+            if (in_l) begin
+              if (pass_e) pl_q <= h_inc;
+              else        fl_q <= h_w;
+            end
+            if (in_r) begin
+              if (pass_l) pr_q <= h_inc;
+              else        fr_q <= h_w;
+            end
+            state_q <= Sum;
+          end
+          NextCode: begin
+            if (idx_q == 7'd127) begin
+              state_q <= ScanEnd;
             end else begin
-              me_q    <= acc_q;
-              state_q <= Check;
+              idx_q   <= idx_q + 7'd1;
+              state_q <= CodeInit;
             end
           end
-          Check: begin
-            cand_b_q  <= cur_b_q;
-            cand_p_q  <= cur_p_q;
-            meas_nb_q <= 1'b0;
-            if (me_q == '0) begin
-              state_q <= Zero;
-            end else if (me_q > thr_w && h_q != 6'd0) begin
-              h_q     <= h_q - 6'd1;
-              state_q <= Launch;
+          ScanEnd: begin
+            if (wb_q < MinW && v_cur != 6'd0) begin
+              vsh_q   <= vsh_q + 3'd1;
+              state_q <= ScanInit;
             end else begin
-              nb_q       <= 3'd0;
-              best_q     <= me_q;
-              has_best_q <= 1'b0;
-              state_q    <= NbNext;
+              state_q <= FinalH;
             end
           end
-          NbNext: begin
-            if (nb_q[2]) begin
-              state_q <= NbEnd;
-            end else if (nb_ok) begin
-              cand_b_q  <= nb_b;
-              cand_p_q  <= nb_p;
-              meas_nb_q <= 1'b1;
-              state_q   <= Launch;
-            end else begin
-              nb_q <= nb_q + 3'd1;
-            end
+          FinalH: begin
+            mn_q    <= (bpl_q < bpr_q) ? bpl_q : bpr_q;
+            state_q <= FinalSet;
           end
-          NbCmp: begin
-            if (acc_q < best_q) begin
-              best_q     <= acc_q;
-              best_b_q   <= cand_b_q;
-              best_p_q   <= cand_p_q;
-              has_best_q <= 1'b1;
-            end
-            nb_q    <= nb_q + 3'd1;
-            state_q <= NbNext;
+          FinalSet: begin
+            cand_b_q <= best_b_q;
+            cand_p_q <= best_p_q;
+            h_q      <= (mn_q > HBack) ? 6'(mn_q - HBack) : 6'd0;
+            final_q  <= 1'b1;
+            state_q  <= Launch;
           end
-          NbEnd: begin
-            meas_nb_q <= 1'b0;
-            if (has_best_q) begin
-              cur_b_q  <= best_b_q;
-              cur_p_q  <= best_p_q;
-              cand_b_q <= best_b_q;
-              cand_p_q <= best_p_q;
-              me_q     <= best_q;
-              state_q  <= Check;
-            end else begin
-              cand_b_q <= cur_b_q;
-              cand_p_q <= cur_p_q;
-              if (h_q == 6'd0) begin
-                state_q <= Finish;
-              end else begin
-                h_q     <= h_q - 6'd1;
-                state_q <= Launch;
-              end
-            end
-          end
-          Zero: begin
-            if (!run2_q) begin
-              run2_q  <= 1'b1;
-              h_q     <= h_wide;
-              state_q <= Launch;
-            end else begin
-              conv_q  <= 1'b1;
-              state_q <= Finish;
-            end
-          end
-          Finish: begin
-            cand_b_q <= cur_b_q;
-            cand_p_q <= cur_p_q;
-            win_q    <= 1'b0;
-            done_q   <= 1'b1;
-            state_q  <= Idle;
+          FinalChk: begin
+            me_q    <= (early_q > late_q) ? early_q : late_q;
+            conv_q  <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
+            win_q   <= 1'b0;
+            done_q  <= 1'b1;
+            state_q <= Idle;
           end
           default: state_q <= Idle;
         endcase
@@ -313,14 +415,16 @@ module adapt_search #(
   assign eom_start_o  = (state_q == MStart);
   assign boost_o      = cand_b_q;
   assign pw_o         = cand_p_q;
+  assign v_o          = v_cur;
   assign h_o          = h_q;
   assign win_o        = win_q;
   assign busy_o       = (state_q != Idle);
   assign done_o       = done_q;
   assign converged_o  = conv_q;
-  assign run2_o       = run2_q;
+  assign final_o      = final_q;
   assign meas_done_o  = mdone_q;
   assign steps_o      = steps_q;
+  assign me_o         = me_q;
   assign last_count_o = last_q;
 
 `ifndef SYNTHESIS
@@ -329,6 +433,21 @@ module adapt_search #(
       else $error("adapt_search: COUNT_W = %0d is outside 4..32", COUNT_W);
     MaxStepsRange: assert (MAX_STEPS >= 1 && MAX_STEPS <= 65535)
       else $error("adapt_search: MAX_STEPS = %0d is outside 1..65535", MAX_STEPS);
+    MinWRange: assert (MIN_W >= 1 && MIN_W <= 127)
+      else $error("adapt_search: MIN_W = %0d is outside 1..127", MIN_W);
+    HMarginRange: assert (H_MARGIN <= 62)
+      else $error("adapt_search: H_MARGIN = %0d is outside 0..62", H_MARGIN);
+  end
+  // The brackets stay ordered and inside 0 .. hmax + 1 while a code is scored.
+  always @(posedge clk_i or negedge rst_ni) begin : p_check
+    if (!rst_ni) begin
+      // nothing is checked in reset
+    end else if (state_q == Decide) begin
+      BracketL: assert (pl_q <= fl_q && fl_q <= 7'd64)
+        else $error("adapt_search: early bracket %0d..%0d", pl_q, fl_q);
+      BracketR: assert (pr_q <= fr_q && fr_q <= 7'd64)
+        else $error("adapt_search: late bracket %0d..%0d", pr_q, fr_q);
+    end
   end
 `endif
 

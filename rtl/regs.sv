@@ -57,7 +57,7 @@ module regs (
   // EOM_BITS, MASK_CFG, CAL_CFG, time-outs
   output logic      [15:0] eom_bits_o,
   output logic      [5:0]  cfg_v_o,
-  output logic      [5:0]  cfg_h0_o,
+  output logic      [5:0]  cfg_hmax_o,
   output logic      [7:0]  cfg_thr_o,
   output logic      [15:0] cal_ndec_o,
   output logic      [15:0] cal_settle_o,
@@ -104,8 +104,8 @@ module regs (
   // Reset values of the RW fields.
   localparam logic [15:0] EomBitsReset   = 16'd256;
   localparam logic [5:0]  MaskVReset     = 6'd11;
-  localparam logic [5:0]  MaskH0Reset    = 6'd32;
-  localparam logic [7:0]  MaskThrReset   = 8'd20;
+  localparam logic [5:0]  MaskHmaxReset  = 6'd63;
+  localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
   localparam logic [15:0] CalSettleReset = 16'd16;
   localparam logic [31:0] TmoCalReset    = 32'd65536;
@@ -121,7 +121,7 @@ module regs (
   logic [23:0] f_trims_q;
   logic [5:0]  f_v_q, f_h_q;
   logic [15:0] eom_bits_q;
-  logic [5:0]  cfg_v_q, cfg_h0_q;
+  logic [5:0]  cfg_v_q, cfg_hmax_q;
   logic [7:0]  cfg_thr_q;
   logic [15:0] cal_ndec_q, cal_settle_q;
   logic [31:0] tmo_cal_q, tmo_adapt_q, tmo_lock_q;
@@ -166,7 +166,7 @@ module regs (
                             2'd0, f_trims_q[5:0]};
       AddrFMask:    rmux = {18'd0, f_h_q, 2'd0, f_v_q};
       AddrEomBits:  rmux = {16'd0, eom_bits_q};
-      AddrMaskCfg:  rmux = {8'd0, cfg_thr_q, 2'd0, cfg_h0_q, 2'd0, cfg_v_q};
+      AddrMaskCfg:  rmux = {8'd0, cfg_thr_q, 2'd0, cfg_hmax_q, 2'd0, cfg_v_q};
       AddrCalCfg:   rmux = {cal_settle_q, cal_ndec_q};
       AddrTmoCal:   rmux = tmo_cal_q;
       AddrTmoAdapt: rmux = tmo_adapt_q;
@@ -201,7 +201,7 @@ module regs (
       f_h_q        <= '0;
       eom_bits_q   <= EomBitsReset;
       cfg_v_q      <= MaskVReset;
-      cfg_h0_q     <= MaskH0Reset;
+      cfg_hmax_q   <= MaskHmaxReset;
       cfg_thr_q    <= MaskThrReset;
       cal_ndec_q   <= CalNdecReset;
       cal_settle_q <= CalSettleReset;
@@ -241,9 +241,9 @@ module regs (
           end
           AddrEomBits:  eom_bits_q <= pwdata_i[15:0];
           AddrMaskCfg: begin
-            cfg_v_q   <= pwdata_i[5:0];
-            cfg_h0_q  <= pwdata_i[13:8];
-            cfg_thr_q <= pwdata_i[23:16];
+            cfg_v_q    <= pwdata_i[5:0];
+            cfg_hmax_q <= pwdata_i[13:8];
+            cfg_thr_q  <= pwdata_i[23:16];
           end
           AddrCalCfg: begin
             cal_ndec_q   <= pwdata_i[15:0];
@@ -278,7 +278,7 @@ module regs (
   assign f_h_o          = f_h_q;
   assign eom_bits_o     = eom_bits_q;
   assign cfg_v_o        = cfg_v_q;
-  assign cfg_h0_o       = cfg_h0_q;
+  assign cfg_hmax_o     = cfg_hmax_q;
   assign cfg_thr_o      = cfg_thr_q;
   assign cal_ndec_o     = cal_ndec_q;
   assign cal_settle_o   = cal_settle_q;

@@ -27,10 +27,12 @@
 // Codes at the outputs (registered): boost, peak width from adapt_search or,
 // with force_ctle, from FORCE_CTLE; the trims from offset_cal or, with
 // force_trim, FORCE_TRIM; the mask (V, H, window, zero) from the state
-// (Cal: zero; Adapt: MASK_CFG V, adapt_search's H and window; otherwise
-// MASK_CFG V, adapt_search's H, window 0) or, with force_mask, V and H from
-// FORCE_MASK with the state's window and no zeroing.  A forced code is
-// driven in every state, calibration and adaptation included.
+// (Cal: zero; Adapt: adapt_search's V, H and window; otherwise
+// adapt_search's V and H, window 0) or, with force_mask, V and H from
+// FORCE_MASK with the state's window and no zeroing.  adapt_search's V is
+// MASK_CFG V shifted right by the halvings of its last search (none unless a
+// scan found no opening at V; they hold until its next start).  A forced
+// code is driven in every state, calibration and adaptation included.
 //
 // Time-outs: a down-counter loaded with the phase's limit on entry; the
 // phase fails in the cycle it is found at zero with the phase not done, that
@@ -61,7 +63,6 @@ module sequencer #(
   input  wire logic [23:0]      f_trims_i,       // FORCE_TRIM: {eb, ea, do, de}, 6 bits each
   input  wire logic [5:0]       f_v_i,           // FORCE_MASK
   input  wire logic [5:0]       f_h_i,
-  input  wire logic [5:0]       cfg_v_i,         // MASK_CFG V
   input  wire logic [31:0]      tmo_cal_i,
   input  wire logic [31:0]      tmo_adapt_i,
   input  wire logic [31:0]      tmo_lock_i,
@@ -79,6 +80,7 @@ module sequencer #(
   input  wire logic [SUM_W-1:0] ad_count_i,
   input  wire logic [3:0]       ad_boost_i,
   input  wire logic [2:0]       ad_pw_i,
+  input  wire logic [5:0]       ad_v_i,
   input  wire logic [5:0]       ad_h_i,
   input  wire logic             ad_win_i,
   // eom_count (the mission-mode monitor)
@@ -322,7 +324,7 @@ module sequencer #(
       boost_q <= force_ctle_i ? f_boost_i : ad_boost_i;
       pw_q    <= force_ctle_i ? f_pw_i    : ad_pw_i;
       trims_q <= force_trim_i ? f_trims_i : cal_trims_i;
-      v_q     <= force_mask_i ? f_v_i     : cfg_v_i;
+      v_q     <= force_mask_i ? f_v_i     : ad_v_i;
       h_q     <= force_mask_i ? f_h_i     : ad_h_i;
       win_q   <= (state_q == Adapt) ? ad_win_i : 1'b0;
       zero_q  <= (state_q == Cal) && !force_mask_i;

@@ -9,8 +9,10 @@
 //                bits; started by adapt_search (adaptation) or by the
 //                sequencer's monitor (mission mode)
 //   offset_cal   the trim search (CAL_CFG), started and stopped by the sequencer
-//   adapt_search the boost and peak-width search (MASK_CFG H and threshold,
-//                settling cycles of CAL_CFG)
+//   adapt_search the boost and peak-width search: a scan of every code, each
+//                scored by its eye's width at V measured on each side of the
+//                data clock (MASK_CFG V, largest H and threshold, settling
+//                cycles of CAL_CFG); it drives the mask's V and H
 //   sequencer    the phases, their time-outs and status, the driven codes
 //                (FORCE registers, skip_cal, skip_adapt, TRAIN_CYCLES)
 //   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
@@ -85,7 +87,7 @@ module unmurk_ctrl (
   logic [23:0] r_f_trims;
   logic [5:0]  r_f_v, r_f_h;
   logic [15:0] r_eom_bits;
-  logic [5:0]  r_cfg_v, r_cfg_h0;
+  logic [5:0]  r_cfg_v, r_cfg_hmax;
   logic [7:0]  r_cfg_thr;
   logic [15:0] r_cal_ndec, r_cal_settle;
   logic [31:0] r_tmo_cal, r_tmo_adapt, r_tmo_lock;
@@ -98,7 +100,7 @@ module unmurk_ctrl (
   logic [SumW-1:0]   ad_count;
   logic [3:0]        ad_boost;
   logic [2:0]        ad_pw;
-  logic [5:0]        ad_h;
+  logic [5:0]        ad_v, ad_h;
   logic              ad_win;
   logic              ad_eom_start;
   logic              mon_start;
@@ -113,8 +115,9 @@ module unmurk_ctrl (
   logic [31:0]       eom_count_val, train_cycles;
   // Outputs of the engines that the top does not use (Verilator's lint passes
   // over nets named unused_*).
-  logic              unused_cal_busy, unused_ad_busy, unused_ad_conv, unused_ad_run2;
+  logic              unused_cal_busy, unused_ad_busy, unused_ad_conv, unused_ad_final;
   logic [15:0]       unused_ad_steps;
+  logic [SumW-1:0]   unused_ad_me;
 
   // ------------------------------------------------ PRBS7 checker
   prbs7_check #(
@@ -177,7 +180,8 @@ module unmurk_ctrl (
     .rst_ni       (rst_ni),
     .start_i      (ad_start),
     .abort_i      (ad_abort),
-    .h0_i         (r_cfg_h0),
+    .v0_i         (r_cfg_v),
+    .hmax_i       (r_cfg_hmax),
     .thr_i        (r_cfg_thr),
     .settle_i     (r_cal_settle),
     .eom_start_o  (ad_eom_start),
@@ -186,14 +190,16 @@ module unmurk_ctrl (
     .eom_b_i      (eom_b),
     .boost_o      (ad_boost),
     .pw_o         (ad_pw),
+    .v_o          (ad_v),
     .h_o          (ad_h),
     .win_o        (ad_win),
     .busy_o       (unused_ad_busy),  // the sequencer follows done and its own state
     .done_o       (ad_done),
-    .converged_o  (unused_ad_conv),  // not in the register map (nor the next two)
-    .run2_o       (unused_ad_run2),
+    .converged_o  (unused_ad_conv),  // not in the register map (nor final, steps, me)
+    .final_o      (unused_ad_final),
     .meas_done_o  (ad_meas_done),
     .steps_o      (unused_ad_steps),
+    .me_o         (unused_ad_me),
     .last_count_o (ad_count)
   );
 
@@ -215,7 +221,6 @@ module unmurk_ctrl (
     .f_trims_i      (r_f_trims),
     .f_v_i          (r_f_v),
     .f_h_i          (r_f_h),
-    .cfg_v_i        (r_cfg_v),
     .tmo_cal_i      (r_tmo_cal),
     .tmo_adapt_i    (r_tmo_adapt),
     .tmo_lock_i     (r_tmo_lock),
@@ -231,6 +236,7 @@ module unmurk_ctrl (
     .ad_count_i     (ad_count),
     .ad_boost_i     (ad_boost),
     .ad_pw_i        (ad_pw),
+    .ad_v_i         (ad_v),
     .ad_h_i         (ad_h),
     .ad_win_i       (ad_win),
     .mon_start_o    (mon_start),
@@ -306,7 +312,7 @@ module unmurk_ctrl (
     .f_h_o          (r_f_h),
     .eom_bits_o     (r_eom_bits),
     .cfg_v_o        (r_cfg_v),
-    .cfg_h0_o       (r_cfg_h0),
+    .cfg_hmax_o     (r_cfg_hmax),
     .cfg_thr_o      (r_cfg_thr),
     .cal_ndec_o     (r_cal_ndec),
     .cal_settle_o   (r_cal_settle),

@@ -98,7 +98,16 @@ half-width of H phase codes about the data clock. err_a always takes +V
 (`ph_a = -H`) and err_b late (`ph_b = +H`), the next has them swapped, and a
 mask violation count is the sum over both windows, so that each corner of the
 rectangle is checked. A violation is an error decision that differs from the
-data decision of the same bit. In mission mode the mask stays at its last size
+data decision of the same bit. err_a at +V checks the ones (a one below +V
+is a violation) and err_b at -V the zeros, so the four counts also split into
+the two sides of the data clock: the early side (err_a of the first window
+plus err_b of the second) and the late side (the other two). The adaptation
+scores every code by the width of its eye at V, each side's opening found
+apart (a side passes at H when its count is at or below the MASK_CFG
+threshold), and keeps the widest; it starts from MASK_CFG V and halves V when
+a whole scan finds no code open by UI/8. EOM_COUNT shows the sum of the four
+counts. In mission mode the mask stays at its last size (the adapted code's V
+and the widest centred H that both its sides passed, less one phase code)
 with err_a early and err_b late, as a monitor.
 
 Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in brackets):
@@ -113,7 +122,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x14 | FORCE_TRIM | RW | as TRIMS [0] |
 | 0x18 | FORCE_MASK | RW | [5:0] V [0], [13:8] H [0] |
 | 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
-| 0x20 | MASK_CFG | RW | [5:0] V during adaptation [11], [13:8] H at the start of adaptation [32], [23:16] the count at or below which neighbours are compared [20] |
+| 0x20 | MASK_CFG | RW | [5:0] V at the start of adaptation [11] (CODES shows the V driven), [13:8] the largest H the adaptation tries [63], [23:16] the count at or below which one side of the mask passes [2] |
 | 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] |
 | 0x28 | TIMEOUT_CAL | RW | core cycles [65536] |
 | 0x2C | TIMEOUT_ADAPT | RW | core cycles [4194304] |
