@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `ctle_ac`: the CTLE's gain from DC to 10 GHz over its codes, in transistors.
+"""Bench `ctle_ac`: the CTLE's gain from DC to 40 GHz over its codes, in transistors.
 
 What it shows: the boost at 6.25 GHz over DC at the lowest codes (b=0, pw=0)
 and at the highest (b=15, pw=7), and the shift of gain(3 GHz) - gain(6.25 GHz)
@@ -9,7 +9,11 @@ when code 7 gives the wider peak, as the code convention has it, so an array
 wired the wrong way round fails the row.  Extra figures: the DC gain at the lowest and highest codes and its
 range over every code swept, the smallest step of the boost between adjacent
 boost codes (peak width 0 and 7; positive means the boost grows with the code),
-the operating point (common modes) and the supply currents.
+the peak frequency and peak gain at boost 15 and boost 8 (peak width 0: the
+largest sample, refined by a parabola in log f; `_at_sweep_end = 1` when the
+curve still rises at 40 GHz) and their gain at 40 GHz, the operating point
+(common modes), the supply currents, and the bench's cost (CPU seconds of its
+ngspice run).
 
 Deck (scripts/unmurk/ctle.py writes it): a 50 ohm per side source, ac 1
 differential, AC-coupled by bench capacitors, drives the pads; rx_term sets
@@ -17,20 +21,23 @@ their common mode; circuits/ctle.sp (two ctle_stage in cascade) is biased by
 bias_gen from a 20 uA bench current into iref; the output is loaded by four
 real circuits/strongarm.sp slicers (clock held low = reset, trim codes 0,
 reference inputs at the output common mode through 100 kohm), as in the lane.
-One deck, one operating point, then one ac run (1 MHz..10 GHz, 40 points a
-decade) per code with the code sources altered.  Gain = differential output
+One deck, one operating point, then one ac run (1 MHz..40 GHz, 40 points a
+decade: the points up to 10 GHz are those of the earlier 10 GHz sweep, so the
+figures at DC, 3 and 6.25 GHz are unchanged) per code with the code sources
+altered.  Gain = differential output
 over differential pad voltage.  Codes swept: every boost code at peak width 0
 and 7, every peak-width code at boost 8.
 
 Run: `python3 benches/ctle_ac.py` from the project root, under signoff with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR, or by hand with
 UNMURK_CORNER=tt|ss|ff.  `--plot` also draws plots/ctle_boost.png and
-plots/ctle_peak_width.png from the same run (the committed plots are the tt
+plots/ctle_peak_width.png (1 MHz to 40 GHz) from the same run (the committed plots are the tt
 run).  It exits non-zero, naming what failed, when ngspice fails or stops
 early, a measure or a data file is missing or garbled.
 """
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -39,6 +46,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from unmurk import ctle, ngspice  # noqa: E402
 
+F_STOP = 40e9
+PEAK_CODES = ((15, 0), (8, 0))
 LOWEST = (0, 0)
 HIGHEST = (15, 7)
 PW_BOOST = 8
@@ -73,6 +82,7 @@ def plot(res, corner):
             ax.semilogx(r["f"], r["db"], color=cmap(i / max(1, len(codes) - 1)), lw=1.2, label=label(c))
         for fx in (ctle.F_MID, ctle.F_NYQ):
             ax.axvline(fx, color="0.6", lw=0.8, ls="--")
+        ax.set_xlim(ctle.F_START, F_STOP)
         ax.set_xlabel("frequency (Hz)")
         ax.set_ylabel("gain, output over pads (dB)")
         ax.set_title(title, fontsize=9)
@@ -96,7 +106,7 @@ def main():
             if not (ROOT / "circuits" / f"{c}.sp").exists():
                 fail(f"circuits/{c}.sp is missing: the bench loads the CTLE with the real cell")
     try:
-        op, res = ctle.sweep(codes_swept(), work)
+        op, res = ctle.sweep(codes_swept(), work, f_stop=F_STOP)
     except ngspice.SpiceError as e:
         fail(str(e))
     corner = ngspice.corner_name()
@@ -116,6 +126,16 @@ def main():
     print(f"dc_gain_max_db = {max(dcs):.3f}")
     print(f"boost_step_min_db = {min(steps):.3f}")
     print(f"gain_625_highest_db = {hi['g625_db']:.3f}")
+    for b, pw in PEAK_CODES:
+        r = res[(b, pw)]
+        try:
+            fp, gp, at_end = ctle.peak(r["f"], r["db"])
+        except ngspice.SpiceError as e:
+            fail(str(e))
+        print(f"peak_freq_b{b}_ghz = {fp / 1e9:.3f}")
+        print(f"peak_gain_b{b}_db = {gp:.3f}")
+        print(f"peak_at_sweep_end_b{b} = {int(at_end)}")
+        print(f"gain_40g_b{b}_db = {r['db'][-1]:.3f}")
     print(f"ctle_supply_ua = {op['ctle_ua']:.2f}")
     print(f"ctle_power_uw = {op['ctle_ua'] * vdd:.2f}")
     print(f"rx_term_supply_ua = {op['term_ua']:.2f}")
@@ -126,6 +146,9 @@ def main():
     print(f"vbn_v = {op['vbn_v']:.4f}")
     print(f"codes_swept = {len(res)}")
     print("slicer_loads = 4")
+    print(f"f_stop_ghz = {res[LOWEST]['f'][-1] / 1e9:.3f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cost_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     if args.plot:
         plot(res, corner)
     return 0

@@ -235,6 +235,29 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
     return op, results
 
 
+def peak(f, db):
+    """(f_peak, db_peak, at_end) of a gain curve on a rising log grid.
+
+    The largest sample, refined by a parabola in log10(f) through it and its
+    two neighbours; at_end is True (and no refinement made) when the largest
+    sample is the first or the last, so the curve may peak outside the sweep.
+    """
+    f, db = np.asarray(f, dtype=float), np.asarray(db, dtype=float)
+    if f.ndim != 1 or f.shape != db.shape or f.size < 3 or np.any(np.diff(f) <= 0) or np.any(f <= 0):
+        raise ngspice.SpiceError("peak: the curve needs 3 points or more on a rising positive grid")
+    if not np.all(np.isfinite(db)):
+        raise ngspice.SpiceError("peak: the gain holds values that are not finite")
+    i = int(np.argmax(db))
+    if i == 0 or i == f.size - 1:
+        return float(f[i]), float(db[i]), True
+    x = np.log10(f[i - 1:i + 2])
+    a, b, c = np.polyfit(x, db[i - 1:i + 2], 2)
+    if a >= 0:
+        return float(f[i]), float(db[i]), False
+    xp = -b / (2 * a)
+    return float(10 ** xp), float(np.polyval([a, b, c], xp)), False
+
+
 def boost_db(r):
     """Gain at 6.25 GHz over the gain at DC, dB."""
     return r["g625_db"] - r["dc_db"]
@@ -262,20 +285,27 @@ def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=2
     f0, f1 = band
     log = ngspice.run(deck_text(codes, cells, noise=(f0, f1, points_per_decade)), folder, name=name,
                       done_marker=DONE)
-    n_expect = int(round(points_per_decade * np.log10(f1 / f0))) + 1
     out = {}
     for k, c in enumerate(codes):
         if f"UNMURK_CODE_DONE {k}" not in log:
             raise ngspice.SpiceError(f"{name}: the noise run of code {c} did not finish")
-        f, (v,) = ngspice.read_wrdata(folder / f"noise_{k}.txt", 1)
-        if abs(len(f) - n_expect) > 1 or not (np.all(np.diff(f) > 0) and np.all(v > 0)
-                                              and np.all(np.isfinite(v))):
-            raise ngspice.SpiceError(f"noise_{k}.txt: {len(f)} points (expected about {n_expect}), "
-                                     "unordered, or a density that is not positive and finite")
-        if f[0] > f0 * 1.001 or f[-1] < f1 * 10 ** (-0.5 / points_per_decade):
-            raise ngspice.SpiceError(f"noise_{k}.txt: spans {f[0]:g}..{f[-1]:g} Hz, not the band")
-        out[c] = (f, v)
+        out[c] = read_noise(folder / f"noise_{k}.txt", band, points_per_decade)
     return out
+
+
+def read_noise(path, band, points_per_decade):
+    """(f, density) from a noise run's wrdata file (2 columns), checked against its band."""
+    f0, f1 = band
+    n_expect = int(round(points_per_decade * np.log10(f1 / f0))) + 1
+    f, (v,) = ngspice.read_wrdata(path, 1)
+    if abs(len(f) - n_expect) > 1 or not (np.all(np.diff(f) > 0) and np.all(v > 0)
+                                          and np.all(np.isfinite(v))):
+        raise ngspice.SpiceError(f"{path}: {len(f)} points (expected about {n_expect}), "
+                                 "unordered, or a density that is not positive and finite")
+    if f[0] > f0 * 1.001 or f[-1] < f1 * 10 ** (-0.5 / points_per_decade):
+        raise ngspice.SpiceError(f"{path}: spans {f[0]:g}..{f[-1]:g} Hz, not the band")
+    return f, v
+
 
 
 def dc_transfer(code, folder, cells=None, pad_cm=0.5, v_max=0.6, v_step=0.01, name="ctle_dc"):
@@ -294,16 +324,22 @@ def dc_transfer(code, folder, cells=None, pad_cm=0.5, v_max=0.6, v_step=0.01, na
                       done_marker=DONE)
     if "UNMURK_CODE_DONE 0" not in log:
         raise ngspice.SpiceError(f"{name}: the dc sweep did not finish")
-    if not data.exists() or data.stat().st_size == 0:
-        raise ngspice.SpiceError(f"{data}: no data written")
+    return read_dc_transfer(data, int(round(2 * v_max / v_step)) + 1)
+
+
+def read_dc_transfer(path, n_expect):
+    """(vpad, vout, vpad_cm) from dc_transfer.txt: the sweep, then the three vectors
+    (wr_singlescale); n_expect rising points, all finite, else SpiceError."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise ngspice.SpiceError(f"{path}: no data written")
     try:
-        a = np.loadtxt(data, ndmin=2)       # wr_singlescale: the sweep, then the three vectors
+        a = np.loadtxt(path, ndmin=2)
     except ValueError as e:
-        raise ngspice.SpiceError(f"{data}: unreadable ({e})") from e
+        raise ngspice.SpiceError(f"{path}: unreadable ({e})") from e
     if a.shape[1] != 4 or not np.all(np.isfinite(a)):
-        raise ngspice.SpiceError(f"{data}: expected 4 finite columns, found {a.shape}")
+        raise ngspice.SpiceError(f"{path}: expected 4 finite columns, found {a.shape}")
     vsd, vpad, vout, vcm = a.T
-    n_expect = int(round(2 * v_max / v_step)) + 1
     if len(vsd) != n_expect or not np.all(np.diff(vsd) > 0):
-        raise ngspice.SpiceError(f"{data}: {len(vsd)} points, expected {n_expect} in rising order")
+        raise ngspice.SpiceError(f"{path}: {len(vsd)} points, expected {n_expect} in rising order")
     return vpad, vout, vcm

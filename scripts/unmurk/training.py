@@ -36,12 +36,17 @@ STATUS_LOCKED = 4
 
 
 def block_params(folder, corner, provenance):
-    """The model's parameter file from this corner's block runs; its path and the runs' summary."""
+    """The model's parameter file from this corner's block runs: (path, summary dict).
+
+    The runs' progress lines go to stderr (the benches' stdout carries their figures only).
+    """
+    import sys
     from . import modelparams
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    out = modelparams.write(folder, corner=corner, provenance=provenance)
-    return out
+    path = modelparams.write(folder, corner=corner, provenance=provenance,
+                             log=lambda line: print(line, file=sys.stderr))
+    return path, modelparams.summary(folder)
 
 
 def code_width(entry, mask=MASK_V):
@@ -108,92 +113,23 @@ def margins_1e12(entry, sigma_v, sigma_t, q=Q_1E12):
     return float(width), float(height)
 
 
-# The records of the model's parameter file, in order ("Unmurk: interfaces between the blocks",
-# section "Model parameters"): key, kind.  "n" is one number, "arr" a count and its values,
-# "tok" one token, "ctle_h" 128 records of boost, peak width and L values, "end" nothing.
-PARAM_RECORDS = [
-    ("unmurk_model_params", "n"), ("provenance", "tok"), ("ui_s", "n"), ("dt_s", "n"),
-    ("tx_swing_v", "n"), ("tx_edge_s", "n"),
-    ("ch8_delay_s", "n"), ("ch8_taps", "arr"), ("ch12_delay_s", "n"), ("ch12_taps", "arr"),
-    ("ch16_delay_s", "n"), ("ch16_taps", "arr"),
-    ("ctle_delay_s", "n"), ("ctle_taps", "n"), ("ctle_h", "ctle_h"),
-    ("ctle_comp_in_v", "arr"), ("ctle_comp_out_v", "arr"), ("ctle_noise_v", "fixed128"),
-    ("sl_trim_trip_v", "fixed63"), ("sl_thr_trip_v", "fixed127"), ("sl_sens_v", "n"),
-    ("sl_clk_q_s", "n"), ("thr_step_v", "n"), ("sl_offset_v", "fixed4"), ("clk_rj_s", "n"),
-    ("noise_seed", "n"), ("end", "end"),
-]
-
-
 def read_params(path):
-    """The model's parameter file as a dict (arrays as numpy arrays, ctle_h as {(b, pw): taps}).
+    """The model's parameter file as a dict, ctle_h as {(boost, pw): taps}.
 
-    The same rules as the model's own reader: records in order, every count as
-    stated, every value a finite number; anything else raises ValueError naming
-    the file and the key.
+    Read and validated by scripts/unmurk/modelparams.py read_file (records in
+    order, every count as stated, every value finite); anything else, and a
+    missing file, raises ValueError naming the file and the key.
     """
-    path = Path(path)
+    from . import modelparams
     try:
-        tok = path.read_text().split()
+        p = modelparams.read_file(path)
     except OSError as e:
         raise ValueError(f"model parameters {path}: can't be read ({e})") from None
-    pos = 0
-    out = {}
-
-    def take(key):
-        nonlocal pos
-        if pos >= len(tok):
-            raise ValueError(f"model parameters {path}: ends early, in {key}")
-        pos += 1
-        return tok[pos - 1]
-
-    def num(key):
-        s = take(key)
-        try:
-            x = float(s)
-        except ValueError:
-            raise ValueError(f"model parameters {path}: {key}: {s!r} is not a number") from None
-        if not np.isfinite(x):
-            raise ValueError(f"model parameters {path}: {key}: {s!r} is not finite")
-        return x
-
-    def count(key, expect=None):
-        x = num(key)
-        if x != int(x) or x < 1 or (expect is not None and int(x) != expect):
-            raise ValueError(f"model parameters {path}: {key}: count {x:g}"
-                             + (f", expected {expect}" if expect is not None else ""))
-        return int(x)
-
-    for key, kind in PARAM_RECORDS:
-        k = take(key)
-        if k != key:
-            raise ValueError(f"model parameters {path}: expected key {key}, found {k!r}")
-        if kind == "n":
-            out[key] = num(key)
-        elif kind == "tok":
-            out[key] = take(key)
-        elif kind == "arr":
-            n = count(key)
-            out[key] = np.array([num(key) for _ in range(n)])
-        elif kind.startswith("fixed"):
-            n = count(key, int(kind[5:]))
-            out[key] = np.array([num(key) for _ in range(n)])
-        elif kind == "ctle_h":
-            n_taps = out["ctle_taps"]
-            if n_taps != int(n_taps) or n_taps < 1:
-                raise ValueError(f"model parameters {path}: ctle_taps: {n_taps:g} is not a count")
-            count(key, 128)
-            h = {}
-            for b in range(16):
-                for pw in range(8):
-                    got = (num(key), num(key))
-                    if got != (b, pw):
-                        raise ValueError(f"model parameters {path}: ctle_h: record ({got[0]:g}, "
-                                         f"{got[1]:g}) where ({b}, {pw}) was due")
-                    h[(b, pw)] = np.array([num(key) for _ in range(int(n_taps))])
-            out[key] = h
-        elif kind == "end":
-            pass
-    return out
+    except modelparams.ParamsError as e:
+        msg = str(e)
+        raise ValueError(msg if str(path) in msg else f"model parameters {path}: {msg}") from None
+    p["ctle_h"] = {(int(b), int(pw)): g for b, pw, g in p["ctle_h"]}
+    return p
 
 
 def pulse(p, ch, code):

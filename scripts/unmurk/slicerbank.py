@@ -1,0 +1,358 @@
+"""Trip points of many strongarm slicers at once: one transient deck, a search inside it.
+
+The model's parameter file needs the slicer's input-referred trip point at each
+of the 63 trim codes and each of the 127 threshold codes, measured, not
+interpolated, to 0.25 mV or better.  A strongarm in a transient at a 1 ps step
+costs about a CPU second a clock cycle, and staircases need some 40 cycles a
+code to reach that resolution from a +-0.2 V window (three passes of a dozen
+levels, each with its warm-up); 190 codes that way would take about two CPU
+hours.  This module puts one strongarm for each code in one deck and finds
+every trip point in the same transient by a successive-approximation search
+that ngspice itself runs (12 cycles a code):
+
+- Deck (bank_deck): each instance is a circuits/strongarm.sp with its trim bits
+  t0..t5 tied off to vdd or vss, its ref_p/ref_n driven by its own
+  circuits/thr_dac.sp (threshold bits tied off likewise; the thr_dac outputs
+  start at their DC operating point by `.ic`), its clock from its own
+  circuits/clk_buf.sp, all clk_buf inputs on one bench clock (6.25 GHz, 15 ps
+  20-80 % edges, 50 ohm), its q_p and q_n each loaded by 1 fF and a 1-fin
+  inverter (a flip-flop input, as in slicer_char), its in_p/in_n from two
+  50 ohm bench sources at vcm + x/2 and vcm - x/2.  The run starts with `uic`
+  as slicer_char's do (see the strongarm bench start-up note).
+- Search (schedule, control_lines): one decision a clock cycle.  The
+  transient stops 15 ps before each rising edge of the clock source, when the
+  set-reset latch holds the cycle's decision; the .control script reads q_p of
+  every instance, sets each instance's next input difference, `alter`s its two
+  sources and resumes.  Cycles: one warm-up at the window's low end, then
+  N_SAR halvings of the bracket [lo, hi] (x = (lo + hi) / 2: a 1 moves hi to
+  x, a 0 moves lo to x).  A window of 0.4 V and 11 halvings leave a bracket
+  of 0.195 mV.  A trip point outside the window shows as a record of one
+  decision only, which raises.
+- Reading (read_records, trip_from_record): every decision is echoed to the
+  log with the level applied; the trip point is taken again here from that
+  record alone: every level that decided 0 must lie below every level that
+  decided 1, and the trip point is the middle of the highest 0 and the lowest
+  1 (their distance is the resolution).  The same function reads a staircase
+  in either direction.
+- Direction (schedule's approach): in the plain search the cycle before a
+  test is the previous test, whose decision may be either.  A directed search
+  puts before each test a cycle one DELTA_V below its level ('up': the last
+  step of a rising staircase) or above it ('down'), so that the two give the
+  trip point of a rising and of a falling staircase of DELTA_V steps (see the
+  note on strongarm hysteresis); scripts/unmurk/modelparams.py compares them.
+- Time step: the transient's largest step is TMAX = 1 ps, 0.5 ps at ff.  On a
+  bank of trim -31 and threshold 63 (tt, 0.527 V) the trip points were
+  -99.90 / 140.72 mV at 0.5 ps, -99.90 / 141.11 mV at 1 ps, -98.93 / 143.07 mV
+  at 1.5 ps and -99.32 / 144.43 mV at 2 ps; at 5 ps the run met a singular
+  matrix at a trim capacitor's internal node.  Trim +31 and threshold 63: at
+  ss (0.474 V) 89.55 / 148.34 mV at 1 ps, 89.55 / 148.15 mV at 0.5 ps; at ff
+  (0.583 V) 121.78 / 137.79 mV at 1 ps, 122.95 / 137.40 mV at 0.5 ps and at
+  0.25 ps, and 124.71 / 137.01 mV at 1 ps in a bank of 48 (same time points:
+  the error at 1 ps depends on the bank around the instance).  The step, not
+  the search, limits the accuracy: about 0.4 mV at tt and ss at 1 ps, against
+  a 0.2 mV bracket; hence 0.5 ps at ff.
+- Warm-up: one cycle (n_warm=1).  At ff, 1 ps, trim +31 and threshold 63
+  read 121.78 / 137.79 mV after one warm-up cycle and 121.78 / 137.99 (8 and
+  16 cycles) or 138.18 mV (60 and 180 cycles) after warm-ups alternating
+  between the window's ends: the start from `uic` moves the trip points by
+  less than the time step does.
+- Cost: about 0.9 CPU s an instance and a clock cycle at 1 ps in a bank of
+  two, 1.2 s in a bank of 48 (tt; 700 CPU s for 48 instances and 12 cycles),
+  most of it the BSIM-CMG device evaluation of the strongarm and its thr_dac
+  (the matrix load: 520 of the 700 s).
+
+Every failure (ngspice error or early end, a missing or garbled record, a trip
+point outside the window, decisions that are not monotonic in the level in a
+directed search) raises BankError or ngspice.SpiceError naming what failed.
+"""
+import re
+
+import numpy as np
+
+from . import ngspice
+
+PER = 160e-12        # 6.25 GHz half-rate clock period
+T0 = 150e-12         # first rising edge (50 %) of the bench clock source (after the uic start)
+TR = 25e-12          # its 0-100 % edge: 15 ps 20-80 %
+T_READ = 15e-12      # decisions are read this long before the next rising source edge
+N_SAR = 11           # halvings of the window
+WINDOW_V = (-0.2, 0.2)
+DELTA_V = 1e-3       # the step of the staircase that a directed search stands for
+TMAX = 1e-12         # the transient's largest step (see the module notes) ...
+TMAX_BY_CORNER = {"ff": 0.5e-12}     # ... but at ff, where 1 ps leaves up to 1.8 mV
+
+
+def tmax_for_corner():
+    """The largest step at this corner: TMAX_BY_CORNER, else TMAX."""
+    return TMAX_BY_CORNER.get(ngspice.corner_name(), TMAX)
+OPTIONS = "* (default transient options)"
+DONE = "UNMURK_BANK_DONE"
+CELLS = ["strongarm", "thr_dac", "clk_buf"]
+
+
+class BankError(RuntimeError):
+    """A bank run's record is missing, garbled or does not give a trip point."""
+
+
+def bits_of(code, nbits):
+    """Sign-magnitude code -> (magnitude bits LSB first, sign bit); as slicer_char."""
+    m = abs(int(code))
+    if m >= 2 ** nbits:
+        raise BankError(f"code {code} outside {nbits} magnitude bits")
+    return [(m >> i) & 1 for i in range(nbits)], int(code < 0)
+
+
+def schedule(n_sar=N_SAR, approach=None, n_warm=1):
+    """The kinds of the clock cycles, in order.
+
+    'warm' (at the window's low end, not judged), 'sar' (a halving: the
+    middle of the bracket), 'pre' (just before a 'sar' cycle, at that cycle's
+    level less DELTA_V for approach 'up', plus DELTA_V for 'down': the step
+    before it of a rising or falling staircase; not judged).  approach None:
+    warm and n_sar halvings; 'up' / 'down': each halving preceded by its 'pre'.
+    n_warm > 1: that many warm-up cycles, alternating between the window's low
+    end ('warm') and its high end ('warmh'), decisions 0 and 1 as in data.
+    """
+    if approach not in (None, "up", "down"):
+        raise ValueError(f"approach must be None, 'up' or 'down', not {approach!r}")
+    s = ["warm" if j % 2 == 0 else "warmh" for j in range(max(1, int(n_warm)))]
+    for _ in range(n_sar):
+        if approach is not None:
+            s.append("pre")
+        s.append("sar")
+    return s
+
+
+def t_read(k):
+    """Time at which cycle k's decision is read (15 ps before rising source edge k + 1)."""
+    return T0 + (k + 1) * PER - T_READ
+
+
+def _bit_net(bit):
+    return "vdd" if bit else "0"
+
+
+def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, approach=None,
+              tmax=TMAX, title="slicer bank", options=OPTIONS, n_warm=1):
+    """The deck: one strongarm (with its thr_dac and clk_buf) for each (trim, thr) pair.
+
+    vcm: the input common mode (V); dac_ic: {thr code: (ref_p, ref_n)} of the
+    thr_dac's DC operating point at this corner; cells_text: the leaf cells'
+    netlists (strongarm, thr_dac, clk_buf).
+    """
+    if not slicers:
+        raise BankError("no slicers in the bank")
+    lo0, hi0 = float(window[0]), float(window[1])
+    if not lo0 < hi0:
+        raise BankError(f"window {window}: low end not below high end")
+    v = ngspice.corner_value("vdd")
+    kinds = schedule(n_sar, approach, n_warm)
+    tstop = t_read(len(kinds) - 1)
+    lines = [
+        f"* {title}: {len(slicers)} strongarm, corner {ngspice.corner_name()} "
+        "(deck written by scripts/unmurk/slicerbank.py)",
+        ngspice.header_text(),
+        cells_text,
+        "* supplies: vdds the slicers, vdda the thr_dacs, vdd the clock buffers, code ties and loads",
+        "Vdd vdd 0 {vdd}",
+        "Vdds vdds 0 {vdd}",
+        "Vdda vdda 0 {vdd}",
+        "* clock: 50 ohm source, 15 ps 20-80 % edges, one clk_buf for each slicer",
+        f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
+        "Rck cks ck_in 50",
+        "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
+        f"Vcm cm 0 dc {vcm:.6f}",
+    ]
+    ic = []
+    for i, (trim, thr) in enumerate(slicers):
+        tb, ts = bits_of(trim, 5)
+        hb, hs = bits_of(thr, 6)
+        if thr not in dac_ic:
+            raise BankError(f"no thr_dac operating point for code {thr}")
+        rp, rn = dac_ic[thr]
+        x0 = lo0 / 2
+        t = " ".join(_bit_net(b) for b in tb + [ts])
+        h = " ".join(_bit_net(b) for b in hb + [hs])
+        lines += [
+            f"* slicer {i}: trim {trim}, threshold {thr}",
+            f"Vip{i} ips{i} cm dc {x0:.6g}",
+            f"Vin{i} ins{i} cm dc {-x0:.6g}",
+            f"Rip{i} ips{i} inp{i} 50",
+            f"Rin{i} ins{i} inn{i} 50",
+            f"Xckb{i} ck_in ck{i} vdd 0 clk_buf",
+            f"Cw_ck{i} ck{i} 0 {{cwire}}",
+            f"Xdac{i} {h} rp{i} rn{i} vdda 0 thr_dac",
+            f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {t} vdds 0 strongarm",
+            f"Clp{i} qp{i} 0 1f",
+            f"Cln{i} qn{i} 0 1f",
+            f"Nlpn{i} lp{i} qp{i} 0 0 nmos_lvt l=20n nfin=1",
+            f"Nlpp{i} lp{i} qp{i} vdd vdd pmos_lvt l=20n nfin=1",
+            f"Nlnn{i} ln{i} qn{i} 0 0 nmos_lvt l=20n nfin=1",
+            f"Nlnp{i} ln{i} qn{i} vdd vdd pmos_lvt l=20n nfin=1",
+            f"Cw_lp{i} lp{i} 0 {{cwire}}",
+            f"Cw_ln{i} ln{i} 0 {{cwire}}",
+            f"Cw_inp{i} inp{i} 0 {{cwire}}",
+            f"Cw_inn{i} inn{i} 0 {{cwire}}",
+        ]
+        ic += [f"v(rp{i})={rp:.6f}", f"v(rn{i})={rn:.6f}"]
+    for j in range(0, len(ic), 8):
+        lines.append(".ic " + " ".join(ic[j:j + 8]))
+    lines += [options, ".control"] + control_lines(len(slicers), kinds, lo0, hi0, v, tmax, tstop, approach)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def control_lines(n, kinds, lo0, hi0, v, tmax, tstop, approach=None):
+    """The .control script: the search over `kinds` for n instances (see the module notes)."""
+    c = [f"let vh2 = {v / 2:.6f}", f"let wlo = {lo0:.6g}", f"let whi = {hi0:.6g}",
+         f"let dlt = {(-DELTA_V if approach == 'up' else DELTA_V):.6g}"]
+    for i in range(n):
+        c += [f"let lo{i} = wlo", f"let hi{i} = whi", f"let x{i} = wlo"]
+    c += [f"stop when time > {t_read(0):.6e}",
+          f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
+    for k, kind in enumerate(kinds):
+        c.append("let nn = length(time) - 1")
+        for i in range(n):
+            c += [f"let q{i} = qp{i}[nn]",
+                  f"let hx{i} = x{i}/2",
+                  f'echo "REC {i} {k} $&hx{i} $&q{i}"']
+            if kind == "sar":
+                c += [f"let d{i} = q{i} gt vh2",
+                      f"let hi{i} = d{i}*x{i} + (1-d{i})*hi{i}",
+                      f"let lo{i} = (1-d{i})*x{i} + d{i}*lo{i}"]
+        if k == len(kinds) - 1:
+            break
+        nxt = kinds[k + 1]
+        for i in range(n):
+            expr = {"warm": "wlo", "warmh": "whi", "sar": f"(lo{i}+hi{i})/2",
+                    "pre": f"(lo{i}+hi{i})/2 + dlt"}[nxt]
+            c += [f"let x{i} = {expr}", f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
+                  f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
+        c += ["delete all"]
+        if k + 1 < len(kinds) - 1:
+            c.append(f"stop when time > {t_read(k + 1):.6e}")
+        c.append("resume")
+    c += ["rusage all", f"echo {DONE}"]
+    return c
+
+
+_REC = re.compile(r"^REC (\d+) (\d+) (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def read_records(log, n, n_cycles):
+    """{instance: (levels, q_p values)} from the REC lines of a bank log.
+
+    Each instance must have exactly one record for each cycle 0..n_cycles-1;
+    a level is the differential input x (twice the echoed x/2).
+    """
+    rec = {}
+    for m in _REC.finditer(log):
+        i, k = int(m.group(1)), int(m.group(2))
+        try:
+            hx, q = float(m.group(3)), float(m.group(4))
+        except ValueError as e:
+            raise BankError(f"garbled decision record: {m.group(0)!r}") from e
+        if not (np.isfinite(hx) and np.isfinite(q)):
+            raise BankError(f"decision record not finite: {m.group(0)!r}")
+        if (i, k) in rec:
+            raise BankError(f"decision of slicer {i}, cycle {k} recorded twice")
+        rec[(i, k)] = (2 * hx, q)
+    out = {}
+    for i in range(n):
+        missing = [k for k in range(n_cycles) if (i, k) not in rec]
+        if missing:
+            raise BankError(f"slicer {i}: no decision recorded for cycle(s) {missing[:5]}")
+        out[i] = (np.array([rec[(i, k)][0] for k in range(n_cycles)]),
+                  np.array([rec[(i, k)][1] for k in range(n_cycles)]))
+    extra = [key for key in rec if key[0] >= n or key[1] >= n_cycles]
+    if extra:
+        raise BankError(f"decision records beyond the bank: {extra[:3]}")
+    return out
+
+
+def decide(q, vdd):
+    """Decisions from q_p values: 1 above vdd/2."""
+    q = np.asarray(q, dtype=float)
+    if not np.all(np.isfinite(q)):
+        raise BankError("q_p values that are not finite")
+    return q > vdd / 2
+
+
+def trip_from_record(levels, decisions):
+    """(trip, resolution) from a record of input levels and decisions (any order).
+
+    Every level that decided 0 must lie below every level that decided 1 (a
+    record with none of one kind, or a 0 at or above a 1, raises); the trip
+    point is the middle of the highest 0 and the lowest 1, the resolution
+    their distance.
+    """
+    x = np.asarray(levels, dtype=float)
+    d = np.asarray(decisions, dtype=bool)
+    if x.ndim != 1 or x.shape != d.shape or x.size < 2:
+        raise BankError(f"a record needs levels and decisions of one length (>= 2): {x.shape}, {d.shape}")
+    if not np.all(np.isfinite(x)):
+        raise BankError("a record holds levels that are not finite")
+    if d.all() or not d.any():
+        raise BankError(f"every decision is {int(d[0])}: the trip point is outside the levels "
+                        f"[{x.min() * 1e3:.2f}, {x.max() * 1e3:.2f}] mV")
+    top0, bot1 = x[~d].max(), x[d].min()
+    if top0 >= bot1:
+        raise BankError(f"decisions not monotonic in the level: 0 at {top0 * 1e3:.3f} mV, "
+                        f"1 at {bot1 * 1e3:.3f} mV")
+    return 0.5 * (top0 + bot1), bot1 - top0
+
+
+def judge(kinds, levels, q, vdd):
+    """(trip, resolution) of one instance's record: from its 'sar' cycles.
+
+    trip_from_record raises if they are not monotonic in the level or all
+    decided the same (the trip point outside the window).
+    """
+    kinds = list(kinds)
+    levels, d = np.asarray(levels, float), decide(q, vdd)
+    if len(kinds) != len(levels) or len(kinds) != len(d):
+        raise BankError(f"{len(levels)} decisions for {len(kinds)} cycles")
+    search = [j for j, k in enumerate(kinds) if k == "sar"]
+    return trip_from_record(levels[search], d[search])
+
+
+def run_bank(slicers, vcm, dac_ic, cells_text, folder, name, approach=None, window=WINDOW_V,
+             n_sar=N_SAR, tmax=None, options=OPTIONS, n_warm=1):
+    """Run one bank deck; returns a list of (trip, resolution), one a slicer, in order.
+    tmax None: tmax_for_corner()."""
+    if tmax is None:
+        tmax = tmax_for_corner()
+    kinds = schedule(n_sar, approach, n_warm)
+    deck = bank_deck(slicers, vcm, dac_ic, cells_text, window, n_sar, approach, tmax, title=name,
+                     options=options, n_warm=n_warm)
+    log = ngspice.run(deck, folder, name=name, done_marker=DONE)
+    recs = read_records(log, len(slicers), len(kinds))
+    v = ngspice.corner_value("vdd")
+    return [judge(kinds, *recs[i], v) for i in range(len(slicers))]
+
+
+def dac_op_deck(codes, cells_text):
+    """One thr_dac whose code bits are sources; one .op a code (alter, op, print)."""
+    lines = [f"* thr_dac operating point at {len(codes)} codes, corner {ngspice.corner_name()} "
+             "(deck written by scripts/unmurk/slicerbank.py)",
+             ngspice.header_text(), cells_text, "Vdda vdda 0 {vdd}"]
+    lines += [f"Vth{i} th{i} 0 0" for i in range(6)] + ["Vsg sg 0 0",
+              "Xdac th0 th1 th2 th3 th4 th5 sg rp rn vdda 0 thr_dac",
+              ".control", "set numdgt=10", "let vh = @vdda[dc]"]
+    for i, code in enumerate(codes):
+        hb, hs = bits_of(code, 6)
+        lines += [f"alter vth{j} dc = {'vh' if b else '0'}" for j, b in enumerate(hb)]
+        lines += [f"alter vsg dc = {'vh' if hs else '0'}", "op",
+                  f"let rp{i} = v(rp)", f"let rn{i} = v(rn)", f"let id{i} = -i(vdda)",
+                  f"print rp{i} rn{i} id{i}"]
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dac_levels(codes, cells_text, folder, name="thr_dac_op"):
+    """{code: (ref_p, ref_n)} of the thr_dac's DC operating point, and its mean supply current (A)."""
+    log = ngspice.run(dac_op_deck(codes, cells_text), folder, name=name, done_marker=DONE)
+    names = [f"{v}{i}" for i in range(len(codes)) for v in ("rp", "rn", "id")]
+    m = ngspice.measures(log, names)
+    out = {c: (m[f"rp{i}"], m[f"rn{i}"]) for i, c in enumerate(codes)}
+    return out, float(np.mean([m[f"id{i}"] for i in range(len(codes))]))
