@@ -11,9 +11,11 @@ project's netlists:
   1. the channel's S21 (channel_16db between 50 ohm ports, DC and 50 MHz .. 100 GHz):
      its loss at DC and at 6.25 GHz;
   2. the CTLE's ac over all 128 (boost, peak-width) codes as the lane loads it (four
-     strongarm slicers), and the lane's rule for the codes (scripts/unmurk/lanepick.py:
-     the largest peak-distortion opening of the combined channel x CTLE pulse, ties to
-     the lower boost, then the lower peak width); the opening of that pulse;
+     strongarm slicers), and the budget's own choice of codes, the first lane's bench
+     rule (scripts/unmurk/lanepick.py: the largest peak-distortion opening of the
+     combined channel x CTLE pulse, ties to the lower boost, then the lower peak
+     width); the opening of that pulse.  The budget asks whether a code closes the
+     link; the lane runs on the codes that the logic adapts (benches/lane.py);
   3. the CTLE's ac at the picked codes alone: its gain at DC (1 MHz) and 6.25 GHz, and
      its output common mode;
   4. the slicer's sensitivity: a strongarm fed by a thr_dac at code zero, clocked at
