@@ -9,10 +9,13 @@ degeneration-capacitor array sets the boost, a MOS degeneration resistor the
 width of the peak), samples it with four StrongARM slicers on half-rate
 6.25 GHz clocks (two data slicers, and two error slicers with threshold DACs for
 a two-dimensional eye-opening monitor; all four with offset trim), and
-deserialises each half 1:4 in transistors to an 8-bit word at 1.5625 GHz. The
-logic that calibrates the slicers and adapts the CTLE from the eye-opening
-monitor, and the real-number models around it, are not built yet (see
-`signoff/pending`).
+deserialises each half 1:4 in transistors to an 8-bit word at 1.5625 GHz.
+Synthesisable SystemVerilog logic (`rtl/`, top `unmurk_ctrl`) calibrates the
+four slicers' offsets, adapts the CTLE's boost and peak width from the
+eye-opening monitor, and checks PRBS7; it trains on SystemVerilog real-number
+models of the channel, CTLE, slicers and monitor (`model/`, in Verilator) whose
+parameters come from ngspice runs of the project's own blocks at the same
+corner, and the transistor lane then runs on the codes that the logic found.
 
 ```
  bench TX (PRBS7, 800 mVppd, 15 ps 20-80 %, 50 ohm/side, AC-coupled)
@@ -23,6 +26,9 @@ monitor, and the real-number models around it, are not built yet (see
    -> strongarm x4: data_e @ ck_i, data_o @ ck_ib, err_a @ ck_ea, err_b @ ck_eb
         (thr_dac per error slicer; the data slicers' zero threshold from a thr_dac at code 0)
    -> deser_1to4 x4 -> d0..d7, ea0..ea3, eb0..eb3 at 1.5625 GHz, ck_word
+   -> unmurk_ctrl (rtl/): deser_1to2 -> 16-bit word at 781.25 MHz -> prbs7_check, eom_count;
+      sequencer (calibration, adaptation, lock), offset_cal, mask_ctrl, adapt_search, regs (APB)
+      -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
  clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
 ```
 
@@ -79,61 +85,119 @@ What is still open, with its reason, is in `signoff/pending`, which CI prints.
 ## Set-up
 
 The project needs the sign-off command `signoff` (installed on this machine;
-read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, and
-Python 3 with NumPy and Matplotlib. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed
-is on the pending list.
+read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
+Verilator 5, Icarus Verilog 13 and Yosys (with `read_slang`), and Python 3 with
+NumPy and Matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
 
-    make lane     # the main job: the whole lane in transistors at typical (signoff sim)
-    make test     # the tests of the project's own measurements
+    make lane     # the main job: the lane trained by the logic, then in transistors at typical
+    make test     # the tests of the project's own measurements, models and logic blocks
 
-`.ci/run` installs what the project uses, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`. `make` alone lists the other targets (`channel`, `ctle`,
-`budget`, `plots`, `lane-corners`, `signoff`).
+`.ci/run` installs what the project uses, runs `make test`, `make lint` and
+`make synth`, then `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending`. `make` alone lists the other targets (`model`,
+`logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
+`signoff`).
 
-## How the lane picks its codes and phase
+## How the lane trains itself
 
-The lane bench picks the CTLE codes inside its own run, at its corner, by one
-rule: for each of the 128 (boost, peak-width) pairs it forms the pulse response
-at the CTLE output to one 80 ps bit (25 ps edges, from a 50 ohm source) as the
-product of the 16 dB channel's S21 (an ngspice ac run of the channel) and the
-CTLE's gain from its pads (an ngspice ac run of rx_term, the two stages and the
-four slicer loads at the corner, to 40 GHz), and takes the pair whose
-peak-distortion eye opening (the cursor less the sum of the magnitudes of every
-other UI's sample, at the best phase) is largest; ties within 0.1 mV for a 1 V
-bit go to the lower boost, then the lower peak width. The data slicers' clock
-edge is put on that pulse's cursor, less the clock path's delay through clk_buf
-that a short transient at the corner measures; the error slicers' phases are
-10 ps early and late of it. Trims and threshold codes other than the error
-slicers' +-10 are at zero. The budget bench applies the same rule.
+Both benches `model` and `lane` begin the same way at their corner, in their own
+run folder (`scripts/unmurk/training.py`):
 
-This is the bench's stand-in for the adaptation: the logic that searches the
-codes from the eye-opening monitor is not built yet.
+1. **Block runs** (`scripts/unmurk/modelparams.py`): ngspice runs of the
+   project's netlists at the corner give the model its parameter file: each
+   channel's S21 (its impulse response on a 2.5 ps grid), the CTLE's response
+   from the pads at all 128 codes as the lane loads it (ac to 40 GHz), its DC
+   transfer at code 0, 0 (the compression table), its output noise at every
+   code from a `.noise` run over 0.2 MHz to 200 GHz, the slicers' trip points
+   against trim and threshold code at the CTLE's output common mode, their
+   sensitivity and clock-to-q, and the threshold DAC's step. Nothing of it is
+   committed; the models stop, naming the file and the key, on a missing or
+   garbled file.
+2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
+   `ctle_model` (the CTLE output as a sum of each code's pulse response, the
+   compression table after it), `slicer_model` (a decision against the trip
+   point that the trim and threshold tables give, with Gaussian noise of the
+   code's `.noise` figure on every decision, Gaussian clock jitter of 0.3 ps rms
+   on every sampling instant, an assumption, and a coin toss inside the
+   sensitivity), `eom_model` (the error slicers' thresholds and interpolator
+   phases from the logic's codes), and `lane_model`, the models around the
+   real `unmurk_ctrl`. Each file opens with what it models and what it leaves
+   out. The data clock sits on the cursor (peak) of each code's pulse response:
+   the phase rule, a stand-in for a clock recovery that the slice does not have.
+3. **The logic** (`rtl/`) trains from reset with noise on: `offset_cal` trims
+   the four slicers by bisection on counted decisions while `cal` holds their
+   inputs at zero difference (and flags a slicer whose trim runs out of
+   range: status 9); `adapt_search` then scores every (boost, peak-width) code
+   by the width of its eye at the mask height V (11 threshold codes), each side
+   of the data clock found apart by bisection on the error slicers' phase (a
+   side passes while its mask violations stay at or below 2 in 256 bits), with
+   a bound that drops a code as soon as it can't beat the best; the best code
+   is driven with the widest centred mask that both its sides passed, and the
+   sequencer waits for PRBS7 lock (status 4), each step with a time-out and a
+   status code. The mask, the register map and the codes are in
+   `docs/interfaces.md`. The reference thesis's neighbour search with a
+   shrinking mask (Eye opening monitor for optimized self-adaptation of
+   low-power equalizers in multi-gigabit serial links, section 5.2) was the
+   first search built; on the tt parameters it stopped 0.13 and 0.16 UI short
+   of the best on the 8 and 16 dB channels (notes: the adaptation that stopped
+   early), so the search is now a bounded scan.
+4. **The sweep**: every code in the model, noise off, at the same phase rule;
+   its eye width at the +-25 mV mask by the same measurement as the
+   transistors' (`scripts/unmurk/eye.py`). A channel's gap is the sweep's best
+   width less the adapted code's.
+
+The lane bench trains on the 16 dB channel, then runs the transistor deck with
+the logic's boost, peak width, trims and mission mask (err_a at +V and H phase
+codes early, err_b at -V and H late), its data clock on the model's cursor of
+that code less the measured clock path, reads the error slicers' decisions
+against the data decisions (the monitor's violations, printed beside the
+model's for the same mask and bits) and runs the model at the same corner,
+codes and bits to compare eye widths. The first lane's bench rule (the code
+with the largest peak-distortion eye of the combined pulse) is kept only as
+the model bench's cross-check, printed as `crosscheck_rule_*`; the budget bench
+uses it for its own estimate.
 
 ## Measurements that the project writes
 
 - Bit comparison (`scripts/unmurk/bits.py`): PRBS7, the latency found once by
   correlation over a window after settling, then every bit after settling
-  compared; a capture that can't be aligned fails the bench.
+  compared; a capture that can't be aligned fails the bench. The monitor's
+  mask violations of captured words (`mask_violations`): each error decision
+  against the data decision of the same even bit.
 - Eye width (`scripts/unmurk/eye.py`): the differential CTLE output over the
   compared bits, the widest span of sampling phases at which every 1 lies above
-  +25 mV and every 0 below -25 mV, in UI.
+  +25 mV and every 0 below -25 mV, in UI; aligned by the sign of the
+  waveform at mid-UI (the middle of the near-best plateau of delays, ambiguity
+  judged at whole-UI shifts) in a window of +-3 UI about the cursor. The same
+  function measures the model's waveforms and the transistors'.
+- The adaptation gap and the 1e-12 estimates (`scripts/unmurk/training.py`):
+  the sweep's best code (ties to the lower boost, then peak width), the gap,
+  and the dual-tail estimates: the eye's width at a mask of Q x sigma_n less
+  2 Q x sigma_j, and its inner height at the data clock, the worst over
+  +-Q x sigma_j, less 2 Q x sigma_n, with Q = 7.034 (1e-12), sigma_n the
+  code's CTLE output noise and sigma_j the clock jitter; an estimate, not a
+  measured rate.
 - Energy per bit (`scripts/unmurk/energy.py`): the charge drawn from the one
   supply that feeds every supply pin of the slice (and the reference current's
   branch), times its voltage, over the compared bits.
 - Link budget (`scripts/unmurk/budget.py`): its equations are in the file.
 - Slicer trip point and sensitivity (`benches/slicer_char.py`, which the budget
-  bench uses): a staircase search of the trip point, one DC level a clock cycle,
-  and inputs alternating about it by +-5, 2, 1, 0.5 mV; its tests replace the
-  ngspice run by an ideal comparator with a known trip point and clock-to-q.
+  bench uses; `scripts/unmurk/slicerbank.py`, a bank of slicers searched in one
+  transient, for the model's trip-point tables).
 - Waveform tables and level crossings (`scripts/unmurk/wave.py`), which the lane,
   slicer and deserialiser benches read their transients with.
 - The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
   any error, failure or singular matrix, except the trial warnings of an
   operating-point homotopy that ngspice then completes.
+- The logic's counter and checker (`rtl/eom_count.sv`, `rtl/prbs7_check.sv`):
+  known-answer benches in Icarus (`tests/test_eom_count.py`,
+  `tests/test_prbs7_check.py`).
 
-Each has known-answer tests under `tests/` (`make test`). The specification
-names ngspice, Verilator and NumPy; each is served here (ngspice 45, and NumPy
-and Matplotlib from PyPI at the versions that `.ci/run` pins).
-
+Each has known-answer tests under `tests/` (`make test`), as have the models
+(`tests/test_rnm.py`: an ideal channel's eye, the cursor of known delays,
+planted offsets found by the real calibration, noise and jitter against their
+Gaussian tails, garbled parameter files). The specification names ngspice,
+Verilator and NumPy; each is served here (ngspice 45, Verilator 5.046, and
+NumPy and Matplotlib from PyPI at the versions that `.ci/run` pins).
