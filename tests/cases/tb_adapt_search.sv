@@ -1,0 +1,232 @@
+// tb_adapt_search: unit bench of rtl/adapt_search.sv (Icarus, iverilog -g2012),
+// run by tests/test_adapt_search.py.  adapt_search alone, its measurements
+// answered by a behavioural eye-opening monitor whose openings come from a file.
+//
+// Plusargs: +land=FILE (required); +v0=N [11], +hmax=N [63], +thr=N [2],
+// +settle=N [2], +lat=N [3]: cycles from eom_start_o to eom_done_i;
+// +pa, +pb [0 0]: err_a's and err_b's count in one window on a side that
+// passes; +fa, +fb [100 60]: the same on a side that fails; +maxcyc=N
+// [1000000]: cycles before the run is given up (the runs of the test take
+// at most about 20000).
+//
+// FILE: the number of tables T (1..8), then T tables, each a V floor VLO and
+// 128 pairs "L R" (code {boost, pw}, boost-major), white-space separated.
+// At V the first table in file order with VLO <= V is used (none: every side
+// closed).  L and R are the openings of the early and late sides in phase
+// codes, -1..127: a side passes at half-width H when H <= its opening
+// (-1: closed at every H).
+//
+// The monitor follows the mask conventions: in window 0 err_a is early and
+// err_b late, in window 1 the other way round; each slicer's count is that
+// of the side it is on (pa/pb when the side passes, fa/fb when it fails).
+// The counts are sampled from the codes, V, H and window driven at
+// eom_start_o; the bench stops with $fatal when any of them changes while a
+// count runs, when a second start comes during a count, or when a start
+// comes fewer than settle + 1 cycles after a change of them.
+//
+// Prints, for each meas_done_o pulse:
+//   MEAS step S boost B pw P v V h H win W final F last C
+// and at the end (the first done_o, then 8 cycles more):
+//   RESULT boost B pw P v V h H steps S conv C me M final F busy Y
+//          done_cycles D held K min_age A counts N
+// D: the cycles with done_o = 1 (a pulse: 1); K: 1 when the codes, V, H,
+// steps, me and converged were the same 8 cycles after done_o; A: the fewest
+// cycles between a change of the driven mask or codes and a start; N: the
+// counts (one a window, two a measurement) the bench answered.
+// A missing or unreadable file, a garbled table, a protocol slip or no
+// done_o ends the run with $fatal (non-zero exit).
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tb_adapt_search #(
+  parameter int unsigned MAX_STEPS = 4095,
+  parameter int unsigned MIN_W     = 8,
+  parameter int unsigned H_MARGIN  = 1
+);
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  always #0.64 clk = ~clk;
+
+  logic        start = 1'b0, abort = 1'b0;
+  logic [5:0]  v0 = 6'd11, hmax = 6'd63;
+  logic [7:0]  thr = 8'd2;
+  logic [15:0] settle = 16'd2;
+  logic        eom_start;
+  logic        eom_done = 1'b0;
+  logic [15:0] ea = '0, eb = '0;
+  logic [3:0]  boost;
+  logic [2:0]  pw;
+  logic [5:0]  v, h;
+  logic        win, busy, done, conv, fin, mdone;
+  logic [15:0] steps;
+  logic [17:0] me, last;
+
+  adapt_search #(.COUNT_W(16), .MAX_STEPS(MAX_STEPS), .MIN_W(MIN_W), .H_MARGIN(H_MARGIN)) dut (
+    .clk_i        (clk),
+    .rst_ni       (rst_n),
+    .start_i      (start),
+    .abort_i      (abort),
+    .v0_i         (v0),
+    .hmax_i       (hmax),
+    .thr_i        (thr),
+    .settle_i     (settle),
+    .eom_start_o  (eom_start),
+    .eom_done_i   (eom_done),
+    .eom_a_i      (ea),
+    .eom_b_i      (eb),
+    .boost_o      (boost),
+    .pw_o         (pw),
+    .v_o          (v),
+    .h_o          (h),
+    .win_o        (win),
+    .busy_o       (busy),
+    .done_o       (done),
+    .converged_o  (conv),
+    .final_o      (fin),
+    .meas_done_o  (mdone),
+    .steps_o      (steps),
+    .me_o         (me),
+    .last_count_o (last)
+  );
+
+  // ------------------------------------------------ the landscape
+  int ntab;
+  int vlo [8];
+  int lo [8][128];
+  int ro [8][128];
+  int pa = 0, pb = 0, fa = 100, fb = 60, lat = 3;
+  longint maxcyc = 1000000;
+
+  task automatic load(input string path);
+    int fd, r;
+    logic signed [31:0] x, y;   // four-state: a number read as x or z shows
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tb_adapt_search: cannot open %s", path);
+    r = $fscanf(fd, "%d", x);
+    // (%d takes x and z as digits: a number with an unknown bit is refused)
+    if (r != 1 || ^x === 1'bx || x < 1 || x > 8) $fatal(1, "tb_adapt_search: %s: no table count (1..8)", path);
+    ntab = x;
+    for (int t = 0; t < ntab; t++) begin
+      r = $fscanf(fd, "%d", x);
+      if (r != 1 || ^x === 1'bx || x < 0 || x > 63)
+        $fatal(1, "tb_adapt_search: %s: table %0d has no V floor (0..63)", path, t);
+      vlo[t] = x;
+      for (int c = 0; c < 128; c++) begin
+        r = $fscanf(fd, "%d %d", x, y);
+        if (r != 2 || ^x === 1'bx || ^y === 1'bx || x < -1 || x > 127 || y < -1 || y > 127)
+          $fatal(1, "tb_adapt_search: %s: table %0d code %0d is missing or not two openings in -1..127",
+                 path, t, c);
+        lo[t][c] = x;
+        ro[t][c] = y;
+      end
+    end
+    r = $fscanf(fd, "%d", x);
+    if (r == 1) $fatal(1, "tb_adapt_search: %s: more numbers after %0d tables", path, ntab);
+    $fclose(fd);
+  endtask
+
+  // the two sides' verdicts at the driven code, V and H: {early passes, late passes}
+  function automatic logic [1:0] sides(input int c, input int vv, input int hh);
+    for (int t = 0; t < ntab; t++)
+      if (vlo[t] <= vv) return {hh <= lo[t][c], hh <= ro[t][c]};
+    return 2'b00;
+  endfunction
+
+  // ------------------------------------------------ the monitor
+  logic [17:0] snap_q;          // {boost, pw, v, h, win} at the start
+  logic [17:0] drv;
+  assign drv = {boost, pw, v, h, win};
+  logic [17:0] drv_prev;
+  int     age = 0;              // cycles since drv last changed
+  int     min_age = 1 << 30;
+  int     cnt = -1;             // cycles left of the count running (-1: none)
+  int     nmeas = 0;
+  longint cyc = 0;
+
+  always @(posedge clk) begin : p_monitor
+    bit e_ok, l_ok;
+    int ca, cb;
+    cyc <= cyc + 1;
+    if (cyc > maxcyc) $fatal(1, "tb_adapt_search: no done_o within %0d cycles", maxcyc);
+    drv_prev <= drv;
+    if (drv !== drv_prev) age = 0;
+    else                  age = age + 1;
+    eom_done <= 1'b0;
+    if (rst_n && eom_start === 1'b1) begin
+      if (cnt >= 0) $fatal(1, "tb_adapt_search: a start during a count");
+      if (age < min_age) min_age = age;
+      if (age < int'(settle) + 1)
+        $fatal(1, "tb_adapt_search: a start %0d cycles after a change of the mask or code", age);
+      snap_q <= drv;
+      cnt = lat;
+    end else if (cnt > 0) begin
+      if (drv !== snap_q) $fatal(1, "tb_adapt_search: the mask or code changed during a count");
+      cnt = cnt - 1;
+    end else if (cnt == 0) begin
+      if (drv !== snap_q) $fatal(1, "tb_adapt_search: the mask or code changed during a count");
+      {e_ok, l_ok} = sides(int'({boost, pw}), int'(v), int'(h));
+      // window 0: a early, b late; window 1: a late, b early
+      if (win === 1'b0) begin
+        ca = e_ok ? pa : fa;
+        cb = l_ok ? pb : fb;
+      end else begin
+        ca = l_ok ? pa : fa;
+        cb = e_ok ? pb : fb;
+      end
+      ea <= 16'(ca);
+      eb <= 16'(cb);
+      eom_done <= 1'b1;
+      nmeas = nmeas + 1;
+      cnt = -1;
+    end
+  end
+
+  always @(posedge clk)
+    if (rst_n && mdone === 1'b1)
+      $display("MEAS step %0d boost %0d pw %0d v %0d h %0d win %0d final %0d last %0d",
+               steps, boost, pw, v, h, win, fin, last);
+
+  int done_cycles = 0;
+  always @(posedge clk) if (rst_n && done === 1'b1) done_cycles++;
+
+  initial begin : p_main
+    string path;
+    int x;
+    logic [3:0]  b0;
+    logic [2:0]  p0;
+    logic [5:0]  v0_, h0;
+    logic [15:0] s0;
+    logic [17:0] m0;
+    logic        c0;
+    if (!$value$plusargs("land=%s", path)) $fatal(1, "tb_adapt_search: no +land=FILE");
+    if ($value$plusargs("v0=%d", x)) v0 = 6'(x);
+    if ($value$plusargs("hmax=%d", x)) hmax = 6'(x);
+    if ($value$plusargs("thr=%d", x)) thr = 8'(x);
+    if ($value$plusargs("settle=%d", x)) settle = 16'(x);
+    if ($value$plusargs("lat=%d", x)) lat = x;
+    if ($value$plusargs("pa=%d", x)) pa = x;
+    if ($value$plusargs("pb=%d", x)) pb = x;
+    if ($value$plusargs("fa=%d", x)) fa = x;
+    if ($value$plusargs("fb=%d", x)) fb = x;
+    if ($value$plusargs("maxcyc=%d", x)) maxcyc = x;
+    load(path);
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    @(posedge clk);
+    while (done !== 1'b1) @(posedge clk);
+    #0.1;
+    {b0, p0, v0_, h0, s0, m0, c0} = {boost, pw, v, h, steps, me, conv};
+    repeat (8) @(posedge clk);
+    #0.1;
+    $display("RESULT boost %0d pw %0d v %0d h %0d steps %0d conv %0d me %0d final %0d busy %0d done_cycles %0d held %0d min_age %0d counts %0d",
+             b0, p0, v0_, h0, s0, c0, m0, fin, busy, done_cycles,
+             {boost, pw, v, h, steps, me, conv} === {b0, p0, v0_, h0, s0, m0, c0}, min_age, nmeas);
+    $finish;
+  end
+endmodule
+
+`default_nettype wire
