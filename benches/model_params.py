@@ -4,8 +4,11 @@
 What it does: scripts/unmurk/modelparams.py's write() at the corner, in its run
 folder (build/model_params/<corner>/, or $SIGNOFF_DIR): the three channels'
 S21, the CTLE's ac, noise and DC transfer at its codes, the slicer's trip
-points at every trim and threshold code, its sensitivity and clock-to-q, and
-the thr_dac's step, all in transistors at the corner; then model_params.txt
+points (trims 0..+31 and nine threshold knots measured, the negative codes
+from the symmetry and the other thresholds interpolated against the
+thr_dac's output, with checks measured in the same banks: see
+scripts/unmurk/modelparams.py), its sensitivity and clock-to-q, and the
+thr_dac's step, all in transistors at the corner; then model_params.txt
 (the format of "Unmurk: interfaces between the blocks", section "Model
 parameters") and model_params_summary.json beside it.  It prints a summary of
 what the file holds and the cost of each run (CPU seconds of its ngspice
@@ -13,7 +16,8 @@ processes, at most two at a time).
 
 Run:  UNMURK_CORNER=tt|ss|ff python3 benches/model_params.py [--dir FOLDER]
 It exits non-zero, naming what failed, when a run fails or stops early, a
-record is missing or garbled, or the parameter set would not be a whole,
+record is missing or garbled, a mirror or interpolation check of the trip
+points misses by more than 0.5 mV, or the parameter set would not be a whole,
 finite file (nothing is written then).
 """
 import argparse
@@ -75,15 +79,21 @@ def main():
     print(f"thr_trip_m63_mv = {sl['thr_m63_v'] * 1e3:.3f}")
     print(f"thr_trip_p63_mv = {sl['thr_p63_v'] * 1e3:.3f}")
     print(f"thr_steps_back = {sl['thr_steps_back']}")
-    print(f"trim_mirror_max_mv = {sl['trim_mirror_max_v'] * 1e3:.3f}")
-    print(f"thr_mirror_max_mv = {sl['thr_mirror_max_v'] * 1e3:.3f}")
+    for c, v in sl["trim_mirror_checks_v"].items():
+        print(f"# trim {c}: measured less mirror {v * 1e3:+.3f} mV")
+    for c, v in sl["thr_mirror_checks_v"].items():
+        print(f"# threshold {c}: measured less mirror {v * 1e3:+.3f} mV")
+    for c, v in sl["thr_interp_checks_v"].items():
+        print(f"# threshold {c}: measured less interpolated {v * 1e3:+.3f} mV")
+    print(f"trim_mirror_check_max_mv = {sl['trim_mirror_max_v'] * 1e3:.3f}")
+    print(f"thr_mirror_check_max_mv = {sl['thr_mirror_max_v'] * 1e3:.3f}")
+    print(f"thr_interp_check_max_mv = {sl['thr_interp_max_v'] * 1e3:.3f}")
     z = sl["zero_code_both_banks_v"]
     print(f"zero_code_trip_spread_mv = {(max(z) - min(z)) * 1e3:.3f}")
-    for code, u, d in zip(sl["hyst_codes"], sl["hyst_up_v"], sl["hyst_down_v"]):
-        print(f"# directed search at trim {code[0]}, threshold {code[1]}: rising {u * 1e3:.3f} mV, "
-              f"falling {d * 1e3:.3f} mV")
-    print(f"hysteresis_max_mv = {sl['hyst_max_v'] * 1e3:.3f}")
-    print(f"hysteresis_averaged = {int(sl['hyst_averaged'])}")
+    print(f"pilot_vs_main_max_mv = {sl['pilot_vs_main_max_v'] * 1e3:.3f}")
+    print(f"main_bank_cycles = {sl['main_cycles']}")
+    print(f"window_misses = {sum(len(v) for v in sl['window_misses'].values())}")
+    print("# hysteresis: not measured by write() (see scripts/unmurk/modelparams.py, Hysteresis)")
     if sl["sens_upper_bound"]:
         print("# the smallest amplitude tried was resolved: sl_sens_v is an upper bound")
     print(f"sl_sens_mv = {sl['sens_v'] * 1e3:.3f}")

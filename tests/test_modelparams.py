@@ -16,6 +16,13 @@ scripts/unmurk/ctle.py, fed synthetic inputs; no ngspice run is involved.
   one decision only, or garbled or short raises.
 - The writer refuses a NaN, a wrong count, a key out of order, and then
   leaves no file.
+- Trip points from fewer codes: the monotone cubic (pchip) gives a hand-worked
+  value and reproduces a line; the mirror fill gives 2 trip(0) - trip(m); a
+  check planted 0.6 mV off its mirror, or an interpolation check 0.6 mV off
+  the curve, raises naming the code (two bad codes in both orders: the worse
+  is named); a planted asymmetry in a synthetic bank record raises through
+  slicer_trips; per-slicer windows reach the deck, and a trip point outside
+  its window is None only when asked for.
 """
 import math
 import sys
@@ -214,11 +221,12 @@ class TripRecords(unittest.TestCase):
         with self.assertRaises(sb.BankError):
             sb.trip_from_record(lv[:5], d)
 
-    def _log(self, n, kinds, trips, vdd=0.7, drop=None, garble=None):
+    def _log(self, n, kinds, trips, vdd=0.7, drop=None, garble=None, wins=None):
         """A bank log as slicerbank's control script would echo it, for ideal comparators."""
         lines = []
-        state = {i: (-0.2, 0.2) for i in range(n)}
-        x = {i: -0.2 for i in range(n)}
+        wins = wins or [(-0.2, 0.2)] * n
+        state = {i: wins[i] for i in range(n)}
+        x = {i: wins[i][0] for i in range(n)}
         for k, kind in enumerate(kinds):
             for i in range(n):
                 q = vdd if x[i] > trips[i] else 1e-6
@@ -232,7 +240,7 @@ class TripRecords(unittest.TestCase):
                 for i in range(n):
                     lo, hi = state[i]
                     nxt = kinds[k + 1]
-                    x[i] = {"warm": -0.2, "warmh": 0.2, "sar": (lo + hi) / 2,
+                    x[i] = {"warm": wins[i][0], "warmh": wins[i][1], "sar": (lo + hi) / 2,
                             "pre": (lo + hi) / 2 - sb.DELTA_V}[nxt]
         return "\n".join(lines + [sb.DONE]) + "\n"
 
@@ -261,6 +269,33 @@ class TripRecords(unittest.TestCase):
         with self.assertRaises(sb.BankError):
             sb.judge(kinds, *recs[0], 0.7)                                      # outside the window
 
+    def test_windows_a_slicer(self):
+        trips = [0.0123, -0.1001, 0.0507]
+        wins = [(0.006, 0.0185), (-0.1062, -0.0937), (0.0, 0.0125)]     # the third misses (0.0507)
+        kinds = sb.schedule(6)
+        log = self._log(3, kinds, trips, wins=wins)
+        res = sb.judge_bank(log, [(5, 0), (-31, 0), (16, 0)], kinds, 0.7, outside="none")
+        self.assertIsNone(res[2])
+        for i in (0, 1):
+            tp, r = res[i]
+            self.assertAlmostEqual(r, 12.5e-3 / 64, delta=2e-6)
+            self.assertLess(abs(tp - trips[i]), r / 2 + 2e-6)
+        with self.assertRaises(sb.OutsideWindow) as cm:
+            sb.judge_bank(log, [(5, 0), (-31, 0), (16, 0)], kinds, 0.7)
+        self.assertIn("trim 16", str(cm.exception))
+        bad = log.replace("REC 0 3 ", "REC 0 3 -0.05 0.7\nXREC 0 3 ")    # a 1 far below the 0s
+        with self.assertRaises(sb.BankError) as cm:
+            sb.judge_bank(bad, [(5, 0), (-31, 0), (16, 0)], kinds, 0.7, outside="none")
+        self.assertNotIsInstance(cm.exception, sb.OutsideWindow)
+        deck = sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins[:2], n_sar=2)
+        self.assertIn("let wlo1 = -0.1062", deck)
+        self.assertIn("let whi0 = 0.0185", deck)
+        self.assertIn("Vip1 ips1 cm dc -0.0531", deck)
+        with self.assertRaises(sb.BankError):
+            sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins)   # 3 for 2
+        with self.assertRaises(sb.BankError):
+            sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=[(0.01, 0.01)])
+
     def test_deck_ties_the_code_bits(self):
         deck = sb.bank_deck([(-5, 0), (0, 33)], 0.527, {0: (0.5, 0.5), 33: (0.56, 0.5)}, "* cells\n",
                             n_sar=2)
@@ -269,6 +304,184 @@ class TripRecords(unittest.TestCase):
         self.assertIn("v(rp1)=0.560000", deck)
         with self.assertRaises(sb.BankError):
             sb.bank_deck([(0, 7)], 0.527, {0: (0.5, 0.5)}, "* cells\n")         # no thr_dac level
+
+
+class FewerCodes(unittest.TestCase):
+    """The trip points of the file from the measured codes (see modelparams' notes)."""
+
+    def test_pchip_known_values(self):
+        x = [0.0, 1.0, 2.0, 3.0]
+        y = [0.0, 1.0, 4.0, 9.0]
+        # slopes: end 0 (the three-point formula gives 0), interior 2 d0 d1 / (d0 + d1) = 1.5 at x = 1;
+        # at 0.5: h01 y1 + h11 h m1 = 0.5 - 0.125 * 1.5
+        self.assertAlmostEqual(float(mp.pchip(x, y, 0.5)), 0.3125, places=12)
+        self.assertTrue(np.allclose(mp.pchip(x, y, x), y))
+        xi = np.linspace(0, 3, 301)
+        self.assertTrue(np.allclose(mp.pchip([0, 1, 3, 7], [1, 3, 7, 15], xi * 7 / 3), 1 + 2 * xi * 7 / 3))
+        step = mp.pchip([0, 1, 2, 3], [0, 0, 1, 1], xi)           # monotone, no overshoot
+        self.assertTrue(np.all(np.diff(step) >= -1e-15))
+        self.assertTrue(np.all((step >= 0) & (step <= 1)))
+        for bad in (([0, 2, 1], [0, 1, 2], [1.0]), ([0, 1], [0, 1], [1.5]), ([0, 1], [0, np.nan], [0.5]),
+                    ([0], [0], [0.0])):
+            with self.assertRaises(mp.ParamsError):
+                mp.pchip(*bad)
+
+    def _pos(self):
+        return {m: 0.1e-3 + 3.2e-3 * m for m in range(32)}
+
+    def test_mirror_fill(self):
+        pos = self._pos()
+        checks = {-31: 0.2e-3 - pos[31], -16: 0.2e-3 - pos[16] + 0.4e-3, -1: 0.2e-3 - pos[1]}
+        full, dev = mp.mirror_fill(pos, checks, "trims")
+        self.assertEqual(full.size, 63)
+        self.assertAlmostEqual(full[31], 0.1e-3, delta=1e-15)
+        self.assertAlmostEqual(full[0], 0.2e-3 - pos[31], delta=1e-15)      # 2 trip(0) - trip(31)
+        self.assertAlmostEqual(full[62], pos[31], delta=1e-15)
+        self.assertAlmostEqual(dev[-16], 0.4e-3, delta=1e-12)
+        self.assertAlmostEqual(dev[-31], 0.0, delta=1e-12)
+
+    def test_mirror_check_beyond_the_limit_raises(self):
+        pos = self._pos()
+        for sign in (1, -1):
+            checks = {-31: 0.2e-3 - pos[31], -16: 0.2e-3 - pos[16] + sign * 0.6e-3, -1: 0.2e-3 - pos[1]}
+            with self.assertRaisesRegex(mp.ParamsError, r"code -16 "):
+                mp.mirror_fill(pos, checks, "trims")
+        # two codes off, unequal, in both orders: the worse one is named
+        for a, b in ((0.7e-3, 1.1e-3), (1.1e-3, 0.7e-3)):
+            checks = {-31: 0.2e-3 - pos[31] + a, -16: 0.2e-3 - pos[16], -1: 0.2e-3 - pos[1] - b}
+            worst = "-31" if a > b else "-1"
+            with self.assertRaisesRegex(mp.ParamsError, rf"code {worst} measures"):
+                mp.mirror_fill(pos, checks, "trims")
+        with self.assertRaises(mp.ParamsError):
+            mp.mirror_fill({m: v for m, v in pos.items() if m != 9}, {-1: -pos[1]}, "trims")   # 9 missing
+        with self.assertRaises(mp.ParamsError):
+            mp.mirror_fill(pos, {}, "trims")                                       # no check
+        with self.assertRaises(mp.ParamsError):
+            mp.mirror_fill(pos, {-40: 0.0}, "trims")                               # not a code
+
+    def _vd(self):
+        # a DAC output with unequal steps (the carry into bit 3 short), rising
+        steps = np.where(np.arange(1, 64) % 8 == 0, 1.8e-3, 2.05e-3)
+        v = np.concatenate([[0.0], np.cumsum(steps)])
+        return {c: float(v[c]) for c in range(64)}
+
+    @staticmethod
+    def _curve(v):
+        return 0.95 * v + 1.2 * v ** 2                    # convex, as the slicer's trip against vd
+
+    def test_threshold_interpolation(self):
+        vd = self._vd()
+        knots = {c: self._curve(vd[c]) for c in mp.THR_KNOTS}
+        checks = {c: self._curve(vd[c]) for c in mp.THR_INTERP_CHECKS}
+        full, dev = mp.thr_interpolate(vd, knots, checks)
+        want = np.array([self._curve(vd[c]) for c in range(64)])
+        self.assertLess(np.max(np.abs(full - want)), 5e-6)
+        self.assertTrue(np.all(np.diff(full) > 0))
+        self.assertLess(max(abs(v) for v in dev.values()), 5e-6)
+        # linear in the code instead of the DAC's output would miss by the short steps
+        lin = np.interp(np.arange(64), mp.THR_KNOTS, [knots[c] for c in mp.THR_KNOTS])
+        self.assertGreater(np.max(np.abs(lin - want)), 20 * np.max(np.abs(full - want)))
+
+    def test_interpolation_check_off_raises(self):
+        vd = self._vd()
+        knots = {c: self._curve(vd[c]) for c in mp.THR_KNOTS}
+        for off in (0.6e-3, -0.6e-3):
+            checks = {12: self._curve(vd[12]), 44: self._curve(vd[44]) + off}
+            with self.assertRaisesRegex(mp.ParamsError, r"code 44 measures"):
+                mp.thr_interpolate(vd, knots, checks)
+        for a, b in ((0.8e-3, 0.6e-3), (0.6e-3, 0.8e-3)):
+            checks = {12: self._curve(vd[12]) + a, 44: self._curve(vd[44]) - b}
+            worst = 12 if a > b else 44
+            with self.assertRaisesRegex(mp.ParamsError, rf"code {worst} measures"):
+                mp.thr_interpolate(vd, knots, checks)
+        checks = {12: self._curve(vd[12]) + 0.4e-3, 44: self._curve(vd[44])}
+        full, dev = mp.thr_interpolate(vd, knots, checks)                   # within the limit
+        self.assertAlmostEqual(dev[12], 0.4e-3, delta=1e-5)
+        with self.assertRaises(mp.ParamsError):
+            mp.thr_interpolate({c: v for c, v in vd.items() if c != 30}, knots, checks)
+        with self.assertRaises(mp.ParamsError):
+            mp.thr_interpolate(vd, {c: v for c, v in knots.items() if c != 63}, checks)
+        with self.assertRaises(mp.ParamsError):
+            mp.thr_interpolate(vd, knots, {16: knots[16]})                 # a knot is no check
+        falling = {c: -v for c, v in vd.items()}
+        with self.assertRaises(mp.ParamsError):
+            mp.thr_interpolate(falling, knots, checks)
+
+    def _banks(self, trim_off=None, thr_off=None):
+        vd = {c: (1 if c >= 0 else -1) * self._vd()[abs(c)] for c in range(-63, 64)}
+
+        def trip(code):
+            m, c = code
+            t = 0.1e-3 + 3.2e-3 * m if m else 0.1e-3 + np.sign(c) * self._curve(abs(vd[c]))
+            if trim_off and code == (trim_off[0], 0):
+                t += trim_off[1]
+            if thr_off and code == (0, thr_off[0]):
+                t += thr_off[1]
+            return (float(t), 0.195e-3)
+        return {bn: {code: trip(code) for code in codes} for bn, codes in mp.main_banks().items()}, vd
+
+    def test_slicer_trips_from_banks(self):
+        main, vd = self._banks()
+        trim, thr, figs = mp.slicer_trips(main, vd)
+        self.assertEqual((trim.size, thr.size), (63, 127))
+        self.assertTrue(np.allclose(trim, 0.1e-3 + 3.2e-3 * np.arange(-31, 32), atol=1e-12))
+        want = np.array([0.1e-3 + np.sign(c) * self._curve(abs(vd[c])) for c in range(-63, 64)])
+        self.assertLess(np.max(np.abs(thr - want)), 5e-6)
+        self.assertLess(figs["trim_mirror_max_v"], 1e-12)
+        self.assertAlmostEqual(figs["zero_code_both_banks_v"][0], 0.1e-3, delta=1e-12)
+
+    def test_planted_asymmetry_in_a_bank_raises(self):
+        for off in (0.6e-3, -0.6e-3):
+            main, vd = self._banks(trim_off=(-31, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"trims: code -31 "):
+                mp.slicer_trips(main, vd)
+            main, vd = self._banks(thr_off=(-32, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code -32 "):
+                mp.slicer_trips(main, vd)
+            main, vd = self._banks(thr_off=(12, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code 12 measures"):
+                mp.slicer_trips(main, vd)
+        main, vd = self._banks(trim_off=(-1, 0.4e-3))                     # within the limit
+        trim, _, figs = mp.slicer_trips(main, vd)
+        self.assertAlmostEqual(figs["trim_mirror_checks_v"]["-1"], 0.4e-3, delta=1e-12)
+        main, vd = self._banks()
+        del main["main_trim"][(20, 0)]
+        with self.assertRaisesRegex(mp.ParamsError, r"main_trim"):
+            mp.slicer_trips(main, vd)
+
+    def test_banks_and_windows(self):
+        banks = mp.main_banks()
+        every = [c for codes in banks.values() for c in codes]
+        self.assertEqual(sorted(set(every) - {(0, 0)}),
+                         sorted([(m, 0) for m in mp.TRIM_MEASURED[1:] + mp.TRIM_CHECKS] +
+                                [(0, c) for c in mp.THR_KNOTS[1:] + mp.THR_MIRROR_CHECKS +
+                                 mp.THR_INTERP_CHECKS]))
+        self.assertEqual(len(every), len(set(every)) + 1)                 # only (0, 0) twice
+        for m in mp.TRIM_CHECKS:
+            self.assertIn((m, 0), banks["main_trim"])
+            self.assertIn((-m, 0), banks["main_trim"])
+        self.assertIn((0, 0), banks["main_trim"])
+        for c in mp.THR_KNOTS + mp.THR_MIRROR_CHECKS + mp.THR_INTERP_CHECKS:
+            self.assertIn((0, c), banks["main_thr"])
+        self.assertLessEqual(abs(len(banks["main_thr"]) - len(banks["main_trim"])), 1)
+        pilot = {7: 21e-3, 8: 24e-3, 15: 45e-3, 16: 50e-3, 23: 70e-3, 24: 75e-3, 31: 100e-3}
+        tp = mp.predict_trims(pilot)
+        self.assertAlmostEqual(tp[4], 12e-3, delta=1e-12)               # 4/7 of 21 mV
+        self.assertAlmostEqual(tp[-20], -(50e-3 + 4 / 7 * 20e-3), delta=1e-12)
+        self.assertEqual(tp[0], 0.0)
+        vd = {c: 2e-3 * c for c in range(-63, 64)}
+        hp = mp.predict_thr({32: 64e-3, 63: 126e-3}, vd)                # a line: exact
+        self.assertAlmostEqual(hp[-17], -34e-3, delta=1e-12)
+        w = mp.windows_for([(0, 0), (4, 0), (0, -17)], tp, hp)
+        self.assertEqual(w[0], (-mp.MAIN_HALF_V, mp.MAIN_HALF_V))
+        self.assertAlmostEqual(w[1][1] - w[1][0], 12.5e-3, delta=1e-15)
+        self.assertAlmostEqual(w[2][0], -34e-3 - 6.25e-3, delta=1e-12)
+        self.assertAlmostEqual((mp.PILOT_WINDOW_V[1] - mp.PILOT_WINDOW_V[0]) / 2 ** mp.PILOT_N_SAR, 1.5625e-3)
+        self.assertAlmostEqual(2 * mp.MAIN_HALF_V / 2 ** mp.MAIN_N_SAR, 0.4 / 2 ** sb.N_SAR, delta=1e-12)
+        with self.assertRaises(mp.ParamsError):
+            mp.windows_for([(3, 5)], tp, hp)
+        with self.assertRaises(mp.ParamsError):
+            mp.predict_trims({7: 21e-3, 8: 24e-3})                      # not up to 31
 
 
 def valid_params():

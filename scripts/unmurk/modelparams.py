@@ -53,14 +53,85 @@ The runs (each an ngspice run of the project's circuits at the corner):
   per side, which stand for the channel's own 50 ohm seen from the pads),
   rms over NOISE_BAND: 0.2 MHz to 200 GHz, the Nyquist frequency of the
   model's dt (the density is still 4 to 5 nV/sqrt(Hz) at 200 GHz).
-- Slicer trip points: scripts/unmurk/slicerbank.py (one instance a code, all
-  codes measured, a search inside one transient, largest step 1 ps, 0.5 ps
-  at ff), at the CTLE's output common mode from the same run's CTLE
-  operating point.  Hysteresis: a directed
-  search (every test decision after a level one DELTA_V below, or above, as
-  in a rising or falling staircase) on HYST_CODES; if the two directions
-  differ there by more than HYST_LIMIT_V, every code is measured both ways
-  and the two averaged.
+- Slicer trip points: scripts/unmurk/slicerbank.py (one strongarm instance a
+  measured code, with its own thr_dac and clk_buf, a successive-approximation
+  search inside one transient, largest step 1 ps at every corner, KLU), at
+  the CTLE's output common mode from the same run's CTLE operating point.
+  Which codes are measured, and how the others are filled:
+  * Trims: 0..+31 are measured; every negative code comes from the
+    symmetry, trip(-m) = 2 trip(0) - trip(m).  The netlists are symmetric
+    by construction (strongarm: the trim sign t5 swaps the side that the
+    trim acts on; thr_dac: its sign sg swaps its outputs), and the
+    runs of write() that measured every code (tt, ss and ff) found
+    trip(-m) = -trip(m) within one bracket (0.195 mV) at every code.  The
+    symmetry is checked in every run: the same bank measures -31, -16 and
+    -1, and write() raises ParamsError naming the code if one differs from
+    its mirror by more than CHECK_LIMIT_V (0.5 mV).  Code 0's window is
+    centred on 0 V, which its search tests, so trip(0) reads +-0.098 mV
+    (half a bracket) and 2 trip(0) - trip(m) lies one bracket from
+    -trip(m): the checks read 0.195 mV in the runs at tt, ss and ff.
+  * Thresholds: the error slicer's trip point depends on the threshold code
+    only through the thr_dac's two output voltages, which are static (their
+    .op at all 127 codes is run anyway, for thr_step_v).  The trip point is
+    measured through the slicer's own thr_dac at THR_KNOTS (0, 8, 16, ..., 56,
+    63), and every code 0..63 gets the trip point interpolated against the
+    thr_dac's differential output of that code from the .op: a monotone
+    piecewise-cubic (Fritsch-Carlson, pchip) through the knots.  Not linear:
+    the trip point grows a little faster than the DAC's output (their ratio
+    0.96 at code 8, 1.02 at 32, 1.10 at 63 at tt), so the chords between
+    knots lie mostly above the curve (at 70 to 86 % of the codes); on the
+    runs that measured every code, pchip missed the measured codes by at
+    most 0.24 mV (tt), 0.23 (ss), 0.19 (ff), linear by 0.27, 0.28, 0.25 mV;
+    pchip also keeps the curve monotone between monotone knots and never
+    overshoots them.  The same bank measures THR_INTERP_CHECKS (12, 44) and
+    write() raises if the interpolation misses either by more than 0.5 mV.
+    Negative codes come from the symmetry as for the trims (checks at -63,
+    -32 and -1, trim 0: -1 against the interpolated +1).  sl_thr_trip_v
+    keeps its 127 values.
+  * Windows: a pilot bank first measures PILOT_TRIMS (7, 8, 15, 16, 23, 24,
+    31) and PILOT_THR (32, 63) coarsely (0 to 0.2 V, 7 halvings: a 1.56 mV
+    bracket).  Its values only place the windows of the two main banks,
+    MAIN_HALF_V (6.25 mV) either side of a prediction (trims: linear between
+    0 and the pilot codes, which sit on both sides of each carry into bit 3
+    and bit 4; thresholds: pchip against the DAC output through 0, 32 and
+    63; negative codes mirrored); 6 halvings of 12.5 mV leave the same
+    0.195 mV bracket as 11 halvings of 0.4 V did.  On the runs that measured
+    every code these predictions would have missed by at most 0.7 mV (trims)
+    and 0.5 mV (thresholds) plus half the pilot's bracket; the rest of the
+    window is for the bank around an instance, which at ff moves trip points
+    by up to about 3 mV at 1 ps (see scripts/unmurk/slicerbank.py).  A main
+    bank in which any trip point falls outside its window is measured again
+    whole with the +-0.2 V window and 11 halvings (run `<bank>_wide`); no value
+    ever comes from a window it left.  Every value in the file comes from the
+    main banks.
+  * Banks: `main_thr` holds trim 0 / threshold 0, the threshold knots and
+    checks and some trims; `main_trim` holds trim 0 again, +-1, +-16, +-31
+    and the other trims: each check is measured in the same bank as what it
+    checks.  49 instances, 7 cycles each, against 190 instances and 12
+    cycles before.
+  * Hysteresis: not measured by write() any more.  Directed searches (every
+    test decision after a level one DELTA_V below, or above, as in a rising
+    or falling staircase) at trims +-31, threshold 63 and code 0, run by
+    write() at tt, ss and ff before this change (benches/model_params.py),
+    found rising and falling trip points within one bracket at every corner:
+    up - down at most 0.195 mV (tt: trim +31 100.098 / 100.293 mV; ss: trim
+    +31 89.551 / 89.746, -31 -89.746 / -89.551; ff: code 0 -0.098 / 0.098;
+    every other pair equal).  scripts/unmurk/slicerbank.py keeps the
+    directed search (run_bank's approach) to measure it again.
+  * Known error at ff: the 1 ps step (0.5 ps would double the banks' cost):
+    trim +31 read 124.71 mV at 1 ps in a bank of 48 and 122.95 mV at
+    0.5 ps, about 1.8 mV high.  The step's error depends on the bank and on
+    the levels searched: at tt trim +31 read 99.90 mV from the +-0.2 V window
+    in banks of 8 and 48, 100.39 mV from a 12.5 mV window in the bank of 8,
+    and 101.07 mV in main_trim.
+  * Cost (benches/model_params.py, one run each, the machine shared with
+    other work): pilot 70 / 72 / 74 CPU s, main_thr 160 / 173 / 159,
+    main_trim 171 / 189 / 164 at tt / ss / ff, against 2559 / 2670 / 2494 s
+    for the four banks of 48 and 120 / 157 / 144 s for the directed searches
+    before; write() in all 639 / 640 / 650 CPU s (ctle_ac and ctle_noise
+    took 91 and 89 s at tt in that run, 72 and 68 s in the run before).
+    Windows missed: none.  Largest distance of a trip point from its
+    window's middle: 1.86 mV (tt), 0.88 (ss), 2.64 (ff), against 6.25 mV.
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each
@@ -112,9 +183,18 @@ CLK_RJ_S = 0.3e-12
 NOISE_SEED = 1
 TRIM_CODES = list(range(-31, 32))
 THR_CODES = list(range(-63, 64))
-HYST_CODES = [(31, 0), (-31, 0), (0, 63), (0, 0)]
-HYST_LIMIT_V = 0.5e-3
-BANK_CHUNKS = 4
+TRIM_MEASURED = list(range(0, 32))           # negative trims from the symmetry ...
+TRIM_CHECKS = [-31, -16, -1]                 # ... checked at these, in the same bank as +m and 0
+THR_KNOTS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+THR_MIRROR_CHECKS = [-63, -32, -1]
+THR_INTERP_CHECKS = [12, 44]
+CHECK_LIMIT_V = 0.5e-3
+PILOT_TRIMS = [7, 8, 15, 16, 23, 24, 31]
+PILOT_THR = [32, 63]
+PILOT_WINDOW_V = (0.0, 0.2)
+PILOT_N_SAR = 7                              # 0.2 V / 2^7 = 1.56 mV
+MAIN_HALF_V = 6.25e-3
+MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
 
 KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_edge_s",
         "ch8_delay_s", "ch8_taps", "ch12_delay_s", "ch12_taps", "ch16_delay_s", "ch16_taps",
@@ -253,6 +333,167 @@ def compression(vpad, vout, v_step=COMP_STEP):
     if not slope > 0:
         raise ParamsError(f"compression: the small-signal slope at zero is {slope:g}, not positive")
     return slope * vpad, vout.copy(), float(slope)
+
+
+# ------------------------------------------------------------------ trip points
+
+def pchip(x, y, xi):
+    """Monotone piecewise-cubic Hermite interpolation (Fritsch-Carlson) of (x, y) at xi.
+
+    x must rise strictly (2 points or more), x, y and xi be finite, and xi lie
+    within [x[0], x[-1]] (no extrapolation).  Interior slopes: the weighted
+    harmonic mean of the neighbouring secants, 0 where they differ in sign;
+    end slopes: the three-point formula, limited to keep monotonicity.  On
+    data that are linear it is that line; it never overshoots its knots.
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    xi = np.asarray(xi, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ParamsError("pchip: knots x and y must be 1-D of one length (>= 2)")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(xi))):
+        raise ParamsError("pchip: a knot or a point is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ParamsError("pchip: the knots' x must rise strictly")
+    if np.any(xi < x[0]) or np.any(xi > x[-1]):
+        raise ParamsError(f"pchip: a point outside the knots [{x[0]:g}, {x[-1]:g}]")
+    h = np.diff(x)
+    d = np.diff(y) / h
+    m = np.zeros_like(y)
+    if x.size == 2:
+        m[:] = d[0]
+    else:
+        for k in range(1, x.size - 1):
+            if d[k - 1] * d[k] > 0:
+                w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+                m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+
+        def end(h0, h1, d0, d1):
+            e = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+            if np.sign(e) != np.sign(d0):
+                return 0.0
+            if np.sign(d0) != np.sign(d1) and abs(e) > abs(3 * d0):
+                return 3 * d0
+            return e
+        m[0] = end(h[0], h[1], d[0], d[1])
+        m[-1] = end(h[-1], h[-2], d[-1], d[-2])
+    i = np.clip(np.searchsorted(x, xi, side="right") - 1, 0, x.size - 2)
+    t = (xi - x[i]) / h[i]
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[i] + (t ** 3 - 2 * t ** 2 + t) * h[i] * m[i]
+            + (-2 * t ** 3 + 3 * t ** 2) * y[i + 1] + (t ** 3 - t ** 2) * h[i] * m[i + 1])
+
+
+def mirror_fill(pos, checks, what, limit=CHECK_LIMIT_V):
+    """Trip points at -M..M from those at 0..M by trip(-m) = 2 trip(0) - trip(m).
+
+    pos: {m: trip} for every m in 0..M; checks: {-m: measured trip} (m > 0).
+    Raises ParamsError naming the code (and `what`) if a check differs from
+    its mirror by more than limit.  Returns (array -M..M, {code: measured -
+    mirror}).
+    """
+    M = max(pos)
+    missing = [m for m in range(M + 1) if m not in pos]
+    if missing:
+        raise ParamsError(f"{what}: no trip point at code(s) {missing[:5]}")
+    if not checks:
+        raise ParamsError(f"{what}: no mirror check measured")
+    t0 = pos[0]
+    full = np.array([2 * t0 - pos[-c] for c in range(-M, 0)] + [pos[c] for c in range(M + 1)], dtype=float)
+    _finite(what, full)
+    dev = {}
+    for c, v in sorted(checks.items()):
+        if not (c < 0 and -c <= M):
+            raise ParamsError(f"{what}: mirror check at code {c}, not in -{M}..-1")
+        dev[c] = float(v) - full[c + M]
+    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
+    if bad:
+        worst = max(bad, key=lambda c: abs(dev[c]))
+        raise ParamsError(f"{what}: code {worst} measures {checks[worst] * 1e3:.3f} mV, its mirror "
+                          f"2 trip(0) - trip({-worst}) is {full[worst + M] * 1e3:.3f} mV: "
+                          f"{dev[worst] * 1e3:+.3f} mV, beyond {limit * 1e3:.2f} mV (codes {bad})")
+    return full, dev
+
+
+def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
+    """Trip points at thresholds 0..63: pchip of the knots' trip points against the
+    thr_dac's differential output vd {code: V} at each code.
+
+    knots: {code: measured trip}, codes rising (0 and 63 among them);
+    checks: {code: measured trip} at codes between knots.  Raises ParamsError
+    naming the code if the interpolation misses a check by more than limit.
+    Returns (array 0..63, {check code: measured - interpolated}).
+    """
+    codes = list(range(64))
+    missing = [c for c in codes if c not in vd]
+    if missing:
+        raise ParamsError(f"thresholds: no thr_dac output at code(s) {missing[:5]}")
+    kc = sorted(knots)
+    if kc[0] != 0 or kc[-1] != 63:
+        raise ParamsError(f"thresholds: the knots must include 0 and 63, not {kc}")
+    if not checks:
+        raise ParamsError("thresholds: no interpolation check measured")
+    kx = [vd[c] for c in kc]
+    if np.any(np.diff(kx) <= 0):
+        raise ParamsError("thresholds: the thr_dac's output does not rise over the knots")
+    full = pchip(kx, [knots[c] for c in kc], [vd[c] for c in codes])
+    dev = {}
+    for c, v in sorted(checks.items()):
+        if c in knots or not 0 < c < 63:
+            raise ParamsError(f"thresholds: interpolation check at code {c}, not between knots")
+        dev[c] = float(v) - float(full[c])
+    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
+    if bad:
+        worst = max(bad, key=lambda c: abs(dev[c]))
+        raise ParamsError(f"thresholds: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
+                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
+                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
+    return np.asarray(full, dtype=float), dev
+
+
+def predict_trims(pilot):
+    """{m: predicted trip} for m in -31..31: linear in m between 0 (trip 0) and the
+    pilot's trims, negative codes mirrored."""
+    kc = [0] + sorted(pilot)
+    if kc[-1] != 31 or len(set(kc)) != len(kc):
+        raise ParamsError(f"pilot trims must be positive, distinct and end at 31: {sorted(pilot)}")
+    ky = [0.0] + [pilot[c] for c in kc[1:]]
+    pos = np.interp(np.arange(32), kc, ky)
+    return {m: float(np.sign(m) * pos[abs(m)]) for m in TRIM_CODES}
+
+
+def predict_thr(pilot, vd):
+    """{code: predicted trip} for thresholds -63..63: pchip against the thr_dac's
+    output through 0 (trip 0) and the pilot's codes, negative codes mirrored."""
+    kc = [0] + sorted(pilot)
+    if kc[-1] != 63 or len(set(kc)) != len(kc):
+        raise ParamsError(f"pilot thresholds must be positive, distinct and end at 63: {sorted(pilot)}")
+    pos = pchip([vd[c] for c in kc], [0.0] + [pilot[c] for c in kc[1:]], [vd[c] for c in range(64)])
+    return {c: float(np.sign(c) * pos[abs(c)]) for c in THR_CODES}
+
+
+def main_banks():
+    """The two main banks: lists of (trim, thr).  main_thr: code 0, the threshold
+    knots and checks, and some trims; main_trim: code 0, +-1, +-16, +-31 and the
+    other trims (each check in the same bank as what it checks)."""
+    thr = [(0, 0)] + [(0, c) for c in THR_KNOTS[1:] + THR_MIRROR_CHECKS + THR_INTERP_CHECKS]
+    pairs = [-c for c in TRIM_CHECKS]
+    trim = [(0, 0)] + [(m, 0) for m in pairs + TRIM_CHECKS]
+    free = [m for m in TRIM_MEASURED if m != 0 and m not in pairs]
+    n_thr = (len(free) + len(trim) - len(thr)) // 2      # balance the two banks
+    thr += [(m, 0) for m in free[:n_thr]]
+    trim += [(m, 0) for m in free[n_thr:]]
+    return {"main_thr": thr, "main_trim": trim}
+
+
+def windows_for(bank, trim_pred, thr_pred, half=MAIN_HALF_V):
+    """(lo, hi) for each (trim, thr) of a bank: half either side of its prediction
+    (one of trim and thr is 0)."""
+    out = []
+    for trim, thr in bank:
+        if trim != 0 and thr != 0:
+            raise ParamsError(f"({trim}, {thr}): a bank code sets the trim or the threshold, not both")
+        c = trim_pred[trim] if trim != 0 else thr_pred[thr]
+        out.append((c - half, c + half))
+    return out
 
 
 # ------------------------------------------------------------------ the file
@@ -442,9 +683,53 @@ def run_compression(folder, cells_text, pad_cm):
                             v_max=COMP_V_MAX, v_step=COMP_STEP)
 
 
-def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, approach=None):
+def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, window=slicerbank.WINDOW_V,
+             n_sar=slicerbank.N_SAR, outside=None):
     return slicerbank.run_bank(slicers, vcm, dac_ic, _cells(cells_text, slicerbank.CELLS), Path(folder),
-                               name, approach=approach)
+                               name, window=window, n_sar=n_sar, outside=outside)
+
+
+def slicer_trips(main, vd):
+    """The file's trip points from the main banks' results.
+
+    main: {bank name: {(trim, thr): (trip, resolution)}} holding the codes of
+    main_banks(); vd: {thr code: the thr_dac's differential output (V)}.
+    Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31
+    measured and mirrored (checks TRIM_CHECKS), thresholds 0..63 by
+    thr_interpolate from THR_KNOTS (checks THR_INTERP_CHECKS) and mirrored
+    (checks THR_MIRROR_CHECKS); raises ParamsError naming the code where a
+    check fails or a code is missing.
+    """
+    want = main_banks()
+    for bn, codes in want.items():
+        got = main.get(bn)
+        if got is None:
+            raise ParamsError(f"slicer trips: no results of bank {bn}")
+        missing = [c for c in codes if c not in got]
+        if missing:
+            raise ParamsError(f"slicer trips: bank {bn} has no trip point at {missing[:5]}")
+    tb, hb = main["main_trim"], main["main_thr"]
+    trim_pos = {}
+    for bn in ("main_thr", "main_trim"):          # trim 0 from main_trim, beside its checks
+        for (trim, thr), (t, _) in main[bn].items():
+            if thr == 0 and trim >= 0:
+                trim_pos[trim] = t
+    trim_trip, trim_dev = mirror_fill(trim_pos, {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
+    thr_pos, interp_dev = thr_interpolate({c: vd[c] for c in range(64)},
+                                          {c: hb[(0, c)][0] for c in THR_KNOTS},
+                                          {c: hb[(0, c)][0] for c in THR_INTERP_CHECKS})
+    thr_trip, thr_dev = mirror_fill({c: float(thr_pos[c]) for c in range(64)},
+                                    {c: hb[(0, c)][0] for c in THR_MIRROR_CHECKS}, "thresholds")
+    figs = dict(
+        resolution_max_v=float(max(r for bank in main.values() for _, r in bank.values())),
+        zero_code_both_banks_v=[float(hb[(0, 0)][0]), float(tb[(0, 0)][0])],
+        trim_mirror_checks_v={str(c): v for c, v in trim_dev.items()},
+        thr_mirror_checks_v={str(c): v for c, v in thr_dev.items()},
+        thr_interp_checks_v={str(c): v for c, v in interp_dev.items()},
+        trim_mirror_max_v=float(max(abs(v) for v in trim_dev.values())),
+        thr_mirror_max_v=float(max(abs(v) for v in thr_dev.values())),
+        thr_interp_max_v=float(max(abs(v) for v in interp_dev.values())))
+    return trim_trip, thr_trip, figs
 
 
 def _slicer_char():
@@ -464,11 +749,6 @@ def run_slicer_timing(folder, vcm, center):
     vmin, worst = sc.min_input_resolved("sens", vcm, center, ckbuf=True)
     return dict(tcq_rise_s=tr, tcq_fall_s=tf, sens_v=vmin, tcq_at_sens_s=worst,
                 sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]), supply_a=iavg)
-
-
-def _chunks(items, n):
-    k = math.ceil(len(items) / n)
-    return [items[i:i + k] for i in range(0, len(items), k)]
 
 
 def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=print):
@@ -505,52 +785,50 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                                          _cells(cells_text, ["thr_dac"]), folder / "thr_dac")
     note(name, a, b, w)
 
-    bank = [(m, 0) for m in TRIM_CODES] + [(0, c) for c in THR_CODES]
-    jobs = []
-    for j, part in enumerate(_chunks(bank, BANK_CHUNKS)):
-        jobs.append((f"bank{j}", run_bank, folder / f"bank{j}", cells_text, part, vcm, dac, f"bank{j}"))
-    jobs += [("hyst_up", run_bank, folder / "hyst_up", cells_text, HYST_CODES, vcm, dac, "hyst_up", "up"),
-             ("hyst_down", run_bank, folder / "hyst_down", cells_text, HYST_CODES, vcm, dac, "hyst_down",
-              "down"),
-             ("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
-             ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
-             ("channels", run_channels, folder / "channels"),
-             ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]))]
-    results = {}
+    vd = {c: dac[c][0] - dac[c][1] for c in THR_CODES}
+    pilot = [(m, 0) for m in PILOT_TRIMS] + [(0, c) for c in PILOT_THR]
+    jobs = [("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
+            ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
+            ("channels", run_channels, folder / "channels"),
+            ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]))]
+    results, main, misses = {}, {}, {}
+    banks = main_banks()
     with ProcessPoolExecutor(max_workers=workers) as pool:
+        fpilot = pool.submit(_timed, "pilot", run_bank, folder / "pilot", cells_text, pilot, vcm, dac, "pilot",
+                             PILOT_WINDOW_V, PILOT_N_SAR)
         futs = [pool.submit(_timed, j[0], *j[1:]) for j in jobs]
+        name, r, a, b, w = fpilot.result()
+        note(name, a, b, w)
+        pilot_trip = dict(zip(pilot, r))
+        trim_pred = predict_trims({m: pilot_trip[(m, 0)][0] for m in PILOT_TRIMS})
+        thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
+        wins = {bn: windows_for(codes, trim_pred, thr_pred) for bn, codes in banks.items()}
+        mfuts = {bn: pool.submit(_timed, bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn, wins[bn],
+                                 MAIN_N_SAR, "none") for bn, codes in banks.items()}
         for fu in futs:
             name, r, a, b, w = fu.result()
             results[name] = r
             note(name, a, b, w)
+        wide = {}
+        for bn, fu in mfuts.items():
+            name, r, a, b, w = fu.result()
+            note(name, a, b, w)
+            out = [banks[bn][i] for i, x in enumerate(r) if x is None]
+            if out:
+                misses[bn] = [list(c) for c in out]
+                log(f"# {bn}: trip point(s) outside the window at {out}: the bank again, +-0.2 V window")
+                wide[bn] = pool.submit(_timed, f"{bn}_wide", run_bank, folder / f"{bn}_wide", cells_text,
+                                       banks[bn], vcm, dac, f"{bn}_wide")
+            else:
+                main[bn] = dict(zip(banks[bn], r))
+        for bn, fu in wide.items():
+            name, r, a, b, w = fu.result()
+            note(name, a, b, w)
+            main[bn] = dict(zip(banks[bn], r))
 
-    trips = {}
-    for j, part in enumerate(_chunks(bank, BANK_CHUNKS)):
-        for code, tr in zip(part, results[f"bank{j}"]):
-            trips.setdefault(code, []).append(tr)
-    up = dict(zip(HYST_CODES, results["hyst_up"]))
-    down = dict(zip(HYST_CODES, results["hyst_down"]))
-    hyst = {c: up[c][0] - down[c][0] for c in HYST_CODES}
-    hyst_shows = max(abs(h) for h in hyst.values()) > HYST_LIMIT_V
-    if hyst_shows:
-        log(f"# hysteresis shows: up - down = {max(hyst.values(), key=abs) * 1e3:.3f} mV; "
-            "every code in both directions")
-        both = {}
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            futs = [pool.submit(_timed, f"all_{d}", run_bank, folder / f"all_{d}", cells_text, bank, vcm, dac,
-                                f"all_{d}", d) for d in ("up", "down")]
-            for fu in futs:
-                name, r, a, b, w = fu.result()
-                both[name] = r
-                note(name, a, b, w)
-        for i, code in enumerate(bank):
-            u, d = both["all_up"][i], both["all_down"][i]
-            trips[code] = [(0.5 * (u[0] + d[0]), max(u[1], d[1]))]
-
-    trim_trip = np.array([trips[(m, 0)][0][0] for m in TRIM_CODES])
-    thr_trip = np.array([trips[(0, c)][-1][0] for c in THR_CODES])
-    res_max = max(t[1] for v in trips.values() for t in v)
-    zero_pair = [t[0] for t in trips[(0, 0)]]
+    trim_trip, thr_trip, trip_figs = slicer_trips(main, vd)
+    all_main = {c: t for bank in main.values() for c, t in bank.items()}
+    pilot_vs_main = {f"{c[0]},{c[1]}": all_main[c][0] - pilot_trip[c][0] for c in pilot}
 
     center = trim_trip[31]
     name, timing, a, b, w = _timed("slicer_timing", run_slicer_timing, folder / "slicer_timing", vcm, center)
@@ -618,18 +896,38 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                   noise_b0pw0_v=float(p["ctle_noise_v"][0]), noise_b15pw7_v=float(p["ctle_noise_v"][-1]),
                   noise_to_100ghz_b0pw0_v=n100[(0, 0)], noise_to_100ghz_b15pw7_v=n100[(15, 7)],
                   noise_band_hz=list(NOISE_BAND)),
-        slicer=dict(vcm_v=vcm, resolution_max_v=res_max, trim_m31_v=float(trim_trip[0]),
-                    trim_p31_v=float(trim_trip[-1]), trim_0_v=float(trim_trip[31]),
+        slicer=dict(vcm_v=vcm, resolution_max_v=trip_figs["resolution_max_v"],
+                    trim_m31_v=float(trim_trip[0]), trim_p31_v=float(trim_trip[-1]),
+                    trim_0_v=float(trim_trip[31]),
                     thr_m63_v=float(thr_trip[0]), thr_p63_v=float(thr_trip[-1]),
-                    zero_code_both_banks_v=zero_pair,
-                    trim_mirror_max_v=float(np.max(np.abs(trim_trip + trim_trip[::-1]))),
-                    thr_mirror_max_v=float(np.max(np.abs(thr_trip + thr_trip[::-1]))),
+                    zero_code_both_banks_v=trip_figs["zero_code_both_banks_v"],
+                    trim_method="trims 0..+31 measured; -m from the symmetry, 2 trip(0) - trip(m); "
+                                f"{len(TRIM_CHECKS)} negative codes measured each run as checks "
+                                f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
+                    thr_method="thresholds measured at the knots through the slicer's own thr_dac; "
+                               "codes 0..63 by a monotone piecewise-cubic (pchip) of trip point against "
+                               "the thr_dac's differential output from its .op; -c from the symmetry; "
+                               f"interpolation checks {THR_INTERP_CHECKS}, mirror checks {THR_MIRROR_CHECKS} "
+                               f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
+                    trim_measured=TRIM_MEASURED, trim_checks=TRIM_CHECKS, thr_knots=THR_KNOTS,
+                    thr_interp_checks=THR_INTERP_CHECKS, thr_mirror_checks=THR_MIRROR_CHECKS,
+                    check_limit_v=CHECK_LIMIT_V,
+                    trim_mirror_checks_v=trip_figs["trim_mirror_checks_v"],
+                    thr_mirror_checks_v=trip_figs["thr_mirror_checks_v"],
+                    thr_interp_checks_v=trip_figs["thr_interp_checks_v"],
+                    trim_mirror_max_v=trip_figs["trim_mirror_max_v"],
+                    thr_mirror_max_v=trip_figs["thr_mirror_max_v"],
+                    thr_interp_max_v=trip_figs["thr_interp_max_v"],
                     trim_steps_back=int(np.sum(np.diff(trim_trip) <= 0)),
                     thr_steps_back=int(np.sum(np.diff(thr_trip) <= 0)),
-                    hyst_codes=[list(c) for c in HYST_CODES],
-                    hyst_up_v=[up[c][0] for c in HYST_CODES], hyst_down_v=[down[c][0] for c in HYST_CODES],
-                    hyst_plain_v=[trips[c][0][0] if not hyst_shows else None for c in HYST_CODES],
-                    hyst_max_v=float(max(abs(h) for h in hyst.values())), hyst_averaged=bool(hyst_shows),
+                    banks={bn: [list(c) for c in codes] for bn, codes in banks.items()},
+                    main_cycles=1 + MAIN_N_SAR, main_half_window_v=MAIN_HALF_V,
+                    pilot_codes=[list(c) for c in pilot], pilot_trip_v=[pilot_trip[c][0] for c in pilot],
+                    pilot_vs_main_v=pilot_vs_main,
+                    pilot_vs_main_max_v=float(max(abs(v) for v in pilot_vs_main.values())),
+                    window_misses=misses,
+                    tmax_s=slicerbank.tmax_for_corner(), bank_options=slicerbank.OPTIONS,
+                    hysteresis="not measured by write(); see scripts/unmurk/modelparams.py, Hysteresis",
                     sens_v=timing["sens_v"], sens_upper_bound=timing["sens_upper_bound"],
                     tcq_rise_s=timing["tcq_rise_s"], tcq_fall_s=timing["tcq_fall_s"],
                     tcq_at_sens_s=timing["tcq_at_sens_s"], clk_q_s=p["sl_clk_q_s"],

@@ -1,14 +1,14 @@
 """Trip points of many strongarm slicers at once: one transient deck, a search inside it.
 
-The model's parameter file needs the slicer's input-referred trip point at each
-of the 63 trim codes and each of the 127 threshold codes, measured, not
-interpolated, to 0.25 mV or better.  A strongarm in a transient at a 1 ps step
-costs about a CPU second a clock cycle, and staircases need some 40 cycles a
-code to reach that resolution from a +-0.2 V window (three passes of a dozen
-levels, each with its warm-up); 190 codes that way would take about two CPU
-hours.  This module puts one strongarm for each code in one deck and finds
-every trip point in the same transient by a successive-approximation search
-that ngspice itself runs (12 cycles a code):
+The model's parameter file needs the slicer's input-referred trip point at
+trim and threshold codes to 0.25 mV or better (scripts/unmurk/modelparams.py
+says which codes it measures and how it fills the others).  A strongarm in a
+transient at a 1 ps step costs about a CPU second a clock cycle, and
+staircases need some 40 cycles a code to reach that resolution from a +-0.2 V
+window (three passes of a dozen levels, each with its warm-up).  This module
+puts one strongarm for each code in one deck and finds every trip point in
+the same transient by a successive-approximation search that ngspice itself
+runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
 
 - Deck (bank_deck): each instance is a circuits/strongarm.sp with its trim bits
   t0..t5 tied off to vdd or vss, its ref_p/ref_n driven by its own
@@ -27,7 +27,7 @@ that ngspice itself runs (12 cycles a code):
   N_SAR halvings of the bracket [lo, hi] (x = (lo + hi) / 2: a 1 moves hi to
   x, a 0 moves lo to x).  A window of 0.4 V and 11 halvings leave a bracket
   of 0.195 mV.  A trip point outside the window shows as a record of one
-  decision only, which raises.
+  decision only, which raises (OutsideWindow).
 - Reading (read_records, trip_from_record): every decision is echoed to the
   log with the level applied; the trip point is taken again here from that
   record alone: every level that decided 0 must lie below every level that
@@ -39,27 +39,53 @@ that ngspice itself runs (12 cycles a code):
   puts before each test a cycle one DELTA_V below its level ('up': the last
   step of a rising staircase) or above it ('down'), so that the two give the
   trip point of a rising and of a falling staircase of DELTA_V steps (see the
-  note on strongarm hysteresis); scripts/unmurk/modelparams.py compares them.
-- Time step: the transient's largest step is TMAX = 1 ps, 0.5 ps at ff.  On a
-  bank of trim -31 and threshold 63 (tt, 0.527 V) the trip points were
+  note on strongarm hysteresis).  scripts/unmurk/modelparams.py no longer
+  runs it (its notes give the last figures); run_bank(approach=...) does.
+- Windows (bank_deck's window): one (lo, hi) for every instance, or one
+  for each.  Put about a predicted trip point, a window of 12.5 mV and 6
+  halvings give the same 0.195 mV bracket as 0.4 V and 11 halvings in 7
+  cycles instead of 12 (scripts/unmurk/modelparams.py places them from a
+  coarse pilot bank).  A trip point outside its window raises OutsideWindow
+  (a BankError), so that the caller can measure the bank again with wider
+  windows; it is never read as a value.
+- Time step: the transient's largest step is TMAX = 1 ps at every corner.
+  On a bank of trim -31 and threshold 63 (tt, 0.527 V) the trip points were
   -99.90 / 140.72 mV at 0.5 ps, -99.90 / 141.11 mV at 1 ps, -98.93 / 143.07 mV
   at 1.5 ps and -99.32 / 144.43 mV at 2 ps; at 5 ps the run met a singular
   matrix at a trim capacitor's internal node.  Trim +31 and threshold 63: at
   ss (0.474 V) 89.55 / 148.34 mV at 1 ps, 89.55 / 148.15 mV at 0.5 ps; at ff
   (0.583 V) 121.78 / 137.79 mV at 1 ps, 122.95 / 137.40 mV at 0.5 ps and at
   0.25 ps, and 124.71 / 137.01 mV at 1 ps in a bank of 48 (same time points:
-  the error at 1 ps depends on the bank around the instance).  The step, not
-  the search, limits the accuracy: about 0.4 mV at tt and ss at 1 ps, against
-  a 0.2 mV bracket; hence 0.5 ps at ff.
+  the error at 1 ps depends on the bank around the instance; in a bank of 8,
+  trim +31 read 121.39 mV and trim +16 68.07 mV, against 70.80 mV in the
+  bank of 48).  The step, not the search, limits the accuracy: about 0.4 mV
+  at tt and ss at 1 ps, against a 0.2 mV bracket, and at ff up to about
+  2 mV (trim +31: 124.71 mV at 1 ps in the bank of 48, 122.95 mV at 0.5 ps),
+  a known error of the model's parameter file at ff.  0.5 ps at ff would
+  double the cost of its banks.
+- Options (OPTIONS): KLU, the sparse solver (`.options klu`).  On a bank of
+  8 (trims 0, +-31, 16, 1, thresholds +-63, 32) it gave the same trip points
+  as the default solver to the last digit at tt and at ff, at 0.94 against
+  0.98 CPU s (tt) and 0.69 against 0.74 CPU s (ff) an instance and a clock
+  cycle; in a bank of 48 the default solver's reorder, factor and solve took
+  90 of 634 s.  A smooth bench clock (scripts/unmurk/lanepick.py
+  clock_source, no breakpoints) was tried on the same bank at tt and not
+  kept: 0.91 CPU s, but trim +31 read 100.88 mV against 99.90 mV and
+  threshold 63 140.14 mV against 140.92 mV (the edge's shape moves the trip
+  point by more than the 0.2 mV allowed).  (KLU is for these transients
+  only; ngspice-45's .noise breaks under it.)
 - Warm-up: one cycle (n_warm=1).  At ff, 1 ps, trim +31 and threshold 63
   read 121.78 / 137.79 mV after one warm-up cycle and 121.78 / 137.99 (8 and
   16 cycles) or 138.18 mV (60 and 180 cycles) after warm-ups alternating
   between the window's ends: the start from `uic` moves the trip points by
-  less than the time step does.
+  less than the time step does.  The warm-up stays: without it the first
+  test, at the window's middle, would be the first decision after the start,
+  and a wrong first decision gives a record with no contradiction in it.
 - Cost: about 0.9 CPU s an instance and a clock cycle at 1 ps in a bank of
-  two, 1.2 s in a bank of 48 (tt; 700 CPU s for 48 instances and 12 cycles),
-  most of it the BSIM-CMG device evaluation of the strongarm and its thr_dac
-  (the matrix load: 520 of the 700 s).
+  two, 0.98 s in a bank of 8, 1.2 s in a bank of 48 (tt, default solver;
+  700 CPU s for 48 instances and 12 cycles), most of it the BSIM-CMG device
+  evaluation of the strongarm and its thr_dac (the matrix load: 520 of the
+  700 s); at ff 0.74 s in a bank of 8.
 
 Every failure (ngspice error or early end, a missing or garbled record, a trip
 point outside the window, decisions that are not monotonic in the level in a
@@ -78,20 +104,25 @@ T_READ = 15e-12      # decisions are read this long before the next rising sourc
 N_SAR = 11           # halvings of the window
 WINDOW_V = (-0.2, 0.2)
 DELTA_V = 1e-3       # the step of the staircase that a directed search stands for
-TMAX = 1e-12         # the transient's largest step (see the module notes) ...
-TMAX_BY_CORNER = {"ff": 0.5e-12}     # ... but at ff, where 1 ps leaves up to 1.8 mV
+TMAX = 1e-12         # the transient's largest step, every corner (see the module notes)
 
 
 def tmax_for_corner():
-    """The largest step at this corner: TMAX_BY_CORNER, else TMAX."""
-    return TMAX_BY_CORNER.get(ngspice.corner_name(), TMAX)
-OPTIONS = "* (default transient options)"
+    """The largest step at this corner: TMAX at every corner (see the module notes)."""
+    return TMAX
+
+
+OPTIONS = ".options klu"     # KLU (see the module notes)
 DONE = "UNMURK_BANK_DONE"
 CELLS = ["strongarm", "thr_dac", "clk_buf"]
 
 
 class BankError(RuntimeError):
     """A bank run's record is missing, garbled or does not give a trip point."""
+
+
+class OutsideWindow(BankError):
+    """Every decision of a search was the same: the trip point lies outside its window."""
 
 
 def bits_of(code, nbits):
@@ -132,19 +163,34 @@ def _bit_net(bit):
     return "vdd" if bit else "0"
 
 
+def windows_of(window, n):
+    """n (lo, hi) pairs from one (lo, hi) for all, or a list of n; each must have lo < hi."""
+    w = list(window)
+    if len(w) == 2 and np.ndim(w[0]) == 0:
+        w = [tuple(w)] * n
+    if len(w) != n:
+        raise BankError(f"{len(w)} windows for {n} slicers")
+    out = []
+    for i, pair in enumerate(w):
+        lo, hi = float(pair[0]), float(pair[1])
+        if not (np.isfinite(lo) and np.isfinite(hi) and lo < hi):
+            raise BankError(f"window {pair} of slicer {i}: low end not below high end")
+        out.append((lo, hi))
+    return out
+
+
 def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, approach=None,
               tmax=TMAX, title="slicer bank", options=OPTIONS, n_warm=1):
     """The deck: one strongarm (with its thr_dac and clk_buf) for each (trim, thr) pair.
 
     vcm: the input common mode (V); dac_ic: {thr code: (ref_p, ref_n)} of the
     thr_dac's DC operating point at this corner; cells_text: the leaf cells'
-    netlists (strongarm, thr_dac, clk_buf).
+    netlists (strongarm, thr_dac, clk_buf); window: one (lo, hi) of the
+    differential input for every slicer, or a list with one for each.
     """
     if not slicers:
         raise BankError("no slicers in the bank")
-    lo0, hi0 = float(window[0]), float(window[1])
-    if not lo0 < hi0:
-        raise BankError(f"window {window}: low end not below high end")
+    wins = windows_of(window, len(slicers))
     v = ngspice.corner_value("vdd")
     kinds = schedule(n_sar, approach, n_warm)
     tstop = t_read(len(kinds) - 1)
@@ -170,11 +216,12 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         if thr not in dac_ic:
             raise BankError(f"no thr_dac operating point for code {thr}")
         rp, rn = dac_ic[thr]
-        x0 = lo0 / 2
+        x0 = wins[i][0] / 2
         t = " ".join(_bit_net(b) for b in tb + [ts])
         h = " ".join(_bit_net(b) for b in hb + [hs])
         lines += [
-            f"* slicer {i}: trim {trim}, threshold {thr}",
+            f"* slicer {i}: trim {trim}, threshold {thr}, window {wins[i][0] * 1e3:.4f} .. "
+            f"{wins[i][1] * 1e3:.4f} mV",
             f"Vip{i} ips{i} cm dc {x0:.6g}",
             f"Vin{i} ins{i} cm dc {-x0:.6g}",
             f"Rip{i} ips{i} inp{i} 50",
@@ -197,17 +244,19 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         ic += [f"v(rp{i})={rp:.6f}", f"v(rn{i})={rn:.6f}"]
     for j in range(0, len(ic), 8):
         lines.append(".ic " + " ".join(ic[j:j + 8]))
-    lines += [options, ".control"] + control_lines(len(slicers), kinds, lo0, hi0, v, tmax, tstop, approach)
+    lines += [options, ".control"] + control_lines(len(slicers), kinds, wins, v, tmax, tstop, approach)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def control_lines(n, kinds, lo0, hi0, v, tmax, tstop, approach=None):
-    """The .control script: the search over `kinds` for n instances (see the module notes)."""
-    c = [f"let vh2 = {v / 2:.6f}", f"let wlo = {lo0:.6g}", f"let whi = {hi0:.6g}",
+def control_lines(n, kinds, wins, v, tmax, tstop, approach=None):
+    """The .control script: the search over `kinds` for n instances in their windows
+    wins [(lo, hi)] (see the module notes)."""
+    c = [f"let vh2 = {v / 2:.6f}",
          f"let dlt = {(-DELTA_V if approach == 'up' else DELTA_V):.6g}"]
     for i in range(n):
-        c += [f"let lo{i} = wlo", f"let hi{i} = whi", f"let x{i} = wlo"]
+        c += [f"let wlo{i} = {wins[i][0]:.9g}", f"let whi{i} = {wins[i][1]:.9g}",
+              f"let lo{i} = wlo{i}", f"let hi{i} = whi{i}", f"let x{i} = wlo{i}"]
     c += [f"stop when time > {t_read(0):.6e}",
           f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
     for k, kind in enumerate(kinds):
@@ -224,7 +273,7 @@ def control_lines(n, kinds, lo0, hi0, v, tmax, tstop, approach=None):
             break
         nxt = kinds[k + 1]
         for i in range(n):
-            expr = {"warm": "wlo", "warmh": "whi", "sar": f"(lo{i}+hi{i})/2",
+            expr = {"warm": f"wlo{i}", "warmh": f"whi{i}", "sar": f"(lo{i}+hi{i})/2",
                     "pre": f"(lo{i}+hi{i})/2 + dlt"}[nxt]
             c += [f"let x{i} = {expr}", f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
                   f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
@@ -293,7 +342,7 @@ def trip_from_record(levels, decisions):
     if not np.all(np.isfinite(x)):
         raise BankError("a record holds levels that are not finite")
     if d.all() or not d.any():
-        raise BankError(f"every decision is {int(d[0])}: the trip point is outside the levels "
+        raise OutsideWindow(f"every decision is {int(d[0])}: the trip point is outside the levels "
                         f"[{x.min() * 1e3:.2f}, {x.max() * 1e3:.2f}] mV")
     top0, bot1 = x[~d].max(), x[d].min()
     if top0 >= bot1:
@@ -317,18 +366,37 @@ def judge(kinds, levels, q, vdd):
 
 
 def run_bank(slicers, vcm, dac_ic, cells_text, folder, name, approach=None, window=WINDOW_V,
-             n_sar=N_SAR, tmax=None, options=OPTIONS, n_warm=1):
+             n_sar=N_SAR, tmax=None, options=OPTIONS, n_warm=1, outside=None):
     """Run one bank deck; returns a list of (trip, resolution), one a slicer, in order.
-    tmax None: tmax_for_corner()."""
+
+    window: one (lo, hi) for all, or one for each slicer.  tmax None:
+    tmax_for_corner().  outside None: a trip point outside its window raises
+    OutsideWindow; outside="none": that slicer's entry is None instead (every
+    other failure still raises).
+    """
+    if outside not in (None, "none"):
+        raise ValueError(f"outside must be None or 'none', not {outside!r}")
     if tmax is None:
         tmax = tmax_for_corner()
     kinds = schedule(n_sar, approach, n_warm)
     deck = bank_deck(slicers, vcm, dac_ic, cells_text, window, n_sar, approach, tmax, title=name,
                      options=options, n_warm=n_warm)
     log = ngspice.run(deck, folder, name=name, done_marker=DONE)
+    return judge_bank(log, slicers, kinds, ngspice.corner_value("vdd"), outside)
+
+
+def judge_bank(log, slicers, kinds, vdd, outside=None):
+    """(trip, resolution) of each slicer from a bank log (see run_bank's `outside`)."""
     recs = read_records(log, len(slicers), len(kinds))
-    v = ngspice.corner_value("vdd")
-    return [judge(kinds, *recs[i], v) for i in range(len(slicers))]
+    out = []
+    for i, code in enumerate(slicers):
+        try:
+            out.append(judge(kinds, *recs[i], vdd))
+        except OutsideWindow as e:
+            if outside is None:
+                raise OutsideWindow(f"slicer {i} (trim {code[0]}, threshold {code[1]}): {e}") from e
+            out.append(None)
+    return out
 
 
 def dac_op_deck(codes, cells_text):
