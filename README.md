@@ -111,8 +111,13 @@ run folder (`scripts/unmurk/training.py`):
    from the pads at all 128 codes as the lane loads it (ac to 40 GHz), its DC
    transfer at code 0, 0 (the compression table), its output noise at every
    code from a `.noise` run over 0.2 MHz to 200 GHz, the slicers' trip points
-   against trim and threshold code at the CTLE's output common mode, their
-   sensitivity and clock-to-q, and the threshold DAC's step. Nothing of it is
+   against trim and threshold code at the CTLE's output common mode (the
+   positive codes measured and the negative ones from the netlists' mirror
+   symmetry, three of them measured as checks; the thresholds measured at
+   nine codes through the slicer's own thr_dac and interpolated on the DAC's
+   output from a .op at every code, two more codes as checks), their
+   sensitivity and clock-to-q, and the threshold DAC's step (notes: the
+   model's block runs). Nothing of it is
    committed; the models stop, naming the file and the key, on a missing or
    garbled file.
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
