@@ -408,9 +408,9 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
         + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
-        "* steps of at most 3 ps: 25 ps edges get eight points or more; 4 and 5 ps stopped with",
-        "* 'timestep too small' early in runs by hand (notes: the lane's cost)",
-        f"tran 1p {t_stop * 1e12:.1f}p 0 3p",
+        "* steps of at most 2 ps: 25 ps edges get twelve points or more; 3 ps stopped with",
+        "* 'timestep too small' at node iref at ff (and 4 and 5 ps at tt; notes: the lane's cost)",
+        f"tran 1p {t_stop * 1e12:.1f}p 0 2p",
         f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
         "  echo UNMURK_TRAN_DONE",
         "end",

@@ -89,8 +89,9 @@ The runs (each an ngspice run of the project's circuits at the corner):
     -32 and -1, trim 0: -1 against the interpolated +1).  sl_thr_trip_v
     keeps its 127 values.
   * Windows: a pilot bank first measures PILOT_TRIMS (7, 8, 15, 16, 23, 24,
-    31) and PILOT_THR (32, 63) coarsely (0 to 0.2 V, 7 halvings: a 1.56 mV
-    bracket).  Its values only place the windows of the two main banks,
+    31) and PILOT_THR (32, 63) coarsely (-0.2 to 0.2 V, 8 halvings: a 1.56 mV
+    bracket; both signs, so that a trim or a threshold that moves the trip
+    point the wrong way is measured as it is, not taken for a failed run).  Its values only place the windows of the two main banks,
     MAIN_HALF_V (6.25 mV) either side of a prediction (trims: linear between
     0 and the pilot codes, which sit on both sides of each carry into bit 3
     and bit 4; thresholds: pchip against the DAC output through 0, 32 and
@@ -191,8 +192,8 @@ THR_INTERP_CHECKS = [12, 44]
 CHECK_LIMIT_V = 0.5e-3
 PILOT_TRIMS = [7, 8, 15, 16, 23, 24, 31]
 PILOT_THR = [32, 63]
-PILOT_WINDOW_V = (0.0, 0.2)
-PILOT_N_SAR = 7                              # 0.2 V / 2^7 = 1.56 mV
+PILOT_WINDOW_V = (-0.2, 0.2)
+PILOT_N_SAR = 8                              # 0.4 V / 2^8 = 1.56 mV
 MAIN_HALF_V = 6.25e-3
 MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
 

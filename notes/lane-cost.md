@@ -29,3 +29,9 @@ energy by 0.1 %.  The cost fell from about 4.5 to about 1.7 CPU seconds a bit
 of transient (4526 steps for 149 bits, 57 ms a step).  What stops a larger
 step limit at node iref is not understood yet; the field's guide of about one
 CPU second a bit is not reached.
+
+**Then at ff.** In the first sign-off run with these settings the lane at ff
+stopped at 137 ps with 'timestep too small' at node iref (tt and ss ran).
+Runs by hand of that deck to 1 ns: 3 ps stopped again (and without KLU at
+680 ps), 2 ps and 1 ps ran.  The step limit is 2 ps; the cost rises to about
+2 CPU seconds a bit (run c above: 2 ps with PULSE clocks, 447 CPU s).
