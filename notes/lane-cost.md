@@ -35,3 +35,12 @@ stopped at 137 ps with 'timestep too small' at node iref (tt and ss ran).
 Runs by hand of that deck to 1 ns: 3 ps stopped again (and without KLU at
 680 ps), 2 ps and 1 ps ran.  The step limit is 2 ps; the cost rises to about
 2 CPU seconds a bit (run c above: 2 ps with PULSE clocks, 447 CPU s).
+
+**And at 15.7 ns.** With 2 ps the next sign-off run stopped at 15.7 ns at all
+three corners, each at a different node, with a time step of 2.5e-24 s: the
+rounding error of the time itself.  In the quiet stretches most steps are at
+the limit, the transmitter's corners lie on a 5 ps grid (bit edges every
+80 ps, 25 ps edges), and a run of whole 2 ps steps landed a rounding error
+short of one of them.  The limit is now 1.9 ps, which divides none of the
+grid's spacings short of 1.52 ns of unbroken steps; a run by hand of the ff
+deck to 1 ns passed the iref trouble with it.
