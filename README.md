@@ -34,51 +34,84 @@ corner, and the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Figures of the signoff run named below (`signoff run signoff/unmurk.toml`,
-the CI run of 2026-12-19 by `.ci/run` on a clean clone of commit 4ba3a40
-with an empty HOME: SIGNOFF OPEN, 15 of 36 items passed, every failure on the
-pending list; 29 minutes for the benches on 8 cores; the same run on commits
-ec8ffe6 and dfe376d gave the same figures, in 27 and 31 minutes). "Schematic" means the project's transistor netlists in ngspice at
-the corner (pre-layout, with 0.15 fF of wire on every local net); no figure here
-comes from a model, which is not built yet. Bits: those simulated by the lane
-deck (357) and compared after it settled (274). Limits are the specification's.
+Figures of the signoff run named below (`signoff run signoff/unmurk.toml`, the
+CI run of 2026-12-19 by `.ci/run` on a clean clone of commit @@COMMIT@@ with an
+empty HOME: @@VERDICT@@; @@MINUTES@@ minutes for the benches on 8 cores). Source:
+"schematic" is the project's transistor netlists in ngspice at the corner
+(pre-layout, with 0.15 fF of wire on every local net); "model" is the
+SystemVerilog real-number model in Verilator with the real logic, its
+parameters from that corner's block runs in the same bench run; "logic" is the
+logic in Verilator around the model on synthetic parameter sets, or in Icarus.
+Bits: for the lane, those simulated by the transistor deck and those compared
+after it settled; for the model, the bits of each code's noise-free sweep (286
+a code, after the channel settles) and the bits that training took from reset
+to lock (noise and jitter on). Limits are the specification's.
 
 | Row | Limit | tt | ss | ff | Source | Bits |
 |---|---|---|---|---|---|---|
-| prbs_tt: bit errors, PRBS7, 16 dB channel | 0 | 0 | | | schematic, lane | 357 / 274 |
+| prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | | | schematic, lane | 357 / 274 |
 | prbs_tt_bits: bits compared | >= 254 | 274 | | | schematic, lane | 357 / 274 |
 | prbs: bit errors at every corner | 0 | 0 | 0 | 0 | schematic, lane | 357 / 274 |
 | prbs_bits | >= 254 | 274 | 274 | 274 | schematic, lane | 357 / 274 |
-| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane | 357 |
+| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane (slope of the word clock's edges, to 1 Mb/s) | 357 |
 | lane_channel: loss at 6.25 GHz in the lane deck (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | ac of the channel in the lane deck | - |
-| eye_width_ss: CTLE output, +-25 mV mask (UI) | >= 0.35 at ss | | 0.833 | | schematic, lane | 274 |
-| eye_width (stretch) | - | 0.837 | 0.833 | 0.830 | schematic, lane | 274 |
+| eye_width_ss: CTLE output, +-25 mV mask (UI) | >= 0.35 at ss | | 0.685 | | schematic, lane | 274 |
+| eye_width (stretch) | - | 0.729 | 0.685 | 0.814 | schematic, lane | 274 |
+| model_agreement: the model's eye against the transistors' (%) | <= 20 | 16.6 | **21.9, unmet** | 7.6 | model 0.850 / 0.835 / 0.876 UI against schematic, same codes and bits, noise off | 274 |
 | energy (stretch, pJ/bit) | <= 1.0 at tt | 0.110 | 0.098 | 0.123 | schematic, lane | 274 |
-| model_agreement (%) | <= 20 | pending | pending | pending | model not built | - |
+| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 5, 0 (0, 0) | 5, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
+| lane's cost (CPU s a bit of transient) | - | 1.85 | 1.83 | 1.94 | lane | 357 |
+| adapt_8db: sweep's best eye less the adapted code's (UI) | <= 0.05 | 0.0000 | 0.0000 | 0.0073 | model (sweep of 128 codes, training from reset) | 286 a code; 642 k / 703 k / 619 k training |
+| adapt_12db (UI) | <= 0.05 | 0.0065 | 0.0098 | 0.0039 | model | 286 a code; 410 k / 589 k / 507 k |
+| adapt_16db (UI) | <= 0.05 | 0.0117 | 0.0088 | 0.0023 | model | 286 a code; 483 k / 511 k / 506 k |
+| margin_1e12_ui (stretch, UI), 16 dB, adapted code | - | 0.782 | 0.765 | 0.812 | model estimate: noise 4.41 / 4.40 / 4.31 mV rms (the code's `.noise`, 0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed) | 286 |
+| margin_1e12_mv (stretch, mV) | - | 282.9 | 256.2 | 305.4 | model estimate, as above | 286 |
 | boost_low_ss: boost at the lowest code (dB) | <= 2 at ss | | -0.89 | | schematic, ctle_ac | - |
 | boost_high_ss: boost at the highest code (dB) | >= 11 at ss | | 16.10 | | schematic, ctle_ac | - |
 | boost_lowest (stretch, dB) | - | -0.99 | -0.89 | -1.04 | schematic, ctle_ac | - |
 | boost_highest (stretch, dB) | - | 18.59 | 16.10 | 19.17 | schematic, ctle_ac | - |
 | peak_width_shift (dB) | >= 3 | 4.45 | 3.88 | 4.07 | schematic, ctle_ac | - |
 | budget: swing margin at the slicers (mV) | >= 0 | 182.0 | 178.1 | 157.1 | schematic block runs, budget | - |
+| channel_8db, channel_12db, channel_16db (dB) | 8, 12, 16 +-0.25 | 8.000, 12.000, 16.000 | | | ac of the RLGC ladders, channel | - |
+| channel_pulse: transient against FFT of S21 (%) | <= 5 | 0.036 | | | channel bench | - |
+| logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (Verilator, 7 cases on synthetic sets, noise on, seed 1) | 1 M mission bits a training case |
+| reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus, 8 core cycles in reset and 2000 after) | - |
 | offset_trimmed, offset_untrimmed, mismatch_sigma, mismatch_samples | <= 12 mV, -, >= 10 mV, >= 20 | pending | pending | pending | mismatch bench not built | - |
 | threshold_range (mV) | >= +-80 | pending (+-142 by hand) | pending (+-124) | pending (+-162) | schematic, benches/threshold.py by hand, not in signoff | - |
 | threshold_step (mV) | <= 5 | pending (3.03 by hand) | pending (1.80) | pending (3.82) | as above; 5.28 at ff, 0.45 V by a finer search | - |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 | pending | pending | pending | model not built | - |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | pending | pending | pending | model not built | - |
-| channel_8db, channel_12db, channel_16db (dB) | 8, 12, 16 +-0.25 | 8.000, 12.000, 16.000 | | | ac of the RLGC ladders, channel | - |
-| channel_pulse: transient against FFT of S21 (%) | <= 5 | 0.036 | | | channel bench | - |
-| logic, reset and flow rows | see the specification | pending | | | logic not built | - |
+| flow rows | see the specification | pending | | | flow not built | - |
 
-The budget's terms at tt (budget bench): 16.00 dB of channel loss at 6.25 GHz
-(0.24 dB at DC), CTLE -2.68 dB at DC and +12.54 dB at 6.25 GHz at the picked codes
-15, 0 (15.2 dB of boost, 0.55 dB of the channel's slope left), 684 mVppd of
-Nyquist swing, 219.5 mV of linear peak-distortion eye half-height, against
-37.5 mV of needs (25 mV mask, 12 mV residual offset, the specification's limit,
-and 0.5 mV of measured slicer sensitivity, an upper bound). Every bench picked
-codes 15, 0 at every corner. The eye at the CTLE output at tt, from the same
-lane run: `plots/eye_ctle_tt.png` (drawn by `scripts/plot_eye.py` from that run's
-lane folder).
+**Where the adapted codes sit.** On the 16 dB channel the logic adapted boost
+10 / 9 / 14 of 0..15 at tt / ss / ff (peak width 0 at every corner), leaving
+5 / 6 / 1 codes of boost above it; the sweep's best was 12 / 10 / 15, so at ff
+the best code is the top of the range. On 8 and 12 dB it adapted boost 6 / 5 / 7
+and 7 / 6 / 10. The trims came out 0 on every slicer at every corner (the
+block runs have no mismatch yet). The mask ended at V = 11 threshold codes
+(about 22 mV at tt) and H = 24 / 23 / 25 phase codes (UI/64) on 16 dB.
+The first lane's bench rule, printed as the model's cross-check, picks
+15, 0 on 16 dB at every corner, an eye of 0.845 / 0.802 / 0.880 UI in the
+model's sweep against the adapted code's 0.851 / 0.837 / 0.877.
+
+**Model against transistors.** At the adapted codes the model's eye at the
+CTLE output is wider than the transistors': 0.850 / 0.835 / 0.876 UI against
+0.729 / 0.685 / 0.814 UI at tt / ss / ff (the same 274 bits, noise off in the
+model), 16.6 / 21.9 / 7.6 %: the specification's 20 % is not met at ss, and the
+row stands on the pending list. The model's sweep at boost 15 gave 0.845 UI at
+tt, where the first lane's transistors (an earlier run, at boost 15) gave
+0.837 UI; the gap opens at the middle boost codes that the logic now picks.
+The model leaves out the slicers' kickback into the CTLE output and applies the
+DC transfer of code 0, 0 at every code; these are the first candidates. The
+monitor says the same: at the mission mask (V = 11 codes, H = 24 / 23 / 25)
+err_a saw 5 violations in 136 decisions at tt and at ss in transistors and
+none in the model.
+
+The training trace on the 16 dB channel at tt, from the same run's model
+bench: `plots/training_16db_tt.png` (drawn by `scripts/plot_training.py`); the
+eye at the CTLE output at tt from the same run's lane: `plots/eye_ctle_tt.png`.
+The CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
+`plots/ctle_peak_width.png` (boost 15 peaks at 16.5 GHz and 15.3 dB and is still
+13.2 dB at 40 GHz; boost 8 peaks at 21.0 GHz; the peak is placed with the doubled
+wire loads, which come later).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
