@@ -35,8 +35,11 @@ corner, and the transistor lane then runs on the codes that the logic found.
 ## Results
 
 Figures of the signoff run named below (`signoff run signoff/unmurk.toml`, the
-CI run of 2026-12-19 by `.ci/run` on a clean clone of commit @@COMMIT@@ with an
-empty HOME: @@VERDICT@@; @@MINUTES@@ minutes for the benches on 8 cores). Source:
+CI run of 2026-12-19 by `.ci/run` on a clean clone of commit d473e4d with an
+empty HOME: SIGNOFF OPEN, 23 of 36 rows passed, both planted faults caught, every
+failure on the pending list; 34 minutes in all on 8 cores, 25 of them the
+benches and 9 the faults, 165 CPU minutes; the run of d1b10d1 before it gave
+the same figures). Source:
 "schematic" is the project's transistor netlists in ngspice at the corner
 (pre-layout, with 0.15 fF of wire on every local net); "model" is the
 SystemVerilog real-number model in Verilator with the real logic, its
@@ -99,8 +102,10 @@ model), 16.6 / 21.9 / 7.6 %: the specification's 20 % is not met at ss, and the
 row stands on the pending list. The model's sweep at boost 15 gave 0.845 UI at
 tt, where the first lane's transistors (an earlier run, at boost 15) gave
 0.837 UI; the gap opens at the middle boost codes that the logic now picks.
-The model leaves out the slicers' kickback into the CTLE output and applies the
-DC transfer of code 0, 0 at every code; these are the first candidates. The
+Kickback is ruled out (the tt deck with the slicers' clocks held low, run by
+hand, gave 0.730 UI against 0.729); the model applies the DC transfer of code
+0, 0 at every code, the first candidate (notes: the model's eye wider than the
+transistors'). The
 monitor says the same: at the mission mask (V = 11 codes, H = 24 / 23 / 25)
 err_a saw 5 violations in 136 decisions at tt and at ss in transistors and
 none in the model.

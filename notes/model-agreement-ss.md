@@ -18,12 +18,15 @@ two part.  The monitor agrees: at the mission mask err_a saw 5 violations in
 
 **Cause: not found yet.**  The model takes the CTLE's small-signal response
 from an ac run as the lane loads it (four slicers in reset) and its large
-signal from the DC transfer at code 0, 0, applied at every code.  What it
-leaves out and the transistors have: the slicers' kickback into the CTLE
-output at every clock edge (four slicers, two phases), the slicers' input load
-changing between reset and evaluation, and any compression that depends on
-the boost code (the degeneration network's switches carry the signal).
-Which of these narrows the transistor eye at boost 9 to 10 and not at 15 is
-the next step: a transient of the CTLE alone at the adapted code with and
-without the slicers' clocks, against the model's waveform.  One attempt is
-recorded (this run); the row stands on the pending list.
+signal from the DC transfer at code 0, 0, applied at every code; its taps give
+the CTLE's gain at 100 MHz, 2.5 % above its 1 MHz gain, and keep the channels'
+tails to 0.5 % of their DC gain.  Kickback is ruled out: the tt deck of the
+same run, by hand, with the four slicers' clocks held low (slicers in reset,
+no kickback, the load of the ac run) gave 0.730 UI at the CTLE output against
+0.729 UI with them (the same 274 bits, the same measurement).  What remains is
+the CTLE's large signal at the middle boost codes (the DC transfer at code
+0, 0 compresses 0.44 V of linear output to 0.22 V; at a middle boost code the
+stages' internal swings differ) and the taps' low-frequency shelf.  Next: the
+DC transfer at the adapted code in the model, and a transient of the CTLE
+alone at that code against the model's waveform.  Two attempts are recorded
+(this run, and the run without kickback); the row stands on the pending list.
