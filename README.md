@@ -36,7 +36,7 @@ corner, and the transistor lane then runs on the codes that the logic found.
 
 Figures of the signoff run named below (`signoff run signoff/unmurk.toml`, the
 CI run of 2026-12-19 by `.ci/run` on a clean clone of commit d473e4d with an
-empty HOME: SIGNOFF OPEN, 23 of 36 rows passed, both planted faults caught, every
+empty HOME: SIGNOFF OPEN, 23 of 36 items passed, both planted faults caught, every
 failure on the pending list; 34 minutes in all on 8 cores, 25 of them the
 benches and 9 the faults, 165 CPU minutes; the run of d1b10d1 before it gave
 the same figures). Source:
