@@ -197,9 +197,11 @@ def write(path, p, short_tables=True):
     the provenance, so that it names what wrote the file.
     """
     fmt = _short if short_tables else _num
-    keys = list(p.keys())
-    if keys != KEYS:
-        raise ValueError(f"write: keys out of order or missing: {keys}")
+    # The same checks as the corner runs' writer (keys in order, counts, finite values):
+    # a synthetic set must never make a file the models would refuse.
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from unmurk import modelparams
+    modelparams.validate(p)
     out = [f"unmurk_model_params {int(p['unmurk_model_params'])} provenance {p['provenance']}"]
     for k in KEYS[2:]:
         v = p[k]
