@@ -30,13 +30,13 @@ The runs (each an ngspice run of the project's circuits at the corner):
   output as the lane loads it (ctle.sweep to 40 GHz, four real slicers as
   load), put on the same uniform grid with lanepick.ctle_on_grid's roll-off
   above the sweep, then taps as above; one bulk delay for all
-  codes (the earliest lead of any code), one length L for all (the longest
+  codes (the earliest first significant tap of any code), one length L for all (the longest
   that any code needs by the energy rule alone).  The CTLE's gain rises by
   about 2.5 % from 1 MHz to 100 MHz (tt, code 0, 0), a shelf whose tail lasts
   tens of ns, longer than the 40 ns period of the grid: the taps leave it
   out, so their sum is the gain near 100 MHz, the lowest line of PRBS7 at
   12.5 Gb/s (98 MHz), not the 1 MHz gain.  The 40 GHz band limit rings up
-  to about 0.25 ns before the peak at 2 % of it; the lead rule keeps that,
+  to about 0.25 ns before the peak at 2 % of it; the first-tap rule keeps that,
   so the CTLE's bulk delay comes out negative.
 - Compression: ctle.dc_transfer at code (0, 0): a .dc sweep of a balanced,
   DC-coupled bench source behind 50 ohm per side about the pads' own common
@@ -288,7 +288,7 @@ def ctle_taps(f, curves, dt=DT_S, f_top=CTLE_F_STOP, pre=CTLE_PRE_S):
     Each curve goes onto the grid f by lanepick.ctle_on_grid (its roll-off over
     the last 20 % below f_top), delayed by `pre` so that the ringing that the
     band limit puts before the response does not wrap round the period; one
-    bulk delay for every code (the earliest lead of any code, less `pre`: it
+    bulk delay for every code (the earliest first significant tap of any code, less `pre`: it
     can come out negative, by the band limit's ringing), and one length L
     (the longest that any code needs by the energy rule alone, see the module
     notes).
