@@ -9,6 +9,8 @@
 *                      degeneration capacitors of both pairs
 *         pw0..pw2     peak-width code (CMOS levels, 0 = narrowest peak): switches the
 *                      triode devices of pair B's degeneration
+*         dvt_a_p dvt_a_n dvt_b_p dvt_b_n   (parameters, default 0) threshold offsets of the
+*                      input devices of pairs A and B (BSIM-CMG delvtrand, V): the mismatch bench's draws
 *         vbn          tail gate bias from bias_gen; vdd vss 0.665..0.735 V;
 *                      0.74..0.79 mA a stage
 * topology: two source-degenerated NMOS pairs with parallel inputs.  Pair A (NA, RLA,
@@ -55,11 +57,12 @@
 *           operating point does not converge with floating plates); an off branch
 *           (400k + C) across RSA changes the degeneration by 0.7 %.
 .subckt ctle_stage in_p in_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd vss
++ dvt_a_p=0 dvt_a_n=0 dvt_b_p=0 dvt_b_n=0
 * pair A: loads give the output; fixed degeneration RSA; tails from vbn
 RLA_p vdd out_n {1.78k*rscale}
 RLA_n vdd out_p {1.78k*rscale}
-NA_p out_n in_p sa_p vss nmos_slvt l=20n nfin=24
-NA_n out_p in_n sa_n vss nmos_slvt l=20n nfin=24
+NA_p out_n in_p sa_p vss nmos_slvt l=20n nfin=24 delvtrand={dvt_a_p}
+NA_n out_p in_n sa_n vss nmos_slvt l=20n nfin=24 delvtrand={dvt_a_n}
 NTA_p sa_p vbn vss vss nmos_lvt l=20n nfin=20
 NTA_n sa_n vbn vss vss nmos_lvt l=20n nfin=20
 RSA sa_p sa_n {2.8k*rscale}
@@ -67,8 +70,8 @@ RSA sa_p sa_n {2.8k*rscale}
 * its outputs joined to pair A's by CC
 RLB_p vdd ob_n {850*rscale}
 RLB_n vdd ob_p {850*rscale}
-NB_p ob_n in_p sb_p vss nmos_slvt l=20n nfin=72
-NB_n ob_p in_n sb_n vss nmos_slvt l=20n nfin=72
+NB_p ob_n in_p sb_p vss nmos_slvt l=20n nfin=72 delvtrand={dvt_b_p}
+NB_n ob_p in_n sb_n vss nmos_slvt l=20n nfin=72 delvtrand={dvt_b_n}
 NTB_p sb_p vbn vss vss nmos_lvt l=20n nfin=60
 NTB_n sb_n vbn vss vss nmos_lvt l=20n nfin=60
 RSB sb_p sb_n {1.8k*rscale}

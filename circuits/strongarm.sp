@@ -25,6 +25,8 @@
 *                      mode, trip points at 1.1 mV resolution, measured with the PMOS capacitors'
 *                      bulk on their select lines: the same figures, at that resolution, as with
 *                      their bulk at vdd; see the trim note)
+*         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
+*                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
 *         vdd vss      0.665..0.735 V; 30.6 (tt), 27.7 (ss), 35.0 (ff) uA at 6.25 GHz
 *                      (slicer_char, alternating +-50 mV, 0.525 V common mode; 3.4 / 2.9 / 4.1 fJ
 *                      a decision at tt / ss / ff)
@@ -65,13 +67,14 @@
 *         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
 *           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
 .subckt strongarm in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd vss
++ dvt_in_p=0 dvt_in_n=0 dvt_ref_p=0 dvt_ref_n=0
 * clocked tail
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12
 * input pair (in_p discharges di_n) and threshold pair (ref_n on di_n, ref_p on di_p)
-Nin_p di_n in_p tail vss nmos_slvt l=20n nfin=6
-Nin_n di_p in_n tail vss nmos_slvt l=20n nfin=6
-Nref_n di_n ref_n tail vss nmos_slvt l=20n nfin=6
-Nref_p di_p ref_p tail vss nmos_slvt l=20n nfin=6
+Nin_p di_n in_p tail vss nmos_slvt l=20n nfin=6 delvtrand={dvt_in_p}
+Nin_n di_p in_n tail vss nmos_slvt l=20n nfin=6 delvtrand={dvt_in_n}
+Nref_n di_n ref_n tail vss nmos_slvt l=20n nfin=6 delvtrand={dvt_ref_n}
+Nref_p di_p ref_p tail vss nmos_slvt l=20n nfin=6 delvtrand={dvt_ref_p}
 * cross-coupled inverters
 Nxn o_n o_p di_n vss nmos_lvt l=20n nfin=4
 Nxp o_p o_n di_p vss nmos_lvt l=20n nfin=4
