@@ -7,7 +7,7 @@ LANE_DIR ?= build/lane/tt
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model
+.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch
 
 help:
 	@echo "Unmurk receive slice: targets"
@@ -23,6 +23,10 @@ help:
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
+	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim)"
+	@echo "  make mismatch      the seeded mismatch draws and the trim search at CORNER (signoff sim)"
+	@echo "  make calpath       the calibration state with PRBS7 live at the pads, tt, ss and ff (a longer"
+	@echo "                     run by hand, not in CI: about 3.5 CPU minutes a corner)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
 
 test:
@@ -72,6 +76,18 @@ logic:
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+threshold:
+	$(SIGNOFF) sim $(CONFIG) threshold --corner $(CORNER)
+
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER)
+
+calpath:
+	@mkdir -p build; for c in tt ss ff; do \
+	  UNMURK_CORNER=$$c $(PYTHON) benches/cal_path.py > build/cal_path_$$c.log || exit 1; \
+	  echo "cal_path $$c: build/cal_path_$$c.log"; \
+	done
 
 clean:
 	rm -rf build

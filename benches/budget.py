@@ -49,7 +49,7 @@ from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
 import slicer_char as sc  # noqa: E402
 
-CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
+CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
 
 
 def fail(msg):

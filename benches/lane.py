@@ -75,7 +75,7 @@ COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
 LATENCY_BITS = 48           # the latency in bits: the channel's 2.35 ns of flight, the pipeline, margin
 T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
 MASK_V = 0.025              # eye mask, +-25 mV differential
-CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
+CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
 
 
 def fail(msg):
@@ -355,6 +355,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         static(f"thb{i}", f"thb{i}", b)
     static("sga", "sga", 0)
     static("sgb", "sgb", 1)
+    # The logic's calibration state: low, mission mode (cal_sw joins the pads to the CTLE).
+    static("cal", "cal", 0)
 
     def clock(name, delay):
         return lanepick.clock_source(name, delay, vdd)
@@ -388,7 +390,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         clock("ck_ea", ck_delay + e_early), clock("ck_eb", ck_delay + e_late),
         f"Vrst rst_s 0 PULSE(0 {vdd} {T_RESET * 1e12 - 100:.0f}p 25p 25p 1 2)", "Rrst rst_s rst_n 50",
         *bsrc,
-        "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n b0 b1 b2 b3 pw0 pw1 pw2",
+        "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n cal b0 b1 b2 b3 pw0 pw1 pw2",
         "+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5",
         "+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb",
         "+ d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd 0 rx_slice",

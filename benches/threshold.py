@@ -1,85 +1,586 @@
 #!/usr/bin/env python3
-"""threshold: error-slicer threshold range and step, in transistors.
+"""threshold: error-slicer threshold range and step over every code, in transistors.
 
-Shows the input-referred trip point of a strongarm (trim code zero, no mismatch)
-whose ref_p/ref_n come from a thr_dac, against the threshold code, at one corner.
-Prints `range_mv` (the smaller of the trip points at +63 and -63) and `step_mv`
-(the largest trip-point step between neighbouring codes among those sampled).
+Shows, at one corner, the input-referred trip point of an error slicer (a
+circuits/strongarm.sp at trim code zero, no mismatch, whose ref_p/ref_n come
+from its own circuits/thr_dac.sp) at every threshold code from -63 to +63, with
+the slicer's inputs at the CTLE's own output common mode at that corner.
+Prints (as `name = number`):
+  range_mv       the smaller of trip(+63) and -trip(-63) (a wrong sign reads negative)
+  step_mv        the largest |trip(c+1) - trip(c)| over the 126 neighbour pairs
+  resolution_mv  the widest bracket of any code's trip point (every code is bracketed
+                 between a level that decided 0 and a level that decided 1)
+  gain_*         trip point over the thr_dac's own differential output (its .op at
+                 the same corner and common mode): at +-63, and the smallest and
+                 largest over the codes 8..63 and -8..-63
+  vcm_ctle_v     the CTLE's output common mode that the slicers' inputs sit at
+  cost_cpu_s     the CPU seconds of every ngspice run of the bench
+and more lines that say where the figures came from.
 
-Codes sampled (sign-magnitude, sg=1 negative): 0, +-1, +-2, +-31, +-32, +-62,
-+-63: the codes next to zero, the ladder's major carry (31/32, where its largest
-step is) and the ends.  A step is taken only between codes one apart
-(including -1, 0, +1), so 8 of the 126 neighbour pairs are judged.
+Runs (all ngspice, at the corner's header and cells):
+ 1. front: the operating point of rx_term, bias_gen from a 20 uA bench current,
+    the CTLE (codes 0, 0) and its load as rx_slice builds it: four strongarm
+    slicers (clocks held low through 50 ohm, trims 0) and three thr_dac (the data
+    slicers' at code zero, the error slicers' at code zero), whose common-mode
+    sense pins sit on the CTLE outputs.  Gives vcm_ctle_v.
+ 2. dac_op: one thr_dac, its sense pins at vcm_ctle_v through 50 ohm, a .op at
+    each of the 127 codes (alter): its differential output vd(c) and every one of
+    its nets (the transients' initial conditions).
+ 3. pilot bank: one strongarm with its own thr_dac and clk_buf a code, at codes
+    PILOT_CODES, searched by bisection inside one transient (see bank_deck): a
+    window from the DAC's output and a gain between GAIN_LO and GAIN_HI, N_PILOT
+    halvings.  Gives the gain g(c) = (trip(c) - trip(0)) / vd(c) at those codes.
+ 4. main bank: one such slicer a code for all 127 codes; each is tested at two
+    levels, the prediction trip(0) + g vd(c) (g interpolated over the pilot codes
+    on the code) less and plus HALF_BRACKET.  A code whose two
+    decisions do not bracket its trip point is measured again in a retry bank by
+    bisection over +-RETRY_HALF_V about its prediction, then over WIDE_V (the
+    pilot's codes likewise, about the DAC's output); a code that is still not
+    bracketed fails the bench.
 
-Each trip point comes from a staircase search on a differential DC input at the
-middle of the CTLE output common-mode range (0.525 V), each level held through a
-whole 6.25 GHz clock cycle and each decision read from q_p (see
-benches/slicer_char.py, whose deck and search this bench uses).  The clock is a
-50 ohm source with 15 ps 20-80 % edges through the project's clk_buf; a netlist
-without clk_buf fails the bench.
+Bank deck: every instance is a strongarm with trim bits tied off, its clock from
+its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 ps
+20-80 % edges; one shared 50 ohm made the trip points depend on the bank's size:
+at ss the 127-slicer bank read the +-63 ends 0.5 to 1 mV beyond the 7-slicer
+pilot's, outside the main bank's brackets), q_p
+and q_n each loaded by 1 fF and a 1-fin inverter (a flip-flop input, as in
+benches/slicer_char.py), in_p/in_n from two 50 ohm sources at vcm +- x/2, its
+thr_dac's sense pins on in_p/in_n (as rx_slice joins them to the CTLE outputs).
+The transient starts with `uic`, every thr_dac net set by `.ic` to its .op value
+at the instance's code.  One decision a clock cycle: the run stops 15 ps before
+each rising edge of the source, the .control script reads every q_p, echoes it
+with the level applied (REC lines), sets each instance's next level (alter of
+its two sources) and resumes.  Trip points are taken from the echoed records
+alone (trip_from_record).  Largest time step TMAX_S.
+
+Choices, with the runs by hand that set them (tt, not kept): the largest step
+TMAX_S = 2 ps: a pilot bank at codes -63, 0, +1, +63 read the same trip points at
+0.5 ps and 2 ps within one bracket (+63: 113.90 against 114.23 mV, bracket
+0.33 mV; the others equal), and 3 ps read -63 0.33 mV further out, at 0.67 of
+the cost.  No warm-up cycle: with the first clock edge 60 ps after the start,
+the first decision of 10 slicers tested 0.25 mV either side of known trip points
+(codes -63, -1, 0, +1, +63, both orders) was right every time; the main bank
+alternates the order of its two tests from code to code, so that a first
+decision gone wrong would show as codes not bracketed, which are measured again.
+Cost: about 330 CPU s a corner (tt, ss, ff), of which the main bank (127
+slicers, two clock cycles) about 200 s and the pilot (7 slicers, 8 cycles) about
+50 s: a strongarm with its thr_dac and clk_buf costs about 0.7 CPU s a clock cycle
+at 2 ps, and each code needs two decisions.
 
 Run:  python3 benches/threshold.py   (under signoff: $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST with strongarm and thr_dac, $SIGNOFF_DIR; else UNMURK_CORNER).
-Exits non-zero, naming the failure, when a run fails or a trip point is missing.
+$SIGNOFF_NETLIST with rx_term, bias_gen, ctle_stage, strongarm, thr_dac and
+clk_buf, $SIGNOFF_DIR; else UNMURK_CORNER=tt|ss|ff and circuits/).
+Exits non-zero, naming what failed, when a run fails or stops short, a record
+is missing or garbled, or a trip point is not bracketed.
 """
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import slicer_char as sc  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import ngspice as ng  # noqa: E402
 
-MAGS = [0, 1, 2, 31, 32, 62, 63]
+CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
+CODES = list(range(-63, 64))
+PILOT_CODES = [-63, -32, -16, 0, 16, 32, 63]
+PER = 160e-12          # 6.25 GHz half-rate clock period
+T0 = 60e-12            # first rising edge (50 %) of the bench clock source (after the uic start)
+TR = 25e-12            # its 0-100 % edge: 15 ps 20-80 %
+T_READ = 15e-12        # decisions are read this long before the next rising source edge
+TMAX_S = 2e-12         # the transients' largest step (see the module notes)
+IREF_A = 20e-6         # bench reference current into bias_gen
+GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
+PILOT_PAD_V = 2e-3               # ... widened by this much each side
+N_PILOT = 8                      # pilot halvings
+HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
+RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
+N_RETRY = 5                      # ... and its halvings
+WIDE_V = (-0.3, 0.3)             # last retry (and the pilot's fallback): this window ...
+N_WIDE = 11                      # ... and its halvings (0.29 mV)
+DONE = "UNMURK_THRESHOLD_DONE"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------ codes and records
+
+def bits_of(code):
+    """Sign-magnitude threshold code -> (th0..th5, sg)."""
+    c = int(code)
+    m = abs(c)
+    if m > 63:
+        raise BenchError(f"threshold code {code} outside -63..63")
+    return [(m >> i) & 1 for i in range(6)], int(c < 0)
+
+
+_REC = re.compile(r"^REC (\d+) (\d+) (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def read_records(log, n, n_cycles):
+    """{instance: (levels, q_p)} from the REC lines of a bank log.
+
+    Every instance 0..n-1 must have exactly one record for each cycle
+    0..n_cycles-1, with finite numbers; the level is the differential input x
+    (the line carries x/2)."""
+    rec = {}
+    for m in _REC.finditer(log):
+        i, k = int(m.group(1)), int(m.group(2))
+        try:
+            hx, q = float(m.group(3)), float(m.group(4))
+        except ValueError as e:
+            raise BenchError(f"garbled decision record: {m.group(0)!r}") from e
+        if not (np.isfinite(hx) and np.isfinite(q)):
+            raise BenchError(f"decision record not finite: {m.group(0)!r}")
+        if (i, k) in rec:
+            raise BenchError(f"decision of slicer {i}, cycle {k} recorded twice")
+        if i >= n or k >= n_cycles:
+            raise BenchError(f"decision record beyond the bank: {m.group(0)!r}")
+        rec[(i, k)] = (2 * hx, q)
+    out = {}
+    for i in range(n):
+        missing = [k for k in range(n_cycles) if (i, k) not in rec]
+        if missing:
+            raise BenchError(f"slicer {i}: no decision recorded for cycle(s) {missing[:5]}")
+        out[i] = (np.array([rec[(i, k)][0] for k in range(n_cycles)]),
+                  np.array([rec[(i, k)][1] for k in range(n_cycles)]))
+    return out
+
+
+class NotBracketed(BenchError):
+    """Every judged decision of a code was the same: its trip point lies outside the levels."""
+
+
+def trip_from_record(levels, decisions):
+    """(trip, resolution) from levels (V) and decisions (bool, 1 = q_p high), any order.
+
+    Every level that decided 0 must lie below every level that decided 1; the
+    trip point is the middle of the highest 0 and the lowest 1, the resolution
+    their distance.  All decisions alike raise NotBracketed; a 0 at or above a 1
+    (a slicer deciding against its input, or a swapped sign) raises BenchError."""
+    x = np.asarray(levels, dtype=float)
+    d = np.asarray(decisions, dtype=bool)
+    if x.ndim != 1 or x.shape != d.shape or x.size < 2:
+        raise BenchError(f"a record needs levels and decisions of one length (>= 2): {x.shape}, {d.shape}")
+    if not np.all(np.isfinite(x)):
+        raise BenchError("a record holds levels that are not finite")
+    if d.all() or not d.any():
+        raise NotBracketed(f"every decision is {int(d[0])} over [{x.min() * 1e3:.3f}, {x.max() * 1e3:.3f}] mV")
+    top0, bot1 = x[~d].max(), x[d].min()
+    if top0 >= bot1:
+        raise BenchError(f"decisions not monotonic in the level: 0 at {top0 * 1e3:.3f} mV, "
+                         f"1 at {bot1 * 1e3:.3f} mV")
+    return 0.5 * (top0 + bot1), bot1 - top0
+
+
+def judge_bank(log, n, n_cycles, n_warm, vdd):
+    """[(trip, resolution) or None] of each instance: the cycles after the warm-up
+    judged by trip_from_record; None for a record that is not bracketed."""
+    recs = read_records(log, n, n_cycles)
+    out = []
+    for i in range(n):
+        lv, q = recs[i]
+        if not np.all(np.isfinite(q)):
+            raise BenchError(f"slicer {i}: q_p not finite")
+        try:
+            out.append(trip_from_record(lv[n_warm:], q[n_warm:] > vdd / 2))
+        except NotBracketed:
+            out.append(None)
+    return out
+
+
+# ------------------------------------------------------------------ figures
+
+def figures(trips, vd, res):
+    """The bench's figures from {code: trip (V)} and {code: DAC output (V)} over
+    every code -63..63 and {code: resolution (V)}.  A missing code raises."""
+    missing = [c for c in CODES if c not in trips or c not in vd or c not in res]
+    if missing:
+        raise BenchError(f"no trip point or DAC output for code(s) {missing[:5]}")
+    t = np.array([trips[c] for c in CODES], dtype=float)
+    if not np.all(np.isfinite(t)):
+        raise BenchError("a trip point is not finite")
+    steps = np.diff(t)
+    k = int(np.argmax(np.abs(steps)))
+    out = dict(
+        range_mv=min(trips[63], -trips[-63]) * 1e3,
+        trip_p63_mv=trips[63] * 1e3,
+        trip_m63_mv=trips[-63] * 1e3,
+        trip_0_mv=trips[0] * 1e3,
+        step_mv=abs(steps[k]) * 1e3,
+        step_pair=(CODES[k], CODES[k + 1]),
+        step_min_mv=float(np.min(steps)) * 1e3,
+        step_avg_mv=(trips[63] - trips[-63]) / 126 * 1e3,
+        nonmonotonic_steps=int(np.sum(steps <= 0)),
+        resolution_mv=max(res[c] for c in CODES) * 1e3,
+    )
+    g = {c: (trips[c] - trips[0]) / vd[c] for c in CODES if abs(c) >= 8}
+    if any(not np.isfinite(v) for v in g.values()):
+        raise BenchError("the DAC's output is zero at a code of 8 or more")
+    out.update(gain_p63=trips[63] / vd[63], gain_m63=trips[-63] / vd[-63],
+               gain_min=min(g.values()), gain_max=max(g.values()))
+    return out
+
+
+def predict(codes, pilot, vd):
+    """{code: predicted trip} from the pilot's {code: trip}: trip(0) plus the gain
+    (trip - trip(0)) / vd, interpolated linearly on the code between the pilot
+    codes of the same sign (held at the end value beyond them), times vd(code).
+    On the code, not on vd, so that a DAC whose output does not grow with the
+    code still gets a prediction (its codes that miss are measured again)."""
+    if 0 not in pilot:
+        raise BenchError("the pilot has no trip point at code 0")
+    t0 = pilot[0]
+    out = {}
+    for sgn in (1, -1):
+        pc = sorted(c * sgn for c in pilot if c * sgn > 0)
+        if not pc:
+            raise BenchError(f"the pilot has no code of sign {sgn:+d}")
+        if any(vd[c * sgn] * sgn <= 0 for c in pc):
+            raise BenchError(f"the DAC's output has the wrong sign at a pilot code of sign {sgn:+d}")
+        gs = np.array([(pilot[c * sgn] - t0) / vd[c * sgn] for c in pc])
+        for c in codes:
+            if c * sgn > 0:
+                out[c] = t0 + float(np.interp(c * sgn, pc, gs)) * vd[c]
+    if 0 in codes:
+        out[0] = t0
+    return out
+
+
+# ------------------------------------------------------------------ decks
+
+def cells_text():
+    return ng.cells_text(CELLS)
+
+
+def dac_nets(cells):
+    """The local nets (di_*) of thr_dac in the cells' netlist text."""
+    m = re.search(r"^\s*\.subckt\s+thr_dac\b(.*?)^\s*\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise BenchError("the cells' netlist has no thr_dac")
+    body = "\n".join(ln.split("$")[0] for ln in m.group(1).splitlines() if not ln.lstrip().startswith("*"))
+    return sorted(set(re.findall(r"\b(di_\w+)", body)))
+
+
+def front_deck(cells):
+    """Operating point of the CTLE with rx_slice's slicer load (see the module notes)."""
+    v = ng.corner_value("vdd")
+    L = [f"* threshold bench: front-end operating point, corner {ng.corner_name()} "
+         "(deck written by benches/threshold.py)",
+         ng.header_text(), cells, f".include {ROOT / 'circuits' / 'ctle.sp'}",
+         "Vvdd vdd 0 {vdd}",
+         f"Iref vdd iref {IREF_A:.6g}",
+         "Xbias iref vbn vdd 0 bias_gen",
+         "* bench transmitter at rest: 50 ohm per side, AC-coupled",
+         "Vsp src_p 0 0", "Vsn src_n 0 0", "Rsp src_p tx_p 50", "Rsn src_n tx_n 50",
+         "Csp tx_p pad_p 100n", "Csn tx_n pad_n 100n",
+         "Xterm pad_p pad_n vcm_in vdd 0 rx_term",
+         "Xctle pad_p pad_n out_p out_n 0 0 0 0 0 0 0 vbn vdd 0 ctle",
+         "* clocks held low through 50 ohm",
+         "Vck ck_s 0 0", "Rck ck_s ck 50",
+         "* the slicers' thresholds as rx_slice builds them (all at code zero here)",
+         "Xthz 0 0 0 0 0 0 0 out_p out_n ref0_p ref0_n vdd 0 thr_dac",
+         "Xtha 0 0 0 0 0 0 0 out_p out_n refa_p refa_n vdd 0 thr_dac",
+         "Xthb 0 0 0 0 0 0 0 out_p out_n refb_p refb_n vdd 0 thr_dac",
+         "Xsde out_p out_n ref0_p ref0_n ck qe_p qe_n 0 0 0 0 0 0 vdd 0 strongarm",
+         "Xsdo out_p out_n ref0_p ref0_n ck qo_p qo_n 0 0 0 0 0 0 vdd 0 strongarm",
+         "Xsea out_p out_n refa_p refa_n ck qa_p qa_n 0 0 0 0 0 0 vdd 0 strongarm",
+         "Xseb out_p out_n refb_p refb_n ck qb_p qb_n 0 0 0 0 0 0 vdd 0 strongarm"]
+    for n in ("pad_p", "pad_n", "vcm_in", "vbn", "out_p", "out_n", "ref0_p", "ref0_n",
+              "refa_p", "refa_n", "refb_p", "refb_n"):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += [".option noopiter", ".control", "set numdgt=10", "op",
+          "let vcm_ctle = (v(out_p)+v(out_n))/2",
+          "let vdm_ctle = v(out_p)-v(out_n)",
+          "let refa_cm = (v(refa_p)+v(refa_n))/2",
+          "let refa_dm = v(refa_p)-v(refa_n)",
+          "let ref0_dm = v(ref0_p)-v(ref0_n)",
+          "print vcm_ctle vdm_ctle refa_cm refa_dm ref0_dm",
+          f"echo {DONE}", ".endc", ".end", ""]
+    _ = v
+    return "\n".join(L)
+
+
+def dac_op_deck(codes, vcm, cells, nets):
+    L = [f"* threshold bench: thr_dac operating point at {len(codes)} codes, corner {ng.corner_name()}, "
+         f"sense pins at {vcm:.4f} V (deck written by benches/threshold.py)",
+         ng.header_text(), cells, "Vdda vdda 0 {vdd}", f"Vcm cm 0 {vcm:.6f}",
+         "Rsp cm sp 50", "Rsn cm sn 50"]
+    L += [f"Vth{i} th{i} 0 0" for i in range(6)] + ["Vsg sg 0 0",
+          "Xdac th0 th1 th2 th3 th4 th5 sg sp sn rp rn vdda 0 thr_dac",
+          ".control", "set numdgt=10", "let vh = @vdda[dc]"]
+    for i, c in enumerate(codes):
+        b, s = bits_of(c)
+        L += [f"alter vth{j} dc = {'vh' if x else '0'}" for j, x in enumerate(b)]
+        L += [f"alter vsg dc = {'vh' if s else '0'}", "op",
+              f"let rp{i} = v(rp)", f"let rn{i} = v(rn)", f"let id{i} = -i(vdda)",
+              f"print rp{i} rn{i} id{i}"]
+        for j in range(0, len(nets), 8):
+            L.append("print " + " ".join(f"v(xdac.{n})" for n in nets[j:j + 8]))
+        L.append(f"echo OPDONE {i}")
+    L += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def read_dac_op(log, codes, nets):
+    """{code: (ref_p, ref_n, idd, {net: V})} from the dac_op log (blocks in order)."""
+    blocks = re.split(r"^OPDONE (\d+)\s*$", log, flags=re.MULTILINE)
+    # blocks: [text0, "0", text1, "1", ...]; the values of code i are in text_i
+    out = {}
+    for i, c in enumerate(codes):
+        try:
+            idx = blocks.index(str(i), 1)
+        except ValueError:
+            raise BenchError(f"dac_op: no operating point for code {c}")
+        text = blocks[idx - 1]
+        m = ng.measures(text, [f"rp{i}", f"rn{i}", f"id{i}"] + [f"v(xdac.{n})" for n in nets])
+        out[c] = (m[f"rp{i}"], m[f"rn{i}"], m[f"id{i}"], {n: m[f"v(xdac.{n})"] for n in nets})
+    return out
+
+
+def t_read(k):
+    return T0 + (k + 1) * PER - T_READ
+
+
+def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None):
+    """One slicer a code; plans[i] is a list, one entry a clock cycle, of ("fix", x)
+    (apply level x) or ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
+    following "sar" entries, written ("sar",), halve the bracket by the last
+    decision: a 1 moves hi to the level, a 0 moves lo)."""
+    tmax = TMAX_S if tmax is None else tmax
+    n = len(codes)
+    if n == 0 or len(plans) != n:
+        raise BenchError("a bank needs one plan a code")
+    ncyc = len(plans[0])
+    if any(len(p) != ncyc for p in plans):
+        raise BenchError("the plans of a bank must have one length")
+    v = ng.corner_value("vdd")
+    tstop = t_read(ncyc - 1)
+    L = [f"* threshold bench: {title}, {n} slicers (one a code), corner {ng.corner_name()} "
+         "(deck written by benches/threshold.py)",
+         ng.header_text(), cells,
+         "* supplies: vdds the slicers, vdda the thr_dacs, vdd the clock buffers, code ties and loads",
+         "Vdd vdd 0 {vdd}", "Vdds vdds 0 {vdd}", "Vdda vdda 0 {vdd}",
+         "* clock: 15 ps 20-80 % edges, one 50 ohm and one clk_buf for each slicer (so that the",
+         "* edge at each clk_buf does not depend on how many slicers the bank holds)",
+         f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
+         "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
+         f"Vcm cm 0 dc {vcm:.6f}"]
+    ic = []
+    for i, c in enumerate(codes):
+        b, s = bits_of(c)
+        h = " ".join("vdd" if x else "0" for x in b + [s])
+        x0 = _first_level(plans[i])
+        L += [f"* slicer {i}: threshold code {c}",
+              f"Vip{i} ips{i} cm dc {x0 / 2:.6g}", f"Vin{i} ins{i} cm dc {-x0 / 2:.6g}",
+              f"Rip{i} ips{i} inp{i} 50", f"Rin{i} ins{i} inn{i} 50",
+              f"Rck{i} cks ckin{i} 50", f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
+              f"Cw_ckin{i} ckin{i} 0 {{cwire}}", f"Cw_ck{i} ck{i} 0 {{cwire}}",
+              f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
+              f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} 0 0 0 0 0 0 vdds 0 strongarm",
+              f"Clp{i} qp{i} 0 1f", f"Cln{i} qn{i} 0 1f",
+              f"Nlpn{i} lp{i} qp{i} 0 0 nmos_lvt l=20n nfin=1", f"Nlpp{i} lp{i} qp{i} vdd vdd pmos_lvt l=20n nfin=1",
+              f"Nlnn{i} ln{i} qn{i} 0 0 nmos_lvt l=20n nfin=1", f"Nlnp{i} ln{i} qn{i} vdd vdd pmos_lvt l=20n nfin=1",
+              f"Cw_lp{i} lp{i} 0 {{cwire}}", f"Cw_ln{i} ln{i} 0 {{cwire}}",
+              f"Cw_inp{i} inp{i} 0 {{cwire}}", f"Cw_inn{i} inn{i} 0 {{cwire}}",
+              f"Cw_rp{i} rp{i} 0 {{cwire}}", f"Cw_rn{i} rn{i} 0 {{cwire}}"]
+        rp, rn, _, nv = dac[c]
+        ic += [f"v(rp{i})={rp:.6f}", f"v(rn{i})={rn:.6f}"]
+        ic += [f"v(xdac{i}.{net})={val:.6f}" for net, val in nv.items()]
+    for j in range(0, len(ic), 6):
+        L.append(".ic " + " ".join(ic[j:j + 6]))
+    L += [".options klu", ".control", f"let vh2 = {v / 2:.6f}"]
+    L += control_lines(plans, tmax, tstop)
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def _first_level(plan):
+    e = plan[0]
+    if e[0] == "fix":
+        return float(e[1])
+    if e[0] == "sar" and len(e) == 3:
+        return 0.5 * (e[1] + e[2])
+    raise BenchError(f"a plan must start with a level or a bisection window: {e}")
+
+
+def control_lines(plans, tmax, tstop):
+    n, ncyc = len(plans), len(plans[0])
+    c = []
+    for i in range(n):
+        e = plans[i][0]
+        lo, hi = (e[1], e[2]) if e[0] == "sar" else (0.0, 0.0)
+        c += [f"let lo{i} = {lo:.9g}", f"let hi{i} = {hi:.9g}", f"let x{i} = {_first_level(plans[i]):.9g}"]
+    c += [f"stop when time > {t_read(0):.6e}", f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
+    for k in range(ncyc):
+        c.append("let nn = length(time) - 1")
+        for i in range(n):
+            c += [f"let q{i} = qp{i}[nn]", f"let hx{i} = x{i}/2", f'echo "REC {i} {k} $&hx{i} $&q{i}"']
+        if k == ncyc - 1:
+            break
+        for i in range(n):
+            cur, nxt = plans[i][k], plans[i][k + 1]
+            if cur[0] == "sar":           # update the bracket by this cycle's decision
+                c += [f"let d{i} = q{i} gt vh2",
+                      f"let hi{i} = d{i}*x{i} + (1-d{i})*hi{i}",
+                      f"let lo{i} = (1-d{i})*x{i} + d{i}*lo{i}"]
+            if nxt[0] == "fix":
+                c.append(f"let x{i} = {float(nxt[1]):.9g}")
+            elif nxt[0] == "sar" and len(nxt) == 3:
+                c += [f"let lo{i} = {nxt[1]:.9g}", f"let hi{i} = {nxt[2]:.9g}", f"let x{i} = (lo{i}+hi{i})/2"]
+            elif nxt[0] == "sar":
+                c.append(f"let x{i} = (lo{i}+hi{i})/2")
+            else:
+                raise BenchError(f"unknown plan entry {nxt}")
+            c += [f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
+                  f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
+        c.append("delete all")
+        if k + 1 < ncyc - 1:
+            c.append(f"stop when time > {t_read(k + 1):.6e}")
+        c.append("resume")
+    c += ["rusage all", f"echo {DONE}"]
+    return c
+
+
+def sar_plan(lo, hi, n_sar):
+    """n_sar halvings of [lo, hi] (the first level is its middle)."""
+    if not (np.isfinite(lo) and np.isfinite(hi) and lo < hi and n_sar >= 1):
+        raise BenchError(f"bisection window [{lo}, {hi}] with {n_sar} halvings")
+    return [("sar", lo, hi)] + [("sar",)] * (n_sar - 1)
+
+
+def pair_plan(p, half, low_first=True):
+    """Two tests: p - half and p + half, in either order."""
+    a, b = ("fix", p - half), ("fix", p + half)
+    return [a, b] if low_first else [b, a]
+
+
+# ------------------------------------------------------------------ runs
+
+def run_bank(codes, plans, vcm, dac, cells, folder, name):
+    deck = bank_deck(codes, plans, vcm, dac, cells, name)
+    log = ng.run(deck, folder, name=name, done_marker=DONE)
+    return judge_bank(log, len(codes), len(plans[0]), 0, ng.corner_value("vdd"))
+
+
+def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
+    """{code: (trip, resolution)}: the codes with first_plans, then each code not
+    bracketed again by bisection of +-RETRY_HALF_V about centre[code], then of
+    WIDE_V; a code still not bracketed raises.  Returns (results, retried codes)."""
+    out, todo = {}, list(codes)
+    stages = [("", first_plans)]
+    stages.append(("_retry", lambda cs: [sar_plan(centre[c] - RETRY_HALF_V, centre[c] + RETRY_HALF_V, N_RETRY)
+                                         for c in cs]))
+    stages.append(("_wide", lambda cs: [sar_plan(WIDE_V[0], WIDE_V[1], N_WIDE) for c in cs]))
+    retried = []
+    for k, (suffix, plans) in enumerate(stages):
+        if not todo:
+            break
+        pl = plans if k == 0 else plans(todo)
+        if k > 0:
+            retried += [c for c in todo if c not in retried]
+            print(f"# {name}: codes {todo} not bracketed; again by bisection ({suffix[1:]})", flush=True)
+        res = run_bank(todo, pl, vcm, dac, cells, folder / f"{name}{suffix}", f"{name}{suffix}")
+        nxt = []
+        for c, r in zip(todo, res):
+            if r is None:
+                nxt.append(c)
+            else:
+                out[c] = r
+        todo = nxt
+    if todo:
+        raise BenchError(f"{name}: trip point not bracketed in [{WIDE_V[0] * 1e3:.0f}, {WIDE_V[1] * 1e3:.0f}] mV "
+                         f"at code(s) {todo}")
+    return out, retried
 
 
 def main():
-    sc.FOLDER = sc.ng.work_dir("threshold")
-    vcm = sc.VCM_MID
-    if not sc.clk_buf_available():
-        raise sc.BenchError("the netlist has no clk_buf: the slicer's clock must come through it")
-    ckbuf = True
-    trips = {}
-    # the ends first (wide window), then the rest from a straight-line estimate
-    for code in (63, -63):
-        trips[code], _ = sc.trip(f"thr{code}", vcm, -0.4, 0.4, nlev=32, rounds=2, thr_code=code, ckbuf=ckbuf)
-        print(f"# code {code:+d}: trip {trips[code] * 1e3:.3f} mV", flush=True)
-    g_p, g_n = trips[63] / 63, -trips[-63] / 63
-    if g_p <= 0 or g_n <= 0:
-        raise sc.BenchError(f"threshold ends have the wrong sign: {trips[63]:.4f}, {trips[-63]:.4f} V")
-    res = None
-    for m in MAGS[:-1]:
-        for code in ((m, -m) if m else (0,)):
-            est = code * (g_p if code > 0 else g_n)
-            w = 0.006 + 0.06 * abs(est)
-            try:
-                tp, res = sc.trip(f"thr{code}", vcm, est - w, est + w, nlev=16, rounds=2,
-                                  thr_code=code, ckbuf=ckbuf)
-            except sc.BenchError as e:      # outside the estimated window: once more, wider
-                print(f"# code {code:+d}: {e}; widening the window", flush=True)
-                tp, res = sc.trip(f"thr{code}w", vcm, est - 4 * w, est + 4 * w, nlev=24, rounds=2,
-                                  thr_code=code, ckbuf=ckbuf)
-            trips[code] = tp
-            print(f"# code {code:+d}: trip {tp * 1e3:.3f} mV", flush=True)
-    codes = sorted(trips)
-    steps = [(a, b, trips[b] - trips[a]) for a, b in zip(codes[:-1], codes[1:]) if b - a == 1]
-    worst = max(steps, key=lambda s: abs(s[2]))
-    nonmono = sum(1 for s in steps if s[2] <= 0)
-    print(f"vcm_v = {vcm:.3f}")
-    print(f"codes_sampled = {len(trips)}")
-    print(f"neighbour_pairs = {len(steps)}")
-    print(f"trip_p63_mv = {trips[63] * 1e3:.3f}")
-    print(f"trip_m63_mv = {trips[-63] * 1e3:.3f}")
-    print(f"resolution_mv = {res * 1e3:.3f}")
-    print(f"# largest step between codes {worst[0]:+d} and {worst[1]:+d}")
-    print(f"nonmonotonic_steps = {nonmono}")
-    print(f"range_mv = {min(trips[63], -trips[-63]) * 1e3:.3f}")
-    print(f"step_mv = {abs(worst[2]) * 1e3:.3f}")
+    folder = ng.work_dir("threshold")
+    cells = cells_text()
+    for c in CELLS:
+        if f".subckt {c}" not in cells.lower():
+            raise BenchError(f"the cells' netlist has no {c}")
+    nets = dac_nets(cells)
+    print(f"# corner {ng.corner_name()}", flush=True)
+
+    log = ng.run(front_deck(cells), folder / "front", "front", done_marker=DONE)
+    fr = ng.measures(log, ["vcm_ctle", "vdm_ctle", "refa_cm", "refa_dm", "ref0_dm"])
+    vcm = fr["vcm_ctle"]
+    if not 0.3 < vcm < 0.7:
+        raise BenchError(f"the CTLE's output common mode {vcm:.4f} V is not plausible")
+
+    log = ng.run(dac_op_deck(CODES, vcm, cells, nets), folder / "dac_op", "dac_op", done_marker=DONE)
+    dac = read_dac_op(log, CODES, nets)
+    vd = {c: dac[c][0] - dac[c][1] for c in CODES}
+    cm = {c: 0.5 * (dac[c][0] + dac[c][1]) for c in CODES}
+
+    # pilot: bisection at a few codes, in a window from the DAC's own output
+    plans = []
+    for c in PILOT_CODES:
+        lo = min(GAIN_LO * vd[c], GAIN_HI * vd[c]) - PILOT_PAD_V
+        hi = max(GAIN_LO * vd[c], GAIN_HI * vd[c]) + PILOT_PAD_V
+        plans.append(sar_plan(lo, hi, N_PILOT))
+    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot", vd)
+    pilot = {c: got[c][0] for c in PILOT_CODES}
+    for c in PILOT_CODES:
+        print(f"# pilot code {c:+d}: trip {got[c][0] * 1e3:.3f} mV (bracket {got[c][1] * 1e3:.3f} mV), "
+              f"DAC output {vd[c] * 1e3:.3f} mV", flush=True)
+
+    # main: every code tested at its prediction -+ HALF_BRACKET (the order alternates)
+    pred = predict(CODES, pilot, vd)
+    plans = [pair_plan(pred[c], HALF_BRACKET, low_first=(c % 2 == 0)) for c in CODES]
+    got, retried = measure(CODES, plans, vcm, dac, cells, folder, "main", pred)
+    trips = {c: got[c][0] for c in CODES}
+    tres = {c: got[c][1] for c in CODES}
+    print(f"# main bank: {len(CODES) - len(retried)} of {len(CODES)} codes bracketed at their prediction",
+          flush=True)
+
+    f = figures(trips, vd, tres)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vcm_ctle_v = {vcm:.4f}")
+    print(f"vdm_ctle_mv = {fr['vdm_ctle'] * 1e3:.4f}")
+    print(f"ref_cm_in_place_v = {fr['refa_cm']:.4f}")
+    print(f"ref0_dm_in_place_mv = {fr['ref0_dm'] * 1e3:.4f}")
+    print(f"dac_cm_code0_v = {cm[0]:.4f}")
+    print(f"dac_cm_spread_mv = {(max(cm.values()) - min(cm.values())) * 1e3:.3f}")
+    print(f"dac_diff_code0_mv = {vd[0] * 1e3:.4f}")
+    print(f"dac_diff_p63_mv = {vd[63] * 1e3:.3f}")
+    print(f"dac_diff_m63_mv = {vd[-63] * 1e3:.3f}")
+    print(f"dac_step_avg_mv = {(vd[63] - vd[-63]) / 126 * 1e3:.4f}")
+    dsteps = np.diff([vd[c] for c in CODES])
+    print(f"dac_step_min_mv = {dsteps.min() * 1e3:.4f}")
+    print(f"dac_step_max_mv = {dsteps.max() * 1e3:.4f}")
+    print(f"dac_current_max_ua = {max(d[2] for d in dac.values()) * 1e6:.2f}")
+    print(f"codes_measured = {len(trips)}")
+    print(f"codes_retried = {len(retried)}")
+    print(f"pilot_codes_retried = {len(pretried)}")
+    print(f"trip_p63_mv = {f['trip_p63_mv']:.3f}")
+    print(f"trip_m63_mv = {f['trip_m63_mv']:.3f}")
+    print(f"trip_0_mv = {f['trip_0_mv']:.3f}")
+    print(f"step_avg_mv = {f['step_avg_mv']:.4f}")
+    print(f"step_min_mv = {f['step_min_mv']:.3f}")
+    print(f"# largest step between codes {f['step_pair'][0]:+d} and {f['step_pair'][1]:+d}")
+    print(f"nonmonotonic_steps = {f['nonmonotonic_steps']}")
+    print(f"gain_p63 = {f['gain_p63']:.4f}")
+    print(f"gain_m63 = {f['gain_m63']:.4f}")
+    print(f"gain_min = {f['gain_min']:.4f}")
+    print(f"gain_max = {f['gain_max']:.4f}")
+    print(f"tmax_ps = {TMAX_S * 1e12:.2f}")
+    print(f"resolution_mv = {f['resolution_mv']:.3f}")
+    print(f"range_mv = {f['range_mv']:.3f}")
+    print(f"step_mv = {f['step_mv']:.3f}")
+    print(f"cost_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (sc.ng.SpiceError, sc.BenchError, OSError, ValueError) as e:
+        sys.exit(main())
+    except (ng.SpiceError, BenchError, OSError, ValueError) as e:
         print(f"threshold: FAILED: {e}", file=sys.stderr)
         sys.exit(1)

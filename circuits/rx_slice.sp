@@ -6,6 +6,8 @@
 *         ck_ea ck_eb   the bench interpolator's early and late phases for the error slicers
 *         iref          the one reference current (sunk from vdd by the chip's bias)
 *         rst_n         active-low reset of the clock divider
+*         cal           the logic's calibration state (CMOS level, 1 = calibration): cal_sw cuts
+*                       the pads off the CTLE and ties its inputs to rx_term's common mode
 *         b0..b3 pw0..pw2               CTLE boost and peak-width codes (both stages)
 *         te0..te5 to0..to5 ta0..ta5 tb0..tb5   offset trim of the slicers data_e, data_o,
 *                       err_a, err_b (t5 sign, t0..t4 magnitude)
@@ -13,12 +15,12 @@
 *         d0..d7        deserialised data word (d0 earliest), ea0..ea3 eb0..eb3 the
 *                       error-slicer decisions of the even bits d0 d2 d4 d6
 *         ck_word       1.5625 GHz word clock; vdd vss
-* topology: rx_term -> ctle (two ctle_stage) -> four strongarm slicers on ctle_out;
+* topology: rx_term -> cal_sw -> ctle (two ctle_stage) -> four strongarm slicers on ctle_out;
 *         each bench clock phase through its own clk_buf; clk_div on a second buffer
 *         of ck_i makes ck2 and ck4 (= ck_word); one deser_1to4 per slicer.
 *         The data slicers' zero threshold is a thr_dac held at code zero, so that all
 *         four slicers see the same reference common mode.
-.subckt rx_slice pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n
+.subckt rx_slice pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n cal
 + b0 b1 b2 b3 pw0 pw1 pw2
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
@@ -28,16 +30,20 @@
 * front end
 Xterm pad_p pad_n vcm_in vdd vss rx_term
 Xbias iref vbn vdd vss bias_gen
-Xctle pad_p pad_n ctle_out_p ctle_out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd vss ctle
+Xcal pad_p pad_n ctle_in_p ctle_in_n vcm_in cal vdd vss cal_sw
+Xctle ctle_in_p ctle_in_n ctle_out_p ctle_out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd vss ctle
 Cw_vcm_in vcm_in vss {cwire}
+Cw_ctle_in_p ctle_in_p vss {cwire}
+Cw_ctle_in_n ctle_in_n vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_ctle_out_p ctle_out_p vss {cwire}
 Cw_ctle_out_n ctle_out_n vss {cwire}
 
 * thresholds: zero for the data slicers, the DAC codes for the error slicers
-Xthz vss vss vss vss vss vss vss ref0_p ref0_n vdd vss thr_dac
-Xtha tha0 tha1 tha2 tha3 tha4 tha5 sga refa_p refa_n vdd vss thr_dac
-Xthb thb0 thb1 thb2 thb3 thb4 thb5 sgb refb_p refb_n vdd vss thr_dac
+* (each thr_dac senses the slicers' input common mode on ctle_out_p/ctle_out_n)
+Xthz vss vss vss vss vss vss vss ctle_out_p ctle_out_n ref0_p ref0_n vdd vss thr_dac
+Xtha tha0 tha1 tha2 tha3 tha4 tha5 sga ctle_out_p ctle_out_n refa_p refa_n vdd vss thr_dac
+Xthb thb0 thb1 thb2 thb3 thb4 thb5 sgb ctle_out_p ctle_out_n refb_p refb_n vdd vss thr_dac
 Cw_ref0_p ref0_p vss {cwire}
 Cw_ref0_n ref0_n vss {cwire}
 Cw_refa_p refa_p vss {cwire}

@@ -1,209 +1,243 @@
-* thr_dac: self-biased threshold DAC for the error slicers (and, at code zero, the data slicers)
+* thr_dac: threshold DAC for the error slicers (and, at code zero, the data slicers), whose
+*   reference common mode follows the slicers' input common mode
 *   (specification: two StrongARM error slicers, each with a threshold DAC)
 * ports : th0..th5   magnitude, CMOS levels, th0 the LSB
 *         sg         sign, CMOS level: 0 -> ref_p above ref_n (trip point up), 1 -> ref_n above ref_p
-*         ref_p ref_n  to a strongarm's ref_p/ref_n gates (no DC load); ref_p = ref_n at code 0;
-*                    common mode 0.500 V at code 0 and 0.564 V at code 63 (tt; code 0: 0.475 V ss,
-*                    0.525 V ff; slicer_char); differential 2.04 mV a code (tt, vdd x 0.186 / 64,
-*                    design value; 127.7 / 121.1 / 134.1 mV at code 63, tt / ss / ff, slicer_char);
-*                    output resistance 30 kohm, 200 fF to vss on each output
-*         vdd vss    0.665..0.735 V; 9.5 (tt), 7.9 (ss), 11.7 (ff) uA at code 0 (slicer_char)
-* topology: one 6-bit R-2R ladder per output (R = 100 kohm); ladder p takes th_k and not sg,
-*         ladder n takes th_k and sg (NAND + inverter per bit; the inverters drive the 2R legs
-*         rail to rail, and the termination leg has the same driver held low), so the idle
-*         ladder sits at 0 V and ref_p = ref_n exactly at code 0. Each ladder output (Thevenin
-*         vdd x code/64 behind 100 kohm) reaches its output through Rs = 61 kohm; Ru = 42 kohm
-*         to vdd and Rd = 300 kohm to vss set the code-0 level. All R scale with rscale, so the
-*         ratios, the step and the common mode do not.
-* sizes : step: 0.186 x vdd / 64 = 2.04 mV differential a code (tt), so that 63 codes reach
-*           +-80 mV input-referred with G down to 0.65. The first cut's 2.42 mV a code gave G
-*           (slicer_char, code 63) of 1.60 / 1.15 / 0.95 at 0.45 / 0.525 / 0.60 V input common
-*           mode (tt), 1.42 / 1.07 / 0.87 (ss), 1.26 at 0.525 V (ff), and in the threshold bench
-*           (0.525 V) +-173 mV with a largest step of 4.05 mV (tt), +-152 mV and 3.62 mV (ss),
-*           +-199 mV and 5.05 mV (ff): over the 5 mV limit at ff, hence the cut by 15 %. With
-*           2.04 mV a code the threshold bench (0.525 V) gives +-142 mV with a largest step of
-*           3.03 mV (tt), +-124 mV and 1.80 mV (ss), +-162 mV and 3.82 mV (ff), with no step
-*           back among the pairs it samples; G is 1.51 / 1.12 / 0.91 (tt), 1.34 / 1.02 / 0.85
-*           (ss), 1.73 / 1.21 / 0.98 (ff) (slicer_char). The bench finds the +-63 trip points at
-*           2.5 mV resolution (its other codes at about 0.4 mV), so its 62/63 step is known to
-*           about +-1.3 mV; a by-hand run of the same deck and search (not kept in the project), narrowed to +-12 mV about codes 62 and 63
-*           (0.14 mV resolution) gives 2.62 (tt), 2.44 (ss) and 3.14 mV (ff) there. The largest
-*           step is at the 62/63 end, where G grows with the reference difference. At 0.45 V
-*           input common mode the narrowed search gives 4.11 mV (tt) and 5.28 mV (ff) at 62/63,
-*           over the 5 mV limit at ff (slicer_char's average step there: 3.07 and 3.69 mV); the
-*           smallest range is +-103 mV (ss, 0.60 V, slicer_char)
-*         code-0 level 0.500 V: near the middle of the CTLE output range, so that G stays near 1
-*         R = 100 kohm ladder: the 2-fin driver inverters are small against 2R = 200 kohm, which
-*           keeps the 31 -> 32 carry within 0.3 of a step (dc operating point, tt:
-*           first cut: 1.73 mV against 2.42 mV)
-*         Cdec 200 fF: with 30 kohm, 6 ns, far slower than a cycle, so that the slicers' kickback
-*           is filtered; the ripple of the ref nodes under two slicers has not been measured yet
-.subckt thr_dac th0 th1 th2 th3 th4 th5 sg ref_p ref_n vdd vss
-* sign inverter
+*         sen_p sen_n  the slicers' inputs (rx_slice: ctle_out_p, ctle_out_n), sensed for their
+*                    common mode through 500 kohm each; no gate or junction on these nets, so the
+*                    added capacitance is 0 fF (ideal resistors, as the kit's are); DC load: 500 kohm
+*                    a side to a node that sits at the sensed common mode at tt (current below 1 nA),
+*                    drawing 39 nA (ss) and 60 nA (ff) in all, both sides (.op by hand, sense pins at
+*                    0.474 / 0.583 V, not kept); three cells in rx_slice make 167 kohm a side against
+*                    the CTLE's 1.78 kohm load resistor, about 1 % of its output conductance
+*         ref_p ref_n  to a strongarm's ref_p/ref_n gates (no DC load); ref_p = ref_n at code 0
+*                    (0.1 uV, tt); common mode 0.5269 V with the slicers' inputs at the CTLE's
+*                    0.5272 V (tt), constant over the codes within 0.023 mV; differential
+*                    1.803 mV a code (113.60 mV at code 63), tt (benches/threshold.py); at ss and
+*                    ff: 0.4903 V at 0.4743 V, 1.712 mV a code; 0.5645 V at 0.5830 V, 1.894 mV
+*                    a code; output resistance 150 kohm (design value), 100 fF to vss on each
+*         vdd vss    0.665..0.735 V; 0.6 uA at code 0, at most 5.8 (tt), 5.0 (ss), 7.2 uA (ff)
+* topology: two 6-bit R-2R ladders (R = 200 kohm) on the magnitude: u, legs driven to th_k, and d,
+*         legs driven to not th_k (an inverter pair a bit: the first drives d's leg and the
+*         second, which drives u's), so that d = vdd - u; and two fixed ladders of the same
+*         build, uz with every leg low and dz with every leg high (tie devices of the drivers'
+*         size).  Node hi joins u and dz, node lo joins d and uz, each through Rb, so that
+*         hi - lo = 2 b u and at code 0 hi and lo see the same network in the same state
+*         (exactly equal, whatever the devices' on-resistance); each also has Ru to vdd and Ra to
+*         di_cm, the common mode of sen_p/sen_n (Rs each, Ccm).  A cross switch (four
+*         transmission gates) takes hi to ref_p and lo to ref_n when sg = 0, crossed when
+*         sg = 1.  All R scale with rscale, so the ratios, the step and the common mode do not.
+* sizes : weights at hi and lo: a = Ga / G = 0.667 (the sensed common mode), b = 0.082 each for
+*           the two ladders' Rb (ladder Thevenin 200 kohm + 1.62 Mohm), u = 0.168 for Ru
+*           (893 kohm); G = 1 / 150 kohm.  b sets the step: 2 b vdd / 64 = 1.80 mV a code at
+*           tt, so that 63 codes reach +-113 mV with G = 1 and a step of 5 mV needs G = 2.8.
+*           Ru sets the common mode: (b + u) vdd / (2b + u) = 0.7515 vdd is the CTLE's output
+*           common mode at tt (0.527 V), so that no current crosses Ra there; at ss and ff the
+*           CTLE's common mode departs from 0.7515 vdd (0.474 against 0.500 V, 0.583 against
+*           0.552 V) and the reference follows a = 0.667 of the sensed node, which itself
+*           follows the CTLE through Rs against the DAC's own pull: 0.4903 V for 0.4743 V (ss),
+*           0.5645 V for 0.5830 V (ff): +16.0 and -18.5 mV, against +26 and -31 mV untracked.
+*         Ra 225 kohm and Rs 500 kohm: a larger Rs would load the CTLE less and follow it less.
+*         R = 200 kohm, drivers 4 fins: the drivers' on-resistance is small against the 400 kohm
+*           legs: the DAC's own steps lie between 1.550 and 1.731 mV (ss), 1.667 and 1.815 mV (tt), 1.766 and
+*           1.904 mV (ff) (benches/threshold.py).
+*         Ccm 200 fF: with 250 kohm (Rs || Rs) a 3 MHz corner on the sensed common mode, which
+*           filters what the slicers kick back onto the CTLE outputs and the data's own
+*           common-mode content.
+*         Cdec 100 fF: with 150 kohm, 15 ns (tt), far slower than a cycle, so that the kickback
+*           of the slicer's threshold pair is filtered; the trip points are measured with it in
+*           place (benches/threshold.py); the ripple of the ref nodes has not been measured.
+*         cross switch pmos_lvt 2 fins || nmos_lvt 1 fin: no DC current flows through it, so its
+*           on-resistance adds nothing at DC; the output at code 0 (0.1 uV) and the equal
+*           magnitudes at +63 and -63 (113.604 mV, tt) show no error from its leakage.
+* figures (benches/threshold.py: every code -63..+63, the slicer at the CTLE's own output common
+*         mode from the same run's operating point, trip points bracketed to 0.90 mV, 2 ps steps):
+*           corner  CTLE cm   range     largest step  gain G (codes 8..63, both signs)
+*           tt      0.5272 V  114.0 mV  1.83 mV       1.002 .. 1.005
+*           ss      0.4743 V  113.5 mV  1.82 mV       1.051 .. 1.055
+*           ff      0.5830 V  115.4 mV  1.89 mV       0.949 .. 0.969
+*         against the specification's 80 mV and 5 mV; no step back at any corner.  G was
+*         0.85..1.73 with the cell before this one (notes: thr_dac: the slicer's threshold gain depends
+*         on the common modes; thr_dac: threshold step over 5 mV at ff).
+.subckt thr_dac th0 th1 th2 th3 th4 th5 sg sen_p sen_n ref_p ref_n vdd vss
+* sign: di_sgb = not sg
 Nsgn di_sgb sg vss vss nmos_lvt l=20n nfin=1
 Nsgp di_sgb sg vdd vdd pmos_lvt l=20n nfin=1
-* ladder p: bit k = th_k and not sg; 2R legs driven rail to rail
-Ndp0a di_hp0 th0 vdd vdd pmos_lvt l=20n nfin=1
-Ndp0b di_hp0 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp0c di_hp0 th0 di_xp0 vss nmos_lvt l=20n nfin=1
-Ndp0d di_xp0 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep0a di_dp0 di_hp0 vdd vdd pmos_lvt l=20n nfin=2
-Nep0b di_dp0 di_hp0 vss vss nmos_lvt l=20n nfin=2
-Ndp1a di_hp1 th1 vdd vdd pmos_lvt l=20n nfin=1
-Ndp1b di_hp1 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp1c di_hp1 th1 di_xp1 vss nmos_lvt l=20n nfin=1
-Ndp1d di_xp1 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep1a di_dp1 di_hp1 vdd vdd pmos_lvt l=20n nfin=2
-Nep1b di_dp1 di_hp1 vss vss nmos_lvt l=20n nfin=2
-Ndp2a di_hp2 th2 vdd vdd pmos_lvt l=20n nfin=1
-Ndp2b di_hp2 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp2c di_hp2 th2 di_xp2 vss nmos_lvt l=20n nfin=1
-Ndp2d di_xp2 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep2a di_dp2 di_hp2 vdd vdd pmos_lvt l=20n nfin=2
-Nep2b di_dp2 di_hp2 vss vss nmos_lvt l=20n nfin=2
-Ndp3a di_hp3 th3 vdd vdd pmos_lvt l=20n nfin=1
-Ndp3b di_hp3 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp3c di_hp3 th3 di_xp3 vss nmos_lvt l=20n nfin=1
-Ndp3d di_xp3 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep3a di_dp3 di_hp3 vdd vdd pmos_lvt l=20n nfin=2
-Nep3b di_dp3 di_hp3 vss vss nmos_lvt l=20n nfin=2
-Ndp4a di_hp4 th4 vdd vdd pmos_lvt l=20n nfin=1
-Ndp4b di_hp4 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp4c di_hp4 th4 di_xp4 vss nmos_lvt l=20n nfin=1
-Ndp4d di_xp4 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep4a di_dp4 di_hp4 vdd vdd pmos_lvt l=20n nfin=2
-Nep4b di_dp4 di_hp4 vss vss nmos_lvt l=20n nfin=2
-Ndp5a di_hp5 th5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp5b di_hp5 di_sgb vdd vdd pmos_lvt l=20n nfin=1
-Ndp5c di_hp5 th5 di_xp5 vss nmos_lvt l=20n nfin=1
-Ndp5d di_xp5 di_sgb vss vss nmos_lvt l=20n nfin=1
-Nep5a di_dp5 di_hp5 vdd vdd pmos_lvt l=20n nfin=2
-Nep5b di_dp5 di_hp5 vss vss nmos_lvt l=20n nfin=2
-Netpa di_dtp vdd vdd vdd pmos_lvt l=20n nfin=2
-Netpb di_dtp vdd vss vss nmos_lvt l=20n nfin=2
-Rtp di_dtp di_lp0 {200k*rscale}
-R2p0 di_dp0 di_lp0 {200k*rscale}
-R1p0 di_lp0 di_lp1 {100k*rscale}
-R2p1 di_dp1 di_lp1 {200k*rscale}
-R1p1 di_lp1 di_lp2 {100k*rscale}
-R2p2 di_dp2 di_lp2 {200k*rscale}
-R1p2 di_lp2 di_lp3 {100k*rscale}
-R2p3 di_dp3 di_lp3 {200k*rscale}
-R1p3 di_lp3 di_lp4 {100k*rscale}
-R2p4 di_dp4 di_lp4 {200k*rscale}
-R1p4 di_lp4 di_lp5 {100k*rscale}
-R2p5 di_dp5 di_lp5 {200k*rscale}
-* output network: ladder (Thevenin vdd x code/64, 100 kohm) through Rs, pulled up by Ru and down by Rd
-Rsp di_lp5 ref_p {61k*rscale}
-Rup vdd ref_p {42k*rscale}
-Rdp ref_p vss {300k*rscale}
-Cdecp ref_p vss {200f*cscale}
-* ladder n: bit k = th_k and sg; 2R legs driven rail to rail
-Ndn0a di_hn0 th0 vdd vdd pmos_lvt l=20n nfin=1
-Ndn0b di_hn0 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn0c di_hn0 th0 di_xn0 vss nmos_lvt l=20n nfin=1
-Ndn0d di_xn0 sg vss vss nmos_lvt l=20n nfin=1
-Nen0a di_dn0 di_hn0 vdd vdd pmos_lvt l=20n nfin=2
-Nen0b di_dn0 di_hn0 vss vss nmos_lvt l=20n nfin=2
-Ndn1a di_hn1 th1 vdd vdd pmos_lvt l=20n nfin=1
-Ndn1b di_hn1 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn1c di_hn1 th1 di_xn1 vss nmos_lvt l=20n nfin=1
-Ndn1d di_xn1 sg vss vss nmos_lvt l=20n nfin=1
-Nen1a di_dn1 di_hn1 vdd vdd pmos_lvt l=20n nfin=2
-Nen1b di_dn1 di_hn1 vss vss nmos_lvt l=20n nfin=2
-Ndn2a di_hn2 th2 vdd vdd pmos_lvt l=20n nfin=1
-Ndn2b di_hn2 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn2c di_hn2 th2 di_xn2 vss nmos_lvt l=20n nfin=1
-Ndn2d di_xn2 sg vss vss nmos_lvt l=20n nfin=1
-Nen2a di_dn2 di_hn2 vdd vdd pmos_lvt l=20n nfin=2
-Nen2b di_dn2 di_hn2 vss vss nmos_lvt l=20n nfin=2
-Ndn3a di_hn3 th3 vdd vdd pmos_lvt l=20n nfin=1
-Ndn3b di_hn3 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn3c di_hn3 th3 di_xn3 vss nmos_lvt l=20n nfin=1
-Ndn3d di_xn3 sg vss vss nmos_lvt l=20n nfin=1
-Nen3a di_dn3 di_hn3 vdd vdd pmos_lvt l=20n nfin=2
-Nen3b di_dn3 di_hn3 vss vss nmos_lvt l=20n nfin=2
-Ndn4a di_hn4 th4 vdd vdd pmos_lvt l=20n nfin=1
-Ndn4b di_hn4 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn4c di_hn4 th4 di_xn4 vss nmos_lvt l=20n nfin=1
-Ndn4d di_xn4 sg vss vss nmos_lvt l=20n nfin=1
-Nen4a di_dn4 di_hn4 vdd vdd pmos_lvt l=20n nfin=2
-Nen4b di_dn4 di_hn4 vss vss nmos_lvt l=20n nfin=2
-Ndn5a di_hn5 th5 vdd vdd pmos_lvt l=20n nfin=1
-Ndn5b di_hn5 sg vdd vdd pmos_lvt l=20n nfin=1
-Ndn5c di_hn5 th5 di_xn5 vss nmos_lvt l=20n nfin=1
-Ndn5d di_xn5 sg vss vss nmos_lvt l=20n nfin=1
-Nen5a di_dn5 di_hn5 vdd vdd pmos_lvt l=20n nfin=2
-Nen5b di_dn5 di_hn5 vss vss nmos_lvt l=20n nfin=2
-Netna di_dtn vdd vdd vdd pmos_lvt l=20n nfin=2
-Netnb di_dtn vdd vss vss nmos_lvt l=20n nfin=2
-Rtn di_dtn di_ln0 {200k*rscale}
-R2n0 di_dn0 di_ln0 {200k*rscale}
-R1n0 di_ln0 di_ln1 {100k*rscale}
-R2n1 di_dn1 di_ln1 {200k*rscale}
-R1n1 di_ln1 di_ln2 {100k*rscale}
-R2n2 di_dn2 di_ln2 {200k*rscale}
-R1n2 di_ln2 di_ln3 {100k*rscale}
-R2n3 di_dn3 di_ln3 {200k*rscale}
-R1n3 di_ln3 di_ln4 {100k*rscale}
-R2n4 di_dn4 di_ln4 {200k*rscale}
-R1n4 di_ln4 di_ln5 {100k*rscale}
-R2n5 di_dn5 di_ln5 {200k*rscale}
-* output network: ladder (Thevenin vdd x code/64, 100 kohm) through Rs, pulled up by Ru and down by Rd
-Rsn di_ln5 ref_n {61k*rscale}
-Run vdd ref_n {42k*rscale}
-Rdn ref_n vss {300k*rscale}
-Cdecn ref_n vss {200f*cscale}
+* leg drivers, bit k: di_tb_k = not th_k drives ladder d; di_tu_k = th_k (buffered) drives ladder u
+Nb0n di_tb0 th0 vss vss nmos_lvt l=20n nfin=4
+Nb0p di_tb0 th0 vdd vdd pmos_lvt l=20n nfin=4
+Nu0n di_tu0 di_tb0 vss vss nmos_lvt l=20n nfin=4
+Nu0p di_tu0 di_tb0 vdd vdd pmos_lvt l=20n nfin=4
+Nb1n di_tb1 th1 vss vss nmos_lvt l=20n nfin=4
+Nb1p di_tb1 th1 vdd vdd pmos_lvt l=20n nfin=4
+Nu1n di_tu1 di_tb1 vss vss nmos_lvt l=20n nfin=4
+Nu1p di_tu1 di_tb1 vdd vdd pmos_lvt l=20n nfin=4
+Nb2n di_tb2 th2 vss vss nmos_lvt l=20n nfin=4
+Nb2p di_tb2 th2 vdd vdd pmos_lvt l=20n nfin=4
+Nu2n di_tu2 di_tb2 vss vss nmos_lvt l=20n nfin=4
+Nu2p di_tu2 di_tb2 vdd vdd pmos_lvt l=20n nfin=4
+Nb3n di_tb3 th3 vss vss nmos_lvt l=20n nfin=4
+Nb3p di_tb3 th3 vdd vdd pmos_lvt l=20n nfin=4
+Nu3n di_tu3 di_tb3 vss vss nmos_lvt l=20n nfin=4
+Nu3p di_tu3 di_tb3 vdd vdd pmos_lvt l=20n nfin=4
+Nb4n di_tb4 th4 vss vss nmos_lvt l=20n nfin=4
+Nb4p di_tb4 th4 vdd vdd pmos_lvt l=20n nfin=4
+Nu4n di_tu4 di_tb4 vss vss nmos_lvt l=20n nfin=4
+Nu4p di_tu4 di_tb4 vdd vdd pmos_lvt l=20n nfin=4
+Nb5n di_tb5 th5 vss vss nmos_lvt l=20n nfin=4
+Nb5p di_tb5 th5 vdd vdd pmos_lvt l=20n nfin=4
+Nu5n di_tu5 di_tb5 vss vss nmos_lvt l=20n nfin=4
+Nu5p di_tu5 di_tb5 vdd vdd pmos_lvt l=20n nfin=4
+* tie devices: the termination legs (u and uz low, d and dz high) and the legs of the two
+* fixed ladders uz (all low) and dz (all high), each the on half of a leg driver
+Ntu di_tut vdd vss vss nmos_lvt l=20n nfin=4
+Ntd di_tdt vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu0 di_zu0 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd0 di_zd0 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu1 di_zu1 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd1 di_zd1 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu2 di_zu2 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd2 di_zd2 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu3 di_zu3 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd3 di_zd3 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu4 di_zu4 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd4 di_zd4 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzu5 di_zu5 vdd vss vss nmos_lvt l=20n nfin=4
+Nzd5 di_zd5 vss vdd vdd pmos_lvt l=20n nfin=4
+Nzut di_zut vdd vss vss nmos_lvt l=20n nfin=4
+Nzdt di_zdt vss vdd vdd pmos_lvt l=20n nfin=4
+* ladder u: R-2R, R = 200 kohm; output di_u5 (Thevenin 200 kohm)
+R2ut di_tut di_u0 {400k*rscale}
+R2u0 di_tu0 di_u0 {400k*rscale}
+R1u0 di_u0 di_u1 {200k*rscale}
+R2u1 di_tu1 di_u1 {400k*rscale}
+R1u1 di_u1 di_u2 {200k*rscale}
+R2u2 di_tu2 di_u2 {400k*rscale}
+R1u2 di_u2 di_u3 {200k*rscale}
+R2u3 di_tu3 di_u3 {400k*rscale}
+R1u3 di_u3 di_u4 {200k*rscale}
+R2u4 di_tu4 di_u4 {400k*rscale}
+R1u4 di_u4 di_u5 {200k*rscale}
+R2u5 di_tu5 di_u5 {400k*rscale}
+* ladder d: R-2R, R = 200 kohm; output di_d5 (Thevenin 200 kohm)
+R2dt di_tdt di_d0 {400k*rscale}
+R2d0 di_tb0 di_d0 {400k*rscale}
+R1d0 di_d0 di_d1 {200k*rscale}
+R2d1 di_tb1 di_d1 {400k*rscale}
+R1d1 di_d1 di_d2 {200k*rscale}
+R2d2 di_tb2 di_d2 {400k*rscale}
+R1d2 di_d2 di_d3 {200k*rscale}
+R2d3 di_tb3 di_d3 {400k*rscale}
+R1d3 di_d3 di_d4 {200k*rscale}
+R2d4 di_tb4 di_d4 {400k*rscale}
+R1d4 di_d4 di_d5 {200k*rscale}
+R2d5 di_tb5 di_d5 {400k*rscale}
+* ladder uz: R-2R, R = 200 kohm; output di_uz5 (Thevenin 200 kohm)
+R2uzt di_zut di_uz0 {400k*rscale}
+R2uz0 di_zu0 di_uz0 {400k*rscale}
+R1uz0 di_uz0 di_uz1 {200k*rscale}
+R2uz1 di_zu1 di_uz1 {400k*rscale}
+R1uz1 di_uz1 di_uz2 {200k*rscale}
+R2uz2 di_zu2 di_uz2 {400k*rscale}
+R1uz2 di_uz2 di_uz3 {200k*rscale}
+R2uz3 di_zu3 di_uz3 {400k*rscale}
+R1uz3 di_uz3 di_uz4 {200k*rscale}
+R2uz4 di_zu4 di_uz4 {400k*rscale}
+R1uz4 di_uz4 di_uz5 {200k*rscale}
+R2uz5 di_zu5 di_uz5 {400k*rscale}
+* ladder dz: R-2R, R = 200 kohm; output di_dz5 (Thevenin 200 kohm)
+R2dzt di_zdt di_dz0 {400k*rscale}
+R2dz0 di_zd0 di_dz0 {400k*rscale}
+R1dz0 di_dz0 di_dz1 {200k*rscale}
+R2dz1 di_zd1 di_dz1 {400k*rscale}
+R1dz1 di_dz1 di_dz2 {200k*rscale}
+R2dz2 di_zd2 di_dz2 {400k*rscale}
+R1dz2 di_dz2 di_dz3 {200k*rscale}
+R2dz3 di_zd3 di_dz3 {400k*rscale}
+R1dz3 di_dz3 di_dz4 {200k*rscale}
+R2dz4 di_zd4 di_dz4 {400k*rscale}
+R1dz4 di_dz4 di_dz5 {200k*rscale}
+R2dz5 di_zd5 di_dz5 {400k*rscale}
+
+* output network: hi = u and dz, lo = d and uz, each through Rb; Ru to vdd; Ra to the sensed common mode
+Rbu di_u5 di_hi {1.62meg*rscale}
+Rbzd di_dz5 di_hi {1.62meg*rscale}
+Ruh vdd di_hi {893k*rscale}
+Rah di_hi di_cm {225k*rscale}
+Rbd di_d5 di_lo {1.62meg*rscale}
+Rbzu di_uz5 di_lo {1.62meg*rscale}
+Rul vdd di_lo {893k*rscale}
+Ral di_lo di_cm {225k*rscale}
+* common-mode sense of the slicers' inputs
+Rsp sen_p di_cm {500k*rscale}
+Rsn sen_n di_cm {500k*rscale}
+Ccm di_cm vss {200f*cscale}
+* sign: cross switch (sg = 0: hi -> ref_p, lo -> ref_n; sg = 1: crossed)
+Nwpn di_hi di_sgb ref_p vss nmos_lvt l=20n nfin=1
+Nwpp di_hi sg ref_p vdd pmos_lvt l=20n nfin=2
+Nwnn di_lo di_sgb ref_n vss nmos_lvt l=20n nfin=1
+Nwnp di_lo sg ref_n vdd pmos_lvt l=20n nfin=2
+Nxpn di_lo sg ref_p vss nmos_lvt l=20n nfin=1
+Nxpp di_lo di_sgb ref_p vdd pmos_lvt l=20n nfin=2
+Nxnn di_hi sg ref_n vss nmos_lvt l=20n nfin=1
+Nxnp di_hi di_sgb ref_n vdd pmos_lvt l=20n nfin=2
+Cdp ref_p vss {100f*cscale}
+Cdn ref_n vss {100f*cscale}
 * wire loads
+Cw_di_cm di_cm vss {cwire}
+Cw_di_d0 di_d0 vss {cwire}
+Cw_di_d1 di_d1 vss {cwire}
+Cw_di_d2 di_d2 vss {cwire}
+Cw_di_d3 di_d3 vss {cwire}
+Cw_di_d4 di_d4 vss {cwire}
+Cw_di_d5 di_d5 vss {cwire}
+Cw_di_dz0 di_dz0 vss {cwire}
+Cw_di_dz1 di_dz1 vss {cwire}
+Cw_di_dz2 di_dz2 vss {cwire}
+Cw_di_dz3 di_dz3 vss {cwire}
+Cw_di_dz4 di_dz4 vss {cwire}
+Cw_di_dz5 di_dz5 vss {cwire}
+Cw_di_hi di_hi vss {cwire}
+Cw_di_lo di_lo vss {cwire}
 Cw_di_sgb di_sgb vss {cwire}
-Cw_di_hp0 di_hp0 vss {cwire}
-Cw_di_xp0 di_xp0 vss {cwire}
-Cw_di_dp0 di_dp0 vss {cwire}
-Cw_di_hp1 di_hp1 vss {cwire}
-Cw_di_xp1 di_xp1 vss {cwire}
-Cw_di_dp1 di_dp1 vss {cwire}
-Cw_di_hp2 di_hp2 vss {cwire}
-Cw_di_xp2 di_xp2 vss {cwire}
-Cw_di_dp2 di_dp2 vss {cwire}
-Cw_di_hp3 di_hp3 vss {cwire}
-Cw_di_xp3 di_xp3 vss {cwire}
-Cw_di_dp3 di_dp3 vss {cwire}
-Cw_di_hp4 di_hp4 vss {cwire}
-Cw_di_xp4 di_xp4 vss {cwire}
-Cw_di_dp4 di_dp4 vss {cwire}
-Cw_di_hp5 di_hp5 vss {cwire}
-Cw_di_xp5 di_xp5 vss {cwire}
-Cw_di_dp5 di_dp5 vss {cwire}
-Cw_di_dtp di_dtp vss {cwire}
-Cw_di_lp0 di_lp0 vss {cwire}
-Cw_di_lp1 di_lp1 vss {cwire}
-Cw_di_lp2 di_lp2 vss {cwire}
-Cw_di_lp3 di_lp3 vss {cwire}
-Cw_di_lp4 di_lp4 vss {cwire}
-Cw_di_lp5 di_lp5 vss {cwire}
-Cw_di_hn0 di_hn0 vss {cwire}
-Cw_di_xn0 di_xn0 vss {cwire}
-Cw_di_dn0 di_dn0 vss {cwire}
-Cw_di_hn1 di_hn1 vss {cwire}
-Cw_di_xn1 di_xn1 vss {cwire}
-Cw_di_dn1 di_dn1 vss {cwire}
-Cw_di_hn2 di_hn2 vss {cwire}
-Cw_di_xn2 di_xn2 vss {cwire}
-Cw_di_dn2 di_dn2 vss {cwire}
-Cw_di_hn3 di_hn3 vss {cwire}
-Cw_di_xn3 di_xn3 vss {cwire}
-Cw_di_dn3 di_dn3 vss {cwire}
-Cw_di_hn4 di_hn4 vss {cwire}
-Cw_di_xn4 di_xn4 vss {cwire}
-Cw_di_dn4 di_dn4 vss {cwire}
-Cw_di_hn5 di_hn5 vss {cwire}
-Cw_di_xn5 di_xn5 vss {cwire}
-Cw_di_dn5 di_dn5 vss {cwire}
-Cw_di_dtn di_dtn vss {cwire}
-Cw_di_ln0 di_ln0 vss {cwire}
-Cw_di_ln1 di_ln1 vss {cwire}
-Cw_di_ln2 di_ln2 vss {cwire}
-Cw_di_ln3 di_ln3 vss {cwire}
-Cw_di_ln4 di_ln4 vss {cwire}
-Cw_di_ln5 di_ln5 vss {cwire}
+Cw_di_tb0 di_tb0 vss {cwire}
+Cw_di_tb1 di_tb1 vss {cwire}
+Cw_di_tb2 di_tb2 vss {cwire}
+Cw_di_tb3 di_tb3 vss {cwire}
+Cw_di_tb4 di_tb4 vss {cwire}
+Cw_di_tb5 di_tb5 vss {cwire}
+Cw_di_tdt di_tdt vss {cwire}
+Cw_di_tu0 di_tu0 vss {cwire}
+Cw_di_tu1 di_tu1 vss {cwire}
+Cw_di_tu2 di_tu2 vss {cwire}
+Cw_di_tu3 di_tu3 vss {cwire}
+Cw_di_tu4 di_tu4 vss {cwire}
+Cw_di_tu5 di_tu5 vss {cwire}
+Cw_di_tut di_tut vss {cwire}
+Cw_di_u0 di_u0 vss {cwire}
+Cw_di_u1 di_u1 vss {cwire}
+Cw_di_u2 di_u2 vss {cwire}
+Cw_di_u3 di_u3 vss {cwire}
+Cw_di_u4 di_u4 vss {cwire}
+Cw_di_u5 di_u5 vss {cwire}
+Cw_di_uz0 di_uz0 vss {cwire}
+Cw_di_uz1 di_uz1 vss {cwire}
+Cw_di_uz2 di_uz2 vss {cwire}
+Cw_di_uz3 di_uz3 vss {cwire}
+Cw_di_uz4 di_uz4 vss {cwire}
+Cw_di_uz5 di_uz5 vss {cwire}
+Cw_di_zd0 di_zd0 vss {cwire}
+Cw_di_zd1 di_zd1 vss {cwire}
+Cw_di_zd2 di_zd2 vss {cwire}
+Cw_di_zd3 di_zd3 vss {cwire}
+Cw_di_zd4 di_zd4 vss {cwire}
+Cw_di_zd5 di_zd5 vss {cwire}
+Cw_di_zdt di_zdt vss {cwire}
+Cw_di_zu0 di_zu0 vss {cwire}
+Cw_di_zu1 di_zu1 vss {cwire}
+Cw_di_zu2 di_zu2 vss {cwire}
+Cw_di_zu3 di_zu3 vss {cwire}
+Cw_di_zu4 di_zu4 vss {cwire}
+Cw_di_zu5 di_zu5 vss {cwire}
+Cw_di_zut di_zut vss {cwire}
 .ends thr_dac

@@ -300,7 +300,7 @@ class TripRecords(unittest.TestCase):
         deck = sb.bank_deck([(-5, 0), (0, 33)], 0.527, {0: (0.5, 0.5), 33: (0.56, 0.5)}, "* cells\n",
                             n_sar=2)
         self.assertIn("Xsa0 inp0 inn0 rp0 rn0 ck0 qp0 qn0 vdd 0 vdd 0 0 vdd vdds 0 strongarm", deck)
-        self.assertIn("Xdac1 vdd 0 0 0 0 vdd 0 rp1 rn1 vdda 0 thr_dac", deck)
+        self.assertIn("Xdac1 vdd 0 0 0 0 vdd 0 inp1 inn1 rp1 rn1 vdda 0 thr_dac", deck)
         self.assertIn("v(rp1)=0.560000", deck)
         with self.assertRaises(sb.BankError):
             sb.bank_deck([(0, 7)], 0.527, {0: (0.5, 0.5)}, "* cells\n")         # no thr_dac level

@@ -2,8 +2,9 @@
 
 One ngspice deck at the corner: a 50 ohm per side differential source (ac 1,
 AC-coupled by bench capacitors) drives the pads, rx_term sets their common
-mode, the two-stage CTLE (circuits/ctle.sp, the parent of two ctle_stage) is
-biased by bias_gen from the bench reference current into `iref`, and its
+mode, the calibration switch (circuits/cal_sw.sp, in its mission state, cal = 0)
+joins them to the two-stage CTLE (circuits/ctle.sp, the parent of two ctle_stage),
+which is biased by bias_gen from the bench reference current into `iref`, and its
 output is loaded by four StrongARM slicers (clock held low, that is in reset,
 trim codes 0, reference inputs at the CTLE output common mode through 100 kohm
 resistors), as the lane loads it.  The code bits come from static sources
@@ -34,7 +35,7 @@ F_STOP = 10e9
 POINTS_PER_DECADE = 40
 F_MID = 3e9             # the peak-width figure's lower frequency
 F_NYQ = 6.25e9          # Nyquist of 12.5 Gb/s
-CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm"]
+CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm"]
 ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]   # every (boost, peak-width) pair
 DONE = "UNMURK_CTLE_AC_DONE"
 
@@ -43,9 +44,15 @@ def _bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
+def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True, cal=0):
     """The ac deck over `codes`, a list of (boost, peak_width) pairs; `cells` is the
     leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST).
+
+    The CTLE's inputs are behind the slice's calibration switch (circuits/cal_sw.sp)
+    as in rx_slice, its `cal` from a static source through 100 ohm: cal = 0, the
+    mission state, by default; cal = 1 gives the calibration state (the pads cut off,
+    the CTLE's inputs tied to rx_term's vcm).  cal_sw=False joins the pads to the CTLE
+    directly, for the comparison of the CTLE with and without the switch only.
 
     noise = (f_start, f_stop, points a decade): the same deck, but each code
     runs a .noise analysis of the differential output v(out_p, out_n) instead
@@ -98,7 +105,18 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
         ]
     lines += [
         "Xterm pad_p pad_n vcm vdd_term 0 rx_term",
-        "Xctle pad_p pad_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle",
+    ]
+    if cal_sw:
+        lines += [
+            "* the calibration switch, cal from a static source through 100 ohm",
+            f"Vcal cal_s 0 {'{vdd}' if cal else 0}",
+            "Rcal cal_s cal 100",
+            "Xcal pad_p pad_n in_p in_n vcm cal vdd 0 cal_sw",
+            "Xctle in_p in_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle",
+        ]
+    else:
+        lines.append("Xctle pad_p pad_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle")
+    lines += [
         "* code bits: static sources through a CMOS driver's 100 ohm",
     ]
     for i in range(4):
@@ -106,7 +124,7 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
     for i in range(3):
         lines += [f"Vpw{i} pw{i}_s 0 0", f"Rpw{i} pw{i}_s pw{i} 100"]
     lines.append("* the bench's wire loads on the nets between blocks")
-    for n in ("pad_p", "pad_n", "vcm", "out_p", "out_n", "vbn", "iref"):
+    for n in ("pad_p", "pad_n", "vcm", "out_p", "out_n", "vbn", "iref") + (("in_p", "in_n") if cal_sw else ()):
         lines.append(f"Cw_{n} {n} 0 {{cwire}}")
     lines += [
         "* load: the four StrongARM slicers, clock held low (reset), trim 0,",
@@ -205,7 +223,7 @@ def figures(f, h):
                 g3_db=_at(f, db, F_MID), g625_db=_at(f, db, F_NYQ))
 
 
-def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
+def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True, cal=0):
     """Run the ac sweep over `codes` in `folder`.
 
     Returns (op, results): op is a dict of the operating point (ctle_ua,
@@ -213,6 +231,7 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
     dict keyed by (boost, peak_width) with f (Hz), h (complex gain), db
     (gain in dB), and dc_db, g3_db, g625_db.  f_stop (default 10 GHz, at
     least 6.25 GHz) ends the sweep: the narrow-peak codes still rise at 10 GHz.
+    cal_sw and cal as deck_text has them (default: the switch in, mission state).
     """
     codes = [tuple(int(x) for x in c) for c in codes]
     if not codes:
@@ -222,7 +241,8 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
         old.unlink()
     if not F_NYQ < f_stop <= 1e12:
         raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
-    log = ngspice.run(deck_text(codes, cells, f_stop), folder, name=name, done_marker=DONE)
+    log = ngspice.run(deck_text(codes, cells, f_stop, cal_sw=cal_sw, cal=cal), folder, name=name,
+                      done_marker=DONE)
     for k in range(len(codes)):
         if f"UNMURK_CODE_DONE {k}" not in log:
             raise ngspice.SpiceError(f"{name}: the ac run of code {codes[k]} did not finish")

@@ -783,7 +783,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     note(name, a, b, w)
     vcm = float(op["out_cm"])
     name, (dac, dac_i), a, b, w = _timed("thr_dac_op", slicerbank.dac_levels, THR_CODES,
-                                         _cells(cells_text, ["thr_dac"]), folder / "thr_dac")
+                                         _cells(cells_text, ["thr_dac"]), folder / "thr_dac", vcm)
     note(name, a, b, w)
 
     vd = {c: dac[c][0] - dac[c][1] for c in THR_CODES}

@@ -183,8 +183,8 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
               tmax=TMAX, title="slicer bank", options=OPTIONS, n_warm=1):
     """The deck: one strongarm (with its thr_dac and clk_buf) for each (trim, thr) pair.
 
-    vcm: the input common mode (V); dac_ic: {thr code: (ref_p, ref_n)} of the
-    thr_dac's DC operating point at this corner; cells_text: the leaf cells'
+    vcm: the input common mode (V); dac_ic: {thr code: (ref_p, ref_n, {node: V})} of the
+    thr_dac's DC operating point at this corner with its sense pins at vcm (dac_levels); cells_text: the leaf cells'
     netlists (strongarm, thr_dac, clk_buf); window: one (lo, hi) of the
     differential input for every slicer, or a list with one for each.
     """
@@ -215,7 +215,8 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         hb, hs = bits_of(thr, 6)
         if thr not in dac_ic:
             raise BankError(f"no thr_dac operating point for code {thr}")
-        rp, rn = dac_ic[thr]
+        rp, rn = dac_ic[thr][0], dac_ic[thr][1]
+        inner = dac_ic[thr][2] if len(dac_ic[thr]) > 2 else {}
         x0 = wins[i][0] / 2
         t = " ".join(_bit_net(b) for b in tb + [ts])
         h = " ".join(_bit_net(b) for b in hb + [hs])
@@ -228,7 +229,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             f"Rin{i} ins{i} inn{i} 50",
             f"Xckb{i} ck_in ck{i} vdd 0 clk_buf",
             f"Cw_ck{i} ck{i} 0 {{cwire}}",
-            f"Xdac{i} {h} rp{i} rn{i} vdda 0 thr_dac",
+            f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
             f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {t} vdds 0 strongarm",
             f"Clp{i} qp{i} 0 1f",
             f"Cln{i} qn{i} 0 1f",
@@ -242,6 +243,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             f"Cw_inn{i} inn{i} 0 {{cwire}}",
         ]
         ic += [f"v(rp{i})={rp:.6f}", f"v(rn{i})={rn:.6f}"]
+        ic += [f"v(xdac{i}.{n})={inner[n]:.6f}" for n in DAC_IC_NODES if n in inner]
     for j in range(0, len(ic), 8):
         lines.append(".ic " + " ".join(ic[j:j + 8]))
     lines += [options, ".control"] + control_lines(len(slicers), kinds, wins, v, tmax, tstop, approach)
@@ -399,28 +401,38 @@ def judge_bank(log, slicers, kinds, vdd, outside=None):
     return out
 
 
-def dac_op_deck(codes, cells_text):
-    """One thr_dac whose code bits are sources; one .op a code (alter, op, print)."""
+# The thr_dac's slow internal nodes: its sensed common mode (200 fF behind 250 kohm, 50 ns)
+# and the two nodes that feed its outputs; a bank that starts with uic sets them, with the
+# outputs, to their operating point.
+DAC_IC_NODES = ("di_cm", "di_hi", "di_lo")
+
+
+def dac_op_deck(codes, cells_text, vcm):
+    """One thr_dac whose code bits are sources, its sense pins at the slicers' input common
+    mode vcm (V); one .op a code (alter, op, print)."""
     lines = [f"* thr_dac operating point at {len(codes)} codes, corner {ngspice.corner_name()} "
              "(deck written by scripts/unmurk/slicerbank.py)",
-             ngspice.header_text(), cells_text, "Vdda vdda 0 {vdd}"]
+             ngspice.header_text(), cells_text, "Vdda vdda 0 {vdd}", f"Vcm cm 0 dc {vcm:.6f}"]
     lines += [f"Vth{i} th{i} 0 0" for i in range(6)] + ["Vsg sg 0 0",
-              "Xdac th0 th1 th2 th3 th4 th5 sg rp rn vdda 0 thr_dac",
+              "Xdac th0 th1 th2 th3 th4 th5 sg cm cm rp rn vdda 0 thr_dac",
               ".control", "set numdgt=10", "let vh = @vdda[dc]"]
     for i, code in enumerate(codes):
         hb, hs = bits_of(code, 6)
         lines += [f"alter vth{j} dc = {'vh' if b else '0'}" for j, b in enumerate(hb)]
         lines += [f"alter vsg dc = {'vh' if hs else '0'}", "op",
-                  f"let rp{i} = v(rp)", f"let rn{i} = v(rn)", f"let id{i} = -i(vdda)",
-                  f"print rp{i} rn{i} id{i}"]
+                  f"let rp{i} = v(rp)", f"let rn{i} = v(rn)", f"let id{i} = -i(vdda)"]
+        lines += [f"let {n}{i} = v(xdac.{n})" for n in DAC_IC_NODES]
+        lines.append(f"print rp{i} rn{i} id{i} " + " ".join(f"{n}{i}" for n in DAC_IC_NODES))
     lines += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def dac_levels(codes, cells_text, folder, name="thr_dac_op"):
-    """{code: (ref_p, ref_n)} of the thr_dac's DC operating point, and its mean supply current (A)."""
-    log = ngspice.run(dac_op_deck(codes, cells_text), folder, name=name, done_marker=DONE)
-    names = [f"{v}{i}" for i in range(len(codes)) for v in ("rp", "rn", "id")]
+def dac_levels(codes, cells_text, folder, vcm, name="thr_dac_op"):
+    """{code: (ref_p, ref_n, {internal node: V})} of the thr_dac's DC operating point with its
+    sense pins at vcm, and its mean supply current (A)."""
+    log = ngspice.run(dac_op_deck(codes, cells_text, vcm), folder, name=name, done_marker=DONE)
+    names = [f"{v}{i}" for i in range(len(codes)) for v in ("rp", "rn", "id") + DAC_IC_NODES]
     m = ngspice.measures(log, names)
-    out = {c: (m[f"rp{i}"], m[f"rn{i}"]) for i, c in enumerate(codes)}
+    out = {c: (m[f"rp{i}"], m[f"rn{i}"], {n: m[f"{n}{i}"] for n in DAC_IC_NODES})
+           for i, c in enumerate(codes)}
     return out, float(np.mean([m[f"id{i}"] for i in range(len(codes))]))

@@ -1,0 +1,323 @@
+"""Known-answer tests of the threshold bench's search and figures (benches/threshold.py).
+
+The bench finds each code's trip point from REC lines that its ngspice control
+loop echoes (slicer, cycle, x/2, q_p).  Here the loop is replaced by an ideal
+comparator in Python that follows the same plans (fixed levels, bisection
+updated by each decision), so that the reading, the judging, the retry
+escalation and the figures are checked against known trip points: a trip point
+must come back inside its bracket (a factor of 2 or a swapped sign is far
+outside), an inverted slicer must fail, a garbled or missing record must fail,
+and range and step must pick the worst end and the worst neighbour pair in
+either order.  The synthetic logs are in tests/cases/threshold_bank_*.log.
+"""
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import threshold as th  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 0.7
+
+
+def emulate(plans, trips, inverted=False):
+    """The REC log that the bank's control loop would echo for ideal comparators
+    with these trip points (V), following the plans as control_lines does."""
+    lines = []
+    for i, (plan, t) in enumerate(zip(plans, trips)):
+        lo = hi = 0.0
+        x = th._first_level(plan)
+        for k, entry in enumerate(plan):
+            if entry[0] == "sar" and len(entry) == 3:
+                lo, hi = entry[1], entry[2]
+                x = 0.5 * (lo + hi)
+            elif entry[0] == "sar":
+                x = 0.5 * (lo + hi)
+            else:
+                x = entry[1]
+            d = (x > t) != inverted
+            lines.append(f"REC {i} {k} {x / 2:.9g} {VDD if d else 1e-6:.6g}")
+            if entry[0] == "sar":
+                hi, lo = (x, lo) if d else (hi, x)
+    return "\n".join(lines) + "\n" + th.DONE + "\n"
+
+
+class TripFromRecord(unittest.TestCase):
+    def test_known_answer(self):
+        x = np.linspace(-0.010, 0.030, 41)          # 1 mV apart
+        tp, res = th.trip_from_record(x, x > 0.0123)
+        self.assertAlmostEqual(res, 1e-3, places=9)
+        self.assertLessEqual(abs(tp - 0.0123), res / 2 + 1e-12)
+
+    def test_any_order(self):
+        x = np.array([0.5e-3, -0.5e-3])            # the high test first
+        tp, res = th.trip_from_record(x, x > 0.1e-3)
+        self.assertAlmostEqual(tp, 0.0, places=12)
+        self.assertAlmostEqual(res, 1e-3, places=12)
+
+    def test_swapped_sign_fails(self):
+        x = np.linspace(-0.010, 0.030, 41)
+        with self.assertRaises(th.BenchError):
+            th.trip_from_record(x, x < 0.0123)      # a slicer deciding against its input
+
+    def test_not_bracketed(self):
+        x = np.array([0.010, 0.011])
+        with self.assertRaises(th.NotBracketed):
+            th.trip_from_record(x, np.array([True, True]))
+        with self.assertRaises(th.NotBracketed):
+            th.trip_from_record(x, np.array([False, False]))
+
+    def test_garbled(self):
+        with self.assertRaises(th.BenchError):
+            th.trip_from_record([0.0, np.nan], [False, True])
+        with self.assertRaises(th.BenchError):
+            th.trip_from_record([0.0], [False])
+        with self.assertRaises(th.BenchError):
+            th.trip_from_record([0.0, 1.0, 2.0], [False, True])
+
+
+class Records(unittest.TestCase):
+    def test_case_log(self):
+        log = (CASES / "threshold_bank_ok.log").read_text()
+        got = th.judge_bank(log, 3, 8, 0, VDD)
+        for (tp, res), want in zip(got, (0.0123, -0.0456, 0.0007)):
+            self.assertAlmostEqual(res, 0.128 / 2 ** 8, places=9)   # 8 tests: a bracket of 0.5 mV
+            self.assertLessEqual(abs(tp - want), res / 2 + 1e-12)
+
+    def test_garbled_log_fails(self):
+        with self.assertRaises(th.BenchError):
+            th.read_records((CASES / "threshold_bank_garbled.log").read_text(), 3, 8)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(th.BenchError):
+            th.read_records((CASES / "threshold_bank_missing.log").read_text(), 3, 8)
+
+    def test_empty_and_extra(self):
+        with self.assertRaises(th.BenchError):
+            th.read_records("", 1, 1)
+        log = (CASES / "threshold_bank_ok.log").read_text()
+        with self.assertRaises(th.BenchError):
+            th.read_records(log, 2, 8)              # a record of a slicer beyond the bank
+        with self.assertRaises(th.BenchError):
+            th.read_records(log + "REC 0 0 0 0.7\n", 3, 8)   # recorded twice
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            th.read_records((CASES / "threshold_bank_absent.log").read_text(), 3, 8)
+
+
+class Search(unittest.TestCase):
+    def test_bisection_known_answer(self):
+        trips = [0.0567, -0.0891, 0.0]
+        plans = [th.sar_plan(-0.2, 0.2, 11) for _ in trips]
+        got = th.judge_bank(emulate(plans, trips), 3, 11, 0, VDD)
+        for (tp, res), want in zip(got, trips):
+            self.assertAlmostEqual(res, 0.4 / 2 ** 11, places=9)
+            self.assertLessEqual(abs(tp - want), res / 2 + 1e-12)
+
+    def test_pair_known_answer_both_orders(self):
+        for low_first in (True, False):
+            plans = [th.pair_plan(0.0100, 0.45e-3, low_first)]
+            (tp, res), = th.judge_bank(emulate(plans, [0.0102]), 1, 2, 0, VDD)
+            self.assertAlmostEqual(tp, 0.0100, places=9)
+            self.assertAlmostEqual(res, 0.9e-3, places=9)
+            (r,) = th.judge_bank(emulate(plans, [0.0110]), 1, 2, 0, VDD)
+            self.assertIsNone(r)                    # outside the pair: not bracketed
+
+    def test_inverted_slicer_fails(self):
+        # a pair about the trip point: 1 below, 0 above
+        plans = [th.pair_plan(0.05, 1e-3)]
+        with self.assertRaises(th.BenchError):
+            th.judge_bank(emulate(plans, [0.05], inverted=True), 1, 2, 0, VDD)
+        # a bisection runs away from the trip point: never bracketed, and the search fails
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+            return th.judge_bank(emulate(plans, [0.05] * len(codes), inverted=True), len(codes),
+                                 len(plans[0]), 0, VDD)
+        saved = th.run_bank
+        th.run_bank = fake_run_bank
+        try:
+            with self.assertRaises(th.BenchError):
+                th.measure([9], [th.sar_plan(-0.2, 0.2, 6)], 0.5, {}, "", Path("."), "pilot", {9: 0.05})
+        finally:
+            th.run_bank = saved
+
+    def test_measure_retries_a_bad_prediction(self):
+        true = {-2: -0.0040, 5: 0.0101, 7: 0.0300}  # code 7 far from its prediction
+        pred = {-2: -0.0041, 5: 0.0100, 7: 0.0140}
+        calls = []
+
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+            calls.append((name, list(codes)))
+            return th.judge_bank(emulate(plans, [true[c] for c in codes]), len(codes), len(plans[0]), 0, VDD)
+
+        saved = th.run_bank
+        th.run_bank = fake_run_bank
+        try:
+            plans = [th.pair_plan(pred[c], th.HALF_BRACKET) for c in sorted(true)]
+            got, retried = th.measure(sorted(true), plans, 0.5, {}, "", Path("."), "main", pred)
+        finally:
+            th.run_bank = saved
+        self.assertEqual(retried, [7])
+        self.assertEqual([c[0] for c in calls], ["main", "main_retry", "main_wide"])
+        for c, t in true.items():
+            self.assertLessEqual(abs(got[c][0] - t), got[c][1] / 2 + 1e-12)
+            self.assertLess(got[c][1], 1e-3)
+
+    def test_measure_fails_when_never_bracketed(self):
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+            return [None for _ in codes]
+
+        saved = th.run_bank
+        th.run_bank = fake_run_bank
+        try:
+            with self.assertRaises(th.BenchError):
+                th.measure([3], [th.pair_plan(0.005, 1e-3)], 0.5, {}, "", Path("."), "main", {3: 0.005})
+        finally:
+            th.run_bank = saved
+
+
+def table(step=1.8e-3, planted=None, sign=1):
+    """{code: trip} = sign x step x code, with planted {code: extra} added."""
+    t = {c: sign * step * c for c in th.CODES}
+    for c, e in (planted or {}).items():
+        t[c] += e
+    vd = {c: step * c for c in th.CODES}
+    res = {c: 0.5e-3 for c in th.CODES}
+    return t, vd, res
+
+
+class Figures(unittest.TestCase):
+    def test_linear(self):
+        f = th.figures(*table())
+        self.assertAlmostEqual(f["range_mv"], 113.4, places=6)
+        self.assertAlmostEqual(f["step_mv"], 1.8, places=6)
+        self.assertEqual(f["nonmonotonic_steps"], 0)
+        self.assertAlmostEqual(f["gain_p63"], 1.0, places=9)
+        self.assertAlmostEqual(f["resolution_mv"], 0.5, places=9)
+
+    def test_worst_step_either_side(self):
+        # a 6 mV step at 31/32 and a 4 mV one at -32/-31, then the reverse
+        f = th.figures(*table(planted={c: 4.2e-3 for c in range(32, 64)} | {c: -2.2e-3 for c in range(-63, -31)}))
+        self.assertAlmostEqual(f["step_mv"], 6.0, places=6)
+        self.assertEqual(f["step_pair"], (31, 32))
+        f = th.figures(*table(planted={c: 2.2e-3 for c in range(32, 64)} | {c: -4.2e-3 for c in range(-63, -31)}))
+        self.assertAlmostEqual(f["step_mv"], 6.0, places=6)
+        self.assertEqual(f["step_pair"], (-32, -31))
+
+    def test_step_back_counts(self):
+        f = th.figures(*table(planted={c: -7.0e-3 for c in range(32, 64)}))
+        self.assertAlmostEqual(f["step_mv"], 5.2, places=6)     # |1.8 - 7.0|
+        self.assertEqual(f["nonmonotonic_steps"], 1)
+
+    def test_range_takes_the_smaller_end(self):
+        f = th.figures(*table(planted={63: -10e-3}))
+        self.assertAlmostEqual(f["range_mv"], 103.4, places=6)
+        f = th.figures(*table(planted={-63: 10e-3}))
+        self.assertAlmostEqual(f["range_mv"], 103.4, places=6)
+
+    def test_swapped_sign_reads_negative(self):
+        f = th.figures(*table(sign=-1))
+        self.assertAlmostEqual(f["range_mv"], -113.4, places=6)
+
+    def test_missing_code_fails(self):
+        t, vd, res = table()
+        del t[17]
+        with self.assertRaises(th.BenchError):
+            th.figures(t, vd, res)
+        t, vd, res = table()
+        t[5] = float("nan")
+        with self.assertRaises(th.BenchError):
+            th.figures(t, vd, res)
+
+
+class Predict(unittest.TestCase):
+    def test_known_gain(self):
+        vd = {c: 1.8e-3 * c for c in th.CODES}
+        pilot = {c: 0.0002 + 1.05 * vd[c] for c in th.PILOT_CODES}
+        p = th.predict(th.CODES, pilot, vd)
+        for c in th.CODES:
+            self.assertAlmostEqual(p[c], 0.0002 + 1.05 * vd[c], places=12)
+
+    def test_no_zero_fails(self):
+        vd = {c: 1.8e-3 * c for c in th.CODES}
+        with self.assertRaises(th.BenchError):
+            th.predict(th.CODES, {63: 0.1, -63: -0.1}, vd)
+
+
+class DacOp(unittest.TestCase):
+    def test_missing_block_fails(self):
+        log = "rp0 = 5.5e-01\nrn0 = 5.0e-01\nid0 = 1e-06\nv(xdac.di_a) = 0.1\nOPDONE 0\n"
+        got = th.read_dac_op(log, [7], ["di_a"])
+        self.assertAlmostEqual(got[7][0] - got[7][1], 0.05, places=12)
+        with self.assertRaises(th.BenchError):
+            th.read_dac_op(log, [7, 8], ["di_a"])
+        with self.assertRaises(Exception):
+            th.read_dac_op(log.replace("rn0 = 5.0e-01\n", ""), [7], ["di_a"])
+
+
+def run_script(plans, trips, inverted=False):
+    """Interpret the bank's .control script (control_lines) with ideal comparators:
+    `let`, `alter` of the input sources, `echo REC` and the stop/resume points are
+    followed; each stop reads q_p of every slicer from the level its sources hold."""
+    import re
+    lines = th.control_lines(plans, 2e-12, 1e-9)
+    var, vip, out = {"vh2": VDD / 2}, {}, []    # vh2: the deck sets it before the loop
+    n = len(plans)
+
+    def ev(expr):
+        expr = expr.replace(" gt ", " > ")
+        expr = re.sub(r"qp(\d+)\[nn\]", lambda m: f"__q[{m.group(1)}]", expr)
+        return float(eval(expr, {"__q": q}, dict(var)))
+
+    q = {}
+    for i in range(n):          # the sources' first levels are the deck's, as bank_deck writes them
+        vip[i] = th._first_level(plans[i]) / 2
+    for ln in lines:
+        if ln.startswith("tran") or ln.startswith("resume"):
+            for i in range(n):  # the decision of this cycle: from the level applied
+                d = (2 * vip[i] > trips[i]) != inverted
+                q[i] = VDD if d else 1e-6
+        elif ln.startswith("let nn ="):
+            continue                # the last time point: q_p is read from the level applied
+        elif ln.startswith("let "):
+            name, expr = ln[4:].split("=", 1)
+            var[name.strip()] = ev(expr)
+        elif ln.startswith("alter vip"):
+            m = re.match(r"alter vip(\d+) dc = \$&(\w+)", ln)
+            vip[int(m.group(1))] = var[m.group(2)]
+        elif ln.startswith('echo "REC'):
+            i, k = ln.split()[2:4]
+            hx = var[f"hx{i}"]
+            out.append(f"REC {i} {k} {hx:.9g} {var[f'q{i}']:.6g}")
+    return "\n".join(out) + "\n" + th.DONE + "\n"
+
+
+class ControlScript(unittest.TestCase):
+    """The generated ngspice loop, run by run_script, against known trip points."""
+
+    def test_bisection(self):
+        trips = [0.0567, -0.0891, 0.0, 0.00321]
+        plans = [th.sar_plan(-0.2, 0.2, 11) for _ in trips[:3]] + [th.sar_plan(-0.002, 0.006, 11)]
+        got = th.judge_bank(run_script(plans, trips), 4, 11, 0, VDD)
+        for (tp, res), want, plan in zip(got, trips, plans):
+            lo, hi = plan[0][1], plan[0][2]
+            self.assertAlmostEqual(res, (hi - lo) / 2 ** len(plan), places=9)
+            self.assertLessEqual(abs(tp - want), res / 2 + 1e-12)
+
+    def test_pairs_and_sign(self):
+        trips = [0.0102, -0.0203]
+        plans = [th.pair_plan(0.0100, 0.45e-3, True), th.pair_plan(-0.0201, 0.45e-3, False)]
+        got = th.judge_bank(run_script(plans, trips), 2, 2, 0, VDD)
+        self.assertAlmostEqual(got[0][0], 0.0100, places=9)
+        self.assertAlmostEqual(got[1][0], -0.0201, places=9)
+        with self.assertRaises(th.BenchError):
+            th.judge_bank(run_script(plans, trips, inverted=True), 2, 2, 0, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()

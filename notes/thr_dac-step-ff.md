@@ -23,3 +23,18 @@ does not run there, but the threshold bench judges one common mode only and
 finds the +-63 trip points at 2.5 mV resolution. Next: a step that shrinks with
 G (a thr_dac reference that tracks the input common mode), and a threshold
 bench at the CTLE's own output common mode with a finer search at the ends.
+
+**Fix (the reference common mode follows the CTLE's).** The thr_dac was redesigned
+(see the thr_dac header): complementary ladders about a sensed common mode, so
+that the reference common mode no longer moves with the code (0.02..0.04 mV over
+the 127 codes) and sits at the CTLE output's common mode at tt and within
++16.0 / -18.5 mV of it at ss / ff; the threshold gain G is then 1.003..1.007 (tt),
+1.051..1.055 (ss), 0.949..0.969 (ff) over the codes, and the step is the DAC's own
+(1.71 / 1.80 / 1.89 mV a code at ss / tt / ff). The threshold bench now measures
+every code from -63 to +63 at the CTLE's own output common mode of the corner
+(taken from the same run's operating point), each trip point bracketed to
+0.90 mV: range +-113.5 mV and largest step 1.82 mV at ss, +-115.4 mV and 1.89 mV
+at ff (measured by benches/threshold.py at ss and ff; tt in the thr_dac header).
+The case that was left open (0.45 V input common mode at ff) no longer arises
+with the same force: G depends on the difference of the two common modes, which
+the reference now follows; a run at 0.45 V was not made.
