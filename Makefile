@@ -52,6 +52,7 @@ plots:
 	$(PYTHON) benches/channel.py --plot
 	$(PYTHON) benches/ctle_ac.py --plot
 	$(PYTHON) scripts/plot_eye.py $(LANE_DIR)
+	$(PYTHON) scripts/plot_offsets.py
 
 signoff:
 	@for c in signoff/*.toml; do \

@@ -9,7 +9,8 @@ clock-to-q of the set-reset latch output, the smallest input resolved within the
 thr_dac current and output common mode, and the small-signal capacitance of
 in_p and ck.
 
-Run:  UNMURK_CORNER=ss python3 benches/slicer_char.py [--dir FOLDER]
+Run:  UNMURK_CORNER=ss python3 benches/slicer_char.py [--dir FOLDER] [--trim-only]
+      [--no-trim] [--no-threshold] [--quick] [--caps-only]
 
 Stimulus (transient decks): the 6.25 GHz clock comes from a 50 ohm source with
 15 ps 20-80 % edges through a CMOS inverter pair in the deck (the slicer sees a
@@ -20,12 +21,31 @@ the falling clock edge, so it is held through the whole cycle around the rising
 edge), reads each decision from q_p just before the next rising edge, and
 narrows the window to the 0 -> 1 transition; the last round's level spacing is
 printed as the resolution.  All runs start from `uic` (every node at zero but
-the supplies, and the thr_dac outputs set to their DC operating point, which a
-separate .op of the thr_dac gives), and the first cycles are warm-up.
+the supplies, and every node of the thr_dac set to its DC operating point, which
+a separate .op of the thr_dac gives: its outputs and, for a thr_dac that senses
+the slicer's input common mode behind a large RC, its inner nodes), and the
+first cycles are warm-up.
+
+The offset trim is measured at every code -31..+31 (threshold code 0, 0.525 V
+common mode) by trip_multi: one transient a round holds one rising staircase a
+trim code, the code changed with the input at a falling clock edge, each code
+after WARMUP cycles below its window.  First the anchors (codes -31, -16, -8,
+0, 8, 16, 31) in three rounds of 16 levels from +-0.2 V (1.07 mV), then every
+code in one round of 13 levels over +-3 mV about its estimate, linear between
+the anchors (0.5 mV levels; a window that misses is moved by its width less a
+step, at most four times); the table goes to trim_table.txt in the run folder.
+Printed: the range (the smaller end), the average, largest and smallest step
+between neighbouring codes and where they start, the steps back, the coarsest
+resolution and its ratio to the smallest step.  The hysteresis is the
+difference of the trip points of a rising and a falling staircase (three rounds
+of 16 levels) at codes 0 and +31.  Every search runs as two simulator processes
+side by side (the lower and the upper codes); the CPU seconds of each part and
+of the whole run are printed (about 1300 s for the trim sweep, 240 to 270 s for
+the hysteresis at each corner; --trim-only runs these two alone).
 
 Figures are printed as `name = number`; the script exits non-zero, naming the
 failure, when a run fails, a decision is missing or a trip point falls outside
-its search window.
+its search window (for the trim, after its window moves).
 """
 import argparse
 import os
@@ -60,23 +80,57 @@ def bits_of(code, nbits):
     return [(m >> i) & 1 for i in range(nbits)], int(code < 0)
 
 
-def dac_op(thr_code):
-    """DC operating point of thr_dac alone at a threshold code: (ref_p, ref_n, supply current)."""
+def dac_instance(name, nets):
+    """An instance line of thr_dac with its ports taken by name from the cell's .subckt
+    line: nets maps th0..th5, sg, ref_p, ref_n, vdd, vss and, where the cell senses the
+    slicer's input common mode, sen_p and sen_n.  A port that nets does not give raises."""
+    import re
+    m = re.search(r"^\.subckt\s+thr_dac\s+([^\n]*)", ng.cells_text(["thr_dac"]), re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise BenchError("no .subckt thr_dac in the cells' netlist")
+    ports = [p for p in m.group(1).split() if "=" not in p]
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"thr_dac port(s) {missing} not connected by the bench")
+    return f"{name} " + " ".join(nets[p] for p in ports) + " thr_dac"
+
+
+_DAC_NODES = {}
+
+
+def dac_nodes(thr_code, vcm=None):
+    """Every node voltage inside thr_dac at its DC operating point (code, common mode), from
+    the same .op as dac_op: {node: V}, empty when that .op fell back to a transient."""
+    dac_op(thr_code, vcm)
+    return _DAC_NODES.get((int(thr_code), VCM_MID if vcm is None else vcm), {})
+
+
+def dac_op(thr_code, vcm=None):
+    """DC operating point of thr_dac alone at a threshold code: (ref_p, ref_n, supply current);
+    a thr_dac that senses the slicer's input common mode sees vcm (default VCM_MID) there.
+    The .op also prints every node inside the cell (kept for dac_nodes)."""
     v = vdd()
+    vcm = VCM_MID if vcm is None else vcm
     b, s = bits_of(thr_code, 6)
-    deck = ng.header_text() + ng.cells_text(["thr_dac"]) + f"\nVdd vdd 0 {v}\n"
+    nets = {f"th{i}": f"th{i}" for i in range(6)}
+    nets.update(sg="sg", ref_p="ref_p", ref_n="ref_n", vdd="vdd", vss="0", sen_p="sen", sen_n="sen")
+    deck = ng.header_text() + ng.cells_text(["thr_dac"]) + f"\nVdd vdd 0 {v}\nVsen sen 0 {vcm}\n"
     deck += "\n".join(f"Vth{i} th{i} 0 {x * v}" for i, x in enumerate(b))
-    deck += f"\nVsg sg 0 {s * v}\nXd th0 th1 th2 th3 th4 th5 sg ref_p ref_n vdd 0 thr_dac\n"
-    deck += ".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\necho RUN_DONE\n.endc\n.end\n"
+    deck += f"\nVsg sg 0 {s * v}\n" + dac_instance("Xd", nets) + "\n"
+    deck += ".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\nprint all\necho RUN_DONE\n.endc\n.end\n"
     try:
         log = ng.run(deck, FOLDER / "dac_op", "dac_op", done_marker="RUN_DONE")
         r = ng.measures(log, ["v(ref_p)", "v(ref_n)", "i(vdd)"])
+        import re
+        nodes = {m.group(1): float(m.group(2))
+                 for m in re.finditer(r"^\s*xd\.([A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)}
+        _DAC_NODES[(int(thr_code), vcm)] = nodes
         return r["v(ref_p)"], r["v(ref_n)"], -r["i(vdd)"]
     except ng.SpiceError as e:
         # the .op of the NAND decoder can stall: settle the DAC in a `uic` transient instead
         # (100 ns, about 16 output time constants) and read its end values
         print(f"# thr_dac .op at code {thr_code} failed ({e}); settling it in a transient", flush=True)
-        deck = deck.replace(".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\n",
+        deck = deck.replace(".control\nop\nprint v(ref_p) v(ref_n) i(Vdd)\nprint all\n",
                             ".control\ntran 10p 100n 0 20p uic\nmeas tran vp find v(ref_p) at=100n\n"
                             "meas tran vn find v(ref_n) at=100n\nmeas tran idd avg i(Vdd) from=90n to=100n\n")
         log = ng.run(deck, FOLDER / "dac_op", "dac_tran", done_marker="RUN_DONE")
@@ -92,10 +146,43 @@ def clk_buf_available():
         return False
 
 
+def trim_sources(trim, ncycles, v):
+    """The trim code sources t0..t5: static levels for one code, or, for a list of one
+    code a clock cycle, PWL levels that change with the input at each falling clock edge
+    (5 ps ramps), so that the select lines settle while ck is low."""
+    if isinstance(trim, (int, np.integer)):
+        tb, ts = bits_of(trim, 5)
+        return "\n".join(f"Vt{i} t{i} 0 {x * v}" for i, x in enumerate(tb + [ts]))
+    trim = [int(c) for c in trim]
+    if len(trim) != ncycles:
+        raise BenchError(f"{len(trim)} trim codes for {ncycles} clock cycles")
+    levels = [bits_of(c, 5)[0] + [bits_of(c, 5)[1]] for c in trim]
+    lines = []
+    for i in range(6):
+        pts = [(0.0, levels[0][i] * v)]
+        for k in range(1, ncycles):
+            if levels[k][i] != levels[k - 1][i]:
+                tc = T0 + PER / 2 + (k - 1) * PER
+                pts += [(tc, levels[k - 1][i] * v), (tc + 5e-12, levels[k][i] * v)]
+        lines.append(f"Vt{i} t{i} 0 PWL(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")")
+    return "\n".join(lines)
+
+
+def dac_ic_lines(thr_code, vcm):
+    """.ic lines for every node inside the deck's thr_dac (Xdac) at its operating point, so
+    that a cell with slow internal nodes (a sensed common mode behind a large RC) starts
+    settled as its outputs do."""
+    nodes = dac_nodes(thr_code, vcm)
+    items = [f"v(xdac.{n})={v:.6f}" for n, v in sorted(nodes.items())]
+    return "\n".join(".ic " + " ".join(items[j:j + 6]) for j in range(0, len(items), 6))
+
+
 def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False):
     """Transient deck: strongarm fed by thr_dac at thr_code; the differential input
-    vd_list[k] is held through clock cycle k.  The clock reaches ck through the
-    project's clk_buf when ckbuf is set, else through a CMOS inverter pair here."""
+    vd_list[k] is held through clock cycle k, and so is the trim code trim[k] when trim
+    is a list (one code a cycle), else the one code `trim` throughout.  The clock reaches
+    ck through the project's clk_buf when ckbuf is set, else through a CMOS inverter pair
+    here."""
     v = vdd()
     pts_p, pts_n = [(0.0, vcm + vd_list[0] / 2)], [(0.0, vcm - vd_list[0] / 2)]
     for k, vd in enumerate(vd_list[1:], start=1):
@@ -103,10 +190,12 @@ def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False):
         pts_p += [(tc, pts_p[-1][1]), (tc + 5e-12, vcm + vd / 2)]
         pts_n += [(tc, pts_n[-1][1]), (tc + 5e-12, vcm - vd / 2)]
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.6f}" for a, b in pts)
-    tb, ts = bits_of(trim, 5)
+    trim_src = trim_sources(trim, len(vd_list), v)
     hb, hs = bits_of(thr_code, 6)
-    rp, rn, _ = dac_op(thr_code)
+    rp, rn, _ = dac_op(thr_code, vcm)
     tstop = T0 + len(vd_list) * PER
+    dnets = {f"th{i}": f"th{i}" for i in range(6)}
+    dnets.update(sg="sg", ref_p="ref_p", ref_n="ref_n", vdd="vdda", vss="0", sen_p="in_p", sen_n="in_n")
     cells = ["strongarm", "thr_dac"] + (["clk_buf"] if ckbuf else [])
     if ckbuf:
         buf = "Xckb ck_in ck vdd 0 clk_buf\n"
@@ -129,11 +218,12 @@ Rip ips in_p 50
 Vin ins 0 PWL({pwl(pts_n)})
 Rin ins in_n 50
 * codes (static CMOS levels)
-""" + "\n".join(f"Vt{i} t{i} 0 {x * v}" for i, x in enumerate(tb + [ts])) + "\n" \
+""" + trim_src + "\n" \
         + "\n".join(f"Vth{i} th{i} 0 {x * v}" for i, x in enumerate(hb)) + f"""
 Vsg sg 0 {hs * v}
-Xdac th0 th1 th2 th3 th4 th5 sg ref_p ref_n vdda 0 thr_dac
+{dac_instance("Xdac", dnets)}
 .ic v(ref_p)={rp:.6f} v(ref_n)={rn:.6f}
+{dac_ic_lines(thr_code, vcm)}
 Xsa in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdds 0 strongarm
 * output loads: 1 fF and a 1-fin inverter each (a flip-flop input)
 Clp q_p 0 1f
@@ -186,6 +276,154 @@ def trip(name, vcm, lo, hi, nlev=32, rounds=2, **kw):
         tp = levels[0] + (int(np.sum(~d)) - 0.5) * step
         lo, hi = tp - 1.5 * step, tp + 1.5 * step
     return tp, step
+
+
+WARMUP = 2            # cycles at the start of each code's staircase, below its window
+
+
+def staircase_trip(d, levels):
+    """Trip point of one rising staircase of decisions d at levels (equally spaced):
+    the first level plus (number of zeros - 1/2) steps.  Returns (trip, where), where
+    is 0 inside the window, -1 when the window lies wholly above the trip point (all
+    ones) and +1 when wholly below it (all zeros).  Raises on a level count that does
+    not match or fewer than two levels."""
+    d = np.asarray(d, dtype=bool)
+    levels = np.asarray(levels, dtype=float)
+    if len(d) != len(levels) or len(levels) < 2:
+        raise BenchError(f"{len(d)} decisions for {len(levels)} levels")
+    step = levels[1] - levels[0]
+    if not step > 0:
+        raise BenchError("staircase levels must rise")
+    if d[0]:
+        return np.nan, -1
+    if not d[-1]:
+        return np.nan, +1
+    return levels[0] + (int(np.sum(~d)) - 0.5) * step, 0
+
+
+def trip_multi(name, vcm, windows, nlev=16, rounds=3, max_shifts=4, direction="up", **kw):
+    """Trip points of several trim codes, one transient a round holding every code's
+    staircase in turn: for each code WARMUP cycles below its window, then nlev levels
+    rising through it, the code changed with the input at a falling clock edge.
+    windows: {code: (lo, hi)} in V.  After each round a code's window narrows to
+    +-1.5 level steps about its trip point; a code whose trip point lies outside its
+    window has the window moved by its width less one step (the round not counted for
+    it), at most max_shifts times, then the search fails.  Returns {code: (trip, step,
+    nonmonotonic)}: the last round's level spacing is the resolution, and nonmonotonic
+    counts the rounds whose staircase for that code was not a single 0 -> 1 change.
+    direction "down": each staircase falls from its window's top, after WARMUP cycles
+    above it (the trip point of a falling staircase, for the hysteresis)."""
+    if direction not in ("up", "down"):
+        raise BenchError(f"direction must be 'up' or 'down', not {direction!r}")
+    state = {c: dict(lo=lo, hi=hi, done=0, shifts=0, tp=None, step=None, nonmono=0)
+             for c, (lo, hi) in windows.items()}
+    for it in range(rounds * (max_shifts + 1)):
+        todo = [c for c in state if state[c]["done"] < rounds]
+        if not todo:
+            break
+        vals, codes, spans = [], [], {}
+        for c in todo:
+            st = state[c]
+            levels = np.linspace(st["lo"], st["hi"], nlev)
+            start = len(vals)
+            if direction == "up":
+                vals += [st["lo"] - 0.02] * WARMUP + list(levels)
+            else:
+                vals += [st["hi"] + 0.02] * WARMUP + list(levels[::-1])
+            codes += [c] * (WARMUP + nlev)
+            spans[c] = (start + WARMUP, levels)
+        t, (ck, qp, qn, ii, _, _) = run_tran(vals, vcm, f"{name}_i{it}", trim=codes, **kw)
+        _, d = decisions(t, ck, qp, len(vals))
+        for c in todo:
+            st = state[c]
+            i0, levels = spans[c]
+            dc = d[i0:i0 + nlev] if direction == "up" else d[i0:i0 + nlev][::-1]
+            tp, where = staircase_trip(dc, levels)
+            step = levels[1] - levels[0]
+            if where:
+                st["shifts"] += 1
+                if st["shifts"] > max_shifts:
+                    raise BenchError(f"{name}: code {c}: trip point not found after {max_shifts} window moves "
+                                     f"(last window [{st['lo'] * 1e3:.2f}, {st['hi'] * 1e3:.2f}] mV)")
+                move = where * (st["hi"] - st["lo"] - step)
+                st["lo"] += move
+                st["hi"] += move
+                continue
+            if int(np.sum(dc[1:] != dc[:-1])) != 1:
+                st["nonmono"] += 1
+            st.update(tp=tp, step=step, done=st["done"] + 1,
+                      lo=tp - 1.5 * step, hi=tp + 1.5 * step)
+    left = [c for c in state if state[c]["done"] < rounds]
+    if left:
+        raise BenchError(f"{name}: codes {left} not searched to the end")
+    return {c: (st["tp"], st["step"], st["nonmono"]) for c, st in state.items()}
+
+
+TRIM_CODES = list(range(-31, 32))
+TRIM_ANCHORS = (-31, -16, -8, 0, 8, 16, 31)
+TRIM_ANCHOR_NLEV, TRIM_ANCHOR_ROUNDS = 16, 3     # +-0.2 V: 26.7, 5.3, then 1.07 mV levels
+TRIM_HALF_V, TRIM_NLEV = 0.003, 13               # every code: +-3 mV about its estimate, 0.5 mV levels
+
+
+def _two_halves(name, vcm, windows, **kw):
+    """trip_multi over windows split in two halves (the lower codes, the rest), run as two
+    simulator processes side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+    codes = sorted(windows)
+    half = len(codes) // 2
+    lower = {c: windows[c] for c in codes[:half]}
+    upper = {c: windows[c] for c in codes[half:]}
+    parts = [(f"{name}_{tag}", part) for tag, part in (("lo", lower), ("hi", upper)) if part]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(trip_multi, n, vcm, part, **kw) for n, part in parts]
+        out = {}
+        for f in futs:
+            out.update(f.result())
+    return out
+
+
+def trim_estimates(anchors):
+    """Estimated trip point of every code -31..31, linear between the anchors' trip
+    points ({code: trip}); the anchors must include -31 and 31."""
+    kc = sorted(anchors)
+    if kc[0] != -31 or kc[-1] != 31:
+        raise BenchError(f"trim anchors must reach -31 and 31: {kc}")
+    ky = [anchors[c] for c in kc]
+    return {c: float(np.interp(c, kc, ky)) for c in TRIM_CODES}
+
+
+def trim_figures(trips):
+    """Figures of a whole trim table {code: (trip, resolution)} over -31..31: range (the
+    smaller end), average, largest and smallest step between neighbouring codes (and
+    where), steps back (negative steps) and the coarsest resolution."""
+    missing = [c for c in TRIM_CODES if c not in trips]
+    if missing:
+        raise BenchError(f"trim table lacks codes {missing[:5]}")
+    tp = np.array([trips[c][0] for c in TRIM_CODES], dtype=float)
+    res = np.array([trips[c][1] for c in TRIM_CODES], dtype=float)
+    if not np.all(np.isfinite(tp)) or not np.all(res > 0):
+        raise BenchError("trim table holds a trip point or resolution that is not a number")
+    steps = np.diff(tp)
+    imax, imin = int(np.argmax(steps)), int(np.argmin(steps))
+    return dict(range=min(tp[-1], -tp[0]), p31=tp[-1], m31=tp[0],
+                avg=(tp[-1] - tp[0]) / 62, max=steps[imax], max_at=TRIM_CODES[imax],
+                min=steps[imin], min_at=TRIM_CODES[imin],
+                back=int(np.sum(steps < 0)), res=float(res.max()))
+
+
+def trim_sweep(vcm):
+    """Trip point of every trim code -31..31 (threshold code 0): the anchors first (two
+    rounds from +-0.2 V), then every code in a window of +-TRIM_HALF_V about its estimate
+    at TRIM_NLEV levels (one round; a window that misses is moved).  Returns
+    {code: (trip, resolution)} and the number of staircases that were not a single
+    0 -> 1 change."""
+    wide = {c: (-0.2, 0.2) for c in TRIM_ANCHORS}
+    a = _two_halves("trim_anchor", vcm, wide, nlev=TRIM_ANCHOR_NLEV, rounds=TRIM_ANCHOR_ROUNDS)
+    est = trim_estimates({c: v[0] for c, v in a.items()})
+    win = {c: (est[c] - TRIM_HALF_V, est[c] + TRIM_HALF_V) for c in TRIM_CODES}
+    r = _two_halves("trim_all", vcm, win, nlev=TRIM_NLEV, rounds=1)
+    nonmono = sum(v[2] for v in r.values()) + sum(v[2] for v in a.values())
+    return {c: (v[0], v[1]) for c, v in r.items()}, nonmono
 
 
 def alternating(name, vcm, amp, center, n=12, **kw):
@@ -283,6 +521,8 @@ def main():
     ap.add_argument("--quick", action="store_true", help="skip the common-mode ends of the threshold runs")
     ap.add_argument("--caps-only", action="store_true", help="measure the pin capacitances only")
     ap.add_argument("--no-trim", action="store_true", help="skip the trim and code-zero trip runs")
+    ap.add_argument("--trim-only", action="store_true", help="the trim sweep and its hysteresis check only")
+    ap.add_argument("--no-threshold", action="store_true", help="skip the threshold runs")
     a = ap.parse_args()
     FOLDER = Path(a.dir) if a.dir else ng.work_dir("slicer_char")
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -290,6 +530,12 @@ def main():
     say("vdd_v", vdd())
     if a.caps_only:
         report_caps()
+        say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
+        return
+    if a.trim_only:
+        report_trim()
+        report_hysteresis()
+        say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
         return
 
     # thr_dac alone: output common mode and current
@@ -308,20 +554,12 @@ def main():
     if not a.no_trim:
         say("trip_resolution_mv", res * 1e3)
 
-    # offset trim (threshold code 0), middle common mode
-    tt = {}
-    for code in (() if a.no_trim else (1, -1, 7, 8, 15, 16, 31, -31)):
-        tp, res = trip(f"trim{code}", VCM_MID, -0.18, 0.18, trim=code)
-        tt[code] = tp
-        say(f"trim_{'m' if code < 0 else 'p'}{abs(code)}_mv", tp * 1e3)
+    # offset trim (threshold code 0), middle common mode: every code -31..31
     if not a.no_trim:
-        say("trim_range_mv", min(tt[31], -tt[-31]) * 1e3)
-        say("trim_step_avg_mv", (tt[31] - tt[-31]) / 62 * 1e3)
-        say("trim_step_max_mv", max(tt[1], -tt[-1], tt[8] - tt[7], tt[16] - tt[15]) * 1e3)
-        say("trim_step_min_mv", min(tt[1], -tt[-1], tt[8] - tt[7], tt[16] - tt[15]) * 1e3)
+        report_trim()
 
     # threshold: thr_dac codes at the input common-mode ends
-    for vcm in ((0.45, VCM_MID, 0.60) if not a.quick else (VCM_MID,)):
+    for vcm in (() if a.no_threshold else (0.45, VCM_MID, 0.60) if not a.quick else (VCM_MID,)):
         th = {}
         for code in (63, -63, 1, 31, 32):
             lo, hi = (-0.4, 0.4) if abs(code) > 40 else (-0.05, 0.25) if code > 1 else (-0.03, 0.03)
@@ -349,6 +587,58 @@ def main():
     say("tcq_at_min_input_ps", worst * 1e12, "{:.1f}")
 
     report_caps()
+    if not a.no_trim:
+        report_hysteresis()
+    say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
+
+
+def report_hysteresis():
+    """Rising and falling staircases at trim codes 0 and +31: their difference is the
+    hysteresis (the decision's dependence on the one before)."""
+    c0 = cpu_children()
+    win = {0: (-0.01, 0.01), 31: (0.05, 0.2)}
+    up = _two_halves("hyst_up", VCM_MID, win, nlev=16, rounds=3)
+    down = _two_halves("hyst_down", VCM_MID, win, nlev=16, rounds=3, direction="down")
+    for c in (0, 31):
+        tag = f"p{c}"
+        say(f"trim_{tag}_rising_mv", up[c][0] * 1e3)
+        say(f"trim_{tag}_falling_mv", down[c][0] * 1e3)
+        say(f"hysteresis_trim_{tag}_mv", (up[c][0] - down[c][0]) * 1e3)
+    say("hysteresis_resolution_mv", max(max(up[c][1], down[c][1]) for c in up) * 1e3)
+    say("hysteresis_cpu_s", cpu_children() - c0, "{:.0f}")
+
+
+def cpu_children():
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def report_trim():
+    c0 = cpu_children()
+    trips, nonmono = trim_sweep(VCM_MID)
+    with open(FOLDER / "trim_table.txt", "w") as f:
+        f.write("# code trip_mv resolution_mv (slicer_char, corner %s, %.3f V common mode)\n"
+                % (ng.corner_name(), VCM_MID))
+        for c in TRIM_CODES:
+            f.write(f"{c:+d} {trips[c][0] * 1e3:.4f} {trips[c][1] * 1e3:.4f}\n")
+    fg = trim_figures(trips)
+    for c in (-31, -16, -1, 0, 1, 7, 8, 15, 16, 31):
+        say(f"trim_{'m' if c < 0 else 'p'}{abs(c)}_mv", trips[c][0] * 1e3)
+    say("trim_range_mv", fg["range"] * 1e3)
+    say("trim_step_avg_mv", fg["avg"] * 1e3)
+    say("trim_step_max_mv", fg["max"] * 1e3)
+    say("trim_step_max_from_code", fg["max_at"], "{:d}")
+    say("trim_step_min_mv", fg["min"] * 1e3)
+    say("trim_step_min_from_code", fg["min_at"], "{:d}")
+    say("trim_steps_back", fg["back"], "{:d}")
+    say("trim_resolution_mv", fg["res"] * 1e3)
+    if fg["min"] > 0:
+        say("trim_resolution_over_min_step", fg["res"] / fg["min"])
+    else:
+        print("# a step back: the resolution over the smallest step is not defined", flush=True)
+    say("trim_staircases_nonmonotonic", nonmono, "{:d}")
+    say("trim_sweep_cpu_s", cpu_children() - c0, "{:.0f}")
 
 
 def report_caps():

@@ -2,41 +2,53 @@
 *   (specification: each half has one StrongARM data slicer; error slicers with a threshold DAC;
 *    all four slicers have offset trim)
 * ports : in_p in_n   CTLE output, 0.45..0.60 V common mode, differential up to +-0.4 V;
-*                      0.18 / 0.39 fF each (ck low / ck high, tt), 0.18 / 0.33 fF (ss),
-*                      0.19 / 0.43 fF (ff) (slicer_char, 0.525 V common mode)
-*         ref_p ref_n  thr_dac outputs, common mode 0.48..0.59 V; trip point of in_p-in_n =
-*                      G x (ref_p-ref_n) with G = 1.51 / 1.12 / 0.91 at 0.45 / 0.525 / 0.60 V input
-*                      common mode (tt, thr_dac code 63, 2.04 mV a code), 1.34 / 1.02 / 0.85 (ss),
-*                      1.73 / 1.21 / 0.98 (ff) (slicer_char: trip point at code 63 over the
-*                      thr_dac's own output difference at code 63)
+*                      0.18 / 0.39 fF each (ck low / ck high, tt), 0.19 / 0.33 fF (ss),
+*                      0.19 / 0.40 fF (ff) (slicer_char, 0.525 V common mode)
+*         ref_p ref_n  thr_dac outputs, whose common mode follows the slicers' input common mode;
+*                      trip point of in_p-in_n = G x (ref_p-ref_n) with G = 1.002..1.005 (tt),
+*                      1.051..1.055 (ss), 0.949..0.969 (ff) over codes 8..63 of both signs, at the
+*                      CTLE's own output common mode (benches/threshold.py; the thr_dac header).
+*                      With a reference common mode fixed at 0.50 V, G had moved from 0.85 to 1.73
+*                      over 0.45..0.60 V of input common mode (notes: the slicer's threshold gain)
 *         ck           6.25 GHz half-rate clock, CMOS levels: evaluate while high (80 ps),
 *                      reset while low; 0.90 / 0.98 fF (ck low / high, tt), 0.84 / 0.83 fF (ss),
-*                      1.04 / 1.28 fF (ff) (slicer_char)
+*                      1.04 / 1.22 fF (ff) (slicer_char)
 *         q_p q_n      full-swing CMOS; q_p = 1 when in_p-in_n is above the trip point; valid a
 *                      clock-to-q after the rising ck edge and held until a clock-to-q after the
-*                      next one: 28.9 / 35.2 ps rising / falling q_p at +-50 mV, 43.7 ps at +-0.5 mV
-*                      (tt); 38.5 / 46.5 ps and 58.2 ps (ss); 23.1 / 28.2 ps and 34.7 ps (ff)
-*                      (slicer_char, 0.525 V common mode, around the code-zero trip point)
+*                      next one: 29.8 / 36.0 ps rising / falling q_p at +-50 mV, 44.5 ps at +-0.5 mV
+*                      (tt); 39.4 / 47.4 ps and 58.8 ps (ss); 24.1 / 29.2 ps and 35.6 ps (ff)
+*                      (slicer_char, 0.525 V common mode, around the code-zero trip point; 2 to 4 %
+*                      slower than the figures before the steered trim, whose a halves load both
+*                      integrating nodes at code 0, and the thr_dac whose common mode follows)
 *         t0..t5       offset trim, CMOS levels: t0..t4 magnitude, t5 sign (0 = trip point up);
-*                      step 3.23 mV average, 2.6..4.5 mV between the codes measured (tt);
-*                      2.89 mV average with two steps back, -2.2 mV at 7/8 and -3.4 mV at 15/16 (ss);
-*                      3.93 mV average, up to 8.2 mV at 7/8 and 7.1 mV at 15/16 (ff); range
-*                      +-100.0 (tt), +-89.5 (ss), +-121.7 mV (ff) (slicer_char, 0.525 V common
-*                      mode, trip points at 1.1 mV resolution, measured with the PMOS capacitors'
-*                      bulk on their select lines: the same figures, at that resolution, as with
-*                      their bulk at vdd; see the trim note)
+*                      every code -31..+31 measured, no step back at any corner: step 4.60 mV
+*                      average, 3.53..5.76 mV, range +-142.7 mV (tt); 3.92 mV, 2.87..4.87 mV,
+*                      +-121.3 mV (ss); 5.77 mV, 4.33..7.62 mV, +-178.9 mV (ff); the largest steps
+*                      at 29/30 (tt), 0/1 (ss), 27/28 and 29/30 (ff), and their mirrors; hysteresis
+*                      (rising less falling staircase) at codes 0 / +31: 0.00 / -0.40 (tt),
+*                      -0.05 / -0.40 (ss), 0.00 / 0.00 mV (ff), at 0.4 mV resolution
+*                      (slicer_char --trim-only, 0.525 V common mode, threshold code 0 from the
+*                      thr_dac whose common mode follows the input's, trip points at 0.5 mV
+*                      resolution; see the trim note)
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
-*         vdd vss      0.665..0.735 V; 30.6 (tt), 27.7 (ss), 35.0 (ff) uA at 6.25 GHz
-*                      (slicer_char, alternating +-50 mV, 0.525 V common mode; 3.4 / 2.9 / 4.1 fJ
-*                      a decision at tt / ss / ff)
+*         vdd vss      0.665..0.735 V; 33.0 (tt), 29.5 (ss), 38.4 (ff) uA at 6.25 GHz
+*                      (slicer_char, alternating +-50 mV, 0.525 V common mode; 3.7 / 3.1 / 4.5 fJ
+*                      a decision at tt / ss / ff; 7 to 10 % above the figures before the steered
+*                      trim, whose on capacitors at code 0 swing with the integrating nodes)
 * topology: clocked NMOS tail -> input pair (in_p on di_n) || threshold pair (ref_n on di_n,
 *         ref_p on di_p), sharing the tail -> cross-coupled inverters (o_n/o_p) with PMOS reset of
 *         o_n, o_p, di_n, di_p while ck is low -> isolation inverters (both low in reset, so the
 *         StrongARM load does not depend on the held decision) -> NOR set-reset latch -> output
-*         inverters. Trim: per bit and side a MOS capacitor from the integrating node (gate) to a
-*         select line driven by NAND(t_k, side) and equal-size inverters on both sides; t5 picks
-*         the side (t5 = 0: di_n, which slows the in_p side and moves the trip point up).
+*         inverters. Trim: NMOS capacitors (gate on the integrating node, source and drain on a
+*         line driven low to turn one on) of one unit, steered between the sides: bit 0 turns on
+*         1 fin on the selected side; bits 1-4 have halves a and b of 1, 2, 4, 8 fins on each
+*         side, a on unless the bit is set for the other side, b on while it is set for this
+*         side, so a set bit moves its a half across and turns its b half on (an imbalance of
+*         2, 4, 8, 16 fins) and the two sides' sum stays the same; t5 picks the side (t5 = 0:
+*         di_n, which slows the in_p side and moves the trip point up). Each select is
+*         NAND(t_k, side), then two inverters of the same size at both sides (the first
+*         output is the select, the second its complement).
 *         The reference is subtracted at the input pairs, (in_p - in_n) - (ref_p - ref_n), as the
 *         difference amplifier of "Eye opening monitor for optimized self-adaptation of low-power
 *         equalizers in multi-gigabit serial links" (section 4.2.1) does; the trim unbalances
@@ -50,20 +62,28 @@
 *           tt/ss/ff, slicer_char)
 *         Ntail lvt nfin=12: drains both pairs (24 fins) at 0.665 V; smallest input resolved
 *           at ss (0.525 V common mode) within the high phase is 0.5 mV or less (the smallest tried;
-*           q_p valid 58.2 ps after the edge, slicer_char)
-*         Nxn/Nxp, Npn/Npp lvt nfin=4: regeneration well inside 80 ps at ss (38.5 / 46.5 ps rising /
+*           q_p valid 58.8 ps after the edge, slicer_char)
+*         Nxn/Nxp, Npn/Npp lvt nfin=4: regeneration well inside 80 ps at ss (39.4 / 47.4 ps rising /
 *           falling to q_p at 50 mV, slicer_char); reset PMOS nfin=2: no dependence of the
 *           decision on the previous one at 5 mV resolution (alternating test at tt, ss, ff on
-*           the cell before the trim was added, with the same reset; see the hysteresis note)
-*         trim capacitors: PMOS 2/4/8 fins (bits 0-2, about 0.75 mV a fin) and NMOS rvt 6/12 fins
-*           (bits 3-4, about 4 mV a fin): a 1-fin unit is the smallest device, and switched ideal
-*           capacitors could not reach a small step because each switched node carries its own
-*           0.15 fF wire load (see the trim note); step and range measured by slicer_char.
-*           The PMOS ones are S=D=B inversion-mode varactors: source, drain and bulk on the
-*           select line, gate on the integrating node. With their bulk at vdd, a net apart
-*           from the select line, the operating point met a singular matrix at the internal
-*           nodes of these capacitors (see the bench start-up note). The NMOS ones keep their
-*           bulk at vss.
+*           the cell before the trim was added, with the same reset; see the hysteresis note);
+*           with the steered trim, rising and falling staircases agree within their 0.4 mV
+*           resolution at codes 0 and +31 (tt, ss, ff; slicer_char --trim-only)
+*         trim capacitors: NMOS rvt (bit 0: one slvt fin, see below), on lines
+*           driven low when on: a sum that does not change with the code keeps the step the
+*           same at every code (with the 1..16 fins on the selected side alone the sum grew
+*           with the code and the step fell from 6.1 to 3.7 mV, tt); the halves of bits 1-4 at
+*           code 0 add 15 fins of on-capacitance to each integrating node. The inverters of
+*           bit k are sized with its capacitors (1, 1, 2, 4, 8 fins): a capacitor on a line
+*           too weak for it is less effective (the line follows the integrating node), which
+*           with 1-fin drivers left bit 4 at 3.6 mV a code against 4.3 for bit 0 (tt). Bit 0 is
+*           added, not steered (half a fin a side would be needed), so it weakens as the
+*           imbalance grows; its slvt fin (1.17..1.19 times an rvt one at ss and ff) sets it
+*           near the others' weight at mid codes. Step and range per corner above (slicer_char);
+*           at ss and ff they differ by 1.5 times at 0.525 V (the input pair's I/gm), so the
+*           5 mV largest step aimed at is not met at ff (7.62 mV) nor at tt (5.76 mV, bit 0's
+*           weight falling toward the ends): up to about 3.8 mV left after a bisection (see
+*           the trim note). The NMOS capacitors keep their bulk at vss.
 *         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
 *           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
 .subckt strongarm in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd vss
@@ -85,97 +105,122 @@ Nrs1 o_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs2 o_p ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs3 di_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs4 di_p ck vdd vdd pmos_lvt l=20n nfin=2
-* offset trim: sign t5 (0: capacitors on di_n, trip point up; 1: on di_p, down)
+* offset trim: sign t5 (0: the imbalance on di_n, trip point up; 1: on di_p, down)
 Ninv5n di_t5b t5 vss vss nmos_lvt l=20n nfin=1
 Ninv5p di_t5b t5 vdd vdd pmos_lvt l=20n nfin=1
-* bit 0, side n: select = t0 and not t5
+* bit 0, side n: select = t0 and not t5; di_en0 = select, di_gn0 = not select
 Ndn0a di_hn0 t0 vdd vdd pmos_lvt l=20n nfin=1
 Ndn0b di_hn0 di_t5b vdd vdd pmos_lvt l=20n nfin=1
 Ndn0c di_hn0 t0 di_xn0 vss nmos_lvt l=20n nfin=1
 Ndn0d di_xn0 di_t5b vss vss nmos_lvt l=20n nfin=1
 Nen0a di_en0 di_hn0 vdd vdd pmos_lvt l=20n nfin=1
 Nen0b di_en0 di_hn0 vss vss nmos_lvt l=20n nfin=1
-Nmn0 di_en0 di_n di_en0 di_en0 pmos_lvt l=20n nfin=2
-* bit 0, side p: select = t0 and t5
+Nfn0a di_gn0 di_en0 vdd vdd pmos_lvt l=20n nfin=1
+Nfn0b di_gn0 di_en0 vss vss nmos_lvt l=20n nfin=1
+* bit 0, side p: select = t0 and t5; di_ep0 = select, di_gp0 = not select
 Ndp0a di_hp0 t0 vdd vdd pmos_lvt l=20n nfin=1
 Ndp0b di_hp0 t5 vdd vdd pmos_lvt l=20n nfin=1
 Ndp0c di_hp0 t0 di_xp0 vss nmos_lvt l=20n nfin=1
 Ndp0d di_xp0 t5 vss vss nmos_lvt l=20n nfin=1
 Nep0a di_ep0 di_hp0 vdd vdd pmos_lvt l=20n nfin=1
 Nep0b di_ep0 di_hp0 vss vss nmos_lvt l=20n nfin=1
-Nmp0 di_ep0 di_p di_ep0 di_ep0 pmos_lvt l=20n nfin=2
-* bit 1, side n: select = t1 and not t5
+Nfp0a di_gp0 di_ep0 vdd vdd pmos_lvt l=20n nfin=1
+Nfp0b di_gp0 di_ep0 vss vss nmos_lvt l=20n nfin=1
+* bit 0 capacitors: on while their side is selected
+Nmn0b di_gn0 di_n di_gn0 vss nmos_slvt l=20n nfin=1
+Nmp0b di_gp0 di_p di_gp0 vss nmos_slvt l=20n nfin=1
+* bit 1, side n: select = t1 and not t5; di_en1 = select, di_gn1 = not select
 Ndn1a di_hn1 t1 vdd vdd pmos_lvt l=20n nfin=1
 Ndn1b di_hn1 di_t5b vdd vdd pmos_lvt l=20n nfin=1
 Ndn1c di_hn1 t1 di_xn1 vss nmos_lvt l=20n nfin=1
 Ndn1d di_xn1 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen1a di_en1 di_hn1 vdd vdd pmos_lvt l=20n nfin=2
-Nen1b di_en1 di_hn1 vss vss nmos_lvt l=20n nfin=2
-Nmn1 di_en1 di_n di_en1 di_en1 pmos_lvt l=20n nfin=4
-* bit 1, side p: select = t1 and t5
+Nen1a di_en1 di_hn1 vdd vdd pmos_lvt l=20n nfin=1
+Nen1b di_en1 di_hn1 vss vss nmos_lvt l=20n nfin=1
+Nfn1a di_gn1 di_en1 vdd vdd pmos_lvt l=20n nfin=1
+Nfn1b di_gn1 di_en1 vss vss nmos_lvt l=20n nfin=1
+* bit 1, side p: select = t1 and t5; di_ep1 = select, di_gp1 = not select
 Ndp1a di_hp1 t1 vdd vdd pmos_lvt l=20n nfin=1
 Ndp1b di_hp1 t5 vdd vdd pmos_lvt l=20n nfin=1
 Ndp1c di_hp1 t1 di_xp1 vss nmos_lvt l=20n nfin=1
 Ndp1d di_xp1 t5 vss vss nmos_lvt l=20n nfin=1
-Nep1a di_ep1 di_hp1 vdd vdd pmos_lvt l=20n nfin=2
-Nep1b di_ep1 di_hp1 vss vss nmos_lvt l=20n nfin=2
-Nmp1 di_ep1 di_p di_ep1 di_ep1 pmos_lvt l=20n nfin=4
-* bit 2, side n: select = t2 and not t5
+Nep1a di_ep1 di_hp1 vdd vdd pmos_lvt l=20n nfin=1
+Nep1b di_ep1 di_hp1 vss vss nmos_lvt l=20n nfin=1
+Nfp1a di_gp1 di_ep1 vdd vdd pmos_lvt l=20n nfin=1
+Nfp1b di_gp1 di_ep1 vss vss nmos_lvt l=20n nfin=1
+* bit 1 capacitors: half b on while its side is selected, half a on unless the other side is
+Nmn1b di_gn1 di_n di_gn1 vss nmos_rvt l=20n nfin=1
+Nmn1a di_ep1 di_n di_ep1 vss nmos_rvt l=20n nfin=1
+Nmp1b di_gp1 di_p di_gp1 vss nmos_rvt l=20n nfin=1
+Nmp1a di_en1 di_p di_en1 vss nmos_rvt l=20n nfin=1
+* bit 2, side n: select = t2 and not t5; di_en2 = select, di_gn2 = not select
 Ndn2a di_hn2 t2 vdd vdd pmos_lvt l=20n nfin=1
 Ndn2b di_hn2 di_t5b vdd vdd pmos_lvt l=20n nfin=1
 Ndn2c di_hn2 t2 di_xn2 vss nmos_lvt l=20n nfin=1
 Ndn2d di_xn2 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen2a di_en2 di_hn2 vdd vdd pmos_lvt l=20n nfin=4
-Nen2b di_en2 di_hn2 vss vss nmos_lvt l=20n nfin=4
-Nmn2 di_en2 di_n di_en2 di_en2 pmos_lvt l=20n nfin=8
-* bit 2, side p: select = t2 and t5
+Nen2a di_en2 di_hn2 vdd vdd pmos_lvt l=20n nfin=2
+Nen2b di_en2 di_hn2 vss vss nmos_lvt l=20n nfin=2
+Nfn2a di_gn2 di_en2 vdd vdd pmos_lvt l=20n nfin=2
+Nfn2b di_gn2 di_en2 vss vss nmos_lvt l=20n nfin=2
+* bit 2, side p: select = t2 and t5; di_ep2 = select, di_gp2 = not select
 Ndp2a di_hp2 t2 vdd vdd pmos_lvt l=20n nfin=1
 Ndp2b di_hp2 t5 vdd vdd pmos_lvt l=20n nfin=1
 Ndp2c di_hp2 t2 di_xp2 vss nmos_lvt l=20n nfin=1
 Ndp2d di_xp2 t5 vss vss nmos_lvt l=20n nfin=1
-Nep2a di_ep2 di_hp2 vdd vdd pmos_lvt l=20n nfin=4
-Nep2b di_ep2 di_hp2 vss vss nmos_lvt l=20n nfin=4
-Nmp2 di_ep2 di_p di_ep2 di_ep2 pmos_lvt l=20n nfin=8
-* bit 3, side n: select = t3 and not t5
+Nep2a di_ep2 di_hp2 vdd vdd pmos_lvt l=20n nfin=2
+Nep2b di_ep2 di_hp2 vss vss nmos_lvt l=20n nfin=2
+Nfp2a di_gp2 di_ep2 vdd vdd pmos_lvt l=20n nfin=2
+Nfp2b di_gp2 di_ep2 vss vss nmos_lvt l=20n nfin=2
+* bit 2 capacitors: half b on while its side is selected, half a on unless the other side is
+Nmn2b di_gn2 di_n di_gn2 vss nmos_rvt l=20n nfin=2
+Nmn2a di_ep2 di_n di_ep2 vss nmos_rvt l=20n nfin=2
+Nmp2b di_gp2 di_p di_gp2 vss nmos_rvt l=20n nfin=2
+Nmp2a di_en2 di_p di_en2 vss nmos_rvt l=20n nfin=2
+* bit 3, side n: select = t3 and not t5; di_en3 = select, di_gn3 = not select
 Ndn3a di_hn3 t3 vdd vdd pmos_lvt l=20n nfin=1
 Ndn3b di_hn3 di_t5b vdd vdd pmos_lvt l=20n nfin=1
 Ndn3c di_hn3 t3 di_xn3 vss nmos_lvt l=20n nfin=1
 Ndn3d di_xn3 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen3a di_en3 di_hn3 vdd vdd pmos_lvt l=20n nfin=1
-Nen3b di_en3 di_hn3 vss vss nmos_lvt l=20n nfin=1
-Nfn3a di_gn3 di_en3 vdd vdd pmos_lvt l=20n nfin=2
-Nfn3b di_gn3 di_en3 vss vss nmos_lvt l=20n nfin=2
-Nmn3 di_gn3 di_n di_gn3 vss nmos_rvt l=20n nfin=6
-* bit 3, side p: select = t3 and t5
+Nen3a di_en3 di_hn3 vdd vdd pmos_lvt l=20n nfin=4
+Nen3b di_en3 di_hn3 vss vss nmos_lvt l=20n nfin=4
+Nfn3a di_gn3 di_en3 vdd vdd pmos_lvt l=20n nfin=4
+Nfn3b di_gn3 di_en3 vss vss nmos_lvt l=20n nfin=4
+* bit 3, side p: select = t3 and t5; di_ep3 = select, di_gp3 = not select
 Ndp3a di_hp3 t3 vdd vdd pmos_lvt l=20n nfin=1
 Ndp3b di_hp3 t5 vdd vdd pmos_lvt l=20n nfin=1
 Ndp3c di_hp3 t3 di_xp3 vss nmos_lvt l=20n nfin=1
 Ndp3d di_xp3 t5 vss vss nmos_lvt l=20n nfin=1
-Nep3a di_ep3 di_hp3 vdd vdd pmos_lvt l=20n nfin=1
-Nep3b di_ep3 di_hp3 vss vss nmos_lvt l=20n nfin=1
-Nfp3a di_gp3 di_ep3 vdd vdd pmos_lvt l=20n nfin=2
-Nfp3b di_gp3 di_ep3 vss vss nmos_lvt l=20n nfin=2
-Nmp3 di_gp3 di_p di_gp3 vss nmos_rvt l=20n nfin=6
-* bit 4, side n: select = t4 and not t5
+Nep3a di_ep3 di_hp3 vdd vdd pmos_lvt l=20n nfin=4
+Nep3b di_ep3 di_hp3 vss vss nmos_lvt l=20n nfin=4
+Nfp3a di_gp3 di_ep3 vdd vdd pmos_lvt l=20n nfin=4
+Nfp3b di_gp3 di_ep3 vss vss nmos_lvt l=20n nfin=4
+* bit 3 capacitors: half b on while its side is selected, half a on unless the other side is
+Nmn3b di_gn3 di_n di_gn3 vss nmos_rvt l=20n nfin=4
+Nmn3a di_ep3 di_n di_ep3 vss nmos_rvt l=20n nfin=4
+Nmp3b di_gp3 di_p di_gp3 vss nmos_rvt l=20n nfin=4
+Nmp3a di_en3 di_p di_en3 vss nmos_rvt l=20n nfin=4
+* bit 4, side n: select = t4 and not t5; di_en4 = select, di_gn4 = not select
 Ndn4a di_hn4 t4 vdd vdd pmos_lvt l=20n nfin=1
 Ndn4b di_hn4 di_t5b vdd vdd pmos_lvt l=20n nfin=1
 Ndn4c di_hn4 t4 di_xn4 vss nmos_lvt l=20n nfin=1
 Ndn4d di_xn4 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen4a di_en4 di_hn4 vdd vdd pmos_lvt l=20n nfin=1
-Nen4b di_en4 di_hn4 vss vss nmos_lvt l=20n nfin=1
-Nfn4a di_gn4 di_en4 vdd vdd pmos_lvt l=20n nfin=4
-Nfn4b di_gn4 di_en4 vss vss nmos_lvt l=20n nfin=4
-Nmn4 di_gn4 di_n di_gn4 vss nmos_rvt l=20n nfin=12
-* bit 4, side p: select = t4 and t5
+Nen4a di_en4 di_hn4 vdd vdd pmos_lvt l=20n nfin=8
+Nen4b di_en4 di_hn4 vss vss nmos_lvt l=20n nfin=8
+Nfn4a di_gn4 di_en4 vdd vdd pmos_lvt l=20n nfin=8
+Nfn4b di_gn4 di_en4 vss vss nmos_lvt l=20n nfin=8
+* bit 4, side p: select = t4 and t5; di_ep4 = select, di_gp4 = not select
 Ndp4a di_hp4 t4 vdd vdd pmos_lvt l=20n nfin=1
 Ndp4b di_hp4 t5 vdd vdd pmos_lvt l=20n nfin=1
 Ndp4c di_hp4 t4 di_xp4 vss nmos_lvt l=20n nfin=1
 Ndp4d di_xp4 t5 vss vss nmos_lvt l=20n nfin=1
-Nep4a di_ep4 di_hp4 vdd vdd pmos_lvt l=20n nfin=1
-Nep4b di_ep4 di_hp4 vss vss nmos_lvt l=20n nfin=1
-Nfp4a di_gp4 di_ep4 vdd vdd pmos_lvt l=20n nfin=4
-Nfp4b di_gp4 di_ep4 vss vss nmos_lvt l=20n nfin=4
-Nmp4 di_gp4 di_p di_gp4 vss nmos_rvt l=20n nfin=12
+Nep4a di_ep4 di_hp4 vdd vdd pmos_lvt l=20n nfin=8
+Nep4b di_ep4 di_hp4 vss vss nmos_lvt l=20n nfin=8
+Nfp4a di_gp4 di_ep4 vdd vdd pmos_lvt l=20n nfin=8
+Nfp4b di_gp4 di_ep4 vss vss nmos_lvt l=20n nfin=8
+* bit 4 capacitors: half b on while its side is selected, half a on unless the other side is
+Nmn4b di_gn4 di_n di_gn4 vss nmos_rvt l=20n nfin=8
+Nmn4a di_ep4 di_n di_ep4 vss nmos_rvt l=20n nfin=8
+Nmp4b di_gp4 di_p di_gp4 vss nmos_rvt l=20n nfin=8
+Nmp4a di_en4 di_p di_en4 vss nmos_rvt l=20n nfin=8
 * isolation inverters: both low in reset whatever the held decision
 Nis1 s_set o_n vdd vdd pmos_lvt l=20n nfin=2
 Nis2 s_set o_n vss vss nmos_lvt l=20n nfin=1
@@ -205,21 +250,27 @@ Cw_di_t5b di_t5b vss {cwire}
 Cw_di_hn0 di_hn0 vss {cwire}
 Cw_di_xn0 di_xn0 vss {cwire}
 Cw_di_en0 di_en0 vss {cwire}
+Cw_di_gn0 di_gn0 vss {cwire}
 Cw_di_hp0 di_hp0 vss {cwire}
 Cw_di_xp0 di_xp0 vss {cwire}
 Cw_di_ep0 di_ep0 vss {cwire}
+Cw_di_gp0 di_gp0 vss {cwire}
 Cw_di_hn1 di_hn1 vss {cwire}
 Cw_di_xn1 di_xn1 vss {cwire}
 Cw_di_en1 di_en1 vss {cwire}
+Cw_di_gn1 di_gn1 vss {cwire}
 Cw_di_hp1 di_hp1 vss {cwire}
 Cw_di_xp1 di_xp1 vss {cwire}
 Cw_di_ep1 di_ep1 vss {cwire}
+Cw_di_gp1 di_gp1 vss {cwire}
 Cw_di_hn2 di_hn2 vss {cwire}
 Cw_di_xn2 di_xn2 vss {cwire}
 Cw_di_en2 di_en2 vss {cwire}
+Cw_di_gn2 di_gn2 vss {cwire}
 Cw_di_hp2 di_hp2 vss {cwire}
 Cw_di_xp2 di_xp2 vss {cwire}
 Cw_di_ep2 di_ep2 vss {cwire}
+Cw_di_gp2 di_gp2 vss {cwire}
 Cw_di_hn3 di_hn3 vss {cwire}
 Cw_di_xn3 di_xn3 vss {cwire}
 Cw_di_en3 di_en3 vss {cwire}

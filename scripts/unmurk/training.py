@@ -35,18 +35,79 @@ CHANNELS = (8, 12, 16)
 STATUS_LOCKED = 4
 
 
+def inputs_key(corner):
+    """A digest of everything the block runs read at this corner: the corner header, the
+    cells' netlist that signoff supplies (or circuits/), the parent decks, the bench
+    channels and the scripts that write the decks and the parameter file."""
+    import hashlib
+    import os
+    from . import ngspice
+    root = Path(__file__).resolve().parents[2]
+    h = hashlib.sha256()
+    h.update(f"corner {corner}\n".encode())
+    h.update(ngspice.header_text().encode())
+    for k in sorted(os.environ):
+        if k.startswith("SIGNOFF_") and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            h.update(f"{k}={os.environ[k]}\n".encode())
+    net = os.environ.get("SIGNOFF_NETLIST")
+    files = ([Path(net)] if net else []) + sorted((root / "circuits").glob("*.sp")) \
+        + sorted((root / "benches" / "channels").glob("*")) + sorted((root / "scripts" / "unmurk").glob("*.py"))
+    for f in files:
+        h.update(f"{f.name}\n".encode())
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def shared_dir():
+    """Under signoff, the folder that the benches of one sign-off run share
+    (build/signoff/NAME/spec/, which signoff empties at the start of every run):
+    $SIGNOFF_DIR is .../spec/BENCH/CORNER.  None when run by hand."""
+    import os
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        return None
+    return Path(d).resolve().parents[1] / "_block_runs"
+
+
 def block_params(folder, corner, provenance):
     """The model's parameter file from this corner's block runs: (path, summary dict).
 
+    Under signoff the benches `model` and `lane` of one sign-off run need the same
+    block runs at the same corner: the first to ask runs them into the shared folder,
+    keyed by inputs_key(), under an exclusive lock, and the other waits for the lock and
+    takes a copy of the file (the summary says which bench wrote it).  A key differs
+    whenever any input differs (a planted fault's copy of the project has its own run
+    folder and its own netlist).  By hand each bench runs its own.
     The runs' progress lines go to stderr (the benches' stdout carries their figures only).
     """
+    import fcntl
+    import json
+    import shutil
     import sys
     from . import modelparams
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = modelparams.write(folder, corner=corner, provenance=provenance,
-                             log=lambda line: print(line, file=sys.stderr))
-    return path, modelparams.summary(folder)
+    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
+    base = shared_dir()
+    if base is None:
+        path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
+        return path, modelparams.summary(folder)
+    d = base / f"{corner}_{inputs_key(corner)}"
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / "lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        done = d / "done.json"
+        if done.exists():
+            who = json.loads(done.read_text())["provenance"]
+            log(f"# block runs: taken from {d} (run for {who} in this sign-off run)")
+        else:
+            modelparams.write(d, corner=corner, provenance=provenance, log=log)
+            done.write_text(json.dumps(dict(provenance=provenance)) + "\n")
+        for name in ("model_params.txt", "model_params_summary.json"):
+            shutil.copyfile(d / name, folder / name)
+    summary = modelparams.summary(folder)
+    summary["block_runs_shared_from"] = json.loads((d / "done.json").read_text())["provenance"]
+    return folder / "model_params.txt", summary
 
 
 def code_width(entry, mask=MASK_V):

@@ -1,0 +1,326 @@
+"""Slicer offsets under mismatch: the draws, the trip-point search, the offset arithmetic,
+the worst case, the per-draw table, and the bridge to the offset_cal harness.
+
+The mismatch bench (benches/mismatch.py) uses every function here; each has known-answer
+tests in tests/test_offset.py.
+
+Draws.  `draws(n, sigma)` gives every draw the same standard normals at every corner
+(numpy's default_rng with the fixed seed DRAW_SEED), scaled by the corner's sigma: draw k
+is row k-1 of one (n, 24) array.  Columns: the four slicers' input devices
+(slicer s = 0 data_e, 1 data_o, 2 err_a, 3 err_b; four columns each, in the order of
+SLICER_DEVICES), then the two CTLE stages' input devices (CTLE_DEVICES).
+
+Trip-point search.  `search_trips` runs one search for each of many channels in
+lock-step: every step asks `measure(levels)` for each channel's decision (True: the
+slicer said 1, its input above the trip point) and its analog readout (the differential
+CTLE output) at the level given, so that one transient can serve every channel.  Step
+one is at `start`; then the level moves away from it in the direction that the decision
+calls for, by `first_step`, doubling until the decision flips or `limit` is reached;
+then the bracket (one level that gave 0, one that gave 1) is halved until it is no wider
+than `resolution`.  A channel whose decision never flips inside +-limit is unbracketed.
+The trip point's level is the bracket's middle; its readout is the readout interpolated
+there between the bracket's two measured readouts.
+
+Offset.  Referred to the slicer's input: the differential CTLE output at which the
+decision flips, less the differential CTLE output with zero difference at the pads
+(`offset_of`).  A positive offset is a trip point above the zero-input output: the
+slicer then says 0 at zero input.
+"""
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+DRAW_SEED = 20261219          # numpy default_rng seed of the draws (the same at every corner)
+SLICERS = ("data_e", "data_o", "err_a", "err_b")
+SLICER_DEVICES = ("dvt_in_p", "dvt_in_n", "dvt_ref_p", "dvt_ref_n")
+CTLE_DEVICES = ("dvt1_a_p", "dvt1_a_n", "dvt1_b_p", "dvt1_b_n",
+                "dvt2_a_p", "dvt2_a_n", "dvt2_b_p", "dvt2_b_n")
+N_COLUMNS = len(SLICERS) * len(SLICER_DEVICES) + len(CTLE_DEVICES)   # 24 devices a draw
+TABLE_KEYS = ("draw", "slicer", "before_mv", "code", "after_mv", "flagged")
+
+
+class SearchError(RuntimeError):
+    """A search could not run (a measurement of the wrong shape, a step limit)."""
+
+
+class HarnessError(RuntimeError):
+    """The offset_cal harness failed (exit, garbled line, protocol)."""
+
+
+# ------------------------------------------------------------------ draws
+def draws(n, sigma, seed=DRAW_SEED):
+    """(n, 24) threshold offsets in volts: the same standard normals for every sigma."""
+    if n < 1 or not (sigma >= 0):
+        raise ValueError(f"draws: n = {n}, sigma = {sigma}")
+    z = np.random.default_rng(seed).standard_normal((n, N_COLUMNS))
+    return z * float(sigma)
+
+
+def slicer_params(row, s):
+    """The strongarm's parameters of slicer s from one draw's row: {name: volts}."""
+    k = len(SLICER_DEVICES)
+    return {name: float(row[s * k + i]) for i, name in enumerate(SLICER_DEVICES)}
+
+
+def ctle_params(row):
+    """The CTLE's parameters from one draw's row: {name: volts}."""
+    k0 = len(SLICERS) * len(SLICER_DEVICES)
+    return {name: float(row[k0 + i]) for i, name in enumerate(CTLE_DEVICES)}
+
+
+# ------------------------------------------------------------------ search
+def search_trips(measure, n, start, first_step, limit, resolution, max_steps=40):
+    """Lock-step trip-point searches of n channels (see the module's text).
+
+    measure(levels) -> (decisions, readouts): arrays of n; levels relative to nothing
+    in particular (the bench passes pad differences in volts).  start, first_step,
+    limit and resolution are scalars or arrays of n; first_step and limit > 0, and
+    the search covers start +- limit.
+    Returns a dict of arrays (n each): level (bracket middle), lo, hi (levels that gave
+    0 and 1; NaN when unbracketed), out_lo, out_hi, out (readout at the trip level),
+    out_start (readout at start), dec_start, bracketed (bool), steps (measurements
+    taken, the same for all), and `history`, the list of (levels, decisions, readouts).
+    """
+    start = np.broadcast_to(np.asarray(start, float), (n,)).copy()
+    step0 = np.broadcast_to(np.asarray(first_step, float), (n,)).copy()
+    limit = np.broadcast_to(np.asarray(limit, float), (n,)).copy()
+    res = np.broadcast_to(np.asarray(resolution, float), (n,)).copy()
+    if np.any(step0 <= 0) or np.any(limit <= 0) or np.any(res <= 0):
+        raise SearchError("search_trips: first_step, limit and resolution must be positive")
+    history = []
+
+    def ask(levels):
+        if len(history) >= max_steps:
+            raise SearchError(f"search_trips: more than {max_steps} steps")
+        d, r = measure(levels.copy())
+        d = np.asarray(d)
+        r = np.asarray(r, float)
+        if d.shape != (n,) or r.shape != (n,):
+            raise SearchError(f"search_trips: measure gave shapes {d.shape}, {r.shape}; {n} expected")
+        if not np.all(np.isfinite(r)):
+            raise SearchError("search_trips: a readout is not finite")
+        d = d.astype(bool)
+        history.append((levels.copy(), d.copy(), r.copy()))
+        return d, r
+
+    d0, r0 = ask(start)
+    # bracket ends: lo gave 0, hi gave 1
+    lo = np.where(d0, np.nan, start)
+    hi = np.where(d0, start, np.nan)
+    out_lo = np.where(d0, np.nan, r0)
+    out_hi = np.where(d0, r0, np.nan)
+    direction = np.where(d0, -1.0, 1.0)      # a 1 at start: the trip point lies below it
+    offset = step0.copy()
+    expanding = np.ones(n, bool)
+    failed = np.zeros(n, bool)
+    # expansion: away from start until the decision flips
+    while np.any(expanding):
+        lev = np.where(expanding, start + direction * np.minimum(offset, limit), start)
+        d, r = ask(lev)
+        for i in np.nonzero(expanding)[0]:
+            if d[i]:
+                if np.isnan(hi[i]) or lev[i] < hi[i]:
+                    hi[i], out_hi[i] = lev[i], r[i]
+            else:
+                if np.isnan(lo[i]) or lev[i] > lo[i]:
+                    lo[i], out_lo[i] = lev[i], r[i]
+            if not (np.isnan(lo[i]) or np.isnan(hi[i])):
+                expanding[i] = False
+            elif offset[i] >= limit[i]:
+                expanding[i], failed[i] = False, True
+            else:
+                offset[i] *= 2.0
+    # halving
+    width = hi - lo
+    active = ~failed & (width > res * (1 + 1e-9))
+    while np.any(active):
+        mid = np.where(active, 0.5 * (lo + hi), start)
+        d, r = ask(mid)
+        for i in np.nonzero(active)[0]:
+            if d[i]:
+                hi[i], out_hi[i] = mid[i], r[i]
+            else:
+                lo[i], out_lo[i] = mid[i], r[i]
+        width = hi - lo
+        active = ~failed & (width > res * (1 + 1e-9))
+    bracketed = ~failed
+    level = np.where(bracketed, 0.5 * (lo + hi), np.nan)
+    out = np.where(bracketed, 0.5 * (out_lo + out_hi), np.nan)
+    lo = np.where(bracketed, lo, np.nan)
+    hi = np.where(bracketed, hi, np.nan)
+    return dict(level=level, lo=lo, hi=hi, out_lo=np.where(bracketed, out_lo, np.nan),
+                out_hi=np.where(bracketed, out_hi, np.nan), out=out, out_start=r0,
+                dec_start=d0, bracketed=bracketed, steps=len(history), history=history)
+
+
+def offset_of(trip_out, zero_out):
+    """Offset referred to the slicer input: the CTLE-output difference at the trip point
+    less the CTLE-output difference at zero difference at the pads (volts in, volts out)."""
+    return np.asarray(trip_out, float) - np.asarray(zero_out, float)
+
+
+def worst_abs(values):
+    """(index, value) of the largest absolute value; NaN anywhere is an error."""
+    v = np.asarray(values, float).ravel()
+    if v.size == 0:
+        raise ValueError("worst_abs: no values")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("worst_abs: a value is not finite")
+    i = int(np.argmax(np.abs(v)))
+    return i, float(v[i])
+
+
+def beyond_range(dec_at_plus, dec_at_minus):
+    """Slicers whose untrimmed offset lies beyond the trim's range, from two decisions at
+    zero pad difference: at trim +31 (trip point at its highest) a 1 means the trip point
+    is still below the zero-input output; at trim -31 a 0 means it is still above."""
+    return np.asarray(dec_at_plus, bool) | ~np.asarray(dec_at_minus, bool)
+
+
+# ------------------------------------------------------------------ table
+def write_table(path, rows, meta):
+    """The per-draw table as JSON: {"meta": {...}, "rows": [{TABLE_KEYS...}, ...]}."""
+    out = []
+    for r in rows:
+        missing = [k for k in TABLE_KEYS if k not in r]
+        if missing:
+            raise ValueError(f"write_table: row lacks {missing}")
+        out.append({k: r[k] for k in TABLE_KEYS})
+    Path(path).write_text(json.dumps({"meta": meta, "rows": out}, indent=1) + "\n")
+
+
+def read_table(path):
+    """Read the table back: (meta, rows); a missing file, a missing key, a value of the
+    wrong kind or a non-finite offset raises ValueError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such table")
+    try:
+        doc = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise ValueError(f"{path}: not JSON ({e})") from None
+    if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"] \
+            or not isinstance(doc.get("meta"), dict):
+        raise ValueError(f"{path}: no meta or no rows")
+    rows = []
+    for k, r in enumerate(doc["rows"]):
+        if not isinstance(r, dict) or any(key not in r for key in TABLE_KEYS):
+            raise ValueError(f"{path}: row {k} lacks a key of {TABLE_KEYS}")
+        try:
+            row = dict(draw=int(r["draw"]), slicer=str(r["slicer"]), before_mv=float(r["before_mv"]),
+                       code=int(r["code"]), after_mv=float(r["after_mv"]), flagged=bool(r["flagged"]))
+        except (TypeError, ValueError) as e:
+            raise ValueError(f"{path}: row {k} garbled ({e})") from None
+        if row["slicer"] not in SLICERS or not (math.isfinite(row["before_mv"]) and math.isfinite(row["after_mv"])) \
+                or not -31 <= row["code"] <= 31 or not isinstance(r["flagged"], bool):
+            raise ValueError(f"{path}: row {k} out of range ({r})")
+        rows.append(row)
+    return doc["meta"], rows
+
+
+# ------------------------------------------------------------------ offset_cal harness
+def sign_mag_bits(code):
+    """A trim code -31..+31 as the slicers take it: [t0..t4 magnitude, t5 sign]."""
+    code = int(code)
+    if not -31 <= code <= 31:
+        raise ValueError(f"trim code {code} outside -31..+31")
+    m = abs(code)
+    return [(m >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
+
+
+class Harness:
+    """The Verilator build of benches/tb_offset_cal.sv (ndraw offset_cal instances in
+    lock-step), driven over its stdin/stdout.  Lines it prints:
+        REQ <n> <code draw0 slicer0> ... (4 x ndraw signed codes)
+        DONE <flags of draw 0..> | <codes ...>
+    and after each REQ it reads one line: DEC <4 x ndraw x ndec digits 0/1>."""
+
+    def __init__(self, exe, ndraw, ndec, folder, max_requests=64):
+        self.ndraw, self.ndec, self.max_requests = ndraw, ndec, max_requests
+        self.requests = 0
+        self.log = []
+        self.p = subprocess.Popen([str(exe), f"+ndec={ndec}"], cwd=str(folder), stdin=subprocess.PIPE,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def _line(self):
+        ln = self.p.stdout.readline()
+        if not ln:
+            rc = self.p.wait()
+            tail = "".join(self.log[-8:])
+            raise HarnessError(f"offset_cal harness ended (exit {rc}) without DONE:\n{tail}")
+        self.log.append(ln)
+        return ln.strip()
+
+    def run(self, decide):
+        """decide(codes) -> decisions: codes (ndraw, 4) ints, decisions (ndraw, 4, ndec)
+        of 0/1.  Returns (codes (ndraw, 4), flags (ndraw, 4) bool, requests).  On any
+        failure the harness process is stopped before the error is raised."""
+        try:
+            return self._run(decide)
+        finally:
+            if self.p.poll() is None:
+                self.p.kill()
+            self.p.wait()
+            self.p.stdin.close()
+            self.p.stdout.close()
+
+    def _run(self, decide):
+        n = 4 * self.ndraw
+        while True:
+            ln = self._line()
+            f = ln.split()
+            if not f:
+                continue
+            if f[0] == "REQ":
+                if len(f) != 2 + n:
+                    raise HarnessError(f"garbled request '{ln}'")
+                self.requests += 1
+                if self.requests > self.max_requests:
+                    raise HarnessError(f"more than {self.max_requests} requests")
+                codes = np.array([int(x) for x in f[2:]]).reshape(self.ndraw, 4)
+                dec = np.asarray(decide(codes)).astype(int)
+                if dec.shape != (self.ndraw, 4, self.ndec) or np.any((dec != 0) & (dec != 1)):
+                    raise HarnessError(f"decisions of shape {dec.shape}; {(self.ndraw, 4, self.ndec)} expected")
+                self.p.stdin.write("DEC " + "".join(str(x) for x in dec.ravel()) + "\n")
+                self.p.stdin.flush()
+            elif f[0] == "DONE":
+                if len(f) != 2 + 2 * n or f[1 + n] != "|":
+                    raise HarnessError(f"garbled result '{ln}'")
+                flags = np.array([int(x) for x in f[1:1 + n]]).reshape(self.ndraw, 4).astype(bool)
+                codes = np.array([int(x) for x in f[2 + n:]]).reshape(self.ndraw, 4)
+                rc = self.p.wait()
+                if rc != 0:
+                    raise HarnessError(f"offset_cal harness exit {rc} after DONE")
+                return codes, flags, self.requests
+            elif f[0].startswith("%Error") or f[0].startswith("%Warning") or "ERROR" in f[0]:
+                raise HarnessError(f"offset_cal harness: {ln}")
+
+
+def build_harness(folder, ndraw):
+    """Build benches/tb_offset_cal.sv around rtl/offset_cal.sv with Verilator (as the
+    project's other Verilator builds: --binary, -O2, at most -j 2, never -march=native)
+    into folder/obj_cal; returns the executable.  A failed build raises HarnessError."""
+    root = Path(__file__).resolve().parents[2]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    mdir = folder / "obj_cal"
+    srcs = [root / "rtl" / "offset_cal.sv", root / "benches" / "tb_offset_cal.sv"]
+    for s in srcs:
+        if not s.is_file():
+            raise HarnessError(f"build_harness: {s} is missing")
+    cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "2", "-CFLAGS", "-O2",
+           "--top-module", "tb_offset_cal", f"-GNDRAW={int(ndraw)}", "-o", "tb_offset_cal",
+           "--Mdir", str(mdir)] + [str(s) for s in srcs]
+    try:
+        r = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as e:
+        raise HarnessError(f"build_harness: verilator is not on PATH ({e})") from None
+    (folder / "build_cal.log").write_text(r.stdout + r.stderr)
+    exe = mdir / "tb_offset_cal"
+    if r.returncode != 0 or not exe.is_file():
+        raise HarnessError(f"build_harness: verilator failed (exit {r.returncode}); log in "
+                           f"{folder / 'build_cal.log'}:\n{(r.stderr + r.stdout)[-3000:]}")
+    return exe

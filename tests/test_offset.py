@@ -1,0 +1,198 @@
+"""Known-answer tests of the mismatch bench's measurements (scripts/unmurk/offset.py).
+
+A synthetic slicer behind a synthetic CTLE stands in for the transistors: the CTLE output
+is gain x level + its own offset, the slicer says 1 when that output lies above its trip
+point.  The offset referred to the slicer input is then the trip point less the CTLE's
+zero-input output, known exactly: a factor of 2 (say, the pad level taken for the CTLE
+output) or a swapped sign is far outside the search's resolution.  The worst case is
+checked with unequal values in both orders; the table with a missing, garbled or
+incomplete file; and the real offset_cal (in Verilator, through the bench's harness)
+with planted offsets, whose cancelling codes are known.
+"""
+import json
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import offset as off  # noqa: E402
+from tests.tempdir import TempDirCase  # noqa: E402
+
+GAIN = 0.73          # CTLE output over pad level
+RES = 2e-3           # pad-level resolution of the searches
+
+
+def synthetic(trip_out, ctle_off, gain=GAIN, counter=None):
+    """measure(levels) of slicers with trip points trip_out (CTLE-output V) behind a CTLE of
+    the given gain and output offsets."""
+    trip_out = np.asarray(trip_out, float)
+    ctle_off = np.asarray(ctle_off, float)
+
+    def measure(levels):
+        if counter is not None:
+            counter.append(levels.copy())
+        out = gain * levels + ctle_off
+        return out > trip_out, out
+    return measure
+
+
+class SearchTest(unittest.TestCase):
+    def check(self, trip_out, ctle_off, first_step):
+        n = len(trip_out)
+        r = off.search_trips(synthetic(trip_out, ctle_off), n, 0.0, first_step, 0.5, RES)
+        self.assertTrue(np.all(r["bracketed"]))
+        got = off.offset_of(r["out"], r["out_start"])
+        want = np.asarray(trip_out) - np.asarray(ctle_off)
+        # within half the final bracket in CTLE-output terms
+        np.testing.assert_array_less(np.abs(got - want), GAIN * RES / 2 + 1e-12)
+        # the bracket holds the true pad level of the flip
+        lev = (np.asarray(trip_out) - np.asarray(ctle_off)) / GAIN
+        self.assertTrue(np.all((r["lo"] <= lev) & (lev <= r["hi"])))
+        self.assertTrue(np.all(r["hi"] - r["lo"] <= RES + 1e-15))
+        return r
+
+    def test_known_offsets(self):
+        trip = [0.0125, -0.0307, 0.0012, -0.1100, 0.0800, 0.0]
+        ctle = [0.0030, 0.0030, -0.0042, 0.0100, -0.0200, 0.0015]
+        for first in (0.128, 0.008):
+            r = self.check(trip, ctle, first)
+            # offset +9.5 mV: not a factor of 2 (19 mV, 13 mV at the pads) nor a sign (-9.5)
+            got = off.offset_of(r["out"], r["out_start"])[0]
+            self.assertAlmostEqual(got, 0.0095, delta=0.001)
+
+    def test_zero_output_is_taken_at_zero_level(self):
+        measured = []
+        r = off.search_trips(synthetic([0.02], [0.005], counter=measured), 1, 0.0, 0.128, 0.5, RES)
+        self.assertEqual(measured[0][0], 0.0)
+        self.assertAlmostEqual(r["out_start"][0], 0.005)
+
+    def test_lock_step_count(self):
+        measured = []
+        off.search_trips(synthetic([0.01, -0.02, 0.05], [0, 0, 0], counter=measured), 3, 0.0, 0.128, 0.5, RES)
+        # start, one expansion (all within 128 mV x gain), six halvings of 128 mV to 2 mV
+        self.assertEqual(len(measured), 8)
+
+    def test_unbracketed(self):
+        r = off.search_trips(synthetic([0.5, 0.01], [0.0, 0.0]), 2, 0.0, 0.128, 0.5, RES)
+        self.assertFalse(r["bracketed"][0])
+        self.assertTrue(np.isnan(r["out"][0]))
+        self.assertTrue(r["bracketed"][1])
+
+    def test_bad_measure_shape(self):
+        with self.assertRaises(off.SearchError):
+            off.search_trips(lambda lv: (np.zeros(3, bool), np.zeros(3)), 2, 0.0, 0.1, 0.5, RES)
+        with self.assertRaises(off.SearchError):
+            off.search_trips(lambda lv: (np.zeros(2, bool), np.array([0.0, np.nan])), 2, 0.0, 0.1, 0.5, RES)
+
+    def test_step_limit(self):
+        with self.assertRaises(off.SearchError):
+            off.search_trips(synthetic([0.01], [0.0]), 1, 0.0, 0.128, 0.5, RES, max_steps=4)
+
+
+class WorstTest(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(off.worst_abs([0.003, -0.011, 0.007]), (1, -0.011))
+        self.assertEqual(off.worst_abs([-0.011, 0.003, 0.007]), (0, -0.011))
+        self.assertEqual(off.worst_abs([0.002, 0.009]), (1, 0.009))
+        self.assertEqual(off.worst_abs([0.009, 0.002]), (0, 0.009))
+        self.assertEqual(off.worst_abs([-0.004, 0.005]), (1, 0.005))
+        self.assertEqual(off.worst_abs([0.005, -0.004]), (0, 0.005))
+
+    def test_bad(self):
+        with self.assertRaises(ValueError):
+            off.worst_abs([])
+        with self.assertRaises(ValueError):
+            off.worst_abs([0.001, float("nan")])
+
+
+class RangeAndCodesTest(unittest.TestCase):
+    def test_beyond_range(self):
+        # +31 gave 1: trip still below zero input; -31 gave 0: still above; else reached
+        got = off.beyond_range([True, False, False, True], [True, False, True, False])
+        self.assertEqual(list(got), [True, True, False, True])
+
+    def test_sign_mag(self):
+        self.assertEqual(off.sign_mag_bits(5), [1, 0, 1, 0, 0, 0])
+        self.assertEqual(off.sign_mag_bits(-5), [1, 0, 1, 0, 0, 1])
+        self.assertEqual(off.sign_mag_bits(-31), [1, 1, 1, 1, 1, 1])
+        with self.assertRaises(ValueError):
+            off.sign_mag_bits(32)
+
+    def test_draws(self):
+        a = off.draws(20, 0.010)
+        b = off.draws(20, 0.020)
+        self.assertEqual(a.shape, (20, 24))
+        np.testing.assert_allclose(b, 2 * a)
+        self.assertAlmostEqual(float(np.std(off.draws(400, 0.01))), 0.01, delta=0.0005)
+        row = np.arange(24.0)
+        self.assertEqual(off.slicer_params(row, 2)["dvt_in_p"], 8.0)
+        self.assertEqual(off.slicer_params(row, 3)["dvt_ref_n"], 15.0)
+        self.assertEqual(off.ctle_params(row)["dvt1_a_p"], 16.0)
+        self.assertEqual(off.ctle_params(row)["dvt2_b_n"], 23.0)
+
+
+class TableTest(TempDirCase):
+    ROW = dict(draw=1, slicer="err_a", before_mv=-12.5, code=4, after_mv=0.8, flagged=False)
+
+    def test_round_trip(self):
+        p = self.dir / "t.json"
+        off.write_table(p, [self.ROW], {"corner": "tt"})
+        meta, rows = off.read_table(p)
+        self.assertEqual(meta["corner"], "tt")
+        self.assertEqual(rows, [self.ROW])
+
+    def test_missing_and_garbled(self):
+        with self.assertRaises(ValueError):
+            off.read_table(self.dir / "none.json")
+        p = self.dir / "g.json"
+        p.write_text('{"meta": {}, "rows": [')
+        with self.assertRaises(ValueError):
+            off.read_table(p)
+        bad = dict(self.ROW)
+        del bad["after_mv"]
+        p.write_text(json.dumps({"meta": {}, "rows": [bad]}))
+        with self.assertRaises(ValueError):
+            off.read_table(p)
+        for key, val in (("after_mv", "NaN"), ("code", 40), ("slicer", "data_x"), ("flagged", "no")):
+            bad = dict(self.ROW, **{key: val})
+            p.write_text(json.dumps({"meta": {}, "rows": [bad]}))
+            with self.assertRaises(ValueError, msg=key):
+                off.read_table(p)
+        p.write_text(json.dumps({"meta": {}, "rows": []}))
+        with self.assertRaises(ValueError):
+            off.read_table(p)
+
+
+class OffsetCalHarnessTest(TempDirCase):
+    """The real rtl/offset_cal.sv through the bench's harness, on planted offsets: the trip
+    point moves by +3 mV a code, so the code that cancels an offset o (mV) is near -o / 3;
+    beyond +-31 codes the slicer is flagged."""
+
+    def test_planted(self):
+        exe = off.build_harness(self.dir, 2)
+        planted = np.array([[10.0, -20.0, 50.0, -95.0], [0.5, 33.0, -60.0, 100.0]])
+
+        def decide(codes):
+            trip = planted + 3.0 * codes           # trip point at zero input, mV
+            return (trip < 0)[..., None].astype(int)
+
+        codes, flags, nreq = off.Harness(exe, 2, 1, self.dir).run(decide)
+        self.assertEqual(nreq, 8)
+        want_flags = np.abs(planted / 3.0) > 31
+        np.testing.assert_array_equal(flags, want_flags)
+        ok = ~want_flags
+        self.assertTrue(np.all(np.abs(codes[ok] + planted[ok] / 3.0) <= 1.0))
+        self.assertEqual(codes[0, 3], 31)      # -95 mV: mostly ones even at +31
+        self.assertEqual(codes[1, 3], -31)     # +100 mV: mostly zeros even at -31
+
+    def test_garbled_decisions(self):
+        exe = off.build_harness(self.dir, 1)
+        with self.assertRaises(off.HarnessError):
+            off.Harness(exe, 1, 1, self.dir).run(lambda codes: np.full((1, 4, 2), 1))
+
+
+if __name__ == "__main__":
+    unittest.main()
