@@ -157,7 +157,11 @@ run folder (`scripts/unmurk/training.py`):
    sensitivity and clock-to-q, and the threshold DAC's step (notes: the
    model's block runs). Nothing of it is
    committed; the models stop, naming the file and the key, on a missing or
-   garbled file.
+   garbled file. In one sign-off run the two benches need the same block runs
+   at a corner: the first to ask runs them into a folder of that run keyed by a
+   digest of every input (the corner, the netlists, the decks' scripts), under a
+   lock, and the other takes a copy (`training.block_params`); by hand each
+   bench runs its own.
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
    `ctle_model` (the CTLE output as a sum of each code's pulse response, the
    compression table after it), `slicer_model` (a decision against the trip
@@ -201,6 +205,61 @@ codes and bits to compare eye widths. The first lane's bench rule (the code
 with the largest peak-distortion eye of the combined pulse) is kept only as
 the model bench's cross-check, printed as `crosscheck_rule_*`; the budget bench
 uses it for its own estimate.
+
+## Calibration, mismatch and thresholds in transistors
+
+**The calibration state** (`circuits/cal_sw.sp`). While `offset_cal` runs,
+the logic's `cal` opens a series transmission gate on each side between the
+pads and the CTLE's inputs and ties the two CTLE inputs together and to
+rx_term's common mode through three shunt gates; rx_term keeps the pads
+terminated and the link keeps its data. The calibration point is the CTLE's
+input, so that the offset the trim removes is the whole offset the slicers see
+(both CTLE stages' input pairs and the slicers'). With PRBS7 from the 8 dB
+channel live at the pads (638 / 684 / 586 mVppd at tt / ss / ff), the
+difference left at the slicers' sampling instants is at most 0.0015 / 0.082 /
+0.00005 mV (the hot slow corner's is the off switches' leakage at 105 C);
+in mission the switch moves the CTLE's gain at 6.25 GHz by -0.008 / -0.015 /
+-0.003 dB at the highest code (by hand: `make calpath`, `benches/cal_path.py`
+at each corner, schematic; not in CI, about 3.5 CPU minutes a corner). Its
+off-state load is in every deck that holds the CTLE (the lane, ctle_ac, the
+model's block runs).
+
+**The offset trim** (`circuits/strongarm.sp`). Each of bits 1..4 steers a pair
+of NMOS capacitors of 1, 2, 4, 8 fins from one integrating node to the other,
+so that the two sides' total never changes; bit 0 adds one fin on the chosen
+side. Every code -31..+31 measured (`benches/slicer_char.py --trim-only`, by
+hand, 0.5 mV resolution): no step back at any corner, range +-142.7 / +-121.3 /
++-178.9 mV, largest step 5.76 / 4.87 / 7.62 mV at tt / ss / ff. Twelve attempts
+are recorded (notes: the StrongARM's offset trim); why a ratio trim cannot keep
+its step and range together over the corners is in the same note.
+
+**The thresholds** (`circuits/thr_dac.sp`). Two complementary R-2R ladders
+about the sensed common mode of the slicers' inputs (500 kohm a side from the
+CTLE's outputs), so that the reference common mode follows the signal's and
+stays put as the code changes: the slicer's threshold gain is 1.002..1.005 /
+1.051..1.055 / 0.949..0.969 over codes 8..63 (it moved from 0.85 to 1.73 with a
+fixed reference common mode; notes: the slicer's threshold gain), and the
+monitor's mask is the same number of millivolts at every corner. The bench
+`threshold` (in sign-off) measures every code -63..+63 through each code's own
+slicer and DAC at the CTLE's own output common mode from the same run, with a
+trip-point resolution of 0.9 mV.
+
+**The mismatch bench** (`benches/mismatch.py`, in sign-off): 20 draws (seed
+20261219, the same draws at every corner) of `delvtrand` with sigma vt_sigma
+(10 mV) on the 24 input devices of the four slicers and the two CTLE stages;
+each (draw, slicer) is a copy of the front end (pad source, pad, rx_term,
+cal_sw, bias_gen, the CTLE with its draw's offsets, a thr_dac, clk_buf, the
+strongarm, its deserialiser's input inverters). For each: the offset before
+trim (the CTLE-output difference at which the decision flips, less the
+difference at zero pad input, searched to about 0.75 mV), then 20 copies of the
+real `offset_cal` (Verilator, `benches/tb_offset_cal.sv`) searching in lock-step
+on the transistors' decisions in the calibration state, one transient a step,
+then the offset at the codes it chose. Its cost is about 40-50 CPU minutes a
+corner (notes: the mismatch bench's cost), the largest part of CI. Known bias:
+with noise-free decisions `offset_cal` always picks the upper code of its final
+bracket, so a trimmed offset can be up to one step, not half a step (notes:
+offset_cal with noise-free decisions). Plot: `plots/offset_trim.png`
+(`scripts/plot_offsets.py`).
 
 ## Measurements that the project writes
 

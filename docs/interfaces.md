@@ -22,11 +22,16 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   input-referred trip point is +code x step for `sg` = 0 and -code x step for
   `sg` = 1.
 - `rst_n`: active-low reset of the clock dividers, from the bench.
+- `cal`: the calibration state, from the logic's `cal_o` (1 while `offset_cal`
+  runs): `cal_sw` cuts the pads off the CTLE's inputs and ties those to rx_term's
+  `vcm`, so that the CTLE and all four slicers see zero difference at the mission
+  common mode; 0 in mission.
 
 ## Analog signal path
 - Pads: `pad_p`/`pad_n` are the receiver ends of the channel; the bench
   transmitter is AC-coupled (bench capacitors), so `rx_term` sets the input
-  common mode (`vcm`), chosen to suit the CTLE input pair.
+  common mode (`vcm`), chosen to suit the CTLE input pair. The CTLE's inputs
+  sit behind `cal_sw` (series transmission gates, on in mission).
 - CTLE output `out_p`/`out_n`: common mode 0.45..0.60 V over corners, linear
   for the equalised eye (about 0.3 Vppd); it drives the four slicers' `in_p`,
   `in_n` gates and nothing else.
@@ -41,6 +46,10 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
 - Data slicers take a zero threshold: their `ref_p`, `ref_n` are the outputs of
   a `thr_dac` held at code zero, so that all four slicers see the same
   reference common mode.
+- Each `thr_dac` senses the common mode of the slicers' inputs (`sen_p`,
+  `sen_n` on the CTLE's outputs) and sets its reference common mode from it, so
+  that G stays near 1 at every corner and code and the threshold's step is the
+  DAC's own.
 
 ## Clocks
 - Bench clocks: `ck_i`, `ck_ib`, `ck_q`, `ck_qb` (6.25 GHz quadrature) and the
