@@ -18,7 +18,10 @@
 //   - every count is the one the format states (ctle_h 128 records, in
 //     boost-major order with their own boost and peak-width codes;
 //     ctle_noise_v 128; sl_trim_trip_v 63; sl_thr_trip_v 127; sl_offset_v 4;
-//     ctle_comp_in_v and ctle_comp_out_v of one count M >= 2);
+//     ctle_comp_in_v and ctle_comp_out_v of one count M >= 2; the large-
+//     signal records ctle_s1_* and ctle_s2_*: net 9, ca_f 16, cb_f 16,
+//     gpw_s 8, span_v 4, and four tables of ctle_nl_points values each, an
+//     odd count 5..100001);
 //   - the file ends with `end` and nothing after it;
 //   - ui_s / dt_s is an integer (to 1e-6), 0 < tx_edge_s <= ui_s, the
 //     channels' delays are >= 0 and so is each channel's delay plus the
@@ -26,7 +29,10 @@
 //     input's own bulk delay where a band-limited response rings ahead of its
 //     peak), the table that is interpolated (ctle_comp_in_v) rises
 //     strictly and its outputs (ctle_comp_out_v) do not fall, the noise,
-//     sensitivity, clock-to-q and jitter are >= 0.
+//     sensitivity, clock-to-q and jitter are >= 0; in the large-signal
+//     records the loads and spans are > 0 and every other value >= 0, each
+//     table is 0 at its middle point (input 0), the pairs' tables (fa, fb)
+//     do not fall and the degenerations' (ga, gb) rise strictly.
 // Not checked: the physical sense of the values (a channel's loss, the trim
 // table's steps); the models use them as they are.
 `default_nettype none
@@ -57,6 +63,15 @@ package model_params;
   int    comp_n;            // M, points of the compression table
   real   comp_in_v[];       // linear output the DC gain predicts, V (rising)
   real   comp_out_v[];      // measured output, V (not falling)
+  // the CTLE's large signal, two stages (s = 0: pads -> mid, 1: mid -> output)
+  localparam int NL_NET = 9;   // rla rlb cc co cb cpa cpb gxa gxb (ohm, F, S)
+  int    nl_points;         // points of every large-signal table (odd)
+  real   nl_net[2 * NL_NET];    // stage s's network at s * NL_NET + i
+  real   nl_ca[2 * 16];     // pair A's switched capacitance at boost b: s * 16 + b, F
+  real   nl_cb[2 * 16];     // pair B's, F
+  real   nl_gpw[2 * 8];     // pair B's added conductance at peak width pw: s * 8 + pw, S
+  real   nl_span[2 * 4];    // half-span of table t (fa ga fb gb) of stage s: s * 4 + t, V
+  real   nl_tab[];          // table t of stage s at (s * 4 + t) * nl_points + i, A
   real   ctle_noise_v[N_CODES];   // rms output noise of each code, V
   real   sl_trim_trip_v[N_TRIM];  // trip point at trim -31..+31, V
   real   sl_thr_trip_v[N_THR];    // trip point at threshold -63..+63, V
@@ -152,6 +167,18 @@ package model_params;
     if (!ok) fail(msg);
   endfunction
 
+  // A record of n values (its count must be n) into vals_[0 .. n - 1].
+  real   vals_[];
+  function automatic void read_vals(string key, int n);
+    expect_key(key);
+    void'(expect_count(n));
+    vals_ = new[n];
+    for (int i = 0; i < n; i++) begin
+      ctx_ = $sformatf(" (value %0d of the %0d stated)", i + 1, n);
+      vals_[i] = next_real();
+    end
+  endfunction
+
   // Read the whole file; any error is fatal (see the header).
   function automatic void load(string file);
     int n;
@@ -243,6 +270,46 @@ package model_params;
       need(comp_out_v[i] >= comp_out_v[i - 1],
            $sformatf("falls at point %0d (%g after %g): a compression does not fold",
                      i, comp_out_v[i], comp_out_v[i - 1]));
+
+    expect_key("ctle_nl_points");
+    begin
+      longint m = next_int();
+      need(m >= 5 && m <= 100001 && m % 2 == 1, $sformatf("%0d points: an odd number 5..100001", m));
+      nl_points = int'(m);
+    end
+    nl_tab = new[8 * nl_points];
+    for (int st = 0; st < 2; st++) begin
+      string pre = $sformatf("ctle_s%0d_", st + 1);
+      string tn[4] = '{"fa_a", "ga_a", "fb_a", "gb_a"};
+      read_vals({pre, "net"}, NL_NET);
+      for (int i = 0; i < NL_NET; i++) nl_net[st * NL_NET + i] = vals_[i];
+      need(nl_net[st * NL_NET] > 0.0 && nl_net[st * NL_NET + 1] > 0.0, "the loads (first two values) must be > 0");
+      for (int i = 2; i < NL_NET; i++)
+        need(nl_net[st * NL_NET + i] >= 0.0, $sformatf("value %0d is negative", i + 1));
+      read_vals({pre, "ca_f"}, 16);
+      for (int i = 0; i < 16; i++) nl_ca[st * 16 + i] = vals_[i];
+      for (int i = 0; i < 16; i++) need(nl_ca[st * 16 + i] >= 0.0, $sformatf("value %0d is negative", i + 1));
+      read_vals({pre, "cb_f"}, 16);
+      for (int i = 0; i < 16; i++) nl_cb[st * 16 + i] = vals_[i];
+      for (int i = 0; i < 16; i++) need(nl_cb[st * 16 + i] >= 0.0, $sformatf("value %0d is negative", i + 1));
+      read_vals({pre, "gpw_s"}, 8);
+      for (int i = 0; i < 8; i++) nl_gpw[st * 8 + i] = vals_[i];
+      for (int i = 0; i < 8; i++) need(nl_gpw[st * 8 + i] >= 0.0, $sformatf("value %0d is negative", i + 1));
+      read_vals({pre, "span_v"}, 4);
+      for (int i = 0; i < 4; i++) nl_span[st * 4 + i] = vals_[i];
+      for (int i = 0; i < 4; i++) need(nl_span[st * 4 + i] > 0.0, $sformatf("value %0d must be > 0", i + 1));
+      for (int t = 0; t < 4; t++) begin
+        int base = (st * 4 + t) * nl_points;
+        read_vals({pre, tn[t]}, nl_points);
+        for (int i = 0; i < nl_points; i++) nl_tab[base + i] = vals_[i];
+        need(nl_tab[base + nl_points / 2] == 0.0, "the middle value (input 0) must be 0");
+        for (int i = 1; i < nl_points; i++)
+          if (t % 2 == 0) need(nl_tab[base + i] >= nl_tab[base + i - 1],
+                               $sformatf("falls at point %0d: a pair's current does not fall", i));
+          else need(nl_tab[base + i] > nl_tab[base + i - 1],
+                    $sformatf("does not rise at point %0d: a degeneration's current rises", i));
+      end
+    end
 
     expect_key("ctle_noise_v");
     void'(expect_count(N_CODES));

@@ -167,6 +167,37 @@ class NoiseAndCompression(TempDirCase):
         np.savetxt(dc, np.column_stack([vsd, vsd, 0.7 * vsd]))
         with self.assertRaises(SpiceError):
             ctle.read_dc_transfer(dc, 121)                     # a column lost
+        # the stages' sweep: the sweep, then vin vsa vsb vob vout of stage 1, then of stage 2
+        st = self.dir / "dc_stages.txt"
+        cols = [vsd] + [k * vsd for k in (1.0, 0.3, 0.2, -0.5, 0.8)] + [k * vsd for k in (2.0, 0.6, 0.4, -1.0, 0.9)]
+        np.savetxt(st, np.column_stack(cols))
+        got = ctle.read_dc_stages(st, 121)
+        self.assertAlmostEqual(got[1]["vob"][-1], -0.3)
+        self.assertAlmostEqual(got[2]["vin"][0], -1.2)
+        self.assertAlmostEqual(got[2]["vout"][-1], 0.54)
+        np.savetxt(st, np.column_stack(cols[:-1]))
+        for n, path in ((121, st), (101, st), (121, self.dir / "none.txt")):
+            with self.assertRaises(SpiceError):
+                ctle.read_dc_stages(path, n)                   # a column lost, short, missing
+        np.savetxt(st, np.column_stack(cols))
+        st.write_text(st.read_text().replace("e-01", "e-0x", 1))
+        with self.assertRaises(SpiceError):
+            ctle.read_dc_stages(st, 121)                       # garbled
+
+    def test_decks_of_the_large_signal_runs(self):
+        d = ctle.deck_text([(0, 0)], cells="* cells\n", dc=(0.5, 0.6, 0.01), stage_cm=0.47)
+        self.assertIn("Xst s2in_p s2in_n s2out_p s2out_n", d)
+        self.assertIn("Vs2cm s2cm 0 dc 0.47", d)
+        self.assertIn("wrdata dc_stages.txt", d)
+        self.assertIn("let s1_vsa = v(xctle.x1.sa_p)-v(xctle.x1.sa_n)", d)
+        self.assertIn("let s2_vob = v(xst.ob_p)-v(xst.ob_n)", d)
+        self.assertEqual(d.count("strongarm"), 8)              # both outputs loaded by four slicers
+        self.assertNotIn("Xst", ctle.deck_text([(0, 0)], cells="* cells\n", dc=(0.5, 0.6, 0.01)))
+        with self.assertRaises(SpiceError):
+            ctle.deck_text([(0, 0)], cells="* cells\n", stage_cm=0.47)     # needs the dc deck
+        a = ctle.deck_text([(3, 1), (9, 0)], cells="* cells\n", mid=True)
+        self.assertIn("wrdata mid_1.txt hmr hmi", a)
+        self.assertNotIn("mid_0", ctle.deck_text([(3, 1)], cells="* cells\n"))
 
     def test_peak_of_a_curve(self):
         f = np.logspace(6, np.log10(40e9), 185)
@@ -484,6 +515,42 @@ class FewerCodes(unittest.TestCase):
             mp.predict_trims({7: 21e-3, 8: 24e-3})                      # not up to 31
 
 
+def synthetic_stage_sweeps(rscale=1.0, n=121):
+    """Two stages' DC sweeps with known tables: pair A's current 60 uA tanh(e / 0.1 V), its
+    degeneration 2.5 kohm; pair B's 90 uA tanh(e / 0.08 V), 1.6 kohm.  Solved for e at each
+    input, they give the sweep's columns as ctle.dc_stages does (vout = 2 RLA iA, vob = 2 RLB iB)."""
+    vin = np.linspace(-0.6, 0.6, n)
+    out = {}
+    for s in (1, 2):
+        cols = {"vin": vin}
+        for pair, (imax, ve, rs) in (("a", (60e-6, 0.1, 2.5e3)), ("b", (90e-6, 0.08, 1.6e3))):
+            lo, hi = np.full(n, -1.0), np.full(n, 1.0)       # bisection on vs: imax tanh((vin - vs)/ve) = vs/rs
+            for _ in range(80):
+                v = 0.5 * (lo + hi)
+                r = v / rs - imax * np.tanh((vin - v) / ve)
+                lo, hi = np.where(r > 0, lo, v), np.where(r > 0, v, hi)
+            vs = 0.5 * (lo + hi)
+            cols[f"vs{pair}"] = vs
+            i = vs / rs
+            if pair == "a":
+                cols["vout"] = 2 * mp.CTLE_RLA_OHM * rscale * i
+            else:
+                cols["vob"] = 2 * mp.CTLE_RLB_OHM * rscale * i
+        out[s] = cols
+    return out, rscale
+
+
+def large_signal(sweeps, rscale):
+    """The large-signal records of two stages from synthetic sweeps and a plain network."""
+    stages = []
+    for s in (1, 2):
+        spans, tabs = mp.nl_stage_tables(sweeps[s], rscale)
+        ca, cb = mp.nl_caps(rscale, 1.0)
+        stages.append(dict(net=np.array([1780.0, 850.0, 100e-15, 2e-15, 3e-15, 1e-15, 1e-15, 5e-6, 5e-6]),
+                           ca=ca, cb=cb, gpw=np.linspace(0, 3e-3, 8), spans=spans, tabs=tabs))
+    return mp.nl_records(stages)
+
+
 def valid_params():
     p = {"unmurk_model_params": 1, "provenance": "tests/test_modelparams.py:synthetic",
          "ui_s": 80e-12, "dt_s": 2.5e-12, "tx_swing_v": 1.6, "tx_edge_s": 25e-12}
@@ -496,6 +563,7 @@ def valid_params():
     x = np.linspace(-0.4, 0.4, 9)
     p["ctle_comp_in_v"] = x
     p["ctle_comp_out_v"] = 0.2 * np.tanh(x / 0.2)
+    p.update(large_signal(*synthetic_stage_sweeps()))
     p["ctle_noise_v"] = np.full(128, 3e-3)
     p["sl_trim_trip_v"] = (np.arange(63) - 31) * 3.2e-3
     p["sl_thr_trip_v"] = (np.arange(127) - 63) * 2.2e-3
@@ -507,6 +575,94 @@ def valid_params():
     p["noise_seed"] = 1
     p["end"] = None
     return p
+
+
+class LargeSignal(TempDirCase):
+    def test_tables_from_a_known_sweep(self):
+        sw, rs = synthetic_stage_sweeps()
+        spans, tabs = mp.nl_stage_tables(sw[1], rs, points=121)
+        fa, ga, fb, gb = tabs
+        xa = np.linspace(-spans[0], spans[0], 121)
+        self.assertTrue(np.allclose(fa, 60e-6 * np.tanh(xa / 0.1), atol=0.2e-6))
+        xg = np.linspace(-spans[1], spans[1], 121)
+        self.assertTrue(np.allclose(ga, xg / 2.5e3, atol=1e-9))
+        xb = np.linspace(-spans[2], spans[2], 121)
+        self.assertTrue(np.allclose(fb, 90e-6 * np.tanh(xb / 0.08), atol=0.3e-6))
+        self.assertEqual(fa[60], 0.0)
+        # the small-signal slopes: gm 0.6 mS (A), 1.125 mS (B), degeneration 0.4 mS (A)
+        self.assertAlmostEqual(mp._slope0(spans[0], fa), 0.6e-3, delta=0.01e-3)
+        self.assertAlmostEqual(mp._slope0(spans[2], fb), 1.125e-3, delta=0.02e-3)
+        self.assertAlmostEqual(mp._slope0(spans[1], ga), 0.4e-3, delta=1e-9)
+        bad = dict(sw[1])
+        bad["vsa"] = bad["vsa"][::-1].copy()                    # the input no longer rises
+        with self.assertRaises(mp.ParamsError):
+            mp.nl_stage_tables(bad, rs)
+        with self.assertRaises(mp.ParamsError):
+            mp.nl_stage_tables(sw[1], rs, points=120)          # even
+
+    def test_stage_gain_known_answer(self):
+        # no capacitance: a stage's gain is 2 RLA gm gs / (gm + gs) at every frequency
+        st = large_signal(*synthetic_stage_sweeps())
+        stg = mp.nl_stages_of(st)[0]
+        stg["net"] = np.array([1780.0, 850.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+        stg["ca"], stg["cb"] = np.zeros(16), np.zeros(16)
+        gm, gs = mp._slope0(stg["spans"][0], stg["tabs"][0]), mp._slope0(stg["spans"][1], stg["tabs"][1])
+        h = mp.nl_stage_h(np.array([1e6, 1e9, 1e10]), stg, 9, 0)
+        self.assertTrue(np.allclose(h, 2 * 1780.0 * gm * gs / (gm + gs), rtol=1e-12))
+        # and the time-domain twin gives the same gain on a small step, and its static
+        # transfer at a large one
+        x = np.full(50, 1e-4)
+        y = mp.nl_run(x, 2.5e-12, [stg, stg], 9, 0)
+        self.assertAlmostEqual(y[-1] / 1e-4, abs(h[0]) ** 2, delta=1e-6)
+        big = np.full(20, 0.5)
+        yb = mp.nl_run(big, 2.5e-12, [stg], 9, 0)
+        self.assertAlmostEqual(yb[-1], float(mp.nl_static(0.5, stg)[0]), delta=1e-9)
+        self.assertLess(yb[-1], 0.5 * 2 * 1780.0 * gm * gs / (gm + gs))      # it compresses
+
+    def test_small_signal_twin_equals_the_linear_step(self):
+        st = mp.nl_stages_of(large_signal(*synthetic_stage_sweeps()))
+        rng = np.random.default_rng(3)
+        x = 1e-5 * np.repeat(rng.choice([-1.0, 1.0], 40), 32)
+        lin = mp.nl_run(x, 2.5e-12, st, 12, 3, linear=True)
+        nl = mp.nl_run(x, 2.5e-12, st, 12, 3)
+        self.assertLess(np.max(np.abs(nl - lin)), 1e-4 * np.max(np.abs(lin)))
+        nl_big = mp.nl_run(1e4 * x, 2.5e-12, st, 12, 3)
+        self.assertGreater(np.max(np.abs(nl_big - 1e4 * lin)), 0.05 * np.max(np.abs(1e4 * lin)))
+
+    def test_network_fit_recovers_its_values(self):
+        sw, rs = synthetic_stage_sweeps()
+        spans, tabs = mp.nl_stage_tables(sw[1], rs)
+        ca, cb = mp.nl_caps(rs, 1.0)
+        true = dict(net=np.array([1780.0, 850.0, 100e-15, 2e-15, 6e-15, 1.5e-15, 3e-15, 8e-6, 20e-6]),
+                    ca=ca, cb=cb, gpw=np.array([0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5]) * 1e-3, spans=spans, tabs=tabs)
+        f = np.logspace(6, np.log10(40e9), 185)
+        gains = {(b, pw): mp.nl_stage_h(f, true, b, pw) for b in range(16) for pw in (0, 2, 7)}
+        got, err = mp.nl_fit_stage(f, gains, spans, tabs, rs, 1.0)
+        self.assertLess(err["pw0"], 1e-3)
+        self.assertTrue(np.allclose(got["net"][3:7], true["net"][3:7], rtol=1e-3, atol=1e-18))
+        self.assertAlmostEqual(got["gpw"][7], 3.5e-3, delta=1e-6)
+        self.assertAlmostEqual(got["gpw"][2], 1e-3, delta=1e-6)
+
+    def test_records_round_trip_and_garbled_refused(self):
+        path = mp.write_file(self.dir / "model_params.txt", valid_params())
+        back = mp.read_file(path)
+        st = mp.nl_stages_of(back)
+        self.assertEqual(back["ctle_nl_points"], mp.NL_POINTS)
+        self.assertTrue(np.allclose(st[1]["gpw"], np.linspace(0, 3e-3, 8)))
+        for key, bad in (("ctle_s1_fa_a", lambda a: np.r_[a[:-1], a[-2] - 1e-6]),     # falls
+                         ("ctle_s2_ga_a", lambda a: np.where(np.arange(a.size) == a.size // 2, 1e-9, a)),
+                         ("ctle_s2_net", lambda a: np.r_[0.0, a[1:]]),               # no load
+                         ("ctle_s1_span_v", lambda a: -a),
+                         ("ctle_s1_gb_a", lambda a: a[:-1]),                          # count
+                         ("ctle_s2_cb_f", lambda a: np.r_[a[:3], np.nan, a[4:]])):
+            p = valid_params()
+            p[key] = bad(np.asarray(p[key], float))
+            with self.assertRaises(mp.ParamsError, msg=key):
+                mp.write_file(self.dir / "bad.txt", p)
+        text = path.read_text()
+        path.write_text(text.replace("ctle_s1_net 9", "ctle_s1_net 8"))
+        with self.assertRaises(mp.ParamsError):
+            mp.read_file(path)
 
 
 class Writer(TempDirCase):

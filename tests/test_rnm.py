@@ -4,8 +4,9 @@ The model is built once, in a temporary folder (about 15 s).  Parameter sets
 are in tests/cases/ (written by scripts/unmurk/caseparams.py --model).
 
 Known answers:
-- The ideal set: one channel tap 0.5, one CTLE tap 1.0 at every code, an
-  identity compression, no noise.  The transmitter's +-0.8 V open circuit
+- The ideal set: one channel tap 0.5, one CTLE tap 1.0 at every code, linear
+  large-signal tables (with capacitors, so the stepping runs: its large-
+  signal error must cancel to rounding, the model being its taps), no noise.  The transmitter's +-0.8 V open circuit
   gives +-0.4 V at the CTLE output with the 25 ps linear edges, so at a mask
   m the eye is 1 - (25 / 80) x m / 0.4 UI wide: 0.98047 UI at 25 mV and
   0.84375 UI at 200 mV (a swing off by 2 gives 0.96094 / 0.6875 or
@@ -23,9 +24,17 @@ Known answers:
   number of even bits that differ from their neighbours.
 - Calibration: +12 mV planted on data_o (3 mV trim steps) is found with trim
   -4 on data_o and about 0 on the others.
+- The large signal: with static clipping stages (params_clip) the output is
+  the ideal waveform clipped at +-0.3 V at every code (a table twice off or a
+  stage skipped gives 0.15 or 0.4 V); with tanh tables and capacitors
+  (params_nl) the output less the ideal waveform is the large-signal error
+  that modelparams.nl_run computes from the same pad voltage, at three codes
+  (a boost or peak-width code decoded wrongly, a stage order swapped or a
+  step of delay all show).
 - A missing file and files with one fault each (nan, abc, a count short by one,
-  two keys swapped, no end) stop the model with a non-zero exit and a message
-  naming the file and the key.
+  two keys swapped, no end, a large-signal record short by one, a table not
+  0 at its middle) stop the model with a non-zero exit and a message naming
+  the file and the key.
 """
 import sys, pathlib; sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'scripts'))  # noqa: E401,E702
 
@@ -36,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from unmurk import rnm
+from unmurk import modelparams, rnm
 from unmurk.bits import prbs7
 from unmurk.eye import eye_scan, find_t0
 from tests.tempdir import TempDirCase
@@ -96,6 +105,33 @@ class KnownEye(TempDirCase):
         t, y, b, tfb, cur = r[(4, 2)]
         allbits = prbs7(int(round(t[-1] / UI)) + 4)
         np.testing.assert_allclose(y, ideal_wave(allbits, t), atol=2e-6)
+
+
+class LargeSignal(TempDirCase):
+    def test_clipping_stages(self):
+        r = rnm.sweep(EXE, CASES / "params_clip.txt", 8, self.dir, bits=64)
+        for code in ((0, 0), (9, 0), (15, 7)):
+            t, y, b, tfb, cur = r[code]
+            allbits = prbs7(int(round(t[-1] / UI)) + 4)
+            np.testing.assert_allclose(y, np.clip(ideal_wave(allbits, t), -0.3, 0.3), atol=2e-6)
+            self.assertAlmostEqual(float(np.max(y)), 0.3, places=6)
+
+    def test_dynamic_error_is_the_python_twins(self):
+        p = modelparams.read_file(CASES / "params_nl.txt")
+        st = modelparams.nl_stages_of(p)
+        r = rnm.sweep(EXE, CASES / "params_nl.txt", 16, self.dir, bits=48)
+        sizes = []
+        for code in ((0, 0), (9, 3), (15, 7)):
+            t, y, b, tfb, cur = r[code]
+            allbits = prbs7(int(round(t[-1] / UI)) + 4)
+            n = int(round(t[-1] / DT)) + 1
+            pad = ideal_wave(allbits, DT * np.arange(n))
+            err = modelparams.nl_run(pad, DT, st, *code) - modelparams.nl_run(pad, DT, st, *code, linear=True)
+            k = np.round(t / DT).astype(int)
+            got = y - ideal_wave(allbits, t)
+            np.testing.assert_allclose(got, err[k], atol=2e-6, err_msg=f"code {code}")
+            sizes.append(float(np.max(np.abs(got))))
+        self.assertGreater(min(sizes), 0.005)                 # the error is there to be checked
 
 
 class Cursor(TempDirCase):
@@ -279,7 +315,8 @@ class BadParams(TempDirCase):
     def test_each_fault_stops_the_model(self):
         cases = {"params_bad_nan": "tx_swing_v", "params_bad_abc": "ch12_taps",
                  "params_bad_count": "ctle_noise_v", "params_bad_order": "ui_s",
-                 "params_bad_noend": "end"}
+                 "params_bad_noend": "end", "params_bad_nlcount": "ctle_s1_net",
+                 "params_bad_nlmid": "ctle_s2_fb_a"}
         for name, key in cases.items():
             path = (CASES / f"{name}.txt").resolve()
             r = self.run_exe(path)

@@ -52,7 +52,13 @@ The model's own test sets (`model_test_sets()`):
 - Broken copies of params_ideal, each with one fault that the model's reader
   must refuse: params_bad_nan (tx_swing_v nan), params_bad_abc (a channel tap
   `abc`), params_bad_count (ctle_noise_v with 127 values), params_bad_order
-  (dt_s before ui_s), params_bad_noend (no `end`).
+  (dt_s before ui_s), params_bad_noend (no `end`), params_bad_nlcount
+  (ctle_s1_net with 8 values), params_bad_nlmid (ctle_s2_fb_a not 0 at its
+  middle point).
+- params_clip / params_nl: the ideal set with the large-signal records of
+  nl_records("clip") (the output is the ideal waveform clipped at +-0.3 V)
+  or nl_records("tanh") (a dynamic large-signal error); every other set has
+  nl_records("linear"), whose large-signal error is zero.
 
 Run as a script, it writes the sets into a folder:
     python3 scripts/unmurk/caseparams.py tests/cases          (the logic bench's)
@@ -74,6 +80,8 @@ GENERATOR = "scripts/unmurk/caseparams.py"
 KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_edge_s",
         "ch8_delay_s", "ch8_taps", "ch12_delay_s", "ch12_taps", "ch16_delay_s", "ch16_taps",
         "ctle_delay_s", "ctle_taps", "ctle_h", "ctle_comp_in_v", "ctle_comp_out_v",
+        "ctle_nl_points"] + [f"ctle_s{s}_{k}" for s in (1, 2) for k in (
+            "net", "ca_f", "cb_f", "gpw_s", "span_v", "fa_a", "ga_a", "fb_a", "gb_a")] + [
         "ctle_noise_v", "sl_trim_trip_v", "sl_thr_trip_v", "sl_sens_v", "sl_clk_q_s",
         "thr_step_v", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
 
@@ -164,6 +172,7 @@ def synthetic(dt=10e-12, ui=80e-12, ch_taps=64, ctle_taps=16, losses=(8.0, 12.0,
     xin = np.linspace(-comp_span, comp_span, comp_points)
     p["ctle_comp_in_v"] = xin
     p["ctle_comp_out_v"] = vsat * np.tanh(xin / vsat)
+    p.update(nl_records("linear"))
     p["ctle_noise_v"] = np.array([noise_v + noise_per_boost_v * b for b in range(16) for _ in range(8)])
     i = np.arange(63) - 31
     p["sl_trim_trip_v"] = i * trim_step + trim_bow * (i / 31.0) ** 2
@@ -175,7 +184,67 @@ def synthetic(dt=10e-12, ui=80e-12, ch_taps=64, ctle_taps=16, losses=(8.0, 12.0,
     p["clk_rj_s"] = rj
     p["noise_seed"] = int(seed)
     p["end"] = None
+    return {k: p[k] for k in KEYS}
+
+
+def nl_records(kind="linear", points=81):
+    """The CTLE's large-signal records (ctle_nl_points, ctle_s1_*, ctle_s2_*) of a test set.
+
+    kind "linear": every table a straight line over +-10 V (pair currents
+    1 mS x e, pair A's degeneration 1 mS, pair B's 2 mS), with capacitances
+    and loads of the circuit's order, so that the stepping runs but its
+    large-signal error is zero: the model is its taps alone.
+    kind "clip": no capacitance anywhere (a static stage), loads 1 kohm, pair
+    B off (its current table 0), pair A's current 1 mS x e clipped at
+    +-0.15 mA (a table point: 81 points over +-0.4 V), its degeneration
+    1 mS: a stage passes x for |x| <= 0.3 V and
+    gives +-0.3 V beyond, so with the ideal taps the output is the ideal
+    waveform clipped at +-0.3 V.
+    kind "tanh": the linear kind's network with loads of 600 and 300 ohm,
+    pair A's current 0.1 mA tanh(e / 0.1 V) and pair B's 0.3 mA
+    tanh(e / 0.12 V): a dynamic large-signal error that grows with the boost
+    (the model's own tests compare it with modelparams.nl_run).
+    """
+    span = 10.0 if kind == "linear" else 0.4     # the linear tables are never left
+    x = np.linspace(-span, span, points)
+
+    def lin(g):
+        return g * x
+    if kind == "clip":
+        net = [1000.0, 1000.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+        tabs = [np.clip(1e-3 * x, -0.15e-3, 0.15e-3), lin(1e-3), np.zeros(points), lin(1e-3)]
+        ca, cb, gpw = np.zeros(16), np.zeros(16), np.zeros(8)
+    else:
+        net = [1780.0, 850.0, 100e-15, 3e-15, 4e-15, 2e-15, 2e-15, 5e-6, 5e-6]
+        if kind == "tanh":
+            net[:2] = [600.0, 300.0]
+        ca = np.array([4e-15 * b for b in range(16)])
+        cb = np.array([3.5e-15 * b for b in range(16)])
+        gpw = np.array([0.5e-3 * pw for pw in range(8)])
+        if kind == "tanh":
+            tabs = [0.1e-3 * np.tanh(x / 0.1), lin(0.36e-3), 0.3e-3 * np.tanh(x / 0.12), lin(0.55e-3)]
+        elif kind == "linear":
+            tabs = [lin(1e-3), lin(1e-3), lin(1e-3), lin(2e-3)]
+        else:
+            raise ValueError(f"nl_records: kind {kind!r}")
+    for t in tabs:
+        t[points // 2] = 0.0
+    p = {"ctle_nl_points": points}
+    for s in (1, 2):
+        p[f"ctle_s{s}_net"] = np.array(net)
+        p[f"ctle_s{s}_ca_f"] = ca
+        p[f"ctle_s{s}_cb_f"] = cb
+        p[f"ctle_s{s}_gpw_s"] = gpw
+        p[f"ctle_s{s}_span_v"] = np.full(4, span)
+        for k, t in zip(("fa_a", "ga_a", "fb_a", "gb_a"), tabs):
+            p[f"ctle_s{s}_{k}"] = t
     return p
+
+
+def _with_nl(p, kind="linear"):
+    """p in the format's key order with the large-signal records of nl_records(kind)."""
+    nl = nl_records(kind)
+    return {k: (nl[k] if k in nl else p[k]) for k in KEYS}
 
 
 def _num(x):
@@ -211,7 +280,7 @@ def write(path, p, short_tables=True):
             out.append(f"ctle_h {len(v)}")
             for b, pw, g in v:
                 out.append(f"{b} {pw} " + " ".join(fmt(x) for x in g))
-        elif k in ("ctle_taps", "noise_seed"):
+        elif k in ("ctle_taps", "ctle_nl_points", "noise_seed"):
             out.append(f"{k} {int(v)}")
         elif np.ndim(v) == 0:
             out.append(f"{k} {_num(v)}")
@@ -238,10 +307,11 @@ def logic_sets():
 
 
 def ideal(dt=2.5e-12, ui=80e-12, delays_taps=(0, 0, 0), bulk=(0.0, 0.0, 0.0), noise_v=0.0,
-          rj=0.0, provenance=None):
+          rj=0.0, provenance=None, nl="linear"):
     """The ideal set (see the module notes): channel c is a pure delay of delays_taps[c] taps
     of gain 0.5 behind a bulk delay bulk[c]; the CTLE one tap 1.0 at every code; noise_v
-    rms at every code and jitter rj rms (0 by default)."""
+    rms at every code and jitter rj rms (0 by default); the large-signal records of
+    nl_records(nl)."""
     p = synthetic(dt=dt, ui=ui, ch_taps=256, provenance=provenance or f"{GENERATOR}:ideal", rj=rj,
                   offsets=(0.0, 0.0, 0.0, 0.0), noise_v=noise_v, noise_per_boost_v=0.0,
                   trim_bow=0.0, seed=1)
@@ -255,7 +325,7 @@ def ideal(dt=2.5e-12, ui=80e-12, delays_taps=(0, 0, 0), bulk=(0.0, 0.0, 0.0), no
     p["ctle_h"] = [(b, pw, np.array([1.0])) for b in range(16) for pw in range(8)]
     p["ctle_comp_in_v"] = np.array([-1.0, 1.0])
     p["ctle_comp_out_v"] = np.array([-1.0, 1.0])
-    return p
+    return _with_nl(p, nl)
 
 
 def _broken(text):
@@ -281,6 +351,11 @@ def _broken(text):
         out[ia[0]], out[ib[0]] = out[ib[0]], out[ia[0]]
         return "\n".join(out) + "\n"
 
+    def mid_nonzero(ln):
+        w = ln.split()
+        i = 2 + int(w[1]) // 2                             # the middle value
+        return " ".join(w[:i] + ["1e-6"] + w[i + 1:])
+
     def drop_one(ln):
         w = ln.split()
         return " ".join([w[0], w[1]] + w[2:-1])           # count kept, one value fewer
@@ -293,6 +368,8 @@ def _broken(text):
         "params_bad_count": edit("ctle_noise_v", drop_one),
         "params_bad_order": swap("ui_s", "dt_s"),
         "params_bad_noend": "\n".join(lines[:-1]) + "\n",
+        "params_bad_nlcount": edit("ctle_s1_net", drop_one),
+        "params_bad_nlmid": edit("ctle_s2_fb_a", mid_nonzero),
     }
 
 
@@ -312,6 +389,8 @@ def model_test_sets():
                                         provenance=f"{GENERATOR}:offset")),
         "params_noise": text(ideal(noise_v=0.2, provenance=f"{GENERATOR}:noise")),
         "params_jitter": text(ideal(rj=10e-12, provenance=f"{GENERATOR}:jitter")),
+        "params_clip": text(ideal(nl="clip", provenance=f"{GENERATOR}:clip")),
+        "params_nl": text(ideal(nl="tanh", provenance=f"{GENERATOR}:nl")),
     }
     sets.update(_broken(sets["params_ideal"]))
     return sets

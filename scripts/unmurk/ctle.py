@@ -12,6 +12,10 @@ code asked for, the deck alters the code sources and runs an ac sweep from
 1 MHz to 10 GHz (or the f_stop asked for); the gain is the differential output over the differential
 pad voltage (the CTLE's own gain, rx_term's divide by two is not in it).
 
+With mid, the sweep also writes the gain from the pads to the node between
+the two stages.  dc_stages() runs the deck's DC-coupled variant once: the
+CTLE's DC transfer, and every stage's own tables (see deck_text's stage_cm).
+
 sweep() returns the deck's operating point (common modes, supply currents)
 and, for each code, the frequency points, the complex gain and the gain in dB
 at DC (1 MHz), 3 GHz and 6.25 GHz.  The known-answer tests of the curve
@@ -43,7 +47,7 @@ def _bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
+def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, mid=False, stage_cm=None):
     """The ac deck over `codes`, a list of (boost, peak_width) pairs; `cells` is the
     leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST).
 
@@ -58,7 +62,19 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
     halves, so the pads see about vsd), each behind its 50 ohm, so that the
     pads keep the common mode that rx_term gives them when pad_cm is that
     common mode; the first code then runs `dc vsd -v_max v_max v_step` and
-    writes dc_transfer.txt (see dc_transfer)."""
+    writes dc_transfer.txt (see dc_transfer).
+
+    mid: the ac sweep also writes mid_<k>.txt, the gain from the pads to the
+    first stage's output (the node between the two stages, xctle.mid).
+
+    stage_cm (with dc only): the deck also holds a second, stand-alone
+    ctle_stage at the code, its inputs from a balanced source about stage_cm
+    (the second stage's input common mode in the CTLE, from its operating
+    point), src2 = stage_cm +- vsd / 2 behind 50 ohm a side (gates: the
+    stage's input sees vsd), its outputs loaded by four more slicers as the
+    lane loads the CTLE; the sweep writes dc_stages.txt, every stage's
+    differential input, source nodes, pair-B drains and output (see
+    dc_stages)."""
     for b, pw in codes:
         if not (0 <= b <= 15 and 0 <= pw <= 7):
             raise ngspice.SpiceError(f"CTLE code out of range: boost {b}, peak width {pw}")
@@ -96,6 +112,26 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
             "Rsp src_p pad_p 50",
             "Rsn src_n pad_n 50",
         ]
+    if stage_cm is not None:
+        if dc is None:
+            raise ngspice.SpiceError("stage_cm needs the dc deck")
+        lines += [
+            "* the stand-alone stage: balanced source about the second stage's input common mode",
+            f"Vs2cm s2cm 0 dc {stage_cm:.9g}",
+            "Es2p s2src_p s2cm src_p src_cm 0.5",
+            "Es2n s2src_n s2cm src_cm src_p 0.5",
+            "Rs2p s2src_p s2in_p 50",
+            "Rs2n s2src_n s2in_n 50",
+            "Vvst vdd_st 0 {vdd}",
+            "Xst s2in_p s2in_n s2out_p s2out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd_st 0 ctle_stage",
+            "Rrefp2 s2out_p refc2 100k",
+            "Rrefn2 s2out_n refc2 100k",
+            "Cref2 refc2 0 1p",
+        ]
+        for k in range(4):
+            lines.append(f"Xsb{k} s2out_p s2out_n refc2 refc2 ck r{k}_p r{k}_n 0 0 0 0 0 0 vdd_sa 0 strongarm")
+        for n in ("s2in_p", "s2in_n", "s2out_p", "s2out_n"):
+            lines.append(f"Cw_{n} {n} 0 {{cwire}}")
     lines += [
         "Xterm pad_p pad_n vcm vdd_term 0 rx_term",
         "Xctle pad_p pad_n out_p out_n b0 b1 b2 b3 pw0 pw1 pw2 vbn vdd 0 ctle",
@@ -147,6 +183,7 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
                       "let vpcm = (v(pad_p)+v(pad_n))/2",
                       "set numdgt=12",
                       "wrdata dc_transfer.txt vpad vout vpcm",
+                      *(_stage_lines() if stage_cm is not None else []),
                       f"echo UNMURK_CODE_DONE {k}"]
             continue
         if noise is not None:
@@ -162,9 +199,28 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None):
                   "let hr = real(h)",
                   "let hi = imag(h)",
                   f"wrdata ac_{k}.txt hr hi",
+                  *([f"let hm = (v(xctle.mid_p)-v(xctle.mid_n))/(v(pad_p)-v(pad_n))",
+                     "let hmr = real(hm)", "let hmi = imag(hm)", f"wrdata mid_{k}.txt hmr hmi"]
+                    if mid else []),
                   f"echo UNMURK_CODE_DONE {k}"]
     lines += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# dc_stages.txt: per stage (1 in the CTLE, 2 the stand-alone copy of the second stage) its
+# differential input, pair A's source nodes, pair B's source nodes, pair B's drains and output
+STAGE_NODES = {1: ("pad", "xctle.x1.sa", "xctle.x1.sb", "xctle.x1.ob", "xctle.mid"),
+               2: ("s2in", "xst.sa", "xst.sb", "xst.ob", "s2out")}
+STAGE_COLUMNS = ("vin", "vsa", "vsb", "vob", "vout")
+
+
+def _stage_lines():
+    lets, names = [], []
+    for s, nodes in STAGE_NODES.items():
+        for col, n in zip(STAGE_COLUMNS, nodes):
+            lets.append(f"let s{s}_{col} = v({n}_p)-v({n}_n)")
+            names.append(f"s{s}_{col}")
+    return lets + ["wrdata dc_stages.txt " + " ".join(names)]
 
 
 def _at(f, g_db, f0):
@@ -205,7 +261,7 @@ def figures(f, h):
                 g3_db=_at(f, db, F_MID), g625_db=_at(f, db, F_NYQ))
 
 
-def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
+def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, mid=False):
     """Run the ac sweep over `codes` in `folder`.
 
     Returns (op, results): op is a dict of the operating point (ctle_ua,
@@ -213,16 +269,18 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
     dict keyed by (boost, peak_width) with f (Hz), h (complex gain), db
     (gain in dB), and dc_db, g3_db, g625_db.  f_stop (default 10 GHz, at
     least 6.25 GHz) ends the sweep: the narrow-peak codes still rise at 10 GHz.
+    mid: each result also holds h_mid, the complex gain from the pads to the
+    node between the two stages (the first stage's output).
     """
     codes = [tuple(int(x) for x in c) for c in codes]
     if not codes:
         raise ngspice.SpiceError("no CTLE codes to sweep")
     folder = Path(folder)
-    for old in folder.glob("ac_*.txt"):
+    for old in list(folder.glob("ac_*.txt")) + list(folder.glob("mid_*.txt")):
         old.unlink()
     if not F_NYQ < f_stop <= 1e12:
         raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
-    log = ngspice.run(deck_text(codes, cells, f_stop), folder, name=name, done_marker=DONE)
+    log = ngspice.run(deck_text(codes, cells, f_stop, mid=mid), folder, name=name, done_marker=DONE)
     for k in range(len(codes)):
         if f"UNMURK_CODE_DONE {k}" not in log:
             raise ngspice.SpiceError(f"{name}: the ac run of code {codes[k]} did not finish")
@@ -232,6 +290,11 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP):
     for k, c in enumerate(codes):
         f, h = read_curve(folder / f"ac_{k}.txt", n_points(f_stop))
         results[c] = figures(f, h)
+        if mid:
+            fm, hm = read_curve(folder / f"mid_{k}.txt", n_points(f_stop))
+            if not np.array_equal(fm, f):
+                raise ngspice.SpiceError(f"{name}: mid_{k}.txt is not on the sweep's frequencies")
+            results[c]["h_mid"] = hm
     return op, results
 
 
@@ -343,3 +406,53 @@ def read_dc_transfer(path, n_expect):
     if len(vsd) != n_expect or not np.all(np.diff(vsd) > 0):
         raise ngspice.SpiceError(f"{path}: {len(vsd)} points, expected {n_expect} in rising order")
     return vpad, vout, vcm
+
+
+def dc_stages(code, folder, cells=None, pad_cm=0.5, stage_cm=0.5, v_max=0.6, v_step=0.01,
+              name="ctle_dc"):
+    """The CTLE's DC transfer and each stage's own large-signal tables, one .dc run.
+
+    deck_text with dc=(pad_cm, v_max, v_step) and stage_cm: the CTLE as in
+    dc_transfer, and a stand-alone copy of the second stage whose input is
+    swept over the same +-v_max (the CTLE's own second stage sees only the
+    first stage's compressed output).  Returns (transfer, stages): transfer
+    the (vpad, vout, vpad_cm) of dc_transfer; stages {1: .., 2: ..}, each a
+    dict of the differential vin, vsa, vsb, vob, vout arrays (V) of that stage
+    (1: the CTLE's first stage, pads to mid; 2: the stand-alone stage).  A
+    missing, short or garbled table raises.
+    """
+    folder = Path(folder)
+    for f in ("dc_transfer.txt", "dc_stages.txt"):
+        if (folder / f).exists():
+            (folder / f).unlink()
+    log = ngspice.run(deck_text([tuple(code)], cells, dc=(pad_cm, v_max, v_step), stage_cm=stage_cm),
+                      folder, name=name, done_marker=DONE)
+    if "UNMURK_CODE_DONE 0" not in log:
+        raise ngspice.SpiceError(f"{name}: the dc sweep did not finish")
+    n = int(round(2 * v_max / v_step)) + 1
+    return read_dc_transfer(folder / "dc_transfer.txt", n), read_dc_stages(folder / "dc_stages.txt", n)
+
+
+def read_dc_stages(path, n_expect):
+    """{1: {vin, vsa, vsb, vob, vout}, 2: {...}} from dc_stages.txt (the sweep, then the
+    ten vectors, wr_singlescale); n_expect points, the sweep rising, all finite."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise ngspice.SpiceError(f"{path}: no data written")
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise ngspice.SpiceError(f"{path}: unreadable ({e})") from e
+    ncol = 1 + len(STAGE_NODES) * len(STAGE_COLUMNS)
+    if a.shape[1] != ncol or not np.all(np.isfinite(a)):
+        raise ngspice.SpiceError(f"{path}: expected {ncol} finite columns, found {a.shape}")
+    if a.shape[0] != n_expect or not np.all(np.diff(a[:, 0]) > 0):
+        raise ngspice.SpiceError(f"{path}: {a.shape[0]} points, expected {n_expect} in rising order")
+    out, i = {}, 1
+    for s in STAGE_NODES:
+        out[s] = {}
+        for col in STAGE_COLUMNS:
+            out[s][col] = a[:, i].copy()
+            i += 1
+    return out
+

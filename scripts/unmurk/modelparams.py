@@ -47,7 +47,38 @@ The runs (each an ngspice run of the project's circuits at the corner):
   droop by the coupling's 1 us time constant.  ctle_comp_in_v is the output
   that the small-signal slope at zero predicts (slope x pad voltage, the
   slope by a central difference over +-COMP_STEP), ctle_comp_out_v the
-  measured output, over +-COMP_V_MAX at the pads.
+  measured output, over +-COMP_V_MAX at the pads.  The model no longer
+  applies this table (a static compression of the output cannot move a zero
+  crossing, and the CTLE's large signal does: "The model's eye is wider than
+  the transistors' at the middle boost codes", third attempt); the same .dc
+  run (ctle.dc_stages) also sweeps a stand-alone copy of the second stage at
+  its input common mode (the CTLE's own second stage sees only the first
+  stage's compressed output), and writes every stage's input, source nodes,
+  pair-B drains and output.
+- Large signal (records ctle_nl_points, ctle_s1_*, ctle_s2_*): a circuit
+  model of each stage, two source-degenerated pairs whose currents drive the
+  output network (ctle_model's header).  Tables (nl_stage_tables): pair A's
+  current is the stage's DC output over 2 RLA, pair B's its drains' DC
+  difference over 2 RLB, each against the pair's gate-source difference
+  (f) and against its source nodes' difference (g: at DC the current all
+  flows through the degeneration and the tails), made odd and put on
+  NL_POINTS uniform points.  Network (nl_fit_stage): RLA, RLB, CC and the
+  switched capacitors are circuits/ctle_stage.sp's values times rscale and
+  cscale; Co, Cb, CpA, CpB, gxA, gxB are fitted (Levenberg-Marquardt on the
+  log of the complex gain, NL_FIT_HZ) to the stage's gain at the 16 boost
+  codes of peak width 0, from the same ac sweep as the taps, which also
+  writes the gain to the node between the stages; then one pair-B
+  conductance a peak-width code on its 16 boost codes.  gx is the 1 to
+  100 MHz shelf of the RK bleeders (2 to 3 %, see the CTLE bullet).  The
+  fit's largest error is in the summary (large_signal); in a run of
+  benches/model.py's block runs at ss it was 0.66 dB (first stage) and
+  1.12 dB (second) over the pw = 0 codes from 10 MHz to 40 GHz, 0.89 and
+  1.22 dB over the others, and the DC check 5.8 mV: the model uses the circuit model only for
+  the large-signal error (its output less its small-signal twin's), the taps
+  keep the linear response.  Check: the stages' DC transfer in cascade
+  against the CTLE's measured one within +-NL_DC_CHECK_V at the pads, at
+  most NL_DC_LIMIT_V apart, else ParamsError.  nl_run is the Python twin of
+  ctle_model's stepping (the model's tests compare them).
 - Noise: ctle.noise_sweep, one .noise run a code of the differential output
   (the CTLE as the lane loads it, with rx_term and the bench source's 50 ohm
   per side, which stand for the channel's own 50 ohm seen from the pads),
@@ -181,6 +212,18 @@ NOISE_PPD = 20
 COMP_V_MAX = 0.6
 COMP_STEP = 0.01
 CLK_RJ_S = 0.3e-12
+# The CTLE's large signal (see the module notes): circuits/ctle_stage.sp's nominal values
+CTLE_RLA_OHM = 1.78e3
+CTLE_RLB_OHM = 850.0
+CTLE_CC_F = 100e-15
+CTLE_CSA_F = (4e-15, 8e-15, 16e-15, 32e-15)     # bits b0..b3
+CTLE_CSB_F = (3.5e-15, 7e-15, 14e-15, 28e-15)
+NL_POINTS = 121          # points of each large-signal table
+NL_FIT_HZ = (1e7, 40e9)  # band of the stage models' fit to the ac gains
+NL_NEWTON = 4            # Newton steps a pair a time step at most (ctle_model's count) ...
+NL_TOL_V = 1e-12         # ... ending at a step below this
+NL_DC_CHECK_V = 0.4      # the stages' DC transfer is checked against the CTLE's within +-this at the pads
+NL_DC_LIMIT_V = 10e-3
 NOISE_SEED = 1
 TRIM_CODES = list(range(-31, 32))
 THR_CODES = list(range(-63, 64))
@@ -197,17 +240,23 @@ PILOT_N_SAR = 8                              # 0.4 V / 2^8 = 1.56 mV
 MAIN_HALF_V = 6.25e-3
 MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
 
+NL_TABLES = ("fa_a", "ga_a", "fb_a", "gb_a")
+NL_STAGE_KEYS = ("net", "ca_f", "cb_f", "gpw_s", "span_v") + NL_TABLES
+NL_KEYS = ["ctle_nl_points"] + [f"ctle_s{s}_{k}" for s in (1, 2) for k in NL_STAGE_KEYS]
 KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_edge_s",
         "ch8_delay_s", "ch8_taps", "ch12_delay_s", "ch12_taps", "ch16_delay_s", "ch16_taps",
-        "ctle_delay_s", "ctle_taps", "ctle_h", "ctle_comp_in_v", "ctle_comp_out_v",
+        "ctle_delay_s", "ctle_taps", "ctle_h", "ctle_comp_in_v", "ctle_comp_out_v"] + NL_KEYS + [
         "ctle_noise_v", "sl_trim_trip_v", "sl_thr_trip_v", "sl_sens_v", "sl_clk_q_s",
         "thr_step_v", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
 FIXED_COUNTS = {"ctle_h": 128, "ctle_noise_v": 128, "sl_trim_trip_v": 63, "sl_thr_trip_v": 127,
                 "sl_offset_v": 4}
+FIXED_COUNTS.update({f"ctle_s{s}_{k}": n for s in (1, 2)
+                     for k, n in (("net", 9), ("ca_f", 16), ("cb_f", 16), ("gpw_s", 8), ("span_v", 4))})
+INTS = ("unmurk_model_params", "ctle_taps", "ctle_nl_points", "noise_seed")
 SCALARS = {"ui_s", "dt_s", "tx_swing_v", "tx_edge_s", "ch8_delay_s", "ch12_delay_s", "ch16_delay_s",
            "ctle_delay_s", "sl_sens_v", "sl_clk_q_s", "thr_step_v", "clk_rj_s"}
 ARRAYS = {"ch8_taps", "ch12_taps", "ch16_taps", "ctle_comp_in_v", "ctle_comp_out_v", "ctle_noise_v",
-          "sl_trim_trip_v", "sl_thr_trip_v", "sl_offset_v"}
+          "sl_trim_trip_v", "sl_thr_trip_v", "sl_offset_v"} | set(NL_KEYS[1:])
 ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]
 
 
@@ -334,6 +383,261 @@ def compression(vpad, vout, v_step=COMP_STEP):
     if not slope > 0:
         raise ParamsError(f"compression: the small-signal slope at zero is {slope:g}, not positive")
     return slope * vpad, vout.copy(), float(slope)
+
+
+# ------------------------------------------------------------------ the CTLE's large signal
+
+def nl_stage_tables(st, rscale, points=NL_POINTS):
+    """One stage's four tables from its DC sweep (ctle.dc_stages, one stage's dict).
+
+    Pair A's drain current (half the difference of its two devices' currents)
+    is the stage's DC output over 2 RLA, pair B's its drains' DC difference
+    over 2 RLB (its outputs reach the stage's output only through CC);
+    e = vin - vs is the pair's differential gate-source voltage.  fa(e) and
+    fb(e): each pair's current against e; ga(vs) and gb(vs): the current
+    against the source nodes' difference, which at DC all flows through the
+    degeneration (resistor, tails).  Each table is made odd (the stage is
+    symmetric: (t(x) - t(-x)) / 2, so that it is 0 at 0 exactly) and put on
+    `points` uniform points over +-its span, the smaller end of the range
+    swept.  Returns (spans [fa, ga, fb, gb], tables [fa, ga, fb, gb]).
+    """
+    if points < 5 or points % 2 == 0:
+        raise ParamsError(f"large-signal tables: {points} points, an odd number >= 5 expected")
+    rla, rlb = CTLE_RLA_OHM * rscale, CTLE_RLB_OHM * rscale
+    vin = np.asarray(st["vin"], float)
+    ia = np.asarray(st["vout"], float) / (2 * rla)
+    ib = np.asarray(st["vob"], float) / (2 * rlb)
+    pairs = [(vin - st["vsa"], ia), (np.asarray(st["vsa"], float), ia),
+             (vin - st["vsb"], ib), (np.asarray(st["vsb"], float), ib)]
+    spans, tabs = [], []
+    for name, (x, y) in zip(("fa", "ga", "fb", "gb"), pairs):
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(np.diff(x) <= 0):
+            raise ParamsError(f"large-signal table {name}: its input does not rise with the sweep")
+        span = float(min(x[-1], -x[0]))
+        if not span > 0:
+            raise ParamsError(f"large-signal table {name}: the sweep does not span zero")
+        g = np.linspace(-span, span, points)
+        t = 0.5 * (np.interp(g, x, y) - np.interp(-g, x, y))
+        t[points // 2] = 0.0
+        if np.any(np.diff(t) < 0) or (name[0] == "g" and np.any(np.diff(t) <= 0)):
+            raise ParamsError(f"large-signal table {name}: the current falls (or a degeneration "
+                              "table does not rise)")
+        spans.append(span)
+        tabs.append(t)
+    return np.array(spans), tabs
+
+
+def _slope0(span, t):
+    dx = 2 * span / (len(t) - 1)
+    return float(t[len(t) // 2 + 1] / dx)
+
+
+def nl_caps(rscale, cscale):
+    """Each pair's switched degeneration capacitance at every boost code (F), nominal
+    values of circuits/ctle_stage.sp times the corner's cscale."""
+    ca = np.array([sum(CTLE_CSA_F[i] for i in range(4) if (b >> i) & 1) for b in range(16)]) * cscale
+    cb = np.array([sum(CTLE_CSB_F[i] for i in range(4) if (b >> i) & 1) for b in range(16)]) * cscale
+    return ca, cb
+
+
+def nl_stage_h(f, stage, b, pw):
+    """The small-signal gain (complex) of one stage model at (b, pw) on frequencies f.
+
+    stage: dict with net [rla, rlb, cc, co, cb, cpa, cpb, gxa, gxb], ca, cb, gpw,
+    spans, tabs (nl_stage_tables).  Each pair: i = gm (vin - vs), vs the
+    degeneration's admittance Y = gs + gx + s (Cp + C(b)) times vs; the output
+    network: RLA || (Co) on the output, RLB || (Cb) on pair B's drains, CC
+    between them.
+    """
+    rla, rlb, cc, co, cbn, cpa, cpb, gxa, gxb = stage["net"]
+    s = 2j * np.pi * np.asarray(f, float)
+    gma, gsa, gmb, gsb = (_slope0(sp, t) for sp, t in zip(stage["spans"], stage["tabs"]))
+    ya = gsa + gxa + s * (cpa + stage["ca"][b])
+    yb = gsb + gxb + stage["gpw"][pw] + s * (cpb + stage["cb"][b])
+    ia = gma * ya / (gma + ya)
+    ib = gmb * yb / (gmb + yb)
+    a11 = 1 / rla + s * (co + cc)
+    a12 = -s * cc
+    a22 = 1 / rlb + s * (cbn + cc)
+    return (2 * ia * a22 - a12 * 2 * ib) / (a11 * a22 - a12 * a12)
+
+
+def _lm(fun, x0, lo, hi, iters=80):
+    """Levenberg-Marquardt least squares of fun(x) (a real residual vector) within [lo, hi]."""
+    x = np.clip(np.array(x0, float), lo, hi)
+    r = fun(x)
+    c = float(r @ r)
+    lam = 1e-2
+    for _ in range(iters):
+        J = np.empty((r.size, x.size))
+        for i in range(x.size):
+            dx = 1e-5 * max(abs(x[i]), 1e-3)
+            xp = x.copy()
+            xp[i] += dx
+            J[:, i] = (fun(xp) - r) / dx
+        A, g = J.T @ J, J.T @ r
+        while True:
+            step = np.linalg.solve(A + lam * np.diag(np.diag(A) + 1e-12), -g)
+            xn = np.clip(x + step, lo, hi)
+            rn = fun(xn)
+            cn = float(rn @ rn)
+            if cn < c:
+                x, r, c, lam = xn, rn, cn, max(lam / 3, 1e-9)
+                break
+            lam *= 4
+            if lam > 1e9:
+                return x, r
+    return x, r
+
+
+def nl_fit_stage(f, gains, spans, tabs, rscale, cscale, f_lo=NL_FIT_HZ[0], f_hi=NL_FIT_HZ[1]):
+    """The stage model's linear network from the stage's ac gains {(b, pw): complex on f}.
+
+    RLA, RLB, CC and the switched capacitors are the netlist's (times rscale,
+    cscale); fitted, on the log of the complex gain between f_lo and f_hi:
+    Co, Cb, CpA, CpB, gxA, gxB on the pw = 0 codes (the 1 MHz to 100 MHz
+    shelf of the RK bleeders is gx), then one added pair-B conductance a
+    peak-width code, gpw, on that code's 16 boost codes.  Returns the stage
+    dict of nl_stage_h and the largest |error| in dB of the fit per code group.
+    """
+    f = np.asarray(f, float)
+    sel = (f >= f_lo) & (f <= f_hi)
+    ca, cb = nl_caps(rscale, cscale)
+    base = dict(spans=np.asarray(spans, float), tabs=[np.asarray(t, float) for t in tabs], ca=ca, cb=cb,
+                gpw=np.zeros(8))
+    fixed = [CTLE_RLA_OHM * rscale, CTLE_RLB_OHM * rscale, CTLE_CC_F * cscale]
+    sc = np.array([1e-15, 1e-15, 1e-15, 1e-15, 1e-6, 1e-6])
+
+    def stage_of(x, gpw=None):
+        st = dict(base)
+        co, cbn, cpa, cpb, gxa, gxb = x * sc
+        st["net"] = np.array(fixed + [co, cbn, cpa, cpb, gxa, gxb])
+        if gpw is not None:
+            st["gpw"] = gpw
+        return st
+
+    pw0 = [c for c in gains if c[1] == 0]
+    if len(pw0) < 4:
+        raise ParamsError("large-signal fit: fewer than 4 codes at peak width 0")
+
+    def res0(x):
+        st = stage_of(x)
+        r = np.concatenate([np.log(nl_stage_h(f[sel], st, b, 0) / gains[(b, 0)][sel]) for b, _ in pw0])
+        return np.concatenate([r.real, r.imag])
+
+    x, _ = _lm(res0, [2, 4, 2, 2, 10, 10], 0.0, 1000.0)
+    gpw = np.zeros(8)
+    for pw in range(1, 8):
+        codes = [c for c in gains if c[1] == pw]
+        if not codes:
+            continue
+
+        def res1(y, pw=pw, codes=codes):
+            g = gpw.copy()
+            g[pw] = y[0] * 1e-3
+            st = stage_of(x, g)
+            r = np.concatenate([np.log(nl_stage_h(f[sel], st, b, pw) / gains[(b, pw)][sel]) for b, _ in codes])
+            return np.concatenate([r.real, r.imag])
+
+        y, _ = _lm(res1, [1.0], 0.0, 1000.0)
+        gpw[pw] = y[0] * 1e-3
+    st = stage_of(x, gpw)
+    err = {}
+    for c, h in gains.items():
+        d = np.abs(20 * np.log10(np.abs(nl_stage_h(f[sel], st, *c) / h[sel])))
+        key = "pw0" if c[1] == 0 else "pw>0"
+        err[key] = max(err.get(key, 0.0), float(d.max()))
+    return st, err
+
+
+def nl_records(stages):
+    """The file's large-signal records from the two stage dicts."""
+    p = {"ctle_nl_points": int(len(stages[0]["tabs"][0]))}
+    for s, st in enumerate(stages, 1):
+        p[f"ctle_s{s}_net"] = np.asarray(st["net"], float)
+        p[f"ctle_s{s}_ca_f"] = np.asarray(st["ca"], float)
+        p[f"ctle_s{s}_cb_f"] = np.asarray(st["cb"], float)
+        p[f"ctle_s{s}_gpw_s"] = np.asarray(st["gpw"], float)
+        p[f"ctle_s{s}_span_v"] = np.asarray(st["spans"], float)
+        for name, t in zip(("fa", "ga", "fb", "gb"), st["tabs"]):
+            p[f"ctle_s{s}_{name}_a"] = np.asarray(t, float)
+    return p
+
+
+def nl_stages_of(p):
+    """The two stage dicts from a parameter set's records (the inverse of nl_records)."""
+    out = []
+    for s in (1, 2):
+        out.append(dict(net=np.asarray(p[f"ctle_s{s}_net"], float), ca=np.asarray(p[f"ctle_s{s}_ca_f"], float),
+                        cb=np.asarray(p[f"ctle_s{s}_cb_f"], float), gpw=np.asarray(p[f"ctle_s{s}_gpw_s"], float),
+                        spans=np.asarray(p[f"ctle_s{s}_span_v"], float),
+                        tabs=[np.asarray(p[f"ctle_s{s}_{n}_a"], float) for n in ("fa", "ga", "fb", "gb")]))
+    return out
+
+
+def _look(span, t, x, flat):
+    """Table t (uniform over +-span) at x: (value, slope); beyond the ends flat (flat=True)
+    or on the end segment's line."""
+    m = len(t)
+    dx = 2 * span / (m - 1)
+    u = (x + span) / dx
+    i = min(max(int(math.floor(u)), 0), m - 2)
+    sl = (t[i + 1] - t[i]) / dx
+    if flat and (x <= -span or x >= span):
+        return (t[0] if x <= -span else t[-1]), 0.0
+    return t[i] + sl * (x - (i * dx - span)), sl
+
+
+def nl_run(x, dt, stages, b, pw, linear=False, newton=NL_NEWTON):
+    """The two stages' output on the grid dt for the input (pad) voltage x, at one code.
+
+    The Python twin of ctle_model's stepping (see there): per pair, backward
+    Euler on its source nodes, c (v - v_prev) + g(v) + g_x v = f(x - v),
+    at most `newton` Newton steps from v_prev, ending at a step below
+    NL_TOL_V (c = (Cp + C(b)) / dt); the output
+    network by the trapezoidal rule.  linear: every table replaced by its
+    slope at zero (the small-signal twin).
+    """
+    y = np.asarray(x, float)
+    for st in stages:
+        rla, rlb, cc, co, cbn, cpa, cpb, gxa, gxb = st["net"]
+        sp, tb = st["spans"], st["tabs"]
+        g0 = [_slope0(s_, t_) for s_, t_ in zip(sp, tb)]
+        pairs = [(0, 1, (cpa + st["ca"][b]) / dt, gxa), (2, 3, (cpb + st["cb"][b]) / dt, gxb + st["gpw"][pw])]
+        n = len(y)
+        cur = np.zeros((n, 2))
+        vs = [0.0, 0.0]
+        for k in range(n):
+            xk = y[k]
+            for j, (fi, gi, c, gx) in enumerate(pairs):
+                vp = vs[j]
+                if linear:
+                    v = (c * vp + g0[fi] * xk) / (c + g0[gi] + gx + g0[fi])
+                    cur[k, j] = g0[fi] * (xk - v)
+                else:
+                    v = vp
+                    for _ in range(newton):
+                        fv, fd = _look(sp[fi], tb[fi], xk - v, True)
+                        gv, gd = _look(sp[gi], tb[gi], v, False)
+                        dv = (c * (v - vp) + gv + gx * v - fv) / (c + gd + gx + fd)
+                        v -= dv
+                        if abs(dv) < NL_TOL_V:
+                            break
+                    cur[k, j] = _look(sp[fi], tb[fi], xk - v, True)[0]
+                vs[j] = v
+        M = np.array([[co + cc, -cc], [-cc, cbn + cc]]) / dt
+        G = np.diag([1 / rla, 1 / rlb]) / 2
+        Ai = np.linalg.inv(M + G)
+        P = Ai @ (M - G)
+        out = np.zeros(n)
+        X = np.zeros(2)
+        prev = np.zeros(2)
+        for k in range(n):
+            X = P @ X + Ai @ (cur[k] + prev)
+            prev = cur[k]
+            out[k] = X[0]
+        y = out
+    return y
 
 
 # ------------------------------------------------------------------ trip points
@@ -544,6 +848,28 @@ def validate(p):
         g = _finite(f"ctle_h ({b}, {pw})", g)
         if g.ndim != 1 or g.size != L:
             raise ParamsError(f"ctle_h ({b}, {pw}): {g.size} taps, ctle_taps is {L}")
+    m = p["ctle_nl_points"]
+    if int(m) != m or m < 5 or m % 2 == 0:
+        raise ParamsError(f"ctle_nl_points: an odd whole number >= 5 expected, not {m}")
+    for st in (1, 2):
+        pre = f"ctle_s{st}_"
+        net = np.asarray(p[pre + "net"], float)
+        if not (net[0] > 0 and net[1] > 0) or np.any(net[2:] < 0):
+            raise ParamsError(f"{pre}net: the loads must be > 0 and the other values >= 0")
+        for k in ("ca_f", "cb_f", "gpw_s"):
+            if np.any(np.asarray(p[pre + k]) < 0):
+                raise ParamsError(f"{pre}{k}: a value is negative")
+        if np.any(np.asarray(p[pre + "span_v"]) <= 0):
+            raise ParamsError(f"{pre}span_v: the spans must be > 0")
+        for k in NL_TABLES:
+            t = np.asarray(p[pre + k], float)
+            if t.size != m:
+                raise ParamsError(f"{pre}{k}: {t.size} values, ctle_nl_points is {m}")
+            if t[m // 2] != 0:
+                raise ParamsError(f"{pre}{k}: the middle value (input 0) must be 0")
+            d = np.diff(t)
+            if np.any(d < 0) or (k[0] == "g" and np.any(d <= 0)):
+                raise ParamsError(f"{pre}{k}: a pair's table must not fall, a degeneration's must rise")
     if int(p["noise_seed"]) != p["noise_seed"]:
         raise ParamsError("noise_seed: a whole number expected")
     if p["end"] is not None:
@@ -565,7 +891,7 @@ def format_params(p):
         elif k == "ctle_h":
             out.append(f"ctle_h {len(v)}")
             out += [f"{b} {pw} " + " ".join(_n(x) for x in g) for b, pw, g in v]
-        elif k in ("ctle_taps", "noise_seed"):
+        elif k in INTS:
             out.append(f"{k} {int(v)}")
         elif k in SCALARS:
             out.append(f"{k} {_n(v)}")
@@ -617,7 +943,7 @@ def read_file(path):
             p[k] = None
         elif k == "provenance":
             p[k] = take(k)
-        elif k in ("unmurk_model_params", "ctle_taps", "noise_seed"):
+        elif k in INTS:
             p[k] = int(num(k))
         elif k in SCALARS:
             p[k] = num(k)
@@ -670,8 +996,10 @@ def run_channels(folder):
 
 
 def run_ctle_ac(folder, cells_text):
-    op, res = ctle.sweep(ALL_CODES, Path(folder), cells=_cells(cells_text, ctle.CELLS), f_stop=CTLE_F_STOP)
-    return op, {c: (r["f"], r["h"]) for c, r in res.items()}
+    """(op, {code: (f, h)}, {code: h_mid}): the sweep to the output and to the stages' middle node."""
+    op, res = ctle.sweep(ALL_CODES, Path(folder), cells=_cells(cells_text, ctle.CELLS), f_stop=CTLE_F_STOP,
+                         mid=True)
+    return op, {c: (r["f"], r["h"]) for c, r in res.items()}, {c: r["h_mid"] for c, r in res.items()}
 
 
 def run_ctle_noise(folder, cells_text):
@@ -679,9 +1007,27 @@ def run_ctle_noise(folder, cells_text):
                             band=NOISE_BAND, points_per_decade=NOISE_PPD)
 
 
-def run_compression(folder, cells_text, pad_cm):
-    return ctle.dc_transfer((0, 0), Path(folder), cells=_cells(cells_text, ctle.CELLS), pad_cm=pad_cm,
-                            v_max=COMP_V_MAX, v_step=COMP_STEP)
+def run_compression(folder, cells_text, pad_cm, mid_cm):
+    """(DC transfer, stage tables' sweeps): ctle.dc_stages at code (0, 0)."""
+    return ctle.dc_stages((0, 0), Path(folder), cells=_cells(cells_text, ctle.CELLS), pad_cm=pad_cm,
+                          stage_cm=mid_cm, v_max=COMP_V_MAX, v_step=COMP_STEP)
+
+
+def nl_static(x, stage, gx=True):
+    """One stage model's DC output for the input voltages x (every capacitor open): per pair
+    f(x - v) = g(v) (+ gx v), by bisection on v; the output 2 RLA i_A."""
+    rla = stage["net"][0]
+    gxa = stage["net"][7] if gx else 0.0
+    sp, tb = stage["spans"], stage["tabs"]
+    out = []
+    for xv in np.atleast_1d(np.asarray(x, float)):
+        lo, hi = -abs(xv) - 1.0, abs(xv) + 1.0
+        for _ in range(100):
+            v = 0.5 * (lo + hi)
+            r = _look(sp[1], tb[1], v, False)[0] + gxa * v - _look(sp[0], tb[0], xv - v, True)[0]
+            lo, hi = (lo, v) if r > 0 else (v, hi)
+        out.append(2 * rla * _look(sp[0], tb[0], xv - 0.5 * (lo + hi), True)[0])
+    return np.array(out)
 
 
 def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, window=slicerbank.WINDOW_V,
@@ -791,7 +1137,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     jobs = [("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
             ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
             ("channels", run_channels, folder / "channels"),
-            ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]))]
+            ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]),
+             float(op["mid_cm"]))]
     results, main, misses = {}, {}, {}
     banks = main_banks()
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -849,7 +1196,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                          loss_db=float(-20 * np.log10(abs(s21[i625]))),
                          taps_loss_db=float(-20 * np.log10(2 * abs(response_at(h, channel.F_LOSS)))))
     # CTLE
-    op_ac, curves = results["ctle_ac"]
+    op_ac, curves, mids = results["ctle_ac"]
     f = channel.frequency_grid(FMAX, DF)
     cd, L, g = ctle_taps(f, curves)
     p["ctle_delay_s"], p["ctle_taps"] = cd, L
@@ -860,9 +1207,33 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
         fit_db[f"{fx:g}"] = float(max(abs(20 * np.log10(abs(response_at(g[c], fx)) /
                                                        np.interp(fx, curves[c][0], np.abs(curves[c][1]))))
                                       for c in ALL_CODES))
-    vpad, vout, vpcm = results["ctle_dc"]
+    (vpad, vout, vpcm), st_dc = results["ctle_dc"]
     cin, cout, slope = compression(vpad, vout)
     p["ctle_comp_in_v"], p["ctle_comp_out_v"] = cin, cout
+    # the large signal: each stage's tables from the DC sweep, its network fitted to the ac
+    s0, _ = _cpu()
+    rsc, csc = ngspice.corner_value("rscale"), ngspice.corner_value("cscale")
+    fa = curves[ALL_CODES[0]][0]
+    gains = ({c: mids[c] for c in ALL_CODES}, {c: curves[c][1] / mids[c] for c in ALL_CODES})
+    stages, nl_fig = [], {}
+    for s_ in (1, 2):
+        spans, tabs = nl_stage_tables(st_dc[s_], rsc)
+        stg, err = nl_fit_stage(fa, gains[s_ - 1], spans, tabs, rsc, csc)
+        stages.append(stg)
+        nl_fig[f"stage{s_}"] = dict(spans_v=[float(x) for x in spans], net=[float(x) for x in stg["net"]],
+                                     gpw_s=[float(x) for x in stg["gpw"]],
+                                     fit_err_db_max={k: round(v, 3) for k, v in err.items()})
+    p.update(nl_records(stages))
+    # the stages' DC transfer in cascade (capacitors open, no shelf) against the measured one
+    inside = np.abs(vpad) <= NL_DC_CHECK_V
+    dc_model = nl_static(nl_static(vpad[inside], stages[0], gx=False), stages[1], gx=False)
+    nl_fig["dc_transfer_err_max_v"] = float(np.max(np.abs(dc_model - vout[inside])))
+    nl_fig["dc_check_span_v"] = NL_DC_CHECK_V
+    nl_fig["python_cpu_s"] = round(_cpu()[0] - s0, 2)
+    if nl_fig["dc_transfer_err_max_v"] > NL_DC_LIMIT_V:
+        raise ParamsError(f"large signal: the stages' DC transfer misses the CTLE's by "
+                          f"{nl_fig['dc_transfer_err_max_v'] * 1e3:.1f} mV within +-{NL_DC_CHECK_V} V "
+                          f"at the pads (limit {NL_DC_LIMIT_V * 1e3:g} mV)")
     noise = results["ctle_noise"]
     p["ctle_noise_v"] = np.array([noise_rms(*noise[c]) for c in ALL_CODES])
     n100 = {c: noise_rms(noise[c][0][noise[c][0] <= 1.0001e11], noise[c][1][noise[c][0] <= 1.0001e11])
@@ -896,7 +1267,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                   noise_min_v=float(p["ctle_noise_v"].min()), noise_max_v=float(p["ctle_noise_v"].max()),
                   noise_b0pw0_v=float(p["ctle_noise_v"][0]), noise_b15pw7_v=float(p["ctle_noise_v"][-1]),
                   noise_to_100ghz_b0pw0_v=n100[(0, 0)], noise_to_100ghz_b15pw7_v=n100[(15, 7)],
-                  noise_band_hz=list(NOISE_BAND)),
+                  noise_band_hz=list(NOISE_BAND), large_signal=nl_fig),
         slicer=dict(vcm_v=vcm, resolution_max_v=trip_figs["resolution_max_v"],
                     trim_m31_v=float(trim_trip[0]), trim_p31_v=float(trim_trip[-1]),
                     trim_0_v=float(trim_trip[31]),

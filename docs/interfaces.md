@@ -156,7 +156,15 @@ the key.
 | ctle_taps | 1 | L, taps a code |
 | ctle_h | 128 records: boost, peak width, then L values | CTLE output (differential) = sum over k of g[k] u[n-k], u the differential pad voltage; boost-major order (b = 0..15, each with pw = 0..7) |
 | ctle_comp_in_v | M and M values | compression (DC transfer at code 0, 0): the linear output that the DC gain predicts ... |
-| ctle_comp_out_v | M and M values | ... and the measured differential output; the model maps its linear output through this table, clamped at its ends |
+| ctle_comp_out_v | M and M values | ... and the measured differential output (the model reads it but does not apply it: the stages' tables below hold the DC transfer) |
+| ctle_nl_points | 1 | K, points of each large-signal table (odd, 5 or more) |
+| ctle_s1_net | 9 values | the first stage's network (pads to mid): RLA, RLB (ohm), CC, Co, Cb, CpA, CpB (F), gxA, gxB (S): pair A's load, pair B's load, the coupling capacitor between pair B's drains and the output, the capacitance on the output and on pair B's drains, on each pair's source nodes (differential), and each pair's degeneration conductance added above a few MHz |
+| ctle_s1_ca_f, ctle_s1_cb_f | 16 values each | pair A's and pair B's switched degeneration capacitance (differential) at boost 0..15, F |
+| ctle_s1_gpw_s | 8 values | pair B's degeneration conductance added at peak width 0..7, S |
+| ctle_s1_span_v | 4 values | the half-span (V) of the four tables that follow, in their order |
+| ctle_s1_fa_a, ctle_s1_ga_a | K values each | pair A: its current (A, half the difference of its two devices' currents) against its differential gate-source voltage, and its degeneration's current against its source nodes' difference, each on K uniform points over +-its span, 0 at the middle point; the current table does not fall, the degeneration's rises |
+| ctle_s1_fb_a, ctle_s1_gb_a | K values each | the same for pair B |
+| ctle_s2_net ... ctle_s2_gb_a | as ctle_s1_* | the second stage (mid to output) |
 | ctle_noise_v | 128 values | rms differential output noise of each code over the CTLE's whole bandwidth (`.noise`), same order as ctle_h |
 | sl_trim_trip_v | 63 values | input-referred trip point at trim -31..+31, threshold code 0 |
 | sl_thr_trip_v | 127 values | input-referred trip point of an error slicer at threshold -63..+63, trim 0, at the CTLE's output common mode |
@@ -167,3 +175,16 @@ the key.
 | clk_rj_s | 1 | rms random jitter of every sampling clock (a stated assumption) |
 | noise_seed | 1 | seed of the model's noise and jitter |
 | end | 0 | end of the file |
+
+The large-signal records are the CTLE's circuit model, one a stage, each of two
+source-degenerated pairs: pair P's current is f_P(x - v), its degeneration
+takes g_P(v) + (gx_P [+ gpw(pw) for pair B]) v + (Cp_P + C_P(b)) dv/dt, and
+the two currents drive the output network (RLA and Co on the output, RLB and
+Cb on pair B's drains, CC between them).  The tables come from the stage's
+DC sweep (the first stage inside the CTLE, the second as a stand-alone copy
+at its input common mode, both loaded as in the lane), the capacitances and
+conductances from a fit of the stage's small-signal gain to the ac sweep of
+every code (the gain to the node between the stages and to the output); RLA,
+RLB, CC and the switched capacitors are the netlist's values at the corner.
+The model adds the circuit model's large-signal error (its output less its
+own small-signal twin's) to the taps' output (ctle_model).
