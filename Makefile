@@ -24,7 +24,8 @@ help:
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
 	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim)"
-	@echo "  make mismatch      the seeded mismatch draws and the trim search at CORNER (signoff sim)"
+	@echo "  make mismatch      the seeded mismatch draws and the trim search, tt, ss and ff (a longer run by"
+	@echo "                     hand, not in CI: about 40-50 CPU minutes a corner, more at ff)"
 	@echo "  make calpath       the calibration state with PRBS7 live at the pads, tt, ss and ff (a longer"
 	@echo "                     run by hand, not in CI: about 3.5 CPU minutes a corner)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
@@ -82,7 +83,10 @@ threshold:
 	$(SIGNOFF) sim $(CONFIG) threshold --corner $(CORNER)
 
 mismatch:
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER)
+	@mkdir -p build; for c in tt ss ff; do \
+	  UNMURK_CORNER=$$c $(PYTHON) benches/mismatch.py > build/mismatch_$$c.log || exit 1; \
+	  echo "mismatch $$c: build/mismatch_$$c.log"; \
+	done
 
 calpath:
 	@mkdir -p build; for c in tt ss ff; do \

@@ -95,7 +95,6 @@ from unmurk import ngspice  # noqa: E402
 from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
-EDGE_0_100 = 25e-12         # a linear edge of 25 ps is 15 ps from 20 % to 80 % (lane's transmitter)
 TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm (lane's transmitter)
 T_TX0 = 0.1e-9              # the transmitter's first bit
 ARRIVAL_V = 0.1             # the data has arrived once |pad_p - pad_n| first exceeds 100 mV
@@ -197,20 +196,6 @@ def sampled_residual(t, live, idle, instants, t0, t1):
     return float(np.max(np.abs(r))), float(np.mean(r))
 
 
-def pwl_nrz(bits, t0, amp, name):
-    """PWL points of an NRZ stream: +-amp/2, linear 25 ps edges at each bit start (the lane's)."""
-    pts = [(0.0, 0.0)]
-    level = 0.0
-    for k, b in enumerate(bits):
-        target = amp / 2 if b else -amp / 2
-        tk = t0 + k * UI
-        if target != level:
-            pts.append((tk, level))
-            pts.append((tk + EDGE_0_100, target))
-            level = target
-    pts.append((t0 + len(bits) * UI + UI, level))
-    body = " ".join(f"{tt * 1e12:.3f}p {v:.4f}" for tt, v in pts)
-    return f"{name} PWL({body})"
 
 
 def threshold_lines(path=ROOT / "circuits" / "rx_slice.sp"):
@@ -305,8 +290,8 @@ def build_deck(cells, sent, t_stop, vdd, trim=0):
         "* the logic's cal, high (calibration), from a static driver's 100 ohm; one for each copy",
         "Vcal cal_s 0 {vdd}", "Rcal_l cal_s cal_l 100", "Rcal_i cal_s cal_i 100",
         "* bench transmitter of copy live: PRBS7; of copy idle: held at zero",
-        pwl_nrz(sent, T_TX0, TX_VPP_SE_OPEN, "Vtxp_l txp_l 0"),
-        pwl_nrz([1 - b for b in sent], T_TX0, TX_VPP_SE_OPEN, "Vtxn_l txn_l 0"),
+        bitlib.pwl_nrz(sent, T_TX0, TX_VPP_SE_OPEN, "Vtxp_l txp_l 0"),
+        bitlib.pwl_nrz([1 - b for b in sent], T_TX0, TX_VPP_SE_OPEN, "Vtxn_l txn_l 0"),
         "Vtxp_i txp_i 0 0", "Vtxn_i txn_i 0 0",
         "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm; each copy its own sources",
         clk("cki_l", 0.0), clk("ckib_l", UI), clk("ckea_l", 0.0), clk("ckeb_l", 0.0),

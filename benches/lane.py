@@ -68,7 +68,6 @@ from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
 T_CK = 2 * UI               # 6.25 GHz half-rate clock
-EDGE_0_100 = 25e-12         # a linear edge of 25 ps is 15 ps from 20 % to 80 %
 TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
 SETTLE_BITS = 40            # received bits left out, after the first bit arrives, while the lane settles
 COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
@@ -109,20 +108,6 @@ def cell_netlists(standins):
     return text + standin_cells(standins)
 
 
-def pwl_nrz(bits, t0, amp, name):
-    """PWL points of an NRZ stream: +-amp/2, linear 25 ps edges at each bit start."""
-    pts = [(0.0, 0.0)]
-    level = 0.0
-    for k, b in enumerate(bits):
-        target = amp / 2 if b else -amp / 2
-        t = t0 + k * UI
-        if target != level:
-            pts.append((t, level))
-            pts.append((t + EDGE_0_100, target))
-            level = target
-    pts.append((t0 + len(bits) * UI + UI, level))
-    body = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
-    return f"{name} PWL({body})"
 
 
 def cpu_children():
@@ -379,8 +364,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* and the bias line's wire to the slice, about 20 fF",
         "Ciref iref 0 20f",
         "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",
-        pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
-        pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
+        bitlib.pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
+        bitlib.pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
         "Rtxp txp_s txp 50", "Rtxn txn_s txn 50",
         "Cacp txp chin_p 100n", "Cacn txn chin_n 100n",
         "Xch chin_p chin_n pad_p pad_n 0 channel_16db",

@@ -231,3 +231,28 @@ class SampleLogic(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PwlNrz(unittest.TestCase):
+    """The transmitter's PWL: levels, edge times and the idle start, known answers."""
+
+    def points(self, line):
+        body = line[line.index("PWL(") + 4:-1].split()
+        return [(float(body[i][:-1]) * 1e-12, float(body[i + 1])) for i in range(0, len(body), 2)]
+
+    def test_known_stream(self):
+        from unmurk.bits import pwl_nrz
+        line = pwl_nrz([1, 1, 0], 1e-9, 0.8, "Vtx a 0")
+        self.assertTrue(line.startswith("Vtx a 0 PWL("))
+        pts = self.points(line)
+        want = [(0.0, 0.0), (1e-9, 0.0), (1.025e-9, 0.4), (1.16e-9, 0.4), (1.185e-9, -0.4), (1.32e-9, -0.4)]
+        self.assertEqual(len(pts), len(want))
+        for (t, v), (tw, vw) in zip(pts, want):
+            self.assertAlmostEqual(t, tw, delta=1e-15)
+            self.assertAlmostEqual(v, vw, places=6)
+
+    def test_sign_and_amplitude(self):
+        from unmurk.bits import pwl_nrz
+        pts = self.points(pwl_nrz([0], 0.0, 0.5, "V1 x 0"))
+        self.assertAlmostEqual(pts[-1][1], -0.25, places=6)     # a 0 is the negative half swing
+

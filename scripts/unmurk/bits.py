@@ -258,3 +258,22 @@ def mask_violations(d_words, e_words):
     db = _as_bits(d.reshape(-1), "mask_violations").reshape(d.shape)
     eb = _as_bits(e.reshape(-1), "mask_violations").reshape(e.shape)
     return int(np.sum(eb != db[:, 0::2])), int(eb.size)
+
+
+def pwl_nrz(bits, t0, amp, name, ui=80e-12, edge=25e-12):
+    """An ngspice PWL source line of an NRZ stream: +-amp/2, a linear edge of `edge`
+    (0 to 100 %; 25 ps is 15 ps from 20 % to 80 %) at the start of each bit whose level
+    changes, bit k starting at t0 + k ui; 0 V before t0."""
+    pts = [(0.0, 0.0)]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        target = amp / 2 if bit else -amp / 2
+        tk = t0 + k * ui
+        if target != level:
+            pts.append((tk, level))
+            pts.append((tk + edge, target))
+            level = target
+    pts.append((t0 + len(bits) * ui + ui, level))
+    body = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
+    return f"{name} PWL({body})"
+

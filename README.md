@@ -146,8 +146,11 @@ run folder (`scripts/unmurk/training.py`):
 1. **Block runs** (`scripts/unmurk/modelparams.py`): ngspice runs of the
    project's netlists at the corner give the model its parameter file: each
    channel's S21 (its impulse response on a 2.5 ps grid), the CTLE's response
-   from the pads at all 128 codes as the lane loads it (ac to 40 GHz), its DC
-   transfer at code 0, 0 (the compression table), its output noise at every
+   from the pads at all 128 codes as the lane loads it (ac to 40 GHz, with the
+   node between its stages), each stage's DC tables (each pair's current and
+   its degeneration's, from a DC sweep of the CTLE and of a stand-alone second
+   stage) with the capacitances of a circuit model of each stage fitted to the
+   ac runs of every code, its output noise at every
    code from a `.noise` run over 0.2 MHz to 200 GHz, the slicers' trip points
    against trim and threshold code at the CTLE's output common mode (the
    positive codes measured and the negative ones from the netlists' mirror
@@ -163,8 +166,10 @@ run folder (`scripts/unmurk/training.py`):
    lock, and the other takes a copy (`training.block_params`); by hand each
    bench runs its own.
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
-   `ctle_model` (the CTLE output as a sum of each code's pulse response, the
-   compression table after it), `slicer_model` (a decision against the trip
+   `ctle_model` (the CTLE output as a sum of each code's pulse response, plus
+   the large-signal error of a two-stage circuit model of the CTLE, two
+   degenerated transconductors a stage stepped on the model's grid and driven
+   by the pad voltage, less its own small-signal twin), `slicer_model` (a decision against the trip
    point that the trim and threshold tables give, with Gaussian noise of the
    code's `.noise` figure on every decision, Gaussian clock jitter of 0.3 ps rms
    on every sampling instant, an assumption, and a coin toss inside the
@@ -244,7 +249,8 @@ monitor's mask is the same number of millivolts at every corner. The bench
 slicer and DAC at the CTLE's own output common mode from the same run, with a
 trip-point resolution of 0.9 mV.
 
-**The mismatch bench** (`benches/mismatch.py`, in sign-off): 20 draws (seed
+**The mismatch bench** (`benches/mismatch.py`, `make mismatch`, run by hand and
+not in CI because of its cost): 20 draws (seed
 20261219, the same draws at every corner) of `delvtrand` with sigma vt_sigma
 (10 mV) on the 24 input devices of the four slicers and the two CTLE stages;
 each (draw, slicer) is a copy of the front end (pad source, pad, rx_term,
@@ -254,8 +260,14 @@ trim (the CTLE-output difference at which the decision flips, less the
 difference at zero pad input, searched to about 0.75 mV), then 20 copies of the
 real `offset_cal` (Verilator, `benches/tb_offset_cal.sv`) searching in lock-step
 on the transistors' decisions in the calibration state, one transient a step,
-then the offset at the codes it chose. Its cost is about 40-50 CPU minutes a
-corner (notes: the mismatch bench's cost), the largest part of CI. Known bias:
+then the offset at the codes it chose. By hand (schematic, 20 draws x 4
+slicers): before trim at worst 49.90 / 50.21 mV, after trim at worst 4.90 /
+5.05 mV at tt / ss (the specification's 12 mV), none flagged, none out of the
+trim's reach, search resolution 0.75 / 0.78 mV; ff was started and had not
+finished when this was written. Its cost, 2409 / 3046 CPU s at tt / ss and more
+at ff (where transients meet a singular matrix at 3 ps and are run again at
+1.5 ps), is more than CI can hold on two cores, so its three rows stand on the
+pending list with these figures (notes: the mismatch bench's cost). Known bias:
 with noise-free decisions `offset_cal` always picks the upper code of its final
 bracket, so a trimmed offset can be up to one step, not half a step (notes:
 offset_cal with noise-free decisions). Plot: `plots/offset_trim.png`
