@@ -34,89 +34,76 @@ corner, and the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Figures of the signoff run named below (`signoff run signoff/unmurk.toml`, the
-CI run of 2026-12-19 by `.ci/run` on a clean clone of commit d473e4d with an
-empty HOME: SIGNOFF OPEN, 23 of 36 items passed, both planted faults caught, every
-failure on the pending list; 34 minutes in all on 8 cores, 25 of them the
-benches and 9 the faults, 165 CPU minutes; the run of d1b10d1 before it gave
-the same figures). Source:
-"schematic" is the project's transistor netlists in ngspice at the corner
-(pre-layout, with 0.15 fF of wire on every local net); "model" is the
-SystemVerilog real-number model in Verilator with the real logic, its
-parameters from that corner's block runs in the same bench run; "logic" is the
-logic in Verilator around the model on synthetic parameter sets, or in Icarus.
-Bits: for the lane, those simulated by the transistor deck and those compared
-after it settled; for the model, the bits of each code's noise-free sweep (286
-a code, after the channel settles) and the bits that training took from reset
-to lock (noise and jitter on). Limits are the specification's.
+The figures below are of the tree of commit 250903b, from three kinds of run,
+each named in its row. "CI 250903b": the sign-off run of `.ci/run` on a clean
+clone of 250903b with an empty HOME, started on 2026-12-19; it had finished the
+benches ctle_ac, threshold and budget (tt) when this was written, and its
+lane, model, logic, reset and fault runs were still going, so its verdict is
+not given here. "By hand": a bench run outside signoff on the same tree
+(`UNMURK_CORNER=c python3 benches/BENCH.py`), or `signoff sim` of one bench.
+"d473e4d": the last finished CI run (SIGNOFF OPEN, both faults then caught),
+before the calibration switch, the new trim and thr_dac and the CTLE's
+large-signal model: its figures are kept only where nothing newer ran.
+Source: "schematic" is the project's transistor netlists in ngspice at the
+corner (pre-layout, 0.15 fF of wire on every local net); "model" is the
+real-number model in Verilator with the real logic, its parameters from that
+corner's block runs in the same bench run; "logic" is the logic in Verilator
+around the model on synthetic sets, or in Icarus. Limits are the
+specification's.
 
-| Row | Limit | tt | ss | ff | Source | Bits |
+| Row | Limit | tt | ss | ff | Source (run) | Bits |
 |---|---|---|---|---|---|---|
-| prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | | | schematic, lane | 357 / 274 |
-| prbs_tt_bits: bits compared | >= 254 | 274 | | | schematic, lane | 357 / 274 |
-| prbs: bit errors at every corner | 0 | 0 | 0 | 0 | schematic, lane | 357 / 274 |
-| prbs_bits | >= 254 | 274 | 274 | 274 | schematic, lane | 357 / 274 |
-| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane (slope of the word clock's edges, to 1 Mb/s) | 357 |
-| lane_channel: loss at 6.25 GHz in the lane deck (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | ac of the channel in the lane deck | - |
-| eye_width_ss: CTLE output, +-25 mV mask (UI) | >= 0.35 at ss | | 0.685 | | schematic, lane | 274 |
-| eye_width (stretch) | - | 0.729 | 0.685 | 0.814 | schematic, lane | 274 |
-| model_agreement: the model's eye against the transistors' (%) | <= 20 | 16.6 | **21.9, unmet** | 7.6 | model 0.850 / 0.835 / 0.876 UI against schematic, same codes and bits, noise off | 274 |
-| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.110 | 0.098 | 0.123 | schematic, lane | 274 |
-| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 5, 0 (0, 0) | 5, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
-| lane's cost (CPU s a bit of transient) | - | 1.85 | 1.83 | 1.94 | lane | 357 |
-| adapt_8db: sweep's best eye less the adapted code's (UI) | <= 0.05 | 0.0000 | 0.0000 | 0.0073 | model (sweep of 128 codes, training from reset) | 286 a code; 642 k / 703 k / 619 k training |
-| adapt_12db (UI) | <= 0.05 | 0.0065 | 0.0098 | 0.0039 | model | 286 a code; 410 k / 589 k / 507 k |
-| adapt_16db (UI) | <= 0.05 | 0.0117 | 0.0088 | 0.0023 | model | 286 a code; 483 k / 511 k / 506 k |
-| margin_1e12_ui (stretch, UI), 16 dB, adapted code | - | 0.782 | 0.765 | 0.812 | model estimate: noise 4.41 / 4.40 / 4.31 mV rms (the code's `.noise`, 0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed) | 286 |
-| margin_1e12_mv (stretch, mV) | - | 282.9 | 256.2 | 305.4 | model estimate, as above | 286 |
-| boost_low_ss: boost at the lowest code (dB) | <= 2 at ss | | -0.89 | | schematic, ctle_ac | - |
-| boost_high_ss: boost at the highest code (dB) | >= 11 at ss | | 16.10 | | schematic, ctle_ac | - |
-| boost_lowest (stretch, dB) | - | -0.99 | -0.89 | -1.04 | schematic, ctle_ac | - |
-| boost_highest (stretch, dB) | - | 18.59 | 16.10 | 19.17 | schematic, ctle_ac | - |
-| peak_width_shift (dB) | >= 3 | 4.45 | 3.88 | 4.07 | schematic, ctle_ac | - |
-| budget: swing margin at the slicers (mV) | >= 0 | 182.0 | 178.1 | 157.1 | schematic block runs, budget | - |
-| channel_8db, channel_12db, channel_16db (dB) | 8, 12, 16 +-0.25 | 8.000, 12.000, 16.000 | | | ac of the RLGC ladders, channel | - |
-| channel_pulse: transient against FFT of S21 (%) | <= 5 | 0.036 | | | channel bench | - |
-| logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (Verilator, 7 cases on synthetic sets, noise on, seed 1) | 1 M mission bits a training case |
-| reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus, 8 core cycles in reset and 2000 after) | - |
-| offset_trimmed, offset_untrimmed, mismatch_sigma, mismatch_samples | <= 12 mV, -, >= 10 mV, >= 20 | pending | pending | pending | mismatch bench not built | - |
-| threshold_range (mV) | >= +-80 | pending (+-142 by hand) | pending (+-124) | pending (+-162) | schematic, benches/threshold.py by hand, not in signoff | - |
-| threshold_step (mV) | <= 5 | pending (3.03 by hand) | pending (1.80) | pending (3.82) | as above; 5.28 at ff, 0.45 V by a finer search | - |
+| prbs, prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | 0 (old cells) | 0 | schematic, lane by hand (ss: by hand on 27700a7's cells) | 357 / 274 |
+| prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | as above | |
+| prbs_rate (Gb/s) | >= 12.5 | 12.500 | | 12.500 | schematic, lane by hand | 357 |
+| lane_channel (dB) | 15.75 .. 16.25 | 16.000 | | 16.000 | lane by hand | - |
+| eye_width_ss, eye_width (UI) | >= 0.35 at ss | 0.8205 | 0.8358 (old cells) | 0.8155 | schematic, lane by hand | 274 |
+| model_agreement (%) | <= 20 | 3.93 | 4.91 (old cells) | 0.40 | model 0.8528 / 0.8768 / 0.8188 UI against schematic, same codes and bits, noise off; lane by hand | 274 |
+| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 15, 0 (old cells) | 14, 0 | logic on the model, lane by hand | 1.40 M / 1.33 M / 1.53 M training bits |
+| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | | 0.122 | schematic, lane by hand | 274 |
+| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane by hand | 136 decisions each |
+| lane's cost (CPU s a bit of transient) | - | 4.49 | | 4.69 | lane by hand, loaded machine | 357 |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | (d473e4d: 0.0000, 0.0065, 0.0117) | (d473e4d: 0.0000, 0.0098, 0.0088) | 0.0072, 0.0092, 0.0132 | model, `signoff sim ... model --corner ff` on 0c0e3b4's cells, before the large-signal model | 286 a code |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | (d473e4d: 0.782, 282.9) | (d473e4d: 0.765, 256.2) | 0.794, 281.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed); as above | 286 |
+| threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold, CI 250903b (every code -63..+63, 0.9 mV resolution) | - |
+| threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold, CI 250903b | - |
+| offset_trimmed: worst after trim (mV) | <= 12 | 4.90 | 5.05 | not finished | schematic, benches/mismatch.py by hand (not in CI: its cost; on the pending list) | 20 draws x 4 slicers |
+| offset_untrimmed (stretch, mV) | - | 49.90 | 50.21 | not finished | as above | |
+| mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | not finished | as above | |
+| cal_sw: difference left at the slicers in calibration, PRBS7 live (mV) | - | 0.0015 | 0.082 | 0.00005 | schematic, benches/cal_path.py by hand (make calpath), 8 dB channel | 24 bits |
+| boost_low_ss, boost_lowest (dB) | <= 2 at ss | -0.990 | -0.898 | -1.043 | schematic, ctle_ac, CI 250903b | - |
+| boost_high_ss, boost_highest (dB) | >= 11 at ss | 18.584 | 16.082 | 19.168 | schematic, ctle_ac, CI 250903b | - |
+| peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.090 | schematic, ctle_ac, CI 250903b | - |
+| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | (d473e4d: 178.1) | (d473e4d: 157.1) | schematic block runs, budget, CI 250903b at tt | - |
+| channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 12.000, 16.000; 0.036 % | | | channel, by hand (`signoff sim ... channel`) | - |
+| logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic, by hand (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
+| reset_unknown, reset_checked | 0, >= 1 | (d473e4d: 0, 103) | | | logic (Icarus) | - |
 | flow rows | see the specification | pending | | | flow not built | - |
 
-**Where the adapted codes sit.** On the 16 dB channel the logic adapted boost
-10 / 9 / 14 of 0..15 at tt / ss / ff (peak width 0 at every corner), leaving
-5 / 6 / 1 codes of boost above it; the sweep's best was 12 / 10 / 15, so at ff
-the best code is the top of the range. On 8 and 12 dB it adapted boost 6 / 5 / 7
-and 7 / 6 / 10. The trims came out 0 on every slicer at every corner (the
-block runs have no mismatch yet). The mask ended at V = 11 threshold codes
-(about 22 mV at tt) and H = 24 / 23 / 25 phase codes (UI/64) on 16 dB.
-The first lane's bench rule, printed as the model's cross-check, picks
-15, 0 on 16 dB at every corner, an eye of 0.845 / 0.802 / 0.880 UI in the
-model's sweep against the adapted code's 0.851 / 0.837 / 0.877.
+**Model against transistors.** The model's eye had been wider than the
+transistors' at the middle boost codes (21.9 % at ss, boost 9): a static
+compression after the CTLE's linear response cannot move a zero crossing,
+while the CTLE's large signal does (its pair B, the AC-coupled boost pair,
+saturates above the corner of its degeneration capacitors). The model now adds
+the large-signal error of a two-stage circuit model of the CTLE to the taps'
+linear response (the third recorded attempt; notes: the model's eye wider than
+the transistors'); the logic trained on it adapts boost
+14 / 15 / 14 on the 16 dB channel (tt and ff by hand on 250903b's tree; ss by
+hand on 27700a7's cells, before the calibration switch), and the row is met:
+3.93 / 4.91 / 0.40 %.
 
-**Model against transistors.** At the adapted codes the model's eye at the
-CTLE output is wider than the transistors': 0.850 / 0.835 / 0.876 UI against
-0.729 / 0.685 / 0.814 UI at tt / ss / ff (the same 274 bits, noise off in the
-model), 16.6 / 21.9 / 7.6 %: the specification's 20 % is not met at ss, and the
-row stands on the pending list. The model's sweep at boost 15 gave 0.845 UI at
-tt, where the first lane's transistors (an earlier run, at boost 15) gave
-0.837 UI; the gap opens at the middle boost codes that the logic now picks.
-Kickback is ruled out (the tt deck with the slicers' clocks held low, run by
-hand, gave 0.730 UI against 0.729); the model applies the DC transfer of code
-0, 0 at every code, the first candidate (notes: the model's eye wider than the
-transistors'). The
-monitor says the same: at the mission mask (V = 11 codes, H = 24 / 23 / 25)
-err_a saw 5 violations in 136 decisions at tt and at ss in transistors and
-none in the model.
+**The lane's cost** read 4.5 to 4.7 CPU s a bit of transient in the runs by hand
+on a loaded machine, against about 1.9 in CI before; a run on the older cells
+on the same loaded machine read 4.2, so most of the rise is the load; the
+field's guide is about 1 (notes: the lane's cost).
 
-The training trace on the 16 dB channel at tt, from the same run's model
-bench: `plots/training_16db_tt.png` (drawn by `scripts/plot_training.py`); the
-eye at the CTLE output at tt from the same run's lane: `plots/eye_ctle_tt.png`.
-The CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
-`plots/ctle_peak_width.png` (boost 15 peaks at 16.5 GHz and 15.3 dB and is still
-13.2 dB at 40 GHz; boost 8 peaks at 21.0 GHz; the peak is placed with the doubled
-wire loads, which come later).
+The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
+(`scripts/plot_training.py`, from the CI run of d473e4d, before the large-signal
+model); the eye at the CTLE output at tt: `plots/eye_ctle_tt.png` (the same
+earlier run); the slicers' offsets before and after trim:
+`plots/offset_trim.png` (`scripts/plot_offsets.py`, the mismatch bench by hand
+at tt and ss). The CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
+`plots/ctle_peak_width.png`.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -164,7 +151,10 @@ run folder (`scripts/unmurk/training.py`):
    at a corner: the first to ask runs them into a folder of that run keyed by a
    digest of every input (the corner, the netlists, the decks' scripts), under a
    lock, and the other takes a copy (`training.block_params`); by hand each
-   bench runs its own.
+   bench runs its own. In the CI run of 250903b the two benches' netlists from
+   signoff differed in their text, so their keys differed and each ran its own
+   block runs: correct, not cheaper (the key is to be taken from the cells'
+   subcircuits instead).
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
    `ctle_model` (the CTLE output as a sum of each code's pulse response, plus
    the large-signal error of a two-stage circuit model of the CTLE, two

@@ -44,3 +44,13 @@ the limit, the transmitter's corners lie on a 5 ps grid (bit edges every
 short of one of them.  The limit is now 1.9 ps, which divides none of the
 grid's spacings short of 1.52 ns of unbroken steps; a run by hand of the ff
 deck to 1 ns passed the iref trouble with it.
+
+**Up again on a loaded machine.** Runs by hand of the lane (`UNMURK_CORNER=tt|ff
+python3 benches/lane.py`, on the tree of 250903b, with other runs on the
+machine) took 1601 and 1676 CPU s of transient for 357 bits: 4.49 and 4.69
+CPU s a bit, against 1.85 and 1.94 in the CI run of d473e4d.  A run by hand at
+ss on the cells before the calibration switch, the steered trim and the
+following thr_dac, on the same loaded machine, took 4.16 CPU s a bit: most of
+the rise is the load (CPU seconds inflate when every core is busy), and the
+new cells' share (the thr_dac's four ladders against two, the trim's steered
+pairs, the switch) is not separated yet.  The CI run's own figure will tell.
