@@ -83,6 +83,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from unmurk import ngspice as ng  # noqa: E402
+from unmurk import slicerbank  # noqa: E402
 
 CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
 CODES = list(range(-63, 64))
@@ -119,37 +120,14 @@ def bits_of(code):
     return [(m >> i) & 1 for i in range(6)], int(c < 0)
 
 
-_REC = re.compile(r"^REC (\d+) (\d+) (\S+) (\S+)\s*$", re.MULTILINE)
-
-
 def read_records(log, n, n_cycles):
-    """{instance: (levels, q_p)} from the REC lines of a bank log.
-
-    Every instance 0..n-1 must have exactly one record for each cycle
-    0..n_cycles-1, with finite numbers; the level is the differential input x
-    (the line carries x/2)."""
-    rec = {}
-    for m in _REC.finditer(log):
-        i, k = int(m.group(1)), int(m.group(2))
-        try:
-            hx, q = float(m.group(3)), float(m.group(4))
-        except ValueError as e:
-            raise BenchError(f"garbled decision record: {m.group(0)!r}") from e
-        if not (np.isfinite(hx) and np.isfinite(q)):
-            raise BenchError(f"decision record not finite: {m.group(0)!r}")
-        if (i, k) in rec:
-            raise BenchError(f"decision of slicer {i}, cycle {k} recorded twice")
-        if i >= n or k >= n_cycles:
-            raise BenchError(f"decision record beyond the bank: {m.group(0)!r}")
-        rec[(i, k)] = (2 * hx, q)
-    out = {}
-    for i in range(n):
-        missing = [k for k in range(n_cycles) if (i, k) not in rec]
-        if missing:
-            raise BenchError(f"slicer {i}: no decision recorded for cycle(s) {missing[:5]}")
-        out[i] = (np.array([rec[(i, k)][0] for k in range(n_cycles)]),
-                  np.array([rec[(i, k)][1] for k in range(n_cycles)]))
-    return out
+    """{instance: (levels, q_p)} from the REC lines of a bank log: the slicer bank's reader
+    (scripts/unmurk/slicerbank.py; every instance 0..n-1 with exactly one finite record
+    for each cycle 0..n_cycles-1, none beyond), its errors raised as this bench's."""
+    try:
+        return slicerbank.read_records(log, n, n_cycles)
+    except slicerbank.BankError as e:
+        raise BenchError(str(e)) from e
 
 
 class NotBracketed(BenchError):
