@@ -145,3 +145,34 @@ class Pulse(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class InputsKey(TempDirCase):
+    """The shared block runs' key: the same for netlists that differ only in comments,
+    different for a changed device line or corner."""
+
+    def key(self, text, corner="tt"):
+        import os
+        net = self.dir / "cells.spice"
+        net.write_text(text)
+        old = {k: os.environ.get(k) for k in ("SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
+        os.environ["SIGNOFF_NETLIST"] = str(net)
+        os.environ["SIGNOFF_CORNER"] = corner
+        try:
+            return training.inputs_key(corner)
+        finally:
+            for k, v in old.items():
+                if v is None:
+                    os.environ.pop(k, None)
+                else:
+                    os.environ[k] = v
+
+    def test_comments_do_not_count(self):
+        a = self.key("* The cells of bench lane\n.subckt x a b\nR1 a b 1k\n.ends\n")
+        b = self.key("* The cells of bench model\n.subckt x a b\nR1 a b 1k\n.ends\n")
+        self.assertEqual(a, b)
+
+    def test_a_device_or_corner_counts(self):
+        a = self.key(".subckt x a b\nR1 a b 1k\n.ends\n")
+        self.assertNotEqual(a, self.key(".subckt x a b\nR1 a b 2k\n.ends\n"))
+        self.assertNotEqual(a, self.key(".subckt x a b\nR1 a b 1k\n.ends\n", corner="ss"))

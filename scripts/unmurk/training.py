@@ -46,12 +46,16 @@ def inputs_key(corner):
     h = hashlib.sha256()
     h.update(f"corner {corner}\n".encode())
     h.update(ngspice.header_text().encode())
-    for k in sorted(os.environ):
-        if k.startswith("SIGNOFF_") and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            h.update(f"{k}={os.environ[k]}\n".encode())
+    # the corner's settings (not the bench's own: its name, folder or time-out)
+    for k in ("CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RSCALE", "CSCALE", "CWIRE", "VT_SIGMA"):
+        h.update(f"{k}={os.environ.get('SIGNOFF_' + k, '')}\n".encode())
     net = os.environ.get("SIGNOFF_NETLIST")
-    files = ([Path(net)] if net else []) + sorted((root / "circuits").glob("*.sp")) \
-        + sorted((root / "benches" / "channels").glob("*")) + sorted((root / "scripts" / "unmurk").glob("*.py"))
+    if net:
+        # signoff's netlist opens with a comment that names the bench: comments are left out
+        lines = [ln for ln in Path(net).read_text().splitlines() if not ln.lstrip().startswith("*")]
+        h.update("\n".join(lines).encode())
+    files = sorted((root / "circuits").glob("*.sp")) + sorted((root / "benches" / "channels").glob("*")) \
+        + sorted((root / "scripts" / "unmurk").glob("*.py"))
     for f in files:
         h.update(f"{f.name}\n".encode())
         h.update(f.read_bytes())

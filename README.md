@@ -153,8 +153,10 @@ run folder (`scripts/unmurk/training.py`):
    lock, and the other takes a copy (`training.block_params`); by hand each
    bench runs its own. In the CI run of 250903b the two benches' netlists from
    signoff differed in their text, so their keys differed and each ran its own
-   block runs: correct, not cheaper (the key is to be taken from the cells'
-   subcircuits instead).
+   block runs: correct, not cheaper (signoff's netlist opens with a comment
+   naming the bench). The key now leaves out the netlist's comments and takes
+   only the corner's settings from the environment (tests/test_training.py);
+   that change has not yet run in CI.
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
    `ctle_model` (the CTLE output as a sum of each code's pulse response, plus
    the large-signal error of a two-stage circuit model of the CTLE, two
