@@ -37,7 +37,7 @@ corner, and the transistor lane then runs on the codes that the logic found.
 The figures below are of the tree of commit 250903b, from three kinds of run,
 each named in its row. "CI 250903b": the sign-off run of `.ci/run` on a clean
 clone of 250903b with an empty HOME, started on 2026-12-19; it had finished the
-benches ctle_ac, threshold and budget (tt) when this was written, and its
+benches ctle_ac, threshold and budget (tt, ss) when this was written, and its
 lane, model, logic, reset and fault runs were still going, so its verdict is
 not given here. "By hand": a bench run outside signoff on the same tree
 (`UNMURK_CORNER=c python3 benches/BENCH.py`), or `signoff sim` of one bench.
@@ -74,7 +74,7 @@ specification's.
 | boost_low_ss, boost_lowest (dB) | <= 2 at ss | -0.990 | -0.898 | -1.043 | schematic, ctle_ac, CI 250903b | - |
 | boost_high_ss, boost_highest (dB) | >= 11 at ss | 18.584 | 16.082 | 19.168 | schematic, ctle_ac, CI 250903b | - |
 | peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.090 | schematic, ctle_ac, CI 250903b | - |
-| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | (d473e4d: 178.1) | (d473e4d: 157.1) | schematic block runs, budget, CI 250903b at tt | - |
+| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | 178.29 | (d473e4d: 157.1) | schematic block runs, budget, CI 250903b at tt and ss | - |
 | channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 12.000, 16.000; 0.036 % | | | channel, by hand (`signoff sim ... channel`) | - |
 | logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic, by hand (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
 | reset_unknown, reset_checked | 0, >= 1 | (d473e4d: 0, 103) | | | logic (Icarus) | - |
