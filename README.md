@@ -63,7 +63,7 @@ specification's.
 | energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | | 0.122 | schematic, lane by hand | 274 |
 | monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane by hand | 136 decisions each |
 | lane's cost (CPU s a bit of transient) | - | 4.49 | | 4.69 | lane by hand, loaded machine | 357 |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126 (8 dB, by hand on the large-signal model; 12 and 16 dB not finished) | (d473e4d: 0.0000, 0.0098, 0.0088) | 0.0118 (8 dB, as at tt); before the large-signal model 0.0072, 0.0092, 0.0132 (`signoff sim ... model --corner ff` on 0c0e3b4's cells) | model (training and the sweep of 128 codes on the lane runs' parameter files at tt and ff) | 286 a code |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0138 (8, 12 dB, by hand on the large-signal model; 16 dB not finished) | (d473e4d: 0.0000, 0.0098, 0.0088) | 0.0118, 0.0000 (8, 12 dB, as at tt); before the large-signal model 0.0072, 0.0092, 0.0132 (`signoff sim ... model --corner ff` on 0c0e3b4's cells) | model (training and the sweep of 128 codes on the lane runs' parameter files at tt and ff) | 286 a code |
 | margin_1e12_ui, margin_1e12_mv (stretch) | - | (d473e4d: 0.782, 282.9) | (d473e4d: 0.765, 256.2) | 0.794, 281.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed); as above | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold, CI 250903b (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold, CI 250903b | - |
