@@ -411,9 +411,8 @@ def dc_transfer(code, folder, cells=None, pad_cm=0.5, v_max=0.6, v_step=0.01, na
     return read_dc_transfer(data, int(round(2 * v_max / v_step)) + 1)
 
 
-def read_dc_transfer(path, n_expect):
-    """(vpad, vout, vpad_cm) from dc_transfer.txt: the sweep, then the three vectors
-    (wr_singlescale); n_expect rising points, all finite, else SpiceError."""
+def _finite_table(path, ncol):
+    """A wrdata table of ncol finite columns, else SpiceError (missing, empty, garbled)."""
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise ngspice.SpiceError(f"{path}: no data written")
@@ -421,9 +420,15 @@ def read_dc_transfer(path, n_expect):
         a = np.loadtxt(path, ndmin=2)
     except ValueError as e:
         raise ngspice.SpiceError(f"{path}: unreadable ({e})") from e
-    if a.shape[1] != 4 or not np.all(np.isfinite(a)):
-        raise ngspice.SpiceError(f"{path}: expected 4 finite columns, found {a.shape}")
-    vsd, vpad, vout, vcm = a.T
+    if a.shape[1] != ncol or not np.all(np.isfinite(a)):
+        raise ngspice.SpiceError(f"{path}: expected {ncol} finite columns, found {a.shape}")
+    return a
+
+
+def read_dc_transfer(path, n_expect):
+    """(vpad, vout, vpad_cm) from dc_transfer.txt: the sweep, then the three vectors
+    (wr_singlescale); n_expect rising points, all finite, else SpiceError."""
+    vsd, vpad, vout, vcm = _finite_table(path, 4).T
     if len(vsd) != n_expect or not np.all(np.diff(vsd) > 0):
         raise ngspice.SpiceError(f"{path}: {len(vsd)} points, expected {n_expect} in rising order")
     return vpad, vout, vcm
@@ -457,16 +462,7 @@ def dc_stages(code, folder, cells=None, pad_cm=0.5, stage_cm=0.5, v_max=0.6, v_s
 def read_dc_stages(path, n_expect):
     """{1: {vin, vsa, vsb, vob, vout}, 2: {...}} from dc_stages.txt (the sweep, then the
     ten vectors, wr_singlescale); n_expect points, the sweep rising, all finite."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise ngspice.SpiceError(f"{path}: no data written")
-    try:
-        a = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise ngspice.SpiceError(f"{path}: unreadable ({e})") from e
-    ncol = 1 + len(STAGE_NODES) * len(STAGE_COLUMNS)
-    if a.shape[1] != ncol or not np.all(np.isfinite(a)):
-        raise ngspice.SpiceError(f"{path}: expected {ncol} finite columns, found {a.shape}")
+    a = _finite_table(path, 1 + len(STAGE_NODES) * len(STAGE_COLUMNS))
     if a.shape[0] != n_expect or not np.all(np.diff(a[:, 0]) > 0):
         raise ngspice.SpiceError(f"{path}: {a.shape[0]} points, expected {n_expect} in rising order")
     out, i = {}, 1
