@@ -19,7 +19,9 @@ Steps, all at this corner and in this run:
      parameters, and the real logic (rtl/, in Verilator around the models of
      model/) calibrates the four slicers and adapts the CTLE on the model of
      the 16 dB channel from reset (scripts/unmurk/training.py, as the bench
-     `model` does); the lane takes the logic's boost, peak-width, trim and mask
+     `model` does; under signoff the two benches of one run share the block
+     runs, the model's build and this training run, whichever asks first
+     running it); the lane takes the logic's boost, peak-width, trim and mask
      codes: err_a at +V and early by H phase steps, err_b at -V and late by H
      (the mission mask);
   2. the sampling phase: the cursor (peak) of the adapted code's pulse
@@ -159,9 +161,10 @@ def main():
         tr = None
     else:
         params, _ = training.block_params(work / "params", corner, f"benches/lane.py:{corner}")
-        exe = rnm.build(work / "obj")
+        exe = training.build_model(work / "obj", f"benches/lane.py:{corner}")
         training.read_params(params)           # refuses a garbled file before anything runs on it
-        tr = rnm.train(exe, params, 16, work / "train_16db", seed=1)
+        tr = training.train_shared(exe, params, 16, work / "train_16db", f"benches/lane.py:{corner}",
+                                   seed=1)
         if tr["status"] != training.STATUS_LOCKED:
             fail(f"the logic did not train on the model (status {tr['status']}, state {tr['state']}): "
                  "the lane has no codes to run on")

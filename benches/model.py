@@ -11,7 +11,8 @@ All at this corner and in this run (scripts/unmurk/training.py):
   3. on each of the three channels (8, 12, 16 dB), from reset with noise and
      jitter on: calibration of the four slicers, adaptation of the CTLE from
      the eye-opening monitor, PRBS7 lock (the training trace is kept in the run
-     folder);
+     folder; under signoff the 16 dB run is the one the lane bench of the same
+     run takes, and the block runs and the model's build are shared too);
   4. an exhaustive sweep of every (boost, peak-width) code in the model, noise
      off, at the same phase rule, each code's eye width at the +-25 mV mask by
      the project's one eye measurement (scripts/unmurk/eye.py);
@@ -62,13 +63,14 @@ def main():
 
     params, summary = training.block_params(work / "params", corner, f"benches/model.py:{corner}")
     c1 = cpu_seconds()
-    exe = rnm.build(work / "obj")
+    exe = training.build_model(work / "obj", f"benches/model.py:{corner}")
     c2 = cpu_seconds()
     p = training.read_params(params)
 
     out = {}
     for ch in training.CHANNELS:
-        tr = rnm.train(exe, params, ch, work / f"train_{ch}db", seed=1)
+        tr = training.train_shared(exe, params, ch, work / f"train_{ch}db", f"benches/model.py:{corner}",
+                                   seed=1)
         sw = rnm.sweep(exe, params, ch, work / f"sweep_{ch}db")
         widths = training.sweep_widths(sw)
         gap, adapted, best, best_w = training.adapt_gap(widths, tr)

@@ -54,3 +54,41 @@ class Curves(TempDirCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OpNodeset(unittest.TestCase):
+    """The `.nodeset` line from an operating point's `print all`: node voltages only, each
+    with its value; garbled or empty dumps raise."""
+
+    DUMP = ("b0 = 3.683335581051e-10\n"
+            "n.xbias.nref#di = 1.999999403839e-08\n"
+            "vvdd#branch = -1.54e-03\n"
+            "xctle.mid_p = 5.296642e-01\n"
+            "out_n = -2.5e-01\n")
+
+    def test_node_voltages_only(self):
+        line = ctle.parse_op_nodes(self.DUMP)
+        self.assertTrue(line.startswith(".nodeset "))
+        self.assertEqual(line.split()[1:], ["v(b0)=3.683335581e-10", "v(xctle.mid_p)=0.5296642",
+                                            "v(out_n)=-0.25"])
+
+    def test_garbled_value_raises(self):
+        with self.assertRaises(SpiceError):
+            ctle.parse_op_nodes("out_p = 0.5x\n")
+        with self.assertRaises(SpiceError):
+            ctle.parse_op_nodes("out_p = nan\n")
+
+    def test_empty_dump_raises(self):
+        with self.assertRaises(SpiceError):
+            ctle.parse_op_nodes("")
+        with self.assertRaises(SpiceError):
+            ctle.parse_op_nodes("vvdd#branch = 1e-3\n")
+
+    def test_deck_with_a_nodeset_starts_from_it(self):
+        d = ctle.deck_text([(3, 1)], cells="* cells\n", nodeset=".nodeset v(out_p)=0.5")
+        self.assertIn(".nodeset v(out_p)=0.5", d)
+        self.assertNotIn("noopiter", d)
+        self.assertNotIn("klu", d.lower().split(".control")[0].split("ctle.sp")[-1])
+        op = ctle.deck_text([(3, 1), (4, 0)], cells="* cells\n", op_nodes="dump.txt")
+        self.assertIn("print all > dump.txt", op)
+        self.assertNotIn("ac dec", op)

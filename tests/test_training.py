@@ -143,9 +143,6 @@ class Pulse(unittest.TestCase):
         self.assertAlmostEqual(t_on[-1], 1e-9 + 20e-12 + 2 * dt + UI, delta=dt)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class InputsKey(TempDirCase):
     """The shared block runs' key: the same for netlists that differ only in comments,
@@ -176,3 +173,82 @@ class InputsKey(TempDirCase):
         a = self.key(".subckt x a b\nR1 a b 1k\n.ends\n")
         self.assertNotEqual(a, self.key(".subckt x a b\nR1 a b 2k\n.ends\n"))
         self.assertNotEqual(a, self.key(".subckt x a b\nR1 a b 1k\n.ends\n", corner="ss"))
+
+
+class SharedTraining(TempDirCase):
+    """Under signoff two benches of one run that train on the same executable, parameters,
+    channel and seed share one training run; another seed or parameter file trains again;
+    by hand every call trains."""
+
+    def setUp(self):
+        super().setUp()
+        import os
+        from unmurk import rnm
+        self.rnm, self.calls = rnm, []
+        self.saved = (rnm.train, rnm.read_summary, rnm.read_trace, os.environ.get("SIGNOFF_DIR"))
+        self.exe = self.dir / "exe"
+        self.exe.write_bytes(b"model")
+        self.params = self.dir / "params.txt"
+        self.params.write_text("params a\n")
+
+        def fake_train(exe, params, channel, folder, seed=1):
+            folder = pathlib.Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "train_summary.txt").write_text(f"boost {channel + seed}\n")
+            (folder / "train_trace.txt").write_text("trace\n")
+            self.calls.append((channel, seed, str(folder)))
+            return {"boost": channel + seed, "cpu_s": 12.5, "wall_s": 13.0}
+
+        rnm.train = fake_train
+        rnm.read_summary = lambda f: {"boost": int(pathlib.Path(f).read_text().split()[1])}
+        rnm.read_trace = lambda f: pathlib.Path(f).read_text().split()
+
+    def tearDown(self):
+        import os
+        rnm = self.rnm
+        rnm.train, rnm.read_summary, rnm.read_trace, old = self.saved
+        if old is None:
+            os.environ.pop("SIGNOFF_DIR", None)
+        else:
+            os.environ["SIGNOFF_DIR"] = old
+        super().tearDown()
+
+    def under_signoff(self, bench):
+        import os
+        d = self.dir / "run" / "spec" / bench / "tt"
+        d.mkdir(parents=True, exist_ok=True)
+        os.environ["SIGNOFF_DIR"] = str(d)
+        return d
+
+    def test_second_bench_takes_the_first_run(self):
+        self.under_signoff("model")
+        a = training.train_shared(self.exe, self.params, 16, self.dir / "a", "model:tt", seed=1)
+        self.under_signoff("lane")
+        b = training.train_shared(self.exe, self.params, 16, self.dir / "b", "lane:tt", seed=1)
+        self.assertEqual(len(self.calls), 1)
+        self.assertEqual((a["boost"], b["boost"]), (17, 17))
+        self.assertEqual((a["cpu_s"], b["cpu_s"]), (12.5, 0.0))
+        self.assertEqual(b["shared_from"], "model:tt")
+        self.assertEqual(b["rows"], ["trace"])
+        self.assertTrue((self.dir / "b" / "train_trace.txt").is_file())
+
+    def test_other_seed_channel_or_parameters_train_again(self):
+        self.under_signoff("model")
+        training.train_shared(self.exe, self.params, 16, self.dir / "a", "model:tt", seed=1)
+        training.train_shared(self.exe, self.params, 16, self.dir / "b", "model:tt", seed=2)
+        training.train_shared(self.exe, self.params, 12, self.dir / "c", "model:tt", seed=1)
+        self.params.write_text("params b\n")
+        training.train_shared(self.exe, self.params, 16, self.dir / "d", "model:tt", seed=1)
+        self.assertEqual(len(self.calls), 4)
+
+    def test_by_hand_every_call_trains(self):
+        import os
+        os.environ.pop("SIGNOFF_DIR", None)
+        training.train_shared(self.exe, self.params, 16, self.dir / "a", "model:tt", seed=1)
+        r = training.train_shared(self.exe, self.params, 16, self.dir / "b", "lane:tt", seed=1)
+        self.assertEqual(len(self.calls), 2)
+        self.assertIsNone(r["shared_from"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -49,7 +49,7 @@ def _bits(value, n):
 
 
 def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True, cal=0, mid=False,
-              stage_cm=None):
+              stage_cm=None, nodeset=None, op_nodes=None):
     """The ac deck over `codes`, a list of (boost, peak_width) pairs; `cells` is the
     leaf cells' netlist text (default: CELLS from circuits/ or $SIGNOFF_NETLIST).
 
@@ -82,7 +82,15 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
     stage's input sees vsd), its outputs loaded by four more slicers as the
     lane loads the CTLE; the sweep writes dc_stages.txt, every stage's
     differential input, source nodes, pair-B drains and output (see
-    dc_stages)."""
+    dc_stages).
+
+    op_nodes: a file name: the deck runs its operating point alone (the first code's)
+    and writes every node's voltage there (`print all`; see op_nodeset).  nodeset: a
+    `.nodeset` line (op_nodeset's) that starts every code's operating point from that
+    one, so that Newton's method converges in a few steps instead of ngspice's gmin
+    stepping from zero volts (by hand at tt, 16 codes to 40 GHz: 4.7 against 22.6 CPU s,
+    the gains equal within 1.2e-8); such a deck uses ngspice's default solver, since
+    .nodeset under KLU stopped with 'out of memory'."""
     for b, pw in codes:
         if not (0 <= b <= 15 and 0 <= pw <= 7):
             raise ngspice.SpiceError(f"CTLE code out of range: boost {b}, peak width {pw}")
@@ -177,8 +185,16 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
     # The first plain Newton step of some codes' operating point meets a singular
     # matrix (an off triode device of the peak-width array with zero Vds); gmin
     # stepping, which follows it anyway, converges, so the deck starts there.
-    lines += [".option noopiter", ".control", "set wr_singlescale", "let vh = @vvdd[dc]",
+    # KLU, the sparse solver, halves the ac runs' cost with the same gains (within 1e-8, by
+    # hand at tt: 8 codes to 40 GHz, 21.2 against 10.5 CPU s); ngspice's .noise does not
+    # run under KLU, so the noise decks keep the default solver.
+    if nodeset is not None:
+        lines += [nodeset, ".option"]
+    else:
+        lines.append(".option noopiter" + (" klu" if noise is None else ""))
+    lines += [".control", "set wr_singlescale", "let vh = @vvdd[dc]",
               "op",
+              *(["set numdgt=12", f"print all > {op_nodes}"] if op_nodes else []),
               "let ctle_ua = -i(vvdd)*1e6",
               "let term_ua = -i(vvterm)*1e6",
               "let iref_ua = -i(vviref)*1e6",
@@ -189,7 +205,9 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
               "let vbn_v = v(vbn)",
               "print ctle_ua term_ua iref_ua out_cm out_dm mid_cm pad_cm vbn_v"]
     for k, (b, pw) in enumerate(codes):
-        if dc is not None and k > 0:
+        if (dc is not None or op_nodes) and k > 0:
+            break
+        if op_nodes:
             break
         for i, bit in enumerate(_bits(b, 4)):
             lines.append(f"alter vb{i} dc = {'vh' if bit else '0'}")
@@ -280,6 +298,45 @@ def figures(f, h):
                 g3_db=_at(f, db, F_MID), g625_db=_at(f, db, F_NYQ))
 
 
+def parse_op_nodes(text):
+    """The `.nodeset` line from a `print all` of an operating point: every node voltage
+    (`name = value`), leaving out the devices' internal nodes and branch currents (names
+    with '#') and anything that is not a plain node name.  No node, or a value that is
+    not a finite number, raises."""
+    vals = []
+    for ln in text.splitlines():
+        parts = ln.split("=")
+        if len(parts) != 2:
+            continue
+        name, value = parts[0].strip(), parts[1].strip()
+        if not name or any(ch in name for ch in "#()@ ") or name.startswith("n."):
+            continue
+        try:
+            v = float(value)
+        except ValueError:
+            raise ngspice.SpiceError(f"operating point dump: '{ln.strip()}' is not a node voltage") from None
+        if not np.isfinite(v):
+            raise ngspice.SpiceError(f"operating point dump: {name} = {value} is not finite")
+        vals.append(f"v({name})={v:.10g}")
+    if not vals:
+        raise ngspice.SpiceError("operating point dump: no node voltage in it")
+    return ".nodeset " + " ".join(vals)
+
+
+def op_nodeset(folder, cells, name, **deck):
+    """The `.nodeset` line of the deck's operating point (its static sources as the deck
+    starts: code 0, 0), from a run of its own in `folder`, named name + '_op'."""
+    folder = Path(folder)
+    dump = folder / f"{name}_op_nodes.txt"
+    if dump.exists():
+        dump.unlink()
+    ngspice.run(deck_text([(0, 0)], cells, op_nodes=dump.name, **deck), folder, name=f"{name}_op",
+                done_marker=DONE)
+    if not dump.exists():
+        raise ngspice.SpiceError(f"{name}_op: the operating point's node voltages were not written")
+    return parse_op_nodes(dump.read_text())
+
+
 def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True, cal=0, mid=False):
     """Run the ac sweep over `codes` in `folder`.
 
@@ -300,8 +357,11 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True,
         old.unlink()
     if not F_NYQ < f_stop <= 1e12:
         raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
-    log = ngspice.run(deck_text(codes, cells, f_stop, cal_sw=cal_sw, cal=cal, mid=mid), folder, name=name,
-                      done_marker=DONE)
+    if cells is None:
+        cells = ngspice.cells_text(CELLS)
+    ns = op_nodeset(folder, cells, name, f_stop=f_stop, cal_sw=cal_sw, cal=cal)
+    log = ngspice.run(deck_text(codes, cells, f_stop, cal_sw=cal_sw, cal=cal, mid=mid, nodeset=ns), folder,
+                      name=name, done_marker=DONE)
     for k in range(len(codes)):
         if f"UNMURK_CODE_DONE {k}" not in log:
             raise ngspice.SpiceError(f"{name}: the ac run of code {codes[k]} did not finish")
@@ -367,8 +427,11 @@ def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=2
     for old in folder.glob("noise_*.txt"):
         old.unlink()
     f0, f1 = band
-    log = ngspice.run(deck_text(codes, cells, noise=(f0, f1, points_per_decade)), folder, name=name,
-                      done_marker=DONE)
+    if cells is None:
+        cells = ngspice.cells_text(CELLS)
+    ns = op_nodeset(folder, cells, name)
+    log = ngspice.run(deck_text(codes, cells, noise=(f0, f1, points_per_decade), nodeset=ns), folder,
+                      name=name, done_marker=DONE)
     out = {}
     for k, c in enumerate(codes):
         if f"UNMURK_CODE_DONE {k}" not in log:

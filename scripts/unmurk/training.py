@@ -114,6 +114,88 @@ def block_params(folder, corner, provenance):
     return folder / "model_params.txt", summary
 
 
+def _digest(*parts):
+    import hashlib
+    h = hashlib.sha256()
+    for x in parts:
+        h.update(x if isinstance(x, bytes) else str(x).encode())
+        h.update(b"\0")
+    return h.hexdigest()[:16]
+
+
+def _once(name, log, make, provenance):
+    """Under signoff: run make(folder) once in the shared folder _block_runs/<name>, under an
+    exclusive lock; a later caller waits for the lock and finds it done.  Returns
+    (folder, provenance of the run that made it, True when made by this call), or None by hand."""
+    import fcntl
+    import json
+    base = shared_dir()
+    if base is None:
+        return None
+    d = base / name
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / "lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        done = d / "done.json"
+        if done.exists():
+            who = json.loads(done.read_text())["provenance"]
+            log(f"# {name}: taken from {d} (run for {who} in this sign-off run)")
+            return d, who, False
+        make(d)
+        done.write_text(json.dumps(dict(provenance=provenance)) + "\n")
+        return d, provenance, True
+
+
+def build_model(folder, provenance):
+    """The model's executable (rnm.build): under signoff built once for every bench of the
+    run, keyed by the model's and the logic's sources and the build script; by hand in
+    `folder`.  Returns the executable's path."""
+    import sys
+    from . import rnm
+    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
+    here = Path(rnm.__file__)
+    key = _digest(here.read_bytes(), *[f"{f.name}\n".encode() + f.read_bytes() for f in rnm.sources()])
+    got = _once(f"model_build_{key}", log, lambda d: rnm.build(d), provenance)
+    if got is None:
+        return rnm.build(folder)
+    return got[0] / "obj" / rnm.EXE_NAME
+
+
+def train_shared(exe, params, channel, folder, provenance, seed=1):
+    """rnm.train with its defaults on one channel.  Under signoff the benches of one run that
+    train on the same executable, parameter file, channel and seed share one training run:
+    the first runs it in the shared folder, the others wait for it, and each copies its
+    summary and trace into `folder` and reads them back (cpu_s is that bench's own: 0 for a
+    copy; shared_from names the bench that ran it).  By hand each bench trains itself."""
+    import shutil
+    import sys
+    from . import rnm
+    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
+    if shared_dir() is None:
+        r = rnm.train(exe, params, channel, folder, seed=seed)
+        r["shared_from"] = None
+        return r
+    key = _digest(Path(exe).read_bytes(), Path(params).read_bytes(), channel, seed)
+    made = {}
+
+    def make(d):
+        made["r"] = rnm.train(exe, params, channel, d, seed=seed)
+
+    d, who, mine = _once(f"train_{channel}db_s{seed}_{key}", log, make, provenance)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for f in d.iterdir():
+        if f.is_file() and f.name not in ("lock", "done.json"):
+            shutil.copyfile(f, folder / f.name)
+    r = rnm.read_summary(folder / "train_summary.txt")
+    r["trace"] = str(folder / "train_trace.txt")
+    r["rows"] = rnm.read_trace(folder / "train_trace.txt")
+    r["cpu_s"] = made["r"]["cpu_s"] if mine else 0.0
+    r["wall_s"] = made["r"]["wall_s"] if mine else 0.0
+    r["shared_from"] = who
+    return r
+
+
 def code_width(entry, mask=MASK_V):
     """Eye width (UI) of one code's noise-free sweep waveform at the mask.
 
