@@ -160,8 +160,7 @@ def main():
         trims, mask_v, mask_h = (0, 0, 0, 0), 0, 0
         tr = None
     else:
-        params, _ = training.block_params(work / "params", corner, f"benches/lane.py:{corner}")
-        exe = training.build_model(work / "obj", f"benches/lane.py:{corner}")
+        params, _, exe = training.params_and_model(work, corner, f"benches/lane.py:{corner}")
         training.read_params(params)           # refuses a garbled file before anything runs on it
         tr = training.train_shared(exe, params, 16, work / "train_16db", f"benches/lane.py:{corner}",
                                    seed=1)

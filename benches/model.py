@@ -61,9 +61,7 @@ def main():
     corner = ngspice.corner_name()
     t_wall, c0 = time.time(), cpu_seconds()
 
-    params, summary = training.block_params(work / "params", corner, f"benches/model.py:{corner}")
-    c1 = cpu_seconds()
-    exe = training.build_model(work / "obj", f"benches/model.py:{corner}")
+    params, summary, exe = training.params_and_model(work, corner, f"benches/model.py:{corner}")
     c2 = cpu_seconds()
     p = training.read_params(params)
 
@@ -125,8 +123,7 @@ def main():
                                    gap_ui=out[ch]["gap"], trace=str(out[ch]["train"]["trace"]),
                                    train_bits=out[ch]["train"]["train_bits"])
                      for ch in training.CHANNELS}}, indent=1) + "\n")
-    print(f"cpu_s_block_runs = {c1 - c0:.1f}")
-    print(f"cpu_s_build = {c2 - c1:.1f}")
+    print(f"cpu_s_block_runs_and_build = {c2 - c0:.1f}")
     print(f"cpu_s_model_runs = {c3 - c2:.1f}")
     print(f"cpu_s_total = {c4 - c0:.1f}")
     print(f"wall_s = {time.time() - t_wall:.1f}")

@@ -161,6 +161,19 @@ def build_model(folder, provenance):
     return got[0] / "obj" / rnm.EXE_NAME
 
 
+def params_and_model(work, corner, provenance):
+    """block_params and build_model side by side (the build in a thread of its own, its
+    compiler a process of its own): (params path, summary, executable).  The block runs
+    wait for nothing, and the build's minutes leave the path to the first training."""
+    from concurrent.futures import ThreadPoolExecutor
+    work = Path(work)
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        fut = ex.submit(build_model, work / "obj", provenance)
+        params, summary = block_params(work / "params", corner, provenance)
+        exe = fut.result()
+    return params, summary, exe
+
+
 def train_shared(exe, params, channel, folder, provenance, seed=1):
     """rnm.train with its defaults on one channel.  Under signoff the benches of one run that
     train on the same executable, parameter file, channel and seed share one training run:
