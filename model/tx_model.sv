@@ -93,6 +93,17 @@ package tx_model;
         $fatal(1, "tx_model: bit %0d is older than the %0d bits kept", j, RING);
       return int'(bits_q[int'(j % RING)]);
     endfunction
+
+    // What get(j) does for every j = j_lo .. j_hi in turn (0 <= j_lo <= j_hi), but
+    // the bits themselves: they are then bits_q[j & (RING - 1)] (the models' sums
+    // read them there).  Only j_lo can be older than the bits kept: a later j is
+    // larger, or has just been generated.
+    function automatic void make(longint j_lo, longint j_hi);
+      if (j_lo < 0) $fatal(1, "tx_model: bit %0d does not exist (bit 0 is the first)", j_lo);
+      if (j_lo < n_gen && j_lo < n_gen - RING)
+        $fatal(1, "tx_model: bit %0d is older than the %0d bits kept", j_lo, RING);
+      if (j_hi >= n_gen) generate_to(j_hi);
+    endfunction
   endclass
 
 endpackage
