@@ -54,10 +54,19 @@ its two sources) and resumes.  Trip points are taken from the echoed records
 alone (trip_from_record).  Largest time step TMAX_S.
 
 Choices, with the runs by hand that set them (tt, not kept): the largest step
-TMAX_S = 2 ps: a pilot bank at codes -63, 0, +1, +63 read the same trip points at
-0.5 ps and 2 ps within one bracket (+63: 113.90 against 114.23 mV, bracket
-0.33 mV; the others equal), and 3 ps read -63 0.33 mV further out, at 0.67 of
-the cost.  No warm-up cycle: with the first clock edge 60 ps after the start,
+TMAX_S = 2 ps (trapezoidal, OPTIONS: KLU): a pilot bank at codes -63, 0, +1, +63
+read the same trip points at 0.5 ps and 2 ps within one bracket (+63: 113.90
+against 114.23 mV, bracket 0.33 mV; the others equal), and 3 ps read -63 0.33 mV
+further out, at 0.67 of the cost.  Measured again on this bench's deck (codes
+0, +-1, 16, 32, +-63, bisection to a 0.01 mV bracket, runs by hand at tt and ff
+in build/bank_cost): at tt every trip point at 2 ps lies within 0.16 mV of the
+0.5 ps one (-63), but at ff within 0.97 mV only (+32 0.97, +16 0.62, +-63
+0.65 / 0.63 mV, all toward code 0; +-1 and 0 within 0.06 mV), beyond the main
+bank's +-0.45 mV: at ff range_mv read 114.949 mV against +63's 115.69 mV at 0.5 ps.  The slicer bank of
+scripts/unmurk/slicerbank.py put thresholds +-63 and +32 within 0.38 mV of
+0.5 ps at 1 ps at ff, at twice the cost.  Gear (maxord 2) is no way out: on
+that bank it moved trip points further than trapezoidal at 1 and 2 ps (see its
+module notes).  No warm-up cycle: with the first clock edge 60 ps after the start,
 the first decision of 10 slicers tested 0.25 mV either side of known trip points
 (codes -63, -1, 0, +1, +63, both orders) was right every time; the main bank
 alternates the order of its two tests from code to code, so that a first
@@ -65,7 +74,10 @@ decision gone wrong would show as codes not bracketed, which are measured again.
 Cost: about 330 CPU s a corner (tt, ss, ff), of which the main bank (127
 slicers, two clock cycles) about 200 s and the pilot (7 slicers, 8 cycles) about
 50 s: a strongarm with its thr_dac and clk_buf costs about 0.7 CPU s a clock cycle
-at 2 ps, and each code needs two decisions.
+at 2 ps, and each code needs two decisions.  By hand on a shared machine: 347.4
+(tt), and 406.6 (tt) / 408.7 (ff) CPU s in a later run of the same decks; the
+thr_dac's .ic on all its nets, against 5 of them, costs under 1 CPU s of the
+main bank's set-up.
 
 Run:  python3 benches/threshold.py   (under signoff: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST with rx_term, bias_gen, ctle_stage, strongarm, thr_dac and
@@ -93,6 +105,7 @@ T0 = 60e-12            # first rising edge (50 %) of the bench clock source (aft
 TR = 25e-12            # its 0-100 % edge: 15 ps 20-80 %
 T_READ = 15e-12        # decisions are read this long before the next rising source edge
 TMAX_S = 2e-12         # the transients' largest step (see the module notes)
+OPTIONS = ".options klu"   # the transients' options: KLU, trapezoidal (see the module notes)
 IREF_A = 20e-6         # bench reference current into bias_gen
 GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
@@ -325,12 +338,13 @@ def t_read(k):
     return T0 + (k + 1) * PER - T_READ
 
 
-def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None):
+def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
     """One slicer a code; plans[i] is a list, one entry a clock cycle, of ("fix", x)
     (apply level x) or ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
     following "sar" entries, written ("sar",), halve the bracket by the last
     decision: a 1 moves hi to the level, a 0 moves lo)."""
     tmax = TMAX_S if tmax is None else tmax
+    options = OPTIONS if options is None else options
     n = len(codes)
     if n == 0 or len(plans) != n:
         raise BenchError("a bank needs one plan a code")
@@ -372,7 +386,7 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None):
         ic += [f"v(xdac{i}.{net})={val:.6f}" for net, val in nv.items()]
     for j in range(0, len(ic), 6):
         L.append(".ic " + " ".join(ic[j:j + 6]))
-    L += [".options klu", ".control", f"let vh2 = {v / 2:.6f}"]
+    L += [options, ".control", f"let vh2 = {v / 2:.6f}"]
     L += control_lines(plans, tmax, tstop)
     L += [".endc", ".end", ""]
     return "\n".join(L)

@@ -257,7 +257,7 @@ class TripRecords(unittest.TestCase):
         lines = []
         wins = wins or [(-0.2, 0.2)] * n
         state = {i: wins[i] for i in range(n)}
-        x = {i: wins[i][0] for i in range(n)}
+        x = {i: sb.first_level(kinds[0], wins[i]) for i in range(n)}
         for k, kind in enumerate(kinds):
             for i in range(n):
                 q = vdd if x[i] > trips[i] else 1e-6
@@ -283,6 +283,38 @@ class TripRecords(unittest.TestCase):
             for i, t in enumerate(trips):
                 tp, res = sb.judge(kinds, *recs[i], 0.7)
                 self.assertLess(abs(tp - t), res / 2 + 2e-6)        # 6 digits of x/2 in the log
+
+    def test_search_without_warm_up(self):
+        self.assertEqual(sb.schedule(6, n_warm=0), ["sar"] * 6)
+        self.assertEqual(sb.schedule(2, n_warm=1), ["warm", "sar", "sar"])
+        with self.assertRaises(ValueError):
+            sb.schedule(6, n_warm=-1)
+        self.assertAlmostEqual(sb.first_level("sar", (0.010, 0.0225)), 0.01625, delta=1e-15)
+        self.assertAlmostEqual(sb.first_level("warm", (0.010, 0.0225)), 0.010, delta=1e-15)
+        self.assertAlmostEqual(sb.first_level("warmh", (0.010, 0.0225)), 0.0225, delta=1e-15)
+        with self.assertRaises(sb.BankError):
+            sb.first_level("pre", (0.010, 0.0225))
+        trips, wins = [0.0123, -0.1001], [(0.006, 0.0185), (-0.1062, -0.0937)]
+        kinds = sb.schedule(6, n_warm=0)
+        res = sb.judge_bank(self._log(2, kinds, trips, wins=wins), [(5, 0), (-31, 0)], kinds, 0.7)
+        for (tp, r), t in zip(res, trips):
+            self.assertAlmostEqual(r, 12.5e-3 / 64, delta=2e-6)
+            self.assertLess(abs(tp - t), r / 2 + 2e-6)
+        deck = sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins, n_sar=6,
+                            n_warm=0)
+        self.assertIn("Vip0 ips0 cm dc 0.006125", deck)              # the window's middle, halved
+        self.assertIn("let x1 = -0.09995", deck)
+
+    def test_clock_start_and_read_times(self):
+        self.assertAlmostEqual(sb.t_read(0), 60e-12 + 160e-12 - 15e-12, delta=1e-18)
+        self.assertAlmostEqual(sb.t_read(6, t0=150e-12), 150e-12 + 7 * 160e-12 - 15e-12, delta=1e-18)
+        deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6)
+        v = sb.ngspice.corner_value("vdd")
+        self.assertIn(f"PULSE(0 {v} 4.75000e-11 2.50000e-11", deck)     # 50 % at 60 ps, 25 ps edge
+        self.assertIn("stop when time > 2.050000e-10", deck)
+        self.assertIn("tran 1.000e-12 1.165000e-09 0 1.000e-12 uic", deck)  # 7 cycles
+        deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6, t0=150e-12)
+        self.assertIn("stop when time > 2.950000e-10", deck)
 
     def test_short_or_garbled_bank_log_raises(self):
         kinds = sb.schedule()

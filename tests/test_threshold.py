@@ -297,6 +297,27 @@ def run_script(plans, trips, inverted=False):
     return "\n".join(out) + "\n" + th.DONE + "\n"
 
 
+class Deck(unittest.TestCase):
+    """The bank deck's step and options, and the levels it starts from."""
+
+    def test_step_options_and_first_levels(self):
+        dac = {5: (0.53, 0.52, 0, {"di_cm": 0.527}), -7: (0.51, 0.54, 0, {"di_cm": 0.526})}
+        plans = [th.pair_plan(0.0100, 0.45e-3, True), th.sar_plan(-0.02, -0.01, 2)]
+        deck = th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t")
+        self.assertIn("\n.options klu\n.control\n", deck)
+        self.assertIn("tran 2.000e-12 ", deck)                        # TMAX_S
+        self.assertIn("Vip0 ips0 cm dc 0.004775", deck)               # (10 - 0.45) mV / 2
+        self.assertIn("Vin1 ins1 cm dc 0.0075", deck)                 # -(-15 mV) / 2
+        self.assertIn("v(xdac1.di_cm)=0.526000", deck)
+        deck = th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t", tmax=1e-12,
+                            options=".options klu method=gear maxord=2")
+        self.assertIn("\n.options klu method=gear maxord=2\n.control\n", deck)
+        self.assertNotIn("\n.options klu\n", deck)
+        self.assertIn("tran 1.000e-12 ", deck)
+        with self.assertRaises(th.BenchError):
+            th.bank_deck([5], plans, 0.527, dac, "* cells\n", "t")        # two plans for one code
+
+
 class ControlScript(unittest.TestCase):
     """The generated ngspice loop, run by run_script, against known trip points."""
 

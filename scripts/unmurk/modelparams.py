@@ -130,8 +130,10 @@ The runs (each an ngspice run of the project's circuits at the corner):
     0.195 mV bracket as 11 halvings of 0.4 V did.  On the runs that measured
     every code these predictions would have missed by at most 0.7 mV (trims)
     and 0.5 mV (thresholds) plus half the pilot's bracket; the rest of the
-    window is for the bank around an instance, which at ff moves trip points
-    by up to about 3 mV at 1 ps (see scripts/unmurk/slicerbank.py).  A main
+    window is for the bank around an instance, which at ff moved trip points
+    by up to about 3 mV at 1 ps (earlier runs, on a strongarm whose trim +31
+    read about 100 mV at tt: trim +16 read 68.07 mV in a bank of 8 and
+    70.80 mV in a bank of 48).  A main
     bank in which any trip point falls outside its window is measured again
     whole with the +-0.2 V window and 11 halvings (run `<bank>_wide`); no value
     ever comes from a window it left.  Every value in the file comes from the
@@ -150,20 +152,28 @@ The runs (each an ngspice run of the project's circuits at the corner):
     +31 89.551 / 89.746, -31 -89.746 / -89.551; ff: code 0 -0.098 / 0.098;
     every other pair equal).  scripts/unmurk/slicerbank.py keeps the
     directed search (run_bank's approach) to measure it again.
-  * Known error at ff: the 1 ps step (0.5 ps would double the banks' cost):
-    trim +31 read 124.71 mV at 1 ps in a bank of 48 and 122.95 mV at
-    0.5 ps, about 1.8 mV high.  The step's error depends on the bank and on
-    the levels searched: at tt trim +31 read 99.90 mV from the +-0.2 V window
-    in banks of 8 and 48, 100.39 mV from a 12.5 mV window in the bank of 8,
-    and 101.07 mV in main_trim.
-  * Cost (benches/model_params.py, one run each, the machine shared with
-    other work): pilot 70 / 72 / 74 CPU s, main_thr 160 / 173 / 159,
-    main_trim 171 / 189 / 164 at tt / ss / ff, against 2559 / 2670 / 2494 s
-    for the four banks of 48 and 120 / 157 / 144 s for the directed searches
-    before; write() in all 639 / 640 / 650 CPU s (ctle_ac and ctle_noise
-    took 91 and 89 s at tt in that run, 72 and 68 s in the run before).
-    Windows missed: none.  Largest distance of a trip point from its
-    window's middle: 1.86 mV (tt), 0.88 (ss), 2.64 (ff), against 6.25 mV.
+  * Known error: the 1 ps step (trapezoidal; gear is worse, 0.5 ps would
+    double the banks' cost).  On a bank of 7 (trims 0, +-31, +16,
+    thresholds +-63, +32) the trip points at 1 ps lie within 0.62 / 0.32 /
+    0.60 mV of those at 0.5 ps at tt / ss / ff (trims; thresholds within
+    0.02 / 0.05 / 0.38 mV), and 0.25 ps moved trims +-31 by 0.24 mV from
+    0.5 ps at ff (scripts/unmurk/slicerbank.py, runs by hand).  The error
+    depends on the bank and on the levels searched, so the 0.195 mV bracket
+    is finer than the step's error.
+  * Cost (benches/model_params.py at tt, by hand, two ngspice processes at
+    once on a machine shared with other work): pilot 112.6, main_thr 271.9,
+    main_trim 289.5, slicer_timing 83.9 CPU s, write() 889 s, with the bank's
+    first clock edge at 60 ps; with it at 150 ps the run before read 120.4 /
+    272.3 / 278.1 / 85.0 and 887 s: 5 to 7 % fewer time points (main banks
+    1272 against 1362, pilot 1620 against 1710) and 3 to 5 % fewer Newton
+    iterations, within the spread of CPU seconds between runs, and every
+    value of the file the same to the last digit.  Earlier runs, on the
+    cells of the time: pilot 70 / 72 / 74 CPU s, main_thr 160 /
+    173 / 159, main_trim 171 / 189 / 164 at tt / ss / ff, against 2559 /
+    2670 / 2494 s for the four banks of 48 before.  Windows missed: none
+    (tt, both runs); largest pilot-to-main difference 0.68 mV at tt; earlier
+    largest distance of a trip point from its window's middle 1.86 mV (tt),
+    0.88 (ss), 2.64 (ff), against 6.25 mV.
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each

@@ -25,7 +25,8 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   every instance, sets each instance's next input difference, `alter`s its two
   sources and resumes.  Cycles: one warm-up at the window's low end, then
   N_SAR halvings of the bracket [lo, hi] (x = (lo + hi) / 2: a 1 moves hi to
-  x, a 0 moves lo to x).  A window of 0.4 V and 11 halvings leave a bracket
+  x, a 0 moves lo to x; n_warm=0: no warm-up, the first test at the window's
+  middle).  A window of 0.4 V and 11 halvings leave a bracket
   of 0.195 mV.  A trip point outside the window shows as a record of one
   decision only, which raises (OutsideWindow).
 - Reading (read_records, trip_from_record): every decision is echoed to the
@@ -48,44 +49,58 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   coarse pilot bank).  A trip point outside its window raises OutsideWindow
   (a BankError), so that the caller can measure the bank again with wider
   windows; it is never read as a value.
-- Time step: the transient's largest step is TMAX = 1 ps at every corner.
-  On a bank of trim -31 and threshold 63 (tt, 0.527 V) the trip points were
-  -99.90 / 140.72 mV at 0.5 ps, -99.90 / 141.11 mV at 1 ps, -98.93 / 143.07 mV
-  at 1.5 ps and -99.32 / 144.43 mV at 2 ps; at 5 ps the run met a singular
-  matrix at a trim capacitor's internal node.  Trim +31 and threshold 63: at
-  ss (0.474 V) 89.55 / 148.34 mV at 1 ps, 89.55 / 148.15 mV at 0.5 ps; at ff
-  (0.583 V) 121.78 / 137.79 mV at 1 ps, 122.95 / 137.40 mV at 0.5 ps and at
-  0.25 ps, and 124.71 / 137.01 mV at 1 ps in a bank of 48 (same time points:
-  the error at 1 ps depends on the bank around the instance; in a bank of 8,
-  trim +31 read 121.39 mV and trim +16 68.07 mV, against 70.80 mV in the
-  bank of 48).  The step, not the search, limits the accuracy: about 0.4 mV
-  at tt and ss at 1 ps, against a 0.2 mV bracket, and at ff up to about
-  2 mV (trim +31: 124.71 mV at 1 ps in the bank of 48, 122.95 mV at 0.5 ps),
-  a known error of the model's parameter file at ff.  0.5 ps at ff would
-  double the cost of its banks.
+- Time step and method: trapezoidal, largest step TMAX = 1 ps at every
+  corner.  Measured by hand (this tree, runs in build/bank_cost) on a bank
+  of 7 (trims 0, +-31, +16 at threshold 0; thresholds +-63, +32 at trim 0;
+  input common mode 0.5272 / 0.4743 / 0.5830 V at tt / ss / ff), each window
+  +-6.25 mV about a coarse search's trip point and 10 halvings (a 0.012 mV
+  bracket), against the same deck at 0.5 ps (trap): at 1 ps every trip point
+  lies within 0.62 mV (tt, trim -31), 0.32 mV (ss, trim +31) and 0.60 mV
+  (ff, trim +16) of the 0.5 ps one; thresholds within 0.02 / 0.05 / 0.38 mV.
+  The fine step itself is not converged to better than about 0.25 mV: at ff
+  0.25 ps moved trims +-31 by 0.24 mV from 0.5 ps (the rest by 0.024 mV or
+  less), and against 0.25 ps the 1 ps errors at ff are at most 0.59 mV (trim
+  +16; +-31 0.07 / 0.10 mV, thresholds 0.40 mV).  The error does not shrink
+  smoothly with the step: it depends on where the time points fall about
+  the edges and the regeneration, and is about 0.3 to 0.6 mV at 1 ps.  At
+  2 ps (trap) it grows to 0.60 / 1.65 / 5.42 mV (tt / ss / ff, trims +-31).
+  Gear (`.options method=gear maxord=2`) is worse at every step tried:
+  0.78 / 0.20 / 2.63 mV at 1 ps and 4.79 / 0.64 mV (tt / ss) at 2 ps, the
+  trims moved the other way from trap's.  trtol=1 at 2 ps (ff) gave 1112
+  time points against 1109 and the same trip points to the last digit: the
+  steps are set by TMAX, not by the truncation-error control.  The bench
+  clock's PULSE corners add 8 % time points at 1 ps (2058 for a 1895 ps run)
+  and 17 % at 2 ps; a smooth clock (scripts/unmurk/lanepick.py clock_source,
+  no breakpoints) was tried before and moved trip points by about 1 mV (the
+  edge's shape, not the step).  At 5 ps the run met a singular matrix at a
+  trim capacitor's internal node.
 - Options (OPTIONS): KLU, the sparse solver (`.options klu`).  On a bank of
   8 (trims 0, +-31, 16, 1, thresholds +-63, 32) it gave the same trip points
   as the default solver to the last digit at tt and at ff, at 0.94 against
   0.98 CPU s (tt) and 0.69 against 0.74 CPU s (ff) an instance and a clock
   cycle; in a bank of 48 the default solver's reorder, factor and solve took
-  90 of 634 s.  A smooth bench clock (scripts/unmurk/lanepick.py
-  clock_source, no breakpoints) was tried on the same bank at tt and not
-  kept: 0.91 CPU s, but trim +31 read 100.88 mV against 99.90 mV and
-  threshold 63 140.14 mV against 140.92 mV (the edge's shape moves the trip
-  point by more than the 0.2 mV allowed).  (KLU is for these transients
-  only; ngspice-45's .noise breaks under it.)
-- Warm-up: one cycle (n_warm=1).  At ff, 1 ps, trim +31 and threshold 63
-  read 121.78 / 137.79 mV after one warm-up cycle and 121.78 / 137.99 (8 and
-  16 cycles) or 138.18 mV (60 and 180 cycles) after warm-ups alternating
-  between the window's ends: the start from `uic` moves the trip points by
-  less than the time step does.  The warm-up stays: without it the first
-  test, at the window's middle, would be the first decision after the start,
-  and a wrong first decision gives a record with no contradiction in it.
-- Cost: about 0.9 CPU s an instance and a clock cycle at 1 ps in a bank of
-  two, 0.98 s in a bank of 8, 1.2 s in a bank of 48 (tt, default solver;
-  700 CPU s for 48 instances and 12 cycles), most of it the BSIM-CMG device
-  evaluation of the strongarm and its thr_dac (the matrix load: 520 of the
-  700 s); at ff 0.74 s in a bank of 8.
+  90 of 634 s.  (KLU is for these transients only; ngspice-45's .noise
+  breaks under it.)
+- Start and warm-up: the first rising edge of the source at T0 = 60 ps after
+  the `uic` start, then one warm-up cycle (n_warm=1).  On the bank of 7 at
+  1 ps with each window's middle put 0.1 mV above or below (instances in
+  turn) the 1 ps trip point, so that the first test must decide one way:
+  with no warm-up (n_warm=0) the first decision was wrong at ff (trims +-31)
+  and at ss (thresholds +-63, +32), and those trip points read 0.106 mV off;
+  with one warm-up cycle the only wrong first test left was trim +31's (ff:
+  0.106 mV at T0 150 ps and at 60 ps; ss: 0.131 mV at 60 ps), every other
+  trip point within 0.03 mV of the 1 ps run, and the two starts within
+  0.012 mV of each other at ff (the bracket).  T0 was 150 ps before; 60 ps
+  saves 90 ps a run (7 % of a main bank).  Trim +31's first test shows that
+  its trip point still moves by 0.1 mV or more over the first cycles (cause
+  not measured; the thr_dac's outputs sit on 100 fF behind 150 kohm, 15 ns;
+  earlier runs found threshold 63 0.2 to 0.4 mV further out after 60 and 180
+  warm-up cycles at ff).
+- Cost: the device evaluation of the strongarm, its thr_dac and clk_buf
+  (matrix load: 86 of 95 s of the bank of 7 at tt, 1 ps); at 1 ps 1.2 to 1.4 CPU s an
+  instance and a clock cycle on the shared machine (bank of 7, 11.8 cycles:
+  102 / 114 / 115 CPU s at tt / ss / ff), 2.0 to 2.2 at 0.5 ps; 3.1 Newton
+  iterations a time point.
 
 Every failure (ngspice error or early end, a missing or garbled record, a trip
 point outside the window, decisions that are not monotonic in the level in a
@@ -98,7 +113,7 @@ import numpy as np
 from . import ngspice
 
 PER = 160e-12        # 6.25 GHz half-rate clock period
-T0 = 150e-12         # first rising edge (50 %) of the bench clock source (after the uic start)
+T0 = 60e-12          # first rising edge (50 %) of the bench clock source (after the uic start; see the module notes)
 TR = 25e-12          # its 0-100 % edge: 15 ps 20-80 %
 T_READ = 15e-12      # decisions are read this long before the next rising source edge
 N_SAR = 11           # halvings of the window
@@ -146,7 +161,9 @@ def schedule(n_sar=N_SAR, approach=None, n_warm=1):
     """
     if approach not in (None, "up", "down"):
         raise ValueError(f"approach must be None, 'up' or 'down', not {approach!r}")
-    s = ["warm" if j % 2 == 0 else "warmh" for j in range(max(1, int(n_warm)))]
+    if int(n_warm) < 0:
+        raise ValueError(f"n_warm must be 0 or more, not {n_warm!r}")
+    s = ["warm" if j % 2 == 0 else "warmh" for j in range(int(n_warm))]
     for _ in range(n_sar):
         if approach is not None:
             s.append("pre")
@@ -154,9 +171,9 @@ def schedule(n_sar=N_SAR, approach=None, n_warm=1):
     return s
 
 
-def t_read(k):
+def t_read(k, t0=T0):
     """Time at which cycle k's decision is read (15 ps before rising source edge k + 1)."""
-    return T0 + (k + 1) * PER - T_READ
+    return t0 + (k + 1) * PER - T_READ
 
 
 def _bit_net(bit):
@@ -180,7 +197,7 @@ def windows_of(window, n):
 
 
 def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, approach=None,
-              tmax=TMAX, title="slicer bank", options=OPTIONS, n_warm=1):
+              tmax=TMAX, title="slicer bank", options=OPTIONS, n_warm=1, t0=T0):
     """The deck: one strongarm (with its thr_dac and clk_buf) for each (trim, thr) pair.
 
     vcm: the input common mode (V); dac_ic: {thr code: (ref_p, ref_n, {node: V})} of the
@@ -193,7 +210,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
     wins = windows_of(window, len(slicers))
     v = ngspice.corner_value("vdd")
     kinds = schedule(n_sar, approach, n_warm)
-    tstop = t_read(len(kinds) - 1)
+    tstop = t_read(len(kinds) - 1, t0)
     lines = [
         f"* {title}: {len(slicers)} strongarm, corner {ngspice.corner_name()} "
         "(deck written by scripts/unmurk/slicerbank.py)",
@@ -204,7 +221,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         "Vdds vdds 0 {vdd}",
         "Vdda vdda 0 {vdd}",
         "* clock: 50 ohm source, 15 ps 20-80 % edges, one clk_buf for each slicer",
-        f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
+        f"Vck cks 0 PULSE(0 {v} {t0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
         "Rck cks ck_in 50",
         "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
         f"Vcm cm 0 dc {vcm:.6f}",
@@ -217,7 +234,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             raise BankError(f"no thr_dac operating point for code {thr}")
         rp, rn = dac_ic[thr][0], dac_ic[thr][1]
         inner = dac_ic[thr][2] if len(dac_ic[thr]) > 2 else {}
-        x0 = wins[i][0] / 2
+        x0 = first_level(kinds[0], wins[i]) / 2
         t = " ".join(_bit_net(b) for b in tb + [ts])
         h = " ".join(_bit_net(b) for b in hb + [hs])
         lines += [
@@ -246,20 +263,34 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         ic += [f"v(xdac{i}.{n})={inner[n]:.6f}" for n in DAC_IC_NODES if n in inner]
     for j in range(0, len(ic), 8):
         lines.append(".ic " + " ".join(ic[j:j + 8]))
-    lines += [options, ".control"] + control_lines(len(slicers), kinds, wins, v, tmax, tstop, approach)
+    lines += [options, ".control"] + control_lines(len(slicers), kinds, wins, v, tmax, tstop, approach, t0)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def control_lines(n, kinds, wins, v, tmax, tstop, approach=None):
+def first_level(kind, win):
+    """The level of a record's first cycle: the window's low end for 'warm', its high end for
+    'warmh', its middle for 'sar' (a search without warm-up)."""
+    lo, hi = win
+    if kind == "warm":
+        return lo
+    if kind == "warmh":
+        return hi
+    if kind == "sar":
+        return 0.5 * (lo + hi)
+    raise BankError(f"a record cannot start with a {kind!r} cycle")
+
+
+def control_lines(n, kinds, wins, v, tmax, tstop, approach=None, t0=T0):
     """The .control script: the search over `kinds` for n instances in their windows
     wins [(lo, hi)] (see the module notes)."""
     c = [f"let vh2 = {v / 2:.6f}",
          f"let dlt = {(-DELTA_V if approach == 'up' else DELTA_V):.6g}"]
     for i in range(n):
         c += [f"let wlo{i} = {wins[i][0]:.9g}", f"let whi{i} = {wins[i][1]:.9g}",
-              f"let lo{i} = wlo{i}", f"let hi{i} = whi{i}", f"let x{i} = wlo{i}"]
-    c += [f"stop when time > {t_read(0):.6e}",
+              f"let lo{i} = wlo{i}", f"let hi{i} = whi{i}",
+              f"let x{i} = {first_level(kinds[0], wins[i]):.9g}"]
+    c += [f"stop when time > {t_read(0, t0):.6e}",
           f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
     for k, kind in enumerate(kinds):
         c.append("let nn = length(time) - 1")
@@ -281,7 +312,7 @@ def control_lines(n, kinds, wins, v, tmax, tstop, approach=None):
                   f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
         c += ["delete all"]
         if k + 1 < len(kinds) - 1:
-            c.append(f"stop when time > {t_read(k + 1):.6e}")
+            c.append(f"stop when time > {t_read(k + 1, t0):.6e}")
         c.append("resume")
     c += ["rusage all", f"echo {DONE}"]
     return c
@@ -368,7 +399,7 @@ def judge(kinds, levels, q, vdd):
 
 
 def run_bank(slicers, vcm, dac_ic, cells_text, folder, name, approach=None, window=WINDOW_V,
-             n_sar=N_SAR, tmax=None, options=OPTIONS, n_warm=1, outside=None):
+             n_sar=N_SAR, tmax=None, options=OPTIONS, n_warm=1, outside=None, t0=T0):
     """Run one bank deck; returns a list of (trip, resolution), one a slicer, in order.
 
     window: one (lo, hi) for all, or one for each slicer.  tmax None:
@@ -382,7 +413,7 @@ def run_bank(slicers, vcm, dac_ic, cells_text, folder, name, approach=None, wind
         tmax = tmax_for_corner()
     kinds = schedule(n_sar, approach, n_warm)
     deck = bank_deck(slicers, vcm, dac_ic, cells_text, window, n_sar, approach, tmax, title=name,
-                     options=options, n_warm=n_warm)
+                     options=options, n_warm=n_warm, t0=t0)
     log = ngspice.run(deck, folder, name=name, done_marker=DONE)
     return judge_bank(log, slicers, kinds, ngspice.corner_value("vdd"), outside)
 
