@@ -7,8 +7,8 @@ header in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST, or by hand
 (`UNMURK_CORNER=tt python3 benches/mismatch.py`).  The reference thesis ("Eye opening
 monitor for optimized self-adaptation of low-power equalizers in multi-gigabit serial
 links", section 4.2.3) measures its latch's offset by a feedback loop on the decisions
-and cancels it by a toggling search; here the offset is found by a search on the pad
-source and cancelled by the logic's own bisection (rtl/offset_cal.sv).
+and cancels it by a toggling search; here the offset is found by a search on each slicer's
+input and cancelled by the logic's own bisection (rtl/offset_cal.sv).
 
 Draws.  NDRAW draws, the same at every corner (scripts/unmurk/offset.py: numpy's
 default_rng, seed DRAW_SEED, standard normals scaled by the corner's vt_sigma in volts,
@@ -16,74 +16,128 @@ from $SIGNOFF_VT_SIGMA or the corner's parameters); each gives BSIM-CMG delvtran
 input device of the four slicers (four each: input and threshold pairs) and of the two
 CTLE stages (pairs A and B of each: eight), 24 devices.
 
-Deck.  4 x NDRAW independent copies of the slice's front end, one for each (draw,
-slicer), sharing only the supply and the bench clock source, in NSESSION decks of whole
-draws that run side by side (each ngspice process costs less a copy than one process
-with every copy: 3.0, 3.8 and about 6 ms a copy a Newton iteration with 8, 40 and 80
-copies at tt, runs by hand on a loaded machine).  Each copy: a DC bench
-source behind 50 ohm per side at the pads' common mode (rx_term's 0.714 x vdd), the
-pads' 150 fF (pad_esd), rx_term, cal_sw, bias_gen from its own 20 uA reference, the CTLE
-at boost 0, peak width 0 (the codes the logic drives while it calibrates) with the
-draw's eight offsets, the slicer's thr_dac at code zero, the strongarm with the draw's
-four offsets and its own trim lines, its clock through its own clk_buf.  Each slicer
-output drives the input stage of deser_1to4 (its two input inverters, with their wire:
-the slicer's whole load, since nothing else of the cell reaches q_p; the cell's 198
-devices, four times per draw, would have doubled the deck), and each clk_buf drives,
-besides the slicer, the input inverter of the deserialiser's clock.  One copy per
-slicer rather than four slicers on one CTLE: each copy's pad source then searches its
-own slicer's trip point and every search runs in the same transients.  Left out by
-that: the other three slicers' kickback on the CTLE output (at their own clock phases,
-in the lane), not measured here.
+Decomposition at the calibration point.  With zero difference at the pads, and in the
+calibration state (cal = 1: cal_sw ties the CTLE's inputs to rx_term's common mode), the
+CTLE's output is DC.  So the front end ahead of the slicers is solved once a draw, as an
+operating point, and the slicers are searched in a bank whose inputs stand at the CTLE's
+DC output behind the CTLE's own output impedance:
+  offset before trim = trip point at trim zero - CTLE output difference at zero pad difference;
+  offset_cal's decisions = the slicer's decision, its input at the calibration state's CTLE
+      output (at every corner the same as at zero pad difference, within 1 uV: the bench
+      prints both);
+  offset after trim = trip point at the code offset_cal chose - the same zero-difference output.
+Left out by it: the other three slicers' kickback on the CTLE output while a slicer decides
+(at their own clock phases, in the lane), and the CTLE's own response to the kickback
+beyond the network below.
 
-Measurement.  Each step is one transient of the whole deck from its DC operating point:
-the bench clock starts low (every slicer in reset) before its first rising edge, and the
-one evaluation that follows is the decision, q_p read T_READ (80 ps, the end of the
-evaluation phase) after the clock edge at the slicer's pin; the differential CTLE output
-is read T_OUT before that edge.  A decision from a DC operating point is a decision after
-the inputs have settled for good; a second evaluation a cycle later gave the same trip
-points within 0.1 mV (by hand, one draw at tt: four slicers, step limits 2 and 1 ps).  The
-step limit is T_STEP_MAX (3 ps: 4 ps moved no trip point by more than the resolution at
-tt but stopped with 'timestep too small' at ff); a transient that fails is run again,
-whole, at T_STEP_RETRY, and counted (notes: mismatch bench: singular matrix at the
-strongarm's trim varactors).  ngspice runs in pipe mode for the whole bench: the bench
-alters the pad sources, the cal lines and the trim lines between steps
-(scripts/unmurk/ngspice.py's failure rules apply to every command's output; one process
-for each deck, the decks' steps side by side).  Each
-step's operating point is found by ngspice's gmin stepping (about 95 Newton iterations;
-nodesets from a first operating point cut that to 4 but made each operating point's
-set-up grow faster than the deck: 54 CPU s for 40 copies).
-  1. before trim (cal = 0, trims 0): search_trips on the pad source's differential
-     (start 0, first step FIRST_STEP_BEFORE, limit LIMIT, resolution RESOLUTION) for every
-     copy; offset = CTLE output at the trip point less the CTLE output at zero pad
-     difference.  Unbracketed: the bench fails.
-  2. trim range as measured: the decisions at zero pad difference with every trim at
-     +31 and at -31; a slicer whose untrimmed offset lies beyond the range (trim_unreached).
-  3. the real offset_cal (benches/tb_offset_cal.sv, Verilator, NDRAW instances in
-     lock-step): at each of its steps it asks for the decisions at the trim codes that it
-     drives; they come from one transient of the deck with cal = 1 (cal_sw ties the CTLE
-     inputs to vcm; the pad sources at zero difference) and those codes, one decision a
-     slicer a step (ndec = 1, settle = 1: the decisions are noise-free, so more of them
-     would count the same; notes: offset_cal: with noise-free decisions the trim always
-     lands above the trip point).
-  4. after trim: the search of step 1 at the codes that offset_cal chose (start 0, first
-     step FIRST_STEP_AFTER).
+1. Front end (front_deck, a deck a draw, NSESSION side by side): the pads behind 50 ohm at
+   their common mode (rx_term's 0.714 x vdd, zero difference), pad_esd (150 fF), rx_term,
+   cal_sw, bias_gen from its own 20 uA, the CTLE at boost 0 and peak width 0 (the codes the
+   logic drives while it calibrates) with the draw's eight offsets, loaded as in rx_slice by
+   three thr_dacs at code zero and the four strongarms with the draw's offsets (clocks held
+   low through 50 ohm, trims zero).  A DC sweep of the cal line over 0 and vdd gives both
+   operating points (the CTLE outputs and every net of the data slicers' thr_dac, which sets
+   the bank's initial conditions).  One draw a deck: two decks of ten draws cost 111 CPU s
+   against about 3 s a draw alone (tt, by hand; the homotopy grows with the deck).
+2. Bank (bank_deck, 4 x NDRAW instances in NSESSION ngspice processes of whole draws): each
+   instance is one (draw, slicer): the strongarm with the draw's four offsets and its own
+   trim lines (each a source behind R_TRIM, 10 kohm, into the line's wire), its thr_dac at
+   code zero with the sense pins on its inputs, its clk_buf from the one bench clock (the
+   lane's smooth 6.25 GHz source, 15 ps 20-80 %) through its own 50 ohm, q_p loaded by the
+   deserialiser's input stage (its two input inverters with their wire) and the clk_buf by
+   the deserialiser's clock input inverter.  Its in_p / in_n come from two bench sources at
+   the draw's CTLE output common mode -+ x/2, each through the network of one side of the
+   CTLE's output: RLA (1.78k x rscale) and pair A's output resistance R_O (50 kohm) to the
+   source, pair B's RLB (850 x rscale) behind CC (100 fF x cscale), and C_OUT (3 fF) to
+   ground.  Measured by hand (`--zout`: an ac current of +1 / -1 into the two outputs of a
+   front end without mismatch in the calibration state, four strongarms with clocks low and
+   three thr_dacs on it, and likewise into a bank instance, its own slicer and thr_dac on
+   the network), |Z| of one side at 0.1 / 1 / 6.25 / 12.5 / 25 / 50 GHz:
+     tt  front end 1693 1024 577 554 528 463 ohm;  instance 1693 1014 580 560 539 485 ohm
+     ss            1921 1018 641 620 587 507;               1921 1012 656 639 612 537
+     ff            1450 1018 510 480 458 409;               1454 1010 509 481 464 427
+   (phases within 1 degree to 12.5 GHz, 4 at 50 GHz); without R_O and C_OUT the instance
+   read 1753 ohm at 0.1 GHz and 575 ohm at 25 GHz at tt.  The node's DC level is the
+   source's over source_gain() (the thr_dac's 500 kohm sense on the network's DC
+   resistance: 1.0034).
+   One transient for the whole bench, from `uic` (every net of the thr_dac at its front-end
+   value by `.ic`, its 50 ns sense and 15 ns outputs): the bench clock's first rising edge at
+   T_EDGE1 (40 ps) is cycle 0, a warm-up whose decision is not used; then one decision a
+   clock cycle.  The transient stops T_STOP (115 ps) after each rising source edge, in the
+   slicer's reset phase, its latch holding the cycle's decision; the bench reads every q_p
+   and q_n, sets each instance's next level, common mode and trim code (`alter`) and resumes
+   (ngspice in pipe mode, scripts/unmurk/ngspice.py's failure rules on every command's
+   output), so that no step pays for an operating point.
+3. Searches (scripts/unmurk/offset.py Bisection, one level a cycle for each instance):
+   a. before trim (cycles 1..4): at trim zero, the window predict_trip -+ UNTRIM_HALF
+      (8 mV), four halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
+      delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
+      the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch), so
+      8 mV rather than a wider window; a trip point outside it widens the window past that
+      end, doubling, and is searched again after the trimmed search (never read unbracketed).
+   b. offset_cal (cycles 5..12): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
+      Verilator, NDRAW instances in lock-step): each of its eight steps is one bank cycle at
+      the codes it asks for, every input at its draw's calibration-state level (ndec = 1,
+      settle = 1: noise-free decisions, so more of them would count the same; notes:
+      offset_cal: with noise-free decisions the trim always lands above the trip point).
+   c. after trim (cycles 13..16): at the code it chose; offset_cal's last decision there is
+      the window's tested end (the calibration level), the window one trim step from it
+      (TRIM_ABOVE, 8 mV: the largest step is 7.62 mV, ff) to the side that decision points
+      to, four halvings to TRIM_RES (0.5 mV).  A slicer the logic flagged (trim out of range)
+      has its trip point beyond that step: its window widens as in (a); it is counted in
+      trim_flagged, and a residual above one step in trim_beyond_step (the separate
+      trim-range steps are gone).
+   Every record is then read again from the saved waveforms: each decision from q_p at its
+   read time (it must equal the one read in the run), each level from the DC level asked
+   for; trip point = the middle of the highest level that gave 0 and the lowest that gave 1
+   (trip_of_record: a record with one kind of decision, or a 0 at or above a 1, fails the
+   bench).  The input difference T_OUT (10 ps) before each clock edge departs from its DC
+   level by what the kickback of the cycles before it left on the network (CC and RLB hold
+   it with 263 ps); the largest departure is printed (input_residue_mv: 0.81 / 1.14 /
+   0.63 mV at tt / ss / ff, measured by mismatch; by hand, two draws at tt, the largest
+   came in the cycle after every trim line changed, offset_cal's step from +31 to -31).
+4. Settings, each set by runs by hand (two draws, tt unless said; notes: the mismatch bench's
+   cost):
+   - step limit T_STEP_MAX 2 ps at every corner.  Trimmed offsets at 2 ps lay within 0.5 mV
+     of those at 1 ps at tt (the same codes); at 3 and 4 ps up to 2.0 and 2.5 mV lower at
+     codes 7 to 11 (the trim's effect read about 5 % small), and at 4 ps one code differed;
+     the whole bench at 4 ps (measured by mismatch at tt) cost 829 CPU s against 1120 and
+     chose 17 of 80 codes one apart from those at 2 ps.
+     At ff 2 ps against 1 ps: within 0.5 mV in five of eight slicers, 1.5 mV in one, and two
+     codes one apart (trip points within 0.75 mV of the calibration level).  The untrimmed
+     trip points agreed within one 1 mV bracket at 1 to 4 ps.  ngspice's step control does
+     not shorten the step there (trtol 1 or reltol 1e-4 at 4 ps gave the same time points
+     and trip points): the step limit alone sets the accuracy.  At 5 ps and more the
+     transient met a singular matrix at a trim capacitor's internal drain node or line
+     (n.xs_2.nmp2b#di, xs_2.di_gp2, ...) and then 'timestep too small', with rshunt = 1e9
+     (1 nS a node) as without it and with Gear integration as with trapezoidal.
+   - no rshunt: with the NMOS trim capacitors every run at 1 to 4 ps ran without it.
+   - trim lines behind R_TRIM: a code change applied straight to the t pins met a singular
+     matrix at a select line (xs_2.di_gp2) in the first offset_cal step at 4 ps.
+   - KLU (`.options klu`), as scripts/unmurk/slicerbank.py measured it.
 Prints offset_untrimmed_mv, offset_trimmed_mv (worst absolute over draws and slicers),
-vt_sigma_mv, samples, trim_flagged, trim_unreached, search_resolution_mv (the widest
-final bracket, in CTLE-output mV), the transients and the CPU cost; writes
-offsets.json (draw, slicer, before, code, after, flagged) into the run folder.
-Cost: 24 transients, 2409 CPU s at tt in two ngspice processes (1976 s of wall time),
-measured by this bench at tt (notes: mismatch bench: its cost, nearly seven times the
-six CPU minutes aimed at).
-A failed ngspice command (after the one retry), a failed harness or an unbracketed
-search exits non-zero naming it.  Decisions not resolved at their read time
-(|q_p - q_n| < 0.8 vdd) are counted and printed (unresolved_decisions).
+their rms, vt_sigma_mv, samples, trim_flagged, trim_beyond_step, search_resolution_mv (the
+widest final bracket of the trimmed search, at the slicer's inputs) and
+search_resolution_untrimmed_mv, prediction_error_mv, cal_level_error_mv (the calibration
+level applied against the front end's), input_residue_mv, unresolved_decisions (|q_p - q_n|
+< 0.8 vdd at a read time), bank_cycles, and the CPU cost (cost_*_cpu_s, cpu_s: every child
+process, the harness's build included); writes offsets.json (draw, slicer, before, code,
+after, flagged) into the run folder.
+Cost, measured by mismatch (20 draws, two ngspice processes, 2 ps; CPU s of every child,
+the harness's build included): 1120 CPU s at tt (580 s of wall time), 1175 at ss (605 s),
+1191 at ff (610 s); the harness's build about 40 s, the front ends 50 to 63 s, the bank the
+rest, about 60 CPU s a clock cycle (notes: the mismatch bench's cost).
+A failed ngspice command, a failed harness, a search beyond +-LIMIT or a record that does
+not give a trip point exits non-zero naming it.
 """
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,20 +152,42 @@ from unmurk.wave import crossings  # noqa: E402
 
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
 NDRAW = 20                  # the specification asks for 20 or more
+NSESSION = 2                # ngspice processes side by side (front-end decks, then bank decks)
 T_CK = 160e-12              # 6.25 GHz half-rate clock
 CLOCK_K = 2.3276            # the lane's bench clock shape: 15.0 ps 20-80 % (scripts/unmurk/lanepick.py)
-T_EDGE1 = 25e-12            # first rising edge (50 %) of the bench clock source
-N_EVAL = 1                  # evaluations a step (the last one is the decision)
-T_READ = 80e-12             # decision read this long after its clock edge at the slicer pin
-T_OUT = 10e-12              # CTLE output read this long before that edge
-T_STEP_MAX = 3e-12          # transient step limit
-T_STEP_RETRY = 1.5e-12      # and the limit of the one retry of a transient that failed
-LIMIT = 0.5                 # search range of the pad source's open-circuit difference (V): +-180 mV at the slicers
-RESOLUTION = 2e-3           # final bracket of the pad source (V): 1 mV at the pads, about 0.7 mV at the slicers
-FIRST_STEP_BEFORE = 0.128   # first step away from zero, untrimmed (V)
-FIRST_STEP_AFTER = 0.008    # and trimmed
-STEP_LIMIT = 40             # transients a search may take
-NSESSION = 2                # ngspice processes side by side, each with the copies of whole draws
+T_EDGE1 = 40e-12            # the bench clock source's first rising edge (50 %): cycle 0, the warm-up
+T_STOP = 115e-12            # each cycle's decision is read, and the next cycle's levels set, this long after
+                            # the source's rising edge: in the slicer's reset phase, its latch holding
+T_OUT = 10e-12              # the slicer's input level is read this long before its clock edge at the pin
+T_STEP_MAX = 2e-12          # the bank transient's step limit
+MAX_CYCLES = 64             # clock cycles the bank may take
+UNTRIM_HALF = 8e-3          # untrimmed search: the window, prediction -+ this (V, at the slicer's inputs)
+UNTRIM_RES = 1.0e-3         # and its resolution (4 halvings)
+TRIM_ABOVE = 8.0e-3         # trimmed search: from the calibration level, where offset_cal's decision at
+TRIM_RES = 0.5e-3           # the chosen code is the window's tested end, one trim step (at most 7.62 mV,
+                            # ff) to the side that decision points to, to this resolution (4 halvings)
+LIMIT = 0.3                 # no trip point is sought beyond -+ this (V, at the slicer's inputs)
+# The CTLE's output as each bank instance sees it, one side: pair A's load resistor and its
+# output resistance to the source (the Thevenin level), pair B's load resistor behind the
+# coupling capacitor, as circuits/ctle_stage.sp has them, and the output's capacitance to
+# ground.  R_O and C_OUT: the fit of the network to the front end's impedance, measured by
+# hand at tt (`--zout`): within 1 % to 6 GHz, 2 % at 25 GHz, 6 % at 50 GHz, with no
+# capacitance on pair B's node (none of 0..12 fF fitted better).
+R_LA = "{1.78k*rscale}"
+R_LB = "{850*rscale}"
+C_CC = "{100f*cscale}"
+R_O = 50e3                  # ohm
+C_OUT = "3f"
+R_TRIM = "10k"              # each trim line's driver: a source behind this, into the line's wire and gates
+R_SENSE = 500e3             # thr_dac's common-mode sense resistors (each side), x rscale
+
+
+def source_gain():
+    """The instance's source over its node's DC level: its thr_dac's sense resistors (each
+    side R_SENSE x rscale to the sensed common mode) load the network's DC resistance."""
+    rs = ngspice.corner_value("rscale")
+    r_eq = 1.0 / (1.0 / (1.78e3 * rs) + 1.0 / R_O)
+    return 1.0 + r_eq / (R_SENSE * rs)
 
 
 class BenchError(RuntimeError):
@@ -142,14 +218,12 @@ def proc_cpu(pid):
         return float("nan")
 
 
-# ------------------------------------------------------------------ deck
-def clock_source(vdd):
-    """The bench clock: the lane's smooth 6.25 GHz source (15 ps 20-80 %, 50 ohm), started so
-    that its first rising edge is at T_EDGE1; at time 0 it is at 1 % of vdd (the low point
-    of the wave lies 40 ps before a rising edge), so every slicer starts from reset."""
-    return (f"Bck ck_s 0 V={vdd}/2*(1+tanh({CLOCK_K}*sin(2*pi*{1 / T_CK:.7e}"
-            f"*(time-{T_EDGE1:.6e})))/tanh({CLOCK_K}))\n"
-            "Rck ck_s ck 50")
+# ------------------------------------------------------------------ decks
+def clock_source(vdd, name="ck_s"):
+    """The bench clock: the lane's smooth 6.25 GHz source (15 ps 20-80 %), its rising edges at
+    T_EDGE1 + k T_CK; at time 0 it is at its low point (0 V), so every slicer starts in reset."""
+    return (f"Bck {name} 0 V={vdd}/2*(1+tanh({CLOCK_K}*sin(2*pi*{1 / T_CK:.7e}"
+            f"*(time-{T_EDGE1:.6e})))/tanh({CLOCK_K}))")
 
 
 def subckt_ports(cells, name):
@@ -167,11 +241,19 @@ def subckt_ports(cells, name):
     raise BenchError(f"the cells' netlist has no subcircuit {name}")
 
 
-def thr_dac_nodes(ports, p):
-    """The thr_dac at code zero, port by port: code and sign low, the common-mode sense on
-    the slicer's inputs (the CTLE outputs), the references to the slicer."""
-    m = {"sg": "0", "sen_p": f"cp{p}", "sen_n": f"cn{p}", "ref_p": f"rp{p}", "ref_n": f"rn{p}",
-         "vdd": "vdd", "vss": "0"}
+def dac_nets(cells):
+    """The local nets (di_*) of thr_dac in the cells' netlist text."""
+    m = re.search(r"^\s*\.subckt\s+thr_dac\b(.*?)^\s*\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise BenchError("the cells' netlist has no thr_dac")
+    body = "\n".join(ln.split("$")[0] for ln in m.group(1).splitlines() if not ln.lstrip().startswith("*"))
+    return sorted(set(re.findall(r"\b(di_\w+)", body)))
+
+
+def thr_dac_nodes(ports, sen_p, sen_n, ref_p, ref_n):
+    """A thr_dac at code zero, port by port: code and sign low, the common-mode sense on
+    sen_p / sen_n (the slicers' inputs), its outputs ref_p / ref_n."""
+    m = {"sg": "0", "sen_p": sen_p, "sen_n": sen_n, "ref_p": ref_p, "ref_n": ref_n, "vdd": "vdd", "vss": "0"}
     m.update({f"th{i}": "0" for i in range(6)})
     unknown = [x for x in ports if x not in m]
     if unknown:
@@ -179,71 +261,219 @@ def thr_dac_nodes(ports, p):
     return " ".join(m[x] for x in ports)
 
 
-def copy_lines(c, row, s, vcm_src, thr_ports, trim, vdd):
-    """One copy: draw row `row`, slicer s; node and device names end in _<c>."""
-    p = f"_{c}"
-    ct = " ".join(f"{k}={v:.6e}" for k, v in off.ctle_params(row).items())
-    sa = " ".join(f"{k}={v:.6e}" for k, v in off.slicer_params(row, s).items())
-    trims = " ".join(f"t{i}{p}" for i in range(6))
-    return "\n".join([
-        f"* copy {c}: draw {c // 4 + 1}, slicer {off.SLICERS[s]}",
-        f"Vpp{p} pps{p} 0 {vcm_src:.6f}", f"Rpp{p} pps{p} pad_p{p} 50",
-        f"Vpn{p} pns{p} 0 {vcm_src:.6f}", f"Rpn{p} pns{p} pad_n{p} 50",
-        f"Xpad{p} pad_p{p} pad_n{p} 0 pad_esd",
-        f"Xterm{p} pad_p{p} pad_n{p} vcm{p} vdd 0 rx_term",
-        f"Vcal{p} cal{p} 0 0",
-        f"Xcal{p} pad_p{p} pad_n{p} in_p{p} in_n{p} vcm{p} cal{p} vdd 0 cal_sw",
-        f"Iref{p} vdd iref{p} {IREF_A:.6g}", f"Riref{p} vdd iref{p} 1meg", f"Ciref{p} iref{p} 0 20f",
-        f"Xbias{p} iref{p} vbn{p} vdd 0 bias_gen",
-        f"Xctle{p} in_p{p} in_n{p} cp{p} cn{p} 0 0 0 0 0 0 0 vbn{p} vdd 0 ctle {ct}",
-        f"Xth{p} {thr_dac_nodes(thr_ports, p)} thr_dac",
-        f"Xcb{p} ck ck{p} vdd 0 clk_buf",
-        f"Xs{p} cp{p} cn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trims} vdd 0 strongarm {sa}",
-        *[f"Vt{i}{p} t{i}{p} 0 {vdd if b else 0}" for i, b in enumerate(off.sign_mag_bits(trim))],
-        "* the deserialiser's input stage on q_p, and its clock input inverter on ck",
-        f"Nl1n{p} l1{p} qp{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl1p{p} l1{p} qp{p} vdd vdd pmos_lvt l=20n nfin=1",
-        f"Nl2n{p} l2{p} l1{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl2p{p} l2{p} l1{p} vdd vdd pmos_lvt l=20n nfin=1",
-        f"Nk1n{p} k1{p} ck{p} 0 0 nmos_lvt l=20n nfin=2", f"Nk1p{p} k1{p} ck{p} vdd vdd pmos_lvt l=20n nfin=2",
-        *[f"Cw_{n}{p} {n}{p} 0 {{cwire}}" for n in
-          ("vcm", "in_p", "in_n", "vbn", "cp", "cn", "rp", "rn", "ck", "qp", "qn", "l1", "l2", "k1")],
-    ])
+def params_text(d):
+    return " ".join(f"{k}={v:.6e}" for k, v in d.items())
 
 
-def build_deck(cells, dvt, vdd, draws=None, nodesets="", trims=None):
-    """The deck of the copies of `draws` (indices into dvt; default all), copy c = 4 d + s,
-    its trim lines at `trims` (a code for every copy of dvt; default 0)."""
-    n = dvt.shape[0]
-    draws = range(n) if draws is None else draws
-    trims = np.zeros(4 * n, int) if trims is None else np.asarray(trims, int)
+def front_lines(d, row, thr_ports, vdd, vcm_src):
+    """One draw's front end for its operating point: the pads behind 50 ohm at their
+    common mode (zero difference), pad_esd, rx_term, cal_sw (its cal line `cal`, one for
+    every draw), bias_gen from its own 20 uA, the CTLE at codes 0, 0 with the draw's eight
+    offsets, loaded as in rx_slice by three thr_dacs at code zero and four strongarms with
+    the draw's offsets, their clocks held low through 50 ohm and their trims at zero."""
+    p = f"_{d}"
+    L = [f"* draw {d + 1}",
+         f"Vpp{p} pps{p} 0 {vcm_src:.6f}", f"Rpp{p} pps{p} pad_p{p} 50",
+         f"Vpn{p} pns{p} 0 {vcm_src:.6f}", f"Rpn{p} pns{p} pad_n{p} 50",
+         f"Xpad{p} pad_p{p} pad_n{p} 0 pad_esd",
+         f"Xterm{p} pad_p{p} pad_n{p} vcm{p} vdd 0 rx_term",
+         f"Xcal{p} pad_p{p} pad_n{p} in_p{p} in_n{p} vcm{p} cal vdd 0 cal_sw",
+         f"Iref{p} vdd iref{p} {IREF_A:.6g}", f"Riref{p} vdd iref{p} 1meg", f"Ciref{p} iref{p} 0 20f",
+         f"Xbias{p} iref{p} vbn{p} vdd 0 bias_gen",
+         f"Xctle{p} in_p{p} in_n{p} cp{p} cn{p} 0 0 0 0 0 0 0 vbn{p} vdd 0 ctle {params_text(off.ctle_params(row))}",
+         f"Xthz{p} {thr_dac_nodes(thr_ports, f'cp{p}', f'cn{p}', f'r0p{p}', f'r0n{p}')} thr_dac",
+         f"Xtha{p} {thr_dac_nodes(thr_ports, f'cp{p}', f'cn{p}', f'rap{p}', f'ran{p}')} thr_dac",
+         f"Xthb{p} {thr_dac_nodes(thr_ports, f'cp{p}', f'cn{p}', f'rbp{p}', f'rbn{p}')} thr_dac",
+         f"Rck{p} ck_s ck{p} 50"]
+    refs = {0: "r0", 1: "r0", 2: "ra", 3: "rb"}
+    for s in range(4):
+        L.append(f"Xs{s}{p} cp{p} cn{p} {refs[s]}p{p} {refs[s]}n{p} ck{p} qp{s}{p} qn{s}{p} 0 0 0 0 0 0 vdd 0 "
+                 f"strongarm {params_text(off.slicer_params(row, s))}")
+    L += [f"Cw_{n}{p} {n}{p} 0 {{cwire}}" for n in
+          ("vcm", "in_p", "in_n", "vbn", "cp", "cn", "r0p", "r0n", "rap", "ran", "rbp", "rbn", "ck")]
+    return L
+
+
+FRONT_DONE = "UNMURK_FRONT_DONE"
+
+
+def front_names(d, nets):
+    return [f"v(cp_{d})", f"v(cn_{d})", f"v(r0p_{d})", f"v(r0n_{d})"] + [f"v(xthz_{d}.{n})" for n in nets]
+
+
+def front_deck(cells, dvt, d, vdd, nets):
+    """The operating points of draw d's front end at cal = 0 and cal = 1: a DC sweep of the
+    cal line over those two values (the second point starts from the first); it writes the
+    CTLE outputs and every net of the data slicers' thr_dac at both."""
     thr_ports = subckt_ports(cells, "thr_dac")
     vcm_src = vdd * 25.0 / 35.0      # rx_term's divider (10k over 25k): the pads' common mode
-    lines = [
-        f"* Unmurk mismatch bench, corner {ngspice.corner_name()} (deck written by benches/mismatch.py)",
-        ngspice.header_text(),
-        cells,
-        f".include {ROOT / 'circuits' / 'ctle.sp'}",
-        f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
-        "Vvdd vdd 0 {vdd}",
-        "* the bench clock: one source for every copy, each copy through its own clk_buf",
-        clock_source(vdd),
-        "Cw_ck_bench ck 0 {cwire}",
-    ]
-    for d in draws:
-        for s in range(4):
-            lines.append(copy_lines(4 * d + s, dvt[d], s, vcm_src, thr_ports, trims[4 * d + s], vdd))
-    lines += [nodesets,
-              "* KLU, the sparse solver for a deck of this size.  rshunt: 1 nS from every node to ground;",
-              "* without it the transient met a singular matrix at the internal nodes of the strongarm's",
-              "* trim varactors in some draws (24 copies and more at tt) and then 'timestep too small'.",
-              "* 1 nS moves a node of 500 kohm (thr_dac's sense) by 0.25 mV in common mode and a",
-              "* strongarm node of 0.5 fF by 80 uV over an 80 ps evaluation.  The operating point:",
-              "* ngspice's default homotopy (gmin stepping, then source stepping); source stepping alone",
-              "* (gminsteps=0) ended in a NaN operating point at ss",
-              ".options klu rshunt=1e9", ".end"]
-    return "\n".join(lines) + "\n"
+    L = [f"* Unmurk mismatch bench: the front end's operating points, draw {d + 1}, corner "
+         f"{ngspice.corner_name()} (deck written by benches/mismatch.py)",
+         ngspice.header_text(), cells,
+         f".include {ROOT / 'circuits' / 'ctle.sp'}",
+         f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
+         "Vvdd vdd 0 {vdd}", "Vcal cal 0 0", "Vck ck_s 0 0"]
+    L += front_lines(d, dvt[d], thr_ports, vdd, vcm_src)
+    L += [".options klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+          f"dc vcal 0 {vdd} {vdd}", f"wrdata front_{d}.txt " + " ".join(front_names(d, nets)),
+          f"echo {FRONT_DONE}", ".endc", ".end", ""]
+    return "\n".join(L)
 
 
-# ------------------------------------------------------------------ ngspice in pipe mode
+def read_front(path, d, nets, vdd):
+    """{state: {name: V}} of draw d from its front deck's table (two rows: cal = 0, cal = 1)."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise BenchError(f"{path}: no operating points written")
+    names = front_names(d, nets)
+    with open(path) as f:
+        head = f.readline().split()
+        try:
+            a = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise BenchError(f"{path}: unreadable ({e})") from None
+    if a.shape != (2, 1 + len(names)) or len(head) != 1 + len(names) or not np.all(np.isfinite(a)):
+        raise BenchError(f"{path}: {a.shape} values, {(2, 1 + len(names))} expected, or one not finite")
+    if abs(a[0, 0]) > 1e-9 or abs(a[1, 0] - vdd) > 1e-6:
+        raise BenchError(f"{path}: the cal line at {a[0, 0]} and {a[1, 0]} V, not 0 and {vdd}")
+    out = {}
+    for state in (0, 1):
+        row = dict(zip(names, a[state, 1:]))
+        vals = {"cp": row[names[0]], "cn": row[names[1]], "ref_p": row[names[2]], "ref_n": row[names[3]]}
+        vals.update({n: row[f"v(xthz_{d}.{n})"] for n in nets})
+        out[state] = vals
+    return out
+
+
+def run_fronts(cells, dvt, vdd, folder, nets):
+    """The front-end operating points of every draw, a deck a draw, NSESSION side by side
+    (one deck of many draws costs more a draw: 111 CPU s for 20 draws in two decks of ten,
+    against about 2.3 s for a deck of one, tt, by hand)."""
+    n = dvt.shape[0]
+
+    def one(d):
+        ngspice.run(front_deck(cells, dvt, d, vdd, nets), folder, name=f"front_{d}", done_marker=FRONT_DONE)
+        return read_front(Path(folder) / f"front_{d}.txt", d, nets, vdd)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(NSESSION, n))) as ex:
+        res = list(ex.map(one, range(n)))
+    return dict(enumerate(res))
+
+
+def instance_lines(c, row, s, thr_ports, x0, cm, trim, vdd):
+    """Bank instance c (draw c // 4, slicer s): its input sources behind the CTLE's output
+    network, its thr_dac at code zero sensing its inputs, its clk_buf from the bench clock
+    through its own 50 ohm, the strongarm with the draw's offsets and its trim lines, and
+    q_p's load, the deserialiser's input stage."""
+    p = f"_{c}"
+    L = [f"* instance {c}: draw {c // 4 + 1}, slicer {off.SLICERS[s]}",
+         f"Vip{p} isp{p} 0 dc {cm + x0 * source_gain() / 2:.8f}",
+         f"Vin{p} isn{p} 0 dc {cm - x0 * source_gain() / 2:.8f}"]
+    for side in ("p", "n"):
+        L += [f"Rla{side}{p} is{side}{p} in{side}{p} {R_LA}", f"Ro{side}{p} is{side}{p} in{side}{p} {R_O:.6g}",
+              f"Rlb{side}{p} is{side}{p} ob{side}{p} {R_LB}",
+              f"Ccc{side}{p} ob{side}{p} in{side}{p} {C_CC}"]
+        L.append(f"Co{side}{p} in{side}{p} 0 {C_OUT}")
+    trims = " ".join(f"t{i}{p}" for i in range(6))
+    L += [f"Xth{p} {thr_dac_nodes(thr_ports, f'inp{p}', f'inn{p}', f'rp{p}', f'rn{p}')} thr_dac",
+          f"Rck{p} ck ckin{p} 50",
+          f"Xcb{p} ckin{p} ck{p} vdd 0 clk_buf",
+          f"Xs{p} inp{p} inn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trims} vdd 0 strongarm "
+          f"{params_text(off.slicer_params(row, s))}",
+          *[f"Vt{i}{p} ts{i}{p} 0 dc {vdd if b else 0}" for i, b in enumerate(off.sign_mag_bits(trim))],
+          *[f"Rt{i}{p} ts{i}{p} t{i}{p} {R_TRIM}" for i in range(6)],
+          *[f"Cw_t{i}{p} t{i}{p} 0 {{cwire}}" for i in range(6)],
+          "* the deserialiser's input stage on q_p, and its clock input inverter on ck",
+          f"Nl1n{p} l1{p} qp{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl1p{p} l1{p} qp{p} vdd vdd pmos_lvt l=20n nfin=1",
+          f"Nl2n{p} l2{p} l1{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl2p{p} l2{p} l1{p} vdd vdd pmos_lvt l=20n nfin=1",
+          f"Nk1n{p} k1{p} ck{p} 0 0 nmos_lvt l=20n nfin=2", f"Nk1p{p} k1{p} ck{p} vdd vdd pmos_lvt l=20n nfin=2",
+          *[f"Cw_{n}{p} {n}{p} 0 {{cwire}}" for n in
+            ("inp", "inn", "rp", "rn", "ckin", "ck", "qp", "qn", "l1", "l2", "k1")]]
+    return L
+
+
+def bank_deck(cells, dvt, copies, x0, cm, ics, vdd, options):
+    """The bank of instances `copies` (c = 4 d + s), at levels x0 and common modes cm
+    (arrays over every copy) for the first cycle, trims zero, the thr_dac nets set by .ic
+    (ics[c]: {net: V}), started with uic."""
+    thr_ports = subckt_ports(cells, "thr_dac")
+    L = [f"* Unmurk mismatch bench: slicer bank, corner {ngspice.corner_name()} "
+         "(deck written by benches/mismatch.py)",
+         ngspice.header_text(), cells,
+         "Vvdd vdd 0 {vdd}",
+         "* the bench clock: one source, each instance's clk_buf through its own 50 ohm",
+         clock_source(vdd, "ck"),
+         "Cw_ck_bench ck 0 {cwire}"]
+    ic = []
+    for c in copies:
+        L += instance_lines(c, dvt[c // 4], c % 4, thr_ports, x0[c], cm[c], 0, vdd)
+        ic += [f"v(rp_{c})={ics[c]['ref_p']:.6f}", f"v(rn_{c})={ics[c]['ref_n']:.6f}"]
+        ic += [f"v(xth_{c}.{n})={v:.6f}" for n, v in ics[c].items() if n.startswith("di_")]
+    for j in range(0, len(ic), 6):
+        L.append(".ic " + " ".join(ic[j:j + 6]))
+    L += [options, ".end", ""]
+    return "\n".join(L)
+
+
+ZOUT_DONE = "UNMURK_ZOUT_DONE"
+ZOUT_F = (1e8, 1e9, 3e9, 6.25e9, 12.5e9, 25e9, 50e9, 100e9)
+
+
+def zout_deck(cells, vdd, cm):
+    """The CTLE's output impedance, one side (half the differential), as a slicer sees it:
+    in a front end without mismatch (cal = 1, the slicers' clocks low), with an ac current
+    of +1 / -1 into its two outputs; and in a bank instance at common mode cm, its own
+    slicer and thr_dac on the network that stands for the CTLE, likewise."""
+    thr_ports = subckt_ports(cells, "thr_dac")
+    row = np.zeros(off.N_COLUMNS)
+    L = [f"* Unmurk mismatch bench: the CTLE's output impedance, corner {ngspice.corner_name()} "
+         "(deck written by benches/mismatch.py)",
+         ngspice.header_text(), cells,
+         f".include {ROOT / 'circuits' / 'ctle.sp'}",
+         f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
+         f"Vvdd vdd 0 {{vdd}}", f"Vcal cal 0 {vdd}", "Vck ck_s 0 0"]
+    L += front_lines(0, row, thr_ports, vdd, vdd * 25.0 / 35.0)
+    L += ["Izp 0 cp_0 dc 0 ac 1", "Izn 0 cn_0 dc 0 ac 1 180", clock_source(vdd, "ck"), "Cw_ck_bench ck 0 {cwire}"]
+    L += instance_lines(1, row, 0, thr_ports, 0.0, cm, 0, vdd)
+    L += ["Ize 0 inp_1 dc 0 ac 1", "Izf 0 inn_1 dc 0 ac 1 180",
+          ".options klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
+          "ac dec 40 1e7 2e11", "let zf = (v(cp_0) - v(cn_0)) / 2", "let ze = (v(inp_1) - v(inn_1)) / 2",
+          "wrdata zout.txt zf ze", f"echo {ZOUT_DONE}", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+ZOUT_CHECK_HZ = 12.5e9      # the network is checked against the front end up to here ...
+ZOUT_TOL = 0.05             # ... within this share of |Z| (the fit: within 1 % to 6 GHz, 2 % at 25 GHz)
+
+
+def zout_misfit(fs, zf, ze, f_max=ZOUT_CHECK_HZ):
+    """The largest |ze / zf - 1| at the frequencies fs <= f_max (zf the front end's, ze the
+    bank instance's impedance); no frequency in range, or an impedance that is zero or
+    not finite, raises."""
+    fs, zf, ze = np.asarray(fs, float), np.asarray(zf, complex), np.asarray(ze, complex)
+    m = fs <= f_max
+    if not m.any():
+        raise BenchError(f"zout: no frequency at or below {f_max:g} Hz")
+    if not (np.all(np.isfinite(zf[m])) and np.all(np.isfinite(ze[m]))) or np.any(zf[m] == 0):
+        raise BenchError("zout: an impedance that is zero or not finite")
+    return float(np.max(np.abs(ze[m] / zf[m] - 1.0)))
+
+
+def zout(cells, vdd, folder, cm):
+    """(f, Z front end, Z bank instance) at ZOUT_F (complex, ohm)."""
+    ngspice.run(zout_deck(cells, vdd, cm), folder, name="zout", done_marker=ZOUT_DONE)
+    with open(Path(folder) / "zout.txt") as fh:
+        fh.readline()
+        a = np.loadtxt(fh)
+    if a.ndim != 2 or a.shape[1] != 5:
+        raise BenchError(f"zout.txt: {a.shape} columns, 5 expected")
+    f = a[:, 0]
+    zf, ze = a[:, 1] + 1j * a[:, 2], a[:, 3] + 1j * a[:, 4]
+    fs = np.array(ZOUT_F)
+    return fs, np.interp(fs, f, zf.real) + 1j * np.interp(fs, f, zf.imag), \
+        np.interp(fs, f, ze.real) + 1j * np.interp(fs, f, ze.imag)
+
+
 class Session:
     """One ngspice process in pipe mode; every command's output is checked by
     ngspice.bad_lines and kept in session.log."""
@@ -307,140 +537,198 @@ class Session:
         self.logf.close()
 
 
-class Front:
-    """The deck's copies as the searches see them: set the sources, run one step.  The
-    copies are spread over the sessions given (session j holds copies lo_j <= c < hi_j,
-    whole draws), which run each step side by side."""
 
-    def __init__(self, sessions, ranges, vdd, vcm_src, folder):
-        self.ss, self.ranges, self.vdd, self.vcm_src, self.folder = sessions, ranges, vdd, vcm_src, Path(folder)
+
+class Bank:
+    """The bank's instances as the searches see them, in NSESSION ngspice processes (session
+    j holds copies lo_j <= c < hi_j, whole draws) that run each clock cycle side by side in
+    one transient: `cycle(levels, cms, trims)` sets every instance's input sources (levels
+    at the slicer's inputs, DC: the source is set source_gain() above, so that its node
+    sits at the level with the thr_dac's sense resistors on it), common mode and trim code
+    for the next clock cycle, runs to that cycle's read time and returns its decisions."""
+
+    def __init__(self, sessions, ranges, vdd, x0, cm, tmax):
+        self.ss, self.ranges, self.vdd, self.tmax = sessions, ranges, vdd, tmax
         self.n = ranges[-1][1]
-        self.pad = np.zeros(self.n)
-        self.cal = np.zeros(self.n, bool)
+        self.gain = source_gain()
+        self.src = np.asarray(x0, float) * self.gain
+        self.cm = np.asarray(cm, float).copy()
         self.trim = np.zeros(self.n, int)
-        self.transients, self.retried, self.unresolved = 0, 0, 0
-        self.tstop = T_EDGE1 + 35e-12 + (N_EVAL - 1) * T_CK + T_READ
+        self.k = -1
+        self.unresolved = 0
+        self.decisions = []          # per cycle: decisions (n) bool
+        self.levels = []             # per cycle: the levels asked for (n), V
         self.vecs = []
-        sent = []
-        for sess, (lo, hi) in zip(self.ss, self.ranges):
-            vecs = [f"v(ck_{lo})"]
+        for lo, hi in ranges:
+            v = [f"v(ck_{lo})"]
             for c in range(lo, hi):
-                vecs += [f"v(qp_{c})", f"v(qn_{c})", f"v(cp_{c})", f"v(cn_{c})"]
-            self.vecs.append(vecs)
-            sent.append(sess.send("set wr_singlescale\nset wr_vecnames\nset numdgt=10\nsave " + " ".join(vecs)))
-        for sess, x in zip(self.ss, sent):
-            sess.receive(sess.loading)
-            sess.receive(x)
+                v += [f"v(qp_{c})", f"v(qn_{c})", f"v(inp_{c})", f"v(inn_{c})"]
+            self.vecs.append(v)
+        sent = [s.send("set wr_singlescale\nset wr_vecnames\nset numdgt=10\nsave " + " ".join(v))
+                for s, v in zip(self.ss, self.vecs)]
+        for s, x in zip(self.ss, sent):
+            s.receive(s.loading)
+            s.receive(x)
 
-    def owner(self, c):
+    @staticmethod
+    def t_read(k):
+        return T_EDGE1 + k * T_CK + T_STOP
+
+    def _readout(self, j):
+        lo, hi = self.ranges[j]
+        c = ["let nn = length(time) - 1", "let tt = time[nn]"]
+        words = ["$&tt"]
+        for i in range(lo, hi):
+            c += [f"let a{i} = qp_{i}[nn]", f"let b{i} = qn_{i}[nn]"]
+            words += [f"$&a{i}", f"$&b{i}"]
+        c.append(f"echo DEC {self.k} " + " ".join(words))
+        return c
+
+    def cycle(self, levels, cms, trims):
+        levels = np.asarray(levels, float)
+        cms = np.asarray(cms, float)
+        trims = np.asarray(trims, int)
+        if levels.shape != (self.n,) or cms.shape != (self.n,) or trims.shape != (self.n,):
+            raise BenchError("bank cycle: levels, common modes and trims must have one entry an instance")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(cms))):
+            raise BenchError("bank cycle: a level or common mode is not finite")
+        self.k += 1
+        if self.k >= MAX_CYCLES:
+            raise BenchError(f"the bank needs more than {MAX_CYCLES} clock cycles")
+        src = levels * self.gain
+        cmds = [[] for _ in self.ss]
         for j, (lo, hi) in enumerate(self.ranges):
-            if lo <= c < hi:
-                return j
-        raise BenchError(f"copy {c} is in no session")
+            for c in range(lo, hi):
+                if self.k > 0 and (src[c] != self.src[c] or cms[c] != self.cm[c]):
+                    cmds[j] += [f"alter vip_{c} dc = {cms[c] + src[c] / 2:.8f}",
+                                f"alter vin_{c} dc = {cms[c] - src[c] / 2:.8f}"]
+                if trims[c] != self.trim[c]:
+                    if self.k == 0:
+                        raise BenchError("bank cycle: the first cycle runs at trim zero")
+                    new, old = off.sign_mag_bits(trims[c]), off.sign_mag_bits(self.trim[c])
+                    cmds[j] += [f"alter vt{i}_{c} dc = {self.vdd if new[i] else 0.0}"
+                                for i in range(6) if new[i] != old[i]]
+        if self.k == 0:
+            if np.any(src != self.src) or np.any(cms != self.cm):
+                raise BenchError("bank cycle: the first cycle's levels are the deck's")
+        self.src, self.cm, self.trim = src, cms.copy(), trims.copy()
+        sent = []
+        for j, s in enumerate(self.ss):
+            run = ([f"stop when time > {self.t_read(self.k):.6e}",
+                    f"tran 1p {self.t_read(MAX_CYCLES):.6e} 0 {self.tmax:.4e} uic"] if self.k == 0 else
+                   ["delete all", f"stop when time > {self.t_read(self.k):.6e}", "resume"])
+            sent.append(s.send("\n".join(cmds[j] + run + self._readout(j))))
+        dec = np.zeros(self.n, bool)
+        for j, (s, (lo, hi)) in enumerate(zip(self.ss, self.ranges)):
+            txt = s.receive(sent[j])
+            m = re.findall(rf"^DEC {self.k} (.*)$", txt, re.MULTILINE)
+            if len(m) != 1:
+                raise BenchError(f"bank cycle {self.k}: no decision line from session {j}; see {s.logf.name}")
+            try:
+                vals = [float(x) for x in m[0].split()]
+            except ValueError:
+                raise BenchError(f"bank cycle {self.k}: garbled decision line from session {j}") from None
+            if len(vals) != 1 + 2 * (hi - lo) or not all(np.isfinite(vals)):
+                raise BenchError(f"bank cycle {self.k}: decision line of {len(vals)} values from session {j}")
+            if not (self.t_read(self.k) <= vals[0] < self.t_read(self.k) + 20e-12):
+                raise BenchError(f"bank cycle {self.k}: session {j} stopped at {vals[0]:.4e} s, "
+                                 f"not just after {self.t_read(self.k):.4e} s")
+            qp = np.array(vals[1::2])
+            qn = np.array(vals[2::2])
+            dec[lo:hi] = qp > self.vdd / 2
+            if self.k > 0:
+                self.unresolved += int(np.sum(np.abs(qp - qn) <= 0.8 * self.vdd))
+        self.decisions.append(dec.copy())
+        self.levels.append(levels.copy())
+        return dec
 
     def cpu(self):
-        return sum(sess.cpu() for sess in self.ss)
+        return sum(s.cpu() for s in self.ss)
 
-    def set(self, pad=None, cal=None, trim=None):
-        cmds = [[] for _ in self.ss]
-        if pad is not None:
-            pad = np.asarray(pad, float)
-            for c in np.nonzero(pad != self.pad)[0]:
-                cmds[self.owner(c)] += [f"alter vpp_{c} dc = {self.vcm_src + pad[c] / 2:.7f}",
-                                        f"alter vpn_{c} dc = {self.vcm_src - pad[c] / 2:.7f}"]
-            self.pad = pad.copy()
-        if cal is not None:
-            cal = np.asarray(cal, bool)
-            for c in np.nonzero(cal != self.cal)[0]:
-                cmds[self.owner(c)].append(f"alter vcal_{c} dc = {self.vdd if cal[c] else 0.0}")
-            self.cal = cal.copy()
-        if trim is not None:
-            trim = np.asarray(trim, int)
-            for c in np.nonzero(trim != self.trim)[0]:
-                new, old = off.sign_mag_bits(trim[c]), off.sign_mag_bits(self.trim[c])
-                for i in range(6):
-                    if new[i] != old[i]:
-                        cmds[self.owner(c)].append(f"alter vt{i}_{c} dc = {self.vdd if new[i] else 0.0}")
-            self.trim = trim.copy()
-        for sess, cm in zip(self.ss, cmds):
-            for k in range(0, len(cm), 200):
-                sess.cmd("\n".join(cm[k:k + 200]))
+    def waveforms(self, folder):
+        """Every session's saved vectors to the current time: (t, ck at the slicer of its first
+        instance, {c: (qp, qn, inp, inn)}) for each session."""
+        sent = [s.send(f"wrdata bank{j}.txt " + " ".join(self.vecs[j])) for j, s in enumerate(self.ss)]
+        out = []
+        for j, s in enumerate(self.ss):
+            s.receive(sent[j])
+            path = Path(folder) / f"bank{j}.txt"
+            if not path.exists() or path.stat().st_size == 0:
+                raise ngspice.SpiceError(f"{path}: no data written")
+            with open(path) as f:
+                head = f.readline().split()
+                try:
+                    a = np.loadtxt(f)
+                except ValueError as e:
+                    raise ngspice.SpiceError(f"{path}: unreadable data ({e})") from None
+            nvec = len(self.vecs[j])
+            if a.ndim != 2 or a.shape[1] != 1 + nvec or len(head) != 1 + nvec:
+                raise ngspice.SpiceError(f"{path}: expected {1 + nvec} columns, found {a.shape}")
+            lo, hi = self.ranges[j]
+            cols = {c: tuple(a[:, 2 + 4 * i + q] for q in range(4)) for i, c in enumerate(range(lo, hi))}
+            out.append((a[:, 0], a[:, 1], cols))
+        return out
 
-    def _tran(self, data, step_max, j):
-        return (f"tran 0.5p {self.tstop * 1e12:.2f}p 0 {step_max * 1e12:.2f}p\n"
-                f"if time[length(time) - 1] ge {self.tstop * 0.999:.6e}\n  echo UNMURK_TRAN_DONE\nend\n"
-                f"wrdata {data} " + " ".join(self.vecs[j]))
 
-    def step(self):
-        """One transient of every session: (decisions (n) bool, CTLE output difference (n) V)."""
-        self.transients += 1
-        k = self.transients
-        datas = [f"step{k:03d}_{j}.txt" for j in range(len(self.ss))]
-        sent = [sess.send(self._tran(datas[j], T_STEP_MAX, j)) for j, sess in enumerate(self.ss)]
-        dec = np.zeros(self.n, bool)
-        outs = np.full(self.n, np.nan)
-        for j, (sess, (lo, hi)) in enumerate(zip(self.ss, self.ranges)):
-            try:
-                txt = sess.receive(sent[j])
-            except ngspice.SpiceError as e:
-                # a step limit too coarse for this state ('timestep too small', a singular
-                # matrix in a transient step): this session's transient is run again, whole,
-                # with a finer limit, and only that run's output is used; a second failure
-                # stops the bench
-                if "timestep too small" not in str(e).lower() and "singular matrix" not in str(e).lower():
-                    raise
-                print(f"# transient {k} (copies {lo}..{hi - 1}) failed at a {T_STEP_MAX * 1e12:.1f} ps step "
-                      f"limit ({e}); run again at {T_STEP_RETRY * 1e12:.1f} ps", flush=True)
-                self.retried += 1
-                txt = sess.cmd(self._tran(datas[j], T_STEP_RETRY, j))
-            if "UNMURK_TRAN_DONE" not in txt:
-                raise ngspice.SpiceError(f"transient {k} stopped short; see {sess.logf.name}")
-            t, cols = self._read(datas[j], len(self.vecs[j]))
-            edges = crossings(t, cols[0], self.vdd / 2, "r")
-            if len(edges) < N_EVAL:
-                raise BenchError(f"transient {k}: {len(edges)} clock edges at the slicer, {N_EVAL} expected")
-            e = edges[N_EVAL - 1]
-            if e + T_READ > t[-1]:
-                raise BenchError(f"transient {k}: the decision's read time lies after the transient's end")
-            for i, c in enumerate(range(lo, hi)):
-                qp = np.interp(e + T_READ, t, cols[1 + 4 * i])
-                qn = np.interp(e + T_READ, t, cols[2 + 4 * i])
-                dec[c] = qp > self.vdd / 2
-                self.unresolved += int(abs(qp - qn) <= 0.8 * self.vdd)
-                outs[c] = np.interp(e - T_OUT, t, cols[3 + 4 * i]) - np.interp(e - T_OUT, t, cols[4 + 4 * i])
-            (self.folder / datas[j]).unlink()
-        return dec, outs
+# ------------------------------------------------------------------ the searches on the bank
+def run_tasks(bank, tasks, last):
+    """One bank cycle: tasks[c] = (search, cm, trim) or None (the instance idles at its last
+    settings, its decision unused); last = (levels, cms, trims) of the cycle before."""
+    levels, cms, trims = (a.copy() for a in last)
+    asked = {}
+    for c, task in enumerate(tasks):
+        if task is None:
+            continue
+        search, cm, trim = task
+        x = search.next_level()
+        if x is None:
+            continue
+        levels[c], cms[c], trims[c] = x, cm, trim
+        asked[c] = (search, x)
+    d = bank.cycle(levels, cms, trims)
+    for c, (search, x) in asked.items():
+        search.take(bank.k, x, d[c])
+    return d, (levels, cms, trims)
 
-    def _read(self, name, nvec):
-        path = self.folder / name
-        if not path.exists() or path.stat().st_size == 0:
-            raise ngspice.SpiceError(f"{path}: no data written")
-        with open(path) as f:
-            head = f.readline().split()
-            try:
-                a = np.loadtxt(f)
-            except ValueError as e:
-                raise ngspice.SpiceError(f"{path}: unreadable data ({e})") from None
-        if a.ndim != 2 or a.shape[1] != 1 + nvec or len(head) != 1 + nvec:
-            raise ngspice.SpiceError(f"{path}: expected {1 + nvec} columns, found {a.shape}")
-        return a[:, 0], [a[:, 1 + i] for i in range(nvec)]
+
+def first_pass_cycles(width, res):
+    """Halvings that take a window of `width` to a bracket no wider than `res`."""
+    n = 0
+    while width / 2 ** n > res * (1 + 1e-9):
+        n += 1
+    return n
+
+
+def pin_edges(t, ck, vdd, ncycles):
+    """The rising clock edge at the slicer's pin of each cycle 0..ncycles-1: the crossing of
+    vdd / 2 within 60 ps after the source's edge of that cycle."""
+    ups = crossings(t, ck, vdd / 2, "r")
+    out = []
+    for k in range(ncycles):
+        t0 = T_EDGE1 + k * T_CK
+        e = ups[(ups > t0) & (ups < t0 + 60e-12)]
+        if len(e) != 1:
+            raise BenchError(f"cycle {k}: {len(e)} rising clock edges at the slicer's pin within 60 ps of the source's")
+        out.append(float(e[0]))
+    return np.array(out)
 
 
 # ------------------------------------------------------------------ main
 def main():
-    global N_EVAL, T_STEP_MAX, T_READ
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--draws", type=int, default=NDRAW, help="bring-up only: fewer draws")
-    ap.add_argument("--n-eval", type=int, default=N_EVAL, help="bring-up only: evaluations a step")
     ap.add_argument("--step-max-ps", type=float, default=T_STEP_MAX * 1e12, help="bring-up only: step limit")
-    ap.add_argument("--read-ps", type=float, default=T_READ * 1e12, help="bring-up only: read delay")
-    ap.add_argument("--before-only", action="store_true", help="bring-up only: stop after the untrimmed search")
+    ap.add_argument("--options", default=".options klu", help="bring-up only: the bank deck's options line")
+    ap.add_argument("--untrimmed-only", action="store_true", help="bring-up only: stop after the untrimmed search")
+    ap.add_argument("--untrimmed-res-mv", type=float, default=UNTRIM_RES * 1e3, help="bring-up only")
+    ap.add_argument("--zout", action="store_true", help="bring-up only: the CTLE's output impedance, then stop")
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/mismatch/<corner>)")
     args = ap.parse_args()
-    if (args.draws != NDRAW or args.n_eval != N_EVAL or args.step_max_ps != T_STEP_MAX * 1e12
-            or args.read_ps != T_READ * 1e12 or args.before_only) and os.environ.get("SIGNOFF_DIR"):
+    if (args.draws != NDRAW or args.step_max_ps != T_STEP_MAX * 1e12 or args.options != ".options klu"
+            or args.untrimmed_only or args.untrimmed_res_mv != UNTRIM_RES * 1e3 or args.zout) \
+            and os.environ.get("SIGNOFF_DIR"):
         fail("bring-up options are for runs by hand, never in a signoff run")
-    N_EVAL, T_STEP_MAX, T_READ = args.n_eval, args.step_max_ps * 1e-12, args.read_ps * 1e-12
+    tmax = args.step_max_ps * 1e-12
     t_wall = time.monotonic()
     folder = Path(args.dir) if args.dir else ngspice.work_dir("mismatch")
     folder.mkdir(parents=True, exist_ok=True)
@@ -451,133 +739,236 @@ def main():
     for c in CELLS:
         if f".subckt {c} " not in cells.lower():
             raise BenchError(f"the cells' netlist has no subcircuit {c}")
+    nets = dac_nets(cells)
+    if args.zout:
+        fr0 = run_fronts(cells, np.zeros((1, off.N_COLUMNS)), vdd, folder, nets)[0][1]
+        fs, zf, ze = zout(cells, vdd, folder, (fr0["cp"] + fr0["cn"]) / 2)
+        print("# f_ghz  |Z| front end (ohm), phase (deg);  |Z| bank instance, phase")
+        for k in range(len(fs)):
+            print(f"# {fs[k] / 1e9:7.2f} {abs(zf[k]):9.1f} {np.angle(zf[k], deg=True):7.1f}   "
+                  f"{abs(ze[k]):9.1f} {np.angle(ze[k], deg=True):7.1f}")
+        return 0
     ndraw = args.draws
     ncopy = 4 * ndraw
     dvt = off.draws(ndraw, sigma)
-    vcm_src = vdd * 25.0 / 35.0
-    print(f"# corner {corner}: {ndraw} draws (seed {off.DRAW_SEED}), sigma {sigma * 1e3:.2f} mV, "
-          f"{ncopy} copies in {min(NSESSION, ndraw)} decks", flush=True)
-
-    # the harness first: a logic that does not build stops the bench before any transient
-    exe = off.build_harness(folder, ndraw)
-
-    # the draws in NSESSION decks of whole draws, run side by side
     nses = max(1, min(NSESSION, ndraw))
+    print(f"# corner {corner}: {ndraw} draws (seed {off.DRAW_SEED}), sigma {sigma * 1e3:.2f} mV, "
+          f"{ncopy} bank instances in {nses} ngspice processes, step limit {tmax * 1e12:.2f} ps", flush=True)
+
+    # the harness first: a logic that does not build stops the bench before any run
+    c0 = cpu_children()
+    exe = off.build_harness(folder, ndraw)
+    cost = {"harness": cpu_children() - c0}
+
+    # 1. the front ends' operating points: the CTLE output at zero pad difference (cal = 0)
+    #    and in the calibration state (cal = 1), each draw with its own offsets
+    c0 = cpu_children()
+    fr = run_fronts(cells, dvt, vdd, folder, nets)
+    cost["front"] = cpu_children() - c0
+    zero_out = np.array([fr[c // 4][0]["cp"] - fr[c // 4][0]["cn"] for c in range(ncopy)])
+    cal_out = np.array([fr[c // 4][1]["cp"] - fr[c // 4][1]["cn"] for c in range(ncopy)])
+    cm0 = np.array([(fr[c // 4][0]["cp"] + fr[c // 4][0]["cn"]) / 2 for c in range(ncopy)])
+    cm1 = np.array([(fr[c // 4][1]["cp"] + fr[c // 4][1]["cn"]) / 2 for c in range(ncopy)])
+    print(f"# front ends: {cost['front']:.1f} CPU s; CTLE output difference at zero pad difference "
+          f"{zero_out[::4].min() * 1e3:.2f} .. {zero_out[::4].max() * 1e3:.2f} mV, calibration state less it "
+          f"{(cal_out - zero_out).min() * 1e3:.3f} .. {(cal_out - zero_out).max() * 1e3:.3f} mV; common mode "
+          f"{cm0.min():.4f} .. {cm0.max():.4f} V (calibration state less it {(cm1 - cm0).min() * 1e3:.3f} .. "
+          f"{(cm1 - cm0).max() * 1e3:.3f} mV)", flush=True)
+
+    # the network that stands for the CTLE's output, against the front end's own output
+    # impedance at this corner (every run: a stale network would fail here, not read low)
+    c0 = cpu_children()
+    fs, zf, ze = zout(cells, vdd, folder, float(cm0.mean()))
+    misfit = zout_misfit(fs, zf, ze)
+    cost["zout"] = cpu_children() - c0
+    print(f"# the CTLE's output impedance: the bank's network within {misfit * 100:.2f} % of the front end's "
+          f"to {ZOUT_CHECK_HZ / 1e9:g} GHz ({cost['zout']:.1f} CPU s)", flush=True)
+    print(f"zout_misfit_pct = {misfit * 100:.2f}")
+    if misfit > ZOUT_TOL:
+        raise BenchError(f"the network standing for the CTLE's output is {misfit * 100:.1f} % off the front "
+                         f"end's output impedance (tolerance {ZOUT_TOL * 100:.0f} % to {ZOUT_CHECK_HZ / 1e9:g} GHz): "
+                         "its values no longer match circuits/ctle_stage.sp")
+
+    # 2. the bank: one transient, a decision a clock cycle
+    pred = np.array([off.predict_trip(dvt[c // 4], c % 4) for c in range(ncopy)])
+    lim = (-LIMIT, LIMIT)
+    res_u_v = args.untrimmed_res_mv * 1e-3
+    sar_u = [off.Bisection(off.window_about(pred[c], UNTRIM_HALF), res_u_v, lim) for c in range(ncopy)]
+    x_warm = np.array([s.lo for s in sar_u])
     bounds = [round(j * ndraw / nses) for j in range(nses + 1)]
     ranges = [(4 * bounds[j], 4 * bounds[j + 1]) for j in range(nses)]
-    sessions = [Session(build_deck(cells, dvt, vdd, draws=range(bounds[j], bounds[j + 1])), folder, f"session{j}")
-                for j in range(nses)]
-    fr = None
-    cost = {}
+    ics = [dict(fr[c // 4][0]) for c in range(ncopy)]
+    sessions = []
+    c_bank = cpu_children()
+    cyc = {}
     try:
-        fr = Front(sessions, ranges, vdd, vcm_src, folder)
-        # 1. before trim
-        c0 = fr.cpu()
+        for j, (lo, hi) in enumerate(ranges):
+            sessions.append(Session(bank_deck(cells, dvt, range(lo, hi), x_warm, cm0, ics, vdd, args.options),
+                                    folder, f"bank{j}"))
+        bank = Bank(sessions, ranges, vdd, x_warm, cm0, tmax)
+        last = (x_warm.copy(), cm0.copy(), np.zeros(ncopy, int))
+        bank.cycle(*last)                                  # cycle 0: the warm-up, not judged
+        c0 = bank.cpu()
+        for _ in range(first_pass_cycles(2 * UNTRIM_HALF, res_u_v)):
+            _, last = run_tasks(bank, [(s, cm0[c], 0) for c, s in enumerate(sar_u)], last)
+        cyc["untrimmed"] = bank.k
+        cost["untrimmed"] = bank.cpu() - c0
+        print(f"# untrimmed search: cycles 1..{bank.k}, {cost['untrimmed']:.1f} CPU s", flush=True)
 
-        def measure_mission(levels):
-            fr.set(pad=levels)
-            d, o = fr.step()
-            return d, o
+        if args.untrimmed_only:
+            while not all(s.done for s in sar_u):
+                _, last = run_tasks(bank, [None if s.done else (s, cm0[c], 0) for c, s in enumerate(sar_u)], last)
+            codes = np.zeros((ndraw, 4), int)
+            flags = np.zeros((ndraw, 4), bool)
+            sar_t = None
+        else:
+            # 3. the real offset_cal, its decisions from the bank in the calibration state
+            c0 = bank.cpu()
+            k_cal0 = bank.k + 1
+            cal_dec = [dict() for _ in range(ncopy)]      # code: (cycle, decision), the last at that code
 
-        fr.set(pad=np.zeros(ncopy), cal=np.zeros(ncopy, bool), trim=np.zeros(ncopy, int))
-        before = off.search_trips(measure_mission, ncopy, 0.0, FIRST_STEP_BEFORE, LIMIT, RESOLUTION,
-                                  max_steps=STEP_LIMIT)
-        cost["before"] = (fr.cpu() - c0, before["steps"])
-        print(f"# before trim: {before['steps']} transients, {cost['before'][0]:.1f} CPU s", flush=True)
-        if not np.all(before["bracketed"]):
-            bad = [(c // 4 + 1, off.SLICERS[c % 4]) for c in np.nonzero(~before["bracketed"])[0]]
-            raise BenchError(f"untrimmed search unbracketed within +-{LIMIT * 1e3:.0f} mV at the pad "
-                             f"source for (draw, slicer) {bad}")
-        off_before = off.offset_of(before["out"], before["out_start"])
-        if args.before_only:
+            def decide(req_codes):
+                nonlocal last
+                cf = np.asarray(req_codes, int).reshape(-1)
+                last = (cal_out.copy(), cm1.copy(), cf.copy())
+                d = bank.cycle(*last)
+                for c in range(ncopy):
+                    cal_dec[c][int(cf[c])] = (bank.k, bool(d[c]))
+                return d.astype(int).reshape(ndraw, 4, 1)
+
+            h = off.Harness(exe, ndraw, 1, folder)
+            codes, flags, nreq = h.run(decide)
+            (folder / "offset_cal.log").write_text("".join(h.log))
+            cyc["cal"] = (k_cal0, bank.k)
+            cost["cal"] = bank.cpu() - c0
+            print(f"# offset_cal: {nreq} requests, cycles {k_cal0}..{bank.k}, {cost['cal']:.1f} CPU s", flush=True)
+
+            # 4. the trimmed search at the codes it chose; any untrimmed search not yet done first
+            c0 = bank.cpu()
+            k_t0 = bank.k + 1
+            cf = codes.reshape(-1)
             for c in range(ncopy):
-                print(f"# {c // 4 + 1:4d} {off.SLICERS[c % 4]:8s} {off_before[c] * 1e3:9.3f} "
-                      f"[{before['out_lo'][c] * 1e3:.3f}, {before['out_hi'][c] * 1e3:.3f}] "
-                      f"zero {before['out_start'][c] * 1e3:.3f}")
-            print(f"unresolved_decisions = {fr.unresolved}")
-            return 0
-
-        # 2. the trim's range as measured: zero pad difference, every trim at +31, then -31
-        c0 = fr.cpu()
-        fr.set(pad=np.zeros(ncopy), trim=np.full(ncopy, 31))
-        d_plus, _ = fr.step()
-        fr.set(trim=np.full(ncopy, -31))
-        d_minus, _ = fr.step()
-        unreached = off.beyond_range(d_plus, d_minus)
-        cost["range"] = (fr.cpu() - c0, 2)
-
-        # 3. the real offset_cal, its decisions from the transistors in the cal state
-        c0 = fr.cpu()
-        fr.set(pad=np.zeros(ncopy), cal=np.ones(ncopy, bool), trim=np.zeros(ncopy, int))
-
-        def decide(codes):
-            fr.set(trim=codes.reshape(-1))
-            d, _ = fr.step()
-            return np.asarray(d, int).reshape(ndraw, 4, 1)
-
-        h = off.Harness(exe, ndraw, 1, folder)
-        codes, flags, nreq = h.run(decide)
-        (folder / "offset_cal.log").write_text("".join(h.log))
-        cost["cal"] = (fr.cpu() - c0, nreq)
-        print(f"# offset_cal: {nreq} transients, {cost['cal'][0]:.1f} CPU s", flush=True)
-
-        # 4. after trim, at the codes it chose
-        c0 = fr.cpu()
-        fr.set(pad=np.zeros(ncopy), cal=np.zeros(ncopy, bool), trim=codes.reshape(-1))
-        after = off.search_trips(measure_mission, ncopy, 0.0, FIRST_STEP_AFTER, LIMIT, RESOLUTION,
-                                 max_steps=STEP_LIMIT)
-        cost["after"] = (fr.cpu() - c0, after["steps"])
-        print(f"# after trim: {after['steps']} transients, {cost['after'][0]:.1f} CPU s", flush=True)
-        if not np.all(after["bracketed"]):
-            bad = [(c // 4 + 1, off.SLICERS[c % 4]) for c in np.nonzero(~after["bracketed"])[0]]
-            raise BenchError(f"trimmed search unbracketed for (draw, slicer) {bad}")
-        off_after = off.offset_of(after["out"], after["out_start"])
+                if int(cf[c]) not in cal_dec[c]:
+                    raise BenchError(f"offset_cal chose code {cf[c]} for instance {c}, a code it never asked about")
+            sar_t = []
+            for c in range(ncopy):
+                k_c, d_c = cal_dec[c][int(cf[c])]
+                sar_t.append(off.Bisection(off.window_from_decision(cal_out[c], d_c, 0.0, TRIM_ABOVE), TRIM_RES, lim))
+                sar_t[-1].seed(k_c, cal_out[c], d_c)
+            while not all(s.done for s in sar_u + sar_t):
+                tasks = []
+                for c in range(ncopy):
+                    if not sar_u[c].done:
+                        tasks.append((sar_u[c], cm0[c], 0))
+                    elif not sar_t[c].done:
+                        tasks.append((sar_t[c], cm0[c], int(cf[c])))
+                    else:
+                        tasks.append(None)
+                _, last = run_tasks(bank, tasks, last)
+            cyc["trimmed"] = (k_t0, bank.k)
+            cost["trimmed"] = bank.cpu() - c0
+            print(f"# trimmed search: cycles {k_t0}..{bank.k}, {cost['trimmed']:.1f} CPU s", flush=True)
+        ncycles = bank.k + 1
+        waves = bank.waveforms(folder)
+        for se in sessions:
+            se.cmd("rusage all")
     finally:
         for se in sessions:
             se.close()
+    cost["bank"] = cpu_children() - c_bank
+
+    # 5. every record re-read from the waveforms: the decision at its read time, and the input
+    #    difference T_OUT before its clock edge against the DC level asked for (what the
+    #    kickback of the decisions before it left on the CTLE's output network)
+    node = np.full((ncopy, ncycles), np.nan)
+    dec_w = np.zeros((ncopy, ncycles), bool)
+    for j, (t, ck, cols) in enumerate(waves):
+        keep = np.r_[np.diff(t) > 0, True]
+        t, ck = t[keep], ck[keep]
+        edges = pin_edges(t, ck, vdd, ncycles)
+        for c, (qp, qn, vp, vn) in cols.items():
+            node[c] = off.levels_at(t, vp[keep], vn[keep], edges - T_OUT)
+            dec_w[c] = np.interp([Bank.t_read(k) for k in range(ncycles)], t, qp[keep]) > vdd / 2
+    dec_e = np.array(bank.decisions).T
+    if np.any(dec_w[:, 1:] != dec_e[:, 1:]):
+        bad = np.argwhere(dec_w[:, 1:] != dec_e[:, 1:])[:3]
+        raise BenchError(f"decisions read in the run and from its waveform differ (instance, cycle): {bad.tolist()}")
+    asked = np.array(bank.levels).T
+    residue = float(np.max(np.abs(node[:, 1:] - asked[:, 1:])))
+
+    def trips(searches):
+        tr, br = np.zeros(ncopy), np.zeros(ncopy)
+        for c, s in enumerate(searches):
+            ks = [k for k, _, _ in s.record]
+            if any(abs(asked[c, k] - x) > 1e-12 for k, x, _ in s.record):
+                raise BenchError(f"instance {c}: a search's level is not the one the bank applied")
+            try:
+                tr[c], br[c] = off.trip_of_record(asked[c, ks], dec_w[c, ks])
+            except off.SearchError as e:
+                raise BenchError(f"draw {c // 4 + 1} {off.SLICERS[c % 4]}: {e}") from None
+        return tr, br
+
+    trip_u, br_u = trips(sar_u)
+    off_before = off.offset_of(trip_u, zero_out)
+    if sar_t is not None:
+        trip_t, br_t = trips(sar_t)
+        off_after = off.offset_of(trip_t, zero_out)
+        k0, k1 = cyc["cal"]
+        cal_err = float(np.max(np.abs(asked[:, k0:k1 + 1] - cal_out[:, None])))
+    else:
+        trip_t, br_t = np.full(ncopy, np.nan), np.full(ncopy, np.nan)
+        off_after = np.full(ncopy, np.nan)
+        cal_err = float("nan")
+    pred_err = trip_u - pred
 
     flags_f = flags.reshape(-1)
     codes_f = codes.reshape(-1)
     rows = []
-    print("# draw slicer        before_mv  code  after_mv  flagged  unreached")
+    print("# draw slicer   predicted_mv  trip0_mv  before_mv  code  after_mv  flagged")
     for c in range(ncopy):
         rows.append(dict(draw=c // 4 + 1, slicer=off.SLICERS[c % 4], before_mv=round(off_before[c] * 1e3, 4),
-                         code=int(codes_f[c]), after_mv=round(off_after[c] * 1e3, 4), flagged=bool(flags_f[c])))
-        print(f"# {c // 4 + 1:4d} {off.SLICERS[c % 4]:8s} {off_before[c] * 1e3:12.2f} {codes_f[c]:5d} "
-              f"{off_after[c] * 1e3:9.2f} {int(flags_f[c]):8d} {int(unreached[c]):10d}")
-    res_mv = float(np.max(np.concatenate([before["out_hi"] - before["out_lo"],
-                                          after["out_hi"] - after["out_lo"]]))) * 1e3
-    meta = dict(corner=corner, vt_sigma_mv=sigma * 1e3, draws=ndraw, seed=off.DRAW_SEED,
-                resolution_mv=res_mv, slicers=list(off.SLICERS))
-    off.write_table(folder / "offsets.json", rows, meta)
-    off.read_table(folder / "offsets.json")     # what the plot will read must read back
-
+                         code=int(codes_f[c]), after_mv=round(float(off_after[c]) * 1e3, 4),
+                         flagged=bool(flags_f[c])))
+        print(f"# {c // 4 + 1:4d} {off.SLICERS[c % 4]:8s} {pred[c] * 1e3:10.2f} {trip_u[c] * 1e3:9.2f} "
+              f"{off_before[c] * 1e3:10.2f} {codes_f[c]:5d} {off_after[c] * 1e3:9.2f} {int(flags_f[c]):8d}")
+    res_u = float(np.max(br_u)) * 1e3
     i_b, w_b = off.worst_abs(off_before)
-    i_a, w_a = off.worst_abs(off_after)
     cpu_total = cpu_children() + cpu_self()
-    print(f"# worst untrimmed: draw {i_b // 4 + 1} {off.SLICERS[i_b % 4]}; worst trimmed: draw {i_a // 4 + 1} "
-          f"{off.SLICERS[i_a % 4]}")
+    if sar_t is not None:
+        res_t = float(np.max(br_t)) * 1e3
+        meta = dict(corner=corner, vt_sigma_mv=sigma * 1e3, draws=ndraw, seed=off.DRAW_SEED,
+                    resolution_mv=res_t, resolution_untrimmed_mv=res_u, slicers=list(off.SLICERS))
+        off.write_table(folder / "offsets.json", rows, meta)
+        off.read_table(folder / "offsets.json")     # what the plot will read must read back
+        i_a, w_a = off.worst_abs(off_after)
+        print(f"# worst untrimmed: draw {i_b // 4 + 1} {off.SLICERS[i_b % 4]}; worst trimmed: draw {i_a // 4 + 1} "
+              f"{off.SLICERS[i_a % 4]}")
     print(f"offset_untrimmed_mv = {abs(w_b) * 1e3:.2f}")
-    print(f"offset_trimmed_mv = {abs(w_a) * 1e3:.2f}")
+    if sar_t is not None:
+        print(f"offset_trimmed_mv = {abs(w_a) * 1e3:.2f}")
     print(f"offset_untrimmed_rms_mv = {np.sqrt(np.mean(off_before ** 2)) * 1e3:.2f}")
-    print(f"offset_trimmed_rms_mv = {np.sqrt(np.mean(off_after ** 2)) * 1e3:.2f}")
+    if sar_t is not None:
+        print(f"offset_trimmed_rms_mv = {np.sqrt(np.mean(off_after ** 2)) * 1e3:.2f}")
     print(f"vt_sigma_mv = {sigma * 1e3:.2f}")
     print(f"samples = {ndraw}")
     print(f"trim_flagged = {int(np.sum(flags_f))}")
-    print(f"trim_unreached = {int(np.sum(unreached))}")
-    print(f"search_resolution_mv = {res_mv:.3f}")
-    print(f"unresolved_decisions = {fr.unresolved}")
-    print(f"ngspice_sessions = {nses}")
-    print(f"transients = {fr.transients}")
-    print(f"transients_retried = {fr.retried}")
-    for k, (cpu, n) in cost.items():
-        print(f"cost_{k}_cpu_s = {cpu:.1f}")
+    if sar_t is not None:
+        print(f"trim_beyond_step = {int(np.sum(np.abs(off_after) > TRIM_ABOVE))}")
+    if sar_t is not None:
+        print(f"search_resolution_mv = {res_t:.3f}")
+    print(f"search_resolution_untrimmed_mv = {res_u:.3f}")
+    print(f"prediction_error_mv = {float(np.max(np.abs(pred_err))) * 1e3:.2f}")
+    print(f"cal_level_error_mv = {cal_err * 1e3:.4f}")
+    print(f"input_residue_mv = {residue * 1e3:.3f}")
+    print(f"unresolved_decisions = {bank.unresolved}")
+    print(f"bank_cycles = {ncycles}")
+    print(f"step_limit_ps = {tmax * 1e12:.2f}")
+    for k, v in cost.items():
+        print(f"cost_{k}_cpu_s = {v:.1f}")
     print(f"cpu_s = {cpu_total:.1f}")
     print(f"# wall {time.monotonic() - t_wall:.0f} s")
     flagged = [(c // 4 + 1, off.SLICERS[c % 4]) for c in np.nonzero(flags_f)[0]]
     print(f"# flagged by offset_cal (trim out of range): {flagged or 'none'}")
-    unr = [(c // 4 + 1, off.SLICERS[c % 4]) for c in np.nonzero(unreached)[0]]
-    print(f"# untrimmed offset beyond the trim's range (mission, zero input, trims +-31): {unr or 'none'}")
     return 0
 
 

@@ -109,11 +109,6 @@ class WorstTest(unittest.TestCase):
 
 
 class RangeAndCodesTest(unittest.TestCase):
-    def test_beyond_range(self):
-        # +31 gave 1: trip still below zero input; -31 gave 0: still above; else reached
-        got = off.beyond_range([True, False, False, True], [True, False, True, False])
-        self.assertEqual(list(got), [True, True, False, True])
-
     def test_sign_mag(self):
         self.assertEqual(off.sign_mag_bits(5), [1, 0, 1, 0, 0, 0])
         self.assertEqual(off.sign_mag_bits(-5), [1, 0, 1, 0, 0, 1])

@@ -21,6 +21,16 @@ than `resolution`.  A channel whose decision never flips inside +-limit is unbra
 The trip point's level is the bracket's middle; its readout is the readout interpolated
 there between the bracket's two measured readouts.
 
+Bank searches (the mismatch bench's slicer bank: one decision an instance a clock cycle,
+in one transient).  `predict_trip` places each slicer's untrimmed window about the
+difference of its pairs' delvtrand values (`window_about`); `window_from_decision` places
+the trimmed window from offset_cal's last decision at the chosen code; `Bisection` is one
+instance's search (halvings, and a window that grows past an end where the trip point lies
+outside it; `seed` takes a decision already made at one end); `trip_of_record` reads the
+trip point and bracket from a record of levels and decisions, `levels_at` the input
+difference of a waveform at given times.  `search_trips` (above) is a lock-step search for
+a measurement that takes every channel's level at once; the bank does not use it.
+
 Offset.  Referred to the slicer's input: the differential CTLE output at which the
 decision flips, less the differential CTLE output with zero difference at the pads
 (`offset_of`).  A positive offset is a trip point above the zero-input output: the
@@ -173,12 +183,150 @@ def worst_abs(values):
     return i, float(v[i])
 
 
-def beyond_range(dec_at_plus, dec_at_minus):
-    """Slicers whose untrimmed offset lies beyond the trim's range, from two decisions at
-    zero pad difference: at trim +31 (trip point at its highest) a 1 means the trip point
-    is still below the zero-input output; at trim -31 a 0 means it is still above."""
-    return np.asarray(dec_at_plus, bool) | ~np.asarray(dec_at_minus, bool)
+# ------------------------------------------------------------------ the bank's searches
+def predict_trip(row, s):
+    """The trip point (V, differential at the slicer's inputs) that slicer s of a draw is
+    expected near at trim code zero: its input pair's delvtrand difference less its
+    threshold pair's, dvt_in_n - dvt_in_p + dvt_ref_p - dvt_ref_n (a positive delvtrand
+    strengthens its device here: the full front end's trip points of the first two draws at
+    tt follow this sum, with the CTLE's output offset taken off, within 2 mV)."""
+    p = slicer_params(row, s)
+    return p["dvt_in_n"] - p["dvt_in_p"] + p["dvt_ref_p"] - p["dvt_ref_n"]
 
+
+def window_about(centre, half):
+    """(lo, hi) = centre -+ half; half > 0, centre finite."""
+    c, h = float(centre), float(half)
+    if not (math.isfinite(c) and h > 0):
+        raise SearchError(f"window_about: centre {centre}, half-width {half}")
+    return c - h, c + h
+
+
+def window_from_decision(level, decided_one, below, above):
+    """The window in which a trip point is sought when a decision at `level` is known: a 0
+    there puts the trip point above the level, so (level - below, level + above); a 1 puts
+    it below, so (level - above, level + below).  below covers a small shift between the
+    state of that decision and the search's; above, the distance the trip point may lie
+    from the level (one trim step)."""
+    lv, b, a = float(level), float(below), float(above)
+    if not (math.isfinite(lv) and b >= 0 and a > 0):
+        raise SearchError(f"window_from_decision: level {level}, below {below}, above {above}")
+    return (lv - a, lv + b) if decided_one else (lv - b, lv + a)
+
+
+class Bisection:
+    """One channel's trip-point search, one level a clock cycle (the bank's searches).
+
+    Tests lie at the middle of the bracket [a, b]: a is the highest level that decided 0
+    (or the window's low end while none has), b the lowest that decided 1 (or the high
+    end); a 1 moves b to the level, a 0 moves a.  The search is done when it has a 0 and a
+    1 no further apart than `resolution`.  A trip point outside the window shows as a
+    bracket squeezed to within `resolution` of one end with only one kind of decision: the
+    window then grows past that end by its first width, doubling each time, and its new end
+    is tested, until a decision of the other kind brackets the trip point or the new end
+    lies beyond `limit` (lo, hi), which is an error (never read as a value).
+    Each decision is kept with the cycle that gave it (`record`)."""
+
+    def __init__(self, window, resolution, limit):
+        lo, hi = float(window[0]), float(window[1])
+        res = float(resolution)
+        if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi and res > 0):
+            raise SearchError(f"Bisection: window {window}, resolution {resolution}")
+        if not (limit[0] <= lo and hi <= limit[1]):
+            raise SearchError(f"Bisection: window {window} outside the limit {limit}")
+        self.lo, self.hi, self.res, self.limit = lo, hi, res, (float(limit[0]), float(limit[1]))
+        self.grow = hi - lo
+        self.top0 = None
+        self.bot1 = None
+        self.record = []            # (cycle, level, decision)
+        self.pending = None
+
+    @property
+    def done(self):
+        return (self.top0 is not None and self.bot1 is not None
+                and self.bot1 - self.top0 <= self.res * (1 + 1e-9))
+
+    def next_level(self):
+        """The level of the next test, or None when the search is done."""
+        if self.done:
+            return None
+        a = self.top0 if self.top0 is not None else self.lo
+        b = self.bot1 if self.bot1 is not None else self.hi
+        if self.top0 is None and b - a <= self.res * (1 + 1e-9):
+            x = b - self.grow
+            if x < self.limit[0]:
+                raise SearchError(f"trip point below {self.limit[0] * 1e3:.2f} mV (every decision 1)")
+            self.lo, self.grow = x, 2 * self.grow
+        elif self.bot1 is None and b - a <= self.res * (1 + 1e-9):
+            x = a + self.grow
+            if x > self.limit[1]:
+                raise SearchError(f"trip point above {self.limit[1] * 1e3:.2f} mV (every decision 0)")
+            self.hi, self.grow = x, 2 * self.grow
+        else:
+            x = 0.5 * (a + b)
+        self.pending = x
+        return x
+
+    def seed(self, cycle, level, decision):
+        """A decision already taken at one end of the window (a level the search did not ask
+        for), kept in the record like the search's own."""
+        lv = float(level)
+        if not (lv == self.lo or lv == self.hi) or self.record:
+            raise SearchError(f"Bisection: a seed at {level} is not at an end of the fresh window "
+                              f"({self.lo}, {self.hi})")
+        self.pending = lv
+        self.take(cycle, lv, decision)
+
+    def take(self, cycle, level, decision):
+        """The decision at `level` (the one next_level gave) in clock cycle `cycle`."""
+        if self.pending is None or level != self.pending:
+            raise SearchError(f"Bisection: a decision at {level} that no test asked for")
+        self.pending = None
+        d = bool(decision)
+        self.record.append((int(cycle), float(level), d))
+        if d:
+            self.bot1 = level if self.bot1 is None else min(self.bot1, level)
+        else:
+            self.top0 = level if self.top0 is None else max(self.top0, level)
+
+
+def trip_of_record(levels, decisions):
+    """(trip, bracket) from one search's record, re-read at the levels that the slicer's
+    inputs actually had: every level that decided 0 must lie below every level that decided
+    1; the trip point is the middle of the highest 0 and the lowest 1, the bracket their
+    distance.  A record with one kind of decision only, one not monotonic in the level, or
+    levels that are missing, of another length or not finite, raises SearchError."""
+    x = np.asarray(levels, float)
+    d = np.asarray(decisions)
+    if x.ndim != 1 or x.shape != d.shape or x.size < 2:
+        raise SearchError(f"trip_of_record: levels {x.shape} and decisions {d.shape}")
+    if not np.all(np.isfinite(x)):
+        raise SearchError("trip_of_record: a level is not finite")
+    if not np.all((d == 0) | (d == 1)):
+        raise SearchError("trip_of_record: a decision is not 0 or 1")
+    d = d.astype(bool)
+    if d.all() or not d.any():
+        raise SearchError(f"trip_of_record: every decision is {int(d[0])}: not bracketed")
+    top0, bot1 = float(x[~d].max()), float(x[d].min())
+    if top0 >= bot1:
+        raise SearchError(f"trip_of_record: a 0 at {top0 * 1e3:.3f} mV at or above a 1 at {bot1 * 1e3:.3f} mV")
+    return 0.5 * (top0 + bot1), bot1 - top0
+
+
+def levels_at(t, v_p, v_n, times):
+    """The differential level v_p - v_n at each of `times` (linear between samples), from
+    one waveform; a time outside the waveform, or samples that are not finite, raise."""
+    t = np.asarray(t, float)
+    vp, vn = np.asarray(v_p, float), np.asarray(v_n, float)
+    times = np.asarray(times, float)
+    if t.ndim != 1 or t.size < 2 or vp.shape != t.shape or vn.shape != t.shape:
+        raise SearchError(f"levels_at: waveform of shapes {t.shape}, {vp.shape}, {vn.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vp)) and np.all(np.isfinite(vn))) \
+            or np.any(np.diff(t) <= 0):
+        raise SearchError("levels_at: the waveform is not finite or its time does not rise")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise SearchError(f"levels_at: a time outside the waveform's {t[0]:.4e} .. {t[-1]:.4e} s")
+    return np.interp(times, t, vp) - np.interp(times, t, vn)
 
 # ------------------------------------------------------------------ table
 def write_table(path, rows, meta):
@@ -300,9 +448,11 @@ class Harness:
 
 
 def build_harness(folder, ndraw):
-    """Build benches/tb_offset_cal.sv around rtl/offset_cal.sv with Verilator (as the
-    project's other Verilator builds: --binary, -O2, at most -j 2, never -march=native)
-    into folder/obj_cal; returns the executable.  A failed build raises HarnessError."""
+    """Build benches/tb_offset_cal.sv around rtl/offset_cal.sv with Verilator (--binary, at
+    most -j 2, never -march=native) into folder/obj_cal; returns the executable.  The C++ is
+    compiled at -O0, not the -O2 of the project's other Verilator builds: the harness runs a
+    few dozen cycles, and its build is part of the mismatch bench's cost (20 instances: 64 CPU
+    s at -O2, 36 s at -O0, measured by hand).  A failed build raises HarnessError."""
     root = Path(__file__).resolve().parents[2]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -311,7 +461,7 @@ def build_harness(folder, ndraw):
     for s in srcs:
         if not s.is_file():
             raise HarnessError(f"build_harness: {s} is missing")
-    cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "2", "-CFLAGS", "-O2",
+    cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "2", "-CFLAGS", "-O0",
            "--top-module", "tb_offset_cal", f"-GNDRAW={int(ndraw)}", "-o", "tb_offset_cal",
            "--Mdir", str(mdir)] + [str(s) for s in srcs]
     try:

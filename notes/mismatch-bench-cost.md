@@ -1,42 +1,70 @@
-# mismatch bench: its cost, nearly seven times the six CPU minutes aimed at
+# mismatch bench: its cost, 2409 CPU s a corner, now about 1150
 
-**Symptom.** The mismatch bench (20 draws, 80 copies of the front end, one for each
-draw and slicer; the untrimmed search, the trim range, the real offset_cal's 8 steps
-and the trimmed search, 24 transients in all) took 2409 CPU s at tt (1976 s of wall
-time in two ngspice processes), measured by mismatch at tt (its `cpu_s`), against
-about 360 CPU s aimed at for a corner, so that CI can run three corners side by side
-and still end on a 2-core machine.  At ss, with ngspice's default homotopy for the
-operating points, it took 3046 CPU s (2306 s of wall time), measured by mismatch at ss.
+**Symptom.** The mismatch bench as first built (20 draws, 80 copies of the front end, one
+for each draw and slicer; the untrimmed search, the trim range, the real offset_cal's 8
+steps and the trimmed search, 24 transients in all) took 2409 CPU s at tt (1976 s of wall
+time in two ngspice processes), measured by mismatch at tt (its `cpu_s`), and 3046 CPU s at
+ss (2306 s of wall time); at ff it did not finish.  About 360 to 600 CPU s a corner were
+aimed at, so that CI can run the three corners on two cores.
 
-**Cause.** The transistors' time, not the searches' length.  A step is one transient
-of every copy from its own DC operating point to one decision: about 80 to 95 Newton
-iterations of source or gmin stepping for the operating point and about 200 for 140 ps at a
-3 ps step limit (57 time points), every copy in every iteration.  BSIM-CMG through OSDI
-costs 3.0 ms a copy a Newton iteration with 8 copies in one ngspice process, 3.8 ms
-with 40 and about 6 ms with 80 (runs by hand at tt on a loaded machine): about 100 CPU
-s a step for 80 copies in two processes (813.8 CPU s for the 9 untrimmed steps, 182.4
-for the 2 of the range, 812.0 for offset_cal's 8, 525.1 for the 5 trimmed ones, at
-tt).  The 24 steps are set by the searches: offset_cal's 8, two for the range, 9
-untrimmed (0.75 mV resolution over +-180 mV at the slicers) and 5 trimmed.
+**Cause.** The transistors' time, not the searches' length.  A step was one transient of
+every copy from its own DC operating point to one decision: about 80 to 95 Newton
+iterations of gmin stepping for the operating point and about 200 for 140 ps at a 3 ps
+step limit, for each of 80 copies of the whole front end (pads, rx_term, cal_sw, bias_gen,
+two CTLE stages, thr_dac, strongarm, clk_buf: about 260 BSIM-CMG devices a copy).  BSIM-CMG
+through OSDI costs 3.0 ms a copy a Newton iteration with 8 copies in one process and about
+6 ms with 80: about 100 CPU s a step.
 
-**Tried** (runs by hand, one draw at tt unless said; run folders under build/, not
-kept):
+**Fix.** The bench now decomposes at the calibration point (benches/mismatch.py, header):
+with zero pad difference, and in the calibration state, the CTLE's output is DC, so each
+draw's front end is one operating point (a deck a draw: a DC sweep of the cal line over 0
+and vdd), and the slicers are searched in one bank of 80 instances (strongarm, its
+thr_dac, its clk_buf, the deserialiser's input stage) whose inputs stand at the draw's
+CTLE output behind a network with the CTLE's measured output impedance.  The bank is one
+transient for the whole bench, stopped in each reset phase (ngspice pipe mode, `alter`),
+one decision an instance a clock cycle: a warm-up, 4 cycles for the untrimmed search
+(window from the delvtrand prediction), offset_cal's 8 steps, 4 for the trimmed search
+(window from offset_cal's last decision).  17 cycles in all, no operating point after the
+first.  The trim-range steps are gone (offset_cal's flag counts the unreachable).
+
+**Result**, measured by mismatch (20 draws, two ngspice processes, 2 ps step limit):
+
+| corner | offset_untrimmed_mv | offset_trimmed_mv | trim_flagged | resolution (trimmed / untrimmed) | cpu_s | wall |
+|---|---|---|---|---|---|---|
+| tt | 49.84 | 5.25 | 0 | 0.50 / 1.00 mV | 1120 | 580 s |
+| ss | 50.16 | 5.25 | 0 | 0.50 / 1.00 mV | 1175 | 605 s |
+| ff | 48.94 | 6.25 | 0 | 0.50 / 1.00 mV | 1191 | 610 s |
+
+At tt: 40 CPU s the harness's build, 63 the front ends, 1016 the bank (about 60 CPU s a
+clock cycle for 80 instances at 2 ps); ss and ff alike.  Every corner finishes, with no
+retried transient, none flagged, no decision unresolved.  Against the first bench (by hand
+at tt and ss, 0.75 mV resolution): 49.90 / 50.21 mV untrimmed and 4.90 / 5.05 mV trimmed.
+The bank's cost sets the total; at 2 ps it is about twice the 600 CPU s aimed at.
+
+**Tried** (runs by hand, two draws at tt unless said; run folders under
+build/mismatch_dev/):
 
 | change | effect |
 |---|---|
-| one evaluation a step instead of a warm-up and a decision, read 80 ps after the edge instead of 140, 4 ps limit instead of 2 | 61.5 -> 20.5 CPU s for the 8 untrimmed steps of 4 copies; trip points within one resolution step (0.75 mV) |
-| one evaluation at 1 ps against two at 2 ps | the four trip points within 0.1 mV |
-| step limit 1 / 2 / 3 / 4 ps | 4 ps: within one resolution step of 1 ps at tt, 'timestep too small' at ff; 6, 8 and 10 ps failed (a singular matrix, then 'timestep too small'); 3 ps kept |
-| nodesets from a first operating point | 95 -> 4 iterations an operating point, but its set-up grew faster than the deck (54 CPU s for 7 iterations with 40 copies): dropped |
-| gminsteps=0 (source stepping) | 174 -> 92 iterations an operating point after a trim change (with nodesets), about 83 from cold against 95; kept for the tt run above, then dropped: at ss it ended in a NaN operating point (step 4, copies 0..39) |
-| two ngspice processes of 40 copies instead of one of 80 | about 140 -> 100 CPU s a step (the first steps of a run of each, at tt) |
-| the first clock edge 15 ps earlier | 160 -> 140 ps a transient |
+| the decomposition against the first bench (a full front end a copy, two draws at tt, 0.75 mV brackets) | untrimmed offsets of the bank at 1 ps (0.125 mV brackets) within 0.7 mV of it; codes the same for six of the eight slicers, one apart for two |
+| the bank's step limit 1 / 2 / 3 / 4 ps | untrimmed trip points the same within one 1 mV bracket; trimmed offsets at 2 ps within 0.5 mV of 1 ps, at 3 and 4 ps up to 2.0 and 2.5 mV lower at codes 7 to 11 (one code differed at 4 ps); 2 ps kept |
+| the whole bench at 4 ps, tt (20 draws, measured by mismatch) | 829 CPU s (430 s of wall time) against 1120; the same worst figures (49.84, 5.25 mV), but 17 of 80 codes one apart from those at 2 ps and trimmed offsets at the same code up to 2.0 mV apart |
+| the same at ff, 2 against 1 ps | trimmed offsets within 0.5 mV in five of eight, 1.5 mV in one, two codes one apart; 2 ps kept |
+| step limit 5, 6, 8, 10 ps, with and without rshunt = 1e9, trapezoidal and Gear | a singular matrix at a trim capacitor's internal node or line, then 'timestep too small', in the first or second evaluation |
+| trtol = 1, reltol = 1e-4, reltol = 2e-3, abstol / vntol looser, at 4 ps | the same time points (tmax alone sets them: ngspice's truncation control does not shorten the step) and the same trip points; Newton iterations within 3 % (about 4 a time point) |
+| per-instance cost against the step limit (17 cycles, 8 instances) | 3312 / 3829 / 5181 Newton iterations at 4 / 3 / 2 ps |
+| code changes straight onto the trim pins | at 4 ps a singular matrix at a select line (xs_2.di_gp2) in the first offset_cal step; the trim lines now come through 10 kohm |
+| no rshunt (the NMOS trim capacitors) | every run at 1 to 4 ps ran without it |
+| two front-end decks of ten draws | 111 CPU s, against about 3 s a draw in a deck of its own; a deck a draw kept |
+| harness build at -O0 against -O2 (20 instances) | 36 against 64 CPU s (by hand); -O0 kept |
+| bank decks of 40 instances against 4 | about 2.5 against 2.1 ms an instance a Newton iteration (different machine load) |
+| untrimmed window +-16 mV (5 halvings) | the delvtrand prediction lay within 1.5 mV of every trip point at tt (80 slicers), 0.5 mV at ff: +-8 mV and 4 halvings kept |
 
-**Left open.** What would reach six minutes: fewer Newton iterations a copy (a trim
-without the varactors' floating internal nodes, which would allow a larger step
-limit: see the note on the singular matrix at the strongarm's trim varactors), an
-operating point that starts from the last one (ngspice's nodesets did not scale), or
-fewer steps (a search that reads an analog figure of the slicer's regeneration and
-keeps decisions only for the final bracket).  The signoff time-out for the bench must
-allow for about 40 CPU minutes a corner in two processes (about 35 minutes of wall time
-on a free machine, an hour with three corners on two cores).
+**Left open.** 600 CPU s a corner is not reached: the bank at 2 ps costs about 1000 CPU s
+(17 clock cycles of 80 instances, about four Newton iterations a time point at about 2.5 ms
+an instance an iteration, nearly all of it BSIM-CMG's evaluation, the trim logic's static
+gates and the thr_dac's included).  A 4 ps step limit gives 829 CPU s at tt at the accuracy
+above.  What would reach 600 at 2 ps accuracy: a step limit that follows the clock (fine
+in the evaluation, coarse in the reset phase), which ngspice's transient does not offer
+(tmax is one number for the run, and its truncation control does not shorten the step
+here); or fewer clock cycles (the untrimmed search at 2 mV would take 3 instead of 4).

@@ -28,3 +28,10 @@ again, whole, at a 1.5 ps limit (counted as transients_retried).
 
 **Left open.** The cell itself: a trim whose capacitors have no floating internal node,
 after which the bench should run without rshunt and with a larger step limit.
+
+**Since.** The strongarm's trim is now NMOS capacitors steered between the sides (no PMOS
+varactors), and the mismatch bench is one bank transient of 80 slicers (see the note on
+its cost).  With it the bench runs without rshunt at step limits of 1 to 4 ps at tt, ss
+and ff; at 5 ps and above the transient meets a singular matrix at the NMOS trim
+capacitors' internal nodes, with or without rshunt, with Gear as with the trapezoidal
+rule (by hand at tt).  The bench's 2 ps limit is set by accuracy, not by this.
