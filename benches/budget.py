@@ -70,6 +70,7 @@ def sensitivity_mv(folder, vcm):
 
 
 def main():
+    ngspice.yield_to_lane()
     folder = ngspice.work_dir("budget")
     cells = ngspice.cells_text(CELLS)
     print(f"# corner {ngspice.corner_name()}")

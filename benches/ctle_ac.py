@@ -95,6 +95,7 @@ def plot(res, corner):
 
 
 def main():
+    ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also draw the two response plots")
     args = ap.parse_args()

@@ -715,6 +715,7 @@ def pin_edges(t, ck, vdd, ncycles):
 
 # ------------------------------------------------------------------ main
 def main():
+    ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--draws", type=int, default=NDRAW, help="bring-up only: fewer draws")
     ap.add_argument("--step-max-ps", type=float, default=T_STEP_MAX * 1e12, help="bring-up only: step limit")

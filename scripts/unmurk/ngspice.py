@@ -56,6 +56,16 @@ def work_dir(default_name):
     return p
 
 
+def yield_to_lane(nice=10):
+    """Under signoff, lower this bench's scheduling priority (and its ngspice children's) by
+    `nice`: a sign-off run starts every bench at every corner at once, and the lane's chain
+    (the shared block runs, the training, its transient) is the longest, so the benches off
+    that chain take the cores it leaves idle.  Their figures do not depend on it; by hand
+    nothing changes."""
+    if os.environ.get("SIGNOFF_DIR"):
+        os.nice(nice)
+
+
 def header_text():
     """The corner header: models, temperature and parameters."""
     h = os.environ.get("SIGNOFF_HEADER")
