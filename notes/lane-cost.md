@@ -54,3 +54,65 @@ following thr_dac, on the same loaded machine, took 4.16 CPU s a bit: most of
 the rise is the load (CPU seconds inflate when every core is busy), and the
 new cells' share (the thr_dac's four ladders against two, the trim's steered
 pairs, the switch) is not separated yet.  The CI run's own figure will tell.
+
+**What stops a larger step at iref, and 2.4 ps.** Runs by hand in copies of the deck
+(build_deck, codes 14, 0 unless named, one ngspice thread each, two side by side on a
+loaded machine; cost counted in ngspice's transient iterations, which the load does not
+inflate):
+
+- *iref is only the deck's second node.*  ngspice names the first node, in its node list,
+  that failed the convergence test of the last iteration; the list starts vdd, iref, txp_s
+  ...  By hand at ff, 4 ps: the run stopped at 77.1 ps at iref; with the reference current's
+  three lines moved below the slice it stopped at the same time at a channel node, and with
+  1 pF on iref instead of 20 fF it stopped as before.  The iref waveform in the runs that
+  passed stays within 1 uV of 0.3253 V (ff) and 0.3384 V (tt).  Neither the bench's current
+  source nor bias_gen is the cause; bias_gen is unchanged.
+- *The slicers are.*  With `set ngdebug`, every retry after the first failed 4 ps step
+  found a singular matrix of the same rank (2276 of some 6100), whatever the step, down to
+  4e-23 s: the OSDI devices are evaluated at the last iterate (ngspice's osdiload takes
+  CKTrhsOld), so once one Newton iteration runs away no shorter step recovers.  With the
+  StrongARM replaced by its stand-in, 4 ps ran to 0.5 ns at ff; with clk_buf and clk_div, or
+  deser_1to4, replaced, it still stopped (41 and 77 ps).  At ff the slicers' decision grows about 5.5
+  times every 3 ps (xsde, 0.5 ps reference run: about 1.8 ps a factor e).
+- *Why most steps sit at the limit.*  ngspice's truncation-error tolerance on a charge is
+  reltol x max(q, chgtol) / step, and chgtol (1e-14 C) is some 100 times a slicer node's
+  charge, so the truncation error never shortens a step: trtol=1 left the 4 ps run's time
+  points unchanged, and chgtol=1e-15 too.  With chgtol=1e-16 the step control works (4 ps ran
+  to 1 ns at ff) but takes 2089 iterations against 1975 at a fixed 1.9 ps; 3e-16 with 3.1 ps
+  took 1557 and stopped in one of six variants.  Neither is kept.
+- *The limit at ff* (to 1 ns; variants v0 trims 0; v1 trims 1,-1,1,-1, ck_i at 130 ps; v2
+  trims 3,-3,3,-3, mask 8, codes 10,3; v3 trims -2,2,5,-5, mask 4, ck_i at 10 ps, codes 15,7;
+  v4, v5 two more): 1.9, 2.3 and 2.5 ps ran v0..v3, 2.4 ps ran v0..v5; 2.6 ps stopped in
+  three of four (77.9 ps), 2.7 in three (78.0 ps), 3.1 in one (278 ps), 3.3 in four (718 and
+  38 ps), 4 ps in all three variants tried.  Most stops come at the first decisions, which the slicers
+  make on a few uV (no data reaches them before about 2.85 ns), but not all: in a diagnostic deck
+  whose clocks ramp in at 3.3 ns, with data at the slicers, 3.1 and 3.5 ps still stopped
+  within 340 ps of the first edge (2.7 ps ran to 7 ns there).
+  Iterations for 1 ns at ff: 1990 (1.9 ps), 1735 (2.3), 1690 (2.4), 1660 (2.5).
+- *The grid.*  Every spacing of the transmitter's corners is an odd multiple of 5 ps (25 ps
+  edges, 80 ps bits), and 2.4 ps x n is never one (12n/5 would have to be odd).  2.5 ps
+  divides 5 ps and is not used.
+
+The step limit is 2.4 ps.  Runs by hand, 165 bits simulated, 82 compared (`--codes 14,0
+--compare 64`), 1.9 against 2.4 ps on the same deck:
+
+| corner | limit | transient iterations | CPU s transient | CPU s a bit | errors | eye width (UI) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.9 ps | 28487 | 624.7 | 3.786 | 0 | 0.8648 | 0.1092 |
+| tt | 2.4 ps | 23762 | 524.6 | 3.180 | 0 | 0.8657 | 0.1092 |
+| ss | 1.9 ps | 27861 | 629.2 | 3.813 | 0 | 0.8617 | 0.0975 |
+| ss | 2.4 ps | 23535 | 526.9 | 3.193 | 0 | 0.8622 | 0.0975 |
+| ff | 1.9 ps | 29128 | 621.0 | 3.764 | 0 | 0.8571 | 0.1219 |
+| ff | 2.4 ps | 24597 | 524.8 | 3.180 | 0 | 0.8577 | 0.1220 |
+
+The eye moved by 0.0009 UI at most and the energy by 0.1 %; 16 % fewer iterations and CPU
+seconds at every corner.  The captured bits are the same from the first bit that reaches
+the slicers on; at ss, the 33 decisions before it (received bits 12..44, made on the
++-15 uV mean differential that the slicers' kickback leaves at the CTLE output) fell the other
+way.
+
+The whole bench by hand at ff (`--codes 14,0`: 357 bits simulated, 274 compared, 28.98 ns,
+past the 15.7 ns where 2 ps stopped): 1.9 ps 62480 iterations, 1411.0 CPU s, 3.952 CPU s a
+bit; 2.4 ps 52752 iterations, 1215.3 CPU s, 3.404 CPU s a bit.  Both 0 errors, eye width
+0.8125 UI, energy 0.1214 and 0.1215 pJ/bit, the same 360 captured bits.  tt and ss were not
+run at full length with 2.4 ps by hand; the CI run's figures will tell.
