@@ -492,7 +492,6 @@ def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
 
 
 def main():
-    ng.yield_to_lane()
     folder = ng.work_dir("threshold")
     cells = cells_text()
     for c in CELLS:

@@ -61,7 +61,9 @@ def yield_to_lane(nice=10):
     `nice`: a sign-off run starts every bench at every corner at once, and the lane's chain
     (the shared block runs, the training, its transient) is the longest, so the benches off
     that chain take the cores it leaves idle.  Their figures do not depend on it; by hand
-    nothing changes."""
+    nothing changes.  The threshold bench does not call it: the planted threshold fault
+    runs it again after every bench has finished, beside the trim fault's model benches,
+    and at nice 10 its last corner ran alone at the end (CI 9380d89: notes, CI's time)."""
     if os.environ.get("SIGNOFF_DIR"):
         os.nice(nice)
 

@@ -34,75 +34,75 @@ corner, and the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-The figures below are of the tree of commit 250903b, from three kinds of run,
-each named in its row. "CI 250903b": the sign-off run of `.ci/run` on a clean
-clone of 250903b with an empty HOME, started on 2026-12-19; it had finished the
-benches ctle_ac, threshold and budget (tt, ss) when this was written, and its
-lane, model, logic, reset and fault runs were still going, so its verdict is
-not given here. "By hand": a bench run outside signoff on the same tree
-(`UNMURK_CORNER=c python3 benches/BENCH.py`), or `signoff sim` of one bench.
-"d473e4d": the last finished CI run (SIGNOFF OPEN, both faults then caught),
-before the calibration switch, the new trim and thr_dac and the CTLE's
-large-signal model: its figures are kept only where nothing newer ran.
-Source: "schematic" is the project's transistor netlists in ngspice at the
-corner (pre-layout, 0.15 fF of wire on every local net); "model" is the
-real-number model in Verilator with the real logic, its parameters from that
-corner's block runs in the same bench run; "logic" is the logic in Verilator
-around the model on synthetic sets, or in Icarus. Limits are the
-specification's.
+Every figure below is from one run, "CI 9380d89": `.ci/run` on a clean clone of
+commit 9380d89 with an empty HOME, started 2026-12-19 21:33 on this 8-core
+machine, the run folders under `build/signoff/unmurk/` of that clone; rows
+from runs by hand say so. Source: "schematic" is the project's transistor
+netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
+net); "model" is the real-number model in Verilator with the real logic, its
+parameters from that corner's block runs in the same sign-off run; "logic" is
+the logic in Verilator around the model on synthetic sets, or in Icarus.
+Limits are the specification's. ngspice's devices are silent in transient: a
+lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
+margins are estimates with the noise and jitter named in their row.
 
-| Row | Limit | tt | ss | ff | Source (run) | Bits |
+| Row | Limit | tt | ss | ff | Source | Bits |
 |---|---|---|---|---|---|---|
-| prbs, prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | 0 (old cells) | 0 | schematic, lane by hand (ss: by hand on 27700a7's cells) | 357 / 274 |
-| prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | as above | |
-| prbs_rate (Gb/s) | >= 12.5 | 12.500 | | 12.500 | schematic, lane by hand | 357 |
-| lane_channel (dB) | 15.75 .. 16.25 | 16.000 | | 16.000 | lane by hand | - |
-| eye_width_ss, eye_width (UI) | >= 0.35 at ss | 0.8205 | 0.8358 (old cells) | 0.8155 | schematic, lane by hand | 274 |
-| model_agreement (%) | <= 20 | 3.93 | 4.91 (old cells) | 0.40 | model 0.8528 / 0.8768 / 0.8188 UI against schematic, same codes and bits, noise off; lane by hand | 274 |
-| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 15, 0 (old cells) | 14, 0 | logic on the model, lane by hand | 1.40 M / 1.33 M / 1.53 M training bits |
-| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | | 0.122 | schematic, lane by hand | 274 |
-| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane by hand | 136 decisions each |
-| lane's cost (CPU s a bit of transient) | - | 4.49 | | 4.69 | lane by hand, loaded machine | 357 |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0138 (8, 12 dB, by hand on the large-signal model; 16 dB not finished) | (d473e4d: 0.0000, 0.0098, 0.0088) | 0.0118, 0.0000 (8, 12 dB, as at tt); before the large-signal model 0.0072, 0.0092, 0.0132 (`signoff sim ... model --corner ff` on 0c0e3b4's cells) | model (training and the sweep of 128 codes on the lane runs' parameter files at tt and ff) | 286 a code |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | (d473e4d: 0.782, 282.9) | (d473e4d: 0.765, 256.2) | 0.794, 281.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed); as above | 286 |
-| threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold, CI 250903b (every code -63..+63, 0.9 mV resolution) | - |
-| threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold, CI 250903b | - |
-| offset_trimmed: worst after trim (mV) | <= 12 | 4.90 | 5.05 | not finished | schematic, benches/mismatch.py by hand (not in CI: its cost; on the pending list) | 20 draws x 4 slicers |
-| offset_untrimmed (stretch, mV) | - | 49.90 | 50.21 | not finished | as above | |
-| mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | not finished | as above | |
-| cal_sw: difference left at the slicers in calibration, PRBS7 live (mV) | - | 0.0015 | 0.082 | 0.00005 | schematic, benches/cal_path.py by hand (make calpath), 8 dB channel | 24 bits |
-| boost_low_ss, boost_lowest (dB) | <= 2 at ss | -0.990 | -0.898 | -1.043 | schematic, ctle_ac, CI 250903b | - |
-| boost_high_ss, boost_highest (dB) | >= 11 at ss | 18.584 | 16.082 | 19.168 | schematic, ctle_ac, CI 250903b | - |
-| peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.090 | schematic, ctle_ac, CI 250903b | - |
-| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | 178.29 | (d473e4d: 157.1) | schematic block runs, budget, CI 250903b at tt and ss | - |
-| channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 12.000, 16.000; 0.036 % | | | channel, by hand (`signoff sim ... channel`) | - |
-| logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic, by hand (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
-| reset_unknown, reset_checked | 0, >= 1 | (d473e4d: 0, 103) | | | logic (Icarus) | - |
+| prbs, prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | 0 | 0 | schematic, lane | 357 simulated / 274 compared |
+| prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | schematic, lane | |
+| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane | |
+| lane_channel (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | lane's deck, ac | - |
+| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8206 | 0.8390 | 0.8336 | schematic, lane | 274 |
+| model_agreement (%) | <= 20 | 3.93 | 4.63 | 0.35 | model 0.8528 / 0.8778 / 0.8365 UI against the schematic, same codes and bits, noise off; lane | 274 |
+| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 15, 0 | 15, 0 | logic on the model (the lane's training) | 1.45 M / 1.32 M / 1.51 M training bits |
+| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | 0.097 | 0.122 | schematic, lane | 274 |
+| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 1, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0000, 0.0039, 0.0200 | 0.0160, 0.0204, 0.0000 | 0.0000, 0.0361, 0.0000 | model: training, then the sweep of all 128 codes | 286 a code |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.800, 272.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.99 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
+| threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
+| threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
+| offset_trimmed: worst after trim (mV) | <= 12 | 5.25 | 5.25 | 6.25 | schematic, mismatch (0.5 mV resolution) | 20 draws x 4 slicers |
+| offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) | |
+| mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch | |
+| draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch | |
+| cal_sw: difference left at the slicers in calibration, PRBS7 live (mV) | - | 0.0015 | 0.082 | 0.00005 | schematic, benches/cal_path.py by hand (make calpath) on 250903b's tree, 8 dB channel | 24 bits |
+| boost_low_ss, boost_lowest (dB) | <= 2 at ss | -0.990 | -0.898 | -1.043 | schematic, ctle_ac | - |
+| boost_high_ss, boost_highest (dB) | >= 11 at ss | 18.584 | 16.082 | 19.168 | schematic, ctle_ac | - |
+| peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.090 | schematic, ctle_ac | - |
+| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | 178.29 | 157.04 | schematic block runs, budget | - |
+| channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 11.9998, 16.000; 0.036 % | | | channel | - |
+| logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
+| reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus) | - |
 | flow rows | see the specification | pending | | | flow not built | - |
 
-**Model against transistors.** The model's eye had been wider than the
-transistors' at the middle boost codes (21.9 % at ss, boost 9): a static
-compression after the CTLE's linear response cannot move a zero crossing,
-while the CTLE's large signal does (its pair B, the AC-coupled boost pair,
-saturates above the corner of its degeneration capacitors). The model now adds
-the large-signal error of a two-stage circuit model of the CTLE to the taps'
-linear response (the third recorded attempt; notes: the model's eye wider than
-the transistors'); the logic trained on it adapts boost
-14 / 15 / 14 on the 16 dB channel (tt and ff by hand on 250903b's tree; ss by
-hand on 27700a7's cells, before the calibration switch), and the row is met:
-3.93 / 4.91 / 0.40 %.
+**CI's time and cost.** CI 9380d89 took 65.5 minutes on 8 cores (about 3 of
+them the tests, lint and synthesis) and 300 CPU minutes in all (17833 s user,
+159 s system), against a 30-minute aim: signoff's benches 29.6 minutes, then its
+planted faults, which it runs after every bench has finished, 33.4 minutes. The
+longest chain of the benches is the lane's at each corner: the block runs
+(about 9 minutes of wall time, shared with the model bench), the 16 dB training
+(shared), then the transient of 357 bits (1116 / 1077 / 1192 CPU s, 3.1 / 3.0 /
+3.3 CPU s a bit at a 2.4 ps step; notes: the lane's cost). The benches off that
+chain (mismatch, budget, ctle_ac) run at nice 10 under sign-off (the threshold
+bench did in CI 9380d89, and no longer does: notes, CI's time). The faults'
+phase was long because the threshold fault's bench measured 83 to 91 of its
+127 codes again in a retry bank (972 CPU s at ss against 368 without the
+fault) and, at nice 10, waited behind the trim fault's block runs. On a 2-core
+machine the 300 CPU minutes alone come to about 150 minutes, so CI would not
+end there within 120 minutes: what is left to cut is in the note on CI's time.
 
-**The lane's cost** read 4.5 to 4.7 CPU s a bit of transient in the runs by hand
-on a loaded machine, against about 1.9 in CI before; a run on the older cells
-on the same loaded machine read 4.2, so most of the rise is the load; the
-field's guide is about 1 (notes: the lane's cost).
+**Model against transistors.** The model adds the large-signal error of a
+two-stage circuit model of the CTLE to the taps' linear response (the third
+recorded attempt; notes: the model's eye wider than the transistors'); the
+logic trained on it adapts boost 14 / 15 / 15 on the 16 dB channel, and
+model_agreement is 3.93 / 4.63 / 0.35 %.
 
 The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
-(`scripts/plot_training.py`, from the CI run of d473e4d, before the large-signal
-model); the eye at the CTLE output at tt: `plots/eye_ctle_tt.png` (the same
-earlier run); the slicers' offsets before and after trim:
-`plots/offset_trim.png` (`scripts/plot_offsets.py`, the mismatch bench by hand
-at tt and ss). The CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
+(`scripts/plot_training.py`); the eye at the CTLE output at tt:
+`plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
+and after trim at every corner: `plots/offset_trim.png`
+(`scripts/plot_offsets.py`); all three from CI 9380d89's run folders. The
+CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png`.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
@@ -149,14 +149,14 @@ run folder (`scripts/unmurk/training.py`):
    committed; the models stop, naming the file and the key, on a missing or
    garbled file. In one sign-off run the two benches need the same block runs
    at a corner: the first to ask runs them into a folder of that run keyed by a
-   digest of every input (the corner, the netlists, the decks' scripts), under a
-   lock, and the other takes a copy (`training.block_params`); by hand each
-   bench runs its own. In the CI run of 250903b the two benches' netlists from
-   signoff differed in their text, so their keys differed and each ran its own
-   block runs: correct, not cheaper (signoff's netlist opens with a comment
-   naming the bench). The key now leaves out the netlist's comments and takes
-   only the corner's settings from the environment (tests/test_training.py);
-   that change has not yet run in CI.
+   digest of every input (the corner's settings, the netlists without their
+   comments, the decks' scripts), under a lock, and the other takes a copy
+   (`training.block_params`); the model's build (keyed by the model's and the
+   logic's sources) and the 16 dB training (keyed by the executable, the
+   parameter file, the channel and the seed) are shared the same way; by hand
+   each bench runs its own. In CI 9380d89 the lane bench ran them at every
+   corner and the model bench took copies (its block runs and build cost it
+   0.1 CPU s).
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
    `ctle_model` (the CTLE output as a sum of each code's pulse response, plus
    the large-signal error of a two-stage circuit model of the CTLE, two
@@ -241,28 +241,31 @@ monitor's mask is the same number of millivolts at every corner. The bench
 slicer and DAC at the CTLE's own output common mode from the same run, with a
 trip-point resolution of 0.9 mV.
 
-**The mismatch bench** (`benches/mismatch.py`, `make mismatch`, run by hand and
-not in CI because of its cost): 20 draws (seed
-20261219, the same draws at every corner) of `delvtrand` with sigma vt_sigma
-(10 mV) on the 24 input devices of the four slicers and the two CTLE stages;
-each (draw, slicer) is a copy of the front end (pad source, pad, rx_term,
-cal_sw, bias_gen, the CTLE with its draw's offsets, a thr_dac, clk_buf, the
-strongarm, its deserialiser's input inverters). For each: the offset before
-trim (the CTLE-output difference at which the decision flips, less the
-difference at zero pad input, searched to about 0.75 mV), then 20 copies of the
-real `offset_cal` (Verilator, `benches/tb_offset_cal.sv`) searching in lock-step
-on the transistors' decisions in the calibration state, one transient a step,
-then the offset at the codes it chose. By hand (schematic, 20 draws x 4
-slicers): before trim at worst 49.90 / 50.21 mV, after trim at worst 4.90 /
-5.05 mV at tt / ss (the specification's 12 mV), none flagged, none out of the
-trim's reach, search resolution 0.75 / 0.78 mV; ff was started and had not
-finished when this was written. Its cost, 2409 / 3046 CPU s at tt / ss and more
-at ff (where transients meet a singular matrix at 3 ps and are run again at
-1.5 ps), is more than CI can hold on two cores, so its three rows stand on the
-pending list with these figures (notes: the mismatch bench's cost). Known bias:
-with noise-free decisions `offset_cal` always picks the upper code of its final
-bracket, so a trimmed offset can be up to one step, not half a step (notes:
-offset_cal with noise-free decisions). Plot: `plots/offset_trim.png`
+**The mismatch bench** (`benches/mismatch.py`, in sign-off at every corner;
+`make mismatch` by hand): 20 draws (seed 20261219, the same draws at every
+corner) of `delvtrand` with sigma vt_sigma (10 mV) on the 24 input devices of
+the four slicers and the two CTLE stages. At zero pad difference and in the
+calibration state the CTLE's output is DC, so the front end ahead of the
+slicers (pads at their common mode behind 50 ohm, pad_esd, rx_term, cal_sw,
+bias_gen, the CTLE at codes 0, 0 with its draw's offsets, loaded by its four
+strongarms and three thr_dacs) is an operating point a draw, and the 80
+slicers (each with its thr_dac, clk_buf and the deserialiser's input stage)
+stand in one bank transient behind a network with the CTLE's output impedance
+at their draw's CTLE output (checked against the front end's own impedance in
+every run: within 1.18 / 3.25 / 0.95 % to 12.5 GHz at tt / ss / ff). A decision
+a clock cycle: the offset before trim (4 cycles about a prediction from the
+draw's values, 1 mV resolution), then 20 copies of the real `offset_cal`
+(Verilator, `benches/tb_offset_cal.sv`) in lock-step, one cycle a step on the
+transistors' decisions at the calibration state's output, then the offset at
+the codes it chose (0.5 mV resolution). CI 9380d89 (schematic, 20 draws x 4
+slicers): before trim at worst 49.84 / 50.16 / 48.94 mV, after trim at worst
+5.25 / 5.25 / 6.25 mV (the specification's 12 mV), rms 2.79 / 2.10 / 3.64 mV,
+none flagged, about 1090 CPU s a corner in two ngspice processes. Left out:
+the other three slicers' kickback on the CTLE output while a slicer decides
+(notes: the mismatch bench's cost). Known bias: with noise-free decisions
+`offset_cal` always picks the upper code of its final bracket, so a trimmed
+offset can be up to one step, not half a step (notes: offset_cal with
+noise-free decisions). Plot: `plots/offset_trim.png`
 (`scripts/plot_offsets.py`).
 
 ## Measurements that the project writes
