@@ -9,7 +9,9 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import ngspice  # noqa: E402
 from unmurk.ngspice import bad_lines  # noqa: E402
+from tests.tempdir import TempDirCase  # noqa: E402
 
 
 class BadLines(unittest.TestCase):
@@ -69,3 +71,22 @@ class BadLines(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SpiceInit(TempDirCase):
+    """The .spiceinit: the kit's OSDI model and one thread; rewriting it leaves the same
+    whole file (never empty), and a stale text is replaced."""
+
+    def test_written_whole_and_kept(self):
+        ngspice.write_spiceinit(self.dir)
+        p = self.dir / ".spiceinit"
+        text = p.read_text()
+        self.assertIn("osdi ", text)
+        self.assertIn("set num_threads=1", text)
+        ino = p.stat().st_ino
+        ngspice.write_spiceinit(self.dir)          # same text: the file is left as it is
+        self.assertEqual(p.stat().st_ino, ino)
+        p.write_text("stale\n")
+        ngspice.write_spiceinit(self.dir)
+        self.assertEqual(p.read_text(), text)
+        self.assertEqual([f.name for f in self.dir.iterdir() if f.name.endswith(".tmp")], [])

@@ -96,10 +96,23 @@ def cells_text(cells):
 
 
 def write_spiceinit(folder):
+    """The folder's .spiceinit (one thread, the kit's BSIM-CMG model), written whole under
+    another name and then renamed into place, and left alone when it already holds the
+    same text: an ngspice started a moment before in the same folder must never read it
+    half-written (two ngspice sessions of the mismatch bench started in one folder, and
+    at ff in one run the first read an empty file and found no BSIM-CMG model)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (Path(folder) / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    path = Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return
+    except OSError:
+        pass
+    tmp = path.with_name(f".spiceinit.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 # Lines of an ngspice log that void a run.
