@@ -147,6 +147,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from unmurk import ngspice  # noqa: E402
 from unmurk import offset as off  # noqa: E402
+from unmurk import slicerbank  # noqa: E402
 from unmurk.ctle import IREF_A  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
 
@@ -239,15 +240,6 @@ def subckt_ports(cells, name):
                 words += nxt[1:].split()
             return [w.lower() for w in words if "=" not in w and w.lower() != "params:"]
     raise BenchError(f"the cells' netlist has no subcircuit {name}")
-
-
-def dac_nets(cells):
-    """The local nets (di_*) of thr_dac in the cells' netlist text."""
-    m = re.search(r"^\s*\.subckt\s+thr_dac\b(.*?)^\s*\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not m:
-        raise BenchError("the cells' netlist has no thr_dac")
-    body = "\n".join(ln.split("$")[0] for ln in m.group(1).splitlines() if not ln.lstrip().startswith("*"))
-    return sorted(set(re.findall(r"\b(di_\w+)", body)))
 
 
 def thr_dac_nodes(ports, sen_p, sen_n, ref_p, ref_n):
@@ -740,7 +732,7 @@ def main():
     for c in CELLS:
         if f".subckt {c} " not in cells.lower():
             raise BenchError(f"the cells' netlist has no subcircuit {c}")
-    nets = dac_nets(cells)
+    nets = slicerbank.dac_nets(cells)
     if args.zout:
         fr0 = run_fronts(cells, np.zeros((1, off.N_COLUMNS)), vdd, folder, nets)[0][1]
         fs, zf, ze = zout(cells, vdd, folder, (fr0["cp"] + fr0["cn"]) / 2)
@@ -976,5 +968,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SpiceError, BenchError, off.SearchError, off.HarnessError, OSError, ValueError) as e:
+    except (ngspice.SpiceError, BenchError, slicerbank.BankError, off.SearchError, off.HarnessError, OSError,
+            ValueError) as e:
         fail(str(e))

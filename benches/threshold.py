@@ -148,25 +148,18 @@ class NotBracketed(BenchError):
 
 
 def trip_from_record(levels, decisions):
-    """(trip, resolution) from levels (V) and decisions (bool, 1 = q_p high), any order.
-
-    Every level that decided 0 must lie below every level that decided 1; the
-    trip point is the middle of the highest 0 and the lowest 1, the resolution
-    their distance.  All decisions alike raise NotBracketed; a 0 at or above a 1
-    (a slicer deciding against its input, or a swapped sign) raises BenchError."""
-    x = np.asarray(levels, dtype=float)
-    d = np.asarray(decisions, dtype=bool)
-    if x.ndim != 1 or x.shape != d.shape or x.size < 2:
-        raise BenchError(f"a record needs levels and decisions of one length (>= 2): {x.shape}, {d.shape}")
-    if not np.all(np.isfinite(x)):
-        raise BenchError("a record holds levels that are not finite")
-    if d.all() or not d.any():
-        raise NotBracketed(f"every decision is {int(d[0])} over [{x.min() * 1e3:.3f}, {x.max() * 1e3:.3f}] mV")
-    top0, bot1 = x[~d].max(), x[d].min()
-    if top0 >= bot1:
-        raise BenchError(f"decisions not monotonic in the level: 0 at {top0 * 1e3:.3f} mV, "
-                         f"1 at {bot1 * 1e3:.3f} mV")
-    return 0.5 * (top0 + bot1), bot1 - top0
+    """(trip, resolution) from levels (V) and decisions (bool, 1 = q_p high), any order:
+    the slicer bank's reader (scripts/unmurk/slicerbank.py: every level that decided 0
+    below every level that decided 1, the trip point the middle of the highest 0 and the
+    lowest 1, the resolution their distance).  All decisions alike raise NotBracketed; a
+    0 at or above a 1 (a slicer deciding against its input, or a swapped sign), or a
+    garbled record, raises BenchError."""
+    try:
+        return slicerbank.trip_from_record(levels, decisions)
+    except slicerbank.OutsideWindow as e:
+        raise NotBracketed(str(e)) from None
+    except slicerbank.BankError as e:
+        raise BenchError(str(e)) from None
 
 
 def judge_bank(log, n, n_cycles, n_warm, vdd):
@@ -247,15 +240,6 @@ def predict(codes, pilot, vd):
 
 def cells_text():
     return ng.cells_text(CELLS)
-
-
-def dac_nets(cells):
-    """The local nets (di_*) of thr_dac in the cells' netlist text."""
-    m = re.search(r"^\s*\.subckt\s+thr_dac\b(.*?)^\s*\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not m:
-        raise BenchError("the cells' netlist has no thr_dac")
-    body = "\n".join(ln.split("$")[0] for ln in m.group(1).splitlines() if not ln.lstrip().startswith("*"))
-    return sorted(set(re.findall(r"\b(di_\w+)", body)))
 
 
 def front_deck(cells):
@@ -497,7 +481,7 @@ def main():
     for c in CELLS:
         if f".subckt {c}" not in cells.lower():
             raise BenchError(f"the cells' netlist has no {c}")
-    nets = dac_nets(cells)
+    nets = slicerbank.dac_nets(cells)
     print(f"# corner {ng.corner_name()}", flush=True)
 
     log = ng.run(front_deck(cells), folder / "front", "front", done_marker=DONE)
@@ -573,6 +557,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ng.SpiceError, BenchError, OSError, ValueError) as e:
+    except (ng.SpiceError, BenchError, slicerbank.BankError, OSError, ValueError) as e:
         print(f"threshold: FAILED: {e}", file=sys.stderr)
         sys.exit(1)

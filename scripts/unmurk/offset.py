@@ -43,6 +43,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import slicerbank
+
 DRAW_SEED = 20261219          # numpy default_rng seed of the draws (the same at every corner)
 SLICERS = ("data_e", "data_o", "err_a", "err_b")
 SLICER_DEVICES = ("dvt_in_p", "dvt_in_n", "dvt_ref_p", "dvt_ref_n")
@@ -292,25 +294,17 @@ class Bisection:
 
 def trip_of_record(levels, decisions):
     """(trip, bracket) from one search's record, re-read at the levels that the slicer's
-    inputs actually had: every level that decided 0 must lie below every level that decided
-    1; the trip point is the middle of the highest 0 and the lowest 1, the bracket their
-    distance.  A record with one kind of decision only, one not monotonic in the level, or
-    levels that are missing, of another length or not finite, raises SearchError."""
-    x = np.asarray(levels, float)
+    inputs actually had: the slicer bank's reader (scripts/unmurk/slicerbank.py
+    trip_from_record: every level that decided 0 below every level that decided 1, the
+    trip point the middle of the highest 0 and the lowest 1, the bracket their distance),
+    with decisions that must be 0 or 1; anything it refuses raises SearchError."""
     d = np.asarray(decisions)
-    if x.ndim != 1 or x.shape != d.shape or x.size < 2:
-        raise SearchError(f"trip_of_record: levels {x.shape} and decisions {d.shape}")
-    if not np.all(np.isfinite(x)):
-        raise SearchError("trip_of_record: a level is not finite")
-    if not np.all((d == 0) | (d == 1)):
+    if d.ndim == 1 and not np.all((d == 0) | (d == 1)):
         raise SearchError("trip_of_record: a decision is not 0 or 1")
-    d = d.astype(bool)
-    if d.all() or not d.any():
-        raise SearchError(f"trip_of_record: every decision is {int(d[0])}: not bracketed")
-    top0, bot1 = float(x[~d].max()), float(x[d].min())
-    if top0 >= bot1:
-        raise SearchError(f"trip_of_record: a 0 at {top0 * 1e3:.3f} mV at or above a 1 at {bot1 * 1e3:.3f} mV")
-    return 0.5 * (top0 + bot1), bot1 - top0
+    try:
+        return tuple(float(v) for v in slicerbank.trip_from_record(levels, d.astype(bool)))
+    except slicerbank.BankError as e:
+        raise SearchError(f"trip_of_record: {e}") from None
 
 
 def levels_at(t, v_p, v_n, times):

@@ -140,6 +140,17 @@ class OutsideWindow(BankError):
     """Every decision of a search was the same: the trip point lies outside its window."""
 
 
+def dac_nets(cells):
+    """The local nets (di_*) of thr_dac in the cells' netlist text (the nets a deck sets by
+    `.ic` from the DAC's operating point); no thr_dac in the text raises BankError."""
+    import re
+    m = re.search(r"^\s*\.subckt\s+thr_dac\b(.*?)^\s*\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise BankError("the cells' netlist has no thr_dac")
+    body = "\n".join(ln.split("$")[0] for ln in m.group(1).splitlines() if not ln.lstrip().startswith("*"))
+    return sorted(set(re.findall(r"\b(di_\w+)", body)))
+
+
 def bits_of(code, nbits):
     """Sign-magnitude code -> (magnitude bits LSB first, sign bit); as slicer_char."""
     m = abs(int(code))

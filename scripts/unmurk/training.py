@@ -84,33 +84,22 @@ def block_params(folder, corner, provenance):
     folder and its own netlist).  By hand each bench runs its own.
     The runs' progress lines go to stderr (the benches' stdout carries their figures only).
     """
-    import fcntl
-    import json
     import shutil
     import sys
     from . import modelparams
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     log = lambda line: print(line, file=sys.stderr)  # noqa: E731
-    base = shared_dir()
-    if base is None:
+    got = _once(f"{corner}_{inputs_key(corner)}", log,
+                lambda d: modelparams.write(d, corner=corner, provenance=provenance, log=log), provenance)
+    if got is None:
         path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
         return path, modelparams.summary(folder)
-    d = base / f"{corner}_{inputs_key(corner)}"
-    d.mkdir(parents=True, exist_ok=True)
-    with open(d / "lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        done = d / "done.json"
-        if done.exists():
-            who = json.loads(done.read_text())["provenance"]
-            log(f"# block runs: taken from {d} (run for {who} in this sign-off run)")
-        else:
-            modelparams.write(d, corner=corner, provenance=provenance, log=log)
-            done.write_text(json.dumps(dict(provenance=provenance)) + "\n")
-        for name in ("model_params.txt", "model_params_summary.json"):
-            shutil.copyfile(d / name, folder / name)
+    d, who, _ = got
+    for name in ("model_params.txt", "model_params_summary.json"):
+        shutil.copyfile(d / name, folder / name)
     summary = modelparams.summary(folder)
-    summary["block_runs_shared_from"] = json.loads((d / "done.json").read_text())["provenance"]
+    summary["block_runs_shared_from"] = who
     return folder / "model_params.txt", summary
 
 
