@@ -90,6 +90,9 @@ phase was long because the threshold fault's bench measured 83 to 91 of its
 fault) and, at nice 10, waited behind the trim fault's block runs. On a 2-core
 machine the 300 CPU minutes alone come to about 150 minutes, so CI would not
 end there within 120 minutes: what is left to cut is in the note on CI's time.
+A later run on a clean clone of 36ab94b (the threshold bench at normal priority, the
+`.spiceinit` race mended) gave every figure above value for value, exit 0 and SIGNOFF
+OPEN, in 63.1 minutes (benches 30.2, faults 30.8) and 300 CPU minutes.
 
 **Model against transistors.** The model adds the large-signal error of a
 two-stage circuit model of the CTLE to the taps' linear response (the third

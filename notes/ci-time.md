@@ -45,7 +45,10 @@ ss against 368 for the bench without the fault), and at nice 10 it waited behind
 trim fault's block runs, so that its last corner ran alone at the end.
 
 **Then.** The threshold bench runs at normal priority again, so that in the faults'
-phase its three corners run beside the trim fault's model benches.
+phase its three corners run beside the trim fault's model benches: CI 36ab94b took
+63.1 minutes (benches 1811 s, faults 1845 s against 2005), 300 CPU minutes, every
+figure the same.  The threshold fault's retry banks, not the scheduling, hold the
+faults' phase.
 
 **Left open.** (1) The threshold bench's retry on a DAC whose gain moves with the code
 (a prediction from each code's own DAC outputs, both sides, rather than the
