@@ -61,9 +61,9 @@ module regs (
   output logic      [7:0]  cfg_thr_o,
   output logic      [15:0] cal_ndec_o,
   output logic      [15:0] cal_settle_o,
-  output logic      [31:0] tmo_cal_o,
-  output logic      [31:0] tmo_adapt_o,
-  output logic      [31:0] tmo_lock_o,
+  output logic      [23:0] tmo_cal_o,
+  output logic      [23:0] tmo_adapt_o,
+  output logic      [23:0] tmo_lock_o,
   // read-only values
   input  wire logic [2:0]  state_i,
   input  wire logic [3:0]  status_i,
@@ -77,7 +77,7 @@ module regs (
   input  wire logic [23:0] trims_i,         // driven trims {eb, ea, do, de}
   input  wire logic [31:0] prbs_err_i,
   input  wire logic [31:0] eom_count_i,
-  input  wire logic [31:0] train_cycles_i
+  input  wire logic [23:0] train_cycles_i
 );
 
   // ------------------------------------------------ the map
@@ -108,9 +108,9 @@ module regs (
   localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
   localparam logic [15:0] CalSettleReset = 16'd16;
-  localparam logic [31:0] TmoCalReset    = 32'd65536;
-  localparam logic [31:0] TmoAdaptReset  = 32'd4194304;
-  localparam logic [31:0] TmoLockReset   = 32'd4096;
+  localparam logic [23:0] TmoCalReset    = 24'd65536;
+  localparam logic [23:0] TmoAdaptReset  = 24'd4194304;
+  localparam logic [23:0] TmoLockReset   = 24'd4096;
 
   // ------------------------------------------------ registers
   logic        auto_start_q, force_ctle_q, force_trim_q, force_mask_q;
@@ -124,7 +124,7 @@ module regs (
   logic [5:0]  cfg_v_q, cfg_hmax_q;
   logic [7:0]  cfg_thr_q;
   logic [15:0] cal_ndec_q, cal_settle_q;
-  logic [31:0] tmo_cal_q, tmo_adapt_q, tmo_lock_q;
+  logic [23:0] tmo_cal_q, tmo_adapt_q, tmo_lock_q;
   logic [31:0] rdata_q;
   logic        err_q;
 
@@ -168,12 +168,12 @@ module regs (
       AddrEomBits:  rmux = {16'd0, eom_bits_q};
       AddrMaskCfg:  rmux = {8'd0, cfg_thr_q, 2'd0, cfg_hmax_q, 2'd0, cfg_v_q};
       AddrCalCfg:   rmux = {cal_settle_q, cal_ndec_q};
-      AddrTmoCal:   rmux = tmo_cal_q;
-      AddrTmoAdapt: rmux = tmo_adapt_q;
-      AddrTmoLock:  rmux = tmo_lock_q;
+      AddrTmoCal:   rmux = {8'd0, tmo_cal_q};
+      AddrTmoAdapt: rmux = {8'd0, tmo_adapt_q};
+      AddrTmoLock:  rmux = {8'd0, tmo_lock_q};
       AddrPrbsErr:  rmux = prbs_err_i;
       AddrEomCount: rmux = eom_count_i;
-      AddrTrainCyc: rmux = train_cycles_i;
+      AddrTrainCyc: rmux = {8'd0, train_cycles_i};
       AddrId:       rmux = IdValue;
       default:      rmux = '0;
     endcase
@@ -249,9 +249,9 @@ module regs (
             cal_ndec_q   <= pwdata_i[15:0];
             cal_settle_q <= pwdata_i[31:16];
           end
-          AddrTmoCal:   tmo_cal_q   <= pwdata_i;
-          AddrTmoAdapt: tmo_adapt_q <= pwdata_i;
-          AddrTmoLock:  tmo_lock_q  <= pwdata_i;
+          AddrTmoCal:   tmo_cal_q   <= pwdata_i[23:0];
+          AddrTmoAdapt: tmo_adapt_q <= pwdata_i[23:0];
+          AddrTmoLock:  tmo_lock_q  <= pwdata_i[23:0];
           default: ;   // not writable: wr is 0
         endcase
       end

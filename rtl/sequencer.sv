@@ -39,8 +39,11 @@
 // is after limit + 1 cycles.  The counter's decrement and its zero test are of
 // the register itself, not chained.
 //
-// Timing: clk_i (1.28 ns); the widest paths are the 32-bit decrement and the
-// 32-bit saturating increment of TRAIN_CYCLES.
+// Widths: the time-outs and TRAIN_CYCLES are 24 bits (16.7 M core cycles,
+// 21.5 ms), four times the adaptation's reset limit of 4,194,304 cycles;
+// TRAIN_CYCLES saturates at 2^24 - 1.
+// Timing: clk_i (1.28 ns); the widest paths are the 24-bit decrement and the
+// 24-bit saturating increment of TRAIN_CYCLES.
 // Parameters and the reason for the default:
 //   SUM_W = 18: adapt_search's count width (eom_count's 16 + 2).
 `default_nettype none
@@ -63,9 +66,9 @@ module sequencer #(
   input  wire logic [23:0]      f_trims_i,       // FORCE_TRIM: {eb, ea, do, de}, 6 bits each
   input  wire logic [5:0]       f_v_i,           // FORCE_MASK
   input  wire logic [5:0]       f_h_i,
-  input  wire logic [31:0]      tmo_cal_i,
-  input  wire logic [31:0]      tmo_adapt_i,
-  input  wire logic [31:0]      tmo_lock_i,
+  input  wire logic [23:0]      tmo_cal_i,
+  input  wire logic [23:0]      tmo_adapt_i,
+  input  wire logic [23:0]      tmo_lock_i,
   // offset_cal
   output logic                  cal_start_o,
   output logic                  cal_abort_o,
@@ -107,7 +110,7 @@ module sequencer #(
   output logic                  done_o,
   output logic      [3:0]       flags_o,         // trims out of range of the last calibration
   output logic      [31:0]      eom_count_o,     // the last mask violation count
-  output logic      [31:0]      train_cycles_o
+  output logic      [23:0]      train_cycles_o
 );
 
   typedef enum logic [2:0] {
@@ -131,10 +134,10 @@ module sequencer #(
 
   state_e      state_q, state_d;
   logic [3:0]  status_q, status_d;
-  logic [31:0] tmo_q;
+  logic [23:0] tmo_q;
   logic        boot_q;       // the first cycle after reset
   logic        training_q;   // TRAIN_CYCLES counts
-  logic [31:0] train_q;
+  logic [23:0] train_q;
   logic [3:0]  flags_q;
   logic        cal_start_q, ad_start_q, clear_q;
   logic        mon_q;        // a monitor count was started and not yet taken
@@ -154,7 +157,7 @@ module sequencer #(
 
   // ------------------------------------------------ next state
   logic tmo_zero;
-  assign tmo_zero = (tmo_q == 32'd0);
+  assign tmo_zero = (tmo_q == 24'd0);
 
   always_comb begin : p_next
     state_d  = state_q;
@@ -244,7 +247,7 @@ module sequencer #(
           default: tmo_q <= '0;
         endcase
       end else if (!tmo_zero) begin
-        tmo_q <= tmo_q - 32'd1;
+        tmo_q <= tmo_q - 24'd1;
       end
       // Calibration flags, kept for STATUS.
       if (go)                           flags_q <= '0;
@@ -255,7 +258,7 @@ module sequencer #(
         train_q    <= '0;
       end else if (training_q) begin
         if (state_d == Mission || state_d == Failed) training_q <= 1'b0;
-        if (train_q != 32'hFFFF_FFFF) train_q <= train_q + 32'd1;
+        if (train_q != 24'hFF_FFFF) train_q <= train_q + 24'd1;
       end
     end
   end

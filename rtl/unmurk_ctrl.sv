@@ -90,7 +90,7 @@ module unmurk_ctrl (
   logic [5:0]  r_cfg_v, r_cfg_hmax;
   logic [7:0]  r_cfg_thr;
   logic [15:0] r_cal_ndec, r_cal_settle;
-  logic [31:0] r_tmo_cal, r_tmo_adapt, r_tmo_lock;
+  logic [23:0] r_tmo_cal, r_tmo_adapt, r_tmo_lock;
 
   // ------------------------------------------------ sequencer's nets
   logic              cal_start, cal_abort, cal_done;
@@ -112,7 +112,8 @@ module unmurk_ctrl (
   logic [5:0]        mask_v, mask_h;
   logic              mask_win, mask_zero;
   logic [3:0]        seq_flags;
-  logic [31:0]       eom_count_val, train_cycles;
+  logic [31:0]       eom_count_val;
+  logic [23:0]       train_cycles;
   // Outputs of the engines that the top does not use (Verilator's lint passes
   // over nets named unused_*).
   logic              unused_cal_busy, unused_ad_busy, unused_ad_conv, unused_ad_final;

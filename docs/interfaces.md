@@ -133,12 +133,12 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
 | 0x20 | MASK_CFG | RW | [5:0] V at the start of adaptation [11] (CODES shows the V driven), [13:8] the largest H the adaptation tries [63], [23:16] the count at or below which one side of the mask passes [2] |
 | 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] |
-| 0x28 | TIMEOUT_CAL | RW | core cycles [65536] |
-| 0x2C | TIMEOUT_ADAPT | RW | core cycles [4194304] |
-| 0x30 | TIMEOUT_LOCK | RW | core cycles [4096] |
+| 0x28 | TIMEOUT_CAL | RW | [23:0] core cycles [65536] |
+| 0x2C | TIMEOUT_ADAPT | RW | [23:0] core cycles [4194304] |
+| 0x30 | TIMEOUT_LOCK | RW | [23:0] core cycles [4096] |
 | 0x34 | PRBS_ERR | RO | saturating PRBS7 error count of mission mode |
 | 0x38 | EOM_COUNT | RO | last mask violation count |
-| 0x3C | TRAIN_CYCLES | RO | core cycles from the start of calibration to lock |
+| 0x3C | TRAIN_CYCLES | RO | [23:0] core cycles from the start of calibration to lock, saturating at 2^24 - 1 |
 | 0x40 | ID | RO | 0x554D0001 |
 
 ## Model parameters (`model_params.txt`, written into the run folder)
