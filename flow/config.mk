@@ -1,0 +1,35 @@
+# unmurk_ctrl through OpenROAD-flow-scripts on asap7, as installed in $FLOW_HOME.
+# Read by benches/flow.py, which runs the flow's Makefile in a run folder under
+# build/ with UNMURK_ROOT set to the project's root.
+export PLATFORM        = asap7
+export DESIGN_NAME     = unmurk_ctrl
+export DESIGN_NICKNAME = unmurk_ctrl
+
+# The SystemVerilog as CI's lint and synthesis read it: every file of rtl/,
+# through read_slang with SYNTHESIS defined (the flow's slang front end).
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(UNMURK_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(UNMURK_ROOT)/flow/unmurk_ctrl.sdc
+
+# Synthesis at the slow corner; timing and repair at slow and fast.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# ABC's target: the word clock (the SDC's fastest), in ps.
+export ABC_CLOCK_PERIOD_IN_PS = 640
+# No half-adder map: it makes ripple chains of the counters.
+export ADDER_MAP_FILE =
+
+# Floorplan.
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# Timing repair margins (ps).
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 10
+
+# The final report step also times each corner on its own (flow/final_corners.tcl).
+export POST_FINAL_REPORT_TCL = $(UNMURK_ROOT)/flow/final_corners.tcl

@@ -1,0 +1,3 @@
+create_clock -name clk_word -period 640.0000 [get_ports {clk_word_i}]
+set_timing_derate -early 1.0500
+set_timing_derate -late 0.9500

@@ -61,7 +61,7 @@ margins are estimates with the noise and jitter named in their row.
 | margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.800, 272.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.99 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
-| offset_trimmed: worst after trim (mV) | <= 12 | 5.25 | 5.25 | 6.25 | schematic, mismatch (0.5 mV resolution) | 20 draws x 4 slicers |
+| offset_trimmed: worst after trim (mV) | <= 12 | 5.25 | 5.25 | 6.25 | schematic, mismatch (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
 | offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) | |
 | mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch | |
 | draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch | |
@@ -263,7 +263,8 @@ transistors' decisions at the calibration state's output, then the offset at
 the codes it chose (0.5 mV resolution). CI 9380d89 (schematic, 20 draws x 4
 slicers): before trim at worst 49.84 / 50.16 / 48.94 mV, after trim at worst
 5.25 / 5.25 / 6.25 mV (the specification's 12 mV), rms 2.79 / 2.10 / 3.64 mV,
-none flagged, about 1090 CPU s a corner in two ngspice processes. Left out:
+none flagged, about 1090 CPU s a corner in two ngspice processes. The trimmed
+figure holds at the calibration's own supply and temperature. Left out:
 the other three slicers' kickback on the CTLE output while a slicer decides
 (notes: the mismatch bench's cost). Known bias: with noise-free decisions
 `offset_cal` always picks the upper code of its final bracket, so a trimmed
