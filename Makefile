@@ -7,7 +7,7 @@ LANE_DIR ?= build/lane/tt
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch
+.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch flow
 
 help:
 	@echo "Unmurk receive slice: targets"
@@ -21,6 +21,8 @@ help:
 	@echo "  make lint          Verilator lint of the logic (rtl/)"
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
+	@echo "  make flow          the logic through the stock OpenROAD flow on asap7, routed (signoff sim;"
+	@echo "                     about 30 minutes and 90 CPU minutes); results under build/signoff/unmurk.sim.flow/"
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
 	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim)"
@@ -75,6 +77,9 @@ reset:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

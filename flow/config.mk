@@ -21,11 +21,14 @@ export ABC_CLOCK_PERIOD_IN_PS = 640
 # No half-adder map: it makes ripple chains of the counters.
 export ADDER_MAP_FILE =
 
-# Floorplan.
-export CORE_UTILIZATION  = 45
+# Floorplan.  The detailed router's time, most of the flow's, falls with the cells'
+# density: at 45 % and a placement density of 0.60 the router's first pass left 2432
+# violations and the flow took 93 CPU minutes; at 35 % and 0.45, 1870 and 67 CPU minutes,
+# with the slack at both corners as large (notes: the logic's flow and its cost).
+export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
 
 # Timing repair margins (ps).
 export SETUP_SLACK_MARGIN = 10
