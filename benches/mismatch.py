@@ -26,6 +26,8 @@ DC output behind the CTLE's own output impedance:
       output (at every corner the same as at zero pad difference, within 1 uV: the bench
       prints both);
   offset after trim = trip point at the code offset_cal chose - the same zero-difference output.
+  offset_cal's decisions at its last bracket's two codes = those of the slicer at its trip
+      point there with the CTLE's noise added to its input (3b).
 Left out by it: the other three slicers' kickback on the CTLE output while a slicer decides
 (at their own clock phases, in the lane), and the CTLE's own response to the kickback
 beyond the network below.
@@ -74,19 +76,47 @@ beyond the network below.
       delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
       the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch), so
       8 mV rather than a wider window; a trip point outside it widens the window past that
-      end, doubling, and is searched again after the trimmed search (never read unbracketed).
-   b. offset_cal (cycles 5..12): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
-      Verilator, NDRAW instances in lock-step): each of its eight steps is one bank cycle at
-      the codes it asks for, every input at its draw's calibration-state level (ndec = 1,
-      settle = 1: noise-free decisions, so more of them would count the same; notes:
-      offset_cal: with noise-free decisions the trim always lands above the trip point).
-   c. after trim (cycles 13..16): at the code it chose; offset_cal's last decision there is
-      the window's tested end (the calibration level), the window one trim step from it
-      (TRIM_ABOVE, 8 mV: the largest step is 7.62 mV, ff) to the side that decision points
-      to, four halvings to TRIM_RES (0.5 mV).  A slicer the logic flagged (trim out of range)
-      has its trip point beyond that step: its window widens as in (a); it is counted in
-      trim_flagged, and a residual above one step in trim_beyond_step (the separate
-      trim-range steps are gone).
+      end, doubling, and is searched again after offset_cal (never read unbracketed).
+   b. offset_cal (cycles 5..18): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
+      Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 5..10) are
+      one bank cycle each at the codes it asks for, every input at its draw's
+      calibration-state level, one noise-free decision a step (NDEC = 1; on the chip
+      CAL_CFG's 64, whose majority is the noise-free decision except within about a
+      sixth of the noise's rms of a trip point, where a wrong majority leaves that code an
+      end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
+      two codes a and b (cycles 11..14 and 15..18) the bench first measures every
+      instance's trip point at that code: offset_cal's decision there in the bisection is
+      the window's tested end, the window one trim step from it (TRIM_ABOVE, 8 mV: the
+      largest step is 7.62 mV, ff) to the side that decision points to, four halvings to
+      TRIM_RES (0.5 mV); then it gives offset_cal NDEC2 = 1024 decisions (CAL_CFG2's reset
+      value) of that slicer with noise on its input: decision j is 1 when the calibration
+      level plus noise sample j lies above the trip point (noisy_decisions).
+      The noise: standard normals of numpy's default_rng([NOISE_SEED, request]) times
+      sigma_n, the rms of the CTLE's differential output noise in the calibration state
+      (codes 0, 0) over 0.2 MHz to 200 GHz (the band of the model's `.noise` figure), from
+      the bench's own `.noise` run of the front end without mismatch at the corner
+      (noise_deck: the pads behind 50 ohm, rx_term, cal_sw, bias_gen, both CTLE stages, the
+      four strongarms with clocks low and three thr_dacs on the outputs; 3.07 mV at tt, by
+      hand).  It stands for the noise that the chip's slicers decide on.  Left out: the
+      slicer's own noise (ngspice's devices are silent in transient and the dynamic latch has
+      no `.noise`), which would grade the counts more, and the noise's averaging over the
+      slicer's aperture (each sample is held over its decision, the whole band's rms in
+      it), which would grade them less.
+      Why not a noise source in the transient (a seeded `trrandom` at each instance's
+      input): every decision would be one bank cycle of all 80 instances (about 60 CPU s),
+      and 1024 decisions at two codes 2048 cycles against the 19 of the whole bench.  A slicer
+      decides 1 above its trip point and 0 below it (every search's record is held to it:
+      a 0 at or above a 1 fails the bench), so with the trip point measured, each sample's
+      decision is known without its own cycle, to within the trip point's 0.5 mV bracket,
+      whose middle is taken, as for every figure here.  At the end the trip points are
+      re-read from the waveforms and the decisions made again from them: any difference
+      fails the bench.
+   c. after trim: the code offset_cal chose is one of its last bracket's, so its trip point
+      is the one measured in (b); offset after trim = that trip point less the
+      zero-difference output (no cycles of its own).  A slicer the logic flagged (trim out
+      of range) has its trip point beyond one step at the end code: its window widens as
+      in (a); it is counted in trim_flagged, and a residual above one step in
+      trim_beyond_step.  Any untrimmed search not yet done runs after offset_cal.
    Every record is then read again from the saved waveforms: each decision from q_p at its
    read time (it must equal the one read in the run), each level from the DC level asked
    for; trip point = the middle of the highest level that gave 0 and the lowest that gave 1
@@ -116,8 +146,14 @@ beyond the network below.
      matrix at a select line (xs_2.di_gp2) in the first offset_cal step at 4 ps.
    - KLU (`.options klu`), as scripts/unmurk/slicerbank.py measured it.
 Prints offset_untrimmed_mv, offset_trimmed_mv (worst absolute over draws and slicers),
-their rms, vt_sigma_mv, samples, trim_flagged, trim_beyond_step, search_resolution_mv (the
-widest final bracket of the trimmed search, at the slicer's inputs) and
+their rms; of the trimmed offsets the worst with its sign, the largest and the smallest, the
+number above, below and at zero (offset_trimmed_positive, _negative, _zero); picks_nearer
+(of picks_total: the chosen code's trimmed offset no larger than the other last-bracket
+code's), offset_upper_code_mv and its rms (had the upper code of every last bracket been
+taken, the noise-free pick: the same run's trip points); noise_cal_mv (sigma_n),
+last_bracket_decisions, bisection_decisions; vt_sigma_mv, samples, trim_flagged,
+trim_beyond_step, search_resolution_mv (the widest final bracket of the trimmed search, at
+the slicer's inputs) and
 search_resolution_untrimmed_mv, prediction_error_mv, cal_level_error_mv (the calibration
 level applied against the front end's), input_residue_mv, unresolved_decisions (|q_p - q_n|
 < 0.8 vdd at a read time), bank_cycles, and the CPU cost (cost_*_cpu_s, cpu_s: every child
@@ -148,7 +184,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from unmurk import ngspice  # noqa: E402
 from unmurk import offset as off  # noqa: E402
 from unmurk import slicerbank  # noqa: E402
+from unmurk import ctle  # noqa: E402
 from unmurk.ctle import IREF_A  # noqa: E402
+from unmurk.modelparams import noise_rms  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
 
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
@@ -181,6 +219,14 @@ R_O = 50e3                  # ohm
 C_OUT = "3f"
 R_TRIM = "10k"              # each trim line's driver: a source behind this, into the line's wire and gates
 R_SENSE = 500e3             # thr_dac's common-mode sense resistors (each side), x rscale
+# offset_cal's counts: a bisection step takes one noise-free decision (NDEC, CAL_CFG), each of
+# the last bracket's two codes NDEC2 (CAL_CFG2's reset value) with the seeded noise
+NDEC = 1
+NDEC2 = 1024
+N_BISECT = 6                # offset_cal's bisection steps; then the last bracket's two codes
+NOISE_SEED = 20261220       # numpy default_rng seed of the noise samples, with the request's number
+NOISE_BAND = (2e5, 2e11)    # the noise run's band (Hz), as the model's (ctle.noise_sweep)
+NOISE_PPD = 20              # its points a decade
 
 
 def source_gain():
@@ -464,6 +510,68 @@ def zout(cells, vdd, folder, cm):
     fs = np.array(ZOUT_F)
     return fs, np.interp(fs, f, zf.real) + 1j * np.interp(fs, f, zf.imag), \
         np.interp(fs, f, ze.real) + 1j * np.interp(fs, f, ze.imag)
+
+
+NOISE_DONE = "UNMURK_NOISE_DONE"
+
+
+def noise_deck(cells, vdd):
+    """The CTLE's differential output noise in the calibration state, as the slicers'
+    inputs see it: the front end without mismatch (front_lines, cal = vdd, the pads at their
+    common mode behind 50 ohm, the four strongarms with clocks low and three thr_dacs on the
+    outputs), one .noise analysis of v(cp_0, cn_0) over NOISE_BAND (default solver: .noise
+    does not run under KLU)."""
+    thr_ports = subckt_ports(cells, "thr_dac")
+    row = np.zeros(off.N_COLUMNS)
+    f0, f1 = NOISE_BAND
+    L = [f"* Unmurk mismatch bench: the CTLE's output noise in the calibration state, corner "
+         f"{ngspice.corner_name()} (deck written by benches/mismatch.py)",
+         ngspice.header_text(), cells,
+         f".include {ROOT / 'circuits' / 'ctle.sp'}",
+         f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
+         "Vvdd vdd 0 {vdd}", f"Vcal cal 0 {vdd}", "Vck ck_s 0 0"]
+    L += front_lines(0, row, thr_ports, vdd, vdd * 25.0 / 35.0)
+    L = [ln + " ac 1" if ln.startswith("Vpp_0 ") else ln for ln in L]
+    L += [".options noopiter", ".control", "set wr_singlescale",
+          f"noise v(cp_0,cn_0) vpp_0 dec {NOISE_PPD} {f0:g} {f1:g}",
+          "setplot noise1", "wrdata noise_cal.txt onoise_spectrum", f"echo {NOISE_DONE}", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def noise_cal(cells, vdd, folder):
+    """rms (V) of the CTLE's differential output noise in the calibration state over
+    NOISE_BAND, from its own .noise run."""
+    ngspice.run(noise_deck(cells, vdd), folder, name="noise_cal", done_marker=NOISE_DONE)
+    f, v = ctle.read_noise(Path(folder) / "noise_cal.txt", NOISE_BAND, NOISE_PPD)
+    return noise_rms(f, v)
+
+
+def noisy_decisions(level, trip, samples):
+    """The decisions of comparators at trip points `trip` (one an instance, V) whose input
+    is `level` plus each of its noise samples (instances x n, V): 1 where above."""
+    level, trip = np.asarray(level, float), np.asarray(trip, float)
+    z = np.asarray(samples, float)
+    if z.ndim != 2 or level.shape != (z.shape[0],) or trip.shape != (z.shape[0],) \
+            or not (np.all(np.isfinite(z)) and np.all(np.isfinite(level)) and np.all(np.isfinite(trip))):
+        raise BenchError("noisy_decisions: levels, trip points and samples of unequal counts or not finite")
+    return (level[:, None] + z) > trip[:, None]
+
+
+def bracket_mid(search):
+    """The middle of a finished Bisection's bracket (the highest level that gave 0 and the
+    lowest that gave 1)."""
+    if not search.done:
+        raise BenchError("a trip-point search read before it ended")
+    return 0.5 * (search.top0 + search.bot1)
+
+
+def residual_figures(res):
+    """Figures of trimmed offsets res (V, any shape): worst (largest absolute, signed), rms,
+    the number above zero, below zero and at zero, the largest and the smallest."""
+    r = np.asarray(res, float).ravel()
+    i, w = off.worst_abs(r)
+    return dict(worst=w, rms=float(np.sqrt(np.mean(r ** 2))), pos=int(np.sum(r > 0)), neg=int(np.sum(r < 0)),
+                zero=int(np.sum(r == 0)), max=float(np.max(r)), min=float(np.min(r)), index=i)
 
 
 class Session:
@@ -782,6 +890,14 @@ def main():
                          f"end's output impedance (tolerance {ZOUT_TOL * 100:.0f} % to {ZOUT_CHECK_HZ / 1e9:g} GHz): "
                          "its values no longer match circuits/ctle_stage.sp")
 
+    # the CTLE's output noise in the calibration state: the sigma of the last bracket's samples
+    c0 = cpu_children()
+    sigma_n = noise_cal(cells, vdd, folder)
+    cost["noise"] = cpu_children() - c0
+    print(f"# the CTLE's output noise in the calibration state: {sigma_n * 1e3:.3f} mV rms "
+          f"({NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, {cost['noise']:.1f} CPU s)", flush=True)
+    print(f"noise_cal_mv = {sigma_n * 1e3:.3f}")
+
     # 2. the bank: one transient, a decision a clock cycle
     pred = np.array([off.predict_trip(dvt[c // 4], c % 4) for c in range(ncopy)])
     lim = (-LIMIT, LIMIT)
@@ -815,52 +931,81 @@ def main():
             flags = np.zeros((ndraw, 4), bool)
             sar_t = None
         else:
-            # 3. the real offset_cal, its decisions from the bank in the calibration state
+            # 3. the real offset_cal: its bisection's decisions from the bank in the calibration
+            #    state; at the last bracket's two codes, the trip point measured at each, then
+            #    NDEC2 decisions of it with the seeded noise
             c0 = bank.cpu()
             k_cal0 = bank.k + 1
             cal_dec = [dict() for _ in range(ncopy)]      # code: (cycle, decision), the last at that code
+            trip_at = [dict() for _ in range(ncopy)]      # code: its trip-point search (the last bracket's)
+            pair = []                                     # each last-bracket request: (codes, trips, samples, decisions)
+            nreq_seen = [0]
 
-            def decide(req_codes):
+            def decide(req_codes, n):
                 nonlocal last
+                nreq_seen[0] += 1
                 cf = np.asarray(req_codes, int).reshape(-1)
-                last = (cal_out.copy(), cm1.copy(), cf.copy())
-                d = bank.cycle(*last)
+                if nreq_seen[0] <= N_BISECT:
+                    if n != NDEC:
+                        raise BenchError(f"offset_cal request {nreq_seen[0]} asks for {n} decisions, not {NDEC}")
+                    last = (cal_out.copy(), cm1.copy(), cf.copy())
+                    d = bank.cycle(*last)
+                    for c in range(ncopy):
+                        cal_dec[c][int(cf[c])] = (bank.k, bool(d[c]))
+                    if nreq_seen[0] == N_BISECT:
+                        cyc["bisection"] = (k_cal0, bank.k)
+                        cost["bisection"] = bank.cpu() - c0
+                    return d.astype(int).reshape(ndraw, 4, 1)
+                if n != NDEC2 or nreq_seen[0] > N_BISECT + 2:
+                    raise BenchError(f"offset_cal request {nreq_seen[0]} asks for {n} decisions")
+                fresh = {}
                 for c in range(ncopy):
-                    cal_dec[c][int(cf[c])] = (bank.k, bool(d[c]))
-                return d.astype(int).reshape(ndraw, 4, 1)
+                    code = int(cf[c])
+                    if code in trip_at[c]:
+                        continue                          # an end's code twice: its trip point is known
+                    if code not in cal_dec[c]:
+                        raise BenchError(f"offset_cal's last bracket holds code {code} for instance {c}, "
+                                         "a code its bisection never measured")
+                    k_c, d_c = cal_dec[c][code]
+                    srch = off.Bisection(off.window_from_decision(cal_out[c], d_c, 0.0, TRIM_ABOVE), TRIM_RES, lim)
+                    srch.seed(k_c, cal_out[c], d_c)
+                    trip_at[c][code] = fresh[c] = srch
+                while not all(x.done for x in fresh.values()):
+                    tasks = [(fresh[c], cm0[c], int(cf[c])) if c in fresh and not fresh[c].done else None
+                             for c in range(ncopy)]
+                    _, last = run_tasks(bank, tasks, last)
+                trips_now = np.array([bracket_mid(trip_at[c][int(cf[c])]) for c in range(ncopy)])
+                z = np.random.default_rng([NOISE_SEED, nreq_seen[0]]).standard_normal((ncopy, n)) * sigma_n
+                d = noisy_decisions(cal_out, trips_now, z)
+                pair.append((cf.copy(), trips_now, z, d))
+                return d.astype(int).reshape(ndraw, 4, n)
 
-            h = off.Harness(exe, ndraw, 1, folder)
+            h = off.Harness(exe, ndraw, NDEC, folder, ndec2=NDEC2)
             codes, flags, nreq = h.run(decide)
             (folder / "offset_cal.log").write_text("".join(h.log))
+            if nreq != N_BISECT + 2 or len(pair) != 2:
+                raise BenchError(f"offset_cal made {nreq} requests, {N_BISECT + 2} expected")
             cyc["cal"] = (k_cal0, bank.k)
+            cyc["last_bracket"] = (cyc["bisection"][1] + 1, bank.k)
             cost["cal"] = bank.cpu() - c0
-            print(f"# offset_cal: {nreq} requests, cycles {k_cal0}..{bank.k}, {cost['cal']:.1f} CPU s", flush=True)
+            cost["last_bracket"] = cost["cal"] - cost["bisection"]
+            print(f"# offset_cal: {nreq} requests, cycles {k_cal0}..{bank.k} (bisection {k_cal0}.."
+                  f"{cyc['bisection'][1]}, the last bracket's trip points {cyc['last_bracket'][0]}..{bank.k}), "
+                  f"{cost['cal']:.1f} CPU s", flush=True)
 
-            # 4. the trimmed search at the codes it chose; any untrimmed search not yet done first
-            c0 = bank.cpu()
-            k_t0 = bank.k + 1
+            # 4. the trimmed offset is the trip point at the code it chose (measured above); any
+            #    untrimmed search not yet done now
             cf = codes.reshape(-1)
             for c in range(ncopy):
-                if int(cf[c]) not in cal_dec[c]:
-                    raise BenchError(f"offset_cal chose code {cf[c]} for instance {c}, a code it never asked about")
-            sar_t = []
-            for c in range(ncopy):
-                k_c, d_c = cal_dec[c][int(cf[c])]
-                sar_t.append(off.Bisection(off.window_from_decision(cal_out[c], d_c, 0.0, TRIM_ABOVE), TRIM_RES, lim))
-                sar_t[-1].seed(k_c, cal_out[c], d_c)
-            while not all(s.done for s in sar_u + sar_t):
-                tasks = []
-                for c in range(ncopy):
-                    if not sar_u[c].done:
-                        tasks.append((sar_u[c], cm0[c], 0))
-                    elif not sar_t[c].done:
-                        tasks.append((sar_t[c], cm0[c], int(cf[c])))
-                    else:
-                        tasks.append(None)
-                _, last = run_tasks(bank, tasks, last)
-            cyc["trimmed"] = (k_t0, bank.k)
-            cost["trimmed"] = bank.cpu() - c0
-            print(f"# trimmed search: cycles {k_t0}..{bank.k}, {cost['trimmed']:.1f} CPU s", flush=True)
+                if int(cf[c]) not in trip_at[c]:
+                    raise BenchError(f"offset_cal chose code {cf[c]} for instance {c}, not one of its last bracket")
+            sar_t = [trip_at[c][int(cf[c])] for c in range(ncopy)]
+            c0 = bank.cpu()
+            k_t0 = bank.k + 1
+            while not all(x.done for x in sar_u):
+                _, last = run_tasks(bank, [None if x.done else (x, cm0[c], 0) for c, x in enumerate(sar_u)], last)
+            cyc["untrimmed_rest"] = (k_t0, bank.k)
+            cost["untrimmed_rest"] = bank.cpu() - c0
         ncycles = bank.k + 1
         waves = bank.waveforms(folder)
         for se in sessions:
@@ -906,8 +1051,31 @@ def main():
     if sar_t is not None:
         trip_t, br_t = trips(sar_t)
         off_after = off.offset_of(trip_t, zero_out)
-        k0, k1 = cyc["cal"]
+        k0, k1 = cyc["bisection"]
         cal_err = float(np.max(np.abs(asked[:, k0:k1 + 1] - cal_out[:, None])))
+        # the last bracket: each code's trip point re-read from the waveforms, and the noisy
+        # decisions that offset_cal counted made again from it (they must be the same)
+        tr_pair = []
+        for cf_r, trips_r, z_r, d_r in pair:
+            tr_re = np.zeros(ncopy)
+            for c in range(ncopy):
+                srch = trip_at[c][int(cf_r[c])]
+                ks = [k for k, _, _ in srch.record]
+                try:
+                    tr_re[c] = off.trip_of_record(asked[c, ks], dec_w[c, ks])[0]
+                except off.SearchError as e:
+                    raise BenchError(f"draw {c // 4 + 1} {off.SLICERS[c % 4]}, code {cf_r[c]}: {e}") from None
+            if np.any(np.abs(tr_re - trips_r) > 1e-12) or np.any(noisy_decisions(cal_out, tr_re, z_r) != d_r):
+                raise BenchError("the last bracket's trip points or decisions re-read from the waveforms differ "
+                                 "from those offset_cal counted")
+            tr_pair.append(tr_re)
+        res_a = off.offset_of(tr_pair[0], zero_out)
+        res_b = off.offset_of(tr_pair[1], zero_out)
+        codes_a, codes_b = pair[0][0], pair[1][0]
+        ones_a, ones_b = pair[0][3].sum(axis=1), pair[1][3].sum(axis=1)
+        chose_b = codes.reshape(-1) == codes_b
+        res_other = np.where(chose_b, res_a, res_b)
+        nearer = (np.abs(off_after) <= np.abs(res_other) + 1e-12) | (codes_a == codes_b)
     else:
         trip_t, br_t = np.full(ncopy, np.nan), np.full(ncopy, np.nan)
         off_after = np.full(ncopy, np.nan)
@@ -917,13 +1085,16 @@ def main():
     flags_f = flags.reshape(-1)
     codes_f = codes.reshape(-1)
     rows = []
-    print("# draw slicer   predicted_mv  trip0_mv  before_mv  code  after_mv  flagged")
+    print("# draw slicer   predicted_mv  trip0_mv  before_mv  code  after_mv  flagged   last bracket: code a, "
+          f"its offset_mv, ones of {NDEC2}; code b, offset_mv, ones")
     for c in range(ncopy):
         rows.append(dict(draw=c // 4 + 1, slicer=off.SLICERS[c % 4], before_mv=round(off_before[c] * 1e3, 4),
                          code=int(codes_f[c]), after_mv=round(float(off_after[c]) * 1e3, 4),
                          flagged=bool(flags_f[c])))
+        tail = "" if sar_t is None else (f"   {codes_a[c]:4d} {res_a[c] * 1e3:7.2f} {ones_a[c]:5d}   {codes_b[c]:4d} "
+                                         f"{res_b[c] * 1e3:7.2f} {ones_b[c]:5d}")
         print(f"# {c // 4 + 1:4d} {off.SLICERS[c % 4]:8s} {pred[c] * 1e3:10.2f} {trip_u[c] * 1e3:9.2f} "
-              f"{off_before[c] * 1e3:10.2f} {codes_f[c]:5d} {off_after[c] * 1e3:9.2f} {int(flags_f[c]):8d}")
+              f"{off_before[c] * 1e3:10.2f} {codes_f[c]:5d} {off_after[c] * 1e3:9.2f} {int(flags_f[c]):8d}{tail}")
     res_u = float(np.max(br_u)) * 1e3
     i_b, w_b = off.worst_abs(off_before)
     cpu_total = cpu_children() + cpu_self()
@@ -941,7 +1112,21 @@ def main():
         print(f"offset_trimmed_mv = {abs(w_a) * 1e3:.2f}")
     print(f"offset_untrimmed_rms_mv = {np.sqrt(np.mean(off_before ** 2)) * 1e3:.2f}")
     if sar_t is not None:
-        print(f"offset_trimmed_rms_mv = {np.sqrt(np.mean(off_after ** 2)) * 1e3:.2f}")
+        fig = residual_figures(off_after)
+        up = residual_figures(res_b)
+        print(f"offset_trimmed_rms_mv = {fig['rms'] * 1e3:.2f}")
+        print(f"offset_trimmed_worst_signed_mv = {fig['worst'] * 1e3:.2f}")
+        print(f"offset_trimmed_max_mv = {fig['max'] * 1e3:.2f}")
+        print(f"offset_trimmed_min_mv = {fig['min'] * 1e3:.2f}")
+        print(f"offset_trimmed_positive = {fig['pos']}")
+        print(f"offset_trimmed_negative = {fig['neg']}")
+        print(f"offset_trimmed_zero = {fig['zero']}")
+        print(f"picks_nearer = {int(np.sum(nearer))}")
+        print(f"picks_total = {ncopy}")
+        print(f"offset_upper_code_mv = {abs(up['worst']) * 1e3:.2f}")
+        print(f"offset_upper_code_rms_mv = {up['rms'] * 1e3:.2f}")
+        print(f"last_bracket_decisions = {NDEC2}")
+        print(f"bisection_decisions = {NDEC}")
     print(f"vt_sigma_mv = {sigma * 1e3:.2f}")
     print(f"samples = {ndraw}")
     print(f"trim_flagged = {int(np.sum(flags_f))}")

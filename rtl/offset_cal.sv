@@ -12,39 +12,72 @@
 //
 // One measurement: the trim codes change, settle_i + 1 cycles pass (the codes'
 // path to the slicers and the decisions' way back through the deserialisers),
-// then the ones among the next ndec_i decisions of each slicer are counted
-// (ceil(ndec_i / 8) words, the last one masked to the first ndec_i mod 8
-// decisions, bit 0 first).  "Mostly ones" is 2 ones > N, "mostly zeros"
-// 2 ones < N, with N = ndec_i.
+// then the ones among the next N decisions of each slicer are counted
+// (ceil(N / 8) words, the last one masked to the first N mod 8 decisions,
+// bit 0 first).  N is ndec_i (CAL_CFG) in the bisection and ndec2_i
+// (CAL_CFG2) at the last bracket's two codes.
 //
-// Search, the same 8 steps for every slicer in lock-step:
-//   step 0: all at +31.  A slicer that is mostly ones there cannot reach its
-//           50 % point: flagged (trim out of range), left at +31.
-//           Otherwise hi = +31 with its count.
-//   step 1: all unflagged at -31.  Mostly zeros: flagged, left at -31.
-//           Otherwise lo = -31 with its count.
-//   steps 2..7: each unflagged slicer whose bracket (lo, hi) is wider than
-//           one code is measured at mid = floor((lo + hi) / 2); mostly ones
-//           moves lo to mid, otherwise hi to mid.  Six halvings take the
-//           62-code bracket to one code.
-//   end:    of the two bracketing codes, the one whose count is nearer to
-//           N / 2: hi when ones(lo) + ones(hi) >= N (the tie goes to hi),
-//           else lo.
-// Invariant: 2 ones(lo) >= N >= 2 ones(hi), so the pick is the code nearest
-// the 50 % point of a monotonic slicer.  The count is a sum over the window,
-// so a slicer with noise picks its median crossing.
+// Search, the same 8 measurements for every slicer in lock-step:
+//   steps 0..5: a bisection of the codes -32..+32 (a successive-approximation
+//           register, sar = lo + 32, built from its top bit): the bracket
+//           (lo, lo + 1 + 2^(5 - step) - 1) starts at (-32, +32), both ends
+//           virtual ("mostly ones" below -31, "not mostly ones" above +31);
+//           step j measures mid = lo + 2^(5 - j), always one of -31..+31, and
+//           "mostly ones" (2 ones > ndec_i) moves lo to mid.  After six
+//           halvings the bracket is (lo, lo + 1), lo in -32..+31.
+//   steps 6, 7: the last bracket's two codes, a = max(lo, -31) and then
+//           b = min(lo + 1, +31), ndec2_i decisions each, their ones summed
+//           into one count S (a = b at an end: the same code twice).
+//   end:    lo = +31 (mostly ones at +31 in the bisection): trim +31, flagged
+//           (trim out of range) when 2 ndec2_i decisions there are mostly
+//           ones, S > ndec2_i.  lo = -32 (not mostly ones at -31): trim -31,
+//           flagged when S < ndec2_i.  Otherwise the code of the two whose
+//           share of ones is nearer a half: b when S >= ndec2_i (the tie goes
+//           to b), else a.
+// Why S: for a monotonic slicer ones(a) >= ones(b), and then
+// |ones(a) - N/2| <= |ones(b) - N/2| exactly when ones(a) + ones(b) <= N
+// (both above a half: b is nearer; both below: a is; one each side: the sum
+// decides), so one count of both codes' ones makes the pick.
+//
+// Where the sub-step information comes from.  From noise-free decisions at
+// two integer codes alone the nearer code cannot be told: the slicer says 1
+// at a and 0 at b whatever the distances, S = N, and the pick is b, one step
+// above the trip point at worst.  On the chip the slicer's input carries the
+// CTLE's output noise and the slicer's own (rms of the order of the trim step,
+// the CTLE's `.noise` at its codes), and it decides once a clock cycle, so
+// each of the two codes' counts is a sample of the ones probability
+// P(x) = Phi(-x / sigma) at that code's trip point x from the input: the
+// nearer code's share lies nearer a half, and with N decisions the pick's
+// threshold is known to about sigma / sqrt(N) (two codes a step s apart and
+// sigma = s / 2 give a spread of about 0.7 sigma / sqrt(N) in the distance
+// from the midpoint).  So the last bracket counts more decisions (ndec2_i,
+// reset 1024: 128 words a code) than a bisection step (ndec_i, reset 64),
+// whose majority only has to be right away from the trip point: a step that
+// errs within the noise of a trip point leaves that code as an end of the
+// last bracket (every later step lies on the other side), and the final
+// count then finds it.  With no noise at all the pick degrades to the upper
+// code, as before.  The mismatch bench gives the last bracket the CTLE's
+// noise as a seeded stimulus (benches/mismatch.py, header).
 //
 // Handshake: start_i (pulse) starts the search from any state; abort_i
 // (while not starting) returns to idle and the trims hold.  done_o is a
 // one-cycle pulse with the final trims and flags, which hold until the next
-// start.  Cycles of a run: 8 x (settle_i + 1 + ceil(ndec_i / 8) + 5) + 3,
-// that is 243 at the reset values (settle 16, 64 decisions).
+// start.  Clock edges from the one that takes start_i to the one that
+// raises done_o: 6 x (settle_i + ceil(ndec_i / 8) + 5) +
+// 2 x (settle_i + ceil(ndec2_i / 8) + 5), 472 at the reset values (settle 16,
+// 64 and 1024 decisions; tests/test_offset.py counts them at other values).
 //
-// Pipeline (clk_i, 1.28 ns): the masked decisions are registered, their
-// population count is added the next cycle, the compares with N are
-// registered before the bracket moves, the new mid is formed in a cycle of
-// its own, and the final sum ones(lo) + ones(hi) is registered before its
-// compare: no cycle chains an adder into a comparator.
+// Registers, each as wide as what it holds: a slicer's count (17 bits: at
+// most 2 x 65535 ones, the two windows of the last bracket), the population
+// count of the word taken last cycle (4 bits), the bisection's register
+// (6 bits), the trim driven (6 bits: -31..+31), two compare bits and the
+// flag; shared, the state, step, settle and decision counters.  No register
+// holds the bracket's ends or a second count.
+//
+// Pipeline (clk_i, 1.28 ns): the masked decisions' population count is
+// registered, added to the count the next cycle, the compares with N are
+// registered before the bisection moves, and the next codes are formed in a
+// cycle of their own: no cycle chains an adder into a comparator.
 //
 // Trim outputs: sign and magnitude as the slicers take them, {t5, t4..t0},
 // t5 = 1 for a negative value; value -31..+31.
@@ -57,7 +90,8 @@ module offset_cal (
   input  wire logic        rst_ni,     // active-low asynchronous reset
   input  wire logic        start_i,    // start the search (pulse)
   input  wire logic        abort_i,    // stop and hold the trims
-  input  wire logic [15:0] ndec_i,     // decisions counted a step (CAL_CFG[15:0])
+  input  wire logic [15:0] ndec_i,     // decisions counted a bisection step (CAL_CFG[15:0])
+  input  wire logic [15:0] ndec2_i,    // decisions counted at each code of the last bracket (CAL_CFG2[15:0])
   input  wire logic [15:0] settle_i,   // settling cycles after a code change (CAL_CFG[31:16])
   input  wire logic [15:0] d_i,        // data word: de = d[2k], do = d[2k+1]
   input  wire logic [7:0]  ea_i,       // err_a decisions
@@ -72,20 +106,20 @@ module offset_cal (
 );
 
   localparam int unsigned NS = 4;                 // slicers
-  localparam logic signed [6:0] TrimMax = 7'sd31;
-  localparam logic signed [6:0] TrimMin = -7'sd31;
-  localparam logic [2:0] LastStep = 3'd7;
+  localparam logic signed [5:0] TrimMax = 6'sd31;
+  localparam logic signed [5:0] TrimMin = -6'sd31;
+  localparam logic [2:0] StepA = 3'd6;            // the last bracket's lower code
+  localparam logic [2:0] StepB = 3'd7;            // and its upper code
 
-  typedef enum logic [3:0] {
-    Idle   = 4'd0,
-    Settle = 4'd1,   // wait after a code change
-    Count  = 4'd2,   // take words
-    Drain  = 4'd3,   // add the last word
-    Cmp    = 4'd4,   // compare the counts with N / 2
-    Upd    = 4'd5,   // move the brackets, flag
-    Mid    = 4'd6,   // next codes
-    Sum    = 4'd7,   // ones(lo) + ones(hi)
-    Pick   = 4'd8    // the nearer of lo and hi
+  typedef enum logic [2:0] {
+    Idle   = 3'd0,
+    Settle = 3'd1,   // wait after a code change
+    Count  = 3'd2,   // take words
+    Drain  = 3'd3,   // add the last word
+    Cmp    = 3'd4,   // compare the counts with N
+    Upd    = 3'd5,   // move the bisection
+    Mid    = 3'd6,   // next codes
+    Pick   = 3'd7    // the nearer of the last bracket's codes, the flags
   } state_e;
 
   state_e      state_q;
@@ -94,17 +128,16 @@ module offset_cal (
   logic [15:0] left_q;      // decisions still to take
   logic        done_q;
 
-  logic signed [6:0] cur_q   [NS];  // trim applied
-  logic signed [6:0] lo_q    [NS];  // bracket: mostly ones here
-  logic signed [6:0] hi_q    [NS];  // bracket: not mostly ones here
-  logic [15:0]       ones_q  [NS];  // ones of this step
-  logic [15:0]       onlo_q  [NS];  // ones at lo
-  logic [15:0]       onhi_q  [NS];  // ones at hi
-  logic [16:0]       sum_q   [NS];  // ones at lo + ones at hi
-  logic [7:0]        v_q     [NS];  // masked decisions of the word taken last cycle
-  logic [NS-1:0]     gt_q;          // 2 ones > N
-  logic [NS-1:0]     lt_q;          // 2 ones < N
-  logic [NS-1:0]     flag_q;        // out of range
+  logic signed [5:0] cur_q  [NS];  // trim applied
+  logic [5:0]        sar_q  [NS];  // the bisection's lower end lo, as lo + 32
+  logic [16:0]       cnt_q  [NS];  // ones of this step (of both last codes at steps 6, 7)
+  logic [3:0]        pc_q   [NS];  // ones of the word taken last cycle
+  logic [NS-1:0]     gt_q;         // count above N
+  logic [NS-1:0]     lt_q;         // count below N
+  logic [NS-1:0]     flag_q;       // out of range
+
+  logic last_pair;                 // steps 6 and 7
+  assign last_pair = (step_q == StepA) || (step_q == StepB);
 
   // ------------------------------------------------ decisions of this word
   logic [7:0] dec [NS];
@@ -136,23 +169,32 @@ module offset_cal (
   always_comb begin : p_popcount
     for (int s = 0; s < NS; s++) begin
       pc[s] = '0;
-      for (int k = 0; k < 8; k++) pc[s] = pc[s] + {3'b000, v_q[s][k]};
+      for (int k = 0; k < 8; k++) pc[s] = pc[s] + {3'b000, dec[s][k] & mask[k]};
     end
   end
 
-  // ------------------------------------------------ bracket arithmetic
-  logic signed [6:0] mid  [NS];
-  logic signed [6:0] span [NS];
-  logic [16:0]       twice [NS];
+  // ------------------------------------------------ codes and compares
+  // The code of a bisection register value v (0..63) is v - 32, as six bits
+  // of two's complement the top bit inverted.
+  function automatic logic signed [5:0] code_of(input logic [5:0] v);
+    return {~v[5], v[4:0]};
+  endfunction
+
+  logic [5:0]        trial [NS];   // the next step's register value, its bit set
+  logic signed [5:0] nxt   [NS];   // the next measurement's code
+  logic [16:0]       x     [NS];   // what is compared with N
   logic [16:0]       n17;
 
-  assign n17 = {1'b0, ndec_i};
+  assign n17 = {1'b0, last_pair ? ndec2_i : ndec_i};
 
-  always_comb begin : p_bracket
+  always_comb begin : p_next
     for (int s = 0; s < NS; s++) begin
-      mid[s]   = (lo_q[s] + hi_q[s]) >>> 1;
-      span[s]  = hi_q[s] - lo_q[s];
-      twice[s] = {ones_q[s], 1'b0};
+      // step_q is the step just ended: its successor's bit is 4 - step_q
+      trial[s] = sar_q[s] | (6'd16 >> step_q);
+      if (step_q < 3'd5)        nxt[s] = code_of(trial[s]);
+      else if (step_q == 3'd5)  nxt[s] = (sar_q[s] == 6'd0)  ? TrimMin : code_of(sar_q[s]);
+      else                      nxt[s] = (sar_q[s] == 6'd63) ? TrimMax : code_of(sar_q[s] + 6'd1);
+      x[s] = last_pair ? cnt_q[s] : {cnt_q[s][15:0], 1'b0};
     end
   end
 
@@ -168,20 +210,16 @@ module offset_cal (
       lt_q    <= '0;
       flag_q  <= '0;
       for (int s = 0; s < NS; s++) begin
-        cur_q[s]  <= '0;
-        lo_q[s]   <= TrimMin;
-        hi_q[s]   <= TrimMax;
-        ones_q[s] <= '0;
-        onlo_q[s] <= '0;
-        onhi_q[s] <= '0;
-        sum_q[s]  <= '0;
-        v_q[s]    <= '0;
+        cur_q[s] <= '0;
+        sar_q[s] <= '0;
+        cnt_q[s] <= '0;
+        pc_q[s]  <= '0;
       end
     end else begin
       done_q <= 1'b0;
       for (int s = 0; s < NS; s++) begin
-        v_q[s]    <= '0;
-        ones_q[s] <= ones_q[s] + {12'd0, pc[s]};   // at most ndec_i: no overflow
+        pc_q[s]  <= '0;
+        cnt_q[s] <= cnt_q[s] + {13'd0, pc_q[s]};   // at most 2 x 65535: no overflow
       end
       if (start_i) begin
         state_q <= Settle;
@@ -189,10 +227,9 @@ module offset_cal (
         wait_q  <= settle_i;
         flag_q  <= '0;
         for (int s = 0; s < NS; s++) begin
-          cur_q[s]  <= TrimMax;
-          lo_q[s]   <= TrimMin;
-          hi_q[s]   <= TrimMax;
-          ones_q[s] <= '0;
+          sar_q[s] <= 6'd32;                 // step 0's trial: mid = 0
+          cur_q[s] <= '0;
+          cnt_q[s] <= '0;
         end
       end else if (abort_i) begin
         state_q <= Idle;
@@ -200,73 +237,57 @@ module offset_cal (
         unique case (state_q)
           Idle: ;
           Settle: begin
-            for (int s = 0; s < NS; s++) ones_q[s] <= '0;
+            // a fresh count at every step but the last bracket's second code
+            if (step_q != StepB)
+              for (int s = 0; s < NS; s++) cnt_q[s] <= '0;
             if (wait_q == 16'd0) begin
               state_q <= Count;
-              left_q  <= ndec_i;
+              left_q  <= last_pair ? ndec2_i : ndec_i;
             end else begin
               wait_q <= wait_q - 16'd1;
             end
           end
           Count: begin
-            for (int s = 0; s < NS; s++) v_q[s] <= dec[s] & mask;
+            for (int s = 0; s < NS; s++) pc_q[s] <= pc[s];
             left_q <= left_q - {12'd0, take};
             if (last) state_q <= Drain;
           end
           Drain: state_q <= Cmp;
           Cmp: begin
             for (int s = 0; s < NS; s++) begin
-              gt_q[s] <= (twice[s] > n17);
-              lt_q[s] <= (twice[s] < n17);
+              gt_q[s] <= (x[s] > n17);
+              lt_q[s] <= (x[s] < n17);
             end
             state_q <= Upd;
           end
           Upd: begin
-            for (int s = 0; s < NS; s++) begin
-              if (!flag_q[s]) begin
-                if (step_q == 3'd0) begin
-                  if (gt_q[s]) begin
-                    flag_q[s] <= 1'b1;           // mostly ones at +31
-                  end else begin
-                    hi_q[s]   <= TrimMax;
-                    onhi_q[s] <= ones_q[s];
-                  end
-                end else if (step_q == 3'd1) begin
-                  if (lt_q[s]) begin
-                    flag_q[s] <= 1'b1;           // mostly zeros at -31
-                  end else begin
-                    lo_q[s]   <= TrimMin;
-                    onlo_q[s] <= ones_q[s];
-                  end
-                end else if (span[s] > 7'sd1) begin
-                  if (gt_q[s]) begin
-                    lo_q[s]   <= cur_q[s];
-                    onlo_q[s] <= ones_q[s];
-                  end else begin
-                    hi_q[s]   <= cur_q[s];
-                    onhi_q[s] <= ones_q[s];
-                  end
-                end
-              end
-            end
-            if (step_q == LastStep) state_q <= Sum;
-            else                    state_q <= Mid;
+            // a bisection step: not mostly ones clears the bit it tried
+            if (!last_pair)
+              for (int s = 0; s < NS; s++)
+                if (!gt_q[s]) sar_q[s] <= sar_q[s] & ~(6'd32 >> step_q);
+            if (step_q == StepB) state_q <= Pick;
+            else                 state_q <= Mid;
           end
           Mid: begin
             for (int s = 0; s < NS; s++) begin
-              if (!flag_q[s]) cur_q[s] <= (step_q == 3'd0) ? TrimMin : mid[s];
+              cur_q[s] <= nxt[s];
+              if (step_q < 3'd5) sar_q[s] <= trial[s];
             end
             step_q  <= step_q + 3'd1;
             wait_q  <= settle_i;
             state_q <= Settle;
           end
-          Sum: begin
-            for (int s = 0; s < NS; s++) sum_q[s] <= {1'b0, onlo_q[s]} + {1'b0, onhi_q[s]};
-            state_q <= Pick;
-          end
           Pick: begin
             for (int s = 0; s < NS; s++) begin
-              if (!flag_q[s]) cur_q[s] <= (sum_q[s] >= n17) ? hi_q[s] : lo_q[s];
+              if (sar_q[s] == 6'd63) begin
+                cur_q[s]  <= TrimMax;
+                flag_q[s] <= gt_q[s];            // mostly ones at +31
+              end else if (sar_q[s] == 6'd0) begin
+                cur_q[s]  <= TrimMin;
+                flag_q[s] <= lt_q[s];            // mostly zeros at -31
+              end else begin
+                cur_q[s]  <= lt_q[s] ? code_of(sar_q[s]) : code_of(sar_q[s] + 6'd1);
+              end
             end
             done_q  <= 1'b1;
             state_q <= Idle;
@@ -280,10 +301,10 @@ module offset_cal (
   // ------------------------------------------------ outputs
   // The magnitude of a value in -31..+31 fits 5 bits (the assertion below
   // holds cur_q there), so only the low 5 bits of |v| are formed.
-  function automatic logic [5:0] sign_mag(input logic signed [6:0] v);
+  function automatic logic [5:0] sign_mag(input logic signed [5:0] v);
     logic [4:0] m;
-    m = v[6] ? 5'(-v) : 5'(v);
-    return {v[6], m};
+    m = v[5] ? 5'(-v) : 5'(v);
+    return {v[5], m};
   endfunction
 
   assign busy_o    = (state_q != Idle);

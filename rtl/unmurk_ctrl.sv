@@ -8,7 +8,7 @@
 //   eom_count    counts the mask violations of ea and eb over EOM_BITS even
 //                bits; started by adapt_search (adaptation) or by the
 //                sequencer's monitor (mission mode)
-//   offset_cal   the trim search (CAL_CFG), started and stopped by the sequencer
+//   offset_cal   the trim search (CAL_CFG, CAL_CFG2), started and stopped by the sequencer
 //   adapt_search the boost and peak-width search: a scan of every code, each
 //                scored by its eye's width at V measured on each side of the
 //                data clock (MASK_CFG V, largest H and threshold, settling
@@ -90,6 +90,7 @@ module unmurk_ctrl (
   logic [5:0]  r_cfg_v, r_cfg_hmax;
   logic [7:0]  r_cfg_thr;
   logic [15:0] r_cal_ndec, r_cal_settle;
+  logic [15:0] r_cal_ndec2;
   logic [31:0] r_tmo_cal, r_tmo_adapt, r_tmo_lock;
 
   // ------------------------------------------------ sequencer's nets
@@ -158,6 +159,7 @@ module unmurk_ctrl (
     .start_i   (cal_start),
     .abort_i   (cal_abort),
     .ndec_i    (r_cal_ndec),
+    .ndec2_i   (r_cal_ndec2),
     .settle_i  (r_cal_settle),
     .d_i       (dw),
     .ea_i      (eaw),
@@ -316,6 +318,7 @@ module unmurk_ctrl (
     .cfg_thr_o      (r_cfg_thr),
     .cal_ndec_o     (r_cal_ndec),
     .cal_settle_o   (r_cal_settle),
+    .cal_ndec2_o    (r_cal_ndec2),
     .tmo_cal_o      (r_tmo_cal),
     .tmo_adapt_o    (r_tmo_adapt),
     .tmo_lock_o     (r_tmo_lock),

@@ -11,6 +11,7 @@ with planted offsets, whose cancelling codes are known.
 """
 import json
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -162,31 +163,117 @@ class TableTest(TempDirCase):
 
 
 class OffsetCalHarnessTest(TempDirCase):
-    """The real rtl/offset_cal.sv through the bench's harness, on planted offsets: the trip
-    point moves by +3 mV a code, so the code that cancels an offset o (mV) is near -o / 3;
-    beyond +-31 codes the slicer is flagged."""
+    """The real rtl/offset_cal.sv through the bench's harness, on planted trip points.
 
-    def test_planted(self):
-        exe = off.build_harness(self.dir, 2)
-        planted = np.array([[10.0, -20.0, 50.0, -95.0], [0.5, 33.0, -60.0, 100.0]])
+    A slicer's trip point at zero input moves by STEP (3 mV) a code: at code c it lies at
+    STEP x (c - c0), c0 the planted cancelling code (a real number), so the code nearest
+    the 50 % point is round(c0) and beyond +-31 codes the slicer is flagged.  A decision is
+    1 when the input, zero plus a seeded Gaussian noise sample of SIGMA, lies above the trip
+    point.  c0 is planted exactly at a code, a tenth of a step above and below a code, and
+    a tenth of a step above and below the midpoint of two codes, with both signs: a pick
+    that always takes the upper code, swaps a and b, or ignores one code's count fails."""
 
-        def decide(codes):
-            trip = planted + 3.0 * codes           # trip point at zero input, mV
-            return (trip < 0)[..., None].astype(int)
+    STEP = 3.0          # mV a code
+    SIGMA = 1.5         # mV rms, half a step
+    SEED = 20261220
 
-        codes, flags, nreq = off.Harness(exe, 2, 1, self.dir).run(decide)
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls._build = tempfile.TemporaryDirectory(prefix="offset_cal_")
+        cls.exe = off.build_harness(Path(cls._build.name), 2)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls._build.cleanup()
+
+    def run_planted(self, c0, ndec, ndec2, sigma, seed=None):
+        c0 = np.asarray(c0, float).reshape(2, 4)
+        rng = np.random.default_rng(self.SEED if seed is None else seed)
+
+        def decide(codes, n):
+            trip = self.STEP * (codes - c0)
+            noise = rng.normal(0.0, sigma, (2, 4, n)) if sigma > 0 else np.zeros((2, 4, n))
+            return (noise > trip[..., None]).astype(int)
+
+        h = off.Harness(self.exe, 2, ndec, self.dir, ndec2=ndec2)
+        codes, flags, nreq = h.run(decide)
+        return codes, flags, nreq, h
+
+    def test_planted_with_noise(self):
+        # at a code, a tenth of a step above and below it, a tenth above and below the midpoint
+        c0 = [5.0, 5.1, 4.9, 5.6, -5.0, -5.1, -4.9, -5.6]
+        want = [5, 5, 5, 6, -5, -5, -5, -6]
+        codes, flags, nreq, h = self.run_planted(c0, 64, 1024, self.SIGMA)
+        np.testing.assert_array_equal(codes.ravel(), want)
+        self.assertFalse(flags.any())
         self.assertEqual(nreq, 8)
-        want_flags = np.abs(planted / 3.0) > 31
-        np.testing.assert_array_equal(flags, want_flags)
-        ok = ~want_flags
-        self.assertTrue(np.all(np.abs(codes[ok] + planted[ok] / 3.0) <= 1.0))
-        self.assertEqual(codes[0, 3], 31)      # -95 mV: mostly ones even at +31
-        self.assertEqual(codes[1, 3], -31)     # +100 mV: mostly zeros even at -31
+        self.assertEqual(h.counts, [64] * 6 + [1024] * 2)
+        c0 = [5.4, 12.0, -12.0, 0.0, -5.4, 0.4, -0.4, -0.6]
+        want = [5, 12, -12, 0, -5, 0, 0, -1]
+        codes, flags, _, _ = self.run_planted(c0, 64, 1024, self.SIGMA)
+        np.testing.assert_array_equal(codes.ravel(), want)
+        self.assertFalse(flags.any())
+
+    def test_noise_free_takes_the_upper_code(self):
+        # without noise the counts are N at a and 0 at b whatever the distances: b
+        c0 = [5.4, 5.6, -5.4, -5.6, 5.0, -5.0, 0.4, 0.1]
+        want = [6, 6, -5, -5, 5, -5, 1, 1]
+        codes, flags, _, _ = self.run_planted(c0, 1, 8, 0.0)
+        np.testing.assert_array_equal(codes.ravel(), want)
+        self.assertFalse(flags.any())
+
+    def test_ends_and_flags(self):
+        # beyond +31 (mostly ones there) and -31: flagged at the end it ran out at; near an
+        # end but inside it: the nearer code, not flagged
+        c0 = [33.0, -33.0, 30.6, -30.6, 30.4, -30.4, 31.4, -31.4]
+        codes, flags, _, _ = self.run_planted(c0, 64, 1024, self.SIGMA)
+        np.testing.assert_array_equal(codes.ravel(), [31, -31, 31, -31, 30, -30, 31, -31])
+        np.testing.assert_array_equal(flags.ravel(), [1, 1, 0, 0, 0, 0, 1, 1])
+        # far beyond (the old range checks' case): +100 and -95 mV
+        codes, flags, _, _ = self.run_planted([-95 / 3.0, 100 / 3.0, 10.0, -20.0, 0, 0, 0, 0],
+                                              1, 1, 0.0)
+        np.testing.assert_array_equal(codes.ravel()[:4], [-31, 31, 10, -20])
+        np.testing.assert_array_equal(flags.ravel()[:4], [1, 1, 0, 0])
+
+    def test_pick_counts_both_codes(self):
+        # bisection noise-free about c0 = 5.5 (bracket 5, 6), then planted counts at the
+        # last bracket's two codes (requests 7: code 5, 8: code 6) of n = 1024:
+        # a + b = n (a tie) takes 6, n - 1 takes 5, in either order of the larger count
+        for ka, kb, want in ((1024, 0, 6), (1023, 0, 5), (400, 624, 6), (624, 399, 5), (0, 1024, 6),
+                             (512, 511, 5), (600, 500, 6)):
+            seen = []
+
+            def decide(codes, n, ka=ka, kb=kb):
+                seen.append(codes.copy())
+                if len(seen) <= 6:
+                    return (np.zeros((2, 4, n)) > (self.STEP * (codes - 5.5))[..., None]).astype(int)
+                k = ka if len(seen) == 7 else kb
+                d = np.zeros((2, 4, n), int)
+                d[..., :k] = 1
+                return d
+
+            codes, flags, nreq = off.Harness(self.exe, 2, 1, self.dir, ndec2=1024).run(decide)
+            self.assertEqual(nreq, 8)
+            np.testing.assert_array_equal(seen[6], np.full((2, 4), 5))
+            np.testing.assert_array_equal(seen[7], np.full((2, 4), 6))
+            np.testing.assert_array_equal(codes, np.full((2, 4), want), err_msg=f"{ka} + {kb}")
+            self.assertFalse(flags.any())
+
+    def test_cycles(self):
+        # 6 x (settle + ceil(ndec / 8) + 5) + 2 x (settle + ceil(ndec2 / 8) + 5), settle 1
+        for ndec, ndec2 in ((1, 1024), (64, 12), (9, 1)):
+            _, _, _, h = self.run_planted([0.3] * 8, ndec, ndec2, self.SIGMA)
+            w = lambda n: -(-n // 8)    # noqa: E731
+            self.assertEqual(h.cycles, 6 * (1 + w(ndec) + 5) + 2 * (1 + w(ndec2) + 5), f"{ndec}, {ndec2}")
 
     def test_garbled_decisions(self):
-        exe = off.build_harness(self.dir, 1)
         with self.assertRaises(off.HarnessError):
-            off.Harness(exe, 1, 1, self.dir).run(lambda codes: np.full((1, 4, 2), 1))
+            off.Harness(self.exe, 2, 1, self.dir).run(lambda codes, n: np.full((2, 4, n + 1), 1))
+        with self.assertRaises(off.HarnessError):
+            off.Harness(self.exe, 2, 1, self.dir).run(lambda codes, n: np.full((2, 4, n), 2))
+        with self.assertRaises(off.HarnessError):
+            off.Harness(self.exe, 2, 0, self.dir)
 
 
 if __name__ == "__main__":

@@ -376,16 +376,25 @@ def sign_mag_bits(code):
 class Harness:
     """The Verilator build of benches/tb_offset_cal.sv (ndraw offset_cal instances in
     lock-step), driven over its stdin/stdout.  Lines it prints:
-        REQ <n> <code draw0 slicer0> ... (4 x ndraw signed codes)
+        REQ <k> <n> <code draw0 slicer0> ... (n decisions a slicer; 4 x ndraw signed codes)
+        CYCLES <clock edges from start to done>
         DONE <flags of draw 0..> | <codes ...>
-    and after each REQ it reads one line: DEC <4 x ndraw x ndec digits 0/1>."""
+    and after each REQ it reads one line: DEC <4 x ndraw x n digits 0/1>.  ndec is CAL_CFG's
+    count (the bisection steps), ndec2 CAL_CFG2's (the last bracket's two codes)."""
 
-    def __init__(self, exe, ndraw, ndec, folder, max_requests=64):
-        self.ndraw, self.ndec, self.max_requests = ndraw, ndec, max_requests
+    def __init__(self, exe, ndraw, ndec, folder, ndec2=None, max_requests=64):
+        self.ndraw, self.ndec, self.max_requests = ndraw, int(ndec), max_requests
+        self.ndec2 = int(ndec if ndec2 is None else ndec2)
+        for v in (self.ndec, self.ndec2):
+            if not 1 <= v <= 65535:
+                raise HarnessError(f"decision count {v} outside 1..65535")
         self.requests = 0
+        self.counts = []             # n of each request
+        self.cycles = None           # clock edges from start to done (its CYCLES line)
         self.log = []
-        self.p = subprocess.Popen([str(exe), f"+ndec={ndec}"], cwd=str(folder), stdin=subprocess.PIPE,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.p = subprocess.Popen([str(exe), f"+ndec={self.ndec}", f"+ndec2={self.ndec2}"], cwd=str(folder),
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True, bufsize=1)
 
     def _line(self):
         ln = self.p.stdout.readline()
@@ -397,9 +406,9 @@ class Harness:
         return ln.strip()
 
     def run(self, decide):
-        """decide(codes) -> decisions: codes (ndraw, 4) ints, decisions (ndraw, 4, ndec)
-        of 0/1.  Returns (codes (ndraw, 4), flags (ndraw, 4) bool, requests).  On any
-        failure the harness process is stopped before the error is raised."""
+        """decide(codes, n) -> decisions: codes (ndraw, 4) ints, decisions (ndraw, 4, n) of
+        0/1 in time order.  Returns (codes (ndraw, 4), flags (ndraw, 4) bool, requests).  On
+        any failure the harness process is stopped before the error is raised."""
         try:
             return self._run(decide)
         finally:
@@ -417,18 +426,28 @@ class Harness:
             if not f:
                 continue
             if f[0] == "REQ":
-                if len(f) != 2 + n:
+                if len(f) != 3 + n:
                     raise HarnessError(f"garbled request '{ln}'")
                 self.requests += 1
                 if self.requests > self.max_requests:
                     raise HarnessError(f"more than {self.max_requests} requests")
-                codes = np.array([int(x) for x in f[2:]]).reshape(self.ndraw, 4)
-                dec = np.asarray(decide(codes)).astype(int)
-                if dec.shape != (self.ndraw, 4, self.ndec) or np.any((dec != 0) & (dec != 1)):
-                    raise HarnessError(f"decisions of shape {dec.shape}; {(self.ndraw, 4, self.ndec)} expected")
-                self.p.stdin.write("DEC " + "".join(str(x) for x in dec.ravel()) + "\n")
+                k = int(f[2])
+                if k not in (self.ndec, self.ndec2):
+                    raise HarnessError(f"a request for {k} decisions; {self.ndec} or {self.ndec2} expected")
+                self.counts.append(k)
+                codes = np.array([int(x) for x in f[3:]]).reshape(self.ndraw, 4)
+                dec = np.asarray(decide(codes, k)).astype(int)
+                if dec.shape != (self.ndraw, 4, k) or np.any((dec != 0) & (dec != 1)):
+                    raise HarnessError(f"decisions of shape {dec.shape}; {(self.ndraw, 4, k)} expected")
+                self.p.stdin.write("DEC " + "".join("1" if x else "0" for x in dec.ravel()) + "\n")
                 self.p.stdin.flush()
+            elif f[0] == "CYCLES":
+                if len(f) != 2 or not f[1].isdigit():
+                    raise HarnessError(f"garbled cycle count '{ln}'")
+                self.cycles = int(f[1])
             elif f[0] == "DONE":
+                if self.cycles is None:
+                    raise HarnessError("DONE without a cycle count")
                 if len(f) != 2 + 2 * n or f[1 + n] != "|":
                     raise HarnessError(f"garbled result '{ln}'")
                 flags = np.array([int(x) for x in f[1:1 + n]]).reshape(self.ndraw, 4).astype(bool)

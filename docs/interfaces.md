@@ -132,7 +132,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x18 | FORCE_MASK | RW | [5:0] V [0], [13:8] H [0] |
 | 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
 | 0x20 | MASK_CFG | RW | [5:0] V at the start of adaptation [11] (CODES shows the V driven), [13:8] the largest H the adaptation tries [63], [23:16] the count at or below which one side of the mask passes [2] |
-| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] |
+| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each of the trim search's six bisection steps [64], [31:16] settling cycles after a code change [16] |
 | 0x28 | TIMEOUT_CAL | RW | core cycles [65536] |
 | 0x2C | TIMEOUT_ADAPT | RW | core cycles [4194304] |
 | 0x30 | TIMEOUT_LOCK | RW | core cycles [4096] |
@@ -140,6 +140,17 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x38 | EOM_COUNT | RO | last mask violation count |
 | 0x3C | TRAIN_CYCLES | RO | core cycles from the start of calibration to lock |
 | 0x40 | ID | RO | 0x554D0001 |
+| 0x48 | CAL_CFG2 | RW | [15:0] decisions counted at each of the two codes of the trim search's last bracket, whose counts pick the code nearer the trip point [1024] |
+
+The trim search (`offset_cal`, while `cal_o` is 1) bisects the codes of all four
+slicers together in six steps of CAL_CFG's count each, then counts CAL_CFG2's number of
+decisions at each of its last bracket's two codes and keeps the code whose share of ones
+is nearer a half; a slicer mostly ones at +31 or mostly zeros at -31 (by the last count)
+is left there and flagged (STATUS[13:10], status 9).  The counts tell the nearer code only
+through the noise on the slicers' inputs (the CTLE's and the slicers' own); without noise
+the pick is the upper code, up to one trim step above the trip point.  A run takes
+6 x (settle + ceil(CAL_CFG count / 8) + 5) + 2 x (settle + ceil(CAL_CFG2 count / 8) + 5)
+core cycles, 472 at the reset values, which TIMEOUT_CAL must cover.
 
 ## Model parameters (`model_params.txt`, written into the run folder)
 The block runs at the corner write one text file that the models read
