@@ -81,9 +81,9 @@ beyond the network below.
       Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 5..10) are
       one bank cycle each at the codes it asks for, every input at its draw's
       calibration-state level, one noise-free decision a step (NDEC = 1; on the chip
-      CAL_CFG's 64, whose majority is the noise-free decision except within about a
-      sixth of the noise's rms of a trip point, where a wrong majority leaves that code an
-      end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
+      CAL_CFG's 64, whose majority is the noise-free decision but within about a third
+      of the noise's rms of a trip point (wrong there in 1 of 50 or more), where a wrong
+      majority leaves that code an end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
       two codes a and b (cycles 11..14 and 15..18) the bench first measures every
       instance's trip point at that code: offset_cal's decision there in the bisection is
       the window's tested end, the window one trim step from it (TRIM_ABOVE, 8 mV: the

@@ -9,8 +9,9 @@
 // hierarchical references, the only internals it reads), the harness prints
 //     REQ <k> <n> <code> ... (n decisions a slicer; 4 x NDRAW signed codes, draw-major,
 //                             slicer order as above)
-// and reads one line
-//     DEC <4 x NDRAW x n digits 0/1>  (draw-major, then slicer, then decision in time order)
+// and reads lines
+//     DEC <up to 4096 digits 0/1>
+// until it has 4 x NDRAW x n digits (draw-major, then slicer, then decision in time order).
 // n is +ndec in the bisection steps (0..5) and +ndec2 at the last bracket's two codes
 // (steps 6, 7).  Every measurement is asked for, whether or not its codes changed (a
 // noisy slicer gives new decisions at the same code).  The decisions go to d_i / ea_i /
@@ -70,7 +71,9 @@ module tb_offset_cal #(
   endfunction
 
   int fd, nreq, ncyc, rc, n, word;
-  string key, digits;
+  string key, digits, chunk;
+  localparam int CHUNK = 4096;   // digits a DEC line at most (Verilator's $fscanf reads a
+                                 // string of 8192 characters, but not 16000)
   logic [2:0] st_prev;
   logic all_done;
 
@@ -127,10 +130,16 @@ module tb_offset_cal #(
           for (int s = 0; s < 4; s++) $write(" %0d", value_of(trim[g][s]));
         $write("\n");
         $fflush();
-        rc = $fscanf(fd, "%s %s", key, digits);
-        if (rc != 2 || key != "DEC" || digits.len() != NDRAW * 4 * n)
-          $fatal(1, "tb_offset_cal: garbled DEC line (%0d fields, %0d digits, %0d expected)",
-                 rc, digits.len(), NDRAW * 4 * n);
+        digits = "";
+        while (digits.len() < NDRAW * 4 * n) begin
+          rc = $fscanf(fd, "%s %s", key, chunk);
+          if (rc != 2 || key != "DEC" || chunk.len() > CHUNK)
+            $fatal(1, "tb_offset_cal: garbled DEC line (%0d fields, %0d digits so far, %0d expected)",
+                   rc, digits.len(), NDRAW * 4 * n);
+          digits = {digits, chunk};
+        end
+        if (digits.len() != NDRAW * 4 * n)
+          $fatal(1, "tb_offset_cal: %0d DEC digits, %0d expected", digits.len(), NDRAW * 4 * n);
         for (int j = 0; j < digits.len(); j++)
           if (digits[j] != "0" && digits[j] != "1")
             $fatal(1, "tb_offset_cal: DEC digit '%s' is not 0 or 1", digits[j]);

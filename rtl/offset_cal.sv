@@ -43,18 +43,21 @@
 // two integer codes alone the nearer code cannot be told: the slicer says 1
 // at a and 0 at b whatever the distances, S = N, and the pick is b, one step
 // above the trip point at worst.  On the chip the slicer's input carries the
-// CTLE's output noise and the slicer's own (rms of the order of the trim step,
-// the CTLE's `.noise` at its codes), and it decides once a clock cycle, so
+// CTLE's output noise and the slicer's own (the CTLE's alone 3.07 mV rms in
+// the calibration state at tt by the mismatch bench's `.noise` run, against a
+// trim step of about 5 mV), and it decides once a clock cycle, so
 // each of the two codes' counts is a sample of the ones probability
 // P(x) = Phi(-x / sigma) at that code's trip point x from the input: the
 // nearer code's share lies nearer a half, and with N decisions the pick's
-// threshold is known to about sigma / sqrt(N) (two codes a step s apart and
-// sigma = s / 2 give a spread of about 0.7 sigma / sqrt(N) in the distance
-// from the midpoint).  So the last bracket counts more decisions (ndec2_i,
+// threshold (the midpoint of the two codes' trip points) is known to about
+// sigma / sqrt(N): an rms spread of 1.07 sigma / sqrt(N) for codes 2 sigma
+// apart, 0.93 for codes sigma apart (0.1 mV at sigma 3 mV and N = 1024).
+// So the last bracket counts more decisions (ndec2_i,
 // reset 1024: 128 words a code) than a bisection step (ndec_i, reset 64),
-// whose majority only has to be right away from the trip point: a step that
-// errs within the noise of a trip point leaves that code as an end of the
-// last bracket (every later step lies on the other side), and the final
+// whose majority only has to be right away from the trip point (64 decisions
+// err in 1 of 50 or more only within about a third of sigma of it): a step
+// that errs there leaves that code an end of the last bracket (every later
+// step lies on the other side, where the decisions are clear), and the final
 // count then finds it.  With no noise at all the pick degrades to the upper
 // code, as before.  The mismatch bench gives the last bracket the CTLE's
 // noise as a seeded stimulus (benches/mismatch.py, header).

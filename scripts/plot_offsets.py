@@ -6,8 +6,9 @@ offsets.json (scripts/unmurk/offset.py read_table): for every draw and slicer th
 offset before trim, the code that offset_cal chose, the offset after trim and the
 logic's flag.  One panel a corner: every draw along the axis, the four slicers side by
 side, the untrimmed offset hollow and the trimmed one filled; a slicer that offset_cal
-flagged is drawn in red.  The specification's +-12 mV after trim is marked.  The plot
-measures nothing of its own.
+flagged is drawn in red.  The specification's +-12 mV after trim is marked.  Each panel's
+title sums up its table (the worst trimmed offset with its sign, their rms, how many lie
+above and below zero); the plot measures nothing of its own.
 
 Run: `python3 scripts/plot_offsets.py [FOLDER ...] [--out plots/offset_trim.png]
 [--run NAME]`; each FOLDER is one corner's run folder (default build/mismatch/tt, ss, ff,
@@ -49,7 +50,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, axes = plt.subplots(len(tables), 1, figsize=(8, 2.4 * len(tables) + 0.6), sharex=True, squeeze=False)
+    fig, axes = plt.subplots(len(tables), 1, figsize=(8, 2.6 * len(tables) + 0.6), sharex=True, squeeze=False)
     for ax, (meta, rows) in zip(axes[:, 0], tables):
         for k, s in enumerate(off.SLICERS):
             rs = [r for r in rows if r["slicer"] == s]
@@ -62,9 +63,14 @@ def main():
             ax.axhline(y, color="0.4", lw=0.7, ls="--")
         ax.axhline(0, color="0.7", lw=0.5)
         nflag = sum(r["flagged"] for r in rows)
+        after = [r["after_mv"] for r in rows]
+        worst = max(after, key=abs)
+        rms = (sum(v * v for v in after) / len(after)) ** 0.5
+        npos, nneg = sum(v > 0 for v in after), sum(v < 0 for v in after)
         ax.set_title(f"{meta.get('corner', '?')}: sigma {meta.get('vt_sigma_mv', float('nan')):.1f} mV a device, "
                      f"{meta.get('draws', '?')} draws, {nflag} flagged; resolution "
-                     f"{meta.get('resolution_mv', float('nan')):.2f} mV", fontsize=8)
+                     f"{meta.get('resolution_mv', float('nan')):.2f} mV\nafter trim: worst {worst:+.2f} mV, "
+                     f"rms {rms:.2f} mV, {npos} above and {nneg} below zero", fontsize=8)
         ax.set_ylabel("offset (mV)", fontsize=8)
         ax.set_xticks(sorted({r["draw"] for r in rows}))
         ax.tick_params(labelsize=7)

@@ -262,7 +262,8 @@ class OffsetCalHarnessTest(TempDirCase):
 
     def test_cycles(self):
         # 6 x (settle + ceil(ndec / 8) + 5) + 2 x (settle + ceil(ndec2 / 8) + 5), settle 1
-        for ndec, ndec2 in ((1, 1024), (64, 12), (9, 1)):
+        # (1, 4096): 32768 digits a request, sent in DEC lines of 4096
+        for ndec, ndec2 in ((1, 1024), (64, 12), (9, 1), (1, 4096)):
             _, _, _, h = self.run_planted([0.3] * 8, ndec, ndec2, self.SIGMA)
             w = lambda n: -(-n // 8)    # noqa: E731
             self.assertEqual(h.cycles, 6 * (1 + w(ndec) + 5) + 2 * (1 + w(ndec2) + 5), f"{ndec}, {ndec2}")

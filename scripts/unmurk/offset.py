@@ -379,8 +379,11 @@ class Harness:
         REQ <k> <n> <code draw0 slicer0> ... (n decisions a slicer; 4 x ndraw signed codes)
         CYCLES <clock edges from start to done>
         DONE <flags of draw 0..> | <codes ...>
-    and after each REQ it reads one line: DEC <4 x ndraw x n digits 0/1>.  ndec is CAL_CFG's
+    and after each REQ it reads lines DEC <at most CHUNK digits 0/1> until it has 4 x ndraw x n
+    digits (Verilator's $fscanf reads 8192 characters into a string, but not 16000).  ndec is CAL_CFG's
     count (the bisection steps), ndec2 CAL_CFG2's (the last bracket's two codes)."""
+
+    CHUNK = 4096                 # digits a DEC line (benches/tb_offset_cal.sv reads at most this)
 
     def __init__(self, exe, ndraw, ndec, folder, ndec2=None, max_requests=64):
         self.ndraw, self.ndec, self.max_requests = ndraw, int(ndec), max_requests
@@ -439,7 +442,9 @@ class Harness:
                 dec = np.asarray(decide(codes, k)).astype(int)
                 if dec.shape != (self.ndraw, 4, k) or np.any((dec != 0) & (dec != 1)):
                     raise HarnessError(f"decisions of shape {dec.shape}; {(self.ndraw, 4, k)} expected")
-                self.p.stdin.write("DEC " + "".join("1" if x else "0" for x in dec.ravel()) + "\n")
+                digits = "".join("1" if x else "0" for x in dec.ravel())
+                self.p.stdin.write("".join(f"DEC {digits[i:i + self.CHUNK]}\n"
+                                           for i in range(0, len(digits), self.CHUNK)))
                 self.p.stdin.flush()
             elif f[0] == "CYCLES":
                 if len(f) != 2 or not f[1].isdigit():
