@@ -71,20 +71,21 @@ beyond the network below.
    (ngspice in pipe mode, scripts/unmurk/ngspice.py's failure rules on every command's
    output), so that no step pays for an operating point.
 3. Searches (scripts/unmurk/offset.py Bisection, one level a cycle for each instance):
-   a. before trim (cycles 1..4): at trim zero, the window predict_trip -+ UNTRIM_HALF
-      (8 mV), four halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
+   a. before trim (cycles 1..3): at trim zero, the window predict_trip -+ UNTRIM_HALF
+      (4 mV), three halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
       delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
-      the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch), so
-      8 mV rather than a wider window; a trip point outside it widens the window past that
-      end, doubling, and is searched again after offset_cal (never read unbracketed).
-   b. offset_cal (cycles 5..18): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
-      Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 5..10) are
+      the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
+      a window of -+8 mV), so 4 mV rather than a wider window (8 mV took a fourth cycle,
+      about 60 CPU s); a trip point outside it widens the window past that end, doubling,
+      and is searched again after offset_cal (never read unbracketed).
+   b. offset_cal (cycles 4..17): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
+      Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 4..9) are
       one bank cycle each at the codes it asks for, every input at its draw's
       calibration-state level, one noise-free decision a step (NDEC = 1; on the chip
       CAL_CFG's 64, whose majority is the noise-free decision but within about a third
       of the noise's rms of a trip point (wrong there in 1 of 50 or more), where a wrong
       majority leaves that code an end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
-      two codes a and b (cycles 11..14 and 15..18) the bench first measures every
+      two codes a and b (cycles 10..13 and 14..17) the bench first measures every
       instance's trip point at that code: offset_cal's decision there in the bisection is
       the window's tested end, the window one trim step from it (TRIM_ABOVE, 8 mV: the
       largest step is 7.62 mV, ff) to the side that decision points to, four halvings to
@@ -104,7 +105,7 @@ beyond the network below.
       it), which would grade them less.
       Why not a noise source in the transient (a seeded `trrandom` at each instance's
       input): every decision would be one bank cycle of all 80 instances (about 60 CPU s),
-      and 1024 decisions at two codes 2048 cycles against the 19 of the whole bench.  A slicer
+      and 1024 decisions at two codes 2048 cycles against the 18 of the whole bench.  A slicer
       decides 1 above its trip point and 0 below it (every search's record is held to it:
       a 0 at or above a 1 fails the bench), so with the trip point measured, each sample's
       decision is known without its own cycle, to within the trip point's 0.5 mV bracket,
@@ -124,8 +125,9 @@ beyond the network below.
    bench).  The input difference T_OUT (10 ps) before each clock edge departs from its DC
    level by what the kickback of the cycles before it left on the network (CC and RLB hold
    it with 263 ps); the largest departure is printed (input_residue_mv: 0.81 / 1.14 /
-   0.63 mV at tt / ss / ff, measured by mismatch; by hand, two draws at tt, the largest
-   came in the cycle after every trim line changed, offset_cal's step from +31 to -31).
+   0.63 mV at tt / ss / ff, measured by mismatch with the search of before, whose steps
+   took every trim line from +31 to -31; by hand, two draws at tt, the largest came in the
+   cycle after that step; 0.50 mV at tt with this search, measured by mismatch).
 4. Settings, each set by runs by hand (two draws, tt unless said; notes: the mismatch bench's
    cost):
    - step limit T_STEP_MAX 2 ps at every corner.  Trimmed offsets at 2 ps lay within 0.5 mV
@@ -200,8 +202,8 @@ T_STOP = 115e-12            # each cycle's decision is read, and the next cycle'
 T_OUT = 10e-12              # the slicer's input level is read this long before its clock edge at the pin
 T_STEP_MAX = 2e-12          # the bank transient's step limit
 MAX_CYCLES = 64             # clock cycles the bank may take
-UNTRIM_HALF = 8e-3          # untrimmed search: the window, prediction -+ this (V, at the slicer's inputs)
-UNTRIM_RES = 1.0e-3         # and its resolution (4 halvings)
+UNTRIM_HALF = 4e-3          # untrimmed search: the window, prediction -+ this (V, at the slicer's inputs)
+UNTRIM_RES = 1.0e-3         # and its resolution (3 halvings)
 TRIM_ABOVE = 8.0e-3         # trimmed search: from the calibration level, where offset_cal's decision at
 TRIM_RES = 0.5e-3           # the chosen code is the window's tested end, one trim step (at most 7.62 mV,
                             # ff) to the side that decision points to, to this resolution (4 halvings)

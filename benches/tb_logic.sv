@@ -34,7 +34,8 @@
 //            map, aliases of mapped ones, unaligned) give pslverr, a read of
 //            an unknown address gives pslverr, and every register reads the
 //            same before and after (EOM_COUNT, which the monitor rewrites,
-//            left out); pready 1 in every access phase.
+//            left out); pready 1 in every access phase; CAL_CFG2 reads its
+//            reset value 1024 and keeps bits 15:0 of a write.
 //   errors   as train to lock; then 5 single-bit flips at the transmitter,
 //            1024 bits apart: PRBS_ERR reads 5 more than before; CTRL with
 //            clear_errors: PRBS_ERR 0 with the state still 4; 3 more flips:
@@ -98,6 +99,7 @@ module tb_logic;
                          A_MASKCFG = 8'h20, A_CALCFG = 8'h24, A_TMOCAL = 8'h28,
                          A_TMOADAPT = 8'h2C, A_TMOLOCK = 8'h30, A_PRBSERR = 8'h34,
                          A_EOMCOUNT = 8'h38, A_TRAINCYC = 8'h3C, A_ID = 8'h40;
+  localparam logic [7:0] A_CALCFG2 = 8'h48;
 
   // ------------------------------------------------------------ bookkeeping
   string  case_name = "none";
@@ -431,6 +433,11 @@ module tb_logic;
                                              snap0[i], snap1[i]));
     end
     check(snap1[16] == 32'h554D_0001, $sformatf("ID 0x%08h", snap1[16]));
+    rd(A_CALCFG2, v);
+    check(v == 32'd1024, $sformatf("CAL_CFG2 reads 0x%08h (reset 1024)", v));
+    apb(1'b1, A_CALCFG2, 32'hABCD_0200, r, e);
+    rd(A_CALCFG2, v);
+    check(!e && v == 32'h0000_0200, $sformatf("CAL_CFG2 after a write of 0xabcd0200 reads 0x%08h (0x200)", v));
   endtask
 
   // ------------------------------------------------------------ main
