@@ -161,10 +161,12 @@ level applied against the front end's), input_residue_mv, unresolved_decisions (
 < 0.8 vdd at a read time), bank_cycles, and the CPU cost (cost_*_cpu_s, cpu_s: every child
 process, the harness's build included); writes offsets.json (draw, slicer, before, code,
 after, flagged) into the run folder.
-Cost, measured by mismatch (20 draws, two ngspice processes, 2 ps; CPU s of every child,
-the harness's build included): 1120 CPU s at tt (580 s of wall time), 1175 at ss (605 s),
-1191 at ff (610 s); the harness's build about 40 s, the front ends 50 to 63 s, the bank the
-rest, about 60 CPU s a clock cycle (notes: the mismatch bench's cost).
+Cost, measured by mismatch on 1919383 (20 draws, two ngspice processes, 2 ps; CPU s of
+every child, the harness's build included): 1055 CPU s at tt (547 s of wall time), 912 at
+ss (482 s), 999 at ff (519 s); the harness's build 30 to 43 s, the front ends 37 to 59 s,
+the noise run 3 to 8 s, the bank the rest, 18 clock cycles at 46 to 53 CPU s a cycle on
+that machine's load (17 cycles before the last bracket's noise; notes: the mismatch
+bench's cost, where the runs before and after are compared in pairs).
 A failed ngspice command, a failed harness, a search beyond +-LIMIT or a record that does
 not give a trip point exits non-zero naming it.
 """

@@ -20,8 +20,8 @@
 // Search, the same 8 measurements for every slicer in lock-step:
 //   steps 0..5: a bisection of the codes -32..+32 (a successive-approximation
 //           register, sar = lo + 32, built from its top bit): the bracket
-//           (lo, lo + 1 + 2^(5 - step) - 1) starts at (-32, +32), both ends
-//           virtual ("mostly ones" below -31, "not mostly ones" above +31);
+//           before step j is (lo, lo + 2^(6 - j)), at first (-32, +32), both
+//           ends virtual ("mostly ones" below -31, "not mostly ones" above +31);
 //           step j measures mid = lo + 2^(5 - j), always one of -31..+31, and
 //           "mostly ones" (2 ones > ndec_i) moves lo to mid.  After six
 //           halvings the bracket is (lo, lo + 1), lo in -32..+31.
@@ -34,10 +34,12 @@
 //           flagged when S < ndec2_i.  Otherwise the code of the two whose
 //           share of ones is nearer a half: b when S >= ndec2_i (the tie goes
 //           to b), else a.
-// Why S: for a monotonic slicer ones(a) >= ones(b), and then
-// |ones(a) - N/2| <= |ones(b) - N/2| exactly when ones(a) + ones(b) <= N
-// (both above a half: b is nearer; both below: a is; one each side: the sum
-// decides), so one count of both codes' ones makes the pick.
+// Why S: for a monotonic slicer ones(a) >= ones(b), and then "b when
+// ones(a) + ones(b) >= N, else a" takes the code whose share is nearer a
+// half, or one of two equally near: both shares above a half, b (the smaller)
+// is the nearer and S > N; both below, a and S < N; one each side, the sum
+// itself compares the two distances.  So one count of both codes' ones makes
+// the pick.
 //
 // Where the sub-step information comes from.  From noise-free decisions at
 // two integer codes alone the nearer code cannot be told: the slicer says 1

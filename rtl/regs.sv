@@ -14,8 +14,8 @@
 // edge that ends its access phase.
 //
 // Known addresses are the word-aligned ones of the map (0x00..0x40, 0x48);
-// any other address (one not in the map or with paddr_i[1:0] != 0) is unknown.  Bits of a
-// RW register outside its fields are not stored and read 0.
+// any other address (not in the map, or with paddr_i[1:0] != 0) is unknown.
+// Bits of a RW register outside its fields are not stored and read 0.
 //
 // Pulses: CTRL.start and CTRL.clear_errors are not stored: a write of 1 gives
 // a one-cycle pulse (start_o, clear_errors_o) in the cycle after the access

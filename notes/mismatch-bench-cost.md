@@ -1,4 +1,4 @@
-# mismatch bench: its cost, 2409 CPU s a corner, now about 1150
+# mismatch bench: its cost, 2409 CPU s a corner, now about 1000 to 1150
 
 **Symptom.** The mismatch bench as first built (20 draws, 80 copies of the front end, one
 for each draw and slicer; the untrimmed search, the trim range, the real offset_cal's 8
@@ -68,3 +68,42 @@ above.  What would reach 600 at 2 ps accuracy: a step limit that follows the clo
 in the evaluation, coarse in the reset phase), which ngspice's transient does not offer
 (tmax is one number for the run, and its truncation control does not shorten the step
 here); or fewer clock cycles (the untrimmed search at 2 mV would take 3 instead of 4).
+
+## The last bracket counted with noise: the cost before and after
+
+offset_cal now bisects in six steps and then counts 1024 decisions at each of its last
+bracket's two codes (notes: offset_cal with noise-free decisions).  The bench measures
+each slicer's trip point at both codes (four cycles each, the trimmed search of before,
+0.5 mV) and makes the 1024 decisions from it and seeded samples of the CTLE's noise, whose
+rms its own `.noise` run gives (3 to 8 CPU s); the trimmed offset is the trip point at the
+code chosen, so the separate trimmed search (four cycles) is gone, and the untrimmed
+window is -+4 mV (three halvings to 1 mV) instead of -+8 mV (four).  Bank cycles: 17
+before (warm-up, 4 untrimmed, 8 offset_cal, 4 trimmed), 18 after (warm-up, 3, 6 + 4 + 4).
+A counted decision a cycle would have cost 2048 cycles.
+
+Measured by mismatch (`signoff sim signoff/unmurk.toml mismatch --corner C` at nice 10,
+20 draws, two ngspice processes; CPU s of every child, the harness's build included).
+The CPU seconds of the same run vary with the machine's load by 20 % or more (the bank
+cost 46 to 62 CPU s a cycle in these runs), so before and after are compared in pairs run
+one after the other:
+
+| run | commit | corner | bank cycles | cpu_s | bank, CPU s a cycle | harness | front ends | noise | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| before, 04:04 | a134c69 | tt | 17 | 1117.3 | 59.6 | 37.2 | 63.4 | - | 670 s |
+| after, 05:02 | 1919383 | tt | 18 | 1054.7 | 52.6 | 42.7 | 58.6 | 3.2 | 547 s |
+| before, 05:14 | a134c69 | tt | 17 | 1026.0 | 55.9 | 31.8 | 41.1 | - | 545 s |
+| after, 04:41 | 1919383 | ss | 18 | 911.9 | 45.9 | 38.6 | 41.3 | 3.5 | 482 s |
+| after, 04:53 | 1919383 | ff | 18 | 998.5 | 51.2 | 29.8 | 36.7 | 7.9 | 519 s |
+| after (the -+8 mV window), 04:28 | 9065d65 | tt | 19 | 1289.3 | 62.0 | 43.4 | 62.3 | 2.7 | 666 s |
+
+At tt the run after (05:02, 1054.7 CPU s) lies between two runs before: 5.6 % below the
+first (04:04, 1117.3) and 2.8 % above the second (05:14, 1026.0), within the machine's
+spread either way and within the 15 % of growth aimed at (CI's CPU time is tight).  With
+the -+8 mV untrimmed window kept (19 cycles) it read 1289.3 CPU s, 15.4 % above the first
+run before: the window's fourth halving was the cycle to drop.  Before at ss and ff:
+1175 and 1191 CPU s in the first rows above (another day's load); after, 912 and 999.
+The figures of the runs before (a134c69): 49.84 / 5.25 mV untrimmed / trimmed at tt, rms
+2.79 mV after trim, every one of the 80 above zero, in both runs.
+By the counts alone the bank grows by one cycle in 17 (6 %), the noise run adds 3 to 8
+CPU s and the harness (the same 20 instances of a smaller offset_cal, the decisions of the
+last bracket sent in lines of 4096 digits) about the same as before.
