@@ -2,9 +2,10 @@
 predict_trip, window_about, window_from_decision, Bisection, trip_of_record, levels_at; and
 benches/mismatch.py: run_tasks, first_pass_cycles, pin_edges, read_front, source_gain).
 
-benches/mismatch.py's last-bracket helpers (noisy_decisions, bracket_mid, residual_figures,
-noise_deck) are checked on known values: a decision on the wrong side of its trip point, a
-sign swapped, a count off by one, a worst taken in one order only, a garbled input fails.
+benches/mismatch.py's last-bracket functions (noisy_decisions, bracket_mid,
+residual_figures) are checked on known values: a decision on the wrong side of its trip
+point, a sign swapped, a count off by one, a worst taken in one order only, a garbled input
+fails; noise_deck's text is checked for the analysis, its output and its source.
 
 A synthetic bank stands in for the transistors: each instance says 1 when its level lies
 above its own trip point (a known number, in volts at the slicer's inputs), one decision a
@@ -283,7 +284,7 @@ class ZoutMisfit(unittest.TestCase):
             mm.zout_misfit(np.array([1e9]), np.array([np.nan + 0j]), np.array([1.0 + 0j]))
 
 
-class LastBracketHelpers(unittest.TestCase):
+class LastBracketFunctions(unittest.TestCase):
     def test_noisy_decisions_known(self):
         z = np.array([[0.5e-3, 1.5e-3, -2e-3, 1.0e-3], [0.5e-3, 1.5e-3, -2e-3, 1.0e-3]])
         d = mm.noisy_decisions(np.array([0.0, 0.0]), np.array([1e-3, -1e-3]), z)
@@ -335,3 +336,14 @@ class LastBracketHelpers(unittest.TestCase):
             mm.residual_figures([0.001, np.nan])
         with self.assertRaises(ValueError):
             mm.residual_figures([])
+
+    def test_noise_deck(self):
+        cells = ".subckt thr_dac th0 th1 th2 th3 th4 th5 sg sen_p sen_n ref_p ref_n vdd vss\n.ends thr_dac\n"
+        d = mm.noise_deck(cells, 0.7)
+        lines = d.splitlines()
+        self.assertIn("noise v(cp_0,cn_0) vpp_0 dec 20 200000 2e+11", lines)
+        self.assertIn("Vcal cal 0 0.7", lines)                     # the calibration state
+        self.assertTrue(any(ln.startswith("Vpp_0 ") and ln.endswith(" ac 1") for ln in lines))
+        self.assertFalse(any("klu" in ln.lower() for ln in lines))   # .noise does not run under KLU
+        self.assertTrue(any(ln.startswith("Xctle_0 ") for ln in lines))
+        self.assertIn("wrdata noise_cal.txt onoise_spectrum", lines)

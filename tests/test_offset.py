@@ -7,7 +7,7 @@ zero-input output, known exactly: a factor of 2 (say, the pad level taken for th
 output) or a swapped sign is far outside the search's resolution.  The worst case is
 checked with unequal values in both orders; the table with a missing, garbled or
 incomplete file; and the real offset_cal (in Verilator, through the bench's harness)
-with planted offsets, whose cancelling codes are known.
+with planted trip points, with and without seeded noise, whose nearest codes are known.
 """
 import json
 import sys
