@@ -140,7 +140,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x38 | EOM_COUNT | RO | last mask violation count |
 | 0x3C | TRAIN_CYCLES | RO | core cycles from the start of calibration to lock |
 | 0x40 | ID | RO | 0x554D0001 |
-| 0x48 | CAL_CFG2 | RW | [15:0] decisions counted at each of the two codes of the trim search's last bracket, whose counts pick the code nearer the trip point [1024] |
+| 0x48 | CAL_CFG2 | RW | [15:0] decisions counted at each of the two codes of the trim search's last bracket, whose counts pick the code nearer the trip point, 1 to 65535 [1024] |
 
 The trim search (`offset_cal`, while `cal_o` is 1) bisects the codes of all four
 slicers together in six steps of CAL_CFG's count each, then counts CAL_CFG2's number of
