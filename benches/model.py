@@ -40,6 +40,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from unmurk import ngspice  # noqa: E402
 from unmurk import rnm  # noqa: E402
+from unmurk import thrsettle  # noqa: E402
 from unmurk import training  # noqa: E402
 
 UI = training.UI
@@ -94,6 +95,20 @@ def main():
         print(f"train_bits_{ch}db = {tr['train_bits']}")
         print(f"train_us_{ch}db = {tr['train_us']:.3f}")
         print(f"prbs_errors_{ch}db = {tr['prbs_err']}")
+
+    # The threshold DAC's settling from this corner's block runs (the model's thr_tau_s), and
+    # the cycles that THR_CFG's reset value gives it (rtl/regs.sv) against the slower step's
+    # settling to a quarter of a code.
+    st = summary["thr_settle"]
+    for i, x in enumerate(st["steps"], 1):
+        print(f"# thr_dac step {i}: code {x['codes'][0]} -> {x['codes'][1]}, tau {x['tau_s'] * 1e9:.3f} ns, "
+              f"a quarter code after {x['settle_s'] * 1e9:.2f} ns")
+        print(f"thr_settle_step{i}_ns = {x['settle_s'] * 1e9:.2f}")
+    reset = thrsettle.thr_cfg_reset()
+    print(f"thr_tau_ns = {p['thr_tau_s'] * 1e9:.3f}")
+    print(f"thr_settle_quarter_ns = {st['settle_s'] * 1e9:.2f}")
+    print(f"thr_cfg_reset_cycles = {reset}")
+    print(f"thr_cfg_reset_margin = {reset * thrsettle.CORE_CLOCK_S / st['settle_s']:.3f}")
 
     # The 1e-12 estimates: 16 dB channel, the adapted code (or none).
     tr16 = out[16]["train"]

@@ -103,6 +103,16 @@ def main():
     print(f"thr_step_mv = {sl['thr_step_v'] * 1e3:.4f}")
     print(f"thr_step_max_mv = {sl['thr_step_max_v'] * 1e3:.4f}")
     print(f"thr_step_min_mv = {sl['thr_step_min_v'] * 1e3:.4f}")
+    st = s["thr_settle"]
+    for i, x in enumerate(st["steps"], 1):
+        print(f"# thr_dac step {i}: code {x['codes'][0]} -> {x['codes'][1]}, tau {x['tau_s'] * 1e9:.3f} ns, "
+              f"settled to a quarter code after {x['settle_s'] * 1e9:.2f} ns (fit: {x['settle_fit_s'] * 1e9:.2f} ns), "
+              f"moved {x['moved_codes']:+.2f} codes, final value less the .op "
+              f"{x.get('final_vs_op_codes', float('nan')):+.3f} codes, fit rms {x['fit_rms_codes']:.4f} codes")
+        print(f"thr_tau_step{i}_ns = {x['tau_s'] * 1e9:.3f}")
+        print(f"thr_settle_step{i}_ns = {x['settle_s'] * 1e9:.2f}")
+    print(f"thr_tau_ns = {st['tau_s'] * 1e9:.3f}")
+    print(f"thr_settle_quarter_ns = {st['settle_s'] * 1e9:.2f}")
     print(f"# stated assumptions: clk_rj_s {s['assumptions']['clk_rj_s']:g} s rms, sl_offset_v 0 x 4, "
           f"noise_seed {s['assumptions']['noise_seed']}")
     print(f"clk_rj_ps = {s['assumptions']['clk_rj_s'] * 1e12:.2f}")
@@ -117,6 +127,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SpiceError, slicerbank.BankError, modelparams.ParamsError, OSError, ValueError) as e:
+    except (ngspice.SpiceError, slicerbank.BankError, modelparams.ParamsError, OSError, ValueError) as e:  # noqa: E501
         print(f"model_params: FAILED: {e}", file=sys.stderr)
         sys.exit(1)

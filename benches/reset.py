@@ -8,6 +8,9 @@ vvp, and prints the bench's lines:
     unknown_outputs = N   output bits of unmurk_ctrl seen x or z at least once
     outputs_checked = M   distinct output bits checked (the sum of the output
                           widths, 103)
+    thr_cfg_reset = R     THR_CFG read after reset (the bench prints an ERROR
+                          line, which fails this bench, unless it is its reset
+                          value of the register map and the read gives no pslverr)
 
 and the edges checked (8 rising edges of clk_i in reset from the first, then
 2000 after release, each 1 ps after the edge), the state reached, and the end
@@ -17,7 +20,7 @@ of benches/tb_reset.sv.
 Exits non-zero, naming what failed, when iverilog or vvp is missing, the
 compile fails, the run fails or times out, an assertion of the logic fires
 (an "ERROR" line of the simulator), or the run does not print its end marker
-or either figure line.  It prints no figure when it fails.
+or any of the three figure lines.  It prints no figure when it fails.
 """
 import os
 import re
@@ -29,7 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "benches" / "tb_reset.sv"
 END_MARKER = "tb_reset: end"
-FIGURES = ("unknown_outputs", "outputs_checked")
+FIGURES = ("unknown_outputs", "outputs_checked", "thr_cfg_reset")
 RUN_TIMEOUT_S = 300     # the run takes about a second; a hang is a failure
 
 

@@ -97,7 +97,9 @@ module tb_logic;
                          A_FCTLE = 8'h10, A_FTRIM = 8'h14, A_FMASK = 8'h18, A_EOMBITS = 8'h1C,
                          A_MASKCFG = 8'h20, A_CALCFG = 8'h24, A_TMOCAL = 8'h28,
                          A_TMOADAPT = 8'h2C, A_TMOLOCK = 8'h30, A_PRBSERR = 8'h34,
-                         A_EOMCOUNT = 8'h38, A_TRAINCYC = 8'h3C, A_ID = 8'h40;
+                         A_EOMCOUNT = 8'h38, A_TRAINCYC = 8'h3C, A_ID = 8'h40,
+                         A_THRCFG = 8'h44;
+  localparam int         NREGS = 18;    // 0x00 .. 0x44
 
   // ------------------------------------------------------------ bookkeeping
   string  case_name = "none";
@@ -387,10 +389,10 @@ module tb_logic;
 
   task automatic case_force();
     bit ok;
-    logic [31:0] v, snap0[17], snap1[17], r;
+    logic [31:0] v, snap0[NREGS], snap1[NREGS], r;
     logic        e;
-    logic [7:0]  bad_wr[8] = '{8'h04, 8'h44, 8'h50, 8'h60, 8'h9C, 8'hE0, 8'h11, 8'h22};
-    logic [7:0]  bad_rd[3] = '{8'h44, 8'h80, 8'h13};
+    logic [7:0]  bad_wr[8] = '{8'h04, 8'h4C, 8'h50, 8'h60, 8'h9C, 8'hE0, 8'h11, 8'h22};
+    logic [7:0]  bad_rd[3] = '{8'h4C, 8'h80, 8'h13};
     release_reset();
     wr(A_FCTLE, 32'h0000_0025);           // boost 5, pw 2
     wr(A_FTRIM, 32'h2107_2403);           // de +3, do -4, ea +7, eb -1
@@ -412,7 +414,7 @@ module tb_logic;
     wait_done(ok);
     check(ok, "done (lock or lock time-out) after the forced start");
     cycles(8);
-    for (int i = 0; i < 17; i++) rd(8'(4 * i), snap0[i]);
+    for (int i = 0; i < NREGS; i++) rd(8'(4 * i), snap0[i]);
     for (int i = 0; i < 8; i++) begin
       apb(1'b1, bad_wr[i], 32'hFFFF_FFFF, r, e);
       check(e, $sformatf("write to 0x%02h gives pslverr", bad_wr[i]));
@@ -424,13 +426,15 @@ module tb_logic;
     apb(1'b1, A_EOMBITS, 32'd256, r, e);  // a good write (the same value): no pslverr
     check(!e, "write to EOM_BITS gives no pslverr");
     cycles(8);
-    for (int i = 0; i < 17; i++) rd(8'(4 * i), snap1[i]);
-    for (int i = 0; i < 17; i++) begin
+    for (int i = 0; i < NREGS; i++) rd(8'(4 * i), snap1[i]);
+    for (int i = 0; i < NREGS; i++) begin
       if (8'(4 * i) == A_EOMCOUNT) continue;
       check(snap0[i] == snap1[i], $sformatf("0x%02h reads 0x%08h before and 0x%08h after", 4 * i,
                                              snap0[i], snap1[i]));
     end
     check(snap1[16] == 32'h554D_0001, $sformatf("ID 0x%08h", snap1[16]));
+    check(snap1[int'(A_THRCFG) / 4] == 32'd128,
+          $sformatf("THR_CFG 0x%08h (its reset value, 128)", snap1[int'(A_THRCFG) / 4]));
   endtask
 
   // ------------------------------------------------------------ main

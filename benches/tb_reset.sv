@@ -12,21 +12,25 @@
 // slicer's bits are those of a slicer with no offset and zero input: 1 for a
 // negative trim, 0 for a positive one, the PRBS7 bit at trim 0 (an unknown
 // trim gives the PRBS7 bit, so that the inputs stay known).  After release a
-// few register accesses run (reads of ID and STATUS, a write to an unknown
-// and to a read-only address), so that prdata_o and pslverr_o move.
+// few register accesses run (reads of ID, THR_CFG and STATUS, a write to an
+// unknown and to a read-only address), so that prdata_o and pslverr_o move;
+// THR_CFG's read is checked against its reset value (ThrCfgReset, the
+// interfaces document's) and its error flag against 0.
 // Check: 1 ps after every rising edge of clk_i, from the first one, through
 // the RESET_EDGES edges in reset and RUN_EDGES edges after release, every bit
 // of every output is tested for x or z; a bit seen x or z once counts once.
 // Prints (stdout): unknown_outputs = N (output bits seen x or z),
 // outputs_checked = M (distinct output bits checked: the sum of the output
-// widths), a line with the edges checked, the state reached, and the end
-// marker "tb_reset: end".
+// widths), thr_cfg_reset = R (THR_CFG as read after reset; an "ERROR" line
+// when it is not ThrCfgReset or the read gave pslverr), a line with the
+// edges checked, the state reached, and the end marker "tb_reset: end".
 `timescale 1ps / 1ps
 `default_nettype none
 
 module tb_reset;
   localparam int ResetEdges = 8;      // rising edges of clk_i with rst_ni = 0
   localparam int RunEdges   = 2000;   // rising edges of clk_i checked after release
+  localparam logic [31:0] ThrCfgReset = 32'd128;   // THR_CFG's reset value (the register map)
 
   // ------------------------------------------------ clocks
   logic clk_word = 1'b0;
@@ -143,6 +147,8 @@ module tb_reset;
   end
 
   // ------------------------------------------------ register accesses (at falling edges)
+  logic [31:0] rd_data;          // prdata_o and pslverr_o in the access phase of the last access
+  logic        rd_err;
   task automatic apb(input logic wr, input logic [7:0] addr, input logic [31:0] data);
     @(negedge clk);
     psel    = 1'b1;
@@ -152,6 +158,9 @@ module tb_reset;
     pwdata  = data;
     @(negedge clk);
     penable = 1'b1;
+    #1;
+    rd_data = prdata;
+    rd_err  = pslverr;
     @(negedge clk);
     psel    = 1'b0;
     penable = 1'b0;
@@ -181,7 +190,12 @@ module tb_reset;
     rst_n = 1'b1;
     repeat (50) @(posedge clk);
     apb(1'b0, 8'h40, 32'h0);          // ID
-    apb(1'b1, 8'h44, 32'hFFFF_FFFF);  // unknown address: pslverr
+    apb(1'b0, 8'h44, 32'h0);          // THR_CFG: its reset value
+    $display("thr_cfg_reset = %0d", rd_data);
+    if (rd_data !== ThrCfgReset || rd_err !== 1'b0)
+      $display("ERROR: THR_CFG reads 0x%08h with pslverr %b after reset (0x%08h, 0)", rd_data, rd_err,
+               ThrCfgReset);
+    apb(1'b1, 8'h4C, 32'hFFFF_FFFF);  // unknown address: pslverr
     apb(1'b0, 8'h04, 32'h0);          // STATUS
     apb(1'b1, 8'h04, 32'hFFFF_FFFF);  // read-only: pslverr
     wait (edges_run == RunEdges);

@@ -6,6 +6,13 @@
 //   threshold thr = sg ? -mag : +mag (-63..+63); its input-referred trip
 //   offset thr_offset_v(thr) = sl_thr_trip_v[thr + 63] - sl_thr_trip_v[63]
 //   (the table at trim 0 less its own zero, so trim and threshold add);
+//   the threshold DAC's settling: after a code change the trip offset moves
+//   from where the DAC was towards the new code's offset as a first-order
+//   step, v(t) = v_new + (v_old - v_new) exp(-t / thr_tau_s), thr_tau_s the
+//   time constant that the block runs measure at the corner (the thr_dac
+//   with its strongarm, scripts/unmurk/thrsettle.py); thr_tau_s = 0 applies
+//   a code at once (lane_model keeps the DAC's state from one word-clock
+//   slot of codes to the next; the DAC starts at code 0);
 //   phase ph (7-bit two's complement, -64..+63, negative early): the error
 //   slicer samples even bit k at t_k + ph ui / 64, t_k the data clock's
 //   instant of the bit (ctle_model's cursor rule);
@@ -16,8 +23,9 @@
 // (ph_a = -H) and err_b late (ph_b = +H), the next swapped; a violation is an
 // error decision that differs from the data decision of the same bit.
 // Leaves out: the interpolator's own jitter beyond clk_rj_s, its phase steps'
-// nonlinearity (ideal UI/64 steps), the threshold DAC's settling (a code
-// applies from the moment it is driven).
+// nonlinearity (ideal UI/64 steps), the threshold DAC's settling beyond
+// first order (one time constant for every step and code, the larger of the
+// two steps that the block runs measure), the DAC's kickback ripple.
 `default_nettype none
 
 package eom_model;
@@ -36,6 +44,13 @@ package eom_model;
   // Trip-point offset of threshold thr (-63..63), V.
   function automatic real thr_offset_v(int thr);
     return sl_thr_trip_v[thr + 63] - sl_thr_trip_v[63];
+  endfunction
+
+  // The threshold DAC's trip offset dt_s after a change from v_old to v_new (V).
+  function automatic real thr_settled_v(real v_old, real v_new, real dt);
+    if (thr_tau_s <= 0.0) return v_new;
+    if (dt <= 0.0) return v_old;
+    return v_new + (v_old - v_new) * $exp(-dt / thr_tau_s);
   endfunction
 
   // Sampling offset of phase ph from the data clock, s.

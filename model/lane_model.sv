@@ -51,7 +51,9 @@
 //     the cursor rule of ctle_model, the code being the one driven at
 //     k ui + the bulk delays (when the bit reaches the CTLE's output);
 //     data_e takes the even bits, data_o the odd; err_a and err_b the even
-//     bits at t_k + ph_a ui/64 and t_k + ph_b ui/64 (eom_model).  Each
+//     bits at t_k + ph_a ui/64 and t_k + ph_b ui/64 (eom_model), each
+//     against its threshold DAC's trip offset as it has settled at t_k
+//     (eom_model::thr_settled_v, carried from slot to slot).  Each
 //     instant gets its own jitter (slicer_model).
 //   - the logic's outputs are sampled at every falling clk_word_o edge; a
 //     value seen there is taken to hold from the rising edge before it (the
@@ -185,21 +187,40 @@ module lane_model (
   int  s_ph_a [int'(NSLOT)], s_ph_b [int'(NSLOT)];   // signed phases
   bit  s_cal  [int'(NSLOT)];
   bit  s_noise[int'(NSLOT)];
+  // The threshold DACs (eom_model::thr_settled_v): each slot's trip offset of err_a and
+  // err_b at the slot's start and the offset of its code, V; the state carried to the
+  // next slot.
+  real s_va0 [int'(NSLOT)], s_vb0[int'(NSLOT)];
+  real s_ta  [int'(NSLOT)], s_tb [int'(NSLOT)];
+  real dac_a, dac_b;
   longint slot_last;       // the latest slot written
 
   function automatic int slot_index(longint j);
     return int'(((j % NSLOT) + NSLOT) % NSLOT);
   endfunction
 
-  // The slot holding physical time t (s): later than the last written -> the last.
-  function automatic int slot_at(real t);
+  // The slot number holding physical time t (s): later than the last written -> the last.
+  function automatic longint slot_num(real t);
     longint j = longint'($floor(t / (8.0 * ui_s) - 0.5));
     if (j > slot_last) j = slot_last;
     if (j < -1) j = -1;
     if (j <= slot_last - NSLOT)
       $fatal(1, "lane_model: time %g s is older than the %0d word clocks of control history",
              t, NSLOT);
-    return slot_index(j);
+    return j;
+  endfunction
+
+  function automatic int slot_at(real t);
+    return slot_index(slot_num(t));
+  endfunction
+
+  // err_a's (a = 1) or err_b's threshold trip offset at time t (s), its DAC settling.
+  function automatic real dac_offset(bit a, real t);
+    longint j  = slot_num(t);
+    int     i  = slot_index(j);
+    real    t0 = (real'(j) + 0.5) * 8.0 * ui_s;    // the slot's start
+    return a ? eom_model::thr_settled_v(s_va0[i], s_ta[i], t - t0)
+             : eom_model::thr_settled_v(s_vb0[i], s_tb[i], t - t0);
   endfunction
 
   function automatic void store_slot(longint j);
@@ -228,6 +249,12 @@ module lane_model (
       s_cal[i]         = cal_o;
     end
     s_noise[i] = noise_en_i;
+    s_va0[i]   = dac_a;
+    s_vb0[i]   = dac_b;
+    s_ta[i]    = eom_model::thr_offset_v(s_thr_a[i]);
+    s_tb[i]    = eom_model::thr_offset_v(s_thr_b[i]);
+    dac_a      = eom_model::thr_settled_v(dac_a, s_ta[i], 8.0 * ui_s);
+    dac_b      = eom_model::thr_settled_v(dac_b, s_tb[i], 8.0 * ui_s);
     slot_last  = j;
   endfunction
 
@@ -253,10 +280,9 @@ module lane_model (
       d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0);
       if (b % 2 == 0) begin
         int ik = slot_at(tk);
-        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]),
-                           eom_model::thr_offset_v(s_thr_a[ik]));
-        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]),
-                           eom_model::thr_offset_v(s_thr_b[ik]));
+        // the thresholds as the DACs have settled at the data clock's instant
+        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]), dac_offset(1'b1, tk));
+        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]), dac_offset(1'b0, tk));
       end
     end
   endfunction
@@ -275,6 +301,8 @@ module lane_model (
     eb_o       = '0;
     latency_o  = '0;
     slot_last  = -2;
+    dac_a      = 0.0;      // both DACs start at code 0 (its offset is 0 by thr_offset_v)
+    dac_b      = 0.0;
     if (!$value$plusargs("params=%s", p))
       $fatal(1, "lane_model: no parameter file: give +params=PATH");
     load(p);

@@ -29,7 +29,8 @@
 //     input's own bulk delay where a band-limited response rings ahead of its
 //     peak), the table that is interpolated (ctle_comp_in_v) rises
 //     strictly and its outputs (ctle_comp_out_v) do not fall, the noise,
-//     sensitivity, clock-to-q and jitter are >= 0; in the large-signal
+//     sensitivity, clock-to-q, the threshold DAC's time constant and the
+//     jitter are >= 0; in the large-signal
 //     records the loads and spans are > 0 and every other value >= 0, each
 //     table is 0 at its middle point (input 0), the pairs' tables (fa, fb)
 //     do not fall and the degenerations' (ga, gb) rise strictly.
@@ -78,6 +79,7 @@ package model_params;
   real   sl_sens_v;         // smallest input difference resolved, V
   real   sl_clk_q_s;        // clock-to-q, s
   real   thr_step_v;        // threshold DAC step, V
+  real   thr_tau_s;         // threshold DAC's settling time constant (first order), s
   real   sl_offset_v[N_SL]; // extra offsets of data_e, data_o, err_a, err_b, V
   real   clk_rj_s;          // rms random jitter of every sampling clock, s
   longint unsigned noise_seed;  // seed of noise and jitter
@@ -335,6 +337,8 @@ package model_params;
     read_scalar("sl_clk_q_s", sl_clk_q_s);
     need(sl_clk_q_s >= 0.0, "must be >= 0");
     read_scalar("thr_step_v", thr_step_v);
+    read_scalar("thr_tau_s", thr_tau_s);
+    need(thr_tau_s >= 0.0, "must be >= 0");
     expect_key("sl_offset_v");
     void'(expect_count(N_SL));
     for (int i = 0; i < N_SL; i++) begin

@@ -26,9 +26,10 @@
 // no such argument, and the bound below makes it cheap.
 //
 // A measurement at half-width H (as before: drive the code under test and H;
-// window 0, err_a early at +V and err_b late at -V; wait settle_i + 1 cycles;
-// count EOM_BITS even bits with eom_count; then window 1, swapped; wait;
-// count).  err_a at +V checks the ones (a one below +V is a violation) and
+// window 0, err_a early at +V and err_b late at -V; wait settle_i + 1 cycles,
+// or settle_i + thr_settle_i + 1 when V has changed, see below; count
+// EOM_BITS even bits with eom_count; then window 1, swapped; wait
+// settle_i + 1; count).  err_a at +V checks the ones (a one below +V is a violation) and
 // err_b at -V the zeros, so the four counts split into the two sides of the
 // data clock, each checking ones and zeros there:
 //     early = a(window 0) + b(window 1)    phase -H, both rails
@@ -80,6 +81,33 @@
 // 0.86 M bits from the start of calibration to lock (26 to 69 us of link
 // time), at the reset values of the registers.
 //
+// The wait after a threshold change.  The error slicers' thresholds move
+// only when V does: at the first measurement after start_i (from
+// calibration's zero thresholds, or whatever the last search left) and at
+// the first after each halving of V (the window swap moves the phases, not
+// the thresholds: err_a stays at +V, err_b at -V).  Those measurements wait
+// settle_i + thr_settle_i (THR_CFG) cycles before their first count, every
+// other one settle_i: settle_i covers the way of a code to the slice and of
+// the decisions back through the deserialisers, thr_settle_i the thr_dac's
+// own settling, which starts once the code reaches its pins.  A change is
+// seen as V differing from the last measurement's V, or no measurement
+// since start_i; the 17-bit wait keeps the sum whole.
+// Why a wait and not a faster DAC.  The thr_dac's outputs sit on 100 fF
+// behind about 150 kohm: THR_TAU_FIGURES, so that at CAL_CFG's 17 cycles
+// (21.8 ns) a step from code 0 to +11 was still THR_SHORT_FIGURES codes short,
+// and the first count after calibration and after each halving ran at 65 to
+// 75 % of the mask's height (notes: the threshold DAC's settling before the
+// monitor counts).  To settle to a quarter of a code within those 17 cycles
+// the DAC's time constant at ss would have to fall below 21.8 ns / ln(44) =
+// 5.8 ns, 3.6 times faster: its 100 fF cut to under 28 fF, which lets 3.6
+// times more of the strongarm's kickback onto the thresholds (the capacitor
+// is there to filter it), or its resistances cut 3.6 times, which multiplies
+// the current of each of the three DACs by as much; either changes a circuit
+// that every threshold, mismatch, lane and model row runs through.  A longer
+// wait changes no circuit and costs training time only where V changes:
+// THR_CFG's 128 cycles (164 ns) once at the start and once after each
+// halving, THR_COST_FIGURES.
+//
 // Handshake: start_i (pulse) starts from any state; abort_i returns to idle.
 // done_o is a one-cycle pulse; the codes, V, H, steps, me_o, the last count
 // and converged_o then hold until the next start.  meas_done_o pulses after
@@ -130,6 +158,7 @@ module adapt_search #(
   input  wire logic [5:0]         hmax_i,       // the largest H tried (MASK_CFG[13:8])
   input  wire logic [7:0]         thr_i,        // a side passes at or below this count
   input  wire logic [15:0]        settle_i,     // cycles after a code or window change
+  input  wire logic [15:0]        thr_settle_i, // cycles added after a change of V (THR_CFG)
   output logic                    eom_start_o,  // start a count (pulse)
   input  wire logic               eom_done_i,   // count final (pulse)
   input  wire logic [COUNT_W-1:0] eom_a_i,      // err_a violations
@@ -190,7 +219,9 @@ module adapt_search #(
   logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
   logic             win_q;
-  logic [15:0]      wait_q;
+  logic [16:0]      wait_q;     // settle_i, plus thr_settle_i after a change of V
+  logic             vnew_q;     // no measurement since the start: V may have moved
+  logic [5:0]       vlast_q;    // V of the last measurement
   logic [SUM_W-1:0] early_q, late_q;
   logic             final_q;
   logic             limit_q;    // the scan stopped at MAX_STEPS
@@ -247,6 +278,8 @@ module adapt_search #(
       h_q      <= '0;
       win_q    <= 1'b0;
       wait_q   <= '0;
+      vnew_q   <= 1'b1;
+      vlast_q  <= '0;
       early_q  <= '0;
       late_q   <= '0;
       final_q  <= 1'b0;
@@ -271,6 +304,7 @@ module adapt_search #(
         steps_q <= '0;
         last_q  <= '0;
         me_q    <= '0;
+        vnew_q  <= 1'b1;
         state_q <= ScanInit;
       end else if (abort_i) begin
         win_q   <= 1'b0;
@@ -332,13 +366,17 @@ module adapt_search #(
               win_q   <= 1'b0;
               early_q <= '0;
               late_q  <= '0;
-              wait_q  <= settle_i;
+              // a threshold change: the DAC's settling on top of the code's way there and back
+              if (vnew_q || v_cur != vlast_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
+              else                            wait_q <= {1'b0, settle_i};
+              vnew_q  <= 1'b0;
+              vlast_q <= v_cur;
               state_q <= MSettle;
             end
           end
           MSettle: begin
-            if (wait_q == 16'd0) state_q <= MStart;
-            else                 wait_q  <= wait_q - 16'd1;
+            if (wait_q == 17'd0) state_q <= MStart;
+            else                 wait_q  <= wait_q - 17'd1;
           end
           MStart: state_q <= MWait;
           MWait: begin
@@ -347,7 +385,7 @@ module adapt_search #(
               late_q  <= late_q + (win_q ? a_w : b_w);
               if (!win_q) begin
                 win_q   <= 1'b1;
-                wait_q  <= settle_i;
+                wait_q  <= {1'b0, settle_i};
                 state_q <= MSettle;
               end else begin
                 state_q <= MDone;

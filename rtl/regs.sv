@@ -13,15 +13,15 @@
 // one; such a write changes nothing.  A good write takes effect at the clock
 // edge that ends its access phase.
 //
-// Known addresses are the word-aligned ones of the map (0x00..0x40); any
-// other address (past 0x40 or with paddr_i[1:0] != 0) is unknown.  Bits of a
+// Known addresses are the word-aligned ones of the map (0x00..0x44); any
+// other address (past 0x44 or with paddr_i[1:0] != 0) is unknown.  Bits of a
 // RW register outside its fields are not stored and read 0.
 //
 // Pulses: CTRL.start and CTRL.clear_errors are not stored: a write of 1 gives
 // a one-cycle pulse (start_o, clear_errors_o) in the cycle after the access
 // phase; both read 0.
 //
-// Timing (1.28 ns): the read multiplexer (17 words of 32 bits, an 8-bit
+// Timing (1.28 ns): the read multiplexer (18 words of 32 bits, an 8-bit
 // address decode) ends in a register; a write is an address decode and an
 // enable.
 // No parameters: the map is the interfaces document's.
@@ -61,6 +61,7 @@ module regs (
   output logic      [7:0]  cfg_thr_o,
   output logic      [15:0] cal_ndec_o,
   output logic      [15:0] cal_settle_o,
+  output logic      [15:0] thr_settle_o,    // THR_CFG: cycles added after a threshold change
   output logic      [31:0] tmo_cal_o,
   output logic      [31:0] tmo_adapt_o,
   output logic      [31:0] tmo_lock_o,
@@ -98,6 +99,7 @@ module regs (
   localparam logic [7:0] AddrEomCount  = 8'h38;
   localparam logic [7:0] AddrTrainCyc  = 8'h3C;
   localparam logic [7:0] AddrId        = 8'h40;
+  localparam logic [7:0] AddrThrCfg    = 8'h44;
 
   localparam logic [31:0] IdValue      = 32'h554D_0001;
 
@@ -108,6 +110,9 @@ module regs (
   localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
   localparam logic [15:0] CalSettleReset = 16'd16;
+  // THR_CFG's wait: the thr_dac's settling to a quarter of a code after the largest mask
+  // step at ss, with margin (the interfaces document, THR_CFG, says where it comes from).
+  localparam logic [15:0] ThrSettleReset = 16'd128;
   localparam logic [31:0] TmoCalReset    = 32'd65536;
   localparam logic [31:0] TmoAdaptReset  = 32'd4194304;
   localparam logic [31:0] TmoLockReset   = 32'd4096;
@@ -124,6 +129,7 @@ module regs (
   logic [5:0]  cfg_v_q, cfg_hmax_q;
   logic [7:0]  cfg_thr_q;
   logic [15:0] cal_ndec_q, cal_settle_q;
+  logic [15:0] thr_settle_q;
   logic [31:0] tmo_cal_q, tmo_adapt_q, tmo_lock_q;
   logic [31:0] rdata_q;
   logic        err_q;
@@ -146,6 +152,7 @@ module regs (
       AddrStatus, AddrCodes, AddrTrims, AddrPrbsErr, AddrEomCount, AddrTrainCyc, AddrId: begin
         known = 1'b1;
       end
+      AddrThrCfg: begin known = 1'b1; writable = 1'b1; end
       default: ;
     endcase
   end
@@ -175,6 +182,7 @@ module regs (
       AddrEomCount: rmux = eom_count_i;
       AddrTrainCyc: rmux = train_cycles_i;
       AddrId:       rmux = IdValue;
+      AddrThrCfg:   rmux = {16'd0, thr_settle_q};
       default:      rmux = '0;
     endcase
   end
@@ -205,6 +213,7 @@ module regs (
       cfg_thr_q    <= MaskThrReset;
       cal_ndec_q   <= CalNdecReset;
       cal_settle_q <= CalSettleReset;
+      thr_settle_q <= ThrSettleReset;
       tmo_cal_q    <= TmoCalReset;
       tmo_adapt_q  <= TmoAdaptReset;
       tmo_lock_q   <= TmoLockReset;
@@ -252,6 +261,7 @@ module regs (
           AddrTmoCal:   tmo_cal_q   <= pwdata_i;
           AddrTmoAdapt: tmo_adapt_q <= pwdata_i;
           AddrTmoLock:  tmo_lock_q  <= pwdata_i;
+          AddrThrCfg:   thr_settle_q <= pwdata_i[15:0];
           default: ;   // not writable: wr is 0
         endcase
       end
@@ -282,6 +292,7 @@ module regs (
   assign cfg_thr_o      = cfg_thr_q;
   assign cal_ndec_o     = cal_ndec_q;
   assign cal_settle_o   = cal_settle_q;
+  assign thr_settle_o   = thr_settle_q;
   assign tmo_cal_o      = tmo_cal_q;
   assign tmo_adapt_o    = tmo_adapt_q;
   assign tmo_lock_o     = tmo_lock_q;

@@ -12,7 +12,8 @@
 //   adapt_search the boost and peak-width search: a scan of every code, each
 //                scored by its eye's width at V measured on each side of the
 //                data clock (MASK_CFG V, largest H and threshold, settling
-//                cycles of CAL_CFG); it drives the mask's V and H
+//                cycles of CAL_CFG, and THR_CFG's cycles added after a change
+//                of V); it drives the mask's V and H
 //   sequencer    the phases, their time-outs and status, the driven codes
 //                (FORCE registers, skip_cal, skip_adapt, TRAIN_CYCLES)
 //   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
@@ -23,7 +24,9 @@
 //
 // Latency of a code: the sequencer registers the code, mask_ctrl registers
 // the thresholds and phases one cycle later; the settling cycles of CAL_CFG
-// (16 at reset) cover this and the way back through the deserialisers.
+// (16 at reset) cover this and the way back through the deserialisers.  A
+// new threshold also needs the thr_dac's own settling (tens of ns): after a
+// change of V adapt_search waits THR_CFG's cycles on top (128 at reset).
 // No parameters: the counter widths are fixed by the register map.
 `default_nettype none
 
@@ -90,6 +93,7 @@ module unmurk_ctrl (
   logic [5:0]  r_cfg_v, r_cfg_hmax;
   logic [7:0]  r_cfg_thr;
   logic [15:0] r_cal_ndec, r_cal_settle;
+  logic [15:0] r_thr_settle;
   logic [31:0] r_tmo_cal, r_tmo_adapt, r_tmo_lock;
 
   // ------------------------------------------------ sequencer's nets
@@ -184,6 +188,7 @@ module unmurk_ctrl (
     .hmax_i       (r_cfg_hmax),
     .thr_i        (r_cfg_thr),
     .settle_i     (r_cal_settle),
+    .thr_settle_i (r_thr_settle),
     .eom_start_o  (ad_eom_start),
     .eom_done_i   (eom_done),
     .eom_a_i      (eom_a),
@@ -316,6 +321,7 @@ module unmurk_ctrl (
     .cfg_thr_o      (r_cfg_thr),
     .cal_ndec_o     (r_cal_ndec),
     .cal_settle_o   (r_cal_settle),
+    .thr_settle_o   (r_thr_settle),
     .tmo_cal_o      (r_tmo_cal),
     .tmo_adapt_o    (r_tmo_adapt),
     .tmo_lock_o     (r_tmo_lock),

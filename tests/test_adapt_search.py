@@ -290,6 +290,50 @@ class FinalMask(SearchCase):
                 self.assertEqual((self.code(res), res["h"]), ((4, 4), 19))
 
 
+class ThresholdWait(SearchCase):
+    """THR_CFG's cycles (thr_settle_i) are added to the settle wait of the first count after
+    the search's start and after each change of V, and to no other.  min_vage counts from the
+    start pulse or the change of V, a few states before the wait begins: its difference
+    between runs with and without thr_settle_i is the added wait itself."""
+
+    def test_first_count_waits_the_threshold_settling(self):
+        L, R = flat(3, 3)
+        L[idx(4, 4)], R[idx(4, 4)] = 20, 20
+        for settle in (0, 2, 7):
+            base, _ = self.search([(0, L, R)], settle=settle, thrsettle=0)
+            for thr in (1, 13, 40):
+                with self.subTest(settle=settle, thr=thr):
+                    res, _ = self.search([(0, L, R)], settle=settle, thrsettle=thr)
+                    # V never changes: the first count alone waits the longer time
+                    self.assertEqual(res["vcounts"], 1)
+                    self.assertGreaterEqual(res["min_vage"], settle + thr + 1)
+                    self.assertEqual(res["min_vage"] - base["min_vage"], thr)
+                    self.assertEqual(res["min_age"], settle + 1)
+                    self.assertEqual(res["steps"], base["steps"])
+                    self.assertEqual((self.code(res), res["h"]), ((4, 4), 19))
+
+    def test_each_halving_waits_the_threshold_settling(self):
+        # closed at every V >= 1: V 11 -> 5 -> 2 -> 1 -> 0, one long wait at each V
+        L, R = flat(6, 6)
+        L[idx(2, 6)], R[idx(2, 6)] = 9, 11
+        tabs = [(1, *flat(-1, -1)), (0, L, R)]
+        base, _ = self.search(tabs, settle=3, thrsettle=0)
+        res, meas = self.search(tabs, settle=3, thrsettle=57)
+        self.assertEqual(sorted({m["v"] for m in meas}, reverse=True), [11, 5, 2, 1, 0])
+        self.assertEqual(res["vcounts"], 5)
+        self.assertGreaterEqual(res["min_vage"], 3 + 57 + 1)
+        self.assertEqual(res["min_vage"] - base["min_vage"], 57)
+        self.assertEqual(res["min_age"], 3 + 1)
+        self.assertEqual((self.code(res), res["v"], res["h"], res["conv"]), ((2, 6), 0, 8, 1))
+
+    def test_the_wait_is_not_cut_to_16_bits(self):
+        # settle + thr_settle above 65535: the sum is kept whole (cut, it would be 2)
+        L, R = flat(3, 3)
+        L[idx(4, 4)], R[idx(4, 4)] = 20, 20
+        res, _ = self.search([(0, L, R)], settle=3, thrsettle=65535)
+        self.assertGreaterEqual(res["min_vage"], 65535 + 3 + 1)
+
+
 class FinalMaskMargin3(SearchCase):
     PARAMS = {"h_margin": 3}
 

@@ -602,6 +602,7 @@ def valid_params():
     p["sl_sens_v"] = 0.5e-3
     p["sl_clk_q_s"] = 40e-12
     p["thr_step_v"] = 2.03e-3
+    p["thr_tau_s"] = 15.7e-9
     p["sl_offset_v"] = np.zeros(4)
     p["clk_rj_s"] = 0.3e-12
     p["noise_seed"] = 1
@@ -705,6 +706,18 @@ class Writer(TempDirCase):
         self.assertTrue(np.allclose(back["sl_thr_trip_v"], valid_params()["sl_thr_trip_v"]))
         self.assertEqual(back["ctle_h"][9][:2], (1, 1))
         self.assertEqual(back["provenance"], "tests/test_modelparams.py:synthetic")
+        self.assertEqual(back["thr_tau_s"], 15.7e-9)
+        self.assertEqual(mp.KEYS.index("thr_tau_s"), mp.KEYS.index("thr_step_v") + 1)
+
+    def test_negative_or_missing_time_constant_refused(self):
+        p = valid_params()
+        p["thr_tau_s"] = -1e-9
+        self._refused(p)
+        p = valid_params()
+        p["thr_tau_s"] = float("nan")
+        self._refused(p)
+        p = valid_params()
+        self._refused({k: v for k, v in p.items() if k != "thr_tau_s"})
 
     def _refused(self, p):
         path = self.dir / "bad.txt"
@@ -753,6 +766,7 @@ class Writer(TempDirCase):
         path = mp.write_file(self.dir / "model_params.txt", valid_params())
         text = path.read_text()
         for bad in (text.replace("thr_step_v", "thr_stepv"), text.replace("\nend", ""),
+                    text.replace("thr_tau_s 1.57e-08\n", ""),
                     text.replace("sl_sens_v 0.0005", "sl_sens_v nan"), text + "extra\n"):
             path.write_text(bad)
             with self.assertRaises(mp.ParamsError):

@@ -228,6 +228,34 @@ class Slicers(TempDirCase):
         self.assertGreater(np.count_nonzero(s[7:] != (s[:-7] ^ s[1:-6])), 100)
 
 
+class ThresholdSettling(TempDirCase):
+    def test_the_dac_settles_with_its_time_constant(self):
+        # params_settle: 12.5 mV a code, thr_tau_s 5 ns; err_a at +48 codes (+0.6 V), err_b at -0.6 V,
+        # on the ideal +-0.4 V data.  Rising from code 0 at the start, the DAC passes 0.4 V at
+        # tau ln(0.6 / 0.2) = 5.49 ns: err_a reads every one as 1 before, 0 after (err_b every
+        # zero as 0, then 1).  The DAC's start is the first word-clock slot of the codes, within
+        # +-0.32 ns of time 0, and the even bits are 0.16 ns apart.
+        r = rnm.fixed(EXE, CASES / "params_settle.txt", 8, (3, 5), (0, 0, 0, 0), (48, 0), 0, 200,
+                      False, self.dir)
+        np.testing.assert_array_equal(r["d"], r["bits"])
+        t_star = 5e-9 * np.log(3.0)
+        ev = r["ea"] >= 0
+        t, b = r["sample"][ev], r["bits"][ev]
+        for dec, ones, before, after in ((r["ea"][ev], True, 1, 0), (r["eb"][ev], False, 0, 1)):
+            sel = (b == 1) if ones else (b == 0)
+            tt, dd = t[sel], dec[sel]
+            self.assertTrue(np.all(dd[tt < t_star - 0.5e-9] == before))
+            self.assertTrue(np.all(dd[tt > t_star + 0.5e-9] == after))
+            last_before = tt[dd == before].max()
+            first_after = tt[dd == after].min()
+            # the switch lies between the two decisions, itself within 0.32 ns of t_star
+            self.assertLess(last_before, first_after)
+            self.assertLess(first_after - last_before, 1.5e-9)
+            self.assertLessEqual(last_before, t_star + 0.33e-9)
+            self.assertGreaterEqual(first_after, t_star - 0.33e-9)
+        self.assertGreater(r["violations"], 50)
+
+
 def phi(x):
     """The standard normal distribution function."""
     from math import erf, sqrt
@@ -316,7 +344,7 @@ class BadParams(TempDirCase):
         cases = {"params_bad_nan": "tx_swing_v", "params_bad_abc": "ch12_taps",
                  "params_bad_count": "ctle_noise_v", "params_bad_order": "ui_s",
                  "params_bad_noend": "end", "params_bad_nlcount": "ctle_s1_net",
-                 "params_bad_nlmid": "ctle_s2_fb_a"}
+                 "params_bad_nlmid": "ctle_s2_fb_a", "params_bad_tau": "thr_tau_s"}
         for name, key in cases.items():
             path = (CASES / f"{name}.txt").resolve()
             r = self.run_exe(path)

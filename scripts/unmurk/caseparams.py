@@ -30,6 +30,9 @@ The synthetic set (`synthetic()`):
 - Slicers: trim trip points (i - 31) x trim_step with a small bow
   (trim_bow x ((i - 31)/31)^2), threshold trip points (i - 63) x thr_step,
   sensitivity, clock-to-q, offsets, jitter and the seed as given.
+- Threshold DAC: thr_tau_s = thr_tau, 21 ns unless given (of the order of
+  the thr_dac's at ss, a round number, not from a run), so that the logic
+  bench's trainings wait for a settling DAC as the chip's must.
 - Noise: noise_v + noise_per_boost_v x boost, rms, for each code.
 
 The model's own test sets (`model_test_sets()`):
@@ -46,6 +49,12 @@ The model's own test sets (`model_test_sets()`):
 - params_offset: the synthetic set with one slicer offset planted,
   +12 mV on data_o (3 mV trim steps: calibration should set trim -4 there and
   about 0 on the others).
+- The ideal sets' DAC applies a code at once (thr_tau_s 0), but
+  params_settle: the ideal set with 12.5 mV threshold steps and a DAC time
+  constant of 5 ns: err_a at +V = 48 codes (+0.6 V) on the ideal +-0.4 V
+  data turns every one into a violation once the DAC, rising from code 0,
+  passes +0.4 V, tau ln 3 = 5.49 ns after its start (err_b at -V the zeros
+  the same).
 - params_noise / params_jitter: the ideal set with 0.2 V rms of CTLE output
   noise at every code, or with 10 ps rms of sampling jitter: the decisions'
   error rates have known answers (Gaussian tails).
@@ -54,7 +63,7 @@ The model's own test sets (`model_test_sets()`):
   `abc`), params_bad_count (ctle_noise_v with 127 values), params_bad_order
   (dt_s before ui_s), params_bad_noend (no `end`), params_bad_nlcount
   (ctle_s1_net with 8 values), params_bad_nlmid (ctle_s2_fb_a not 0 at its
-  middle point).
+  middle point), params_bad_tau (thr_tau_s negative).
 - params_clip / params_nl: the ideal set with the large-signal records of
   nl_records("clip") (the output is the ideal waveform clipped at +-0.3 V)
   or nl_records("tanh") (a dynamic large-signal error); every other set has
@@ -83,7 +92,7 @@ KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_e
         "ctle_nl_points"] + [f"ctle_s{s}_{k}" for s in (1, 2) for k in (
             "net", "ca_f", "cb_f", "gpw_s", "span_v", "fa_a", "ga_a", "fb_a", "gb_a")] + [
         "ctle_noise_v", "sl_trim_trip_v", "sl_thr_trip_v", "sl_sens_v", "sl_clk_q_s",
-        "thr_step_v", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
+        "thr_step_v", "thr_tau_s", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
 
 
 def loss_db_at(h, dt, f=F_NYQ):
@@ -147,7 +156,7 @@ def synthetic(dt=10e-12, ui=80e-12, ch_taps=64, ctle_taps=16, losses=(8.0, 12.0,
               ctle_a=1.4, boost_db_per_code=1.25, fp1_ghz=6.0, fp1_step_ghz=0.6,
               fp2_ghz=14.0, fp3_ghz=19.0, vsat=0.35, comp_points=25, comp_span=1.2,
               noise_v=0.9e-3, noise_per_boost_v=0.02e-3, trim_step=3.0e-3, trim_bow=0.6e-3,
-              thr_step=2.3e-3, sens=0.5e-3, clk_q=20e-12,
+              thr_step=2.3e-3, thr_tau=21e-9, sens=0.5e-3, clk_q=20e-12,
               offsets=(4.0e-3, -6.0e-3, 9.0e-3, -3.0e-3), rj=0.4e-12, seed=12345,
               tx_swing=1.6, tx_edge=25e-12, provenance=None):
     """A whole synthetic parameter set, as a dict in the format's key order (see the module notes)."""
@@ -180,6 +189,7 @@ def synthetic(dt=10e-12, ui=80e-12, ch_taps=64, ctle_taps=16, losses=(8.0, 12.0,
     p["sl_sens_v"] = sens
     p["sl_clk_q_s"] = clk_q
     p["thr_step_v"] = thr_step
+    p["thr_tau_s"] = thr_tau
     p["sl_offset_v"] = np.asarray(offsets, dtype=float)
     p["clk_rj_s"] = rj
     p["noise_seed"] = int(seed)
@@ -307,14 +317,15 @@ def logic_sets():
 
 
 def ideal(dt=2.5e-12, ui=80e-12, delays_taps=(0, 0, 0), bulk=(0.0, 0.0, 0.0), noise_v=0.0,
-          rj=0.0, provenance=None, nl="linear"):
+          rj=0.0, provenance=None, nl="linear", thr_step=2.3e-3, thr_tau=0.0):
     """The ideal set (see the module notes): channel c is a pure delay of delays_taps[c] taps
     of gain 0.5 behind a bulk delay bulk[c]; the CTLE one tap 1.0 at every code; noise_v
     rms at every code and jitter rj rms (0 by default); the large-signal records of
-    nl_records(nl)."""
+    nl_records(nl); thresholds of thr_step a code, the DAC's time constant thr_tau (0: a code
+    applies at once)."""
     p = synthetic(dt=dt, ui=ui, ch_taps=256, provenance=provenance or f"{GENERATOR}:ideal", rj=rj,
                   offsets=(0.0, 0.0, 0.0, 0.0), noise_v=noise_v, noise_per_boost_v=0.0,
-                  trim_bow=0.0, seed=1)
+                  trim_bow=0.0, seed=1, thr_step=thr_step, thr_tau=thr_tau)
     for name, d, b in zip(("ch8", "ch12", "ch16"), delays_taps, bulk):
         taps = np.zeros(int(d) + 1)
         taps[int(d)] = 0.5
@@ -370,6 +381,7 @@ def _broken(text):
         "params_bad_noend": "\n".join(lines[:-1]) + "\n",
         "params_bad_nlcount": edit("ctle_s1_net", drop_one),
         "params_bad_nlmid": edit("ctle_s2_fb_a", mid_nonzero),
+        "params_bad_tau": edit("thr_tau_s", lambda ln: "thr_tau_s -1e-09"),
     }
 
 
@@ -391,6 +403,7 @@ def model_test_sets():
         "params_jitter": text(ideal(rj=10e-12, provenance=f"{GENERATOR}:jitter")),
         "params_clip": text(ideal(nl="clip", provenance=f"{GENERATOR}:clip")),
         "params_nl": text(ideal(nl="tanh", provenance=f"{GENERATOR}:nl")),
+        "params_settle": text(ideal(thr_step=12.5e-3, thr_tau=5e-9, provenance=f"{GENERATOR}:settle")),
     }
     sets.update(_broken(sets["params_ideal"]))
     return sets

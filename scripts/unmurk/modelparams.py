@@ -183,6 +183,15 @@ The runs (each an ngspice run of the project's circuits at the corner):
 - thr_dac: one .op of a thr_dac at each of the 127 codes: the differential
   output step, mean over the range ((code 63 - code -63) / 126), and the
   largest step between neighbouring codes.
+- thr_dac settling (scripts/unmurk/thrsettle.py): one transient of a thr_dac
+  with its strongarm as in the slice (inputs and sense pins at the CTLE's
+  output common mode behind its load resistance, a clk_buf from a bench
+  clock, q_p loaded by the deserialiser's input stage), codes 0 -> +11 ->
+  -11: each step's time constant (a first-order fit of the period-averaged
+  output) and its settling time to a quarter of a code read on the
+  waveform.  thr_tau_s is the larger time constant; the summary keeps both
+  steps' figures (thr_settle), which benches/model_params.py and the model
+  bench print.
 - Stated assumptions: sl_offset_v 0 (four), clk_rj_s CLK_RJ_S, noise_seed 1.
 
 The file is written only after validate() has passed (every key in order,
@@ -199,7 +208,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, ctle, lanepick, ngspice, slicerbank
+from . import channel, ctle, lanepick, ngspice, slicerbank, thrsettle
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -257,14 +266,14 @@ KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_e
         "ch8_delay_s", "ch8_taps", "ch12_delay_s", "ch12_taps", "ch16_delay_s", "ch16_taps",
         "ctle_delay_s", "ctle_taps", "ctle_h", "ctle_comp_in_v", "ctle_comp_out_v"] + NL_KEYS + [
         "ctle_noise_v", "sl_trim_trip_v", "sl_thr_trip_v", "sl_sens_v", "sl_clk_q_s",
-        "thr_step_v", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
+        "thr_step_v", "thr_tau_s", "sl_offset_v", "clk_rj_s", "noise_seed", "end"]
 FIXED_COUNTS = {"ctle_h": 128, "ctle_noise_v": 128, "sl_trim_trip_v": 63, "sl_thr_trip_v": 127,
                 "sl_offset_v": 4}
 FIXED_COUNTS.update({f"ctle_s{s}_{k}": n for s in (1, 2)
                      for k, n in (("net", 9), ("ca_f", 16), ("cb_f", 16), ("gpw_s", 8), ("span_v", 4))})
 INTS = ("unmurk_model_params", "ctle_taps", "ctle_nl_points", "noise_seed")
 SCALARS = {"ui_s", "dt_s", "tx_swing_v", "tx_edge_s", "ch8_delay_s", "ch12_delay_s", "ch16_delay_s",
-           "ctle_delay_s", "sl_sens_v", "sl_clk_q_s", "thr_step_v", "clk_rj_s"}
+           "ctle_delay_s", "sl_sens_v", "sl_clk_q_s", "thr_step_v", "thr_tau_s", "clk_rj_s"}
 ARRAYS = {"ch8_taps", "ch12_taps", "ch16_taps", "ctle_comp_in_v", "ctle_comp_out_v", "ctle_noise_v",
           "sl_trim_trip_v", "sl_thr_trip_v", "sl_offset_v"} | set(NL_KEYS[1:])
 ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]
@@ -880,6 +889,8 @@ def validate(p):
             d = np.diff(t)
             if np.any(d < 0) or (k[0] == "g" and np.any(d <= 0)):
                 raise ParamsError(f"{pre}{k}: a pair's table must not fall, a degeneration's must rise")
+    if not p["thr_tau_s"] >= 0:
+        raise ParamsError("thr_tau_s: the threshold DAC's time constant must be >= 0")
     if int(p["noise_seed"]) != p["noise_seed"]:
         raise ParamsError("noise_seed: a whole number expected")
     if p["end"] is not None:
@@ -1144,7 +1155,10 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
 
     vd = {c: dac[c][0] - dac[c][1] for c in THR_CODES}
     pilot = [(m, 0) for m in PILOT_TRIMS] + [(0, c) for c in PILOT_THR]
-    jobs = [("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
+    thr_step = (vd[63] - vd[-63]) / 126
+    jobs = [("thr_settle", thrsettle.run, folder / "thr_settle", vcm, dac,
+             _cells(cells_text, thrsettle.CELLS), thr_step),
+            ("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
             ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
             ("channels", run_channels, folder / "channels"),
             ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]),
@@ -1254,6 +1268,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     p["sl_clk_q_s"] = max(timing["tcq_rise_s"], timing["tcq_fall_s"])
     vd = {c: dac[c][0] - dac[c][1] for c in THR_CODES}
     p["thr_step_v"] = (vd[63] - vd[-63]) / 126
+    settle = results["thr_settle"]
+    p["thr_tau_s"] = settle["tau_s"]
     steps = [vd[c + 1] - vd[c] for c in THR_CODES[:-1]]
     p["sl_offset_v"] = np.zeros(4)
     p["clk_rj_s"] = CLK_RJ_S
@@ -1315,6 +1331,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     tcq_at_sens_s=timing["tcq_at_sens_s"], clk_q_s=p["sl_clk_q_s"],
                     thr_step_v=p["thr_step_v"], thr_step_max_v=float(max(steps)),
                     thr_step_min_v=float(min(steps)), thr_dac_current_a=float(dac_i)),
+        thr_settle=dict(settle, codes=list(thrsettle.CODES), segs_s=list(thrsettle.SEGS), tmax_s=thrsettle.TMAX,
+                        quarter_codes=thrsettle.QUARTER),
         assumptions=dict(clk_rj_s=CLK_RJ_S, sl_offset_v=[0.0] * 4, noise_seed=NOISE_SEED),
     )
     (folder / "model_params_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")

@@ -3,7 +3,8 @@
 // answered by a behavioural eye-opening monitor whose openings come from a file.
 //
 // Plusargs: +land=FILE (required); +v0=N [11], +hmax=N [63], +thr=N [2],
-// +settle=N [2], +lat=N [3]: cycles from eom_start_o to eom_done_i;
+// +settle=N [2], +thrsettle=N [0] (thr_settle_i, the cycles added after a
+// change of V), +lat=N [3]: cycles from eom_start_o to eom_done_i;
 // +pa, +pb [0 0]: err_a's and err_b's count in one window on a side that
 // passes; +fa, +fb [100 60]: the same on a side that fails; +maxcyc=N
 // [1000000]: cycles before the run is given up (the runs of the test take
@@ -21,18 +22,23 @@
 // of the side it is on (pa/pb when the side passes, fa/fb when it fails).
 // The counts are sampled from the codes, V, H and window driven at
 // eom_start_o; the bench stops with $fatal when any of them changes while a
-// count runs, when a second start comes during a count, or when a start
-// comes fewer than settle + 1 cycles after a change of them.
+// count runs, when a second start comes during a count, when a start
+// comes fewer than settle + 1 cycles after a change of them, or when the
+// first start after the search's start or after a change of V comes fewer
+// than settle + thrsettle + 1 cycles after it.
 //
 // Prints, for each meas_done_o pulse:
 //   MEAS step S boost B pw P v V h H win W final F last C
 // and at the end (the first done_o, then 8 cycles more):
 //   RESULT boost B pw P v V h H steps S conv C me M final F busy Y
-//          done_cycles D held K min_age A counts N
+//          done_cycles D held K min_age A counts N min_vage G vcounts Q
 // D: the cycles with done_o = 1 (a pulse: 1); K: 1 when the codes, V, H,
 // steps, me and converged were the same 8 cycles after done_o; A: the fewest
 // cycles between a change of the driven mask or codes and a start; N: the
-// counts (one a window, two a measurement) the bench answered.
+// counts (one a window, two a measurement) the bench answered; G: the
+// fewest cycles between the search's start or a change of V and the next
+// count's start; Q: the counts that were the first after the search's start
+// or after a change of V.
 // A missing or unreadable file, a garbled table, a protocol slip or no
 // done_o ends the run with $fatal (non-zero exit).
 `timescale 1ns / 1ps
@@ -51,6 +57,7 @@ module tb_adapt_search #(
   logic [5:0]  v0 = 6'd11, hmax = 6'd63;
   logic [7:0]  thr = 8'd2;
   logic [15:0] settle = 16'd2;
+  logic [15:0] thrsettle = 16'd0;
   logic        eom_start;
   logic        eom_done = 1'b0;
   logic [15:0] ea = '0, eb = '0;
@@ -70,6 +77,7 @@ module tb_adapt_search #(
     .hmax_i       (hmax),
     .thr_i        (thr),
     .settle_i     (settle),
+    .thr_settle_i (thrsettle),
     .eom_start_o  (eom_start),
     .eom_done_i   (eom_done),
     .eom_a_i      (ea),
@@ -139,6 +147,11 @@ module tb_adapt_search #(
   logic [17:0] drv_prev;
   int     age = 0;              // cycles since drv last changed
   int     min_age = 1 << 30;
+  int     vage = 0;             // cycles since the search's start or V's last change
+  bit     vnew = 1'b0;          // no count since then
+  int     min_vage = 1 << 30;
+  int     nvcount = 0;
+  logic [5:0] v_prev;
   int     cnt = -1;             // cycles left of the count running (-1: none)
   int     nmeas = 0;
   longint cyc = 0;
@@ -149,14 +162,28 @@ module tb_adapt_search #(
     cyc <= cyc + 1;
     if (cyc > maxcyc) $fatal(1, "tb_adapt_search: no done_o within %0d cycles", maxcyc);
     drv_prev <= drv;
+    v_prev   <= v;
     if (drv !== drv_prev) age = 0;
     else                  age = age + 1;
+    if (start === 1'b1 || v !== v_prev) begin
+      vage = 0;
+      vnew = 1'b1;
+    end else begin
+      vage = vage + 1;
+    end
     eom_done <= 1'b0;
     if (rst_n && eom_start === 1'b1) begin
       if (cnt >= 0) $fatal(1, "tb_adapt_search: a start during a count");
       if (age < min_age) min_age = age;
       if (age < int'(settle) + 1)
         $fatal(1, "tb_adapt_search: a start %0d cycles after a change of the mask or code", age);
+      if (vnew) begin
+        if (vage < min_vage) min_vage = vage;
+        if (vage < int'(settle) + int'(thrsettle) + 1)
+          $fatal(1, "tb_adapt_search: a start %0d cycles after a change of V or the search's start", vage);
+        nvcount = nvcount + 1;
+        vnew = 1'b0;
+      end
       snap_q <= drv;
       cnt = lat;
     end else if (cnt > 0) begin
@@ -203,6 +230,7 @@ module tb_adapt_search #(
     if ($value$plusargs("hmax=%d", x)) hmax = 6'(x);
     if ($value$plusargs("thr=%d", x)) thr = 8'(x);
     if ($value$plusargs("settle=%d", x)) settle = 16'(x);
+    if ($value$plusargs("thrsettle=%d", x)) thrsettle = 16'(x);
     if ($value$plusargs("lat=%d", x)) lat = x;
     if ($value$plusargs("pa=%d", x)) pa = x;
     if ($value$plusargs("pb=%d", x)) pb = x;
@@ -222,9 +250,10 @@ module tb_adapt_search #(
     {b0, p0, v0_, h0, s0, m0, c0} = {boost, pw, v, h, steps, me, conv};
     repeat (8) @(posedge clk);
     #0.1;
-    $display("RESULT boost %0d pw %0d v %0d h %0d steps %0d conv %0d me %0d final %0d busy %0d done_cycles %0d held %0d min_age %0d counts %0d",
+    $display("RESULT boost %0d pw %0d v %0d h %0d steps %0d conv %0d me %0d final %0d busy %0d done_cycles %0d held %0d min_age %0d counts %0d min_vage %0d vcounts %0d",
              b0, p0, v0_, h0, s0, c0, m0, fin, busy, done_cycles,
-             {boost, pw, v, h, steps, me, conv} === {b0, p0, v0_, h0, s0, m0, c0}, min_age, nmeas);
+             {boost, pw, v, h, steps, me, conv} === {b0, p0, v0_, h0, s0, m0, c0}, min_age, nmeas,
+             min_vage, nvcount);
     $finish;
   end
 endmodule
