@@ -93,20 +93,27 @@
 // seen as V differing from the last measurement's V, or no measurement
 // since start_i; the 17-bit wait keeps the sum whole.
 // Why a wait and not a faster DAC.  The thr_dac's outputs sit on 100 fF
-// behind about 150 kohm: THR_TAU_FIGURES, so that at CAL_CFG's 17 cycles
-// (21.8 ns) a step from code 0 to +11 was still THR_SHORT_FIGURES codes short,
+// behind about 150 kohm: a time constant of 15.6 ns at tt and 20.8 ns at ss
+// (scripts/unmurk/thrsettle.py, the thr_dac with its strongarm as in the
+// slice, schematic, by hand), so that at CAL_CFG's 17 cycles (21.8 ns) a
+// step from code 0 to +11 was still 2.71 (tt) and 3.87 (ss) codes short,
 // and the first count after calibration and after each halving ran at 65 to
 // 75 % of the mask's height (notes: the threshold DAC's settling before the
-// monitor counts).  To settle to a quarter of a code within those 17 cycles
-// the DAC's time constant at ss would have to fall below 21.8 ns / ln(44) =
-// 5.8 ns, 3.6 times faster: its 100 fF cut to under 28 fF, which lets 3.6
-// times more of the strongarm's kickback onto the thresholds (the capacitor
-// is there to filter it), or its resistances cut 3.6 times, which multiplies
+// eye-opening monitor counts).  To settle to a quarter of a code within
+// those 17 cycles the DAC's time constant at ss would have to fall below
+// 21.8 ns / ln(44) = 5.8 ns, 3.6 times faster: its 100 fF cut to under
+// 28 fF, which lets more of the strongarm's kickback onto the thresholds
+// (the capacitor is there to filter it; by how much was not measured), or
+// its resistances cut 3.6 times, which multiplies
 // the current of each of the three DACs by as much; either changes a circuit
-// that every threshold, mismatch, lane and model row runs through.  A longer
-// wait changes no circuit and costs training time only where V changes:
-// THR_CFG's 128 cycles (164 ns) once at the start and once after each
-// halving, THR_COST_FIGURES.
+// that the threshold, mismatch, ctle_ac, budget, lane and model benches all
+// run.  A longer wait changes no circuit and costs training time only where
+// V changes: THR_CFG's 128 cycles (164 ns) once at the start and once after
+// each halving; V stayed at 11 in the model bench's three trainings at tt,
+// where 164 ns is 0.11 to 0.14 % of their 116 to 144 us (benches/model.py,
+// model, before this change).  THR_CFG's reset value: at ss the thr_dac
+// settles to a quarter of a code 93.1 ns after a step from +11 to -11 (the
+// slower of the two steps measured), so 128 cycles are 1.76 times that.
 //
 // Handshake: start_i (pulse) starts from any state; abort_i returns to idle.
 // done_o is a one-cycle pulse; the codes, V, H, steps, me_o, the last count

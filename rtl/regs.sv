@@ -110,8 +110,8 @@ module regs (
   localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
   localparam logic [15:0] CalSettleReset = 16'd16;
-  // THR_CFG's wait: the thr_dac's settling to a quarter of a code after the largest mask
-  // step at ss, with margin (the interfaces document, THR_CFG, says where it comes from).
+  // THR_CFG's wait: 1.76 times the thr_dac's settling to a quarter of a code after a step
+  // from +11 to -11 at ss (93.1 ns; the interfaces document, THR_CFG, says where it comes from).
   localparam logic [15:0] ThrSettleReset = 16'd128;
   localparam logic [31:0] TmoCalReset    = 32'd65536;
   localparam logic [31:0] TmoAdaptReset  = 32'd4194304;

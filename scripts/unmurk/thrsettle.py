@@ -24,13 +24,14 @@ logic's THR_CFG wait its figure.
   and slow internal nodes set by `.ic` from dac_levels, `uic`), steps to
   CODES[1] at T_STEP and to CODES[2] SEGS[0] later, and the run ends SEGS[1]
   after that.  The segments are as short as the slowest corner allows: at
-  ss (a time constant of about 21 ns) the two steps settle to a quarter of a
-  code after about 3.8 and 4.5 time constants, which leaves 20 and 15 ns of
-  the 100 and 110 ns segments, more than TAIL_MIN; a slower DAC fails the
-  run (SettleError) rather than give a figure from a segment too short.
+  ss (a time constant of 20.8 ns) the two steps settled to a quarter of a
+  code after 78.9 and 93.1 ns, which left 20.9 and 16.7 ns of the 100 and
+  110 ns segments (by hand at ss), more than TAIL_MIN; a slower DAC fails
+  the run (SettleError) rather than give a figure from a segment too short.
   Cost: one strongarm clocked at 6.25 GHz costs about 6 ms of CPU a time
-  point (2269 points, 13.7 CPU s for 4 ns at tt, by hand): the run at tt with
-  segments of 120 ns took about 1000 CPU s (by hand, tt, this tree).  Transient: trapezoidal, largest step TMAX, KLU; ref_p and
+  point (2269 points, 13.7 CPU s for 4 ns at tt, by hand; at a 5 ps largest
+  step 1118 points took 11.4 CPU s, so the step is not what costs): the run
+  took 613 CPU s at tt in the model bench's block runs.  Transient: trapezoidal, largest step TMAX, KLU; ref_p and
   ref_n written whole (wrdata).
 - Reading (analyse): the differential output ref_p - ref_n averaged over
   one clock period centred on each instant of a grid of PER / 32 (the

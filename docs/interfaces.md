@@ -132,7 +132,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x18 | FORCE_MASK | RW | [5:0] V [0], [13:8] H [0] |
 | 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
 | 0x20 | MASK_CFG | RW | [5:0] V at the start of adaptation [11] (CODES shows the V driven), [13:8] the largest H the adaptation tries [63], [23:16] the count at or below which one side of the mask passes [2] |
-| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] |
+| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each trim step [64], [31:16] settling cycles after a code change [16] (see "What each wait covers" below) |
 | 0x28 | TIMEOUT_CAL | RW | core cycles [65536] |
 | 0x2C | TIMEOUT_ADAPT | RW | core cycles [4194304] |
 | 0x30 | TIMEOUT_LOCK | RW | core cycles [4096] |
@@ -140,6 +140,45 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x38 | EOM_COUNT | RO | last mask violation count |
 | 0x3C | TRAIN_CYCLES | RO | core cycles from the start of calibration to lock |
 | 0x40 | ID | RO | 0x554D0001 |
+| 0x44 | THR_CFG | RW | [15:0] core cycles added to CAL_CFG's settling after a change of the error slicers' thresholds [128] (see below) |
+
+Known addresses are the word-aligned ones from 0x00 to 0x44; any other is unknown.
+
+**What each wait covers.** Every count of mask violations (adapt_search) and
+every trim step's count (offset_cal) starts only after a wait, so that the
+decisions it counts were all made with the codes under test:
+
+- CAL_CFG [31:16], the settling cycles (16 at reset, 16 + 1 = 17 core
+  cycles, 21.8 ns): after a change of a CTLE code (boost, peak width), a trim
+  code or the mask's window and phases.  It covers the logic's own latency
+  (the sequencer registers a code, mask_ctrl the thresholds and phases a
+  cycle later), the slice's response to a CTLE or trim code, and the
+  decisions' way back through the transistor deserialisers and
+  `deser_1to2` (the lane model's word latency).
+- THR_CFG [15:0] (128 at reset): after a change of the mask's half-height V
+  (the first count after adaptation starts, from calibration's zero
+  thresholds, and the first after each halving of V), adapt_search waits
+  CAL_CFG's cycles plus these, for the threshold DACs' own settling: their
+  outputs sit on 100 fF behind about 150 kohm (circuits/thr_dac.sp), a time
+  constant of tens of ns.  The reset value covers the thr_dac's settling to
+  a quarter of a code after the slower of the two steps measured at ss,
+  with margin.  The thr_dac with its strongarm as in the slice
+  (scripts/unmurk/thrsettle.py, schematic; ss by hand on 4e155cd's tree,
+  tt in the model bench's block runs on the same tree) settles to a quarter
+  of a code 78.9 ns after a step from code 0 to +11 and 93.1 ns after one
+  from +11 to -11 at ss (time constant 20.8 ns), 59.2 and 69.9 ns at tt
+  (15.6 ns), so that 128 cycles (163.8 ns) are 1.76 times the slower step at
+  ss; a full-scale step from 0 to 63 codes would take 115 ns at ss's time
+  constant (first order, not measured), and the reset value is 1.42 times
+  that.  The block runs of every model and lane run measure the same two
+  steps at their corner (the summary's thr_settle; the model bench prints
+  thr_settle_quarter_ns and thr_cfg_reset_margin, the reset value's 164 ns
+  over the slower step).  A count without this wait ran at 65 to 75 % of
+  the mask's height (notes: the threshold DAC's settling before the
+  eye-opening monitor counts).  Not covered: a change of V by software
+  (MASK_CFG or FORCE_MASK) while a count runs, and the error slicers'
+  thresholds falling from V to zero when a restart enters calibration
+  (offset_cal waits CAL_CFG's settling only).
 
 ## Model parameters (`model_params.txt`, written into the run folder)
 The block runs at the corner write one text file that the models read
@@ -180,6 +219,7 @@ the key.
 | sl_sens_v | 1 | the smallest input difference that the slicer resolves within a clock phase |
 | sl_clk_q_s | 1 | clock-to-q of the slicer's latch output |
 | thr_step_v | 1 | thr_dac's differential output step a code |
+| thr_tau_s | 1 | the thr_dac's settling time constant, s (first order: a code change moves the trip offset as v_new + (v_old - v_new) exp(-t / thr_tau_s)), the larger of the two steps 0 -> +11 -> -11 of the block runs' settling transient (the thr_dac with its strongarm); >= 0, 0 applies a code at once |
 | sl_offset_v | 4 values | extra input-referred offsets of data_e, data_o, err_a, err_b (0 in the corner runs; test cases set them) |
 | clk_rj_s | 1 | rms random jitter of every sampling clock (a stated assumption) |
 | noise_seed | 1 | seed of the model's noise and jitter |
