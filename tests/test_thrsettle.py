@@ -7,7 +7,8 @@ must remove); the settling time to a quarter of a code is then
 tau ln(|step| / quarter code) from the exact start.  A time constant off by a
 factor of 2, the slower of two unequal steps in either order, a segment too
 short to settle, a waveform that is not a first-order settling, and missing or
-garbled inputs are all tested.
+garbled inputs are all tested; and the two decks' clocks (held low for the block
+runs, a 6.25 GHz pulse for runs by hand), steps and starts.
 """
 import math
 import sys
@@ -150,8 +151,35 @@ class Deck(unittest.TestCase):
         self.assertTrue(any(ln.startswith("Nl1n l1 qp") for ln in lines))   # q_p's load
         self.assertTrue(any(ln.startswith("Rck cks ckin 50") for ln in lines))
         self.assertIn("v(xdac.di_cm)=0.520000", d)
-        self.assertIn(" uic", d)
         self.assertIn(ts.DONE, d)
+        # the block runs' deck: the clock held low (the strongarm in its reset phase), started
+        # from its operating point, Gear at the larger step
+        self.assertIn("Vck cks 0 dc 0", lines)
+        self.assertFalse(any("PULSE" in ln for ln in lines))
+        tran = [ln for ln in lines if ln.startswith("tran ")]
+        self.assertEqual(len(tran), 1)
+        self.assertEqual(tran[0].split()[4], f"{ts.TMAX:.3e}")
+        self.assertNotIn("uic", tran[0])
+        self.assertIn(".options method=gear", lines)
+        self.assertIn("held in reset", lines[0])
+
+    def test_the_clocked_deck(self):
+        dac = {0: (0.52, 0.52, {"di_cm": 0.52, "di_hi": 0.52, "di_lo": 0.52})}
+        lines = ts.deck(0.5272, dac, "* cells\n", clocked=True).splitlines()
+        ck = [ln for ln in lines if ln.startswith("Vck ")]
+        self.assertEqual(len(ck), 1)
+        f = ck[0].replace("PULSE(", " ").replace(")", " ").split()
+        # PULSE(0 vdd delay rise fall width period): rising first, at T0 mid-edge, 6.25 GHz
+        self.assertEqual(float(f[3]), 0.0)
+        self.assertAlmostEqual(float(f[4]), 0.70, places=6)
+        self.assertAlmostEqual(float(f[5]) + float(f[6]) / 2, ts.T0, delta=1e-16)
+        self.assertAlmostEqual(float(f[9]), ts.PER, delta=1e-16)
+        self.assertAlmostEqual(float(f[6]) + float(f[8]), ts.PER / 2, delta=1e-16)
+        tran = [ln for ln in lines if ln.startswith("tran ")][0]
+        self.assertEqual(tran.split()[4], f"{ts.TMAX_CLOCKED:.3e}")
+        self.assertTrue(tran.endswith(" uic"))
+        self.assertNotIn(".options method=gear", lines)
+        self.assertIn("(clocked)", lines[0])
 
     def test_no_operating_point_fails(self):
         with self.assertRaises(ts.SettleError):

@@ -186,8 +186,9 @@ The runs (each an ngspice run of the project's circuits at the corner):
 - thr_dac settling (scripts/unmurk/thrsettle.py): one transient of a thr_dac
   with its strongarm as in the slice (inputs and sense pins at the CTLE's
   output common mode behind its load resistance, a clk_buf from a bench
-  clock, q_p loaded by the deserialiser's input stage), codes 0 -> +11 ->
-  -11: each step's time constant (a first-order fit of the period-averaged
+  clock held low so that the strongarm stays in its reset phase and its
+  kickback is left out, q_p loaded by the deserialiser's input stage), codes
+  0 -> +11 -> -11: each step's time constant (a first-order fit of the period-averaged
   output) and its settling time to a quarter of a code read on the
   waveform.  thr_tau_s is the larger time constant; the summary keeps both
   steps' figures (thr_settle), which benches/model_params.py and the model
@@ -1332,7 +1333,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     thr_step_v=p["thr_step_v"], thr_step_max_v=float(max(steps)),
                     thr_step_min_v=float(min(steps)), thr_dac_current_a=float(dac_i)),
         thr_settle=dict(settle, codes=list(thrsettle.CODES), segs_s=list(thrsettle.SEGS), tmax_s=thrsettle.TMAX,
-                        quarter_codes=thrsettle.QUARTER),
+                        quarter_codes=thrsettle.QUARTER, strongarm_clock="held low (reset phase)"),
         assumptions=dict(clk_rj_s=CLK_RJ_S, sl_offset_v=[0.0] * 4, noise_seed=NOISE_SEED),
     )
     (folder / "model_params_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")

@@ -14,30 +14,71 @@ logic's THR_CFG wait its figure.
   point) behind the CTLE's load resistance (1.78 kohm x rscale a side, its
   3 fF of output capacitance), and the thr_dac's sense pins sit on those two
   nets, as on ctle_out_p / ctle_out_n in rx_slice.  The strongarm's clock
-  comes from its own circuits/clk_buf.sp, fed by a bench clock of 6.25 GHz
-  with 15 ps 20-80 % edges behind 50 ohm, the clk_buf loaded by the
-  deserialiser's clock input inverter (2 fins) and q_p by the
-  deserialiser's input stage (two 1-fin inverters), as in the lane.  The
-  code bits th0..th5 and sg are driven by bench sources with 20 ps edges
-  behind 10 kohm each (a logic output's driver into the line's wire and
-  gates).  The DAC starts at code 0 at its operating point (its outputs
-  and slow internal nodes set by `.ic` from dac_levels, `uic`), steps to
-  CODES[1] at T_STEP and to CODES[2] SEGS[0] later, and the run ends SEGS[1]
-  after that.  The segments are as short as the slowest corner allows: at
-  ss (a time constant of 20.8 ns) the two steps settled to a quarter of a
-  code after 78.9 and 93.1 ns, which left 20.9 and 16.7 ns of the 100 and
-  110 ns segments (by hand at ss), more than TAIL_MIN; a slower DAC fails
-  the run (SettleError) rather than give a figure from a segment too short.
-  Cost: one strongarm clocked at 6.25 GHz costs about 6 ms of CPU a time
-  point (2269 points, 13.7 CPU s for 4 ns at tt, by hand; at a 5 ps largest
-  step 1118 points took 11.4 CPU s, so the step is not what costs): the run
-  took 613 CPU s at tt in the model bench's block runs.  Transient: trapezoidal, largest step TMAX, KLU; ref_p and
-  ref_n written whole (wrdata).
+  comes from its own circuits/clk_buf.sp, fed by a bench source behind
+  50 ohm, the clk_buf loaded by the deserialiser's clock input inverter
+  (2 fins) and q_p by the deserialiser's input stage (two 1-fin inverters),
+  as in the lane.  The code bits th0..th5 and sg are driven by bench
+  sources with 20 ps edges behind 10 kohm each (a logic output's driver
+  into the line's wire and gates).  The DAC starts at code 0 at its
+  operating point (its outputs and slow internal nodes set by `.ic` from
+  dac_levels), steps to CODES[1] at T_STEP and to CODES[2] SEGS[0] later,
+  and the run ends SEGS[1] after that.  The segments are as short as the
+  slowest corner allows: at ss (a time constant of 20.8 ns) the two steps
+  settled to a quarter of a code after 78.9 and 93.1 ns, which left 20.9
+  and 16.7 ns of the 100 and 110 ns segments (by hand at ss, both decks),
+  more than TAIL_MIN; a slower DAC fails the run (SettleError) rather than
+  give a figure from a segment too short.
+- The clock, held in reset (what the block runs use, clocked=False): the
+  bench source stays at 0 V, so the strongarm stays in its reset phase all
+  run.  The DAC keeps its real load: the strongarm's threshold pair's gates
+  (Nref, slvt 6 fins a side) and the wires on ref_p / ref_n, the pair's
+  drains held at vdd by the reset devices and its tail off.  Left out: the
+  strongarm's kickback (the charge that the threshold pair's gates give
+  back to ref_p / ref_n at every clock edge), and the swing of its input
+  capacitance between the two phases (0.18 / 0.39 fF at in_p, ck low / high,
+  tt, in the strongarm's header, against the 100 fF at each DAC output).
+  What leaving them out moves was measured by hand with the clocked deck
+  (below).  With the clock held low the deck has a DC state: the transient
+  starts from its operating point (the `.ic` values held during it, no
+  `uic`), by Gear at a largest step TMAX (50 ps), KLU.  Trapezoidal
+  integration failed at the larger steps ("timestep too small" at inp,
+  1.78 kohm on about 3.3 fF, an RC of about 6 ps): at 20, 30 and 50 ps
+  from its operating point and at 25 and 50 ps from `uic`, and ran at
+  20 ps from `uic` (31 CPU s; by hand at tt).  Gear at 50 ps gave the same
+  time constants as that run (15.587 ns both steps, by hand at tt), with
+  fit errors of 0.0001 / 0.0003 code; Gear at 100 ps 15.586 ns, with fit
+  errors six times larger (0.0008 / 0.0015 code), for 9.8 CPU s.
+- The clock running (clocked=True, by hand only): a bench clock of
+  6.25 GHz with 15 ps 20-80 % edges, the strongarm deciding every cycle;
+  trapezoidal, largest step TMAX_CLOCKED (2 ps), `uic` (the deck the block
+  runs used before, the same text apart from its title line).  It costs
+  about 6 ms of CPU a time point (2269 points, 13.7 CPU s for 4 ns at tt,
+  by hand; at a 5 ps largest step 1118 points took 11.4 CPU s, so the step
+  is not what costs).
+- What the two decks gave (by hand, schematic, the same CTLE operating
+  point and thr_dac .op for both, this module's reading; codes 0 -> +11 /
+  +11 -> -11; CPU s of the ngspice run alone, at nice 10 on a shared
+  machine):
+
+  | corner | deck | tau | to 1/4 code | final value - .op | CPU s |
+  |---|---|---|---|---|---|
+  | tt | clocked | 15.607 / 15.602 ns | 59.19 / 69.87 ns | +0.0007 / -0.0005 code | 649 |
+  | tt | held in reset | 15.587 / 15.587 ns | 59.12 / 69.80 ns | under 0.0001 code | 20.0 |
+  | ss | clocked | 20.818 / 20.813 ns | 78.95 / 93.13 ns | +0.0004 / +0.0000 code | 656 |
+  | ss | held in reset | 20.802 / 20.802 ns | 78.90 / 93.10 ns | under 0.0001 code | 20.4 |
+
+  Holding the clock in reset moves the time constant by -0.13 % (tt) and
+  -0.08 % (ss), the settling times by less than 0.1 ns, and the final
+  values by less than 0.001 code: the kickback's mean on the thresholds.
+- Output: ref_p and ref_n written whole (wrdata).
 - Reading (analyse): the differential output ref_p - ref_n averaged over
   one clock period centred on each instant of a grid of PER / 32 (the
   integral of the waveform, linear between its time points, over the
   period: the strongarm's kickback repeats every period, so that its ripple
-  averages out and what is left is the DAC's settling).  Each segment
+  averages out and what is left is the DAC's settling; on the deck held in
+  reset there is no ripple, and the average scales an exponential of time
+  constant tau by sinh(x) / x, x = PER / (2 tau), 1 + 4e-6 at tt's 15.6 ns,
+  with tau unchanged).  Each segment
   from T_SKIP after its step to its end is fitted by v(t) = vf + A exp(-(t
   - ts) / tau) (tau by a golden-section search of the least-squares error,
   vf and A linear at each tau).  Settling time: from the step to the last
@@ -73,7 +114,9 @@ BIT_EDGE = 20e-12            # the code bits' 0-100 % edges
 R_BIT = "10k"                # each code bit's driver
 R_OUT = "{1.78k*rscale}"     # the CTLE's load resistance, each side
 C_OUT = "3f"                 # the CTLE's output capacitance, each side (stand-in for its own)
-TMAX = 2e-12                 # the transient's largest step
+TMAX = 50e-12                # the transient's largest step, the clock held in reset (see the module notes)
+TMAX_CLOCKED = 2e-12         # the same with the clock running (by hand only)
+TSTEP = 2e-12                # the transient's step argument, both decks
 T_SKIP = 1e-9                # the fit starts this long after a step
 QUARTER = 0.25               # settled: within this many codes of the final value
 TAIL_MIN = 10e-9             # settled waveform needed after the settling instant
@@ -108,9 +151,13 @@ def _pwl_bits(codes, times):
     return out
 
 
-def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=TMAX, title="thr_dac settling"):
+def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=None, title="thr_dac settling", clocked=False):
     """The deck (see the module notes).  dac_ic: {code: (ref_p, ref_n, {node: V})} of the
-    thr_dac's operating point at this corner with its sense pins at vcm (dac_levels)."""
+    thr_dac's operating point at this corner with its sense pins at vcm (dac_levels).
+    clocked=False: the bench clock held low, the strongarm in its reset phase (what the block
+    runs use); clocked=True: the bench clock running at 6.25 GHz (by hand, for the kickback).
+    tmax: the largest step, TMAX or TMAX_CLOCKED by default."""
+    tmax = (TMAX_CLOCKED if clocked else TMAX) if tmax is None else tmax
     if len(codes) != 3:
         raise SettleError(f"three codes expected (start and two steps), not {codes}")
     if codes[0] not in dac_ic:
@@ -120,7 +167,8 @@ def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=TMAX, title="thr_dac settlin
     lv = _pwl_bits(codes, times)
     names = [f"th{i}" for i in range(6)] + ["sg"]
     lines = [
-        f"* {title}: thr_dac codes {codes[0]} -> {codes[1]} -> {codes[2]} with its strongarm, corner "
+        f"* {title}: thr_dac codes {codes[0]} -> {codes[1]} -> {codes[2]} with its strongarm "
+        f"({'clocked' if clocked else 'held in reset'}), corner "
         f"{ngspice.corner_name()} (deck written by scripts/unmurk/thrsettle.py)",
         ngspice.header_text(),
         cells_text,
@@ -131,8 +179,10 @@ def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=TMAX, title="thr_dac settlin
         f"Ron cm inn {R_OUT}",
         f"Cop inp 0 {C_OUT}",
         f"Con inn 0 {C_OUT}",
-        "* clock: 50 ohm source, 15 ps 20-80 % edges, through the slicer's own clk_buf",
-        f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
+        ("* clock: 50 ohm source, 15 ps 20-80 % edges, through the slicer's own clk_buf" if clocked else
+         "* clock: 50 ohm source held low (the strongarm in its reset phase), through the slicer's own clk_buf"),
+        (f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})" if clocked
+         else "Vck cks 0 dc 0"),
         "Rck cks ckin 50",
         "Xckb ckin ck vdd 0 clk_buf",
         "* the code bits: bench sources with real edges behind a driver's resistance",
@@ -163,8 +213,9 @@ def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=TMAX, title="thr_dac settlin
     ic = [f"v(rp)={rp:.6f}", f"v(rn)={rn:.6f}", f"v(inp)={vcm:.6f}", f"v(inn)={vcm:.6f}"]
     ic += [f"v(xdac.{n})={inner[n]:.6f}" for n in slicerbank.DAC_IC_NODES if n in inner]
     lines.append(".ic " + " ".join(ic))
-    lines += [slicerbank.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {tmax:.3e} {t_stop():.6e} 0 {tmax:.3e} uic",
+    lines += [slicerbank.OPTIONS] + ([] if clocked else [".options method=gear"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {TSTEP:.3e} {t_stop():.6e} 0 {tmax:.3e}" + (" uic" if clocked else ""),
               "wrdata settle.dat v(rp) v(rn)", "rusage all", f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -294,11 +345,11 @@ def thr_cfg_reset(path=None):
     return int(m[0])
 
 
-def run(folder, vcm, dac_ic, cells_text, step_v, tmax=TMAX, name="thr_settle"):
+def run(folder, vcm, dac_ic, cells_text, step_v, tmax=None, name="thr_settle", clocked=False):
     """Run the deck in `folder` and analyse it; returns analyse()'s dict."""
     folder = Path(folder)
-    log = ngspice.run(deck(vcm, dac_ic, cells_text, tmax=tmax, title=name), folder, name=name,
-                      done_marker=DONE)
+    log = ngspice.run(deck(vcm, dac_ic, cells_text, tmax=tmax, title=name, clocked=clocked), folder,
+                      name=name, done_marker=DONE)
     del log
     tab = wave.read_table(folder / "settle.dat", required=("v(rp)", "v(rn)"), min_rows=100)
     t = tab["time"]

@@ -50,6 +50,10 @@ phase its three corners run beside the trim fault's model benches: CI 36ab94b to
 figure the same.  The threshold fault's retry banks, not the scheduling, hold the
 faults' phase.
 
+**Since.** The thr_dac settling run of the block runs holds its strongarm's clock in
+reset: 649 -> 20.0 ngspice CPU s at tt and 656 -> 20.4 at ss, by hand (notes: the
+threshold DAC's settling before the eye-opening monitor counts, "The run's cost").
+
 **Left open.** (1) The threshold bench's retry on a DAC whose gain moves with the code
 (a prediction from each code's own DAC outputs, both sides, rather than the
 differential alone); (2) the block runs' chain (pilot bank, main banks, slicer

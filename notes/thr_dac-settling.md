@@ -20,7 +20,8 @@ common mode behind its load resistance, a clk_buf from a 6.25 GHz bench clock
 behind 50 ohm, q_p loaded by the deserialiser's input stage), codes
 0 -> +11 -> -11, the output averaged over each clock period and fitted by a
 first-order step; the settling time to a quarter of a code read on the
-waveform.
+waveform.  The figures below are from that clocked run; the block runs now
+hold the strongarm's clock in reset (below, "The run's cost").
 
 | corner | tau 0 -> +11 | tau +11 -> -11 | to 1/4 code, 0 -> +11 | to 1/4 code, +11 -> -11 | run |
 |---|---|---|---|---|---|
@@ -79,10 +80,57 @@ thresholds from +-V to zero, and offset_cal waits CAL_CFG's settling only: its
 first trim steps on err_a and err_b can count against a DAC still on its way
 (from reset the thresholds start at zero, so the first calibration is not
 affected). A change of V by software (MASK_CFG, FORCE_MASK) while a count runs
-is not waited for. The settling transient is dear: one clocked strongarm
-costs about 6 ms of CPU a time point, and the run took 613 CPU s at tt in the
-model bench's block runs above (segments of 100 / 110 ns; 821 and 584 s of
-wall time by hand at ss and ff at nice 10 on a shared machine). It runs in
-every model and lane bench's block runs and in the trim fault's model runs:
-the model bench's block runs at tt took 690 s of wall time and 1275 ngspice
-CPU s against 497 s and 847 s before (its whole run 838 against 715 s).
+is not waited for.
+
+## The run's cost
+
+**Symptom.** The settling transient took 613 CPU s at tt in the model bench's
+block runs (segments of 100 / 110 ns; 821 and 584 s of wall time by hand at
+ss and ff at nice 10 on a shared machine). It runs in every model and lane
+bench's block runs at every corner and in the trim fault's model runs, about
+60 CPU minutes of a CI run: the model bench's block runs at tt took 690 s of
+wall time and 1275 ngspice CPU s against 497 s and 847 s before it (its
+whole run 838 against 715 s).
+
+**Cause.** One strongarm clocked at 6.25 GHz costs about 6 ms of CPU a time
+point, whatever the step (2269 points, 13.7 CPU s for 4 ns at tt; 1118
+points at a 5 ps largest step, 11.4 CPU s; by hand), and a 212 ns run at a
+2 ps largest step has about 106,000 of them.
+
+**Fix.** The block runs hold the strongarm's clock low (its bench source at
+0 V through its 50 ohm and its clk_buf), so that the strongarm stays in its
+reset phase: the DAC keeps its load (the threshold pair's gates and the
+wires), and the strongarm's kickback is left out, as the run's header says.
+With no clock edge the transient starts from its operating point and runs
+by Gear at a 50 ps largest step (trapezoidal integration failed with
+"timestep too small" at the CTLE side's inp at 20 to 50 ps from the
+operating point, and at 25 and 50 ps from `uic`; by hand at tt). The clocked
+deck stays in the module for runs by hand (`clocked=True`).
+
+**Figures** (by hand, schematic, scripts/unmurk/thrsettle.py run() on this
+change's tree with `clocked=True` and without, the same CTLE operating point
+and thr_dac .op for both; codes 0 -> +11 / +11 -> -11; ngspice CPU s of the
+run alone, at nice 10 on a shared machine):
+
+| corner | deck | tau | to 1/4 code | final value - .op | CPU s |
+|---|---|---|---|---|---|
+| tt | clocked | 15.607 / 15.602 ns | 59.19 / 69.87 ns | +0.0007 / -0.0005 code | 649 |
+| tt | held in reset | 15.587 / 15.587 ns | 59.12 / 69.80 ns | under 0.0001 code | 20.0 |
+| ss | clocked | 20.818 / 20.813 ns | 78.95 / 93.13 ns | +0.0004 / +0.0000 code | 656 |
+| ss | held in reset | 20.802 / 20.802 ns | 78.90 / 93.10 ns | under 0.0001 code | 20.4 |
+
+Holding the clock in reset moves the time constant by -0.13 % at tt and
+-0.08 % at ss, the settling times by less
+than 0.1 ns, the settled values by less than 0.001 code. THR_CFG's 128 cycles
+(163.8 ns) stay 1.76 times the slower step's 93.1 ns at ss by either deck.
+The clocked deck at tt gave the same figures as the model bench's block runs
+on 4e155cd's tree (15.61 / 15.60 ns, 59.19 / 69.87 ns). ff was not rerun.
+
+The model bench at tt on this change's tree (`signoff sim signoff/unmurk.toml
+model --corner tt`, schematic block runs, model): thr_settle 18.2 ngspice CPU s
+and 18.6 s of wall time; tau 15.587 ns both steps, 59.12 / 69.80 ns to a
+quarter code, thr_cfg_reset_margin 2.347; the block runs 513 s of wall time
+and 870 ngspice CPU s (690 s and 1275 CPU s with the clocked run), the whole
+bench 718 s (838); adapt_8db / 12db / 16db 0.0126 / 0.0138 / 0.0200 UI and
+training 145.390 / 129.066 / 116.091 us, as with the clocked run (the "after"
+row of the first Figures table).
