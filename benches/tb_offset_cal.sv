@@ -23,7 +23,8 @@
 //     DONE <flag> ... | <code> ...
 // and finishes.  Plusargs: +ndec=N (CAL_CFG ndec, default 1), +ndec2=N (CAL_CFG2, default
 // 1), each 1..65535, +settle=N (settling cycles, default 1: the harness's decisions do not
-// travel through the deserialisers).  A garbled DEC line, more than MAX_REQ requests,
+// travel through the deserialisers), +thr_settle=N (THR_CFG, added before the first step,
+// default 0: the harness's thresholds do not move).  A garbled DEC line, more than MAX_REQ requests,
 // MAX_CYCLES cycles or instances that leave lock-step stop it with $fatal (non-zero exit).
 `timescale 1ps/1ps
 `default_nettype none
@@ -36,7 +37,7 @@ module tb_offset_cal #(
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
-  logic [15:0] ndec, ndec2, settle;
+  logic [15:0] ndec, ndec2, settle, thr_settle;
 
   logic [15:0] d_w  [NDRAW];
   logic [7:0]  ea_w [NDRAW];
@@ -53,7 +54,7 @@ module tb_offset_cal #(
   for (genvar g = 0; g < NDRAW; g++) begin : g_cal
     offset_cal u_cal (
       .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
-      .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle),
+      .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
       .d_i (d_w[g]), .ea_i (ea_w[g]), .eb_i (eb_w[g]),
       .busy_o (busy[g]), .done_o (done[g]), .flags_o (flags[g]),
       .trim_de_o (trim[g][0]), .trim_do_o (trim[g][1]),
@@ -81,6 +82,7 @@ module tb_offset_cal #(
     if (!$value$plusargs("ndec=%d", ndec)) ndec = 16'd1;
     if (!$value$plusargs("ndec2=%d", ndec2)) ndec2 = 16'd1;
     if (!$value$plusargs("settle=%d", settle)) settle = 16'd1;
+    if (!$value$plusargs("thr_settle=%d", thr_settle)) thr_settle = 16'd0;
     if (ndec < 1) $fatal(1, "tb_offset_cal: ndec %0d outside 1..65535", ndec);
     if (ndec2 < 1) $fatal(1, "tb_offset_cal: ndec2 %0d outside 1..65535", ndec2);
     fd = $fopen("/dev/stdin", "r");

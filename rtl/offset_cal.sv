@@ -68,9 +68,13 @@
 // (while not starting) returns to idle and the trims hold.  done_o is a
 // one-cycle pulse with the final trims and flags, which hold until the next
 // start.  Clock edges from the one that takes start_i to the one that
-// raises done_o: 6 x (settle_i + ceil(ndec_i / 8) + 5) +
-// 2 x (settle_i + ceil(ndec2_i / 8) + 5), 472 at the reset values (settle 16,
-// 64 and 1024 decisions; tests/test_offset.py counts them at other values).
+// raises done_o: thr_settle_i + 6 x (settle_i + ceil(ndec_i / 8) + 5) +
+// 2 x (settle_i + ceil(ndec2_i / 8) + 5), 600 at the reset values (THR_CFG
+// 128, settle 16, 64 and 1024 decisions; tests/test_offset.py counts them at
+// other values).  The first step waits THR_CFG's cycles as well: a start
+// from mission mode drops the error slicers' thresholds from +-V to zero
+// (mask_ctrl zeroes them while cal_o is 1), and the threshold DACs settle
+// with a time constant of tens of ns (the interfaces document, THR_CFG).
 //
 // Registers, each as wide as what it holds: a slicer's count (17 bits: at
 // most 2 x 65535 ones, the two windows of the last bracket), the population
@@ -98,6 +102,7 @@ module offset_cal (
   input  wire logic [15:0] ndec_i,     // decisions counted a bisection step (CAL_CFG[15:0])
   input  wire logic [15:0] ndec2_i,    // decisions counted at each code of the last bracket (CAL_CFG2[15:0])
   input  wire logic [15:0] settle_i,   // settling cycles after a code change (CAL_CFG[31:16])
+  input  wire logic [15:0] thr_settle_i, // added before the first step (THR_CFG[15:0])
   input  wire logic [15:0] d_i,        // data word: de = d[2k], do = d[2k+1]
   input  wire logic [7:0]  ea_i,       // err_a decisions
   input  wire logic [7:0]  eb_i,       // err_b decisions
@@ -129,7 +134,7 @@ module offset_cal (
 
   state_e      state_q;
   logic [2:0]  step_q;
-  logic [15:0] wait_q;      // settle count-down
+  logic [16:0] wait_q;      // settle count-down (the first step's: settle + THR_CFG)
   logic [15:0] left_q;      // decisions still to take
   logic        done_q;
 
@@ -229,7 +234,7 @@ module offset_cal (
       if (start_i) begin
         state_q <= Settle;
         step_q  <= '0;
-        wait_q  <= settle_i;
+        wait_q  <= {1'b0, settle_i} + {1'b0, thr_settle_i};
         flag_q  <= '0;
         for (int s = 0; s < NS; s++) begin
           sar_q[s] <= 6'd32;                 // step 0's trial: mid = 0
@@ -245,11 +250,11 @@ module offset_cal (
             // a fresh count at every step but the last bracket's second code
             if (step_q != StepB)
               for (int s = 0; s < NS; s++) cnt_q[s] <= '0;
-            if (wait_q == 16'd0) begin
+            if (wait_q == 17'd0) begin
               state_q <= Count;
               left_q  <= last_pair ? ndec2_i : ndec_i;
             end else begin
-              wait_q <= wait_q - 16'd1;
+              wait_q <= wait_q - 17'd1;
             end
           end
           Count: begin
@@ -279,7 +284,7 @@ module offset_cal (
               if (step_q < 3'd5) sar_q[s] <= trial[s];
             end
             step_q  <= step_q + 3'd1;
-            wait_q  <= settle_i;
+            wait_q  <= {1'b0, settle_i};
             state_q <= Settle;
           end
           Pick: begin

@@ -166,6 +166,7 @@ module unmurk_ctrl (
     .ndec_i    (r_cal_ndec),
     .ndec2_i   (r_cal_ndec2),
     .settle_i  (r_cal_settle),
+    .thr_settle_i (r_thr_settle),
     .d_i       (dw),
     .ea_i      (eaw),
     .eb_i      (ebw),

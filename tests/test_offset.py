@@ -187,7 +187,7 @@ class OffsetCalHarnessTest(TempDirCase):
     def tearDownClass(cls):
         cls._build.cleanup()
 
-    def run_planted(self, c0, ndec, ndec2, sigma, seed=None):
+    def run_planted(self, c0, ndec, ndec2, sigma, seed=None, thr_settle=0):
         c0 = np.asarray(c0, float).reshape(2, 4)
         rng = np.random.default_rng(self.SEED if seed is None else seed)
 
@@ -196,7 +196,7 @@ class OffsetCalHarnessTest(TempDirCase):
             noise = rng.normal(0.0, sigma, (2, 4, n)) if sigma > 0 else np.zeros((2, 4, n))
             return (noise > trip[..., None]).astype(int)
 
-        h = off.Harness(self.exe, 2, ndec, self.dir, ndec2=ndec2)
+        h = off.Harness(self.exe, 2, ndec, self.dir, ndec2=ndec2, thr_settle=thr_settle)
         codes, flags, nreq = h.run(decide)
         return codes, flags, nreq, h
 
@@ -267,6 +267,17 @@ class OffsetCalHarnessTest(TempDirCase):
             _, _, _, h = self.run_planted([0.3] * 8, ndec, ndec2, self.SIGMA)
             w = lambda n: -(-n // 8)    # noqa: E731
             self.assertEqual(h.cycles, 6 * (1 + w(ndec) + 5) + 2 * (1 + w(ndec2) + 5), f"{ndec}, {ndec2}")
+
+    def test_first_step_waits_thr_cfg(self):
+        # THR_CFG's cycles come once, before the first step (a start drops the error
+        # thresholds from +-V to zero); the codes found do not change (noise-free: the
+        # upper code of the bracket (0, 1) about a trip point at +0.3 codes)
+        w = lambda n: -(-n // 8)    # noqa: E731
+        for thr in (0, 37, 128):
+            codes, flags, _, h = self.run_planted([0.3] * 8, 9, 16, 0.0, thr_settle=thr)
+            self.assertEqual(h.cycles, thr + 6 * (1 + w(9) + 5) + 2 * (1 + w(16) + 5), f"THR_CFG {thr}")
+            np.testing.assert_array_equal(codes, np.ones((2, 4)))
+            self.assertFalse(flags.any())
 
     def test_garbled_decisions(self):
         with self.assertRaises(off.HarnessError):

@@ -385,8 +385,11 @@ class Harness:
 
     CHUNK = 4096                 # digits a DEC line (benches/tb_offset_cal.sv reads at most this)
 
-    def __init__(self, exe, ndraw, ndec, folder, ndec2=None, max_requests=64):
+    def __init__(self, exe, ndraw, ndec, folder, ndec2=None, max_requests=64, thr_settle=0):
         self.ndraw, self.ndec, self.max_requests = ndraw, int(ndec), max_requests
+        self.thr_settle = int(thr_settle)     # THR_CFG, the first step's extra wait (cycles)
+        if not 0 <= self.thr_settle <= 65535:
+            raise HarnessError(f"THR_CFG {self.thr_settle} outside 0..65535")
         self.ndec2 = int(ndec if ndec2 is None else ndec2)
         for v in (self.ndec, self.ndec2):
             if not 1 <= v <= 65535:
@@ -395,7 +398,8 @@ class Harness:
         self.counts = []             # n of each request
         self.cycles = None           # clock edges from start to done (its CYCLES line)
         self.log = []
-        self.p = subprocess.Popen([str(exe), f"+ndec={self.ndec}", f"+ndec2={self.ndec2}"], cwd=str(folder),
+        self.p = subprocess.Popen([str(exe), f"+ndec={self.ndec}", f"+ndec2={self.ndec2}",
+                                   f"+thr_settle={self.thr_settle}"], cwd=str(folder),
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   text=True, bufsize=1)
 

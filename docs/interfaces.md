@@ -153,7 +153,8 @@ is left there and flagged (STATUS[13:10], status 9).  The counts tell the nearer
 through the noise on the slicers' inputs (the CTLE's and the slicers' own); without noise
 the pick is the upper code, up to one trim step above the trip point.  A run takes
 6 x (settle + ceil(CAL_CFG count / 8) + 5) + 2 x (settle + ceil(CAL_CFG2 count / 8) + 5)
-core cycles, 472 at the reset values, which TIMEOUT_CAL must cover.
+core cycles, plus THR_CFG's before the first step, 600 at the reset values, which
+TIMEOUT_CAL must cover.
 
 **What each wait covers.** Every count of mask violations (adapt_search) and
 every trim step's count (offset_cal) starts only after a wait, so that the
@@ -186,10 +187,10 @@ decisions it counts were all made with the codes under test:
   thr_settle_quarter_ns and thr_cfg_reset_margin, the reset value's 164 ns
   over the slower step).  A count without this wait ran at 65 to 75 % of
   the mask's height (notes: the threshold DAC's settling before the
-  eye-opening monitor counts).  Not covered: a change of V by software
-  (MASK_CFG or FORCE_MASK) while a count runs, and the error slicers'
-  thresholds falling from V to zero when a restart enters calibration
-  (offset_cal waits CAL_CFG's settling only).
+  eye-opening monitor counts).  offset_cal waits CAL_CFG's cycles plus
+  these before its first step too, since a start from mission mode drops the
+  error slicers' thresholds from +-V to zero.  Not covered: a change of V by
+  software (MASK_CFG or FORCE_MASK) while a count runs.
 
 ## Model parameters (`model_params.txt`, written into the run folder)
 The block runs at the corner write one text file that the models read
