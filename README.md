@@ -61,7 +61,7 @@ margins are estimates with the noise and jitter named in their row.
 | margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.800, 272.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.99 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
-| offset_trimmed: worst after trim (mV) | <= 12 | 5.25 | 5.25 | 6.25 | schematic, mismatch (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
+| offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch by hand on 1919383 (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
 | offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) | |
 | mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch | |
 | draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch | |
@@ -73,7 +73,10 @@ margins are estimates with the noise and jitter named in their row.
 | channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 11.9998, 16.000; 0.036 % | | | channel | - |
 | logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
 | reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus) | - |
-| flow rows | see the specification | pending | | | flow not built | - |
+| flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0655, 0.0408 | | | the routed logic, stock flow, asap7 slow Liberty (SS); flow by hand, trial 2 | - |
+| flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1457, 0.0164 | | | the routed logic, stock flow, asap7 fast Liberty (FF); flow by hand, trial 2 | - |
+| flow_route: violations after detailed routing | 0 | 0 | | | flow by hand, trial 2 | - |
+| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC; flow by hand, trial 2 | - |
 
 **CI's time and cost.** CI 9380d89 took 65.5 minutes on 8 cores (about 3 of
 them the tests, lint and synthesis) and 300 CPU minutes in all (17833 s user,
@@ -114,8 +117,9 @@ What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
 The project needs the sign-off command `signoff` (installed on this machine;
 read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
-Verilator 5, Icarus Verilog 13 and Yosys (with `read_slang`), and Python 3 with
-NumPy and Matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is
+Verilator 5, Icarus Verilog 13, Yosys (with `read_slang`), OpenROAD-flow-scripts
+with its asap7 platform in `$FLOW_HOME` (OpenROAD, Yosys and KLayout), and
+Python 3 with NumPy, Matplotlib and KLayout's module (the layout plot). Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -147,8 +151,12 @@ run folder (`scripts/unmurk/training.py`):
    symmetry, three of them measured as checks; the thresholds measured at
    nine codes through the slicer's own thr_dac and interpolated on the DAC's
    output from a .op at every code, two more codes as checks), their
-   sensitivity and clock-to-q, and the threshold DAC's step (notes: the
-   model's block runs). Nothing of it is
+   sensitivity and clock-to-q, the threshold DAC's step, and its settling
+   (`scripts/unmurk/thrsettle.py`: a transient of one thr_dac loading its
+   strongarm, codes 0 -> +11 -> -11, the strongarm's clock held in its reset
+   phase; its time constant is the model's `thr_tau_s`; notes: the model's
+   block runs; the threshold DAC's settling before the eye-opening monitor
+   counts). Nothing of it is
    committed; the models stop, naming the file and the key, on a missing or
    garbled file. In one sign-off run the two benches need the same block runs
    at a corner: the first to ask runs them into a folder of that run keyed by a
@@ -168,22 +176,29 @@ run folder (`scripts/unmurk/training.py`):
    point that the trim and threshold tables give, with Gaussian noise of the
    code's `.noise` figure on every decision, Gaussian clock jitter of 0.3 ps rms
    on every sampling instant, an assumption, and a coin toss inside the
-   sensitivity), `eom_model` (the error slicers' thresholds and interpolator
-   phases from the logic's codes), and `lane_model`, the models around the
+   sensitivity), `eom_model` (the error slicers' thresholds, each settling to
+   its code with the DAC's time constant, and interpolator phases from the
+   logic's codes), and `lane_model`, the models around the
    real `unmurk_ctrl`. Each file opens with what it models and what it leaves
    out. The data clock sits on the cursor (peak) of each code's pulse response:
    the phase rule, a stand-in for a clock recovery that the slice does not have.
 3. **The logic** (`rtl/`) trains from reset with noise on: `offset_cal` trims
    the four slicers by bisection on counted decisions while `cal` holds their
-   inputs at zero difference (and flags a slicer whose trim runs out of
-   range: status 9); `adapt_search` then scores every (boost, peak-width) code
+   inputs at zero difference, and keeps, of its last bracket's two codes, the
+   one whose share of ones is nearer a half (CAL_CFG2, 1024 decisions each;
+   it flags a slicer whose trim runs out of range: status 9); `adapt_search` then scores every (boost, peak-width) code
    by the width of its eye at the mask height V (11 threshold codes), each side
    of the data clock found apart by bisection on the error slicers' phase (a
    side passes while its mask violations stay at or below 2 in 256 bits), with
    a bound that drops a code as soon as it can't beat the best; the best code
    is driven with the widest centred mask that both its sides passed, and the
-   sequencer waits for PRBS7 lock (status 4), each step with a time-out and a
-   status code. The mask, the register map and the codes are in
+   sequencer waits for PRBS7 lock (status 4). After a change of the mask's
+   height V (and before calibration's first step) the logic waits `THR_CFG`
+   (0x44, 128 core cycles at reset) on top of `CAL_CFG`'s settling, for the
+   threshold DACs' settling (time constant 15.6 / 20.8 / 11.2 ns at tt / ss /
+   ff; to a quarter of a code after a step from +11 to -11 in 69.9 / 93.1 /
+   50.3 ns; schematic, by hand; notes: the threshold DAC's settling before the eye-opening monitor counts). Each
+   step has a time-out and a status code. The mask, the register map and the codes are in
    `docs/interfaces.md`. The reference thesis's neighbour search with a
    shrinking mask (Eye opening monitor for optimized self-adaptation of
    low-power equalizers in multi-gigabit serial links, section 5.2) was the
@@ -256,21 +271,64 @@ slicers (each with its thr_dac, clk_buf and the deserialiser's input stage)
 stand in one bank transient behind a network with the CTLE's output impedance
 at their draw's CTLE output (checked against the front end's own impedance in
 every run: within 1.18 / 3.25 / 0.95 % to 12.5 GHz at tt / ss / ff). A decision
-a clock cycle: the offset before trim (4 cycles about a prediction from the
+a clock cycle: the offset before trim (3 cycles about a prediction from the
 draw's values, 1 mV resolution), then 20 copies of the real `offset_cal`
-(Verilator, `benches/tb_offset_cal.sv`) in lock-step, one cycle a step on the
-transistors' decisions at the calibration state's output, then the offset at
-the codes it chose (0.5 mV resolution). CI 9380d89 (schematic, 20 draws x 4
-slicers): before trim at worst 49.84 / 50.16 / 48.94 mV, after trim at worst
-5.25 / 5.25 / 6.25 mV (the specification's 12 mV), rms 2.79 / 2.10 / 3.64 mV,
-none flagged, about 1090 CPU s a corner in two ngspice processes. The trimmed
-figure holds at the calibration's own supply and temperature. Left out:
-the other three slicers' kickback on the CTLE output while a slicer decides
-(notes: the mismatch bench's cost). Known bias: with noise-free decisions
-`offset_cal` always picks the upper code of its final bracket, so a trimmed
-offset can be up to one step, not half a step (notes: offset_cal with
-noise-free decisions). Plot: `plots/offset_trim.png`
+(Verilator, `benches/tb_offset_cal.sv`) in lock-step: its six bisection steps,
+one cycle each on the transistors' decisions at the calibration state's
+output; at each of its last bracket's two codes the slicer's trip point
+measured in the transistors (4 cycles, 0.5 mV resolution) and 1024 decisions
+made from it with seeded samples of the CTLE's output noise in the
+calibration state (3.07 / 3.36 / 2.82 mV rms at tt / ss / ff, the bench's own
+`.noise` run; the transistors are silent in transient, and on the chip this
+noise grades the counts); the offset after trim is the trip point at the
+code chosen. By hand on 1919383's tree (`signoff sim`
+at each corner, schematic, 20 draws x 4 slicers): before trim at worst 49.84 /
+50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
+specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 35 / 46 / 29 of the 80
+above zero and 45 / 34 / 51 below, none flagged, 1055 / 912 / 999 CPU s a
+corner in two ngspice processes. The trimmed figure holds at the
+calibration's own supply and temperature. Left out: the other three slicers'
+kickback on the CTLE output while a slicer decides, and the slicer's own
+noise (notes: the mismatch bench's cost). Without noise on the slicers'
+inputs the pick would be the upper code of the last bracket, up to one step
+above the trip point (notes: offset_cal: with noise-free decisions the trim
+always lands above the trip point). Plot: `plots/offset_trim.png`
 (`scripts/plot_offsets.py`).
+
+## The logic through the stock flow
+
+`benches/flow.py` (the bench `flow`, in sign-off; `make flow` by hand) takes
+`unmurk_ctrl` through OpenROAD-flow-scripts as installed (`$FLOW_HOME`, its
+asap7 platform unchanged) in its run folder: `flow/config.mk` (every setting
+with its reason), `flow/unmurk_ctrl.sdc` and `flow/final_corners.tcl`. The
+flow reads every `rtl/*.sv` file through `read_slang` with SYNTHESIS defined,
+as lint and synthesis read them, synthesises at the slow corner (CORNER = WC,
+no half-adder map), repairs timing at the slow and fast corners (CORNERS =
+slow fast: the asap7 SS and FF Liberty, 10 ps setup and hold margins), and
+routes to the end of detailed routing; its final step extracts the routed
+logic (OpenRCX) and times each corner on its own. The constraints: the word
+clock 0.64 ns on `clk_word_i` and the core clock 1.28 ns on `clk_i`, timed as
+one synchronous pair (every rising edge of the core clock is one of the word
+clock's), 10 ps of jitter on each and 30 ps between them (the divider's edge
+offset, a budget for the slice's clock wiring); 5 % derates early and late on
+cells and nets; every input driven by a 2x buffer and every output loading 3
+fF; the slice's 16 word inputs at 20 to 200 ps after the word clock's edge,
+the register port's inputs and the reset's release at 20 to 384 ps after the
+core clock's (the reset's recovery and removal are timed), every output
+registered and given 384 ps of the core clock's period outside. The bench
+prints the four slacks (the worst of every path group at that corner:
+register paths of both clocks, the ports, recovery and removal), the
+violations after detailed routing (its DRC report, equal to the router's
+last count), the derate and the fastest period of the SDC that the final
+timing read, each from the flow's own reports, with the flow's CPU seconds;
+a report that is missing, cut short or unreadable fails it. The floorplan
+(35 % utilisation, placement density 0.45) is the cheaper of two that met
+every row (notes: the logic's flow and its cost). The fault: the word
+clock's create_clock copied from the core clock's with its 1.28 ns period
+(`tests/faults/flow_word_clock_period.patch`), caught by flow_period.
+By hand (trial 2 of that note, 315d539's logic): setup slack 65.5 / 145.7 ps
+and hold slack 40.8 / 16.4 ps at slow / fast, 0 violations, 67 CPU minutes and
+23 minutes on 5 threads. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 
@@ -304,6 +362,13 @@ noise-free decisions). Plot: `plots/offset_trim.png`
 - The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
   any error, failure or singular matrix, except the trial warnings of an
   operating-point homotopy that ngspice then completes.
+- The flow's figures (`scripts/unmurk/flowreport.py`): each corner's worst
+  slack from the flow's per-corner report, the route violations (the DRC
+  report's entries, which must equal the router's last count), the SDC's
+  derates and clock periods (`tests/test_flowreport.py`).
+- The threshold DAC's settling (`scripts/unmurk/thrsettle.py`): the time
+  constant fitted to the DAC's output averaged over a clock period, and the
+  time to a quarter of a code read on the waveform (`tests/test_thrsettle.py`).
 - The logic's counter and checker (`rtl/eom_count.sv`, `rtl/prbs7_check.sv`):
   known-answer benches in Icarus (`tests/test_eom_count.py`,
   `tests/test_prbs7_check.py`).
