@@ -28,7 +28,8 @@ wall time rather than fill idle cores.
 - The lane and model benches of one sign-off run share the block runs, the model's
   build and the 16 dB training (scripts/unmurk/training.py); the build runs beside
   the block runs.
-- The lane's step limit 2.4 ps instead of 1.9 (notes: the lane's cost).
+- The lane's step limit 2.4 ps instead of 1.9 (notes: the lane's cost). Undone: at ff the lane with a later
+  logic's codes stopped at 2.4 ps; the limit is 1.9 ps again (the same note).
 - The mismatch bench as one bank transient with a decision a clock cycle (notes: the
   mismatch bench's cost): about 1090 CPU s a corner, now in sign-off.
 - The benches off the lane's chain (mismatch, budget, ctle_ac) run at nice 10 under

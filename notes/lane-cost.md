@@ -116,3 +116,13 @@ past the 15.7 ns where 2 ps stopped): 1.9 ps 62480 iterations, 1411.0 CPU s, 3.9
 bit; 2.4 ps 52752 iterations, 1215.3 CPU s, 3.404 CPU s a bit.  Both 0 errors, eye width
 0.8125 UI, energy 0.1214 and 0.1215 pJ/bit, the same 360 captured bits.  tt and ss were not
 run at full length with 2.4 ps by hand; the CI run's figures will tell.
+
+**2.4 ps stopped at ff; back to 1.9 ps.** In the CI run of 6978553 (the logic with
+offset_cal's new last pick and THR_CFG, so other trims and codes than before) the lane
+at ff stopped at 89 ps with 'timestep too small' at iref at the 2.4 ps limit, the failure
+described above. The same deck, by hand from that run's folder to 3 ns: 2.4 ps stopped
+again at 88.96 ps; 1.9 and 2.2 ps ran. The margin measured above (2.5 ps ran, 2.6 ps
+stopped in 3 of 4) was a property of the codes tried, not of the deck. The limit is 1.9 ps
+again, the one every corner's lane ran at in the CI runs before 3d9de7d: about 19 % more
+transient CPU a corner (the table above: 3.79 against 3.18 CPU s a bit at tt), the same
+figures within 0.001 UI.
