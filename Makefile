@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/unmurk.toml
 CORNER ?= tt
 LANE_DIR ?= build/lane/tt
+FLOW_DIR ?= build/signoff/unmurk.sim.flow/spec/flow/tt
 
 RTL_SV := $(wildcard rtl/*.sv)
 
@@ -17,7 +18,8 @@ help:
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
-	@echo "  make plots         regenerate the PNG plots in plots/ (the eye from the lane run in LANE_DIR)"
+	@echo "  make plots         regenerate the PNG plots in plots/ (the eye from the lane run in LANE_DIR,"
+	@echo "                     the routed logic from the flow run in FLOW_DIR, which make flow writes)"
 	@echo "  make lint          Verilator lint of the logic (rtl/)"
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
@@ -56,6 +58,7 @@ plots:
 	$(PYTHON) benches/ctle_ac.py --plot
 	$(PYTHON) scripts/plot_eye.py $(LANE_DIR)
 	$(PYTHON) scripts/plot_offsets.py
+	$(PYTHON) scripts/plot_layout.py $(FLOW_DIR)
 
 signoff:
 	@for c in signoff/*.toml; do \

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draw the routed logic: plots/logic_layout.png.
 
-Reads one run folder of the bench `flow` (benches/flow.py; default build/flow): the
+Reads one run folder of the bench `flow` (benches/flow.py; default the folder that
+`make flow` writes, build/signoff/unmurk.sim.flow/spec/flow/tt): the
 flow's final GDS (6_final.gds) drawn by KLayout (cell outlines and metals M1 to M7), the
 die from the final DEF's DIEAREA, and the design area and utilisation from the flow's
 final report log (6_report.log).  The caption names the run.  The plot measures nothing
@@ -53,7 +54,8 @@ def die_um(def_path):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("folder", nargs="?", default=str(ROOT / "build" / "flow"))
+    ap.add_argument("folder", nargs="?",
+                    default=str(ROOT / "build" / "signoff" / "unmurk.sim.flow" / "spec" / "flow" / "tt"))
     ap.add_argument("--run", default="by hand", help="name of the run, for the caption")
     ap.add_argument("--out", default=str(ROOT / "plots" / "logic_layout.png"))
     ap.add_argument("--variant", default=VARIANT, help="the flow's FLOW_VARIANT folder")

@@ -34,8 +34,8 @@ corner, and the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Every figure below is from one run, "CI 9380d89": `.ci/run` on a clean clone of
-commit 9380d89 with an empty HOME, started 2026-12-19 21:33 on this 8-core
+Every figure below is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
+commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
 machine, the run folders under `build/signoff/unmurk/` of that clone; rows
 from runs by hand say so. Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
@@ -49,65 +49,63 @@ margins are estimates with the noise and jitter named in their row.
 | Row | Limit | tt | ss | ff | Source | Bits |
 |---|---|---|---|---|---|---|
 | prbs, prbs_tt: bit errors, PRBS7, 16 dB channel, the logic's codes | 0 | 0 | 0 | 0 | schematic, lane | 357 simulated / 274 compared |
-| prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | schematic, lane | |
-| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane | |
+| prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | schematic, lane |  |
+| prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane |  |
 | lane_channel (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | lane's deck, ac | - |
-| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8206 | 0.8390 | 0.8336 | schematic, lane | 274 |
-| model_agreement (%) | <= 20 | 3.93 | 4.63 | 0.35 | model 0.8528 / 0.8778 / 0.8365 UI against the schematic, same codes and bits, noise off; lane | 274 |
-| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 15, 0 | 15, 0 | logic on the model (the lane's training) | 1.45 M / 1.32 M / 1.51 M training bits |
+| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8403 | 0.8203 | 0.8155 | schematic, lane | 274 |
+| model_agreement (%) | <= 20 | 3.88 | 5.37 | 0.40 | model 0.8729 / 0.8643 / 0.8188 UI against the schematic, same codes and bits, noise off; lane | 274 |
+| adapted code on 16 dB (boost, peak width) | - | 15, 0 | 14, 0 | 14, 0 | logic on the model (the lane's training) | 1.45 M / 1.35 M / 1.54 M training bits |
 | energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | 0.097 | 0.122 | schematic, lane | 274 |
-| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 1, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0000, 0.0039, 0.0200 | 0.0160, 0.0204, 0.0000 | 0.0000, 0.0361, 0.0000 | model: training, then the sweep of all 128 codes | 286 a code |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.800, 272.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.99 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
+| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0138, 0.0000 | 0.0007, 0.0204, 0.0128 | 0.0118, 0.0230, 0.0176 | model: training, then the sweep of all 128 codes | 286 a code |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.802, 295.5 | 0.787, 268.7 | 0.751, 287.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.04 / 4.95 / 4.67 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
-| offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch by hand on 1919383 (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
-| offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) | |
-| mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch | |
-| draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch | |
+| offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
+| trimmed offsets: rms (mV); above, below zero | - | 1.45; 35, 45 | 1.27; 46, 34 | 1.68; 29, 51 | schematic, mismatch (the last bracket's 1024 decisions with the CTLE's measured noise) |  |
+| offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) |  |
+| mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch |  |
+| draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch |  |
 | cal_sw: difference left at the slicers in calibration, PRBS7 live (mV) | - | 0.0015 | 0.082 | 0.00005 | schematic, benches/cal_path.py by hand (make calpath) on 250903b's tree, 8 dB channel | 24 bits |
 | boost_low_ss, boost_lowest (dB) | <= 2 at ss | -0.990 | -0.898 | -1.043 | schematic, ctle_ac | - |
 | boost_high_ss, boost_highest (dB) | >= 11 at ss | 18.584 | 16.082 | 19.168 | schematic, ctle_ac | - |
 | peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.090 | schematic, ctle_ac | - |
-| budget: swing margin at the slicers (mV) | >= 0 | 181.98 | 178.29 | 157.04 | schematic block runs, budget | - |
+| budget: swing margin at the slicers (mV) | >= 0 | 181.97 | 178.28 | 157.04 | schematic block runs, budget | - |
 | channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 11.9998, 16.000; 0.036 % | | | channel | - |
 | logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
 | reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus) | - |
-| flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0655, 0.0408 | | | the routed logic, stock flow, asap7 slow Liberty (SS); flow by hand, trial 2 | - |
-| flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1457, 0.0164 | | | the routed logic, stock flow, asap7 fast Liberty (FF); flow by hand, trial 2 | - |
-| flow_route: violations after detailed routing | 0 | 0 | | | flow by hand, trial 2 | - |
-| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC; flow by hand, trial 2 | - |
+| flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0244, 0.0441 | | | the routed logic, stock flow, asap7 slow Liberty (SS), flow | - |
+| flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1497, 0.0173 | | | the routed logic, stock flow, asap7 fast Liberty (FF), flow | - |
+| flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
+| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (4264 CPU s, 1088 s) | - |
 
-**CI's time and cost.** CI 9380d89 took 65.5 minutes on 8 cores (about 3 of
-them the tests, lint and synthesis) and 300 CPU minutes in all (17833 s user,
-159 s system), against a 30-minute aim: signoff's benches 29.6 minutes, then its
-planted faults, which it runs after every bench has finished, 33.4 minutes. The
-longest chain of the benches is the lane's at each corner: the block runs
-(about 9 minutes of wall time, shared with the model bench), the 16 dB training
-(shared), then the transient of 357 bits (1116 / 1077 / 1192 CPU s, 3.1 / 3.0 /
-3.3 CPU s a bit at a 2.4 ps step; notes: the lane's cost). The benches off that
-chain (mismatch, budget, ctle_ac) run at nice 10 under sign-off (the threshold
-bench did in CI 9380d89, and no longer does: notes, CI's time). The faults'
-phase was long because the threshold fault's bench measured 83 to 91 of its
-127 codes again in a retry bank (972 CPU s at ss against 368 without the
-fault) and, at nice 10, waited behind the trim fault's block runs. On a 2-core
-machine the 300 CPU minutes alone come to about 150 minutes, so CI would not
-end there within 120 minutes: what is left to cut is in the note on CI's time.
-A later run on a clean clone of 36ab94b (the threshold bench at normal priority, the
-`.spiceinit` race mended) gave every figure above value for value, exit 0 and SIGNOFF
-OPEN, in 63.1 minutes (benches 30.2, faults 30.8) and 300 CPU minutes.
+**CI's time and cost.** CI 8a3a3c2 took 71.2 minutes on 8 cores (4273 s: the
+tests, lint and synthesis about 2, signoff's benches 38.0, then its planted
+faults, which it runs after every bench has finished, 31.1) and 429 CPU minutes
+in all (25330 s user, 400 s system, as `.ci/run` prints them), against a
+30-minute aim. The flow ran twice: the bench (4264 CPU s, 18.1 minutes on 8
+threads beside the other benches) and its fault, in the faults' phase. The
+lane's chain at each corner: the block runs and the 16 dB training (865 / 972 /
+836 CPU s, shared with the model bench), then the transient of 357 bits (1179 /
+1150 / 1210 CPU s, 3.30 / 3.22 / 3.39 CPU s a bit at a 1.9 ps step; notes: the
+lane's cost); the mismatch bench 1121 / 1079 / 1103 CPU s. An earlier run of
+the same logic with the lane at a 2.4 ps step (CI 6978553) stopped at ff (the
+same note). On a 2-core machine the 429 CPU minutes alone come to over 210
+minutes, so CI would not end there within 120 minutes: what is left to cut is
+in the note on CI's time.
 
 **Model against transistors.** The model adds the large-signal error of a
 two-stage circuit model of the CTLE to the taps' linear response (the third
 recorded attempt; notes: the model's eye wider than the transistors'); the
-logic trained on it adapts boost 14 / 15 / 15 on the 16 dB channel, and
-model_agreement is 3.93 / 4.63 / 0.35 %.
+logic trained on it adapts boost 15 / 14 / 14 on the 16 dB channel, and
+model_agreement is 3.88 / 5.37 / 0.40 % (CI 8a3a3c2).
 
 The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
 (`scripts/plot_training.py`); the eye at the CTLE output at tt:
 `plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
 and after trim at every corner: `plots/offset_trim.png`
-(`scripts/plot_offsets.py`); all three from CI 9380d89's run folders. The
+(`scripts/plot_offsets.py`); the routed logic: `plots/logic_layout.png`
+(`scripts/plot_layout.py`); all four from CI 8a3a3c2's run folders. The
 CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png`.
 
@@ -165,7 +163,7 @@ run folder (`scripts/unmurk/training.py`):
    (`training.block_params`); the model's build (keyed by the model's and the
    logic's sources) and the 16 dB training (keyed by the executable, the
    parameter file, the channel and the seed) are shared the same way; by hand
-   each bench runs its own. In CI 9380d89 the lane bench ran them at every
+   each bench runs its own. In CI 8a3a3c2 the lane bench ran them at every
    corner and the model bench took copies (its block runs and build cost it
    0.1 CPU s).
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
@@ -281,11 +279,10 @@ made from it with seeded samples of the CTLE's output noise in the
 calibration state (3.07 / 3.36 / 2.82 mV rms at tt / ss / ff, the bench's own
 `.noise` run; the transistors are silent in transient, and on the chip this
 noise grades the counts); the offset after trim is the trip point at the
-code chosen. By hand on 1919383's tree (`signoff sim`
-at each corner, schematic, 20 draws x 4 slicers): before trim at worst 49.84 /
-50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
+code chosen. CI 8a3a3c2 (schematic, 20 draws x 4 slicers): before trim at
+worst 49.84 / 50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
 specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 35 / 46 / 29 of the 80
-above zero and 45 / 34 / 51 below, none flagged, 1055 / 912 / 999 CPU s a
+above zero and 45 / 34 / 51 below, none flagged, 1121 / 1079 / 1103 CPU s a
 corner in two ngspice processes. The trimmed figure holds at the
 calibration's own supply and temperature. Left out: the other three slicers'
 kickback on the CTLE output while a slicer decides, and the slicer's own
@@ -326,9 +323,12 @@ a report that is missing, cut short or unreadable fails it. The floorplan
 every row (notes: the logic's flow and its cost). The fault: the word
 clock's create_clock copied from the core clock's with its 1.28 ns period
 (`tests/faults/flow_word_clock_period.patch`), caught by flow_period.
-By hand (trial 2 of that note, 315d539's logic): setup slack 65.5 / 145.7 ps
-and hold slack 40.8 / 16.4 ps at slow / fast, 0 violations, 67 CPU minutes and
-23 minutes on 5 threads. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
+CI 8a3a3c2 (the routed logic of 1,087 flip-flops, 6,340 generic cells after
+Yosys's own synthesis; 1134 um2 of cells on a 57.2 um square die, 40 %
+utilisation): setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3 ps at
+slow / fast (the slow corner's worst setup path runs from the register port's
+address to a time-out register), 0 violations, 5 % derates, 0.64 ns; 4264 CPU
+s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 
