@@ -62,3 +62,12 @@ timing: about 8 minutes of wall time, twice on the path: once for the lane, once
 the trim fault); (3) the slicers' trim decoding in every strongarm (82 of its 129
 devices, evaluated at every Newton iteration of every slicer transient), which the
 logic could do instead; (4) on 2 cores the CPU time alone is over the 120 minutes.
+
+**CI 8a3a3c2: the flow in CI.** With the logic through the stock flow (the bench and
+its fault) CI took 71.2 minutes on 8 cores (benches 38.0, faults 31.1) and 429 CPU
+minutes (25330 s user, 400 s system, printed by `.ci/run`). The flow bench took 4264
+CPU s (its detailed routing about three quarters of it) and 18.1 minutes on 8 threads
+beside the other benches; its fault reruns it whole. The flow's floorplan was chosen for
+cost (notes: the logic's flow and its cost), and the logic sized (1,331 -> 1,087
+flip-flops). Still to cut, for the 2-core machine: 429 CPU minutes are over 210
+minutes there.

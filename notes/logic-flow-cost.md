@@ -29,3 +29,9 @@ wires longer), with 11 ps less setup slack at the slow corner. No row lost: ever
 routing ends at 0 violations. The logic's size is the other lever (the router's time
 grows with the cells): offset_cal alone was 2,564 of the 6,948 generic cells of a134c69
 (428 flip-flops), adapt_search 1,676 (244).
+
+**In CI.** CI 8a3a3c2 ran the bench on the logic of that commit (1,087 flip-flops; offset_cal
+sized to 183 of them; 6,340 generic cells): 4264 CPU s and 18.1 minutes on 8 threads
+beside the other benches, setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3 ps at
+slow / fast, 0 violations. A run by hand on the same logic (`make flow`, beside three model
+benches) gave the same figures value for value, in 4438 CPU s.
