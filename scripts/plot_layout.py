@@ -108,7 +108,12 @@ def main():
              f"die {w:.1f} x {h:.1f} um, cells {area:.0f} um$^2$, utilisation {util:.0f} %\n"
              f"run: {a.run} (the bench flow, 6_final.gds)", ha="center", fontsize=9)
     fig.subplots_adjust(left=0.02, right=0.98, top=0.93, bottom=0.10)
-    fig.savefig(a.out)
+    # A palette of 32 colours keeps the committed PNG small (the routed metals are dense).
+    import io
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
+    Image.open(buf).convert("RGB").quantize(colors=32).save(a.out, optimize=True)
     print(f"plot_layout: wrote {a.out}")
     return 0
 
