@@ -32,7 +32,6 @@ NUM_CORES is the machine's (the processor affinity's count): the flow's threads 
 the machine.
 """
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -74,22 +73,6 @@ def cores():
 def children_cpu_s():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
-
-
-_AREA = re.compile(r"^Design area\s+(\S+)\s+um\^2\s+(\S+)%\s+utilization\.?$")
-
-
-def design_area(log):
-    """(area_um2, utilisation_pct) of the last 'Design area' line of the flow's final report log."""
-    text = fr._text(log)
-    found = None
-    for n, line in enumerate(text.splitlines(), 1):
-        m = _AREA.match(line.strip())
-        if m:
-            found = (fr._number(m.group(1), f"{log}:{n}"), fr._number(m.group(2), f"{log}:{n}"))
-    if found is None:
-        raise fr.ReportError(f"{log}: no 'Design area' line")
-    return found
 
 
 def main():
@@ -134,7 +117,7 @@ def main():
         sdc = results / "6_final.sdc"
         derate = fr.read_derate_pct(sdc)
         periods = fr.read_periods(sdc)
-        area, util = design_area(logs / "6_report.log")
+        area, util = fr.read_design_area(logs / "6_report.log")
     except fr.ReportError as e:
         fail(str(e))
     if set(periods) != {"clk_word", "clk_core"}:

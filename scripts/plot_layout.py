@@ -12,7 +12,6 @@ Run: `python3 scripts/plot_layout.py [FOLDER] [--run NAME] [--out plots/logic_la
 Exits non-zero when a file is missing or can't be read.
 """
 import argparse
-import re
 import sys
 import tempfile
 from pathlib import Path
@@ -23,7 +22,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from unmurk import flowreport as fr  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from flow import PLATFORM, DESIGN, VARIANT, design_area  # noqa: E402
+from flow import PLATFORM, DESIGN, VARIANT  # noqa: E402
 
 
 # Layers drawn (asap7 GDS numbers), bottom to top: the cells' outlines, then the routing
@@ -40,18 +39,6 @@ LAYERS = (
 )
 
 
-def die_um(def_path):
-    """(width_um, height_um) of the DEF's DIEAREA."""
-    text = fr._text(def_path)
-    mu = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
-    md = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
-    if not mu or not md:
-        raise fr.ReportError(f"{def_path}: no UNITS or DIEAREA line")
-    u = float(mu.group(1))
-    x0, y0, x1, y1 = (float(v) for v in md.groups())
-    return (x1 - x0) / u, (y1 - y0) / u
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("folder", nargs="?",
@@ -65,8 +52,8 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / a.variant
     gds = results / "6_final.gds"
     try:
-        w, h = die_um(results / "6_final.def")
-        area, util = design_area(logs / "6_report.log")
+        w, h = fr.read_die_um(results / "6_final.def")
+        area, util = fr.read_design_area(logs / "6_report.log")
     except fr.ReportError as e:
         print(f"plot_layout: FAILED: {e}", file=sys.stderr)
         return 1

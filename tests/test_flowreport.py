@@ -1,4 +1,4 @@
-"""Known-answer tests of the flow bench's readers (scripts/unmurk/flowreport.py, benches/flow.py).
+"""Known-answer tests of the flow bench's readers (scripts/unmurk/flowreport.py).
 
 Inputs are small hand-written reports in tests/cases/flow/, in the formats that the
 stock flow writes (flow/final_corners.tcl's 6_corners.rpt, the detailed router's DRC
@@ -6,12 +6,10 @@ report and log lines, the SDC that write_sdc writes, the final report's design a
 Times in the reports are ps and the readers give ns: a missed or doubled unit shows.
 """
 import sys, pathlib; sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'scripts'))  # noqa: E401,E702
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'benches'))
 
 import unittest
 
 from unmurk import flowreport as fr
-import flow as flow_bench
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "flow"
 CORNERS = ("slow", "fast")
@@ -97,11 +95,22 @@ class Periods(unittest.TestCase):
 
 class Area(unittest.TestCase):
     def test_last_line_wins(self):
-        self.assertEqual(flow_bench.design_area(CASES / "report_area.log"), (1234.5, 45.0))
+        self.assertEqual(fr.read_design_area(CASES / "report_area.log"), (1234.5, 45.0))
 
     def test_missing_line_fails(self):
         with self.assertRaises(fr.ReportError):
-            flow_bench.design_area(CASES / "report_no_area.log")
+            fr.read_design_area(CASES / "report_no_area.log")
+
+
+class Die(unittest.TestCase):
+    def test_width_and_height_not_swapped(self):
+        w, h = fr.read_die_um(CASES / "final.def")
+        self.assertAlmostEqual(w, 57.24, places=9)
+        self.assertAlmostEqual(h, 28.62, places=9)
+
+    def test_missing_diearea_fails(self):
+        with self.assertRaises(fr.ReportError):
+            fr.read_die_um(CASES / "no_diearea.def")
 
 
 if __name__ == "__main__":

@@ -21,6 +21,9 @@ asap7 and prints, from what that flow wrote:
   fails unless both an early and a late derate are there.
 - period: the same SDC's create_clock lines (ps); `read_periods` returns {clock:
   period_ns} and `fastest_period_ns` the shortest.
+- area: the last "Design area A um^2 U% utilization." line of the flow's final report
+  log (6_report.log); `read_design_area` returns (A, U); `read_die_um` the die's
+  width and height from the final DEF's DIEAREA.
 
 Every reader raises ReportError, naming the file and the line, when its report is
 missing, empty, or has a line that it can't parse; none returns a default.
@@ -175,3 +178,31 @@ def read_periods(sdc):
 def fastest_period_ns(sdc):
     """The shortest clock period of the SDC, ns."""
     return min(read_periods(sdc).values())
+
+
+_AREA = re.compile(r"^Design area\s+(\S+)\s+um\^2\s+(\S+)%\s+utilization\.?$")
+
+
+def read_design_area(log):
+    """(area_um2, utilisation_pct) of the last 'Design area' line of the flow's final report log."""
+    text = _text(log)
+    found = None
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _AREA.match(line.strip())
+        if m:
+            found = (_number(m.group(1), f"{log}:{n}"), _number(m.group(2), f"{log}:{n}"))
+    if found is None:
+        raise ReportError(f"{log}: no 'Design area' line")
+    return found
+
+
+def read_die_um(def_path):
+    """(width_um, height_um) of the DEF's DIEAREA."""
+    text = _text(def_path)
+    mu = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    md = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    if not mu or not md:
+        raise ReportError(f"{def_path}: no UNITS or DIEAREA line")
+    u = float(mu.group(1))
+    x0, y0, x1, y1 = (float(v) for v in md.groups())
+    return (x1 - x0) / u, (y1 - y0) / u
