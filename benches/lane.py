@@ -19,9 +19,7 @@ Steps, all at this corner and in this run:
      parameters, and the real logic (rtl/, in Verilator around the models of
      model/) calibrates the four slicers and adapts the CTLE on the model of
      the 16 dB channel from reset (scripts/unmurk/training.py, as the bench
-     `model` does; under signoff the two benches of one run share the block
-     runs, the model's build and this training run, whichever asks first
-     running it); the lane takes the logic's boost, peak-width, trim and mask
+     `model` does, each bench its own runs); the lane takes the logic's boost, peak-width, trim and mask
      codes: err_a at +V and early by H phase steps, err_b at -V and late by H
      (the mission mask);
   2. the sampling phase: the cursor (peak) of the adapted code's pulse
@@ -42,6 +40,8 @@ Steps, all at this corner and in this run:
      over the same bits: its eye width by the same measurement, against the
      transistors' (eye_width_model_error_pct), and its mask violations beside
      the transistors'.
+The bench makes everything it prints from its own runs, in its own run folder:
+it reads no other bench's results and leaves no cache.
 The transient's cost is printed in CPU seconds a bit.
 It exits non-zero, naming what failed, when ngspice fails or stops early, a
 measure is missing, or the captured bits can't be aligned with those sent.
@@ -162,8 +162,7 @@ def main():
     else:
         params, _, exe = training.params_and_model(work, corner, f"benches/lane.py:{corner}")
         training.read_params(params)           # refuses a garbled file before anything runs on it
-        tr = training.train_shared(exe, params, 16, work / "train_16db", f"benches/lane.py:{corner}",
-                                   seed=1)
+        tr = rnm.train(exe, params, 16, work / "train_16db", seed=1)
         if tr["status"] != training.STATUS_LOCKED:
             fail(f"the logic did not train on the model (status {tr['status']}, state {tr['state']}): "
                  "the lane has no codes to run on")

@@ -11,14 +11,15 @@ All at this corner and in this run (scripts/unmurk/training.py):
   3. on each of the three channels (8, 12, 16 dB), from reset with noise and
      jitter on: calibration of the four slicers, adaptation of the CTLE from
      the eye-opening monitor, PRBS7 lock (the training trace is kept in the run
-     folder; under signoff the 16 dB run is the one the lane bench of the same
-     run takes, and the block runs and the model's build are shared too);
+     folder);
   4. an exhaustive sweep of every (boost, peak-width) code in the model, noise
      off, at the same phase rule, each code's eye width at the +-25 mV mask by
      the project's one eye measurement (scripts/unmurk/eye.py);
   5. the gap of each channel, the sweep's best eye width less the adapted
      code's; and the 1e-12 estimates of the adapted code on the 16 dB channel
      with the model's noise and jitter, which are printed with them.
+The bench makes everything it prints from its own runs, in its own run folder:
+it reads no other bench's results and leaves no cache.
 The first lane's bench rule (scripts/unmurk/lanepick.py: the code with the
 largest peak-distortion eye of the combined pulse) is printed beside the
 adapted code as the model's cross-check only; it picks nothing.
@@ -60,6 +61,7 @@ def fail(msg):
 def main():
     work = ngspice.work_dir("model")
     corner = ngspice.corner_name()
+    ngspice.yield_to_lane()
     t_wall, c0 = time.time(), cpu_seconds()
 
     params, summary, exe = training.params_and_model(work, corner, f"benches/model.py:{corner}")
@@ -68,8 +70,7 @@ def main():
 
     out = {}
     for ch in training.CHANNELS:
-        tr = training.train_shared(exe, params, ch, work / f"train_{ch}db", f"benches/model.py:{corner}",
-                                   seed=1)
+        tr = rnm.train(exe, params, ch, work / f"train_{ch}db", seed=1)
         sw = rnm.sweep(exe, params, ch, work / f"sweep_{ch}db")
         widths = training.sweep_widths(sw)
         gap, adapted, best, best_w = training.adapt_gap(widths, tr)

@@ -59,7 +59,7 @@ def work_dir(default_name):
 def yield_to_lane(nice=10):
     """Under signoff, lower this bench's scheduling priority (and its ngspice children's) by
     `nice`: a sign-off run starts every bench at every corner at once, and the lane's chain
-    (the shared block runs, the training, its transient) is the longest, so the benches off
+    (its block runs, the training, its transient) is the longest, so the benches off
     that chain take the cores it leaves idle.  Their figures do not depend on it; by hand
     nothing changes.  The threshold bench does not call it: the planted threshold fault
     runs it again after every bench has finished, beside the trim fault's model benches,

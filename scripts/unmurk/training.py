@@ -35,119 +35,28 @@ CHANNELS = (8, 12, 16)
 STATUS_LOCKED = 4
 
 
-def inputs_key(corner):
-    """A digest of everything the block runs read at this corner: the corner header, the
-    cells' netlist that signoff supplies (or circuits/), the parent decks, the bench
-    channels and the scripts that write the decks and the parameter file."""
-    import hashlib
-    import os
-    from . import ngspice
-    root = Path(__file__).resolve().parents[2]
-    h = hashlib.sha256()
-    h.update(f"corner {corner}\n".encode())
-    h.update(ngspice.header_text().encode())
-    # the corner's settings (not the bench's own: its name, folder or time-out)
-    for k in ("CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RSCALE", "CSCALE", "CWIRE", "VT_SIGMA"):
-        h.update(f"{k}={os.environ.get('SIGNOFF_' + k, '')}\n".encode())
-    net = os.environ.get("SIGNOFF_NETLIST")
-    if net:
-        # signoff's netlist opens with a comment that names the bench: comments are left out
-        lines = [ln for ln in Path(net).read_text().splitlines() if not ln.lstrip().startswith("*")]
-        h.update("\n".join(lines).encode())
-    files = sorted((root / "circuits").glob("*.sp")) + sorted((root / "benches" / "channels").glob("*")) \
-        + sorted((root / "scripts" / "unmurk").glob("*.py"))
-    for f in files:
-        h.update(f"{f.name}\n".encode())
-        h.update(f.read_bytes())
-    return h.hexdigest()[:16]
-
-
-def shared_dir():
-    """Under signoff, the folder that the benches of one sign-off run share
-    (build/signoff/NAME/spec/, which signoff empties at the start of every run):
-    $SIGNOFF_DIR is .../spec/BENCH/CORNER.  None when run by hand."""
-    import os
-    d = os.environ.get("SIGNOFF_DIR")
-    if not d:
-        return None
-    return Path(d).resolve().parents[1] / "_block_runs"
-
-
 def block_params(folder, corner, provenance):
     """The model's parameter file from this corner's block runs: (path, summary dict).
 
-    Under signoff the benches `model` and `lane` of one sign-off run need the same
-    block runs at the same corner: the first to ask runs them into the shared folder,
-    keyed by inputs_key(), under an exclusive lock, and the other waits for the lock and
-    takes a copy of the file (the summary says which bench wrote it).  A key differs
-    whenever any input differs (a planted fault's copy of the project has its own run
-    folder and its own netlist).  By hand each bench runs its own.
-    The runs' progress lines go to stderr (the benches' stdout carries their figures only).
+    Every bench that needs the file runs the block runs itself, in its own run folder
+    (scripts/unmurk/modelparams.py write()): no bench reads another's results, so a
+    planted fault's rerun, a bench run by hand and a sign-off run make the file the
+    same way.  The runs' progress lines go to stderr (the benches' stdout carries
+    their figures only).
     """
-    import shutil
     import sys
     from . import modelparams
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
-    got = _once(f"{corner}_{inputs_key(corner)}", log,
-                lambda d: modelparams.write(d, corner=corner, provenance=provenance, log=log), provenance)
-    if got is None:
-        path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
-        return path, modelparams.summary(folder)
-    d, who, _ = got
-    for name in ("model_params.txt", "model_params_summary.json"):
-        shutil.copyfile(d / name, folder / name)
-    summary = modelparams.summary(folder)
-    summary["block_runs_shared_from"] = who
-    return folder / "model_params.txt", summary
+    log = lambda line: print(line, file=sys.stderr, flush=True)  # noqa: E731
+    path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
+    return path, modelparams.summary(folder)
 
 
-def _digest(*parts):
-    import hashlib
-    h = hashlib.sha256()
-    for x in parts:
-        h.update(x if isinstance(x, bytes) else str(x).encode())
-        h.update(b"\0")
-    return h.hexdigest()[:16]
-
-
-def _once(name, log, make, provenance):
-    """Under signoff: run make(folder) once in the shared folder _block_runs/<name>, under an
-    exclusive lock; a later caller waits for the lock and finds it done.  Returns
-    (folder, provenance of the run that made it, True when made by this call), or None by hand."""
-    import fcntl
-    import json
-    base = shared_dir()
-    if base is None:
-        return None
-    d = base / name
-    d.mkdir(parents=True, exist_ok=True)
-    with open(d / "lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        done = d / "done.json"
-        if done.exists():
-            who = json.loads(done.read_text())["provenance"]
-            log(f"# {name}: taken from {d} (run for {who} in this sign-off run)")
-            return d, who, False
-        make(d)
-        done.write_text(json.dumps(dict(provenance=provenance)) + "\n")
-        return d, provenance, True
-
-
-def build_model(folder, provenance):
-    """The model's executable (rnm.build): under signoff built once for every bench of the
-    run, keyed by the model's and the logic's sources and the build script; by hand in
-    `folder`.  Returns the executable's path."""
-    import sys
+def build_model(folder):
+    """The model's executable (rnm.build), built in `folder`.  Returns its path."""
     from . import rnm
-    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
-    here = Path(rnm.__file__)
-    key = _digest(here.read_bytes(), *[f"{f.name}\n".encode() + f.read_bytes() for f in rnm.sources()])
-    got = _once(f"model_build_{key}", log, lambda d: rnm.build(d), provenance)
-    if got is None:
-        return rnm.build(folder)
-    return got[0] / "obj" / rnm.EXE_NAME
+    return rnm.build(folder)
 
 
 def params_and_model(work, corner, provenance):
@@ -157,45 +66,10 @@ def params_and_model(work, corner, provenance):
     from concurrent.futures import ThreadPoolExecutor
     work = Path(work)
     with ThreadPoolExecutor(max_workers=1) as ex:
-        fut = ex.submit(build_model, work / "obj", provenance)
+        fut = ex.submit(build_model, work / "obj")
         params, summary = block_params(work / "params", corner, provenance)
         exe = fut.result()
     return params, summary, exe
-
-
-def train_shared(exe, params, channel, folder, provenance, seed=1):
-    """rnm.train with its defaults on one channel.  Under signoff the benches of one run that
-    train on the same executable, parameter file, channel and seed share one training run:
-    the first runs it in the shared folder, the others wait for it, and each copies its
-    summary and trace into `folder` and reads them back (cpu_s is that bench's own: 0 for a
-    copy; shared_from names the bench that ran it).  By hand each bench trains itself."""
-    import shutil
-    import sys
-    from . import rnm
-    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
-    if shared_dir() is None:
-        r = rnm.train(exe, params, channel, folder, seed=seed)
-        r["shared_from"] = None
-        return r
-    key = _digest(Path(exe).read_bytes(), Path(params).read_bytes(), channel, seed)
-    made = {}
-
-    def make(d):
-        made["r"] = rnm.train(exe, params, channel, d, seed=seed)
-
-    d, who, mine = _once(f"train_{channel}db_s{seed}_{key}", log, make, provenance)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for f in d.iterdir():
-        if f.is_file() and f.name not in ("lock", "done.json"):
-            shutil.copyfile(f, folder / f.name)
-    r = rnm.read_summary(folder / "train_summary.txt")
-    r["trace"] = str(folder / "train_trace.txt")
-    r["rows"] = rnm.read_trace(folder / "train_trace.txt")
-    r["cpu_s"] = made["r"]["cpu_s"] if mine else 0.0
-    r["wall_s"] = made["r"]["wall_s"] if mine else 0.0
-    r["shared_from"] = who
-    return r
 
 
 def code_width(entry, mask=MASK_V):

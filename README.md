@@ -156,16 +156,7 @@ run folder (`scripts/unmurk/training.py`):
    block runs; the threshold DAC's settling before the eye-opening monitor
    counts). Nothing of it is
    committed; the models stop, naming the file and the key, on a missing or
-   garbled file. In one sign-off run the two benches need the same block runs
-   at a corner: the first to ask runs them into a folder of that run keyed by a
-   digest of every input (the corner's settings, the netlists without their
-   comments, the decks' scripts), under a lock, and the other takes a copy
-   (`training.block_params`); the model's build (keyed by the model's and the
-   logic's sources) and the 16 dB training (keyed by the executable, the
-   parameter file, the channel and the seed) are shared the same way; by hand
-   each bench runs its own. In CI 8a3a3c2 the lane bench ran them at every
-   corner and the model bench took copies (its block runs and build cost it
-   0.1 CPU s).
+   garbled file. Each bench makes everything it prints: the model and lane benches each run the block runs, the model's build and their own trainings in their own run folder (`training.params_and_model`), by hand and under sign-off alike, and no bench reads another's results or leaves a cache.
 2. **The models** (`model/`): the transmitter (PRBS7), `channel_model` and
    `ctle_model` (the CTLE output as a sum of each code's pulse response, plus
    the large-signal error of a two-stage circuit model of the CTLE, two
