@@ -40,6 +40,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 sys.path.insert(0, str(ROOT / "benches"))
 
 from unmurk import budget as budgetlib  # noqa: E402
@@ -70,6 +71,7 @@ def sensitivity_mv(folder, vcm):
 
 
 def main():
+    cost.track("budget")
     ngspice.yield_to_lane()
     folder = ngspice.work_dir("budget")
     cells = ngspice.cells_text(CELLS)

@@ -34,6 +34,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import channel as chl  # noqa: E402
 from unmurk import ngspice  # noqa: E402
@@ -547,6 +548,7 @@ def plot(results, path):
 
 
 def main():
+    cost.track("channel")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also write plots/channel_loss.png")
     ap.add_argument("--fit", action="store_true", help="refit the lengths and rewrite the netlists")

@@ -43,6 +43,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ctle, ngspice  # noqa: E402
 
@@ -95,6 +96,7 @@ def plot(res, corner):
 
 
 def main():
+    cost.track("ctle_ac")
     ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also draw the two response plots")

@@ -35,6 +35,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import rnm  # noqa: E402  (the models' file order)
 
@@ -145,6 +146,7 @@ def run_case(exe, folder, name, tbcase, channel, params):
 
 
 def main():
+    cost.track("logic")
     c0 = cpu_children() + cpu_self()
     if shutil.which("verilator") is None:
         fail("verilator is not on PATH")

@@ -38,6 +38,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ngspice  # noqa: E402
 from unmurk import rnm  # noqa: E402
@@ -59,6 +60,7 @@ def fail(msg):
 
 
 def main():
+    cost.track("model")
     work = ngspice.work_dir("model")
     corner = ngspice.corner_name()
     ngspice.yield_to_lane()

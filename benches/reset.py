@@ -30,6 +30,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 TB = ROOT / "benches" / "tb_reset.sv"
 END_MARKER = "tb_reset: end"
 FIGURES = ("unknown_outputs", "outputs_checked", "thr_cfg_reset")
@@ -49,6 +51,7 @@ def run_dir():
 
 
 def main():
+    cost.track("reset")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
