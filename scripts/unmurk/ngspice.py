@@ -14,6 +14,7 @@ which copies the corners of the specification's locked limits.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,8 +34,52 @@ class SpiceError(RuntimeError):
     """An ngspice run failed, printed an error, or stopped short."""
 
 
+class CornerError(SystemExit):
+    """A corner that the table above does not hold.  It ends a bench as SystemExit does: the
+    message on stderr and exit status 1, with no traceback, in every bench that asks for its
+    corner (the benches call corner_name() or corner_value() before any run)."""
+
+
+_told_by_hand = False
+
+
+def under_signoff():
+    """True inside a signoff run (signoff sets SIGNOFF_CORNER and the corner header)."""
+    return bool(os.environ.get("SIGNOFF_CORNER"))
+
+
+def _corner_row(name):
+    row = CORNERS.get(name)
+    if row is None:
+        raise CornerError(f"unmurk: unknown corner '{name}': the corners are {', '.join(CORNERS)} "
+                          "(the specification's, as scripts/unmurk/ngspice.py's table copies them); "
+                          "set UNMURK_CORNER to one of them")
+    return row
+
+
+def by_hand_notice(name):
+    """Say once, on stderr, that this run is outside sign-off: a run by hand, with the corner
+    header written here from the table above (no signoff corner header), so that what it
+    prints is no sign-off figure.  Under signoff it says nothing."""
+    global _told_by_hand
+    if _told_by_hand or under_signoff():
+        return
+    _told_by_hand = True
+    how = ("UNMURK_CORNER" if os.environ.get("UNMURK_CORNER") else "UNMURK_CORNER unset, the default")
+    print(f"unmurk: a run by hand outside sign-off, corner {name} ({how}); the corner header is "
+          "written by scripts/unmurk/ngspice.py, not signoff's: its figures are not sign-off figures",
+          file=sys.stderr, flush=True)
+
+
 def corner_name():
-    return os.environ.get("SIGNOFF_CORNER", os.environ.get("UNMURK_CORNER", "tt"))
+    """The corner: $SIGNOFF_CORNER under signoff, else $UNMURK_CORNER (default tt), which must
+    be one of the table's corners (CornerError names them).  A run by hand says so on stderr."""
+    if under_signoff():
+        return os.environ["SIGNOFF_CORNER"]
+    name = os.environ.get("UNMURK_CORNER") or "tt"
+    _corner_row(name)
+    by_hand_notice(name)
+    return name
 
 
 def corner_value(key):
@@ -42,7 +87,7 @@ def corner_value(key):
     env = os.environ.get("SIGNOFF_" + key.upper())
     if env not in (None, "", "none"):
         return float(env)
-    return float(CORNERS[corner_name()][key])
+    return float(_corner_row(corner_name())[key])
 
 
 def work_dir(default_name):
@@ -73,7 +118,7 @@ def header_text():
     h = os.environ.get("SIGNOFF_HEADER")
     if h:
         return Path(h).read_text()
-    c = CORNERS[corner_name()]
+    c = _corner_row(corner_name())
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         f"* corner {corner_name()} (written by scripts/unmurk/ngspice.py)",
