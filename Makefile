@@ -8,10 +8,11 @@ FLOW_DIR ?= build/signoff/unmurk.sim.flow/spec/flow/tt
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch flow
+.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch flow
 
 help:
 	@echo "Unmurk receive slice: targets"
+	@echo "  make setup         the Python packages of requirements.txt, pinned (make test and make lane run it first)"
 	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse, budget, CTLE curves, run rule)"
 	@echo "  make lane          the whole lane in transistors at typical, through signoff sim"
 	@echo "  make lane-corners  the lane at ss and ff as well (about 30 CPU minutes each)"
@@ -34,13 +35,16 @@ help:
 	@echo "                     run by hand, not in CI: about 3.5 CPU minutes a corner)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
 
-test:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-lane:
+lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-lane-corners:
+lane-corners: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner ss
 	$(SIGNOFF) sim $(CONFIG) lane --corner ff
 
@@ -53,7 +57,7 @@ ctle:
 budget:
 	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNER)
 
-plots:
+plots: setup
 	$(PYTHON) benches/channel.py --plot
 	$(PYTHON) benches/ctle_ac.py --plot
 	$(PYTHON) scripts/plot_eye.py $(LANE_DIR)
@@ -84,7 +88,7 @@ logic:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
 
-model:
+model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 threshold:

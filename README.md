@@ -117,14 +117,18 @@ The project needs the sign-off command `signoff` (installed on this machine;
 read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
 Verilator 5, Icarus Verilog 13, Yosys (with `read_slang`), OpenROAD-flow-scripts
 with its asap7 platform in `$FLOW_HOME` (OpenROAD, Yosys and KLayout), and
-Python 3 with NumPy, Matplotlib and KLayout's module (the layout plot). Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+Python 3 whose pip may install packages (a virtual environment will do:
+`python3 -m venv .venv && . .venv/bin/activate`). The Python packages that the
+project imports (NumPy, Matplotlib and KLayout's module, for the layout plot)
+are pinned in `requirements.txt`; `make setup` installs them, and both commands
+below run it first, so on a fresh machine they do all the set-up. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
-    make lane     # the main job: the lane trained by the logic, then in transistors at typical
-    make test     # the tests of the project's own measurements, models and logic blocks
+    make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
+    make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
-`.ci/run` installs what the project uses, runs `make test`, `make lint` and
+`.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
 `make synth`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. `make` alone lists the other targets (`model`,
 `logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
