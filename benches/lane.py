@@ -73,7 +73,16 @@ T_CK = 2 * UI               # 6.25 GHz half-rate clock
 TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
 SETTLE_BITS = 40            # received bits left out, after the first bit arrives, while the lane settles
 COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
-LATENCY_BITS = 48           # the latency in bits: the channel's 2.35 ns of flight, the pipeline, margin
+# The alignment looks for latencies up to the channel's delay measured in this run (the
+# model's ch16_delay_s, the lead of the channel's impulse response) in bits, plus
+# PIPELINE_BITS: the CTLE's delay and the pulse's peak past that lead (about 2 UI), the
+# deserialisers' chain from a bit's sampling to its word's capture (fa on the rising ck, fb a
+# UI later, the pair at the next falling ck2, the word at the next falling ck4, read at the
+# rising ck4 after it: 9 to 13 UI for a word's last bit, 7 more for its first), less the
+# capture's start after the reset, with margin.  With the project's channel (2.27 ns, 29
+# bits, in the model bench's run at tt by hand) that is the 48 bits that the lane ran with
+# at every corner before; a longer board lengthens the window and the transient with it.
+PIPELINE_BITS = 19
 T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
 MASK_V = 0.025              # eye mask, +-25 mV differential
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
@@ -161,7 +170,7 @@ def main():
         tr = None
     else:
         params, _, exe = training.params_and_model(work, corner, f"benches/lane.py:{corner}")
-        training.read_params(params)           # refuses a garbled file before anything runs on it
+        p_model = training.read_params(params)  # refuses a garbled file before anything runs on it
         tr = rnm.train(exe, params, 16, work / "train_16db", seed=1)
         if tr["status"] != training.STATUS_LOCKED:
             fail(f"the logic did not train on the model (status {tr['status']}, state {tr['state']}): "
@@ -173,7 +182,13 @@ def main():
     # 2. The sampling phase: the data clock on the cursor of the adapted code's pulse (the model's
     # phase rule), less the clock path's delay measured here.
     clk_path = None
-    t_stop = t_tx0 + (LATENCY_BITS + SETTLE_BITS + args.compare + 12) * UI
+    if exe is not None:
+        flight = p_model["ch16_delay_s"]
+    else:                                       # bring-up without a model: the pulse's cursor
+        pulse_codes = lanepick.pulse_for_codes(work, cells, boost, pw)
+        flight = pulse_codes["cursor_s"]
+    latency_hi = bitlib.latency_max(flight, PIPELINE_BITS, UI)
+    t_stop = t_tx0 + (latency_hi + SETTLE_BITS + args.compare + 12) * UI
     n_bits = int(np.ceil((t_stop - t_tx0) / UI)) + 1
     sent = bitlib.prbs7(n_bits)
     fx = None
@@ -184,7 +199,7 @@ def main():
                        work / "fixed_16db")
         cursor = fx["cursor_s"]
     else:
-        cursor = lanepick.pulse_for_codes(work, cells, boost, pw)["cursor_s"]
+        cursor = pulse_codes["cursor_s"]
     if args.phase_ps is not None:
         ck_delay = args.phase_ps * 1e-12
     else:
@@ -218,7 +233,7 @@ def main():
     eb_w = np.stack([bitlib.sample_logic(t, data[f"v(eb{i})"], rises + t_cap, vdd) for i in range(4)],
                     axis=1)
     received = bitlib.words_to_bits(words)
-    latency = bitlib.align(sent, received, settle=LATENCY_BITS + SETTLE_BITS).latency
+    latency = bitlib.align(sent, received, settle=latency_hi + SETTLE_BITS).latency
     errors, compared, latency2 = bitlib.compare(sent, received, latency + SETTLE_BITS)
     if latency2 != latency:
         fail(f"the latency moved from {latency} to {latency2} bits between the two alignments")

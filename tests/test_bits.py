@@ -5,8 +5,8 @@ import unittest
 
 import numpy as np
 
-from unmurk.bits import (AlignError, PolarityError, align, compare, mask_violations, prbs7, sample_logic,
-                         words_to_bits)
+from unmurk.bits import (AlignError, PolarityError, align, compare, latency_max, mask_violations, prbs7,
+                         sample_logic, words_to_bits)
 
 # The first 28 bits from the all-ones state, worked out by hand from the
 # recurrence (not from the code): the new bit is b[6] XOR b[5], i.e. the bit
@@ -172,6 +172,59 @@ class Align(unittest.TestCase):
         rev = (stream.reshape(40, 8)[:, ::-1].astype(int) << np.arange(8)).sum(axis=1)
         with self.assertRaises(AlignError):
             compare(self.sent, words_to_bits(rev), 24)
+
+
+class LatencyWindow(unittest.TestCase):
+    """The lane's latency window from the flight measured in its run (benches/lane.py)."""
+    SETTLE, COMPARE, PIPELINE = 40, 256, 19         # the lane bench's
+
+    def test_known_windows(self):
+        # the project's channel: 2.27 ns at 80 ps a bit is 28.4 bits, so 29, plus the pipeline
+        self.assertEqual(latency_max(2.27e-9, 19), 48)
+        self.assertEqual(latency_max(2.40e-9, 19), 49)          # exactly 30 bits: not 31
+        self.assertEqual(latency_max(2.41e-9, 19), 50)
+        self.assertEqual(latency_max(2.27e-9, 19, ui=40e-12), 76)  # 56.75 -> 57 bits at half the UI
+        self.assertEqual(latency_max(7.5e-9, 19), 113)
+        self.assertEqual(latency_max(0.0, 0), 0)
+
+    def test_garbled_inputs_raise(self):
+        for args in ((float("nan"), 18), (float("inf"), 18), (-1e-9, 18), (2e-9, 1.5), (2e-9, -1),
+                     ("x", 18)):
+            with self.subTest(args=args), self.assertRaises(ValueError):
+                latency_max(*args)
+        with self.assertRaises(ValueError):
+            latency_max(2e-9, 18, ui=0.0)
+
+    def lane_streams(self, latency, window):
+        """The lane's sent bits for a window, and received bits `latency` behind them (the
+        slicers' constant output before the first bit arrives), as long as the run's capture."""
+        n_bits = window + self.SETTLE + self.COMPARE + 12 + 1
+        sent = prbs7(n_bits)
+        rx = np.concatenate((np.ones(latency, np.uint8), sent))[:n_bits - 5]
+        return sent, rx
+
+    def test_long_board_aligns_with_its_flight(self):
+        # a longer board: 7.5 ns of channel delay and 102 bits of latency
+        window = latency_max(7.5e-9, self.PIPELINE)
+        sent, rx = self.lane_streams(102, window)
+        m = align(sent, rx, settle=window + self.SETTLE)
+        self.assertEqual((m.latency, m.errors), (102, 0))
+        errors, compared, lat = compare(sent, rx, m.latency + self.SETTLE)
+        self.assertEqual((errors, lat), (0, 102))
+        self.assertGreaterEqual(compared, self.COMPARE)
+
+    def test_long_board_fails_in_the_fixed_window(self):
+        # the former fixed 48 bits: the run too short and the latency past the window
+        sent, rx = self.lane_streams(102, 48)
+        with self.assertRaises(AlignError):
+            align(sent, rx, settle=48 + self.SETTLE)
+
+    def test_project_channel_keeps_its_window(self):
+        window = latency_max(2.27e-9, self.PIPELINE)
+        for lat in (38, 46, 48):
+            with self.subTest(latency=lat):
+                sent, rx = self.lane_streams(lat, window)
+                self.assertEqual(align(sent, rx, settle=window + self.SETTLE).latency, lat)
 
 
 class MaskViolations(unittest.TestCase):

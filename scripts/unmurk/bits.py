@@ -185,6 +185,27 @@ def align(sent, received, settle=0, min_latency=None, max_latency=None,
                      f">= 2 x best + {max(3, m.compared // 8)})")
 
 
+def latency_max(flight_s, pipeline_bits, ui=80e-12):
+    """The largest latency, in bits, that a lane's alignment looks for.
+
+    flight_s: the channel's delay measured in the run (the lead of its impulse
+    response); pipeline_bits: the bits that the CTLE, the deserialiser's pipeline
+    and the capture add, with margin.  The result is
+    ceil(flight_s / ui) + pipeline_bits: a longer board lengthens the window and the
+    run with it.  A flight that is not a finite number >= 0, or a pipeline that is
+    not a whole number >= 0, raises ValueError.
+    """
+    f = float(flight_s)
+    if not np.isfinite(f) or f < 0:
+        raise ValueError(f"latency_max: the flight must be a finite delay >= 0 s, got {flight_s}")
+    if int(pipeline_bits) != pipeline_bits or pipeline_bits < 0:
+        raise ValueError(f"latency_max: the pipeline must be a whole number of bits >= 0, got {pipeline_bits}")
+    if not ui > 0:
+        raise ValueError(f"latency_max: ui must be > 0, got {ui}")
+    # a flight of a whole number of UI (to 1e-9 UI) takes that many bits, not one more
+    return int(np.ceil(f / ui - 1e-9)) + int(pipeline_bits)
+
+
 def compare(sent, received, settle, min_latency=None, max_latency=None,
             max_error_fraction=0.2):
     """(errors, compared, latency) over every received bit from index `settle` on.
