@@ -3,6 +3,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/unmurk.toml
 CORNER ?= tt
+# Where `signoff sim CONFIG BENCH` leaves a bench's run at a corner (it empties
+# build/signoff/unmurk.sim.BENCH/ first, so each run of a bench replaces the last).
+SIM = build/signoff/unmurk.sim.$(1)/spec/$(1)/$(2)
+FOLLOW = $(PYTHON) scripts/follow_log.py
 LANE_DIR ?= build/lane/tt
 FLOW_DIR ?= build/signoff/unmurk.sim.flow/spec/flow/tt
 
@@ -14,8 +18,10 @@ help:
 	@echo "Unmurk receive slice: targets"
 	@echo "  make setup         the Python packages of requirements.txt, pinned (make test and make lane run it first)"
 	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse, budget, CTLE curves, run rule)"
-	@echo "  make lane          the whole lane in transistors at typical, through signoff sim"
-	@echo "  make lane-corners  the lane at ss and ff as well (about 30 CPU minutes each)"
+	@echo "  make lane          the whole lane in transistors at typical, through signoff sim, its progress on the"
+	@echo "                     console; results in build/signoff/unmurk.sim.lane/spec/lane/tt/"
+	@echo "  make lane-corners  the lane at ss and ff as well (about 30 minutes each); each corner's run is kept"
+	@echo "                     in build/lane-corners/CORNER/ (each signoff sim of the lane empties the last)"
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
@@ -27,7 +33,7 @@ help:
 	@echo "  make flow          the logic through the stock OpenROAD flow on asap7, routed (signoff sim;"
 	@echo "                     about 30 minutes and 90 CPU minutes); results under build/signoff/unmurk.sim.flow/"
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
-	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
+	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim), its progress on the console"
 	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim)"
 	@echo "  make mismatch      the seeded mismatch draws and the trim search, tt, ss and ff (in sign-off too;"
 	@echo "                     about 20 CPU minutes and 10 minutes of wall time a corner in two processes)"
@@ -42,11 +48,14 @@ test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(FOLLOW) $(call SIM,lane,tt)/command.log -- $(SIGNOFF) sim $(CONFIG) lane --corner tt
 
 lane-corners: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner ss
-	$(SIGNOFF) sim $(CONFIG) lane --corner ff
+	@for c in ss ff; do \
+	  $(FOLLOW) $(call SIM,lane,$$c)/command.log -- $(SIGNOFF) sim $(CONFIG) lane --corner $$c || exit 1; \
+	  mkdir -p build/lane-corners && rm -rf build/lane-corners/$$c && \
+	  cp -a $(call SIM,lane,$$c) build/lane-corners/$$c && echo "lane $$c: build/lane-corners/$$c"; \
+	done
 
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel
@@ -89,7 +98,7 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) flow
 
 model: setup
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(FOLLOW) $(call SIM,model,$(CORNER))/command.log -- $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 threshold:
 	$(SIGNOFF) sim $(CONFIG) threshold --corner $(CORNER)

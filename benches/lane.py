@@ -51,6 +51,7 @@ import json
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -84,6 +85,10 @@ COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
 # at every corner before; a longer board lengthens the window and the transient with it.
 PIPELINE_BITS = 19
 T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
+# The transient's cost for the time-left estimate on the console (no figure uses it): the
+# most of 3.30 / 3.22 / 3.39 CPU s a bit at tt / ss / ff at a 1.9 ps step in CI 8a3a3c2.
+TRAN_CPU_S_PER_BIT_EST = 3.4
+PROGRESS_EVERY_S = 60.0     # a progress line on stderr this often while the transient runs
 MASK_V = 0.025              # eye mask, +-25 mV differential
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
 
@@ -119,6 +124,41 @@ def cell_netlists(standins):
     return text + standin_cells(standins)
 
 
+
+
+class Progress:
+    """The bench's progress lines on stderr (its stdout carries its figures only): each
+    stage's start, its cost in wall and CPU seconds at its end, and while the transient
+    runs, the time so far and the time left from its estimated CPU seconds."""
+
+    def __init__(self, corner, stages):
+        self.corner, self.stages, self.k = corner, stages, 0
+        self.t0 = self.t_stage = time.time()
+        self.cpu_stage = cpu_all()
+
+    def say(self, msg):
+        print(f"lane {self.corner}: {msg}", file=sys.stderr, flush=True)
+
+    def start(self, what):
+        self.k += 1
+        self.t_stage, self.cpu_stage = time.time(), cpu_all()
+        self.say(f"stage {self.k} of {self.stages}: {what}")
+
+    def end(self, what):
+        self.say(f"stage {self.k} of {self.stages} done ({what}): {time.time() - self.t_stage:.0f} s, "
+                 f"{cpu_all() - self.cpu_stage:.0f} CPU s; {(time.time() - self.t0) / 60:.1f} minutes so far")
+
+    def transient(self, cpu_est):
+        """A progress function for ngspice.run: the transient's time so far and left."""
+        def report(wall, cpu):
+            line = f"transient: {wall / 60:.1f} minutes"
+            if cpu is not None and cpu > 0:
+                line += f", {cpu:.0f} of about {cpu_est:.0f} CPU s ({100 * cpu / cpu_est:.0f} %)"
+                left = (cpu_est - cpu) * wall / cpu      # at the CPU share it has had so far
+                line += (f", about {left / 60:.1f} minutes left" if left > 0
+                         else ", past the estimate")
+            self.say(line)
+        return report
 
 
 def cpu_children():
@@ -161,6 +201,8 @@ def main():
 
     cells = cell_netlists(standins)
     t_tx0 = T_RESET
+    prog = Progress(corner, 3 if args.codes else 5)
+    prog.say(f"run folder {work}")
 
     # 1. The logic's codes: block runs at this corner, the model, the real logic trained on the 16 dB channel.
     exe = params = None
@@ -169,19 +211,25 @@ def main():
         trims, mask_v, mask_h = (0, 0, 0, 0), 0, 0
         tr = None
     else:
+        prog.start("the block runs at this corner (two ngspice processes; about 10 to 15 minutes), "
+                   "the model's build beside them")
         params, _, exe = training.params_and_model(work, corner, f"benches/lane.py:{corner}")
         p_model = training.read_params(params)  # refuses a garbled file before anything runs on it
+        prog.end("block runs and build")
+        prog.start("the logic trains on the model of the 16 dB channel")
         tr = rnm.train(exe, params, 16, work / "train_16db", seed=1)
         if tr["status"] != training.STATUS_LOCKED:
             fail(f"the logic did not train on the model (status {tr['status']}, state {tr['state']}): "
                  "the lane has no codes to run on")
         boost, pw = tr["boost"], tr["pw"]
         trims, mask_v, mask_h = tuple(tr["trims"]), tr["v"], tr["h"]
+        prog.end(f"training: boost {boost}, peak width {pw}")
     cpu1 = cpu_all()
 
     # 2. The sampling phase: the data clock on the cursor of the adapted code's pulse (the model's
     # phase rule), less the clock path's delay measured here.
     clk_path = None
+    prog.start("the model at the adapted codes (its cursor sets the data clock) and the clock path's delay")
     if exe is not None:
         flight = p_model["ch16_delay_s"]
     else:                                       # bring-up without a model: the pulse's cursor
@@ -210,9 +258,16 @@ def main():
 
     deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
                       e_early, e_late)
+    prog.end(f"latency window up to {latency_hi} bits, from the channel's {flight * 1e9:.3f} ns")
+    cpu_est = TRAN_CPU_S_PER_BIT_EST * n_bits
+    prog.start(f"the transient of {n_bits} bits (about {TRAN_CPU_S_PER_BIT_EST} CPU s a bit: about "
+               f"{cpu_est / 60:.0f} CPU minutes)")
     cpu_a = cpu_children()
-    log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE")
+    log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
+                      progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
     cpu_tran = cpu_children() - cpu_a
+    prog.end(f"transient: {cpu_tran / n_bits:.2f} CPU s a bit")
+    prog.start("capture, comparison, eye, energy and the model's eye")
     loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
 
     data = wave.read_table(work / "lane.dat", min_rows=100)
@@ -284,6 +339,7 @@ def main():
         model_width = eyelib.eye_scan(fx["t"], fx["y"], UI, settled, m_t0, MASK_V).width
         mv_a, mv_b = model_violations(fx, eom_first, eom_bits)
 
+    prog.end("measurements")
     if standins:
         print(f"standins = {len(standins)}")
     print(f"bit_errors = {errors}")

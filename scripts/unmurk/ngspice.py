@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -214,12 +215,44 @@ def bad_lines(text):
     return bad
 
 
-def run(deck, folder, name="deck", timeout=None, done_marker=None):
+def process_cpu_s(pid):
+    """CPU seconds (user and system) that a running process has used so far, from
+    /proc/PID/stat; None where it cannot be read (the process has ended, no /proc)."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+        fields = stat[stat.rindex(")") + 2:].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def _run_reporting(cmd, folder, timeout, progress, every):
+    """(returncode, stdout, stderr) of cmd, calling progress(wall s, ngspice CPU s or None)
+    every `every` seconds while it runs."""
+    t0 = time.time()
+    proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    while True:
+        wait = every if timeout is None else max(0.1, min(every, timeout - (time.time() - t0)))
+        try:
+            out, err = proc.communicate(timeout=wait)
+            return proc.returncode, out, err
+        except subprocess.TimeoutExpired:
+            elapsed = time.time() - t0
+            if timeout is not None and elapsed >= timeout:
+                proc.kill()
+                proc.communicate()
+                raise
+            progress(elapsed, process_cpu_s(proc.pid))
+
+
+def run(deck, folder, name="deck", timeout=None, done_marker=None, progress=None, every=60.0):
     """Run one deck in batch mode; return its log text.
 
     The deck's .control block should echo `done_marker` after its last analysis
     completes, so that a run which ngspice ends early (exit code 0, no data)
-    is caught.
+    is caught.  progress: a function called every `every` seconds while ngspice runs,
+    with the wall seconds so far and ngspice's CPU seconds so far (None where they
+    cannot be read), for a bench's progress lines; it changes nothing of the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -227,15 +260,19 @@ def run(deck, folder, name="deck", timeout=None, done_marker=None):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
+    cmd = ["ngspice", "-b", path.name]
     try:
-        p = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
+        if progress is None:
+            p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout)
+            rc, out, err = p.returncode, p.stdout, p.stderr
+        else:
+            rc, out, err = _run_reporting(cmd, folder, timeout, progress, every)
     except subprocess.TimeoutExpired as e:
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
-    text = p.stdout + p.stderr
+    text = out + err
     log.write_text(text)
-    if p.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exit code {p.returncode}; see {log}")
+    if rc != 0:
+        raise SpiceError(f"{name}: ngspice exit code {rc}; see {log}")
     bad = bad_lines(text)
     if bad:
         raise SpiceError(f"{name}: ngspice said '{bad[0]}'; see {log}")

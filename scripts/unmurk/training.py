@@ -42,13 +42,16 @@ def block_params(folder, corner, provenance):
     (scripts/unmurk/modelparams.py write()): no bench reads another's results, so a
     planted fault's rerun, a bench run by hand and a sign-off run make the file the
     same way.  The runs' progress lines go to stderr (the benches' stdout carries
-    their figures only).
+    their figures only), each with the block runs' wall time so far.
     """
     import sys
+    import time
     from . import modelparams
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = lambda line: print(line, file=sys.stderr, flush=True)  # noqa: E731
+    t0 = time.time()
+    log = lambda line: print(f"block runs {corner} [{time.time() - t0:5.0f} s] {line}",  # noqa: E731
+                             file=sys.stderr, flush=True)
     path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
     return path, modelparams.summary(folder)
 
