@@ -26,6 +26,7 @@ It exits non-zero, naming what failed, when a run fails or a check does not hold
 """
 import argparse
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -519,27 +520,37 @@ def measure(name, folder):
                 t_t=t_t, y_t=y_t, t_f=t_f, y_f=y_f)
 
 
-def plot(results, path):
+def plot(results, path, folder):
+    """plots/channel_loss.png: each channel's loss against frequency, its loss at 6.25 GHz
+    marked against the specification's window for it (from the locked limits), the run
+    (folder, commit) in the caption."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=110)
+    from unmurk import plotinfo
+    fig, ax = plt.subplots(figsize=(7.6, 4.6), dpi=100)
     for name, r in results.items():
         keep = r["f"] <= PLOT_FMAX
+        lim = plotinfo.limit(name)              # channel_8db, channel_12db, channel_16db
         line, = ax.plot(r["f"][keep] / 1e9, -20 * np.log10(np.abs(r["s21"][keep])),
-                        label=f"{name}: {r['loss']:.2f} dB at 6.25 GHz, {r['dc']:.2f} dB at DC")
+                        label=f"{name}: {r['loss']:.2f} dB at 6.25 GHz (limit {lim['min']:g} .. "
+                              f"{lim['max']:g}), {r['dc']:.2f} dB at DC")
         ax.plot([chl.F_LOSS / 1e9], [r["loss"]], "o", color=line.get_color(), ms=4)
+        ax.errorbar([chl.F_LOSS / 1e9 + 0.3], [0.5 * (lim["min"] + lim["max"])],
+                    yerr=[[0.5 * (lim["max"] - lim["min"])]], color=line.get_color(), capsize=4, lw=1.2)
     ax.axvline(chl.F_LOSS / 1e9, color="k", ls="--", lw=0.8)
-    ax.text(chl.F_LOSS / 1e9 + 0.2, 1, "6.25 GHz", fontsize=8)
+    ax.text(chl.F_LOSS / 1e9 - 0.2, 0.5, "6.25 GHz", fontsize=8, ha="right")
     ax.set_xlim(0, PLOT_FMAX / 1e9)
     ax.set_ylim(bottom=0)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("loss -20 log10 |S21dd| (dB)")
-    ax.set_title("Bench channels: trace + connector, 50 ohm ports, no pad capacitance", fontsize=9)
+    ax.text(chl.F_LOSS / 1e9 + 0.6, 2.0, "bars: the specification's window", fontsize=8, color="0.3")
+    ax.set_title("Bench channels: trace + connector, 50 ohm ports, no pad capacitance", fontsize=10)
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=8, loc="upper left")
-    fig.text(0.01, 0.01, "written by python3 benches/channel.py --plot (ngspice ac, 50 MHz steps)",
-             fontsize=6, color="0.4")
+    how = "signoff" if os.environ.get("SIGNOFF_DIR") else "by hand"
+    fig.text(0.01, 0.01, plotinfo.caption([folder], how=f"{how}, python3 benches/channel.py --plot "
+                                          "(ngspice ac, 50 MHz steps)"), fontsize=7.5, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -569,7 +580,7 @@ def main():
         print(f"pulse_peak_{tag}_mv = {r['peak'] * 1e3:.2f}")
     if args.plot:
         out = ROOT / "plots" / "channel_loss.png"
-        plot(results, out)
+        plot(results, out, work)
         print(f"# wrote {out.relative_to(ROOT)}")
     return 0
 

@@ -41,6 +41,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -64,34 +66,98 @@ def codes_swept():
     return codes
 
 
-def plot(res, corner):
+def plot(res, corner, folder):
+    """plots/ctle_boost.png and plots/ctle_peak_width.png from this run: on the left the gain
+    against frequency, one curve a code, coloured by the code (a colour bar, no legend); on the
+    right the figure that the code moves, with the specification's limit drawn (from the
+    locked limits); the run (corner, folder, commit) in the caption."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib import cm, colors
+    from unmurk import plotinfo
     out = ROOT / "plots"
     out.mkdir(exist_ok=True)
-    jobs = [("ctle_boost.png", [(b, 0) for b in range(16)], lambda c: f"b={c[0]}",
-             f"CTLE gain over the boost code, peak width 0 ({corner}, transistors, 4 slicers)"),
-            ("ctle_peak_width.png", [(PW_BOOST, pw) for pw in range(8)], lambda c: f"pw={c[1]}",
-             f"CTLE gain over the peak-width code, boost {PW_BOOST} ({corner}, transistors, 4 slicers)")]
-    for name, codes, label, title in jobs:
-        fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    low, high, shift = (plotinfo.limit(n) for n in ("boost_low_ss", "boost_high_ss", "peak_width_shift"))
+    how = f"by hand at {corner}, schematic (ngspice ac, four slicers' load)"
+    if os.environ.get("SIGNOFF_DIR"):
+        how = f"signoff at {corner}, schematic (ngspice ac, four slicers' load)"
+    caption = plotinfo.caption([folder], how=how)
+
+    def gain_panel(ax, codes, which, cbar_label, fig):
         cmap = plt.get_cmap("viridis")
+        n = len(codes)
+        norm = colors.Normalize(vmin=-0.5, vmax=n - 0.5)
         for i, c in enumerate(codes):
             r = res[c]
-            ax.semilogx(r["f"], r["db"], color=cmap(i / max(1, len(codes) - 1)), lw=1.2, label=label(c))
-        for fx in (ctle.F_MID, ctle.F_NYQ):
-            ax.axvline(fx, color="0.6", lw=0.8, ls="--")
+            ax.semilogx(r["f"], r["db"], color=cmap(norm(c[which])), lw=1.1)
+        top = max(float(np.max(res[c]["db"])) for c in codes)
+        ax.set_ylim(top=top + 3.0)                # room for the lines' labels above the curves
+        for fx, text, ha, k in ((ctle.F_MID, "3 GHz ", "right", 0.93), (ctle.F_NYQ, " 6.25 GHz", "left",
+                                                                         1.07)):
+            ax.axvline(fx, color="0.45", lw=0.8, ls="--")
+            ax.text(fx * k, 0.97, text, transform=ax.get_xaxis_transform(), ha=ha, va="top",
+                    fontsize=8, color="0.3")
         ax.set_xlim(ctle.F_START, F_STOP)
         ax.set_xlabel("frequency (Hz)")
-        ax.set_ylabel("gain, output over pads (dB)")
-        ax.set_title(title, fontsize=9)
+        ax.set_ylabel("gain, CTLE output over pads (dB)")
         ax.grid(True, which="both", lw=0.3)
-        ax.legend(fontsize=6, ncol=2, loc="upper left")
-        fig.tight_layout()
-        fig.savefig(out / name)
-        plt.close(fig)
-        print(f"plot written: plots/{name}", file=sys.stderr)
+        sm = cm.ScalarMappable(norm=norm, cmap=cmap)
+        cb = fig.colorbar(sm, ax=ax, pad=0.02, ticks=range(0, n, 1 if n <= 8 else 3))
+        cb.set_label(cbar_label)
+
+    # the boost: gain at 6.25 GHz over DC against the boost code, both ends of the peak width
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.3), dpi=90, gridspec_kw=dict(width_ratios=(1.45, 1)))
+    gain_panel(ax, [(b, 0) for b in range(16)], 0, "boost code (peak width 0)", fig)
+    ax.set_title("Gain over the boost code", fontsize=10)
+    for pw, mk in ((0, "o"), (7, "s")):
+        bx.plot(range(16), [ctle.boost_db(res[(b, pw)]) for b in range(16)], mk + "-", ms=3.5, lw=1,
+                label=f"peak width {pw}")
+    bx.axhline(low["max"], color="tab:red", lw=1, ls=":")
+    bx.text(15, low["max"] - 0.3, f"lowest codes (0, 0): at most {low['max']:g} dB at "
+            f"{'/'.join(low['corners'])}", ha="right", va="top", fontsize=8, color="tab:red")
+    bx.axhline(high["min"], color="tab:red", lw=1, ls="--")
+    bx.text(15, high["min"] - 0.3, f"highest codes (15, 7): at least {high['min']:g} dB at "
+            f"{'/'.join(high['corners'])}", ha="right", va="top", fontsize=8, color="tab:red")
+    bx.plot([0, 15], [ctle.boost_db(res[LOWEST]), ctle.boost_db(res[HIGHEST])], "*", color="tab:red", ms=9,
+            label="the rows' codes")
+    bx.set_xlabel("boost code")
+    bx.set_ylabel("boost: gain at 6.25 GHz over DC (dB)")
+    bx.set_title(f"Boost at {corner} against the limits", fontsize=10)
+    bx.grid(True, lw=0.3)
+    bx.legend(fontsize=8, loc="center right", bbox_to_anchor=(1.0, 0.42))
+    fig.suptitle(f"CTLE at {corner}, transistors, loaded by four slicers", fontsize=11)
+    fig.text(0.01, 0.01, caption, fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out / "ctle_boost.png")
+    plt.close(fig)
+    print("plot written: plots/ctle_boost.png", file=sys.stderr)
+
+    # the peak width: the slope gain(3 GHz) - gain(6.25 GHz) against the code, at mid-scale boost
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.3), dpi=90, gridspec_kw=dict(width_ratios=(1.45, 1)))
+    gain_panel(ax, [(PW_BOOST, pw) for pw in range(8)], 1, f"peak-width code (boost {PW_BOOST})", fig)
+    ax.set_title("Gain over the peak-width code", fontsize=10)
+    slopes = [ctle.slope_db(res[(PW_BOOST, pw)]) for pw in range(8)]
+    bx.plot(range(8), slopes, "o-", ms=3.5, lw=1)
+    need = slopes[0] + shift["min"]
+    bx.axhline(need, color="tab:red", lw=1, ls="--")
+    bx.text(7, need + 0.1, f"code 7 at least {shift['min']:g} dB above code 0", ha="right", va="bottom",
+            fontsize=8, color="tab:red")
+    bx.annotate("", xy=(7, slopes[7]), xytext=(7, slopes[0]),
+                arrowprops=dict(arrowstyle="<->", color="0.3", lw=0.8))
+    bx.text(6.8, 0.5 * (slopes[0] + slopes[7]), f"shift {slopes[7] - slopes[0]:.2f} dB", ha="right",
+            va="center", fontsize=8)
+    bx.axhline(slopes[0], color="0.6", lw=0.6)
+    bx.set_xlabel("peak-width code")
+    bx.set_ylabel(f"gain(3 GHz) - gain(6.25 GHz), boost {PW_BOOST} (dB)")
+    bx.set_title(f"Peak-width shift at {corner} against the limit", fontsize=10)
+    bx.grid(True, lw=0.3)
+    fig.suptitle(f"CTLE at {corner}, transistors, loaded by four slicers", fontsize=11)
+    fig.text(0.01, 0.01, caption, fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out / "ctle_peak_width.png")
+    plt.close(fig)
+    print("plot written: plots/ctle_peak_width.png", file=sys.stderr)
 
 
 def main():
@@ -151,7 +217,7 @@ def main():
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cost_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     if args.plot:
-        plot(res, corner)
+        plot(res, corner, work)
     return 0
 
 

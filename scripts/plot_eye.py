@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draw the eye at the CTLE output from one lane run: plots/eye_ctle_<corner>.png.
 
-Reads the run folder of benches/lane.py (default build/lane/tt): lane.dat, the
+Reads the run folder of benches/lane.py (default make lane's,
+build/signoff/unmurk.sim.lane/spec/lane/tt): lane.dat, the
 transient's waveforms, and eye.json, which the lane bench writes beside it with
 the start of the first compared UI, the eye centre that its eye-width measurement
 found, the number of bits compared and the width it printed.  Each compared bit's
@@ -28,8 +29,9 @@ from unmurk import wave  # noqa: E402
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("folder", nargs="?", default=str(ROOT / "build" / "lane" / "tt"))
-    ap.add_argument("--run", default="", help="name of the run, for the title")
+    ap.add_argument("folder", nargs="?",
+                    default=str(ROOT / "build" / "signoff" / "unmurk.sim.lane" / "spec" / "lane" / "tt"))
+    ap.add_argument("--run", default="", help="name of the run, for the caption")
     a = ap.parse_args()
     folder = Path(a.folder)
     need = ["v(xrx.ctle_out_p)", "v(xrx.ctle_out_n)"]
@@ -45,7 +47,8 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=90)
+    from unmurk import plotinfo
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=90)
     tg = np.linspace(-ui, ui, 161)
     for k in range(meta["bits"]):
         c = meta["first_bit_s"] + k * ui + meta["centre_s"]
@@ -53,15 +56,20 @@ def main():
     w = meta["eye_width_ui"]
     m = 1e3 * meta["mask_v"]
     ax.fill_between([-w / 2, w / 2], -m, m, color="tab:red", alpha=0.25, lw=0,
-                    label=f"+-{m:.0f} mV mask, {w:.3f} UI open")
-    ax.set_xlabel("time from the eye centre (UI)")
+                    label=f"open at the +-{m:.0f} mV mask: {w:.3f} UI")
+    lim = plotinfo.limit("eye_width_ss")        # the specification's eye width, at the slow corner
+    wl = lim["min"]
+    ax.plot([-wl / 2, wl / 2, wl / 2, -wl / 2, -wl / 2], [-m, -m, m, m, -m], color="k", lw=1.2, ls="--",
+            label=f"the limit: {wl:g} UI at +-{m:.0f} mV (at {'/'.join(lim.get('corners', []))})")
+    ax.set_xlabel("time from the eye centre (UI, 80 ps)")
     ax.set_ylabel("CTLE output, differential (mV)")
-    run = f", run {a.run}" if a.run else ""
-    ax.set_title(f"Lane at {meta['corner']}, schematic: {meta['bits']} bits, codes "
-                 f"{meta['boost']},{meta['peak_width']}{run}", fontsize=8)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(f"Eye at the CTLE output, lane at {meta['corner']}, schematic: {meta['bits']} bits, "
+                 f"codes {meta['boost']}, {meta['peak_width']}", fontsize=10)
+    ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
-    fig.tight_layout()
+    fig.text(0.01, 0.01, plotinfo.caption([folder], run=a.run, how=f"schematic at {meta['corner']} (ngspice)"),
+             fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     out = ROOT / "plots" / f"eye_ctle_{meta['corner']}.png"
     fig.savefig(out)
     print(f"plot_eye: wrote {out.relative_to(ROOT)}")

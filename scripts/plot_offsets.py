@@ -12,7 +12,8 @@ above and below zero); the plot measures nothing of its own.
 
 Run: `python3 scripts/plot_offsets.py [FOLDER ...] [--out plots/offset_trim.png]
 [--run NAME]`; each FOLDER is one corner's run folder (default build/mismatch/tt, ss, ff,
-those that exist).  Exits non-zero when a table is missing or garbled.
+those that exist; make plots gives make mismatch's, or a signoff run's with RUN_DIR).
+The caption names the run, the folders and the commit.  Exits non-zero when a table is missing or garbled.
 """
 import argparse
 import sys
@@ -75,12 +76,14 @@ def main():
         ax.set_xticks(sorted({r["draw"] for r in rows}))
         ax.tick_params(labelsize=7)
         ax.grid(alpha=0.3, lw=0.4)
-    axes[0, 0].legend(fontsize=6, ncol=4, loc="upper right")
+    axes[0, 0].legend(fontsize=7.5, ncol=4, loc="upper right")
     axes[-1, 0].set_xlabel("draw (hollow: before trim; filled: after offset_cal; red: flagged; "
                            "dashed: the specification's +-12 mV)", fontsize=7)
-    fig.suptitle("Slicer offsets at the slicer input, before and after trim" + (f" ({a.run})" if a.run else ""),
-                 fontsize=9)
-    fig.tight_layout()
+    fig.suptitle("Slicer offsets at the slicer input, before and after trim (schematic)", fontsize=10)
+    from unmurk import plotinfo
+    fig.text(0.01, 0.008, plotinfo.caption(folders, run=a.run, how="the bench mismatch"), fontsize=7.5,
+             color="0.3")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(a.out, dpi=80)
     print(f"wrote {a.out}")
     return 0

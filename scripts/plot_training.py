@@ -5,12 +5,20 @@ Reads the trace that the bench `model` (or `lane`) leaves in its run folder,
 train_<channel>db/train_trace.txt (scripts/unmurk/rnm.py read_trace): one row
 at each state change of the sequencer and one at each measurement of the
 adaptation, with the code measured (boost, peak width), the mask (V threshold
-codes, H phase codes) and the violation count.  The plot shows the codes and
-the mask against the link time of training (bits x 80 ps), with the states
-shaded; it measures nothing of its own.
+codes, H phase codes) and the violation count.  Three panels against the link time
+of training (bits x 80 ps): the codes measured; the mask's half-width H (in ps, a
+phase code is UI/64) with its half-height V (in mV, a threshold code is the run's
+own thr_step_v from the folder's params/model_params.txt, or in codes where that
+file is missing); the violations of each measurement (the sum of the four counts,
+on a scale linear to 10 and logarithmic above) with the logic's pass count drawn:
+a side of the mask passes at a count of MASK_CFG's pass count or less (2 at reset,
+"Unmurk: interfaces between the blocks", section "Registers"; the training writes no
+register), so both sides can pass only where the sum is at most twice that.  The
+states are shaded, and named in the legend with their times; the caption names the
+run, the folder and the commit.  The plot measures nothing of its own.
 
 Run: `python3 scripts/plot_training.py [RUN_FOLDER] [--channel 16] [--corner tt]
-[--run NAME]`; NAME (the run that made the folder) goes in the title.  Exits
+[--run NAME]`; NAME (the run that made the folder) goes in the caption.  Exits
 non-zero when the trace is missing or garbled.
 """
 import argparse
@@ -26,6 +34,7 @@ from unmurk import rnm  # noqa: E402
 
 UI = 80e-12
 STATES = {0: "reset", 1: "calibration", 2: "adaptation", 3: "lock", 4: "mission", 5: "failed"}
+PASS_COUNT = 2      # MASK_CFG [23:16] at reset: the count at or below which one side of the mask passes
 
 
 def main():
@@ -33,7 +42,7 @@ def main():
     ap.add_argument("folder", nargs="?", default=str(ROOT / "build" / "model" / "tt"))
     ap.add_argument("--channel", type=int, default=16)
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--run", default="", help="name of the run, for the title")
+    ap.add_argument("--run", default="", help="name of the run, for the caption")
     a = ap.parse_args()
     path = Path(a.folder) / f"train_{a.channel}db" / "train_trace.txt"
     try:
@@ -48,39 +57,87 @@ def main():
               file=sys.stderr)
         return 1
     us = lambda r: r["bit"] * UI * 1e6  # noqa: E731
+    thr_step = None
+    try:
+        from unmurk import training
+        thr_step = float(training.read_params(Path(a.folder) / "params" / "model_params.txt")["thr_step_v"])
+    except (OSError, ValueError, KeyError):
+        pass
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=90, sharex=True)
+    from unmurk import plotinfo
+
+    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, figsize=(8.0, 7.4), dpi=90, sharex=True,
+                                        gridspec_kw=dict(height_ratios=(1, 1, 1.2)))
     tm = np.array([us(r) for r in meas])
-    ax1.step(tm, [r["boost"] for r in meas], where="post", label="boost measured (0..15)")
-    ax1.step(tm, [r["pw"] for r in meas], where="post", label="peak width measured (0..7)")
-    ax1.set_ylabel("code")
-    ax1.set_ylim(-0.5, 15.5)
-    ax2.step(tm, [r["h"] for r in meas], where="post", label="mask H (phase codes, UI/64)")
-    ax2.step(tm, [r["v"] for r in meas], where="post", label="mask V (threshold codes)")
-    ax2.plot(tm, [r["count"] for r in meas], ".", ms=3, label="violations a measurement")
-    ax2.set_ylabel("code / count")
-    ax2.set_xlabel("training time (us of link time)")
     t_end = max(tm.max(), max(us(r) for r in states))
+    # the states: one shade each in every panel, named with their times in a legend of their own
+    shades = {1: "#fde0c5", 2: "#ffffff", 3: "#c6dbef", 4: "#c7e9c0", 5: "#fcbba1"}
+    handles = []
     for k, r in enumerate(states):
+        t0 = us(r)
         t1 = us(states[k + 1]) if k + 1 < len(states) else t_end
-        if r["state"] in (1, 3):
-            for ax in (ax1, ax2):
-                ax.axvspan(us(r), t1, color="0.9", lw=0)
-        ax1.annotate(STATES.get(r["state"], str(r["state"])), (us(r), 15.0), fontsize=6, rotation=90,
-                     va="top")
-    for ax in (ax1, ax2):
-        ax.legend(fontsize=6, loc="upper right")
+        name = STATES.get(r["state"], str(r["state"]))
+        for ax in (ax1, ax2, ax3):
+            ax.axvspan(t0, t1, color=shades.get(r["state"], "0.9"), lw=0, zorder=0)
+            ax.axvline(t0, color="0.5", lw=0.6, ls=":", zorder=1)
+        if k + 1 == len(states):
+            span = f"from {t0:.2f} us"
+        elif t1 - t0 >= 0.01:
+            span = f"{t0:.2f} .. {t1:.2f} us"
+        else:
+            span = f"at {t0:.2f} us, {states[k + 1]['bit'] - r['bit']} bits"
+        handles.append(plt.Rectangle((0, 0), 1, 1, fc=shades.get(r["state"], "0.9"), ec="0.5", lw=0.5,
+                                     label=f"{name}: {span}"))
+
+    ax1.step(tm, [r["boost"] for r in meas], where="post", lw=1, label="boost (0..15)")
+    ax1.step(tm, [r["pw"] for r in meas], where="post", lw=1, label="peak width (0..7)")
+    ax1.set_ylabel("CTLE code measured")
+    ax1.set_ylim(-0.5, 15.5)
+    ax1.set_yticks(range(0, 16, 3))
+    leg = ax1.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0), title="codes",
+                     title_fontsize=8)
+    ax1.add_artist(leg)
+    ax1.legend(handles=handles, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 0.45), title="states",
+               title_fontsize=8)
+
+    ax2.step(tm, [r["h"] * UI / 64 * 1e12 for r in meas], where="post", lw=1, color="tab:green",
+             label="H: half-width (ps)")
+    ax2.set_ylabel("mask H (ps)", color="tab:green")
+    ax2b = ax2.twinx()
+    if thr_step is not None:
+        vv, vlab = [r["v"] * thr_step * 1e3 for r in meas], "mask V (mV)"
+    else:
+        vv, vlab = [r["v"] for r in meas], "mask V (threshold codes)"
+    ax2b.step(tm, vv, where="post", lw=1, color="tab:purple", label="V: half-height")
+    ax2b.set_ylabel(vlab, color="tab:purple")
+    ax2b.set_ylim(bottom=0, top=max(vv) * 1.25 + 1e-9)
+
+    cnt = np.array([r["count"] for r in meas])
+    ax3.plot(tm, cnt, ".", ms=2.5, color="tab:red", label="violations a measurement (four counts summed)")
+    ax3.set_yscale("symlog", linthresh=10, linscale=1.0)
+    ax3.set_ylim(-0.5, max(10, cnt.max()) * 1.6)
+    ax3.axhline(PASS_COUNT, color="k", lw=1, ls="--",
+                label=f"a side passes at {PASS_COUNT} or less (MASK_CFG at reset)")
+    ax3.axhline(2 * PASS_COUNT, color="k", lw=0.8, ls=":", label=f"both sides can pass: {2 * PASS_COUNT} or less")
+    ax3.set_ylabel("violations")
+    ax3.set_xlabel("training time (us of link time, 80 ps a bit)")
+    ax3.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    for ax in (ax1, ax2, ax3):
         ax.grid(alpha=0.3)
+        ax.set_xlim(0, t_end * 1.01)
+
     last = states[-1]          # the codes driven when the sequencer last changed state
-    title = (f"Training on the {a.channel} dB channel, {a.corner} (model, real logic): "
-             f"{STATES.get(last['state'], last['state'])} at boost {last['boost']}, pw {last['pw']}, "
-             f"H {last['h']}")
-    if a.run:
-        title += f"\n{a.run}"
-    ax1.set_title(title, fontsize=8)
-    fig.tight_layout()
+    v_text = f"{last['v'] * thr_step * 1e3:.1f} mV" if thr_step is not None else f"{last['v']} codes"
+    step = f" ({thr_step * 1e3:.2f} mV a threshold code)" if thr_step is not None else ""
+    title = (f"Training on the {a.channel} dB channel at {a.corner}: the model with the real logic\n"
+             f"{STATES.get(last['state'], last['state'])} at boost {last['boost']}, peak width {last['pw']}, "
+             f"mask +-{v_text}{step}, +-{last['h'] * UI / 64 * 1e12:.1f} ps, after {last['bit'] / 1e6:.2f} M bits")
+    fig.suptitle(title, fontsize=10)
+    fig.text(0.01, 0.008, plotinfo.caption([a.folder], run=a.run, how=f"model (Verilator) at {a.corner}"),
+             fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     out = ROOT / "plots" / f"training_{a.channel}db_{a.corner}.png"
     fig.savefig(out)
     print(f"plot_training: wrote {out}")
