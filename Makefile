@@ -7,15 +7,31 @@ CORNER ?= tt
 # build/signoff/unmurk.sim.BENCH/ first, so each run of a bench replaces the last).
 SIM = build/signoff/unmurk.sim.$(1)/spec/$(1)/$(2)
 FOLLOW = $(PYTHON) scripts/follow_log.py
-LANE_DIR ?= build/lane/tt
-FLOW_DIR ?= build/signoff/unmurk.sim.flow/spec/flow/tt
+# The plots read these run folders: by default those that make lane, make model, make flow
+# and make mismatch write; RUN_DIR=build/signoff/unmurk points them at a `signoff run`'s.
+RUN_DIR ?=
+ifeq ($(RUN_DIR),)
+LANE_DIR ?= $(call SIM,lane,tt)
+MODEL_DIR ?= $(call SIM,model,tt)
+FLOW_DIR ?= $(call SIM,flow,tt)
+MISMATCH_DIRS ?= build/mismatch/tt build/mismatch/ss build/mismatch/ff
+else
+LANE_DIR ?= $(RUN_DIR)/spec/lane/tt
+MODEL_DIR ?= $(RUN_DIR)/spec/model/tt
+FLOW_DIR ?= $(RUN_DIR)/spec/flow/tt
+MISMATCH_DIRS ?= $(RUN_DIR)/spec/mismatch/tt $(RUN_DIR)/spec/mismatch/ss $(RUN_DIR)/spec/mismatch/ff
+endif
+# The run's name for the plots' titles (e.g. PLOT_RUN="CI 8a3a3c2"); the plots name their
+# folder and the checkout's commit in any case.
+PLOT_RUN ?=
+RUN_ARG = $(if $(PLOT_RUN),--run "$(PLOT_RUN)")
 
 RTL_SV := $(wildcard rtl/*.sv)
 
 .PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch flow
 
 help:
-	@echo "Unmurk receive slice: targets"
+	@echo "Unmurk receive slice: targets (results: see the README's section \"Where the results are\")"
 	@echo "  make setup         the Python packages of requirements.txt, pinned (make test and make lane run it first)"
 	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse, budget, CTLE curves, run rule)"
 	@echo "  make lane          the whole lane in transistors at typical, through signoff sim, its progress on the"
@@ -25,8 +41,10 @@ help:
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
-	@echo "  make plots         regenerate the PNG plots in plots/ (the eye from the lane run in LANE_DIR,"
-	@echo "                     the routed logic from the flow run in FLOW_DIR, which make flow writes)"
+	@echo "  make plots         redraw every PNG in plots/: the channels and the CTLE from runs by hand at tt,"
+	@echo "                     the eye from LANE_DIR (make lane's), the training from MODEL_DIR (make model's),"
+	@echo "                     the offsets from MISMATCH_DIRS (make mismatch's), the layout from FLOW_DIR"
+	@echo "                     (make flow's); RUN_DIR=build/signoff/unmurk reads a signoff run's folders instead"
 	@echo "  make lint          Verilator lint of the logic (rtl/)"
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
@@ -68,10 +86,11 @@ budget:
 
 plots: setup
 	$(PYTHON) benches/channel.py --plot
-	$(PYTHON) benches/ctle_ac.py --plot
-	$(PYTHON) scripts/plot_eye.py $(LANE_DIR)
-	$(PYTHON) scripts/plot_offsets.py
-	$(PYTHON) scripts/plot_layout.py $(FLOW_DIR)
+	UNMURK_CORNER=tt $(PYTHON) benches/ctle_ac.py --plot
+	$(PYTHON) scripts/plot_eye.py $(LANE_DIR) $(RUN_ARG)
+	$(PYTHON) scripts/plot_training.py $(MODEL_DIR) --channel 16 --corner tt $(RUN_ARG)
+	$(PYTHON) scripts/plot_offsets.py $(MISMATCH_DIRS) $(RUN_ARG)
+	$(PYTHON) scripts/plot_layout.py $(FLOW_DIR) $(RUN_ARG)
 
 signoff:
 	@for c in signoff/*.toml; do \
