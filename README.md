@@ -17,34 +17,7 @@ models of the channel, CTLE, slicers and monitor (`model/`, in Verilator) whose
 parameters come from ngspice runs of the project's own blocks at the same
 corner, and the transistor lane then runs on the codes that the logic found.
 
-```
- bench TX (PRBS7, 800 mVppd, 15 ps 20-80 %, 50 ohm/side, AC-coupled)
-   -> channel_16db (RLGC ladder + connector) -> pad_esd (150 fF/side)
-   -> rx_term (50 ohm/side to vcm)
-   -> ctle: ctle_stage -> ctle_stage     (boost b0..b3, peak width pw0..pw2, both stages)
-        |  eye width at a +-25 mV mask is measured here
-   -> strongarm x4: data_e @ ck_i, data_o @ ck_ib, err_a @ ck_ea, err_b @ ck_eb
-        (thr_dac per error slicer; the data slicers' zero threshold from a thr_dac at code 0)
-   -> deser_1to4 x4 -> d0..d7, ea0..ea3, eb0..eb3 at 1.5625 GHz, ck_word
-   -> unmurk_ctrl (rtl/): deser_1to2 -> 16-bit word at 781.25 MHz -> prbs7_check, eom_count;
-      sequencer (calibration, adaptation, lock), offset_cal, mask_ctrl, adapt_search, regs (APB)
-      -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
- clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
-```
-
 ## Results
-
-Every figure below is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
-commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
-machine, the run folders under `build/signoff/unmurk/` of that clone; rows
-from runs by hand say so. Source: "schematic" is the project's transistor
-netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
-net); "model" is the real-number model in Verilator with the real logic, its
-parameters from that corner's block runs in the same sign-off run; "logic" is
-the logic in Verilator around the model on synthetic sets, or in Icarus.
-Limits are the specification's. ngspice's devices are silent in transient: a
-lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
-margins are estimates with the noise and jitter named in their row.
 
 | Row | Limit | tt | ss | ff | Source | Bits |
 |---|---|---|---|---|---|---|
@@ -79,6 +52,18 @@ margins are estimates with the noise and jitter named in their row.
 | flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
 | flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (4264 CPU s, 1088 s) | - |
 
+Every figure in the table above is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
+commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
+machine, the run folders under `build/signoff/unmurk/` of that clone; rows
+from runs by hand say so. Source: "schematic" is the project's transistor
+netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
+net); "model" is the real-number model in Verilator with the real logic, its
+parameters from that corner's block runs in the same sign-off run; "logic" is
+the logic in Verilator around the model on synthetic sets, or in Icarus.
+Limits are the specification's. ngspice's devices are silent in transient: a
+lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
+margins are estimates with the noise and jitter named in their row.
+
 **CI's time and cost.** CI 8a3a3c2 took 71.2 minutes on 8 cores (4273 s: the
 tests, lint and synthesis about 2, signoff's benches 38.0, then its planted
 faults, which it runs after every bench has finished, 31.1) and 429 CPU minutes
@@ -110,6 +95,23 @@ CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png`.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
+
+## The slice
+
+```
+ bench TX (PRBS7, 800 mVppd, 15 ps 20-80 %, 50 ohm/side, AC-coupled)
+   -> channel_16db (RLGC ladder + connector) -> pad_esd (150 fF/side)
+   -> rx_term (50 ohm/side to vcm)
+   -> ctle: ctle_stage -> ctle_stage     (boost b0..b3, peak width pw0..pw2, both stages)
+        |  eye width at a +-25 mV mask is measured here
+   -> strongarm x4: data_e @ ck_i, data_o @ ck_ib, err_a @ ck_ea, err_b @ ck_eb
+        (thr_dac per error slicer; the data slicers' zero threshold from a thr_dac at code 0)
+   -> deser_1to4 x4 -> d0..d7, ea0..ea3, eb0..eb3 at 1.5625 GHz, ck_word
+   -> unmurk_ctrl (rtl/): deser_1to2 -> 16-bit word at 781.25 MHz -> prbs7_check, eom_count;
+      sequencer (calibration, adaptation, lock), offset_cal, mask_ctrl, adapt_search, regs (APB)
+      -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
+ clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
+```
 
 ## Set-up
 
