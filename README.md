@@ -130,11 +130,50 @@ that everything that failed is on the pending list.
     make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
     make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
+`make lane` takes about 30 minutes at tt (the block runs some 10 minutes on two
+ngspice processes, the training about a minute, the transient of 357 bits about 20 at
+3.3 CPU s a bit). `signoff sim` keeps a bench's output in its run folder's
+`command.log` and prints the figures when the bench ends, so `make lane` (and
+`make model`, `make lane-corners`) follow that file while signoff runs: each
+stage's start and cost, the block runs one by one with their time, and every
+minute of the transient the CPU seconds so far against its estimate and the
+time left, each line marked `  |`. The bench's stdout carries its figures only;
+its progress goes to stderr.
+
 `.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
 `make synth`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. `make` alone lists the other targets (`model`,
 `logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
 `signoff`).
+
+A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`, and the make
+targets that do so: `mismatch`, `calpath`, `logic`, `reset`) takes its corner
+from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
+them) and writes the corner header itself: it says so on stderr, and its
+figures are no sign-off figures.
+
+## Where the results are
+
+Every `signoff sim` of a bench empties `build/signoff/unmurk.sim.BENCH/` first,
+so a run at another corner replaces the last; in each run folder `command.log`
+holds what the bench printed (its figures and its progress), beside its decks,
+logs and data, and the sim folder's `spec/table.md` and `spec/values.csv` the
+figures against the rows.
+
+| Command | Results |
+|---|---|
+| `signoff run signoff/unmurk.toml` (`make signoff`, CI) | `build/signoff/unmurk/`: `report.json`, and each bench's run at each corner in `spec/BENCH/CORNER/` |
+| `make lane` | `build/signoff/unmurk.sim.lane/spec/lane/tt/`: `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
+| `make lane-corners` | `build/lane-corners/ss/` and `ff/`, copies of each corner's run folder (the sim folder keeps only ff's) |
+| `make model` | `build/signoff/unmurk.sim.model/spec/model/CORNER/`: `train_8db/`, `train_12db/`, `train_16db/`, `sweep_*`, `params/` |
+| `make ctle`, `make budget`, `make threshold` | `build/signoff/unmurk.sim.ctle_ac/spec/ctle_ac/CORNER/`, `.../unmurk.sim.budget/spec/budget/CORNER/`, `.../unmurk.sim.threshold/spec/threshold/CORNER/` |
+| `make channel`, `make flow` | `build/signoff/unmurk.sim.channel/spec/channel/tt/`, `build/signoff/unmurk.sim.flow/spec/flow/tt/` (no corner bears on them; signoff names the one run tt) |
+| `make mismatch`, `make calpath` (by hand) | `build/mismatch/CORNER/` (`offsets.json`) and `build/mismatch_CORNER.log` (the figures); `build/cal_path/CORNER/` and `build/cal_path_CORNER.log` |
+| `make logic`, `make reset` (by hand) | `build/logic/`, `build/reset/` |
+| `make synth` | `build/synth/`: `yosys.log`, `stat.txt`, `ltp.txt` |
+| `make test`, `make lint` | the console |
+| a bench by hand, `python3 benches/BENCH.py` | `build/BENCH/CORNER/` (the channels `build/channel/`); the figures on stdout |
+| `make plots` | `plots/*.png`, drawn from the folders above: `make lane`'s, `make model`'s, `make mismatch`'s and `make flow`'s by default, a `signoff run`'s with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt; each plot's caption names its folder and the commit it was drawn on |
 
 ## How the lane trains itself
 
