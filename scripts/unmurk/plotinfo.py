@@ -16,13 +16,14 @@ LIMITS = ROOT / "signoff" / "unmurk.limits.toml"
 
 
 def commit():
-    """The checkout's short commit, with ' with changes' when tracked files differ from it;
-    'no git' outside a git checkout."""
+    """The checkout's short commit, with ' with changes' when tracked files other than the
+    plots differ from it; 'no git' outside a git checkout."""
     try:
         head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # the plots themselves are left out: a plot drawn after another is on the same tree
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":(exclude)plots"], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no git"
     return head + (" with changes" if dirty else "")
