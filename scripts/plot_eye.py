@@ -67,9 +67,9 @@ def main():
                  f"codes {meta['boost']}, {meta['peak_width']}", fontsize=10)
     ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
-    fig.text(0.01, 0.01, plotinfo.caption([folder], run=a.run, how=f"schematic at {meta['corner']} (ngspice)"),
-             fontsize=7.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, plotinfo.caption([folder], run=a.run, how=f"schematic at {meta['corner']} (ngspice)",
+                                          width=105), fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     out = ROOT / "plots" / f"eye_ctle_{meta['corner']}.png"
     fig.savefig(out)
     print(f"plot_eye: wrote {out.relative_to(ROOT)}")

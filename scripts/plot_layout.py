@@ -94,8 +94,8 @@ def main():
     ax.set_title("unmurk_ctrl routed, stock OpenROAD flow on asap7", fontsize=11)
     fig.text(0.5, 0.015,
              f"die {w:.1f} x {h:.1f} um, cells {area:.0f} um$^2$, utilisation {util:.0f} %\n"
-             + plotinfo.caption([work], run=a.run, how="the bench flow, 6_final.gds"), ha="center", fontsize=8)
-    fig.subplots_adjust(left=0.02, right=0.98, top=0.93, bottom=0.10)
+             + plotinfo.caption([work], run=a.run, how="the bench flow, 6_final.gds", width=95), ha="center", fontsize=8)
+    fig.subplots_adjust(left=0.02, right=0.98, top=0.93, bottom=0.13)
     # A palette of 32 colours keeps the committed PNG small (the routed metals are dense).
     import io
     from PIL import Image

@@ -81,7 +81,7 @@ def main():
                            "dashed: the specification's +-12 mV)", fontsize=7)
     fig.suptitle("Slicer offsets at the slicer input, before and after trim (schematic)", fontsize=10)
     from unmurk import plotinfo
-    fig.text(0.01, 0.008, plotinfo.caption(folders, run=a.run, how="the bench mismatch"), fontsize=7.5,
+    fig.text(0.01, 0.008, plotinfo.caption(folders, run=a.run, how="the bench mismatch", width=140), fontsize=7.5,
              color="0.3")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(a.out, dpi=80)

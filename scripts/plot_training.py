@@ -135,9 +135,9 @@ def main():
              f"{STATES.get(last['state'], last['state'])} at boost {last['boost']}, peak width {last['pw']}, "
              f"mask +-{v_text}{step}, +-{last['h'] * UI / 64 * 1e12:.1f} ps, after {last['bit'] / 1e6:.2f} M bits")
     fig.suptitle(title, fontsize=10)
-    fig.text(0.01, 0.008, plotinfo.caption([a.folder], run=a.run, how=f"model (Verilator) at {a.corner}"),
-             fontsize=7.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.text(0.01, 0.008, plotinfo.caption([a.folder], run=a.run, how=f"model (Verilator) at {a.corner}",
+                                           width=120), fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     out = ROOT / "plots" / f"training_{a.channel}db_{a.corner}.png"
     fig.savefig(out)
     print(f"plot_training: wrote {out}")

@@ -38,8 +38,9 @@ def where(folder):
         return str(p)
 
 
-def caption(folders=(), run="", how=""):
-    """One line: the run's name, how it was made, the folders read, the commit drawn on."""
+def caption(folders=(), run="", how="", width=None):
+    """The run's name, how it was made, the folders read, the commit drawn on; in lines of at
+    most `width` characters when given (broken between its parts where it can)."""
     parts = []
     if run:
         parts.append(f"run {run}")
@@ -49,7 +50,18 @@ def caption(folders=(), run="", how=""):
         names = [where(f) for f in folders]
         parts.append("from " + (", ".join(names) if len(names) < 3 else f"{names[0]} and {len(names) - 1} more"))
     parts.append(f"drawn on commit {commit()}")
-    return "; ".join(parts)
+    if not width:
+        return "; ".join(parts)
+    lines, line = [], ""
+    for part in parts:
+        piece = part if not line else f"{line}; {part}"
+        if line and len(piece) > width:
+            lines.append(line + ";")
+            line = part
+        else:
+            line = piece
+    lines.append(line)
+    return "\n".join(lines)
 
 
 def limit(name, path=LIMITS):
