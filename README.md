@@ -85,14 +85,20 @@ recorded attempt; notes: the model's eye wider than the transistors'); the
 logic trained on it adapts boost 15 / 14 / 14 on the 16 dB channel, and
 model_agreement is 3.88 / 5.37 / 0.40 % (CI 8a3a3c2).
 
-The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
-(`scripts/plot_training.py`); the eye at the CTLE output at tt:
+Plots (`make plots` draws them all; each caption names the run folder it read
+and the commit it was drawn on): the eye at the CTLE output at tt,
 `plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
-and after trim at every corner: `plots/offset_trim.png`
-(`scripts/plot_offsets.py`); the routed logic: `plots/logic_layout.png`
-(`scripts/plot_layout.py`); all four from CI 8a3a3c2's run folders. The
-CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
-`plots/ctle_peak_width.png`.
+and after trim at every corner, `plots/offset_trim.png`
+(`scripts/plot_offsets.py`); the routed logic, `plots/logic_layout.png`
+(`scripts/plot_layout.py`); these three from CI 8a3a3c2's run folders. The
+training trace on the 16 dB channel at tt, `plots/training_16db_tt.png`
+(`scripts/plot_training.py`), from `signoff sim signoff/unmurk.toml model
+--corner tt` by hand on 560c877 (model; the same adapted codes and gaps as
+CI 8a3a3c2's model bench at tt). The CTLE's gain to 40 GHz at tt against the
+boost and peak-width limits, `plots/ctle_boost.png` and
+`plots/ctle_peak_width.png` (`benches/ctle_ac.py --plot`), and the channels'
+loss, `plots/channel_loss.png` (`benches/channel.py --plot`): by hand at tt
+on 7e4f73b (schematic).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
