@@ -376,7 +376,10 @@ s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_lay
 
 - Bit comparison (`scripts/unmurk/bits.py`): PRBS7, the latency found once by
   correlation over a window after settling, then every bit after settling
-  compared; a capture that can't be aligned fails the bench. The monitor's
+  compared; a capture that can't be aligned fails the bench. The window (and
+  the transient's length) reaches the channel's delay measured in the run (the
+  model's `ch16_delay_s`) in bits plus the pipeline's 19 (`latency_max`), 48
+  bits on the project's channel; a longer board lengthens both. The monitor's
   mask violations of captured words (`mask_violations`): each error decision
   against the data decision of the same even bit.
 - Eye width (`scripts/unmurk/eye.py`): the differential CTLE output over the
@@ -403,7 +406,9 @@ s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_lay
   slicer and deserialiser benches read their transients with.
 - The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
   any error, failure or singular matrix, except the trial warnings of an
-  operating-point homotopy that ngspice then completes.
+  operating-point homotopy that ngspice then completes. The corner of a run by hand
+  (`UNMURK_CORNER`): one of the table's tt, ss, ff, or the run fails naming
+  them (`tests/test_corner.py`).
 - The flow's figures (`scripts/unmurk/flowreport.py`): each corner's worst
   slack from the flow's per-corner report, the route violations (the DRC
   report's entries, which must equal the router's last count), the SDC's
