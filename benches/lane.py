@@ -82,7 +82,9 @@ COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
 # rising ck4 after it: 9 to 13 UI for a word's last bit, 7 more for its first), less the
 # capture's start after the reset, with margin.  With the project's channel (2.27 ns, 29
 # bits, in the model bench's run at tt by hand) that is the 48 bits that the lane ran with
-# at every corner before; a longer board lengthens the window and the transient with it.
+# at every corner before; a lane by hand at tt on 99d3422 (bring-up: codes 15, 0 given, 16
+# bits compared) measured a latency of 46 bits.  A longer board lengthens the window and
+# the transient with it.
 PIPELINE_BITS = 19
 T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
 # The transient's cost for the time-left estimate on the console (no figure uses it): the
@@ -229,12 +231,13 @@ def main():
     # 2. The sampling phase: the data clock on the cursor of the adapted code's pulse (the model's
     # phase rule), less the clock path's delay measured here.
     clk_path = None
-    prog.start("the model at the adapted codes (its cursor sets the data clock) and the clock path's delay")
     if exe is not None:
-        flight = p_model["ch16_delay_s"]
+        prog.start("the model at the adapted codes (its cursor sets the data clock) and the clock path's delay")
+        flight, flight_what = p_model["ch16_delay_s"], "the channel's delay"
     else:                                       # bring-up without a model: the pulse's cursor
+        prog.start("the pulse at the codes given (its cursor sets the data clock) and the clock path's delay")
         pulse_codes = lanepick.pulse_for_codes(work, cells, boost, pw)
-        flight = pulse_codes["cursor_s"]
+        flight, flight_what = pulse_codes["cursor_s"], "the pulse's cursor"
     latency_hi = bitlib.latency_max(flight, PIPELINE_BITS, UI)
     t_stop = t_tx0 + (latency_hi + SETTLE_BITS + args.compare + 12) * UI
     n_bits = int(np.ceil((t_stop - t_tx0) / UI)) + 1
@@ -258,7 +261,7 @@ def main():
 
     deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
                       e_early, e_late)
-    prog.end(f"latency window up to {latency_hi} bits, from the channel's {flight * 1e9:.3f} ns")
+    prog.end(f"latency window up to {latency_hi} bits, from {flight_what}, {flight * 1e9:.3f} ns")
     cpu_est = TRAN_CPU_S_PER_BIT_EST * n_bits
     prog.start(f"the transient of {n_bits} bits (about {TRAN_CPU_S_PER_BIT_EST} CPU s a bit: about "
                f"{cpu_est / 60:.0f} CPU minutes)")
