@@ -14,6 +14,8 @@ which copies the corners of the specification's locked limits.
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -33,8 +35,52 @@ class SpiceError(RuntimeError):
     """An ngspice run failed, printed an error, or stopped short."""
 
 
+class CornerError(SystemExit):
+    """A corner that the table above does not hold.  It ends a bench as SystemExit does: the
+    message on stderr and exit status 1, with no traceback, in every bench that asks for its
+    corner (the benches call corner_name() or corner_value() before any run)."""
+
+
+_told_by_hand = False
+
+
+def under_signoff():
+    """True inside a signoff run (signoff sets SIGNOFF_CORNER and the corner header)."""
+    return bool(os.environ.get("SIGNOFF_CORNER"))
+
+
+def _corner_row(name):
+    row = CORNERS.get(name)
+    if row is None:
+        raise CornerError(f"unmurk: unknown corner '{name}': the corners are {', '.join(CORNERS)} "
+                          "(the specification's, as scripts/unmurk/ngspice.py's table copies them); "
+                          "set UNMURK_CORNER to one of them")
+    return row
+
+
+def by_hand_notice(name):
+    """Say once, on stderr, that this run is outside sign-off: a run by hand, with the corner
+    header written here from the table above (no signoff corner header), so that what it
+    prints is no sign-off figure.  Under signoff it says nothing."""
+    global _told_by_hand
+    if _told_by_hand or under_signoff():
+        return
+    _told_by_hand = True
+    how = ("UNMURK_CORNER" if os.environ.get("UNMURK_CORNER") else "UNMURK_CORNER unset, the default")
+    print(f"unmurk: a run by hand outside sign-off, corner {name} ({how}); the corner header is "
+          "written by scripts/unmurk/ngspice.py, not signoff's: its figures are not sign-off figures",
+          file=sys.stderr, flush=True)
+
+
 def corner_name():
-    return os.environ.get("SIGNOFF_CORNER", os.environ.get("UNMURK_CORNER", "tt"))
+    """The corner: $SIGNOFF_CORNER under signoff, else $UNMURK_CORNER (default tt), which must
+    be one of the table's corners (CornerError names them).  A run by hand says so on stderr."""
+    if under_signoff():
+        return os.environ["SIGNOFF_CORNER"]
+    name = os.environ.get("UNMURK_CORNER") or "tt"
+    _corner_row(name)
+    by_hand_notice(name)
+    return name
 
 
 def corner_value(key):
@@ -42,7 +88,7 @@ def corner_value(key):
     env = os.environ.get("SIGNOFF_" + key.upper())
     if env not in (None, "", "none"):
         return float(env)
-    return float(CORNERS[corner_name()][key])
+    return float(_corner_row(corner_name())[key])
 
 
 def work_dir(default_name):
@@ -73,7 +119,7 @@ def header_text():
     h = os.environ.get("SIGNOFF_HEADER")
     if h:
         return Path(h).read_text()
-    c = CORNERS[corner_name()]
+    c = _corner_row(corner_name())
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         f"* corner {corner_name()} (written by scripts/unmurk/ngspice.py)",
@@ -169,12 +215,44 @@ def bad_lines(text):
     return bad
 
 
-def run(deck, folder, name="deck", timeout=None, done_marker=None):
+def process_cpu_s(pid):
+    """CPU seconds (user and system) that a running process has used so far, from
+    /proc/PID/stat; None where it cannot be read (the process has ended, no /proc)."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+        fields = stat[stat.rindex(")") + 2:].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def _run_reporting(cmd, folder, timeout, progress, every):
+    """(returncode, stdout, stderr) of cmd, calling progress(wall s, ngspice CPU s or None)
+    every `every` seconds while it runs."""
+    t0 = time.time()
+    proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    while True:
+        wait = every if timeout is None else max(0.1, min(every, timeout - (time.time() - t0)))
+        try:
+            out, err = proc.communicate(timeout=wait)
+            return proc.returncode, out, err
+        except subprocess.TimeoutExpired:
+            elapsed = time.time() - t0
+            if timeout is not None and elapsed >= timeout:
+                proc.kill()
+                proc.communicate()
+                raise
+            progress(elapsed, process_cpu_s(proc.pid))
+
+
+def run(deck, folder, name="deck", timeout=None, done_marker=None, progress=None, every=60.0):
     """Run one deck in batch mode; return its log text.
 
     The deck's .control block should echo `done_marker` after its last analysis
     completes, so that a run which ngspice ends early (exit code 0, no data)
-    is caught.
+    is caught.  progress: a function called every `every` seconds while ngspice runs,
+    with the wall seconds so far and ngspice's CPU seconds so far (None where they
+    cannot be read), for a bench's progress lines; it changes nothing of the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -182,15 +260,19 @@ def run(deck, folder, name="deck", timeout=None, done_marker=None):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
+    cmd = ["ngspice", "-b", path.name]
     try:
-        p = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
+        if progress is None:
+            p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout)
+            rc, out, err = p.returncode, p.stdout, p.stderr
+        else:
+            rc, out, err = _run_reporting(cmd, folder, timeout, progress, every)
     except subprocess.TimeoutExpired as e:
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
-    text = p.stdout + p.stderr
+    text = out + err
     log.write_text(text)
-    if p.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exit code {p.returncode}; see {log}")
+    if rc != 0:
+        raise SpiceError(f"{name}: ngspice exit code {rc}; see {log}")
     bad = bad_lines(text)
     if bad:
         raise SpiceError(f"{name}: ngspice said '{bad[0]}'; see {log}")

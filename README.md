@@ -17,34 +17,7 @@ models of the channel, CTLE, slicers and monitor (`model/`, in Verilator) whose
 parameters come from ngspice runs of the project's own blocks at the same
 corner, and the transistor lane then runs on the codes that the logic found.
 
-```
- bench TX (PRBS7, 800 mVppd, 15 ps 20-80 %, 50 ohm/side, AC-coupled)
-   -> channel_16db (RLGC ladder + connector) -> pad_esd (150 fF/side)
-   -> rx_term (50 ohm/side to vcm)
-   -> ctle: ctle_stage -> ctle_stage     (boost b0..b3, peak width pw0..pw2, both stages)
-        |  eye width at a +-25 mV mask is measured here
-   -> strongarm x4: data_e @ ck_i, data_o @ ck_ib, err_a @ ck_ea, err_b @ ck_eb
-        (thr_dac per error slicer; the data slicers' zero threshold from a thr_dac at code 0)
-   -> deser_1to4 x4 -> d0..d7, ea0..ea3, eb0..eb3 at 1.5625 GHz, ck_word
-   -> unmurk_ctrl (rtl/): deser_1to2 -> 16-bit word at 781.25 MHz -> prbs7_check, eom_count;
-      sequencer (calibration, adaptation, lock), offset_cal, mask_ctrl, adapt_search, regs (APB)
-      -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
- clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
-```
-
 ## Results
-
-Every figure below is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
-commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
-machine, the run folders under `build/signoff/unmurk/` of that clone; rows
-from runs by hand say so. Source: "schematic" is the project's transistor
-netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
-net); "model" is the real-number model in Verilator with the real logic, its
-parameters from that corner's block runs in the same sign-off run; "logic" is
-the logic in Verilator around the model on synthetic sets, or in Icarus.
-Limits are the specification's. ngspice's devices are silent in transient: a
-lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
-margins are estimates with the noise and jitter named in their row.
 
 | Row | Limit | tt | ss | ff | Source | Bits |
 |---|---|---|---|---|---|---|
@@ -79,6 +52,18 @@ margins are estimates with the noise and jitter named in their row.
 | flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
 | flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (4264 CPU s, 1088 s) | - |
 
+Every figure in the table above is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
+commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
+machine, the run folders under `build/signoff/unmurk/` of that clone; rows
+from runs by hand say so. Source: "schematic" is the project's transistor
+netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
+net); "model" is the real-number model in Verilator with the real logic, its
+parameters from that corner's block runs in the same sign-off run; "logic" is
+the logic in Verilator around the model on synthetic sets, or in Icarus.
+Limits are the specification's. ngspice's devices are silent in transient: a
+lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
+margins are estimates with the noise and jitter named in their row.
+
 **CI's time and cost.** CI 8a3a3c2 took 71.2 minutes on 8 cores (4273 s: the
 tests, lint and synthesis about 2, signoff's benches 38.0, then its planted
 faults, which it runs after every bench has finished, 31.1) and 429 CPU minutes
@@ -100,16 +85,39 @@ recorded attempt; notes: the model's eye wider than the transistors'); the
 logic trained on it adapts boost 15 / 14 / 14 on the 16 dB channel, and
 model_agreement is 3.88 / 5.37 / 0.40 % (CI 8a3a3c2).
 
-The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
-(`scripts/plot_training.py`); the eye at the CTLE output at tt:
+Plots (`make plots` draws them all; each caption names the run folder it read
+and the commit it was drawn on): the eye at the CTLE output at tt,
 `plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
-and after trim at every corner: `plots/offset_trim.png`
-(`scripts/plot_offsets.py`); the routed logic: `plots/logic_layout.png`
-(`scripts/plot_layout.py`); all four from CI 8a3a3c2's run folders. The
-CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
-`plots/ctle_peak_width.png`.
+and after trim at every corner, `plots/offset_trim.png`
+(`scripts/plot_offsets.py`); the routed logic, `plots/logic_layout.png`
+(`scripts/plot_layout.py`); these three from CI 8a3a3c2's run folders. The
+training trace on the 16 dB channel at tt, `plots/training_16db_tt.png`
+(`scripts/plot_training.py`), from `signoff sim signoff/unmurk.toml model
+--corner tt` by hand on 560c877 (model; the same adapted codes and gaps as
+CI 8a3a3c2's model bench at tt). The CTLE's gain to 40 GHz at tt against the
+boost and peak-width limits, `plots/ctle_boost.png` and
+`plots/ctle_peak_width.png` (`benches/ctle_ac.py --plot`), and the channels'
+loss, `plots/channel_loss.png` (`benches/channel.py --plot`): by hand at tt
+on 7e4f73b (schematic).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
+
+## The slice
+
+```
+ bench TX (PRBS7, 800 mVppd, 15 ps 20-80 %, 50 ohm/side, AC-coupled)
+   -> channel_16db (RLGC ladder + connector) -> pad_esd (150 fF/side)
+   -> rx_term (50 ohm/side to vcm)
+   -> ctle: ctle_stage -> ctle_stage     (boost b0..b3, peak width pw0..pw2, both stages)
+        |  eye width at a +-25 mV mask is measured here
+   -> strongarm x4: data_e @ ck_i, data_o @ ck_ib, err_a @ ck_ea, err_b @ ck_eb
+        (thr_dac per error slicer; the data slicers' zero threshold from a thr_dac at code 0)
+   -> deser_1to4 x4 -> d0..d7, ea0..ea3, eb0..eb3 at 1.5625 GHz, ck_word
+   -> unmurk_ctrl (rtl/): deser_1to2 -> 16-bit word at 781.25 MHz -> prbs7_check, eom_count;
+      sequencer (calibration, adaptation, lock), offset_cal, mask_ctrl, adapt_search, regs (APB)
+      -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
+ clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
+```
 
 ## Set-up
 
@@ -117,18 +125,61 @@ The project needs the sign-off command `signoff` (installed on this machine;
 read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
 Verilator 5, Icarus Verilog 13, Yosys (with `read_slang`), OpenROAD-flow-scripts
 with its asap7 platform in `$FLOW_HOME` (OpenROAD, Yosys and KLayout), and
-Python 3 with NumPy, Matplotlib and KLayout's module (the layout plot). Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+Python 3 whose pip may install packages (a virtual environment will do:
+`python3 -m venv .venv && . .venv/bin/activate`). The Python packages that the
+project imports (NumPy, Matplotlib and KLayout's module, for the layout plot)
+are pinned in `requirements.txt`; `make setup` installs them, and both commands
+below run it first, so on a fresh machine they do all the set-up. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
-    make lane     # the main job: the lane trained by the logic, then in transistors at typical
-    make test     # the tests of the project's own measurements, models and logic blocks
+    make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
+    make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
-`.ci/run` installs what the project uses, runs `make test`, `make lint` and
+`make lane` takes about 30 minutes at tt (the block runs some 10 minutes on two
+ngspice processes, the training about a minute, the transient of 357 bits about 20 at
+3.3 CPU s a bit). `signoff sim` keeps a bench's output in its run folder's
+`command.log` and prints the figures when the bench ends, so `make lane` (and
+`make model`, `make lane-corners`) follow that file while signoff runs: each
+stage's start and cost, the block runs one by one with their time, and every
+minute of the transient the CPU seconds so far against its estimate and the
+time left, each line marked `  |`. The bench's stdout carries its figures only;
+its progress goes to stderr.
+
+`.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
 `make synth`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. `make` alone lists the other targets (`model`,
 `logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
 `signoff`).
+
+A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`, and the make
+targets that do so: `mismatch`, `calpath`, `logic`, `reset`) takes its corner
+from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
+them) and writes the corner header itself: it says so on stderr, and its
+figures are no sign-off figures.
+
+## Where the results are
+
+Every `signoff sim` of a bench empties `build/signoff/unmurk.sim.BENCH/` first,
+so a run at another corner replaces the last; in each run folder `command.log`
+holds what the bench printed (its figures and its progress), beside its decks,
+logs and data, and the sim folder's `spec/table.md` and `spec/values.csv` the
+figures against the rows.
+
+| Command | Results |
+|---|---|
+| `signoff run signoff/unmurk.toml` (`make signoff`, CI) | `build/signoff/unmurk/`: `report.json`, and each bench's run at each corner in `spec/BENCH/CORNER/` |
+| `make lane` | `build/signoff/unmurk.sim.lane/spec/lane/tt/`: `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
+| `make lane-corners` | `build/lane-corners/ss/` and `ff/`, copies of each corner's run folder (the sim folder keeps only ff's) |
+| `make model` | `build/signoff/unmurk.sim.model/spec/model/CORNER/`: `train_8db/`, `train_12db/`, `train_16db/`, `sweep_*`, `params/` |
+| `make ctle`, `make budget`, `make threshold` | `build/signoff/unmurk.sim.ctle_ac/spec/ctle_ac/CORNER/`, `.../unmurk.sim.budget/spec/budget/CORNER/`, `.../unmurk.sim.threshold/spec/threshold/CORNER/` |
+| `make channel`, `make flow` | `build/signoff/unmurk.sim.channel/spec/channel/tt/`, `build/signoff/unmurk.sim.flow/spec/flow/tt/` (no corner bears on them; signoff names the one run tt) |
+| `make mismatch`, `make calpath` (by hand) | `build/mismatch/CORNER/` (`offsets.json`) and `build/mismatch_CORNER.log` (the figures); `build/cal_path/CORNER/` and `build/cal_path_CORNER.log` |
+| `make logic`, `make reset` (by hand) | `build/logic/`, `build/reset/` |
+| `make synth` | `build/synth/`: `yosys.log`, `stat.txt`, `ltp.txt` |
+| `make test`, `make lint` | the console |
+| a bench by hand, `python3 benches/BENCH.py` | `build/BENCH/CORNER/` (the channels `build/channel/`); the figures on stdout |
+| `make plots` | `plots/*.png`, drawn from the folders above: `make lane`'s, `make model`'s, `make mismatch`'s and `make flow`'s by default, a `signoff run`'s with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt; each plot's caption names its folder and the commit it was drawn on |
 
 ## How the lane trains itself
 
@@ -325,7 +376,10 @@ s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_lay
 
 - Bit comparison (`scripts/unmurk/bits.py`): PRBS7, the latency found once by
   correlation over a window after settling, then every bit after settling
-  compared; a capture that can't be aligned fails the bench. The monitor's
+  compared; a capture that can't be aligned fails the bench. The window (and
+  the transient's length) reaches the channel's delay measured in the run (the
+  model's `ch16_delay_s`) in bits plus the pipeline's 19 (`latency_max`), 48
+  bits on the project's channel; a longer board lengthens both. The monitor's
   mask violations of captured words (`mask_violations`): each error decision
   against the data decision of the same even bit.
 - Eye width (`scripts/unmurk/eye.py`): the differential CTLE output over the
@@ -352,7 +406,9 @@ s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_lay
   slicer and deserialiser benches read their transients with.
 - The rule that voids an ngspice run from its log (`scripts/unmurk/ngspice.py`):
   any error, failure or singular matrix, except the trial warnings of an
-  operating-point homotopy that ngspice then completes.
+  operating-point homotopy that ngspice then completes. The corner of a run by hand
+  (`UNMURK_CORNER`): one of the table's tt, ss, ff, or the run fails naming
+  them (`tests/test_corner.py`).
 - The flow's figures (`scripts/unmurk/flowreport.py`): each corner's worst
   slack from the flow's per-corner report, the route violations (the DRC
   report's entries, which must equal the router's last count), the SDC's
