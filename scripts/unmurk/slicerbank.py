@@ -14,8 +14,12 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   t0..t5 tied off to vdd or vss, its ref_p/ref_n driven by its own
   circuits/thr_dac.sp (threshold bits tied off likewise; the thr_dac outputs
   start at their DC operating point by `.ic`), its clock from its own
-  circuits/clk_buf.sp, all clk_buf inputs on one bench clock (6.25 GHz, 15 ps
-  20-80 % edges, 50 ohm), its q_p and q_n each loaded by 1 fF and a 1-fin
+  circuits/clk_buf.sp driven by the bench clock (6.25 GHz, 15 ps 20-80 %
+  edges) through its own 50 ohm, so that no instance sees another's clock
+  load or kickback and a trip point does not depend on the bank it is
+  measured in (with one 50 ohm for all the clk_buf inputs, trim +16 read
+  68.07 mV in a bank of 8 and 70.80 mV in a bank of 48 at ff, earlier
+  runs), its q_p and q_n each loaded by 1 fF and a 1-fin
   inverter (a flip-flop input, as in slicer_char), its in_p/in_n from two
   50 ohm bench sources at vcm + x/2 and vcm - x/2.  The run starts with `uic`
   as slicer_char's do (see the strongarm bench start-up note).
@@ -231,9 +235,8 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         "Vdd vdd 0 {vdd}",
         "Vdds vdds 0 {vdd}",
         "Vdda vdda 0 {vdd}",
-        "* clock: 50 ohm source, 15 ps 20-80 % edges, one clk_buf for each slicer",
+        "* clock: 15 ps 20-80 % edges, 50 ohm to each slicer's own clk_buf (no clock node shared)",
         f"Vck cks 0 PULSE(0 {v} {t0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
-        "Rck cks ck_in 50",
         "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
         f"Vcm cm 0 dc {vcm:.6f}",
     ]
@@ -255,7 +258,8 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             f"Vin{i} ins{i} cm dc {-x0:.6g}",
             f"Rip{i} ips{i} inp{i} 50",
             f"Rin{i} ins{i} inn{i} 50",
-            f"Xckb{i} ck_in ck{i} vdd 0 clk_buf",
+            f"Rck{i} cks ckin{i} 50",
+            f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
             f"Cw_ck{i} ck{i} 0 {{cwire}}",
             f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
             f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {t} vdds 0 strongarm",
