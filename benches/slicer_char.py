@@ -146,10 +146,12 @@ def clk_buf_available():
         return False
 
 
-def trim_sources(trim, ncycles, v):
+def trim_sources(trim, ncycles, v, t0=None):
     """The trim code sources t0..t5: static levels for one code, or, for a list of one
     code a clock cycle, PWL levels that change with the input at each falling clock edge
-    (5 ps ramps), so that the select lines settle while ck is low."""
+    (5 ps ramps), so that the select lines settle while ck is low.  t0: the first rising
+    clock edge (default T0)."""
+    t0 = T0 if t0 is None else t0
     if isinstance(trim, (int, np.integer)):
         tb, ts = bits_of(trim, 5)
         return "\n".join(f"Vt{i} t{i} 0 {x * v}" for i, x in enumerate(tb + [ts]))
@@ -162,7 +164,7 @@ def trim_sources(trim, ncycles, v):
         pts = [(0.0, levels[0][i] * v)]
         for k in range(1, ncycles):
             if levels[k][i] != levels[k - 1][i]:
-                tc = T0 + PER / 2 + (k - 1) * PER
+                tc = t0 + PER / 2 + (k - 1) * PER
                 pts += [(tc, levels[k - 1][i] * v), (tc + 5e-12, levels[k][i] * v)]
         lines.append(f"Vt{i} t{i} 0 PWL(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")")
     return "\n".join(lines)
@@ -177,23 +179,24 @@ def dac_ic_lines(thr_code, vcm):
     return "\n".join(".ic " + " ".join(items[j:j + 6]) for j in range(0, len(items), 6))
 
 
-def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False):
+def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False, t0=None):
     """Transient deck: strongarm fed by thr_dac at thr_code; the differential input
     vd_list[k] is held through clock cycle k, and so is the trim code trim[k] when trim
     is a list (one code a cycle), else the one code `trim` throughout.  The clock reaches
     ck through the project's clk_buf when ckbuf is set, else through a CMOS inverter pair
-    here."""
+    here.  t0: the clock source's first rising edge (default T0)."""
+    t0 = T0 if t0 is None else t0
     v = vdd()
     pts_p, pts_n = [(0.0, vcm + vd_list[0] / 2)], [(0.0, vcm - vd_list[0] / 2)]
     for k, vd in enumerate(vd_list[1:], start=1):
-        tc = T0 + PER / 2 + (k - 1) * PER          # falling edge after rising edge k-1
+        tc = t0 + PER / 2 + (k - 1) * PER          # falling edge after rising edge k-1
         pts_p += [(tc, pts_p[-1][1]), (tc + 5e-12, vcm + vd / 2)]
         pts_n += [(tc, pts_n[-1][1]), (tc + 5e-12, vcm - vd / 2)]
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.6f}" for a, b in pts)
-    trim_src = trim_sources(trim, len(vd_list), v)
+    trim_src = trim_sources(trim, len(vd_list), v, t0)
     hb, hs = bits_of(thr_code, 6)
     rp, rn, _ = dac_op(thr_code, vcm)
-    tstop = T0 + len(vd_list) * PER
+    tstop = t0 + len(vd_list) * PER
     dnets = {f"th{i}": f"th{i}" for i in range(6)}
     dnets.update(sg="sg", ref_p="ref_p", ref_n="ref_n", vdd="vdda", vss="0", sen_p="in_p", sen_n="in_n")
     cells = ["strongarm", "thr_dac"] + (["clk_buf"] if ckbuf else [])
@@ -209,7 +212,7 @@ Vdd vdd 0 {v}
 Vdds vdds 0 {v}
 Vdda vdda 0 {v}
 * clock: 50 ohm source, 15 ps 20-80 % edges, then a CMOS buffer
-Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})
+Vck cks 0 PULSE(0 {v} {t0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})
 Rck cks ck_in 50
 {buf}Cwc ck 0 {{cwire}}
 * inputs through 50 ohm
@@ -251,10 +254,12 @@ def run_tran(vd_list, vcm, name, **kw):
     return t, cols
 
 
-def decisions(t, ck, qp, n):
-    """Rising ck edges (at the slicer) and q_p read 15 ps before the next one."""
+def decisions(t, ck, qp, n, t0=None):
+    """Rising ck edges (at the slicer) and q_p read 15 ps before the next one; t0: the
+    source's first rising edge (default T0)."""
+    t0 = T0 if t0 is None else t0
     er = crossings(t, ck, vdd() / 2, "r")
-    er = er[er > T0 - 60e-12]
+    er = er[er > t0 - 60e-12]
     if len(er) < n:
         raise BenchError(f"{len(er)} clock edges found, {n} expected")
     er = er[:n]
@@ -426,11 +431,12 @@ def trim_sweep(vcm):
     return {c: (v[0], v[1]) for c, v in r.items()}, nonmono
 
 
-def alternating(name, vcm, amp, center, n=12, **kw):
-    """Alternate +amp/-amp around center for n cycles: decisions, clock-to-q, current."""
+def alternating(name, vcm, amp, center, n=12, t0=None, **kw):
+    """Alternate +amp/-amp around center for n cycles: decisions, clock-to-q, current
+    (the first two cycles not judged); t0: the clock's first edge (default T0)."""
     vals = [center + amp * (1 if k % 2 == 0 else -1) for k in range(n)]
-    t, (ck, qp, qn, ii, _, _) = run_tran(vals, vcm, name, **kw)
-    er, d = decisions(t, ck, qp, n)
+    t, (ck, qp, qn, ii, _, _) = run_tran(vals, vcm, name, t0=t0, **kw)
+    er, d = decisions(t, ck, qp, n, t0)
     want = np.array([k % 2 == 0 for k in range(n)])
     ok = bool(np.all(d[2:] == want[2:]))
     # clock-to-q: from each rising ck edge to the q_p crossing that follows within one period
@@ -451,16 +457,18 @@ def alternating(name, vcm, amp, center, n=12, **kw):
 SENSE_AMPLITUDES = (0.005, 0.002, 0.001, 0.0005)   # alternating inputs tried, largest first (V)
 
 
-def min_input_resolved(prefix, vcm, center, **kw):
+def min_input_resolved(prefix, vcm, center, n=12, t0=None, **kw):
     """The smallest amplitude of SENSE_AMPLITUDES that the slicer resolves: inputs
     alternating by +-amp about `center`, every decision right and the slowest
     clock-to-q inside the 80 ps high phase.  Returns (amplitude in V, that
     clock-to-q in s); stops at the first amplitude that fails.  The smallest
-    one tried being resolved makes the figure an upper bound, which it says."""
+    one tried being resolved makes the figure an upper bound, which it says.  n, t0: each
+    run's cycles and first clock edge (alternating); 8 clock-to-q figures or more a run
+    are needed."""
     vmin = worst = None
     for amp in SENSE_AMPLITUDES:
-        ok, tr, tf, n, _ = alternating(f"{prefix}_{amp * 1e4:.0f}", vcm, amp, center, **kw)
-        late = max(tr, tf) if n >= 8 else np.inf
+        ok, tr, tf, nq, _ = alternating(f"{prefix}_{amp * 1e4:.0f}", vcm, amp, center, n=n, t0=t0, **kw)
+        late = max(tr, tf) if nq >= 8 else np.inf
         print(f"# +-{amp * 1e3:.1f} mV about the trip point: correct={ok} tcq_max={late * 1e12:.1f} ps")
         if not (ok and late < PER / 2):
             break
