@@ -4,9 +4,10 @@
 What it does: scripts/unmurk/modelparams.py's write() at the corner, in its run
 folder (build/model_params/<corner>/, or $SIGNOFF_DIR): the three channels'
 S21, the CTLE's ac, noise and DC transfer at its codes, the slicer's trip
-points (trims 0..+31 and nine threshold knots measured, the negative codes
-from the symmetry and the other thresholds interpolated against the
-thr_dac's output, with checks measured in the same banks: see
+points (ten trim knots and five threshold knots measured, the other trims
+interpolated in the code, the other thresholds against the thr_dac's
+output, the negative codes from the symmetry, with checks measured in the
+same banks: see
 scripts/unmurk/modelparams.py), its sensitivity and clock-to-q, and the
 thr_dac's step, all in transistors at the corner; then model_params.txt
 (the format of "Unmurk: interfaces between the blocks", section "Model
@@ -17,7 +18,7 @@ processes, at most two at a time).
 Run:  UNMURK_CORNER=tt|ss|ff python3 benches/model_params.py [--dir FOLDER]
 It exits non-zero, naming what failed, when a run fails or stops early, a
 record is missing or garbled, a mirror or interpolation check of the trip
-points misses by more than 0.5 mV, or the parameter set would not be a whole,
+points (trims or thresholds) misses by more than 0.5 mV, or the parameter set would not be a whole,
 finite file (nothing is written then).
 """
 import argparse
@@ -85,9 +86,12 @@ def main():
         print(f"# threshold {c}: measured less mirror {v * 1e3:+.3f} mV")
     for c, v in sl["thr_interp_checks_v"].items():
         print(f"# threshold {c}: measured less interpolated {v * 1e3:+.3f} mV")
+    for c, v in sl["trim_interp_checks_v"].items():
+        print(f"# trim {c}: measured less interpolated {v * 1e3:+.3f} mV")
     print(f"trim_mirror_check_max_mv = {sl['trim_mirror_max_v'] * 1e3:.3f}")
     print(f"thr_mirror_check_max_mv = {sl['thr_mirror_max_v'] * 1e3:.3f}")
     print(f"thr_interp_check_max_mv = {sl['thr_interp_max_v'] * 1e3:.3f}")
+    print(f"trim_interp_check_max_mv = {sl['trim_interp_max_v'] * 1e3:.3f}")
     z = sl["zero_code_both_banks_v"]
     print(f"zero_code_trip_spread_mv = {(max(z) - min(z)) * 1e3:.3f}")
     print(f"pilot_vs_main_max_mv = {sl['pilot_vs_main_max_v'] * 1e3:.3f}")

@@ -438,9 +438,9 @@ class FewerCodes(unittest.TestCase):
         checks = {c: self._curve(vd[c]) for c in mp.THR_INTERP_CHECKS}
         full, dev = mp.thr_interpolate(vd, knots, checks)
         want = np.array([self._curve(vd[c]) for c in range(64)])
-        self.assertLess(np.max(np.abs(full - want)), 5e-6)
+        self.assertLess(np.max(np.abs(full - want)), 2e-5)
         self.assertTrue(np.all(np.diff(full) > 0))
-        self.assertLess(max(abs(v) for v in dev.values()), 5e-6)
+        self.assertLess(max(abs(v) for v in dev.values()), 2e-5)
         # linear in the code instead of the DAC's output would miss by the short steps
         lin = np.interp(np.arange(64), mp.THR_KNOTS, [knots[c] for c in mp.THR_KNOTS])
         self.assertGreater(np.max(np.abs(lin - want)), 20 * np.max(np.abs(full - want)))
@@ -449,17 +449,17 @@ class FewerCodes(unittest.TestCase):
         vd = self._vd()
         knots = {c: self._curve(vd[c]) for c in mp.THR_KNOTS}
         for off in (0.6e-3, -0.6e-3):
-            checks = {12: self._curve(vd[12]), 44: self._curve(vd[44]) + off}
-            with self.assertRaisesRegex(mp.ParamsError, r"code 44 measures"):
+            checks = {24: self._curve(vd[24]), 56: self._curve(vd[56]) + off}
+            with self.assertRaisesRegex(mp.ParamsError, r"code 56 measures"):
                 mp.thr_interpolate(vd, knots, checks)
         for a, b in ((0.8e-3, 0.6e-3), (0.6e-3, 0.8e-3)):
-            checks = {12: self._curve(vd[12]) + a, 44: self._curve(vd[44]) - b}
-            worst = 12 if a > b else 44
+            checks = {24: self._curve(vd[24]) + a, 56: self._curve(vd[56]) - b}
+            worst = 24 if a > b else 56
             with self.assertRaisesRegex(mp.ParamsError, rf"code {worst} measures"):
                 mp.thr_interpolate(vd, knots, checks)
-        checks = {12: self._curve(vd[12]) + 0.4e-3, 44: self._curve(vd[44])}
+        checks = {24: self._curve(vd[24]) + 0.4e-3, 56: self._curve(vd[56])}
         full, dev = mp.thr_interpolate(vd, knots, checks)                   # within the limit
-        self.assertAlmostEqual(dev[12], 0.4e-3, delta=1e-5)
+        self.assertAlmostEqual(dev[24], 0.4e-3, delta=3e-5)
         with self.assertRaises(mp.ParamsError):
             mp.thr_interpolate({c: v for c, v in vd.items() if c != 30}, knots, checks)
         with self.assertRaises(mp.ParamsError):
@@ -469,6 +469,53 @@ class FewerCodes(unittest.TestCase):
         falling = {c: -v for c, v in vd.items()}
         with self.assertRaises(mp.ParamsError):
             mp.thr_interpolate(falling, knots, checks)
+
+    @staticmethod
+    def _trim_curve(m):
+        # even codes on one convex curve, odd codes above it by a weight that falls with
+        # the code (bit 0 added, not steered), as the strongarm's trim
+        e = 4.4e-3 * m + 6e-6 * m ** 2
+        return e + (m % 2) * (1.2e-3 - 0.02e-3 * m)
+
+    def test_trim_interpolation(self):
+        knots = {m: self._trim_curve(m) for m in mp.TRIM_KNOTS}
+        checks = {m: self._trim_curve(m) for m in mp.TRIM_INTERP_CHECKS}
+        full, dev = mp.trim_interpolate(knots, checks)
+        want = np.array([self._trim_curve(m) for m in range(32)])
+        self.assertEqual(full.size, 32)
+        self.assertLess(np.max(np.abs(full - want)), 1e-5)
+        self.assertLess(max(abs(v) for v in dev.values()), 1e-5)
+        for m in mp.TRIM_KNOTS:
+            self.assertAlmostEqual(full[m], knots[m], delta=1e-15)
+        # one curve through all the knots, odd and even together, would miss by bit 0's weight
+        kc = sorted(knots)
+        one = np.interp(np.arange(32), kc, [knots[m] for m in kc])
+        self.assertGreater(np.max(np.abs(one - want)), 50 * np.max(np.abs(full - want)))
+
+    def test_trim_interpolation_check_off_raises(self):
+        knots = {m: self._trim_curve(m) for m in mp.TRIM_KNOTS}
+        good = {m: self._trim_curve(m) for m in mp.TRIM_INTERP_CHECKS}
+        for off in (0.6e-3, -0.6e-3):
+            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 20 measures"):
+                mp.trim_interpolate(knots, {**good, 20: good[20] + off})
+        for a, b in ((0.8e-3, 0.6e-3), (0.6e-3, 0.8e-3)):
+            checks = {**good, 4: good[4] + a, 27: good[27] - b}
+            worst = 4 if a > b else 27
+            with self.assertRaisesRegex(mp.ParamsError, rf"trims: code {worst} measures"):
+                mp.trim_interpolate(knots, checks)
+        full, dev = mp.trim_interpolate(knots, {**good, 13: good[13] - 0.4e-3})  # within
+        self.assertAlmostEqual(dev[13], -0.4e-3, delta=1e-5)
+        for m in (0, 1, 30, 31):
+            with self.assertRaisesRegex(mp.ParamsError, r"knots must include"):
+                mp.trim_interpolate({c: v for c, v in knots.items() if c != m}, good)
+        with self.assertRaises(mp.ParamsError):
+            mp.trim_interpolate(knots, {})                                     # no check
+        with self.assertRaises(mp.ParamsError):
+            mp.trim_interpolate(knots, {16: knots[16]})                        # a knot is no check
+        with self.assertRaises(mp.ParamsError):
+            mp.trim_interpolate({**knots, 40: 0.2}, good)                # not a code
+        with self.assertRaises(mp.ParamsError):
+            mp.trim_interpolate({**knots, 17: float("nan")}, good)       # not finite
 
     def _banks(self, trim_off=None, thr_off=None):
         vd = {c: (1 if c >= 0 else -1) * self._vd()[abs(c)] for c in range(-63, 64)}
@@ -489,8 +536,9 @@ class FewerCodes(unittest.TestCase):
         self.assertEqual((trim.size, thr.size), (63, 127))
         self.assertTrue(np.allclose(trim, 0.1e-3 + 3.2e-3 * np.arange(-31, 32), atol=1e-12))
         want = np.array([0.1e-3 + np.sign(c) * self._curve(abs(vd[c])) for c in range(-63, 64)])
-        self.assertLess(np.max(np.abs(thr - want)), 5e-6)
+        self.assertLess(np.max(np.abs(thr - want)), 2e-5)
         self.assertLess(figs["trim_mirror_max_v"], 1e-12)
+        self.assertLess(figs["trim_interp_max_v"], 1e-12)                 # a line: exact
         self.assertAlmostEqual(figs["zero_code_both_banks_v"][0], 0.1e-3, delta=1e-12)
 
     def test_planted_asymmetry_in_a_bank_raises(self):
@@ -501,14 +549,17 @@ class FewerCodes(unittest.TestCase):
             main, vd = self._banks(thr_off=(-32, off))
             with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code -32 "):
                 mp.slicer_trips(main, vd)
-            main, vd = self._banks(thr_off=(12, off))
-            with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code 12 measures"):
+            main, vd = self._banks(thr_off=(24, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code 24 measures"):
+                mp.slicer_trips(main, vd)
+            main, vd = self._banks(trim_off=(13, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 13 measures"):
                 mp.slicer_trips(main, vd)
         main, vd = self._banks(trim_off=(-1, 0.4e-3))                     # within the limit
         trim, _, figs = mp.slicer_trips(main, vd)
         self.assertAlmostEqual(figs["trim_mirror_checks_v"]["-1"], 0.4e-3, delta=1e-12)
         main, vd = self._banks()
-        del main["main_trim"][(20, 0)]
+        del main["main_trim"][(17, 0)]
         with self.assertRaisesRegex(mp.ParamsError, r"main_trim"):
             mp.slicer_trips(main, vd)
 
@@ -516,7 +567,8 @@ class FewerCodes(unittest.TestCase):
         banks = mp.main_banks()
         every = [c for codes in banks.values() for c in codes]
         self.assertEqual(sorted(set(every) - {(0, 0)}),
-                         sorted([(m, 0) for m in mp.TRIM_MEASURED[1:] + mp.TRIM_CHECKS] +
+                         sorted([(m, 0) for m in mp.TRIM_MEASURED[1:] + mp.TRIM_INTERP_CHECKS +
+                                 mp.TRIM_CHECKS] +
                                 [(0, c) for c in mp.THR_KNOTS[1:] + mp.THR_MIRROR_CHECKS +
                                  mp.THR_INTERP_CHECKS]))
         self.assertEqual(len(every), len(set(every)) + 1)                 # only (0, 0) twice
@@ -524,9 +576,11 @@ class FewerCodes(unittest.TestCase):
             self.assertIn((m, 0), banks["main_trim"])
             self.assertIn((-m, 0), banks["main_trim"])
         self.assertIn((0, 0), banks["main_trim"])
+        for m in mp.TRIM_KNOTS + mp.TRIM_INTERP_CHECKS:
+            self.assertIn((m, 0), banks["main_trim"])
         for c in mp.THR_KNOTS + mp.THR_MIRROR_CHECKS + mp.THR_INTERP_CHECKS:
             self.assertIn((0, c), banks["main_thr"])
-        self.assertLessEqual(abs(len(banks["main_thr"]) - len(banks["main_trim"])), 1)
+        self.assertEqual(sorted(mp.TRIM_MEASURED), sorted(mp.TRIM_KNOTS))
         pilot = {7: 21e-3, 8: 24e-3, 15: 45e-3, 16: 50e-3, 23: 70e-3, 24: 75e-3, 31: 100e-3}
         tp = mp.predict_trims(pilot)
         self.assertAlmostEqual(tp[4], 12e-3, delta=1e-12)               # 4/7 of 21 mV

@@ -247,18 +247,25 @@ NL_DC_LIMIT_V = 10e-3
 NOISE_SEED = 1
 TRIM_CODES = list(range(-31, 32))
 THR_CODES = list(range(-63, 64))
-TRIM_MEASURED = list(range(0, 32))           # negative trims from the symmetry ...
-TRIM_CHECKS = [-31, -16, -1]                 # ... checked at these, in the same bank as +m and 0
-THR_KNOTS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TRIM_KNOTS = [0, 1, 8, 9, 16, 17, 24, 25, 30, 31]   # trims measured: even and odd knots ...
+TRIM_INTERP_CHECKS = [4, 13, 20, 27]         # ... the other codes 0..31 by pchip, checked at these
+TRIM_MEASURED = TRIM_KNOTS
+TRIM_CHECKS = [-31, -16, -1]                 # negative trims from the symmetry, checked at these
+THR_KNOTS = [0, 16, 32, 48, 63]
 THR_MIRROR_CHECKS = [-63, -32, -1]
-THR_INTERP_CHECKS = [12, 44]
+THR_INTERP_CHECKS = [8, 24, 56]
 CHECK_LIMIT_V = 0.5e-3
-PILOT_TRIMS = [7, 8, 15, 16, 23, 24, 31]
+PILOT_TRIMS = [16, 31]
 PILOT_THR = [32, 63]
 PILOT_WINDOW_V = (-0.2, 0.2)
 PILOT_N_SAR = 8                              # 0.4 V / 2^8 = 1.56 mV
+PILOT_N_WARM = 0                             # no warm-up cycle in the pilot ...
 MAIN_HALF_V = 6.25e-3
 MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
+MAIN_N_WARM = 0                              # ... nor in the main banks (see the module notes)
+TIMING_T0_S = 160e-12                        # slicer timing: the clock's first edge (slicer_char: 400 ps)
+TIMING_TCQ_CYCLES = 12                       # cycles of the +-50 mV run (10 clock-to-q figures) ...
+TIMING_SENS_CYCLES = 10                      # ... and of each sensitivity run (8 figures)
 
 NL_TABLES = ("fa_a", "ga_a", "fb_a", "gb_a")
 NL_STAGE_KEYS = ("net", "ca_f", "cb_f", "gpw_s", "span_v") + NL_TABLES
@@ -774,6 +781,46 @@ def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
     return np.asarray(full, dtype=float), dev
 
 
+def trim_interpolate(knots, checks, limit=CHECK_LIMIT_V):
+    """Trip points at trims 0..31 from those measured at some codes: even codes by a
+    pchip in the code through the even knots, odd codes through the odd knots.
+
+    The trim's bits 1-4 steer 2, 4, 8, 16 fins of capacitance from one side to the
+    other with the two sides' sum unchanged, and bit 0 adds one fin on the selected
+    side (circuits/strongarm.sp): the even codes lie on one smooth curve, and the
+    odd ones on another, bit 0's weight above it, which falls slowly with the code.
+    knots: {code: measured trip}, with 0, 1, 30, 31 and two codes or more of each
+    parity; checks: {code: measured trip} at codes 0..31 that are not knots.
+    Raises ParamsError naming the code if the interpolation misses a check by more
+    than limit.  Returns (array 0..31, {check code: measured - interpolated}).
+    """
+    missing = [c for c in (0, 1, 30, 31) if c not in knots]
+    if missing:
+        raise ParamsError(f"trims: the knots must include 0, 1, 30 and 31 ({missing} missing)")
+    if any(not (isinstance(c, (int, np.integer)) and 0 <= c <= 31) for c in knots):
+        raise ParamsError(f"trims: knots outside 0..31: {sorted(knots)}")
+    if not checks:
+        raise ParamsError("trims: no interpolation check measured")
+    full = np.empty(32)
+    for parity in (0, 1):
+        kc = sorted(c for c in knots if c % 2 == parity)
+        codes = list(range(parity, 32, 2))
+        full[codes] = pchip(kc, [knots[c] for c in kc], codes)
+    _finite("trims", full)
+    dev = {}
+    for c, v in sorted(checks.items()):
+        if c in knots or not 0 < c < 31:
+            raise ParamsError(f"trims: interpolation check at code {c}, not between knots")
+        dev[c] = float(v) - float(full[c])
+    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
+    if bad:
+        worst = max(bad, key=lambda c: abs(dev[c]))
+        raise ParamsError(f"trims: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
+                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
+                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
+    return full, dev
+
+
 def predict_trims(pilot):
     """{m: predicted trip} for m in -31..31: linear in m between 0 (trip 0) and the
     pilot's trims, negative codes mirrored."""
@@ -797,15 +844,11 @@ def predict_thr(pilot, vd):
 
 def main_banks():
     """The two main banks: lists of (trim, thr).  main_thr: code 0, the threshold
-    knots and checks, and some trims; main_trim: code 0, +-1, +-16, +-31 and the
-    other trims (each check in the same bank as what it checks)."""
+    knots and their interpolation and mirror checks; main_trim: code 0, the trim
+    knots and their interpolation and mirror checks (each check in the same bank
+    as what it checks)."""
     thr = [(0, 0)] + [(0, c) for c in THR_KNOTS[1:] + THR_MIRROR_CHECKS + THR_INTERP_CHECKS]
-    pairs = [-c for c in TRIM_CHECKS]
-    trim = [(0, 0)] + [(m, 0) for m in pairs + TRIM_CHECKS]
-    free = [m for m in TRIM_MEASURED if m != 0 and m not in pairs]
-    n_thr = (len(free) + len(trim) - len(thr)) // 2      # balance the two banks
-    thr += [(m, 0) for m in free[:n_thr]]
-    trim += [(m, 0) for m in free[n_thr:]]
+    trim = [(0, 0)] + [(m, 0) for m in TRIM_KNOTS[1:] + TRIM_INTERP_CHECKS + TRIM_CHECKS]
     return {"main_thr": thr, "main_trim": trim}
 
 
@@ -1053,9 +1096,9 @@ def nl_static(x, stage, gx=True):
 
 
 def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, window=slicerbank.WINDOW_V,
-             n_sar=slicerbank.N_SAR, outside=None):
+             n_sar=slicerbank.N_SAR, outside=None, n_warm=1):
     return slicerbank.run_bank(slicers, vcm, dac_ic, _cells(cells_text, slicerbank.CELLS), Path(folder),
-                               name, window=window, n_sar=n_sar, outside=outside)
+                               name, window=window, n_sar=n_sar, outside=outside, n_warm=n_warm)
 
 
 def slicer_trips(main, vd):
@@ -1063,8 +1106,9 @@ def slicer_trips(main, vd):
 
     main: {bank name: {(trim, thr): (trip, resolution)}} holding the codes of
     main_banks(); vd: {thr code: the thr_dac's differential output (V)}.
-    Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31
-    measured and mirrored (checks TRIM_CHECKS), thresholds 0..63 by
+    Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31 by
+    trim_interpolate from TRIM_KNOTS (checks TRIM_INTERP_CHECKS) and mirrored
+    (checks TRIM_CHECKS), thresholds 0..63 by
     thr_interpolate from THR_KNOTS (checks THR_INTERP_CHECKS) and mirrored
     (checks THR_MIRROR_CHECKS); raises ParamsError naming the code where a
     check fails or a code is missing.
@@ -1078,12 +1122,10 @@ def slicer_trips(main, vd):
         if missing:
             raise ParamsError(f"slicer trips: bank {bn} has no trip point at {missing[:5]}")
     tb, hb = main["main_trim"], main["main_thr"]
-    trim_pos = {}
-    for bn in ("main_thr", "main_trim"):          # trim 0 from main_trim, beside its checks
-        for (trim, thr), (t, _) in main[bn].items():
-            if thr == 0 and trim >= 0:
-                trim_pos[trim] = t
-    trim_trip, trim_dev = mirror_fill(trim_pos, {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
+    trim_pos, trim_interp_dev = trim_interpolate({m: tb[(m, 0)][0] for m in TRIM_KNOTS},
+                                                 {m: tb[(m, 0)][0] for m in TRIM_INTERP_CHECKS})
+    trim_trip, trim_dev = mirror_fill({m: float(trim_pos[m]) for m in range(32)},
+                                      {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
     thr_pos, interp_dev = thr_interpolate({c: vd[c] for c in range(64)},
                                           {c: hb[(0, c)][0] for c in THR_KNOTS},
                                           {c: hb[(0, c)][0] for c in THR_INTERP_CHECKS})
@@ -1095,6 +1137,8 @@ def slicer_trips(main, vd):
         trim_mirror_checks_v={str(c): v for c, v in trim_dev.items()},
         thr_mirror_checks_v={str(c): v for c, v in thr_dev.items()},
         thr_interp_checks_v={str(c): v for c, v in interp_dev.items()},
+        trim_interp_checks_v={str(c): v for c, v in trim_interp_dev.items()},
+        trim_interp_max_v=float(max(abs(v) for v in trim_interp_dev.values())),
         trim_mirror_max_v=float(max(abs(v) for v in trim_dev.values())),
         thr_mirror_max_v=float(max(abs(v) for v in thr_dev.values())),
         thr_interp_max_v=float(max(abs(v) for v in interp_dev.values())))
@@ -1112,10 +1156,11 @@ def run_slicer_timing(folder, vcm, center):
     sc = _slicer_char()
     sc.FOLDER = Path(folder)
     sc.FOLDER.mkdir(parents=True, exist_ok=True)
-    ok, tr, tf, n, iavg = sc.alternating("tcq50", vcm, 0.05, center, ckbuf=True)
+    ok, tr, tf, n, iavg = sc.alternating("tcq50", vcm, 0.05, center, n=TIMING_TCQ_CYCLES, t0=TIMING_T0_S,
+                                         ckbuf=True)
     if not ok or n < 8 or not (np.isfinite(tr) and np.isfinite(tf)):
         raise ParamsError("slicer timing: the alternating +-50 mV input was not resolved")
-    vmin, worst = sc.min_input_resolved("sens", vcm, center, ckbuf=True)
+    vmin, worst = sc.min_input_resolved("sens", vcm, center, n=TIMING_SENS_CYCLES, t0=TIMING_T0_S, ckbuf=True)
     return dict(tcq_rise_s=tr, tcq_fall_s=tf, sens_v=vmin, tcq_at_sens_s=worst,
                 sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]), supply_a=iavg)
 
@@ -1168,7 +1213,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     banks = main_banks()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         fpilot = pool.submit(_timed, "pilot", run_bank, folder / "pilot", cells_text, pilot, vcm, dac, "pilot",
-                             PILOT_WINDOW_V, PILOT_N_SAR)
+                             PILOT_WINDOW_V, PILOT_N_SAR, None, PILOT_N_WARM)
         futs = [pool.submit(_timed, j[0], *j[1:]) for j in jobs]
         name, r, a, b, w = fpilot.result()
         note(name, a, b, w)
@@ -1177,7 +1222,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
         thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
         wins = {bn: windows_for(codes, trim_pred, thr_pred) for bn, codes in banks.items()}
         mfuts = {bn: pool.submit(_timed, bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn, wins[bn],
-                                 MAIN_N_SAR, "none") for bn, codes in banks.items()}
+                                 MAIN_N_SAR, "none", MAIN_N_WARM) for bn, codes in banks.items()}
         for fu in futs:
             name, r, a, b, w = fu.result()
             results[name] = r
@@ -1300,15 +1345,20 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_0_v=float(trim_trip[31]),
                     thr_m63_v=float(thr_trip[0]), thr_p63_v=float(thr_trip[-1]),
                     zero_code_both_banks_v=trip_figs["zero_code_both_banks_v"],
-                    trim_method="trims 0..+31 measured; -m from the symmetry, 2 trip(0) - trip(m); "
-                                f"{len(TRIM_CHECKS)} negative codes measured each run as checks "
-                                f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
+                    trim_method=f"trims measured at {TRIM_KNOTS}; the other codes 0..31 by a monotone "
+                                "piecewise-cubic (pchip) in the code, the even codes through the even "
+                                "knots and the odd through the odd; -m from the symmetry, 2 trip(0) - "
+                                f"trip(m); interpolation checks {TRIM_INTERP_CHECKS}, mirror checks "
+                                f"{TRIM_CHECKS} (limit {CHECK_LIMIT_V * 1e3:g} mV)",
                     thr_method="thresholds measured at the knots through the slicer's own thr_dac; "
                                "codes 0..63 by a monotone piecewise-cubic (pchip) of trip point against "
                                "the thr_dac's differential output from its .op; -c from the symmetry; "
                                f"interpolation checks {THR_INTERP_CHECKS}, mirror checks {THR_MIRROR_CHECKS} "
                                f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
                     trim_measured=TRIM_MEASURED, trim_checks=TRIM_CHECKS, thr_knots=THR_KNOTS,
+                    trim_interp_checks=TRIM_INTERP_CHECKS,
+                    trim_interp_checks_v=trip_figs["trim_interp_checks_v"],
+                    trim_interp_max_v=trip_figs["trim_interp_max_v"],
                     thr_interp_checks=THR_INTERP_CHECKS, thr_mirror_checks=THR_MIRROR_CHECKS,
                     check_limit_v=CHECK_LIMIT_V,
                     trim_mirror_checks_v=trip_figs["trim_mirror_checks_v"],
@@ -1320,7 +1370,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_steps_back=int(np.sum(np.diff(trim_trip) <= 0)),
                     thr_steps_back=int(np.sum(np.diff(thr_trip) <= 0)),
                     banks={bn: [list(c) for c in codes] for bn, codes in banks.items()},
-                    main_cycles=1 + MAIN_N_SAR, main_half_window_v=MAIN_HALF_V,
+                    main_cycles=MAIN_N_WARM + MAIN_N_SAR, main_half_window_v=MAIN_HALF_V,
+                    pilot_cycles=PILOT_N_WARM + PILOT_N_SAR,
                     pilot_codes=[list(c) for c in pilot], pilot_trip_v=[pilot_trip[c][0] for c in pilot],
                     pilot_vs_main_v=pilot_vs_main,
                     pilot_vs_main_max_v=float(max(abs(v) for v in pilot_vs_main.values())),
@@ -1330,6 +1381,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     sens_v=timing["sens_v"], sens_upper_bound=timing["sens_upper_bound"],
                     tcq_rise_s=timing["tcq_rise_s"], tcq_fall_s=timing["tcq_fall_s"],
                     tcq_at_sens_s=timing["tcq_at_sens_s"], clk_q_s=p["sl_clk_q_s"],
+                    timing_t0_s=TIMING_T0_S, timing_cycles=[TIMING_TCQ_CYCLES, TIMING_SENS_CYCLES],
                     thr_step_v=p["thr_step_v"], thr_step_max_v=float(max(steps)),
                     thr_step_min_v=float(min(steps)), thr_dac_current_a=float(dac_i)),
         thr_settle=dict(settle, codes=list(thrsettle.CODES), segs_s=list(thrsettle.SEGS), tmax_s=thrsettle.TMAX,
