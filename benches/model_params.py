@@ -95,7 +95,8 @@ def main():
     z = sl["zero_code_both_banks_v"]
     print(f"zero_code_trip_spread_mv = {(max(z) - min(z)) * 1e3:.3f}")
     print(f"pilot_vs_main_max_mv = {sl['pilot_vs_main_max_v'] * 1e3:.3f}")
-    print(f"main_bank_cycles = {sl['main_cycles']}")
+    for bn, n in sl["main_cycles"].items():
+        print(f"{bn}_cycles = {n}")
     print(f"window_misses = {sum(len(v) for v in sl['window_misses'].values())}")
     print("# hysteresis: not measured by write() (see scripts/unmurk/modelparams.py, Hysteresis)")
     if sl["sens_upper_bound"]:

@@ -589,14 +589,17 @@ class FewerCodes(unittest.TestCase):
         vd = {c: 2e-3 * c for c in range(-63, 64)}
         hp = mp.predict_thr({32: 64e-3, 63: 126e-3}, vd)                # a line: exact
         self.assertAlmostEqual(hp[-17], -34e-3, delta=1e-12)
-        w = mp.windows_for([(0, 0), (4, 0), (0, -17)], tp, hp)
-        self.assertEqual(w[0], (-mp.MAIN_HALF_V, mp.MAIN_HALF_V))
+        w = mp.windows_for([(0, 0), (4, 0), (0, -17)], tp, hp, 6.25e-3)
+        self.assertEqual(w[0], (-6.25e-3, 6.25e-3))
         self.assertAlmostEqual(w[1][1] - w[1][0], 12.5e-3, delta=1e-15)
         self.assertAlmostEqual(w[2][0], -34e-3 - 6.25e-3, delta=1e-12)
-        self.assertAlmostEqual((mp.PILOT_WINDOW_V[1] - mp.PILOT_WINDOW_V[0]) / 2 ** mp.PILOT_N_SAR, 1.5625e-3)
-        self.assertAlmostEqual(2 * mp.MAIN_HALF_V / 2 ** mp.MAIN_N_SAR, 0.4 / 2 ** sb.N_SAR, delta=1e-12)
+        self.assertAlmostEqual((mp.PILOT_WINDOW_V[1] - mp.PILOT_WINDOW_V[0]) / 2 ** mp.PILOT_N_SAR, 0.78125e-3)
+        self.assertEqual(sorted(mp.MAIN_HALF_V), sorted(banks))
+        for bn in banks:                                                # every bank: the 0.195 mV bracket
+            self.assertAlmostEqual(2 * mp.MAIN_HALF_V[bn] / 2 ** mp.MAIN_N_SAR[bn], 0.4 / 2 ** sb.N_SAR,
+                                   delta=1e-12)
         with self.assertRaises(mp.ParamsError):
-            mp.windows_for([(3, 5)], tp, hp)
+            mp.windows_for([(3, 5)], tp, hp, 6.25e-3)
         with self.assertRaises(mp.ParamsError):
             mp.predict_trims({7: 21e-3, 8: 24e-3})                      # not up to 31
 

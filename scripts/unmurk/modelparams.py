@@ -258,11 +258,13 @@ CHECK_LIMIT_V = 0.5e-3
 PILOT_TRIMS = [16, 31]
 PILOT_THR = [32, 63]
 PILOT_WINDOW_V = (-0.2, 0.2)
-PILOT_N_SAR = 8                              # 0.4 V / 2^8 = 1.56 mV
+PILOT_N_SAR = 9                              # 0.4 V / 2^9 = 0.78 mV
 PILOT_N_WARM = 0                             # no warm-up cycle in the pilot ...
-MAIN_HALF_V = 6.25e-3
-MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
 MAIN_N_WARM = 0                              # ... nor in the main banks (see the module notes)
+# each main bank's window, half either side of its prediction, and halvings: 6.25 mV / 2^5 =
+# 3.125 mV / 2^4 = 0.195 mV, as 0.4 V / 2^11
+MAIN_HALF_V = {"main_thr": 1.5625e-3, "main_trim": 3.125e-3}
+MAIN_N_SAR = {"main_thr": 4, "main_trim": 5}
 TIMING_T0_S = 160e-12                        # slicer timing: the clock's first edge (slicer_char: 400 ps)
 TIMING_TCQ_CYCLES = 12                       # cycles of the +-50 mV run (10 clock-to-q figures) ...
 TIMING_SENS_CYCLES = 10                      # ... and of each sensitivity run (8 figures)
@@ -852,7 +854,7 @@ def main_banks():
     return {"main_thr": thr, "main_trim": trim}
 
 
-def windows_for(bank, trim_pred, thr_pred, half=MAIN_HALF_V):
+def windows_for(bank, trim_pred, thr_pred, half):
     """(lo, hi) for each (trim, thr) of a bank: half either side of its prediction
     (one of trim and thr is 0)."""
     out = []
@@ -1220,9 +1222,9 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
         pilot_trip = dict(zip(pilot, r))
         trim_pred = predict_trims({m: pilot_trip[(m, 0)][0] for m in PILOT_TRIMS})
         thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
-        wins = {bn: windows_for(codes, trim_pred, thr_pred) for bn, codes in banks.items()}
+        wins = {bn: windows_for(codes, trim_pred, thr_pred, MAIN_HALF_V[bn]) for bn, codes in banks.items()}
         mfuts = {bn: pool.submit(_timed, bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn, wins[bn],
-                                 MAIN_N_SAR, "none", MAIN_N_WARM) for bn, codes in banks.items()}
+                                 MAIN_N_SAR[bn], "none", MAIN_N_WARM) for bn, codes in banks.items()}
         for fu in futs:
             name, r, a, b, w = fu.result()
             results[name] = r
@@ -1370,7 +1372,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_steps_back=int(np.sum(np.diff(trim_trip) <= 0)),
                     thr_steps_back=int(np.sum(np.diff(thr_trip) <= 0)),
                     banks={bn: [list(c) for c in codes] for bn, codes in banks.items()},
-                    main_cycles=MAIN_N_WARM + MAIN_N_SAR, main_half_window_v=MAIN_HALF_V,
+                    main_cycles={bn: MAIN_N_WARM + n for bn, n in MAIN_N_SAR.items()},
+                    main_half_window_v=dict(MAIN_HALF_V),
                     pilot_cycles=PILOT_N_WARM + PILOT_N_SAR,
                     pilot_codes=[list(c) for c in pilot], pilot_trip_v=[pilot_trip[c][0] for c in pilot],
                     pilot_vs_main_v=pilot_vs_main,
