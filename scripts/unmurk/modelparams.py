@@ -85,64 +85,98 @@ The runs (each an ngspice run of the project's circuits at the corner):
   rms over NOISE_BAND: 0.2 MHz to 200 GHz, the Nyquist frequency of the
   model's dt (the density is still 4 to 5 nV/sqrt(Hz) at 200 GHz).
 - Slicer trip points: scripts/unmurk/slicerbank.py (one strongarm instance a
-  measured code, with its own thr_dac and clk_buf, a successive-approximation
-  search inside one transient, largest step 1 ps at every corner, KLU), at
-  the CTLE's output common mode from the same run's CTLE operating point.
-  Which codes are measured, and how the others are filled:
-  * Trims: 0..+31 are measured; every negative code comes from the
-    symmetry, trip(-m) = 2 trip(0) - trip(m).  The netlists are symmetric
-    by construction (strongarm: the trim sign t5 swaps the side that the
-    trim acts on; thr_dac: its sign sg swaps its outputs), and the
-    runs of write() that measured every code (tt, ss and ff) found
-    trip(-m) = -trip(m) within one bracket (0.195 mV) at every code.  The
-    symmetry is checked in every run: the same bank measures -31, -16 and
-    -1, and write() raises ParamsError naming the code if one differs from
-    its mirror by more than CHECK_LIMIT_V (0.5 mV).  Code 0's window is
-    centred on 0 V, which its search tests, so trip(0) reads +-0.098 mV
-    (half a bracket) and 2 trip(0) - trip(m) lies one bracket from
-    -trip(m): the checks read 0.195 mV in the runs at tt, ss and ff.
+  measured code, with its own thr_dac, and its own clk_buf behind its own
+  50 ohm from the bench clock, a successive-approximation search inside one
+  transient, largest step 1 ps at every corner, KLU), at the CTLE's output
+  common mode from the same run's CTLE operating point.  Which codes are
+  measured, and how the others are filled:
+  * Trims: measured at TRIM_KNOTS (0, 1, 8, 9, 16, 17, 24, 25, 30, 31);
+    every other code 0..31 by a monotone piecewise-cubic (pchip, below) in
+    the code, the even codes through the even knots and the odd codes
+    through the odd ones (trim_interpolate).  Bits 1-4 steer 2, 4, 8, 16
+    fins of capacitance from one side to the other with the two sides' sum
+    unchanged, and bit 0 adds one fin on the selected side
+    (circuits/strongarm.sp), so the even codes lie on one smooth curve and
+    the odd ones on another, above it by bit 0's weight, which falls slowly
+    with the code (tt, the run before this fill that measured every code
+    0..31: two codes' step 8.86 mV at 0/2 rising to 10.02 mV at 28/30, bit
+    0's weight 5.36 mV at code 1 falling to 4.72 mV at 31).  On the trip
+    points of the runs before this fill that measured every code 0..31
+    (benches/model.py's block runs at tt and ff, commit 560c877), it misses
+    the codes it does not measure by at most 0.157 mV (tt) and 0.220 mV
+    (ff); knots every 10 codes (0, 10, 20, 30 and 1, 11, 21, 31) by 0.19 /
+    0.27 mV, and one curve through all the knots would miss by bit 0's
+    weight less the mean step.  The same bank measures TRIM_INTERP_CHECKS
+    (4, 13, 20, 27) and write() raises ParamsError naming the code if the
+    interpolation misses one by more than CHECK_LIMIT_V (0.5 mV).  Every
+    negative code comes from the symmetry, trip(-m) = 2 trip(0) - trip(m).
+    The netlists are symmetric by construction (strongarm: the trim sign t5
+    swaps the side that the trim acts on; thr_dac: its sign sg swaps its
+    outputs), and the runs of write() that measured every code (tt, ss and
+    ff) found trip(-m) = -trip(m) within one bracket (0.195 mV) at every
+    code.  The symmetry is checked in every run: the same bank measures
+    -31, -16 and -1, and write() raises naming the code if one differs from
+    its mirror by more than 0.5 mV.  Code 0's window is centred on 0 V,
+    which its search tests, so trip(0) reads +-0.098 mV (half a bracket) and
+    2 trip(0) - trip(m) lies one bracket from -trip(m): the checks read
+    0.195 mV in the runs at tt, ss and ff, and the whole table moves by
+    twice that half bracket when trip(0) reads the other sign.
   * Thresholds: the error slicer's trip point depends on the threshold code
     only through the thr_dac's two output voltages, which are static (their
     .op at all 127 codes is run anyway, for thr_step_v).  The trip point is
-    measured through the slicer's own thr_dac at THR_KNOTS (0, 8, 16, ..., 56,
+    measured through the slicer's own thr_dac at THR_KNOTS (0, 16, 32, 48,
     63), and every code 0..63 gets the trip point interpolated against the
     thr_dac's differential output of that code from the .op: a monotone
     piecewise-cubic (Fritsch-Carlson, pchip) through the knots.  Not linear:
     the trip point grows a little faster than the DAC's output (their ratio
     0.96 at code 8, 1.02 at 32, 1.10 at 63 at tt), so the chords between
     knots lie mostly above the curve (at 70 to 86 % of the codes); on the
-    runs that measured every code, pchip missed the measured codes by at
-    most 0.24 mV (tt), 0.23 (ss), 0.19 (ff), linear by 0.27, 0.28, 0.25 mV;
-    pchip also keeps the curve monotone between monotone knots and never
-    overshoots them.  The same bank measures THR_INTERP_CHECKS (12, 44) and
-    write() raises if the interpolation misses either by more than 0.5 mV.
-    Negative codes come from the symmetry as for the trims (checks at -63,
-    -32 and -1, trim 0: -1 against the interpolated +1).  sl_thr_trip_v
-    keeps its 127 values.
-  * Windows: a pilot bank first measures PILOT_TRIMS (7, 8, 15, 16, 23, 24,
-    31) and PILOT_THR (32, 63) coarsely (-0.2 to 0.2 V, 8 halvings: a 1.56 mV
-    bracket; both signs, so that a trim or a threshold that moves the trip
-    point the wrong way is measured as it is, not taken for a failed run).  Its values only place the windows of the two main banks,
-    MAIN_HALF_V (6.25 mV) either side of a prediction (trims: linear between
-    0 and the pilot codes, which sit on both sides of each carry into bit 3
-    and bit 4; thresholds: pchip against the DAC output through 0, 32 and
-    63; negative codes mirrored); 6 halvings of 12.5 mV leave the same
-    0.195 mV bracket as 11 halvings of 0.4 V did.  On the runs that measured
-    every code these predictions would have missed by at most 0.7 mV (trims)
-    and 0.5 mV (thresholds) plus half the pilot's bracket; the rest of the
-    window is for the bank around an instance, which at ff moved trip points
-    by up to about 3 mV at 1 ps (earlier runs, on a strongarm whose trim +31
-    read about 100 mV at tt: trim +16 read 68.07 mV in a bank of 8 and
-    70.80 mV in a bank of 48).  A main
-    bank in which any trip point falls outside its window is measured again
-    whole with the +-0.2 V window and 11 halvings (run `<bank>_wide`); no value
-    ever comes from a window it left.  Every value in the file comes from the
-    main banks.
+    runs that measured every code, pchip through the nine knots 0, 8, ...,
+    56, 63 missed the measured codes by at most 0.24 mV (tt), 0.23 (ss),
+    0.19 (ff), linear by 0.27, 0.28, 0.25 mV; pchip also keeps the curve
+    monotone between monotone knots and never overshoots them.  Through the
+    five knots it misses the other codes that the runs before it measured
+    (8, 12, 24, 40, 44, 56 of the nine-knot runs at tt and ff, commit
+    560c877) by at most 0.097 mV (tt) and 0.171 mV (ff).  The same bank
+    measures THR_INTERP_CHECKS (8, 24, 56) and write() raises if the
+    interpolation misses one by more than 0.5 mV.  Negative codes come from
+    the symmetry as for the trims (checks at -63, -32 and -1, trim 0: -1
+    against the interpolated +1).  sl_thr_trip_v keeps its 127 values.
+  * Windows: a pilot bank first measures PILOT_TRIMS (16, 31) and PILOT_THR
+    (32, 63) coarsely (-0.2 to 0.2 V, 9 halvings: a 0.78 mV bracket; both
+    signs, so that a trim or a threshold that moves the trip point the
+    wrong way is measured as it is, not taken for a failed run).  Its values
+    only place the windows of the two main banks, MAIN_HALF_V either side of
+    a prediction (trims: linear in the code between 0, 16 and 31;
+    thresholds: pchip against the DAC output through 0, 32 and 63; negative
+    codes mirrored): main_trim +-3.125 mV in 5 halvings, main_thr
+    +-1.5625 mV in 4, each the 0.195 mV bracket that 11 halvings of 0.4 V
+    give.  On the trip points of the runs before (commit 560c877) these
+    predictions miss by at most 0.94 mV (tt) and 1.61 mV (ff) (trims: bit
+    0's weight and the curve's bend) and 0.20 mV (thresholds), plus half the
+    pilot's bracket; since each instance has its own clock source
+    resistor, the bank around an instance no longer moves its trip point
+    (with one 50 ohm for all the clk_buf inputs, earlier runs at ff read
+    trim +16 68.07 mV in a bank of 8 and 70.80 mV in a bank of 48).  Largest
+    distance of a trip point from its window's middle: 0.879 mV (tt, trim
+    +1) and 1.855 mV (ff, trim 25) against 3.125 mV; 0.293 / 0.488 mV
+    (thresholds) against 1.5625 mV (benches/model.py's block runs on commit
+    fdf1fa2); at ss 0.879 / 0.293 mV (benches/model_params.py by hand, same
+    commit).  A main bank in which any trip point falls outside its window
+    is measured again whole with the +-0.2 V window and 11 halvings (run
+    `<bank>_wide`); no value ever comes from a window it left.  Every value
+    in the file comes from the main banks.
   * Banks: `main_thr` holds trim 0 / threshold 0, the threshold knots and
-    checks and some trims; `main_trim` holds trim 0 again, +-1, +-16, +-31
-    and the other trims: each check is measured in the same bank as what it
-    checks.  49 instances, 7 cycles each, against 190 instances and 12
-    cycles before.
+    their checks (11 instances, 4 cycles); `main_trim` holds trim 0 again,
+    the trim knots and their checks (17 instances, 5 cycles): each check is
+    measured in the same bank as what it checks.  28 instances against 49
+    (7 cycles each) before this fill and 190 (12 cycles) before the pilot.
+  * Warm-up: none (PILOT_N_WARM, MAIN_N_WARM 0): each search starts at its
+    window's middle.  On the trim bank of write() at ff (commit fdf1fa2, by
+    hand) one warm-up cycle gave every trip point the same to the last
+    digit; earlier runs with the first test put 0.1 mV from the trip point
+    found 0.106 mV off without it and 0.106 / 0.131 mV (trim +31, ff / ss)
+    with it.
   * Hysteresis: not measured by write() any more.  Directed searches (every
     test decision after a level one DELTA_V below, or above, as in a rising
     or falling staircase) at trims +-31, threshold 63 and code 0, run by
@@ -160,26 +194,28 @@ The runs (each an ngspice run of the project's circuits at the corner):
     0.5 ps at ff (scripts/unmurk/slicerbank.py, runs by hand).  The error
     depends on the bank and on the levels searched, so the 0.195 mV bracket
     is finer than the step's error.
-  * Cost (benches/model_params.py at tt, by hand, two ngspice processes at
-    once on a machine shared with other work): pilot 112.6, main_thr 271.9,
-    main_trim 289.5, slicer_timing 83.9 CPU s, write() 889 s, with the bank's
-    first clock edge at 60 ps; with it at 150 ps the run before read 120.4 /
-    272.3 / 278.1 / 85.0 and 887 s: 5 to 7 % fewer time points (main banks
-    1272 against 1362, pilot 1620 against 1710) and 3 to 5 % fewer Newton
-    iterations, within the spread of CPU seconds between runs, and every
-    value of the file the same to the last digit.  Earlier runs, on the
-    cells of the time: pilot 70 / 72 / 74 CPU s, main_thr 160 /
-    173 / 159, main_trim 171 / 189 / 164 at tt / ss / ff, against 2559 /
-    2670 / 2494 s for the four banks of 48 before.  Windows missed: none
-    (tt, both runs); largest pilot-to-main difference 0.68 mV at tt; earlier
-    largest distance of a trip point from its window's middle 1.86 mV (tt),
-    0.88 (ss), 2.64 (ff), against 6.25 mV.
+  * Cost (benches/model.py's block runs, two ngspice processes at once on a
+    machine shared with other work; notes: the model's block runs' cost):
+    pilot 34.7 / 29.1, main_thr 43.1 / 53.2, main_trim 82.9 / 100.5 CPU s
+    at tt / ff on commit fdf1fa2, against 72.2 / 85.7, 182.4 / 213.2,
+    191.3 / 218.4 on commit 560c877; the banks' instances times Newton
+    iterations fell from 245,853 to 97,743 (tt).  write() 586.4 -> 290.6 CPU s
+    at tt, 667.2 -> 317.4 at ff; at ss 281.7 (fdf1fa2, by hand; pilot 34.1,
+    main_thr 38.5, main_trim 78.7).  Windows missed: none (tt, ss, ff).
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each
   decision right and q_p valid within the 80 ps high phase), sl_clk_q_s the
   slower of its rising and falling clock-to-q at +-50 mV with its nominal
-  load (1 fF and a 1-fin inverter on each output).
+  load (1 fF and a 1-fin inverter on each output).  The runs start with the
+  clock's first edge at TIMING_T0_S (160 ps, against slicer_char's 400 ps;
+  the first two cycles are not judged), the +-50 mV run takes 12 cycles and
+  each sensitivity run 10 (8 clock-to-q figures, against 10): the five
+  runs' time points 12,680 -> 10,067 (tt) and 12,680 -> 10,064 (ff), 51.0 ->
+  30.3 CPU s at tt (39.3 -> 40.2 at ff, within the spread of the shared
+  machine);
+  sl_clk_q_s 36.0549 -> 36.0492 ps (tt), 29.0442 -> 29.0442 ps (ff),
+  sl_sens_v 0.5 mV (an upper bound) both times.
 - thr_dac: one .op of a thr_dac at each of the 127 codes: the differential
   output step, mean over the range ((code 63 - code -63) / 126), and the
   largest step between neighbouring codes.

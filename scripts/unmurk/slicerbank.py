@@ -100,6 +100,9 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   not measured; the thr_dac's outputs sit on 100 fF behind 150 kohm, 15 ns;
   earlier runs found threshold 63 0.2 to 0.4 mV further out after 60 and 180
   warm-up cycles at ff).
+  scripts/unmurk/modelparams.py's banks now run with n_warm=0: on its trim bank
+  at ff (17 instances, each clk_buf behind its own 50 ohm) one warm-up cycle
+  gave every trip point the same to the last digit.
 - Cost: the device evaluation of the strongarm, its thr_dac and clk_buf
   (matrix load: 86 of 95 s of the bank of 7 at tt, 1 ps); at 1 ps 1.2 to 1.4 CPU s an
   instance and a clock cycle on the shared machine (bank of 7, 11.8 cycles:

@@ -77,3 +77,84 @@ runs on the shared machine.  No method or step keeps the trip points as
 close to the fine step as 1 ps trapezoidal does, so the banks cost about
 what they did; halving them needs fewer instances or cycles a code, not a
 cheaper cycle.
+
+## Fewer codes and cycles in the slicer banks (commits 560c877 -> fdf1fa2)
+
+**What was seen.** Every sign-off run runs the block runs nine times (the lane
+and model benches at tt, ss and ff, and the planted trim fault's model benches
+at three corners). On commit 560c877 they cost 586.4 CPU s at tt and 667.2 at
+ff (write(), ngspice and Python CPU of its runs, inside
+`signoff sim signoff/unmurk.toml model --corner tt|ff`, two ngspice processes
+at once on the shared machine), three quarters of it in the three slicer
+banks: 49 main-bank instances of 7 cycles and a pilot of 9 of 9 cycles, every
+trim 0..+31 measured.
+
+**Cause.** The trims were measured at every positive code, though they lie on
+two smooth curves (even and odd codes: bits 1-4 steer capacitance with the
+sides' sum unchanged, bit 0 adds one fin); the thresholds at nine knots,
+though five fill the others within 0.17 mV; and each main window was
++-6.25 mV, room left for the bank around an instance, which moved trip points
+through the one 50 ohm clock resistor that all the bank's clk_bufs shared.
+
+**Fix.** Each instance's clk_buf behind its own 50 ohm (trip points no longer
+depend on the bank); trims measured at ten knots (0, 1, 8, 9, 16, 17, 24, 25,
+30, 31), the other codes by pchip in the code through the knots of the same
+parity, checked at 4, 13, 20, 27; thresholds at five knots (0, 16, 32, 48, 63),
+checked at 8, 24, 56; the mirror checks as before (-31, -16, -1 and -63, -32,
+-1; all checks 0.5 mV); a pilot of trims 16, 31 and thresholds 32, 63 in 9
+halvings (0.78 mV); main windows +-3.125 mV in 5 halvings (trims) and
++-1.5625 mV in 4 (thresholds), the same 0.195 mV bracket; no warm-up cycle;
+the slicer timing runs from a first clock edge at 160 ps, the sensitivity
+runs 10 cycles. The block runs inside the model bench at tt and ff on
+fdf1fa2 (the table) against those on 560c877; the trim bank's clock and
+warm-up by hand on fdf1fa2's decks (schematic, tt and ff).
+
+| run | cut | CPU s tt: before -> after | CPU s ff: before -> after | what it cost in accuracy |
+|---|---|---|---|---|
+| pilot | 9 codes, 8 halvings + warm-up -> 4 codes, 9 halvings | 72.2 -> 34.7 | 85.7 -> 29.1 | not in the file; its predictions miss the trip points of 560c877 by at most 0.94 (tt) / 1.61 mV (ff); largest distance from a window's middle 0.879 / 1.855 mV (trims, of 3.125) and 0.293 / 0.488 mV (thresholds, of 1.5625); no window missed |
+| main_trim | 25 instances x 7 cycles (trims 0..31 and three mirror checks) -> 17 x 5 (ten knots, four interpolation checks, three mirror checks) | 191.3 -> 82.9 | 218.4 -> 100.5 | the fill on 560c877's trims misses the codes it would not measure by at most 0.157 (tt) / 0.220 mV (ff); its checks on fdf1fa2 read 0.195 / 0.050 mV at most; mirror checks 0.195 / 0.195 mV (as before) |
+| main_thr | 24 x 7 (nine knots, two interpolation and three mirror checks, ten trims) -> 11 x 4 (five knots, three interpolation and three mirror checks) | 182.4 -> 43.1 | 213.2 -> 53.2 | five knots on 560c877's trip points miss its other measured codes by at most 0.097 (tt) / 0.171 mV (ff); checks on fdf1fa2 0.122 / 0.171 mV; mirror checks 0.195 / 0.391 mV (0.391 / 0.391 before) |
+| banks' warm-up | one cycle -> none (in the three rows above) | | | the trim bank of fdf1fa2 at ff with one warm-up cycle: every trip point the same to the last digit |
+| banks' clock | one 50 ohm for all clk_bufs -> one each (in the rows above; no cost of its own) | | | the trim bank of fdf1fa2 with one shared resistor read the trims 0 to 0.59 mV higher at tt (0.39 to 0.59 mV at +20..+31) and -0.59 to +0.59 mV off at ff; with the shared resistor, 17 instances against 560c877's 25 moved the trims by at most 0.195 mV at tt and up to 1.17 mV at ff (trim 24, lower) |
+| slicer_timing | first clock edge 400 -> 160 ps, sensitivity runs 12 -> 10 cycles | 51.0 -> 30.3 | 39.3 -> 40.2 | time points 12,680 -> 10,067 (tt) / 10,064 (ff); sl_clk_q_s 36.0549 -> 36.0492 ps (tt), 29.0442 -> 29.0442 ps (ff); sl_sens_v 0.5 mV (the smallest tried) both times |
+| write() | all the runs | 586.4 -> 290.6 | 667.2 -> 317.4 | the banks' instances x Newton iterations 245,853 -> 97,743 (tt); the rest of the runs (CTLE, channels, thr_dac) unchanged in their decks: 89.5 -> 99.6 CPU s (tt), 110.6 -> 94.3 (ff), the shared machine's spread |
+
+**The file's figures** (model_params.txt of the same runs, schematic): trims
+at every code within 0.619 mV of 560c877's at tt (code 19) and 1.565 mV at ff
+(codes +-29); thresholds within 0.593 mV (tt, code -35) and 0.628 mV (ff,
++-38); every other record the same but sl_clk_q_s (above). The fills account
+for at most 0.22 mV of it (above); at tt the tables also move by 0.195 mV on
+average because trip(0) read -0.098 mV instead of +0.098 mV (both half a
+bracket from 0: the negative codes carry twice that through the mirror); the
+rest is the banks' clock drive, the own resistor and the bank's size (row
+"banks' clock").
+
+**The model bench** (benches/model.py, from the model trained on each run's
+own file; adapt gaps 8 / 12 / 16 dB in UI, limit 0.05; the 16 dB channel's
+adapted code and its 1e-12 width and height):
+
+| run | adapt gaps | adapted boost 8 / 12 / 16 dB | 1e-12 width, height | block runs and build, CPU s |
+|---|---|---|---|---|
+| tt, 560c877 | 0.0126 / 0.0138 / 0.0000 | 6 / 11 / 15 | 0.8023 UI, 295.46 mV | 673.4 |
+| tt, 1e67113 (own clocks, knots, +-6.25 mV windows) | 0.0126 / 0.0138 / 0.0200 | 6 / 11 / 14 | 0.7818 UI, 290.88 mV | |
+| tt, fdf1fa2 | 0.0126 / 0.0039 / 0.0200 | 6 / 12 / 14 | 0.7818 UI, 290.88 mV | 385.6 |
+| ff, 560c877 | 0.0118 / 0.0230 / 0.0176 | 9 / 12 / 14 | 0.7511 UI, 287.45 mV | 763.2 |
+| ff, fdf1fa2 | 0.0000 / 0.0361 / 0.0000 | 10 / 11 / 15 | 0.7687 UI, 297.35 mV | 399.6 |
+
+Every row of the bench met at both corners before and after. The adaptation
+lands one boost code either side with trip points a fraction of a millivolt
+apart: 1e67113 and fdf1fa2 at tt have trims within 0.195 mV and thresholds
+within 0.049 mV of each other, and the 12 dB gap moved from 0.0138 to 0.0039
+UI between them; the sweeps' best codes did not move. The 1e-12 figures are
+the adapted code's, so they follow it (16 dB at boost 14: 0.7818 UI, at 15:
+0.8023 at tt).
+
+**Not done.** The CTLE's noise runs at fewer codes (the file states no
+tolerance for ctle_noise_v to check a fill against), a shorter ac sweep, and
+5 or 4 halvings with still smaller windows. Not run: the model bench at ss,
+nor anything at ss on 560c877. write() alone at ss on fdf1fa2
+(benches/model_params.py by hand, schematic): 281.7 CPU s (pilot 34.1,
+main_thr 38.5, main_trim 78.7, slicer_timing 35.9); interpolation checks at
+most 0.171 mV (trims) and 0.122 mV (thresholds), mirror checks 0.195 mV, no
+window missed, largest distance from a window's middle 0.879 mV (trim +1) and
+0.293 mV (threshold 63).
