@@ -145,10 +145,12 @@ run folder (`scripts/unmurk/training.py`):
    ac runs of every code, its output noise at every
    code from a `.noise` run over 0.2 MHz to 200 GHz, the slicers' trip points
    against trim and threshold code at the CTLE's output common mode (the
-   positive codes measured and the negative ones from the netlists' mirror
-   symmetry, three of them measured as checks; the thresholds measured at
-   nine codes through the slicer's own thr_dac and interpolated on the DAC's
-   output from a .op at every code, two more codes as checks), their
+   trims measured at ten codes and interpolated in the code, even and odd
+   codes apart, four more codes as checks; the thresholds measured at five
+   codes through the slicer's own thr_dac and interpolated on the DAC's
+   output from a .op at every code, three more codes as checks; the negative
+   codes from the netlists' mirror symmetry, three of each measured as
+   checks), their
    sensitivity and clock-to-q, the threshold DAC's step, and its settling
    (`scripts/unmurk/thrsettle.py`: a transient of one thr_dac loading its
    strongarm, codes 0 -> +11 -> -11, the strongarm's clock held in its reset
