@@ -85,64 +85,98 @@ The runs (each an ngspice run of the project's circuits at the corner):
   rms over NOISE_BAND: 0.2 MHz to 200 GHz, the Nyquist frequency of the
   model's dt (the density is still 4 to 5 nV/sqrt(Hz) at 200 GHz).
 - Slicer trip points: scripts/unmurk/slicerbank.py (one strongarm instance a
-  measured code, with its own thr_dac and clk_buf, a successive-approximation
-  search inside one transient, largest step 1 ps at every corner, KLU), at
-  the CTLE's output common mode from the same run's CTLE operating point.
-  Which codes are measured, and how the others are filled:
-  * Trims: 0..+31 are measured; every negative code comes from the
-    symmetry, trip(-m) = 2 trip(0) - trip(m).  The netlists are symmetric
-    by construction (strongarm: the trim sign t5 swaps the side that the
-    trim acts on; thr_dac: its sign sg swaps its outputs), and the
-    runs of write() that measured every code (tt, ss and ff) found
-    trip(-m) = -trip(m) within one bracket (0.195 mV) at every code.  The
-    symmetry is checked in every run: the same bank measures -31, -16 and
-    -1, and write() raises ParamsError naming the code if one differs from
-    its mirror by more than CHECK_LIMIT_V (0.5 mV).  Code 0's window is
-    centred on 0 V, which its search tests, so trip(0) reads +-0.098 mV
-    (half a bracket) and 2 trip(0) - trip(m) lies one bracket from
-    -trip(m): the checks read 0.195 mV in the runs at tt, ss and ff.
+  measured code, with its own thr_dac, and its own clk_buf behind its own
+  50 ohm from the bench clock, a successive-approximation search inside one
+  transient, largest step 1 ps at every corner, KLU), at the CTLE's output
+  common mode from the same run's CTLE operating point.  Which codes are
+  measured, and how the others are filled:
+  * Trims: measured at TRIM_KNOTS (0, 1, 8, 9, 16, 17, 24, 25, 30, 31);
+    every other code 0..31 by a monotone piecewise-cubic (pchip, below) in
+    the code, the even codes through the even knots and the odd codes
+    through the odd ones (trim_interpolate).  Bits 1-4 steer 2, 4, 8, 16
+    fins of capacitance from one side to the other with the two sides' sum
+    unchanged, and bit 0 adds one fin on the selected side
+    (circuits/strongarm.sp), so the even codes lie on one smooth curve and
+    the odd ones on another, above it by bit 0's weight, which falls slowly
+    with the code (tt, the run before this fill that measured every code
+    0..31: two codes' step 8.86 mV at 0/2 rising to 10.02 mV at 28/30, bit
+    0's weight 5.36 mV at code 1 falling to 4.72 mV at 31).  On the trip
+    points of the runs before this fill that measured every code 0..31
+    (benches/model.py's block runs at tt and ff, commit 560c877), it misses
+    the codes it does not measure by at most 0.157 mV (tt) and 0.220 mV
+    (ff); knots every 10 codes (0, 10, 20, 30 and 1, 11, 21, 31) by 0.19 /
+    0.27 mV, and one curve through all the knots would miss by bit 0's
+    weight less the mean step.  The same bank measures TRIM_INTERP_CHECKS
+    (4, 13, 20, 27) and write() raises ParamsError naming the code if the
+    interpolation misses one by more than CHECK_LIMIT_V (0.5 mV).  Every
+    negative code comes from the symmetry, trip(-m) = 2 trip(0) - trip(m).
+    The netlists are symmetric by construction (strongarm: the trim sign t5
+    swaps the side that the trim acts on; thr_dac: its sign sg swaps its
+    outputs), and the runs of write() that measured every code (tt, ss and
+    ff) found trip(-m) = -trip(m) within one bracket (0.195 mV) at every
+    code.  The symmetry is checked in every run: the same bank measures
+    -31, -16 and -1, and write() raises naming the code if one differs from
+    its mirror by more than 0.5 mV.  Code 0's window is centred on 0 V,
+    which its search tests, so trip(0) reads +-0.098 mV (half a bracket) and
+    2 trip(0) - trip(m) lies one bracket from -trip(m): the checks read
+    0.195 mV in the runs at tt, ss and ff, and the whole table moves by
+    twice that half bracket when trip(0) reads the other sign.
   * Thresholds: the error slicer's trip point depends on the threshold code
     only through the thr_dac's two output voltages, which are static (their
     .op at all 127 codes is run anyway, for thr_step_v).  The trip point is
-    measured through the slicer's own thr_dac at THR_KNOTS (0, 8, 16, ..., 56,
+    measured through the slicer's own thr_dac at THR_KNOTS (0, 16, 32, 48,
     63), and every code 0..63 gets the trip point interpolated against the
     thr_dac's differential output of that code from the .op: a monotone
     piecewise-cubic (Fritsch-Carlson, pchip) through the knots.  Not linear:
     the trip point grows a little faster than the DAC's output (their ratio
     0.96 at code 8, 1.02 at 32, 1.10 at 63 at tt), so the chords between
     knots lie mostly above the curve (at 70 to 86 % of the codes); on the
-    runs that measured every code, pchip missed the measured codes by at
-    most 0.24 mV (tt), 0.23 (ss), 0.19 (ff), linear by 0.27, 0.28, 0.25 mV;
-    pchip also keeps the curve monotone between monotone knots and never
-    overshoots them.  The same bank measures THR_INTERP_CHECKS (12, 44) and
-    write() raises if the interpolation misses either by more than 0.5 mV.
-    Negative codes come from the symmetry as for the trims (checks at -63,
-    -32 and -1, trim 0: -1 against the interpolated +1).  sl_thr_trip_v
-    keeps its 127 values.
-  * Windows: a pilot bank first measures PILOT_TRIMS (7, 8, 15, 16, 23, 24,
-    31) and PILOT_THR (32, 63) coarsely (-0.2 to 0.2 V, 8 halvings: a 1.56 mV
-    bracket; both signs, so that a trim or a threshold that moves the trip
-    point the wrong way is measured as it is, not taken for a failed run).  Its values only place the windows of the two main banks,
-    MAIN_HALF_V (6.25 mV) either side of a prediction (trims: linear between
-    0 and the pilot codes, which sit on both sides of each carry into bit 3
-    and bit 4; thresholds: pchip against the DAC output through 0, 32 and
-    63; negative codes mirrored); 6 halvings of 12.5 mV leave the same
-    0.195 mV bracket as 11 halvings of 0.4 V did.  On the runs that measured
-    every code these predictions would have missed by at most 0.7 mV (trims)
-    and 0.5 mV (thresholds) plus half the pilot's bracket; the rest of the
-    window is for the bank around an instance, which at ff moved trip points
-    by up to about 3 mV at 1 ps (earlier runs, on a strongarm whose trim +31
-    read about 100 mV at tt: trim +16 read 68.07 mV in a bank of 8 and
-    70.80 mV in a bank of 48).  A main
-    bank in which any trip point falls outside its window is measured again
-    whole with the +-0.2 V window and 11 halvings (run `<bank>_wide`); no value
-    ever comes from a window it left.  Every value in the file comes from the
-    main banks.
+    runs that measured every code, pchip through the nine knots 0, 8, ...,
+    56, 63 missed the measured codes by at most 0.24 mV (tt), 0.23 (ss),
+    0.19 (ff), linear by 0.27, 0.28, 0.25 mV; pchip also keeps the curve
+    monotone between monotone knots and never overshoots them.  Through the
+    five knots it misses the other codes that the runs before it measured
+    (8, 12, 24, 40, 44, 56 of the nine-knot runs at tt and ff, commit
+    560c877) by at most 0.097 mV (tt) and 0.171 mV (ff).  The same bank
+    measures THR_INTERP_CHECKS (8, 24, 56) and write() raises if the
+    interpolation misses one by more than 0.5 mV.  Negative codes come from
+    the symmetry as for the trims (checks at -63, -32 and -1, trim 0: -1
+    against the interpolated +1).  sl_thr_trip_v keeps its 127 values.
+  * Windows: a pilot bank first measures PILOT_TRIMS (16, 31) and PILOT_THR
+    (32, 63) coarsely (-0.2 to 0.2 V, 9 halvings: a 0.78 mV bracket; both
+    signs, so that a trim or a threshold that moves the trip point the
+    wrong way is measured as it is, not taken for a failed run).  Its values
+    only place the windows of the two main banks, MAIN_HALF_V either side of
+    a prediction (trims: linear in the code between 0, 16 and 31;
+    thresholds: pchip against the DAC output through 0, 32 and 63; negative
+    codes mirrored): main_trim +-3.125 mV in 5 halvings, main_thr
+    +-1.5625 mV in 4, each the 0.195 mV bracket that 11 halvings of 0.4 V
+    give.  On the trip points of the runs before (commit 560c877) these
+    predictions miss by at most 0.94 mV (tt) and 1.61 mV (ff) (trims: bit
+    0's weight and the curve's bend) and 0.20 mV (thresholds), plus half the
+    pilot's bracket; since each instance has its own clock source
+    resistor, the bank around an instance no longer moves its trip point
+    (with one 50 ohm for all the clk_buf inputs, earlier runs at ff read
+    trim +16 68.07 mV in a bank of 8 and 70.80 mV in a bank of 48).  Largest
+    distance of a trip point from its window's middle: 0.879 mV (tt, trim
+    +1) and 1.855 mV (ff, trim 25) against 3.125 mV; 0.293 / 0.488 mV
+    (thresholds) against 1.5625 mV (benches/model.py's block runs on commit
+    fdf1fa2); at ss 0.879 / 0.293 mV (benches/model_params.py by hand, same
+    commit).  A main bank in which any trip point falls outside its window
+    is measured again whole with the +-0.2 V window and 11 halvings (run
+    `<bank>_wide`); no value ever comes from a window it left.  Every value
+    in the file comes from the main banks.
   * Banks: `main_thr` holds trim 0 / threshold 0, the threshold knots and
-    checks and some trims; `main_trim` holds trim 0 again, +-1, +-16, +-31
-    and the other trims: each check is measured in the same bank as what it
-    checks.  49 instances, 7 cycles each, against 190 instances and 12
-    cycles before.
+    their checks (11 instances, 4 cycles); `main_trim` holds trim 0 again,
+    the trim knots and their checks (17 instances, 5 cycles): each check is
+    measured in the same bank as what it checks.  28 instances against 49
+    (7 cycles each) before this fill and 190 (12 cycles) before the pilot.
+  * Warm-up: none (PILOT_N_WARM, MAIN_N_WARM 0): each search starts at its
+    window's middle.  On the trim bank of write() at ff (commit fdf1fa2, by
+    hand) one warm-up cycle gave every trip point the same to the last
+    digit; earlier runs with the first test put 0.1 mV from the trip point
+    found 0.106 mV off without it and 0.106 / 0.131 mV (trim +31, ff / ss)
+    with it.
   * Hysteresis: not measured by write() any more.  Directed searches (every
     test decision after a level one DELTA_V below, or above, as in a rising
     or falling staircase) at trims +-31, threshold 63 and code 0, run by
@@ -160,26 +194,28 @@ The runs (each an ngspice run of the project's circuits at the corner):
     0.5 ps at ff (scripts/unmurk/slicerbank.py, runs by hand).  The error
     depends on the bank and on the levels searched, so the 0.195 mV bracket
     is finer than the step's error.
-  * Cost (benches/model_params.py at tt, by hand, two ngspice processes at
-    once on a machine shared with other work): pilot 112.6, main_thr 271.9,
-    main_trim 289.5, slicer_timing 83.9 CPU s, write() 889 s, with the bank's
-    first clock edge at 60 ps; with it at 150 ps the run before read 120.4 /
-    272.3 / 278.1 / 85.0 and 887 s: 5 to 7 % fewer time points (main banks
-    1272 against 1362, pilot 1620 against 1710) and 3 to 5 % fewer Newton
-    iterations, within the spread of CPU seconds between runs, and every
-    value of the file the same to the last digit.  Earlier runs, on the
-    cells of the time: pilot 70 / 72 / 74 CPU s, main_thr 160 /
-    173 / 159, main_trim 171 / 189 / 164 at tt / ss / ff, against 2559 /
-    2670 / 2494 s for the four banks of 48 before.  Windows missed: none
-    (tt, both runs); largest pilot-to-main difference 0.68 mV at tt; earlier
-    largest distance of a trip point from its window's middle 1.86 mV (tt),
-    0.88 (ss), 2.64 (ff), against 6.25 mV.
+  * Cost (benches/model.py's block runs, two ngspice processes at once on a
+    machine shared with other work; notes: the model's block runs' cost):
+    pilot 34.7 / 29.1, main_thr 43.1 / 53.2, main_trim 82.9 / 100.5 CPU s
+    at tt / ff on commit fdf1fa2, against 72.2 / 85.7, 182.4 / 213.2,
+    191.3 / 218.4 on commit 560c877; the banks' instances times Newton
+    iterations fell from 245,853 to 97,743 (tt).  write() 586.4 -> 290.6 CPU s
+    at tt, 667.2 -> 317.4 at ff; at ss 281.7 (fdf1fa2, by hand; pilot 34.1,
+    main_thr 38.5, main_trim 78.7).  Windows missed: none (tt, ss, ff).
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each
   decision right and q_p valid within the 80 ps high phase), sl_clk_q_s the
   slower of its rising and falling clock-to-q at +-50 mV with its nominal
-  load (1 fF and a 1-fin inverter on each output).
+  load (1 fF and a 1-fin inverter on each output).  The runs start with the
+  clock's first edge at TIMING_T0_S (160 ps, against slicer_char's 400 ps;
+  the first two cycles are not judged), the +-50 mV run takes 12 cycles and
+  each sensitivity run 10 (8 clock-to-q figures, against 10): the five
+  runs' time points 12,680 -> 10,067 (tt) and 12,680 -> 10,064 (ff), 51.0 ->
+  30.3 CPU s at tt (39.3 -> 40.2 at ff, within the spread of the shared
+  machine);
+  sl_clk_q_s 36.0549 -> 36.0492 ps (tt), 29.0442 -> 29.0442 ps (ff),
+  sl_sens_v 0.5 mV (an upper bound) both times.
 - thr_dac: one .op of a thr_dac at each of the 127 codes: the differential
   output step, mean over the range ((code 63 - code -63) / 126), and the
   largest step between neighbouring codes.
@@ -247,18 +283,27 @@ NL_DC_LIMIT_V = 10e-3
 NOISE_SEED = 1
 TRIM_CODES = list(range(-31, 32))
 THR_CODES = list(range(-63, 64))
-TRIM_MEASURED = list(range(0, 32))           # negative trims from the symmetry ...
-TRIM_CHECKS = [-31, -16, -1]                 # ... checked at these, in the same bank as +m and 0
-THR_KNOTS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TRIM_KNOTS = [0, 1, 8, 9, 16, 17, 24, 25, 30, 31]   # trims measured: even and odd knots ...
+TRIM_INTERP_CHECKS = [4, 13, 20, 27]         # ... the other codes 0..31 by pchip, checked at these
+TRIM_MEASURED = TRIM_KNOTS
+TRIM_CHECKS = [-31, -16, -1]                 # negative trims from the symmetry, checked at these
+THR_KNOTS = [0, 16, 32, 48, 63]
 THR_MIRROR_CHECKS = [-63, -32, -1]
-THR_INTERP_CHECKS = [12, 44]
+THR_INTERP_CHECKS = [8, 24, 56]
 CHECK_LIMIT_V = 0.5e-3
-PILOT_TRIMS = [7, 8, 15, 16, 23, 24, 31]
+PILOT_TRIMS = [16, 31]
 PILOT_THR = [32, 63]
 PILOT_WINDOW_V = (-0.2, 0.2)
-PILOT_N_SAR = 8                              # 0.4 V / 2^8 = 1.56 mV
-MAIN_HALF_V = 6.25e-3
-MAIN_N_SAR = 6                               # 12.5 mV / 2^6 = 0.195 mV, as 0.4 V / 2^11
+PILOT_N_SAR = 9                              # 0.4 V / 2^9 = 0.78 mV
+PILOT_N_WARM = 0                             # no warm-up cycle in the pilot ...
+MAIN_N_WARM = 0                              # ... nor in the main banks (see the module notes)
+# each main bank's window, half either side of its prediction, and halvings: 6.25 mV / 2^5 =
+# 3.125 mV / 2^4 = 0.195 mV, as 0.4 V / 2^11
+MAIN_HALF_V = {"main_thr": 1.5625e-3, "main_trim": 3.125e-3}
+MAIN_N_SAR = {"main_thr": 4, "main_trim": 5}
+TIMING_T0_S = 160e-12                        # slicer timing: the clock's first edge (slicer_char: 400 ps)
+TIMING_TCQ_CYCLES = 12                       # cycles of the +-50 mV run (10 clock-to-q figures) ...
+TIMING_SENS_CYCLES = 10                      # ... and of each sensitivity run (8 figures)
 
 NL_TABLES = ("fa_a", "ga_a", "fb_a", "gb_a")
 NL_STAGE_KEYS = ("net", "ca_f", "cb_f", "gpw_s", "span_v") + NL_TABLES
@@ -774,6 +819,46 @@ def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
     return np.asarray(full, dtype=float), dev
 
 
+def trim_interpolate(knots, checks, limit=CHECK_LIMIT_V):
+    """Trip points at trims 0..31 from those measured at some codes: even codes by a
+    pchip in the code through the even knots, odd codes through the odd knots.
+
+    The trim's bits 1-4 steer 2, 4, 8, 16 fins of capacitance from one side to the
+    other with the two sides' sum unchanged, and bit 0 adds one fin on the selected
+    side (circuits/strongarm.sp): the even codes lie on one smooth curve, and the
+    odd ones on another, bit 0's weight above it, which falls slowly with the code.
+    knots: {code: measured trip}, with 0, 1, 30, 31 and two codes or more of each
+    parity; checks: {code: measured trip} at codes 0..31 that are not knots.
+    Raises ParamsError naming the code if the interpolation misses a check by more
+    than limit.  Returns (array 0..31, {check code: measured - interpolated}).
+    """
+    missing = [c for c in (0, 1, 30, 31) if c not in knots]
+    if missing:
+        raise ParamsError(f"trims: the knots must include 0, 1, 30 and 31 ({missing} missing)")
+    if any(not (isinstance(c, (int, np.integer)) and 0 <= c <= 31) for c in knots):
+        raise ParamsError(f"trims: knots outside 0..31: {sorted(knots)}")
+    if not checks:
+        raise ParamsError("trims: no interpolation check measured")
+    full = np.empty(32)
+    for parity in (0, 1):
+        kc = sorted(c for c in knots if c % 2 == parity)
+        codes = list(range(parity, 32, 2))
+        full[codes] = pchip(kc, [knots[c] for c in kc], codes)
+    _finite("trims", full)
+    dev = {}
+    for c, v in sorted(checks.items()):
+        if c in knots or not 0 < c < 31:
+            raise ParamsError(f"trims: interpolation check at code {c}, not between knots")
+        dev[c] = float(v) - float(full[c])
+    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
+    if bad:
+        worst = max(bad, key=lambda c: abs(dev[c]))
+        raise ParamsError(f"trims: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
+                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
+                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
+    return full, dev
+
+
 def predict_trims(pilot):
     """{m: predicted trip} for m in -31..31: linear in m between 0 (trip 0) and the
     pilot's trims, negative codes mirrored."""
@@ -797,19 +882,15 @@ def predict_thr(pilot, vd):
 
 def main_banks():
     """The two main banks: lists of (trim, thr).  main_thr: code 0, the threshold
-    knots and checks, and some trims; main_trim: code 0, +-1, +-16, +-31 and the
-    other trims (each check in the same bank as what it checks)."""
+    knots and their interpolation and mirror checks; main_trim: code 0, the trim
+    knots and their interpolation and mirror checks (each check in the same bank
+    as what it checks)."""
     thr = [(0, 0)] + [(0, c) for c in THR_KNOTS[1:] + THR_MIRROR_CHECKS + THR_INTERP_CHECKS]
-    pairs = [-c for c in TRIM_CHECKS]
-    trim = [(0, 0)] + [(m, 0) for m in pairs + TRIM_CHECKS]
-    free = [m for m in TRIM_MEASURED if m != 0 and m not in pairs]
-    n_thr = (len(free) + len(trim) - len(thr)) // 2      # balance the two banks
-    thr += [(m, 0) for m in free[:n_thr]]
-    trim += [(m, 0) for m in free[n_thr:]]
+    trim = [(0, 0)] + [(m, 0) for m in TRIM_KNOTS[1:] + TRIM_INTERP_CHECKS + TRIM_CHECKS]
     return {"main_thr": thr, "main_trim": trim}
 
 
-def windows_for(bank, trim_pred, thr_pred, half=MAIN_HALF_V):
+def windows_for(bank, trim_pred, thr_pred, half):
     """(lo, hi) for each (trim, thr) of a bank: half either side of its prediction
     (one of trim and thr is 0)."""
     out = []
@@ -1053,9 +1134,9 @@ def nl_static(x, stage, gx=True):
 
 
 def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, window=slicerbank.WINDOW_V,
-             n_sar=slicerbank.N_SAR, outside=None):
+             n_sar=slicerbank.N_SAR, outside=None, n_warm=1):
     return slicerbank.run_bank(slicers, vcm, dac_ic, _cells(cells_text, slicerbank.CELLS), Path(folder),
-                               name, window=window, n_sar=n_sar, outside=outside)
+                               name, window=window, n_sar=n_sar, outside=outside, n_warm=n_warm)
 
 
 def slicer_trips(main, vd):
@@ -1063,8 +1144,9 @@ def slicer_trips(main, vd):
 
     main: {bank name: {(trim, thr): (trip, resolution)}} holding the codes of
     main_banks(); vd: {thr code: the thr_dac's differential output (V)}.
-    Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31
-    measured and mirrored (checks TRIM_CHECKS), thresholds 0..63 by
+    Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31 by
+    trim_interpolate from TRIM_KNOTS (checks TRIM_INTERP_CHECKS) and mirrored
+    (checks TRIM_CHECKS), thresholds 0..63 by
     thr_interpolate from THR_KNOTS (checks THR_INTERP_CHECKS) and mirrored
     (checks THR_MIRROR_CHECKS); raises ParamsError naming the code where a
     check fails or a code is missing.
@@ -1078,12 +1160,10 @@ def slicer_trips(main, vd):
         if missing:
             raise ParamsError(f"slicer trips: bank {bn} has no trip point at {missing[:5]}")
     tb, hb = main["main_trim"], main["main_thr"]
-    trim_pos = {}
-    for bn in ("main_thr", "main_trim"):          # trim 0 from main_trim, beside its checks
-        for (trim, thr), (t, _) in main[bn].items():
-            if thr == 0 and trim >= 0:
-                trim_pos[trim] = t
-    trim_trip, trim_dev = mirror_fill(trim_pos, {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
+    trim_pos, trim_interp_dev = trim_interpolate({m: tb[(m, 0)][0] for m in TRIM_KNOTS},
+                                                 {m: tb[(m, 0)][0] for m in TRIM_INTERP_CHECKS})
+    trim_trip, trim_dev = mirror_fill({m: float(trim_pos[m]) for m in range(32)},
+                                      {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
     thr_pos, interp_dev = thr_interpolate({c: vd[c] for c in range(64)},
                                           {c: hb[(0, c)][0] for c in THR_KNOTS},
                                           {c: hb[(0, c)][0] for c in THR_INTERP_CHECKS})
@@ -1095,6 +1175,8 @@ def slicer_trips(main, vd):
         trim_mirror_checks_v={str(c): v for c, v in trim_dev.items()},
         thr_mirror_checks_v={str(c): v for c, v in thr_dev.items()},
         thr_interp_checks_v={str(c): v for c, v in interp_dev.items()},
+        trim_interp_checks_v={str(c): v for c, v in trim_interp_dev.items()},
+        trim_interp_max_v=float(max(abs(v) for v in trim_interp_dev.values())),
         trim_mirror_max_v=float(max(abs(v) for v in trim_dev.values())),
         thr_mirror_max_v=float(max(abs(v) for v in thr_dev.values())),
         thr_interp_max_v=float(max(abs(v) for v in interp_dev.values())))
@@ -1112,10 +1194,11 @@ def run_slicer_timing(folder, vcm, center):
     sc = _slicer_char()
     sc.FOLDER = Path(folder)
     sc.FOLDER.mkdir(parents=True, exist_ok=True)
-    ok, tr, tf, n, iavg = sc.alternating("tcq50", vcm, 0.05, center, ckbuf=True)
+    ok, tr, tf, n, iavg = sc.alternating("tcq50", vcm, 0.05, center, n=TIMING_TCQ_CYCLES, t0=TIMING_T0_S,
+                                         ckbuf=True)
     if not ok or n < 8 or not (np.isfinite(tr) and np.isfinite(tf)):
         raise ParamsError("slicer timing: the alternating +-50 mV input was not resolved")
-    vmin, worst = sc.min_input_resolved("sens", vcm, center, ckbuf=True)
+    vmin, worst = sc.min_input_resolved("sens", vcm, center, n=TIMING_SENS_CYCLES, t0=TIMING_T0_S, ckbuf=True)
     return dict(tcq_rise_s=tr, tcq_fall_s=tf, sens_v=vmin, tcq_at_sens_s=worst,
                 sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]), supply_a=iavg)
 
@@ -1168,16 +1251,16 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     banks = main_banks()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         fpilot = pool.submit(_timed, "pilot", run_bank, folder / "pilot", cells_text, pilot, vcm, dac, "pilot",
-                             PILOT_WINDOW_V, PILOT_N_SAR)
+                             PILOT_WINDOW_V, PILOT_N_SAR, None, PILOT_N_WARM)
         futs = [pool.submit(_timed, j[0], *j[1:]) for j in jobs]
         name, r, a, b, w = fpilot.result()
         note(name, a, b, w)
         pilot_trip = dict(zip(pilot, r))
         trim_pred = predict_trims({m: pilot_trip[(m, 0)][0] for m in PILOT_TRIMS})
         thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
-        wins = {bn: windows_for(codes, trim_pred, thr_pred) for bn, codes in banks.items()}
+        wins = {bn: windows_for(codes, trim_pred, thr_pred, MAIN_HALF_V[bn]) for bn, codes in banks.items()}
         mfuts = {bn: pool.submit(_timed, bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn, wins[bn],
-                                 MAIN_N_SAR, "none") for bn, codes in banks.items()}
+                                 MAIN_N_SAR[bn], "none", MAIN_N_WARM) for bn, codes in banks.items()}
         for fu in futs:
             name, r, a, b, w = fu.result()
             results[name] = r
@@ -1300,15 +1383,20 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_0_v=float(trim_trip[31]),
                     thr_m63_v=float(thr_trip[0]), thr_p63_v=float(thr_trip[-1]),
                     zero_code_both_banks_v=trip_figs["zero_code_both_banks_v"],
-                    trim_method="trims 0..+31 measured; -m from the symmetry, 2 trip(0) - trip(m); "
-                                f"{len(TRIM_CHECKS)} negative codes measured each run as checks "
-                                f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
+                    trim_method=f"trims measured at {TRIM_KNOTS}; the other codes 0..31 by a monotone "
+                                "piecewise-cubic (pchip) in the code, the even codes through the even "
+                                "knots and the odd through the odd; -m from the symmetry, 2 trip(0) - "
+                                f"trip(m); interpolation checks {TRIM_INTERP_CHECKS}, mirror checks "
+                                f"{TRIM_CHECKS} (limit {CHECK_LIMIT_V * 1e3:g} mV)",
                     thr_method="thresholds measured at the knots through the slicer's own thr_dac; "
                                "codes 0..63 by a monotone piecewise-cubic (pchip) of trip point against "
                                "the thr_dac's differential output from its .op; -c from the symmetry; "
                                f"interpolation checks {THR_INTERP_CHECKS}, mirror checks {THR_MIRROR_CHECKS} "
                                f"(limit {CHECK_LIMIT_V * 1e3:g} mV)",
                     trim_measured=TRIM_MEASURED, trim_checks=TRIM_CHECKS, thr_knots=THR_KNOTS,
+                    trim_interp_checks=TRIM_INTERP_CHECKS,
+                    trim_interp_checks_v=trip_figs["trim_interp_checks_v"],
+                    trim_interp_max_v=trip_figs["trim_interp_max_v"],
                     thr_interp_checks=THR_INTERP_CHECKS, thr_mirror_checks=THR_MIRROR_CHECKS,
                     check_limit_v=CHECK_LIMIT_V,
                     trim_mirror_checks_v=trip_figs["trim_mirror_checks_v"],
@@ -1320,7 +1408,9 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_steps_back=int(np.sum(np.diff(trim_trip) <= 0)),
                     thr_steps_back=int(np.sum(np.diff(thr_trip) <= 0)),
                     banks={bn: [list(c) for c in codes] for bn, codes in banks.items()},
-                    main_cycles=1 + MAIN_N_SAR, main_half_window_v=MAIN_HALF_V,
+                    main_cycles={bn: MAIN_N_WARM + n for bn, n in MAIN_N_SAR.items()},
+                    main_half_window_v=dict(MAIN_HALF_V),
+                    pilot_cycles=PILOT_N_WARM + PILOT_N_SAR,
                     pilot_codes=[list(c) for c in pilot], pilot_trip_v=[pilot_trip[c][0] for c in pilot],
                     pilot_vs_main_v=pilot_vs_main,
                     pilot_vs_main_max_v=float(max(abs(v) for v in pilot_vs_main.values())),
@@ -1330,6 +1420,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     sens_v=timing["sens_v"], sens_upper_bound=timing["sens_upper_bound"],
                     tcq_rise_s=timing["tcq_rise_s"], tcq_fall_s=timing["tcq_fall_s"],
                     tcq_at_sens_s=timing["tcq_at_sens_s"], clk_q_s=p["sl_clk_q_s"],
+                    timing_t0_s=TIMING_T0_S, timing_cycles=[TIMING_TCQ_CYCLES, TIMING_SENS_CYCLES],
                     thr_step_v=p["thr_step_v"], thr_step_max_v=float(max(steps)),
                     thr_step_min_v=float(min(steps)), thr_dac_current_a=float(dac_i)),
         thr_settle=dict(settle, codes=list(thrsettle.CODES), segs_s=list(thrsettle.SEGS), tmax_s=thrsettle.TMAX,
