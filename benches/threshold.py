@@ -110,7 +110,8 @@ IREF_A = 20e-6         # bench reference current into bias_gen
 GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
-HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
+STEP_V = 0.9e-3                  # main bank: the prediction, then one step of this toward the trip point
+CM_FIT_V = 1e-3                  # predict: the known codes' DAC common modes must spread this much for k
 RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
 N_RETRY = 5                      # ... and its halvings
 WIDE_V = (-0.3, 0.3)             # last retry (and the pilot's fallback): this window ...
@@ -211,29 +212,74 @@ def figures(trips, vd, res):
     return out
 
 
-def predict(codes, pilot, vd):
-    """{code: predicted trip} from the pilot's {code: trip}: trip(0) plus the gain
-    (trip - trip(0)) / vd, interpolated linearly on the code between the pilot
-    codes of the same sign (held at the end value beyond them), times vd(code).
-    On the code, not on vd, so that a DAC whose output does not grow with the
-    code still gets a prediction (its codes that miss are measured again)."""
-    if 0 not in pilot:
-        raise BenchError("the pilot has no trip point at code 0")
-    t0 = pilot[0]
+def predict(codes, known, vd, cm):
+    """({code: predicted trip}, k) from {code: trip} of the codes measured so far (the
+    pilot's; for a retry, the pilot's and the main bank's) and both of each code's own
+    DAC outputs: vd = ref_p - ref_n and cm = (ref_p + ref_n) / 2 (V), every code.
+
+    The trip point is trip(0) plus a gain times vd(c), and the gain moves with the
+    reference's common mode (the slicer's reference pair and input pair see
+    different common modes; at ss, for instance, 16 mV between them gives a gain of
+    1.05): gain(c) = r(c) + k (cm(c) - cm(0)).  k is fitted by least squares over the
+    known codes of both signs, trip(c) - trip(0) = vd(c) (a_s + b_s |vd(c)| + k (cm(c) -
+    cm(0))) with a_s, b_s for each sign, when their common modes spread by CM_FIT_V
+    or more and the fit has full rank; else k = 0 (a DAC whose common mode does not
+    move: then nothing is lost).  r, the rest of the gain, is interpolated linearly on
+    the code between the known codes of the same sign (held at the end value beyond
+    them): on the code, not on vd, so that a DAC whose output does not grow with the
+    code still gets a prediction (its codes that miss are measured again).  At a
+    known code the prediction is its trip point.  A known code whose DAC output has
+    the wrong sign, or no code 0, raises."""
+    if 0 not in known:
+        raise BenchError("no trip point at code 0 to predict from")
+    t0, cm0 = known[0], cm[0]
+    nz = sorted(c for c in known if c != 0)
+    for c in nz:
+        if not (np.isfinite(known[c]) and np.isfinite(vd[c]) and np.isfinite(cm[c])):
+            raise BenchError(f"code {c}: a trip point or DAC output that is not finite")
+        if vd[c] * np.sign(c) <= 0:
+            raise BenchError(f"the DAC's output has the wrong sign at code {c}")
+    k = 0.0
+    dcm = np.array([cm[c] - cm0 for c in nz])
+    if nz and np.ptp(np.append(dcm, 0.0)) >= CM_FIT_V:
+        cols, names = [], []
+        for sgn in (1, -1):
+            m = np.array([1.0 if c * sgn > 0 else 0.0 for c in nz])
+            if m.sum() == 0:
+                continue
+            cols.append(m); names.append("a")
+            if m.sum() >= 2:
+                cols.append(m * np.array([abs(vd[c]) for c in nz])); names.append("b")
+        cols.append(dcm); names.append("k")
+        v = np.array([vd[c] for c in nz])
+        a = np.column_stack(cols) * v[:, None]
+        y = np.array([known[c] - t0 for c in nz])
+        scale = np.linalg.norm(a, axis=0)
+        if len(nz) >= a.shape[1] and np.all(scale > 0):
+            an = a / scale
+            sv = np.linalg.svd(an, compute_uv=False)
+            if sv[-1] > 1e-6 * sv[0]:
+                sol = np.linalg.lstsq(an, y, rcond=None)[0] / scale
+                k = float(sol[-1])
     out = {}
     for sgn in (1, -1):
-        pc = sorted(c * sgn for c in pilot if c * sgn > 0)
+        pc = [c for c in nz if c * sgn > 0]
+        todo = [c for c in codes if c * sgn > 0]
+        if not todo:
+            continue
         if not pc:
-            raise BenchError(f"the pilot has no code of sign {sgn:+d}")
-        if any(vd[c * sgn] * sgn <= 0 for c in pc):
-            raise BenchError(f"the DAC's output has the wrong sign at a pilot code of sign {sgn:+d}")
-        gs = np.array([(pilot[c * sgn] - t0) / vd[c * sgn] for c in pc])
-        for c in codes:
-            if c * sgn > 0:
-                out[c] = t0 + float(np.interp(c * sgn, pc, gs)) * vd[c]
+            raise BenchError(f"no code of sign {sgn:+d} to predict from")
+        xs = np.array([c * sgn for c in pc])
+        rs = np.array([(known[c] - t0) / vd[c] - k * (cm[c] - cm0) for c in pc])
+        for c in todo:
+            if c in known:
+                out[c] = known[c]
+            else:
+                r = float(np.interp(c * sgn, xs, rs))
+                out[c] = t0 + (r + k * (cm[c] - cm0)) * vd[c]
     if 0 in codes:
         out[0] = t0
-    return out
+    return out, k
 
 
 # ------------------------------------------------------------------ decks
@@ -324,9 +370,10 @@ def t_read(k):
 
 def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
     """One slicer a code; plans[i] is a list, one entry a clock cycle, of ("fix", x)
-    (apply level x) or ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
+    (apply level x), ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
     following "sar" entries, written ("sar",), halve the bracket by the last
-    decision: a 1 moves hi to the level, a 0 moves lo)."""
+    decision: a 1 moves hi to the level, a 0 moves lo) or ("step", s) (the last
+    level plus s after a 0, less s after a 1)."""
     tmax = TMAX_S if tmax is None else tmax
     options = OPTIONS if options is None else options
     n = len(codes)
@@ -382,6 +429,8 @@ def _first_level(plan):
         return float(e[1])
     if e[0] == "sar" and len(e) == 3:
         return 0.5 * (e[1] + e[2])
+    if e[0] == "step":
+        raise BenchError("a plan cannot start with a step: it steps from the level before")
     raise BenchError(f"a plan must start with a level or a bisection window: {e}")
 
 
@@ -411,6 +460,9 @@ def control_lines(plans, tmax, tstop):
                 c += [f"let lo{i} = {nxt[1]:.9g}", f"let hi{i} = {nxt[2]:.9g}", f"let x{i} = (lo{i}+hi{i})/2"]
             elif nxt[0] == "sar":
                 c.append(f"let x{i} = (lo{i}+hi{i})/2")
+            elif nxt[0] == "step" and len(nxt) == 2 and float(nxt[1]) > 0:
+                # a 0 (the trip point above the level) steps up, a 1 steps down
+                c += [f"let e{i} = q{i} gt vh2", f"let x{i} = x{i} + {float(nxt[1]):.9g}*(1-2*e{i})"]
             else:
                 raise BenchError(f"unknown plan entry {nxt}")
             c += [f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
@@ -430,6 +482,15 @@ def sar_plan(lo, hi, n_sar):
     return [("sar", lo, hi)] + [("sar",)] * (n_sar - 1)
 
 
+def staircase_plan(p, step, n=2):
+    """A test at p, then n - 1 steps of `step` toward the trip point (each up after a 0,
+    down after a 1): a staircase that brackets a trip point within (n - 1) step of p,
+    to one step; a trip point further away leaves every decision alike (not bracketed)."""
+    if not (np.isfinite(p) and np.isfinite(step) and step > 0 and int(n) >= 2):
+        raise BenchError(f"staircase from {p} by {step} over {n} tests")
+    return [("fix", float(p))] + [("step", float(step))] * (int(n) - 1)
+
+
 def pair_plan(p, half, low_first=True):
     """Two tests: p - half and p + half, in either order."""
     a, b = ("fix", p - half), ("fix", p + half)
@@ -444,23 +505,21 @@ def run_bank(codes, plans, vcm, dac, cells, folder, name):
     return judge_bank(log, len(codes), len(plans[0]), 0, ng.corner_value("vdd"))
 
 
-def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
+def measure(codes, first_plans, vcm, dac, cells, folder, name, retries):
     """{code: (trip, resolution)}: the codes with first_plans, then each code not
-    bracketed again by bisection of +-RETRY_HALF_V about centre[code], then of
-    WIDE_V; a code still not bracketed raises.  Returns (results, retried codes)."""
+    bracketed again by each retry in turn; retries is a list of (name, plans), plans a
+    function (codes, results so far) -> one plan for each of those codes.  A code not
+    bracketed after the last raises.  Returns (results, retried codes)."""
     out, todo = {}, list(codes)
-    stages = [("", first_plans)]
-    stages.append(("_retry", lambda cs: [sar_plan(centre[c] - RETRY_HALF_V, centre[c] + RETRY_HALF_V, N_RETRY)
-                                         for c in cs]))
-    stages.append(("_wide", lambda cs: [sar_plan(WIDE_V[0], WIDE_V[1], N_WIDE) for c in cs]))
+    stages = [("", lambda cs, got: first_plans)] + [("_" + r, f) for r, f in retries]
     retried = []
     for k, (suffix, plans) in enumerate(stages):
         if not todo:
             break
-        pl = plans if k == 0 else plans(todo)
+        pl = plans(list(todo), dict(out))
         if k > 0:
             retried += [c for c in todo if c not in retried]
-            print(f"# {name}: codes {todo} not bracketed; again by bisection ({suffix[1:]})", flush=True)
+            print(f"# {name}: codes {todo} not bracketed; again ({suffix[1:]})", flush=True)
         res = run_bank(todo, pl, vcm, dac, cells, folder / f"{name}{suffix}", f"{name}{suffix}")
         nxt = []
         for c, r in zip(todo, res):
@@ -470,9 +529,29 @@ def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
                 out[c] = r
         todo = nxt
     if todo:
-        raise BenchError(f"{name}: trip point not bracketed in [{WIDE_V[0] * 1e3:.0f}, {WIDE_V[1] * 1e3:.0f}] mV "
-                         f"at code(s) {todo}")
+        raise BenchError(f"{name}: trip point not bracketed after the last retry at code(s) {todo}")
     return out, retried
+
+
+def bisection_about(centre):
+    """A retry: bisection of +-RETRY_HALF_V about centre(codes, results so far)[code], N_RETRY halvings."""
+    def plans(cs, got):
+        ctr = centre(cs, got)
+        return [sar_plan(ctr[c] - RETRY_HALF_V, ctr[c] + RETRY_HALF_V, N_RETRY) for c in cs]
+    return plans
+
+
+def staircase_about(centre):
+    """A retry: the main bank's staircase (STEP_V, two tests) about centre(codes, results so far)[code]."""
+    def plans(cs, got):
+        ctr = centre(cs, got)
+        return [staircase_plan(ctr[c], STEP_V, 2) for c in cs]
+    return plans
+
+
+def wide(cs, got):
+    """The last retry: bisection of WIDE_V, N_WIDE halvings."""
+    return [sar_plan(WIDE_V[0], WIDE_V[1], N_WIDE) for _ in cs]
 
 
 def main():
@@ -501,20 +580,33 @@ def main():
         lo = min(GAIN_LO * vd[c], GAIN_HI * vd[c]) - PILOT_PAD_V
         hi = max(GAIN_LO * vd[c], GAIN_HI * vd[c]) + PILOT_PAD_V
         plans.append(sar_plan(lo, hi, N_PILOT))
-    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot", vd)
+    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot",
+                            [("retry", bisection_about(lambda cs, g: vd)), ("wide", wide)])
     pilot = {c: got[c][0] for c in PILOT_CODES}
     for c in PILOT_CODES:
         print(f"# pilot code {c:+d}: trip {got[c][0] * 1e3:.3f} mV (bracket {got[c][1] * 1e3:.3f} mV), "
-              f"DAC output {vd[c] * 1e3:.3f} mV", flush=True)
+              f"DAC output {vd[c] * 1e3:.3f} mV, common mode {cm[c]:.5f} V", flush=True)
+    trips = dict(pilot)
+    tres = {c: got[c][1] for c in PILOT_CODES}
 
-    # main: every code tested at its prediction -+ HALF_BRACKET (the order alternates)
-    pred = predict(CODES, pilot, vd)
-    plans = [pair_plan(pred[c], HALF_BRACKET, low_first=(c % 2 == 0)) for c in CODES]
-    got, retried = measure(CODES, plans, vcm, dac, cells, folder, "main", pred)
-    trips = {c: got[c][0] for c in CODES}
-    tres = {c: got[c][1] for c in CODES}
-    print(f"# main bank: {len(CODES) - len(retried)} of {len(CODES)} codes bracketed at their prediction",
-          flush=True)
+    # main: every other code, a staircase of two tests from its prediction (the pilot's
+    # codes are not measured again: their trip points are the pilot's)
+    main_codes = [c for c in CODES if c not in pilot]
+    pred, k_pilot = predict(main_codes, pilot, vd, cm)
+
+    def refit(cs, got_main):
+        """The retries' centres: the prediction from the pilot's and the main bank's trip points."""
+        known = dict(pilot) | {c: r[0] for c, r in got_main.items()}
+        return predict(cs, known, vd, cm)[0]
+
+    plans = [staircase_plan(pred[c], STEP_V, 2) for c in main_codes]
+    got, retried = measure(main_codes, plans, vcm, dac, cells, folder, "main",
+                           [("retry", staircase_about(refit)), ("bisection", bisection_about(refit)),
+                            ("wide", wide)])
+    trips |= {c: got[c][0] for c in main_codes}
+    tres |= {c: got[c][1] for c in main_codes}
+    print(f"# main bank: {len(main_codes) - len(retried)} of {len(main_codes)} codes bracketed at their "
+          f"prediction (k {k_pilot:.4f} /V from the pilot)", flush=True)
 
     f = figures(trips, vd, tres)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -534,6 +626,7 @@ def main():
     print(f"dac_current_max_ua = {max(d[2] for d in dac.values()) * 1e6:.2f}")
     print(f"codes_measured = {len(trips)}")
     print(f"codes_retried = {len(retried)}")
+    print(f"gain_cm_per_v = {k_pilot:.4f}")
     print(f"pilot_codes_retried = {len(pretried)}")
     print(f"trip_p63_mv = {f['trip_p63_mv']:.3f}")
     print(f"trip_m63_mv = {f['trip_m63_mv']:.3f}")

@@ -31,6 +31,7 @@ def emulate(plans, trips, inverted=False):
     lines = []
     for i, (plan, t) in enumerate(zip(plans, trips)):
         lo = hi = 0.0
+        d = False
         x = th._first_level(plan)
         for k, entry in enumerate(plan):
             if entry[0] == "sar" and len(entry) == 3:
@@ -38,6 +39,8 @@ def emulate(plans, trips, inverted=False):
                 x = 0.5 * (lo + hi)
             elif entry[0] == "sar":
                 x = 0.5 * (lo + hi)
+            elif entry[0] == "step":
+                x = x + entry[1] if not d else x - entry[1]
             else:
                 x = entry[1]
             d = (x > t) != inverted
@@ -142,28 +145,40 @@ class Search(unittest.TestCase):
         th.run_bank = fake_run_bank
         try:
             with self.assertRaises(th.BenchError):
-                th.measure([9], [th.sar_plan(-0.2, 0.2, 6)], 0.5, {}, "", Path("."), "pilot", {9: 0.05})
+                th.measure([9], [th.sar_plan(-0.2, 0.2, 6)], 0.5, {}, "", Path("."), "pilot",
+                           [("retry", th.bisection_about(lambda cs, g: {9: 0.05})), ("wide", th.wide)])
         finally:
             th.run_bank = saved
 
     def test_measure_retries_a_bad_prediction(self):
-        true = {-2: -0.0040, 5: 0.0101, 7: 0.0300}  # code 7 far from its prediction
-        pred = {-2: -0.0041, 5: 0.0100, 7: 0.0140}
+        true = {-2: -0.0040, 5: 0.0101, 7: 0.0300, 9: 0.0125}  # code 7 far from its prediction,
+        pred = {-2: -0.0041, 5: 0.0100, 7: 0.0140, 9: 0.0140}  # code 9 1.5 mV off
+        refit = {-2: -0.0041, 5: 0.0100, 7: 0.0190, 9: 0.0130}  # the retries' centres
         calls = []
 
         def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
             calls.append((name, list(codes)))
             return th.judge_bank(emulate(plans, [true[c] for c in codes]), len(codes), len(plans[0]), 0, VDD)
 
+        seen = []
+
+        def centre(cs, got):
+            seen.append(sorted(got))
+            return refit
+
         saved = th.run_bank
         th.run_bank = fake_run_bank
         try:
-            plans = [th.pair_plan(pred[c], th.HALF_BRACKET) for c in sorted(true)]
-            got, retried = th.measure(sorted(true), plans, 0.5, {}, "", Path("."), "main", pred)
+            plans = [th.staircase_plan(pred[c], th.STEP_V) for c in sorted(true)]
+            got, retried = th.measure(sorted(true), plans, 0.5, {}, "", Path("."), "main",
+                                      [("retry", th.staircase_about(centre)),
+                                       ("bisection", th.bisection_about(centre)), ("wide", th.wide)])
         finally:
             th.run_bank = saved
-        self.assertEqual(retried, [7])
-        self.assertEqual([c[0] for c in calls], ["main", "main_retry", "main_wide"])
+        self.assertEqual(retried, [7, 9])
+        self.assertEqual(calls, [("main", [-2, 5, 7, 9]), ("main_retry", [7, 9]),
+                                 ("main_bisection", [7]), ("main_wide", [7])])
+        self.assertEqual(seen, [[-2, 5], [-2, 5, 9]])      # each retry sees what was bracketed before it
         for c, t in true.items():
             self.assertLessEqual(abs(got[c][0] - t), got[c][1] / 2 + 1e-12)
             self.assertLess(got[c][1], 1e-3)
@@ -176,7 +191,8 @@ class Search(unittest.TestCase):
         th.run_bank = fake_run_bank
         try:
             with self.assertRaises(th.BenchError):
-                th.measure([3], [th.pair_plan(0.005, 1e-3)], 0.5, {}, "", Path("."), "main", {3: 0.005})
+                th.measure([3], [th.staircase_plan(0.005, th.STEP_V)], 0.5, {}, "", Path("."), "main",
+                           [("retry", th.staircase_about(lambda cs, g: {3: 0.005})), ("wide", th.wide)])
         finally:
             th.run_bank = saved
 
@@ -235,18 +251,136 @@ class Figures(unittest.TestCase):
             th.figures(t, vd, res)
 
 
+def dac_table(cm_of=lambda c: 0.0, step=1.8e-3, cm0=0.49):
+    """{code: vd}, {code: cm}: a DAC of `step` a code whose common mode is cm0 + cm_of(code)."""
+    return {c: step * c for c in th.CODES}, {c: cm0 + cm_of(c) for c in th.CODES}
+
+
+def swapped_bits_cm(c):
+    """A common mode that moves as a ladder with bits 4 and 5 swapped moves it: +12.6 mV
+    with bit 4 alone set, -12.6 mV with bit 5 alone, nothing with both or neither."""
+    m = abs(c)
+    b4, b5 = (m >> 4) & 1, (m >> 5) & 1
+    return 12.6e-3 * (b4 - b5)
+
+
 class Predict(unittest.TestCase):
     def test_known_gain(self):
-        vd = {c: 1.8e-3 * c for c in th.CODES}
+        vd, cm = dac_table()
         pilot = {c: 0.0002 + 1.05 * vd[c] for c in th.PILOT_CODES}
-        p = th.predict(th.CODES, pilot, vd)
+        p, k = th.predict(th.CODES, pilot, vd, cm)
+        self.assertEqual(k, 0.0)                     # the common mode does not move: no k
         for c in th.CODES:
             self.assertAlmostEqual(p[c], 0.0002 + 1.05 * vd[c], places=12)
 
+    def test_gain_of_each_sign(self):
+        # 1.10 above zero, 0.95 below, then the other way round: each sign its own
+        for gp, gn in ((1.10, 0.95), (0.95, 1.10)):
+            vd, cm = dac_table()
+            pilot = {c: (gp if c > 0 else gn) * vd[c] for c in th.PILOT_CODES}
+            p, _ = th.predict(th.CODES, pilot, vd, cm)
+            self.assertAlmostEqual(p[40], gp * vd[40], places=12)
+            self.assertAlmostEqual(p[-40], gn * vd[-40], places=12)
+
+    def test_gain_that_moves_with_the_common_mode(self):
+        # the gain 1.05 + 3.0 /V (cm - cm(0)), and a little growth with |vd|: the pilot's seven
+        # codes give k, and every code's own common mode its prediction (the differential alone
+        # misses code 24 by about 2 mV)
+        vd, cm = dac_table(swapped_bits_cm)
+        true = {c: 1e-4 + vd[c] * (1.05 + 0.02 * abs(vd[c]) + 3.0 * (cm[c] - cm[0])) for c in th.CODES}
+        pilot = {c: true[c] for c in th.PILOT_CODES}
+        p, k = th.predict(th.CODES, pilot, vd, cm)
+        self.assertAlmostEqual(k, 3.0, places=6)
+        for c in th.CODES:
+            self.assertLess(abs(p[c] - true[c]), 0.2e-3, c)
+        saved = th.CM_FIT_V
+        th.CM_FIT_V = 1.0                            # k left out: code 24 misses by more than a step
+        try:
+            p0, k0 = th.predict(th.CODES, pilot, vd, cm)
+        finally:
+            th.CM_FIT_V = saved
+        self.assertEqual(k0, 0.0)
+        self.assertGreater(abs(p0[24] - true[24]), th.STEP_V)
+        # the sign of k: a gain that falls with the common mode
+        true = {c: vd[c] * (1.0 - 3.0 * (cm[c] - cm[0])) for c in th.CODES}
+        p, k = th.predict(th.CODES, {c: true[c] for c in th.PILOT_CODES}, vd, cm)
+        self.assertAlmostEqual(k, -3.0, places=6)
+        self.assertLess(abs(p[-24] - true[-24]), 0.2e-3)
+
+    def test_known_codes_kept_and_more_known_codes(self):
+        vd, cm = dac_table(swapped_bits_cm)
+        true = {c: vd[c] * (1.0 + 3.0 * (cm[c] - cm[0])) for c in th.CODES}
+        known = {c: true[c] for c in th.CODES if c % 5 == 0}
+        p, k = th.predict(th.CODES, known, vd, cm)
+        self.assertAlmostEqual(k, 3.0, places=6)
+        for c in th.CODES:
+            self.assertLess(abs(p[c] - true[c]), 1e-6)
+        self.assertEqual(p[25], known[25])
+
+    def test_common_mode_spread_below_the_fit(self):
+        vd, cm = dac_table(lambda c: 0.4e-3 * (c % 3))      # 0.8 mV at most
+        pilot = {c: 1.02 * vd[c] for c in th.PILOT_CODES}
+        _, k = th.predict(th.CODES, pilot, vd, cm)
+        self.assertEqual(k, 0.0)
+
     def test_no_zero_fails(self):
-        vd = {c: 1.8e-3 * c for c in th.CODES}
+        vd, cm = dac_table()
         with self.assertRaises(th.BenchError):
-            th.predict(th.CODES, {63: 0.1, -63: -0.1}, vd)
+            th.predict(th.CODES, {63: 0.1, -63: -0.1}, vd, cm)
+
+    def test_garbled_input_fails(self):
+        vd, cm = dac_table()
+        pilot = {c: vd[c] for c in th.PILOT_CODES}
+        with self.assertRaises(th.BenchError):
+            th.predict(th.CODES, pilot | {16: float("nan")}, vd, cm)
+        with self.assertRaises(th.BenchError):
+            th.predict(th.CODES, pilot, vd | {32: -vd[32]}, cm)      # a DAC output of the wrong sign
+        with self.assertRaises(th.BenchError):
+            th.predict(th.CODES, {c: pilot[c] for c in (0, 16, 32)}, vd, cm)   # no negative code
+        with self.assertRaises(KeyError):
+            th.predict(th.CODES, pilot, vd, {c: cm[c] for c in th.CODES if c != 40})
+
+
+class Staircase(unittest.TestCase):
+    def test_known_answer_both_directions(self):
+        s = th.STEP_V
+        for true, lo in ((0.0105, 0.0100), (0.0097, 0.0100 - s), (0.0100 + s - 1e-5, 0.0100)):
+            plans = [th.staircase_plan(0.0100, s)]
+            (tp, res), = th.judge_bank(emulate(plans, [true]), 1, 2, 0, VDD)
+            self.assertAlmostEqual(res, s, places=12)
+            self.assertAlmostEqual(tp, lo + s / 2, places=12)
+            (tp2, _), = th.judge_bank(run_script(plans, [true]), 1, 2, 0, VDD)
+            self.assertAlmostEqual(tp2, tp, places=9)
+
+    def test_beyond_the_step_not_bracketed(self):
+        for true in (0.0100 + 1.2e-3, 0.0100 - 1.2e-3):
+            plans = [th.staircase_plan(0.0100, th.STEP_V)]
+            (r,) = th.judge_bank(emulate(plans, [true]), 1, 2, 0, VDD)
+            self.assertIsNone(r)
+            (r,) = th.judge_bank(run_script(plans, [true]), 1, 2, 0, VDD)
+            self.assertIsNone(r)
+
+    def test_longer_staircase(self):
+        plans = [th.staircase_plan(0.0, 0.5e-3, 4)]
+        (tp, res), = th.judge_bank(run_script(plans, [-1.2e-3]), 1, 4, 0, VDD)
+        self.assertAlmostEqual(tp, -1.25e-3, places=9)
+        self.assertAlmostEqual(res, 0.5e-3, places=9)
+
+    def test_inverted_slicer_fails(self):
+        # an inverted slicer steps away from its trip point: its decisions stay alike
+        plans = [th.staircase_plan(0.0100, th.STEP_V)]
+        (r,) = th.judge_bank(run_script(plans, [0.0103], inverted=True), 1, 2, 0, VDD)
+        self.assertIsNone(r)
+
+    def test_bad_plans_fail(self):
+        with self.assertRaises(th.BenchError):
+            th.staircase_plan(0.01, 0.0)
+        with self.assertRaises(th.BenchError):
+            th.staircase_plan(float("nan"), 1e-3)
+        with self.assertRaises(th.BenchError):
+            th.staircase_plan(0.01, 1e-3, 1)
+        with self.assertRaises(th.BenchError):
+            th.control_lines([[("step", 1e-3), ("step", 1e-3)]], 2e-12, 1e-9)
 
 
 class DacOp(unittest.TestCase):
