@@ -103,7 +103,8 @@ PILOT_CODES = [-63, -32, -16, 0, 16, 32, 63]
 PER = 160e-12          # 6.25 GHz half-rate clock period
 T0 = 60e-12            # first rising edge (50 %) of the bench clock source (after the uic start)
 TR = 25e-12            # its 0-100 % edge: 15 ps 20-80 %
-T_READ = 15e-12        # decisions are read this long before the next rising source edge
+T_READ = 15e-12        # decisions are read this long before the next rising source edge ...
+T_LAST = 105e-12       # ... the last one this long after its own (the run ends there)
 TMAX_S = 2e-12         # the transients' largest step (see the module notes)
 OPTIONS = ".options klu"   # the transients' options: KLU, trapezoidal (see the module notes)
 IREF_A = 20e-6         # bench reference current into bias_gen
@@ -364,7 +365,11 @@ def read_dac_op(log, codes, nets):
     return out
 
 
-def t_read(k):
+def t_read(k, last=False):
+    """When the decision of cycle k is read: T_READ before the next rising edge of the
+    source, or for the last cycle of a run (last) T_LAST after its own."""
+    if last:
+        return T0 + k * PER + T_LAST
     return T0 + (k + 1) * PER - T_READ
 
 
@@ -383,7 +388,7 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
     if any(len(p) != ncyc for p in plans):
         raise BenchError("the plans of a bank must have one length")
     v = ng.corner_value("vdd")
-    tstop = t_read(ncyc - 1)
+    tstop = t_read(ncyc - 1, last=True)
     L = [f"* threshold bench: {title}, {n} slicers (one a code), corner {ng.corner_name()} "
          "(deck written by benches/threshold.py)",
          ng.header_text(), cells,
@@ -441,7 +446,13 @@ def control_lines(plans, tmax, tstop):
         e = plans[i][0]
         lo, hi = (e[1], e[2]) if e[0] == "sar" else (0.0, 0.0)
         c += [f"let lo{i} = {lo:.9g}", f"let hi{i} = {hi:.9g}", f"let x{i} = {_first_level(plans[i]):.9g}"]
-    c += [f"stop when time > {t_read(0):.6e}", f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
+    # only the decisions are kept: with every node saved, each `let` and `alter` of the
+    # loop looked through the whole plot (about 50 CPU s a cycle for 127 slicers)
+    for j in range(0, n, 16):
+        c.append("save " + " ".join(f"qp{i}" for i in range(j, min(j + 16, n))))
+    if ncyc > 1:
+        c.append(f"stop when time > {t_read(0):.6e}")
+    c.append(f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic")
     for k in range(ncyc):
         c.append("let nn = length(time) - 1")
         for i in range(n):

@@ -443,6 +443,8 @@ class Deck(unittest.TestCase):
         self.assertIn("Vip0 ips0 cm dc 0.004775", deck)               # (10 - 0.45) mV / 2
         self.assertIn("Vin1 ins1 cm dc 0.0075", deck)                 # -(-15 mV) / 2
         self.assertIn("v(xdac1.di_cm)=0.526000", deck)
+        self.assertIn("\nsave qp0 qp1\nstop when time > 2.050000e-10\n", deck)   # only the decisions kept
+        self.assertIn("tran 2.000e-12 3.250000e-10 0 ", deck)       # the last read 105 ps after its edge
         deck = th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t", tmax=1e-12,
                             options=".options klu method=gear maxord=2")
         self.assertIn("\n.options klu method=gear maxord=2\n.control\n", deck)
