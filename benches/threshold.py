@@ -30,13 +30,24 @@ Runs (all ngspice, at the corner's header and cells):
     PILOT_CODES, searched by bisection inside one transient (see bank_deck): a
     window from the DAC's output and a gain between GAIN_LO and GAIN_HI, N_PILOT
     halvings.  Gives the gain g(c) = (trip(c) - trip(0)) / vd(c) at those codes.
- 4. main bank: one such slicer a code for all 127 codes; each is tested at two
-    levels, the prediction trip(0) + g vd(c) (g interpolated over the pilot codes
-    on the code) less and plus HALF_BRACKET.  A code whose two
-    decisions do not bracket its trip point is measured again in a retry bank by
-    bisection over +-RETRY_HALF_V about its prediction, then over WIDE_V (the
-    pilot's codes likewise, about the DAC's output); a code that is still not
-    bracketed fails the bench.
+ 4. main bank: one such slicer a code for the 120 codes outside the pilot (the
+    pilot's trip points stand for its own codes); each is tested at its prediction
+    less HALF_BRACKET (even codes) or plus HALF_BRACKET (odd codes), then one STEP_V
+    = 2 HALF_BRACKET toward its trip point (up after a 0, down after a 1): a trip
+    point within HALF_BRACKET of the prediction is bracketed by the prediction -+
+    HALF_BRACKET (the pair of tests of the bench before), one up to 3 HALF_BRACKET
+    beyond it on the side of the first test by the next STEP_V.  The
+    prediction (predict) is trip(0) + vd(c) (r(c) + k (cm(c) - cm(0))), from both of
+    the code's own DAC outputs: vd = ref_p - ref_n and cm = (ref_p + ref_n) / 2.
+    k, the gain's slope against the reference's common mode, is fitted over the
+    pilot's codes when their common modes spread by CM_FIT_V or more (else 0: a DAC
+    whose common mode stays put, as this one's does within 0.03 mV); r, the rest of
+    the gain, is interpolated on the code between the pilot's codes.  A code whose
+    two decisions do not bracket its trip point is measured again in retry banks:
+    a staircase of STEP_V from a prediction fitted again on the pilot's and the
+    main bank's trip points (within STEP_V of it either side), then bisection over +-RETRY_HALF_V about that, then over
+    WIDE_V (the pilot's codes: bisection about the DAC's output, then WIDE_V); a
+    code that is still not bracketed fails the bench.
 
 Bank deck: every instance is a strongarm with trim bits tied off, its clock from
 its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 ps
@@ -51,7 +62,9 @@ at the instance's code.  One decision a clock cycle: the run stops 15 ps before
 each rising edge of the source, the .control script reads every q_p, echoes it
 with the level applied (REC lines), sets each instance's next level (alter of
 its two sources) and resumes.  Trip points are taken from the echoed records
-alone (trip_from_record).  Largest time step TMAX_S.
+alone (trip_from_record).  Largest time step TMAX_S.  Only the q_p vectors are
+saved, and a run ends T_LAST after the rising source edge of its last cycle (the
+decisions before it are read T_READ before the next edge).
 
 Choices, with the runs by hand that set them (tt, not kept): the largest step
 TMAX_S = 2 ps (trapezoidal, OPTIONS: KLU): a pilot bank at codes -63, 0, +1, +63
@@ -111,7 +124,8 @@ IREF_A = 20e-6         # bench reference current into bias_gen
 GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
-STEP_V = 0.9e-3                  # main bank: the prediction, then one step of this toward the trip point
+HALF_BRACKET = 0.45e-3           # main bank: the prediction less (even codes) or plus (odd) this, ...
+STEP_V = 2 * HALF_BRACKET        # ... then one step of this toward the trip point
 CM_FIT_V = 1e-3                  # predict: the known codes' DAC common modes must spread this much for k
 RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
 N_RETRY = 5                      # ... and its halvings
@@ -553,7 +567,8 @@ def bisection_about(centre):
 
 
 def staircase_about(centre):
-    """A retry: the main bank's staircase (STEP_V, two tests) about centre(codes, results so far)[code]."""
+    """A retry: a staircase of two tests, STEP_V apart, from centre(codes, results so far)[code]
+    (a trip point within STEP_V of it either side is bracketed to STEP_V)."""
     def plans(cs, got):
         ctr = centre(cs, got)
         return [staircase_plan(ctr[c], STEP_V, 2) for c in cs]
@@ -610,7 +625,8 @@ def main():
         known = dict(pilot) | {c: r[0] for c, r in got_main.items()}
         return predict(cs, known, vd, cm)[0]
 
-    plans = [staircase_plan(pred[c], STEP_V, 2) for c in main_codes]
+    plans = [staircase_plan(pred[c] - HALF_BRACKET if c % 2 == 0 else pred[c] + HALF_BRACKET, STEP_V, 2)
+             for c in main_codes]
     got, retried = measure(main_codes, plans, vcm, dac, cells, folder, "main",
                            [("retry", staircase_about(refit)), ("bisection", bisection_about(refit)),
                             ("wide", wide)])
