@@ -278,7 +278,7 @@ def predict(codes, known, vd, cm):
                 k = float(sol[-1])
     out = {}
     for sgn in (1, -1):
-        pc = [c for c in nz if c * sgn > 0]
+        pc = sorted((c for c in nz if c * sgn > 0), key=abs)     # np.interp needs rising codes
         todo = [c for c in codes if c * sgn > 0]
         if not todo:
             continue

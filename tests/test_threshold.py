@@ -282,6 +282,19 @@ class Predict(unittest.TestCase):
             self.assertAlmostEqual(p[40], gp * vd[40], places=12)
             self.assertAlmostEqual(p[-40], gn * vd[-40], places=12)
 
+    def test_gain_that_moves_along_the_code_on_both_sides(self):
+        # a gain that rises with the magnitude of the code on one side and falls on the other,
+        # then the other way round: between the pilot's codes it is interpolated on the code
+        for gp, gn in ((0.02, -0.03), (-0.03, 0.02)):
+            vd, cm = dac_table()
+            gain = {c: 1.0 + (gp if c > 0 else gn) * abs(c) / 63 for c in th.CODES}
+            pilot = {c: gain[c] * vd[c] for c in th.PILOT_CODES}
+            p, _ = th.predict(th.CODES, pilot, vd, cm)
+            for c in (-62, -48, -24, 24, 48, 62):
+                self.assertAlmostEqual(p[c], gain[c] * vd[c], places=12)
+            for c in (-8, 8):                       # below the smallest pilot code: its gain held
+                self.assertAlmostEqual(p[c], gain[16 if c > 0 else -16] * vd[c], places=12)
+
     def test_gain_that_moves_with_the_common_mode(self):
         # the gain 1.05 + 3.0 /V (cm - cm(0)), and a little growth with |vd|: the pilot's seven
         # codes give k, and every code's own common mode its prediction (the differential alone
