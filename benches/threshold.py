@@ -31,12 +31,8 @@ Runs (all ngspice, at the corner's header and cells):
     window from the DAC's output and a gain between GAIN_LO and GAIN_HI, N_PILOT
     halvings.  Gives the gain g(c) = (trip(c) - trip(0)) / vd(c) at those codes.
  4. main bank: one such slicer a code for the 120 codes outside the pilot (the
-    pilot's trip points stand for its own codes); each is tested at its prediction
-    less HALF_BRACKET (even codes) or plus HALF_BRACKET (odd codes), then one STEP_V
-    = 2 HALF_BRACKET toward its trip point (up after a 0, down after a 1): a trip
-    point within HALF_BRACKET of the prediction is bracketed by the prediction -+
-    HALF_BRACKET (the pair of tests of the bench before), one up to 3 HALF_BRACKET
-    beyond it on the side of the first test by the next STEP_V.  The
+    pilot's trip points stand for its own codes); each is tested at two levels, its
+    prediction less and plus HALF_BRACKET (the order alternates).  The
     prediction (predict) is trip(0) + vd(c) (r(c) + k (cm(c) - cm(0))), from both of
     the code's own DAC outputs: vd = ref_p - ref_n and cm = (ref_p + ref_n) / 2.
     k, the gain's slope against the reference's common mode, is fitted over the
@@ -44,10 +40,12 @@ Runs (all ngspice, at the corner's header and cells):
     whose common mode stays put, as this one's does within 0.03 mV); r, the rest of
     the gain, is interpolated on the code between the pilot's codes.  A code whose
     two decisions do not bracket its trip point is measured again in retry banks:
-    a staircase of STEP_V from a prediction fitted again on the pilot's and the
-    main bank's trip points (within STEP_V of it either side), then bisection over +-RETRY_HALF_V about that, then over
-    WIDE_V (the pilot's codes: bisection about the DAC's output, then WIDE_V); a
-    code that is still not bracketed fails the bench.
+    a staircase (a test at a prediction fitted again on the pilot's and the main
+    bank's trip points, then one STEP_V toward the trip point: up after a 0, down
+    after a 1; it brackets a trip point within STEP_V of that prediction), then
+    bisection over +-RETRY_HALF_V about that prediction, then over WIDE_V (the
+    pilot's codes: bisection about the DAC's output, then WIDE_V); a code that is
+    still not bracketed fails the bench.
 
 Bank deck: every instance is a strongarm with trim bits tied off, its clock from
 its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 ps
@@ -124,8 +122,8 @@ IREF_A = 20e-6         # bench reference current into bias_gen
 GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
-HALF_BRACKET = 0.45e-3           # main bank: the prediction less (even codes) or plus (odd) this, ...
-STEP_V = 2 * HALF_BRACKET        # ... then one step of this toward the trip point
+HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
+STEP_V = 2 * HALF_BRACKET        # first retry: a staircase of this from the prediction fitted again
 CM_FIT_V = 1e-3                  # predict: the known codes' DAC common modes must spread this much for k
 RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
 N_RETRY = 5                      # ... and its halvings
@@ -625,8 +623,7 @@ def main():
         known = dict(pilot) | {c: r[0] for c, r in got_main.items()}
         return predict(cs, known, vd, cm)[0]
 
-    plans = [staircase_plan(pred[c] - HALF_BRACKET if c % 2 == 0 else pred[c] + HALF_BRACKET, STEP_V, 2)
-             for c in main_codes]
+    plans = [pair_plan(pred[c], HALF_BRACKET, low_first=(c % 2 == 0)) for c in main_codes]
     got, retried = measure(main_codes, plans, vcm, dac, cells, folder, "main",
                            [("retry", staircase_about(refit)), ("bisection", bisection_about(refit)),
                             ("wide", wide)])

@@ -169,7 +169,7 @@ class Search(unittest.TestCase):
         saved = th.run_bank
         th.run_bank = fake_run_bank
         try:
-            plans = [th.staircase_plan(pred[c], th.STEP_V) for c in sorted(true)]
+            plans = [th.pair_plan(pred[c], th.HALF_BRACKET, c % 2 == 0) for c in sorted(true)]
             got, retried = th.measure(sorted(true), plans, 0.5, {}, "", Path("."), "main",
                                       [("retry", th.staircase_about(centre)),
                                        ("bisection", th.bisection_about(centre)), ("wide", th.wide)])
@@ -355,21 +355,6 @@ class Predict(unittest.TestCase):
 
 
 class Staircase(unittest.TestCase):
-    def test_main_bank_plan_both_orders(self):
-        # the main bank's plan: the prediction -+ HALF_BRACKET, low first at even codes and high
-        # first at odd ones; a trip point within HALF_BRACKET reads as the prediction itself, one
-        # beyond it on the first test's side as the prediction -+ STEP_V, the other side not at all
-        h, s, p = th.HALF_BRACKET, th.STEP_V, 0.0100
-        for first, sign in ((p - h, -1), (p + h, +1)):
-            plans = [th.staircase_plan(first, s)]
-            for true, want in ((p + 0.3e-3, p), (p - 0.3e-3, p), (p + sign * 1.2e-3, p + sign * s)):
-                for script in (emulate, run_script):
-                    (tp, res), = th.judge_bank(script(plans, [true]), 1, 2, 0, VDD)
-                    self.assertAlmostEqual(tp, want, places=9)
-                    self.assertAlmostEqual(res, s, places=9)
-            (r,) = th.judge_bank(emulate(plans, [p - sign * 0.6e-3]), 1, 2, 0, VDD)
-            self.assertIsNone(r)
-
     def test_known_answer_both_directions(self):
         s = th.STEP_V
         for true, lo in ((0.0105, 0.0100), (0.0097, 0.0100 - s), (0.0100 + s - 1e-5, 0.0100)):
