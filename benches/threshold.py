@@ -14,6 +14,8 @@ Prints (as `name = number`):
                  the same corner and common mode): at +-63, and the smallest and
                  largest over the codes 8..63 and -8..-63
   vcm_ctle_v     the CTLE's output common mode that the slicers' inputs sit at
+  gain_cm_per_v  k, the gain's slope against the DAC's common mode that the main
+                 bank's prediction took from the pilot (0: not fitted; see run 4)
   cost_cpu_s     the CPU seconds of every ngspice run of the bench
 and more lines that say where the figures came from.
 
@@ -80,15 +82,35 @@ that bank it moved trip points further than trapezoidal at 1 and 2 ps (see its
 module notes).  No warm-up cycle: with the first clock edge 60 ps after the start,
 the first decision of 10 slicers tested 0.25 mV either side of known trip points
 (codes -63, -1, 0, +1, +63, both orders) was right every time; the main bank
-alternates the order of its two tests from code to code, so that a first
-decision gone wrong would show as codes not bracketed, which are measured again.
-Cost: about 330 CPU s a corner (tt, ss, ff), of which the main bank (127
-slicers, two clock cycles) about 200 s and the pilot (7 slicers, 8 cycles) about
-50 s: a strongarm with its thr_dac and clk_buf costs about 0.7 CPU s a clock cycle
-at 2 ps, and each code needs two decisions.  By hand on a shared machine: 347.4
-(tt), and 406.6 (tt) / 408.7 (ff) CPU s in a later run of the same decks; the
-thr_dac's .ic on all its nets, against 5 of them, costs under 1 CPU s of the
-main bank's set-up.
+alternates the order of its two tests from code to code, so that a first decision
+gone wrong would show as codes not bracketed, which are measured again.  A first
+edge at 40 ps was tried (by hand at ss on 6bda4b0 with the cells and header of its
+signoff sim run at 60 ps, against that run): the pilot's code 0 read 0.032 mV higher
+and three codes' first decisions (-1, +1, +3) went the other way; 60 ps kept.  The
+last decision of a run is read T_LAST = 105 ps after its source edge instead of 145
+ps: under the planted ladder fault at ss (signoff sim on 6c1b7a7 and on c471962, the
+same levels), all 127 last decisions (120 main, 7 pilot) read the same at 105 as at
+145 ps, each q_p at 105 ps within 2.2 mV of a rail (8.9 mV without the fault); a
+decision still unresolved would read as the one before it.  Only the decisions are
+saved: with every node saved, each `let` and `alter` of the .control loop searched
+the whole plot, 0.15 to 0.26 CPU s a slicer, about 50 s a cycle for 127 slicers (the
+main bank of 560c877's signoff sim at ss: 234.3 s of ngspice time, 163.2 s of it in
+the analysis; its deck by hand with q_p alone saved: 165.2 s, the analysis 163.5 s).
+
+Cost (cost_cpu_s, signoff sim on 2a8a9e6, schematic, on a shared machine):
+200.1 CPU s at ss (the main bank 157, the pilot 34), 184.9 at tt, 199.4 at ff; under
+the planted ladder fault 200.1 at ss, 216.0 at tt, 217.1 at ff, no code measured
+again (k = 3.00 / 3.18 / 2.82 /V from the pilot at ss / tt / ff).  On 560c877 (the
+same machine, the same day): 265.5 (tt) and 274.8 (ss), and 686.6 under the fault at
+ss, whose prediction from the differential output alone missed 83 of 127 codes,
+measured again in a retry bank of 5 cycles (CI 9380d89: 368 and 972 CPU s at ss).
+Each figure the same: range_mv 113.968 / 113.513, step_mv 1.828 / 1.822 (tt / ss),
+under the fault 31.143 against 31.146 mV (ss); at ss every level and decision of the main
+bank the same as 560c877's, and at tt too; at ff 114.949 / 1.868 mV (the README's
+114.95 / 1.87 from CI 8a3a3c2).  A strongarm with its thr_dac and clk_buf costs
+about 0.65 CPU s a clock cycle at 2 ps (1.9 ms a slicer and a Newton iteration, 3.4
+iterations a time point), and each code needs two decisions; the thr_dac's .ic on
+all its nets, against 5 of them, costs under 1 CPU s of the main bank's set-up.
 
 Run:  python3 benches/threshold.py   (under signoff: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST with rx_term, bias_gen, ctle_stage, strongarm, thr_dac and
@@ -123,9 +145,9 @@ GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's 
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
 HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
-STEP_V = 2 * HALF_BRACKET        # first retry: a staircase of this from the prediction fitted again
-CM_FIT_V = 1e-3                  # predict: the known codes' DAC common modes must spread this much for k
-RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
+STEP_V = 2 * HALF_BRACKET        # first retry: a staircase step (from the refitted prediction)
+CM_FIT_V = 1e-3                  # predict fits k when the known codes' DAC common modes spread this much
+RETRY_HALF_V = 8e-3              # second retry: bisection of +- this about the prediction ...
 N_RETRY = 5                      # ... and its halvings
 WIDE_V = (-0.3, 0.3)             # last retry (and the pilot's fallback): this window ...
 N_WIDE = 11                      # ... and its halvings (0.29 mV)

@@ -71,3 +71,58 @@ beside the other benches; its fault reruns it whole. The flow's floorplan was ch
 cost (notes: the logic's flow and its cost), and the logic sized (1,331 -> 1,087
 flip-flops). Still to cut, for the 2-core machine: 429 CPU minutes are over 210
 minutes there.
+
+## The threshold bench
+
+**What was seen.** The threshold bench took about 370 CPU s a corner in CI and, under the
+planted ladder fault, 972 at ss (CI 9380d89): about 4,000 of CI's CPU seconds for its three
+corners and the fault's three. By hand on 560c877 (signoff sim, schematic, this shared
+machine, the same day as the runs below): 265.5 CPU s at tt, 274.8 at ss, 686.6 under the
+fault at ss, where 83 of 127 codes were measured again.
+
+**Cause.** (1) Under the fault the reference's common mode moves with the code (by -12.7 to
++12.6 mV at ss), and with it the slicer's gain (1.013 at code 32, 1.088 at code 16, both at
+41.0 mV of DAC output); the prediction from the differential output alone missed by up to
+about 5 mV, outside the main bank's +-0.45 mV. (2) The banks' .control loop: with every node
+saved, each `let` and `alter` searched the whole plot, 0.15 to 0.26 CPU s a slicer and about
+50 s a cycle in the 127-slicer bank (the main bank on 560c877 at ss: 234.3 s of ngspice
+time, 163.2 s of it in the analysis; its deck by hand with q_p alone saved: 165.2 s).
+
+**Fix** (benches/threshold.py, header). The prediction takes both DAC outputs of each code:
+the gain's slope k against the common mode is fitted on the pilot's codes when their common
+modes spread by 1 mV or more (3.0 /V at ss under the fault; 0 without it, where the common
+mode stays within 0.035 mV at ss), the rest of the gain interpolated on the code as before.
+The pilot's 7 codes are not measured again. A miss is measured again first by a two-test
+staircase about a prediction fitted again on every trip point found so far. Only the
+decisions are saved, and a run ends 105 ps after its last source edge rather than 145 ps.
+The main bank's two tests, the 0.9 mV resolution, the pilot, the time step and the first
+edge are as they were.
+
+| signoff sim, ss | CPU s | range_mv | step_mv | codes measured again |
+|---|---|---|---|---|
+| 560c877 | 274.8 | 113.513 | 1.822 | 0 |
+| 560c877, fault | 686.6 | 113.513 | 31.143 | 83 |
+| 6c1b7a7 (prediction from both outputs), fault | 272.4 | 113.513 | 31.593 | 0 |
+| c471962 (decisions alone saved, the last read at 105 ps), fault | 171.9 | 113.513 | 31.593 | 0 |
+| 2a8a9e6 | 200.1 | 113.513 | 1.822 | 0 |
+| 2a8a9e6, fault | 200.1 | 113.513 | 31.146 | 0 |
+
+At tt: 265.5 CPU s on 560c877 and 184.9 on 2a8a9e6, range and step 113.968 and 1.828 mV on
+both; at ff on 2a8a9e6 199.4 CPU s, 114.949 and 1.868 mV (not run on 560c877). At tt and ss
+every level and decision of 2a8a9e6's main bank is the same as 560c877's. 6c1b7a7 and
+c471962 still put the main bank's first test at the prediction and a second one 0.9 mV
+toward the trip point; their step read 2.711 mV at ss without the fault (each bracket's
+middle half a bracket from the prediction), so the pair of tests came back. Tried and not
+kept: the first edge at 40 ps instead of 60 (the pilot's code 0 moved by 0.032 mV and three
+codes' first decisions went the other way, by hand at ss). CPU seconds on this machine move
+by up to 20 % from run to run with the other work on it (c471962 at ss read 168.1 where
+2a8a9e6 read 200.1, the same ngspice work within 1 %).
+
+Under the fault at tt and ff on 2a8a9e6: 216.0 and 217.1 CPU s, step 32.075 and 31.936 mV,
+no code measured again (k 3.18 and 2.82 /V). The bench's three corners and the fault's three
+on 2a8a9e6 add up to 1,218 CPU s on this machine (20 CPU minutes), against about 4,000 in CI
+9380d89.
+
+**Left open.** CI's own time for the bench and its fault is not measured yet. The slicer
+banks of scripts/unmurk/slicerbank.py (the block runs) save every node in their loop as
+well; not changed here.
