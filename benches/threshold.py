@@ -14,6 +14,8 @@ Prints (as `name = number`):
                  the same corner and common mode): at +-63, and the smallest and
                  largest over the codes 8..63 and -8..-63
   vcm_ctle_v     the CTLE's output common mode that the slicers' inputs sit at
+  gain_cm_per_v  k, the gain's slope against the DAC's common mode that the main
+                 bank's prediction took from the pilot (0: not fitted; see run 4)
   cost_cpu_s     the CPU seconds of every ngspice run of the bench
 and more lines that say where the figures came from.
 
@@ -30,13 +32,22 @@ Runs (all ngspice, at the corner's header and cells):
     PILOT_CODES, searched by bisection inside one transient (see bank_deck): a
     window from the DAC's output and a gain between GAIN_LO and GAIN_HI, N_PILOT
     halvings.  Gives the gain g(c) = (trip(c) - trip(0)) / vd(c) at those codes.
- 4. main bank: one such slicer a code for all 127 codes; each is tested at two
-    levels, the prediction trip(0) + g vd(c) (g interpolated over the pilot codes
-    on the code) less and plus HALF_BRACKET.  A code whose two
-    decisions do not bracket its trip point is measured again in a retry bank by
-    bisection over +-RETRY_HALF_V about its prediction, then over WIDE_V (the
-    pilot's codes likewise, about the DAC's output); a code that is still not
-    bracketed fails the bench.
+ 4. main bank: one such slicer a code for the 120 codes outside the pilot (the
+    pilot's trip points stand for its own codes); each is tested at two levels, its
+    prediction less and plus HALF_BRACKET (the order alternates).  The
+    prediction (predict) is trip(0) + vd(c) (r(c) + k (cm(c) - cm(0))), from both of
+    the code's own DAC outputs: vd = ref_p - ref_n and cm = (ref_p + ref_n) / 2.
+    k, the gain's slope against the reference's common mode, is fitted over the
+    pilot's codes when their common modes spread by CM_FIT_V or more (else 0: a DAC
+    whose common mode stays put, as this one's does within 0.03 mV); r, the rest of
+    the gain, is interpolated on the code between the pilot's codes.  A code whose
+    two decisions do not bracket its trip point is measured again in retry banks:
+    a staircase (a test at a prediction fitted again on the pilot's and the main
+    bank's trip points, then one STEP_V toward the trip point: up after a 0, down
+    after a 1; it brackets a trip point within STEP_V of that prediction), then
+    bisection over +-RETRY_HALF_V about that prediction, then over WIDE_V (the
+    pilot's codes: bisection about the DAC's output, then WIDE_V); a code that is
+    still not bracketed fails the bench.
 
 Bank deck: every instance is a strongarm with trim bits tied off, its clock from
 its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 ps
@@ -51,7 +62,9 @@ at the instance's code.  One decision a clock cycle: the run stops 15 ps before
 each rising edge of the source, the .control script reads every q_p, echoes it
 with the level applied (REC lines), sets each instance's next level (alter of
 its two sources) and resumes.  Trip points are taken from the echoed records
-alone (trip_from_record).  Largest time step TMAX_S.
+alone (trip_from_record).  Largest time step TMAX_S.  Only the q_p vectors are
+saved, and a run ends T_LAST after the rising source edge of its last cycle (the
+decisions before it are read T_READ before the next edge).
 
 Choices, with the runs by hand that set them (tt, not kept): the largest step
 TMAX_S = 2 ps (trapezoidal, OPTIONS: KLU): a pilot bank at codes -63, 0, +1, +63
@@ -69,15 +82,35 @@ that bank it moved trip points further than trapezoidal at 1 and 2 ps (see its
 module notes).  No warm-up cycle: with the first clock edge 60 ps after the start,
 the first decision of 10 slicers tested 0.25 mV either side of known trip points
 (codes -63, -1, 0, +1, +63, both orders) was right every time; the main bank
-alternates the order of its two tests from code to code, so that a first
-decision gone wrong would show as codes not bracketed, which are measured again.
-Cost: about 330 CPU s a corner (tt, ss, ff), of which the main bank (127
-slicers, two clock cycles) about 200 s and the pilot (7 slicers, 8 cycles) about
-50 s: a strongarm with its thr_dac and clk_buf costs about 0.7 CPU s a clock cycle
-at 2 ps, and each code needs two decisions.  By hand on a shared machine: 347.4
-(tt), and 406.6 (tt) / 408.7 (ff) CPU s in a later run of the same decks; the
-thr_dac's .ic on all its nets, against 5 of them, costs under 1 CPU s of the
-main bank's set-up.
+alternates the order of its two tests from code to code, so that a first decision
+gone wrong would show as codes not bracketed, which are measured again.  A first
+edge at 40 ps was tried (by hand at ss on 6bda4b0 with the cells and header of its
+signoff sim run at 60 ps, against that run): the pilot's code 0 read 0.032 mV higher
+and three codes' first decisions (-1, +1, +3) went the other way; 60 ps kept.  The
+last decision of a run is read T_LAST = 105 ps after its source edge instead of 145
+ps: under the planted ladder fault at ss (signoff sim on 6c1b7a7 and on c471962, the
+same levels), all 127 last decisions (120 main, 7 pilot) read the same at 105 as at
+145 ps, each q_p at 105 ps within 2.2 mV of a rail (8.9 mV without the fault); a
+decision still unresolved would read as the one before it.  Only the decisions are
+saved: with every node saved, each `let` and `alter` of the .control loop searched
+the whole plot, 0.15 to 0.26 CPU s a slicer, about 50 s a cycle for 127 slicers (the
+main bank of 560c877's signoff sim at ss: 234.3 s of ngspice time, 163.2 s of it in
+the analysis; its deck by hand with q_p alone saved: 165.2 s, the analysis 163.5 s).
+
+Cost (cost_cpu_s, signoff sim on 2a8a9e6, schematic, on a shared machine):
+200.1 CPU s at ss (the main bank 157, the pilot 34), 184.9 at tt, 199.4 at ff; under
+the planted ladder fault 200.1 at ss, 216.0 at tt, 217.1 at ff, no code measured
+again (k = 3.00 / 3.18 / 2.82 /V from the pilot at ss / tt / ff).  On 560c877 (the
+same machine, the same day): 265.5 (tt) and 274.8 (ss), and 686.6 under the fault at
+ss, whose prediction from the differential output alone missed 83 of 127 codes,
+measured again in a retry bank of 5 cycles (CI 9380d89: 368 and 972 CPU s at ss).
+Each figure the same: range_mv 113.968 / 113.513, step_mv 1.828 / 1.822 (tt / ss),
+under the fault 31.143 against 31.146 mV (ss); at ss every level and decision of the main
+bank the same as 560c877's, and at tt too; at ff 114.949 / 1.868 mV (the README's
+114.95 / 1.87 from CI 8a3a3c2).  A strongarm with its thr_dac and clk_buf costs
+about 0.65 CPU s a clock cycle at 2 ps (1.9 ms a slicer and a Newton iteration, 3.4
+iterations a time point), and each code needs two decisions; the thr_dac's .ic on
+all its nets, against 5 of them, costs under 1 CPU s of the main bank's set-up.
 
 Run:  python3 benches/threshold.py   (under signoff: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST with rx_term, bias_gen, ctle_stage, strongarm, thr_dac and
@@ -103,7 +136,8 @@ PILOT_CODES = [-63, -32, -16, 0, 16, 32, 63]
 PER = 160e-12          # 6.25 GHz half-rate clock period
 T0 = 60e-12            # first rising edge (50 %) of the bench clock source (after the uic start)
 TR = 25e-12            # its 0-100 % edge: 15 ps 20-80 %
-T_READ = 15e-12        # decisions are read this long before the next rising source edge
+T_READ = 15e-12        # decisions are read this long before the next rising source edge ...
+T_LAST = 105e-12       # ... the last one this long after its own (the run ends there)
 TMAX_S = 2e-12         # the transients' largest step (see the module notes)
 OPTIONS = ".options klu"   # the transients' options: KLU, trapezoidal (see the module notes)
 IREF_A = 20e-6         # bench reference current into bias_gen
@@ -111,7 +145,9 @@ GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's 
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
 HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
-RETRY_HALF_V = 8e-3              # first retry bank: window +- this about the prediction ...
+STEP_V = 2 * HALF_BRACKET        # first retry: a staircase step (from the refitted prediction)
+CM_FIT_V = 1e-3                  # predict fits k when the known codes' DAC common modes spread this much
+RETRY_HALF_V = 8e-3              # second retry: bisection of +- this about the prediction ...
 N_RETRY = 5                      # ... and its halvings
 WIDE_V = (-0.3, 0.3)             # last retry (and the pilot's fallback): this window ...
 N_WIDE = 11                      # ... and its halvings (0.29 mV)
@@ -211,29 +247,74 @@ def figures(trips, vd, res):
     return out
 
 
-def predict(codes, pilot, vd):
-    """{code: predicted trip} from the pilot's {code: trip}: trip(0) plus the gain
-    (trip - trip(0)) / vd, interpolated linearly on the code between the pilot
-    codes of the same sign (held at the end value beyond them), times vd(code).
-    On the code, not on vd, so that a DAC whose output does not grow with the
-    code still gets a prediction (its codes that miss are measured again)."""
-    if 0 not in pilot:
-        raise BenchError("the pilot has no trip point at code 0")
-    t0 = pilot[0]
+def predict(codes, known, vd, cm):
+    """({code: predicted trip}, k) from {code: trip} of the codes measured so far (the
+    pilot's; for a retry, the pilot's and the main bank's) and both of each code's own
+    DAC outputs: vd = ref_p - ref_n and cm = (ref_p + ref_n) / 2 (V), every code.
+
+    The trip point is trip(0) plus a gain times vd(c), and the gain moves with the
+    reference's common mode (the slicer's reference pair and input pair see
+    different common modes; at ss, for instance, 16 mV between them gives a gain of
+    1.05): gain(c) = r(c) + k (cm(c) - cm(0)).  k is fitted by least squares over the
+    known codes of both signs, trip(c) - trip(0) = vd(c) (a_s + b_s |vd(c)| + k (cm(c) -
+    cm(0))) with a_s, b_s for each sign, when their common modes spread by CM_FIT_V
+    or more and the fit has full rank; else k = 0 (a DAC whose common mode does not
+    move: then nothing is lost).  r, the rest of the gain, is interpolated linearly on
+    the code between the known codes of the same sign (held at the end value beyond
+    them): on the code, not on vd, so that a DAC whose output does not grow with the
+    code still gets a prediction (its codes that miss are measured again).  At a
+    known code the prediction is its trip point.  A known code whose DAC output has
+    the wrong sign, or no code 0, raises."""
+    if 0 not in known:
+        raise BenchError("no trip point at code 0 to predict from")
+    t0, cm0 = known[0], cm[0]
+    nz = sorted(c for c in known if c != 0)
+    for c in nz:
+        if not (np.isfinite(known[c]) and np.isfinite(vd[c]) and np.isfinite(cm[c])):
+            raise BenchError(f"code {c}: a trip point or DAC output that is not finite")
+        if vd[c] * np.sign(c) <= 0:
+            raise BenchError(f"the DAC's output has the wrong sign at code {c}")
+    k = 0.0
+    dcm = np.array([cm[c] - cm0 for c in nz])
+    if nz and np.ptp(np.append(dcm, 0.0)) >= CM_FIT_V:
+        cols, names = [], []
+        for sgn in (1, -1):
+            m = np.array([1.0 if c * sgn > 0 else 0.0 for c in nz])
+            if m.sum() == 0:
+                continue
+            cols.append(m); names.append("a")
+            if m.sum() >= 2:
+                cols.append(m * np.array([abs(vd[c]) for c in nz])); names.append("b")
+        cols.append(dcm); names.append("k")
+        v = np.array([vd[c] for c in nz])
+        a = np.column_stack(cols) * v[:, None]
+        y = np.array([known[c] - t0 for c in nz])
+        scale = np.linalg.norm(a, axis=0)
+        if len(nz) >= a.shape[1] and np.all(scale > 0):
+            an = a / scale
+            sv = np.linalg.svd(an, compute_uv=False)
+            if sv[-1] > 1e-6 * sv[0]:
+                sol = np.linalg.lstsq(an, y, rcond=None)[0] / scale
+                k = float(sol[-1])
     out = {}
     for sgn in (1, -1):
-        pc = sorted(c * sgn for c in pilot if c * sgn > 0)
+        pc = sorted((c for c in nz if c * sgn > 0), key=abs)     # np.interp needs rising codes
+        todo = [c for c in codes if c * sgn > 0]
+        if not todo:
+            continue
         if not pc:
-            raise BenchError(f"the pilot has no code of sign {sgn:+d}")
-        if any(vd[c * sgn] * sgn <= 0 for c in pc):
-            raise BenchError(f"the DAC's output has the wrong sign at a pilot code of sign {sgn:+d}")
-        gs = np.array([(pilot[c * sgn] - t0) / vd[c * sgn] for c in pc])
-        for c in codes:
-            if c * sgn > 0:
-                out[c] = t0 + float(np.interp(c * sgn, pc, gs)) * vd[c]
+            raise BenchError(f"no code of sign {sgn:+d} to predict from")
+        xs = np.array([c * sgn for c in pc])
+        rs = np.array([(known[c] - t0) / vd[c] - k * (cm[c] - cm0) for c in pc])
+        for c in todo:
+            if c in known:
+                out[c] = known[c]
+            else:
+                r = float(np.interp(c * sgn, xs, rs))
+                out[c] = t0 + (r + k * (cm[c] - cm0)) * vd[c]
     if 0 in codes:
         out[0] = t0
-    return out
+    return out, k
 
 
 # ------------------------------------------------------------------ decks
@@ -318,15 +399,20 @@ def read_dac_op(log, codes, nets):
     return out
 
 
-def t_read(k):
+def t_read(k, last=False):
+    """When the decision of cycle k is read: T_READ before the next rising edge of the
+    source, or for the last cycle of a run (last) T_LAST after its own."""
+    if last:
+        return T0 + k * PER + T_LAST
     return T0 + (k + 1) * PER - T_READ
 
 
 def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
     """One slicer a code; plans[i] is a list, one entry a clock cycle, of ("fix", x)
-    (apply level x) or ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
+    (apply level x), ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
     following "sar" entries, written ("sar",), halve the bracket by the last
-    decision: a 1 moves hi to the level, a 0 moves lo)."""
+    decision: a 1 moves hi to the level, a 0 moves lo) or ("step", s) (the last
+    level plus s after a 0, less s after a 1)."""
     tmax = TMAX_S if tmax is None else tmax
     options = OPTIONS if options is None else options
     n = len(codes)
@@ -336,7 +422,7 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
     if any(len(p) != ncyc for p in plans):
         raise BenchError("the plans of a bank must have one length")
     v = ng.corner_value("vdd")
-    tstop = t_read(ncyc - 1)
+    tstop = t_read(ncyc - 1, last=True)
     L = [f"* threshold bench: {title}, {n} slicers (one a code), corner {ng.corner_name()} "
          "(deck written by benches/threshold.py)",
          ng.header_text(), cells,
@@ -382,6 +468,8 @@ def _first_level(plan):
         return float(e[1])
     if e[0] == "sar" and len(e) == 3:
         return 0.5 * (e[1] + e[2])
+    if e[0] == "step":
+        raise BenchError("a plan cannot start with a step: it steps from the level before")
     raise BenchError(f"a plan must start with a level or a bisection window: {e}")
 
 
@@ -392,7 +480,13 @@ def control_lines(plans, tmax, tstop):
         e = plans[i][0]
         lo, hi = (e[1], e[2]) if e[0] == "sar" else (0.0, 0.0)
         c += [f"let lo{i} = {lo:.9g}", f"let hi{i} = {hi:.9g}", f"let x{i} = {_first_level(plans[i]):.9g}"]
-    c += [f"stop when time > {t_read(0):.6e}", f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
+    # only the decisions are kept: with every node saved, each `let` and `alter` of the
+    # loop looked through the whole plot (about 50 CPU s a cycle for 127 slicers)
+    for j in range(0, n, 16):
+        c.append("save " + " ".join(f"qp{i}" for i in range(j, min(j + 16, n))))
+    if ncyc > 1:
+        c.append(f"stop when time > {t_read(0):.6e}")
+    c.append(f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic")
     for k in range(ncyc):
         c.append("let nn = length(time) - 1")
         for i in range(n):
@@ -411,6 +505,9 @@ def control_lines(plans, tmax, tstop):
                 c += [f"let lo{i} = {nxt[1]:.9g}", f"let hi{i} = {nxt[2]:.9g}", f"let x{i} = (lo{i}+hi{i})/2"]
             elif nxt[0] == "sar":
                 c.append(f"let x{i} = (lo{i}+hi{i})/2")
+            elif nxt[0] == "step" and len(nxt) == 2 and float(nxt[1]) > 0:
+                # a 0 (the trip point above the level) steps up, a 1 steps down
+                c += [f"let e{i} = q{i} gt vh2", f"let x{i} = x{i} + {float(nxt[1]):.9g}*(1-2*e{i})"]
             else:
                 raise BenchError(f"unknown plan entry {nxt}")
             c += [f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
@@ -430,6 +527,15 @@ def sar_plan(lo, hi, n_sar):
     return [("sar", lo, hi)] + [("sar",)] * (n_sar - 1)
 
 
+def staircase_plan(p, step, n=2):
+    """A test at p, then n - 1 steps of `step` toward the trip point (each up after a 0,
+    down after a 1): a staircase that brackets a trip point within (n - 1) step of p,
+    to one step; a trip point further away leaves every decision alike (not bracketed)."""
+    if not (np.isfinite(p) and np.isfinite(step) and step > 0 and int(n) >= 2):
+        raise BenchError(f"staircase from {p} by {step} over {n} tests")
+    return [("fix", float(p))] + [("step", float(step))] * (int(n) - 1)
+
+
 def pair_plan(p, half, low_first=True):
     """Two tests: p - half and p + half, in either order."""
     a, b = ("fix", p - half), ("fix", p + half)
@@ -444,23 +550,21 @@ def run_bank(codes, plans, vcm, dac, cells, folder, name):
     return judge_bank(log, len(codes), len(plans[0]), 0, ng.corner_value("vdd"))
 
 
-def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
+def measure(codes, first_plans, vcm, dac, cells, folder, name, retries):
     """{code: (trip, resolution)}: the codes with first_plans, then each code not
-    bracketed again by bisection of +-RETRY_HALF_V about centre[code], then of
-    WIDE_V; a code still not bracketed raises.  Returns (results, retried codes)."""
+    bracketed again by each retry in turn; retries is a list of (name, plans), plans a
+    function (codes, results so far) -> one plan for each of those codes.  A code not
+    bracketed after the last raises.  Returns (results, retried codes)."""
     out, todo = {}, list(codes)
-    stages = [("", first_plans)]
-    stages.append(("_retry", lambda cs: [sar_plan(centre[c] - RETRY_HALF_V, centre[c] + RETRY_HALF_V, N_RETRY)
-                                         for c in cs]))
-    stages.append(("_wide", lambda cs: [sar_plan(WIDE_V[0], WIDE_V[1], N_WIDE) for c in cs]))
+    stages = [("", lambda cs, got: first_plans)] + [("_" + r, f) for r, f in retries]
     retried = []
     for k, (suffix, plans) in enumerate(stages):
         if not todo:
             break
-        pl = plans if k == 0 else plans(todo)
+        pl = plans(list(todo), dict(out))
         if k > 0:
             retried += [c for c in todo if c not in retried]
-            print(f"# {name}: codes {todo} not bracketed; again by bisection ({suffix[1:]})", flush=True)
+            print(f"# {name}: codes {todo} not bracketed; again ({suffix[1:]})", flush=True)
         res = run_bank(todo, pl, vcm, dac, cells, folder / f"{name}{suffix}", f"{name}{suffix}")
         nxt = []
         for c, r in zip(todo, res):
@@ -470,9 +574,30 @@ def measure(codes, first_plans, vcm, dac, cells, folder, name, centre):
                 out[c] = r
         todo = nxt
     if todo:
-        raise BenchError(f"{name}: trip point not bracketed in [{WIDE_V[0] * 1e3:.0f}, {WIDE_V[1] * 1e3:.0f}] mV "
-                         f"at code(s) {todo}")
+        raise BenchError(f"{name}: trip point not bracketed after the last retry at code(s) {todo}")
     return out, retried
+
+
+def bisection_about(centre):
+    """A retry: bisection of +-RETRY_HALF_V about centre(codes, results so far)[code], N_RETRY halvings."""
+    def plans(cs, got):
+        ctr = centre(cs, got)
+        return [sar_plan(ctr[c] - RETRY_HALF_V, ctr[c] + RETRY_HALF_V, N_RETRY) for c in cs]
+    return plans
+
+
+def staircase_about(centre):
+    """A retry: a staircase of two tests, STEP_V apart, from centre(codes, results so far)[code]
+    (a trip point within STEP_V of it either side is bracketed to STEP_V)."""
+    def plans(cs, got):
+        ctr = centre(cs, got)
+        return [staircase_plan(ctr[c], STEP_V, 2) for c in cs]
+    return plans
+
+
+def wide(cs, got):
+    """The last retry: bisection of WIDE_V, N_WIDE halvings."""
+    return [sar_plan(WIDE_V[0], WIDE_V[1], N_WIDE) for _ in cs]
 
 
 def main():
@@ -501,20 +626,33 @@ def main():
         lo = min(GAIN_LO * vd[c], GAIN_HI * vd[c]) - PILOT_PAD_V
         hi = max(GAIN_LO * vd[c], GAIN_HI * vd[c]) + PILOT_PAD_V
         plans.append(sar_plan(lo, hi, N_PILOT))
-    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot", vd)
+    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot",
+                            [("retry", bisection_about(lambda cs, g: vd)), ("wide", wide)])
     pilot = {c: got[c][0] for c in PILOT_CODES}
     for c in PILOT_CODES:
         print(f"# pilot code {c:+d}: trip {got[c][0] * 1e3:.3f} mV (bracket {got[c][1] * 1e3:.3f} mV), "
-              f"DAC output {vd[c] * 1e3:.3f} mV", flush=True)
+              f"DAC output {vd[c] * 1e3:.3f} mV, common mode {cm[c]:.5f} V", flush=True)
+    trips = dict(pilot)
+    tres = {c: got[c][1] for c in PILOT_CODES}
 
-    # main: every code tested at its prediction -+ HALF_BRACKET (the order alternates)
-    pred = predict(CODES, pilot, vd)
-    plans = [pair_plan(pred[c], HALF_BRACKET, low_first=(c % 2 == 0)) for c in CODES]
-    got, retried = measure(CODES, plans, vcm, dac, cells, folder, "main", pred)
-    trips = {c: got[c][0] for c in CODES}
-    tres = {c: got[c][1] for c in CODES}
-    print(f"# main bank: {len(CODES) - len(retried)} of {len(CODES)} codes bracketed at their prediction",
-          flush=True)
+    # main: every other code, a staircase of two tests from its prediction (the pilot's
+    # codes are not measured again: their trip points are the pilot's)
+    main_codes = [c for c in CODES if c not in pilot]
+    pred, k_pilot = predict(main_codes, pilot, vd, cm)
+
+    def refit(cs, got_main):
+        """The retries' centres: the prediction from the pilot's and the main bank's trip points."""
+        known = dict(pilot) | {c: r[0] for c, r in got_main.items()}
+        return predict(cs, known, vd, cm)[0]
+
+    plans = [pair_plan(pred[c], HALF_BRACKET, low_first=(c % 2 == 0)) for c in main_codes]
+    got, retried = measure(main_codes, plans, vcm, dac, cells, folder, "main",
+                           [("retry", staircase_about(refit)), ("bisection", bisection_about(refit)),
+                            ("wide", wide)])
+    trips |= {c: got[c][0] for c in main_codes}
+    tres |= {c: got[c][1] for c in main_codes}
+    print(f"# main bank: {len(main_codes) - len(retried)} of {len(main_codes)} codes bracketed at their "
+          f"prediction (k {k_pilot:.4f} /V from the pilot)", flush=True)
 
     f = figures(trips, vd, tres)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -534,6 +672,7 @@ def main():
     print(f"dac_current_max_ua = {max(d[2] for d in dac.values()) * 1e6:.2f}")
     print(f"codes_measured = {len(trips)}")
     print(f"codes_retried = {len(retried)}")
+    print(f"gain_cm_per_v = {k_pilot:.4f}")
     print(f"pilot_codes_retried = {len(pretried)}")
     print(f"trip_p63_mv = {f['trip_p63_mv']:.3f}")
     print(f"trip_m63_mv = {f['trip_m63_mv']:.3f}")
