@@ -127,6 +127,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 from unmurk import ngspice as ng  # noqa: E402
 from unmurk import slicerbank  # noqa: E402
 
@@ -601,6 +602,7 @@ def wide(cs, got):
 
 
 def main():
+    cost.track("threshold")
     folder = ng.work_dir("threshold")
     cells = cells_text()
     for c in CELLS:
