@@ -29,6 +29,12 @@ export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
+# One site of padding on each side of every cell at detailed placement (and at the
+# tree builder's and global route's legalisation): no two cells abut, so the router's
+# pin access on M1 and M2 meets no neighbour's pins at the cell edge.  The router's
+# first pass then left 1664 violations and the flow took 2251 CPU s on 3 threads
+# (notes: the logic's flow and its cost).
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing repair margins (ps).
 export SETUP_SLACK_MARGIN = 10
