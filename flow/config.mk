@@ -36,6 +36,11 @@ export PLACE_DENSITY     = 0.45
 # (notes: the logic's flow and its cost).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Routing layers: signals M2 to M5, the clocks M4 to M5 (the platform's M2 to M7 and M4
+# to M7).  The router's every pass builds its grid over each layer of the range; the
+# routed logic used M6 and M7 for 5 um each.
+export MAX_ROUTING_LAYER = M5
+
 # Timing repair margins (ps).
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 10
