@@ -30,16 +30,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
 # One site of padding on each side of every cell at detailed placement (and at the
-# tree builder's and global route's legalisation): no two cells abut, so the router's
-# pin access on M1 and M2 meets no neighbour's pins at the cell edge.  The router's
-# first pass then left 1664 violations and the flow took 2251 CPU s on 3 threads
-# (notes: the logic's flow and its cost).
+# tree builder's and global route's legalisation): no two cells abut.  Pin access, which
+# works out the access of abutting cells together, then took 15 s in the global route
+# step and 19 CPU s in the router's instead of 129 s and 140 CPU s, the router's first
+# pass left 1664 violations instead of 1856, and the flow took 2251 CPU s instead of
+# 2555 (by hand, 3 threads; notes: the logic's flow and its cost).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-
-# Routing layers: signals M2 to M5, the clocks M4 to M5 (the platform's M2 to M7 and M4
-# to M7).  The router's every pass builds its grid over each layer of the range; the
-# routed logic used M6 and M7 for 5 um each.
-export MAX_ROUTING_LAYER = M5
 
 # Timing repair margins (ps).
 export SETUP_SLACK_MARGIN = 10
