@@ -28,8 +28,11 @@ count, and the flow's CPU seconds (user and system of every process it ran) and 
 
 Exits non-zero, naming what failed, when a tool is missing, a stage fails, or a report is
 missing, cut short or can't be read; it then prints no figure.
-NUM_CORES is the machine's (the processor affinity's count): the flow's threads follow
-the machine.
+NUM_CORES is the processor affinity's count, at most FLOW_THREADS (3).  The flow's result
+does not move with its threads (the same settings and logic gave the same four slacks to
+the tenth of a ps on 8 threads in CI 8a3a3c2 and on 3 by hand), but its CPU seconds were
+far apart: 4264 CPU s on CI's 8 threads beside the other benches, 2555 on 3 threads by
+hand on a loaded machine (notes: the logic's flow and its cost).
 """
 import os
 import resource
@@ -63,11 +66,16 @@ def run_dir():
     return p.resolve()
 
 
+# The flow's threads at most (NUM_CORES), fewer where the affinity grants fewer.
+FLOW_THREADS = 3
+
+
 def cores():
     try:
-        return len(os.sched_getaffinity(0))
+        n = len(os.sched_getaffinity(0))
     except AttributeError:
-        return os.cpu_count() or 1
+        n = os.cpu_count() or 1
+    return max(1, min(n, FLOW_THREADS))
 
 
 def children_cpu_s():
