@@ -24,7 +24,7 @@ help:
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
 	@echo "  make flow          the logic through the stock OpenROAD flow on asap7, routed (signoff sim;"
-	@echo "                     about 30 minutes and 90 CPU minutes); results under build/signoff/unmurk.sim.flow/"
+	@echo "                     3 threads, about 20 to 30 minutes and 38 CPU minutes); results under build/signoff/unmurk.sim.flow/"
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim)"
 	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim)"

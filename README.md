@@ -104,8 +104,9 @@ The training trace on the 16 dB channel at tt: `plots/training_16db_tt.png`
 (`scripts/plot_training.py`); the eye at the CTLE output at tt:
 `plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
 and after trim at every corner: `plots/offset_trim.png`
-(`scripts/plot_offsets.py`); the routed logic: `plots/logic_layout.png`
-(`scripts/plot_layout.py`); all four from CI 8a3a3c2's run folders. The
+(`scripts/plot_offsets.py`), these three from CI 8a3a3c2's run folders; the routed
+logic: `plots/logic_layout.png` (`scripts/plot_layout.py`), from the flow's run by hand on
+d2f4fed. The
 CTLE's gain to 40 GHz at tt: `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png`.
 
@@ -311,7 +312,9 @@ last count), the derate and the fastest period of the SDC that the final
 timing read, each from the flow's own reports, with the flow's CPU seconds;
 a report that is missing, cut short or unreadable fails it. The floorplan
 (35 % utilisation, placement density 0.45) is the cheaper of two that met
-every row (notes: the logic's flow and its cost). The fault: the word
+every row, and detailed placement keeps one site free on each side of every
+cell, which spares the router's pin access most of its work; the bench gives
+the flow at most 3 threads (notes: the logic's flow and its cost). The fault: the word
 clock's create_clock copied from the core clock's with its 1.28 ns period
 (`tests/faults/flow_word_clock_period.patch`), caught by flow_period.
 CI 8a3a3c2 (the routed logic of 1,087 flip-flops, 6,340 generic cells after
@@ -319,7 +322,13 @@ Yosys's own synthesis; 1134 um2 of cells on a 57.2 um square die, 40 %
 utilisation): setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3 ps at
 slow / fast (the slow corner's worst setup path runs from the register port's
 address to a time-out register), 0 violations, 5 % derates, 0.64 ns; 4264 CPU
-s and 18.1 minutes on 8 threads beside the other benches. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
+s and 18.1 minutes on 8 threads beside the other benches, before the cell
+padding and the 3 threads. By hand on d2f4fed (the padding; 3 threads on a
+loaded machine): setup slack 63.1 / 148.9 ps and hold slack 46.2 / 17.7 ps at
+slow / fast, 0 violations, 5 % derates, 0.64 ns, 1134 um2 on the same die;
+2251 CPU s and 21.3 minutes (the unchanged settings of 560c877 beside it, by
+hand on 3 threads: the figures of CI 8a3a3c2 to the tenth of a ps, in 2555
+CPU s). Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 

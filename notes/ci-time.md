@@ -71,3 +71,10 @@ beside the other benches; its fault reruns it whole. The flow's floorplan was ch
 cost (notes: the logic's flow and its cost), and the logic sized (1,331 -> 1,087
 flip-flops). Still to cut, for the 2-core machine: 429 CPU minutes are over 210
 minutes there.
+
+**Since: the flow at 3 threads.** With one site of padding a cell side at detailed
+placement and at most 3 threads (benches/flow.py), the bench took 2251 CPU s and 21.3
+minutes by hand on d2f4fed on a loaded machine, and the unchanged settings of 560c877 on
+3 threads 2555 CPU s with CI 8a3a3c2's figures to the tenth of a ps (notes: the logic's
+flow and its cost). Twice 2251 CPU s is 75 CPU minutes against about 142 in CI 8a3a3c2;
+CI has not run it yet.
