@@ -44,6 +44,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import flowreport as fr  # noqa: E402
 
@@ -84,6 +85,7 @@ def children_cpu_s():
 
 
 def main():
+    cost.track("flow")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         fail("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder")
