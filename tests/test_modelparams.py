@@ -311,7 +311,7 @@ class TripRecords(unittest.TestCase):
         deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6)
         v = sb.ngspice.corner_value("vdd")
         self.assertIn(f"PULSE(0 {v} 4.75000e-11 2.50000e-11", deck)     # 50 % at 60 ps, 25 ps edge
-        self.assertIn("stop when time > 2.050000e-10", deck)
+        self.assertIn("\nsave qp0\nstop when time > 2.050000e-10\n", deck)   # only the decisions kept
         self.assertIn("tran 1.000e-12 1.165000e-09 0 1.000e-12 uic", deck)  # 7 cycles
         deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6, t0=150e-12)
         self.assertIn("stop when time > 2.950000e-10", deck)
@@ -358,6 +358,14 @@ class TripRecords(unittest.TestCase):
             sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins)   # 3 for 2
         with self.assertRaises(sb.BankError):
             sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=[(0.01, 0.01)])
+
+    def test_deck_saves_the_decisions_alone(self):
+        # every q_p that the loop reads, sixteen a line, before the transient; nothing else
+        deck = sb.bank_deck([(m, 0) for m in range(17)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=2)
+        saves = [ln for ln in deck.splitlines() if ln.startswith("save ")]
+        self.assertEqual(saves, ["save " + " ".join(f"qp{i}" for i in range(16)), "save qp16"])
+        self.assertLess(deck.index("save qp16"), deck.index("\ntran "))
+        self.assertIn("let q16 = qp16[nn]", deck)
 
     def test_deck_ties_the_code_bits(self):
         deck = sb.bank_deck([(-5, 0), (0, 33)], 0.527, {0: (0.5, 0.5), 33: (0.56, 0.5)}, "* cells\n",

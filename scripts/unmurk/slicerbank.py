@@ -308,6 +308,10 @@ def control_lines(n, kinds, wins, v, tmax, tstop, approach=None, t0=T0):
         c += [f"let wlo{i} = {wins[i][0]:.9g}", f"let whi{i} = {wins[i][1]:.9g}",
               f"let lo{i} = wlo{i}", f"let hi{i} = whi{i}",
               f"let x{i} = {first_level(kinds[0], wins[i]):.9g}"]
+    # only the decisions are saved: with every node saved, each `let` and `alter` of the
+    # loop looked through the whole plot (see the module notes, Saved vectors)
+    for j in range(0, n, 16):
+        c.append("save " + " ".join(f"qp{i}" for i in range(j, min(j + 16, n))))
     c += [f"stop when time > {t_read(0, t0):.6e}",
           f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e} uic"]
     for k, kind in enumerate(kinds):
