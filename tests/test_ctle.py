@@ -84,6 +84,22 @@ class OpNodeset(unittest.TestCase):
         with self.assertRaises(SpiceError):
             ctle.parse_op_nodes("vvdd#branch = 1e-3\n")
 
+    def test_ac_deck_saves_the_nodes_of_its_gains(self):
+        import re
+        d = ctle.deck_text([(3, 1), (9, 0)], cells="* cells\n", mid=True)
+        body = d.split(".control")[1]
+        self.assertEqual(body.count("\nsave "), 1)
+        save = body.index("\nsave ")
+        self.assertLess(body.index("print ctle_ua"), save)        # the operating point keeps every node
+        self.assertLess(save, body.index("ac dec"))
+        saved = body[save:].split("\n")[1].split()[1:]
+        self.assertEqual(tuple(saved), ctle.AC_SAVE)
+        read = set(re.findall(r"v\((\S+?)\)", body[save:]))
+        self.assertTrue(read, "no node read after the save")
+        self.assertLessEqual(read, set(saved))                     # every node the sweeps read is saved
+        for other in (dict(noise=(2e5, 2e11, 20)), dict(dc=(0.5, 0.6, 0.01)), dict(op_nodes="dump.txt")):
+            self.assertNotIn("\nsave ", ctle.deck_text([(3, 1)], cells="* cells\n", **other))
+
     def test_deck_with_a_nodeset_starts_from_it(self):
         d = ctle.deck_text([(3, 1)], cells="* cells\n", nodeset=".nodeset v(out_p)=0.5")
         self.assertIn(".nodeset v(out_p)=0.5", d)

@@ -42,6 +42,9 @@ F_NYQ = 6.25e9          # Nyquist of 12.5 Gb/s
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm"]
 ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]   # every (boost, peak-width) pair
 DONE = "UNMURK_CTLE_AC_DONE"
+# the nodes that an ac sweep saves (after its operating point, which keeps every node): the
+# pads and outputs of the gain h, and the first stage's outputs of h_mid
+AC_SAVE = ("out_p", "out_n", "pad_p", "pad_n", "xctle.mid_p", "xctle.mid_n")
 
 
 def _bits(value, n):
@@ -204,6 +207,11 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
               "let pad_cm = (v(pad_p)+v(pad_n))/2",
               "let vbn_v = v(vbn)",
               "print ctle_ua term_ua iref_ua out_cm out_dm mid_cm pad_cm vbn_v"]
+    if dc is None and noise is None and not op_nodes:
+        # the ac sweeps save only the nodes that the gains are taken from: with every node
+        # saved, each code's plot stayed in memory whole (by hand at tt, 128 codes: 2.96 GB,
+        # against 37 MB; see AC_SAVE)
+        lines.append("save " + " ".join(AC_SAVE))
     for k, (b, pw) in enumerate(codes):
         if (dc is not None or op_nodes) and k > 0:
             break
