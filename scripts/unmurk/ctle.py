@@ -22,6 +22,17 @@ and, for each code, the frequency points, the complex gain and the gain in dB
 at DC (1 MHz), 3 GHz and 6.25 GHz.  The known-answer tests of the curve
 measurements are in tests/test_ctle.py.
 
+Saved vectors: the operating point keeps every node (its print and the
+.nodeset dump read them); the ac sweeps after it save only AC_SAVE, the nodes
+that the gains are taken from.  With every node saved, each code's ac plot
+stayed in memory whole: the model's block runs' deck (128 codes to 40 GHz,
+by hand at tt on e4f0dff, schematic, two runs at once, one a core, then the
+cores swapped) peaked at 2.96 GB and took 38.4 / 36.9 CPU s; with AC_SAVE
+37 MB and 24.0 / 17.1 CPU s, every ac_<k>.txt and mid_<k>.txt the same byte
+for byte.  The noise and DC decks are left as they were: a noise plot holds
+only its spectra (the same block runs' noise deck peaked at 25 MB), and the
+DC deck runs one sweep.
+
 Every failure (ngspice error, unfinished analysis, a missing or ragged data
 file, a missing measure) raises ngspice.SpiceError naming what failed.
 """
@@ -209,8 +220,7 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
               "print ctle_ua term_ua iref_ua out_cm out_dm mid_cm pad_cm vbn_v"]
     if dc is None and noise is None and not op_nodes:
         # the ac sweeps save only the nodes that the gains are taken from: with every node
-        # saved, each code's plot stayed in memory whole (by hand at tt, 128 codes: 2.96 GB,
-        # against 37 MB; see AC_SAVE)
+        # saved, each code's plot stayed in memory whole (see the module notes, Saved vectors)
         lines.append("save " + " ".join(AC_SAVE))
     for k, (b, pw) in enumerate(codes):
         if (dc is not None or op_nodes) and k > 0:

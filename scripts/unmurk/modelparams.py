@@ -202,6 +202,17 @@ The runs (each an ngspice run of the project's circuits at the corner):
     iterations fell from 245,853 to 97,743 (tt).  write() 586.4 -> 290.6 CPU s
     at tt, 667.2 -> 317.4 at ff; at ss 281.7 (fdf1fa2, by hand; pilot 34.1,
     main_thr 38.5, main_trim 78.7).  Windows missed: none (tt, ss, ff).
+    The banks save only each instance's q_p, and the CTLE ac run only the
+    nodes of its gains (scripts/unmurk/slicerbank.py's and
+    scripts/unmurk/ctle.py's notes, Saved vectors): by hand at tt (schematic),
+    the same decks before and after run at once, one a core, then the cores
+    swapped: main_trim 99.3 / 88.0 -> 94.3 / 80.5 CPU s, main_thr 54.7 /
+    52.7 -> 46.9 / 54.2 (within the machine's spread), ctle_ac 38.4 / 36.9 ->
+    24.0 / 17.1 and 2.96 GB -> 37 MB of memory.  write() at tt by hand:
+    332.2 / 291.9 CPU s of ngspice on e4f0dff (two runs, the same decks),
+    291.1 with both cuts (16b89cf; main_trim 81.2, main_thr 48.0, pilot
+    39.8, ctle_ac 27.9): the machine's spread is larger than the cut; the
+    same model_params.txt byte for byte.
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each

@@ -108,6 +108,22 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   instance and a clock cycle on the shared machine (bank of 7, 11.8 cycles:
   102 / 114 / 115 CPU s at tt / ss / ff), 2.0 to 2.2 at 0.5 ps; 3.1 Newton
   iterations a time point.
+- Saved vectors: only each instance's q_p (`save`, sixteen a line, before the
+  transient), the vectors that the .control loop reads; the trip points come
+  from the echoed records alone and nothing reads the waveforms afterwards.
+  With every node saved, each `let` and `alter` of the loop looked through the
+  whole plot (about 500 equations an instance: 8,630 in the 17-instance trim
+  bank).  In scripts/unmurk/modelparams.py's write() at tt (by hand, schematic,
+  before on e4f0dff, after with the save lines alone on 2cd6240) the part of
+  each bank's run outside its transient analysis (ngspice's rusage: total
+  elapsed less analysis time) fell from 5.86 to 0.18 s (main_trim), 1.20 to
+  0.25 s (main_thr) and 0.32 to 0.11 s (pilot); every REC line and
+  model_params.txt the same byte for byte.  The two main_trim decks run at
+  once, one a core, then the cores swapped: 99.3 / 88.0 CPU s before, 94.3 /
+  80.5 after; main_thr 54.7 / 52.7 before, 46.9 / 54.2 after (its 1 to 2 s
+  cut lies within the shared machine's spread).  The cost grows with the
+  instances times the plot's size: the threshold bench's 127-slicer banks
+  lost about 50 CPU s a cycle to it.
 
 Every failure (ngspice error or early end, a missing or garbled record, a trip
 point outside the window, decisions that are not monotonic in the level in a

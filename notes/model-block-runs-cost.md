@@ -158,3 +158,59 @@ main_thr 38.5, main_trim 78.7, slicer_timing 35.9); interpolation checks at
 most 0.171 mV (trims) and 0.122 mV (thresholds), mirror checks 0.195 mV, no
 window missed, largest distance from a window's middle 0.879 mV (trim +1) and
 0.293 mV (threshold 63).
+
+## The block runs save only what their loops read (commits 2cd6240, 16b89cf)
+
+**What was seen.** The threshold bench's banks lost about 50 CPU s a clock
+cycle to their .control loop (127 slicers, every node saved: each `let` and
+`alter` looked through the whole plot; benches/threshold.py's header, its
+choices). write()'s
+slicer banks ran the same loop with every node saved, and its CTLE ac run kept
+every node of each of its 128 codes' plots.
+
+**Cause.** ngspice keeps every node of a plot unless a `save` says otherwise.
+The trim bank's plot holds 8,630 vectors (about 500 an instance); the CTLE ac
+deck's 128 plots peaked at 2.96 GB (by hand at tt).
+
+**Fix.** The slicer banks (pilot, main_trim, main_thr and any `_wide` retry)
+save only each instance's q_p, the vector that the loop reads (the trip points
+come from the echoed records); the CTLE ac sweeps save, after their operating
+point, only the pads, the outputs and the first stage's outputs that the gains
+are taken from (ctle.AC_SAVE; benches/ctle_ac.py and lanepick's sweeps run the
+same deck). Looked at and left: the thr_dac settling run (one transient, one
+`wrdata`, no loop), the noise deck (its plots hold only spectra: 25 MB peak by
+hand), the thr_dac operating points (127 .op of one thr_dac, 21 MB peak), the
+DC transfer (one sweep), the slicer timing runs (slicer_char's single
+transients). The threshold bench's second cut, the last decision read 105 ps
+after its edge, was not carried over (it needs its own check of the last
+decisions at every corner).
+
+write() by hand at tt (benches/model_params.py, schematic, two ngspice
+processes at once on two cores of the shared machine): twice on e4f0dff
+(before), once on 2cd6240 (the banks' save alone), once on 16b89cf (both
+cuts). ngspice CPU s of each run:
+
+| run | cut | e4f0dff (two runs) | 2cd6240 | 16b89cf | outside the analysis, wall s (rusage: elapsed less analysis), before -> after | by hand, the same deck before and after at once, one a core, then the cores swapped |
+|---|---|---|---|---|---|---|
+| pilot | q_p alone saved (4 instances) | 40.0 / 34.7 | 31.8 | 39.8 | 0.32 / 0.61 -> 0.11 / 0.08 | not run |
+| main_thr | q_p alone saved (11) | 53.6 / 39.6 | 39.2 | 48.0 | 1.20 / 1.74 -> 0.25 / 0.09 | 54.7 / 52.7 -> 46.9 / 54.2 CPU s |
+| main_trim | q_p alone saved (17) | 97.4 / 81.2 | 76.5 | 81.2 | 5.86 / 3.82 -> 0.18 / 0.33 | 99.3 / 88.0 -> 94.3 / 80.5 CPU s |
+| ctle_ac | six nodes saved after the operating point | 43.5 / 40.5 | 33.3 (deck unchanged) | 27.9 | no rusage in the deck | 38.4 / 36.9 -> 24.0 / 17.1 CPU s; peak 2.96 GB -> 37 MB |
+| the other runs | none | 97.8 / 95.9 | 91.5 | 94.3 | | |
+| write() | ngspice CPU s | 332.2 / 291.9 | 272.3 | 291.1 | | |
+
+The two runs on e4f0dff, with the same decks, differ by 40 CPU s (main_thr by
+14 s, thr_settle by 5 s): the shared machine's spread is larger than the
+banks' cut, which the paired runs put at about 5 to 7 CPU s for main_trim and
+within the spread for main_thr and the pilot (their loops are short). The CTLE
+ac cut, 14 to 20 CPU s in the paired runs, shows in write() too (27.9 against
+33.3 to 43.5). By the paired runs at tt, write() costs about 20 to 27 CPU s
+less (main_trim 5 to 7, ctle_ac 14 to 20), some 3 to 4 CPU minutes of a
+sign-off run's nine (not measured at ss or ff), and each CTLE ac run holds
+about 3 GB less memory (the paired runs' peak).
+
+**The file's figures.** model_params.txt of all four runs the same byte for
+byte (the two before runs and both after runs), the summary's figures the
+same, every REC line of the three banks the same, every ac_<k>.txt and
+mid_<k>.txt of the CTLE run the same byte for byte. Not run: ss and ff, the
+planted fault's runs, signoff sim of the model or lane bench.
