@@ -177,7 +177,8 @@ save only each instance's q_p, the vector that the loop reads (the trip points
 come from the echoed records); the CTLE ac sweeps save, after their operating
 point, only the pads, the outputs and the first stage's outputs that the gains
 are taken from (ctle.AC_SAVE; benches/ctle_ac.py and lanepick's sweeps run the
-same deck). Looked at and left: the thr_dac settling run (one transient, one
+same deck; benches/ctle_ac.py by hand at tt on e4f0dff and on 16b89cf at once,
+one a core: every figure it prints the same, 9.3 -> 7.2 CPU s). Looked at and left: the thr_dac settling run (one transient, one
 `wrdata`, no loop), the noise deck (its plots hold only spectra: 25 MB peak by
 hand), the thr_dac operating points (127 .op of one thr_dac, 21 MB peak), the
 DC transfer (one sweep), the slicer timing runs (slicer_char's single
