@@ -123,7 +123,8 @@ def deck_text(vdd, tstop, phases, dly_src, bits, with_div=True, insts="eoab"):
             L.append("Vm_ck ckb_a ckm_a 0")
             L.append("Vm_d dd_a ddm_a 0")
             ck, d = "ckm_a", "ddm_a"
-        L.append(f"Xde_{i} {d} {ck} ck2 ck4 q{i}0 q{i}1 q{i}2 q{i}3 vdd_d{i} vss deser_1to4")
+        early = f"vdd_d{i}" if phases[i] < 0 else "vss"   # the phase code's sign
+        L.append(f"Xde_{i} {d} {ck} ck2 ck4 {early} q{i}0 q{i}1 q{i}2 q{i}3 vdd_d{i} vss deser_1to4")
         for b in range(4):
             L.append(f"Xld_{i}{b} q{i}{b} ld_{i}{b} vdd_x vss bench_inv")
             L.append(f"Cw_q{i}{b} q{i}{b} vss {{cwire}}")
@@ -396,7 +397,7 @@ def instants(folder, vdd, cal):
               f"Rpat_{i} pat_s_{i} pat_{i} 50",
               f"Xdrv1_{i} pat_{i} drv_{i} vdd vss bench_inv nn=2 np=2",
               f"Xdrv2_{i} drv_{i} dd_{i} vdd vss bench_inv nn=2 np=2",
-              f"Xde_{i} dd_{i} ckb_w ck2 ck4 q{i}0 q{i}1 q{i}2 q{i}3 vdd vss deser_1to4"]
+              f"Xde_{i} dd_{i} ckb_w ck2 ck4 vss q{i}0 q{i}1 q{i}2 q{i}3 vdd vss deser_1to4"]
         for x in (f"drv_{i}", f"dd_{i}") + tuple(f"q{i}{b}" for b in range(4)):
             L.append(f"Cw_{x} {x} vss {{cwire}}")
         for b in range(4):

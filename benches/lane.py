@@ -341,6 +341,9 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         static(f"thb{i}", f"thb{i}", b)
     static("sga", "sga", 0)
     static("sgb", "sgb", 1)
+    # The signs of the interpolator codes (ph_a[6], ph_b[6]): 1 for a clock early of ck_i.
+    static("psa", "psa", 1 if e_early < 0 else 0)
+    static("psb", "psb", 1 if e_late < 0 else 0)
     # The logic's calibration state: low, mission mode (cal_sw joins the pads to the CTLE).
     static("cal", "cal", 0)
 
@@ -378,7 +381,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *bsrc,
         "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n cal b0 b1 b2 b3 pw0 pw1 pw2",
         "+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5",
-        "+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb",
+        "+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb psa psb",
         "+ d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd 0 rx_slice",
         "* the word's next stage: a flip-flop input of the logic, about 1 fF a bit",
         *[f"Cld{i} d{i} 0 1f" for i in range(8)],

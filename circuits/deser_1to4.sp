@@ -1,48 +1,62 @@
 * deser_1to4: 1:4 transistor deserialiser of one slicer's decisions
 *   (specification: a 1:4 transistor deserialiser per half gives 8 bits at 1.5625 GHz)
 * ports : d    full-swing CMOS from the StrongARM's set-reset latch, 6.25 Gb/s, changing
-*              20..60 ps after rising ck and held 160 ps; load 0.12 fF (tt)
-*         ck   this slicer's buffered clock, 6.25 GHz, -40..+80 ps from buffered ck_i
-*              (ck_i 0, ck_ib +80, ck_ea/ck_eb within +-40); load 0.23 fF (tt)
+*              20..60 ps after rising ck and held 160 ps; load 0.12 fF (tt, before fd/fe)
+*         ck   this slicer's buffered clock, 6.25 GHz: ck_i 0, ck_ib +80 ps, ck_ea and ck_eb
+*              -78.75..+78.75 ps (the interpolator's codes -63..+63 that mask_ctrl drives)
 *         ck2 ck4  3.125 / 1.5625 GHz from the one clk_div on buffered ck_i
+*         early  static CMOS select: the sign of this slicer's interpolator code (ph_a[6],
+*              ph_b[6]; 1 = clock early of ck_i); tied low for the data slicers.  A change
+*              takes effect at once; the word is valid again two ck4 periods later
 *         q0..q3  word bits, q0 the earliest; they change after the falling ck4 edge and
-*              are stable from 294 ps before to 333 ps after the rising ck4 edge (worst of tt, ss, ff)
-*         vdd vss 0.665..0.735 V; 30..32 uA at speed (tt)
+*              are read at the rising ck4 edge (deser_char's window, measured before the
+*              early select and the longer ck2 delay, which move no q edge against ck4)
+*         vdd vss 0.665..0.735 V
 * topology (all static transmission-gate master-slave flip-flops, 20 devices each):
 *   d -> two inverters -> fa (rising ck): removes the slicer's clock-to-q spread
 *     -> fb (falling ck): the bit, half a period later (b)   -> fc (falling ck): previous bit (c)
-*     -> fp0, fp1 (falling ck2): the pair b, c into the ck_i domain (the crossing)
+*     -> fd, fe (rising ck): b and c half a period later again (bd, cd)
+*     -> mx0, mx1 (NAND-NAND): m0 = early ? bd : b, m1 = early ? cd : c
+*     -> fp0, fp1 (falling ck2): the pair m0, m1 into the ck_i domain (the crossing)
 *     -> fp2, fp3 (falling ck2): the previous pair
 *     -> fw0..fw3 (falling ck4): q0 = fp3, q1 = fp2, q2 = fp1, q3 = fp0
-*   The crossing samples b, whose transitions for the four phases leave a gap of about
-*   40 ps per bit (160 ps period less the 120 ps phase span); the falling ck2 edge through
-*   the local phase inverters lands in it (see the margins below). The word bank on falling
-*   ck4 centres q on rising ck4, where the next logic stage takes the word.
-* sizes : di1, di2 nfin=1: smallest pin load; their delay moves the first flip-flop's
-*              sampling instant to -13..-10, -16..-13, -10..-7 ps from the ck pin edge (tt, ss, ff), which adds
-*              to the hold side, where a 20 ps slicer clock-to-q is the short end
-*         kd1 (stacked: two nfin=1 lvt in series each side), kd2 nfin=1: ck2 delay that
-*              puts the crossing's sampling instant at 12..17, 17..27, 7..16 ps after the falling ck2 pin
-*              edge (tt, ss, ff), inside the gap the four phases' b transitions leave
-*              (see the design note "deser_1to4: placing the clock-domain crossing")
+* why the early select: the logic drives each error slicer's phase over the interpolator's
+*   whole range, -78.75..+78.75 ps about ck_i, and ck_ib sits at +80 ps: the four clocks cover
+*   159 of the 160 ps period, so no one sampling instant in the ck_i domain has room for
+*   every phase's b.  And no circuit can choose for itself: a clock at +78.75 ps is the same
+*   waveform as one at -81.25 ps, yet the error word must hold the decision of the same even
+*   bit as d0, d2.. (a +78.75 ps clock samples bit k late, a -81.25 ps one bit k+1 early);
+*   only the code's sign tells which.  With early = 1 the pair is taken half a period later,
+*   which folds the codes -63..-1 onto +1.25..+80 ps: every instance's m0, m1 change within
+*   the same 80 ps of each period (0..+80 ps: ck_i and codes 0..+63 through b, c; codes
+*   -63..-1 through bd, cd; ck_ib through b, c), and the crossing samples in the middle of
+*   the other 80 ps.  At the sign's own boundary (codes -1 and 0) the two paths take the
+*   same bit, so a select that changes with the code loses no bit of the phase it ends at.
+*   Bounding the codes in the logic instead would leave the monitor unable to measure a
+*   side of the eye wider than the bound, and change the logic that the flow takes.
+* sizes : di1, di2 nfin=1: smallest pin load; their delay moves fa's sampling instant
+*              before the ck pin edge (deser bench: the instant_fa lines), which adds to the
+*              hold side, where a 20 ps slicer clock-to-q is the short end
+*         kd1..kd6 (kd1, kd3 stacked: two nfin=1 lvt in series each side; kd2, kd4..kd6
+*              nfin=1): ck2 delay that puts the crossing's sampling instant in the middle
+*              of the 80 ps the streams leave free (deser bench, instant_crossing).  The
+*              middle moves less over the corners than any gate delay (it is 40 ps plus
+*              the data's own-clock-to-m delay less clk_div's, which partly cancel), and a
+*              stacked stage grows more from ff to ss than a plain one: three stacked
+*              stages put ss's instant 13 ps late (hold 13.4 ps, setup 39.0 ps), one put
+*              tt's 11 ps early (setup 15.6 ps, hold 37.8 ps); two balance the corners
+*         mx0, mx1 NAND2 nmos nfin=2 (two in series), pmos nfin=1: one fp master input and
+*              wire each; es1, es2 nfin=1: the static select and its complement
 *         k1..k6 nfin=2 n/p: local clock phases, each driving the transmission gates of
-*              three or four flip-flops (12..16 gates of nfin=1)
+*              four or five flip-flops (16..20 gates of nfin=1)
 *         flip-flops nfin=1 throughout (fw0..fw3 output inverter nfin=2 for the q wire
-*              and the next stage's input): the tightest setup in the own clock's domain,
-*              fa -> fb (half a period), keeps 46 ps of separation at ss
+*              and the next stage's input)
 *         lvt throughout: a fanout-of-4 inverter (scratch run, ss) takes 6.3/7.1 ps
 *              (fall/rise) in lvt against 7.3/8.0 ps in rvt
-* margins (deser_char; setup / hold): separation = data edge to clock pin edge (50 %), worst
-*   of the four instances and of d delays 20..60 ps; slack = separation less what the
-*   flip-flop needs, from its sampling instant (deser_char's walking-phase deck, both data
-*   polarities; fp2 shares the crossing's clock phases; fb and fw print separations only):
-*   tt: fa d->ck  sep 98.8/20.0, slack 85.5/29.7; fb a->ck fall sep 55.3/102.4
-*       crossing b->ck2 fall sep 0.4/34.4, slack 12.1/17.5; fp2 p0->ck2 slack 288.7/19.6; fw p3->ck4 fall sep 144.4/169.2 ps
-*   ss: fa d->ck  sep 99.0/20.0, slack 82.5/32.8; fb a->ck fall sep 46.3/110.8
-*       crossing b->ck2 fall sep 0.0/36.2, slack 16.9/9.0; fp2 p0->ck2 slack 278.8/21.9; fw p3->ck4 fall sep 138.4/172.7 ps
-*   ff: fa d->ck  sep 99.0/19.7, slack 88.8/26.4; fb a->ck fall sep 60.9/97.3
-*       crossing b->ck2 fall sep 0.7/34.8, slack 7.6/18.6; fp2 p0->ck2 slack 292.8/12.6; fw p3->ck4 fall sep 147.8/166.9 ps
-.subckt deser_1to4 d ck ck2 ck4 q0 q1 q2 q3 vdd vss
+* margins (benches/deser.py, the four instances on one clk_div, err_a at codes -1, -32, -63
+*   and err_b at +1, +32, +63, slack = separation to the sampling instant from a walk in
+*   the same run, both data polarities): MARGINS
+.subckt deser_1to4 d ck ck2 ck4 early q0 q1 q2 q3 vdd vss
 * d input buffer (two inverters: sets the pin load, adds hold margin at the first flop)
 Ndi1_n d_b d vss vss nmos_lvt l=20n nfin=1
 Ndi1_p d_b d vdd vdd pmos_lvt l=20n nfin=1
@@ -104,21 +118,96 @@ Nfc_i4_n fc_sk c vss vss nmos_lvt l=20n nfin=1
 Nfc_i4_p fc_sk c vdd vdd pmos_lvt l=20n nfin=1
 Nfc_t4_n fc_sk cki fc_s vss nmos_lvt l=20n nfin=1
 Nfc_t4_p fc_sk ckb fc_s vdd pmos_lvt l=20n nfin=1
-* ck2 delay: a stacked inverter (each device two nfin=1 lvt in series) and an inverter
+* fd: rising-edge flip-flop b -> bd: the bit half a period later
+Nfd_t1_n b ckb fd_m vss nmos_lvt l=20n nfin=1
+Nfd_t1_p b cki fd_m vdd pmos_lvt l=20n nfin=1
+Nfd_i1_n fd_mb fd_m vss vss nmos_lvt l=20n nfin=1
+Nfd_i1_p fd_mb fd_m vdd vdd pmos_lvt l=20n nfin=1
+Nfd_i2_n fd_mk fd_mb vss vss nmos_lvt l=20n nfin=1
+Nfd_i2_p fd_mk fd_mb vdd vdd pmos_lvt l=20n nfin=1
+Nfd_t2_n fd_mk cki fd_m vss nmos_lvt l=20n nfin=1
+Nfd_t2_p fd_mk ckb fd_m vdd pmos_lvt l=20n nfin=1
+Nfd_t3_n fd_mb cki fd_s vss nmos_lvt l=20n nfin=1
+Nfd_t3_p fd_mb ckb fd_s vdd pmos_lvt l=20n nfin=1
+Nfd_i3_n bd fd_s vss vss nmos_lvt l=20n nfin=1
+Nfd_i3_p bd fd_s vdd vdd pmos_lvt l=20n nfin=1
+Nfd_i4_n fd_sk bd vss vss nmos_lvt l=20n nfin=1
+Nfd_i4_p fd_sk bd vdd vdd pmos_lvt l=20n nfin=1
+Nfd_t4_n fd_sk ckb fd_s vss nmos_lvt l=20n nfin=1
+Nfd_t4_p fd_sk cki fd_s vdd pmos_lvt l=20n nfin=1
+* fe: rising-edge flip-flop c -> cd: the previous bit half a period later
+Nfe_t1_n c ckb fe_m vss nmos_lvt l=20n nfin=1
+Nfe_t1_p c cki fe_m vdd pmos_lvt l=20n nfin=1
+Nfe_i1_n fe_mb fe_m vss vss nmos_lvt l=20n nfin=1
+Nfe_i1_p fe_mb fe_m vdd vdd pmos_lvt l=20n nfin=1
+Nfe_i2_n fe_mk fe_mb vss vss nmos_lvt l=20n nfin=1
+Nfe_i2_p fe_mk fe_mb vdd vdd pmos_lvt l=20n nfin=1
+Nfe_t2_n fe_mk cki fe_m vss nmos_lvt l=20n nfin=1
+Nfe_t2_p fe_mk ckb fe_m vdd pmos_lvt l=20n nfin=1
+Nfe_t3_n fe_mb cki fe_s vss nmos_lvt l=20n nfin=1
+Nfe_t3_p fe_mb ckb fe_s vdd pmos_lvt l=20n nfin=1
+Nfe_i3_n cd fe_s vss vss nmos_lvt l=20n nfin=1
+Nfe_i3_p cd fe_s vdd vdd pmos_lvt l=20n nfin=1
+Nfe_i4_n fe_sk cd vss vss nmos_lvt l=20n nfin=1
+Nfe_i4_p fe_sk cd vdd vdd pmos_lvt l=20n nfin=1
+Nfe_t4_n fe_sk ckb fe_s vss nmos_lvt l=20n nfin=1
+Nfe_t4_p fe_sk cki fe_s vdd pmos_lvt l=20n nfin=1
+* early: static select from the phase code's sign, buffered (esb = not early, esi = early)
+Nes1_n esb early vss vss nmos_lvt l=20n nfin=1
+Nes1_p esb early vdd vdd pmos_lvt l=20n nfin=1
+Nes2_n esi esb vss vss nmos_lvt l=20n nfin=1
+Nes2_p esi esb vdd vdd pmos_lvt l=20n nfin=1
+* mx0: m0 = early ? bd : b (NAND-NAND)
+Nmx0a_na mx0_u b mx0a_x vss nmos_lvt l=20n nfin=2
+Nmx0a_nb mx0a_x esb vss vss nmos_lvt l=20n nfin=2
+Nmx0a_pa mx0_u b vdd vdd pmos_lvt l=20n nfin=1
+Nmx0a_pb mx0_u esb vdd vdd pmos_lvt l=20n nfin=1
+Nmx0b_na mx0_v bd mx0b_x vss nmos_lvt l=20n nfin=2
+Nmx0b_nb mx0b_x esi vss vss nmos_lvt l=20n nfin=2
+Nmx0b_pa mx0_v bd vdd vdd pmos_lvt l=20n nfin=1
+Nmx0b_pb mx0_v esi vdd vdd pmos_lvt l=20n nfin=1
+Nmx0c_na m0 mx0_u mx0c_x vss nmos_lvt l=20n nfin=2
+Nmx0c_nb mx0c_x mx0_v vss vss nmos_lvt l=20n nfin=2
+Nmx0c_pa m0 mx0_u vdd vdd pmos_lvt l=20n nfin=1
+Nmx0c_pb m0 mx0_v vdd vdd pmos_lvt l=20n nfin=1
+* mx1: m1 = early ? cd : c (NAND-NAND)
+Nmx1a_na mx1_u c mx1a_x vss nmos_lvt l=20n nfin=2
+Nmx1a_nb mx1a_x esb vss vss nmos_lvt l=20n nfin=2
+Nmx1a_pa mx1_u c vdd vdd pmos_lvt l=20n nfin=1
+Nmx1a_pb mx1_u esb vdd vdd pmos_lvt l=20n nfin=1
+Nmx1b_na mx1_v cd mx1b_x vss nmos_lvt l=20n nfin=2
+Nmx1b_nb mx1b_x esi vss vss nmos_lvt l=20n nfin=2
+Nmx1b_pa mx1_v cd vdd vdd pmos_lvt l=20n nfin=1
+Nmx1b_pb mx1_v esi vdd vdd pmos_lvt l=20n nfin=1
+Nmx1c_na m1 mx1_u mx1c_x vss nmos_lvt l=20n nfin=2
+Nmx1c_nb mx1c_x mx1_v vss vss nmos_lvt l=20n nfin=2
+Nmx1c_pa m1 mx1_u vdd vdd pmos_lvt l=20n nfin=1
+Nmx1c_pb m1 mx1_v vdd vdd pmos_lvt l=20n nfin=1
+* ck2 delay: two stacked inverters (each device two nfin=1 lvt in series) and four inverters
 Nkd1_n1 c2d1 ck2 kd1_xn vss nmos_lvt l=20n nfin=1
 Nkd1_n2 kd1_xn ck2 vss vss nmos_lvt l=20n nfin=1
 Nkd1_p1 c2d1 ck2 kd1_xp vdd pmos_lvt l=20n nfin=1
 Nkd1_p2 kd1_xp ck2 vdd vdd pmos_lvt l=20n nfin=1
 Nkd2_n c2d2 c2d1 vss vss nmos_lvt l=20n nfin=1
 Nkd2_p c2d2 c2d1 vdd vdd pmos_lvt l=20n nfin=1
+Nkd3_n1 c2d3 c2d2 kd3_xn vss nmos_lvt l=20n nfin=1
+Nkd3_n2 kd3_xn c2d2 vss vss nmos_lvt l=20n nfin=1
+Nkd3_p1 c2d3 c2d2 kd3_xp vdd pmos_lvt l=20n nfin=1
+Nkd3_p2 kd3_xp c2d2 vdd vdd pmos_lvt l=20n nfin=1
+Nkd4_n c2d4 c2d3 vss vss nmos_lvt l=20n nfin=1
+Nkd4_p c2d4 c2d3 vdd vdd pmos_lvt l=20n nfin=1
+Nkd5_n c2d5 c2d4 vss vss nmos_lvt l=20n nfin=1
+Nkd5_p c2d5 c2d4 vdd vdd pmos_lvt l=20n nfin=1
+Nkd6_n c2d6 c2d5 vss vss nmos_lvt l=20n nfin=1
+Nkd6_p c2d6 c2d5 vdd vdd pmos_lvt l=20n nfin=1
 * local phases of ck2
-Nk3_n c2b c2d2 vss vss nmos_lvt l=20n nfin=2
-Nk3_p c2b c2d2 vdd vdd pmos_lvt l=20n nfin=2
+Nk3_n c2b c2d6 vss vss nmos_lvt l=20n nfin=2
+Nk3_p c2b c2d6 vdd vdd pmos_lvt l=20n nfin=2
 Nk4_n c2i c2b vss vss nmos_lvt l=20n nfin=2
 Nk4_p c2i c2b vdd vdd pmos_lvt l=20n nfin=2
 * fp0: falling-edge flip-flop b -> p0
-Nfp0_t1_n b c2i fp0_m vss nmos_lvt l=20n nfin=1
-Nfp0_t1_p b c2b fp0_m vdd pmos_lvt l=20n nfin=1
+Nfp0_t1_n m0 c2i fp0_m vss nmos_lvt l=20n nfin=1
+Nfp0_t1_p m0 c2b fp0_m vdd pmos_lvt l=20n nfin=1
 Nfp0_i1_n fp0_mb fp0_m vss vss nmos_lvt l=20n nfin=1
 Nfp0_i1_p fp0_mb fp0_m vdd vdd pmos_lvt l=20n nfin=1
 Nfp0_i2_n fp0_mk fp0_mb vss vss nmos_lvt l=20n nfin=1
@@ -134,8 +223,8 @@ Nfp0_i4_p fp0_sk p0 vdd vdd pmos_lvt l=20n nfin=1
 Nfp0_t4_n fp0_sk c2i fp0_s vss nmos_lvt l=20n nfin=1
 Nfp0_t4_p fp0_sk c2b fp0_s vdd pmos_lvt l=20n nfin=1
 * fp1: falling-edge flip-flop c -> p1
-Nfp1_t1_n c c2i fp1_m vss nmos_lvt l=20n nfin=1
-Nfp1_t1_p c c2b fp1_m vdd pmos_lvt l=20n nfin=1
+Nfp1_t1_n m1 c2i fp1_m vss nmos_lvt l=20n nfin=1
+Nfp1_t1_p m1 c2b fp1_m vdd pmos_lvt l=20n nfin=1
 Nfp1_i1_n fp1_mb fp1_m vss vss nmos_lvt l=20n nfin=1
 Nfp1_i1_p fp1_mb fp1_m vdd vdd pmos_lvt l=20n nfin=1
 Nfp1_i2_n fp1_mk fp1_mb vss vss nmos_lvt l=20n nfin=1
@@ -280,10 +369,42 @@ Cw_fc_mk fc_mk vss {cwire}
 Cw_fc_s fc_s vss {cwire}
 Cw_fc_sk fc_sk vss {cwire}
 Cw_c c vss {cwire}
+Cw_fd_m fd_m vss {cwire}
+Cw_fd_mb fd_mb vss {cwire}
+Cw_fd_mk fd_mk vss {cwire}
+Cw_fd_s fd_s vss {cwire}
+Cw_fd_sk fd_sk vss {cwire}
+Cw_bd bd vss {cwire}
+Cw_fe_m fe_m vss {cwire}
+Cw_fe_mb fe_mb vss {cwire}
+Cw_fe_mk fe_mk vss {cwire}
+Cw_fe_s fe_s vss {cwire}
+Cw_fe_sk fe_sk vss {cwire}
+Cw_cd cd vss {cwire}
+Cw_esb esb vss {cwire}
+Cw_esi esi vss {cwire}
+Cw_mx0_u mx0_u vss {cwire}
+Cw_mx0_v mx0_v vss {cwire}
+Cw_m0 m0 vss {cwire}
+Cw_mx0a_x mx0a_x vss {cwire}
+Cw_mx0b_x mx0b_x vss {cwire}
+Cw_mx0c_x mx0c_x vss {cwire}
+Cw_mx1_u mx1_u vss {cwire}
+Cw_mx1_v mx1_v vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_mx1a_x mx1a_x vss {cwire}
+Cw_mx1b_x mx1b_x vss {cwire}
+Cw_mx1c_x mx1c_x vss {cwire}
+Cw_c2d3 c2d3 vss {cwire}
+Cw_c2d5 c2d5 vss {cwire}
+Cw_c2d6 c2d6 vss {cwire}
+Cw_c2d4 c2d4 vss {cwire}
 Cw_c2d1 c2d1 vss {cwire}
 Cw_c2d2 c2d2 vss {cwire}
 Cw_kd1_xn kd1_xn vss {cwire}
 Cw_kd1_xp kd1_xp vss {cwire}
+Cw_kd3_xn kd3_xn vss {cwire}
+Cw_kd3_xp kd3_xp vss {cwire}
 Cw_c2b c2b vss {cwire}
 Cw_c2i c2i vss {cwire}
 Cw_fp0_m fp0_m vss {cwire}

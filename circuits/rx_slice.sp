@@ -12,6 +12,9 @@
 *         te0..te5 to0..to5 ta0..ta5 tb0..tb5   offset trim of the slicers data_e, data_o,
 *                       err_a, err_b (t5 sign, t0..t4 magnitude)
 *         tha0..tha5 sga thb0..thb5 sgb         threshold codes of err_a and err_b
+*         psa psb       signs of the interpolator's phase codes of ck_ea and ck_eb (the logic's
+*                       ph_a[6], ph_b[6]; CMOS level, 1 = early of ck_i): an error deserialiser
+*                       takes its bits half a period later when its clock is early (deser_1to4)
 *         d0..d7        deserialised data word (d0 earliest), ea0..ea3 eb0..eb3 the
 *                       error-slicer decisions of the even bits d0 d2 d4 d6
 *         ck_word       1.5625 GHz word clock; vdd vss
@@ -24,7 +27,7 @@
 + b0 b1 b2 b3 pw0 pw1 pw2
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
-+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb
++ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb psa psb
 + d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd vss
 
 * front end
@@ -80,8 +83,8 @@ Cw_sb_p sb_p vss {cwire}
 Cw_sb_n sb_n vss {cwire}
 
 * deserialisers
-Xdse se_p cke ck2 ck_word d0 d2 d4 d6 vdd vss deser_1to4
-Xdso so_p cko ck2 ck_word d1 d3 d5 d7 vdd vss deser_1to4
-Xdsa sa_p cka ck2 ck_word ea0 ea1 ea2 ea3 vdd vss deser_1to4
-Xdsb sb_p ckb ck2 ck_word eb0 eb1 eb2 eb3 vdd vss deser_1to4
+Xdse se_p cke ck2 ck_word vss d0 d2 d4 d6 vdd vss deser_1to4
+Xdso so_p cko ck2 ck_word vss d1 d3 d5 d7 vdd vss deser_1to4
+Xdsa sa_p cka ck2 ck_word psa ea0 ea1 ea2 ea3 vdd vss deser_1to4
+Xdsb sb_p ckb ck2 ck_word psb eb0 eb1 eb2 eb3 vdd vss deser_1to4
 .ends rx_slice

@@ -80,7 +80,7 @@ Adac [q2 q4] [ck2 ck4] cd_dac
 * after the rising edge of ck4, that is between the odd half's sampling edge
 * and the next even one, so that each odd bit follows its even bit in the
 * word; q0 is the earliest bit.
-.subckt deser_1to4 d ck ck2 ck4 q0 q1 q2 q3 vdd vss
+.subckt deser_1to4 d ck ck2 ck4 early q0 q1 q2 q3 vdd vss
 Aadc [d ck ck4] [dd ckd ck4a] ds_adc
 Ad4 ck4a ck4d ds_dly
 As0 dd ckd NULL NULL s0 s0b ds_dff

@@ -61,7 +61,7 @@ def clock_path_delay(folder, cells_text):
         "Vmid mid 0 {vdd/2}",
         "Vlo lo 0 0",
         "Xsa mid mid mid mid ck qp qn lo lo lo lo lo lo vdd 0 strongarm",
-        "Xds qp ck lo lo q0 q1 q2 q3 vdd 0 deser_1to4",
+        "Xds qp ck lo lo lo q0 q1 q2 q3 vdd 0 deser_1to4",
         ".control",
         f"tran 0.2p {(td + n_per * T_CK) * 1e12:.1f}p 0 0.5p",
         *[f"meas tran dly{k} trig v(ck_in_s) val={vdd / 2} rise={k + 1} targ v(ck) val={vdd / 2} rise={k + 1}"

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Bench `deser`: slack of the deserialisers' crossing flip-flops over every phase the logic drives.
+
+What it shows: the four deser_1to4 as rx_slice joins them (one clk_div on a
+clk_buf of ck_i makes ck2 and ck4 for all four; each slicer's clock through its
+own clk_buf, loaded by a StrongARM clock-input capacitance and its deser's ck
+pin), at the corner that signoff gives.  Bench clocks are rail to rail with
+15 ps 20-80 % edges behind 50 ohm (smooth sources, as the lane's); each d comes
+from a CMOS driver (two inverters) of a bench pattern behind 50 ohm, launched
+20 or 60 ps after its own clock's rising edge at the deser's ck pin (the
+StrongARM's clock-to-q range, deser_1to4 header); each `early` pin from a
+100 ohm CMOS driver; each q loaded by an inverter (the next logic stage).
+
+The first retiming flip-flops are the crossing pair fp0 and fp1 of each
+deser_1to4: the first flip-flops on ck2, the common clock into which every
+slicer's decisions are taken (fa, fb, fc, fd and fe run on the slicer's own
+clock).  Their slack is measured in two steps from one transient:
+
+1. the walk: every instance's clock walks slowly (early = 0) so that the data at
+   fp0 and fp1 (m0, m1) crosses their sampling instant, and every d walks
+   across the instant of fa; the instants come from which value each capture
+   took, read at the next capture edge (scripts/unmurk/deserslack.py);
+2. the mission segments: err_a at the negative codes -1, -32 and -63 with
+   early = 1, err_b at the codes +1, +32 and +63 with early = 0 (as the logic
+   drives them, the interpolator code's sign on the early pin), data_e at 0 and
+   data_o at +80 ps throughout (data_e is also code 0); each segment holds its
+   phases for two ck2 periods and the critical codes are run with the bit
+   pattern and its complement.  Every crossing's setup and hold separation
+   (m0 or m1 to the falling ck2 pin edge, 50 % points) is read at one capture
+   edge a segment, two ck2 periods after the phase change.
+
+The slack at the crossing is separation + earliest instant (setup) and
+separation - latest instant (hold), and the slack is a line in the phase within
+each sign of the code (the early pin folds the negative codes half a period
+later), so the ends of each sign (-63, -1, 0, +1, +63) and the middle (+-32)
+find the worst.  err_a and err_b are the same cell with the same load; which of
+them carries a code does not change its slack.  At each capture the four
+instances' captured pairs must be equal (one bit sequence for all four: the
+error decisions of the even bits, the odd bits 80 ps after them), else the
+bench fails.
+
+It prints `name = number` lines: the instants, the per-path setup and hold
+slack of every instance at every segment, the worst path, slack_min_ps, fa's
+slack, and its own CPU seconds (cpu_s).  It exits non-zero, naming what failed,
+when ngspice fails, a waveform is missing or garbled, the walk misses an
+instant, or a captured bit is wrong.
+
+Run by signoff (`signoff sim signoff/unmurk.toml deser --corner tt`), or by hand
+(`UNMURK_CORNER=tt python3 benches/deser.py`), in $SIGNOFF_DIR or build/deser/<corner>.
+"""
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from unmurk import deserslack as ds  # noqa: E402
+from unmurk import ngspice as ng  # noqa: E402
+from unmurk import wave  # noqa: E402
+from unmurk.lanepick import CLOCK_K  # noqa: E402
+
+PER = 160e-12           # half-rate clock period
+UI = 80e-12
+CODE = UI / 64          # interpolator step, 1.25 ps
+T0 = 300e-12            # ck_i's first rising 50 % point at its source
+T_RST = 0.5e-9          # rst_n released (source), between two rising edges of ck_i
+CSA = 3e-15             # StrongARM clock-input load on each slicer clock (clk_buf header)
+TAU = 15e-12            # time constant of a phase change at a bench clock source
+EST_BUF = {"tt": 21e-12, "ss": 28e-12, "ff": 16e-12}   # clk_buf delay, for placing d only
+EST_DRV = {"tt": 12e-12, "ss": 16e-12, "ff": 9e-12}    # bench driver delay, for placing d only
+INST = ("e", "o", "a", "b")
+# the walk: each instance's clock phase ramps by WALK_SPAN over WALK_CAPS ck2 periods so that
+# the stream at fp0/fp1 crosses their sampling instant (expected near WALK_U after the falling
+# ck2 pin edge), staggered by a quarter of a capture's step so that the four together step
+# finely; e and b walk with early = 1, o and a with early = 0 (each near its first mission
+# phase); and every d ramps over FA_WALK about its own clock's rising edge
+WALK_CAPS = 6
+WALK_SPAN = 80e-12
+WALK_PHASE = {"tt": -54e-12, "ss": -49e-12, "ff": -58e-12}   # b-path phase whose stream meets WALK_U
+WALK_U = {"tt": 44e-12, "ss": 59e-12, "ff": 35e-12}
+WALK_EARLY = {"e": 1, "o": 0, "a": 0, "b": 1}
+FA_WALK = (20e-12, -40e-12)                     # d transition less own ck edge, start and end
+# the mission segments: (code of err_a, code of err_b), each held SEG_CAPS ck2 periods after a
+# phase ramp of RAMP; the capture read is the segment's last
+SEGMENTS = [(-1, 63), (-32, 32), (-63, 1)]
+SEG_CAPS = 2
+RAMP = 240e-12
+DLY = (20e-12, 60e-12)  # d after its own clock's rising pin edge (StrongARM clock-to-q range)
+# the transient's longest step: at ff, with 1.9 and 2.5 ps, the run stopped with 'timestep too
+# small' at one instant whatever trtol, gmin, itl4 or rshunt; 1.5 and 1 ps ran through (runs by
+# hand).  At tt the 50 % points of 2.5 ps steps moved by under 0.8 ps against 1 ps steps (by hand)
+TMAX = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.5e-12}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_children():
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return c.ru_utime + c.ru_stime + s.ru_utime + s.ru_stime
+
+
+def smooth_step(t, tau):
+    return f"0.5*(1+tanh(({t})/{tau:.3e}))"
+
+
+def softplus(t, tau):
+    return f"{tau:.3e}*ln(1+exp(({t})/{tau:.3e}))"
+
+
+class Plan:
+    """The deck's time plan: the phase of every clock over time, the walk, the segments."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        # the walk starts, and every segment starts, about 480 ps before a falling ck2 edge
+        # (ck2 falls 40..60 ps after a rising edge of ck_i at its source, every 320 ps from
+        # the release of rst_n), so that a segment's capture sees two periods of its phase
+        self.t_walk0 = 0.683e-9
+        self.t_walk1 = self.t_walk0 + WALK_CAPS * 2 * PER
+        self.seg_t = [self.t_walk1 + j * SEG_CAPS * 2 * PER for j in range(len(SEGMENTS))]
+        # the last capture's value is read at the next capture edge
+        self.tstop = self.seg_t[-1] + (SEG_CAPS + 1) * 2 * PER + 50e-12
+        self.walk = {}
+        for n, i in enumerate(INST):
+            c = WALK_PHASE[corner] + (UI if WALK_EARLY[i] else 0.0) + (2 * UI if i == "o" else 0.0)
+            off = n / len(INST) * WALK_SPAN / WALK_CAPS
+            self.walk[i] = (c - WALK_SPAN / 2 + off, c + WALK_SPAN / 2 + off)
+        # ramps (start, end, change) of each clock's phase
+        self.ramps = {}
+        for i in INST:
+            p0, p1 = self.walk[i]
+            r = [(self.t_walk0, self.t_walk1, p1 - p0)]
+            prev = p1
+            for j, ts in enumerate(self.seg_t):
+                ph = self.mission_phase(i, j)
+                if ph != prev:
+                    r.append((ts, ts + RAMP, ph - prev))
+                prev = ph
+            self.ramps[i] = r
+
+    def mission_phase(self, i, j):
+        if i == "e":
+            return 0.0
+        if i == "o":
+            return UI
+        ca, cb = SEGMENTS[j]
+        return (ca if i == "a" else cb) * CODE
+
+    def mission_early(self, i, j):
+        """The early pin as the logic drives it: the sign of the code (data: 0)."""
+        if i in "eo":
+            return 0
+        ca, cb = SEGMENTS[j]
+        return 1 if (ca if i == "a" else cb) < 0 else 0
+
+    def phase_expr(self, i):
+        """The phase of clock i (s) as an expression of time: linear ramps whose corners
+        are rounded over TAU (no step, no breakpoint)."""
+        e = f"{self.walk[i][0]:.5e}"
+        for ta, tb, d in self.ramps[i]:
+            r = d / (tb - ta)
+            e += (f"+{r:.6e}*({softplus(f'time-{ta:.5e}', TAU)}"
+                  f"-{softplus(f'time-{tb:.5e}', TAU)})")
+        return e
+
+    def phase_at(self, i, t):
+        ph = self.walk[i][0]
+        for ta, tb, d in self.ramps[i]:
+            ph += d * min(1.0, max(0.0, (t - ta) / (tb - ta)))
+        return ph
+
+    def rising_edges(self, i):
+        """Rising 50 % points of clock i at its source (fixed point of t = T0 + phase(t) + k PER)."""
+        out = []
+        k = 0
+        while True:
+            t = T0 + k * PER
+            for _ in range(8):
+                t = T0 + self.phase_at(i, t) + k * PER
+            if t > self.tstop:
+                return np.array(out)
+            out.append(t)
+            k += 1
+
+    def segment_of(self, t):
+        """The segment index of time t (-1 before the first, in the walk)."""
+        j = -1
+        for n, ts in enumerate(self.seg_t):
+            if t >= ts:
+                j = n
+        return j
+
+
+def bits_for(plan, i, edges):
+    """The bit launched at each own rising edge, and its launch time after the edge (ps).
+    0101.. for every instance throughout (so that fp0 and fp1 see opposite polarities
+    at each capture, and the error and odd instances carry the bits of data_e's
+    edges); in the walk the transition of bit k is placed at edge k+1 + u (u ramping
+    over FA_WALK), in the segments DLY after edge k (20 and 60 ps alternating in pairs)."""
+    vals, launch = [], []
+    for k, t in enumerate(edges):
+        j = plan.segment_of(t)
+        if j < 0:
+            v = k % 2
+            if t < plan.t_walk0:
+                u = FA_WALK[0]
+            else:
+                f = min(1.0, (t - plan.t_walk0) / (plan.t_walk1 - plan.t_walk0))
+                u = FA_WALK[0] + (FA_WALK[1] - FA_WALK[0]) * f
+            vals.append(v)
+            launch.append(PER + u)
+        else:
+            vals.append(k % 2)
+            launch.append(DLY[(k // 2) % 2])
+    return np.array(vals), np.array(launch)
+
+
+def pwl(times, vals, vdd, edge=25e-12):
+    pts = [(0.0, vals[0] * vdd)]
+    for k in range(1, len(vals)):
+        if vals[k] != vals[k - 1]:
+            tm = times[k]
+            if tm - edge / 2 <= pts[-1][0]:
+                raise BenchError(f"pattern edges overlap at {tm:.4e} s")
+            pts.append((tm - edge / 2, vals[k - 1] * vdd))
+            pts.append((tm + edge / 2, vals[k] * vdd))
+    return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")"
+
+
+def deck_text(plan, vdd, corner):
+    L = [f"* deser bench, corner {corner} (deck written by benches/deser.py)", ng.header_text(),
+         ng.cells_text(["clk_buf", "clk_div", "deser_1to4"]),
+         "* bench CMOS driver and the next logic stage's input",
+         ".subckt bench_inv a y vdd vss nn=1 np=1",
+         "Nn y a vss vss nmos_lvt l=20n nfin={nn}",
+         "Np y a vdd vdd pmos_lvt l=20n nfin={np}",
+         ".ends bench_inv",
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         "* ck_i for clk_div (its own clk_buf, as in rx_slice), fixed phase"]
+    k = CLOCK_K
+    f = 1 / PER
+
+    def clock(name, ph_expr):
+        return (f"B{name} {name}_s 0 V={vdd}/2*(1+tanh({k}*sin(2*pi*{f:.7e}*(time-{T0:.5e}-({ph_expr}))))"
+                f"/tanh({k}))\nR{name} {name}_s {name} 50")
+
+    L.append(clock("ckin_dv", "0"))
+    L.append("Xbuf_dv ckin_dv ckb_dv vdd vss clk_buf")
+    L.append("Cw_ckb_dv ckb_dv vss {cwire}")
+    L.append(f"Vrst rst_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 30e-12:.4e} {vdd})")
+    L.append("Rrst rst_s rst_n 50")
+    L.append("Xdiv ckb_dv rst_n ck2 ck4 vdd vss clk_div")
+    L.append("Cw_ck2 ck2 vss {cwire}")
+    L.append("Cw_ck4 ck4 vss {cwire}")
+    buf, drv = EST_BUF[corner], EST_DRV[corner]
+    for i in INST:
+        L.append(f"* instance {i}: its slicer clock, d and early")
+        L.append(clock(f"ckin_{i}", plan.phase_expr(i)))
+        L.append(f"Xbuf_{i} ckin_{i} ck_{i} vdd vss clk_buf")
+        L.append(f"Csa_{i} ck_{i} vss {CSA:.3e}")
+        L.append(f"Cw_ck_{i} ck_{i} vss {{cwire}}")
+        edges = plan.rising_edges(i)
+        vals, launch = bits_for(plan, i, edges)
+        L.append(f"Vpat_{i} pat_s_{i} 0 {pwl(edges + buf + launch - drv, vals, vdd)}")
+        L.append(f"Rpat_{i} pat_s_{i} pat_{i} 50")
+        L.append(f"Xdrv1_{i} pat_{i} drv_{i} vdd vss bench_inv nn=2 np=2")
+        L.append(f"Xdrv2_{i} drv_{i} d_{i} vdd vss bench_inv nn=2 np=2")
+        L.append(f"Cw_drv_{i} drv_{i} vss {{cwire}}")
+        L.append(f"Cw_d_{i} d_{i} vss {{cwire}}")
+        ev = [WALK_EARLY[i]] + [plan.mission_early(i, j) for j in range(len(SEGMENTS))]
+        pts = [(0.0, ev[0] * vdd)]
+        for n in range(1, len(ev)):
+            if ev[n] != ev[n - 1]:
+                t = plan.seg_t[n - 1]
+                pts += [(t, ev[n - 1] * vdd), (t + 30e-12, ev[n] * vdd)]
+        L.append(f"Vearly_{i} early_s_{i} 0 PWL(" + " ".join(f"{t:.5e} {v}" for t, v in pts) + ")")
+        L.append(f"Rearly_{i} early_s_{i} early_{i} 100")
+        L.append(f"Xde_{i} d_{i} ck_{i} ck2 ck4 early_{i} q{i}0 q{i}1 q{i}2 q{i}3 vdd vss deser_1to4")
+        for b in range(4):
+            L.append(f"Xld_{i}{b} q{i}{b} ld_{i}{b} vdd vss bench_inv")
+            L.append(f"Cw_q{i}{b} q{i}{b} vss {{cwire}}")
+    vecs = ["v(ck2)"]
+    for i in INST:
+        vecs += [f"v(ck_{i})", f"v(d_{i})", f"v(xde_{i}.a)", f"v(xde_{i}.m0)", f"v(xde_{i}.m1)",
+                 f"v(xde_{i}.p0)", f"v(xde_{i}.p1)"]
+    L += [f"* KLU, and steps of at most {TMAX[corner] * 1e12:.1f} ps (TMAX)",
+          ".options klu", ".control", "set num_threads=1",
+          f"tran 0.5p {plan.tstop:.5e} 0 {TMAX[corner] * 1e12:.1f}p",
+          "set wr_singlescale", "set wr_vecnames",
+          "wrdata waves.txt " + " ".join(vecs),
+          "echo deser_bench_done", ".endc", ".end"]
+    return "\n".join(L) + "\n", vecs
+
+
+def analyse(w, plan, vdd):
+    t = w["time"]
+    corner = plan.corner
+    c2f = ds.edges(t, w["v(ck2)"], vdd, "f", "ck2")
+    # --- the walk: the instant of the crossing flip-flops (fp0 and fp1 of every instance,
+    # one cell on one ck2 net) and of fa (on the rising own clock)
+    caps = []
+    for i in INST:
+        for ff, dat in (("p0", "m0"), ("p1", "m1")):
+            caps += ds.captures(t, w["v(ck2)"], w[f"v(xde_{i}.{dat})"], w[f"v(xde_{i}.{ff})"],
+                                vdd, "f", plan.t_walk0 + 2 * PER, plan.t_walk1, 70e-12,
+                                pivot=WALK_U[corner])
+    inst = {"crossing": ds.sampling_instant(caps, min_each=4)}
+    caps = []
+    for i in INST:
+        caps += ds.captures(t, w[f"v(ck_{i})"], w[f"v(d_{i})"], w[f"v(xde_{i}.a)"], vdd, "r",
+                            plan.t_walk0 + PER, plan.t_walk1, 60e-12)
+    inst["fa"] = ds.sampling_instant(caps, min_each=4)
+    x0, x1, _ = inst["crossing"]
+    pivot = 0.5 * (x0 + x1)
+    # --- the segments: one capture each, its last
+    slacks, pairs = {}, {}
+    for j, ts in enumerate(plan.seg_t):
+        t_end = ts + SEG_CAPS * 2 * PER
+        sel = c2f[(c2f > t_end - 2 * PER) & (c2f <= t_end)]
+        if len(sel) != 1:
+            raise BenchError(f"segment {j}: {len(sel)} capture edges in its last ck2 period")
+        x = sel[0]
+        if x - ts < RAMP + PER:
+            raise BenchError(f"segment {j}: its capture {(x - ts) * 1e12:.0f} ps after the phase change")
+        nxt = c2f[c2f > x]
+        if len(nxt) == 0:
+            raise BenchError(f"segment {j}: no capture edge after its last")
+        for i in INST:
+            code = round(plan.mission_phase(i, j) / CODE)
+            tag = {"e": "e_0", "o": "o_80ps"}.get(i, f"{i}_{'m' if code < 0 else 'p'}{abs(code)}")
+            for ff, dat in (("fp0", "m0"), ("fp1", "m1")):
+                td = ds.edges(t, w[f"v(xde_{i}.{dat})"], vdd, "a", f"{i}.{dat}")
+                _, su, ho = ds.separations(td, [x], x - 1e-12, x + 1e-12, pivot=pivot)
+                s_su, s_ho = ds.slack(float(su[0]), float(ho[0]), x0, x1)
+                slacks[f"{ff}_{tag}_s{j}_setup"] = s_su
+                slacks[f"{ff}_{tag}_s{j}_hold"] = s_ho
+            q = []
+            for p in ("p0", "p1"):
+                v = float(np.interp(nxt[0], t, w[f"v(xde_{i}.{p})"]))
+                if 0.2 * vdd < v < 0.8 * vdd:
+                    raise BenchError(f"segment {j}, {i}.{p} between levels at its read instant")
+                q.append(int(v > vdd / 2))
+            pairs[(j, i)] = tuple(q)
+    errors = 0
+    for j in range(len(plan.seg_t)):
+        ref = pairs[(j, "e")]
+        if ref[0] == ref[1]:
+            errors += 1
+            print(f"deser: segment {j}: data_e's pair {ref} does not alternate", file=sys.stderr)
+        for i in "oab":
+            if pairs[(j, i)] != ref:
+                errors += 1
+                print(f"deser: segment {j}: {i}'s pair {pairs[(j, i)]} is not data_e's {ref}",
+                      file=sys.stderr)
+    # fa: d to the rising own clock over the segments, every instance
+    fa = {}
+    y0, y1, _ = inst["fa"]
+    for i in INST:
+        ckr = ds.edges(t, w[f"v(ck_{i})"], vdd, "r", f"ck_{i}")
+        td = ds.edges(t, w[f"v(d_{i})"], vdd, "a", f"d_{i}")
+        _, su, ho = ds.separations(td, ckr, plan.seg_t[0] + RAMP + PER, plan.tstop - PER,
+                                   pivot=0.5 * (y0 + y1))
+        fa[f"fa_{i}_setup"], fa[f"fa_{i}_hold"] = ds.slack(float(su.min()), float(ho.min()), y0, y1)
+    return inst, slacks, fa, errors
+
+
+def main():
+    cpu0 = cpu_children()
+    corner = ng.corner_name()
+    vdd = ng.corner_value("vdd")
+    if corner not in WALK_PHASE:
+        raise BenchError(f"no walk centre for corner {corner}")
+    ng.yield_to_lane()
+    folder = ng.work_dir("deser")
+    plan = Plan(corner)
+    deck, vecs = deck_text(plan, vdd, corner)
+    ng.run(deck, folder, "deser", done_marker="deser_bench_done")
+    table = wave.read_table(Path(folder) / "waves.txt", required=vecs)
+    inst, slacks, fa, errors = analyse(table, plan, vdd)
+    print(f"corner = {corner}")
+    print(f"vdd = {vdd}")
+    print(f"cwire_f = {ng.corner_value('cwire') * 1e15:.3f}")
+    for nm, (x0, x1, r) in inst.items():
+        print(f"instant_{nm}_earliest_ps = {x0 * 1e12:.2f}")
+        print(f"instant_{nm}_latest_ps = {x1 * 1e12:.2f}")
+        print(f"instant_{nm}_resolution_ps = {r * 1e12:.2f}")
+    for k, v in slacks.items():
+        print(f"slack_{k}_ps = {v * 1e12:.2f}")
+    for k, v in fa.items():
+        print(f"slack_{k}_ps = {v * 1e12:.2f}")
+    name, val = ds.worst(slacks)
+    print(f"worst_path = {list(slacks).index(name)}   # {name}")
+    su = ds.worst({k: v for k, v in slacks.items() if k.endswith("setup")})
+    ho = ds.worst({k: v for k, v in slacks.items() if k.endswith("hold")})
+    print(f"slack_setup_min_ps = {su[1] * 1e12:.2f}   # {su[0]}")
+    print(f"slack_hold_min_ps = {ho[1] * 1e12:.2f}   # {ho[0]}")
+    print(f"slack_min_ps = {val * 1e12:.2f}   # {name}")
+    fname, fval = ds.worst(fa)
+    print(f"slack_fa_min_ps = {fval * 1e12:.2f}   # {fname}")
+    print(f"bit_errors = {errors}")
+    print(f"cpu_s = {cpu_children() - cpu0:.1f}")
+    if errors:
+        print("deser: FAILED: captured bits differ between the instances", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ng.SpiceError, ds.SlackError, BenchError, ValueError) as e:
+        print(f"deser: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -67,7 +67,13 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   edge; `d0` is the earliest bit of the word in time, even bits on
   `d0 d2 d4 d6`, odd bits on `d1 d3 d5 d7`.
 - The error-slicer decisions are deserialised the same way into `ea0..ea3` and
-  `eb0..eb3`, each of the same even bit as `d0 d2 d4 d6`.
+  `eb0..eb3`, each of the same even bit as `d0 d2 d4 d6`, at every interpolator
+  code -63..+63. The slice takes the sign of each error slicer's code, `psa` =
+  `ph_a_o[6]` and `psb` = `ph_b_o[6]` (1 = early of `ck_i`): an error
+  deserialiser whose clock is early takes its bits half a period later, so that
+  every deserialiser's bits reach the common `ck2` with room (`deser_1to4`'s
+  header). After a change of code the words are valid again two `ck_word`
+  periods later (one core cycle), inside CAL_CFG's settling wait (16 core cycles at reset).
 
 ## The logic: `unmurk_ctrl` (rtl/)
 Two clocks from the slice: `clk_word_i`, the 1.5625 GHz word clock `ck_word`
