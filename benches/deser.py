@@ -395,7 +395,6 @@ def main():
     for k, v in fa.items():
         print(f"slack_{k}_ps = {v * 1e12:.2f}")
     name, val = ds.worst(slacks)
-    print(f"worst_path = {list(slacks).index(name)}   # {name}")
     su = ds.worst({k: v for k, v in slacks.items() if k.endswith("setup")})
     ho = ds.worst({k: v for k, v in slacks.items() if k.endswith("hold")})
     print(f"slack_setup_min_ps = {su[1] * 1e12:.2f}   # {su[0]}")

@@ -24,6 +24,11 @@ slowly against ck_i and d against that clock, to find the sampling instants of
 the first flip-flop and of the clock-domain crossing (both data polarities), and
 the bench prints each stage's setup and hold slack from them.
 
+The crossing's slack over every phase that the logic drives, with the early
+select and the crossing's present instant, is the bench `deser`'s
+(benches/deser.py); this deck's crossing walk covers the instant of the cell
+before the select, and it reads each capture 70 ps after the clock edge.
+
 Run: UNMURK_CORNER=tt|ss|ff python3 benches/deser_char.py [--dly 20 40 60] [--ea -40] [--eb 40]
 (`--dly` with no value runs only the instants deck.)  About 25 minutes a corner.
 Scratch runs go to $SIGNOFF_DIR or build/deser_char/<corner>.
