@@ -79,8 +79,8 @@ INST = ("e", "o", "a", "b")
 # phase); and every d ramps over FA_WALK about its own clock's rising edge
 WALK_CAPS = 6
 WALK_SPAN = 80e-12
-WALK_PHASE = {"tt": -54e-12, "ss": -49e-12, "ff": -58e-12}   # b-path phase whose stream meets WALK_U
-WALK_U = {"tt": 44e-12, "ss": 59e-12, "ff": 35e-12}
+WALK_PHASE = {"tt": -60e-12, "ss": -55e-12, "ff": -59e-12}   # b-path phase whose stream meets WALK_U
+WALK_U = {"tt": 38e-12, "ss": 53e-12, "ff": 34e-12}
 WALK_EARLY = {"e": 1, "o": 0, "a": 0, "b": 1}
 FA_WALK = (20e-12, -40e-12)                     # d transition less own ck edge, start and end
 # the mission segments: (code of err_a, code of err_b), each held SEG_CAPS ck2 periods after a

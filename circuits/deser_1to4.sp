@@ -1,9 +1,10 @@
 * deser_1to4: 1:4 transistor deserialiser of one slicer's decisions
 *   (specification: a 1:4 transistor deserialiser per half gives 8 bits at 1.5625 GHz)
 * ports : d    full-swing CMOS from the StrongARM's set-reset latch, 6.25 Gb/s, changing
-*              20..60 ps after rising ck and held 160 ps; load 0.12 fF (tt, before fd/fe)
+*              20..60 ps after rising ck and held 160 ps; load 0.12 fF (tt, deser_char)
 *         ck   this slicer's buffered clock, 6.25 GHz: ck_i 0, ck_ib +80 ps, ck_ea and ck_eb
-*              -78.75..+78.75 ps (the interpolator's codes -63..+63 that mask_ctrl drives)
+*              -78.75..+78.75 ps (the interpolator's codes -63..+63 that mask_ctrl drives);
+*              load 0.23 fF (tt, deser_char: the k1 gate, which the select does not change)
 *         ck2 ck4  3.125 / 1.5625 GHz from the one clk_div on buffered ck_i
 *         early  static CMOS select: the sign of this slicer's interpolator code (ph_a[6],
 *              ph_b[6]; 1 = clock early of ck_i); tied low for the data slicers.  A change
@@ -184,6 +185,7 @@ Nmx1c_nb mx1c_x mx1_v vss vss nmos_lvt l=20n nfin=2
 Nmx1c_pa m1 mx1_u vdd vdd pmos_lvt l=20n nfin=1
 Nmx1c_pb m1 mx1_v vdd vdd pmos_lvt l=20n nfin=1
 * ck2 delay: two stacked inverters (each device two nfin=1 lvt in series) and four inverters
+* (kd4..kd6 nfin=2)
 Nkd1_n1 c2d1 ck2 kd1_xn vss nmos_lvt l=20n nfin=1
 Nkd1_n2 kd1_xn ck2 vss vss nmos_lvt l=20n nfin=1
 Nkd1_p1 c2d1 ck2 kd1_xp vdd pmos_lvt l=20n nfin=1
@@ -194,12 +196,12 @@ Nkd3_n1 c2d3 c2d2 kd3_xn vss nmos_lvt l=20n nfin=1
 Nkd3_n2 kd3_xn c2d2 vss vss nmos_lvt l=20n nfin=1
 Nkd3_p1 c2d3 c2d2 kd3_xp vdd pmos_lvt l=20n nfin=1
 Nkd3_p2 kd3_xp c2d2 vdd vdd pmos_lvt l=20n nfin=1
-Nkd4_n c2d4 c2d3 vss vss nmos_lvt l=20n nfin=1
-Nkd4_p c2d4 c2d3 vdd vdd pmos_lvt l=20n nfin=1
-Nkd5_n c2d5 c2d4 vss vss nmos_lvt l=20n nfin=1
-Nkd5_p c2d5 c2d4 vdd vdd pmos_lvt l=20n nfin=1
-Nkd6_n c2d6 c2d5 vss vss nmos_lvt l=20n nfin=1
-Nkd6_p c2d6 c2d5 vdd vdd pmos_lvt l=20n nfin=1
+Nkd4_n c2d4 c2d3 vss vss nmos_lvt l=20n nfin=2
+Nkd4_p c2d4 c2d3 vdd vdd pmos_lvt l=20n nfin=2
+Nkd5_n c2d5 c2d4 vss vss nmos_lvt l=20n nfin=2
+Nkd5_p c2d5 c2d4 vdd vdd pmos_lvt l=20n nfin=2
+Nkd6_n c2d6 c2d5 vss vss nmos_lvt l=20n nfin=2
+Nkd6_p c2d6 c2d5 vdd vdd pmos_lvt l=20n nfin=2
 * local phases of ck2
 Nk3_n c2b c2d6 vss vss nmos_lvt l=20n nfin=2
 Nk3_p c2b c2d6 vdd vdd pmos_lvt l=20n nfin=2
