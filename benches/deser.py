@@ -89,10 +89,12 @@ SEGMENTS = [(-1, 63), (-32, 32), (-63, 1)]
 SEG_CAPS = 2
 RAMP = 240e-12
 DLY = (20e-12, 60e-12)  # d after its own clock's rising pin edge (StrongARM clock-to-q range)
-# the transient's longest step: at ff, with 1.9 and 2.5 ps, the run stopped with 'timestep too
-# small' at one instant whatever trtol, gmin, itl4 or rshunt; 1.5 and 1 ps ran through (runs by
-# hand).  At tt the 50 % points of 2.5 ps steps moved by under 0.8 ps against 1 ps steps (by hand)
-TMAX = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.5e-12}
+# the transient's longest step: with 1.9 and 2.5 ps the run at ff stopped with 'timestep too
+# small' at one instant whatever trtol, gmin, itl4 or rshunt (by hand), and at tt with 2.5 ps
+# once kd4..kd6 were nfin=2 (under signoff); 1.5 and 1 ps ran through at ff, 1.5 ps at tt.  ss,
+# the slowest corner, ran at 2.5 ps with the wire load nominal and doubled.  At tt the 50 %
+# points of 2.5 ps steps moved by under 0.8 ps against 1 ps steps (by hand)
+TMAX = {"tt": 1.5e-12, "ss": 2.5e-12, "ff": 1.5e-12}
 
 
 class BenchError(RuntimeError):
