@@ -75,13 +75,13 @@ INST = ("e", "o", "a", "b")
 # the walk: each instance's clock phase ramps by WALK_SPAN over WALK_CAPS ck2 periods so that
 # the stream at fp0/fp1 crosses their sampling instant (expected near WALK_U after the falling
 # ck2 pin edge), staggered by a quarter of a capture's step so that the four together step
-# finely; e and b walk with early = 1, o and a with early = 0 (each near its first mission
-# phase); and every d ramps over FA_WALK about its own clock's rising edge
+# finely; o and b walk with early = 1, e and a with early = 0 (each within about 20 ps of its
+# first mission phase at the walk's end); and every d ramps over FA_WALK about its own clock's rising edge
 WALK_CAPS = 6
 WALK_SPAN = 80e-12
 WALK_PHASE = {"tt": -60e-12, "ss": -55e-12, "ff": -59e-12}   # b-path phase whose stream meets WALK_U
 WALK_U = {"tt": 38e-12, "ss": 53e-12, "ff": 34e-12}
-WALK_EARLY = {"e": 1, "o": 0, "a": 0, "b": 1}
+WALK_EARLY = {"e": 0, "o": 1, "a": 0, "b": 1}
 FA_WALK = (20e-12, -40e-12)                     # d transition less own ck edge, start and end
 # the mission segments: (code of err_a, code of err_b), each held SEG_CAPS ck2 periods after a
 # phase ramp of RAMP; the capture read is the segment's last
@@ -130,7 +130,7 @@ class Plan:
         self.tstop = self.seg_t[-1] + (SEG_CAPS + 1) * 2 * PER + 50e-12
         self.walk = {}
         for n, i in enumerate(INST):
-            c = WALK_PHASE[corner] + (UI if WALK_EARLY[i] else 0.0) + (2 * UI if i == "o" else 0.0)
+            c = WALK_PHASE[corner] + (UI if WALK_EARLY[i] else 0.0)
             off = n / len(INST) * WALK_SPAN / WALK_CAPS
             self.walk[i] = (c - WALK_SPAN / 2 + off, c + WALK_SPAN / 2 + off)
         # ramps (start, end, change) of each clock's phase
