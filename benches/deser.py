@@ -66,6 +66,7 @@ PER = 160e-12           # half-rate clock period
 UI = 80e-12
 CODE = UI / 64          # interpolator step, 1.25 ps
 T0 = 300e-12            # ck_i's first rising 50 % point at its source
+T_ON = 0.1e-9           # the bench clocks start (rising from low, smoothly)
 T_RST = 0.5e-9          # rst_n released (source), between two rising edges of ck_i
 CSA = 3e-15             # StrongARM clock-input load on each slicer clock (clk_buf header)
 TAU = 15e-12            # time constant of a phase change at a bench clock source
@@ -249,8 +250,11 @@ def deck_text(plan, vdd, corner):
     f = 1 / PER
 
     def clock(name, ph_expr):
+        # held low until T_ON (a smooth step): every clock starts from the same low level, so
+        # that the operating point does not depend on where each phase sits at time zero (at
+        # ff the first time point failed to converge with the walk's phases otherwise)
         return (f"B{name} {name}_s 0 V={vdd}/2*(1+tanh({k}*sin(2*pi*{f:.7e}*(time-{T0:.5e}-({ph_expr}))))"
-                f"/tanh({k}))\nR{name} {name}_s {name} 50")
+                f"/tanh({k}))*{smooth_step(f'time-{T_ON:.4e}', 10e-12)}\nR{name} {name}_s {name} 50")
 
     L.append(clock("ckin_dv", "0"))
     L.append("Xbuf_dv ckin_dv ckb_dv vdd vss clk_buf")
