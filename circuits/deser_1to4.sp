@@ -38,14 +38,18 @@
 * sizes : di1, di2 nfin=1: smallest pin load; their delay moves fa's sampling instant
 *              before the ck pin edge (deser bench: the instant_fa lines), which adds to the
 *              hold side, where a 20 ps slicer clock-to-q is the short end
-*         kd1..kd6 (kd1, kd3 stacked: two nfin=1 lvt in series each side; kd2, kd4..kd6
-*              nfin=1): ck2 delay that puts the crossing's sampling instant in the middle
+*         kd1..kd6 (kd1, kd3 stacked: two nfin=1 lvt in series each side; kd2 nfin=1;
+*              kd4..kd6 nfin=2): ck2 delay that puts the crossing's sampling instant in the middle
 *              of the 80 ps the streams leave free (deser bench, instant_crossing).  The
 *              middle moves less over the corners than any gate delay (it is 40 ps plus
 *              the data's own-clock-to-m delay less clk_div's, which partly cancel), and a
 *              stacked stage grows more from ff to ss than a plain one: three stacked
 *              stages put ss's instant 13 ps late (hold 13.4 ps, setup 39.0 ps), one put
-*              tt's 11 ps early (setup 15.6 ps, hold 37.8 ps); two balance the corners
+*              tt's 11 ps early (setup 15.6 ps, hold 37.8 ps) (deser bench by hand, kd4..kd6
+*              then nfin=1); two balance the corners.  kd4..kd6 nfin=2: their own gate
+*              loads against the wire's make the chain less sensitive to wire load (with
+*              the wire doubled at ss, hold slack 4.63 ps with them at nfin=1, 9.88 ps at
+*              nfin=2, signoff sim on 605cb02 and de897a1)
 *         mx0, mx1 NAND2 nmos nfin=2 (two in series), pmos nfin=1: one fp master input and
 *              wire each; es1, es2 nfin=1: the static select and its complement
 *         k1..k6 nfin=2 n/p: local clock phases, each driving the transmission gates of
@@ -54,9 +58,18 @@
 *              and the next stage's input)
 *         lvt throughout: a fanout-of-4 inverter (scratch run, ss) takes 6.3/7.1 ps
 *              (fall/rise) in lvt against 7.3/8.0 ps in rvt
-* margins (benches/deser.py, the four instances on one clk_div, err_a at codes -1, -32, -63
-*   and err_b at +1, +32, +63, slack = separation to the sampling instant from a walk in
-*   the same run, both data polarities): MARGINS
+* margins (bench deser under signoff sim on 535116c, the four instances on one clk_div,
+*   err_a at codes -1, -32, -63 and err_b at +1, +32, +63, slack = separation to the
+*   crossing's sampling instant from a walk in the same run, both data polarities; setup /
+*   hold, worst path named):
+*   tt: instant +36.5..+44.4 ps from the falling ck2 pin; slack 18.03 (ck_ib, fp1) / 33.96 (code -63, fp0)
+*       ps; per path, setup / hold: ck_i 98.1/36.5, ck_ib 18.0/113.3, -1 21.4/122.7, -32 60.1/84.0,
+*       -63 103.7/34.0, +1 101.7/37.7, +32 58.1/87.7, +63 19.3/126.4 ps
+*   ss: instant +48.4..+55.9 ps; slack 23.43 (ck_ib, fp1) / 26.47 (code -63, fp0) ps
+*   ff: instant +31.0..+39.4 ps; slack 16.68 (ck_ib, fp1) / 36.48 (code -63, fp0) ps
+*   ss, wire load doubled (cwire 0.3 fF): instant +67.2..+77.2 ps; slack 34.83 / 11.45 (code -63) ps
+*   fa (d to rising ck, d 20 or 60 ps after ck): slack 20.35 (tt), 20.53 (ss), 20.10 (ff), 30.91
+*       (ss, wire doubled) ps, hold-limited; no bit differed between the four instances
 .subckt deser_1to4 d ck ck2 ck4 early q0 q1 q2 q3 vdd vss
 * d input buffer (two inverters: sets the pin load, adds hold margin at the first flop)
 Ndi1_n d_b d vss vss nmos_lvt l=20n nfin=1
