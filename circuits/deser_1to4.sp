@@ -49,7 +49,7 @@
 *              then nfin=1); two balance the corners.  kd4..kd6 nfin=2: their own gate
 *              loads against the wire's make the chain less sensitive to wire load (with
 *              the wire doubled at ss, hold slack 4.63 ps with them at nfin=1, 9.88 ps at
-*              nfin=2, signoff sim on 605cb02 and de897a1)
+*              nfin=2, signoff sim on 242aa80 and de897a1)
 *         mx0, mx1 NAND2 nmos nfin=2 (two in series), pmos nfin=1: one fp master input and
 *              wire each; es1, es2 nfin=1: the static select and its complement
 *         k1..k6 nfin=2 n/p: local clock phases, each driving the transmission gates of
