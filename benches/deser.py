@@ -24,10 +24,11 @@ clock).  Their slack is measured in two steps from one transient:
    early = 1, err_b at the codes +1, +32 and +63 with early = 0 (as the logic
    drives them, the interpolator code's sign on the early pin), data_e at 0 and
    data_o at +80 ps throughout (data_e is also code 0); each segment holds its
-   phases for two ck2 periods and the critical codes are run with the bit
-   pattern and its complement.  Every crossing's setup and hold separation
-   (m0 or m1 to the falling ck2 pin edge, 50 % points) is read at one capture
-   edge a segment, two ck2 periods after the phase change.
+   phases for two ck2 periods after a 240 ps phase ramp.  Every data stream
+   toggles at every bit, so that at each capture fp0 and fp1 see opposite
+   polarities.  Every crossing's setup and hold separation (m0 or m1 to the
+   falling ck2 pin edge, 50 % points, split at the sampling instant) is read at
+   the segment's last capture edge.
 
 The slack at the crossing is separation + earliest instant (setup) and
 separation - latest instant (hold), and the slack is a line in the phase within
@@ -40,8 +41,10 @@ error decisions of the even bits, the odd bits 80 ps after them), else the
 bench fails.
 
 It prints `name = number` lines: the instants, the per-path setup and hold
-slack of every instance at every segment, the worst path, slack_min_ps, fa's
-slack, and its own CPU seconds (cpu_s).  It exits non-zero, naming what failed,
+slack of every instance at every segment (slack_fp0_a_m63_s2_hold_ps: fp0 of
+err_a at code -63 in segment 2), the worst setup and hold with the path named
+after the value, slack_min_ps, fa's slack, and its own CPU seconds (cpu_s).
+About 100 to 180 CPU s a corner on a loaded machine (1.5 ps steps at tt and ff).  It exits non-zero, naming what failed,
 when ngspice fails, a waveform is missing or garbled, the walk misses an
 instant, or a captured bit is wrong.
 
