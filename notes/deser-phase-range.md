@@ -37,8 +37,12 @@ The new bench `deser` measures the crossing flip-flops' setup and hold slack
 at the data phases and at err_a -1, -32, -63 and err_b +1, +32, +63 (the ends of
 each sign and the middle: within a sign the slack is a line in the phase), with
 the sampling instant from a walk in the same run and every value read at an
-instant taken from the clock's own waveform. Its figures are in the cell's
-header and the README's results table.
+instant taken from the clock's own waveform. Under signoff sim on 535116c the
+worst slack was 18.03 ps (tt), 23.43 ps (ss) and 16.68 ps (ff), and 11.45 ps at
+ss with the wire load doubled (cwire 0.3 fF); the cell's header has each path.
+The lane at ss on the same commit (signoff sim, err_a at code -24 through the
+select): 0 errors in 274 bits, eye width 0.8203 UI, mask violations 0 and 0,
+energy 0.0999 pJ/bit, against 0, 0.8203 UI, 0 and 0, 0.097 pJ/bit before.
 
 ## Why not bound the phases in the logic
 The monitor measures each side of the eye apart (adapt_search) up to MASK_CFG's
