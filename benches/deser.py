@@ -43,7 +43,10 @@ bench fails.
 It prints `name = number` lines: the instants, the per-path setup and hold
 slack of every instance at every segment (slack_fp0_a_m63_s2_hold_ps: fp0 of
 err_a at code -63 in segment 2), the worst setup and hold with the path named
-after the value, slack_min_ps, fa's slack, and its own CPU seconds (cpu_s).
+after the value, the crossing's worst (slack_crossing_min_ps), fa's worst
+(slack_fa_min_ps), and slack_min_ps, the row's figure: the worst of the two, so
+that the first flip-flop on the slicer's own clock and the crossing into ck2 are
+both held to it; and its own CPU seconds (cpu_s).
 About 100 to 180 CPU s a corner on a loaded machine (1.5 ps steps at tt and ff).  It exits non-zero, naming what failed,
 when ngspice fails, a waveform is missing or garbled, the walk misses an
 instant, or a captured bit is wrong.
@@ -59,6 +62,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import deserslack as ds  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
@@ -380,6 +384,7 @@ def analyse(w, plan, vdd):
 
 
 def main():
+    cost.track("deser")
     cpu0 = cpu_children()
     corner = ng.corner_name()
     vdd = ng.corner_value("vdd")
@@ -408,9 +413,13 @@ def main():
     ho = ds.worst({k: v for k, v in slacks.items() if k.endswith("hold")})
     print(f"slack_setup_min_ps = {su[1] * 1e12:.2f}   # {su[0]}")
     print(f"slack_hold_min_ps = {ho[1] * 1e12:.2f}   # {ho[0]}")
-    print(f"slack_min_ps = {val * 1e12:.2f}   # {name}")
+    print(f"slack_crossing_min_ps = {val * 1e12:.2f}   # {name}")
     fname, fval = ds.worst(fa)
     print(f"slack_fa_min_ps = {fval * 1e12:.2f}   # {fname}")
+    # The row's figure: the worst of the first flip-flop on the slicer's own clock (fa) and the
+    # crossing's two (fp0, fp1), every path, every phase.
+    aname, aval = ds.worst({**slacks, **fa})
+    print(f"slack_min_ps = {aval * 1e12:.2f}   # {aname}")
     print(f"bit_errors = {errors}")
     print(f"cpu_s = {cpu_children() - cpu0:.1f}")
     if errors:

@@ -58,6 +58,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import bits as bitlib  # noqa: E402
 from unmurk import channel as chanlib  # noqa: E402
@@ -182,6 +183,7 @@ def sign_mag(value, width=5):
 
 
 def main():
+    cost.track("lane")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standin", default="", help="bring-up only: leaf cells to replace by stand-ins")
     ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes (no training)")

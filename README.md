@@ -29,6 +29,7 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | model_agreement (%) | <= 20 | 3.88 | 5.37 | 0.40 | model 0.8729 / 0.8643 / 0.8188 UI against the schematic, same codes and bits, noise off; lane | 274 |
 | adapted code on 16 dB (boost, peak width) | - | 15, 0 | 14, 0 | 14, 0 | logic on the model (the lane's training) | 1.45 M / 1.35 M / 1.54 M training bits |
 | energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | 0.097 | 0.122 | schematic, lane | 274 |
+| deser_slack: worst setup or hold slack of the deserialisers' first flip-flops and crossing over the data phases and the error codes -63..+63 (ps) | >= 5 | 18.03 | 23.43 | 16.68 | schematic, deser (signoff sim by hand on 535116c, the crossing alone; 11.45 at ss with the wire load doubled) | - |
 | monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
 | adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0138, 0.0000 | 0.0007, 0.0204, 0.0128 | 0.0118, 0.0230, 0.0176 | model: training, then the sweep of all 128 codes | 286 a code |
 | margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.802, 295.5 | 0.787, 268.7 | 0.751, 287.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.04 / 4.95 / 4.67 mV rms), jitter 0.3 ps rms (assumed) | 286 |
