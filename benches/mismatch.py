@@ -184,7 +184,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
+from unmurk import cost as cost_log  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ngspice  # noqa: E402
 from unmurk import offset as off  # noqa: E402
@@ -820,7 +820,7 @@ def pin_edges(t, ck, vdd, ncycles):
 
 # ------------------------------------------------------------------ main
 def main():
-    cost.track("mismatch")
+    cost_log.track("mismatch")
     ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--draws", type=int, default=NDRAW, help="bring-up only: fewer draws")
