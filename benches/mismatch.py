@@ -63,29 +63,36 @@ beyond the network below.
    source's over source_gain() (the thr_dac's 500 kohm sense on the network's DC
    resistance: 1.0034).
    One transient for the whole bench, from `uic` (every net of the thr_dac at its front-end
-   value by `.ic`, its 50 ns sense and 15 ns outputs): the bench clock's first rising edge at
-   T_EDGE1 (40 ps) is cycle 0, a warm-up whose decision is not used; then one decision a
-   clock cycle.  The transient stops T_STOP (115 ps) after each rising source edge, in the
+   value by `.ic`, its 50 ns sense and 15 ns outputs; the input network's nodes at their DC
+   levels for the first cycle): the bench clock's first rising edge at T_EDGE1 (40 ps) is
+   cycle 0, offset_cal's first bisection step (3b), and every cycle after it gives one
+   decision an instance.  (Cycle 0 was a warm-up whose decision was not used; taken as that
+   step, on a 2-draw run by hand at tt, every code, trimmed offset and last-bracket count
+   came out as with the warm-up, and 2 of 8 untrimmed trip points one 1 mV bracket apart:
+   the cycle before the untrimmed search's first test is now at the calibration level, not
+   4 mV below that test, and the input residue below moves decisions that near a trip point.)  The transient stops T_STOP (115 ps) after each rising source edge, in the
    slicer's reset phase, its latch holding the cycle's decision; the bench reads every q_p
    and q_n, sets each instance's next level, common mode and trim code (`alter`) and resumes
    (ngspice in pipe mode, scripts/unmurk/ngspice.py's failure rules on every command's
    output), so that no step pays for an operating point.
 3. Searches (scripts/unmurk/offset.py Bisection, one level a cycle for each instance):
-   a. before trim (cycles 1..3): at trim zero, the window predict_trip -+ UNTRIM_HALF
-      (4 mV), three halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
+   a. before trim (cycles 1..3, after cycle 0 at the calibration level): at trim zero, the
+      window predict_trip -+ UNTRIM_HALF (4 mV), three halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
       delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
       the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
       a window of -+8 mV), so 4 mV rather than a wider window (8 mV took a fourth cycle,
       about 60 CPU s); a trip point outside it widens the window past that end, doubling,
       and is searched again after offset_cal (never read unbracketed).
-   b. offset_cal (cycles 4..17): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
-      Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 4..9) are
-      one bank cycle each at the codes it asks for, every input at its draw's
+   b. offset_cal (cycles 0 and 4..16): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv
+      in Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 0 and
+      4..8) are one bank cycle each at the codes it asks for (the first asks for FIRST_CODE,
+      0, of every slicer: that is the code and level of cycle 0, run before the harness
+      starts, and any other first code fails the bench), every input at its draw's
       calibration-state level, one noise-free decision a step (NDEC = 1; on the chip
       CAL_CFG's 64, whose majority is the noise-free decision but within about a third
       of the noise's rms of a trip point (wrong there in 1 of 50 or more), where a wrong
       majority leaves that code an end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
-      two codes a and b (cycles 10..13 and 14..17) the bench first measures every
+      two codes a and b (cycles 9..12 and 13..16) the bench first measures every
       instance's trip point at that code: offset_cal's decision there in the bisection is
       the window's tested end, the window one trim step from it (TRIM_ABOVE, 8 mV: the
       largest step is 7.62 mV, ff) to the side that decision points to, four halvings to
@@ -199,7 +206,7 @@ NDRAW = 20                  # the specification asks for 20 or more
 NSESSION = 2                # ngspice processes side by side (front-end decks, then bank decks)
 T_CK = 160e-12              # 6.25 GHz half-rate clock
 CLOCK_K = 2.3276            # the lane's bench clock shape: 15.0 ps 20-80 % (scripts/unmurk/lanepick.py)
-T_EDGE1 = 40e-12            # the bench clock source's first rising edge (50 %): cycle 0, the warm-up
+T_EDGE1 = 40e-12            # the bench clock source's first rising edge (50 %): cycle 0, offset_cal's first step
 T_STOP = 115e-12            # each cycle's decision is read, and the next cycle's levels set, this long after
                             # the source's rising edge: in the slicer's reset phase, its latch holding
 T_OUT = 10e-12              # the slicer's input level is read this long before its clock edge at the pin
@@ -229,6 +236,7 @@ R_SENSE = 500e3             # thr_dac's common-mode sense resistors (each side),
 NDEC = 1
 NDEC2 = 1024
 N_BISECT = 6                # offset_cal's bisection steps; then the last bracket's two codes
+FIRST_CODE = 0              # the code of its first step (the middle of -32..+32), taken in cycle 0
 NOISE_SEED = 20261220       # numpy default_rng seed of the noise samples, with the request's number
 NOISE_BAND = (2e5, 2e11)    # the noise run's band (Hz), as the model's (ctle.noise_sweep)
 NOISE_PPD = 20              # its points a decade
@@ -448,9 +456,14 @@ def bank_deck(cells, dvt, copies, x0, cm, ics, vdd, options):
          clock_source(vdd, "ck"),
          "Cw_ck_bench ck 0 {cwire}"]
     ic = []
+    g = source_gain()
     for c in copies:
         L += instance_lines(c, dvt[c // 4], c % 4, thr_ports, x0[c], cm[c], 0, vdd)
         ic += [f"v(rp_{c})={ics[c]['ref_p']:.6f}", f"v(rn_{c})={ics[c]['ref_n']:.6f}"]
+        # the input network at its DC state (cycle 0 is judged): the slicer's inputs at the
+        # first level, pair B's node at its source (no DC current through CC)
+        ic += [f"v(inp_{c})={cm[c] + x0[c] / 2:.8f}", f"v(inn_{c})={cm[c] - x0[c] / 2:.8f}",
+               f"v(obp_{c})={cm[c] + x0[c] * g / 2:.8f}", f"v(obn_{c})={cm[c] - x0[c] * g / 2:.8f}"]
         ic += [f"v(xth_{c}.{n})={v:.6f}" for n, v in ics[c].items() if n.startswith("di_")]
     for j in range(0, len(ic), 6):
         L.append(".ic " + " ".join(ic[j:j + 6]))
@@ -741,8 +754,7 @@ class Bank:
             qp = np.array(vals[1::2])
             qn = np.array(vals[2::2])
             dec[lo:hi] = qp > self.vdd / 2
-            if self.k > 0:
-                self.unresolved += int(np.sum(np.abs(qp - qn) <= 0.8 * self.vdd))
+            self.unresolved += int(np.sum(np.abs(qp - qn) <= 0.8 * self.vdd))
         self.decisions.append(dec.copy())
         self.levels.append(levels.copy())
         return dec
@@ -909,7 +921,6 @@ def main():
     lim = (-LIMIT, LIMIT)
     res_u_v = args.untrimmed_res_mv * 1e-3
     sar_u = [off.Bisection(off.window_about(pred[c], UNTRIM_HALF), res_u_v, lim) for c in range(ncopy)]
-    x_warm = np.array([s.lo for s in sar_u])
     bounds = [round(j * ndraw / nses) for j in range(nses + 1)]
     ranges = [(4 * bounds[j], 4 * bounds[j + 1]) for j in range(nses)]
     ics = [dict(fr[c // 4][0]) for c in range(ncopy)]
@@ -918,17 +929,22 @@ def main():
     cyc = {}
     try:
         for j, (lo, hi) in enumerate(ranges):
-            sessions.append(Session(bank_deck(cells, dvt, range(lo, hi), x_warm, cm0, ics, vdd, args.options),
+            sessions.append(Session(bank_deck(cells, dvt, range(lo, hi), cal_out, cm1, ics, vdd, args.options),
                                     folder, f"bank{j}"))
-        bank = Bank(sessions, ranges, vdd, x_warm, cm0, tmax)
-        last = (x_warm.copy(), cm0.copy(), np.zeros(ncopy, int))
-        bank.cycle(*last)                                  # cycle 0: the warm-up, not judged
+        bank = Bank(sessions, ranges, vdd, cal_out, cm1, tmax)
+        # cycle 0: offset_cal's first bisection step, taken ahead of it: every instance at
+        # trim zero (the code that step asks for: FIRST_CODE) and its calibration-state level
+        last = (cal_out.copy(), cm1.copy(), np.zeros(ncopy, int))
+        d_first = bank.cycle(*last)
+        cost["first_step"] = bank.cpu()
         c0 = bank.cpu()
         for _ in range(first_pass_cycles(2 * UNTRIM_HALF, res_u_v)):
             _, last = run_tasks(bank, [(s, cm0[c], 0) for c, s in enumerate(sar_u)], last)
         cyc["untrimmed"] = bank.k
         cost["untrimmed"] = bank.cpu() - c0
-        print(f"# untrimmed search: cycles 1..{bank.k}, {cost['untrimmed']:.1f} CPU s", flush=True)
+        print(f"# offset_cal's first step (code {FIRST_CODE}): cycle 0, {cost['first_step']:.1f} CPU s "
+              f"(the bank's start included); untrimmed search: cycles 1..{bank.k}, {cost['untrimmed']:.1f} CPU s",
+              flush=True)
 
         if args.untrimmed_only:
             while not all(s.done for s in sar_u):
@@ -954,10 +970,17 @@ def main():
                 if nreq_seen[0] <= N_BISECT:
                     if n != NDEC:
                         raise BenchError(f"offset_cal request {nreq_seen[0]} asks for {n} decisions, not {NDEC}")
-                    last = (cal_out.copy(), cm1.copy(), cf.copy())
-                    d = bank.cycle(*last)
+                    if nreq_seen[0] == 1:
+                        # its first step: the decisions of cycle 0, taken at these codes and levels
+                        if np.any(cf != FIRST_CODE):
+                            raise BenchError(f"offset_cal's first step asks for codes other than {FIRST_CODE}: "
+                                             f"{sorted(set(cf.tolist()))}")
+                        k_d, d = 0, d_first
+                    else:
+                        last = (cal_out.copy(), cm1.copy(), cf.copy())
+                        k_d, d = bank.k + 1, bank.cycle(*last)
                     for c in range(ncopy):
-                        cal_dec[c][int(cf[c])] = (bank.k, bool(d[c]))
+                        cal_dec[c][int(cf[c])] = (k_d, bool(d[c]))
                     if nreq_seen[0] == N_BISECT:
                         cyc["bisection"] = (k_cal0, bank.k)
                         cost["bisection"] = bank.cpu() - c0
@@ -995,7 +1018,7 @@ def main():
             cyc["last_bracket"] = (cyc["bisection"][1] + 1, bank.k)
             cost["cal"] = bank.cpu() - c0
             cost["last_bracket"] = cost["cal"] - cost["bisection"]
-            print(f"# offset_cal: {nreq} requests, cycles {k_cal0}..{bank.k} (bisection {k_cal0}.."
+            print(f"# offset_cal: {nreq} requests, cycles 0 and {k_cal0}..{bank.k} (bisection 0, {k_cal0}.."
                   f"{cyc['bisection'][1]}, the last bracket's trip points {cyc['last_bracket'][0]}..{bank.k}), "
                   f"{cost['cal']:.1f} CPU s", flush=True)
 
@@ -1034,11 +1057,11 @@ def main():
             node[c] = off.levels_at(t, vp[keep], vn[keep], edges - T_OUT)
             dec_w[c] = np.interp([Bank.t_read(k) for k in range(ncycles)], t, qp[keep]) > vdd / 2
     dec_e = np.array(bank.decisions).T
-    if np.any(dec_w[:, 1:] != dec_e[:, 1:]):
-        bad = np.argwhere(dec_w[:, 1:] != dec_e[:, 1:])[:3]
+    if np.any(dec_w != dec_e):
+        bad = np.argwhere(dec_w != dec_e)[:3]
         raise BenchError(f"decisions read in the run and from its waveform differ (instance, cycle): {bad.tolist()}")
     asked = np.array(bank.levels).T
-    residue = float(np.max(np.abs(node[:, 1:] - asked[:, 1:])))
+    residue = float(np.max(np.abs(node - asked)))
 
     def trips(searches):
         tr, br = np.zeros(ncopy), np.zeros(ncopy)
@@ -1058,7 +1081,8 @@ def main():
         trip_t, br_t = trips(sar_t)
         off_after = off.offset_of(trip_t, zero_out)
         k0, k1 = cyc["bisection"]
-        cal_err = float(np.max(np.abs(asked[:, k0:k1 + 1] - cal_out[:, None])))
+        ks_cal = [0] + list(range(k0, k1 + 1))
+        cal_err = float(np.max(np.abs(asked[:, ks_cal] - cal_out[:, None])))
         # the last bracket: each code's trip point re-read from the waveforms, and the noisy
         # decisions that offset_cal counted made again from it (they must be the same)
         tr_pair = []
