@@ -474,7 +474,10 @@ def build_harness(folder, ndraw):
     most -j 2, never -march=native) into folder/obj_cal; returns the executable.  The C++ is
     compiled at -O0, not the -O2 of the project's other Verilator builds: the harness runs a
     few dozen cycles, and its build is part of the mismatch bench's cost (20 instances: 64 CPU
-    s at -O2, 36 s at -O0, measured by hand).  A failed build raises HarnessError."""
+    s at -O2, 36 s at -O0, measured by hand), and as one file for the model's fast code and
+    one for its slow code (VM_PARALLEL_BUILDS=0: the runtime's headers compiled twice, not a
+    precompiled header for each half and then every one of 14 files: 18.2 against 27.3 CPU
+    s, by hand at 20 instances, the same generated code).  A failed build raises HarnessError."""
     root = Path(__file__).resolve().parents[2]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -484,6 +487,7 @@ def build_harness(folder, ndraw):
         if not s.is_file():
             raise HarnessError(f"build_harness: {s} is missing")
     cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "2", "-CFLAGS", "-O0",
+           "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0",
            "--top-module", "tb_offset_cal", f"-GNDRAW={int(ndraw)}", "-o", "tb_offset_cal",
            "--Mdir", str(mdir)] + [str(s) for s in srcs]
     try:
