@@ -66,20 +66,28 @@ beyond the network below.
    value by `.ic`, its 50 ns sense and 15 ns outputs; the input network's nodes at their DC
    levels for the first cycle): the bench clock's first rising edge at T_EDGE1 (40 ps) is
    cycle 0, offset_cal's first bisection step (3b), and every cycle after it gives one
-   decision an instance.  (Cycle 0 was a warm-up whose decision was not used; taken as that
-   step, on a 2-draw run by hand at tt, every code, trimmed offset and last-bracket count
-   came out as with the warm-up, and 2 of 8 untrimmed trip points one 1 mV bracket apart:
-   the cycle before the untrimmed search's first test is now at the calibration level, not
-   4 mV below that test, and the input residue below moves decisions that near a trip point.)  The transient stops T_STOP (115 ps) after each rising source edge, in the
+   decision an instance.  (Cycle 0 was a warm-up whose decision was not used.  Taken as
+   that step, measured by mismatch at tt, 59c12a6 against c9e5d74: every code offset_cal
+   chose the same, 79 of 80 trimmed offsets the same, one +0.25 mV instead of -0.25 mV
+   (draw 18 err_b, code 2 both times: its trip point there lies within 0.25 mV of the
+   calibration level, the bisection's noise-free decision at code 2 went the other way and
+   its last bracket was (1, 2) instead of (2, 3)); offset_trimmed_mv 2.75 and its rms 1.45
+   mV as before, 36 above and 44 below zero against 35 and 45; 12 of 80 untrimmed trip
+   points one 1 mV bracket apart (offset_untrimmed_mv 49.84 as before, rms 20.29 against
+   20.16 mV).  What moved is what the input residue below moves: a decision within about
+   0.5 mV of a trip point follows the cycles before it, and the cycle before the untrimmed
+   search and before the second bisection step is another one now.  948 -> 831 CPU s with
+   the harness's build below.)
+   The transient stops T_STOP (115 ps) after each rising source edge, in the
    slicer's reset phase, its latch holding the cycle's decision; the bench reads every q_p
    and q_n, sets each instance's next level, common mode and trim code (`alter`) and resumes
    (ngspice in pipe mode, scripts/unmurk/ngspice.py's failure rules on every command's
    output), so that no step pays for an operating point.
 3. Searches (scripts/unmurk/offset.py Bisection, one level a cycle for each instance):
    a. before trim (cycles 1..3, after cycle 0 at the calibration level): at trim zero, the
-      window predict_trip -+ UNTRIM_HALF (4 mV), three halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
-      delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
-      the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
+      window predict_trip -+ UNTRIM_HALF (4 mV), three halvings to UNTRIM_RES (1 mV).  The
+      prediction (the input pair's delvtrand difference less the threshold pair's) lay
+      within 1.5 / 2.5 / 1.5 mV of the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
       a window of -+8 mV), so 4 mV rather than a wider window (8 mV took a fourth cycle,
       about 60 CPU s); a trip point outside it widens the window past that end, doubling,
       and is searched again after offset_cal (never read unbracketed).
@@ -154,6 +162,17 @@ beyond the network below.
    - trim lines behind R_TRIM: a code change applied straight to the t pins met a singular
      matrix at a select line (xs_2.di_gp2) in the first offset_cal step at 4 ps.
    - KLU (`.options klu`), as scripts/unmurk/slicerbank.py measured it.
+   - the harness built as one fast and one slow file (scripts/unmurk/offset.py
+     build_harness): 18.0 CPU s in the run of 59c12a6 at tt against 31.6 on c9e5d74.
+   Tried and not kept (the numbers in notes: the mismatch bench's cost): code b's window
+   from code a's measured trip point and the strongarm's step range at the corner (its
+   header: 3.53..5.76 mV at tt): on the tt run of c9e5d74, with that range widened by 0.25
+   mV each way, 58 of the 80 windows still needed four halvings, and without the widening
+   some trip points fell outside theirs (the steps of those last brackets read 3.0 to 5.5
+   mV, a code's step at 0.5 mV brackets); two
+   untrimmed halvings (a -+2 mV window finds a trip point within 1 mV of the prediction
+   only, and the prediction was 1.5 mV off at tt); the front ends' gmin stepping in three
+   steps (315 -> 239 Newton iterations a deck, but the operating point 0.64 uV elsewhere).
 Prints offset_untrimmed_mv, offset_trimmed_mv (worst absolute over draws and slicers),
 their rms; of the trimmed offsets the worst with its sign, the largest and the smallest, the
 number above, below and at zero (offset_trimmed_positive, _negative, _zero); picks_nearer
@@ -168,12 +187,15 @@ level applied against the front end's), input_residue_mv, unresolved_decisions (
 < 0.8 vdd at a read time), bank_cycles, and the CPU cost (cost_*_cpu_s, cpu_s: every child
 process, the harness's build included); writes offsets.json (draw, slicer, before, code,
 after, flagged) into the run folder.
-Cost, measured by mismatch on 1919383 (20 draws, two ngspice processes, 2 ps; CPU s of
-every child, the harness's build included): 1055 CPU s at tt (547 s of wall time), 912 at
-ss (482 s), 999 at ff (519 s); the harness's build 30 to 43 s, the front ends 37 to 59 s,
-the noise run 3 to 8 s, the bank the rest, 18 clock cycles at 46 to 53 CPU s a cycle on
-that machine's load (17 cycles before the last bracket's noise; notes: the mismatch
-bench's cost, where the runs before and after are compared in pairs).
+Cost, measured by mismatch on 59c12a6 (20 draws, two ngspice processes, 2 ps; CPU s of
+every child, the harness's build included): 831 CPU s at tt, against 948 on c9e5d74 the
+same day (the warm-up and the harness's parallel build then; notes: the mismatch bench's
+cost, where each cut's runs before and after are compared): the harness's build 18 s, the
+front ends 42 s, the noise and impedance runs 3 s, the bank 767 s (17 clock cycles: cycle 0
+with the bank's start 49 s, the untrimmed search 140 s, five bisection steps 231 s, the last
+bracket's eight 348 s, 43 to 47 CPU s a cycle on that machine's load).  Nearly all of the
+bank is BSIM-CMG's evaluation (rusage of one bank session on c9e5d74: 461 of 498 s of its
+analysis in the matrix load, 3.7 Newton iterations a time point, a time point each 2 ps).
 A failed ngspice command, a failed harness, a search beyond +-LIMIT or a record that does
 not give a trip point exits non-zero naming it.
 """

@@ -1,4 +1,4 @@
-# mismatch bench: its cost, 2409 CPU s a corner, now about 1000 to 1150
+# mismatch bench: its cost, 2409 CPU s a corner, then about 1000 to 1150, now about 830 at tt
 
 **Symptom.** The mismatch bench as first built (20 draws, 80 copies of the front end, one
 for each draw and slicer; the untrimmed search, the trim range, the real offset_cal's 8
@@ -107,3 +107,72 @@ The figures of the runs before (a134c69): 49.84 / 5.25 mV untrimmed / trimmed at
 By the counts alone the bank grows by one cycle in 17 (6 %), the noise run adds 3 to 8
 CPU s and the harness (the same 20 instances of a smaller offset_cal, the decisions of the
 last bracket sent in lines of 4096 digits) about the same as before.
+
+## Cycle 0 as offset_cal's first step, the harness in two files: 948 -> 831 CPU s at tt
+
+**Symptom.** 948 CPU s at tt on c9e5d74 (measured by mismatch, `signoff sim
+signoff/unmurk.toml mismatch --corner tt` on two cores, 575 s of wall time): three corners
+in CI take about 2,900 CPU s of this bench alone, and CI must come down to 350 CPU minutes
+in all. (The tree before c9e5d74 did not run at all: main's cost table had the name of the
+imported cost module, so its first line, the cost report, raised UnboundLocalError; c9e5d74
+imports the module as cost_log.)
+
+**Cause.** The bank: 862 of the 948 s, 18 clock cycles of 80 instances at about 48 CPU s a
+cycle, nearly all of it BSIM-CMG's evaluation (rusage of one session: 461 of 498 s of its
+analysis in the matrix load; 1505 time points for 18 x 160 ps at the 2 ps step limit, no
+point rejected, 3.7 Newton iterations a point). One of the 18 cycles, the warm-up, gave no
+decision that was used. The harness's build took 31.6 s, most of it not the logic: the
+runtime's three files, two precompiled headers and fourteen files of generated code.
+
+**Fix.**
+- Cycle 0 is offset_cal's first bisection step. That step always asks for code 0 of every
+  slicer at its calibration level, which is the bank's state at its start (trim zero), so
+  the bench runs it as cycle 0 and answers the harness's first request with its decisions;
+  any other first code fails the bench. The input network's nodes start at their DC levels
+  (`.ic`), cycle 0 is re-read from the waveforms, counted in input_residue_mv and
+  unresolved_decisions, and checked in cal_level_error_mv like every other step.
+- The harness is built with VM_PARALLEL_BUILDS=0 (one file of fast code, one of slow):
+  18.2 against 27.3 CPU s by hand (20 instances, the same generated code), 18.0 in the run.
+
+**Result**, measured by mismatch at tt, one run after the other on the same two cores:
+
+| run | commit | bank cycles | cpu_s | harness | front ends | bank | a cycle | wall |
+|---|---|---|---|---|---|---|---|---|
+| before, 10:53 | c9e5d74 | 18 | 948.2 | 31.6 | 48.6 | 862.2 | 47.9 | 575 s |
+| after, 11:15 | 59c12a6 | 17 | 831.4 | 18.0 | 42.0 | 767.2 | 45.1 | 913 s |
+
+The wall time of the run after is the machine's load (other work on the same cores), not
+the bench's CPU. Figures, before -> after: offset_trimmed_mv 2.75 -> 2.75, its rms 1.45 ->
+1.45, worst signed -2.75 -> -2.75, largest and smallest 2.75 / -2.75 as before, 35 / 45 ->
+36 / 44 above / below zero, 0 at zero; every one of the 80 codes the same, and 79 of the 80
+trimmed offsets. The one that moved: draw 18 err_b, code 2 both times, -0.25 -> +0.25 mV;
+its trip point at code 2 lies within 0.25 mV of the calibration level, the bisection's
+noise-free decision there went the other way, and the last bracket was (1, 2) instead of
+(2, 3). picks_nearer 77 of 80 as before; offset_upper_code_mv 5.25 as before, its rms 2.80
+-> 2.74. Untrimmed: offset_untrimmed_mv 49.84 as before, rms 20.16 -> 20.29, 12 of 80 trip
+points one 1 mV bracket apart (68 the same). input_residue_mv 0.486 -> 0.508,
+prediction_error_mv 1.50 both times, no decision unresolved, none flagged.
+Why this is still right: what moved lies within the input residue of a test level. A
+decision within about 0.5 mV of a trip point follows the cycles before it (the kickback that
+the CTLE's output network holds), and the cycle before the untrimmed search (now at the
+calibration level, formerly 4 mV below the first test) and before the second bisection step
+(now the untrimmed search's last, formerly the first step) are other cycles now. A 2-draw
+run by hand at tt before and after gave the same codes, trimmed offsets and counts, and 2 of
+8 untrimmed trip points one bracket apart.
+
+**Tried, not kept** (tt unless said):
+
+| change | effect |
+|---|---|
+| code b's window from code a's measured trip point and the strongarm's step range (3.53..5.76 mV, its header) | on the run before, with the range widened by 0.25 mV each way, 58 of 80 windows still needed four halvings (the bank's cycles go by the slowest instance); without the widening some trip points fell outside their windows. The steps of the 80 last brackets read 3.0 to 5.5 mV (codes -12..10): about 5.25 where only bit 0 changes, 3.5 to 4 at a carry, so a window three halvings wide needs each code's own step, which this bench does not measure |
+| the untrimmed search in two halvings | a -+2 mV window finds a trip point within 1 mV of the prediction only; the prediction was up to 1.5 mV off at tt (2.5 at ss), and a least-squares gain on each pair left 1.08 mV at 1 mV brackets |
+| the front ends' gmin stepping in three steps (`gminsteps=3`) | 315 -> 239 Newton iterations a deck (about 10 CPU s of 42 in all), but the operating point moves by 0.64 uV; `gminfactor=100` 301 iterations; without `noopiter` 317; a sweep of the cal line in 2, 4 or 8 steps still went through gmin stepping two or three times |
+| the harness without module inlining (`-fno-inline`) | 24.2 against 27.3 CPU s, 17.5 with VM_PARALLEL_BUILDS=0 against 18.2: not kept |
+
+**Left open.** About 700 CPU s a corner is not reached. The bank's 17 cycles are each a
+decision every instance needs (the untrimmed search's 3, the bisection's remaining 5, the
+last bracket's 4 at each of two codes), and a cycle costs 43 to 48 CPU s of device
+evaluation at the 2 ps step limit, which is kept (at 3 and 4 ps the trim's effect read up to
+2.0 and 2.5 mV low, above). What would reach it: each code's own trim step as the bench's
+own measurement (a code-b window three halvings wide), or a cheaper cycle (a step limit that
+follows the clock, which ngspice's transient does not offer).
