@@ -597,6 +597,20 @@ def noisy_decisions(level, trip, samples):
     return (level[:, None] + z) > trip[:, None]
 
 
+def first_step_decisions(codes, d_first):
+    """offset_cal's first bisection step answered from cycle 0 (every instance at trim zero
+    and its calibration level): its decisions, when every code it asks for is FIRST_CODE;
+    a code of another value, or counts that differ, raise."""
+    codes = np.asarray(codes).reshape(-1)
+    d = np.asarray(d_first)
+    if d.shape != codes.shape or d.dtype != bool:
+        raise BenchError(f"offset_cal's first step: {codes.size} codes against cycle 0's {d.size} decisions")
+    if np.any(codes != FIRST_CODE):
+        raise BenchError(f"offset_cal's first step asks for codes other than {FIRST_CODE}: "
+                         f"{sorted(set(int(x) for x in codes))}")
+    return d.copy()
+
+
 def bracket_mid(search):
     """The middle of a finished Bisection's bracket (the highest level that gave 0 and the
     lowest that gave 1)."""
@@ -994,10 +1008,7 @@ def main():
                         raise BenchError(f"offset_cal request {nreq_seen[0]} asks for {n} decisions, not {NDEC}")
                     if nreq_seen[0] == 1:
                         # its first step: the decisions of cycle 0, taken at these codes and levels
-                        if np.any(cf != FIRST_CODE):
-                            raise BenchError(f"offset_cal's first step asks for codes other than {FIRST_CODE}: "
-                                             f"{sorted(set(cf.tolist()))}")
-                        k_d, d = 0, d_first
+                        k_d, d = 0, first_step_decisions(cf, d_first)
                     else:
                         last = (cal_out.copy(), cm1.copy(), cf.copy())
                         k_d, d = bank.k + 1, bank.cycle(*last)

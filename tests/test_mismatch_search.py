@@ -1,6 +1,7 @@
 """Known-answer tests of the mismatch bench's bank searches (scripts/unmurk/offset.py:
 predict_trip, window_about, window_from_decision, Bisection, trip_of_record, levels_at; and
-benches/mismatch.py: run_tasks, first_pass_cycles, pin_edges, read_front, source_gain).
+benches/mismatch.py: run_tasks, first_pass_cycles, pin_edges, read_front, source_gain,
+first_step_decisions and bank_deck's starting levels).
 
 benches/mismatch.py's last-bracket functions (noisy_decisions, bracket_mid,
 residual_figures) are checked on known values: a decision on the wrong side of its trip
@@ -244,6 +245,49 @@ class BenchHelpersTest(TempDirCase):
         p.write_text(head + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in r) for r in rows) + "\n")
         with self.assertRaises(mm.BenchError):
             mm.read_front(p, 3, nets, 0.7)
+
+
+class FirstCycleTest(unittest.TestCase):
+    def test_first_step_from_cycle_zero(self):
+        d = np.array([True, False, False, True])
+        out = mm.first_step_decisions(np.zeros((1, 4), int), d)
+        np.testing.assert_array_equal(out, d)
+        out[0] = False                      # a copy: cycle 0's record is not changed
+        self.assertTrue(d[0])
+        with self.assertRaises(mm.BenchError):
+            mm.first_step_decisions(np.array([0, 0, 1, 0]), d)      # a code other than 0
+        with self.assertRaises(mm.BenchError):
+            mm.first_step_decisions(np.array([0, 0, -16, 0]), d)
+        with self.assertRaises(mm.BenchError):
+            mm.first_step_decisions(np.zeros(3, int), d)            # counts that differ
+        with self.assertRaises(mm.BenchError):
+            mm.first_step_decisions(np.zeros(4, int), np.array([1, 0, 0, 1]))   # not decisions
+
+    def test_bank_deck_starts_at_dc(self):
+        # the input network's nodes at the first cycle's levels: in_p / in_n at cm -+ x/2,
+        # pair B's node at its source (cm -+ x g / 2), for a level of each sign
+        from unmurk import ngspice
+        cells = ngspice.cells_text(mm.CELLS)
+        x0 = np.array([2e-3, -1e-3, 0.0, 0.0])
+        cm = np.array([0.52, 0.53, 0.5, 0.5])
+        ics = [{"ref_p": 0.5, "ref_n": 0.49, "di_cm": 0.51}] * 4
+        deck = mm.bank_deck(cells, off.draws(1, 0.01), range(4), x0, cm, ics, 0.7, ".options klu")
+        ic = {}
+        for ln in deck.splitlines():
+            if ln.startswith(".ic "):
+                for w in ln.split()[1:]:
+                    k, v = w.split("=")
+                    ic[k] = float(v)
+        src = {ln.split()[0]: float(ln.split()[-1]) for ln in deck.splitlines() if ln.startswith(("Vip_", "Vin_"))}
+        g = mm.source_gain()
+        self.assertAlmostEqual(ic["v(inp_0)"], 0.521, places=9)
+        self.assertAlmostEqual(ic["v(inn_0)"], 0.519, places=9)
+        self.assertAlmostEqual(ic["v(inp_1)"], 0.5295, places=9)
+        self.assertAlmostEqual(ic["v(inn_1)"], 0.5305, places=9)
+        self.assertAlmostEqual(ic["v(obp_0)"], 0.52 + 1e-3 * g, places=8)
+        self.assertAlmostEqual(ic["v(obp_0)"], src["Vip_0"], places=8)
+        self.assertAlmostEqual(ic["v(obn_1)"], src["Vin_1"], places=8)
+        self.assertAlmostEqual(ic["v(rn_0)"], 0.49, places=6)
 
 
 class OffsetArithmeticTest(unittest.TestCase):
