@@ -167,6 +167,7 @@ run by hand at tt before and after gave the same codes, trimmed offsets and coun
 | code b's window from code a's measured trip point and the strongarm's step range (3.53..5.76 mV, its header) | on the run before, with the range widened by 0.25 mV each way, 58 of 80 windows still needed four halvings (the bank's cycles go by the slowest instance); without the widening some trip points fell outside their windows. The steps of the 80 last brackets read 3.0 to 5.5 mV (codes -12..10): about 5.25 where only bit 0 changes, 3.5 to 4 at a carry, so a window three halvings wide needs each code's own step, which this bench does not measure |
 | the untrimmed search in two halvings | a -+2 mV window finds a trip point within 1 mV of the prediction only; the prediction was up to 1.5 mV off at tt (2.5 at ss), and a least-squares gain on each pair left 1.08 mV at 1 mV brackets |
 | the front ends' gmin stepping in three steps (`gminsteps=3`) | 315 -> 239 Newton iterations a deck (about 10 CPU s of 42 in all), but the operating point moves by 0.64 uV; `gminfactor=100` 301 iterations; without `noopiter` 317; a sweep of the cal line in 2, 4 or 8 steps still went through gmin stepping two or three times |
+| the front ends from `.nodeset`s of another draw's operating point (draw 3's, by hand, for draws 3, 4, 7) | 315 / 353 / 331 -> 180 / 299 / 203 Newton iterations, but draw 7's CTLE output difference 7.45 uV off its own solution from gmin stepping: the operating point is not unique to the microvolt the bench prints (cal_level_error_mv, the calibration state less the zero-difference output) |
 | the harness without module inlining (`-fno-inline`) | 24.2 against 27.3 CPU s, 17.5 with VM_PARALLEL_BUILDS=0 against 18.2: not kept |
 
 **Left open.** About 700 CPU s a corner is not reached. The bank's 17 cycles are each a
