@@ -74,10 +74,14 @@ beyond the network below.
    its last bracket was (1, 2) instead of (2, 3)); offset_trimmed_mv 2.75 and its rms 1.45
    mV as before, 36 above and 44 below zero against 35 and 45; 12 of 80 untrimmed trip
    points one 1 mV bracket apart (offset_untrimmed_mv 49.84 as before, rms 20.29 against
-   20.16 mV).  What moved is what the input residue below moves: a decision within about
-   0.5 mV of a trip point follows the cycles before it, and the cycle before the untrimmed
-   search and before the second bisection step is another one now.  948 -> 831 CPU s with
-   the harness's build below.)
+   20.16 mV); 948.2 -> 831.4 CPU s with the harness's build below.  At ss likewise: every
+   code the same, one trimmed offset +0.25 instead of -0.25 mV (draw 10 data_e, code 0: the
+   decision of cycle 0 itself), 47 / 33 above / below zero against 46 / 34, 2.25 mV and rms
+   1.27 mV as before, 7 of 80 untrimmed trip points one bracket apart; 815.7 -> 741.6 CPU
+   s.  What moved is what the input residue below moves: a decision within about 0.5 mV of
+   a trip point follows the cycles before it, and cycle 0 has none before it, while the
+   untrimmed search's first test and the second bisection step have other cycles before
+   them now.)
    The transient stops T_STOP (115 ps) after each rising source edge, in the
    slicer's reset phase, its latch holding the cycle's decision; the bench reads every q_p
    and q_n, sets each instance's next level, common mode and trim code (`alter`) and resumes
@@ -87,9 +91,9 @@ beyond the network below.
    a. before trim (cycles 1..3, after cycle 0 at the calibration level): at trim zero, the
       window predict_trip -+ UNTRIM_HALF (4 mV), three halvings to UNTRIM_RES (1 mV).  The
       prediction (the input pair's delvtrand difference less the threshold pair's) lay
-      within 1.5 / 2.5 / 1.5 mV of the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
-      a window of -+8 mV), so 4 mV rather than a wider window (8 mV took a fourth cycle,
-      about 60 CPU s); a trip point outside it widens the window past that end, doubling,
+      within 1.5 / 2.5 / 1.5 mV of the middle of every slicer's final bracket at tt / ss /
+      ff (measured by mismatch with a window of -+8 mV), so 4 mV rather than a wider window
+      (8 mV took a fourth cycle, about 60 CPU s); a trip point outside it widens the window past that end, doubling,
       and is searched again after offset_cal (never read unbracketed).
    b. offset_cal (cycles 0 and 4..16): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv
       in Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 0 and
@@ -188,9 +192,10 @@ level applied against the front end's), input_residue_mv, unresolved_decisions (
 process, the harness's build included); writes offsets.json (draw, slicer, before, code,
 after, flagged) into the run folder.
 Cost, measured by mismatch on 59c12a6 (20 draws, two ngspice processes, 2 ps; CPU s of
-every child, the harness's build included): 831 CPU s at tt, against 948 on c9e5d74 the
-same day (the warm-up and the harness's parallel build then; notes: the mismatch bench's
-cost, where each cut's runs before and after are compared): the harness's build 18 s, the
+every child, the harness's build included): 831 CPU s at tt and 742 at ss, against 948 and
+816 on c9e5d74 the same day (the warm-up and the harness's parallel build then; notes: the
+mismatch bench's cost, where each cut's runs before and after are compared); at tt the
+harness's build 18 s, the
 front ends 42 s, the noise and impedance runs 3 s, the bank 767 s (17 clock cycles: cycle 0
 with the bank's start 49 s, the untrimmed search 140 s, five bisection steps 231 s, the last
 bracket's eight 348 s, 43 to 47 CPU s a cycle on that machine's load).  Nearly all of the

@@ -140,9 +140,12 @@ runtime's three files, two precompiled headers and fourteen files of generated c
 |---|---|---|---|---|---|---|---|---|
 | before, 10:53 | c9e5d74 | 18 | 948.2 | 31.6 | 48.6 | 862.2 | 47.9 | 575 s |
 | after, 11:15 | 59c12a6 | 17 | 831.4 | 18.0 | 42.0 | 767.2 | 45.1 | 913 s |
+| after at ss, 11:31 | 59c12a6 | 17 | 741.6 | 22.1 | 28.4 | 687.0 | 40.4 | 672 s |
+| before at ss, 11:47 | c9e5d74 | 18 | 815.7 | 30.5 | 32.3 | 747.2 | 41.5 | 438 s |
 
-The wall time of the run after is the machine's load (other work on the same cores), not
-the bench's CPU. Figures, before -> after: offset_trimmed_mv 2.75 -> 2.75, its rms 1.45 ->
+The wall times are the machine's load: other work, not pinned, ran on the same two cores
+(the runs after at 0.9 and 1.1 cores on average, before at 1.6 and 1.9), which the CPU
+seconds do not count. At ss the cut is 74 CPU s (9 %), at tt 117 (12 %). Figures, before -> after: offset_trimmed_mv 2.75 -> 2.75, its rms 1.45 ->
 1.45, worst signed -2.75 -> -2.75, largest and smallest 2.75 / -2.75 as before, 35 / 45 ->
 36 / 44 above / below zero, 0 at zero; every one of the 80 codes the same, and 79 of the 80
 trimmed offsets. The one that moved: draw 18 err_b, code 2 both times, -0.25 -> +0.25 mV;
@@ -152,6 +155,14 @@ noise-free decision there went the other way, and the last bracket was (1, 2) in
 -> 2.74. Untrimmed: offset_untrimmed_mv 49.84 as before, rms 20.16 -> 20.29, 12 of 80 trip
 points one 1 mV bracket apart (68 the same). input_residue_mv 0.486 -> 0.508,
 prediction_error_mv 1.50 both times, no decision unresolved, none flagged.
+At ss, before -> after: offset_trimmed_mv 2.25 -> 2.25, its rms 1.27 -> 1.27, worst signed,
+largest and smallest as before, 46 / 34 -> 47 / 33 above / below zero; every code the same,
+79 of 80 trimmed offsets the same, the one that moved draw 10 data_e, code 0 both times,
+-0.25 -> +0.25 mV (the decision of cycle 0 itself at code 0 the other way: last bracket
+(-1, 0) instead of (0, 1)); picks_nearer 78 as before; offset_upper_code_mv 4.75 -> 4.25
+and its rms 2.16 -> 2.10 (that slicer's upper code is now 0, 0.25 mV, not 1, 4.75 mV);
+offset_untrimmed_mv 50.16 as before, rms 20.45 -> 20.43, 7 of 80 untrimmed trip points
+one bracket apart; input_residue_mv 0.404 -> 0.433.
 Why this is still right: what moved lies within the input residue of a test level. A
 decision within about 0.5 mV of a trip point follows the cycles before it (the kickback that
 the CTLE's output network holds), and the cycle before the untrimmed search (now at the
