@@ -93,8 +93,9 @@ beyond the network below.
       prediction (the input pair's delvtrand difference less the threshold pair's) lay
       within 1.5 / 2.5 / 1.5 mV of the middle of every slicer's final bracket at tt / ss /
       ff (measured by mismatch with a window of -+8 mV), so 4 mV rather than a wider window
-      (8 mV took a fourth cycle, about 60 CPU s); a trip point outside it widens the window past that end, doubling,
-      and is searched again after offset_cal (never read unbracketed).
+      (8 mV took a fourth cycle, about 60 CPU s); a trip point outside it widens the window
+      past that end, doubling, and is searched again after offset_cal (never read
+      unbracketed).
    b. offset_cal (cycles 0 and 4..16): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv
       in Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 0 and
       4..8) are one bank cycle each at the codes it asks for (the first asks for FIRST_CODE,
@@ -195,10 +196,10 @@ Cost, measured by mismatch on 59c12a6 (20 draws, two ngspice processes, 2 ps; CP
 every child, the harness's build included): 831 CPU s at tt and 742 at ss, against 948 and
 816 on c9e5d74 the same day (the warm-up and the harness's parallel build then; notes: the
 mismatch bench's cost, where each cut's runs before and after are compared); at tt the
-harness's build 18 s, the
-front ends 42 s, the noise and impedance runs 3 s, the bank 767 s (17 clock cycles: cycle 0
-with the bank's start 49 s, the untrimmed search 140 s, five bisection steps 231 s, the last
-bracket's eight 348 s, 43 to 47 CPU s a cycle on that machine's load).  Nearly all of the
+harness's build 18 s, the front ends 42 s, the noise and impedance runs 3 s, the bank 767 s
+(17 clock cycles: cycle 0 with the bank's start 49 s, the untrimmed search 140 s, five
+bisection steps 231 s, the last bracket's eight 348 s, 43 to 47 CPU s a cycle on that
+machine's load).  Nearly all of the
 bank is BSIM-CMG's evaluation (rusage of one bank session on c9e5d74: 461 of 498 s of its
 analysis in the matrix load, 3.7 Newton iterations a time point, a time point each 2 ps).
 A failed ngspice command, a failed harness, a search beyond +-LIMIT or a record that does
