@@ -78,7 +78,8 @@ beyond the network below.
    code the same, one trimmed offset +0.25 instead of -0.25 mV (draw 10 data_e, code 0: the
    decision of cycle 0 itself), 47 / 33 above / below zero against 46 / 34, 2.25 mV and rms
    1.27 mV as before, 7 of 80 untrimmed trip points one bracket apart; 815.7 -> 741.6 CPU
-   s.  What moved is what the input residue below moves: a decision within about 0.5 mV of
+   s.  At ff every code and every trimmed offset the same, 24 of 80 untrimmed trip points
+   one bracket apart; 795.8 -> 856.2 and 791.3 CPU s (the load; the work is above).  What moved is what the input residue below moves: a decision within about 0.5 mV of
    a trip point follows the cycles before it, and cycle 0 has none before it, while the
    untrimmed search's first test and the second bisection step have other cycles before
    them now.)
@@ -193,9 +194,12 @@ level applied against the front end's), input_residue_mv, unresolved_decisions (
 process, the harness's build included); writes offsets.json (draw, slicer, before, code,
 after, flagged) into the run folder.
 Cost, measured by mismatch on 59c12a6 (20 draws, two ngspice processes, 2 ps; CPU s of
-every child, the harness's build included): 831 CPU s at tt and 742 at ss, against 948 and
-816 on c9e5d74 the same day (the warm-up and the harness's parallel build then; notes: the
-mismatch bench's cost, where each cut's runs before and after are compared); at tt the
+every child, the harness's build included): 831 CPU s at tt, 742 at ss, 856 and 791 at ff,
+against 948, 816 and 796 on c9e5d74 the same day (the warm-up and the harness's parallel
+build then).  These pairs differ by the machine's load as much as by the cut: counted in
+work, a bank session's Newton iterations at ff went from 5615 to 5305 (17 / 18), and the
+harness's build takes 9 to 13 s less, about 50 CPU s a corner at equal load (notes: the
+mismatch bench's cost, where each run is listed); at tt the
 harness's build 18 s, the front ends 42 s, the noise and impedance runs 3 s, the bank 767 s
 (17 clock cycles: cycle 0 with the bank's start 49 s, the untrimmed search 140 s, five
 bisection steps 231 s, the last bracket's eight 348 s, 43 to 47 CPU s a cycle on that

@@ -1,4 +1,4 @@
-# mismatch bench: its cost, 2409 CPU s a corner, then about 1000 to 1150, now about 830 at tt
+# mismatch bench: its cost, 2409 CPU s a corner, then about 1000 to 1150, now 740 to 860
 
 **Symptom.** The mismatch bench as first built (20 draws, 80 copies of the front end, one
 for each draw and slicer; the untrimmed search, the trim range, the real offset_cal's 8
@@ -108,7 +108,7 @@ By the counts alone the bank grows by one cycle in 17 (6 %), the noise run adds 
 CPU s and the harness (the same 20 instances of a smaller offset_cal, the decisions of the
 last bracket sent in lines of 4096 digits) about the same as before.
 
-## Cycle 0 as offset_cal's first step, the harness in two files: 948 -> 831 CPU s at tt
+## Cycle 0 as offset_cal's first step, the harness in two files: one cycle in 18 and 10 CPU s
 
 **Symptom.** 948 CPU s at tt on c9e5d74 (measured by mismatch, `signoff sim
 signoff/unmurk.toml mismatch --corner tt` on two cores, 575 s of wall time): three corners
@@ -142,10 +142,20 @@ runtime's three files, two precompiled headers and fourteen files of generated c
 | after, 11:15 | 59c12a6 | 17 | 831.4 | 18.0 | 42.0 | 767.2 | 45.1 | 913 s |
 | after at ss, 11:31 | 59c12a6 | 17 | 741.6 | 22.1 | 28.4 | 687.0 | 40.4 | 672 s |
 | before at ss, 11:47 | c9e5d74 | 18 | 815.7 | 30.5 | 32.3 | 747.2 | 41.5 | 438 s |
+| after at ff, 11:57 | 59c12a6 | 17 | 856.2 | 21.2 | 41.3 | 779.1 | 45.8 | 453 s |
+| before at ff, 12:06 | c9e5d74 | 18 | 795.8 | 28.0 | 29.8 | 728.0 | 40.4 | 414 s |
+| after at ff again, 12:15 | 59c12a6 | 17 | 791.3 | 17.0 | 36.8 | 724.6 | 42.6 | 416 s |
 
-The wall times are the machine's load: other work, not pinned, ran on the same two cores
-(the runs after at 0.9 and 1.1 cores on average, before at 1.6 and 1.9), which the CPU
-seconds do not count. At ss the cut is 74 CPU s (9 %), at tt 117 (12 %). Figures, before -> after: offset_trimmed_mv 2.75 -> 2.75, its rms 1.45 ->
+The CPU seconds of these runs follow the machine's load more than the cut: other work, not
+pinned, ran on the same two cores, and the same work cost more CPU then (the front ends 29.8
+to 48.6 s, the noise run 1.9 to 11.4 s; the bank's matrix load 59.7 ms a Newton iteration of
+a session in the run before at ff, 63.8 in the second run after at ff, 82.4 in the run
+before at tt). What the cut itself takes away is counted in work, not seconds: at ff a bank
+session took 5615 Newton iterations at 1505 time points before and 5305 at 1422 after (17 /
+18 of it; the same in both runs after, whose figures are the same to the last digit), and
+the harness's build 9 to 13 s less. At equal load that is about 40 + 10 CPU s a corner,
+about 6 %, not the 117 (tt) and 74 (ss) of the pairs above, nor the 60 more of the first
+pair at ff: the pairs differ by their load. Figures, before -> after: offset_trimmed_mv 2.75 -> 2.75, its rms 1.45 ->
 1.45, worst signed -2.75 -> -2.75, largest and smallest 2.75 / -2.75 as before, 35 / 45 ->
 36 / 44 above / below zero, 0 at zero; every one of the 80 codes the same, and 79 of the 80
 trimmed offsets. The one that moved: draw 18 err_b, code 2 both times, -0.25 -> +0.25 mV;
@@ -163,6 +173,10 @@ largest and smallest as before, 46 / 34 -> 47 / 33 above / below zero; every cod
 and its rms 2.16 -> 2.10 (that slicer's upper code is now 0, 0.25 mV, not 1, 4.75 mV);
 offset_untrimmed_mv 50.16 as before, rms 20.45 -> 20.43, 7 of 80 untrimmed trip points
 one bracket apart; input_residue_mv 0.404 -> 0.433.
+At ff, before -> after (both runs after alike): every code and every one of the 80
+trimmed offsets the same (3.25 mV, rms 1.68 mV, 29 / 51 above / below zero, picks_nearer 75,
+offset_upper_code_mv 6.25), offset_untrimmed_mv 48.94 as before, rms 20.05 -> 20.28, 24 of
+80 untrimmed trip points one bracket apart; input_residue_mv 0.577 -> 0.589.
 Why this is still right: what moved lies within the input residue of a test level. A
 decision within about 0.5 mV of a trip point follows the cycles before it (the kickback that
 the CTLE's output network holds), and the cycle before the untrimmed search (now at the
@@ -181,9 +195,10 @@ run by hand at tt before and after gave the same codes, trimmed offsets and coun
 | the front ends from `.nodeset`s of another draw's operating point (draw 3's, by hand, for draws 3, 4, 7) | 315 / 353 / 331 -> 180 / 299 / 203 Newton iterations, but draw 7's CTLE output difference 7.45 uV off its own solution from gmin stepping: the operating point is not unique to the microvolt the bench prints (cal_level_error_mv, the calibration state less the zero-difference output) |
 | the harness without module inlining (`-fno-inline`) | 24.2 against 27.3 CPU s, 17.5 with VM_PARALLEL_BUILDS=0 against 18.2: not kept |
 
-**Left open.** About 700 CPU s a corner is not reached. The bank's 17 cycles are each a
-decision every instance needs (the untrimmed search's 3, the bisection's remaining 5, the
-last bracket's 4 at each of two codes), and a cycle costs 43 to 48 CPU s of device
+**Left open.** About 700 CPU s a corner is not reached: the runs after read 742 (ss), 791
+and 856 (ff) and 831 (tt) CPU s. The bank's 17 cycles are each a decision every instance
+needs (the untrimmed search's 3, the bisection's remaining 5, the last bracket's 4 at each
+of two codes), and a cycle costs 40 to 46 CPU s of device
 evaluation at the 2 ps step limit, which is kept (at 3 and 4 ps the trim's effect read up to
 2.0 and 2.5 mV low, above). What would reach it: each code's own trim step as the bench's
 own measurement (a code-b window three halvings wide), or a cheaper cycle (a step limit that
