@@ -63,29 +63,50 @@ beyond the network below.
    source's over source_gain() (the thr_dac's 500 kohm sense on the network's DC
    resistance: 1.0034).
    One transient for the whole bench, from `uic` (every net of the thr_dac at its front-end
-   value by `.ic`, its 50 ns sense and 15 ns outputs): the bench clock's first rising edge at
-   T_EDGE1 (40 ps) is cycle 0, a warm-up whose decision is not used; then one decision a
-   clock cycle.  The transient stops T_STOP (115 ps) after each rising source edge, in the
+   value by `.ic`, its 50 ns sense and 15 ns outputs; the input network's nodes at their DC
+   levels for the first cycle): the bench clock's first rising edge at T_EDGE1 (40 ps) is
+   cycle 0, offset_cal's first bisection step (3b), and every cycle after it gives one
+   decision an instance.  (Cycle 0 was a warm-up whose decision was not used.  Taken as
+   that step, measured by mismatch at tt, 59c12a6 against c9e5d74: every code offset_cal
+   chose the same, 79 of 80 trimmed offsets the same, one +0.25 mV instead of -0.25 mV
+   (draw 18 err_b, code 2 both times: its trip point there lies within 0.25 mV of the
+   calibration level, the bisection's noise-free decision at code 2 went the other way and
+   its last bracket was (1, 2) instead of (2, 3)); offset_trimmed_mv 2.75 and its rms 1.45
+   mV as before, 36 above and 44 below zero against 35 and 45; 12 of 80 untrimmed trip
+   points one 1 mV bracket apart (offset_untrimmed_mv 49.84 as before, rms 20.29 against
+   20.16 mV); 948.2 -> 831.4 CPU s with the harness's build below.  At ss likewise: every
+   code the same, one trimmed offset +0.25 instead of -0.25 mV (draw 10 data_e, code 0: the
+   decision of cycle 0 itself), 47 / 33 above / below zero against 46 / 34, 2.25 mV and rms
+   1.27 mV as before, 7 of 80 untrimmed trip points one bracket apart; 815.7 -> 741.6 CPU
+   s.  At ff every code and every trimmed offset the same, 24 of 80 untrimmed trip points
+   one bracket apart; 795.8 -> 856.2 and 791.3 CPU s (the load; the work is above).  What moved is what the input residue below moves: a decision within about 0.5 mV of
+   a trip point follows the cycles before it, and cycle 0 has none before it, while the
+   untrimmed search's first test and the second bisection step have other cycles before
+   them now.)
+   The transient stops T_STOP (115 ps) after each rising source edge, in the
    slicer's reset phase, its latch holding the cycle's decision; the bench reads every q_p
    and q_n, sets each instance's next level, common mode and trim code (`alter`) and resumes
    (ngspice in pipe mode, scripts/unmurk/ngspice.py's failure rules on every command's
    output), so that no step pays for an operating point.
 3. Searches (scripts/unmurk/offset.py Bisection, one level a cycle for each instance):
-   a. before trim (cycles 1..3): at trim zero, the window predict_trip -+ UNTRIM_HALF
-      (4 mV), three halvings to UNTRIM_RES (1 mV).  The prediction (the input pair's
-      delvtrand difference less the threshold pair's) lay within 1.5 / 2.5 / 1.5 mV of
-      the middle of every slicer's final bracket at tt / ss / ff (measured by mismatch with
-      a window of -+8 mV), so 4 mV rather than a wider window (8 mV took a fourth cycle,
-      about 60 CPU s); a trip point outside it widens the window past that end, doubling,
-      and is searched again after offset_cal (never read unbracketed).
-   b. offset_cal (cycles 4..17): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv in
-      Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 4..9) are
-      one bank cycle each at the codes it asks for, every input at its draw's
+   a. before trim (cycles 1..3, after cycle 0 at the calibration level): at trim zero, the
+      window predict_trip -+ UNTRIM_HALF (4 mV), three halvings to UNTRIM_RES (1 mV).  The
+      prediction (the input pair's delvtrand difference less the threshold pair's) lay
+      within 1.5 / 2.5 / 1.5 mV of the middle of every slicer's final bracket at tt / ss /
+      ff (measured by mismatch with a window of -+8 mV), so 4 mV rather than a wider window
+      (8 mV took a fourth cycle, about 60 CPU s); a trip point outside it widens the window
+      past that end, doubling, and is searched again after offset_cal (never read
+      unbracketed).
+   b. offset_cal (cycles 0 and 4..16): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv
+      in Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 0 and
+      4..8) are one bank cycle each at the codes it asks for (the first asks for FIRST_CODE,
+      0, of every slicer: that is the code and level of cycle 0, run before the harness
+      starts, and any other first code fails the bench), every input at its draw's
       calibration-state level, one noise-free decision a step (NDEC = 1; on the chip
       CAL_CFG's 64, whose majority is the noise-free decision but within about a third
       of the noise's rms of a trip point (wrong there in 1 of 50 or more), where a wrong
       majority leaves that code an end of the last bracket: rtl/offset_cal.sv, header).  At each of the last bracket's
-      two codes a and b (cycles 10..13 and 14..17) the bench first measures every
+      two codes a and b (cycles 9..12 and 13..16) the bench first measures every
       instance's trip point at that code: offset_cal's decision there in the bisection is
       the window's tested end, the window one trim step from it (TRIM_ABOVE, 8 mV: the
       largest step is 7.62 mV, ff) to the side that decision points to, four halvings to
@@ -147,6 +168,17 @@ beyond the network below.
    - trim lines behind R_TRIM: a code change applied straight to the t pins met a singular
      matrix at a select line (xs_2.di_gp2) in the first offset_cal step at 4 ps.
    - KLU (`.options klu`), as scripts/unmurk/slicerbank.py measured it.
+   - the harness built as one fast and one slow file (scripts/unmurk/offset.py
+     build_harness): 18.0 CPU s in the run of 59c12a6 at tt against 31.6 on c9e5d74.
+   Tried and not kept (the numbers in notes: the mismatch bench's cost): code b's window
+   from code a's measured trip point and the strongarm's step range at the corner (its
+   header: 3.53..5.76 mV at tt): on the tt run of c9e5d74, with that range widened by 0.25
+   mV each way, 58 of the 80 windows still needed four halvings, and without the widening
+   some trip points fell outside theirs (the steps of those last brackets read 3.0 to 5.5
+   mV, a code's step at 0.5 mV brackets); two
+   untrimmed halvings (a -+2 mV window finds a trip point within 1 mV of the prediction
+   only, and the prediction was 1.5 mV off at tt); the front ends' gmin stepping in three
+   steps (315 -> 239 Newton iterations a deck, but the operating point 0.64 uV elsewhere).
 Prints offset_untrimmed_mv, offset_trimmed_mv (worst absolute over draws and slicers),
 their rms; of the trimmed offsets the worst with its sign, the largest and the smallest, the
 number above, below and at zero (offset_trimmed_positive, _negative, _zero); picks_nearer
@@ -161,12 +193,19 @@ level applied against the front end's), input_residue_mv, unresolved_decisions (
 < 0.8 vdd at a read time), bank_cycles, and the CPU cost (cost_*_cpu_s, cpu_s: every child
 process, the harness's build included); writes offsets.json (draw, slicer, before, code,
 after, flagged) into the run folder.
-Cost, measured by mismatch on 1919383 (20 draws, two ngspice processes, 2 ps; CPU s of
-every child, the harness's build included): 1055 CPU s at tt (547 s of wall time), 912 at
-ss (482 s), 999 at ff (519 s); the harness's build 30 to 43 s, the front ends 37 to 59 s,
-the noise run 3 to 8 s, the bank the rest, 18 clock cycles at 46 to 53 CPU s a cycle on
-that machine's load (17 cycles before the last bracket's noise; notes: the mismatch
-bench's cost, where the runs before and after are compared in pairs).
+Cost, measured by mismatch on 59c12a6 (20 draws, two ngspice processes, 2 ps; CPU s of
+every child, the harness's build included): 831 CPU s at tt, 742 at ss, 856 and 791 at ff,
+against 948, 816 and 796 on c9e5d74 the same day (the warm-up and the harness's parallel
+build then).  These pairs differ by the machine's load as much as by the cut: counted in
+work, a bank session's Newton iterations at ff went from 5615 to 5305 (17 / 18), and the
+harness's build takes 9 to 13 s less, about 50 CPU s a corner at equal load (notes: the
+mismatch bench's cost, where each run is listed); at tt the
+harness's build 18 s, the front ends 42 s, the noise and impedance runs 3 s, the bank 767 s
+(17 clock cycles: cycle 0 with the bank's start 49 s, the untrimmed search 140 s, five
+bisection steps 231 s, the last bracket's eight 348 s, 43 to 47 CPU s a cycle on that
+machine's load).  Nearly all of the
+bank is BSIM-CMG's evaluation (rusage of one bank session on c9e5d74: 461 of 498 s of its
+analysis in the matrix load, 3.7 Newton iterations a time point, a time point each 2 ps).
 A failed ngspice command, a failed harness, a search beyond +-LIMIT or a record that does
 not give a trip point exits non-zero naming it.
 """
@@ -199,7 +238,7 @@ NDRAW = 20                  # the specification asks for 20 or more
 NSESSION = 2                # ngspice processes side by side (front-end decks, then bank decks)
 T_CK = 160e-12              # 6.25 GHz half-rate clock
 CLOCK_K = 2.3276            # the lane's bench clock shape: 15.0 ps 20-80 % (scripts/unmurk/lanepick.py)
-T_EDGE1 = 40e-12            # the bench clock source's first rising edge (50 %): cycle 0, the warm-up
+T_EDGE1 = 40e-12            # the bench clock source's first rising edge (50 %): cycle 0, offset_cal's first step
 T_STOP = 115e-12            # each cycle's decision is read, and the next cycle's levels set, this long after
                             # the source's rising edge: in the slicer's reset phase, its latch holding
 T_OUT = 10e-12              # the slicer's input level is read this long before its clock edge at the pin
@@ -229,6 +268,7 @@ R_SENSE = 500e3             # thr_dac's common-mode sense resistors (each side),
 NDEC = 1
 NDEC2 = 1024
 N_BISECT = 6                # offset_cal's bisection steps; then the last bracket's two codes
+FIRST_CODE = 0              # the code of its first step (the middle of -32..+32), taken in cycle 0
 NOISE_SEED = 20261220       # numpy default_rng seed of the noise samples, with the request's number
 NOISE_BAND = (2e5, 2e11)    # the noise run's band (Hz), as the model's (ctle.noise_sweep)
 NOISE_PPD = 20              # its points a decade
@@ -448,9 +488,14 @@ def bank_deck(cells, dvt, copies, x0, cm, ics, vdd, options):
          clock_source(vdd, "ck"),
          "Cw_ck_bench ck 0 {cwire}"]
     ic = []
+    g = source_gain()
     for c in copies:
         L += instance_lines(c, dvt[c // 4], c % 4, thr_ports, x0[c], cm[c], 0, vdd)
         ic += [f"v(rp_{c})={ics[c]['ref_p']:.6f}", f"v(rn_{c})={ics[c]['ref_n']:.6f}"]
+        # the input network at its DC state (cycle 0 is judged): the slicer's inputs at the
+        # first level, pair B's node at its source (no DC current through CC)
+        ic += [f"v(inp_{c})={cm[c] + x0[c] / 2:.8f}", f"v(inn_{c})={cm[c] - x0[c] / 2:.8f}",
+               f"v(obp_{c})={cm[c] + x0[c] * g / 2:.8f}", f"v(obn_{c})={cm[c] - x0[c] * g / 2:.8f}"]
         ic += [f"v(xth_{c}.{n})={v:.6f}" for n, v in ics[c].items() if n.startswith("di_")]
     for j in range(0, len(ic), 6):
         L.append(".ic " + " ".join(ic[j:j + 6]))
@@ -560,6 +605,20 @@ def noisy_decisions(level, trip, samples):
             or not (np.all(np.isfinite(z)) and np.all(np.isfinite(level)) and np.all(np.isfinite(trip))):
         raise BenchError("noisy_decisions: levels, trip points and samples of unequal counts or not finite")
     return (level[:, None] + z) > trip[:, None]
+
+
+def first_step_decisions(codes, d_first):
+    """offset_cal's first bisection step answered from cycle 0 (every instance at trim zero
+    and its calibration level): its decisions, when every code it asks for is FIRST_CODE;
+    a code of another value, or counts that differ, raise."""
+    codes = np.asarray(codes).reshape(-1)
+    d = np.asarray(d_first)
+    if d.shape != codes.shape or d.dtype != bool:
+        raise BenchError(f"offset_cal's first step: {codes.size} codes against cycle 0's {d.size} decisions")
+    if np.any(codes != FIRST_CODE):
+        raise BenchError(f"offset_cal's first step asks for codes other than {FIRST_CODE}: "
+                         f"{sorted(set(int(x) for x in codes))}")
+    return d.copy()
 
 
 def bracket_mid(search):
@@ -741,8 +800,7 @@ class Bank:
             qp = np.array(vals[1::2])
             qn = np.array(vals[2::2])
             dec[lo:hi] = qp > self.vdd / 2
-            if self.k > 0:
-                self.unresolved += int(np.sum(np.abs(qp - qn) <= 0.8 * self.vdd))
+            self.unresolved += int(np.sum(np.abs(qp - qn) <= 0.8 * self.vdd))
         self.decisions.append(dec.copy())
         self.levels.append(levels.copy())
         return dec
@@ -909,7 +967,6 @@ def main():
     lim = (-LIMIT, LIMIT)
     res_u_v = args.untrimmed_res_mv * 1e-3
     sar_u = [off.Bisection(off.window_about(pred[c], UNTRIM_HALF), res_u_v, lim) for c in range(ncopy)]
-    x_warm = np.array([s.lo for s in sar_u])
     bounds = [round(j * ndraw / nses) for j in range(nses + 1)]
     ranges = [(4 * bounds[j], 4 * bounds[j + 1]) for j in range(nses)]
     ics = [dict(fr[c // 4][0]) for c in range(ncopy)]
@@ -918,17 +975,22 @@ def main():
     cyc = {}
     try:
         for j, (lo, hi) in enumerate(ranges):
-            sessions.append(Session(bank_deck(cells, dvt, range(lo, hi), x_warm, cm0, ics, vdd, args.options),
+            sessions.append(Session(bank_deck(cells, dvt, range(lo, hi), cal_out, cm1, ics, vdd, args.options),
                                     folder, f"bank{j}"))
-        bank = Bank(sessions, ranges, vdd, x_warm, cm0, tmax)
-        last = (x_warm.copy(), cm0.copy(), np.zeros(ncopy, int))
-        bank.cycle(*last)                                  # cycle 0: the warm-up, not judged
+        bank = Bank(sessions, ranges, vdd, cal_out, cm1, tmax)
+        # cycle 0: offset_cal's first bisection step, taken ahead of it: every instance at
+        # trim zero (the code that step asks for: FIRST_CODE) and its calibration-state level
+        last = (cal_out.copy(), cm1.copy(), np.zeros(ncopy, int))
+        d_first = bank.cycle(*last)
+        cost["first_step"] = bank.cpu()
         c0 = bank.cpu()
         for _ in range(first_pass_cycles(2 * UNTRIM_HALF, res_u_v)):
             _, last = run_tasks(bank, [(s, cm0[c], 0) for c, s in enumerate(sar_u)], last)
         cyc["untrimmed"] = bank.k
         cost["untrimmed"] = bank.cpu() - c0
-        print(f"# untrimmed search: cycles 1..{bank.k}, {cost['untrimmed']:.1f} CPU s", flush=True)
+        print(f"# offset_cal's first step (code {FIRST_CODE}): cycle 0, {cost['first_step']:.1f} CPU s "
+              f"(the bank's start included); untrimmed search: cycles 1..{bank.k}, {cost['untrimmed']:.1f} CPU s",
+              flush=True)
 
         if args.untrimmed_only:
             while not all(s.done for s in sar_u):
@@ -954,10 +1016,14 @@ def main():
                 if nreq_seen[0] <= N_BISECT:
                     if n != NDEC:
                         raise BenchError(f"offset_cal request {nreq_seen[0]} asks for {n} decisions, not {NDEC}")
-                    last = (cal_out.copy(), cm1.copy(), cf.copy())
-                    d = bank.cycle(*last)
+                    if nreq_seen[0] == 1:
+                        # its first step: the decisions of cycle 0, taken at these codes and levels
+                        k_d, d = 0, first_step_decisions(cf, d_first)
+                    else:
+                        last = (cal_out.copy(), cm1.copy(), cf.copy())
+                        k_d, d = bank.k + 1, bank.cycle(*last)
                     for c in range(ncopy):
-                        cal_dec[c][int(cf[c])] = (bank.k, bool(d[c]))
+                        cal_dec[c][int(cf[c])] = (k_d, bool(d[c]))
                     if nreq_seen[0] == N_BISECT:
                         cyc["bisection"] = (k_cal0, bank.k)
                         cost["bisection"] = bank.cpu() - c0
@@ -995,7 +1061,7 @@ def main():
             cyc["last_bracket"] = (cyc["bisection"][1] + 1, bank.k)
             cost["cal"] = bank.cpu() - c0
             cost["last_bracket"] = cost["cal"] - cost["bisection"]
-            print(f"# offset_cal: {nreq} requests, cycles {k_cal0}..{bank.k} (bisection {k_cal0}.."
+            print(f"# offset_cal: {nreq} requests, cycles 0 and {k_cal0}..{bank.k} (bisection 0, {k_cal0}.."
                   f"{cyc['bisection'][1]}, the last bracket's trip points {cyc['last_bracket'][0]}..{bank.k}), "
                   f"{cost['cal']:.1f} CPU s", flush=True)
 
@@ -1034,11 +1100,11 @@ def main():
             node[c] = off.levels_at(t, vp[keep], vn[keep], edges - T_OUT)
             dec_w[c] = np.interp([Bank.t_read(k) for k in range(ncycles)], t, qp[keep]) > vdd / 2
     dec_e = np.array(bank.decisions).T
-    if np.any(dec_w[:, 1:] != dec_e[:, 1:]):
-        bad = np.argwhere(dec_w[:, 1:] != dec_e[:, 1:])[:3]
+    if np.any(dec_w != dec_e):
+        bad = np.argwhere(dec_w != dec_e)[:3]
         raise BenchError(f"decisions read in the run and from its waveform differ (instance, cycle): {bad.tolist()}")
     asked = np.array(bank.levels).T
-    residue = float(np.max(np.abs(node[:, 1:] - asked[:, 1:])))
+    residue = float(np.max(np.abs(node - asked)))
 
     def trips(searches):
         tr, br = np.zeros(ncopy), np.zeros(ncopy)
@@ -1058,7 +1124,8 @@ def main():
         trip_t, br_t = trips(sar_t)
         off_after = off.offset_of(trip_t, zero_out)
         k0, k1 = cyc["bisection"]
-        cal_err = float(np.max(np.abs(asked[:, k0:k1 + 1] - cal_out[:, None])))
+        ks_cal = [0] + list(range(k0, k1 + 1))
+        cal_err = float(np.max(np.abs(asked[:, ks_cal] - cal_out[:, None])))
         # the last bracket: each code's trip point re-read from the waveforms, and the noisy
         # decisions that offset_cal counted made again from it (they must be the same)
         tr_pair = []
