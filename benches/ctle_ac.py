@@ -108,6 +108,14 @@ def plot(res, corner, folder):
         cb.set_label(cbar_label)
 
     # the boost: gain at 6.25 GHz over DC against the boost code, both ends of the peak width
+    def finish(fig, name):
+        fig.suptitle(f"CTLE at {corner}, transistors, loaded by four slicers", fontsize=11)
+        fig.text(0.01, 0.01, caption, fontsize=7.5, color="0.3")
+        fig.tight_layout(rect=(0, 0.04, 1, 1))
+        fig.savefig(out / name)
+        plt.close(fig)
+        print(f"plot written: plots/{name}", file=sys.stderr)
+
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.3), dpi=90, gridspec_kw=dict(width_ratios=(1.45, 1)))
     gain_panel(ax, [(b, 0) for b in range(16)], 0, "boost code (peak width 0)", fig)
     ax.set_title("Gain over the boost code", fontsize=10)
@@ -127,12 +135,7 @@ def plot(res, corner, folder):
     bx.set_title(f"Boost at {corner} against the limits", fontsize=10)
     bx.grid(True, lw=0.3)
     bx.legend(fontsize=8, loc="center right", bbox_to_anchor=(1.0, 0.42))
-    fig.suptitle(f"CTLE at {corner}, transistors, loaded by four slicers", fontsize=11)
-    fig.text(0.01, 0.01, caption, fontsize=7.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out / "ctle_boost.png")
-    plt.close(fig)
-    print("plot written: plots/ctle_boost.png", file=sys.stderr)
+    finish(fig, "ctle_boost.png")
 
     # the peak width: the slope gain(3 GHz) - gain(6.25 GHz) against the code, at mid-scale boost
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.3), dpi=90, gridspec_kw=dict(width_ratios=(1.45, 1)))
@@ -153,12 +156,7 @@ def plot(res, corner, folder):
     bx.set_ylabel(f"gain(3 GHz) - gain(6.25 GHz), boost {PW_BOOST} (dB)")
     bx.set_title(f"Peak-width shift at {corner} against the limit", fontsize=10)
     bx.grid(True, lw=0.3)
-    fig.suptitle(f"CTLE at {corner}, transistors, loaded by four slicers", fontsize=11)
-    fig.text(0.01, 0.01, caption, fontsize=7.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out / "ctle_peak_width.png")
-    plt.close(fig)
-    print("plot written: plots/ctle_peak_width.png", file=sys.stderr)
+    finish(fig, "ctle_peak_width.png")
 
 
 def main():

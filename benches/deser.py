@@ -247,10 +247,7 @@ def deck_text(plan, vdd, corner):
     L = [f"* deser bench, corner {corner} (deck written by benches/deser.py)", ng.header_text(),
          ng.cells_text(["clk_buf", "clk_div", "deser_1to4"]),
          "* bench CMOS driver and the next logic stage's input",
-         ".subckt bench_inv a y vdd vss nn=1 np=1",
-         "Nn y a vss vss nmos_lvt l=20n nfin={nn}",
-         "Np y a vdd vdd pmos_lvt l=20n nfin={np}",
-         ".ends bench_inv",
+         *ds.BENCH_INV,
          "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          "* ck_i for clk_div (its own clk_buf, as in rx_slice), fixed phase"]
     k = CLOCK_K

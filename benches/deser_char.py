@@ -43,6 +43,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from unmurk import bits as bitlib  # noqa: E402
+from unmurk.deserslack import BENCH_INV  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
 from unmurk import wave  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
@@ -78,10 +79,7 @@ def deck_text(vdd, tstop, phases, dly_src, bits, with_div=True, insts="eoab"):
     dly_src: instance -> time (s) from its source clock edge to its pattern's source edge."""
     L = [f"* deser_char deck: clk_buf x5, clk_div, deser_1to4 x{len(insts)}", ng.header_text(),
          ng.cells_text(["clk_buf", "clk_div", "deser_1to4"]),
-         ".subckt bench_inv a y vdd vss nn=1 np=1",
-         "Nn y a vss vss nmos_lvt l=20n nfin={nn}",
-         "Np y a vdd vdd pmos_lvt l=20n nfin={np}",
-         ".ends bench_inv"]
+         *BENCH_INV]
     for s in ("b", "dv", "x") + tuple("d" + i for i in insts):
         L.append(f"Vdd_{s} vdd_{s} 0 {{vdd}}")
     L.append("Vss vss 0 0")
@@ -378,10 +376,7 @@ def instants(folder, vdd, cal):
     tstop = 9e-9
     L = [f"* deser_char instants deck", ng.header_text(),
          ng.cells_text(["clk_buf", "clk_div", "deser_1to4"]),
-         ".subckt bench_inv a y vdd vss nn=1 np=1",
-         "Nn y a vss vss nmos_lvt l=20n nfin={nn}",
-         "Np y a vdd vdd pmos_lvt l=20n nfin={np}",
-         ".ends bench_inv",
+         *BENCH_INV,
          "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          f"Vck_i cks_i 0 PULSE(0 {{vdd}} {T0 - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {PER / 2 - EDGE:.4e} {PER:.4e})",
          "Rck_i cks_i ckin_i 50",

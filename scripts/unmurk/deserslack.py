@@ -164,3 +164,11 @@ def worst(named):
             raise SlackError(f"{k}: {v!r} is not a finite number")
     k = min(named, key=lambda n: named[n])
     return k, float(named[k])
+
+
+# The deser benches' CMOS driver and load (a bench inverter: the data drivers' two stages and
+# each q's next-stage input), the same subcircuit in benches/deser.py and benches/deser_char.py.
+BENCH_INV = [".subckt bench_inv a y vdd vss nn=1 np=1",
+             "Nn y a vss vss nmos_lvt l=20n nfin={nn}",
+             "Np y a vdd vdd pmos_lvt l=20n nfin={np}",
+             ".ends bench_inv"]

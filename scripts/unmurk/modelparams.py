@@ -794,6 +794,24 @@ def mirror_fill(pos, checks, what, limit=CHECK_LIMIT_V):
     return full, dev
 
 
+def _fill_checks(what, full, knots, checks, top, limit):
+    """{check code: measured - filled} of an interpolated table `full`; a check that is a knot or
+    not strictly between 0 and top, or one that the fill misses by more than limit, raises
+    ParamsError naming the code (the worst of those missed)."""
+    dev = {}
+    for c, v in sorted(checks.items()):
+        if c in knots or not 0 < c < top:
+            raise ParamsError(f"{what}: interpolation check at code {c}, not between knots")
+        dev[c] = float(v) - float(full[c])
+    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
+    if bad:
+        worst = max(bad, key=lambda c: abs(dev[c]))
+        raise ParamsError(f"{what}: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
+                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
+                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
+    return dev
+
+
 def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
     """Trip points at thresholds 0..63: pchip of the knots' trip points against the
     thr_dac's differential output vd {code: V} at each code.
@@ -816,18 +834,7 @@ def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
     if np.any(np.diff(kx) <= 0):
         raise ParamsError("thresholds: the thr_dac's output does not rise over the knots")
     full = pchip(kx, [knots[c] for c in kc], [vd[c] for c in codes])
-    dev = {}
-    for c, v in sorted(checks.items()):
-        if c in knots or not 0 < c < 63:
-            raise ParamsError(f"thresholds: interpolation check at code {c}, not between knots")
-        dev[c] = float(v) - float(full[c])
-    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
-    if bad:
-        worst = max(bad, key=lambda c: abs(dev[c]))
-        raise ParamsError(f"thresholds: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
-                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
-                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
-    return np.asarray(full, dtype=float), dev
+    return np.asarray(full, dtype=float), _fill_checks("thresholds", full, knots, checks, 63, limit)
 
 
 def trim_interpolate(knots, checks, limit=CHECK_LIMIT_V):
@@ -856,18 +863,7 @@ def trim_interpolate(knots, checks, limit=CHECK_LIMIT_V):
         codes = list(range(parity, 32, 2))
         full[codes] = pchip(kc, [knots[c] for c in kc], codes)
     _finite("trims", full)
-    dev = {}
-    for c, v in sorted(checks.items()):
-        if c in knots or not 0 < c < 31:
-            raise ParamsError(f"trims: interpolation check at code {c}, not between knots")
-        dev[c] = float(v) - float(full[c])
-    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
-    if bad:
-        worst = max(bad, key=lambda c: abs(dev[c]))
-        raise ParamsError(f"trims: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
-                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
-                          f"beyond {limit * 1e3:.2f} mV (codes {bad})")
-    return full, dev
+    return full, _fill_checks("trims", full, knots, checks, 31, limit)
 
 
 def predict_trims(pilot):
