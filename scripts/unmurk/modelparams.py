@@ -785,12 +785,8 @@ def mirror_fill(pos, checks, what, limit=CHECK_LIMIT_V):
         if not (c < 0 and -c <= M):
             raise ParamsError(f"{what}: mirror check at code {c}, not in -{M}..-1")
         dev[c] = float(v) - full[c + M]
-    bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
-    if bad:
-        worst = max(bad, key=lambda c: abs(dev[c]))
-        raise ParamsError(f"{what}: code {worst} measures {checks[worst] * 1e3:.3f} mV, its mirror "
-                          f"2 trip(0) - trip({-worst}) is {full[worst + M] * 1e3:.3f} mV: "
-                          f"{dev[worst] * 1e3:+.3f} mV, beyond {limit * 1e3:.2f} mV (codes {bad})")
+    _misses(what, dev, limit, lambda c: f"{checks[c] * 1e3:.3f} mV, its mirror "
+            f"2 trip(0) - trip({-c}) is {full[c + M] * 1e3:.3f} mV")
     return full, dev
 
 
@@ -803,13 +799,19 @@ def _fill_checks(what, full, knots, checks, top, limit):
         if c in knots or not 0 < c < top:
             raise ParamsError(f"{what}: interpolation check at code {c}, not between knots")
         dev[c] = float(v) - float(full[c])
+    _misses(what, dev, limit, lambda c: f"{checks[c] * 1e3:.3f} mV, the "
+            f"interpolation gives {full[c] * 1e3:.3f} mV")
+    return dev
+
+
+def _misses(what, dev, limit, measured):
+    """Raise ParamsError naming the worst of the check codes whose miss dev[code] is beyond limit
+    (measured(code) says what that code measured against what the table holds)."""
     bad = [c for c in sorted(dev) if not abs(dev[c]) <= limit]
     if bad:
         worst = max(bad, key=lambda c: abs(dev[c]))
-        raise ParamsError(f"{what}: code {worst} measures {checks[worst] * 1e3:.3f} mV, the "
-                          f"interpolation gives {full[worst] * 1e3:.3f} mV: {dev[worst] * 1e3:+.3f} mV, "
+        raise ParamsError(f"{what}: code {worst} measures {measured(worst)}: {dev[worst] * 1e3:+.3f} mV, "
                           f"beyond {limit * 1e3:.2f} mV (codes {bad})")
-    return dev
 
 
 def thr_interpolate(vd, knots, checks, limit=CHECK_LIMIT_V):
