@@ -215,7 +215,7 @@ def main():
         trims, mask_v, mask_h = (0, 0, 0, 0), 0, 0
         tr = None
     else:
-        prog.start("the block runs at this corner (two ngspice processes; about 10 to 15 minutes), "
+        prog.start("the block runs at this corner (two ngspice processes; about 4 minutes with two cores free), "
                    "the model's build beside them")
         params, _, exe = training.params_and_model(work, corner, f"benches/lane.py:{corner}")
         p_model = training.read_params(params)  # refuses a garbled file before anything runs on it
