@@ -571,6 +571,45 @@ class FewerCodes(unittest.TestCase):
         with self.assertRaisesRegex(mp.ParamsError, r"main_trim"):
             mp.slicer_trips(main, vd)
 
+    def test_negative_half_measured_after_a_mirror_miss(self):
+        """A table whose negative half is not its mirror: the mirror check misses (MirrorMiss,
+        naming the table), and with the negative half's own bank measured the file holds the
+        measured trip points, the mirror checks' codes held to them."""
+        def truth(c):                                    # the negative side's gain 1.2 % higher
+            return 0.1e-3 + np.sign(c) * self._curve(abs(vd[c])) * (1.012 if c < 0 else 1.0)
+        main, vd = self._banks()
+        for code in main["main_thr"]:
+            if code[1] < 0:
+                main["main_thr"][code] = (float(truth(code[1])), 0.195e-3)
+        with self.assertRaises(mp.MirrorMiss) as cm:
+            mp.slicer_trips(main, vd)
+        self.assertEqual(cm.exception.what, "thresholds")
+        (bn, codes), = mp.neg_banks("thresholds").items()
+        neg = {bn: {code: (float(truth(code[1])), 0.195e-3) for code in codes}}
+        _, thr, figs = mp.slicer_trips(main, vd, neg)
+        want = np.array([truth(c) for c in range(-63, 64)])
+        self.assertLess(np.max(np.abs(thr - want)), 2e-5)
+        self.assertEqual(figs["negative_half_measured"], ["thresholds"])
+        # a mirror check's code that the measured half misses still fails
+        main["main_thr"][(0, -1)] = (float(truth(-1)) + 0.7e-3, 0.195e-3)
+        with self.assertRaisesRegex(mp.ParamsError, r"thresholds \(negative half measured\): code -1"):
+            mp.slicer_trips(main, vd, neg)
+        # the trims likewise, each half its own
+        main, vd = self._banks(trim_off=(-31, 0.8e-3))
+        with self.assertRaises(mp.MirrorMiss) as cm:
+            mp.slicer_trips(main, vd)
+        self.assertEqual(cm.exception.what, "trims")
+        (bn, codes), = mp.neg_banks("trims").items()
+        neg = {bn: {code: (0.1e-3 + 3.2e-3 * code[0] + (0.8e-3 if code[0] <= -30 else 0.0), 0.195e-3)
+                    for code in codes}}
+        trim, _, figs = mp.slicer_trips(main, vd, neg)
+        self.assertAlmostEqual(trim[0], 0.1e-3 - 3.2e-3 * 31 + 0.8e-3, delta=1e-9)
+        self.assertAlmostEqual(trim[31 + 31], 0.1e-3 + 3.2e-3 * 31, delta=1e-12)
+        self.assertEqual(figs["negative_half_measured"], ["trims"])
+        del neg[bn][(-17, 0)]
+        with self.assertRaisesRegex(mp.ParamsError, r"neg_trim"):
+            mp.slicer_trips(main, vd, neg)
+
     def test_banks_and_windows(self):
         banks = mp.main_banks()
         every = [c for codes in banks.values() for c in codes]

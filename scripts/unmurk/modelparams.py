@@ -340,6 +340,15 @@ class ParamsError(ValueError):
     """A parameter set that must not be written, or a run output that gives no parameter."""
 
 
+class MirrorMiss(ParamsError):
+    """A mirror check missed: the table `what` ("trims" or "thresholds") is not mirror-symmetric
+    to the check's limit, so its negative half must be measured (neg_banks), not mirrored."""
+
+    def __init__(self, msg, what, dev):
+        super().__init__(msg)
+        self.what, self.dev = what, dev
+
+
 # ------------------------------------------------------------------ taps
 
 def taps_of(f, h, dt=DT_S):
@@ -785,8 +794,11 @@ def mirror_fill(pos, checks, what, limit=CHECK_LIMIT_V):
         if not (c < 0 and -c <= M):
             raise ParamsError(f"{what}: mirror check at code {c}, not in -{M}..-1")
         dev[c] = float(v) - full[c + M]
-    _misses(what, dev, limit, lambda c: f"{checks[c] * 1e3:.3f} mV, its mirror "
-            f"2 trip(0) - trip({-c}) is {full[c + M] * 1e3:.3f} mV")
+    try:
+        _misses(what, dev, limit, lambda c: f"{checks[c] * 1e3:.3f} mV, its mirror "
+                f"2 trip(0) - trip({-c}) is {full[c + M] * 1e3:.3f} mV")
+    except ParamsError as e:
+        raise MirrorMiss(str(e), what, dev) from None
     return full, dev
 
 
@@ -1148,7 +1160,38 @@ def run_bank(folder, cells_text, slicers, vcm, dac_ic, name, window=slicerbank.W
                                name, window=window, n_sar=n_sar, outside=outside, n_warm=n_warm)
 
 
-def slicer_trips(main, vd):
+def neg_banks(what):
+    """The bank that measures the negative half of a table whose mirror check missed: the
+    negative codes of its knots and interpolation checks ("trims": (-m, 0); "thresholds":
+    (0, -c)), as {bank name: codes}."""
+    if what == "trims":
+        return {"neg_trim": [(-m, 0) for m in TRIM_KNOTS[1:] + TRIM_INTERP_CHECKS]}
+    if what == "thresholds":
+        return {"neg_thr": [(0, -c) for c in THR_KNOTS[1:] + THR_INTERP_CHECKS]}
+    raise ParamsError(f"neg_banks: no table {what!r}")
+
+
+def _negative_half(what, bank, zero, vd):
+    """Trip points at -M..-1 of a table from its own negative knots and checks (bank: {code:
+    (trip, resolution)} of neg_banks(what)), filled as the positive half is (the even and odd
+    trims on their own curves; the thresholds on the thr_dac's output), with the code's
+    interpolation checks held to the same limit.  zero: the trip point at code 0.  Returns
+    ({code: trip} for -M..-1, {check code: measured - filled})."""
+    (bn, codes), = neg_banks(what).items()
+    missing = [c for c in codes if c not in bank]
+    if missing:
+        raise ParamsError(f"slicer trips: bank {bn} has no trip point at {missing[:5]}")
+    if what == "trims":
+        knots = {0: -zero, **{m: -bank[(-m, 0)][0] for m in TRIM_KNOTS[1:]}}
+        full, dev = trim_interpolate(knots, {m: -bank[(-m, 0)][0] for m in TRIM_INTERP_CHECKS})
+        return {-m: -float(full[m]) for m in range(1, 32)}, {-m: -v for m, v in dev.items()}
+    knots = {0: -zero, **{c: -bank[(0, -c)][0] for c in THR_KNOTS[1:]}}
+    full, dev = thr_interpolate({c: -vd[-c] for c in range(64)}, knots,
+                                {c: -bank[(0, -c)][0] for c in THR_INTERP_CHECKS})
+    return {-c: -float(full[c]) for c in range(1, 64)}, {-c: -v for c, v in dev.items()}
+
+
+def slicer_trips(main, vd, neg=None):
     """The file's trip points from the main banks' results.
 
     main: {bank name: {(trim, thr): (trip, resolution)}} holding the codes of
@@ -1158,8 +1201,13 @@ def slicer_trips(main, vd):
     (checks TRIM_CHECKS), thresholds 0..63 by
     thr_interpolate from THR_KNOTS (checks THR_INTERP_CHECKS) and mirrored
     (checks THR_MIRROR_CHECKS); raises ParamsError naming the code where a
-    check fails or a code is missing.
+    check fails or a code is missing (MirrorMiss where a mirror check fails).
+    neg: {bank name: results} of neg_banks() measured after a MirrorMiss: that
+    table's negative half is then its own (_negative_half), the mirror checks'
+    misses recorded, and the codes of the mirror checks held to the filled half
+    as interpolation checks are.
     """
+    neg = neg or {}
     want = main_banks()
     for bn, codes in want.items():
         got = main.get(bn)
@@ -1171,13 +1219,32 @@ def slicer_trips(main, vd):
     tb, hb = main["main_trim"], main["main_thr"]
     trim_pos, trim_interp_dev = trim_interpolate({m: tb[(m, 0)][0] for m in TRIM_KNOTS},
                                                  {m: tb[(m, 0)][0] for m in TRIM_INTERP_CHECKS})
-    trim_trip, trim_dev = mirror_fill({m: float(trim_pos[m]) for m in range(32)},
-                                      {m: tb[(m, 0)][0] for m in TRIM_CHECKS}, "trims")
     thr_pos, interp_dev = thr_interpolate({c: vd[c] for c in range(64)},
                                           {c: hb[(0, c)][0] for c in THR_KNOTS},
                                           {c: hb[(0, c)][0] for c in THR_INTERP_CHECKS})
-    thr_trip, thr_dev = mirror_fill({c: float(thr_pos[c]) for c in range(64)},
-                                    {c: hb[(0, c)][0] for c in THR_MIRROR_CHECKS}, "thresholds")
+    halves = {}
+
+    def table(what, pos, checks, zero, n):
+        if what + "_neg" not in neg_names():
+            return mirror_fill({k: float(pos[k]) for k in range(n + 1)}, checks, what)
+        bank = neg[neg_names()[what + "_neg"]]
+        half, ndev = _negative_half(what, bank, zero, vd)
+        # the mirror checks' codes are measured: held to the measured half like any check
+        mdev = {c: float(v) - half[c] for c, v in checks.items()}
+        _misses(f"{what} (negative half measured)", mdev, CHECK_LIMIT_V,
+                lambda c: f"{checks[c] * 1e3:.3f} mV, the measured half gives {half[c] * 1e3:.3f} mV")
+        halves[what] = dict(interp=ndev)
+        full = np.array([half[k] for k in range(-n, 0)] + [float(pos[k]) for k in range(n + 1)])
+        _finite(what, full)
+        return full, mdev
+
+    def neg_names():
+        return {("trims" if bn == "neg_trim" else "thresholds") + "_neg": bn for bn in neg}
+
+    trim_trip, trim_dev = table("trims", trim_pos, {m: tb[(m, 0)][0] for m in TRIM_CHECKS},
+                                tb[(0, 0)][0], 31)
+    thr_trip, thr_dev = table("thresholds", thr_pos, {c: hb[(0, c)][0] for c in THR_MIRROR_CHECKS},
+                              hb[(0, 0)][0], 63)
     figs = dict(
         resolution_max_v=float(max(r for bank in main.values() for _, r in bank.values())),
         zero_code_both_banks_v=[float(hb[(0, 0)][0]), float(tb[(0, 0)][0])],
@@ -1188,7 +1255,10 @@ def slicer_trips(main, vd):
         trim_interp_max_v=float(max(abs(v) for v in trim_interp_dev.values())),
         trim_mirror_max_v=float(max(abs(v) for v in trim_dev.values())),
         thr_mirror_max_v=float(max(abs(v) for v in thr_dev.values())),
-        thr_interp_max_v=float(max(abs(v) for v in interp_dev.values())))
+        thr_interp_max_v=float(max(abs(v) for v in interp_dev.values())),
+        negative_half_measured=sorted(halves),
+        negative_half_interp_checks_v={w: {str(c): v for c, v in h["interp"].items()}
+                                       for w, h in halves.items()})
     return trim_trip, thr_trip, figs
 
 
@@ -1291,7 +1361,23 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
             note(name, a, b, w)
             main[bn] = dict(zip(banks[bn], r))
 
-    trim_trip, thr_trip, trip_figs = slicer_trips(main, vd)
+    # A table that is not mirror-symmetric to its checks' limit has its negative half measured
+    # (one more bank, wide window, run only then), never mirrored.
+    neg = {}
+    for _ in range(2):
+        try:
+            trim_trip, thr_trip, trip_figs = slicer_trips(main, vd, neg)
+            break
+        except MirrorMiss as e:
+            if any(bn in neg for bn in neg_banks(e.what)):
+                raise
+            (bn, codes), = neg_banks(e.what).items()
+            log(f"# {e}: the {e.what}' negative half measured (bank {bn})")
+            name, r, a, b, w = _timed(bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn)
+            note(name, a, b, w)
+            neg[bn] = dict(zip(codes, r))
+    else:
+        trim_trip, thr_trip, trip_figs = slicer_trips(main, vd, neg)
     all_main = {c: t for bank in main.values() for c, t in bank.items()}
     pilot_vs_main = {f"{c[0]},{c[1]}": all_main[c][0] - pilot_trip[c][0] for c in pilot}
 
@@ -1414,6 +1500,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_mirror_max_v=trip_figs["trim_mirror_max_v"],
                     thr_mirror_max_v=trip_figs["thr_mirror_max_v"],
                     thr_interp_max_v=trip_figs["thr_interp_max_v"],
+                    negative_half_measured=trip_figs["negative_half_measured"],
+                    negative_half_interp_checks_v=trip_figs["negative_half_interp_checks_v"],
                     trim_steps_back=int(np.sum(np.diff(trim_trip) <= 0)),
                     thr_steps_back=int(np.sum(np.diff(thr_trip) <= 0)),
                     banks={bn: [list(c) for c in codes] for bn, codes in banks.items()},
