@@ -25,18 +25,18 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | schematic, lane |  |
 | prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane |  |
 | lane_channel (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | lane's deck, ac | - |
-| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8403 | 0.8203 | 0.8155 | schematic, lane | 274 |
-| model_agreement (%) | <= 20 | 3.88 | 5.37 | 0.40 | model 0.8729 / 0.8643 / 0.8188 UI against the schematic, same codes and bits, noise off; lane | 274 |
-| adapted code on 16 dB (boost, peak width) | - | 15, 0 | 14, 0 | 14, 0 | logic on the model (the lane's training) | 1.45 M / 1.35 M / 1.54 M training bits |
-| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.109 | 0.097 | 0.122 | schematic, lane | 274 |
-| deser_slack: worst setup or hold slack of the deserialisers' first flip-flops and crossing over the data phases and the error codes -63..+63 (ps) | >= 5 | 18.03 | 23.43 | 16.68 | schematic, deser (signoff sim by hand on 535116c, the crossing alone; 11.45 at ss with the wire load doubled) | - |
+| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8205 | 0.8203 | 0.8337 | schematic, lane | 274 |
+| model_agreement (%) | <= 20 | 3.93 | 5.37 | 0.34 | model 0.8528 / 0.8643 / 0.8365 UI against the schematic, same codes and bits, noise off; lane | 274 |
+| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 14, 0 | 15, 0 | logic on the model (the lane's training) | 1.40 M / 1.31 M / 1.46 M training bits |
+| energy (stretch, pJ/bit) | <= 1.0 at tt | 0.112 | 0.100 | 0.126 | schematic, lane | 274 |
+| deser_slack: worst setup or hold slack of the deserialisers' first flip-flops and crossing over the data phases and the error codes -63..+63 (ps) | >= 5 | 18.03 | 20.53 | 16.68 | schematic, deser (at ss with the wire load doubled the crossing alone 11.45, signoff sim by hand on 535116c) | - |
 | monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0138, 0.0000 | 0.0007, 0.0204, 0.0128 | 0.0118, 0.0230, 0.0176 | model: training, then the sweep of all 128 codes | 286 a code |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.802, 295.5 | 0.787, 268.7 | 0.751, 287.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.04 / 4.95 / 4.67 mV rms), jitter 0.3 ps rms (assumed) | 286 |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0039, 0.0200 | 0.0007, 0.0204, 0.0128 | 0.0000, 0.0361, 0.0000 | model: training, then the sweep of all 128 codes | 286 a code |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.787, 268.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.95 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
 | offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
-| trimmed offsets: rms (mV); above, below zero | - | 1.45; 35, 45 | 1.27; 46, 34 | 1.68; 29, 51 | schematic, mismatch (the last bracket's 1024 decisions with the CTLE's measured noise) |  |
+| trimmed offsets: rms (mV); above, below zero | - | 1.45; 36, 44 | 1.27; 47, 33 | 1.68; 29, 51 | schematic, mismatch (the last bracket's 1024 decisions with the CTLE's measured noise) |  |
 | offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) |  |
 | mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch |  |
 | draws the logic flagged as out of trim range | - | 0 | 0 | 0 | mismatch |  |
@@ -48,10 +48,10 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | channel_8db, _12db, _16db, channel_pulse | 8, 12, 16 +-0.25; <= 5 % | 8.000, 11.9998, 16.000; 0.036 % | | | channel | - |
 | logic_failures, logic_cases, logic_trim_fail | 0, >= 4, 1 | 0, 7, 1 | | | logic (benches/logic.py, 7 cases, noise on, seed 1) | 1 M mission bits a training case |
 | reset_unknown, reset_checked | 0, >= 1 | 0, 103 | | | logic (Icarus) | - |
-| flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0244, 0.0441 | | | the routed logic, stock flow, asap7 slow Liberty (SS), flow | - |
-| flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1497, 0.0173 | | | the routed logic, stock flow, asap7 fast Liberty (FF), flow | - |
+| flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0631, 0.0462 | | | the routed logic, stock flow, asap7 slow Liberty (SS), flow | - |
+| flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1489, 0.0177 | | | the routed logic, stock flow, asap7 fast Liberty (FF), flow | - |
 | flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
-| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (4264 CPU s, 1088 s) | - |
+| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (1736 CPU s, 779 s, 3 threads) | - |
 
 Every figure in the table above is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
 commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core

@@ -21,9 +21,18 @@ the slicer unevenly at every code; the asymmetry and the quantisation together
 passed 0.5 mV at ss. The check is right: the mirror is not good to 0.5 mV for that
 slicer. What is missing is a way on: the block runs stop where they could measure.
 
-## Fix (not yet built)
-When a mirror check misses, measure the negative half of that table at its own
-knots and checks (one more bank, run only then), and fill it as the positive half
-is filled; the file then holds the faulted slicer's own trip points and the model
-bench's adaptation rows judge it, as at tt and ff. Until then the fault stands on
-signoff/pending with its figures.
+## Fix
+When a mirror check misses (MirrorMiss), write() measures the negative half of that
+table at its own knots and interpolation checks in one more bank (neg_thr or
+neg_trim, the +-0.2 V window, run only then), fills it as the positive half is
+filled, and holds the mirror checks' codes to the measured half with the same
+0.5 mV limit (scripts/unmurk/modelparams.py: neg_banks, slicer_trips; tests in
+tests/test_modelparams.py). A table whose checks pass is mirrored as before, so
+the clean runs' files are unchanged; the summary says which half was measured
+(negative_half_measured).
+
+Measured by hand (`signoff sim signoff/unmurk.toml model --corner ss` in a copy of
+f78ad64 with the planted patch applied): the thresholds' negative half measured
+(neg_thr, 68.7 ngspice CPU s), the file written, the logic's calibration failed on
+the model (status 9) and adapt_8db / adapt_12db / adapt_16db read 0.950 / 0.905 /
+0.878 UI: the fault is caught at ss as at tt and ff.
