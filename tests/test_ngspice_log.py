@@ -90,3 +90,29 @@ class SpiceInit(TempDirCase):
         ngspice.write_spiceinit(self.dir)
         self.assertEqual(p.read_text(), text)
         self.assertEqual([f.name for f in self.dir.iterdir() if f.name.endswith(".tmp")], [])
+
+    def test_threads_of_one_process_write_at_once(self):
+        """Many threads of one process (one process id) writing a folder's first .spiceinit at
+        once: every call returns, the file is whole, no temporary file is left."""
+        import threading
+        errors = []
+        start = threading.Barrier(8)
+
+        def one():
+            start.wait()
+            try:
+                ngspice.write_spiceinit(self.dir)
+            except Exception as e:      # noqa: BLE001  (any failure of a call fails the test)
+                errors.append(e)
+        for _ in range(20):
+            p = self.dir / ".spiceinit"
+            if p.exists():
+                p.unlink()
+            ts = [threading.Thread(target=one) for _ in range(8)]
+            for t in ts:
+                t.start()
+            for t in ts:
+                t.join()
+            self.assertEqual(errors, [])
+            self.assertIn("osdi ", p.read_text())
+        self.assertEqual([f.name for f in self.dir.iterdir() if f.name.endswith(".tmp")], [])

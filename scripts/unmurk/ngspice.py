@@ -13,6 +13,7 @@ which copies the corners of the specification's locked limits.
 """
 import os
 import re
+import tempfile
 import subprocess
 import sys
 import time
@@ -146,7 +147,9 @@ def write_spiceinit(folder):
     another name and then renamed into place, and left alone when it already holds the
     same text: an ngspice started a moment before in the same folder must never read it
     half-written (two ngspice sessions of the mismatch bench started in one folder, and
-    at ff in one run the first read an empty file and found no BSIM-CMG model)."""
+    at ff in one run the first read an empty file and found no BSIM-CMG model; later two
+    threads of one process wrote the same temporary name, and the second rename found no
+    file: each call now has a temporary file of its own)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -156,8 +159,10 @@ def write_spiceinit(folder):
             return
     except OSError:
         pass
-    tmp = path.with_name(f".spiceinit.{os.getpid()}.tmp")
-    tmp.write_text(text)
+    # a name of this call's own: two threads of one bench (one process id) may write at once
+    fd, tmp = tempfile.mkstemp(dir=str(path.parent), prefix=".spiceinit.", suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
     os.replace(tmp, path)
 
 

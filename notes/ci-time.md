@@ -1,4 +1,4 @@
-# CI's time: 104 minutes on 8 cores, against a 30-minute aim
+# CI's time and CPU: from 104 minutes on 8 cores to 42, and 215 CPU minutes
 
 **What was seen.** The landing CI of the tree before this change took 6270 s (104
 minutes) on 8 cores; on the 2-core machine that CI may later run on, its CPU time
@@ -133,3 +133,40 @@ on 2a8a9e6 add up to 1,218 CPU s on this machine (20 CPU minutes), against about
 **Left open.** CI's own time for the bench and its fault is not measured yet. The slicer
 banks of scripts/unmurk/slicerbank.py (the block runs) save every node in their loop as
 well; not changed here.
+
+## Every bench from its own runs, and the cuts that pay for it
+
+**What was asked.** The model and lane benches of one sign-off run shared the block runs,
+the model's build and the 16 dB training through a folder keyed by a digest, under a lock.
+The benches share no results and write no cache, so the sharing is gone
+(scripts/unmurk/training.py: each bench runs params_and_model and its trainings in its own
+run folder). That adds the model bench's own block runs at three corners to CI. CI was to
+come down at the same time to at most 350 CPU minutes and 70 minutes of wall time on this
+8-core machine (on a 2-core machine CI must end within its 120 minutes).
+
+**The cuts, each with its cost in accuracy** (figures before and after at the same
+corner; the runs by hand were on a machine shared with other work, whose load moves a
+run's CPU seconds by up to 20 %):
+
+| Cut | CPU before -> after | What it cost in accuracy | Record |
+|---|---|---|---|
+| Block runs: trims measured at 10 knots (even and odd codes each by a monotone cubic, 4 checks), thresholds at 5 (3 checks), a pilot of 4 codes, smaller main windows at the same 0.195 mV bracket, shorter slicer-timing runs; each slicer's clock buffer behind its own 50 ohm | write() 586 -> 291 CPU s at tt, 667 -> 317 at ff (by hand) | trims within 0.62 / 1.57 mV and thresholds within 0.59 / 0.63 mV of before at tt / ff (at most 0.22 mV of it the fills; the rest the clock's own 50 ohm, which no longer lets a trip point depend on its bank's size); model bench at tt: adapt_12db 0.0138 -> 0.0039, adapt_16db 0 -> 0.0200 UI (one boost code), 1e-12 width 0.802 -> 0.782 UI; at ff adapt_16db 0.0176 -> 0 | notes: the model's block runs |
+| Slicer banks and CTLE ac sweeps save only what their loops read | about 20 to 27 CPU s less a write() at tt; ctle_ac 37 -> 17 CPU s in a paired run | none: model_params.txt byte for byte the same | the same note |
+| Threshold bench: prediction from both DAC outputs, the pilot's codes not measured again, decisions alone saved | tt 265.5 -> 184.9, ss 274.8 -> 200.1, ss under the ladder fault 686.6 -> 200.1 CPU s | none: range and step the same to 0.001 mV; every level and decision of the main bank the same at tt and ss | the section above |
+| Mismatch bench: cycle 0 is offset_cal's first step, not a warm-up; the harness built as two files | ss 815.7 -> 741.6 CPU s, 18 -> 17 bank cycles | worst trimmed offsets and rms the same at every corner; one trimmed offset of 0.25 mV changed sign at tt and at ss; 12 / 7 / 24 of 80 untrimmed trip points moved by one 1 mV bracket | notes: the mismatch bench's cost |
+| Flow: one site of padding each side of every cell at detailed placement; at most 3 threads | 4264 CPU s (CI 8a3a3c2, 8 threads) -> 2555 (3 threads, same settings, by hand) -> 2251 (padding) | none lost: setup slack at slow 24.4 -> 63.1 ps, hold at fast 17.3 -> 17.7 ps, 0 violations | notes: the logic's flow and its cost |
+| The bench deser added (deser_slack) | + 112 to 154 CPU s a corner | - | notes: deser_1to4, no room at the crossing |
+
+**CI 02e116b** (`.ci/run` on a clean clone of 02e116b, empty HOME, 8 cores, nothing else
+running): 2502 s (41.7 minutes) of wall time and 13068 CPU s (218 CPU minutes: 12753 user,
+315 system), every spec row met (37 of 37), but the faults check failed: the trim fault was
+caught at tt and ff and not at ss, where the model bench's block runs stopped on their own
+mirror check (notes: the trim fault stopped by the mirror check; fixed after it, the
+negative half measured). Each bench's CPU seconds as `.ci/run` printed them (its own
+runs; then each planted fault's): lane 3917 (1298 / 1278 / 1342 at tt / ss / ff: block
+runs and build 335 at tt, the transient 2.60 / 2.57 / 2.70 CPU s a bit), mismatch 2127,
+flow 1736 (779 s on 3 threads), model 1117, threshold 452, deser 401, budget 228, logic 61,
+ctle_ac 21, channel 11, reset 1; the faults: flow 1564, trim (model) 775, ladder (threshold)
+397, logic 82; 12891 CPU s in the benches in all. On a 2-core machine 218 CPU minutes come
+to about 110 minutes of wall time at best: inside the 120 minutes, with little to spare.
+

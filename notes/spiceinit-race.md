@@ -14,3 +14,11 @@ depends on the machine's timing.
 **Fix.** scripts/unmurk/ngspice.py writes `.spiceinit` under another name and renames
 it into place, and leaves it alone when it already holds the same text, so that no
 ngspice ever reads a half-written file (tests/test_ngspice_log.py).
+
+**Again, from one process.** In the CI run of e2e3ec6 the mismatch bench stopped at ff:
+"No such file or directory: '.../.spiceinit.26684.tmp' -> '.../.spiceinit'". Its two
+ngspice sessions are started from two threads of one process, and both wrote the same
+temporary name (the process id): the first rename took the file, the second found none.
+**Fix.** Each call writes a temporary file of its own (tempfile.mkstemp in the folder) and
+renames it into place; a test starts eight threads at once, twenty times, and fails on the
+old name.
