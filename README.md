@@ -51,10 +51,10 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0631, 0.0462 | | | the routed logic, stock flow, asap7 slow Liberty (SS), flow | - |
 | flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1489, 0.0177 | | | the routed logic, stock flow, asap7 fast Liberty (FF), flow | - |
 | flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
-| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (1736 CPU s, 779 s, 3 threads) | - |
+| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (2155 CPU s, 978 s, 3 threads) | - |
 
-Every figure in the table above is from one run, "CI 8a3a3c2": `.ci/run` on a clean clone of
-commit 8a3a3c2 with an empty HOME, started 2026-12-20 06:38 on this 8-core
+Every figure in the table above is from one run, "CI e6ba94b": `.ci/run` on a clean clone of
+commit e6ba94b with an empty HOME, started 2026-12-20 13:55 on this 8-core
 machine, the run folders under `build/signoff/unmurk/` of that clone; rows
 from runs by hand say so. Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
@@ -65,42 +65,42 @@ Limits are the specification's. ngspice's devices are silent in transient: a
 lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
 margins are estimates with the noise and jitter named in their row.
 
-**CI's time and cost.** CI 8a3a3c2 took 71.2 minutes on 8 cores (4273 s: the
-tests, lint and synthesis about 2, signoff's benches 38.0, then its planted
-faults, which it runs after every bench has finished, 31.1) and 429 CPU minutes
-in all (25330 s user, 400 s system, as `.ci/run` prints them), against a
-30-minute aim. The flow ran twice: the bench (4264 CPU s, 18.1 minutes on 8
-threads beside the other benches) and its fault, in the faults' phase. The
-lane's chain at each corner: the block runs and the 16 dB training (865 / 972 /
-836 CPU s, shared with the model bench), then the transient of 357 bits (1179 /
-1150 / 1210 CPU s, 3.30 / 3.22 / 3.39 CPU s a bit at a 1.9 ps step; notes: the
-lane's cost); the mismatch bench 1121 / 1079 / 1103 CPU s. An earlier run of
-the same logic with the lane at a 2.4 ps step (CI 6978553) stopped at ff (the
-same note). On a 2-core machine the 429 CPU minutes alone come to over 210
-minutes, so CI would not end there within 120 minutes: what is left to cut is
-in the note on CI's time.
+**CI's time and cost.** CI e6ba94b took 50.6 minutes on 8 cores (3034 s:
+the tests, lint and synthesis about 2, signoff's benches 34.3, then its
+planted faults, which it runs after every bench has finished, 14.7) and
+267 CPU minutes in all (15659 s user, 378 s system, as `.ci/run`
+prints them, with each bench's CPU seconds), against a 30-minute aim. Every bench made
+every figure it printed from its own runs: the lane and the model bench each ran their own
+block runs at each corner. The lane at each corner, its block runs, build and 16 dB
+training with it: 1542 / 1552 / 1640 CPU s (the transient 3.17 / 3.22 / 3.41 CPU s a bit at a 1.9 ps
+step; notes: the lane's cost); the mismatch bench 764 / 766 / 776 CPU s; the flow
+2155 CPU s (978 s on 3 threads), and its planted fault runs it again. What
+each cut cost, with figures before and after, is in the note on CI's time. On a 2-core
+machine 267 CPU minutes come to about 134 minutes at
+best, over CI's 120: not met there (CI has not been run on 2 cores); what is
+left to cut, the lane's transients and the flow's two runs first, is in the
+note on CI's time. The sign-off verdict of that run: SIGNOFF PASS, the
+specification's 37 rows met and the 4 planted faults caught.
 
 **Model against transistors.** The model adds the large-signal error of a
 two-stage circuit model of the CTLE to the taps' linear response (the third
 recorded attempt; notes: the model's eye wider than the transistors'); the
-logic trained on it adapts boost 15 / 14 / 14 on the 16 dB channel, and
-model_agreement is 3.88 / 5.37 / 0.40 % (CI 8a3a3c2).
+logic trained on it adapts boost 14 / 14 / 15 on the 16 dB channel, and
+model_agreement is 3.93 / 5.37 / 0.34 % (CI e6ba94b).
 
 Plots (`make plots` draws them all; each caption names the run folder it read
 and the commit it was drawn on): the eye at the CTLE output at tt,
-`plots/eye_ctle_tt.png` (`scripts/plot_eye.py`); the slicers' offsets before
-and after trim at every corner, `plots/offset_trim.png`
-(`scripts/plot_offsets.py`), these two from CI 8a3a3c2's run folders; the
-routed logic, `plots/logic_layout.png` (`scripts/plot_layout.py`), from the
-flow's run by hand on d2f4fed. The
-training trace on the 16 dB channel at tt, `plots/training_16db_tt.png`
-(`scripts/plot_training.py`), from `signoff sim signoff/unmurk.toml model
---corner tt` by hand on 560c877 (model; the same adapted codes and gaps as
-CI 8a3a3c2's model bench at tt). The CTLE's gain to 40 GHz at tt against the
-boost and peak-width limits, `plots/ctle_boost.png` and
+`plots/eye_ctle_tt.png` (`scripts/plot_eye.py`, schematic); the training trace
+on the 16 dB channel at tt, `plots/training_16db_tt.png`
+(`scripts/plot_training.py`, model); the slicers' offsets before and after trim
+at every corner, `plots/offset_trim.png` (`scripts/plot_offsets.py`,
+schematic); the routed logic, `plots/logic_layout.png`
+(`scripts/plot_layout.py`): these four from CI e6ba94b's run folders (`make
+plots RUN_DIR=... PLOT_RUN="CI e6ba94b"`). The CTLE's gain to 40 GHz at tt
+against the boost and peak-width limits, `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png` (`benches/ctle_ac.py --plot`), and the channels'
-loss, `plots/channel_loss.png` (`benches/channel.py --plot`): by hand at tt
-on 7e4f73b (schematic).
+loss, `plots/channel_loss.png` (`benches/channel.py --plot`): their own runs
+by hand at tt on e6ba94b (schematic), which `make plots` makes.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -325,10 +325,10 @@ made from it with seeded samples of the CTLE's output noise in the
 calibration state (3.07 / 3.36 / 2.82 mV rms at tt / ss / ff, the bench's own
 `.noise` run; the transistors are silent in transient, and on the chip this
 noise grades the counts); the offset after trim is the trip point at the
-code chosen. CI 8a3a3c2 (schematic, 20 draws x 4 slicers): before trim at
+code chosen. CI e6ba94b (schematic, 20 draws x 4 slicers): before trim at
 worst 49.84 / 50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
-specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 35 / 46 / 29 of the 80
-above zero and 45 / 34 / 51 below, none flagged, 1121 / 1079 / 1103 CPU s a
+specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 36 / 47 / 29 of the 80
+above zero and 44 / 33 / 51 below, none flagged, 764 / 766 / 776 CPU s a
 corner in two ngspice processes. The trimmed figure holds at the
 calibration's own supply and temperature. Left out: the other three slicers'
 kickback on the CTLE output while a slicer decides, and the slicer's own
@@ -382,7 +382,8 @@ loaded machine): setup slack 63.1 / 148.9 ps and hold slack 46.2 / 17.7 ps at
 slow / fast, 0 violations, 5 % derates, 0.64 ns, 1134 um2 on the same die;
 2251 CPU s and 21.3 minutes (the unchanged settings of 560c877 beside it, by
 hand on 3 threads: the figures of CI 8a3a3c2 to the tenth of a ps, in 2555
-CPU s). Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
+CPU s). CI e6ba94b (the padding, 3 threads beside the other benches): the same
+slacks to the tenth of a ps, 0 violations, 2155 CPU s and 16.3 minutes. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 

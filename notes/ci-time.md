@@ -1,4 +1,4 @@
-# CI's time and CPU: from 104 minutes on 8 cores to 42, and 215 CPU minutes
+# CI's time and CPU: from 104 minutes on 8 cores to 51, and 267 CPU minutes
 
 **What was seen.** The landing CI of the tree before this change took 6270 s (104
 minutes) on 8 cores; on the 2-core machine that CI may later run on, its CPU time
@@ -169,4 +169,20 @@ flow 1736 (779 s on 3 threads), model 1117, threshold 452, deser 401, budget 228
 ctle_ac 21, channel 11, reset 1; the faults: flow 1564, trim (model) 775, ladder (threshold)
 397, logic 82; 12891 CPU s in the benches in all. On a 2-core machine 218 CPU minutes come
 to about 110 minutes of wall time at best: inside the 120 minutes, with little to spare.
+
+**CI e6ba94b** (after the negative-half fix and a fix of the .spiceinit race that stopped
+the mismatch bench at ff in a run of e2e3ec6, which was stopped there; notes: the
+mismatch bench at ff, "Unknown model type"): `.ci/run` on a clean clone, empty HOME, 8
+cores: exit 0, SIGNOFF PASS (spec 37 of 37 in 2057 s, faults 4 of 4 in 882 s), 3034 s
+(50.6 minutes) of wall time and 16037 CPU s (267 CPU minutes: 15659 user, 378 system).
+Each bench's CPU seconds: lane 4734 (1542 / 1552 / 1640; the transient 3.17 / 3.22 / 3.41
+CPU s a bit), mismatch 2307, flow 2155 (978 s on 3 threads), model 1457, threshold 556,
+deser 410, budget 351, logic 77, ctle_ac 22, channel 11, reset 1; the faults: flow 1965,
+trim (model, the negative half measured at ss) 1178, ladder (threshold) 534, logic 92;
+15849 CPU s in the benches. The same work cost about a quarter more CPU seconds than in
+CI 02e116b (lane 3917 there): the machine's load moves CPU seconds, not the figures, which
+are the same value for value. Against the asked 350 CPU minutes and 70 minutes: met. On a
+2-core machine 267 CPU minutes come to about 134 minutes at best, over CI's 120: not met
+there; the lane's transients (about 3,500 CPU s) and the flow's two runs (about 4,100) are
+what is left to cut.
 
