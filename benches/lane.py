@@ -76,8 +76,8 @@ TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 10
 SETTLE_BITS = 40            # received bits left out, after the first bit arrives, while the lane settles
 COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
 # The alignment looks for latencies up to the channel's delay measured in this run (the
-# model's ch16_delay_s, the lead of the channel's impulse response) in bits, plus
-# PIPELINE_BITS: the CTLE's delay and the pulse's peak past that lead (about 2 UI), the
+# model's ch16_delay_s, the onset of the channel's impulse response) in bits, plus
+# PIPELINE_BITS: the CTLE's delay and the pulse's peak past that onset (about 2 UI), the
 # deserialisers' chain from a bit's sampling to its word's capture (fa on the rising ck, fb a
 # UI later, the pair at the next falling ck2, the word at the next falling ck4, read at the
 # rising ck4 after it: 9 to 13 UI for a word's last bit, 7 more for its first), less the

@@ -302,12 +302,10 @@ def cpu_self():
 
 
 def proc_cpu(pid):
-    """CPU seconds of a live child (utime + stime from /proc)."""
-    try:
-        f = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(f[11]) + int(f[12])) / os.sysconf("SC_CLK_TCK")
-    except (OSError, IndexError, ValueError):
-        return float("nan")
+    """CPU seconds of a live child (scripts/unmurk/ngspice.py process_cpu_s); nan where they
+    cannot be read."""
+    c = ngspice.process_cpu_s(pid)
+    return float("nan") if c is None else c
 
 
 # ------------------------------------------------------------------ decks

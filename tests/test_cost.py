@@ -24,8 +24,8 @@ class Summary(unittest.TestCase):
         self.assertIn("5900 CPU s", lines[3])
 
     def test_where(self):
-        self.assertEqual(cost.where_run("/a/build/signoff/u/spec/lane/tt"), "bench")
-        self.assertEqual(cost.where_run("/a/build/signoff/u/faults/x_y/run/spec/lane/tt"), "fault x_y")
+        self.assertEqual(cost.where_run("build/signoff/u/spec/lane/tt"), "bench")
+        self.assertEqual(cost.where_run("build/signoff/u/faults/x_y/run/spec/lane/tt"), "fault x_y")
 
     def test_garbled_records_fail(self):
         for name in ("six_fields.tsv", "not_a_number.tsv"):
@@ -46,12 +46,12 @@ class Track(TempDirCase):
         code = ("import sys, subprocess; sys.path.insert(0, %r); from unmurk import cost; cost.track('probe'); "
                 "subprocess.run([sys.executable, '-c', 'import time\\nt=time.process_time()\\n"
                 "while time.process_time() - t < 1.0: pass'])" % str(ROOT / "scripts"))
-        env = dict(os.environ, UNMURK_COST_LOG=str(log), SIGNOFF_CORNER="ss", SIGNOFF_DIR="/x/spec/probe/ss")
+        env = dict(os.environ, UNMURK_COST_LOG=str(log), SIGNOFF_CORNER="ss", SIGNOFF_DIR="run/spec/probe/ss")
         r = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True)
         self.assertEqual(r.returncode, 0, r.stderr)
         self.assertIn("cost: bench probe, corner ss:", r.stderr)
         (rec,) = cost.read_log(log)
-        self.assertEqual((rec["bench"], rec["corner"], rec["run_folder"]), ("probe", "ss", "/x/spec/probe/ss"))
+        self.assertEqual((rec["bench"], rec["corner"], rec["run_folder"]), ("probe", "ss", "run/spec/probe/ss"))
         self.assertGreaterEqual(rec["cpu_s"], 0.95)
         self.assertLessEqual(rec["cpu_s"], rec["wall_s"] + 0.5)
 

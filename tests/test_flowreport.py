@@ -10,6 +10,7 @@ import sys, pathlib; sys.path.insert(0, str(pathlib.Path(__file__).resolve().par
 import unittest
 
 from unmurk import flowreport as fr
+from tests.tempdir import TempDirCase
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "flow"
 CORNERS = ("slow", "fast")
@@ -102,16 +103,24 @@ class Area(unittest.TestCase):
             fr.read_design_area(CASES / "report_no_area.log")
 
 
-class Die(unittest.TestCase):
+class Die(TempDirCase):
+    """read_die_um on the DIEAREA statement of a floorplan file; the few lines it reads are
+    written here (the project commits no layout file)."""
+
+    def write(self, name, lines):
+        p = self.dir / name
+        p.write_text("\n".join(["VERSION 5.8 ;", "DESIGN unmurk_ctrl ;", *lines, "END DESIGN"]) + "\n")
+        return p
+
     def test_width_and_height_not_swapped(self):
-        w, h = fr.read_die_um(CASES / "final.def")
+        w, h = fr.read_die_um(self.write("final.def", ["UNITS DISTANCE MICRONS 1000 ;",
+                                                       "DIEAREA ( 0 0 ) ( 57240 28620 ) ;"]))
         self.assertAlmostEqual(w, 57.24, places=9)
         self.assertAlmostEqual(h, 28.62, places=9)
 
     def test_missing_diearea_fails(self):
         with self.assertRaises(fr.ReportError):
-            fr.read_die_um(CASES / "no_diearea.def")
-
+            fr.read_die_um(self.write("no_diearea.def", []))
 
 if __name__ == "__main__":
     unittest.main()

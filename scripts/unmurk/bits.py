@@ -188,7 +188,7 @@ def align(sent, received, settle=0, min_latency=None, max_latency=None,
 def latency_max(flight_s, pipeline_bits, ui=80e-12):
     """The largest latency, in bits, that a lane's alignment looks for.
 
-    flight_s: the channel's delay measured in the run (the lead of its impulse
+    flight_s: the channel's delay measured in the run (the onset of its impulse
     response); pipeline_bits: the bits that the CTLE, the deserialiser's pipeline
     and the capture add, with margin.  The result is
     ceil(flight_s / ui) + pipeline_bits: a longer board lengthens the window and the

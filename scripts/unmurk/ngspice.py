@@ -222,7 +222,8 @@ def bad_lines(text):
 
 def process_cpu_s(pid):
     """CPU seconds (user and system) that a running process has used so far, from
-    /proc/PID/stat; None where it cannot be read (the process has ended, no /proc)."""
+    the kernel's per-process statistics; None where they cannot be read (the process has
+    ended, or the system has no such table)."""
     try:
         stat = Path(f"/proc/{pid}/stat").read_text()
         fields = stat[stat.rindex(")") + 2:].split()
