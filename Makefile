@@ -28,7 +28,7 @@ RUN_ARG = $(if $(PLOT_RUN),--run "$(PLOT_RUN)")
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath threshold mismatch flow
+.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath slicer-drive slicer-trim threshold mismatch flow
 
 help:
 	@echo "Unmurk receive slice: targets (results: see the README's section \"Where the results are\")"
@@ -57,6 +57,11 @@ help:
 	@echo "                     about 20 CPU minutes and 10 minutes of wall time a corner in two processes)"
 	@echo "  make calpath       the calibration state with PRBS7 live at the pads, tt, ss and ff (a longer"
 	@echo "                     run by hand, not in CI: about 3.5 CPU minutes a corner)"
+	@echo "  make slicer-drive  an error slicer's threshold at +-63 in the slice, behind the CTLE's output network"
+	@echo "                     (alone and with the slice's four slicers) and behind 50 ohm, tt, ss and ff (by hand,"
+	@echo "                     not in CI: about 13 CPU minutes a corner)"
+	@echo "  make slicer-trim   the offset trim at every code, driven as the CTLE drives it, tt, ss and ff (by hand,"
+	@echo "                     not in CI: about 17 CPU minutes a corner in two processes)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"
 
 setup:
@@ -132,6 +137,18 @@ calpath:
 	@mkdir -p build; for c in tt ss ff; do \
 	  UNMURK_CORNER=$$c $(PYTHON) benches/cal_path.py > build/cal_path_$$c.log || exit 1; \
 	  echo "cal_path $$c: build/cal_path_$$c.log"; \
+	done
+
+slicer-drive:
+	@mkdir -p build; for c in tt ss ff; do \
+	  UNMURK_CORNER=$$c $(PYTHON) benches/slicer_drive.py > build/slicer_drive_$$c.log || exit 1; \
+	  echo "slicer_drive $$c: build/slicer_drive_$$c.log"; \
+	done
+
+slicer-trim:
+	@mkdir -p build; for c in tt ss ff; do \
+	  UNMURK_CORNER=$$c $(PYTHON) benches/slicer_char.py --trim-only > build/slicer_trim_$$c.log || exit 1; \
+	  echo "slicer_char --trim-only $$c: build/slicer_trim_$$c.log"; \
 	done
 
 clean:

@@ -229,6 +229,7 @@ from unmurk import ngspice  # noqa: E402
 from unmurk import offset as off  # noqa: E402
 from unmurk import slicerbank  # noqa: E402
 from unmurk import ctle  # noqa: E402
+from unmurk import ctleout  # noqa: E402
 from unmurk.ctle import IREF_A  # noqa: E402
 from unmurk.modelparams import noise_rms  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
@@ -250,19 +251,8 @@ TRIM_ABOVE = 8.0e-3         # trimmed search: from the calibration level, where 
 TRIM_RES = 0.5e-3           # the chosen code is the window's tested end, one trim step (at most 7.62 mV,
                             # ff) to the side that decision points to, to this resolution (4 halvings)
 LIMIT = 0.3                 # no trip point is sought beyond -+ this (V, at the slicer's inputs)
-# The CTLE's output as each bank instance sees it, one side: pair A's load resistor and its
-# output resistance to the source (the Thevenin level), pair B's load resistor behind the
-# coupling capacitor, as circuits/ctle_stage.sp has them, and the output's capacitance to
-# ground.  R_O and C_OUT: the fit of the network to the front end's impedance, measured by
-# hand at tt (`--zout`): within 1 % to 6 GHz, 2 % at 25 GHz, 6 % at 50 GHz, with no
-# capacitance on pair B's node (none of 0..12 fF fitted better).
-R_LA = "{1.78k*rscale}"
-R_LB = "{850*rscale}"
-C_CC = "{100f*cscale}"
-R_O = 50e3                  # ohm
-C_OUT = "3f"
+# The CTLE's output as each bank instance sees it: the network of scripts/unmurk/ctleout.py.
 R_TRIM = "10k"              # each trim line's driver: a source behind this, into the line's wire and gates
-R_SENSE = 500e3             # thr_dac's common-mode sense resistors (each side), x rscale
 # offset_cal's counts: a bisection step takes one noise-free decision (NDEC, CAL_CFG), each of
 # the last bracket's two codes NDEC2 (CAL_CFG2's reset value) with the seeded noise
 NDEC = 1
@@ -275,11 +265,8 @@ NOISE_PPD = 20              # its points a decade
 
 
 def source_gain():
-    """The instance's source over its node's DC level: its thr_dac's sense resistors (each
-    side R_SENSE x rscale to the sensed common mode) load the network's DC resistance."""
-    rs = ngspice.corner_value("rscale")
-    r_eq = 1.0 / (1.0 / (1.78e3 * rs) + 1.0 / R_O)
-    return 1.0 + r_eq / (R_SENSE * rs)
+    """The instance's source over its node's DC level (scripts/unmurk/ctleout.py)."""
+    return ctleout.source_gain()
 
 
 class BenchError(RuntimeError):
@@ -450,11 +437,7 @@ def instance_lines(c, row, s, thr_ports, x0, cm, trim, vdd):
     L = [f"* instance {c}: draw {c // 4 + 1}, slicer {off.SLICERS[s]}",
          f"Vip{p} isp{p} 0 dc {cm + x0 * source_gain() / 2:.8f}",
          f"Vin{p} isn{p} 0 dc {cm - x0 * source_gain() / 2:.8f}"]
-    for side in ("p", "n"):
-        L += [f"Rla{side}{p} is{side}{p} in{side}{p} {R_LA}", f"Ro{side}{p} is{side}{p} in{side}{p} {R_O:.6g}",
-              f"Rlb{side}{p} is{side}{p} ob{side}{p} {R_LB}",
-              f"Ccc{side}{p} ob{side}{p} in{side}{p} {C_CC}"]
-        L.append(f"Co{side}{p} in{side}{p} 0 {C_OUT}")
+    L += ctleout.network_lines(p)
     trims = " ".join(f"t{i}{p}" for i in range(6))
     L += [f"Xth{p} {thr_dac_nodes(thr_ports, f'inp{p}', f'inn{p}', f'rp{p}', f'rn{p}')} thr_dac",
           f"Rck{p} ck ckin{p} 50",
@@ -499,65 +482,6 @@ def bank_deck(cells, dvt, copies, x0, cm, ics, vdd, options):
         L.append(".ic " + " ".join(ic[j:j + 6]))
     L += [options, ".end", ""]
     return "\n".join(L)
-
-
-ZOUT_DONE = "UNMURK_ZOUT_DONE"
-ZOUT_F = (1e8, 1e9, 3e9, 6.25e9, 12.5e9, 25e9, 50e9, 100e9)
-
-
-def zout_deck(cells, vdd, cm):
-    """The CTLE's output impedance, one side (half the differential), as a slicer sees it:
-    in a front end without mismatch (cal = 1, the slicers' clocks low), with an ac current
-    of +1 / -1 into its two outputs; and in a bank instance at common mode cm, its own
-    slicer and thr_dac on the network that stands for the CTLE, likewise."""
-    thr_ports = subckt_ports(cells, "thr_dac")
-    row = np.zeros(off.N_COLUMNS)
-    L = [f"* Unmurk mismatch bench: the CTLE's output impedance, corner {ngspice.corner_name()} "
-         "(deck written by benches/mismatch.py)",
-         ngspice.header_text(), cells,
-         f".include {ROOT / 'circuits' / 'ctle.sp'}",
-         f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
-         f"Vvdd vdd 0 {{vdd}}", f"Vcal cal 0 {vdd}", "Vck ck_s 0 0"]
-    L += front_lines(0, row, thr_ports, vdd, vdd * 25.0 / 35.0)
-    L += ["Izp 0 cp_0 dc 0 ac 1", "Izn 0 cn_0 dc 0 ac 1 180", clock_source(vdd, "ck"), "Cw_ck_bench ck 0 {cwire}"]
-    L += instance_lines(1, row, 0, thr_ports, 0.0, cm, 0, vdd)
-    L += ["Ize 0 inp_1 dc 0 ac 1", "Izf 0 inn_1 dc 0 ac 1 180",
-          ".options klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
-          "ac dec 40 1e7 2e11", "let zf = (v(cp_0) - v(cn_0)) / 2", "let ze = (v(inp_1) - v(inn_1)) / 2",
-          "wrdata zout.txt zf ze", f"echo {ZOUT_DONE}", ".endc", ".end", ""]
-    return "\n".join(L)
-
-
-ZOUT_CHECK_HZ = 12.5e9      # the network is checked against the front end up to here ...
-ZOUT_TOL = 0.05             # ... within this share of |Z| (the fit: within 1 % to 6 GHz, 2 % at 25 GHz)
-
-
-def zout_misfit(fs, zf, ze, f_max=ZOUT_CHECK_HZ):
-    """The largest |ze / zf - 1| at the frequencies fs <= f_max (zf the front end's, ze the
-    bank instance's impedance); no frequency in range, or an impedance that is zero or
-    not finite, raises."""
-    fs, zf, ze = np.asarray(fs, float), np.asarray(zf, complex), np.asarray(ze, complex)
-    m = fs <= f_max
-    if not m.any():
-        raise BenchError(f"zout: no frequency at or below {f_max:g} Hz")
-    if not (np.all(np.isfinite(zf[m])) and np.all(np.isfinite(ze[m]))) or np.any(zf[m] == 0):
-        raise BenchError("zout: an impedance that is zero or not finite")
-    return float(np.max(np.abs(ze[m] / zf[m] - 1.0)))
-
-
-def zout(cells, vdd, folder, cm):
-    """(f, Z front end, Z bank instance) at ZOUT_F (complex, ohm)."""
-    ngspice.run(zout_deck(cells, vdd, cm), folder, name="zout", done_marker=ZOUT_DONE)
-    with open(Path(folder) / "zout.txt") as fh:
-        fh.readline()
-        a = np.loadtxt(fh)
-    if a.ndim != 2 or a.shape[1] != 5:
-        raise BenchError(f"zout.txt: {a.shape} columns, 5 expected")
-    f = a[:, 0]
-    zf, ze = a[:, 1] + 1j * a[:, 2], a[:, 3] + 1j * a[:, 4]
-    fs = np.array(ZOUT_F)
-    return fs, np.interp(fs, f, zf.real) + 1j * np.interp(fs, f, zf.imag), \
-        np.interp(fs, f, ze.real) + 1j * np.interp(fs, f, ze.imag)
 
 
 NOISE_DONE = "UNMURK_NOISE_DONE"
@@ -905,7 +829,7 @@ def main():
     nets = slicerbank.dac_nets(cells)
     if args.zout:
         fr0 = run_fronts(cells, np.zeros((1, off.N_COLUMNS)), vdd, folder, nets)[0][1]
-        fs, zf, ze = zout(cells, vdd, folder, (fr0["cp"] + fr0["cn"]) / 2)
+        fs, zf, ze = ctleout.zout(cells, vdd, folder, (fr0["cp"] + fr0["cn"]) / 2, cal=1)
         print("# f_ghz  |Z| front end (ohm), phase (deg);  |Z| bank instance, phase")
         for k in range(len(fs)):
             print(f"# {fs[k] / 1e9:7.2f} {abs(zf[k]):9.1f} {np.angle(zf[k], deg=True):7.1f}   "
@@ -941,16 +865,14 @@ def main():
     # the network that stands for the CTLE's output, against the front end's own output
     # impedance at this corner (every run: a stale network would fail here, not read low)
     c0 = cpu_children()
-    fs, zf, ze = zout(cells, vdd, folder, float(cm0.mean()))
-    misfit = zout_misfit(fs, zf, ze)
+    try:
+        misfit, _ = ctleout.check(cells, vdd, folder, float(cm0.mean()), cal=1)
+    except ctleout.ZoutError as e:
+        raise BenchError(str(e)) from None
     cost["zout"] = cpu_children() - c0
     print(f"# the CTLE's output impedance: the bank's network within {misfit * 100:.2f} % of the front end's "
-          f"to {ZOUT_CHECK_HZ / 1e9:g} GHz ({cost['zout']:.1f} CPU s)", flush=True)
+          f"to {ctleout.ZOUT_CHECK_HZ / 1e9:g} GHz ({cost['zout']:.1f} CPU s)", flush=True)
     print(f"zout_misfit_pct = {misfit * 100:.2f}")
-    if misfit > ZOUT_TOL:
-        raise BenchError(f"the network standing for the CTLE's output is {misfit * 100:.1f} % off the front "
-                         f"end's output impedance (tolerance {ZOUT_TOL * 100:.0f} % to {ZOUT_CHECK_HZ / 1e9:g} GHz): "
-                         "its values no longer match circuits/ctle_stage.sp")
 
     # the CTLE's output noise in the calibration state: the sigma of the last bracket's samples
     c0 = cpu_children()

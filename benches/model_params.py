@@ -71,6 +71,8 @@ def main():
     print(f"ctle_noise_to_100ghz_b15pw7_mv = {c['noise_to_100ghz_b15pw7_v'] * 1e3:.4f}")
     sl = s["slicer"]
     print(f"slicer_vcm_v = {sl['vcm_v']:.4f}")
+    print("# the slicers' inputs behind the network that stands for the CTLE's output, against its impedance:")
+    print(f"slicer_zout_misfit_pct = {sl['zout_misfit'] * 100:.2f}")
     print(f"slicer_trip_resolution_mv = {sl['resolution_max_v'] * 1e3:.4f}")
     print(f"slicer_tmax_ps = {slicerbank.tmax_for_corner() * 1e12:.2f}")
     print(f"trim_trip_m31_mv = {sl['trim_m31_v'] * 1e3:.3f}")

@@ -14,7 +14,8 @@ Run:  UNMURK_CORNER=ss python3 benches/slicer_char.py [--dir FOLDER] [--trim-onl
 
 Stimulus (transient decks): the 6.25 GHz clock comes from a 50 ohm source with
 15 ps 20-80 % edges through a CMOS inverter pair in the deck (the slicer sees a
-real CMOS edge); in_p/in_n come from 50 ohm sources; each output carries 1 fF and
+real CMOS edge); in_p/in_n come from 50 ohm sources (the trim and its hysteresis: behind
+the CTLE's output network, below); each output carries 1 fF and
 a 1-fin inverter (a flip-flop input).  A trip point is found by a staircase
 search: each round holds one differential DC level per clock cycle (changed at
 the falling clock edge, so it is held through the whole cycle around the rising
@@ -26,11 +27,15 @@ a separate .op of the thr_dac gives: its outputs and, for a thr_dac that senses
 the slicer's input common mode behind a large RC, its inner nodes), and the
 first cycles are warm-up.
 
-The offset trim is measured at every code -31..+31 (threshold code 0, 0.525 V
-common mode) by trip_multi: one transient a round holds one rising staircase a
+The offset trim is measured at every code -31..+31 (threshold code 0) as the
+slice drives it: the inputs at the CTLE's own output common mode at the corner
+(its operating point at codes 0, 0, scripts/unmurk/ctle.py), each from a source
+behind the network that stands for one side of the CTLE's output
+(scripts/unmurk/ctleout.py, checked against the CTLE's impedance in the same
+run), by trip_multi: one transient a round holds one rising staircase a
 trim code, the code changed with the input at a falling clock edge, each code
 after WARMUP cycles below its window.  First the anchors (codes -31, -16, -8,
-0, 8, 16, 31) in three rounds of 16 levels from +-0.2 V (1.07 mV), then every
+0, 8, 16, 31) in three rounds of 16 levels from +-0.25 V (1.33 mV), then every
 code in one round of 13 levels over +-3 mV about its estimate, linear between
 the anchors (0.5 mV levels; a window that misses is moved by its width less a
 step, at most four times); the table goes to trim_table.txt in the run folder.
@@ -55,6 +60,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import ctle, ctleout  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
 
@@ -179,20 +185,35 @@ def dac_ic_lines(thr_code, vcm):
     return "\n".join(".ic " + " ".join(items[j:j + 6]) for j in range(0, len(items), 6))
 
 
-def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False, t0=None):
+def tran_deck(vd_list, vcm, trim=0, thr_code=0, probe_dac=False, ckbuf=False, t0=None, drive="50"):
     """Transient deck: strongarm fed by thr_dac at thr_code; the differential input
     vd_list[k] is held through clock cycle k, and so is the trim code trim[k] when trim
     is a list (one code a cycle), else the one code `trim` throughout.  The clock reaches
     ck through the project's clk_buf when ckbuf is set, else through a CMOS inverter pair
-    here.  t0: the clock source's first rising edge (default T0)."""
+    here.  t0: the clock source's first rising edge (default T0).  drive "50": in_p / in_n
+    from two 50 ohm sources; "ctle": each from a source behind the network of one side of
+    the CTLE's output (scripts/unmurk/ctleout.py), vd_list the inputs' levels at DC."""
+    if drive not in ("50", "ctle"):
+        raise BenchError(f"drive must be '50' or 'ctle', not {drive!r}")
     t0 = T0 if t0 is None else t0
     v = vdd()
-    pts_p, pts_n = [(0.0, vcm + vd_list[0] / 2)], [(0.0, vcm - vd_list[0] / 2)]
+    g = ctleout.source_gain() if drive == "ctle" else 1.0
+    pts_p, pts_n = [(0.0, vcm + g * vd_list[0] / 2)], [(0.0, vcm - g * vd_list[0] / 2)]
     for k, vd in enumerate(vd_list[1:], start=1):
         tc = t0 + PER / 2 + (k - 1) * PER          # falling edge after rising edge k-1
-        pts_p += [(tc, pts_p[-1][1]), (tc + 5e-12, vcm + vd / 2)]
-        pts_n += [(tc, pts_n[-1][1]), (tc + 5e-12, vcm - vd / 2)]
+        pts_p += [(tc, pts_p[-1][1]), (tc + 5e-12, vcm + g * vd / 2)]
+        pts_n += [(tc, pts_n[-1][1]), (tc + 5e-12, vcm - g * vd / 2)]
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.6f}" for a, b in pts)
+    if drive == "ctle":
+        inputs = "\n".join(
+            ["* inputs: each from a source behind the network of one side of the CTLE's output",
+             f"Vip isp 0 PWL({pwl(pts_p)})", f"Vin isn 0 PWL({pwl(pts_n)})",
+             *ctleout.network_lines("", inputs=("in_p", "in_n")),
+             ".ic " + " ".join(f"v({a})={b:.6f}" for a, b in
+                               ctleout.dc_nodes("", vcm, vd_list[0], inputs=("in_p", "in_n")).items())])
+    else:
+        inputs = "\n".join(["* inputs through 50 ohm", f"Vip ips 0 PWL({pwl(pts_p)})", "Rip ips in_p 50",
+                            f"Vin ins 0 PWL({pwl(pts_n)})", "Rin ins in_n 50"])
     trim_src = trim_sources(trim, len(vd_list), v, t0)
     hb, hs = bits_of(thr_code, 6)
     rp, rn, _ = dac_op(thr_code, vcm)
@@ -215,11 +236,7 @@ Vdda vdda 0 {v}
 Vck cks 0 PULSE(0 {v} {t0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})
 Rck cks ck_in 50
 {buf}Cwc ck 0 {{cwire}}
-* inputs through 50 ohm
-Vip ips 0 PWL({pwl(pts_p)})
-Rip ips in_p 50
-Vin ins 0 PWL({pwl(pts_n)})
-Rin ins in_n 50
+{inputs}
 * codes (static CMOS levels)
 """ + trim_src + "\n" \
         + "\n".join(f"Vth{i} th{i} 0 {x * v}" for i, x in enumerate(hb)) + f"""
@@ -366,7 +383,7 @@ def trip_multi(name, vcm, windows, nlev=16, rounds=3, max_shifts=4, direction="u
 
 TRIM_CODES = list(range(-31, 32))
 TRIM_ANCHORS = (-31, -16, -8, 0, 8, 16, 31)
-TRIM_ANCHOR_NLEV, TRIM_ANCHOR_ROUNDS = 16, 3     # +-0.2 V: 26.7, 5.3, then 1.07 mV levels
+TRIM_ANCHOR_NLEV, TRIM_ANCHOR_ROUNDS = 16, 3     # +-0.25 V: 33.3, 6.7, then 1.33 mV levels
 TRIM_HALF_V, TRIM_NLEV = 0.003, 13               # every code: +-3 mV about its estimate, 0.5 mV levels
 
 
@@ -416,17 +433,17 @@ def trim_figures(trips):
                 back=int(np.sum(steps < 0)), res=float(res.max()))
 
 
-def trim_sweep(vcm):
+def trim_sweep(vcm, **kw):
     """Trip point of every trim code -31..31 (threshold code 0): the anchors first (two
     rounds from +-0.2 V), then every code in a window of +-TRIM_HALF_V about its estimate
     at TRIM_NLEV levels (one round; a window that misses is moved).  Returns
     {code: (trip, resolution)} and the number of staircases that were not a single
     0 -> 1 change."""
-    wide = {c: (-0.2, 0.2) for c in TRIM_ANCHORS}
-    a = _two_halves("trim_anchor", vcm, wide, nlev=TRIM_ANCHOR_NLEV, rounds=TRIM_ANCHOR_ROUNDS)
+    wide = {c: (-0.25, 0.25) for c in TRIM_ANCHORS}
+    a = _two_halves("trim_anchor", vcm, wide, nlev=TRIM_ANCHOR_NLEV, rounds=TRIM_ANCHOR_ROUNDS, **kw)
     est = trim_estimates({c: v[0] for c, v in a.items()})
     win = {c: (est[c] - TRIM_HALF_V, est[c] + TRIM_HALF_V) for c in TRIM_CODES}
-    r = _two_halves("trim_all", vcm, win, nlev=TRIM_NLEV, rounds=1)
+    r = _two_halves("trim_all", vcm, win, nlev=TRIM_NLEV, rounds=1, **kw)
     nonmono = sum(v[2] for v in r.values()) + sum(v[2] for v in a.values())
     return {c: (v[0], v[1]) for c, v in r.items()}, nonmono
 
@@ -541,8 +558,9 @@ def main():
         say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
         return
     if a.trim_only:
-        report_trim()
-        report_hysteresis()
+        vcm = ctle_drive()
+        report_trim(vcm)
+        report_hysteresis(vcm)
         say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
         return
 
@@ -562,9 +580,12 @@ def main():
     if not a.no_trim:
         say("trip_resolution_mv", res * 1e3)
 
-    # offset trim (threshold code 0), middle common mode: every code -31..31
+    # offset trim (threshold code 0), the CTLE's own common mode, the inputs behind its output
+    # network: every code -31..31
+    vcm_ctle = None
     if not a.no_trim:
-        report_trim()
+        vcm_ctle = ctle_drive()
+        report_trim(vcm_ctle)
 
     # threshold: thr_dac codes at the input common-mode ends
     for vcm in (() if a.no_threshold else (0.45, VCM_MID, 0.60) if not a.quick else (VCM_MID,)):
@@ -596,17 +617,18 @@ def main():
 
     report_caps()
     if not a.no_trim:
-        report_hysteresis()
+        report_hysteresis(vcm_ctle)
     say("slicer_char_cpu_s", cpu_children(), "{:.0f}")
 
 
-def report_hysteresis():
-    """Rising and falling staircases at trim codes 0 and +31: their difference is the
-    hysteresis (the decision's dependence on the one before)."""
+def report_hysteresis(vcm):
+    """Rising and falling staircases at trim codes 0 and +31, the inputs at common mode vcm
+    behind the CTLE's output network: their difference is the hysteresis (the decision's
+    dependence on the one before)."""
     c0 = cpu_children()
-    win = {0: (-0.01, 0.01), 31: (0.05, 0.2)}
-    up = _two_halves("hyst_up", VCM_MID, win, nlev=16, rounds=3)
-    down = _two_halves("hyst_down", VCM_MID, win, nlev=16, rounds=3, direction="down")
+    win = {0: (-0.01, 0.01), 31: (0.05, 0.25)}
+    up = _two_halves("hyst_up", vcm, win, nlev=16, rounds=3, drive="ctle")
+    down = _two_halves("hyst_down", vcm, win, nlev=16, rounds=3, direction="down", drive="ctle")
     for c in (0, 31):
         tag = f"p{c}"
         say(f"trim_{tag}_rising_mv", up[c][0] * 1e3)
@@ -622,12 +644,26 @@ def cpu_children():
     return r.ru_utime + r.ru_stime
 
 
-def report_trim():
+def ctle_drive():
+    """The CTLE's output common mode at this corner (its operating point at codes 0, 0 with
+    the slicers on it, scripts/unmurk/ctle.py) and the check of the slicers' network against
+    its output impedance (scripts/unmurk/ctleout.py); prints both."""
+    op, _ = ctle.sweep([(0, 0)], FOLDER / "ctle_op", None, "ctle_op")
+    vcm = float(op["out_cm"])
+    say("vcm_ctle_v", vcm, "{:.4f}")
+    m, _ = ctleout.check(ng.cells_text(ctleout.CELLS), vdd(), FOLDER / "zout", vcm)
+    say("zout_misfit_pct", m * 100, "{:.2f}")
+    return vcm
+
+
+def report_trim(vcm):
+    """Every trim code's trip point, the inputs at common mode vcm behind the CTLE's output
+    network."""
     c0 = cpu_children()
-    trips, nonmono = trim_sweep(VCM_MID)
+    trips, nonmono = trim_sweep(vcm, drive="ctle")
     with open(FOLDER / "trim_table.txt", "w") as f:
-        f.write("# code trip_mv resolution_mv (slicer_char, corner %s, %.3f V common mode)\n"
-                % (ng.corner_name(), VCM_MID))
+        f.write("# code trip_mv resolution_mv (slicer_char, corner %s, %.4f V common mode, inputs "
+                "behind the CTLE's output network)\n" % (ng.corner_name(), vcm))
         for c in TRIM_CODES:
             f.write(f"{c:+d} {trips[c][0] * 1e3:.4f} {trips[c][1] * 1e3:.4f}\n")
     fg = trim_figures(trips)

@@ -4,7 +4,13 @@
 Shows, at one corner, the input-referred trip point of an error slicer (a
 circuits/strongarm.sp at trim code zero, no mismatch, whose ref_p/ref_n come
 from its own circuits/thr_dac.sp) at every threshold code from -63 to +63, with
-the slicer's inputs at the CTLE's own output common mode at that corner.
+the slicer's inputs at the CTLE's own output common mode at that corner and
+driven as the CTLE drives them: each input from a source behind the network
+that stands for one side of the CTLE's output (scripts/unmurk/ctleout.py),
+checked against the CTLE's output impedance in the same run.  Beside it, the
+ends +-63 with the inputs on 50 ohm bench sources: the trip point depends on
+the impedance behind the inputs (the input pair's kickback), and a bench that
+drives the slicer from 50 ohm reads the threshold low.
 Prints (as `name = number`):
   range_mv       the smaller of trip(+63) and -trip(-63) (a wrong sign reads negative)
   step_mv        the largest |trip(c+1) - trip(c)| over the 126 neighbour pairs
@@ -13,6 +19,10 @@ Prints (as `name = number`):
   gain_*         trip point over the thr_dac's own differential output (its .op at
                  the same corner and common mode): at +-63, and the smallest and
                  largest over the codes 8..63 and -8..-63
+  trip_p63_mv, trip_m63_mv                 the ends, driven as the CTLE drives them
+  trip_p63_50ohm_mv, trip_m63_50ohm_mv     the ends with the inputs on 50 ohm
+  ctle_over_50ohm_p63, ctle_over_50ohm_m63 their ratios
+  zout_misfit_pct  the network against the CTLE's output impedance (up to 12.5 GHz)
   vcm_ctle_v     the CTLE's output common mode that the slicers' inputs sit at
   gain_cm_per_v  k, the gain's slope against the DAC's common mode that the main
                  bank's prediction took from the pilot (0: not fitted; see run 4)
@@ -25,6 +35,9 @@ Runs (all ngspice, at the corner's header and cells):
     slicers (clocks held low through 50 ohm, trims 0) and three thr_dac (the data
     slicers' at code zero, the error slicers' at code zero), whose common-mode
     sense pins sit on the CTLE outputs.  Gives vcm_ctle_v.
+ 1b. zout: the CTLE's output impedance in a front end as rx_slice builds it, against
+    the network with one slicer on it (scripts/unmurk/ctleout.py check: more than 5 %
+    apart up to 12.5 GHz fails the bench).
  2. dac_op: one thr_dac, its sense pins at vcm_ctle_v through 50 ohm, a .op at
     each of the 127 codes (alter): its differential output vd(c) and every one of
     its nets (the transients' initial conditions).
@@ -48,6 +61,8 @@ Runs (all ngspice, at the corner's header and cells):
     bisection over +-RETRY_HALF_V about that prediction, then over WIDE_V (the
     pilot's codes: bisection about the DAC's output, then WIDE_V); a code that is
     still not bracketed fails the bench.
+ 5. ends_50ohm: codes +63 and -63 as the pilot measures them, the inputs on two 50 ohm
+    bench sources instead of the network.
 
 Bank deck: every instance is a strongarm with trim bits tied off, its clock from
 its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 ps
@@ -55,8 +70,22 @@ its own clk_buf, each behind its own 50 ohm from one 6.25 GHz bench source (15 p
 at ss the 127-slicer bank read the +-63 ends 0.5 to 1 mV beyond the 7-slicer
 pilot's, outside the main bank's brackets), q_p
 and q_n each loaded by 1 fF and a 1-fin inverter (a flip-flop input, as in
-benches/slicer_char.py), in_p/in_n from two 50 ohm sources at vcm +- x/2, its
-thr_dac's sense pins on in_p/in_n (as rx_slice joins them to the CTLE outputs).
+benches/slicer_char.py), in_p/in_n each from a source behind the network of
+one side of the CTLE's output (RLA || R_O, RLB behind CC, C_OUT: scripts/unmurk/
+ctleout.py), the sources at vcm +- g x/2 with g the source's level over the
+input's at DC (1.0034 at tt, the thr_dac's sense resistors on the network), so
+that x is the input's level; its thr_dac's sense pins on in_p/in_n (as rx_slice
+joins them to the CTLE outputs).  Left out: the other three slicers of the
+slice, whose kickback lands on the same nodes; when one of them evaluates at the
+same instant it moves the trip point further (measured by hand at tt, +63, each
+source behind the network, 1 ps steps, levels held three cycles: alone 117.15 mV,
+with the other three on the node at the lane's phases 117.01 / 117.29 mV with the
+error clocks 20 ps early / late of the data clocks, 120.25 mV when err_a's clock
+is the data slicer's and 121.47 mV when err_a and err_b meet; the real front end
+(pads DC-driven behind 50 ohm, pad_esd, rx_term, cal_sw, bias_gen, the CTLE at
+codes 0, 0, three thr_dacs, four clk_bufs and strongarms) read 120.5 to 120.9 mV
+with err_a on the data clock, the network 120.25 mV).  The two ends of
+run 5 take the deck with 50 ohm bench sources instead.
 The transient starts with `uic`, every thr_dac net set by `.ic` to its .op value
 at the instance's code.  One decision a clock cycle: the run stops 15 ps before
 each rising edge of the source, the .control script reads every q_p, echoes it
@@ -128,10 +157,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
+from unmurk import ctleout  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
 from unmurk import slicerbank  # noqa: E402
 
-CELLS = ["rx_term", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
+CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf"]
 CODES = list(range(-63, 64))
 PILOT_CODES = [-63, -32, -16, 0, 16, 32, 63]
 PER = 160e-12          # 6.25 GHz half-rate clock period
@@ -142,7 +172,7 @@ T_LAST = 105e-12       # ... the last one this long after its own (the run ends 
 TMAX_S = 2e-12         # the transients' largest step (see the module notes)
 OPTIONS = ".options klu"   # the transients' options: KLU, trapezoidal (see the module notes)
 IREF_A = 20e-6         # bench reference current into bias_gen
-GAIN_LO, GAIN_HI = 0.8, 1.25     # the pilot's window: these gains on the DAC's output ...
+GAIN_LO, GAIN_HI = 0.8, 1.4      # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
 HALF_BRACKET = 0.45e-3           # main bank: prediction -+ this
@@ -153,6 +183,7 @@ N_RETRY = 5                      # ... and its halvings
 WIDE_V = (-0.3, 0.3)             # last retry (and the pilot's fallback): this window ...
 N_WIDE = 11                      # ... and its halvings (0.29 mV)
 DONE = "UNMURK_THRESHOLD_DONE"
+DRIVES = ("ctle", "50")    # what drives a bank's slicer inputs (bank_deck)
 
 
 class BenchError(RuntimeError):
@@ -408,12 +439,16 @@ def t_read(k, last=False):
     return T0 + (k + 1) * PER - T_READ
 
 
-def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
+def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None, drive="ctle"):
     """One slicer a code; plans[i] is a list, one entry a clock cycle, of ("fix", x)
     (apply level x), ("sar", lo, hi) (the first of a bisection over [lo, hi]; the
     following "sar" entries, written ("sar",), halve the bracket by the last
     decision: a 1 moves hi to the level, a 0 moves lo) or ("step", s) (the last
-    level plus s after a 0, less s after a 1)."""
+    level plus s after a 0, less s after a 1).  drive "ctle": each slicer's inputs
+    behind the network that stands for the CTLE's output (scripts/unmurk/ctleout.py),
+    the levels x those of its inputs at DC; "50": behind two 50 ohm bench sources."""
+    if drive not in DRIVES:
+        raise BenchError(f"drive must be one of {DRIVES}, not {drive!r}")
     tmax = TMAX_S if tmax is None else tmax
     options = OPTIONS if options is None else options
     n = len(codes)
@@ -432,17 +467,24 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
          "* clock: 15 ps 20-80 % edges, one 50 ohm and one clk_buf for each slicer (so that the",
          "* edge at each clk_buf does not depend on how many slicers the bank holds)",
          f"Vck cks 0 PULSE(0 {v} {T0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
-         "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
+         ("* inputs: a slicer's two sources at vcm +- g x/2, each behind the network of one side "
+          "of the CTLE's output (g: the source's level over the input's at DC)" if drive == "ctle" else
+          "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2"),
          f"Vcm cm 0 dc {vcm:.6f}"]
+    g = ctleout.source_gain() if drive == "ctle" else 1.0
     ic = []
     for i, c in enumerate(codes):
         b, s = bits_of(c)
         h = " ".join("vdd" if x else "0" for x in b + [s])
         x0 = _first_level(plans[i])
         L += [f"* slicer {i}: threshold code {c}",
-              f"Vip{i} ips{i} cm dc {x0 / 2:.6g}", f"Vin{i} ins{i} cm dc {-x0 / 2:.6g}",
-              f"Rip{i} ips{i} inp{i} 50", f"Rin{i} ins{i} inn{i} 50",
-              f"Rck{i} cks ckin{i} 50", f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
+              f"Vip{i} isp{i} cm dc {x0 * g / 2:.6g}", f"Vin{i} isn{i} cm dc {-x0 * g / 2:.6g}"]
+        if drive == "ctle":
+            L += ctleout.network_lines(i)
+            ic += [f"v({n})={val:.6f}" for n, val in ctleout.dc_nodes(i, vcm, x0).items()]
+        else:
+            L += [f"Rip{i} isp{i} inp{i} 50", f"Rin{i} isn{i} inn{i} 50"]
+        L += [f"Rck{i} cks ckin{i} 50", f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
               f"Cw_ckin{i} ckin{i} 0 {{cwire}}", f"Cw_ck{i} ck{i} 0 {{cwire}}",
               f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
               f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} 0 0 0 0 0 0 vdds 0 strongarm",
@@ -457,7 +499,7 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None):
         ic += [f"v(xdac{i}.{net})={val:.6f}" for net, val in nv.items()]
     for j in range(0, len(ic), 6):
         L.append(".ic " + " ".join(ic[j:j + 6]))
-    L += [options, ".control", f"let vh2 = {v / 2:.6f}"]
+    L += [options, ".control", f"let vh2 = {v / 2:.6f}", f"let gsrc = {g:.9f}"]
     L += control_lines(plans, tmax, tstop)
     L += [".endc", ".end", ""]
     return "\n".join(L)
@@ -511,7 +553,7 @@ def control_lines(plans, tmax, tstop):
                 c += [f"let e{i} = q{i} gt vh2", f"let x{i} = x{i} + {float(nxt[1]):.9g}*(1-2*e{i})"]
             else:
                 raise BenchError(f"unknown plan entry {nxt}")
-            c += [f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
+            c += [f"let hx{i} = gsrc*x{i}/2", f"let mx{i} = -gsrc*x{i}/2",
                   f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
         c.append("delete all")
         if k + 1 < ncyc - 1:
@@ -545,13 +587,13 @@ def pair_plan(p, half, low_first=True):
 
 # ------------------------------------------------------------------ runs
 
-def run_bank(codes, plans, vcm, dac, cells, folder, name):
-    deck = bank_deck(codes, plans, vcm, dac, cells, name)
+def run_bank(codes, plans, vcm, dac, cells, folder, name, drive="ctle"):
+    deck = bank_deck(codes, plans, vcm, dac, cells, name, drive=drive)
     log = ng.run(deck, folder, name=name, done_marker=DONE)
     return judge_bank(log, len(codes), len(plans[0]), 0, ng.corner_value("vdd"))
 
 
-def measure(codes, first_plans, vcm, dac, cells, folder, name, retries):
+def measure(codes, first_plans, vcm, dac, cells, folder, name, retries, drive="ctle"):
     """{code: (trip, resolution)}: the codes with first_plans, then each code not
     bracketed again by each retry in turn; retries is a list of (name, plans), plans a
     function (codes, results so far) -> one plan for each of those codes.  A code not
@@ -566,7 +608,7 @@ def measure(codes, first_plans, vcm, dac, cells, folder, name, retries):
         if k > 0:
             retried += [c for c in todo if c not in retried]
             print(f"# {name}: codes {todo} not bracketed; again ({suffix[1:]})", flush=True)
-        res = run_bank(todo, pl, vcm, dac, cells, folder / f"{name}{suffix}", f"{name}{suffix}")
+        res = run_bank(todo, pl, vcm, dac, cells, folder / f"{name}{suffix}", f"{name}{suffix}", drive)
         nxt = []
         for c, r in zip(todo, res):
             if r is None:
@@ -577,6 +619,17 @@ def measure(codes, first_plans, vcm, dac, cells, folder, name, retries):
     if todo:
         raise BenchError(f"{name}: trip point not bracketed after the last retry at code(s) {todo}")
     return out, retried
+
+
+def pilot_plans(codes, vd):
+    """Bisection at each code, N_PILOT halvings of a window from the DAC's own output vd:
+    gains GAIN_LO .. GAIN_HI on it, widened by PILOT_PAD_V each side."""
+    plans = []
+    for c in codes:
+        lo = min(GAIN_LO * vd[c], GAIN_HI * vd[c]) - PILOT_PAD_V
+        hi = max(GAIN_LO * vd[c], GAIN_HI * vd[c]) + PILOT_PAD_V
+        plans.append(sar_plan(lo, hi, N_PILOT))
+    return plans
 
 
 def bisection_about(centre):
@@ -622,14 +675,20 @@ def main():
     vd = {c: dac[c][0] - dac[c][1] for c in CODES}
     cm = {c: 0.5 * (dac[c][0] + dac[c][1]) for c in CODES}
 
+    # the network that stands for the CTLE's output, against the CTLE at this corner
+    zmis, (zf_hz, zfe, _) = ctleout.check(cells, ng.corner_value("vdd"), folder / "zout", vcm)
+    print(f"# the slicers' network within {zmis * 100:.2f} % of the CTLE's output impedance to "
+          f"{ctleout.ZOUT_CHECK_HZ / 1e9:g} GHz (one side: " + ", ".join(
+              f"{abs(z):.0f} ohm at {f / 1e9:g} GHz" for f, z in zip(zf_hz, zfe) if f <= 12.5e9) + ")",
+          flush=True)
+
     # pilot: bisection at a few codes, in a window from the DAC's own output
-    plans = []
-    for c in PILOT_CODES:
-        lo = min(GAIN_LO * vd[c], GAIN_HI * vd[c]) - PILOT_PAD_V
-        hi = max(GAIN_LO * vd[c], GAIN_HI * vd[c]) + PILOT_PAD_V
-        plans.append(sar_plan(lo, hi, N_PILOT))
-    got, pretried = measure(PILOT_CODES, plans, vcm, dac, cells, folder, "pilot",
+    got, pretried = measure(PILOT_CODES, pilot_plans(PILOT_CODES, vd), vcm, dac, cells, folder, "pilot",
                             [("retry", bisection_about(lambda cs, g: vd)), ("wide", wide)])
+    # beside it, the ends with the inputs on 50 ohm bench sources (the slicer as a bench that
+    # does not load it as the CTLE does would read it)
+    got50, _ = measure([63, -63], pilot_plans([63, -63], vd), vcm, dac, cells, folder, "ends_50ohm",
+                       [("retry", bisection_about(lambda cs, g: vd)), ("wide", wide)], drive="50")
     pilot = {c: got[c][0] for c in PILOT_CODES}
     for c in PILOT_CODES:
         print(f"# pilot code {c:+d}: trip {got[c][0] * 1e3:.3f} mV (bracket {got[c][1] * 1e3:.3f} mV), "
@@ -679,6 +738,11 @@ def main():
     print(f"trip_p63_mv = {f['trip_p63_mv']:.3f}")
     print(f"trip_m63_mv = {f['trip_m63_mv']:.3f}")
     print(f"trip_0_mv = {f['trip_0_mv']:.3f}")
+    print(f"trip_p63_50ohm_mv = {got50[63][0] * 1e3:.3f}")
+    print(f"trip_m63_50ohm_mv = {got50[-63][0] * 1e3:.3f}")
+    print(f"ctle_over_50ohm_p63 = {trips[63] / got50[63][0]:.4f}")
+    print(f"ctle_over_50ohm_m63 = {trips[-63] / got50[-63][0]:.4f}")
+    print(f"zout_misfit_pct = {zmis * 100:.2f}")
     print(f"step_avg_mv = {f['step_avg_mv']:.4f}")
     print(f"step_min_mv = {f['step_min_mv']:.3f}")
     print(f"# largest step between codes {f['step_pair'][0]:+d} and {f['step_pair'][1]:+d}")

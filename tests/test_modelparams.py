@@ -302,7 +302,8 @@ class TripRecords(unittest.TestCase):
             self.assertLess(abs(tp - t), r / 2 + 2e-6)
         deck = sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins, n_sar=6,
                             n_warm=0)
-        self.assertIn("Vip0 ips0 cm dc 0.006125", deck)              # the window's middle, halved
+        g = sb.ctleout.source_gain()
+        self.assertIn(f"Vip0 isp0 cm dc {0.006125 * g:.6g}", deck)   # the window's middle, halved, g above
         self.assertIn("let x1 = -0.09995", deck)
 
     def test_clock_start_and_read_times(self):
@@ -353,7 +354,7 @@ class TripRecords(unittest.TestCase):
         deck = sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins[:2], n_sar=2)
         self.assertIn("let wlo1 = -0.1062", deck)
         self.assertIn("let whi0 = 0.0185", deck)
-        self.assertIn("Vip1 ips1 cm dc -0.0531", deck)
+        self.assertIn(f"Vip1 isp1 cm dc {-0.0531 * sb.ctleout.source_gain():.6g}", deck)
         with self.assertRaises(sb.BankError):
             sb.bank_deck([(5, 0), (-31, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", window=wins)   # 3 for 2
         with self.assertRaises(sb.BankError):

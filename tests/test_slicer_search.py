@@ -111,3 +111,34 @@ class Sensitivity(FakeRun):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DriveDeck(unittest.TestCase):
+    """tran_deck's inputs: 50 ohm bench sources, or sources g above the inputs' levels behind
+    the network that stands for the CTLE's output (its nodes started at their DC state)."""
+
+    def deck(self, **kw):
+        from unittest import mock
+        with mock.patch.object(sc, "dac_op", return_value=(0.5, 0.5, 0.0)), \
+                mock.patch.object(sc, "dac_ic_lines", return_value="* dac ic"):
+            return sc.tran_deck([0.02, -0.01], 0.527, **kw)
+
+    def test_fifty_ohm(self):
+        d = self.deck()
+        self.assertIn("Rip ips in_p 50", d)
+        self.assertIn("Vip ips 0 PWL(0.00000e+00 0.537000", d)     # 0.527 + 0.02 / 2
+        self.assertNotIn("Rlap", d)
+
+    def test_ctle_network(self):
+        g = sc.ctleout.source_gain()
+        d = self.deck(drive="ctle")
+        self.assertIn("Rlap isp in_p {1.78k*rscale}", d)
+        self.assertIn("Cccn obn in_n {100f*cscale}", d)
+        self.assertIn(f"Vip isp 0 PWL(0.00000e+00 {0.527 + g * 0.01:.6f}", d)
+        self.assertIn(f"{0.527 - g * 0.005:.6f}", d)                 # the second level, -0.01 V, p side
+        self.assertIn("v(in_p)=0.537000 v(in_n)=0.517000", d)        # the inputs start at the first level
+        self.assertNotIn("Rip ips in_p 50", d)
+
+    def test_unknown_drive_raises(self):
+        with self.assertRaises(sc.BenchError):
+            self.deck(drive="75")

@@ -138,7 +138,7 @@ class Search(unittest.TestCase):
         with self.assertRaises(th.BenchError):
             th.judge_bank(emulate(plans, [0.05], inverted=True), 1, 2, 0, VDD)
         # a bisection runs away from the trip point: never bracketed, and the search fails
-        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name, drive="ctle"):
             return th.judge_bank(emulate(plans, [0.05] * len(codes), inverted=True), len(codes),
                                  len(plans[0]), 0, VDD)
         saved = th.run_bank
@@ -156,7 +156,7 @@ class Search(unittest.TestCase):
         refit = {-2: -0.0041, 5: 0.0100, 7: 0.0190, 9: 0.0130}  # the retries' centres
         calls = []
 
-        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name, drive="ctle"):
             calls.append((name, list(codes)))
             return th.judge_bank(emulate(plans, [true[c] for c in codes]), len(codes), len(plans[0]), 0, VDD)
 
@@ -184,7 +184,7 @@ class Search(unittest.TestCase):
             self.assertLess(got[c][1], 1e-3)
 
     def test_measure_fails_when_never_bracketed(self):
-        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name):
+        def fake_run_bank(codes, plans, vcm, dac, cells, folder, name, drive="ctle"):
             return [None for _ in codes]
 
         saved = th.run_bank
@@ -413,7 +413,8 @@ def run_script(plans, trips, inverted=False):
     followed; each stop reads q_p of every slicer from the level its sources hold."""
     import re
     lines = th.control_lines(plans, 2e-12, 1e-9)
-    var, vip, out = {"vh2": VDD / 2}, {}, []    # vh2: the deck sets it before the loop
+    g = th.ctleout.source_gain()       # the sources stand g above the inputs' levels
+    var, vip, out = {"vh2": VDD / 2, "gsrc": g}, {}, []    # vh2, gsrc: the deck sets them before the loop
     n = len(plans)
 
     def ev(expr):
@@ -423,11 +424,11 @@ def run_script(plans, trips, inverted=False):
 
     q = {}
     for i in range(n):          # the sources' first levels are the deck's, as bank_deck writes them
-        vip[i] = th._first_level(plans[i]) / 2
+        vip[i] = g * th._first_level(plans[i]) / 2
     for ln in lines:
         if ln.startswith("tran") or ln.startswith("resume"):
             for i in range(n):  # the decision of this cycle: from the level applied
-                d = (2 * vip[i] > trips[i]) != inverted
+                d = (2 * vip[i] / g > trips[i]) != inverted
                 q[i] = VDD if d else 1e-6
         elif ln.startswith("let nn ="):
             continue                # the last time point: q_p is read from the level applied
@@ -453,8 +454,18 @@ class Deck(unittest.TestCase):
         deck = th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t")
         self.assertIn("\n.options klu\n.control\n", deck)
         self.assertIn("tran 2.000e-12 ", deck)                        # TMAX_S
-        self.assertIn("Vip0 ips0 cm dc 0.004775", deck)               # (10 - 0.45) mV / 2
-        self.assertIn("Vin1 ins1 cm dc 0.0075", deck)                 # -(-15 mV) / 2
+        g = th.ctleout.source_gain()
+        self.assertIn(f"Vip0 isp0 cm dc {0.004775 * g:.6g}", deck)     # g (10 - 0.45) mV / 2
+        self.assertIn(f"Vin1 isn1 cm dc {0.0075 * g:.6g}", deck)       # -g (-15 mV) / 2
+        self.assertIn("Rlap0 isp0 inp0 {1.78k*rscale}", deck)         # behind the CTLE's network
+        self.assertIn("let gsrc = ", deck)
+        self.assertIn(f"v(inp0)={0.527 + 0.004775:.6f}", deck)        # the inputs start at their level
+        deck50 = th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t", drive="50")
+        self.assertIn("Vip0 isp0 cm dc 0.004775", deck50)             # 50 ohm: the level itself
+        self.assertIn("Rip0 isp0 inp0 50", deck50)
+        self.assertNotIn("Rlap0", deck50)
+        with self.assertRaises(th.BenchError):
+            th.bank_deck([5, -7], plans, 0.527, dac, "* cells\n", "t", drive="75")
         self.assertIn("v(xdac1.di_cm)=0.526000", deck)
         self.assertIn("\nsave qp0 qp1\nstop when time > 2.050000e-10\n", deck)   # only the decisions kept
         self.assertIn("tran 2.000e-12 3.250000e-10 0 ", deck)       # the last read 105 ps after its edge

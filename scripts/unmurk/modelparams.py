@@ -256,7 +256,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, ctle, lanepick, ngspice, slicerbank, thrsettle
+from . import channel, ctle, ctleout, lanepick, ngspice, slicerbank, thrsettle
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -1325,7 +1325,9 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
             ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
             ("channels", run_channels, folder / "channels"),
             ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]),
-             float(op["mid_cm"]))]
+             float(op["mid_cm"])),
+            ("zout", ctleout.check, _cells(cells_text, ctleout.CELLS), ngspice.corner_value("vdd"),
+             folder / "zout", vcm)]
     results, main, misses = {}, {}, {}
     banks = main_banks()
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -1474,6 +1476,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                   noise_to_100ghz_b0pw0_v=n100[(0, 0)], noise_to_100ghz_b15pw7_v=n100[(15, 7)],
                   noise_band_hz=list(NOISE_BAND), large_signal=nl_fig),
         slicer=dict(vcm_v=vcm, resolution_max_v=trip_figs["resolution_max_v"],
+                    zout_misfit=float(results["zout"][0]),
                     trim_m31_v=float(trim_trip[0]), trim_p31_v=float(trim_trip[-1]),
                     trim_0_v=float(trim_trip[31]),
                     thr_m63_v=float(thr_trip[0]), thr_p63_v=float(thr_trip[-1]),

@@ -133,7 +133,7 @@ import re
 
 import numpy as np
 
-from . import ngspice
+from . import ctleout, ngspice
 
 PER = 160e-12        # 6.25 GHz half-rate clock period
 T0 = 60e-12          # first rising edge (50 %) of the bench clock source (after the uic start; see the module notes)
@@ -256,9 +256,11 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         "Vdda vdda 0 {vdd}",
         "* clock: 15 ps 20-80 % edges, 50 ohm to each slicer's own clk_buf (no clock node shared)",
         f"Vck cks 0 PULSE(0 {v} {t0 - TR / 2:.5e} {TR:.5e} {TR:.5e} {PER / 2 - TR:.5e} {PER:.5e})",
-        "* inputs: two 50 ohm sources a slicer at vcm + x/2, vcm - x/2",
+        "* inputs: a slicer's two sources at vcm +- g x/2, each behind the network of one side of the",
+        "* CTLE's output (scripts/unmurk/ctleout.py; g: the source's level over the input's at DC)",
         f"Vcm cm 0 dc {vcm:.6f}",
     ]
+    g = ctleout.source_gain()
     ic = []
     for i, (trim, thr) in enumerate(slicers):
         tb, ts = bits_of(trim, 5)
@@ -273,10 +275,9 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         lines += [
             f"* slicer {i}: trim {trim}, threshold {thr}, window {wins[i][0] * 1e3:.4f} .. "
             f"{wins[i][1] * 1e3:.4f} mV",
-            f"Vip{i} ips{i} cm dc {x0:.6g}",
-            f"Vin{i} ins{i} cm dc {-x0:.6g}",
-            f"Rip{i} ips{i} inp{i} 50",
-            f"Rin{i} ins{i} inn{i} 50",
+            f"Vip{i} isp{i} cm dc {x0 * g:.6g}",
+            f"Vin{i} isn{i} cm dc {-x0 * g:.6g}",
+            *ctleout.network_lines(i),
             f"Rck{i} cks ckin{i} 50",
             f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
             f"Cw_ck{i} ck{i} 0 {{cwire}}",
@@ -295,6 +296,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
         ]
         ic += [f"v(rp{i})={rp:.6f}", f"v(rn{i})={rn:.6f}"]
         ic += [f"v(xdac{i}.{n})={inner[n]:.6f}" for n in DAC_IC_NODES if n in inner]
+        ic += [f"v({n})={val:.6f}" for n, val in ctleout.dc_nodes(i, vcm, 2 * x0).items()]
     for j in range(0, len(ic), 8):
         lines.append(".ic " + " ".join(ic[j:j + 8]))
     lines += [options, ".control"] + control_lines(len(slicers), kinds, wins, v, tmax, tstop, approach, t0)
@@ -318,7 +320,7 @@ def first_level(kind, win):
 def control_lines(n, kinds, wins, v, tmax, tstop, approach=None, t0=T0):
     """The .control script: the search over `kinds` for n instances in their windows
     wins [(lo, hi)] (see the module notes)."""
-    c = [f"let vh2 = {v / 2:.6f}",
+    c = [f"let vh2 = {v / 2:.6f}", f"let gsrc = {ctleout.source_gain():.9f}",
          f"let dlt = {(-DELTA_V if approach == 'up' else DELTA_V):.6g}"]
     for i in range(n):
         c += [f"let wlo{i} = {wins[i][0]:.9g}", f"let whi{i} = {wins[i][1]:.9g}",
@@ -346,7 +348,7 @@ def control_lines(n, kinds, wins, v, tmax, tstop, approach=None, t0=T0):
         for i in range(n):
             expr = {"warm": f"wlo{i}", "warmh": f"whi{i}", "sar": f"(lo{i}+hi{i})/2",
                     "pre": f"(lo{i}+hi{i})/2 + dlt"}[nxt]
-            c += [f"let x{i} = {expr}", f"let hx{i} = x{i}/2", f"let mx{i} = -x{i}/2",
+            c += [f"let x{i} = {expr}", f"let hx{i} = gsrc*x{i}/2", f"let mx{i} = -gsrc*x{i}/2",
                   f"alter vip{i} dc = $&hx{i}", f"alter vin{i} dc = $&mx{i}"]
         c += ["delete all"]
         if k + 1 < len(kinds) - 1:

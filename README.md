@@ -35,7 +35,7 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.787, 268.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.95 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
 | threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
-| offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); holds at the calibration's own supply and temperature | 20 draws x 4 slicers |
+| offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); measured at the calibration's own supply and temperature (offset_cal runs once a start; its drift when they move afterwards not measured) | 20 draws x 4 slicers |
 | trimmed offsets: rms (mV); above, below zero | - | 1.45; 36, 44 | 1.27; 47, 33 | 1.68; 29, 51 | schematic, mismatch (the last bracket's 1024 decisions with the CTLE's measured noise) |  |
 | offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) |  |
 | mismatch_sigma (mV), mismatch_samples | >= 10, >= 20 | 10.00, 20 | 10.00, 20 | 10.00, 20 | mismatch |  |
@@ -281,7 +281,15 @@ in mission the switch moves the CTLE's gain at 6.25 GHz by -0.008 / -0.015 /
 -0.003 dB at the highest code (by hand: `make calpath`, `benches/cal_path.py`
 at each corner, schematic; not in CI, about 3.5 CPU minutes a corner). Its
 off-state load is in every deck that holds the CTLE (the lane, ctle_ac, the
-model's block runs).
+model's block runs). Start the sequence (release `rst_ni` with CTRL's
+auto_start at its reset value 1, or write CTRL.start) only once the pads'
+common mode has settled: cal_sw ties the CTLE's inputs to rx_term's vcm, which
+follows the pads while the AC-coupling capacitors charge through rx_term's
+7.1 kohm divider, with a time constant of 7.1 kohm times the two coupling
+capacitors in parallel (design values, first order, not simulated: 10 nF a
+side gives 142 us, within 5 mV of the final 0.50 V after about 0.66 ms from
+power-up; the lane bench's 100 nF ten times that). A calibration started
+sooner trims at a common mode that is not the mission's.
 
 **The offset trim** (`circuits/strongarm.sp`). Each of bits 1..4 steers a pair
 of NMOS capacitors of 1, 2, 4, 8 fins from one integrating node to the other,
@@ -329,8 +337,10 @@ code chosen. CI e6ba94b (schematic, 20 draws x 4 slicers): before trim at
 worst 49.84 / 50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
 specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 36 / 47 / 29 of the 80
 above zero and 44 / 33 / 51 below, none flagged, 764 / 766 / 776 CPU s a
-corner in two ngspice processes. The trimmed figure holds at the
-calibration's own supply and temperature. Left out: the other three slicers'
+corner in two ngspice processes. The trimmed figure is measured at the
+calibration's own supply and temperature (the bench calibrates and reads at
+one corner); offset_cal runs once a start, so a change of temperature or
+supply after calibration moves the residual, by an amount not measured here. Left out: the other three slicers'
 kickback on the CTLE output while a slicer decides, and the slicer's own
 noise (notes: the mismatch bench's cost). Without noise on the slicers'
 inputs the pick would be the upper code of the last bracket, up to one step

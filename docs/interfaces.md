@@ -129,7 +129,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 
 | Addr | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] start: writing 1 restarts the sequence (reads 0); [1] auto_start [1]: start after reset; [2] force_ctle; [3] force_trim; [4] force_mask: drive the outputs from the FORCE registers instead of the logic's own codes; [5] skip_cal; [6] skip_adapt; [7] clear_errors: writing 1 clears the PRBS7 error counter (reads 0) |
+| 0x00 | CTRL | RW | [0] start: writing 1 restarts the sequence (reads 0); [1] auto_start [1]: start after reset; [2] force_ctle; [3] force_trim; [4] force_mask: drive the outputs from the FORCE registers instead of the logic's own codes; [5] skip_cal; [6] skip_adapt; [7] clear_errors: writing 1 clears the PRBS7 error counter (reads 0). Start the sequence (reset with auto_start, or start) only once the pads' common mode has settled: time constant rx_term's 7.1 kohm times the two AC-coupling capacitors in parallel (142 us with 10 nF a side) |
 | 0x04 | STATUS | RO | [2:0] state, [7:4] status code, [8] lock, [9] done, [13:10] trim out of range, one bit a slicer (de, do, ea, eb) |
 | 0x08 | CODES | RO | the driven codes: [3:0] boost, [6:4] peak width, [13:8] mask H, [21:16] mask V |
 | 0x0C | TRIMS | RO | driven trims: [5:0] de, [13:8] do, [21:16] ea, [29:24] eb |
@@ -138,7 +138,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x18 | FORCE_MASK | RW | [5:0] V [0], [13:8] H [0] |
 | 0x1C | EOM_BITS | RW | [15:0] data bits a violation count spans in each of its two windows (even bits, those the error slicers see) [256] |
 | 0x20 | MASK_CFG | RW | [5:0] V at the start of adaptation [11] (CODES shows the V driven), [13:8] the largest H the adaptation tries [63], [23:16] the count at or below which one side of the mask passes [2] |
-| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each of the trim search's six bisection steps [64], [31:16] settling cycles after a code change [16] (see "What each wait covers" below) |
+| 0x24 | CAL_CFG | RW | [15:0] decisions counted at each of the trim search's six bisection steps [64], [31:16] settling cycles after a code change [16]; the default (17 core cycles, 21.8 ns) does not cover a change of the error slicers' thresholds, which settle with the thr_dac's time constant (15.6 / 20.8 / 11.2 ns at tt / ss / ff), longer than this wait: THR_CFG adds it (see "What each wait covers" below) |
 | 0x28 | TIMEOUT_CAL | RW | [23:0] core cycles [65536] |
 | 0x2C | TIMEOUT_ADAPT | RW | [23:0] core cycles [4194304] |
 | 0x30 | TIMEOUT_LOCK | RW | [23:0] core cycles [4096] |
@@ -168,7 +168,9 @@ decisions it counts were all made with the codes under test:
 
 - CAL_CFG [31:16], the settling cycles (16 at reset, 16 + 1 = 17 core
   cycles, 21.8 ns): after a change of a CTLE code (boost, peak width), a trim
-  code or the mask's window and phases.  It covers the logic's own latency
+  code or the mask's window and phases.  It does not cover a change of the
+  error slicers' thresholds (the mask's V), which settle with the thr_dac's
+  time constant, longer than this wait: THR_CFG below adds that.  It covers the logic's own latency
   (the sequencer registers a code, mask_ctrl the thresholds and phases a
   cycle later), the slice's response to a CTLE or trim code, and the
   decisions' way back through the transistor deserialisers and
