@@ -49,7 +49,8 @@ beyond the network below.
    deserialiser's input stage (its two input inverters with their wire) and the clk_buf by
    the deserialiser's clock input inverter.  Its in_p / in_n come from two bench sources at
    the draw's CTLE output common mode -+ x/2, each through the network of one side of the
-   CTLE's output: RLA (1.78k x rscale) and pair A's output resistance R_O (50 kohm) to the
+   CTLE's output (scripts/unmurk/ctleout.py, which the threshold bench and the model's slicer
+   banks share): RLA (1.78k x rscale) and pair A's output resistance R_O (50 kohm) to the
    source, pair B's RLB (850 x rscale) behind CC (100 fF x cscale), and C_OUT (3 fF) to
    ground.  Measured by hand (`--zout`: an ac current of +1 / -1 into the two outputs of a
    front end without mismatch in the calibration state, four strongarms with clocks low and

@@ -15,7 +15,8 @@ the slice itself:
            slicers' at zero, err_a's at +63 and err_b's at -63), four clk_bufs and four
            strongarms (trims zero), each q_p loaded by the deserialiser's two input
            inverters; the clocks are the lane's 6.25 GHz sources (15 ps 20-80 %, 50 ohm),
-           ck_ea on ck_i's instants and ck_eb on ck_ib's (the mask's centre);
+           ck_ea on ck_i's instants and ck_eb on ck_ib's (the mask's centre; --early-ps
+           moves ck_ea before and ck_eb after them);
   network4 the same thr_dacs, clk_bufs, slicers and loads, the CTLE replaced by the network
            of scripts/unmurk/ctleout.py from two DC sources at the CTLE's output common mode;
   network1 the measured slicer alone on the network, with its own thr_dac (sensing its
@@ -36,7 +37,8 @@ Prints, for each set-up S and end E (p63, m63): trip_E_S_mv, and bracket_mv (the
 bracket at the inputs), cost_cpu_s.  The transients use ngspice's default solver (KLU's
 operating point of the slice met singular matrices) and a largest step of 1 ps.
 
-Run:  UNMURK_CORNER=tt|ss|ff python3 benches/slicer_drive.py   (about 13 CPU minutes a corner)
+Run:  UNMURK_CORNER=tt|ss|ff python3 benches/slicer_drive.py [--early-ps PS] [--setups S ...]
+      (about 7 CPU minutes a corner, two ngspice processes)
 Exits non-zero, naming what failed, when a run fails or stops short, a record is missing
 or garbled, or a trip point is not bracketed.
 """
@@ -75,10 +77,11 @@ def bits(code):
     return [(m >> i) & 1 for i in range(6)], int(code < 0)
 
 
-def deck(setup, end, vcm_out, dac_out, window, vdd, cells):
+def deck(setup, end, vcm_out, dac_out, window, vdd, cells, early=0.0):
     """The deck of one run (see the module notes).  dac_out: the measured slicer's
     thr_dac output difference at its code (V); window: (lo, hi) of the sources'
-    difference; vcm_out: the CTLE's output common mode (the network's sources)."""
+    difference; vcm_out: the CTLE's output common mode (the network's sources); early
+    (s): ck_ea that much before ck_i's instants and ck_eb that much after ck_ib's."""
     if setup not in SETUPS or end not in ENDS:
         raise BenchError(f"unknown set-up {setup!r} or end {end!r}")
     which, code = ENDS[end]
@@ -89,7 +92,8 @@ def deck(setup, end, vcm_out, dac_out, window, vdd, cells):
          ng.header_text(), cells, f".include {ROOT / 'circuits' / 'ctle.sp'}",
          f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}", "Vvdd vdd 0 {vdd}"]
     clocks = [lanepick.clock_source("ck_i", D0, vdd), lanepick.clock_source("ck_ib", D0 + T_CK / 2, vdd),
-              lanepick.clock_source("ck_ea", D0, vdd), lanepick.clock_source("ck_eb", D0 + T_CK / 2, vdd)]
+              lanepick.clock_source("ck_ea", D0 - early, vdd),
+              lanepick.clock_source("ck_eb", D0 + T_CK / 2 + early, vdd)]
     th = {"a": 63, "b": -63}               # err_a at +63 and err_b at -63 in every run
     code_lines = []
     for s in ("a", "b"):
@@ -135,7 +139,7 @@ def deck(setup, end, vcm_out, dac_out, window, vdd, cells):
         wires += [f"ck{s}", f"q{s}", f"qb{s}", f"{s}l1"]
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["cp", "cn"] + wires]
     meas = "e" + which
-    edge = D0 + lanepick.EDGE_0_100 / 2 + (0 if which == "a" else T_CK / 2)
+    edge = D0 + lanepick.EDGE_0_100 / 2 + (-early if which == "a" else T_CK / 2 + early)
 
     def t_read(k):                     # the decision of source edge k + 1, read in its reset phase
         return edge + (k + 1) * T_CK + T_SET
@@ -207,6 +211,15 @@ def window(setup, dac_out, gain_pad):
 
 
 def main():
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--early-ps", type=float, default=0.0,
+                    help="ck_ea this much before ck_i and ck_eb after ck_ib (ps; default 0, the mask's centre)")
+    ap.add_argument("--setups", nargs="+", choices=SETUPS, default=list(SETUPS))
+    args = ap.parse_args()
+    early = args.early_ps * 1e-12
+    if not 0 <= abs(early) < D0:
+        raise BenchError(f"--early-ps must lie within +-{D0 * 1e12:.1f} ps")
     cost.track("slicer_drive")
     folder = ng.work_dir("slicer_drive")
     cells = ng.cells_text(CELLS)
@@ -226,14 +239,16 @@ def main():
         setup, end = job
         code = ENDS[end][1]
         w = window(setup, vd[code], gain_pad)
-        log = ng.run(deck(setup, end, vcm_out, vd[code], w, vdd, cells), folder / f"{setup}_{end}",
+        log = ng.run(deck(setup, end, vcm_out, vd[code], w, vdd, cells, early), folder / f"{setup}_{end}",
                      f"{setup}_{end}", done_marker=DONE)
         return job, slice_trip(*read_records(log, N_SAR), vdd)
 
-    jobs = [(s, e) for s in SETUPS for e in ENDS]
+    print(f"# the error clocks {args.early_ps:+.1f} ps away from the data clocks (ck_ea early, ck_eb late)",
+          flush=True)
+    jobs = [(s, e) for s in args.setups for e in ENDS]
     with ThreadPoolExecutor(max_workers=2) as ex:
         out = dict(ex.map(one, jobs))
-    for s in SETUPS:
+    for s in args.setups:
         for e in ENDS:
             print(f"trip_{e}_{s}_mv = {out[(s, e)][0] * 1e3:.3f}")
     print(f"bracket_mv = {max(v[1] for v in out.values()) * 1e3:.3f}")

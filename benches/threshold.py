@@ -76,15 +76,14 @@ ctleout.py), the sources at vcm +- g x/2 with g the source's level over the
 input's at DC (1.0034 at tt, the thr_dac's sense resistors on the network), so
 that x is the input's level; its thr_dac's sense pins on in_p/in_n (as rx_slice
 joins them to the CTLE outputs).  Left out: the other three slicers of the
-slice, whose kickback lands on the same nodes; when one of them evaluates at the
-same instant it moves the trip point further (measured by hand at tt, +63, each
-source behind the network, 1 ps steps, levels held three cycles: alone 117.15 mV,
-with the other three on the node at the lane's phases 117.01 / 117.29 mV with the
-error clocks 20 ps early / late of the data clocks, 120.25 mV when err_a's clock
-is the data slicer's and 121.47 mV when err_a and err_b meet; the real front end
-(pads DC-driven behind 50 ohm, pad_esd, rx_term, cal_sw, bias_gen, the CTLE at
-codes 0, 0, three thr_dacs, four clk_bufs and strongarms) read 120.5 to 120.9 mV
-with err_a on the data clock, the network 120.25 mV).  The two ends of
+slice, whose kickback lands on the same nodes, and the part of the CTLE's own
+response to the kickback that the linear network leaves out.  benches/slicer_drive.py
+measures both (by hand on fe46110's tree, +63 at tt / ss / ff, 1 ps steps, each level
+held three cycles): the slicer alone on the network 116.83 / 117.44 / 118.34 mV; the
+slice itself 120.84 / 123.18 / 125.15 mV with err_a on the data slicer's clock (a
+second slicer deciding at the same instant) and 118.46 / 119.56 / 118.45 mV with the
+error clocks 20 ps apart from the data clocks; behind 50 ohm 113.71 / 113.79 / 114.97
+mV (notes: the slicers measured behind 50 ohm).  The two ends of
 run 5 take the deck with 50 ohm bench sources instead.
 The transient starts with `uic`, every thr_dac net set by `.ic` to its .op value
 at the instance's code.  One decision a clock cycle: the run stops 15 ps before

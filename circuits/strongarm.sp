@@ -5,9 +5,16 @@
 *                      0.18 / 0.39 fF each (ck low / ck high, tt), 0.19 / 0.33 fF (ss),
 *                      0.19 / 0.40 fF (ff) (slicer_char, 0.525 V common mode)
 *         ref_p ref_n  thr_dac outputs, whose common mode follows the slicers' input common mode;
-*                      trip point of in_p-in_n = G x (ref_p-ref_n) with G = 1.002..1.005 (tt),
-*                      1.051..1.055 (ss), 0.949..0.969 (ff) over codes 8..63 of both signs, at the
-*                      CTLE's own output common mode (benches/threshold.py; the thr_dac header).
+*                      trip point of in_p-in_n = G x (ref_p-ref_n) with G = 1.025..1.029 (tt),
+*                      1.068..1.074 (ss), 0.974..0.990 (ff) over codes 8..63 of both signs, the
+*                      inputs at the CTLE's own output common mode and behind the network that
+*                      stands for its output impedance (benches/threshold.py; the thr_dac header).
+*                      G depends on what drives in_p/in_n, through the input pair's kickback:
+*                      behind 50 ohm the ends +-63 read 2 to 3 % lower; in the slice, with
+*                      another slicer evaluating at the same instant (err_a on the data slicer's
+*                      clock), 3 to 6 % higher: +63 at tt / ss / ff 113.7 / 113.8 / 115.0 mV
+*                      behind 50 ohm, 116.8 / 117.4 / 118.3 mV alone behind the network,
+*                      120.8 / 123.2 / 125.1 mV in the slice (benches/slicer_drive.py).
 *                      With a reference common mode fixed at 0.50 V, G had moved from 0.85 to 1.73
 *                      over 0.45..0.60 V of input common mode (notes: the slicer's threshold gain)
 *         ck           6.25 GHz half-rate clock, CMOS levels: evaluate while high (80 ps),
@@ -21,14 +28,15 @@
 *                      slower than the figures before the steered trim, whose a halves load both
 *                      integrating nodes at code 0, and the thr_dac whose common mode follows)
 *         t0..t5       offset trim, CMOS levels: t0..t4 magnitude, t5 sign (0 = trip point up);
-*                      every code -31..+31 measured, no step back at any corner: step 4.60 mV
-*                      average, 3.53..5.76 mV, range +-142.7 mV (tt); 3.92 mV, 2.87..4.87 mV,
-*                      +-121.3 mV (ss); 5.77 mV, 4.33..7.62 mV, +-178.9 mV (ff); the largest steps
-*                      at 29/30 (tt), 0/1 (ss), 27/28 and 29/30 (ff), and their mirrors; hysteresis
-*                      (rising less falling staircase) at codes 0 / +31: 0.00 / -0.40 (tt),
-*                      -0.05 / -0.40 (ss), 0.00 / 0.00 mV (ff), at 0.4 mV resolution
-*                      (slicer_char --trim-only, 0.525 V common mode, threshold code 0 from the
-*                      thr_dac whose common mode follows the input's, trip points at 0.5 mV
+*                      every code -31..+31 measured, no step back at any corner: step 4.68 mV
+*                      average, 3.50..5.50 mV, range +-145.1 mV (tt); 3.88 mV, 2.83..4.83 mV,
+*                      +-120.3 mV (ss); 6.12 mV, 4.67..7.90 mV, +-189.6 mV (ff); the largest steps
+*                      at -1/0 (tt, ss) and -30/-29 (ff); hysteresis (rising less falling
+*                      staircase) at codes 0 / +31: 0.00 / 0.00 mV at every corner, at 0.53 mV
+*                      resolution (slicer_char --trim-only by hand on fe46110's tree: the inputs
+*                      at the CTLE's own output common mode, 0.5272 / 0.4742 / 0.5831 V, behind
+*                      the network that stands for its output impedance; threshold code 0 from
+*                      the thr_dac whose common mode follows the input's; trip points at 0.5 mV
 *                      resolution; see the trim note)
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws

@@ -50,13 +50,17 @@
 *         cross switch pmos_lvt 2 fins || nmos_lvt 1 fin: no DC current flows through it, so its
 *           on-resistance adds nothing at DC; the output at code 0 (0.1 uV) and the equal
 *           magnitudes at +63 and -63 (113.604 mV, tt) show no error from its leakage.
-* figures (benches/threshold.py: every code -63..+63, the slicer at the CTLE's own output common
-*         mode from the same run's operating point, trip points bracketed to 0.90 mV, 2 ps steps):
-*           corner  CTLE cm   range     largest step  gain G (codes 8..63, both signs)
-*           tt      0.5272 V  114.0 mV  1.83 mV       1.002 .. 1.005
-*           ss      0.4743 V  113.5 mV  1.82 mV       1.051 .. 1.055
-*           ff      0.5830 V  115.4 mV  1.89 mV       0.949 .. 0.969
-*         against the specification's 80 mV and 5 mV; no step back at any corner.  G was
+* figures (benches/threshold.py by hand on fe46110's tree: every code -63..+63, the slicer at the
+*         CTLE's own output common mode from the same run's operating point, its inputs behind the
+*         network that stands for the CTLE's output impedance, trip points bracketed to 0.90 mV,
+*         2 ps steps; the ends +-63 behind 50 ohm beside):
+*           corner  CTLE cm   range     largest step  gain G (codes 8..63, both signs)  +63 behind 50 ohm
+*           tt      0.5272 V  116.6 mV  1.88 mV       1.025 .. 1.029                      113.8 mV
+*           ss      0.4743 V  115.8 mV  1.87 mV       1.068 .. 1.074                      113.4 mV
+*           ff      0.5830 V  118.1 mV  1.93 mV       0.974 .. 0.990                      115.1 mV
+*         against the specification's 80 mV and 5 mV; no step back at any corner.  In the slice a
+*         slicer evaluating at the same instant on the same nodes moves the ends 3 to 6 % further
+*         out (benches/slicer_drive.py; the strongarm header).  G was
 *         0.85..1.73 with the cell before this one (notes: thr_dac: the slicer's threshold gain depends
 *         on the common modes; thr_dac: threshold step over 5 mV at ff).
 .subckt thr_dac th0 th1 th2 th3 th4 th5 sg sen_p sen_n ref_p ref_n vdd vss

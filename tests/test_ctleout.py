@@ -3,7 +3,6 @@ output in the slicer banks (its elements, its DC levels, the source's gain over 
 and the impedance check (misfit in both directions, the band, a zero or missing impedance,
 a table that is missing, garbled or short, a misfit over the tolerance)."""
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -12,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from unmurk import ctleout, ngspice  # noqa: E402
+from tests.tempdir import TempDirCase  # noqa: E402
 
 
 class Network(unittest.TestCase):
@@ -71,14 +71,7 @@ class Misfit(unittest.TestCase):
             ctleout.misfit(np.array([1e9]), np.array([np.nan + 0j]), np.array([1.0 + 0j]))
 
 
-class ReadAndCheck(unittest.TestCase):
-    def setUp(self):
-        self.tmp = tempfile.TemporaryDirectory()
-        self.dir = Path(self.tmp.name)
-
-    def tearDown(self):
-        self.tmp.cleanup()
-
+class ReadAndCheck(TempDirCase):
     def write(self, rows, head=" frequency zf zf ze ze"):
         p = self.dir / "zout.txt"
         p.write_text(head + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")

@@ -155,7 +155,7 @@ prints `signoff/pending`. `make` alone lists the other targets (`model`,
 `signoff`).
 
 A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`, and the make
-targets that do so: `mismatch`, `calpath`, `logic`, `reset`) takes its corner
+targets that do so: `mismatch`, `calpath`, `slicer-drive`, `slicer-trim`, `logic`, `reset`) takes its corner
 from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
 them) and writes the corner header itself: it says so on stderr, and its
 figures are no sign-off figures.
@@ -177,6 +177,7 @@ figures against the rows.
 | `make ctle`, `make budget`, `make threshold` | `build/signoff/unmurk.sim.ctle_ac/spec/ctle_ac/CORNER/`, `.../unmurk.sim.budget/spec/budget/CORNER/`, `.../unmurk.sim.threshold/spec/threshold/CORNER/` |
 | `make channel`, `make flow` | `build/signoff/unmurk.sim.channel/spec/channel/tt/`, `build/signoff/unmurk.sim.flow/spec/flow/tt/` (no corner bears on them; signoff names the one run tt) |
 | `make mismatch`, `make calpath` (by hand) | `build/mismatch/CORNER/` (`offsets.json`) and `build/mismatch_CORNER.log` (the figures); `build/cal_path/CORNER/` and `build/cal_path_CORNER.log` |
+| `make slicer-drive`, `make slicer-trim` (by hand) | `build/slicer_drive/CORNER/` and `build/slicer_drive_CORNER.log`; `build/slicer_char/CORNER/` (`trim_table.txt`) and `build/slicer_trim_CORNER.log` |
 | `make logic`, `make reset` (by hand) | `build/logic/`, `build/reset/` |
 | `make synth` | `build/synth/`: `yosys.log`, `stat.txt`, `ltp.txt` |
 | `make test`, `make lint` | the console |
@@ -294,22 +295,46 @@ sooner trims at a common mode that is not the mission's.
 **The offset trim** (`circuits/strongarm.sp`). Each of bits 1..4 steers a pair
 of NMOS capacitors of 1, 2, 4, 8 fins from one integrating node to the other,
 so that the two sides' total never changes; bit 0 adds one fin on the chosen
-side. Every code -31..+31 measured (`benches/slicer_char.py --trim-only`, by
-hand, 0.5 mV resolution): no step back at any corner, range +-142.7 / +-121.3 /
-+-178.9 mV, largest step 5.76 / 4.87 / 7.62 mV at tt / ss / ff. Twelve attempts
+side. Every code -31..+31 measured (`make slicer-trim`:
+`benches/slicer_char.py --trim-only` at each corner, by hand on fe46110's tree,
+schematic, 0.5 mV resolution; the inputs at the CTLE's own output common mode
+behind the network that stands for its output impedance): no step back at any
+corner, range +-145.1 / +-120.3 / +-189.6 mV, largest step 5.50 / 4.83 /
+7.90 mV at tt / ss / ff, no hysteresis at codes 0 and +31 (0.53 mV
+resolution). Twelve attempts
 are recorded (notes: the StrongARM's offset trim); why a ratio trim cannot keep
 its step and range together over the corners is in the same note.
 
 **The thresholds** (`circuits/thr_dac.sp`). Two complementary R-2R ladders
 about the sensed common mode of the slicers' inputs (500 kohm a side from the
 CTLE's outputs), so that the reference common mode follows the signal's and
-stays put as the code changes: the slicer's threshold gain is 1.002..1.005 /
-1.051..1.055 / 0.949..0.969 over codes 8..63 (it moved from 0.85 to 1.73 with a
-fixed reference common mode; notes: the slicer's threshold gain), and the
-monitor's mask is the same number of millivolts at every corner. The bench
-`threshold` (in sign-off) measures every code -63..+63 through each code's own
-slicer and DAC at the CTLE's own output common mode from the same run, with a
-trip-point resolution of 0.9 mV.
+stays put as the code changes. The bench `threshold` (in sign-off) measures
+every code -63..+63 through each code's own slicer and DAC at the CTLE's own
+output common mode from the same run, each slicer's inputs behind the network
+that stands for the CTLE's output impedance (`scripts/unmurk/ctleout.py`:
+pair A's load and output resistance, pair B's load behind the coupling
+capacitor, the output's capacitance; checked against the CTLE's own impedance
+in every run, within 1.15 / 3.19 / 0.96 % to 12.5 GHz at tt / ss / ff), with a
+trip-point resolution of 0.9 mV. The slicer's threshold gain is 1.025..1.029 /
+1.068..1.074 / 0.974..0.990 over codes 8..63 (it moved from 0.85 to 1.73 with
+a fixed reference common mode; notes: the slicer's threshold gain), so the
+monitor's mask is within 5 % of the same number of millivolts at every
+corner. The gain depends on what drives the slicer's inputs, through the
+input pair's kickback (notes: the slicers measured behind 50 ohm): at code +63
+the bench prints the trip point behind 50 ohm beside the network's (113.8 /
+113.4 / 115.1 mV against 116.6 / 115.8 / 118.1 mV, by hand on fe46110's tree),
+and `make slicer-drive` (`benches/slicer_drive.py`, by hand) measures it in the
+slice itself, where a second slicer deciding at the same instant on the same
+nodes (err_a on the data slicer's clock, the mask's centre) moves it further:
+at tt / ss / ff 120.8 / 123.2 / 125.1 mV in the slice, 119.9 / 122.2 / 123.1 mV
+with the four slicers on the network, 116.8 / 117.4 / 118.3 mV with the slicer
+alone on it, 113.7 / 113.8 / 115.0 mV behind 50 ohm (by hand on fe46110's
+tree, schematic). The model's threshold and trim tables come from slicers
+alone on the network; so at the mask's centre the chip's thresholds stand
+3.5 to 6.4 % beyond the threshold bench's
+and the model's, and with the error clocks 20 ps apart from the data clocks
+0.3 to 3.2 % beyond (118.5 / 119.6 / 118.5 mV in the slice; notes: the slicers
+measured behind 50 ohm).
 
 **The mismatch bench** (`benches/mismatch.py`, in sign-off at every corner;
 `make mismatch` by hand): 20 draws (seed 20261219, the same draws at every

@@ -48,8 +48,14 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   reference common mode.
 - Each `thr_dac` senses the common mode of the slicers' inputs (`sen_p`,
   `sen_n` on the CTLE's outputs) and sets its reference common mode from it, so
-  that G stays near 1 at every corner and code and the threshold's step is the
-  DAC's own.
+  that G stays within 2 % over the codes 8..63 at each corner: 1.025..1.029 /
+  1.068..1.074 / 0.974..0.990 at tt / ss / ff, the slicer's inputs behind the
+  network that stands for the CTLE's output (benches/threshold.py), and the
+  threshold's step is G times the DAC's.  G depends on what drives the
+  inputs (the input pair's kickback): behind 50 ohm the ends read 2 to 3 %
+  lower, and in the slice a second slicer evaluating at the same instant on
+  the same nodes (an error slicer's clock on a data slicer's, at the mask's
+  centre) moves them 3 to 6 % further out (benches/slicer_drive.py).
 
 ## Clocks
 - Bench clocks: `ck_i`, `ck_ib`, `ck_q`, `ck_qb` (6.25 GHz quadrature) and the
