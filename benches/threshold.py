@@ -78,7 +78,7 @@ that x is the input's level; its thr_dac's sense pins on in_p/in_n (as rx_slice
 joins them to the CTLE outputs).  Left out: the other three slicers of the
 slice, whose kickback lands on the same nodes, and the part of the CTLE's own
 response to the kickback that the linear network leaves out.  benches/slicer_drive.py
-measures both (by hand on fe46110's tree, +63 at tt / ss / ff, 1 ps steps, each level
+measures both (by hand on fe46110's tree, --early-ps on 10db92a's; +63 at tt / ss / ff, 1 ps steps, each level
 held three cycles): the slicer alone on the network 116.83 / 117.44 / 118.34 mV; the
 slice itself 120.84 / 123.18 / 125.15 mV with err_a on the data slicer's clock (a
 second slicer deciding at the same instant) and 118.46 / 119.56 / 118.45 mV with the

@@ -7,9 +7,10 @@ at each state change of the sequencer and one at each measurement of the
 adaptation, with the code measured (boost, peak width), the mask (V threshold
 codes, H phase codes) and the violation count.  Three panels against the link time
 of training (bits x 80 ps): the codes measured; the mask's half-width H (in ps, a
-phase code is UI/64) with its half-height V (in mV, a threshold code is the run's
-own thr_step_v from the folder's params/model_params.txt, or in codes where that
-file is missing); the violations of each measurement (the sum of the four counts,
+phase code is UI/64) with its half-height V (in mV: the error slicers' trip
+offsets at +-V from the run's own threshold table, sl_thr_trip_v of the folder's
+params/model_params.txt, half their difference, as the model applies them; in
+codes where that file is missing); the violations of each measurement (the sum of the four counts,
 on a scale linear to 10 and logarithmic above) with the logic's pass count drawn:
 a side of the mask passes at a count of MASK_CFG's pass count or less (2 at reset,
 "Unmurk: interfaces between the blocks", section "Registers"; the training writes no
@@ -57,10 +58,13 @@ def main():
               file=sys.stderr)
         return 1
     us = lambda r: r["bit"] * UI * 1e6  # noqa: E731
-    thr_step = None
+    v_mv = None            # the mask's half-height in mV at V codes, from the run's threshold table
     try:
         from unmurk import training
-        thr_step = float(training.read_params(Path(a.folder) / "params" / "model_params.txt")["thr_step_v"])
+        trip = np.asarray(training.read_params(Path(a.folder) / "params" / "model_params.txt")["sl_thr_trip_v"],
+                          float)
+        if trip.shape == (127,):
+            v_mv = lambda v: (trip[63 + int(v)] - trip[63 - int(v)]) / 2 * 1e3  # noqa: E731
     except (OSError, ValueError, KeyError):
         pass
     import matplotlib
@@ -106,8 +110,8 @@ def main():
              label="H: half-width (ps)")
     ax2.set_ylabel("mask H (ps)", color="tab:green")
     ax2b = ax2.twinx()
-    if thr_step is not None:
-        vv, vlab = [r["v"] * thr_step * 1e3 for r in meas], "mask V (mV)"
+    if v_mv is not None:
+        vv, vlab = [v_mv(r["v"]) for r in meas], "mask V (mV)"
     else:
         vv, vlab = [r["v"] for r in meas], "mask V (threshold codes)"
     ax2b.step(tm, vv, where="post", lw=1, color="tab:purple", label="V: half-height")
@@ -129,8 +133,8 @@ def main():
         ax.set_xlim(0, t_end * 1.01)
 
     last = states[-1]          # the codes driven when the sequencer last changed state
-    v_text = f"{last['v'] * thr_step * 1e3:.1f} mV" if thr_step is not None else f"{last['v']} codes"
-    step = f" ({thr_step * 1e3:.2f} mV a threshold code)" if thr_step is not None else ""
+    v_text = f"{v_mv(last['v']):.1f} mV" if v_mv is not None else f"{last['v']} codes"
+    step = f" ({last['v']} threshold codes)" if v_mv is not None else ""
     title = (f"Training on the {a.channel} dB channel at {a.corner}: the model with the real logic\n"
              f"{STATES.get(last['state'], last['state'])} at boost {last['boost']}, peak width {last['pw']}, "
              f"mask +-{v_text}{step}, +-{last['h'] * UI / 64 * 1e12:.1f} ps, after {last['bit'] / 1e6:.2f} M bits")

@@ -25,16 +25,16 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | prbs_bits, prbs_tt_bits | >= 254 | 274 | 274 | 274 | schematic, lane |  |
 | prbs_rate (Gb/s) | >= 12.5 | 12.500 | 12.500 | 12.500 | schematic, lane |  |
 | lane_channel (dB) | 15.75 .. 16.25 | 16.000 | 16.000 | 16.000 | lane's deck, ac | - |
-| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8205 | 0.8203 | 0.8337 | schematic, lane | 274 |
-| model_agreement (%) | <= 20 | 3.93 | 5.37 | 0.34 | model 0.8528 / 0.8643 / 0.8365 UI against the schematic, same codes and bits, noise off; lane | 274 |
-| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 14, 0 | 15, 0 | logic on the model (the lane's training) | 1.40 M / 1.31 M / 1.46 M training bits |
+| eye_width_ss, eye_width (UI, +-25 mV at the CTLE output) | >= 0.35 at ss | 0.8205 | 0.8014 | 0.8155 | schematic, lane | 274 |
+| model_agreement (%) | <= 20 | 3.93 | 5.55 | 0.40 | model 0.8528 / 0.8459 / 0.8188 UI against the schematic, same codes and bits, noise off; lane | 274 |
+| adapted code on 16 dB (boost, peak width) | - | 14, 0 | 13, 0 | 14, 0 | logic on the model (the lane's training) | 1.48 M / 1.34 M / 1.53 M training bits |
 | energy (stretch, pJ/bit) | <= 1.0 at tt | 0.112 | 0.100 | 0.126 | schematic, lane | 274 |
 | deser_slack: worst setup or hold slack of the deserialisers' first flip-flops and crossing over the data phases and the error codes -63..+63 (ps) | >= 5 | 18.03 | 20.53 | 16.68 | schematic, deser (at ss with the wire load doubled the crossing alone 11.45, signoff sim by hand on 535116c) | - |
-| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane | 136 decisions each |
-| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0039, 0.0200 | 0.0007, 0.0204, 0.0128 | 0.0000, 0.0361, 0.0000 | model: training, then the sweep of all 128 codes | 286 a code |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.787, 268.7 | 0.769, 297.4 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.95 / 4.72 mV rms), jitter 0.3 ps rms (assumed) | 286 |
-| threshold_range (mV) | >= 80 | 113.97 | 113.51 | 114.95 | schematic, threshold (every code -63..+63, 0.9 mV resolution) | - |
-| threshold_step (mV) | <= 5 | 1.83 | 1.82 | 1.87 | schematic, threshold | - |
+| monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 1, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane (the chip's thresholds stand beyond the model's: see "The thresholds") | 136 decisions each |
+| adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0310, 0.0200 | 0.0160, 0.0204, 0.0311 | 0.0000, 0.0103, 0.0176 | model: training, then the sweep of all 128 codes | 286 a code |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.770, 262.7 | 0.751, 287.5 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed) | 286 |
+| threshold_range (mV) | >= 80 | 116.65 | 115.81 | 118.08 | schematic, threshold (every code -63..+63, 0.9 mV resolution; the slicer's inputs behind the CTLE's output network) | - |
+| threshold_step (mV) | <= 5 | 1.88 | 1.87 | 1.93 | schematic, threshold | - |
 | offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); measured at the calibration's own supply and temperature (offset_cal runs once a start; its drift when they move afterwards not measured) | 20 draws x 4 slicers |
 | trimmed offsets: rms (mV); above, below zero | - | 1.45; 36, 44 | 1.27; 47, 33 | 1.68; 29, 51 | schematic, mismatch (the last bracket's 1024 decisions with the CTLE's measured noise) |  |
 | offset_untrimmed (stretch, mV) | - | 49.84 | 50.16 | 48.94 | schematic, mismatch (1 mV resolution) |  |
@@ -51,10 +51,10 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | flow_setup_slow, flow_hold_slow (ns) | >= 0 | 0.0631, 0.0462 | | | the routed logic, stock flow, asap7 slow Liberty (SS), flow | - |
 | flow_setup_fast, flow_hold_fast (ns) | >= 0 | 0.1489, 0.0177 | | | the routed logic, stock flow, asap7 fast Liberty (FF), flow | - |
 | flow_route: violations after detailed routing | 0 | 0 | | | the routed logic, flow | - |
-| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (2155 CPU s, 978 s, 3 threads) | - |
+| flow_derate (%), flow_period (ns) | >= 5, <= 0.64 | 5.00, 0.640 | | | the flow's final SDC, flow (1969 CPU s, 869 s, 3 threads) | - |
 
-Every figure in the table above is from one run, "CI e6ba94b": `.ci/run` on a clean clone of
-commit e6ba94b with an empty HOME, started 2026-12-20 13:55 on this 8-core
+Every figure in the table above is from one run, "CI fe46110": `.ci/run` on a clean clone of
+commit fe46110 with an empty HOME, started 2026-12-20 16:29 on this 8-core
 machine, the run folders under `build/signoff/unmurk/` of that clone; rows
 from runs by hand say so. Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every local
@@ -65,16 +65,17 @@ Limits are the specification's. ngspice's devices are silent in transient: a
 lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
 margins are estimates with the noise and jitter named in their row.
 
-**CI's time and cost.** CI e6ba94b took 50.6 minutes on 8 cores (3034 s:
-the tests, lint and synthesis about 2, signoff's benches 34.3, then its
-planted faults, which it runs after every bench has finished, 14.7) and
-267 CPU minutes in all (15659 s user, 378 s system, as `.ci/run`
+**CI's time and cost.** CI fe46110 took 56.4 minutes on 8 cores (3381 s:
+the tests, lint and synthesis about 2, signoff's benches 39.4, then its
+planted faults, which it runs after every bench has finished, 15.4; runs by
+hand of benches/slicer_drive.py shared the machine for most of it) and
+267 CPU minutes in all (15644 s user, 373 s system, as `.ci/run`
 prints them, with each bench's CPU seconds), against a 30-minute aim. Every bench made
 every figure it printed from its own runs: the lane and the model bench each ran their own
 block runs at each corner. The lane at each corner, its block runs, build and 16 dB
-training with it: 1542 / 1552 / 1640 CPU s (the transient 3.17 / 3.22 / 3.41 CPU s a bit at a 1.9 ps
-step; notes: the lane's cost); the mismatch bench 764 / 766 / 776 CPU s; the flow
-2155 CPU s (978 s on 3 threads), and its planted fault runs it again. What
+training with it: 1533 / 1570 / 1579 CPU s (notes: the lane's cost); the mismatch bench
+841 / 811 / 811 CPU s; the threshold bench 200 / 201 / 206 CPU s; the flow
+1969 CPU s, and its planted fault runs it again (2044). What
 each cut cost, with figures before and after, is in the note on CI's time. On a 2-core
 machine 267 CPU minutes come to about 134 minutes at
 best, over CI's 120: not met there (CI has not been run on 2 cores); what is
@@ -85,22 +86,27 @@ specification's 37 rows met and the 4 planted faults caught.
 **Model against transistors.** The model adds the large-signal error of a
 two-stage circuit model of the CTLE to the taps' linear response (the third
 recorded attempt; notes: the model's eye wider than the transistors'); the
-logic trained on it adapts boost 14 / 14 / 15 on the 16 dB channel, and
-model_agreement is 3.93 / 5.37 / 0.34 % (CI e6ba94b).
+logic trained on it adapts boost 14 / 13 / 14 on the 16 dB channel, and
+model_agreement is 3.93 / 5.55 / 0.40 % (CI fe46110). The model's error-slicer
+thresholds come from slicers alone behind the network that stands for the
+CTLE's output; on the chip they stand 0.3 to 6.4 % further out (see "The
+thresholds"): at ss err_a's mission mask met one violation in 136 transistor
+decisions where the model met none.
 
 Plots (`make plots` draws them all; each caption names the run folder it read
 and the commit it was drawn on): the eye at the CTLE output at tt,
 `plots/eye_ctle_tt.png` (`scripts/plot_eye.py`, schematic); the training trace
 on the 16 dB channel at tt, `plots/training_16db_tt.png`
-(`scripts/plot_training.py`, model); the slicers' offsets before and after trim
+(`scripts/plot_training.py`, model; the mask's height in mV from the run's own
+threshold table); the slicers' offsets before and after trim
 at every corner, `plots/offset_trim.png` (`scripts/plot_offsets.py`,
 schematic); the routed logic, `plots/logic_layout.png`
-(`scripts/plot_layout.py`): these four from CI e6ba94b's run folders (`make
-plots RUN_DIR=... PLOT_RUN="CI e6ba94b"`). The CTLE's gain to 40 GHz at tt
+(`scripts/plot_layout.py`): these four from CI fe46110's run folders (`make
+plots RUN_DIR=... PLOT_RUN="CI fe46110"`). The CTLE's gain to 40 GHz at tt
 against the boost and peak-width limits, `plots/ctle_boost.png` and
 `plots/ctle_peak_width.png` (`benches/ctle_ac.py --plot`), and the channels'
 loss, `plots/channel_loss.png` (`benches/channel.py --plot`): their own runs
-by hand at tt on e6ba94b (schematic), which `make plots` makes.
+by hand at tt on 10db92a (schematic), which `make plots` makes.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -333,8 +339,8 @@ tree, schematic). The model's threshold and trim tables come from slicers
 alone on the network; so at the mask's centre the chip's thresholds stand
 3.5 to 6.4 % beyond the threshold bench's
 and the model's, and with the error clocks 20 ps apart from the data clocks
-0.3 to 3.2 % beyond (118.5 / 119.6 / 118.5 mV in the slice; notes: the slicers
-measured behind 50 ohm).
+0.3 to 3.2 % beyond (118.5 / 119.6 / 118.5 mV in the slice, `--early-ps 20` by
+hand on 10db92a's tree; notes: the slicers measured behind 50 ohm).
 
 **The mismatch bench** (`benches/mismatch.py`, in sign-off at every corner;
 `make mismatch` by hand): 20 draws (seed 20261219, the same draws at every
@@ -347,7 +353,7 @@ strongarms and three thr_dacs) is an operating point a draw, and the 80
 slicers (each with its thr_dac, clk_buf and the deserialiser's input stage)
 stand in one bank transient behind a network with the CTLE's output impedance
 at their draw's CTLE output (checked against the front end's own impedance in
-every run: within 1.18 / 3.25 / 0.95 % to 12.5 GHz at tt / ss / ff). A decision
+every run: within 1.15 / 3.18 / 0.96 % to 12.5 GHz at tt / ss / ff). A decision
 a clock cycle: the offset before trim (3 cycles about a prediction from the
 draw's values, 1 mV resolution), then 20 copies of the real `offset_cal`
 (Verilator, `benches/tb_offset_cal.sv`) in lock-step: its six bisection steps,
@@ -358,10 +364,10 @@ made from it with seeded samples of the CTLE's output noise in the
 calibration state (3.07 / 3.36 / 2.82 mV rms at tt / ss / ff, the bench's own
 `.noise` run; the transistors are silent in transient, and on the chip this
 noise grades the counts); the offset after trim is the trip point at the
-code chosen. CI e6ba94b (schematic, 20 draws x 4 slicers): before trim at
+code chosen. CI fe46110 (schematic, 20 draws x 4 slicers): before trim at
 worst 49.84 / 50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.25 mV (the
 specification's 12 mV), rms 1.45 / 1.27 / 1.68 mV, 36 / 47 / 29 of the 80
-above zero and 44 / 33 / 51 below, none flagged, 764 / 766 / 776 CPU s a
+above zero and 44 / 33 / 51 below, none flagged, 841 / 811 / 811 CPU s a
 corner in two ngspice processes. The trimmed figure is measured at the
 calibration's own supply and temperature (the bench calibrates and reads at
 one corner); offset_cal runs once a start, so a change of temperature or
@@ -418,7 +424,8 @@ slow / fast, 0 violations, 5 % derates, 0.64 ns, 1134 um2 on the same die;
 2251 CPU s and 21.3 minutes (the unchanged settings of 560c877 beside it, by
 hand on 3 threads: the figures of CI 8a3a3c2 to the tenth of a ps, in 2555
 CPU s). CI e6ba94b (the padding, 3 threads beside the other benches): the same
-slacks to the tenth of a ps, 0 violations, 2155 CPU s and 16.3 minutes. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
+slacks to the tenth of a ps, 0 violations, 2155 CPU s and 16.3 minutes; CI
+fe46110 the same slacks, 1969 CPU s and 14.5 minutes. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 

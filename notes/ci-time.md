@@ -186,3 +186,16 @@ are the same value for value. Against the asked 350 CPU minutes and 70 minutes: 
 there; the lane's transients (about 3,500 CPU s) and the flow's two runs (about 4,100) are
 what is left to cut.
 
+
+**CI fe46110** (the slicers driven through the network that stands for the CTLE's output:
+notes: the slicers measured behind 50 ohm): `.ci/run` on a clean clone, empty HOME, 8 cores,
+with runs by hand of benches/slicer_drive.py on two to four of them for most of its first
+40 minutes: SIGNOFF PASS (spec 37 of 37 in 2362 s, faults 4 of 4 in 922 s), 3381 s (56.4
+minutes) of wall time and 16017 CPU s (267 CPU minutes: 15644 user, 373 system). Each
+bench's CPU seconds: lane 4682 (1533 / 1570 / 1579), mismatch 2463, flow 1969, model 1319,
+threshold 606 (200 / 201 / 206: the network's check and the two ends behind 50 ohm add about
+12 CPU s a corner), deser 448, budget 282, logic 62, ctle_ac 21, channel 10, reset 1; the
+faults: flow 2044, trim (model) 1204, ladder (threshold) 605, logic 88; 15805 CPU s in the
+benches. The network in the banks costs nothing that the machine's spread shows (the model
+bench's block runs: main_trim 88.1 CPU s at tt against 87.4 by hand). The 2-core bound is
+not met, as before.

@@ -22,8 +22,9 @@ of the slice does.
 
 **Measured** (`benches/slicer_drive.py` at each corner on fe46110's tree,
 schematic, err_a at +63 and err_b at -63 in every run, each level held three
-clock cycles, 1 ps steps, brackets of 0.15 mV or less; the trip point read as
-the slicer's input difference):
+clock cycles, 1 ps steps, brackets of 0.16 mV or less; the trip point read as
+the slicer's input difference; the runs with `--early-ps` on 10db92a's tree,
+which added it):
 
 | set-up | tt +63 / -63 (mV) | ss | ff |
 |---|---|---|---|
