@@ -94,7 +94,7 @@ alone (trip_from_record).  Largest time step TMAX_S.  Only the q_p vectors are
 saved, and a run ends T_LAST after the rising source edge of its last cycle (the
 decisions before it are read T_READ before the next edge).
 
-Choices, with the runs by hand that set them (tt, not kept): the largest step
+Choices, with the runs by hand that set them (tt, not kept; the inputs then behind 50 ohm): the largest step
 TMAX_S = 2 ps (trapezoidal, OPTIONS: KLU): a pilot bank at codes -63, 0, +1, +63
 read the same trip points at 0.5 ps and 2 ps within one bracket (+63: 113.90
 against 114.23 mV, bracket 0.33 mV; the others equal), and 3 ps read -63 0.33 mV

@@ -86,9 +86,11 @@ The runs (each an ngspice run of the project's circuits at the corner):
   model's dt (the density is still 4 to 5 nV/sqrt(Hz) at 200 GHz).
 - Slicer trip points: scripts/unmurk/slicerbank.py (one strongarm instance a
   measured code, with its own thr_dac, and its own clk_buf behind its own
-  50 ohm from the bench clock, a successive-approximation search inside one
-  transient, largest step 1 ps at every corner, KLU), at the CTLE's output
-  common mode from the same run's CTLE operating point.  Which codes are
+  50 ohm from the bench clock, its inputs behind the network that stands for
+  the CTLE's output (scripts/unmurk/ctleout.py, checked against the CTLE in
+  the run `zout`), a successive-approximation search inside one transient,
+  largest step 1 ps at every corner, KLU), at the CTLE's output common mode
+  from the same run's CTLE operating point.  Which codes are
   measured, and how the others are filled:
   * Trims: measured at TRIM_KNOTS (0, 1, 8, 9, 16, 17, 24, 25, 30, 31);
     every other code 0..31 by a monotone piecewise-cubic (pchip, below) in

@@ -20,9 +20,15 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   measured in (with one 50 ohm for all the clk_buf inputs, trim +16 read
   68.07 mV in a bank of 8 and 70.80 mV in a bank of 48 at ff, earlier
   runs), its q_p and q_n each loaded by 1 fF and a 1-fin
-  inverter (a flip-flop input, as in slicer_char), its in_p/in_n from two
-  50 ohm bench sources at vcm + x/2 and vcm - x/2.  The run starts with `uic`
-  as slicer_char's do (see the strongarm bench start-up note).
+  inverter (a flip-flop input, as in slicer_char), its in_p/in_n each from a
+  bench source behind the network that stands for one side of the CTLE's
+  output (scripts/unmurk/ctleout.py), the sources at vcm +- g x/2 so that x is
+  the inputs' level at DC (g, the thr_dac's sense resistors on the network,
+  1.0034 at tt), the network's nodes set by `.ic` to their DC state.  Behind
+  50 ohm the trip points read 2 to 3 % lower at the ends (notes: the slicers
+  measured behind 50 ohm); the step and start-up measurements below were made
+  with the inputs behind 50 ohm.  The run starts with
+  `uic` as slicer_char's do (see the strongarm bench start-up note).
 - Search (schedule, control_lines): one decision a clock cycle.  The
   transient stops 15 ps before each rising edge of the clock source, when the
   set-reset latch holds the cycle's decision; the .control script reads q_p of

@@ -240,8 +240,8 @@ the key.
 | ctle_s1_fb_a, ctle_s1_gb_a | K values each | the same for pair B |
 | ctle_s2_net ... ctle_s2_gb_a | as ctle_s1_* | the second stage (mid to output) |
 | ctle_noise_v | 128 values | rms differential output noise of each code over the CTLE's whole bandwidth (`.noise`), same order as ctle_h |
-| sl_trim_trip_v | 63 values | input-referred trip point at trim -31..+31, threshold code 0 |
-| sl_thr_trip_v | 127 values | input-referred trip point of an error slicer at threshold -63..+63, trim 0, at the CTLE's output common mode |
+| sl_trim_trip_v | 63 values | input-referred trip point at trim -31..+31, threshold code 0, at the CTLE's output common mode, the slicer alone with its inputs behind the network that stands for the CTLE's output (scripts/unmurk/ctleout.py) |
+| sl_thr_trip_v | 127 values | input-referred trip point of an error slicer at threshold -63..+63, trim 0, likewise; in the slice a second slicer deciding at the same instant moves the ends 3 to 6 % further out (benches/slicer_drive.py) |
 | sl_sens_v | 1 | the smallest input difference that the slicer resolves within a clock phase |
 | sl_clk_q_s | 1 | clock-to-q of the slicer's latch output |
 | thr_step_v | 1 | thr_dac's differential output step a code |
