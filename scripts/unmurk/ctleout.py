@@ -54,8 +54,9 @@ CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", 
 DONE = "UNMURK_ZOUT_DONE"
 
 
-class ZoutError(RuntimeError):
-    """The impedance check could not be made, or the network misses the CTLE."""
+class ZoutError(ngspice.SpiceError):
+    """The impedance check could not be made, or the network misses the CTLE (a SpiceError,
+    so that every bench's handler of a failed run names it)."""
 
 
 def source_gain():
