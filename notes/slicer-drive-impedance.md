@@ -34,7 +34,11 @@ which added it):
 | the measured slicer alone behind 50 ohm | 113.71 / -114.20 | 113.79 / -114.25 | 114.97 / -115.62 |
 
 The network with the slice's four slicers reads within 0.8 / 0.8 / 1.6 % of
-the slice. With the error clocks 20 ps apart from the data clocks (`--early-ps
+the slice. Pair A's 1.78 kohm alone in place of the network (pair B's path
+behind CC left out: the impedance at the kickback's frequencies three times
+the CTLE's) reads 126.64 / -127.22 mV at tt (slicer_drive's network1 with the
+network's lines replaced by the two resistors, by hand on 37d81a4's tree, not
+kept): the slicer is not driven by its DC impedance. With the error clocks 20 ps apart from the data clocks (`--early-ps
 20`: err_a early, err_b late, as the mission mask puts them), no other slicer
 decides at the measured one's instant:
 
