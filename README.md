@@ -32,7 +32,7 @@ corner, and the transistor lane then runs on the codes that the logic found.
 | deser_slack: worst setup or hold slack of the deserialisers' first flip-flops and crossing over the data phases and the error codes -63..+63 (ps) | >= 5 | 18.03 | 20.53 | 16.68 | schematic, deser (at ss with the wire load doubled the crossing alone 11.45, signoff sim by hand on 535116c) | - |
 | monitor in transistors: err_a, err_b violations at the mission mask (model's) | - | 0, 0 (0, 0) | 1, 0 (0, 0) | 0, 0 (0, 0) | schematic and model, lane (the chip's thresholds stand beyond the model's: see "The thresholds") | 136 decisions each |
 | adapt_8db, adapt_12db, adapt_16db (UI) | <= 0.05 each | 0.0126, 0.0310, 0.0200 | 0.0160, 0.0204, 0.0311 | 0.0000, 0.0103, 0.0176 | model: training, then the sweep of all 128 codes | 286 a code |
-| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.770, 262.7 | 0.751, 287.5 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz), jitter 0.3 ps rms (assumed) | 286 |
+| margin_1e12_ui, margin_1e12_mv (stretch) | - | 0.782, 290.9 | 0.770, 262.7 | 0.751, 287.5 | model estimate: noise of the code's `.noise` (0.2 MHz to 200 GHz; 5.00 / 4.91 / 4.67 mV rms), jitter 0.3 ps rms (assumed) | 286 |
 | threshold_range (mV) | >= 80 | 116.65 | 115.81 | 118.08 | schematic, threshold (every code -63..+63, 0.9 mV resolution; the slicer's inputs behind the CTLE's output network) | - |
 | threshold_step (mV) | <= 5 | 1.88 | 1.87 | 1.93 | schematic, threshold | - |
 | offset_trimmed: worst after trim (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch (0.5 mV resolution); measured at the calibration's own supply and temperature (offset_cal runs once a start; its drift when they move afterwards not measured) | 20 draws x 4 slicers |
