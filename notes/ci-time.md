@@ -199,3 +199,10 @@ faults: flow 2044, trim (model) 1204, ladder (threshold) 605, logic 88; 15805 CP
 benches. The network in the banks costs nothing that the machine's spread shows (the model
 bench's block runs: main_trim 88.1 CPU s at tt against 87.4 by hand). The 2-core bound is
 not met, as before.
+
+**CI 37d81a4** (a failed impedance check raised as a SpiceError; nothing else running): exit
+0, SIGNOFF PASS (spec 37 of 37 in 2049 s, faults 4 of 4 in 884 s), 3016 s (50.3 minutes)
+and 15658 CPU s (261 CPU minutes: 15282 user, 376 system); every figure as in CI fe46110.
+Each bench's CPU seconds: lane 4535 (1506 / 1481 / 1548), mismatch 2380, flow 2251, model
+1321, threshold 539, deser 443, budget 273, logic 70, ctle_ac 22, channel 11, reset 1; the
+faults: flow 1982, trim (model) 1053, ladder (threshold) 524, logic 84.
