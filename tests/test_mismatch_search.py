@@ -296,5 +296,70 @@ class OffsetArithmeticTest(unittest.TestCase):
         self.assertAlmostEqual(w, 0.0223)
 
 
+class LastBracketFunctions(unittest.TestCase):
+    def test_noisy_decisions_known(self):
+        z = np.array([[0.5e-3, 1.5e-3, -2e-3, 1.0e-3], [0.5e-3, 1.5e-3, -2e-3, 1.0e-3]])
+        d = mm.noisy_decisions(np.array([0.0, 0.0]), np.array([1e-3, -1e-3]), z)
+        # above the trip point only: equal is 0
+        np.testing.assert_array_equal(d, [[0, 1, 0, 0], [1, 1, 0, 1]])
+        # the level counts as much as the noise: +1 mV on the input moves each sample by 1 mV
+        d = mm.noisy_decisions(np.array([1e-3, 0.0]), np.array([1e-3, 1e-3]), z)
+        np.testing.assert_array_equal(d, [[1, 1, 0, 1], [0, 1, 0, 0]])
+
+    def test_noisy_decisions_share(self):
+        # a trip point one sigma above the level: ones about 15.9 %, not 84 % nor 2.3 %
+        rng = np.random.default_rng(3)
+        z = rng.standard_normal((1, 20000)) * 3e-3
+        share = mm.noisy_decisions(np.array([0.010]), np.array([0.013]), z).mean()
+        self.assertAlmostEqual(share, 0.1587, delta=0.01)
+
+    def test_noisy_decisions_bad(self):
+        z = np.zeros((2, 3))
+        for lv, tr, zz in ((np.zeros(3), np.zeros(2), z), (np.zeros(2), np.zeros(2), np.zeros(3)),
+                           (np.zeros(2), np.array([0.0, np.nan]), z), (np.zeros(2), np.zeros(2), z + np.inf)):
+            with self.assertRaises(mm.BenchError):
+                mm.noisy_decisions(lv, tr, zz)
+
+    def test_bracket_mid(self):
+        s = off.Bisection((0.0, 0.008), 0.5e-3, LIM)
+        with self.assertRaises(mm.BenchError):
+            mm.bracket_mid(s)
+        bank = FakeBank(lambda c, t: 0.0051)
+        last = (np.zeros(1), np.full(1, 0.5), np.zeros(1, int))
+        while not s.done:
+            _, last = mm.run_tasks(bank, [(s, 0.5, 0)], last)
+        self.assertLessEqual(abs(mm.bracket_mid(s) - 0.0051), 0.25e-3 + 1e-12)
+        self.assertAlmostEqual(mm.bracket_mid(s), 0.5 * (s.top0 + s.bot1))
+
+    def test_residual_figures(self):
+        r = np.array([0.003, -0.004, 0.0, 0.001])
+        f = mm.residual_figures(r)
+        self.assertEqual((f["pos"], f["neg"], f["zero"]), (2, 1, 1))
+        self.assertAlmostEqual(f["worst"], -0.004)
+        self.assertAlmostEqual(f["rms"], np.sqrt((9 + 16 + 0 + 1) / 4) * 1e-3)
+        self.assertAlmostEqual(f["max"], 0.003)
+        self.assertAlmostEqual(f["min"], -0.004)
+        g = mm.residual_figures(r[::-1])
+        self.assertAlmostEqual(g["worst"], -0.004)
+        self.assertEqual((g["pos"], g["neg"]), (2, 1))
+        self.assertAlmostEqual(mm.residual_figures([0.005, -0.004])["worst"], 0.005)
+        self.assertAlmostEqual(mm.residual_figures([-0.004, 0.005])["worst"], 0.005)
+        with self.assertRaises(ValueError):
+            mm.residual_figures([0.001, np.nan])
+        with self.assertRaises(ValueError):
+            mm.residual_figures([])
+
+    def test_noise_deck(self):
+        cells = ".subckt thr_dac th0 th1 th2 th3 th4 th5 sg sen_p sen_n ref_p ref_n vdd vss\n.ends thr_dac\n"
+        d = mm.noise_deck(cells, 0.7)
+        lines = d.splitlines()
+        self.assertIn("noise v(cp_0,cn_0) vpp_0 dec 20 200000 2e+11", lines)
+        self.assertIn("Vcal cal 0 0.7", lines)                     # the calibration state
+        self.assertTrue(any(ln.startswith("Vpp_0 ") and ln.endswith(" ac 1") for ln in lines))
+        self.assertFalse(any("klu" in ln.lower() for ln in lines))   # .noise does not run under KLU
+        self.assertTrue(any(ln.startswith("Xctle_0 ") for ln in lines))
+        self.assertIn("wrdata noise_cal.txt onoise_spectrum", lines)
+
+
 if __name__ == "__main__":
     unittest.main()
