@@ -59,7 +59,7 @@ help:
 	@echo "                     run by hand, not in CI: about 3.5 CPU minutes a corner)"
 	@echo "  make slicer-drive  an error slicer's threshold at +-63 in the slice, behind the CTLE's output network"
 	@echo "                     (alone and with the slice's four slicers) and behind 50 ohm, tt, ss and ff (by hand,"
-	@echo "                     not in CI: about 13 CPU minutes a corner)"
+	@echo "                     not in CI: about 7 to 9 CPU minutes a corner)"
 	@echo "  make slicer-trim   the offset trim at every code, driven as the CTLE drives it, tt, ss and ff (by hand,"
 	@echo "                     not in CI: about 17 CPU minutes a corner in two processes)"
 	@echo "  make signoff       signoff run, whole, on each configuration in signoff/"

@@ -30,12 +30,13 @@ Prints (as `name = number`):
 and more lines that say where the figures came from.
 
 Runs (all ngspice, at the corner's header and cells):
- 1. front: the operating point of rx_term, bias_gen from a 20 uA bench current,
-    the CTLE (codes 0, 0) and its load as rx_slice builds it: four strongarm
-    slicers (clocks held low through 50 ohm, trims 0) and three thr_dac (the data
-    slicers' at code zero, the error slicers' at code zero), whose common-mode
-    sense pins sit on the CTLE outputs.  Gives vcm_ctle_v.
- 1b. zout: the CTLE's output impedance in a front end as rx_slice builds it, against
+ 1. front: the operating point of the front end as rx_slice builds it (ctleout's
+    front_lines): the pads behind 50 ohm at rx_term's common mode, pad_esd, rx_term,
+    cal_sw in mission, bias_gen from a 20 uA bench current, the CTLE (codes 0, 0) and
+    its load: four strongarm slicers (clocks held low through 50 ohm, trims 0) and
+    three thr_dac at code zero, whose common-mode sense pins sit on the CTLE outputs.
+    Gives vcm_ctle_v.
+ 1b. zout: the CTLE's output impedance in the same front end, against
     the network with one slicer on it (scripts/unmurk/ctleout.py check: more than 5 %
     apart up to 12.5 GHz fails the bench).
  2. dac_op: one thr_dac, its sense pins at vcm_ctle_v through 50 ohm, a .op at
@@ -170,7 +171,6 @@ T_READ = 15e-12        # decisions are read this long before the next rising sou
 T_LAST = 105e-12       # ... the last one this long after its own (the run ends there)
 TMAX_S = 2e-12         # the transients' largest step (see the module notes)
 OPTIONS = ".options klu"   # the transients' options: KLU, trapezoidal (see the module notes)
-IREF_A = 20e-6         # bench reference current into bias_gen
 GAIN_LO, GAIN_HI = 0.8, 1.4      # the pilot's window: these gains on the DAC's output ...
 PILOT_PAD_V = 2e-3               # ... widened by this much each side
 N_PILOT = 8                      # pilot halvings
@@ -355,41 +355,20 @@ def cells_text():
 
 
 def front_deck(cells):
-    """Operating point of the CTLE with rx_slice's slicer load (see the module notes)."""
+    """Operating point of the front end as rx_slice builds it, mission state
+    (scripts/unmurk/ctleout.py front_lines; see the module notes)."""
     v = ng.corner_value("vdd")
-    L = [f"* threshold bench: front-end operating point, corner {ng.corner_name()} "
-         "(deck written by benches/threshold.py)",
-         ng.header_text(), cells, f".include {ROOT / 'circuits' / 'ctle.sp'}",
-         "Vvdd vdd 0 {vdd}",
-         f"Iref vdd iref {IREF_A:.6g}",
-         "Xbias iref vbn vdd 0 bias_gen",
-         "* bench transmitter at rest: 50 ohm per side, AC-coupled",
-         "Vsp src_p 0 0", "Vsn src_n 0 0", "Rsp src_p tx_p 50", "Rsn src_n tx_n 50",
-         "Csp tx_p pad_p 100n", "Csn tx_n pad_n 100n",
-         "Xterm pad_p pad_n vcm_in vdd 0 rx_term",
-         "Xctle pad_p pad_n out_p out_n 0 0 0 0 0 0 0 vbn vdd 0 ctle",
-         "* clocks held low through 50 ohm",
-         "Vck ck_s 0 0", "Rck ck_s ck 50",
-         "* the slicers' thresholds as rx_slice builds them (all at code zero here)",
-         "Xthz 0 0 0 0 0 0 0 out_p out_n ref0_p ref0_n vdd 0 thr_dac",
-         "Xtha 0 0 0 0 0 0 0 out_p out_n refa_p refa_n vdd 0 thr_dac",
-         "Xthb 0 0 0 0 0 0 0 out_p out_n refb_p refb_n vdd 0 thr_dac",
-         "Xsde out_p out_n ref0_p ref0_n ck qe_p qe_n 0 0 0 0 0 0 vdd 0 strongarm",
-         "Xsdo out_p out_n ref0_p ref0_n ck qo_p qo_n 0 0 0 0 0 0 vdd 0 strongarm",
-         "Xsea out_p out_n refa_p refa_n ck qa_p qa_n 0 0 0 0 0 0 vdd 0 strongarm",
-         "Xseb out_p out_n refb_p refb_n ck qb_p qb_n 0 0 0 0 0 0 vdd 0 strongarm"]
-    for n in ("pad_p", "pad_n", "vcm_in", "vbn", "out_p", "out_n", "ref0_p", "ref0_n",
-              "refa_p", "refa_n", "refb_p", "refb_n"):
-        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L = ctleout.deck_head(cells, v, 0, "threshold bench: front-end operating point "
+                          "(deck written by benches/threshold.py)")
+    L += ctleout.front_lines(v, 0)
     L += [".option noopiter", ".control", "set numdgt=10", "op",
-          "let vcm_ctle = (v(out_p)+v(out_n))/2",
-          "let vdm_ctle = v(out_p)-v(out_n)",
-          "let refa_cm = (v(refa_p)+v(refa_n))/2",
-          "let refa_dm = v(refa_p)-v(refa_n)",
-          "let ref0_dm = v(ref0_p)-v(ref0_n)",
+          "let vcm_ctle = (v(cp)+v(cn))/2",
+          "let vdm_ctle = v(cp)-v(cn)",
+          "let refa_cm = (v(rap)+v(ran))/2",
+          "let refa_dm = v(rap)-v(ran)",
+          "let ref0_dm = v(r0p)-v(r0n)",
           "print vcm_ctle vdm_ctle refa_cm refa_dm ref0_dm",
           f"echo {DONE}", ".endc", ".end", ""]
-    _ = v
     return "\n".join(L)
 
 
@@ -678,7 +657,7 @@ def main():
     zmis, (zf_hz, zfe, _) = ctleout.check(cells, ng.corner_value("vdd"), folder / "zout", vcm)
     print(f"# the slicers' network within {zmis * 100:.2f} % of the CTLE's output impedance to "
           f"{ctleout.ZOUT_CHECK_HZ / 1e9:g} GHz (one side: " + ", ".join(
-              f"{abs(z):.0f} ohm at {f / 1e9:g} GHz" for f, z in zip(zf_hz, zfe) if f <= 12.5e9) + ")",
+              f"{abs(z):.0f} ohm at {f / 1e9:g} GHz" for f, z in zip(zf_hz, zfe) if f <= ctleout.ZOUT_CHECK_HZ) + ")",
           flush=True)
 
     # pilot: bisection at a few codes, in a window from the DAC's own output

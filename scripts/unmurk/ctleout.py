@@ -96,24 +96,17 @@ def dc_nodes(p, cm, x, inputs=None):
 
 # ------------------------------------------------------------------ the check
 
-def zout_deck(cells, vdd, cm, cal=0):
-    """One side's impedance (half the differential), in one ac run: (1) the front end as in
-    rx_slice, no mismatch (the pads behind 50 ohm at rx_term's common mode, pad_esd,
-    rx_term, cal_sw at `cal`, bias_gen from IREF_A, the CTLE at codes 0, 0, three thr_dacs
-    at code zero and the four strongarms, clocks held low through 50 ohm, trims zero), an ac
-    current of +1 / -1 into its two outputs; (2) one strongarm on the network at common mode
-    cm, with its thr_dac at code zero sensing its inputs, its clk_buf held low through 50 ohm
-    and its outputs each on a 1-fin inverter, likewise into its inputs."""
+def front_lines(vdd, cal=0):
+    """The front end as rx_slice builds it, no mismatch: the pads behind 50 ohm at rx_term's
+    common mode (zero difference), pad_esd, rx_term, cal_sw at `cal` (its line `cal`, from a
+    source the deck writes), bias_gen from IREF_A, the CTLE at codes 0, 0 (outputs cp, cn),
+    three thr_dacs at code zero sensing cp / cn (outputs r0p/r0n, rap/ran, rbp/rbn) and the
+    four strongarms, clocks held low through 50 ohm from `ck_s`, trims zero; the nets'
+    wire loads.  A deck that holds it includes circuits/ctle.sp and pad_esd.sp and writes
+    Vvdd, Vcal and Vck (zout_deck's)."""
     vcm_src = vdd * 25.0 / 35.0      # rx_term's divider (10k over 25k): the pads' common mode
     z = "0 0 0 0 0 0 0"
-    L = [f"* the CTLE's output impedance against the slicers' network, corner {ngspice.corner_name()} "
-         "(deck written by scripts/unmurk/ctleout.py)",
-         ngspice.header_text(), cells,
-         f".include {ROOT / 'circuits' / 'ctle.sp'}",
-         f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
-         "Vvdd vdd 0 {vdd}", f"Vcal cal 0 {vdd if cal else 0}", "Vck ck_s 0 0",
-         "* (1) the front end",
-         f"Vpp pps 0 {vcm_src:.6f}", "Rpp pps pad_p 50", f"Vpn pns 0 {vcm_src:.6f}", "Rpn pns pad_n 50",
+    L = [f"Vpp pps 0 {vcm_src:.6f}", "Rpp pps pad_p 50", f"Vpn pns 0 {vcm_src:.6f}", "Rpn pns pad_n 50",
          "Xpad pad_p pad_n 0 pad_esd",
          "Xterm pad_p pad_n vcm vdd 0 rx_term",
          "Xcal pad_p pad_n in_p in_n vcm cal vdd 0 cal_sw",
@@ -127,6 +120,29 @@ def zout_deck(cells, vdd, cm, cal=0):
         L.append(f"Xs{s} cp cn {r}p {r}n ck qp{s} qn{s} 0 0 0 0 0 0 vdd 0 strongarm")
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in
           ("vcm", "in_p", "in_n", "vbn", "cp", "cn", "r0p", "r0n", "rap", "ran", "rbp", "rbn", "ck")]
+    return L
+
+
+def deck_head(cells, vdd, cal, title):
+    """A deck's first lines for front_lines: title, corner header, cells, the includes, the
+    supply, the cal line and the held clock."""
+    return [f"* {title}, corner {ngspice.corner_name()}",
+            ngspice.header_text(), cells,
+            f".include {ROOT / 'circuits' / 'ctle.sp'}",
+            f".include {ROOT / 'benches' / 'channels' / 'pad_esd.sp'}",
+            "Vvdd vdd 0 {vdd}", f"Vcal cal 0 {vdd if cal else 0}", "Vck ck_s 0 0"]
+
+
+def zout_deck(cells, vdd, cm, cal=0):
+    """One side's impedance (half the differential), in one ac run: (1) the front end of
+    front_lines at `cal`, an ac current of +1 / -1 into its two outputs; (2) one strongarm
+    on the network at common mode cm, with its thr_dac at code zero sensing its inputs, its
+    clk_buf held low through 50 ohm and its outputs each on a 1-fin inverter, likewise into
+    its inputs."""
+    z = "0 0 0 0 0 0 0"
+    L = deck_head(cells, vdd, cal, "the CTLE's output impedance against the slicers' network "
+                  "(deck written by scripts/unmurk/ctleout.py)")
+    L += ["* (1) the front end", *front_lines(vdd, cal)]
     L += ["* (2) one slicer on the network",
           f"Vipe ispe 0 dc {cm:.6f}", f"Vine isne 0 dc {cm:.6f}", *network_lines("e"),
           f"Xthe {z} inpe inne rpe rne vdd 0 thr_dac",
