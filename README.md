@@ -81,9 +81,10 @@ machine 267 CPU minutes come to about 134 minutes at
 best, over CI's 120: not met there (CI has not been run on 2 cores); what is
 left to cut, the lane's transients and the flow's two runs first, is in the
 note on CI's time. The sign-off verdict of that run: SIGNOFF PASS, the
-specification's 37 rows met and the 4 planted faults caught. CI 37d81a4 (the
-same on a quiet machine, exit 0): SIGNOFF PASS, every figure of the table value
-for value, 50.3 minutes (3016 s) and 261 CPU minutes (15282 s user, 376 s system).
+specification's 37 rows met and the 4 planted faults caught. CI 37d81a4 and CI
+c86c255 (the same on a quiet machine, exit 0): SIGNOFF PASS, every figure of the
+table value for value, 50.3 and 49.2 minutes (3016 and 2949 s), 261 and 259 CPU
+minutes (15282 + 376 and 15183 + 371 s user + system).
 
 **Model against transistors.** The model adds the large-signal error of a
 two-stage circuit model of the CTLE to the taps' linear response (the third

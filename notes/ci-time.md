@@ -206,3 +206,12 @@ and 15658 CPU s (261 CPU minutes: 15282 user, 376 system); every figure as in CI
 Each bench's CPU seconds: lane 4535 (1506 / 1481 / 1548), mismatch 2380, flow 2251, model
 1321, threshold 539, deser 443, budget 273, logic 70, ctle_ac 22, channel 11, reset 1; the
 faults: flow 1982, trim (model) 1053, ladder (threshold) 524, logic 84.
+
+**CI c86c255** (the last of this change: the mismatch bench's last-bracket tests back, 448
+tests; the threshold bench's front end from ctleout's): exit 0, SIGNOFF PASS (spec 37 of
+37 in 1979 s, faults 4 of 4 in 872 s), 2949 s (49.2 minutes) and 15554 CPU s (259 CPU
+minutes: 15183 user, 371 system), every figure as in CI fe46110. Each bench's CPU seconds:
+lane 4555, mismatch 2329, flow 2066, model 1324, threshold 556, deser 434, budget 292, logic
+73, ctle_ac 26, channel 12, reset 1; the faults: flow 1970, trim 1085, ladder 541, logic 101.
+On 2 cores 259 CPU minutes are about 130 minutes at best, over CI's 120.
+
