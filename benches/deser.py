@@ -40,20 +40,33 @@ instances' captured pairs must be equal (one bit sequence for all four: the
 error decisions of the even bits, the odd bits 80 ps after them), else the
 bench fails.
 
-It prints `name = number` lines: the instants, the per-path setup and hold
-slack of every instance at every segment (slack_fp0_a_m63_s2_hold_ps: fp0 of
+Each slicer clock's phase changes along linear ramps whose corners are rounded
+over 15 ps (softplus terms, written so that ngspice's clamp of exp() at
+exp(227.96) cannot bite: in the plain form every ramp stopped growing 3.4 ns
+after its corner, and from 4.10 ns on every slicer clock drifted early at the
+walk's rate, 8 to 14 ps about the last segment's capture: note "deser bench: the
+slicer clocks drifted off their plan").  The plan (Plan.phase_at) holds the same
+rounded ramps.  Before anything is read, every clock's rising and falling 50 %
+points at its clk_buf input (clk_div's too), from the walk's start to the last
+capture's read, are paired with the plan's instants, and the bench fails when
+one differs by more than 1 ps (clock_dev_* lines: the worst over the run and
+over the edges about each segment's capture).
+
+It prints `name = number` lines: the clocks' deviations, the instants, the
+per-path setup and hold slack of every instance at every segment (slack_fp0_a_m63_s2_hold_ps: fp0 of
 err_a at code -63 in segment 2), the worst setup and hold with the path named
 after the value, the crossing's worst (slack_crossing_min_ps), fa's worst
 (slack_fa_min_ps), and slack_min_ps, the row's figure: the worst of the two, so
 that the first flip-flop on the slicer's own clock and the crossing into ck2 are
 both held to it; and its own CPU seconds (cpu_s).
 About 100 to 180 CPU s a corner on a loaded machine (1.5 ps steps at tt and ff).  It exits non-zero, naming what failed,
-when ngspice fails, a waveform is missing or garbled, the walk misses an
-instant, or a captured bit is wrong.
+when ngspice fails, a waveform is missing or garbled, a clock is off its plan,
+the walk misses an instant, or a captured bit is wrong.
 
 Run by signoff (`signoff sim signoff/unmurk.toml deser --corner tt`), or by hand
 (`UNMURK_CORNER=tt python3 benches/deser.py`), in $SIGNOFF_DIR or build/deser/<corner>.
 """
+import math
 import resource
 import sys
 from pathlib import Path
@@ -103,6 +116,8 @@ DLY = (20e-12, 60e-12)  # d after its own clock's rising pin edge (StrongARM clo
 # the slowest corner, ran at 2.5 ps with the wire load nominal and doubled.  At tt the 50 %
 # points of 2.5 ps steps moved by under 0.8 ps against 1 ps steps (by hand)
 TMAX = {"tt": 1.5e-12, "ss": 2.5e-12, "ff": 1.5e-12}
+# the most by which any clock's measured edge may differ from its plan (clock_check)
+CLOCK_TOL = 1e-12
 
 
 class BenchError(RuntimeError):
@@ -120,7 +135,16 @@ def smooth_step(t, tau):
 
 
 def softplus(t, tau):
-    return f"{tau:.3e}*ln(1+exp(({t})/{tau:.3e}))"
+    """tau*ln(1+exp(t/tau)) written so that it cannot overflow: ngspice clamps a B source's
+    exp() at exp(227.96), so the plain form stops growing 228 tau after its corner (3.4 ns at
+    15 ps, within this deck) and every ramp's phase then drifts by its own rate."""
+    x = f"(({t})/{tau:.3e})"
+    return f"{tau:.3e}*(max({x},0)+ln(1+exp(-abs({x}))))"
+
+
+def softplus_value(x):
+    """ln(1+exp(x)) for a float x, without overflow (the plan's copy of softplus())."""
+    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
 
 
 class Plan:
@@ -180,23 +204,34 @@ class Plan:
         return e
 
     def phase_at(self, i, t):
+        """The phase of clock i at time t, as phase_expr() writes it (the ramps' corners
+        rounded over TAU); clk_div's clock ("dv") has none."""
+        if i == "dv":
+            return 0.0
         ph = self.walk[i][0]
         for ta, tb, d in self.ramps[i]:
-            ph += d * min(1.0, max(0.0, (t - ta) / (tb - ta)))
+            ph += d / (tb - ta) * TAU * (softplus_value((t - ta) / TAU)
+                                         - softplus_value((t - tb) / TAU))
         return ph
 
-    def rising_edges(self, i):
-        """Rising 50 % points of clock i at its source (fixed point of t = T0 + phase(t) + k PER)."""
+    def planned_edges(self, i, fall=False):
+        """The 50 % points of clock i at its source, rising (or falling: half a period
+        later), up to tstop: the fixed points of t = T0 + phase(t) + k PER (+ PER/2)."""
         out = []
         k = 0
+        off = T0 + (0.5 * PER if fall else 0.0)
         while True:
-            t = T0 + k * PER
-            for _ in range(8):
-                t = T0 + self.phase_at(i, t) + k * PER
+            t = off + k * PER
+            for _ in range(12):
+                t = off + self.phase_at(i, t) + k * PER
             if t > self.tstop:
                 return np.array(out)
             out.append(t)
             k += 1
+
+    def rising_edges(self, i):
+        """Rising 50 % points of clock i at its source."""
+        return self.planned_edges(i)
 
     def segment_of(self, t):
         """The segment index of time t (-1 before the first, in the walk)."""
@@ -295,7 +330,7 @@ def deck_text(plan, vdd, corner):
         for b in range(4):
             L.append(f"Xld_{i}{b} q{i}{b} ld_{i}{b} vdd vss bench_inv")
             L.append(f"Cw_q{i}{b} q{i}{b} vss {{cwire}}")
-    vecs = ["v(ck2)"]
+    vecs = ["v(ck2)"] + [f"v(ckin_{i})" for i in ("dv",) + INST]
     for i in INST:
         vecs += [f"v(ck_{i})", f"v(d_{i})", f"v(xde_{i}.a)", f"v(xde_{i}.m0)", f"v(xde_{i}.m1)",
                  f"v(xde_{i}.p0)", f"v(xde_{i}.p1)"]
@@ -308,10 +343,53 @@ def deck_text(plan, vdd, corner):
     return "\n".join(L) + "\n", vecs
 
 
+def clock_check(w, plan, vdd, c2f):
+    """Every bench clock's 50 % crossings at its clk_buf input (behind the 50 ohm) against its
+    planned instants, rising and falling, from the walk's start to the last capture's read:
+    {clock: (planned, measured - planned)}, and the worst |deviation| over the edges about
+    each segment's capture (from the capture edge before it to half a ck2 period after it:
+    the edges that launch and retime the transitions either side of its instant) as
+    {clock: s}."""
+    t = w["time"]
+    devs, at_cap = {}, {}
+    caps = [c2f[(c2f > ts + SEG_CAPS * 2 * PER - 2 * PER) & (c2f <= ts + SEG_CAPS * 2 * PER)]
+            for ts in plan.seg_t]
+    for i in ("dv",) + INST:
+        ps, ds_ = [], []
+        for fall in (False, True):
+            p, d = ds.clock_deviations(t, w[f"v(ckin_{i})"], vdd, plan.planned_edges(i, fall),
+                                       "f" if fall else "r", plan.t_walk0, plan.tstop - PER,
+                                       f"ckin_{i}")
+            ps.append(p)
+            ds_.append(d)
+        p, d = np.concatenate(ps), np.concatenate(ds_)
+        o = np.argsort(p)
+        devs[i] = (p[o], d[o])
+        m = np.zeros(len(p), dtype=bool)
+        for x in caps:
+            if len(x) != 1:
+                raise BenchError(f"{len(x)} capture edges in a segment's last ck2 period")
+            m |= (p > x[0] - 2 * PER) & (p <= x[0] + PER)
+        if not m.any():
+            raise BenchError(f"ckin_{i}: no edge in the segments' capture periods")
+        at_cap[i] = float(np.abs(d[m]).max())
+    return devs, at_cap
+
+
 def analyse(w, plan, vdd):
     t = w["time"]
     corner = plan.corner
     c2f = ds.edges(t, w["v(ck2)"], vdd, "f", "ck2")
+    # --- every clock on its plan first: a capture means its phase only if it is
+    devs, at_cap = clock_check(w, plan, vdd, c2f)
+    for i, (p, d) in devs.items():
+        print(f"clock_dev_{i}_max_ps = {np.abs(d).max() * 1e12:.3f}")
+        print(f"clock_dev_{i}_captures_max_ps = {at_cap[i] * 1e12:.3f}")
+    bad = ds.off_plan(devs, CLOCK_TOL)
+    if bad:
+        n, x, d = bad[0]
+        raise BenchError(f"clock {', '.join(b[0] for b in bad)} off its plan by more than "
+                         f"{CLOCK_TOL * 1e12:.1f} ps (ckin_{n}: {d * 1e12:+.2f} ps at {x * 1e9:.4f} ns)")
     # --- the walk: the instant of the crossing flip-flops (fp0 and fp1 of every instance,
     # one cell on one ck2 net) and of fa (on the rising own clock)
     caps = []

@@ -49,7 +49,13 @@
 *              then nfin=1); two balance the corners.  kd4..kd6 nfin=2: their own gate
 *              loads against the wire's make the chain less sensitive to wire load (with
 *              the wire doubled at ss, hold slack 4.63 ps with them at nfin=1, 9.88 ps at
-*              nfin=2, signoff sim on 242aa80 and de897a1)
+*              nfin=2, signoff sim on 242aa80 and de897a1).  Every hold figure in this
+*              paragraph is a reading of the deser bench before its clock ramps were made
+*              overflow-safe, with the last segment's clocks 8..14 ps early: the holds at
+*              codes -63, +1 and the data phases read 9..14.5 ps short (design note
+*              "deser bench: the slicer clocks drifted off their plan"); the choice was not
+*              made again with the corrected readings, which leave every corner setup-limited
+*              at the nominal wire load
 *         mx0, mx1 NAND2 nmos nfin=2 (two in series), pmos nfin=1: one fp master input and
 *              wire each; es1, es2 nfin=1: the static select and its complement
 *         k1..k6 nfin=2 n/p: local clock phases, each driving the transmission gates of
@@ -58,18 +64,21 @@
 *              and the next stage's input)
 *         lvt throughout: a fanout-of-4 inverter (scratch run, ss) takes 6.3/7.1 ps
 *              (fall/rise) in lvt against 7.3/8.0 ps in rvt
-* margins (bench deser under signoff sim on 535116c, the four instances on one clk_div,
+* margins (bench deser under signoff sim by hand on 0868444 with its clock ramps made
+*   overflow-safe and every clock checked on its plan to 1 ps; the four instances on one clk_div,
 *   err_a at codes -1, -32, -63 and err_b at +1, +32, +63, slack = separation to the
 *   crossing's sampling instant from a walk in the same run, both data polarities; setup /
 *   hold, worst path named):
-*   tt: instant +36.5..+44.4 ps from the falling ck2 pin; slack 18.03 (ck_ib, fp1) / 33.96 (code -63, fp0)
-*       ps; per path, setup / hold: ck_i 98.1/36.5, ck_ib 18.0/113.3, -1 21.4/122.7, -32 60.1/84.0,
-*       -63 103.7/34.0, +1 101.7/37.7, +32 58.1/87.7, +63 19.3/126.4 ps
-*   ss: instant +48.4..+55.9 ps; slack 23.43 (ck_ib, fp1) / 26.47 (code -63, fp0) ps
-*   ff: instant +31.0..+39.4 ps; slack 16.68 (ck_ib, fp1) / 36.48 (code -63, fp0) ps
-*   ss, wire load doubled (cwire 0.3 fF): instant +67.2..+77.2 ps; slack 34.83 / 11.45 (code -63) ps
-*   fa (d to rising ck, d 20 or 60 ps after ck): slack 20.35 (tt), 20.53 (ss), 20.10 (ff), 30.91
+*   tt: instant +36.5..+44.4 ps from the falling ck2 pin; slack 18.03 (ck_ib, fp1) / 45.15 (code -63, fp0)
+*       ps; per path, setup / hold: ck_i 98.1/47.7, ck_ib 18.0/127.7, -1 21.4/122.7, -32 60.1/84.0,
+*       -63 98.9/45.2, +1 96.8/49.0, +32 58.1/87.7, +63 19.3/126.4 ps
+*   ss: instant +48.4..+55.9 ps; slack 23.33 (ck_ib, fp1) / 37.75 (code -63, fp0) ps
+*   ff: instant +31.0..+39.4 ps; slack 16.67 (ck_ib, fp1) / 47.67 (code -63, fp0) ps
+*   ss, wire load doubled (cwire 0.3 fF): instant +67.2..+77.2 ps; slack 34.79 / 21.95 (code -63) ps
+*   fa (d to rising ck, d 20 or 60 ps after ck): slack 20.34 (tt), 20.53 (ss), 20.10 (ff), 30.91
 *       (ss, wire doubled) ps, hold-limited; no bit differed between the four instances
+*   (the bench before, signoff sim on 535116c: holds 33.96 (tt), 26.47 (ss), 36.48 (ff) and
+*       11.45 ps (ss, wire doubled), setups 18.03, 23.43, 16.68 and 34.83 ps: the same design)
 .subckt deser_1to4 d ck ck2 ck4 early q0 q1 q2 q3 vdd vss
 * d input buffer (two inverters: sets the pin load, adds hold margin at the first flop)
 Ndi1_n d_b d vss vss nmos_lvt l=20n nfin=1

@@ -3,8 +3,9 @@
 Synthetic waveforms with edges placed by hand: separations of known size, a
 walking data stream into an ideal flip-flop whose sampling instant is known
 (rising data taken until +7 ps, falling until +3 ps after the clock's 50 %
-point), slack from both, the worst of unequal values in both orders, and
-missing or garbled inputs, which must raise.  One garbled table is read from
+point), slack from both, the worst of unequal values in both orders, a
+clock on its plan and one drifting from it, and missing or garbled inputs,
+which must raise.  One garbled table is read from
 tests/cases/.
 """
 import sys
@@ -232,6 +233,88 @@ class Slack(unittest.TestCase):
             ds.slack(float("nan"), 30 * PS, 0, 0)
         with self.assertRaises(ds.SlackError):
             ds.slack(40 * PS, 30 * PS, 9 * PS, 5 * PS)
+
+
+def clock(t, rise, per=160 * PS):
+    """A full-swing clock of period `per` with rising 50 % points `rise` and falling ones
+    half a period after each."""
+    edges = np.sort(np.concatenate([rise, np.asarray(rise) + per / 2]))
+    return square(t, edges, 0)
+
+
+class ClockPlan(unittest.TestCase):
+    """A bench clock's measured edges against its plan (clock_deviations, off_plan)."""
+
+    def setUp(self):
+        self.t = np.arange(0, 40 * 160 * PS, DT)
+        self.plan = 200 * PS + 160 * PS * np.arange(38)      # rising 50 % points
+
+    def check(self, v, edge="r", plan=None):
+        p = self.plan if plan is None else plan
+        if edge == "f":
+            p = p + 80 * PS
+        return ds.clock_deviations(self.t, v, VDD, p, edge, 500 * PS, 5790 * PS, "ck")
+
+    def test_on_plan_passes(self):
+        # 0.3 ps late throughout: measured, and within 1 ps
+        v = clock(self.t, self.plan + 0.3 * PS)
+        for edge in "rf":
+            p, d = self.check(v, edge)
+            self.assertEqual(len(p), 33)          # edges 2..34
+            np.testing.assert_allclose(d, 0.3 * PS, atol=0.01 * PS)
+            self.assertEqual(ds.off_plan({"ck": (p, d)}, 1 * PS), [])
+
+    def test_drifting_clock_fails(self):
+        # from edge 20 on the clock drifts early by 0.2 ps a period (as the ramp whose
+        # exp() stopped growing): off plan by -2.8 ps at the window's last edge (34, 5.64 ns)
+        k = np.arange(len(self.plan))
+        drift = -0.2 * PS * np.clip(k - 20, 0, None)
+        v = clock(self.t, self.plan + drift)
+        p, d = self.check(v)
+        np.testing.assert_allclose(d, drift[(self.plan >= 500 * PS) & (self.plan <= 5790 * PS)],
+                                   atol=0.01 * PS)
+        bad = ds.off_plan({"ok": (p, 0 * d), "ck": (p, d)}, 1 * PS)
+        self.assertEqual(len(bad), 1)
+        name, x, dev = bad[0]
+        self.assertEqual(name, "ck")
+        self.assertAlmostEqual(x, 200 * PS + 160 * PS * 34, delta=0.01 * PS)
+        self.assertAlmostEqual(dev / PS, -2.8, delta=0.01)      # early: a negative deviation
+        # within a 3 ps tolerance it passes; a tolerance that is no number fails
+        self.assertEqual(ds.off_plan({"ck": (p, d)}, 3 * PS), [])
+        with self.assertRaises(ds.SlackError):
+            ds.off_plan({"ck": (p, d)}, float("nan"))
+
+    def test_missing_extra_or_garbled_fails(self):
+        # an edge missing: the clock stuck high over two planned edges
+        short = np.delete(self.plan, [15, 16])
+        with self.assertRaises(ds.SlackError):
+            self.check(clock(self.t, short))
+        # a glitch in a low half period (an extra rising edge 60 ps before a planned one)
+        with self.assertRaises(ds.SlackError):
+            self.check(clock(self.t, self.plan) + glitch(self.t, self.plan[12] + 100 * PS))
+        bad = clock(self.t, self.plan)
+        bad[5000] = np.nan
+        with self.assertRaises(ds.SlackError):
+            self.check(bad)
+        with self.assertRaises(ds.SlackError):                  # a clock that never swings
+            self.check(0.5 * VDD + 0 * self.t)
+        with self.assertRaises(ds.SlackError):                  # a missing waveform
+            ds.clock_deviations(self.t, np.array([]), VDD, self.plan, "r", 0, 1)
+        with self.assertRaises(ds.SlackError):                  # no plan, or one out of order
+            self.check(clock(self.t, self.plan), plan=np.array([]))
+        with self.assertRaises(ds.SlackError):
+            self.check(clock(self.t, self.plan), plan=self.plan[::-1])
+        with self.assertRaises(ds.SlackError):                  # no planned edge in the window
+            ds.clock_deviations(self.t, clock(self.t, self.plan), VDD, self.plan, "r", 7e-9, 8e-9)
+        with self.assertRaises(ds.SlackError):                  # nothing to judge
+            ds.off_plan({}, 1 * PS)
+        with self.assertRaises(ds.SlackError):
+            ds.off_plan({"ck": (np.array([1e-9]), np.array([np.nan]))}, 1 * PS)
+
+
+def glitch(t, at):
+    """A 20 ps full-swing pulse at `at`, to add to a low stretch of a waveform."""
+    return square(t, [at, at + 20 * PS], 0)
 
 
 class Worst(unittest.TestCase):

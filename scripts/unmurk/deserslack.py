@@ -21,6 +21,13 @@ s_latest (slack()): a data transition -sep before the edge is taken while
 latest instants are the ends of the brackets over both polarities, so that the
 slack is the smaller one of either polarity, less the walk's resolution.
 
+The bench's slicer clocks move their phases while it runs (the walk, then each
+segment's phase); a capture means the phase it was meant to only when every
+clock's edges fall where the deck planned them.  clock_deviations() pairs the
+measured 50 % crossings of a clock with its planned instants (rising and
+falling apart), and off_plan() names every clock that strays by more than a
+tolerance.
+
 Every function raises SlackError on an input it cannot read whole: too few
 edges, a waveform that never reaches its levels, a read-out between levels, a
 walk that never crosses the instant, later transitions taken while earlier
@@ -164,6 +171,61 @@ def worst(named):
             raise SlackError(f"{k}: {v!r} is not a finite number")
     k = min(named, key=lambda n: named[n])
     return k, float(named[k])
+
+
+def clock_deviations(t, v, vdd, planned, edge, t_from, t_to, name="clock"):
+    """The measured 50 % crossings of a clock against its planned instants.
+
+    planned: the planned crossings of direction `edge` ('r' or 'f'), in time order;
+    those within [t_from, t_to] are checked.  Each must have exactly one measured
+    crossing of that direction within half the smallest gap between planned
+    instants (h), and the measured crossings over [first - h, last + h] must be
+    as many as the planned ones (no missing, extra or split edge).  Returns
+    (planned instants, measured - planned) as two arrays.  Raises SlackError on a
+    garbled waveform, an unordered plan, a window with no planned edge, or a
+    crossing that cannot be paired."""
+    if edge not in ("r", "f"):
+        raise SlackError(f"{name}: edge must be 'r' or 'f', not {edge!r}")
+    p = np.asarray(planned, dtype=float)
+    if p.ndim != 1 or len(p) < 2 or not np.all(np.isfinite(p)) or np.any(np.diff(p) <= 0):
+        raise SlackError(f"{name}: the planned instants are not an increasing series of two or more")
+    tm = edges(t, v, vdd, edge, name)
+    h = 0.5 * float(np.diff(p).min())
+    p = p[(p >= t_from) & (p <= t_to)]
+    if len(p) == 0:
+        raise SlackError(f"{name}: no planned {edge} edge in the window")
+    inside = tm[(tm >= p[0] - h) & (tm <= p[-1] + h)]
+    dev = []
+    for x in p:
+        near = tm[np.abs(tm - x) < h]
+        if len(near) != 1:
+            raise SlackError(f"{name}: {len(near)} measured {edge} crossings within "
+                             f"{h * 1e12:.1f} ps of the planned one at {x:.5e} s")
+        dev.append(near[0] - x)
+    if len(inside) != len(p):
+        raise SlackError(f"{name}: {len(inside)} measured {edge} crossings against "
+                         f"{len(p)} planned ones")
+    return p, np.array(dev)
+
+
+def off_plan(deviations, tol):
+    """The clocks whose worst |measured - planned| exceeds tol, from
+    {name: (planned, deviations)}, as [(name, instant, deviation)] (worst first);
+    an empty list when every clock is on plan.  Raises on nothing to judge, a clock
+    without a checked edge, or a deviation that is not finite."""
+    if not deviations:
+        raise SlackError("no clock to check against its plan")
+    if not (isinstance(tol, (int, float)) and math.isfinite(tol) and tol > 0):
+        raise SlackError(f"tolerance {tol!r} is not a positive number")
+    out = []
+    for name, (p, d) in deviations.items():
+        p, d = np.asarray(p, dtype=float), np.asarray(d, dtype=float)
+        if len(d) == 0 or p.shape != d.shape or not np.all(np.isfinite(d)):
+            raise SlackError(f"{name}: no deviation, or one that is not a finite number")
+        k = int(np.argmax(np.abs(d)))
+        if abs(d[k]) > tol:
+            out.append((name, float(p[k]), float(d[k])))
+    return sorted(out, key=lambda r: -abs(r[2]))
 
 
 # The deser benches' CMOS driver and load (a bench inverter: the data drivers' two stages and

@@ -38,9 +38,16 @@ at the data phases and at err_a -1, -32, -63 and err_b +1, +32, +63 (the ends of
 each sign and the middle: within a sign the slack is a line in the phase), with
 the sampling instant from a walk in the same run and every value read at an
 instant taken from the clock's own waveform. Under signoff sim on 535116c the
-worst slack was 18.03 ps (tt), 23.43 ps (ss) and 16.68 ps (ff), and 11.45 ps at
-ss with the wire load doubled (cwire 0.3 fF); the cell's header has each path.
-The lane at ss on the same commit (signoff sim, err_a at code -24 through the
+crossing's worst slack read 18.03 ps (tt), 23.43 ps (ss) and 16.68 ps (ff), and
+11.45 ps at ss with the wire load doubled (cwire 0.3 fF); but in that bench every
+slicer clock ran 8 to 14 ps early of its plan in the last segment (the codes
+-63 and +1), which cut the hold side there by about 11 ps (note "deser bench: the
+slicer clocks drifted off their plan"). With the clock ramps made overflow-safe and
+every clock checked on its plan (signoff sim by hand on 0868444 with that
+change) the crossing's worst is 18.03 ps (tt), 23.33 ps (ss), 16.67 ps (ff) and
+21.95 ps at ss with the wire load doubled, the row's (with fa) 18.03, 20.53,
+16.67 and 21.95 ps; the cell's header has each path.
+The lane at ss on 535116c (signoff sim, err_a at code -24 through the
 select): 0 errors in 274 bits, eye width 0.8203 UI, mask violations 0 and 0,
 energy 0.0999 pJ/bit, against 0, 0.8203 UI, 0 and 0, 0.097 pJ/bit before.
 
