@@ -28,7 +28,10 @@ Steps, all at this corner and in this run:
      to the slicers' clock pins, measured by a short transient of the clock
      buffer here;
   3. one deck: an ac run of the channel alone between 50 ohm ports (its loss at
-     6.25 GHz, printed as channel_loss_db), then the transient of the lane;
+     6.25 GHz, printed as channel_loss_db), then the transient of the lane, whose
+     operating point starts from the node voltages of a DC run of the same deck less
+     the transmitter and the channel (the clocks are 0 V at t = 0: notes, the lane's
+     operating point);
   4. capture of d0..d7, ea0..ea3 and eb0..eb3 at each rising edge of ck_word
      plus the capture delay, the latency found once, every bit after settling
      compared; the error slicers' decisions against the data decisions of the
@@ -88,9 +91,30 @@ COMPARE_BITS = 256          # bits compared (the specification asks 254 or more)
 # the transient with it.
 PIPELINE_BITS = 19
 T_RESET = 0.5e-9            # the divider's reset is released, and the transmitter starts
+# The quiet start: the four bench clocks are exactly 0 V at t = 0 and reach their full
+# waveform at CLOCK_START_S, well before the reset's release (which starts 100 ps before
+# T_RESET); the transmitter is at 0 V until T_RESET (notes: the lane's operating point).
+CLOCK_START_S = 0.2e-9
+# The DC run whose node voltages start the transient's operating point (its .nodeset) leaves
+# out what carries no DC current: the transmitter behind its coupling capacitors, and the
+# channel; so no channel, and no clock phase (every clock is 0 V at t = 0), reaches it.
+DC_RUN_LEAVES_OUT = ("Vtxp", "Vtxn", "Rtxp", "Rtxn", "Cacp", "Cacn", "Xch")
 # The transient's cost for the time-left estimate on the console (no figure uses it): the
 # most of 3.30 / 3.22 / 3.39 CPU s a bit at tt / ss / ff at a 1.9 ps step in CI 8a3a3c2.
 TRAN_CPU_S_PER_BIT_EST = 3.4
+# The transient's step limit at each corner, ps.  What bounds it is the StrongARM slicers'
+# regeneration (notes: the lane's cost): with a step much past the time the decision takes to
+# grow by e, a Newton iteration across the decision runs away and the run stops with
+# 'timestep too small'.  ff, the fastest, stopped so at 2.4 ps in a CI run and runs at 1.9 ps.
+# The slicer's clock-to-q at 0.5 mV, nearly all regeneration, is 44.5 / 58.8 / 35.6 ps at tt /
+# ss / ff (circuits/strongarm.sp): tt's regeneration is 1.25 and ss's 1.65 times as slow as
+# ff's, so tt runs at 1.9 x 1.25 = 2.4 ps and ss at 2.8 ps, below 1.9 x 1.65 = 3.1.  No
+# whole number of 2.4 or 2.8 ps steps is an odd multiple of 5 ps, the spacing of the
+# transmitter's corners (a run of whole steps that lands a rounding error short of a corner
+# stops the run).  Should a run stop with 'timestep too small' in the transient all the same,
+# the bench runs the same deck again at TRAN_STEP_FALLBACK_PS and says so (tran_retries).
+TRAN_STEP_PS = {"tt": 2.4, "ss": 2.8, "ff": 1.9}
+TRAN_STEP_FALLBACK_PS = 1.9
 PROGRESS_EVERY_S = 60.0     # a progress line on stderr this often while the transient runs
 MASK_V = 0.025              # eye mask, +-25 mV differential
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4"]
@@ -261,15 +285,32 @@ def main():
     e_early = -mask_h * UI / 64                # err_a early by H, err_b late by H (mission mask)
     e_late = mask_h * UI / 64
 
+    step_ps = TRAN_STEP_PS[corner]
     deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
-                      e_early, e_late)
+                      e_early, e_late, step_ps=step_ps)
+    # the transient's first point: Newton from the slice's own DC run, which leaves out the
+    # transmitter and the channel (notes: the lane's operating point)
+    nodeset = lanepick.dc_nodeset(deck, work, DC_RUN_LEAVES_OUT, name="lane_dc")
+    deck = lanepick.with_nodeset(deck, nodeset)
     prog.end(f"latency window up to {latency_hi} bits, from {flight_what}, {flight * 1e9:.3f} ns")
     cpu_est = TRAN_CPU_S_PER_BIT_EST * n_bits
     prog.start(f"the transient of {n_bits} bits (about {TRAN_CPU_S_PER_BIT_EST} CPU s a bit: about "
                f"{cpu_est / 60:.0f} CPU minutes)")
     cpu_a = cpu_children()
-    log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
-                      progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
+    retries = 0
+    try:
+        log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
+                          progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
+    except ngspice.SpiceError:
+        if not (step_ps > TRAN_STEP_FALLBACK_PS and stopped_in_transient(work / "lane.log")):
+            raise
+        prog.say(f"the transient stopped with 'timestep too small' at a {step_ps} ps step limit; "
+                 f"the same deck again at {TRAN_STEP_FALLBACK_PS} ps")
+        retries, step_ps = 1, TRAN_STEP_FALLBACK_PS
+        deck = lanepick.with_nodeset(build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims,
+                                                mask_v, e_early, e_late, step_ps=step_ps), nodeset)
+        log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
+                          progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
     cpu_tran = cpu_children() - cpu_a
     prog.end(f"transient: {cpu_tran / n_bits:.2f} CPU s a bit")
     prog.start("capture, comparison, eye, energy and the model's eye")
@@ -378,6 +419,8 @@ def main():
     print(f"ctle_delay_ps = {delay * 1e12:.2f}")
     print(f"bits_simulated = {n_bits}")
     print(f"cpu_s_training = {cpu1 - cpu0:.1f}")
+    print(f"tran_step_ps = {step_ps:.1f}")
+    print(f"tran_retries = {retries}")
     print(f"cpu_s_transient = {cpu_tran:.1f}")
     print(f"cpu_s_per_bit = {cpu_tran / n_bits:.3f}")
     print(f"cpu_s_total = {cpu_all() - cpu0:.1f}")
@@ -392,7 +435,20 @@ def model_violations(fx, first_bit, nbits):
     return int(np.sum(np.asarray(fx["ea"])[k] != d)), int(np.sum(np.asarray(fx["eb"])[k] != d))
 
 
-def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v, e_early, e_late):
+def stopped_in_transient(log_path):
+    """True when ngspice's log shows the transient stopped with 'timestep too small' after its
+    initial operating point (a stop at the operating point itself is no step limit's doing)."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError:
+        return False
+    low = text.lower()
+    return "timestep too small" in low and "initial timepoint" not in low and "transient op failed" not in low
+
+
+def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v, e_early, e_late,
+               step_ps=None):
+    step = TRAN_STEP_PS[ngspice.corner_name()] if step_ps is None else step_ps
     ch = ROOT / "benches" / "channels"
     code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731
     bsrc = []
@@ -424,7 +480,10 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
     static("cal", "cal", 0)
 
     def clock(name, delay):
-        return lanepick.clock_source(name, delay, vdd)
+        # from 0 V at t = 0 (the operating point sees every clock low, whatever its phase)
+        if not CLOCK_START_S < T_RESET - 100e-12:
+            raise ValueError("the clocks must be up before the reset's release")
+        return lanepick.clock_source(name, delay, vdd, start_s=CLOCK_START_S)
 
     _, loss_ctl = chanlib.ac_lines("channel_16db", figure="channel_loss_raw_db",
                                    own_circuit=chanlib.channel_path("channel_16db"))
@@ -450,7 +509,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "Cacp txp chin_p 100n", "Cacn txn chin_n 100n",
         "Xch chin_p chin_n pad_p pad_n 0 channel_16db",
         "Xpad pad_p pad_n 0 pad_esd",
-        "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm source",
+        "* clocks: 6.25 GHz, 15 ps 20-80 % edges, 50 ohm source; each from 0 V at t = 0, its full",
+        f"* waveform from {CLOCK_START_S * 1e12:.0f} ps on (a quiet start: the operating point sees every clock low)",
         clock("ck_i", ck_delay), clock("ck_ib", ck_delay + UI),
         clock("ck_ea", ck_delay + e_early), clock("ck_eb", ck_delay + e_late),
         f"Vrst rst_s 0 PULSE(0 {vdd} {T_RESET * 1e12 - 100:.0f}p 25p 25p 1 2)", "Rrst rst_s rst_n 50",
@@ -475,20 +535,15 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
         + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
-        "* steps of at most 1.9 ps: 25 ps edges get thirteen steps or more.  The truncation-error",
-        "* control never shortens a step here (ngspice's charge tolerance, 1e-14 C, is some 100",
-        "* times a slicer node's charge), so most steps sit at the limit, and what bounds the limit",
-        "* is the StrongARM slicers' regeneration at ff (about 1.8 ps a factor e): with longer",
-        "* steps a Newton iteration across a decision runs away to a singular matrix, every shorter",
-        "* retry starts from that iterate (the OSDI devices take the last one), and the run stops",
-        "* with 'timestep too small' at the first unconverged node in the deck's order, iref (the",
-        "* second node; the bias line is not the cause).  Runs by hand at ff to 1 ns, four to six",
-        "* bench variants each: 1.9, 2.3, 2.4 and 2.5 ps ran all; 2.6, 2.7, 3.1 and 3.3 ps stopped in",
-        "* 3, 3, 1 and 4 of 4, 4 ps in 3 of 3.  At 2.4 ps the lane at ff with the codes that the",
-        "* logic of 6978553 adapted stopped so at 89 ps (its CI run); the same deck ran to 3 ns at",
-        "* 1.9 and 2.2 ps (by hand).  1.9 ps is the limit that every corner's lane ran at before",
-        "* (notes: the lane's cost)",
-        f"tran 1p {t_stop * 1e12:.1f}p 0 1.9p",
+        f"* steps of at most {step:.1f} ps, the step limit of corner {ngspice.corner_name()}"
+        " (benches/lane.py, TRAN_STEP_PS:",
+        "* the StrongARM slicers' regeneration bounds it; notes: the lane's cost).  The truncation-",
+        "* error control never shortens a step here (ngspice's charge tolerance, 1e-14 C, is some",
+        "* 100 times a slicer node's charge), so most steps sit at the limit; with longer steps a",
+        "* Newton iteration across a decision runs away to a singular matrix, every shorter retry",
+        "* starts from that iterate (the OSDI devices take the last one), and the run stops with",
+        "* 'timestep too small' (the bench then runs the deck again at the ff limit)",
+        f"tran 1p {t_stop * 1e12:.1f}p 0 {step:.1f}p",
         f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
         "  echo UNMURK_TRAN_DONE",
         "end",

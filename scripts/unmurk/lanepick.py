@@ -2,6 +2,8 @@
 
 - pick_codes: the CTLE boost and peak-width codes, from an ac sweep of the CTLE
   over all its codes and the channel's S21 (the rule is in pick_from_gains);
+- clock_source, start_envelope: the bench clocks (smooth sources), and the
+  envelope that starts one from 0 V at t = 0 (a quiet start);
 - clock_path_delay: the delay from a bench clock source to a slicer's clock
   pin through clk_buf, by a short transient at the corner;
 - clock_delay_for: the bench interpolator's ck_i phase that puts the slicers'
@@ -10,6 +12,8 @@
 
 CAPTURE_AFTER_RISE_S = 0.0      # the word is read at each ck_word rising edge, the centre of its
                                 # stable window (deser_1to4 changes it on the falling edge)
+
+from pathlib import Path
 
 import numpy as np
 
@@ -23,7 +27,23 @@ EDGE_0_100 = 25e-12
 CLOCK_K = 2.3276     # steepness of the bench clocks' edges: 15.0 ps from 20 % to 80 % at 6.25 GHz
 
 
-def clock_source(name, delay, vdd):
+def start_envelope(start_s):
+    """A B-source expression of time: exactly 0 at t = 0, exactly 1 from start_s on.
+
+    The quintic smoothstep s(u) = u^3 (10 - 15 u + 6 u^2) of u = u2(time / start_s),
+    ngspice's clamp of its argument to [0, 1]: s rises from 0 to 1 with its first two
+    derivatives 0 at both ends, so a clock multiplied by it starts from 0 V and joins its
+    steady waveform with no step in it or its slope, and sets no breakpoint.  It is a
+    polynomial of a bounded argument: no exp(), nothing to overflow at any time (ngspice
+    clamps exp() in a B source at exp(227.96)).
+    """
+    if not start_s > 0:
+        raise ValueError(f"the envelope's rise must take a positive time, not {start_s!r}")
+    u = f"u2(time/{start_s:.7e})"
+    return f"({u}*{u}*{u}*(10-15*{u}+6*{u}*{u}))"
+
+
+def clock_source(name, delay, vdd, start_s=None):
     """A bench clock: 6.25 GHz, rail to rail, 15 ps 20-80 % edges, through 50 ohm.
 
     v = vdd/2 (1 + tanh(k sin(2 pi f (t - t_mid))) / tanh(k)), k = CLOCK_K: its
@@ -34,11 +54,87 @@ def clock_source(name, delay, vdd):
     restart its step at every edge of every clock (the lane's time steps were
     then mostly under 1 ps).  Returns the source line (node NAME_s) and the
     50 ohm to node NAME.
+
+    start_s: a quiet start.  The waveform is multiplied by start_envelope(start_s),
+    so that the clock is exactly 0 V at t = 0 (the transient's operating point
+    sees it low, whatever its phase) and is the waveform above, to the last bit,
+    from start_s on; in between it swings from 0 V to a growing top.  None (the
+    default): the waveform alone, as every bench but the lane takes it.
     """
     t_mid = (delay % T_CK) + EDGE_0_100 / 2
-    return (f"B{name} {name}_s 0 V={vdd}/2*(1+tanh({CLOCK_K}*sin(2*pi*{1 / T_CK:.7e}*(time-{t_mid:.7e})))"
+    env = "" if start_s is None else start_envelope(start_s) + "*"
+    return (f"B{name} {name}_s 0 V={env}{vdd}/2*(1+tanh({CLOCK_K}*sin(2*pi*{1 / T_CK:.7e}*(time-{t_mid:.7e})))"
             f"/tanh({CLOCK_K}))\n"
             f"R{name} {name}_s {name} 50")
+
+
+OP_DONE = "UNMURK_OP_DONE"
+
+
+def dc_run_deck(deck, leave_out, dump, klu=False):
+    """The DC run of a transient deck: the same netlist, less the elements named in
+    leave_out (and their '+' continuation lines), with its .control block replaced by
+    one operating point whose every node voltage is written to the file `dump`
+    (`print all`).  klu=False takes the `klu` word out of the deck's .option lines (the
+    default solver); every other option stays.  Elements that carry no DC current
+    (a transmitter behind coupling capacitors, and the channel it drives) can be left
+    out so that the run's convergence does not depend on them."""
+    drop = {n.lower() for n in leave_out}
+    found, out, in_control, dropping = set(), [], False, False
+    for line in deck.splitlines():
+        low = line.strip().lower()
+        if in_control:
+            in_control = not low.startswith(".endc")
+            continue
+        if low.startswith(".control"):
+            in_control = True
+            continue
+        if low == ".end":
+            continue
+        if low.startswith("+"):
+            if not dropping:
+                out.append(line)
+            continue
+        first = low.split()[0] if low else ""
+        dropping = first in drop
+        if dropping:
+            found.add(first)
+            continue
+        if first.startswith(".option") and not klu and "klu" in low.split():
+            words = [w for w in line.split() if w.lower() != "klu"]
+            if len(words) == 1:
+                continue
+            line = " ".join(words)
+        out.append(line)
+    if found != drop:
+        raise ngspice.SpiceError(f"the DC run: no element {sorted(drop - found)} in the deck")
+    return "\n".join(out + [".control", "op", "set numdgt=12", f"print all > {dump}", f"echo {OP_DONE}",
+                             ".endc", ".end"]) + "\n"
+
+
+def dc_nodeset(deck, folder, leave_out, name="dc_run", klu=False):
+    """The `.nodeset` line of every node of the deck's DC run (dc_run_deck), from its own
+    ngspice run in `folder`, named `name`."""
+    from .ctle import parse_op_nodes
+    folder = Path(folder)
+    dump = folder / f"{name}_nodes.txt"
+    if dump.exists():
+        dump.unlink()
+    ngspice.run(dc_run_deck(deck, leave_out, dump.name, klu=klu), folder, name=name, done_marker=OP_DONE)
+    if not dump.exists():
+        raise ngspice.SpiceError(f"{name}: the operating point's node voltages were not written")
+    return parse_op_nodes(dump.read_text())
+
+
+def with_nodeset(deck, nodeset):
+    """The deck with the `.nodeset` line put just before its .control block."""
+    if not nodeset.startswith(".nodeset "):
+        raise ValueError("not a .nodeset line")
+    lines = deck.splitlines()
+    k = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".control")), None)
+    if k is None:
+        raise ValueError("the deck has no .control block")
+    return "\n".join(lines[:k] + [nodeset] + lines[k:]) + "\n"
 
 
 def clock_path_delay(folder, cells_text):

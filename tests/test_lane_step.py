@@ -1,0 +1,67 @@
+"""The lane bench's step limit at each corner and its test of a stop in the transient."""
+import os
+import sys
+import unittest
+from pathlib import Path
+
+from tests.tempdir import TempDirCase
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+os.environ.setdefault("UNMURK_CORNER", "tt")
+import lane  # noqa: E402
+
+# ngspice's own lines, as its logs print them
+STOP_TRAN = ('doAnalyses: TRAN:  Timestep too small; time = 5.5445e-10, timestep = 3.875e-24: '
+             'trouble with node "iref"\ntran simulation(s) aborted\n')
+STOP_OP = ('Error: Transient op failed, timestep too small\n'
+           'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "iref"\n')
+
+
+class StoppedInTransient(TempDirCase):
+    def write(self, text):
+        p = self.dir / "lane.log"
+        p.write_text(text)
+        return p
+
+    def test_a_stop_after_the_operating_point_is_one(self):
+        self.assertTrue(lane.stopped_in_transient(self.write("Initial Transient Solution\n" + STOP_TRAN)))
+
+    def test_a_stop_at_the_operating_point_is_not(self):
+        self.assertFalse(lane.stopped_in_transient(self.write(STOP_OP)))
+
+    def test_a_run_that_ended_is_not(self):
+        self.assertFalse(lane.stopped_in_transient(self.write("Initial Transient Solution\nUNMURK_TRAN_DONE\n")))
+
+    def test_a_missing_log_is_not(self):
+        # no log: no evidence of a step-limit stop, so the bench's own error stands
+        self.assertFalse(lane.stopped_in_transient(self.dir / "none.log"))
+
+
+class StepLimits(unittest.TestCase):
+    def test_every_corner_has_one_and_ff_is_the_fallback(self):
+        self.assertEqual(set(lane.TRAN_STEP_PS), {"tt", "ss", "ff"})
+        self.assertEqual(lane.TRAN_STEP_PS["ff"], lane.TRAN_STEP_FALLBACK_PS)
+        self.assertTrue(all(s >= lane.TRAN_STEP_FALLBACK_PS for s in lane.TRAN_STEP_PS.values()))
+
+    def test_no_whole_number_of_steps_is_an_odd_multiple_of_5_ps(self):
+        # the transmitter's corners lie 5 ps x an odd number apart (25 ps edges, 80 ps bits)
+        for corner in ("tt", "ss"):
+            step = round(lane.TRAN_STEP_PS[corner] * 10)          # in 0.1 ps
+            for n in range(1, 20000):
+                span = n * step                                   # 0.1 ps
+                self.assertFalse(span % 50 == 0 and (span // 50) % 2 == 1, f"{corner}: {n} steps")
+
+    def test_the_deck_carries_the_corner_limit(self):
+        sent = [1, 0, 1, 1, 0, 0, 1, 0] * 4
+        deck = lane.build_deck("* no cells\n", sent, lane.T_RESET, 1e-9, 14, 0, 37e-12, 0.7, (0, 0, 0, 0), 0,
+                               -3e-12, 3e-12, step_ps=2.8)
+        self.assertIn("tran 1p 1000.0p 0 2.8p", deck)
+        deck = lane.build_deck("* no cells\n", sent, lane.T_RESET, 1e-9, 14, 0, 37e-12, 0.7, (0, 0, 0, 0), 0,
+                               -3e-12, 3e-12)
+        self.assertIn(f"0 {lane.TRAN_STEP_PS['tt']:.1f}p", deck)
+
+
+if __name__ == "__main__":
+    unittest.main()
