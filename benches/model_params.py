@@ -18,7 +18,8 @@ processes, at most two at a time).
 Run:  UNMURK_CORNER=tt|ss|ff python3 benches/model_params.py [--dir FOLDER]
 It exits non-zero, naming what failed, when a run fails or stops early, a
 record is missing or garbled, a mirror or interpolation check of the trip
-points (trims or thresholds) misses by more than 0.5 mV, or the parameter set would not be a whole,
+points (trims or thresholds) misses by more than 0.5 mV, a slicer timing run's clock-to-q
+still moves over its judged cycles, or the parameter set would not be a whole,
 finite file (nothing is written then).
 """
 import argparse
@@ -94,9 +95,10 @@ def main():
     print(f"thr_mirror_check_max_mv = {sl['thr_mirror_max_v'] * 1e3:.3f}")
     print(f"thr_interp_check_max_mv = {sl['thr_interp_max_v'] * 1e3:.3f}")
     print(f"trim_interp_check_max_mv = {sl['trim_interp_max_v'] * 1e3:.3f}")
-    z = sl["zero_code_both_banks_v"]
-    print(f"zero_code_trip_spread_mv = {(max(z) - min(z)) * 1e3:.3f}")
+    print(f"zero_code_trip_mv = {sl['zero_code_v'] * 1e3:.3f}")
     print(f"pilot_vs_main_max_mv = {sl['pilot_vs_main_max_v'] * 1e3:.3f}")
+    for bn, u in sl["window_use_max"].items():
+        print(f"{bn}_window_use_max = {u:.3f}")
     for bn, n in sl["main_cycles"].items():
         print(f"{bn}_cycles = {n}")
     print(f"window_misses = {sum(len(v) for v in sl['window_misses'].values())}")

@@ -117,6 +117,34 @@ class Taps(unittest.TestCase):
 
 
 class NoiseAndCompression(TempDirCase):
+    def test_ctle_operating_point_from_one_op_run(self):
+        """One .op run gives the figures (to 7 digits, as the sweep deck printed them) and the
+        .nodeset that the ac and noise runs take; a figure missing from its log fails."""
+        calls = []
+
+        def fake(folder, cells, name, **deck):
+            calls.append((name, deck))
+            figs = dict(ctle_ua=1512.3456789012, term_ua=40.1, iref_ua=20.0, out_cm=0.5272045954983,
+                        out_dm=1.2e-9, mid_cm=0.5296641564143, pad_cm=0.4999986973458, vbn_v=0.31)
+            (Path(folder) / f"{name}_op.log").write_text(
+                "".join(f"{k} = {v:.12e}\n" for k, v in figs.items() if k not in drop))
+            return ".nodeset v(out_p)=0.5"
+        real, mp.ctle.op_nodeset = mp.ctle.op_nodeset, fake
+        try:
+            drop = ()
+            op, ns = mp.ctle_operating_point(self.dir, "* cells")
+            self.assertEqual(ns, ".nodeset v(out_p)=0.5")
+            self.assertEqual(calls, [("ctle", {"f_stop": mp.CTLE_F_STOP})])
+            self.assertEqual(op["out_cm"], 0.5272046)
+            self.assertEqual(op["mid_cm"], 0.5296642)
+            self.assertEqual(op["pad_cm"], 0.4999987)
+            self.assertEqual(op["ctle_ua"], 1512.346)
+            drop = ("pad_cm",)
+            with self.assertRaises(SpiceError):
+                mp.ctle_operating_point(self.dir, "* cells")
+        finally:
+            mp.ctle.op_nodeset = real
+
     def test_white_noise_rms(self):
         f = np.logspace(np.log10(2e5), np.log10(2e11), 121)
         v = np.full(f.shape, 5e-9)
@@ -313,9 +341,24 @@ class TripRecords(unittest.TestCase):
         v = sb.ngspice.corner_value("vdd")
         self.assertIn(f"PULSE(0 {v} 4.75000e-11 2.50000e-11", deck)     # 50 % at 60 ps, 25 ps edge
         self.assertIn("\nsave qp0\nstop when time > 2.050000e-10\n", deck)   # only the decisions kept
-        self.assertIn("tran 1.000e-12 1.165000e-09 0 1.000e-12 uic", deck)  # 7 cycles
+        # 7 cycles, the last read 105 ps after its own source edge (60 + 6 x 160 + 105 ps)
+        self.assertIn("tran 1.000e-12 1.125000e-09 0 1.000e-12 uic", deck)
+        self.assertAlmostEqual(sb.t_last(6), 60e-12 + 6 * 160e-12 + 105e-12, delta=1e-18)
+        self.assertIn("stop when time > 1.005000e-09\nresume", deck)          # cycle 5 read as before
+        self.assertEqual(deck.count("stop when time"), 6)                     # none for the last
         deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6, t0=150e-12)
         self.assertIn("stop when time > 2.950000e-10", deck)
+
+    def test_an_unresolved_decision_raises(self):
+        kinds = sb.schedule(4, n_warm=0)
+        lv = np.array([0.0, 0.1, 0.05, 0.025])
+        q = np.array([1e-6, 0.7, 0.7, 0.69])
+        self.assertAlmostEqual(sb.judge(kinds, lv, q, 0.7)[0], 0.0125, delta=1e-12)
+        q[3] = 0.45                                                    # in the middle: not resolved
+        with self.assertRaisesRegex(sb.BankError, r"cycle\(s\) \[3\] not resolved"):
+            sb.judge(kinds, lv, q, 0.7)
+        q[3] = 0.05                                                    # within 0.1 vdd of 0: a 0
+        self.assertAlmostEqual(sb.judge(kinds, lv, q, 0.7)[0], 0.0375, delta=1e-12)
 
     def test_short_or_garbled_bank_log_raises(self):
         kinds = sb.schedule()
@@ -367,6 +410,13 @@ class TripRecords(unittest.TestCase):
         self.assertEqual(saves, ["save " + " ".join(f"qp{i}" for i in range(16)), "save qp16"])
         self.assertLess(deck.index("save qp16"), deck.index("\ntran "))
         self.assertIn("let q16 = qp16[nn]", deck)
+
+    def test_dac_operating_points_start_at_gmin_stepping(self):
+        deck = sb.dac_op_deck([0, -5, 63], "* cells\n", 0.527)
+        self.assertIn("\n.option noopiter\n", deck)
+        self.assertLess(deck.index(".option noopiter"), deck.index(".control"))
+        self.assertEqual(deck.count("\nop\n"), 3)
+        self.assertIn("Vcm cm 0 dc 0.527000", deck)
 
     def test_deck_ties_the_code_bits(self):
         deck = sb.bank_deck([(-5, 0), (0, 33)], 0.527, {0: (0.5, 0.5), 33: (0.56, 0.5)}, "* cells\n",
@@ -548,7 +598,20 @@ class FewerCodes(unittest.TestCase):
         self.assertLess(np.max(np.abs(thr - want)), 2e-5)
         self.assertLess(figs["trim_mirror_max_v"], 1e-12)
         self.assertLess(figs["trim_interp_max_v"], 1e-12)                 # a line: exact
-        self.assertAlmostEqual(figs["zero_code_both_banks_v"][0], 0.1e-3, delta=1e-12)
+        self.assertAlmostEqual(figs["zero_code_v"], 0.1e-3, delta=1e-12)
+        # code 0 is main_trim's, for both tables: moved there, both tables follow it
+        main, vd = self._banks()
+        main["main_trim"][(0, 0)] = (0.3e-3, 0.195e-3)
+        trim, thr, figs = mp.slicer_trips(main, vd)
+        self.assertAlmostEqual(trim[31], 0.3e-3, delta=1e-12)
+        self.assertAlmostEqual(thr[63], 0.3e-3, delta=1e-12)
+        self.assertAlmostEqual(figs["zero_code_v"], 0.3e-3, delta=1e-12)
+        main["main_thr"][(0, 0)] = (5e-3, 0.195e-3)                       # not read from main_thr
+        _, thr2, _ = mp.slicer_trips(main, vd)
+        self.assertTrue(np.array_equal(thr, thr2))
+        del main["main_trim"][(0, 0)]
+        with self.assertRaisesRegex(mp.ParamsError, r"main_trim"):
+            mp.slicer_trips(main, vd)
 
     def test_planted_asymmetry_in_a_bank_raises(self):
         for off in (0.6e-3, -0.6e-3):
@@ -614,20 +677,23 @@ class FewerCodes(unittest.TestCase):
     def test_banks_and_windows(self):
         banks = mp.main_banks()
         every = [c for codes in banks.values() for c in codes]
-        self.assertEqual(sorted(set(every) - {(0, 0)}),
-                         sorted([(m, 0) for m in mp.TRIM_MEASURED[1:] + mp.TRIM_INTERP_CHECKS +
+        self.assertEqual(sorted(every),
+                         sorted([(m, 0) for m in mp.TRIM_MEASURED + mp.TRIM_INTERP_CHECKS +
                                  mp.TRIM_CHECKS] +
                                 [(0, c) for c in mp.THR_KNOTS[1:] + mp.THR_MIRROR_CHECKS +
                                  mp.THR_INTERP_CHECKS]))
-        self.assertEqual(len(every), len(set(every)) + 1)                 # only (0, 0) twice
+        self.assertEqual(len(every), len(set(every)))                     # no code in both banks
+        self.assertEqual((len(banks["main_trim"]), len(banks["main_thr"])), (17, 10))
         for m in mp.TRIM_CHECKS:
             self.assertIn((m, 0), banks["main_trim"])
             self.assertIn((-m, 0), banks["main_trim"])
         self.assertIn((0, 0), banks["main_trim"])
+        self.assertNotIn((0, 0), banks["main_thr"])
         for m in mp.TRIM_KNOTS + mp.TRIM_INTERP_CHECKS:
             self.assertIn((m, 0), banks["main_trim"])
-        for c in mp.THR_KNOTS + mp.THR_MIRROR_CHECKS + mp.THR_INTERP_CHECKS:
+        for c in mp.THR_KNOTS[1:] + mp.THR_MIRROR_CHECKS + mp.THR_INTERP_CHECKS:
             self.assertIn((0, c), banks["main_thr"])
+        self.assertEqual(mp.pilot_codes(), [(16, 0), (31, 0), (0, 32), (0, 63)])
         self.assertEqual(sorted(mp.TRIM_MEASURED), sorted(mp.TRIM_KNOTS))
         pilot = {7: 21e-3, 8: 24e-3, 15: 45e-3, 16: 50e-3, 23: 70e-3, 24: 75e-3, 31: 100e-3}
         tp = mp.predict_trims(pilot)
@@ -757,6 +823,22 @@ class LargeSignal(TempDirCase):
         self.assertAlmostEqual(yb[-1], float(mp.nl_static(0.5, stg)[0]), delta=1e-9)
         self.assertLess(yb[-1], 0.5 * 2 * 1780.0 * gm * gs / (gm + gs))      # it compresses
 
+    def test_stage_gain_over_many_boost_codes_is_each_code_s(self):
+        sw, rs = synthetic_stage_sweeps()
+        spans, tabs = mp.nl_stage_tables(sw[1], rs)
+        ca, cb = mp.nl_caps(rs, 1.0)
+        st = dict(net=np.array([1780.0, 850.0, 100e-15, 2e-15, 6e-15, 1.5e-15, 3e-15, 8e-6, 20e-6]),
+                  ca=ca, cb=cb, gpw=np.linspace(0, 3.5e-3, 8), spans=spans, tabs=tabs)
+        f = np.logspace(6, 10.5, 30)
+        bs = np.array([0, 5, 15, 9])
+        rows = mp.nl_stage_h(f, st, bs, 3)
+        self.assertEqual(rows.shape, (4, 30))
+        for i, b in enumerate(bs):
+            self.assertTrue(np.array_equal(rows[i], mp.nl_stage_h(f, st, int(b), 3)))   # bit for bit
+        self.assertFalse(np.allclose(rows[0], rows[2]))          # the boost code does move the gain
+        with self.assertRaises(mp.ParamsError):
+            mp.nl_stage_h(f, st, np.zeros((2, 2), int), 0)
+
     def test_small_signal_twin_equals_the_linear_step(self):
         st = mp.nl_stages_of(large_signal(*synthetic_stage_sweeps()))
         rng = np.random.default_rng(3)
@@ -880,3 +962,69 @@ class Writer(TempDirCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SlicerTiming(unittest.TestCase):
+    """The clock-to-q and sensitivity runs' reading (alternating_cycles, steady_tcq)."""
+
+    @staticmethod
+    def waves(n, tcq, vdd=0.7, t0=160e-12, per=160e-12, buf=18e-12, wrong=()):
+        """Synthetic waveforms: ck rising (vdd / 2) at t0 + buf + k per, q_p crossing vdd / 2
+        tcq(k) after edge k, rising on even cycles and falling on odd (but for the cycles in
+        `wrong`), a 1 ps grid."""
+        t = np.arange(0, t0 + (n + 1) * per, 1e-12)
+        ck = np.zeros_like(t)
+        q = np.zeros_like(t)
+        level = 0.0
+        for k in range(n + 1):
+            e = t0 + buf + k * per
+            ck += vdd * np.clip((t - (e - 10e-12)) / 20e-12, 0, 1) * (t < e + per / 2 - 10e-12)
+            ck += vdd * np.clip(((e + per / 2 + 10e-12) - t) / 20e-12, 0, 1) * (t >= e + per / 2 - 10e-12) \
+                * (t < e + per / 2 + 10e-12)
+        for k in range(n):
+            e = t0 + buf + k * per
+            new = vdd if ((k % 2 == 0) != (k in wrong)) else 0.0
+            tc = e + tcq(k)
+            ramp = np.clip((t - (tc - 2e-12)) / 4e-12, 0, 1)
+            seg = (t >= e) & (t < e + per)
+            q[seg] = level + (new - level) * ramp[seg]
+            level = new
+        q[t >= t0 + buf + n * per] = level
+        return t, ck, q
+
+    def test_known_clock_to_q(self):
+        t, ck, q = self.waves(5, lambda k: 36e-12 if k % 2 else 30e-12)
+        ok, figs, er = mp.alternating_cycles(t, ck, q, 5, 0.7, 160e-12)
+        self.assertTrue(ok)
+        self.assertEqual([k for k, _ in figs["rise"]], [2, 4])
+        self.assertEqual([k for k, _ in figs["fall"]], [1, 3])
+        _, figs2, _ = mp.alternating_cycles(t, ck, q, 5, 0.7, 160e-12, skip=2)     # slicer_char's
+        self.assertEqual([k for k, _ in figs2["fall"]], [3])
+        for _, x in figs["rise"]:
+            self.assertAlmostEqual(x, 30e-12, delta=0.05e-12)
+        for _, x in figs["fall"]:
+            self.assertAlmostEqual(x, 36e-12, delta=0.05e-12)
+        tr, tf = mp.steady_tcq(figs, "t")
+        self.assertAlmostEqual(tr, 30e-12, delta=0.05e-12)
+        self.assertAlmostEqual(tf, 36e-12, delta=0.05e-12)
+        self.assertAlmostEqual(er[0], 178e-12, delta=0.1e-12)
+
+    def test_a_wrong_decision_and_a_moving_figure_show(self):
+        t, ck, q = self.waves(5, lambda k: 30e-12, wrong=(1,))
+        ok, _, _ = mp.alternating_cycles(t, ck, q, 5, 0.7, 160e-12)
+        self.assertFalse(ok)
+        t, ck, q = self.waves(5, lambda k: 30e-12, wrong=(0,))         # cycle 0 is not judged
+        ok, _, _ = mp.alternating_cycles(t, ck, q, 5, 0.7, 160e-12)
+        self.assertTrue(ok)
+        t, ck, q = self.waves(5, lambda k: 30e-12 + (2e-12 if k == 4 else 0.0))
+        _, figs, _ = mp.alternating_cycles(t, ck, q, 5, 0.7, 160e-12)
+        with self.assertRaisesRegex(mp.ParamsError, "rise clock-to-q moves"):
+            mp.steady_tcq(figs, "t")
+
+    def test_too_few_edges_or_figures_fail(self):
+        t, ck, q = self.waves(4, lambda k: 30e-12)
+        with self.assertRaisesRegex(mp.ParamsError, "clock edges"):
+            mp.alternating_cycles(t, ck, q, 8, 0.7, 160e-12)
+        _, figs, _ = mp.alternating_cycles(t, ck, q, 4, 0.7, 160e-12, skip=2)
+        with self.assertRaisesRegex(mp.ParamsError, "2 needed"):
+            mp.steady_tcq(figs, "t")                                   # one of each kind only

@@ -355,7 +355,8 @@ def op_nodeset(folder, cells, name, **deck):
     return parse_op_nodes(dump.read_text())
 
 
-def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True, cal=0, mid=False):
+def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True, cal=0, mid=False,
+          nodeset=None):
     """Run the ac sweep over `codes` in `folder`.
 
     Returns (op, results): op is a dict of the operating point (ctle_ua,
@@ -366,6 +367,8 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True,
     cal_sw and cal as deck_text has them (default: the switch in, mission state).
     mid: each result also holds h_mid, the complex gain from the pads to the
     node between the two stages (the first stage's output).
+    nodeset: the `.nodeset` line of the same deck's operating point (op_nodeset), when a run
+    before this one has it; None runs op_nodeset here.
     """
     codes = [tuple(int(x) for x in c) for c in codes]
     if not codes:
@@ -377,7 +380,7 @@ def sweep(codes, folder, cells=None, name="ctle_ac", f_stop=F_STOP, cal_sw=True,
         raise ngspice.SpiceError(f"f_stop {f_stop:g} Hz: the sweep must pass 6.25 GHz")
     if cells is None:
         cells = ngspice.cells_text(CELLS)
-    ns = op_nodeset(folder, cells, name, f_stop=f_stop, cal_sw=cal_sw, cal=cal)
+    ns = nodeset or op_nodeset(folder, cells, name, f_stop=f_stop, cal_sw=cal_sw, cal=cal)
     log = ngspice.run(deck_text(codes, cells, f_stop, cal_sw=cal_sw, cal=cal, mid=mid, nodeset=ns), folder,
                       name=name, done_marker=DONE)
     for k in range(len(codes)):
@@ -430,13 +433,15 @@ def slope_db(r):
     return r["g3_db"] - r["g625_db"]
 
 
-def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=20, name="ctle_noise"):
+def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=20, name="ctle_noise",
+                nodeset=None):
     """The differential output noise density of each code, by ngspice .noise.
 
     The deck is deck_text's (the CTLE as the lane loads it, the bench source's
     50 ohm per side and rx_term included), with one .noise analysis a code over
     `band` (Hz) at `points_per_decade`.  Returns {code: (f, density)}, the
-    density in V/sqrt(Hz).  A missing, short or non-positive spectrum raises.
+    density in V/sqrt(Hz).  A missing, short or non-positive spectrum raises.  nodeset: as
+    sweep's (the operating point of the same deck, switch in, cal = 0).
     """
     codes = [tuple(int(x) for x in c) for c in codes]
     if not codes:
@@ -447,7 +452,7 @@ def noise_sweep(codes, folder, cells=None, band=(2e5, 2e11), points_per_decade=2
     f0, f1 = band
     if cells is None:
         cells = ngspice.cells_text(CELLS)
-    ns = op_nodeset(folder, cells, name)
+    ns = nodeset or op_nodeset(folder, cells, name)
     log = ngspice.run(deck_text(codes, cells, noise=(f0, f1, points_per_decade), nodeset=ns), folder,
                       name=name, done_marker=DONE)
     out = {}

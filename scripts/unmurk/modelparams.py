@@ -78,7 +78,11 @@ The runs (each an ngspice run of the project's circuits at the corner):
   keep the linear response.  Check: the stages' DC transfer in cascade
   against the CTLE's measured one within +-NL_DC_CHECK_V at the pads, at
   most NL_DC_LIMIT_V apart, else ParamsError.  nl_run is the Python twin of
-  ctle_model's stepping (the model's tests compare them).
+  ctle_model's stepping (the model's tests compare them).  The fit takes a
+  stage's gain at all the boost codes of a peak width in one array
+  (nl_stage_h with an array of codes, the same arithmetic element by
+  element): the same network to the last bit, 6.4 -> 1.6 Python CPU s (tt,
+  by hand).
 - Noise: ctle.noise_sweep, one .noise run a code of the differential output
   (the CTLE as the lane loads it, with rx_term and the bench source's 50 ohm
   per side, which stand for the channel's own 50 ohm seen from the pads),
@@ -164,15 +168,27 @@ The runs (each an ngspice run of the project's circuits at the corner):
     +1) and 1.855 mV (ff, trim 25) against 3.125 mV; 0.293 / 0.488 mV
     (thresholds) against 1.5625 mV (benches/model.py's block runs on commit
     fdf1fa2); at ss 0.879 / 0.293 mV (benches/model_params.py by hand, same
-    commit).  A main bank in which any trip point falls outside its window
-    is measured again whole with the +-0.2 V window and 11 halvings (run
-    `<bank>_wide`); no value ever comes from a window it left.  Every value
-    in the file comes from the main banks.
-  * Banks: `main_thr` holds trim 0 / threshold 0, the threshold knots and
-    their checks (11 instances, 4 cycles); `main_trim` holds trim 0 again,
+    commit); the summary keeps each main bank's largest distance as a
+    fraction of its half window (window_use_max).  A main bank in which any
+    trip point falls outside its window is measured again whole with the
+    +-0.2 V window and 11 halvings (run `<bank>_wide`); no value ever comes
+    from a window it left.  Every value in the file comes from the main
+    banks.  Not kept: the pilot's four codes measured to the main banks'
+    bracket in the pilot itself (11 halvings, its first 9 placing the
+    windows as before) and left out of the main banks, 10 instance cycles
+    fewer: at tt they read as the main banks did to the last digit, but at
+    ss 0.195 mV higher (trims 16, 31, threshold 63: a search that comes
+    from +-0.1 V and one that stays within a few mV do not end on the same
+    bracket), which moved the tables by up to that and trim 20's
+    interpolation check from 0.024 to 0.134 mV (by hand).
+  * Banks: `main_thr` holds the threshold knots and their checks (10
+    instances, 4 cycles); `main_trim` holds trim 0, the zero of both tables,
     the trim knots and their checks (17 instances, 5 cycles): each check is
-    measured in the same bank as what it checks.  28 instances against 49
-    (7 cycles each) before this fill and 190 (12 cycles) before the pilot.
+    measured in the same bank as what it checks.  main_thr measured code 0
+    again before (11 instances): both banks read it the same at tt, ss and
+    ff (0.0977 mV at tt; by hand on commit 0868444), and its second
+    instance is gone.  27 instances against 49 (7 cycles each) before the
+    fill and 190 (12 cycles) before the pilot.
   * Warm-up: none (PILOT_N_WARM, MAIN_N_WARM 0): each search starts at its
     window's middle.  On the trim bank of write() at ff (commit fdf1fa2, by
     hand) one warm-up cycle gave every trip point the same to the last
@@ -214,7 +230,11 @@ The runs (each an ngspice run of the project's circuits at the corner):
     332.2 / 291.9 CPU s of ngspice on e4f0dff (two runs, the same decks),
     291.1 with both cuts (16b89cf; main_trim 81.2, main_thr 48.0, pilot
     39.8, ctle_ac 27.9): the machine's spread is larger than the cut; the
-    same model_params.txt byte for byte.
+    same model_params.txt byte for byte.  With code 0 measured once (notes:
+    the model's block runs' cost, "Newton iterations, time points and runs
+    that no figure needed") main_thr's instances
+    times Newton iterations fall by one in 11, the trim and threshold tables
+    the same.
 - Slicer timing: benches/slicer_char.py's own definitions through clk_buf at
   the CTLE's output common mode: sl_sens_v its min_input_resolved (smallest
   of 5, 2, 1, 0.5 mV alternating about the code-zero trip point, each
@@ -228,10 +248,40 @@ The runs (each an ngspice run of the project's circuits at the corner):
   30.3 CPU s at tt (39.3 -> 40.2 at ff, within the spread of the shared
   machine);
   sl_clk_q_s 36.0549 -> 36.0492 ps (tt), 29.0442 -> 29.0442 ps (ff),
-  sl_sens_v 0.5 mV (an upper bound) both times.
+  sl_sens_v 0.5 mV (an upper bound) both times.  From cycle 2 on, every
+  cycle of those runs repeated the one two before it to 0.1 fs (tt, by
+  hand: rising / falling 29.8277 / 36.0549 ps at +-50 mV on all ten;
+  33.8199 / 40.1092 ps at +-5 mV, 37.9587 / 44.8668 at +-0.5 mV), and so
+  did cycle 1 (its falling figure the later ones' to 0.1 fs at tt, ss and
+  ff, 0.6 fs at ss, +-0.5 mV; cycle 0 is 0.03 to 0.18 ps apart): each run
+  now takes 5 cycles (TIMING_TCQ_CYCLES, TIMING_SENS_CYCLES), the first not
+  judged (TIMING_SKIP), then two falling and two rising figures, and each
+  kind's two must agree within TIMING_STEADY_S (0.05 ps) or write() raises
+  (steady_tcq), which stands in for the figures the shorter runs leave
+  out.  The sensitivity runs keep slicer_char's rule (largest amplitude
+  first, stopping at the first not resolved), read here (run_sens,
+  alternating_cycles) rather than by min_input_resolved, whose count rule
+  asks for 8 figures.  The +-50 mV run (run_tcq) and the sensitivity runs
+  (run_sens) are two jobs of their own, in folders of their own
+  (slicer_timing/tcq, slicer_timing/sens).
 - thr_dac: one .op of a thr_dac at each of the 127 codes: the differential
   output step, mean over the range ((code 63 - code -63) / 126), and the
-  largest step between neighbouring codes.
+  largest step between neighbouring codes.  Each .op starts at gmin
+  stepping (scripts/unmurk/slicerbank.py, the thr_dac's operating points):
+  17,394 -> 4,567 Newton iterations at tt, every output within 0.18 uV.
+- CTLE operating point: one .op run of the CTLE deck at code (0, 0)
+  (ctle_operating_point); its printed figures give the slicers' input
+  common mode and the DC sweep's bias, its node voltages the `.nodeset`
+  with which the ac and the noise runs start every code's operating point
+  (each ran the same .op for itself before, and the prelude a sweep of code
+  (0, 0) besides: 7 ngspice runs of the CTLE deck -> 4).
+- Schedule: two ngspice processes (workers); the chain pilot -> main_trim
+  -> the timing runs is the longest, so each of its runs starts as soon as
+  the one before it ends, ahead of any other waiting run (a priority
+  queue: the chain, then main_thr, then the other runs in their order);
+  the others fill the second process.  By hand at tt (commit 0868444 and
+  after it): 270 -> 149 s of wall time for write(), the machine's load
+  apart.
 - thr_dac settling (scripts/unmurk/thrsettle.py): one transient of a thr_dac
   with its strongarm as in the slice (inputs and sense pins at the CTLE's
   output common mode behind its load resistance, a clk_buf from a bench
@@ -241,19 +291,22 @@ The runs (each an ngspice run of the project's circuits at the corner):
   output) and its settling time to a quarter of a code read on the
   waveform.  thr_tau_s is the larger time constant; the summary keeps both
   steps' figures (thr_settle), which benches/model_params.py and the model
-  bench print.
+  bench print.  Largest step 200 ps (thrsettle.TMAX, 50 ps before:
+  thr_tau_s 15.58673 -> 15.58607 ns at tt, 1,095 time points against
+  4,269); the fit without BLAS calls (6.4 -> 0.16 Python CPU s).
 - Stated assumptions: sl_offset_v 0 (four), clk_rj_s CLK_RJ_S, noise_seed 1.
 
 The file is written only after validate() has passed (every key in order,
 every count, every value finite), by way of a temporary file.
 """
+import heapq
 import json
 import math
 import os
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -315,8 +368,10 @@ MAIN_N_WARM = 0                              # ... nor in the main banks (see th
 MAIN_HALF_V = {"main_thr": 1.5625e-3, "main_trim": 3.125e-3}
 MAIN_N_SAR = {"main_thr": 4, "main_trim": 5}
 TIMING_T0_S = 160e-12                        # slicer timing: the clock's first edge (slicer_char: 400 ps)
-TIMING_TCQ_CYCLES = 12                       # cycles of the +-50 mV run (10 clock-to-q figures) ...
-TIMING_SENS_CYCLES = 10                      # ... and of each sensitivity run (8 figures)
+TIMING_TCQ_CYCLES = 5                        # cycles of the +-50 mV run and of each sensitivity run:
+TIMING_SENS_CYCLES = 5                       # the first not judged, then two falling and two rising figures
+TIMING_SKIP = 1                              # cycles not judged at the start of each run
+TIMING_STEADY_S = 0.05e-12                   # each kind's two figures at most this far apart
 
 NL_TABLES = ("fa_a", "ga_a", "fb_a", "gb_a")
 NL_STAGE_KEYS = ("net", "ca_f", "cb_f", "gpw_s", "span_v") + NL_TABLES
@@ -534,13 +589,20 @@ def nl_stage_h(f, stage, b, pw):
     spans, tabs (nl_stage_tables).  Each pair: i = gm (vin - vs), vs the
     degeneration's admittance Y = gs + gx + s (Cp + C(b)) times vs; the output
     network: RLA || (Co) on the output, RLB || (Cb) on pair B's drains, CC
-    between them.
+    between them.  b may also be a 1-D array of boost codes: then one row of gains a code
+    (the same arithmetic element by element, so each row is the scalar call's result).
     """
     rla, rlb, cc, co, cbn, cpa, cpb, gxa, gxb = stage["net"]
     s = 2j * np.pi * np.asarray(f, float)
     gma, gsa, gmb, gsb = (_slope0(sp, t) for sp, t in zip(stage["spans"], stage["tabs"]))
-    ya = gsa + gxa + s * (cpa + stage["ca"][b])
-    yb = gsb + gxb + stage["gpw"][pw] + s * (cpb + stage["cb"][b])
+    b = np.asarray(b)
+    ca, cb = np.asarray(stage["ca"])[b], np.asarray(stage["cb"])[b]
+    if b.ndim == 1:
+        ca, cb = ca[:, None], cb[:, None]
+    elif b.ndim != 0:
+        raise ParamsError("nl_stage_h: one boost code or a 1-D array of them")
+    ya = gsa + gxa + s * (cpa + ca)
+    yb = gsb + gxb + stage["gpw"][pw] + s * (cpb + cb)
     ia = gma * ya / (gma + ya)
     ib = gmb * yb / (gmb + yb)
     a11 = 1 / rla + s * (co + cc)
@@ -606,10 +668,13 @@ def nl_fit_stage(f, gains, spans, tabs, rscale, cscale, f_lo=NL_FIT_HZ[0], f_hi=
     pw0 = [c for c in gains if c[1] == 0]
     if len(pw0) < 4:
         raise ParamsError("large-signal fit: fewer than 4 codes at peak width 0")
+    fs = f[sel]
+    b0 = np.array([b for b, _ in pw0])
+    g0 = np.array([gains[c][sel] for c in pw0])
 
     def res0(x):
         st = stage_of(x)
-        r = np.concatenate([np.log(nl_stage_h(f[sel], st, b, 0) / gains[(b, 0)][sel]) for b, _ in pw0])
+        r = np.log(nl_stage_h(fs, st, b0, 0) / g0).ravel()      # code by code, as pw0 lists them
         return np.concatenate([r.real, r.imag])
 
     x, _ = _lm(res0, [2, 4, 2, 2, 10, 10], 0.0, 1000.0)
@@ -618,12 +683,14 @@ def nl_fit_stage(f, gains, spans, tabs, rscale, cscale, f_lo=NL_FIT_HZ[0], f_hi=
         codes = [c for c in gains if c[1] == pw]
         if not codes:
             continue
+        bs = np.array([b for b, _ in codes])
+        gs = np.array([gains[c][sel] for c in codes])
 
-        def res1(y, pw=pw, codes=codes):
+        def res1(y, pw=pw, bs=bs, gs=gs):
             g = gpw.copy()
             g[pw] = y[0] * 1e-3
             st = stage_of(x, g)
-            r = np.concatenate([np.log(nl_stage_h(f[sel], st, b, pw) / gains[(b, pw)][sel]) for b, _ in codes])
+            r = np.log(nl_stage_h(fs, st, bs, pw) / gs).ravel()
             return np.concatenate([r.real, r.imag])
 
         y, _ = _lm(res1, [1.0], 0.0, 1000.0)
@@ -903,12 +970,17 @@ def predict_thr(pilot, vd):
     return {c: float(np.sign(c) * pos[abs(c)]) for c in THR_CODES}
 
 
+def pilot_codes():
+    """The pilot bank's codes, (trim, thr): PILOT_TRIMS and PILOT_THR."""
+    return [(m, 0) for m in PILOT_TRIMS] + [(0, c) for c in PILOT_THR]
+
+
 def main_banks():
-    """The two main banks: lists of (trim, thr).  main_thr: code 0, the threshold
-    knots and their interpolation and mirror checks; main_trim: code 0, the trim
-    knots and their interpolation and mirror checks (each check in the same bank
-    as what it checks)."""
-    thr = [(0, 0)] + [(0, c) for c in THR_KNOTS[1:] + THR_MIRROR_CHECKS + THR_INTERP_CHECKS]
+    """The two main banks: lists of (trim, thr).  main_thr: the threshold knots and
+    their interpolation and mirror checks; main_trim: code 0 (the zero of both tables),
+    the trim knots and their interpolation and mirror checks (each check in the same
+    bank as what it checks, no code in both)."""
+    thr = [(0, c) for c in THR_KNOTS[1:] + THR_MIRROR_CHECKS + THR_INTERP_CHECKS]
     trim = [(0, 0)] + [(m, 0) for m in TRIM_KNOTS[1:] + TRIM_INTERP_CHECKS + TRIM_CHECKS]
     return {"main_thr": thr, "main_trim": trim}
 
@@ -1121,16 +1193,36 @@ def run_channels(folder):
     return out
 
 
-def run_ctle_ac(folder, cells_text):
+CTLE_OP_FIGURES = ("ctle_ua", "term_ua", "iref_ua", "out_cm", "out_dm", "mid_cm", "pad_cm", "vbn_v")
+
+
+def ctle_operating_point(folder, cells):
+    """(figures, `.nodeset` line) of the CTLE deck's operating point at code (0, 0), the switch
+    in and cal = 0: one .op run (ctle.op_nodeset), its printed figures (CTLE_OP_FIGURES:
+    out_cm is the slicers' input common mode) read from its log.  The ac and noise runs
+    start every code's operating point from this .nodeset instead of each running the same
+    .op again (the deck is theirs, code (0, 0))."""
+    folder = Path(folder)
+    ns = ctle.op_nodeset(folder, cells, "ctle", f_stop=CTLE_F_STOP)
+    log = (folder / "ctle_op.log").read_text()
+    # to 7 digits, as the sweep deck's own print gave them before (numdgt 6): the decks that
+    # take them (the DC sweep about pad_cm, its second stage at mid_cm, the slicers at
+    # out_cm) are then the same text; with the 12 digits of this deck's print, mid_cm moved
+    # by 4e-8 V and the DC sweep's outputs by up to 0.13 mV (its Newton tolerance), and the
+    # large-signal fit's network by up to 5 % (by hand at tt)
+    return {k: float(f"{v:.6e}") for k, v in ngspice.measures(log, CTLE_OP_FIGURES).items()}, ns
+
+
+def run_ctle_ac(folder, cells_text, nodeset=None):
     """(op, {code: (f, h)}, {code: h_mid}): the sweep to the output and to the stages' middle node."""
     op, res = ctle.sweep(ALL_CODES, Path(folder), cells=_cells(cells_text, ctle.CELLS), f_stop=CTLE_F_STOP,
-                         mid=True)
+                         mid=True, nodeset=nodeset)
     return op, {c: (r["f"], r["h"]) for c, r in res.items()}, {c: r["h_mid"] for c, r in res.items()}
 
 
-def run_ctle_noise(folder, cells_text):
+def run_ctle_noise(folder, cells_text, nodeset=None):
     return ctle.noise_sweep(ALL_CODES, Path(folder), cells=_cells(cells_text, ctle.CELLS),
-                            band=NOISE_BAND, points_per_decade=NOISE_PPD)
+                            band=NOISE_BAND, points_per_decade=NOISE_PPD, nodeset=nodeset)
 
 
 def run_compression(folder, cells_text, pad_cm, mid_cm):
@@ -1197,7 +1289,8 @@ def slicer_trips(main, vd, neg=None):
     """The file's trip points from the main banks' results.
 
     main: {bank name: {(trim, thr): (trip, resolution)}} holding the codes of
-    main_banks(); vd: {thr code: the thr_dac's differential output (V)}.
+    main_banks() (code 0, the zero of both tables, is main_trim's); vd: {thr
+    code: the thr_dac's differential output (V)}.
     Returns (trim_trip -31..31, thr_trip -63..63, figures): trims 0..31 by
     trim_interpolate from TRIM_KNOTS (checks TRIM_INTERP_CHECKS) and mirrored
     (checks TRIM_CHECKS), thresholds 0..63 by
@@ -1218,7 +1311,9 @@ def slicer_trips(main, vd, neg=None):
         missing = [c for c in codes if c not in got]
         if missing:
             raise ParamsError(f"slicer trips: bank {bn} has no trip point at {missing[:5]}")
-    tb, hb = main["main_trim"], main["main_thr"]
+    # code 0, the zero of both tables, from main_trim (main_thr measured it again before)
+    zero = main["main_trim"][(0, 0)]
+    tb, hb = main["main_trim"], {**main["main_thr"], (0, 0): zero}
     trim_pos, trim_interp_dev = trim_interpolate({m: tb[(m, 0)][0] for m in TRIM_KNOTS},
                                                  {m: tb[(m, 0)][0] for m in TRIM_INTERP_CHECKS})
     thr_pos, interp_dev = thr_interpolate({c: vd[c] for c in range(64)},
@@ -1248,8 +1343,8 @@ def slicer_trips(main, vd, neg=None):
     thr_trip, thr_dev = table("thresholds", thr_pos, {c: hb[(0, c)][0] for c in THR_MIRROR_CHECKS},
                               hb[(0, 0)][0], 63)
     figs = dict(
-        resolution_max_v=float(max(r for bank in main.values() for _, r in bank.values())),
-        zero_code_both_banks_v=[float(hb[(0, 0)][0]), float(tb[(0, 0)][0])],
+        resolution_max_v=float(max(r for bn in want for _, r in main[bn].values())),
+        zero_code_v=float(zero[0]),
         trim_mirror_checks_v={str(c): v for c, v in trim_dev.items()},
         thr_mirror_checks_v={str(c): v for c, v in thr_dev.items()},
         thr_interp_checks_v={str(c): v for c, v in interp_dev.items()},
@@ -1270,18 +1365,105 @@ def _slicer_char():
     return slicer_char
 
 
-def run_slicer_timing(folder, vcm, center):
-    """sl_sens_v and sl_clk_q_s by benches/slicer_char.py's own runs, through clk_buf."""
+def alternating_cycles(t, ck, qp, n, vdd, t0, per=slicerbank.PER, skip=TIMING_SKIP):
+    """The figures of one alternating run (inputs +amp on even cycles, -amp on odd) from its
+    waveforms: (decisions right on the judged cycles, {"rise": [(cycle, s)], "fall":
+    [(cycle, s)]}, the clock edges).
+
+    benches/slicer_char.py's definitions (alternating): the decision of cycle k is q_p read
+    15 ps before the next rising clock edge at the slicer; its clock-to-q runs from the rising
+    clock edge (vdd / 2 on ck) to q_p's crossing of vdd / 2 that follows within one period,
+    rising on the even cycles, falling on the odd; the first `skip` cycles are not judged
+    (slicer_char: 2).  Fewer than n clock edges raise ParamsError."""
+    from .wave import crossings
+    t, ck, qp = (np.asarray(x, float) for x in (t, ck, qp))
+    er = crossings(t, ck, vdd / 2, "r")
+    er = er[er > t0 - 60e-12]
+    if len(er) < n:
+        raise ParamsError(f"slicer timing: {len(er)} clock edges found, {n} expected")
+    er = er[:n]
+    d = np.interp(er + per - 15e-12, t, qp) > vdd / 2
+    want = np.array([k % 2 == 0 for k in range(n)])
+    qr, qf = crossings(t, qp, vdd / 2, "r"), crossings(t, qp, vdd / 2, "f")
+    figs = {"rise": [], "fall": []}
+    for k in range(skip, n):
+        q = qr if want[k] else qf
+        a = q[(q > er[k]) & (q < er[k] + per)]
+        if len(a):
+            figs["rise" if want[k] else "fall"].append((k, float(a[0] - er[k])))
+    return bool(np.all(d[skip:] == want[skip:])), figs, er
+
+
+def steady_tcq(figs, name, tol=TIMING_STEADY_S):
+    """(slowest rising, slowest falling clock-to-q) of a run whose judged cycles are in their
+    periodic state: two figures of each kind or more, each kind's within tol of each other
+    (the runs of 5 cycles stand for the 10 and 12 that ran before; from cycle 1 on, those
+    repeated to 1 fs).  Too few figures, or figures that still move, raise ParamsError."""
+    out = []
+    for kind in ("rise", "fall"):
+        v = [x for _, x in figs[kind]]
+        if len(v) < 2:
+            raise ParamsError(f"slicer timing {name}: {len(v)} {kind} clock-to-q figure(s), 2 needed")
+        if max(v) - min(v) > tol:
+            raise ParamsError(f"slicer timing {name}: the {kind} clock-to-q moves by "
+                              f"{(max(v) - min(v)) * 1e12:.3f} ps over the judged cycles (more than "
+                              f"{tol * 1e12:g} ps): not in its periodic state")
+        out.append(max(v))
+    return tuple(out)
+
+
+def _timing_run(sc, name, vcm, amp, center, n):
+    """One alternating run of benches/slicer_char.py's deck through clk_buf: (decisions right,
+    figures, supply current over the judged cycles)."""
+    vals = [center + amp * (1 if k % 2 == 0 else -1) for k in range(n)]
+    t, (ck, qp, _, ii, _, _) = sc.run_tran(vals, vcm, name, t0=TIMING_T0_S, ckbuf=True)
+    ok, figs, er = alternating_cycles(t, ck, qp, n, ngspice.corner_value("vdd"), TIMING_T0_S)
+    m = (t >= er[TIMING_SKIP]) & (t <= er[-1])
+    iavg = float(-np.trapezoid(ii[m], t[m]) / (t[m][-1] - t[m][0]))
+    return ok, figs, iavg
+
+
+def run_tcq(folder, vcm, center):
+    """sl_clk_q_s's run: inputs alternating +-50 mV about `center` (benches/slicer_char.py's
+    deck, through clk_buf), the slower of the rising and falling clock-to-q."""
     sc = _slicer_char()
     sc.FOLDER = Path(folder)
     sc.FOLDER.mkdir(parents=True, exist_ok=True)
-    ok, tr, tf, n, iavg = sc.alternating("tcq50", vcm, 0.05, center, n=TIMING_TCQ_CYCLES, t0=TIMING_T0_S,
-                                         ckbuf=True)
-    if not ok or n < 8 or not (np.isfinite(tr) and np.isfinite(tf)):
+    ok, figs, iavg = _timing_run(sc, "tcq50", vcm, 0.05, center, TIMING_TCQ_CYCLES)
+    if not ok:
         raise ParamsError("slicer timing: the alternating +-50 mV input was not resolved")
-    vmin, worst = sc.min_input_resolved("sens", vcm, center, n=TIMING_SENS_CYCLES, t0=TIMING_T0_S, ckbuf=True)
-    return dict(tcq_rise_s=tr, tcq_fall_s=tf, sens_v=vmin, tcq_at_sens_s=worst,
-                sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]), supply_a=iavg)
+    tr, tf = steady_tcq(figs, "tcq50")
+    return dict(tcq_rise_s=tr, tcq_fall_s=tf, supply_a=iavg)
+
+
+def run_sens(folder, vcm, center):
+    """sl_sens_v by benches/slicer_char.py's rule (min_input_resolved): the smallest of
+    SENSE_AMPLITUDES, largest first, stopping at the first not resolved, that the slicer
+    resolves about `center`: every judged decision right and the slowest clock-to-q inside
+    the 80 ps high phase."""
+    sc = _slicer_char()
+    sc.FOLDER = Path(folder)
+    sc.FOLDER.mkdir(parents=True, exist_ok=True)
+    vmin = worst = None
+    for amp in sc.SENSE_AMPLITUDES:
+        name = f"sens_{amp * 1e4:.0f}"
+        ok, figs, _ = _timing_run(sc, name, vcm, amp, center, TIMING_SENS_CYCLES)
+        late = np.inf
+        if ok and min(len(figs["rise"]), len(figs["fall"])) >= 2:
+            late = max(steady_tcq(figs, name))
+        # a wrong decision, one not latched within its period, or one after the high phase
+        print(f"# +-{amp * 1e3:.1f} mV about the trip point: correct={ok} tcq_max={late * 1e12:.1f} ps",
+              flush=True)
+        if not (ok and late < slicerbank.PER / 2):
+            break
+        vmin, worst = amp, late
+    if vmin is None:
+        raise ParamsError(f"slicer timing: +-{sc.SENSE_AMPLITUDES[0] * 1e3:.0f} mV not resolved "
+                          "within the high phase")
+    if vmin == sc.SENSE_AMPLITUDES[-1]:
+        print(f"# the smallest amplitude tried ({vmin * 1e3:.1f} mV) was resolved: the figure is an upper bound",
+              flush=True)
+    return dict(sens_v=vmin, tcq_at_sens_s=worst, sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]))
 
 
 def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=print):
@@ -1310,8 +1492,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     t_start = time.time()
     # the prelude: the CTLE's operating point (its output common mode sets the slicers'
     # input common mode) and the thr_dac's at every code
-    name, (op, _), a, b, w = _timed("ctle_op", ctle.sweep, [(0, 0)], folder / "ctle_op",
-                                    _cells(cells_text, ctle.CELLS), "ctle_op", CTLE_F_STOP)
+    name, (op, nodeset), a, b, w = _timed("ctle_op", ctle_operating_point, folder / "ctle_op",
+                                          _cells(cells_text, ctle.CELLS))
     note(name, a, b, w)
     vcm = float(op["out_cm"])
     name, (dac, dac_i), a, b, w = _timed("thr_dac_op", slicerbank.dac_levels, THR_CODES,
@@ -1319,51 +1501,75 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     note(name, a, b, w)
 
     vd = {c: dac[c][0] - dac[c][1] for c in THR_CODES}
-    pilot = [(m, 0) for m in PILOT_TRIMS] + [(0, c) for c in PILOT_THR]
+    pilot = pilot_codes()
     thr_step = (vd[63] - vd[-63]) / 126
     jobs = [("thr_settle", thrsettle.run, folder / "thr_settle", vcm, dac,
              _cells(cells_text, thrsettle.CELLS), thr_step),
-            ("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text),
-            ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text),
+            ("ctle_ac", run_ctle_ac, folder / "ctle_ac", cells_text, nodeset),
+            ("ctle_noise", run_ctle_noise, folder / "ctle_noise", cells_text, nodeset),
             ("channels", run_channels, folder / "channels"),
             ("ctle_dc", run_compression, folder / "ctle_dc", cells_text, float(op["pad_cm"]),
              float(op["mid_cm"])),
             ("zout", ctleout.check, _cells(cells_text, ctleout.CELLS), ngspice.corner_value("vdd"),
              folder / "zout", vcm)]
-    results, main, misses = {}, {}, {}
+    results, main, misses, wins = {}, {}, {}, {}
     banks = main_banks()
+    # The runs' order (see the module notes, Schedule): the chain pilot -> main_trim -> the
+    # timing runs is the longest, so each of its runs starts as soon as the one before it
+    # ends, ahead of every other waiting run; the rest fill the other process.
+    queue, seq = [], [0]
+
+    def put(prio, name, fn, *args):
+        seq[0] += 1
+        heapq.heappush(queue, (prio, seq[0], name, fn, args))
+
+    put(0, "pilot", run_bank, folder / "pilot", cells_text, pilot, vcm, dac, "pilot", PILOT_WINDOW_V,
+        PILOT_N_SAR, None, PILOT_N_WARM)
+    for j in jobs:
+        put(2, j[0], j[1], *j[2:])
+
+    def timing_runs(trip0):
+        put(0, "slicer_tcq", run_tcq, folder / "slicer_timing" / "tcq", vcm, trip0)
+        put(0, "slicer_sens", run_sens, folder / "slicer_timing" / "sens", vcm, trip0)
+
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        fpilot = pool.submit(_timed, "pilot", run_bank, folder / "pilot", cells_text, pilot, vcm, dac, "pilot",
-                             PILOT_WINDOW_V, PILOT_N_SAR, None, PILOT_N_WARM)
-        futs = [pool.submit(_timed, j[0], *j[1:]) for j in jobs]
-        name, r, a, b, w = fpilot.result()
-        note(name, a, b, w)
-        pilot_trip = dict(zip(pilot, r))
-        trim_pred = predict_trims({m: pilot_trip[(m, 0)][0] for m in PILOT_TRIMS})
-        thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
-        wins = {bn: windows_for(codes, trim_pred, thr_pred, MAIN_HALF_V[bn]) for bn, codes in banks.items()}
-        mfuts = {bn: pool.submit(_timed, bn, run_bank, folder / bn, cells_text, codes, vcm, dac, bn, wins[bn],
-                                 MAIN_N_SAR[bn], "none", MAIN_N_WARM) for bn, codes in banks.items()}
-        for fu in futs:
-            name, r, a, b, w = fu.result()
-            results[name] = r
-            note(name, a, b, w)
-        wide = {}
-        for bn, fu in mfuts.items():
-            name, r, a, b, w = fu.result()
-            note(name, a, b, w)
-            out = [banks[bn][i] for i, x in enumerate(r) if x is None]
-            if out:
-                misses[bn] = [list(c) for c in out]
-                log(f"# {bn}: trip point(s) outside the window at {out}: the bank again, +-0.2 V window")
-                wide[bn] = pool.submit(_timed, f"{bn}_wide", run_bank, folder / f"{bn}_wide", cells_text,
-                                       banks[bn], vcm, dac, f"{bn}_wide")
-            else:
-                main[bn] = dict(zip(banks[bn], r))
-        for bn, fu in wide.items():
-            name, r, a, b, w = fu.result()
-            note(name, a, b, w)
-            main[bn] = dict(zip(banks[bn], r))
+        running = {}
+        while queue or running:
+            while queue and len(running) < workers:
+                _, _, name, fn, args = heapq.heappop(queue)
+                running[pool.submit(_timed, name, fn, *args)] = name
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for fu in done:
+                del running[fu]
+                name, r, a, b, w = fu.result()
+                note(name, a, b, w)
+                if name == "pilot":
+                    pilot_trip = dict(zip(pilot, r))
+                    trim_pred = predict_trims({m: pilot_trip[(m, 0)][0] for m in PILOT_TRIMS})
+                    thr_pred = predict_thr({c: pilot_trip[(0, c)][0] for c in PILOT_THR}, vd)
+                    for bn, prio in (("main_trim", 0), ("main_thr", 1)):
+                        wins[bn] = windows_for(banks[bn], trim_pred, thr_pred, MAIN_HALF_V[bn])
+                        put(prio, bn, run_bank, folder / bn, cells_text, banks[bn], vcm, dac, bn, wins[bn],
+                            MAIN_N_SAR[bn], "none", MAIN_N_WARM)
+                elif name in banks:
+                    out = [banks[name][i] for i, x in enumerate(r) if x is None]
+                    if out:
+                        misses[name] = [list(c) for c in out]
+                        log(f"# {name}: trip point(s) outside the window at {out}: the bank again, "
+                            "+-0.2 V window")
+                        put(0 if name == "main_trim" else 1, f"{name}_wide", run_bank, folder / f"{name}_wide",
+                            cells_text, banks[name], vcm, dac, f"{name}_wide")
+                    else:
+                        main[name] = dict(zip(banks[name], r))
+                        if name == "main_trim":
+                            timing_runs(main[name][(0, 0)][0])
+                elif name.endswith("_wide"):
+                    bn = name[:-len("_wide")]
+                    main[bn] = dict(zip(banks[bn], r))
+                    if bn == "main_trim":
+                        timing_runs(main[bn][(0, 0)][0])
+                else:
+                    results[name] = r
 
     # A table that is not mirror-symmetric to its checks' limit has its negative half measured
     # (one more bank, wide window, run only then), never mirrored.
@@ -1382,12 +1588,14 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
             neg[bn] = dict(zip(codes, r))
     else:
         trim_trip, thr_trip, trip_figs = slicer_trips(main, vd, neg)
+    # how far each main bank's trip points fell from their windows' middles (the predictions'
+    # misses), as a fraction of the half window
+    window_use = {bn: float(max(abs(main[bn][c][0] - 0.5 * (lo + hi)) / (0.5 * (hi - lo))
+                                for c, (lo, hi) in zip(banks[bn], wins[bn])))
+                  for bn in banks if bn not in misses}
+    timing = {**results.pop("slicer_tcq"), **results.pop("slicer_sens")}
     all_main = {c: t for bank in main.values() for c, t in bank.items()}
     pilot_vs_main = {f"{c[0]},{c[1]}": all_main[c][0] - pilot_trip[c][0] for c in pilot}
-
-    center = trim_trip[31]
-    name, timing, a, b, w = _timed("slicer_timing", run_slicer_timing, folder / "slicer_timing", vcm, center)
-    note(name, a, b, w)
 
     # channels
     p = {"unmurk_model_params": 1,
@@ -1482,7 +1690,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     trim_m31_v=float(trim_trip[0]), trim_p31_v=float(trim_trip[-1]),
                     trim_0_v=float(trim_trip[31]),
                     thr_m63_v=float(thr_trip[0]), thr_p63_v=float(thr_trip[-1]),
-                    zero_code_both_banks_v=trip_figs["zero_code_both_banks_v"],
+                    zero_code_v=trip_figs["zero_code_v"],
                     trim_method=f"trims measured at {TRIM_KNOTS}; the other codes 0..31 by a monotone "
                                 "piecewise-cubic (pchip) in the code, the even codes through the even "
                                 "knots and the odd through the odd; -m from the symmetry, 2 trip(0) - "
@@ -1516,6 +1724,7 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                     pilot_codes=[list(c) for c in pilot], pilot_trip_v=[pilot_trip[c][0] for c in pilot],
                     pilot_vs_main_v=pilot_vs_main,
                     pilot_vs_main_max_v=float(max(abs(v) for v in pilot_vs_main.values())),
+                    window_use_max=window_use,
                     window_misses=misses,
                     tmax_s=slicerbank.tmax_for_corner(), bank_options=slicerbank.OPTIONS,
                     hysteresis="not measured by write(); see scripts/unmurk/modelparams.py, Hysteresis",

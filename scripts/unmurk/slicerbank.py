@@ -38,7 +38,20 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   x, a 0 moves lo to x; n_warm=0: no warm-up, the first test at the window's
   middle).  A window of 0.4 V and 11 halvings leave a bracket
   of 0.195 mV.  A trip point outside the window shows as a record of one
-  decision only, which raises (OutsideWindow).
+  decision only, which raises (OutsideWindow).  The last cycle sets no
+  level after it, so its decision is read, and the run ends, T_LAST
+  (105 ps) after its own rising source edge (t_last) rather than 145 ps:
+  the slicer's clock arrives about 18 ps after the source's and q_p settles
+  about 45 ps after that at 0.5 mV of input (tt), and only 2.1 ps later
+  (the regeneration's time constant) for each factor e less input.  The same time grid as
+  before up to that read (the transient is the same), 40 ps less a bank.
+  Every decision of a search must be read within RESOLVED (0.1) of vdd from
+  a rail, else BankError (a latch not settled when read).  In the block
+  runs by hand (pilot, main_thr, main_trim at tt, ss and ff) every
+  decision read lay within 3e-5 (tt), 3.3e-3 (ss) and 5e-4 (ff) of vdd from
+  a rail, the last ones at 105 ps as the others at 145 ps, and every
+  record and model_params.txt were those of the runs that read the last
+  decision at 145 ps (notes: the model's block runs' cost).
 - Reading (read_records, trip_from_record): every decision is echoed to the
   log with the level applied; the trip point is taken again here from that
   record alone: every level that decided 0 must lie below every level that
@@ -131,6 +144,17 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   instances times the plot's size: the threshold bench's 127-slicer banks
   lost about 50 CPU s a cycle to it.
 
+- The thr_dac's operating points (dac_op_deck: one .op a code, 127 codes, for the
+  banks' `.ic` and the model's threshold tables): the plain Newton start of each .op
+  failed at every code and ngspice went on to gmin stepping, which converged; the deck
+  starts there (`.option noopiter`).  By hand at tt (the block runs' deck, 127 codes):
+  17,394 -> 4,567 Newton iterations, 15.7 -> 5.4 s of analysis on the shared machine;
+  every printed output within 0.18 uV of the plain start's (both are converged
+  operating points; the thr_dac's step is 1.8 mV).  A `.nodeset` from code 0's
+  operating point (every node) did not help (4,694 iterations with noopiter; without it
+  30 of 127 .op converged directly and the rest went to gmin stepping); one .dc sweep of
+  an index driving the code bits took 52,645 iterations and stopped at the sign change.
+
 Every failure (ngspice error or early end, a missing or garbled record, a trip
 point outside the window, decisions that are not monotonic in the level in a
 directed search) raises BankError or ngspice.SpiceError naming what failed.
@@ -144,7 +168,9 @@ from . import ctleout, ngspice
 PER = 160e-12        # 6.25 GHz half-rate clock period
 T0 = 60e-12          # first rising edge (50 %) of the bench clock source (after the uic start; see the module notes)
 TR = 25e-12          # its 0-100 % edge: 15 ps 20-80 %
-T_READ = 15e-12      # decisions are read this long before the next rising source edge
+T_READ = 15e-12      # decisions are read this long before the next rising source edge ...
+T_LAST = 105e-12     # ... but the last one this long after its own rising source edge, where the run ends
+RESOLVED = 0.1       # a decision read within this fraction of vdd from a rail (else not resolved)
 N_SAR = 11           # halvings of the window
 WINDOW_V = (-0.2, 0.2)
 DELTA_V = 1e-3       # the step of the staircase that a directed search stands for
@@ -216,6 +242,12 @@ def t_read(k, t0=T0):
     return t0 + (k + 1) * PER - T_READ
 
 
+def t_last(k, t0=T0):
+    """Time at which the last cycle, k, is read and the run ends: T_LAST after its rising source
+    edge (no level follows it, so nothing waits for the next edge)."""
+    return t0 + k * PER + T_LAST
+
+
 def _bit_net(bit):
     return "vdd" if bit else "0"
 
@@ -250,7 +282,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
     wins = windows_of(window, len(slicers))
     v = ngspice.corner_value("vdd")
     kinds = schedule(n_sar, approach, n_warm)
-    tstop = t_read(len(kinds) - 1, t0)
+    tstop = t_last(len(kinds) - 1, t0)
     lines = [
         f"* {title}: {len(slicers)} strongarm, corner {ngspice.corner_name()} "
         "(deck written by scripts/unmurk/slicerbank.py)",
@@ -441,6 +473,11 @@ def judge(kinds, levels, q, vdd):
     if len(kinds) != len(levels) or len(kinds) != len(d):
         raise BankError(f"{len(levels)} decisions for {len(kinds)} cycles")
     search = [j for j, k in enumerate(kinds) if k == "sar"]
+    q = np.asarray(q, float)
+    loose = [j for j in search if min(abs(q[j]), abs(vdd - q[j])) > RESOLVED * vdd]
+    if loose:
+        raise BankError(f"decision(s) of cycle(s) {loose} not resolved when read: q_p "
+                        f"{q[loose[0]]:.4g} V, more than {RESOLVED:g} vdd from either rail")
     return trip_from_record(levels[search], d[search])
 
 
@@ -490,8 +527,12 @@ def dac_op_deck(codes, cells_text, vcm):
     lines = [f"* thr_dac operating point at {len(codes)} codes, corner {ngspice.corner_name()} "
              "(deck written by scripts/unmurk/slicerbank.py)",
              ngspice.header_text(), cells_text, "Vdda vdda 0 {vdd}", f"Vcm cm 0 dc {vcm:.6f}"]
+    # noopiter: each .op goes straight to gmin stepping (see the module notes, thr_dac's
+    # operating points): the plain Newton start failed at every code and cost three
+    # quarters of the deck's iterations
     lines += [f"Vth{i} th{i} 0 0" for i in range(6)] + ["Vsg sg 0 0",
               "Xdac th0 th1 th2 th3 th4 th5 sg cm cm rp rn vdda 0 thr_dac",
+              ".option noopiter",
               ".control", "set numdgt=10", "let vh = @vdda[dc]"]
     for i, code in enumerate(codes):
         hb, hs = bits_of(code, 6)

@@ -40,14 +40,30 @@ logic's THR_CFG wait its figure.
   What leaving them out moves was measured by hand with the clocked deck
   (below).  With the clock held low the deck has a DC state: the transient
   starts from its operating point (the `.ic` values held during it, no
-  `uic`), by Gear at a largest step TMAX (50 ps), KLU.  Trapezoidal
+  `uic`), by Gear at a largest step TMAX (200 ps), KLU.  Trapezoidal
   integration failed at the larger steps ("timestep too small" at inp,
   1.78 kohm on about 3.3 fF, an RC of about 6 ps): at 20, 30 and 50 ps
   from its operating point and at 25 and 50 ps from `uic`, and ran at
   20 ps from `uic` (31 CPU s; by hand at tt).  Gear at 50 ps gave the same
   time constants as that run (15.587 ns both steps, by hand at tt), with
   fit errors of 0.0001 / 0.0003 code; Gear at 100 ps 15.586 ns, with fit
-  errors six times larger (0.0008 / 0.0015 code), for 9.8 CPU s.
+  errors six times larger (0.0008 / 0.0015 code), for 9.8 CPU s.  The
+  steps are TMAX's at each of these (4,269 time points at 50 ps for the
+  212 ns, 2,152 at 100 ps, 1,095 at 200 ps): the truncation error of a
+  15.6 ns settling never asks for less.  TMAX is 200 ps (it was 50 ps):
+  on the same deck by hand at tt (the block runs' deck of commit 0868444,
+  the fit of this module) tau 15.58673 / 15.58671 ns at 50 ps, 15.58643 /
+  15.58646 at 100 ps, 15.58607 / 15.58606 at 200 ps (-0.004 %); the
+  settling to a quarter code 59.119 / 69.796 ns, 59.122 / 69.789, 59.135 /
+  69.799 ns; the fit's rms error 0.00014 / 0.00026, 0.00081 / 0.00154,
+  0.0022 / 0.0041 code (limit FIT_RMS_MAX, 0.05); 16.3 -> 3.5 s of
+  analysis on the shared machine (8,568 -> 2,220 Newton iterations).  In
+  the block runs by hand (scripts/unmurk/modelparams.py) at ss tau 20.80214
+  / 20.80227 -> 20.80166 / 20.80182 ns, settling 78.898 / 93.103 -> 78.909
+  / 93.085 ns, 16.76 ns of settled tail left (TAIL_MIN 10 ns), fit error
+  0.0019 / 0.0036 code; at ff 11.21404 / 11.21402 -> 11.21299 / 11.21303
+  ns, 42.543 / 50.220 -> 42.546 / 50.215 ns, fit error 0.0025 / 0.0047
+  code.
 - The clock running (clocked=True, by hand only): a bench clock of
   6.25 GHz with 15 ps 20-80 % edges, the strongarm deciding every cycle;
   trapezoidal, largest step TMAX_CLOCKED (2 ps), `uic` (the deck the block
@@ -114,7 +130,7 @@ BIT_EDGE = 20e-12            # the code bits' 0-100 % edges
 R_BIT = "10k"                # each code bit's driver
 R_OUT = "{1.78k*rscale}"     # the CTLE's load resistance, each side
 C_OUT = "3f"                 # the CTLE's output capacitance, each side (stand-in for its own)
-TMAX = 50e-12                # the transient's largest step, the clock held in reset (see the module notes)
+TMAX = 200e-12               # the transient's largest step, the clock held in reset (see the module notes)
 TMAX_CLOCKED = 2e-12         # the same with the clock running (by hand only)
 TSTEP = 2e-12                # the transient's step argument, both decks
 T_SKIP = 1e-9                # the fit starts this long after a step
@@ -248,12 +264,20 @@ def fit_exp(t, v, ts, tau_lo=1e-10, tau_hi=1e-6, iters=80):
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.size < 8 or t.shape != v.shape:
         raise SettleError("a fit needs 8 points or more")
+    vm = float(np.mean(v))
+    dv = v - vm                  # v about its mean: the 2 x 2 normal equations stay well conditioned
 
     def lsq(tau):
-        m = np.column_stack([np.ones_like(t), np.exp(-(t - ts) / tau)])
-        x, *_ = np.linalg.lstsq(m, v, rcond=None)
-        r = v - m @ x
-        return float(r @ r), x
+        # vf and a by the normal equations of the two columns (1, e), v and e taken about their
+        # means, in element-wise sums: no BLAS call, whose threads made a 2-column lstsq take
+        # 25 ms a call on the shared machine (4 of write()'s 6.5 Python CPU s)
+        e = np.exp(-(t - ts) / tau)
+        em = float(np.mean(e))
+        de = e - em
+        see = float(np.sum(de * de))
+        a = float(np.sum(de * dv)) / see if see > 0 else 0.0
+        r = dv - a * de
+        return float(np.sum(r * r)), (vm - a * em, a)
 
     gr = (math.sqrt(5) - 1) / 2
     a, b = math.log(tau_lo), math.log(tau_hi)

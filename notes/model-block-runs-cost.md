@@ -215,3 +215,116 @@ byte (the two before runs and both after runs), the summary's figures the
 same, every REC line of the three banks the same, every ac_<k>.txt and
 mid_<k>.txt of the CTLE run the same byte for byte. Not run: ss and ff, the
 planted fault's runs, signoff sim of the model or lane bench.
+
+## Newton iterations, time points and runs that no figure needed (commit 0868444 -> this change)
+
+**What was seen.** write() at tt by hand on 0868444 (benches/model_params.py,
+schematic, two ngspice processes, a loaded machine): 353.9 CPU s of ngspice and
+8.3 of Python in its runs, 5.7 more in the large-signal fit, 270 s of wall
+time; at ss 313.9 + 9.3, at ff 336.4 + 8.9. ngspice's counters showed, besides
+the banks (94,557 instance x Newton iterations at tt): the thr_dac's 127
+operating points 17,394 iterations, every one of them first failing a plain
+Newton start and then converging by gmin stepping; the thr_dac settling run
+4,269 time points, every one at its 50 ps step limit (a 15.6 ns settling);
+the five slicer timing runs 10,067 time points, whose clock-to-q figures from
+cycle 1 on repeated to 0.1 fs; the CTLE deck's operating point run seven
+times (a sweep of code (0, 0) for the prelude, and an `.op` run before each of
+the prelude's, the ac and the noise sweeps), and code 0 measured in both
+main banks. The settling fit's least squares spent 4 of its 6.4 Python
+seconds in OpenBLAS's threads (a 2-column lstsq 25 ms a call on the shared
+machine), and the large-signal fit 6.4 s in one gain evaluation a code.
+
+**Fix** (scripts/unmurk/modelparams.py, slicerbank.py, thrsettle.py; the
+CTLE's sweeps take a `.nodeset` from the caller in scripts/unmurk/ctle.py):
+
+| run | cut | counters at tt, before -> after | what it cost in the file (tt / ss / ff) |
+|---|---|---|---|
+| thr_dac_op | `.option noopiter`: each .op starts at gmin stepping | 17,394 -> 4,567 Newton iterations (the same deck by hand) | the thr_dac's outputs within 0.18 uV; sl_thr_trip_v within 0.28 / 0.26 / 0.17 uV (through the interpolation on the DAC's output), thr_step_v by 4e-10 / 1.2e-9 / 1e-10 V (7e-7 relative at most) |
+| CTLE operating point | one `.op` run gives the prelude its figures and the ac and noise sweeps their `.nodeset` | 7 -> 4 ngspice runs of the CTLE deck | none: every CTLE record the same to the last digit (the figures read at 7 digits, as the sweep deck printed them: at 12 digits mid_cm moved by 4e-8 V and the DC sweep's outputs by up to 0.13 mV, its Newton tolerance, and the large-signal network by up to 5 %) |
+| main_thr | code 0 measured once, in main_trim, for both tables | main_thr 11 -> 10 instances | none: both banks read it the same at tt, ss and ff (0.0977 mV at tt) |
+| banks | the last decision read 105 ps after its own source edge, where the run ends, instead of 145 ps; every decision must be read within 0.1 vdd of a rail | pilot 1,620 -> 1,580, main_thr 750 -> 710, main_trim 924 -> 884 time points; the banks' instance x iterations 94,557 -> 88,862 (with the row above) | none: every record and the file as with the 145 ps read at each corner; decisions read within 3e-5 / 3.3e-3 / 5e-4 vdd of a rail |
+| thr_settle | largest step 50 -> 200 ps (TMAX-bound at both); the fit in element-wise sums | 4,269 -> 1,095 time points, 8,568 -> 2,220 iterations; Python 6.4 -> 0.16 CPU s by hand (under sign-off, whose benches run OpenBLAS on one thread, 0.23 -> 0.09) | thr_tau_s 15.58673 -> 15.58607 ns / 20.80227 -> 20.80182 / 11.21404 -> 11.21303 (-4e-5 / -2e-5 / -9e-5); settling to a quarter code within 0.02 ns; the fit's rms error 0.0003 -> 0.0041 / 0.0036 / 0.0047 code (limit 0.05) |
+| slicer timing | 5 cycles a run instead of 12 and 10, the first not judged (two before); each kind's two figures must agree within 0.05 ps (else ParamsError); the +-50 mV run and the sensitivity runs two jobs | 10,067 -> 5,285 time points (tt, ss and ff alike) | sl_clk_q_s by 5.7e-18 / 1.5e-17 / 5.6e-18 s; sl_sens_v 0.5 mV (an upper bound) at each corner, as before; the clock-to-q at 0.5 mV 44.867 / 59.555 / 35.688 ps as before (6-cycle runs) |
+| large-signal fit | the gains of all a peak width's boost codes in one array | Python 6.4 -> 1.6 CPU s (the same data by hand); 3.97 -> 2.75 inside the model bench | none: the fitted networks the same bit for bit |
+| schedule | the chain pilot -> main_trim -> timing runs first on the two processes (a priority queue), the rest beside it | wall 270 -> 149 to 166 s (load apart) | none |
+
+**The file's figures.** model_params.txt of write() by hand at ss and ff and
+inside the model bench at tt (signoff sim, schematic), after this change
+against 0868444 (each corner run once each way; at tt by hand too, with the
+6-cycle timing runs): sl_trim_trip_v
+and every channel, CTLE, compression, large-signal and noise record the same
+to the last digit; sl_thr_trip_v within 0.28 uV, thr_step_v within 1.2e-9 V,
+thr_tau_s and sl_clk_q_s as in the table. Checks at tt / ss / ff as before:
+mirror 0.195 / 0.195 / 0.195 mV (trims) and 0.391 mV (thresholds), interpolation
+0.121 / 0.025 / 0.127 mV (trims) and 0.122 / 0.137 / 0.171 mV (thresholds),
+no window missed, the network's misfit as before. The fallback of a missed
+window (main_trim's windows narrowed by hand to +-0.05 mV at tt, so that 15 of
+its 17 trip points fell outside): main_trim_wide ran, then the timing runs from
+its code 0, and the file was written, its trims from the +-0.2 V searches
+within 0.27 mV of the windowed ones.
+
+**CPU.** write() of 0868444 and of this change by hand at tt side by side,
+one ngspice process each, on the same machine (ngspice, Python and the
+large-signal fit): 324.2 -> 273.0 CPU s with the 6-cycle timing runs and
+OpenBLAS's threads as they come, 282.7 -> 241.4 with the 5-cycle runs and
+OPENBLAS_NUM_THREADS=1 (as sign-off runs its benches); a first pair with the
+pilot's codes as knots (below) 299.4 -> 246.0. Per run in the last pair:
+thr_dac_op 6.0 -> 3.2, ctle_op 1.5 -> 1.0, ctle_ac 24.5 -> 21.1, thr_settle
+10.8 -> 3.2, slicer timing 46.7 -> 20.7, main_thr 40.0 -> 34.1, the
+large-signal fit 5.5 -> 1.9; pilot (30.2 -> 33.0), main_trim (79.1 -> 80.9),
+ctle_noise, channels, ctle_dc and zout within the spread of the pair (their
+counters fell by 2, 4 and 0 %). Inside the model bench at tt (signoff sim,
+one after the other, not paired): block runs 322.0 -> 252.9 CPU s, 234 -> 172
+s of wall time; the bench 555.5 -> 486.8 CPU s. Scaling each run of that
+bench's block runs on 0868444 by its own counters (the CTLE's op runs at 0.7 s
+each) gives 265 CPU s, -18 %.
+About 15 to 18 %: a third of write() is not reached without moving the trip
+tables.
+
+**The model bench** (signoff sim signoff/unmurk.toml model --corner tt,
+schematic, on 0868444 and on this change): every row and figure it prints the
+same (adapt gaps 0.0126 / 0.031 / 0.02 UI at 8 / 12 / 16 dB, adapted boost 6 /
+10 / 14, the 1e-12 width and height 0.7818 UI and 290.88 mV), but the thr_dac
+step's tau 15.587 -> 15.586 ns and its first step's settling 59.12 -> 59.13 ns
+(thr_cfg_reset_margin the same to its three digits, 2.347). At ss the same:
+every row and figure as on 0868444 (adapt gaps 0.016 / 0.0204 / 0.0311 UI,
+the 1e-12 width and height 0.7695 UI and 262.74 mV), but the settling to a
+quarter code 78.90 / 93.10 -> 78.91 / 93.08 ns; its block runs and build
+459.2 -> 414.3 CPU s, the bench 601.4 -> 526.6 CPU s and 485 -> 343 s of wall
+time (one after the other, not paired). Under the planted trim fault
+(tests/faults/strongarm_trim_sign.patch on a copy of each tree), write() by
+hand at ss gave the same file on 0868444 and on this change but for the moves
+above (the trims reversed, +-119.4 mV at -+31; no mirror check missed by hand
+there). Not run: the model bench at ff (its file moved as at tt and ss,
+above), the lane bench, the fault's model benches under sign-off.
+
+**Tried and not kept.**
+- The pilot's four codes measured to the main banks' bracket in the pilot
+  itself (11 halvings, its first 9 placing the windows as before) and left
+  out of the main banks (10 instance cycles fewer, the banks' instance x
+  iterations -9 %): at tt they read as the main banks did to the last
+  digit, at ss 0.195 mV higher (trims 16 and 31, threshold 63), which moved
+  the tables by up to that and trim 20's interpolation check from 0.024 to
+  0.134 mV. A code searched from +-0.1 V and one searched within a few mV do
+  not always end on the same bracket.
+- Narrower main windows from better predictions: any new window means new
+  test levels, and the same code read up to 0.32 mV apart on another grid of
+  levels (trim 30 at tt, 140.710 against 141.029 mV); main_trim's trip points
+  reach 0.72 of its half window at ff (0.28 at tt), so one halving fewer
+  would miss there.
+- A larger step in the banks: at a 4 ps step limit the first steps met a
+  singular matrix at a thr_dac node; reltol 2e-3 and 4e-3 cut the iterations
+  by 4 and 7 % and moved trim -31 by 0.037 mV.
+- KLU for the CTLE ac deck that starts from a `.nodeset`: ngspice stops with
+  "out of memory" (as the deck's own notes say); one `.dc` sweep of an index
+  driving the thr_dac's code bits instead of 127 .op: 52,645 iterations and
+  it stopped at the sign change.
+
+**Left.** The banks are now 61 % of write() (pilot 33, main_thr 34, main_trim
+81 of 241 CPU s in the last pair), all device evaluation at the 1 ps step, and
+the CTLE's ac and noise sweeps 21 % (their 256 operating points, no KLU for
+.noise); both
+cost what they do for the same file. Cheaper from here: fewer instance
+cycles at the price of moving the tables by a bracket (above), or fewer
+devices an instance (the strongarm's trim decoding, 82 of its 129 devices,
+notes: CI's time).
