@@ -103,7 +103,7 @@ reset phase: the DAC keeps its load (the threshold pair's gates and the
 wires), and the strongarm's kickback is left out, as the run's header says.
 With no clock edge the transient starts from its operating point and runs
 by Gear at a 50 ps largest step (200 ps since: notes, the model's block runs, whose last section
-gives the same settled values and time constants within 1 ps; trapezoidal integration failed with
+gives the time constants within 1.1 ps and the steps within 1.2 nV; trapezoidal integration failed with
 "timestep too small" at the CTLE side's inp at 20 to 50 ps from the
 operating point, and at 25 and 50 ps from `uic`; by hand at tt). The clocked
 deck stays in the module for runs by hand (`clocked=True`).
