@@ -6,7 +6,8 @@
 # corner): max for setup, the recovery of the asynchronous reset and the output
 # budgets; min for hold, removal and the input and output minimum budgets.
 # Every path group counts (clk_word, clk_core, asynchronous).  The worst path of
-# each group at each corner goes to 6_corners_paths.rpt, for the record.
+# each group at each corner goes to 6_corners_paths.rpt, for the record, and the
+# design area and utilisation to the step's log (6_report.log).
 set rpt $::env(REPORTS_DIR)/6_corners.rpt
 set fh [open $rpt w]
 puts $fh "# unmurk_ctrl: worst slack at each corner of the routed logic, in ps"
@@ -27,3 +28,7 @@ foreach corner $::env(CORNERS) {
       -fields {slew cap} -digits 3 >> $paths
   }
 }
+
+# The design area and utilisation, for the record (6_report.log; the flow's own metrics
+# report, which printed them, is skipped: SKIP_REPORT_METRICS in flow/config.mk).
+report_design_area

@@ -126,3 +126,45 @@ stopped in 3 of 4) was a property of the codes tried, not of the deck. The limit
 again, the one every corner's lane ran at in the CI runs before 3d9de7d: about 19 % more
 transient CPU a corner (the table above: 3.79 against 3.18 CPU s a bit at tt), the same
 figures within 0.001 UI.
+
+**Where the steps go, and a step limit for each corner.** Runs by hand on 0868444's lane
+deck (`--codes 14,0 --compare 16`, tt, the deck cut at 4 ns: 50 bits, the first data at the
+slicers near 2.85 ns; copies under /tmp, not kept; one ngspice thread each, up to four side
+by side on a loaded machine, so the counts below are ngspice's own `rusage`, which the load
+does not inflate):
+
+- *Time points.* 2229 for 4 ns, 1.79 ps on average against the 1.9 ps limit, none rejected:
+  the limit sets the step almost everywhere, as found before.  8202 transient iterations, 3.68
+  a point; the operating point's homotopy took 1387 more (dynamic and true gmin stepping
+  failed, source stepping converged: notes, the lane's operating point).
+- *Where the CPU goes.* `perf record` of the first 0.6 ns: 52.6 % in BSIM-CMG's `eval`, 8 %
+  more in its Jacobian and right-hand-side loads, 14 % in libm's pow, log and exp that `eval`
+  calls: about 80 % is the evaluation of the slice's 1907 devices at every iteration, of which
+  the four deserialisers hold 1072 (56 %), the four slicers 516, the three thr_dacs 150, the
+  clocks 100, the CTLE 54.  KLU's factorisation is a few per cent.
+- *Tolerances* (the same 4 ns, tt): abstol 1e-10 8066 iterations, vntol 1e-5 8015, reltol
+  2e-3 7993, abstol 1e-10 with vntol 1e-5 7838, against 8202: at most 4 % fewer, for looser
+  tolerances; not taken.  Gear (maxord 2): 8371.  A 1 Tohm shunt on every node (rshunt) at ff
+  with a 3.1 ps limit stopped at the same 554.45 ps as without it.
+- *The limit at tt and ss.*  What bounds the limit is the slicers' regeneration, fastest at
+  ff; the slicer's clock-to-q at 0.5 mV (nearly all regeneration) is 44.5 / 58.8 / 35.6 ps at
+  tt / ss / ff (circuits/strongarm.sp), so tt regenerates 1.25 and ss 1.65 times as slowly as
+  ff.  Four variants of the deck at each corner (codes 14/0, 15/0, 10/3, 15/7; trims 0 to
+  +-7; masks 0 to 11; clocks moved by 0 to 50 ps), to 4 ns: at tt with 2.4 ps three ran, 6854
+  to 7316 iterations (11 to 16 % fewer than at 1.9 ps); at ss with 2.8 ps three ran, 6022 to
+  6302 iterations against 8028 at 1.9 ps (22 to 25 % fewer); the fourth at each corner (the
+  clocks moved by 20 ps) failed at its operating point with the start of 0868444, before any
+  step (the start is fixed since: notes, the lane's operating point).
+- *What it moves* (the same deck at both limits, the waveforms interpolated on a 0.1 ps
+  grid from 0.6 to 4 ns): at tt 2.4 against 1.9 ps the CTLE's differential output differs
+  by 0.35 mV rms and 5.5 mV at most (on edges, about 0.5 ps of a 12 mV/ps edge) in 252 mV;
+  ck_word's and the first decisions' edges by 0.55 and 0.24 ps at most; the supply's charge by
+  0.002 %.  At ss 2.8 against 1.9 ps: 0.36 mV rms, 6.8 mV at most in 255 mV, ck_word's
+  edges by 0.74 ps, the charge by 0.012 %.
+
+The step limit is now 2.4 ps at tt, 2.8 ps at ss and 1.9 ps at ff (benches/lane.py,
+TRAN_STEP_PS; no whole number of 2.4 or 2.8 ps steps is an odd multiple of 5 ps, the
+spacing of the transmitter's corners).  Should a transient stop with 'timestep too small'
+after its operating point all the same, the bench runs the same deck again at 1.9 ps, says
+so on the console and prints `tran_retries = 1` (tests/test_lane_step.py).  The figures of
+the whole lane at each corner before and after are in the note on CI's time.
