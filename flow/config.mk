@@ -37,14 +37,16 @@ export PLACE_DENSITY     = 0.45
 # 2555 (by hand, 3 threads; notes: the logic's flow and its cost).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Two sites a side were tried and not kept: the first pass left 1448 violations
-# instead of 1412, and the routed wire grew by 0.8 mm.
+# instead of 1412 and the routed wire grew from 30.5 to 31.3 mm (trial 10 of the notes).
 
 # Global routing's capacities: flow/fastroute.tcl in place of the platform's
-# fastroute.tcl (15 % of M2's and M3's tracks and half of M4's to M7's counted, against
-# the platform's 75 % of every layer's): the guides leave M2 and M3 to pin access, the
-# detailed router's second pass left 62 violations instead of 131, its passes after the
-# second took 117 CPU s instead of 373, the slack at both corners stayed as large
-# (notes: the logic's flow and its cost).
+# fastroute.tcl, which counts 75 % of every layer's tracks; here 15 % of M2's and M3's
+# and half of M4's to M7's.  The guides leave M2 and M3 to pin access, M2 and M3 carry
+# 38 % of the routed wire instead of 88 %, and the detailed router on the same logic
+# took 1893 CPU s instead of 2319 (-18 %; one thread each, side by side): its first pass
+# 789 CPU s instead of 943 (1412 violations left instead of 1664), its second as long
+# (62 left instead of 131), the passes after it 151 CPU s instead of 395.  The slack at
+# both corners stayed as large (notes: the logic's flow and its cost).
 export FASTROUTE_TCL = $(UNMURK_ROOT)/flow/fastroute.tcl
 
 # Timing repair margins (ps).
@@ -54,9 +56,11 @@ export HOLD_SLACK_MARGIN  = 10
 # Reports that no row reads, skipped: the final step's IR-drop analysis (the
 # platform's PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES left empty) and every step's
 # metrics report (timing, power and clock skew at floorplan, place, cts, grt and
-# finish).  On the same routed logic the final step then took 28 CPU s instead of 62
-# (IR drop 14, metrics 21) with the same slacks; flow/final_corners.tcl prints the design
-# area that the metrics report printed (notes: the logic's flow and its cost).
+# finish).  Each step run again on the same logic with and without them, back to back:
+# the final step 28 CPU s instead of 66 (IR drop 14, metrics 22) with the same slacks,
+# floorplan 8 fewer, detailed placement 23, cts 29, grt 32: some 130 CPU s a run.
+# flow/final_corners.tcl prints the design area that the metrics report printed
+# (notes: the logic's flow and its cost).
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 export SKIP_REPORT_METRICS = 1

@@ -65,6 +65,20 @@ Limits are the specification's. ngspice's devices are silent in transient: a
 lane with 0 errors in 274 bits proves no low error rate; the model's 1e-12
 margins are estimates with the noise and jitter named in their row.
 
+**CI on two cores: not met yet.** Every kind of machine this project may be put on has 2
+cores. A `.ci/run` of bf87705 on a clean clone with an empty HOME, pinned to two cores
+(`taskset -c 0,1`) on this 8-core machine with other runs on the other six, finished every
+bench but the flow in 86 minutes and 10,000 CPU s (the tests 101 s; the lane 1331 / 1220 /
+1601 CPU s at tt / ss / ff, 2.57 / 2.20 / 3.24 CPU s a bit of transient at its 2.4 / 2.8 /
+1.9 ps step limits, with the same eye, model agreement and energy as CI fe46110 to 0.0013 UI,
+0.17 % and 0.0003 pJ/bit); it was stopped, with the flow and the planted faults still to run,
+when the session that started it ended, so it gave no verdict. On two cores CI takes more
+than its 120 minutes and about 230 CPU minutes, against 200: what is cut, what each cut cost
+in accuracy, and what is left to cut are in the note on CI's time. The figures of the table
+are CI fe46110's, as below; every figure that this run printed is the table's, but for the
+lane's at ss (eye 0.8027 UI, model agreement 5.38 %) and the deser row's, which the table
+gives from runs by hand; the flow's rows and the faults were not reached.
+
 **CI's time and cost.** CI fe46110 took 56.4 minutes on 8 cores (3381 s:
 the tests, lint and synthesis about 2, signoff's benches 39.4, then its
 planted faults, which it runs after every bench has finished, 15.4; runs by
@@ -147,9 +161,9 @@ that everything that failed is on the pending list.
     make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
     make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
-`make lane` takes about 30 minutes at tt (the block runs some 10 minutes on two
-ngspice processes, the training about a minute, the transient of 357 bits about 20 at
-3.3 CPU s a bit). `signoff sim` keeps a bench's output in its run folder's
+`make lane` takes about 25 minutes at tt (the block runs some 5 minutes on two
+ngspice processes, the training about a minute, the transient of 357 bits about 15 at
+2.6 CPU s a bit, its 2.4 ps step limit at tt; 2.8 ps at ss, 1.9 at ff). `signoff sim` keeps a bench's output in its run folder's
 `command.log` and prints the figures when the bench ends, so `make lane` (and
 `make model`, `make lane-corners`) follow that file while signoff runs: each
 stage's start and cost, the block runs one by one with their time, and every

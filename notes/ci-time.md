@@ -215,3 +215,72 @@ lane 4555, mismatch 2329, flow 2066, model 1324, threshold 556, deser 434, budge
 73, ctle_ac 26, channel 12, reset 1; the faults: flow 1970, trim 1085, ladder 541, logic 101.
 On 2 cores 259 CPU minutes are about 130 minutes at best, over CI's 120.
 
+
+## Two cores: the lane's step, its start, the block runs and the flow
+
+**What was asked.** Every kind of machine this project may run on has 2 cores; CI
+c86c255 took 259 CPU minutes (15554 s), about 130 minutes on 2 cores at best, past CI's
+120-minute limit. CI is to take at most 200 CPU minutes, and a run pinned to two cores
+(`taskset -c 0,1 bash .ci/run`) is to end within 110 minutes, with no row losing.
+
+**The cuts, each with what it cost in accuracy** (the runs by hand were on a machine
+shared with other work; ngspice's own counters, which the load does not inflate, are
+given where CPU seconds would mislead):
+
+| Cut | CPU before -> after | What it cost in accuracy | Record |
+|---|---|---|---|
+| The lane's step limit by corner: 2.4 ps at tt, 2.8 ps at ss, 1.9 ps at ff as before (the slicers' regeneration is 1.25 and 1.65 times as slow there as at ff); the same deck again at 1.9 ps should a transient stop | transient iterations for the first 4 ns, by hand: tt 8202 -> 6854..7316, ss 8028 -> 6022..6302; in the pinned run below, the transient 915.9 / 784.4 / 1158.2 CPU s (2.566 / 2.197 / 3.244 CPU s a bit) at tt / ss / ff; the lane bench 1331 / 1220 / 1601 CPU s against 1515 / 1498 / 1541 in CI c86c255 | eye width 0.8205 -> 0.8206 UI (tt), 0.8014 -> 0.8027 (ss), 0.8155 -> 0.8155 (ff); model_agreement 3.93 -> 3.93, 5.55 -> 5.38, 0.40 -> 0.40 %; energy 0.112 -> 0.1122, 0.100 -> 0.0999, 0.126 -> 0.1257 pJ/bit; 0 errors in 274 bits at each corner; no retry at any corner | notes: the lane's cost |
+| The lane's start: the clocks 0 V at t = 0, and the transient's operating point from a DC run of the slice less the transmitter and the channel (a repair, not a cut) | the operating point's homotopy (1387 iterations at tt, by hand) -> a DC run of 1236 to 2294 iterations and 4 or 5 Newton iterations | none: in a short deck at tt every received bit from the first that carries data on, the eye (to 1e-10 UI), the energy and the latency the same | notes: the lane's operating point |
+| The block runs (thr_dac operating points from gmin stepping, one CTLE operating point for its sweeps, code 0 measured once, banks ending 105 ps after their last edge, the settling run at a 200 ps step, shorter slicer-timing runs, the large-signal fit in one pass) | write() 282.7 -> 241.4 CPU s at tt, paired (-15 %); by ngspice's counters about -18 %; the model bench 555.5 -> 486.8 CPU s at tt, 601.4 -> 526.6 at ss | trim and threshold tables unchanged at every corner (sl_thr_trip_v within 0.28 uV); the thr_dac's time constant by at most 1.01 ps; every model-bench row the same at tt and ss | notes: the model's block runs |
+| The flow: global routing's capacities (flow/fastroute.tcl), the IR-drop and metrics reports that no row reads skipped | the detailed router alone 2319 -> 1893 CPU s side by side (-18 %); the reports about 130 CPU s a run; the whole flow 3193 -> 2153 CPU s by hand on 3 threads (the machine's spread is up to 30 %) | setup slack 63.1 -> 65.1 ps (slow), 148.9 -> 151.8 (fast); hold 46.2 -> 46.3, 17.7 -> 17.7 ps; 0 violations | notes: the logic's flow and its cost |
+| The flow's planted fault first in signoff/unmurk.toml (signoff runs the faults side by side in their order; on 2 cores the longest then runs beside the short ones) | order only | none | - |
+
+Time-outs: each bench's `minutes` is now three times its CPU minutes at its costliest
+corner, rounded up to 5, and at least 20 (signoff/unmurk.toml's header gives the factor:
+two benches at a time on 2 cores with the lane's and the flow's children beside them, and
+CPU seconds up to 1.5 times as many under load); the deser bench, which ran past its 15
+minutes on a loaded machine, has 20.
+
+Not cut, and looked at: the mismatch bench (its 17 bank cycles are each a decision every
+draw needs, at the 2 ps step its trims need: notes, the mismatch bench's cost); tolerances
+(at most 4 % fewer iterations in the lane: notes, the lane's cost).
+
+**Measured on two cores, and not met.** `.ci/run` on a clean clone of bf87705 with an empty
+HOME, pinned to cores 0 and 1 (`taskset -c 0,1`), started 2026-12-21 01:00 on this 8-core
+machine. It was not alone: runs by hand of the flow, the mismatch and the deser benches
+went on, on the other six cores, for most of it, and from 01:37 a second `.ci/run` of the
+same commit on cores 2 to 7; they share the machine's cache and memory with it, so its CPU
+seconds after about 01:37 are inflated (its model bench read 617 / 576 / 536 CPU s at tt /
+ss / ff, where the same bench read 487 and 527 at tt and ss by hand). What it measured:
+
+- the tests, 480 in 101 s; then the benches, two at a time, in the locked rows' order;
+- the lane 1331 / 1220 / 1601 CPU s and 24.3 / 20.3 / 24.6 minutes of wall time (tt and ss
+  before the second run started), mismatch 750 / 761 / 856, threshold 202 / 173 / 238, deser
+  231 / 151 / 226, model 617 / 576 / 536, budget 129 / 126 / 120, logic 115, channel 18,
+  ctle_ac 23, reset 1 CPU s: every bench but the flow, 10,000 CPU s (166.7 CPU minutes), done
+  86 minutes after the start;
+- the flow, then the four faults, were still to run when the session that started it ended,
+  and the run was stopped there: no verdict, no total.
+
+So on two cores CI does not end within 110 minutes, nor within CI's 120: 86 minutes before
+the flow, whose bench took 958 to 1938 s of wall time on 3 threads by hand, and the faults'
+phase after it, which took 872 s on 8 cores in CI c86c255 and on 2 cores runs the trim fault's
+three model benches one after another (a fault's own sign-off run gets cores / 4 of them).
+Against CI c86c255's 259 CPU minutes, what this change takes off, each figure from the table
+above at a quiet moment: the lane's transients about 500 CPU s, the block runs about 15 % of
+nine runs of about 300 CPU s (about 400), the flow about 420 a run, twice: about 1,750 CPU s,
+29 CPU minutes, which leaves about 230. The 200 are not met; what is left to find is about 30
+CPU minutes, and a margin on top for the 2-core machine's own load.
+
+**What would reach it** (not built here; each with what it touches):
+- The slicer's trim decoding in the logic: 82 of the strongarm's 129 devices evaluate at
+  every Newton iteration of every slicer run, in the lane (328 of its 1907 devices), the block
+  runs' banks (nine times a CI), the threshold bench and its fault, and the mismatch bench's
+  banks. It changes the strongarm's trim pins and offset_cal's outputs.
+- The deserialisers: 1072 of the lane's 1907 devices, in 16-device static flip-flops. A cell
+  for the data slicers without the unused fold (96 devices fewer in the slice) is prepared but
+  not landed; leaner flip-flops would go further, with the crossing's slack measured again.
+- The flow: its detailed router's second pass reroutes two thirds of the die whatever the
+  settings tried (notes: the logic's flow and its cost); a smaller logic is what is left.
+- The faults' phase on 2 cores: the trim fault's three model benches in series (about 30
+  minutes of wall time) and the flow's fault beside them.

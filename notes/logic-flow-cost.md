@@ -69,7 +69,8 @@ scripts do it).
   and 984 um2 against 6,940 cells and 991 um2: more cells, so no flow was run with it.
 
 No row lost in any trial: every slack is positive (hold at fast 13.1 ps the least) and
-routing ends at 0 violations. flow/config.mk holds trial 4's settings. The figures stand
+routing ends at 0 violations. flow/config.mk holds trial 4's settings, with trial 9's global
+routing and the reports skipped (trials 7 to 11, below). The figures stand
 for 3 threads on a loaded machine; CI's load and its 8 threads have given up to 1.7 times
 the CPU seconds for the same run.
 
@@ -84,3 +85,95 @@ beside the other benches, setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3
 slow / fast, 0 violations. A run by hand on the same logic (`make flow`, beside three model
 benches) gave the same figures value for value, in 4438 CPU s. CI runs the flow twice (the
 bench and its fault): about 142 CPU minutes there; twice trial 4's 2251 CPU s is 75.
+
+## Trials 7 to 11: global routing's layers, padding, the reports no row reads
+
+By hand, 3 threads (NUM_CORES 3, no pinning) on the 8-core machine beside other benches
+(load average 3 to 11), each a full run of `benches/flow.py` in a copy of the tree; the logic
+of 0868444, which a19a5d4 and bf87705 keep unchanged (1,087 flip-flops; 9,260 instances and
+8,669 nets at detailed routing). Trials 7 to 10 on 0868444 with the settings named below;
+trial 11 on bf87705's flow/ as committed. The router's passes: the violations each left, with
+its CPU seconds in brackets.
+
+| Run | Settings (against 0868444's) | Flow CPU s, wall s | Route stage CPU s | Router passes: violations left (CPU s) | Setup slow / fast (ps) | Hold slow / fast (ps) | Violations |
+|---|---|---|---|---|---|---|---|
+| trial 7 | none | 3193, 1938 | 2473 | 1664 (1068), 131 (936), 58 (313), 0 (60) | 63.1 / 148.9 | 46.2 / 17.7 | 0 |
+| trial 8 | global routing's adjustment 0.7 on every layer, M2 to M7 (30 % of the tracks counted); IR drop and metrics reports skipped | 2635, 1330 | 2131 | 1405 (896), 79 (933), 45 (193), 0 (26) | 72.1 / 155.3 | 44.7 / 17.8 | 0 |
+| trial 9 | adjustment 0.85 on M2 and M3, 0.5 on M4 to M7; reports skipped | 2312, 1028 | 1844 | 1412 (843), 62 (798), 22 (109), 0 (8) | 65.1 / 151.8 | 46.3 / 17.7 | 0 |
+| trial 10 | as trial 9, two sites of padding a side | 2637, 1194 | 2144 | 1448 (961), 52 (896), 23 (168), 0 (22) | 63.2 / 150.7 | 43.3 / 18.2 | 0 |
+| trial 11 (bf87705) | as trial 9 | 2153, 958 | 1707 | 1412 (707), 62 (808), 22 (108), 0 (7) | 65.1 / 151.8 | 46.3 / 17.7 | 0 |
+
+Each stage's CPU seconds (synth, floorplan, place, cts, grt, route, finish): trial 7 49, 58,
+201, 209, 120, 2473, 84; trial 8 47, 38, 136, 151, 79, 2131, 54; trial 9 39, 41, 116, 147, 85,
+1844, 40; trial 10 44, 40, 118, 164, 80, 2144, 48; trial 11 39, 39, 109, 148, 71, 1707, 40.
+Trial 11 repeats trial 9 figure for figure (every slack, every pass's count): the flow is
+deterministic here, and the per-pass DRC reports that trials 8 to 10 wrote (the router's debug
+flag `report`, for the counts below) changed nothing.
+
+The totals are not paired: Yosys's synthesis, the same work in all five, took 34.4, 32.4,
+27.0, 31.2 and 26.0 CPU s, and a fixed single-thread loop sampled every 20 s took 0.35 to 1.02
+CPU s within trial 10 alone (its mean over the routing 0.61 there, 0.53 in trial 11). Two
+measurements were therefore paired:
+
+- The detailed router alone on trial 7's, 8's and 9's global routes, the three at once, one
+  thread each: 2319, 2008 and 1893 CPU s. Pin access 29, 31, 24; the passes 943, 813, 789
+  (first), 942, 912, 916 (second), 330, 210, 142 and 65, 29, 9 (third and fourth), with the
+  same violation counts as on 3 threads. Trial 9's layers cut the router by 18 %, trial 8's by
+  13 %.
+- Each step that runs a metrics report, again on trial 7's results with and without the
+  reports, back to back: the final step 65.7 CPU s, 52.1 without the IR drop, 43.6 without
+  the metrics, 28.0 without both (the same slacks); floorplan 19.5 and 28.1 against 16.5 and
+  14.7; detailed placement 38.9 and 35.8 against 11.5 and 16.3; cts 181.9 against 153.0; grt
+  104.6 against 73.0. Some 130 CPU s a run (global placement's report not measured).
+
+So the settings of bf87705 take about a fifth off the flow: on CI's 2066 CPU s (c86c255, of
+which about 1630 in routing) some 300 s in the router and 130 in the reports, about 1640 CPU s
+a run and 14 CPU minutes of CI's 259 for the bench and its fault. A third was not reached.
+
+- Global routing's capacities (trial 9, kept; flow/fastroute.tcl). The platform's
+  fastroute.tcl takes a quarter off every layer, so the global router, with every layer far
+  from full (M2 26 %, M3 23 % of their counted tracks, M4 4 %), put the wires on the lowest
+  layers: M2 and M3 carried 27.2 of the 31.0 mm routed in trial 7. Counting 15 % of M2's and
+  M3's tracks and half of the others' left M2 and M3 4.1 and 7.6 mm of 30.5 (M4 10.0, M5 8.0),
+  with 77,186 vias against 74,957. The first pass's shorts on M2 fell from 165 to 47 and its
+  spacing violations on M3 from 83 to 29, the second pass left 62 instead of 131, and the
+  passes after it took 151 CPU s instead of 395 (paired); the first pass 16 % less. 0.7 on
+  every layer (trial 8) moved less wire (M2, M3 8.1 and 11.7 mm) and cut less; 0.8 on every
+  layer left the global router with overflow on every layer (448 in all, on trial 8's tree
+  with the global router alone), so M4 to M7 keep half their tracks. Slack: setup 65.1 / 151.8
+  ps against 63.1 / 148.9, hold within 0.1 ps.
+- Two sites of padding a side (trial 10, not kept): 1448 first-pass violations against 1412,
+  31.3 mm of wire against 30.5, hold slack at slow 43.3 ps against 46.3, and the router's
+  passes no shorter.
+- The reports (kept): IR drop (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty) and every
+  step's metrics report (SKIP_REPORT_METRICS), read by no row; flow/final_corners.tcl now
+  prints the design area that the bench records. The flow's images and its GDS (the layout
+  plot reads it) stay.
+
+Why the router's second pass stays as long as the first. A pass reroutes every net of each
+7 x 7-gcell tile (0.57 um gcells: 4 um tiles, 225 on the die) that holds a violation. Trial 8's
+1405 first-pass violations lay in 163 of the 225 tiles, 149 at the second pass's offset; with
+any one type of violation left out 138 or more would still hold one, with the two largest
+types left out 124. So the second pass reroutes the cell-dense two thirds of the die whatever
+these settings do to the count (912 to 942 CPU s paired, against 789 to 943 for the first).
+The largest type, the end-of-line keep-out (548 markers, 522 of them on M2, at 231 places
+in trial 8), lies between the M2 access stubs of two input pins of one cell at 226 of the 231
+places (AO21x1 45, OA211x2 32, AO221x1 28, NOR2x1 22, AO32x1 21, AND3x1 20, OA222x2 20): the
+pin access's choice inside a cell, which global routing does not reach (on M2 564 in trial 7, 522 in trial 8,
+402 in trial 9) and padding only a little (351 in trial 10).
+
+Not run, with what was measured:
+- Liberty: each OpenROAD step reads both corners' ten files, 5.8 to 7.6 CPU s (the same
+  whether gzip'd or not: the parse, not the unzipping), some 100 CPU s over the run's 16
+  steps; the flow's load_design reads them in every step and no variable skips it.
+- Tie cells: 1,088 TIEHI cells, one for each flip-flop's set pin (asap7's only flip-flop with
+  a reset has a set as well), 12.6 % of the nets, but touching 25 of trial 8's 1405 first-pass
+  violations. Without the flow's tie fan-out repair (SKIP_REPAIR_TIE_FANOUT) one tie cell
+  would drive 1,088 pins through a buffer tree: fewer nets, longer wire. Not tried.
+- The router's own options (DETAILED_ROUTE_ARGS): nothing here points at its seeds, access
+  points or via generation; its end iteration stays the flow's 64 (routing ends at 0).
+- Threads: 3 throughout; the router's result does not move with them (the one-thread runs
+  above gave the same counts).
+
+The logic's size remains the lever: the two full passes are about 800 to 950 CPU s each for
+8,669 nets here, so their cost follows the logic's cells.
