@@ -261,6 +261,10 @@ ss / ff, where the same bench read 487 and 527 at tt and ss by hand). What it me
   86 minutes after the start;
 - the flow, then the four faults, were still to run when the session that started it ended,
   and the run was stopped there: no verdict, no total.
+- the second `.ci/run` of bf87705 (clean clone, empty HOME, `taskset -c 2-7`, beside the
+  pinned one) printed `PASS spec 37 of 37 items passed, 3578 s`: every row met, the flow's
+  setup slack 65.1 / 151.8 ps and hold 46.3 / 17.7 ps at slow / fast with 0 violations (2581
+  CPU s on 3 threads); its planted faults were still running when this was written.
 
 So on two cores CI does not end within 110 minutes, nor within CI's 120: 86 minutes before
 the flow, whose bench took 958 to 1938 s of wall time on 3 threads by hand, and the faults'
