@@ -264,7 +264,12 @@ ss / ff, where the same bench read 487 and 527 at tt and ss by hand). What it me
 - the second `.ci/run` of bf87705 (clean clone, empty HOME, `taskset -c 2-7`, beside the
   pinned one) printed `PASS spec 37 of 37 items passed, 3578 s`: every row met, the flow's
   setup slack 65.1 / 151.8 ps and hold 46.3 / 17.7 ps at slow / fast with 0 violations (2581
-  CPU s on 3 threads); its planted faults were still running when this was written.
+  CPU s on 3 threads); then `PASS faults 4 of 4 items passed, 1229 s` and `SIGNOFF PASS`,
+  4937 s (82.3 minutes) of wall time and 18,801 CPU s (18,428 user, 373 system), which the
+  pinned run and the hand runs beside it inflate: lane 1458 / 1321 / 1767 CPU s (the pinned
+  run's tt and ss, before it had company, 1331 and 1220), mismatch 2815, flow 2581 and its
+  fault 2782, model 1744, trim fault 1401, threshold 716, ladder fault 733, deser 586,
+  budget 410, logic 109 and its fault 136.
 
 So on two cores CI does not end within 110 minutes, nor within CI's 120: 86 minutes before
 the flow, whose bench took 958 to 1938 s of wall time on 3 threads by hand, and the faults'
