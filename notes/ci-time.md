@@ -259,8 +259,9 @@ ss / ff, where the same bench read 487 and 527 at tt and ss by hand). What it me
   231 / 151 / 226, model 617 / 576 / 536, budget 129 / 126 / 120, logic 115, channel 18,
   ctle_ac 23, reset 1 CPU s: every bench but the flow, 10,000 CPU s (166.7 CPU minutes), done
   86 minutes after the start;
-- the flow, then the four faults, were still to run when the session that started it ended,
-  and the run was stopped there: no verdict, no total.
+- the flow then took 2686 CPU s and 1536 s of wall time on 2 threads: every bench done,
+  12,686 CPU s (211 CPU minutes), about 112 minutes after the start; the four faults were
+  running when the session that started it ended, and it was stopped there: no verdict, no total.
 - the second `.ci/run` of bf87705 (clean clone, empty HOME, `taskset -c 2-7`, beside the
   pinned one) printed `PASS spec 37 of 37 items passed, 3578 s`: every row met, the flow's
   setup slack 65.1 / 151.8 ps and hold 46.3 / 17.7 ps at slow / fast with 0 violations (2581
