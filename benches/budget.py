@@ -40,6 +40,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -71,6 +72,7 @@ def sensitivity_mv(folder, vcm):
 
 
 def main():
+    tools.need('budget', ['ngspice'])
     cost.track("budget")
     ngspice.yield_to_lane()
     folder = ngspice.work_dir("budget")

@@ -88,6 +88,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import bits as bitlib  # noqa: E402
 from unmurk import ctle as ctlelib  # noqa: E402
 from unmurk import lanepick  # noqa: E402
@@ -490,6 +491,7 @@ def cell_figures(work, cells, vcm):
 
 
 def main():
+    tools.need('cal_path', ['ngspice'])
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--trim", type=int, default=0,
                     help="by hand only: every slicer at this trim code in both copies")

@@ -35,6 +35,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import channel as chl  # noqa: E402
@@ -559,6 +560,7 @@ def plot(results, path, folder):
 
 
 def main():
+    tools.need('channel', ['ngspice'])
     cost.track("channel")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also write plots/channel_loss.png")

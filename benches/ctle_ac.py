@@ -45,6 +45,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ctle, ngspice  # noqa: E402
@@ -160,6 +161,7 @@ def plot(res, corner, folder):
 
 
 def main():
+    tools.need('ctle_ac', ['ngspice'])
     cost.track("ctle_ac")
     ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

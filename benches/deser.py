@@ -79,6 +79,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import deserslack as ds  # noqa: E402
@@ -518,6 +519,7 @@ def analyse(w, plan, vdd):
 
 
 def main():
+    tools.need('deser', ['ngspice'])
     cost.track("deser")
     cpu0 = cpu_children()
     corner = ng.corner_name()

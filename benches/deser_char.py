@@ -45,6 +45,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import bits as bitlib  # noqa: E402
 from unmurk.deserslack import BENCH_INV  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
@@ -466,6 +467,7 @@ def instants_from(w, vdd, tstop):
 
 
 def main():
+    tools.need('deser_char', ['ngspice'])
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--dly", type=float, nargs="*", default=[20.0, 40.0, 60.0],
                     help="clock-to-d delays (ps) to run")

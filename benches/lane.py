@@ -61,6 +61,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import bits as bitlib  # noqa: E402
@@ -177,17 +178,33 @@ class Progress:
         self.say(f"stage {self.k} of {self.stages} done ({what}): {time.time() - self.t_stage:.0f} s, "
                  f"{cpu_all() - self.cpu_stage:.0f} CPU s; {(time.time() - self.t0) / 60:.1f} minutes so far")
 
-    def transient(self, cpu_est):
-        """A progress function for ngspice.run: the transient's time so far and left."""
-        def report(wall, cpu):
+    def transient(self, cpu_est, t_stop):
+        """A progress function for ngspice.run: the transient's time so far and left.  The
+        time left is read from the rate so far, wall seconds per simulated second (ngspice's
+        own progress line gives the simulated time reached; see time_left_s); before its
+        first such line, from the CPU estimate at the CPU share the run has had."""
+        def report(wall, cpu, sim_t=None):
             line = f"transient: {wall / 60:.1f} minutes"
             if cpu is not None and cpu > 0:
-                line += f", {cpu:.0f} of about {cpu_est:.0f} CPU s ({100 * cpu / cpu_est:.0f} %)"
+                line += f", {cpu:.0f} CPU s (about {cpu_est:.0f} estimated)"
+            left = time_left_s(wall, sim_t, t_stop)
+            if left is not None:
+                line += (f", simulated to {sim_t * 1e9:.2f} of {t_stop * 1e9:.2f} ns "
+                         f"({100 * sim_t / t_stop:.0f} %), about {left / 60:.1f} minutes left at the rate so far")
+            elif cpu is not None and cpu > 0:
                 left = (cpu_est - cpu) * wall / cpu      # at the CPU share it has had so far
-                line += (f", about {left / 60:.1f} minutes left" if left > 0
-                         else ", past the estimate")
+                line += (f", about {left / 60:.1f} minutes left from the estimate" if left > 0
+                         else ", past the estimate (no simulated time read yet)")
             self.say(line)
         return report
+
+
+def time_left_s(wall, sim_t, t_stop):
+    """Wall seconds left in a transient to t_stop that has reached sim_t in `wall` seconds, at
+    the rate so far; None when the simulated time is unknown or outside (0, t_stop]."""
+    if sim_t is None or not (0 < sim_t <= t_stop) or wall < 0:
+        return None
+    return wall * (t_stop - sim_t) / sim_t
 
 
 def cpu_children():
@@ -209,6 +226,7 @@ def sign_mag(value, width=5):
 
 
 def main():
+    tools.need('lane', ['ngspice', 'openvaf', 'verilator', 'make', 'c++|g++|clang++'])
     cost.track("lane")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standin", default="", help="bring-up only: leaf cells to replace by stand-ins")
@@ -302,7 +320,7 @@ def main():
     retries = 0
     try:
         log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
-                          progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
+                          progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
     except ngspice.SpiceError:
         if not (step_ps > TRAN_STEP_FALLBACK_PS and stopped_in_transient(work / "lane.log")):
             raise
@@ -312,7 +330,7 @@ def main():
         deck = lanepick.with_nodeset(build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims,
                                                 mask_v, e_early, e_late, step_ps=step_ps), nodeset)
         log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
-                          progress=prog.transient(cpu_est), every=PROGRESS_EVERY_S)
+                          progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
     cpu_tran = cpu_children() - cpu_a
     prog.end(f"transient: {cpu_tran / n_bits:.2f} CPU s a bit")
     prog.start("capture, comparison, eye, energy and the model's eye")

@@ -38,6 +38,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import rnm  # noqa: E402  (the models' file order)
@@ -158,10 +159,9 @@ def run_case(exe, folder, name, tbcase, channel, params, extra=()):
 
 
 def main():
+    tools.need('logic', ['verilator', 'make', 'c++|g++|clang++'])
     cost.track("logic")
     c0 = cpu_children() + cpu_self()
-    if shutil.which("verilator") is None:
-        fail("verilator is not on PATH")
     for _, _, _, params, _ in CASES:
         if not (CASES_DIR / params).is_file():
             fail(f"parameter set {CASES_DIR / params} is missing "

@@ -265,6 +265,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost as cost_log  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ngspice  # noqa: E402
@@ -972,6 +973,7 @@ def rusage_counts(text):
 
 # ------------------------------------------------------------------ main
 def main():
+    tools.need('mismatch', ['ngspice', 'openvaf', 'verilator', 'make', 'c++|g++|clang++'])
     cost_log.track("mismatch")
     ngspice.yield_to_lane()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

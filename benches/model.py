@@ -38,6 +38,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 
 from unmurk import ngspice  # noqa: E402
@@ -60,6 +61,7 @@ def fail(msg):
 
 
 def main():
+    tools.need('model', ['ngspice', 'openvaf', 'verilator', 'make', 'c++|g++|clang++'])
     cost.track("model")
     work = ngspice.work_dir("model")
     corner = ngspice.corner_name()

@@ -29,10 +29,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import modelparams, ngspice, slicerbank  # noqa: E402
 
 
 def main():
+    tools.need('model_params', ['ngspice', 'openvaf'])
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/model_params/<corner>)")
     a = ap.parse_args()

@@ -60,6 +60,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import ctle, ctleout  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
@@ -540,6 +541,7 @@ def say(name, value, fmt="{:.3f}"):
 
 
 def main():
+    tools.need('slicer_char', ['ngspice'])
     global FOLDER
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/slicer_char/<corner>)")

@@ -52,6 +52,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 from unmurk import ctle, ctleout, lanepick, slicerbank  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
@@ -215,6 +216,7 @@ def window(setup, dac_out, gain_pad):
 
 
 def main():
+    tools.need('slicer_drive', ['ngspice', 'openvaf'])
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--early-ps", type=float, default=0.0,

@@ -164,6 +164,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import cost  # noqa: E402  (its CPU and wall time at exit, scripts/unmurk/cost.py)
 from unmurk import ctleout  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
@@ -668,6 +669,7 @@ def wide(cs, got):
 
 
 def main():
+    tools.need('threshold', ['ngspice', 'openvaf'])
     cost.track("threshold")
     folder = ng.work_dir("threshold")
     cells = cells_text()

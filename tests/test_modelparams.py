@@ -349,16 +349,29 @@ class TripRecords(unittest.TestCase):
         deck = sb.bank_deck([(5, 0)], 0.527, {0: (0.5, 0.5)}, "* cells\n", n_sar=6, t0=150e-12)
         self.assertIn("stop when time > 2.950000e-10", deck)
 
-    def test_an_unresolved_decision_raises(self):
+    def test_an_unresolved_decision_stands_only_at_the_trip_point(self):
         kinds = sb.schedule(4, n_warm=0)
         lv = np.array([0.0, 0.1, 0.05, 0.025])
         q = np.array([1e-6, 0.7, 0.7, 0.69])
         self.assertAlmostEqual(sb.judge(kinds, lv, q, 0.7)[0], 0.0125, delta=1e-12)
-        q[3] = 0.45                                                    # in the middle: not resolved
-        with self.assertRaisesRegex(sb.BankError, r"cycle\(s\) \[3\] not resolved"):
-            sb.judge(kinds, lv, q, 0.7)
         q[3] = 0.05                                                    # within 0.1 vdd of 0: a 0
         self.assertAlmostEqual(sb.judge(kinds, lv, q, 0.7)[0], 0.0375, delta=1e-12)
+        q[3] = 0.45                 # not resolved: left out, inside the bracket [0, 50] mV of the others
+        trip, res = sb.judge(kinds, lv, q, 0.7)
+        self.assertAlmostEqual(trip, 0.025, delta=1e-12)
+        self.assertAlmostEqual(res, 0.05, delta=1e-12)
+        # a fine bracket [10.0, 10.2] mV from the resolved decisions, an unresolved test beside it
+        kinds = sb.schedule(3, n_warm=0)
+        q = np.array([1e-6, 0.7, 0.35])
+        for level, ok in ((0.0101, True), (0.01025, True), (0.00995, True), (0.0104, False), (0.0098, False)):
+            lv = np.array([0.0100, 0.0102, level])
+            if ok:
+                trip, res = sb.judge(kinds, lv, q, 0.7)
+                self.assertAlmostEqual(trip, 0.0101, delta=1e-12)
+                self.assertAlmostEqual(res, 0.0002, delta=1e-12)
+            else:                   # 0.2 mV beyond the bracket: a latch unsettled away from its trip
+                with self.assertRaisesRegex(sb.BankError, r"cycle\(s\) \[2\] not resolved.*outside the bracket"):
+                    sb.judge(kinds, lv, q, 0.7)
 
     def test_short_or_garbled_bank_log_raises(self):
         kinds = sb.schedule()

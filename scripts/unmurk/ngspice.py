@@ -215,17 +215,19 @@ def cells_text(cells):
     return "".join((ROOT / "circuits" / f"{c}.sp").read_text() + "\n" for c in cells)
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, refvalue=False):
     """The folder's .spiceinit (one thread, the kit's BSIM-CMG model), written whole under
     another name and then renamed into place, and left alone when it already holds the
     same text: an ngspice started a moment before in the same folder must never read it
     half-written (two ngspice sessions of the mismatch bench started in one folder, and
     at ff in one run the first read an empty file and found no BSIM-CMG model; later two
     threads of one process wrote the same temporary name, and the second rename found no
-    file: each call now has a temporary file of its own)."""
+    file: each call now has a temporary file of its own).  refvalue: leave out `set
+    norefvalue`, for a run whose progress a bench follows (ngspice.run with progress)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    # refvalue: keep ngspice's progress lines (a run that a bench follows; see _REFVALUE)
+    text = ("set num_threads=1\nset ng_nomodcheck\n" + ("" if refvalue else "set norefvalue\n")
+            + f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     path = Path(folder) / ".spiceinit"
     try:
         if path.read_text() == text:
@@ -305,23 +307,79 @@ def process_cpu_s(pid):
         return None
 
 
+# ngspice's own progress line, "Reference value :  1.23456e-08" ended by a carriage return,
+# printed about four times a CPU second while an analysis runs unless `norefvalue` is set.
+# The folder's .spiceinit sets it, except for a run with a progress function (run(): its
+# .spiceinit leaves it out).  An `unset norefvalue` in a deck's .control does not bring the
+# lines back (ngspice 45, tried by hand), so it is the .spiceinit's.
+_REFVALUE = re.compile(r"[ \t]*Reference value\s*:\s*([-+0-9.eE]+)\s*\r")
+
+
+def last_reference(text):
+    """The last of ngspice's "Reference value" progress lines in `text` (the analysis'
+    simulated time or frequency so far), or None when there is none.  A progress line
+    whose number does not read as one raises SpiceError."""
+    found = _REFVALUE.findall(text)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError as e:
+        raise SpiceError(f"unreadable ngspice progress line: {found[-1]!r}") from e
+
+
+def without_reference(text):
+    """`text` without ngspice's progress lines (so that a log holds what the run said)."""
+    return _REFVALUE.sub("", text)
+
+
 def _run_reporting(cmd, folder, timeout, progress, every):
-    """(returncode, stdout, stderr) of cmd, calling progress(wall s, ngspice CPU s or None)
-    every `every` seconds while it runs."""
+    """(returncode, stdout, stderr) of cmd, calling progress(wall s, ngspice CPU s or None,
+    the analysis' reference value so far or None) every `every` seconds while it runs.
+    Its output is read as it comes (a thread for each stream), so the last progress line
+    that ngspice printed is known while it runs."""
+    import codecs
+    import threading
     t0 = time.time()
-    proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # bytes, decoded here: text mode would turn the progress lines' carriage returns into newlines
+    proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    chunks = {"out": [], "err": []}
+
+    def drain(stream, key):
+        dec = codecs.getincrementaldecoder("utf-8")(errors="replace")
+        for block in iter(lambda: stream.read1(65536), b""):
+            chunks[key].append(dec.decode(block))
+        chunks[key].append(dec.decode(b"", final=True))
+
+    def text_of(key):
+        # the progress lines out, then newlines as text mode gives them
+        return without_reference("".join(chunks[key])).replace("\r\n", "\n").replace("\r", "\n")
+
+    readers = [threading.Thread(target=drain, args=(proc.stdout, "out"), daemon=True),
+               threading.Thread(target=drain, args=(proc.stderr, "err"), daemon=True)]
+    for r in readers:
+        r.start()
+    seen = 0
+    ref = None
     while True:
         wait = every if timeout is None else max(0.1, min(every, timeout - (time.time() - t0)))
         try:
-            out, err = proc.communicate(timeout=wait)
-            return proc.returncode, out, err
+            proc.wait(timeout=wait)
+            for r in readers:
+                r.join()
+            return proc.returncode, text_of("out"), text_of("err")
         except subprocess.TimeoutExpired:
             elapsed = time.time() - t0
             if timeout is not None and elapsed >= timeout:
                 proc.kill()
-                proc.communicate()
+                proc.wait()
                 raise
-            progress(elapsed, process_cpu_s(proc.pid))
+            # the output since the last call, with the end of the one before (a line may straddle)
+            text = "".join(chunks["out"][max(0, seen - 1):])
+            seen = len(chunks["out"])
+            new = last_reference(text) if text else None
+            ref = ref if new is None else new
+            progress(elapsed, process_cpu_s(proc.pid), ref)
 
 
 def run(deck, folder, name="deck", timeout=None, done_marker=None, progress=None, every=60.0):
@@ -330,12 +388,14 @@ def run(deck, folder, name="deck", timeout=None, done_marker=None, progress=None
     The deck's .control block should echo `done_marker` after its last analysis
     completes, so that a run which ngspice ends early (exit code 0, no data)
     is caught.  progress: a function called every `every` seconds while ngspice runs,
-    with the wall seconds so far and ngspice's CPU seconds so far (None where they
-    cannot be read), for a bench's progress lines; it changes nothing of the run.
+    with the wall seconds so far, ngspice's CPU seconds so far (None where they cannot be
+    read) and the analysis' last "Reference value" (None before the first; a deck prints
+    them only where it unsets `norefvalue`), for a bench's progress lines; it changes
+    nothing of the run.  The log holds the run's output without those progress lines.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, refvalue=progress is not None)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
@@ -348,7 +408,7 @@ def run(deck, folder, name="deck", timeout=None, done_marker=None, progress=None
             rc, out, err = _run_reporting(cmd, folder, timeout, progress, every)
     except subprocess.TimeoutExpired as e:
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
-    text = out + err
+    text = without_reference(out + err)
     log.write_text(text)
     if rc != 0:
         raise SpiceError(f"{name}: ngspice exit code {rc}; see {log}")

@@ -45,8 +45,16 @@ runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
   about 45 ps after that at 0.5 mV of input (tt), and only 2.1 ps later
   (the regeneration's time constant) for each factor e less input.  The same time grid as
   before up to that read (the transient is the same), 40 ps less a bank.
-  Every decision of a search must be read within RESOLVED (0.1) of vdd from
-  a rail, else BankError (a latch not settled when read).  In the block
+  A decision of a search read more than RESOLVED (0.1) of vdd from either
+  rail is not resolved: it is left out of the record, and it stands only where
+  its level lies within UNRESOLVED_NEAR_V (0.1 mV) of the bracket that the
+  resolved decisions leave, an input at the trip point to within the slicer's
+  resolving window; anywhere else it raises BankError (a latch not settled when
+  read, away from its trip point).  At 1x wire load no decision was ever left
+  unresolved (below); at ss with the wire load inside the blocks doubled, two
+  slicers of 17 in the main threshold bank and one in the main trim bank left
+  one decision each between the rails, each a test at the middle of a
+  0.195 mV bracket (notes: the slicer banks at ss with the wire load doubled).  In the block
   runs by hand (pilot, main_thr, main_trim at tt, ss and ff) every
   decision read lay within 3e-5 (tt), 3.3e-3 (ss) and 5e-4 (ff) of vdd from
   a rail, the last ones at 105 ps as the others at 145 ps, and every
@@ -198,6 +206,10 @@ TR = 25e-12          # its 0-100 % edge: 15 ps 20-80 %
 T_READ = 15e-12      # decisions are read this long before the next rising source edge ...
 T_LAST = 105e-12     # ... but the last one this long after its own rising source edge, where the run ends
 RESOLVED = 0.1       # a decision read within this fraction of vdd from a rail (else not resolved)
+# An unresolved decision is accepted (left out of the record) where its level lies within this of
+# the bracket that the resolved decisions leave: an input that close to the trip point may leave
+# the latch between its states when read (ss with the wire load doubled; see the module notes).
+UNRESOLVED_NEAR_V = 0.1e-3
 N_SAR = 11           # halvings of the window
 WINDOW_V = (-0.2, 0.2)
 DELTA_V = 1e-3       # the step of the staircase that a directed search stands for
@@ -520,10 +532,16 @@ def judge(kinds, levels, q, vdd):
     search = [j for j, k in enumerate(kinds) if k == "sar"]
     q = np.asarray(q, float)
     loose = [j for j in search if min(abs(q[j]), abs(vdd - q[j])) > RESOLVED * vdd]
-    if loose:
-        raise BankError(f"decision(s) of cycle(s) {loose} not resolved when read: q_p "
-                        f"{q[loose[0]]:.4g} V, more than {RESOLVED:g} vdd from either rail")
-    return trip_from_record(levels[search], d[search])
+    kept = [j for j in search if j not in loose]
+    trip, res = trip_from_record(levels[kept], d[kept])
+    far = [j for j in loose if not (trip - res / 2 - UNRESOLVED_NEAR_V <= levels[j] <= trip + res / 2
+                                    + UNRESOLVED_NEAR_V)]
+    if far:
+        raise BankError(f"decision(s) of cycle(s) {far} not resolved when read: q_p "
+                        f"{q[far[0]]:.4g} V, more than {RESOLVED:g} vdd from either rail, at "
+                        f"{levels[far[0]] * 1e3:.4f} mV, outside the bracket [{(trip - res / 2) * 1e3:.4f}, "
+                        f"{(trip + res / 2) * 1e3:.4f}] mV of the decisions that were resolved")
+    return trip, res
 
 
 def timing_deck(vcm, dac_ic, cells_text, t0=T0):

@@ -144,8 +144,9 @@ ngspice processes, the training about a minute, the transient of 341 bits about 
 `command.log` and prints the figures when the bench ends, so `make lane` (and
 `make model`, `make lane-corners`) follow that file while signoff runs: each
 stage's start and cost, the block runs one by one with their time, and every
-minute of the transient the CPU seconds so far against its estimate and the
-time left, each line marked `  |`. The bench's stdout carries its figures only;
+minute of the transient its CPU seconds, the simulated time it has reached (from
+ngspice's own progress line) and the time left at the rate so far, each line
+marked `  |`. The bench's stdout carries its figures only;
 its progress goes to stderr.
 
 `.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
@@ -154,11 +155,18 @@ prints `signoff/pending`. `make` alone lists the other targets (`model`,
 `logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
 `signoff`).
 
-A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`, and the make
-targets that do so: `mismatch`, `calpath`, `slicer-drive`, `slicer-trim`, `logic`, `reset`) takes its corner
+A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`) takes its corner
 from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
 them) and writes the corner header itself: it says so on stderr, and its
-figures are no sign-off figures.
+figures are no sign-off figures. The make targets `mismatch`, `calpath`,
+`slicer-drive` and `slicer-trim` run their bench by hand at tt, ss and ff in
+turn, setting `UNMURK_CORNER` themselves (one set outside is not read); `ctle`,
+`budget`, `model` and `threshold` take `CORNER=tt|ss|ff` (default tt) and run
+through `signoff sim`, which writes signoff's own corner header; `lane` runs tt
+and `lane-corners` ss and ff; `logic`, `reset`, `channel` and `flow` have no
+corner. A bench by hand first checks that the programs it needs are on PATH
+(ngspice; openvaf, Verilator, make and a C++ compiler where it uses them) and
+names a missing one in one line.
 
 ## Where the results are
 
