@@ -7,24 +7,34 @@ CORNER ?= tt
 # build/signoff/unmurk.sim.BENCH/ first, so each run of a bench replaces the last).
 SIM = build/signoff/unmurk.sim.$(1)/spec/$(1)/$(2)
 FOLLOW = $(PYTHON) scripts/follow_log.py
-# The plots read these run folders: by default those that make lane, make model, make flow
-# and make mismatch write; RUN_DIR=build/signoff/unmurk points them at a `signoff run`'s.
+# The plots read these run folders, each as CORNER=FOLDER: by default those that make lane (tt),
+# make lane-corners (ss, ff), make model, make threshold (CORNER=...), make mismatch and make flow
+# write (each signoff sim of a bench empties its last run, so of model and threshold only the
+# corner run last is there); RUN_DIR=build/signoff/unmurk points them all at a `signoff run`'s.
+# A plot whose folders are missing is not drawn (a line says which and the command that makes them).
 RUN_DIR ?=
 ifeq ($(RUN_DIR),)
-LANE_DIR ?= $(call SIM,lane,tt)
-MODEL_DIR ?= $(call SIM,model,tt)
+LANE_DIRS ?= tt=$(call SIM,lane,tt) ss=build/lane-corners/ss ff=build/lane-corners/ff
+MODEL_DIRS ?= $(foreach c,tt ss ff,$(c)=$(call SIM,model,$(c)))
+THRESHOLD_DIRS ?= $(foreach c,tt ss ff,$(c)=$(call SIM,threshold,$(c)))
+MISMATCH_DIRS ?= $(foreach c,tt ss ff,$(c)=build/mismatch/$(c))
 FLOW_DIR ?= $(call SIM,flow,tt)
-MISMATCH_DIRS ?= build/mismatch/tt build/mismatch/ss build/mismatch/ff
 else
-LANE_DIR ?= $(RUN_DIR)/spec/lane/tt
-MODEL_DIR ?= $(RUN_DIR)/spec/model/tt
+LANE_DIRS ?= $(foreach c,tt ss ff,$(c)=$(RUN_DIR)/spec/lane/$(c))
+MODEL_DIRS ?= $(foreach c,tt ss ff,$(c)=$(RUN_DIR)/spec/model/$(c))
+THRESHOLD_DIRS ?= $(foreach c,tt ss ff,$(c)=$(RUN_DIR)/spec/threshold/$(c))
+MISMATCH_DIRS ?= $(foreach c,tt ss ff,$(c)=$(RUN_DIR)/spec/mismatch/$(c))
 FLOW_DIR ?= $(RUN_DIR)/spec/flow/tt
-MISMATCH_DIRS ?= $(RUN_DIR)/spec/mismatch/tt $(RUN_DIR)/spec/mismatch/ss $(RUN_DIR)/spec/mismatch/ff
 endif
-# The run's name for the plots' titles (e.g. PLOT_RUN="CI 8a3a3c2"); the plots name their
-# folder and the checkout's commit in any case.
+# The run's name for the plots' captions (e.g. PLOT_RUN="CI 8a3a3c2"); the plots name their
+# folders in their checkout, its commit and the commit drawn on in any case.  PLOT_OUT: where
+# the PNGs go.  PLOT_SKIP: steps left out (e.g. PLOT_SKIP=channel,ctle: no ngspice run).
 PLOT_RUN ?=
-RUN_ARG = $(if $(PLOT_RUN),--run "$(PLOT_RUN)")
+PLOT_OUT ?= plots
+PLOT_SKIP ?=
+PLOT_ARGS = --out-dir $(PLOT_OUT) $(if $(RUN_DIR),--run-dir $(RUN_DIR)) $(if $(PLOT_RUN),--run "$(PLOT_RUN)") \
+  $(if $(PLOT_SKIP),--skip "$(PLOT_SKIP)") $(foreach d,$(LANE_DIRS),--lane $(d)) $(foreach d,$(MODEL_DIRS),--model $(d)) \
+  $(foreach d,$(THRESHOLD_DIRS),--threshold $(d)) $(foreach d,$(MISMATCH_DIRS),--mismatch $(d)) --flow tt=$(FLOW_DIR)
 
 RTL_SV := $(wildcard rtl/*.sv)
 
@@ -41,10 +51,14 @@ help:
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff)"
 	@echo "  make budget        the link budget at CORNER"
-	@echo "  make plots         redraw every PNG in plots/: the channels and the CTLE from runs by hand at tt,"
-	@echo "                     the eye from LANE_DIR (make lane's), the training from MODEL_DIR (make model's),"
-	@echo "                     the offsets from MISMATCH_DIRS (make mismatch's), the layout from FLOW_DIR"
-	@echo "                     (make flow's); RUN_DIR=build/signoff/unmurk reads a signoff run's folders instead"
+	@echo "  make plots         redraw the PNGs in plots/ whose run folders exist: the channels and the CTLE from"
+	@echo "                     runs by hand at tt; the eyes at tt, ss, ff from LANE_DIRS (make lane, make lane-corners);"
+	@echo "                     the 16 dB pulse before and after the CTLE, the margin scan, the 128-code sweep and"
+	@echo "                     the training from MODEL_DIRS (make model); the threshold DAC from THRESHOLD_DIRS"
+	@echo "                     (make threshold); the offsets from MISMATCH_DIRS (make mismatch); the layout from"
+	@echo "                     FLOW_DIR (make flow).  A plot without its folder is not drawn (one line names it and"
+	@echo "                     the command); fails only when a script fails.  RUN_DIR=build/signoff/unmurk reads a"
+	@echo "                     signoff run's folders; PLOT_RUN=\"CI abc1234\" names the run in the captions"
 	@echo "  make lint          Verilator lint of the logic (rtl/)"
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z"
@@ -102,12 +116,7 @@ budget:
 	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNER)
 
 plots: setup
-	$(PYTHON) benches/channel.py --plot
-	UNMURK_CORNER=tt $(PYTHON) benches/ctle_ac.py --plot
-	$(PYTHON) scripts/plot_eye.py $(LANE_DIR) $(RUN_ARG)
-	$(PYTHON) scripts/plot_training.py $(MODEL_DIR) --channel 16 --corner tt $(RUN_ARG)
-	$(PYTHON) scripts/plot_offsets.py $(MISMATCH_DIRS) $(RUN_ARG)
-	$(PYTHON) scripts/plot_layout.py $(FLOW_DIR) $(RUN_ARG)
+	$(PYTHON) scripts/plot_all.py $(PLOT_ARGS)
 
 signoff:
 	@for c in signoff/*.toml; do \

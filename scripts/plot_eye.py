@@ -10,8 +10,9 @@ differential CTLE output is drawn over two UI centred on that bit's eye centre,
 with the +-25 mV mask and the measured width.  The plot shows the run's figures;
 it measures nothing of its own.
 
-Run: `python3 scripts/plot_eye.py [RUN_FOLDER] [--run NAME]`; NAME (for example the
-signoff run that made the folder) is written in the title.  Exits non-zero when a
+Run: `python3 scripts/plot_eye.py [RUN_FOLDER] [--run NAME] [--out PNG]`; NAME (for
+example the signoff run that made the folder) is written in the caption; PNG defaults to
+plots/eye_ctle_<corner>.png, the corner the run's eye.json names.  Exits non-zero when a
 file is missing or garbled.
 """
 import argparse
@@ -32,12 +33,17 @@ def main():
     ap.add_argument("folder", nargs="?",
                     default=str(ROOT / "build" / "signoff" / "unmurk.sim.lane" / "spec" / "lane" / "tt"))
     ap.add_argument("--run", default="", help="name of the run, for the caption")
+    ap.add_argument("--out", default=None, help="the PNG (default plots/eye_ctle_<corner>.png)")
     a = ap.parse_args()
     folder = Path(a.folder)
     need = ["v(xrx.ctle_out_p)", "v(xrx.ctle_out_n)"]
     try:
         meta = json.loads((folder / "eye.json").read_text())
         data = wave.read_table(folder / "lane.dat", required=need)
+        missing = [k for k in ("corner", "ui_s", "first_bit_s", "centre_s", "bits", "mask_v", "eye_width_ui",
+                               "boost", "peak_width") if k not in meta]
+        if missing:
+            raise ValueError(f"{folder / 'eye.json'}: no {', '.join(missing)}")
     except (OSError, ValueError, wave.SpiceError) as e:
         print(f"plot_eye: FAILED: {e}", file=sys.stderr)
         return 1
@@ -70,9 +76,9 @@ def main():
     fig.text(0.01, 0.01, plotinfo.caption([folder], run=a.run, how=f"schematic at {meta['corner']} (ngspice)",
                                           width=105), fontsize=7.5, color="0.3")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
-    out = ROOT / "plots" / f"eye_ctle_{meta['corner']}.png"
+    out = Path(a.out) if a.out else ROOT / "plots" / f"eye_ctle_{meta['corner']}.png"
     fig.savefig(out)
-    print(f"plot_eye: wrote {out.relative_to(ROOT)}")
+    print(f"plot_eye: wrote {out}")
     return 0
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draw the training trace of one model run: plots/training_<channel>db_<corner>.png.
 
-Reads the trace that the bench `model` (or `lane`) leaves in its run folder,
+Reads the trace that the bench `model` (or `lane`) leaves in its run folder (default make
+model's, build/signoff/unmurk.sim.model/spec/model/tt),
 train_<channel>db/train_trace.txt (scripts/unmurk/rnm.py read_trace): one row
 at each state change of the sequencer and one at each measurement of the
 adaptation, with the code measured (boost, peak width), the mask (V threshold
@@ -19,8 +20,9 @@ states are shaded, and named in the legend with their times; the caption names t
 run, the folder and the commit.  The plot measures nothing of its own.
 
 Run: `python3 scripts/plot_training.py [RUN_FOLDER] [--channel 16] [--corner tt]
-[--run NAME]`; NAME (the run that made the folder) goes in the caption.  Exits
-non-zero when the trace is missing or garbled.
+[--run NAME] [--out PNG]`; NAME (the run that made the folder) goes in the caption; PNG
+defaults to plots/training_<channel>db_<corner>.png.  Exits non-zero when the trace is
+missing or garbled.
 """
 import argparse
 import sys
@@ -40,10 +42,12 @@ PASS_COUNT = 2      # MASK_CFG [23:16] at reset: the count at or below which one
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("folder", nargs="?", default=str(ROOT / "build" / "model" / "tt"))
+    ap.add_argument("folder", nargs="?",
+                    default=str(ROOT / "build" / "signoff" / "unmurk.sim.model" / "spec" / "model" / "tt"))
     ap.add_argument("--channel", type=int, default=16)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--run", default="", help="name of the run, for the caption")
+    ap.add_argument("--out", default=None, help="the PNG (default plots/training_<channel>db_<corner>.png)")
     a = ap.parse_args()
     path = Path(a.folder) / f"train_{a.channel}db" / "train_trace.txt"
     try:
@@ -59,12 +63,16 @@ def main():
         return 1
     us = lambda r: r["bit"] * UI * 1e6  # noqa: E731
     v_mv = None            # the mask's half-height in mV at V codes, from the run's threshold table
+    noise = "noise and jitter on (their sizes: the run's params/model_params.txt, not found)"
     try:
         from unmurk import training
-        trip = np.asarray(training.read_params(Path(a.folder) / "params" / "model_params.txt")["sl_thr_trip_v"],
-                          float)
+        p = training.read_params(Path(a.folder) / "params" / "model_params.txt")
+        trip = np.asarray(p["sl_thr_trip_v"], float)
         if trip.shape == (127,):
             v_mv = lambda v: (trip[63 + int(v)] - trip[63 - int(v)]) / 2 * 1e3  # noqa: E731
+        nv = np.asarray(p["ctle_noise_v"], float) * 1e3
+        noise = (f"noise on: CTLE output {nv.min():.2f} .. {nv.max():.2f} mV rms (each code its own), "
+                 f"clock jitter {p['clk_rj_s'] * 1e12:.2f} ps rms, seed {p['noise_seed']}")
     except (OSError, ValueError, KeyError):
         pass
     import matplotlib
@@ -139,10 +147,10 @@ def main():
              f"{STATES.get(last['state'], last['state'])} at boost {last['boost']}, peak width {last['pw']}, "
              f"mask +-{v_text}{step}, +-{last['h'] * UI / 64 * 1e12:.1f} ps, after {last['bit'] / 1e6:.2f} M bits")
     fig.suptitle(title, fontsize=10)
-    fig.text(0.01, 0.008, plotinfo.caption([a.folder], run=a.run, how=f"model (Verilator) at {a.corner}",
-                                           width=120), fontsize=7.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    out = ROOT / "plots" / f"training_{a.channel}db_{a.corner}.png"
+    fig.text(0.01, 0.008, plotinfo.caption([a.folder], run=a.run, how=f"model (Verilator) at {a.corner}, {noise}",
+                                           width=130), fontsize=7.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    out = Path(a.out) if a.out else ROOT / "plots" / f"training_{a.channel}db_{a.corner}.png"
     fig.savefig(out)
     print(f"plot_training: wrote {out}")
     return 0

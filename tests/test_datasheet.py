@@ -96,3 +96,56 @@ class Sheet(TempDirCase):
             ds.sheet(TEMPLATE.replace("<!-- generated: other -->", ""), self.dir / "run", limits=lim)
         with self.assertRaises(ds.SheetError):
             ds.sheet(TEMPLATE + "<!-- generated: nothing -->\n", self.dir / "run", limits=lim)
+
+
+STRETCH = """
+[[spec]]
+name = "energy"
+figure = "lane.energy_pj_bit"
+max = 1.0
+stretch = true
+unit = "pJ/bit"
+corners = ["tt"]
+about = "energy per bit"
+"""
+
+
+class StretchAndReadme(Sheet):
+    def setup_stretch(self):
+        lim = self.setup_run(values=[("prbs_bits", "tt", "274"), ("prbs_bits", "ss", "275"),
+                                     ("boost_high_ss", "ss", "16.08"), ("energy", "tt", "0.1114")])
+        lim.write_text(LIMITS + STRETCH)
+        return lim
+
+    def test_stretch_row_at_every_corner_from_the_log(self):
+        lim = self.setup_stretch()
+        text = ds.sheet(TEMPLATE, self.dir / "run", limits=lim)
+        # tt from signoff's values, ss from the lane's own log there (0.0999), marked
+        self.assertIn("| energy (stretch) | energy per bit | max 1 pJ/bit | 0.1114 | 0.0999 (log) |", text)
+
+    def test_stretch_row_without_its_key_in_a_log_fails(self):
+        lim = self.setup_stretch()
+        log = self.dir / "run/spec/lane/ss/command.log"
+        log.write_text(log.read_text().replace("energy_pj_bit = 0.0999\n", ""))
+        with self.assertRaises(ds.SheetError):
+            ds.sheet(TEMPLATE, self.dir / "run", limits=lim)
+
+    def test_readme_table_between_its_markers(self):
+        lim = self.setup_stretch()
+        text = f"# Title\n\nintro\n{ds.README_BEGIN}\nold table\n{ds.README_END}\nafter\n"
+        out = ds.readme(text, self.dir / "run", limits=lim)
+        lines = out.splitlines()
+        self.assertEqual(lines[:4], ["# Title", "", "intro", ds.README_BEGIN])
+        self.assertEqual(lines[-2:], [ds.README_END, "after"])
+        self.assertNotIn("old table", out)
+        self.assertIn("| Row | Limit | tt | ss | Source |", out)
+        self.assertIn("| prbs_bits (bits) | min 254 | 274 | 275 | schematic, lane |", out)
+        self.assertIn("| boost_high_ss (dB) | min 11 |  | 16.08 | schematic, ctle_ac |", out)
+        self.assertIn("| energy (pJ/bit) | max 1 (stretch) | 0.1114 | 0.0999 (log) | schematic, lane |", out)
+
+    def test_readme_without_markers_or_reversed_fails(self):
+        lim = self.setup_stretch()
+        for text in ("# no markers\n", f"{ds.README_END}\n{ds.README_BEGIN}\n",
+                     f"{ds.README_BEGIN}\n{ds.README_BEGIN}\n{ds.README_END}\n"):
+            with self.assertRaises(ds.SheetError):
+                ds.readme(text, self.dir / "run", limits=lim)

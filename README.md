@@ -40,6 +40,7 @@ the noise and jitter behind the model's error-rate margins, and the other figure
 designer looks for are in the datasheet (docs/datasheet.md). ngspice's transients are noise-free:
 the lane's 274 bits without error prove the eye open, not a low error rate.
 
+<!-- generated: results (scripts/datasheet.py --readme; not edited by hand) -->
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | prbs_tt (bits) | <= 0 | 0 |  |  | schematic, lane |
@@ -86,6 +87,7 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | flow_route | <= 0 | 0 |  |  | stock flow, flow |
 | flow_derate (%) | >= 5 | 5 |  |  | stock flow, flow |
 | flow_period (ns) | <= 0.64 | 0.64 |  |  | stock flow, flow |
+<!-- end of generated results -->
 
 **The run.** CI b2598fc: `.ci/run` on a clean clone of commit b2598fc with an empty HOME on this
 8-core machine, nothing else running, 2026-12-21 07:05 to 08:18 UTC: exit 0, SIGNOFF PASS (the
@@ -190,7 +192,7 @@ figures against the rows.
 | `make synth` | `build/synth/`: `yosys.log`, `stat.txt`, `ltp.txt` |
 | `make test`, `make lint` | the console |
 | a bench by hand, `python3 benches/BENCH.py` | `build/BENCH/CORNER/` (the channels `build/channel/`); the figures on stdout |
-| `make plots` | `plots/*.png`, drawn from the folders above: `make lane`'s, `make model`'s, `make mismatch`'s and `make flow`'s by default, a `signoff run`'s with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt; each plot's caption names its folder and the commit it was drawn on |
+| `make plots` | `plots/*.png`, each drawn where its run folders exist (a line names each plot not drawn and the command that makes its folder): the eyes from `make lane` and `make lane-corners`, the pulse, margin scan, sweep and training from `make model`, the threshold DAC from `make threshold`, the offsets from `make mismatch`, the layout from `make flow`; a `signoff run`'s folders with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt; each caption names its run, its folder inside its checkout and the commits |
 
 ## More
 

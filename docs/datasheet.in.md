@@ -156,18 +156,35 @@ Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held unt
 
 ## 8. Typical characteristics
 
-The plots in plots/, each naming its run (model or schematic, bits simulated) in its title:
+The plots in plots/, each naming in its caption its run, the folder it read (inside its
+checkout, with that checkout's commit), whether it comes from the model or the schematic, and
+what was simulated. `make plots RUN_DIR=<a signoff run's folder> PLOT_RUN="..."` draws them
+from one sign-off run; the channels and the CTLE come from runs of their benches at tt.
 
-- the channels' loss (plots/channel_loss.png);
-- the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png);
-- the eye at the CTLE output at tt in transistors (plots/eye_ctle_tt.png);
-- the training trace on 16 dB at tt (plots/training_16db_tt.png);
-- the offsets before and after trim over the mismatch draws (plots/offset_trim.png);
-- the routed logic (plots/logic_layout.png).
-
-Not yet drawn: the 16 dB channel's pulse response before and after the CTLE, the eye at ss and
-ff, a bathtub or margin scan from the model with its noise and jitter, the 128-code sweep with
-the adapted code marked, the threshold DAC's transfer.
+- the channels' loss (plots/channel_loss.png): the board models, S21 at 6.25 GHz;
+- the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png): schematic
+  .ac at tt, loaded by the four slicers;
+- the 16 dB channel's pulse before and after the CTLE at the adapted code
+  (plots/pulse_16db_tt.png): schematic .ac of the channel and of the CTLE from the model bench's
+  block runs at tt, an FFT pulse of one bit, with the model's taps at the same code overlaid;
+- the eye at the CTLE output at tt, ss and ff (plots/eye_ctle_tt.png, eye_ctle_ss.png,
+  eye_ctle_ff.png): transistors, the 274 compared bits of the lane at each corner's adapted codes;
+- the margin scan (plots/margin_16db.png): the model's estimated error rate against sampling
+  phase and against vertical margin at the adapted code, a Gaussian estimate from the
+  noise-free sweep's eye of 286 bits with each corner's stated output noise and 0.30 ps rms
+  jitter (the rule of the model bench's 1e-12 margins at each rate): an estimate, not counted
+  errors;
+- the 128-code sweep on 16 dB (plots/sweep_16db.png): the model, noise off, 286 bits a code,
+  every boost and peak-width code's eye width, the adapted code boxed and the widest starred;
+- the threshold DAC's transfer (plots/threshold_dac.png): transistors, each code -63..+63
+  through a strongarm fed by its own thr_dac at tt, ss and ff, with the specification's range
+  and step limits;
+- the training trace on 16 dB at tt (plots/training_16db_tt.png): the model with the real
+  logic, its stated noise and jitter;
+- the offsets before and after trim over the mismatch draws (plots/offset_trim.png):
+  transistors, 20 seeded draws a corner;
+- the routed logic (plots/logic_layout.png): the stock flow's final layout, drawn through
+  klayout.
 
 ## 9. What was not simulated
 
