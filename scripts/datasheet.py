@@ -285,22 +285,16 @@ def main(argv=None):
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     ap.add_argument("--readme", help="rewrite this README's results table instead (between its markers)")
     a = ap.parse_args(argv)
-    if a.readme:
-        try:
-            text = readme(Path(a.readme).read_text(), a.run_dir)
-        except (SheetError, wr.ReportError, OSError, KeyError) as e:
-            print(f"datasheet: {e}", file=sys.stderr)
-            return 1
-        Path(a.readme).write_text(text)
-        print(f"datasheet: the results table of {a.readme}")
-        return 0
+    # the README's table in place, or the datasheet from its template
+    src, dst, make, what = ((a.readme, a.readme, readme, f"the results table of {a.readme}") if a.readme
+                            else (a.template, a.out, sheet, a.out))
     try:
-        text = sheet(Path(a.template).read_text(), a.run_dir)
+        text = make(Path(src).read_text(), a.run_dir)
     except (SheetError, wr.ReportError, OSError, KeyError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
-    Path(a.out).write_text(text)
-    print(f"datasheet: {a.out}")
+    Path(dst).write_text(text)
+    print(f"datasheet: {what}")
     return 0
 
 

@@ -26,10 +26,24 @@ through (by hand) left two decisions unresolved too (q_p 0.120 and 0.347 V), as 
 regeneration window and 2 ps in the reset phase. The bank's rule that every decision be read
 within 0.1 vdd of a rail (a latch read unsettled gives no trip point) then stops the block runs.
 
-**Fix.** Not in reach in this change. What would remove it: a slicer whose regeneration at ss
-keeps a margin under a doubled internal load (the cross-coupled pair and the set-reset latch
-sized for it, measured by the sensitivity run to below 0.1 mV), or a bank that reads an
-unresolved decision as a trip point found to within the slicer's resolution (a measurement
-change, with its tests, that would have to keep every other decision's rule). The wire-load
-report lists the lane's and the model bench's rows at ss in case (a) as failures, with this
-error.
+**Fix.** A decision read between the rails says that its input lay at the trip point to within
+the slicer's resolving window; it says nothing about the latch being broken, and the search's
+other decisions still bracket the trip point. The banks (scripts/unmurk/slicerbank.py, `judge`)
+now leave such a decision out of the record and accept it only where its level lies within
+UNRESOLVED_NEAR_V (0.1 mV) of the bracket that the resolved decisions leave; an unresolved
+decision anywhere else still raises (a latch left unsettled away from its trip point), and so
+does a record whose resolved decisions are not monotonic. The trip point and its resolution
+come from the resolved decisions alone. Tests: tests/test_modelparams.py (an unresolved test
+inside a 50 mV and a 0.2 mV bracket stands, 0.05 mV beyond the 0.2 mV one stands, 0.2 mV beyond
+it raises). At 1x no decision was ever left unresolved, so no figure of the sign-off moves (the
+code path is the same when every decision is resolved).
+
+**Measured** (f4ec679: `signoff sim signoff/unmurk.toml model lane --corner ss --at cwire=3e-16
+-j 2` on a clean clone, pinned to two cores, beside other runs; 27.4 minutes). In the block runs,
+the same three decisions as above were left unresolved (main_trim slicer 3, cycle 4, at
+15.149 mV; main_thr slicers 3 and 5, cycle 3, at 57.324 and -29.199 mV) and two more in the
+negative-threshold bank of the lane's block runs (slicers 1 and 4, cycle 11); each lay inside its bracket and stood. Every
+row then ran: the lane at ss with the wire doubled 0 errors in 274 bits, eye 0.823 UI (0.8217 at
+1x in CI b2598fc), the model's eye within 5.06 %, energy 0.1039 pJ/bit, codes 14/0; the model
+bench adapt_8db / 12db / 16db 0.0017 / 0.0369 / 0.0129 UI, margin_1e12 0.7898 UI / 271.13 mV.
+The wire-load report is regenerated on this rule by `make wires`.
