@@ -32,7 +32,8 @@ No clock recovery (the bench supplies the phases), no layout.
 
 ## Results
 
-Every row of the specification, from CI b2598fc (below). Source: "schematic" is the project's transistor
+Every row of the specification, from the release run of 59de6d6 (below); a stretch row that the
+limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
 runs; "logic" the logic in Verilator or Icarus. What each bench simulated (bits, draws, codes),
@@ -43,59 +44,59 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 <!-- generated: results (scripts/datasheet.py --readme; not edited by hand) -->
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| prbs_tt (bits) | <= 0 | 0 |  |  | schematic, lane |
-| prbs_tt_bits (bits) | >= 254 | 274 |  |  | schematic, lane |
-| prbs (bits) | <= 0 | 0 | 0 | 0 | schematic, lane |
-| prbs_bits (bits) | >= 254 | 274 | 274 | 274 | schematic, lane |
-| prbs_rate (Gb/s) | >= 12.5 | 12.5 | 12.5 | 12.5 | schematic, lane |
-| lane_channel (dB) | >= 15.75 and <= 16.25 | 16 | 16 | 16 | schematic, lane |
-| eye_width_ss (UI) | >= 0.35 |  | 0.8217 |  | schematic, lane |
+| prbs_tt (bits) | max 0 | 0 |  |  | schematic, lane |
+| prbs_tt_bits (bits) | min 254 | 274 |  |  | schematic, lane |
+| prbs (bits) | max 0 | 0 | 0 | 0 | schematic, lane |
+| prbs_bits (bits) | min 254 | 274 | 274 | 274 | schematic, lane |
+| prbs_rate (Gb/s) | min 12.5 | 12.5 | 12.5 | 12.5 | schematic, lane |
+| lane_channel (dB) | min 15.75, max 16.25 | 16 | 16 | 16 | schematic, lane |
+| eye_width_ss (UI) | min 0.35 |  | 0.8217 |  | schematic, lane |
 | eye_width (UI) | - (stretch) | 0.8405 | 0.8217 | 0.8334 | schematic, lane |
-| model_agreement (%) | <= 20 | 3.85 | 5.19 | 0.37 | schematic, lane |
-| energy (pJ/bit) | <= 1 (stretch) | 0.1115 |  |  | schematic, lane |
-| boost_low_ss (dB) | <= 2 |  | -0.898 |  | schematic, ctle_ac |
-| boost_high_ss (dB) | >= 11 |  | 16.08 |  | schematic, ctle_ac |
+| model_agreement (%) | max 20 | 3.85 | 5.19 | 0.37 | schematic, lane |
+| energy (pJ/bit) | max 1 (stretch) | 0.1115 | 0.0994 (log) | 0.1249 (log) | schematic, lane |
+| boost_low_ss (dB) | max 2 |  | -0.898 |  | schematic, ctle_ac |
+| boost_high_ss (dB) | min 11 |  | 16.08 |  | schematic, ctle_ac |
 | boost_lowest (dB) | - (stretch) | -0.99 | -0.898 | -1.043 | schematic, ctle_ac |
 | boost_highest (dB) | - (stretch) | 18.58 | 16.08 | 19.17 | schematic, ctle_ac |
-| peak_width_shift (dB) | >= 3 | 4.481 | 3.906 | 4.09 | schematic, ctle_ac |
-| offset_trimmed (mV) | <= 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch |
+| peak_width_shift (dB) | min 3 | 4.481 | 3.906 | 4.09 | schematic, ctle_ac |
+| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch |
 | offset_untrimmed (mV) | - (stretch) | 49.84 | 50.16 | 48.94 | schematic, mismatch |
-| mismatch_sigma (mV) | >= 10 | 10 | 10 | 10 | schematic, mismatch |
-| mismatch_samples | >= 20 | 20 | 20 | 20 | schematic, mismatch |
-| threshold_range (mV) | >= 80 | 116.6 | 116.1 | 118.4 | schematic, threshold |
-| threshold_step (mV) | <= 5 | 1.868 | 1.873 | 2.357 | schematic, threshold |
-| deser_slack (ps) | >= 5 | 20.1 | 23.01 | 14.47 | schematic, deser |
-| adapt_8db (UI) | <= 0.05 | 0.0126 | 0.0007 | 0 | model, model |
-| adapt_12db (UI) | <= 0.05 | 0.031 | 0.0204 | 0 | model, model |
-| adapt_16db (UI) | <= 0.05 | 0 | 0.0128 | 0 | model, model |
+| mismatch_sigma (mV) | min 10 | 10 | 10 | 10 | schematic, mismatch |
+| mismatch_samples | min 20 | 20 | 20 | 20 | schematic, mismatch |
+| threshold_range (mV) | min 80 | 116.6 | 116.1 | 118.4 | schematic, threshold |
+| threshold_step (mV) | max 5 | 1.868 | 1.873 | 2.357 | schematic, threshold |
+| deser_slack (ps) | min 5 | 20.1 | 23.01 | 14.47 | schematic, deser |
+| adapt_8db (UI) | max 0.05 | 0.0126 | 0.0007 | 0 | model, model |
+| adapt_12db (UI) | max 0.05 | 0.031 | 0.0204 | 0 | model, model |
+| adapt_16db (UI) | max 0.05 | 0 | 0.0128 | 0 | model, model |
 | margin_1e12_ui (UI) | - (stretch) | 0.8023 | 0.7872 | 0.7687 | model, model |
 | margin_1e12_mv (mV) | - (stretch) | 295.5 | 268.7 | 297.4 | model, model |
-| budget (mV) | >= 0 | 182 | 178.3 | 157 | schematic, budget |
-| channel_8db (dB) | >= 7.75 and <= 8.25 | 8 |  |  | board models, channel |
-| channel_12db (dB) | >= 11.75 and <= 12.25 | 12 |  |  | board models, channel |
-| channel_16db (dB) | >= 15.75 and <= 16.25 | 16 |  |  | board models, channel |
-| channel_pulse (%) | <= 5 | 0.0358 |  |  | board models, channel |
-| logic_failures | <= 0 | 0 |  |  | logic, logic |
-| logic_cases | >= 4 | 11 |  |  | logic, logic |
-| logic_trim_fail | >= 1 | 1 |  |  | logic, logic |
-| reset_unknown | <= 0 | 0 |  |  | logic, reset |
-| reset_checked | >= 1 | 103 |  |  | logic, reset |
-| flow_setup_slow (ns) | >= 0 | 0.0572 |  |  | stock flow, flow |
-| flow_hold_slow (ns) | >= 0 | 0.0471 |  |  | stock flow, flow |
-| flow_setup_fast (ns) | >= 0 | 0.1468 |  |  | stock flow, flow |
-| flow_hold_fast (ns) | >= 0 | 0.0169 |  |  | stock flow, flow |
-| flow_route | <= 0 | 0 |  |  | stock flow, flow |
-| flow_derate (%) | >= 5 | 5 |  |  | stock flow, flow |
-| flow_period (ns) | <= 0.64 | 0.64 |  |  | stock flow, flow |
+| budget (mV) | min 0 | 182 | 178.3 | 157 | schematic block runs, budget |
+| channel_8db (dB) | min 7.75, max 8.25 | 8 |  |  | board models, channel |
+| channel_12db (dB) | min 11.75, max 12.25 | 12 |  |  | board models, channel |
+| channel_16db (dB) | min 15.75, max 16.25 | 16 |  |  | board models, channel |
+| channel_pulse (%) | max 5 | 0.0358 |  |  | board models, channel |
+| logic_failures | max 0 | 0 |  |  | logic, logic |
+| logic_cases | min 4 | 11 |  |  | logic, logic |
+| logic_trim_fail | min 1 | 1 |  |  | logic, logic |
+| reset_unknown | max 0 | 0 |  |  | logic, reset |
+| reset_checked | min 1 | 103 |  |  | logic, reset |
+| flow_setup_slow (ns) | min 0 | 0.0572 |  |  | stock flow, flow |
+| flow_hold_slow (ns) | min 0 | 0.0471 |  |  | stock flow, flow |
+| flow_setup_fast (ns) | min 0 | 0.1468 |  |  | stock flow, flow |
+| flow_hold_fast (ns) | min 0 | 0.0169 |  |  | stock flow, flow |
+| flow_route | max 0 | 0 |  |  | stock flow, flow |
+| flow_derate (%) | min 5 | 5 |  |  | stock flow, flow |
+| flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
 <!-- end of generated results -->
 
-**The run.** CI b2598fc: `.ci/run` on a clean clone of commit b2598fc with an empty HOME on this
-8-core machine, nothing else running, 2026-12-21 07:05 to 08:18 UTC: exit 0, SIGNOFF PASS (the
-specification's 37 rows met in 2869 s, the 4 planted faults caught in 1372 s), 524 tests, 4370 s
-(72.8 minutes) of wall time and 21,316 CPU s (355 CPU minutes: 20,905 user, 411 system, as
-`.ci/run` prints them with each bench's cost: lane 5297, flow 3330 and its fault 3289, mismatch
-2996, model 1700 and the trim fault's 1052, deser 1120, threshold 723 and the ladder fault's 693,
-budget 496, logic 172 and its fault 162).
+**The run.** The release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
+clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine,
+2026-12-21 11:08 to 12:25 UTC (77.4 minutes; other work ran beside it at the lowest priority,
+its benches at the default one): its last line `SIGNOFF PASS unmurk: 3 passed; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals` (the lock compared, the specification's 37
+rows met in 3302 s, the 4 planted faults caught in 1344 s). The tree since differs from 59de6d6
+only in the docs, the plots and `signoff/pending`.
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
 within 110 minutes. Three recorded attempts (the note on CI's time) cut the lane's step, the block
@@ -107,18 +108,17 @@ run pinned to two cores (3cda5c2, nothing else running) was stopped after 37 min
 lanes at tt and ss done (1790.5 and 1612.3 CPU s): it would have ended after about 145 minutes.
 The row stands in `signoff/pending` with its best figure.
 
-**Since the table before.** Against CI fe46110 (the README's table before this change): the lane
-adapts 15/0 at tt and 14/0 at ss (14/0 and 13/0 before), eye 0.8405 / 0.8217 / 0.8334 UI (0.8206 /
-0.8027 / 0.8155), because the block runs' slicer banks now run on a step schedule whose trip points
-moved by up to 0.6 mV (notes: CI's time); deser_slack 20.10 / 23.01 / 14.47 ps with the data slicers'
-deserialisers without the fold (notes: the data slicers' deserialisers without the fold); the
-logic locks only on a mask at least LOCK_CFG's floor after a lock check, and drops lock on errors
-(notes: a lock that means the link works), with 11 logic cases; the threshold bench's step at ff
-2.357 mV (1.926), 40 codes measured again in its retry bank after the schedule moved them.
-How every margin moves when the wire loads double, and with the nets between blocks at the
-floorplan sketch's estimates and at twice them: docs/wire-loads.md (`make wires`); at ss with the
-wire load inside the blocks doubled the lane and the model bench give no figure (notes: the
-slicer banks at ss with the wire load doubled).
+**Since the table before.** Against CI b2598fc (the README's table before this change) every
+figure is the same, value for value: what changed since does not move a sign-off figure. The
+benches check the programs they need before their work; the lane's progress estimates its time
+left from the simulated time reached; the slicer banks accept a decision left unresolved only at
+its trip point, which at 1x never happens and which at ss with the wire load inside the blocks
+doubled lets the lane and the model bench meet every row (eye 0.823 UI, 0 errors in 274 bits,
+adapt 0.0017 / 0.0369 / 0.0129 UI; notes: the slicer banks at ss with the wire load doubled);
+docs/wire-loads.md (`make wires`, on 4e5e36a) is not yet regenerated on that rule and still shows
+those rows at ss as failures. The plots are all drawn from the release run, with new ones for
+the datasheet (the 16 dB pulse before and after the CTLE, the eyes at ss and ff, the model's
+margin scan, the 128-code sweep, the threshold DAC's transfer).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints. Only a last line
 of `SIGNOFF PASS` from `signoff run` (the project's sign-off command; `signoff help`) is signed off.

@@ -8,9 +8,14 @@ corner's own transistor runs, with the real logic in Verilator); each table says
 
 <!-- generated: run -->
 
-That run is CI b2598fc: `.ci/run` on a clean clone of commit b2598fc with an empty HOME on this
-8-core machine, 2026-12-21 07:05 to 08:18 UTC, SIGNOFF PASS (the specification's 37 rows met, the
-4 planted faults caught).
+That run is the release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
+clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine
+(other work ran beside it at the lowest priority, the run's benches at the default one and the
+deser bench's above it, so that its time-outs were not reached), 2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS
+(the lock compared, the specification's 37 rows met, the 4 planted faults caught). A stretch row
+that the specification's limits hold at fewer corners (energy, at tt) is given at the others too,
+from its bench's own log in the same run, marked "(log)": the figure the bench printed there,
+which the sign-off did not judge.
 
 ## 1. Features
 

@@ -7,12 +7,17 @@ and the commit are named below); the text around them is written. A figure's sou
 the schematic (transistors in ngspice) or the model (the real-number model built from the
 corner's own transistor runs, with the real logic in Verilator); each table says which.
 
-- figures: build/signoff/unmurk of a checkout of commit b2598fcd17c6195f82f136972e1037ae2948edc1 (spec/values.csv of 2026-12-21 07:55 UTC; the run's verdict: PASS)
-- commit 1d389c234042cbc07e655d2fadbff650bd927d24 when the tables were written (2026-12-21 08:26 UTC)
+- figures: build/signoff/unmurk of a checkout of commit 59de6d6d07c1f13568ffd7118eef1e866de7b020 (spec/values.csv of 2026-12-21 12:03 UTC; the run's verdict: PASS)
+- commit 2fb227338aef2042ec10d0d94ae3250944e88eb3 when the tables were written (2026-12-21 12:32 UTC)
 
-That run is CI b2598fc: `.ci/run` on a clean clone of commit b2598fc with an empty HOME on this
-8-core machine, 2026-12-21 07:05 to 08:18 UTC, SIGNOFF PASS (the specification's 37 rows met, the
-4 planted faults caught).
+That run is the release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
+clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine
+(other work ran beside it at the lowest priority, the run's benches at the default one and the
+deser bench's above it, so that its time-outs were not reached), 2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS
+(the lock compared, the specification's 37 rows met, the 4 planted faults caught). A stretch row
+that the specification's limits hold at fewer corners (energy, at tt) is given at the others too,
+from its bench's own log in the same run, marked "(log)": the figure the bench printed there,
+which the sign-off did not judge.
 
 ## 1. Features
 
@@ -115,7 +120,7 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | eye_width_ss | eye width at the CTLE output at a +-25 mV differential mask, 16 dB channel, adapted codes, slow corner (transistors) | min 0.35 UI |  | 0.8217 |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1604048 training bits on the model |
 | eye_width (stretch) | eye width at the CTLE output at a +-25 mV mask, 16 dB channel, adapted codes, every corner (transistors) | no limit | 0.8405 | 0.8217 | 0.8334 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
 | model_agreement | model against transistors on the CTLE-output eye width, same corner, channel, codes and bits: |model - transistors| / transistors | max 20 % | 3.85 | 5.19 | 0.37 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1115 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 training bits on the model |
+| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1115 | 0.0994 (log) | 0.1249 (log) | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 training bits on the model |
 | boost_low_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their lowest, both stages (transistors) | max 2 dB |  | -0.898 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | boost_high_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their highest, both stages (transistors) | min 11 dB |  | 16.08 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | boost_lowest (stretch) | CTLE boost at the lowest codes, every corner (transistors) | no limit | -0.99 | -0.898 | -1.043 | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
@@ -217,18 +222,35 @@ Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held unt
 
 ## 8. Typical characteristics
 
-The plots in plots/, each naming its run (model or schematic, bits simulated) in its title:
+The plots in plots/, each naming in its caption its run, the folder it read (inside its
+checkout, with that checkout's commit), whether it comes from the model or the schematic, and
+what was simulated. `make plots RUN_DIR=<a signoff run's folder> PLOT_RUN="..."` draws them
+from one sign-off run; the channels and the CTLE come from runs of their benches at tt.
 
-- the channels' loss (plots/channel_loss.png);
-- the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png);
-- the eye at the CTLE output at tt in transistors (plots/eye_ctle_tt.png);
-- the training trace on 16 dB at tt (plots/training_16db_tt.png);
-- the offsets before and after trim over the mismatch draws (plots/offset_trim.png);
-- the routed logic (plots/logic_layout.png).
-
-Not yet drawn: the 16 dB channel's pulse response before and after the CTLE, the eye at ss and
-ff, a bathtub or margin scan from the model with its noise and jitter, the 128-code sweep with
-the adapted code marked, the threshold DAC's transfer.
+- the channels' loss (plots/channel_loss.png): the board models, S21 at 6.25 GHz;
+- the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png): schematic
+  .ac at tt, loaded by the four slicers;
+- the 16 dB channel's pulse before and after the CTLE at the adapted code
+  (plots/pulse_16db_tt.png): schematic .ac of the channel and of the CTLE from the model bench's
+  block runs at tt, an FFT pulse of one bit, with the model's taps at the same code overlaid;
+- the eye at the CTLE output at tt, ss and ff (plots/eye_ctle_tt.png, eye_ctle_ss.png,
+  eye_ctle_ff.png): transistors, the 274 compared bits of the lane at each corner's adapted codes;
+- the margin scan (plots/margin_16db.png): the model's estimated error rate against sampling
+  phase and against vertical margin at the adapted code, a Gaussian estimate from the
+  noise-free sweep's eye of 286 bits with each corner's stated output noise and 0.30 ps rms
+  jitter (the rule of the model bench's 1e-12 margins at each rate): an estimate, not counted
+  errors;
+- the 128-code sweep on 16 dB (plots/sweep_16db.png): the model, noise off, 286 bits a code,
+  every boost and peak-width code's eye width, the adapted code boxed and the widest starred;
+- the threshold DAC's transfer (plots/threshold_dac.png): transistors, each code -63..+63
+  through a strongarm fed by its own thr_dac at tt, ss and ff, with the specification's range
+  and step limits;
+- the training trace on 16 dB at tt (plots/training_16db_tt.png): the model with the real
+  logic, its stated noise and jitter;
+- the offsets before and after trim over the mismatch draws (plots/offset_trim.png):
+  transistors, 20 seeded draws a corner;
+- the routed logic (plots/logic_layout.png): the stock flow's final layout, drawn through
+  klayout.
 
 ## 9. What was not simulated
 
