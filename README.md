@@ -95,15 +95,20 @@ clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-co
 2026-12-21 11:08 to 12:25 UTC (77.4 minutes; other work ran beside it at the lowest priority,
 its benches at the default one): its last line `SIGNOFF PASS unmurk: 3 passed; not applicable:
 logic, liberty, arcs, reference, rebuilt, goals` (the lock compared, the specification's 37
-rows met in 3302 s, the 4 planted faults caught in 1344 s). The tree since differs from 59de6d6
-only in the docs, the plots and `signoff/pending`.
+rows met in 3302 s, the 4 planted faults caught in 1344 s). CI 9bc5ed4 (the
+release's benches, with the docs and plots drawn from it): `.ci/run` on a clean clone with an
+empty HOME, 8 cores, nothing else running, 2026-12-21 12:33 to 13:32 UTC: exit 0, SIGNOFF PASS
+(spec 37 of 37 in 2401 s, faults 4 of 4 in 1026 s), 583 tests, every figure the release's, 3542 s
+(59.0 minutes) of wall time and 18,250 CPU s (304 CPU minutes: 17,900 user, 350 system; lane 4904,
+mismatch 2932, flow 2435 and its fault 2353, model 1339 and the trim fault's 960, deser 1018,
+threshold 718 and the ladder fault's 636, budget 379, logic 142 and its fault 167).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. Three recorded attempts (the note on CI's time) cut the lane's step, the block
+within 110 minutes; CI 9bc5ed4 took 304 CPU minutes, at least 152 minutes on two cores. Three recorded attempts (the note on CI's time) cut the lane's step, the block
 runs, the flow's routing and reports, the banks' steps (a schedule that follows the clock), the
 model's build and the lane's settling; they did not reach it. In this tree the lane's transient
 follows the code that the logic adapts (boost 15 at tt, 14 at ss: about 40 % more CPU a bit than
-at 14 and 13 before), and the flow and its fault alone take about 110 CPU minutes on 8 cores. A
+at 14 and 13 before), and the flow and its fault alone take 80 to 110 CPU minutes on 8 cores. A
 run pinned to two cores (3cda5c2, nothing else running) was stopped after 37 minutes, with the
 lanes at tt and ss done (1790.5 and 1612.3 CPU s): it would have ended after about 145 minutes.
 The row stands in `signoff/pending` with its best figure.

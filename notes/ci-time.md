@@ -349,3 +349,27 @@ in `signoff/pending` (ci:cpu_minutes). What would go further, from these runs: t
 code (where its Newton iterations go at boost 15 against 14: not measured, ngspice's counters are
 not printed by the lane deck); the deser bench's two walks in one run again; the threshold bench's
 prediction refitted for the schedule's trip points at ff.
+
+## The release and CI on the final tree
+
+**The release run** (`signoff run signoff/unmurk.toml --release` on a clean clone of 59de6d6 beside
+the shared lock, empty HOME, 2026-12-21 11:08 to 12:25 UTC, with other work beside it at the lowest
+priority and the run's benches raised to the default one): SIGNOFF PASS in 77.4 minutes. A first
+try of the same on f4ec679 was stopped: with a wire sweep and a CTLE design beside it at the
+default priority, and signoff starting its benches at nice 10, the deser bench at ff got a fifth
+of a core and reached its 20-minute time-out with 6.7 CPU minutes done (it needs about 7). The
+time-outs are sized for CI's own load, not for a machine shared with other work.
+
+**CI 9bc5ed4** (`.ci/run` on a clean clone of 9bc5ed4, empty HOME, 8 cores, nothing else running,
+2026-12-21 12:33 to 13:32 UTC): exit 0, SIGNOFF PASS (spec 37 of 37 in 2401 s, faults 4 of 4 in
+1026 s), 583 tests, 3542 s (59.0 minutes) and 18,250 CPU s (304 CPU minutes: 17,900 user, 350
+system). Each bench's CPU seconds as `.ci/run` printed them: lane 4904 (1605 / 1453 / 1845 at tt /
+ss / ff), mismatch 2932, flow 2435 and its fault 2353, model 1339 and the trim fault's 960, deser
+1018, threshold 718 and the ladder fault's 636, budget 379, logic 142 and its fault 167, ctle_ac 36,
+channel 21, reset 1. Its tree has the same benches as b2598fc's up to the progress line, the tool
+check and the banks' rule for an unresolved decision, none of which moves a figure at 1x, and
+every figure is the same; the 51 CPU minutes fewer are the machine's load (the flow and its
+fault 4788 CPU s against 6619, the same logic and settings), which is why the bound is judged on
+a clean run and why one run does not show a cut. On two cores 18,250 CPU s is at least 152
+minutes of wall time, against the 110 asked: the 200 CPU minutes and the two-core bound stay
+unmet (ci:cpu_minutes).
