@@ -38,7 +38,12 @@ Steps, all at this corner and in this run:
      same even bits (the eye-opening monitor's mask violations);
   5. eye width at the CTLE output (+-25 mV differential mask) over the compared
      bits, aligned in a window of +-3 UI about the cursor, energy from every
-     supply of the slice over the same bits;
+     supply of the slice over the same bits, and by block: rx_slice is included
+     as a copy in the run folder in which the front end (rx_term, bias_gen,
+     cal_sw, ctle), the thr_dacs, the clocking (clk_buf, clk_div), the slicers
+     and the deserialisers each draw from vdd through a 0 V ammeter of their
+     own (scripts/unmurk/supplysplit.py), the rest of the supply's energy being
+     the bench's reference current into iref (energy_iref_pj_bit);
   6. the model at the same corner, channel, codes, trims and mask, noise off,
      over the same bits: its eye width by the same measurement, against the
      transistors' (eye_width_model_error_pct), and its mask violations beside
@@ -71,6 +76,7 @@ from unmurk import eye as eyelib  # noqa: E402
 from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
 from unmurk import rnm  # noqa: E402
+from unmurk import supplysplit  # noqa: E402
 from unmurk import training  # noqa: E402
 from unmurk import wave  # noqa: E402
 
@@ -248,6 +254,10 @@ def main():
     cpu0 = cpu_all()
 
     cells = cell_netlists(standins)
+    # rx_slice with each kind of block on its own supply net behind a 0 V ammeter (the energy
+    # by block; scripts/unmurk/supplysplit.py), written into this run's folder
+    slice_file = work / "rx_slice_split.sp"
+    slice_file.write_text(supplysplit.split((ROOT / "circuits" / "rx_slice.sp").read_text())[0])
     t_tx0 = T_RESET
     prog = Progress(corner, 3 if args.codes else 5)
     prog.say(f"run folder {work}")
@@ -307,7 +317,7 @@ def main():
 
     step_ps = TRAN_STEP_PS[corner]
     deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
-                      e_early, e_late, step_ps=step_ps)
+                      e_early, e_late, step_ps=step_ps, slice_file=slice_file)
     # the transient's first point: Newton from the slice's own DC run, which leaves out the
     # transmitter and the channel (notes: the lane's operating point)
     nodeset = lanepick.dc_nodeset(deck, work, DC_RUN_LEAVES_OUT, name="lane_dc")
@@ -328,7 +338,8 @@ def main():
                  f"the same deck again at {TRAN_STEP_FALLBACK_PS} ps")
         retries, step_ps = 1, TRAN_STEP_FALLBACK_PS
         deck = lanepick.with_nodeset(build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims,
-                                                mask_v, e_early, e_late, step_ps=step_ps), nodeset)
+                                                mask_v, e_early, e_late, step_ps=step_ps,
+                                                slice_file=slice_file), nodeset)
         log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
                           progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
     cpu_tran = cpu_children() - cpu_a
@@ -390,9 +401,18 @@ def main():
     # Vvdd feeds every supply pin of the slice and the reference current's branch.
     t_a = align.t0
     energy = None
+    by_block = {}
     if not standins:
         energy = energylib.energy_pj_per_bit(t, [data["i(vvdd)"]], [vdd], t_a, t_a + compared * UI,
                                              compared)
+        vec = supplysplit.current_vectors("xrx")
+        missing = [v for v in vec.values() if v not in data]
+        if missing:
+            fail(f"lane.dat has no {', '.join(missing)} (the supply split's ammeters)")
+        by_block = supplysplit.energy_by_group(t, {g: data[v] for g, v in vec.items()}, vdd, t_a,
+                                               t_a + compared * UI, compared)
+        # the rest of Vvdd's energy: the bench's reference current into iref (Iref, Riref)
+        by_block["iref"] = energy - sum(by_block.values())
     delay = align.delay
 
     # 6. The model at the same corner, channel, codes, trims, mask and bits, noise off.
@@ -418,6 +438,8 @@ def main():
         print(f"eye_width_model_error_pct = {abs(model_width - width) / width * 100 if width > 0 else 100.0:.2f}")
     if energy is not None:
         print(f"energy_pj_bit = {energy:.4f}")
+        for g, e in by_block.items():
+            print(f"energy_{g}_pj_bit = {e:.5f}")
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
     print(f"trims = {','.join(str(x) for x in trims)}")
@@ -467,7 +489,12 @@ def stopped_in_transient(log_path):
 
 
 def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v, e_early, e_late,
-               step_ps=None):
+               step_ps=None, slice_file=None):
+    """The lane's deck; slice_file: rx_slice's netlist to include (circuits/rx_slice.sp when None;
+    the bench passes the supply split's copy, whose ammeters' currents are then saved too)."""
+    slice_file = Path(ROOT / "circuits" / "rx_slice.sp" if slice_file is None else slice_file)
+    amps = (" " + " ".join(supplysplit.current_vectors("xrx").values())
+            if slice_file.name != "rx_slice.sp" else "")
     step = TRAN_STEP_PS[ngspice.corner_name()] if step_ps is None else step_ps
     ch = ROOT / "benches" / "channels"
     code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731
@@ -512,7 +539,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         ngspice.header_text(),
         cells,
         f".include {ROOT / 'circuits' / 'ctle.sp'}",
-        f".include {ROOT / 'circuits' / 'rx_slice.sp'}",
+        f".include {slice_file}",
         f".include {ch / 'channel_16db.sp'}",
         f".include {ch / 'pad_esd.sp'}",
         "* the supply, and the reference current from it (the chip's bias: 1 Mohm of output",
@@ -554,7 +581,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* circuit of this run, so that the transient does not carry it",
         *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
-        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
+        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
         f"* steps of at most {step:.1f} ps, the step limit of corner {ngspice.corner_name()}"
         " (benches/lane.py, TRAN_STEP_PS:",
         "* the StrongARM slicers' regeneration bounds it; notes: the lane's cost).  The truncation-",
@@ -569,7 +596,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "end",
         "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
         + " ".join(f"v(d{i})" for i in range(8)) + " "
-        + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)",
+        + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
         ".endc",
         ".end",
     ]

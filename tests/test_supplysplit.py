@@ -1,0 +1,106 @@
+"""scripts/unmurk/supplysplit.py: the slice's supply split by block."""
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import supplysplit as ss  # noqa: E402
+
+SMALL = """* two blocks
+.subckt rx_slice a b
++ vdd vss
+Xf a m vdd vss ctle p=1
+Xt m b
++ vdd vss thr_dac
+Xk b vdd vss clk_buf
+Xs a b vdd vss strongarm
+Xd b a vdd vss deser_1to4
+.ends rx_slice
+.subckt other x vdd vss
+Xo x vdd vss ctle
+.ends other
+"""
+
+
+class Split(unittest.TestCase):
+    def test_small(self):
+        text, groups = ss.split(SMALL)
+        self.assertEqual(groups, list(ss.GROUPS))
+        self.assertIn("Xf a m vdd_front_end vss ctle p=1", text)
+        self.assertIn("Xt m b vdd_thr_dac vss thr_dac", text)          # a '+' line joined
+        self.assertIn("Xd b a vdd_deser vss deser_1to4", text)
+        self.assertIn("Xo x vdd vss ctle", text)                        # another subcircuit untouched
+        for g in ss.GROUPS:
+            self.assertEqual(text.count(f"Vsup_{g} vdd vdd_{g} 0"), 1)
+        # the ammeters stand after the header's last line, inside the subcircuit
+        lines = text.split("\n")
+        self.assertEqual(lines[3], "* the supply split by block (scripts/unmurk/supplysplit.py): 0 V ammeters")
+        self.assertTrue(lines[4].startswith("Vsup_front_end"))
+
+    def test_the_slice(self):
+        src = (ROOT / "circuits" / "rx_slice.sp").read_text()
+        text, _ = ss.split(src)
+        body = text[text.index(".subckt rx_slice"):text.index(".ends rx_slice")]
+        xs = [ln for ln in body.split("\n") if ln.startswith("X")]
+        self.assertEqual(len(xs), 21)                                   # every block instance of rx_slice
+        self.assertFalse([ln for ln in xs if " vdd " in f" {ln} "])    # none left on the shared vdd
+        self.assertEqual(sum(" vdd_slicers " in ln for ln in xs), 4)
+        self.assertEqual(sum(" vdd_deser " in ln for ln in xs), 4)
+        self.assertEqual(sum(" vdd_clocking " in ln for ln in xs), 6)
+        self.assertEqual(sum(" vdd_thr_dac " in ln for ln in xs), 3)
+        self.assertEqual(sum(" vdd_front_end " in ln for ln in xs), 4)
+
+    def test_bad_netlists_raise(self):
+        with self.assertRaises(ss.SplitError):
+            ss.split(SMALL.replace("deser_1to4", "nokit_cell"))          # a cell in no group
+        with self.assertRaises(ss.SplitError):
+            ss.split(SMALL.replace("Xk b vdd vss clk_buf", "Xk b vss vss clk_buf"))   # no vdd pin
+        with self.assertRaises(ss.SplitError):
+            ss.split(SMALL.replace("Xk b vdd vss clk_buf", "Xk vdd vdd vss clk_buf"))  # two
+        with self.assertRaises(ss.SplitError):
+            ss.split(SMALL.replace("Xd b a vdd vss deser_1to4\n", ""))   # a group left empty
+        with self.assertRaises(ss.SplitError):
+            ss.split(SMALL.replace(".ends rx_slice", ""))                # no .ends
+        with self.assertRaises(ss.SplitError):
+            ss.split("* nothing\n")
+
+    def test_ngspice_currents_and_energy(self):
+        # each group a known resistor to ground: the ammeters' currents and the energy by group
+        deck = [".subckt rx_slice a vdd vss"]
+        loads = {"front_end": ("ctle", 1e3), "thr_dac": ("thr_dac", 2e3), "clocking": ("clk_buf", 4e3),
+                 "slicers": ("strongarm", 8e3), "deser": ("deser_1to4", 16e3)}
+        for g, (cell, r) in loads.items():
+            deck.append(f"X{g} a vdd vss {cell}")
+        deck.append(".ends rx_slice")
+        for g, (cell, r) in loads.items():
+            deck += [f".subckt {cell} a vdd vss", f"R1 vdd vss {r:g}", ".ends"]
+        split, _ = ss.split("\n".join(deck))
+        vec = ss.current_vectors("xrx")
+        names = " ".join(vec[g] for g in ss.GROUPS)
+        with tempfile.TemporaryDirectory() as d:
+            Path(d, "t.sp").write_text("* split\n" + split + "\nVvdd vdd 0 0.5\nXrx a vdd 0 rx_slice\n"
+                                       ".control\ntran 10p 1n\nwrdata o.txt i(vvdd) " + names
+                                       + "\n.endc\n.end\n")
+            subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)
+            a = np.loadtxt(Path(d, "o.txt"))
+        t = a[:, 0]
+        cur = {g: a[:, 3 + 2 * k] for k, g in enumerate(ss.GROUPS)}
+        self.assertAlmostEqual(float(np.mean(-a[:, 1])), sum(0.5 / r for _, r in loads.values()), places=9)
+        e = ss.energy_by_group(t, cur, 0.5, 0.0, 1e-9, 10)
+        for g, (cell, r) in loads.items():
+            # P = V^2 / R over 1 ns and 10 bits, in pJ: the front end 0.025 pJ, each next group half
+            self.assertAlmostEqual(e[g], 0.25 / r * 1e-9 / 10 * 1e12, places=9)
+        self.assertGreater(e["front_end"], e["thr_dac"])
+        with self.assertRaises(ss.SplitError):
+            ss.energy_by_group(t, {g: cur[g] for g in list(ss.GROUPS)[:-1]}, 0.5, 0.0, 1e-9, 10)
+        with self.assertRaises(ValueError):                              # a current of the wrong sign
+            ss.energy_by_group(t, {g: -cur[g] for g in ss.GROUPS}, 0.5, 0.0, 1e-9, 10)
+
+
+if __name__ == "__main__":
+    unittest.main()
