@@ -91,6 +91,12 @@ OTHER = [
     ("training time on 16 dB", "model", "train_us_16db", "us", "from the start of calibration to lock"),
     ("threshold DAC settling time constant", "model", "thr_tau_ns", "ns", "the block runs' settling transient"),
     ("energy per bit of the slice", "lane", "energy_pj_bit", "pJ/bit", "supply current over the compared bits, transistors"),
+    ("energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE)", "lane", "energy_front_end_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
+    ("energy per bit: thr_dacs (three)", "lane", "energy_thr_dac_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
+    ("energy per bit: clocking (five clk_buf, clk_div)", "lane", "energy_clocking_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
+    ("energy per bit: slicers (four)", "lane", "energy_slicers_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
+    ("energy per bit: deserialisers (four)", "lane", "energy_deser_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
+    ("energy per bit: the reference current into iref", "lane", "energy_iref_pj_bit", "pJ/bit", "the supply's energy less the five blocks'"),
 ]
 
 

@@ -177,8 +177,13 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 Not measured by any bench yet, and so not given: the input common-mode range and the input
 swing range as figures of their own (the benches run one transmitter swing and rx_term's own
 common mode), the termination's resistance as a measured figure (it is 50 ohm x rscale by
-construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss), and power by block (the lane bench gives
-the slice's energy per bit as one figure).
+construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss).
+
+The energy per bit by block comes from the same lane transient as the slice's: the lane bench
+includes rx_slice with each kind of block on a supply net of its own behind a 0 V ammeter
+(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits; what is
+left of the supply's energy is the bench's 20 uA reference current into iref. Power in mW is the
+energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
 
 ## 6. The noise and jitter behind every error rate
 
