@@ -120,8 +120,11 @@ left from the simulated time reached; the slicer banks accept a decision left un
 its trip point, which at 1x never happens and which at ss with the wire load inside the blocks
 doubled lets the lane and the model bench meet every row (eye 0.823 UI, 0 errors in 274 bits,
 adapt 0.0017 / 0.0369 / 0.0129 UI; notes: the slicer banks at ss with the wire load doubled);
-docs/wire-loads.md (`make wires`, on 4e5e36a) is not yet regenerated on that rule and still shows
-those rows at ss as failures. The plots are all drawn from the release run, with new ones for
+docs/wire-loads.md is regenerated on that rule (`make wires` on 4acc910, 2026-12-21 14:51 to 16:36
+UTC, against a `signoff run --only spec` of the same commit): every row with a limit holds at tt,
+ss and ff in each of its three cases (cwire doubled, the floorplan sketch's estimates, twice
+them); the margin that moved most is adapt_12db at tt (0.019 UI at 1x, 0.035 to 0.046 UI in the
+three cases). The plots are all drawn from the release run, with new ones for
 the datasheet (the 16 dB pulse before and after the CTLE, the eyes at ss and ff, the model's
 margin scan, the 128-code sweep, the threshold DAC's transfer).
 
