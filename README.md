@@ -32,7 +32,8 @@ No clock recovery (the bench supplies the phases), no layout.
 
 ## Results
 
-Every row of the specification, from the release run of 59de6d6 (below); a stretch row that the
+Every row of the specification, from CI 9714711 (below; the same table, character for character,
+as the release run of 59de6d6 gives); a stretch row that the
 limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
@@ -90,21 +91,32 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
 <!-- end of generated results -->
 
-**The run.** The release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
-clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine,
-2026-12-21 11:08 to 12:25 UTC (77.4 minutes; other work ran beside it at the lowest priority,
-its benches at the default one): its last line `SIGNOFF PASS unmurk: 3 passed; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals` (the lock compared, the specification's 37
-rows met in 3302 s, the 4 planted faults caught in 1344 s). CI 9bc5ed4 (the
-release's benches, with the docs and plots drawn from it): `.ci/run` on a clean clone with an
-empty HOME, 8 cores, nothing else running, 2026-12-21 12:33 to 13:32 UTC: exit 0, SIGNOFF PASS
-(spec 37 of 37 in 2401 s, faults 4 of 4 in 1026 s), 583 tests, every figure the release's, 3542 s
-(59.0 minutes) of wall time and 18,250 CPU s (304 CPU minutes: 17,900 user, 350 system; lane 4904,
-mismatch 2932, flow 2435 and its fault 2353, model 1339 and the trim fault's 960, deser 1018,
-threshold 718 and the ladder fault's 636, budget 379, logic 142 and its fault 167).
+**The run.** CI 9714711: `.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
+running, 2026-12-21 16:36 to 17:48 UTC: exit 0, SIGNOFF PASS (spec 37 of 37 in 2805 s, faults
+4 of 4 in 1369 s), 588 tests, 4318 s of wall time and 20,533 CPU s (342 CPU minutes: 20,141 user, 392
+system; lane 4932, flow 3353 and its fault 3218, mismatch 2810, model 1516 and the trim fault's 1156, deser 982, threshold 690 and the ladder fault's 777, budget 426, logic 162 and its fault 219, ctle_ac 37, channel 21, reset 1). The release run of 59de6d6 (`signoff run signoff/unmurk.toml --release` on a
+clean clone beside the shared lock, 2026-12-21 11:08 to 12:25 UTC) ended `SIGNOFF PASS unmurk: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (the lock compared, the
+37 rows met in 3302 s, the 4 planted faults caught in 1344 s); CI 9714711's benches differ from
+its by the lane's supply split alone (below), which moves no figure.
+
+**Energy by block** (CI 9714711, schematic: the lane in transistors, 274 bits compared of 341
+simulated, each kind of block on its own supply net behind a 0 V ammeter; pJ a bit at tt / ss /
+ff):
+| block | tt | ss | ff |
+|---|---|---|---|
+| front end (rx_term, bias_gen, cal_sw, CTLE) | 0.0881 | 0.0795 | 0.0961 |
+| deserialisers (four) | 0.0092 | 0.0079 | 0.0111 |
+| clocking (five clk_buf, clk_div) | 0.0068 | 0.0057 | 0.0085 |
+| slicers (four) | 0.0057 | 0.0047 | 0.0072 |
+| thr_dacs (three) | 0.0006 | 0.0005 | 0.0008 |
+| reference current into iref | 0.0011 | 0.0011 | 0.0012 |
+| the slice | 0.1115 | 0.0994 | 0.1249 |
+
+The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes; CI 9bc5ed4 took 304 CPU minutes, at least 152 minutes on two cores. Three recorded attempts (the note on CI's time) cut the lane's step, the block
+within 110 minutes; CI 9714711 took 342 CPU minutes, at least 171 minutes on two cores. Three recorded attempts (the note on CI's time) cut the lane's step, the block
 runs, the flow's routing and reports, the banks' steps (a schedule that follows the clock), the
 model's build and the lane's settling; they did not reach it. In this tree the lane's transient
 follows the code that the logic adapts (boost 15 at tt, 14 at ss: about 40 % more CPU a bit than
@@ -113,20 +125,22 @@ run pinned to two cores (3cda5c2, nothing else running) was stopped after 37 min
 lanes at tt and ss done (1790.5 and 1612.3 CPU s): it would have ended after about 145 minutes.
 The row stands in `signoff/pending` with its best figure.
 
-**Since the table before.** Against CI b2598fc (the README's table before this change) every
-figure is the same, value for value: what changed since does not move a sign-off figure. The
-benches check the programs they need before their work; the lane's progress estimates its time
-left from the simulated time reached; the slicer banks accept a decision left unresolved only at
-its trip point, which at 1x never happens and which at ss with the wire load inside the blocks
-doubled lets the lane and the model bench meet every row (eye 0.823 UI, 0 errors in 274 bits,
-adapt 0.0017 / 0.0369 / 0.0129 UI; notes: the slicer banks at ss with the wire load doubled);
-docs/wire-loads.md is regenerated on that rule (`make wires` on 4acc910, 2026-12-21 14:51 to 16:36
-UTC, against a `signoff run --only spec` of the same commit): every row with a limit holds at tt,
-ss and ff in each of its three cases (cwire doubled, the floorplan sketch's estimates, twice
-them); the margin that moved most is adapt_12db at tt (0.019 UI at 1x, 0.035 to 0.046 UI in the
-three cases). The plots are all drawn from the release run, with new ones for
-the datasheet (the 16 dB pulse before and after the CTLE, the eyes at ss and ff, the model's
-margin scan, the 128-code sweep, the threshold DAC's transfer).
+**Since the table before.** Against CI 9bc5ed4 (the README's table before this change) every
+figure is the same, value for value. What changed: the lane's supply split (the energy by block
+above; scripts/unmurk/supplysplit.py), its rows in the datasheet, and docs/wire-loads.md
+regenerated (`make wires` on 4acc910, 2026-12-21 14:51 to 16:36 UTC, against a `signoff run
+--only spec` of the same commit): every row with a limit holds at tt, ss and ff in each of its
+three cases (cwire doubled, the floorplan sketch's estimates, twice them), the ss case with
+cwire doubled included, which the slicer banks' rule for an unresolved decision (notes: the
+slicer banks at ss with the wire load doubled) made whole; the margin that moved most is
+adapt_12db at tt (0.019 UI at 1x, 0.035 to 0.046 UI in the three cases). The plots are drawn
+from the release run, the channels and the CTLE from runs by hand at tt on the same tree.
+
+A CTLE peaked at Nyquist (its peak at 5.7 to 7.4 GHz, a designed roll-off above it, 26 fJ a
+bit against 87) is on the branch `ctle-nyquist`, not here: on it the lane is error-free at
+every corner, but at ff the model's eye is 22.6 % from the transistors' (the specification's
+model_agreement, at most 20 %), because the model's large-signal part does not yet hold that
+CTLE's network (notes/ctle-nyquist.md on that branch).
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints. Only a last line
 of `SIGNOFF PASS` from `signoff run` (the project's sign-off command; `signoff help`) is signed off.

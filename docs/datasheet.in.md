@@ -8,14 +8,18 @@ corner's own transistor runs, with the real logic in Verilator); each table says
 
 <!-- generated: run -->
 
-That run is the release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
-clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine
-(other work ran beside it at the lowest priority, the run's benches at the default one and the
-deser bench's above it, so that its time-outs were not reached), 2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS
-(the lock compared, the specification's 37 rows met, the 4 planted faults caught). A stretch row
-that the specification's limits hold at fewer corners (energy, at tt) is given at the others too,
-from its bench's own log in the same run, marked "(log)": the figure the bench printed there,
-which the sign-off did not judge.
+That run is CI 9714711's: `.ci/run` on a clean clone of commit 9714711 with an empty HOME, on
+this 8-core machine with nothing else running, 2026-12-21 16:36 to 17:48 UTC: SIGNOFF PASS (the
+specification's 37 rows met, the 4 planted faults caught; no lock beside the clone, so the lock
+was not compared there). Its 88 values equal those of the `signoff run` of 4acc910 that the
+wire-load report takes as its 1x, value for value, and the README's results table generated
+from it is the same, character for character, as the one generated from the release run of
+59de6d6 (`signoff run signoff/unmurk.toml --release` on a clean clone beside the shared lock,
+2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS with the lock compared); CI 9714711 adds the energy
+per bit by block. A stretch row that the
+specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
+its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
+the sign-off did not judge.
 
 ## 1. Features
 
@@ -116,8 +120,13 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 Not measured by any bench yet, and so not given: the input common-mode range and the input
 swing range as figures of their own (the benches run one transmitter swing and rx_term's own
 common mode), the termination's resistance as a measured figure (it is 50 ohm x rscale by
-construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss), and power by block (the lane bench gives
-the slice's energy per bit as one figure).
+construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss).
+
+The energy per bit by block comes from the same lane transient as the slice's: the lane bench
+includes rx_slice with each kind of block on a supply net of its own behind a 0 V ammeter
+(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits; what is
+left of the supply's energy is the bench's 20 uA reference current into iref. Power in mW is the
+energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
 
 ## 6. The noise and jitter behind every error rate
 

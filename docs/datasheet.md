@@ -7,17 +7,21 @@ and the commit are named below); the text around them is written. A figure's sou
 the schematic (transistors in ngspice) or the model (the real-number model built from the
 corner's own transistor runs, with the real logic in Verilator); each table says which.
 
-- figures: build/signoff/unmurk of a checkout of commit 59de6d6d07c1f13568ffd7118eef1e866de7b020 (spec/values.csv of 2026-12-21 12:03 UTC; the run's verdict: PASS)
-- commit 2fb227338aef2042ec10d0d94ae3250944e88eb3 when the tables were written (2026-12-21 12:32 UTC)
+- figures: build/signoff/unmurk of a checkout of commit 97147119b1a6d1a677f9d21c8ead31e8e4724bb3 (spec/values.csv of 2026-12-21 17:25 UTC; the run's verdict: PASS)
+- commit 97147119b1a6d1a677f9d21c8ead31e8e4724bb3 when the tables were written (2026-12-21 17:51 UTC)
 
-That run is the release run of 59de6d6: `signoff run signoff/unmurk.toml --release` on a clean
-clone of commit 59de6d6 beside the shared lock, with an empty HOME, on this 8-core machine
-(other work ran beside it at the lowest priority, the run's benches at the default one and the
-deser bench's above it, so that its time-outs were not reached), 2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS
-(the lock compared, the specification's 37 rows met, the 4 planted faults caught). A stretch row
-that the specification's limits hold at fewer corners (energy, at tt) is given at the others too,
-from its bench's own log in the same run, marked "(log)": the figure the bench printed there,
-which the sign-off did not judge.
+That run is CI 9714711's: `.ci/run` on a clean clone of commit 9714711 with an empty HOME, on
+this 8-core machine with nothing else running, 2026-12-21 16:36 to 17:48 UTC: SIGNOFF PASS (the
+specification's 37 rows met, the 4 planted faults caught; no lock beside the clone, so the lock
+was not compared there). Its 88 values equal those of the `signoff run` of 4acc910 that the
+wire-load report takes as its 1x, value for value, and the README's results table generated
+from it is the same, character for character, as the one generated from the release run of
+59de6d6 (`signoff run signoff/unmurk.toml --release` on a clean clone beside the shared lock,
+2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS with the lock compared); CI 9714711 adds the energy
+per bit by block. A stretch row that the
+specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
+its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
+the sign-off did not judge.
 
 ## 1. Features
 
@@ -173,6 +177,12 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | training time on 16 dB | 135.3 | 128.3 | 144.4 | us | model, model | from the start of calibration to lock |
 | threshold DAC settling time constant | 15.59 | 20.8 | 11.21 | ns | model, model | the block runs' settling transient |
 | energy per bit of the slice | 0.1115 | 0.0994 | 0.1249 | pJ/bit | schematic, lane | supply current over the compared bits, transistors |
+| energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE) | 0.08811 | 0.07948 | 0.0961 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: thr_dacs (three) | 0.00063 | 0.00052 | 0.00081 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: clocking (five clk_buf, clk_div) | 0.00678 | 0.00567 | 0.00849 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: slicers (four) | 0.00572 | 0.00474 | 0.00721 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: deserialisers (four) | 0.00917 | 0.00788 | 0.01109 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: the reference current into iref | 0.00114 | 0.00108 | 0.0012 | pJ/bit | schematic, lane | the supply's energy less the five blocks' |
 
 Not measured by any bench yet, and so not given: the input common-mode range and the input
 swing range as figures of their own (the benches run one transmitter swing and rx_term's own

@@ -373,3 +373,20 @@ fault 4788 CPU s against 6619, the same logic and settings), which is why the bo
 a clean run and why one run does not show a cut. On two cores 18,250 CPU s is at least 152
 minutes of wall time, against the 110 asked: the 200 CPU minutes and the two-core bound stay
 unmet (ci:cpu_minutes).
+
+## CI with the lane's supply split
+
+**CI 9714711** (the lane's energy by block: each kind of block on its own supply net behind a
+0 V ammeter; `.ci/run` on a clean clone of 9714711, empty HOME, 8 cores, nothing else running,
+2026-12-21 16:36 to 17:48 UTC): SIGNOFF PASS (spec 37 of 37 in 2805 s, faults 4 of 4 in 1369
+s), 588 tests, 4318 s (72.0 minutes) and 20,533 CPU s (342 CPU minutes: 20,141 user, 392
+system). Each bench's CPU seconds as `.ci/run` printed them: lane 4932 (1610 / 1471 / 1852 at
+tt / ss / ff), flow 3353 and its fault 3218, mismatch 2810, model 1516 and the trim fault's
+1156, deser 982, threshold 690 and the ladder fault's 777, budget 426, logic 162 and its fault
+219, ctle_ac 37, channel 21, reset 1. Every figure is CI 9bc5ed4's (its 88 values equal those of
+a `signoff run --only spec` of 4acc910, value for value); the ammeters cost nothing that the
+lane's CPU seconds show (4932 against 4904). The 38 CPU minutes more than CI 9bc5ed4 are the
+flow and its fault (6571 CPU s against 4788, the same logic, settings and figures), which is the
+spread of the detailed router's CPU seconds on this machine that the flow's note records, not a
+change. No cut was tried in this change: the 200 CPU minutes and the 110 minutes on two cores
+stay unmet (at least 171 minutes on two cores from 20,533 CPU s).
