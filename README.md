@@ -136,11 +136,12 @@ slicer banks at ss with the wire load doubled) made whole; the margin that moved
 adapt_12db at tt (0.019 UI at 1x, 0.035 to 0.046 UI in the three cases). The plots are drawn
 from the release run, the channels and the CTLE from runs by hand at tt on the same tree.
 
-A CTLE peaked at Nyquist (its peak at 5.7 to 7.4 GHz, a designed roll-off above it, 26 fJ a
-bit against 87) is on the branch `ctle-nyquist`, not here: on it the lane is error-free at
-every corner, but at ff the model's eye is 22.6 % from the transistors' (the specification's
-model_agreement, at most 20 %), because the model's large-signal part does not yet hold that
-CTLE's network (notes/ctle-nyquist.md on that branch).
+A CTLE peaked at Nyquist (its narrow-peak codes at 5.7 to 7.4 GHz, a designed roll-off above,
+26 fJ a bit with its reference against the 88 of the front end here) is a candidate, not landed
+(notes/ctle-nyquist-candidate.md, with its netlist; the branch `ctle-nyquist`): on it the lane
+is error-free at every corner, but at ff the model's eye is 22.6 % from the transistors' (the
+specification's model_agreement, at most 20 %), because the model's large-signal part does not
+yet hold that CTLE's network.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints. Only a last line
 of `SIGNOFF PASS` from `signoff run` (the project's sign-off command; `signoff help`) is signed off.
