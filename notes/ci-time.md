@@ -386,7 +386,7 @@ tt / ss / ff), flow 3353 and its fault 3218, mismatch 2810, model 1516 and the t
 219, ctle_ac 37, channel 21, reset 1. Every figure is CI 9bc5ed4's (its 88 values equal those of
 a `signoff run --only spec` of 4acc910, value for value); the ammeters cost nothing that the
 lane's CPU seconds show (4932 against 4904). The 38 CPU minutes more than CI 9bc5ed4 are the
-flow and its fault (6571 CPU s against 4788, the same logic, settings and figures), which is the
-spread of the detailed router's CPU seconds on this machine that the flow's note records, not a
-change. No cut was tried in this change: the 200 CPU minutes and the 110 minutes on two cores
+flow and its fault (6571 CPU s against 4788, the same logic, settings and figures, 37 % more):
+the flow's note records the same run's CPU seconds moving by up to 30 % with the machine's
+state; why they moved by more here was not looked into. No cut was tried in this change: the 200 CPU minutes and the 110 minutes on two cores
 stay unmet (at least 171 minutes on two cores from 20,533 CPU s).
