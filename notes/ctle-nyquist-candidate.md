@@ -13,7 +13,9 @@ the earlier one.
 **Why it is not landed.** On it the lane is error-free in 274 bits at tt, ss and ff, and the
 CTLE's own rows, the threshold and the mismatch benches meet theirs, but at ff the model's eye
 is 22.57 % from the transistors' (eye 0.631 UI; the specification's model_agreement is at most
-20 %; 8.73 % at tt, 6.40 % at ss). Over the compared bits the transistors' CTLE output is 1.17
+20 %; 8.73 % at tt, 6.40 % at ss; `signoff sim signoff/unmurk.toml lane -j 3` on the branch at
+8652925, after the fix of the network's start below, the same figures as before it, digit for
+digit). Over the compared bits the transistors' CTLE output is 1.17
 (tt) and 1.20 (ff) times the model's: the model's large-signal part (model/ctle_model.sv, its
 two-stage circuit model less its small-signal twin) runs on a stage network with CC alone
 between pair B and the output and plain switched capacitors, while this CTLE couples pair B
@@ -39,7 +41,7 @@ make wires and the datasheet on it.
 | CTLE and reference (fJ a bit) | 26.36 | 24.65 | 28.34 |
 | tails' / pairs' Vds - Vdsat, smallest (V) | 0.139 / 0.152 | 0.102 / 0.125 | 0.178 / 0.162 |
 
-The lane on it at tt (by hand, before the fix below): 0 errors, eye 0.713 UI, 50.4 fJ a bit for
+The lane on it at tt (the same before and after the fix below): 0 errors, eye 0.713 UI, 50.4 fJ a bit for
 the slice (front end 26.9, deserialisers 9.2, clocking 6.8, slicers 5.7, thr_dacs 0.6, reference
 1.1). The threshold bench (range 118.6 / 119.0 / 120.1 mV, step 1.91 / 1.93 / 2.39 mV) and the
 mismatch bench (trimmed offsets at most 2.75 / 2.75 / 3.25 mV) at tt / ss / ff after it.
