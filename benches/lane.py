@@ -492,9 +492,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
                step_ps=None, slice_file=None):
     """The lane's deck; slice_file: rx_slice's netlist to include (circuits/rx_slice.sp when None;
     the bench passes the supply split's copy, whose ammeters' currents are then saved too)."""
-    slice_file = Path(ROOT / "circuits" / "rx_slice.sp" if slice_file is None else slice_file)
-    amps = (" " + " ".join(supplysplit.current_vectors("xrx").values())
-            if slice_file.name != "rx_slice.sp" else "")
+    amps = "" if slice_file is None else " " + " ".join(supplysplit.current_vectors("xrx").values())
+    slice_file = ROOT / "circuits" / "rx_slice.sp" if slice_file is None else slice_file
     step = TRAN_STEP_PS[ngspice.corner_name()] if step_ps is None else step_ps
     ch = ROOT / "benches" / "channels"
     code = lambda v, nbits: [(v >> i) & 1 for i in range(nbits)]  # noqa: E731

@@ -68,6 +68,8 @@ class Split(unittest.TestCase):
             ss.split(SMALL.replace(".ends rx_slice", ""))                # no .ends
         with self.assertRaises(ss.SplitError):
             ss.split("* nothing\n")
+        with self.assertRaises(ss.SplitError):                           # an element on vdd, no block
+            ss.split(SMALL.replace("Xs a b vdd vss strongarm", "Xs a b vdd vss strongarm\nCx vdd vss 1f"))
 
     def test_ngspice_currents_and_energy(self):
         # each group a known resistor to ground: the ammeters' currents and the energy by group

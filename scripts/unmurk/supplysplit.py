@@ -11,8 +11,8 @@ Groups (GROUPS, by the instance's cell): the front end (rx_term, bias_gen, cal_s
 and the two-stage ctle, which share the bias line), the three thr_dacs, the
 clocking (the five clk_buf and clk_div), the four slicers (strongarm) and the
 four deserialisers.  An instance of a cell that no group holds, an instance
-without exactly one vdd pin, a group without an instance, or a subcircuit that
-is not there raises SplitError: no block's current is left out of the split.
+without exactly one vdd pin, another element on vdd, a group without an instance,
+or a subcircuit that is not there raises SplitError: no block's current is left out of the split.
 
 In ngspice a source inside instance Xrx is v.xrx.vsup_<group>; its current, as
 ngspice writes it, flows from vdd through the source into the group's net, so it
@@ -81,24 +81,21 @@ def split(text, subckt=SUBCKT):
     used = {g: 0 for g in GROUPS}
     for a, b, t in logical[start + 1:end]:
         w = t.split()
-        if not w or not w[0][:1].lower() == "x":
+        if not w or w[0].startswith("*"):
             continue
-        nodes = [x for x in w[1:] if "=" not in x]
-        cell = nodes[-1]
+        if w[0][:1].lower() != "x":
+            if any(x.lower() == "vdd" for x in w[1:]):
+                raise SplitError(f"{w[0]}: an element on the shared vdd, in no group of the supply split")
+            continue
+        idx = [i for i in range(1, len(w)) if "=" not in w[i]]      # the nodes, then the cell
+        cell = w[idx[-1]]
         g = _group_of(cell)
         if g is None:
             raise SplitError(f"{w[0]}: cell {cell} is in no group of the supply split")
-        pins = [i for i, x in enumerate(nodes[:-1]) if x.lower() == "vdd"]
+        pins = [i for i in idx[:-1] if w[i].lower() == "vdd"]
         if len(pins) != 1:
             raise SplitError(f"{w[0]}: {len(pins)} vdd pins, one expected")
-        k = 0
-        for i, x in enumerate(w):
-            if "=" in x:
-                continue
-            if k == pins[0] + 1:
-                w[i] = f"vdd_{g}"
-                break
-            k += 1
+        w[pins[0]] = f"vdd_{g}"
         new[a] = (b, " ".join(w))
         used[g] += 1
     empty = [g for g, n in used.items() if n == 0]
