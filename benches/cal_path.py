@@ -91,6 +91,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import bits as bitlib  # noqa: E402
 from unmurk import ctle as ctlelib  # noqa: E402
+from unmurk import trimlines  # noqa: E402
 from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
 from unmurk import wave  # noqa: E402
@@ -227,7 +228,6 @@ def front_end_subckt(boost, pw, trim=0):
     code = lambda v, n: [(v >> i) & 1 for i in range(n)]  # noqa: E731
     if not -31 <= trim <= 31:
         raise MeasureError(f"trim code {trim} out of range")
-    tp = " ".join("vdd" if b else "0" for b in code(abs(trim), 5) + [1 if trim < 0 else 0])
     lines = [
         "* one copy of the slice's front end: transmitter's 50 ohm, AC coupling, channel, pads,",
         "* rx_term, cal_sw, bias_gen, CTLE, thr_dacs at code 0, four clocked slicers",
@@ -256,10 +256,14 @@ def front_end_subckt(boost, pw, trim=0):
         "Xcbe cki cke vdd 0 clk_buf", "Xcbo ckib cko vdd 0 clk_buf",
         "Xcba ckea cka vdd 0 clk_buf", "Xcbb ckeb ckb vdd 0 clk_buf",
         f"* the four slicers, trim {trim}",
-        f"Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n {tp} vdd 0 strongarm",
-        f"Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n {tp} vdd 0 strongarm",
-        f"Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n {tp} vdd 0 strongarm",
-        f"Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n {tp} vdd 0 strongarm",
+        f"Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n {trimlines.nets('de_')} vdd 0 strongarm",
+        *trimlines.tie_lines("de_", trim),
+        f"Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n {trimlines.nets('do_')} vdd 0 strongarm",
+        *trimlines.tie_lines("do_", trim),
+        f"Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n {trimlines.nets('ea_')} vdd 0 strongarm",
+        *trimlines.tie_lines("ea_", trim),
+        f"Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n {trimlines.nets('eb_')} vdd 0 strongarm",
+        *trimlines.tie_lines("eb_", trim),
         "* the deserialisers' inputs: d on each q_p, ck on each buffered clock",
     ]
     for s in ("se", "so", "sa", "sb"):

@@ -78,6 +78,7 @@ from unmurk import ngspice  # noqa: E402
 from unmurk import rnm  # noqa: E402
 from unmurk import supplysplit  # noqa: E402
 from unmurk import training  # noqa: E402
+from unmurk import trimlines  # noqa: E402
 from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
@@ -221,14 +222,6 @@ def cpu_children():
 def cpu_all():
     s = resource.getrusage(resource.RUSAGE_SELF)
     return s.ru_utime + s.ru_stime + cpu_children()
-
-
-def sign_mag(value, width=5):
-    """A signed code as the slicers take it: (sign bit, magnitude); sign 1 is negative."""
-    value = int(value)
-    if abs(value) >= 1 << width:
-        raise ValueError(f"code {value} out of range for a {width}-bit magnitude")
-    return (1 if value < 0 else 0), abs(value)
 
 
 def main():
@@ -398,13 +391,17 @@ def main():
     (work / "eye.json").write_text(json.dumps(dict(
         corner=corner, ui_s=UI, first_bit_s=align.t0, centre_s=scan.centre, bits=int(compared),
         mask_v=MASK_V, eye_width_ui=width, boost=boost, peak_width=pw, bits_simulated=int(n_bits))) + "\n")
-    # Vvdd feeds every supply pin of the slice and the reference current's branch.
+    # Vvdd feeds every supply pin of the slice and the reference current's branch; Vvtl the
+    # drivers of the slicers' trim lines (the logic's outputs), whose energy is counted too.
     t_a = align.t0
     energy = None
     by_block = {}
     if not standins:
-        energy = energylib.energy_pj_per_bit(t, [data["i(vvdd)"]], [vdd], t_a, t_a + compared * UI,
-                                             compared)
+        e_vdd = energylib.energy_pj_per_bit(t, [data["i(vvdd)"]], [vdd], t_a, t_a + compared * UI,
+                                            compared)
+        e_tl = energylib.energy_pj_per_bit(t, [data["i(vvtl)"]], [vdd], t_a, t_a + compared * UI,
+                                           compared)
+        energy = e_vdd + e_tl
         vec = supplysplit.current_vectors("xrx")
         missing = [v for v in vec.values() if v not in data]
         if missing:
@@ -412,7 +409,8 @@ def main():
         by_block = supplysplit.energy_by_group(t, {g: data[v] for g, v in vec.items()}, vdd, t_a,
                                                t_a + compared * UI, compared)
         # the rest of Vvdd's energy: the bench's reference current into iref (Iref, Riref)
-        by_block["iref"] = energy - sum(by_block.values())
+        by_block["iref"] = e_vdd - sum(by_block.values())
+        by_block["trim_lines"] = e_tl
     delay = align.delay
 
     # 6. The model at the same corner, channel, codes, trims, mask and bits, noise off.
@@ -508,11 +506,11 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         static(f"b{i}", f"b{i}", b)
     for i, b in enumerate(code(pw, 3)):
         static(f"pw{i}", f"pw{i}", b)
-    for s, trim in zip(("te", "to", "ta", "tb"), trims):
-        sg, mag = sign_mag(trim)
-        for i, b in enumerate(code(mag, 5)):
-            static(f"{s}{i}", f"{s}{i}", b)
-        static(f"{s}5", f"{s}5", sg)
+    # Each slicer's 14 trim lines, as the logic drives them (rtl/trim_lines.sv decodes its trim
+    # code; scripts/unmurk/trimlines.py gives the same levels): each through R_LINE from the
+    # logic's supply (vtl, its own source, whose energy is measured) or from vss.
+    for s, trim in zip(("de", "do", "ea", "eb"), trims):
+        bsrc.extend(trimlines.tie_lines(f"{s}_", trim, hi="vtl", lo="0"))
     # The mission mask of the eye-opening monitor: err_a at +V, err_b at -V.
     for i, b in enumerate(code(int(mask_v), 6)):
         static(f"tha{i}", f"tha{i}", b)
@@ -544,6 +542,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* the supply, and the reference current from it (the chip's bias: 1 Mohm of output",
         "* resistance)",
         "Vvdd vdd 0 {vdd}",
+        "* the logic's supply, as far as the slice sees it: the drivers of the slicers' trim lines",
+        "Vvtl vtl 0 {vdd}",
         f"Iref vdd iref {lanepick.IREF_A}",
         "Riref vdd iref 1meg",
         "* and the bias line's wire to the slice, about 20 fF",
@@ -562,7 +562,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         f"Vrst rst_s 0 PULSE(0 {vdd} {T_RESET * 1e12 - 100:.0f}p 25p 25p 1 2)", "Rrst rst_s rst_n 50",
         *bsrc,
         "Xrx pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n cal b0 b1 b2 b3 pw0 pw1 pw2",
-        "+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5",
+        *[f"+ {trimlines.nets(s + '_')}" for s in ("de", "do", "ea", "eb")],
         "+ tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb psa psb",
         "+ d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd 0 rx_slice",
         "* the word's next stage: a flip-flop input of the logic, about 1 fF a bit",
@@ -580,7 +580,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* circuit of this run, so that the transient does not carry it",
         *loss_ctl,
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
-        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
+        + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd) i(vvtl)" + amps,
         f"* steps of at most {step:.1f} ps, the step limit of corner {ngspice.corner_name()}"
         " (benches/lane.py, TRAN_STEP_PS:",
         "* the StrongARM slicers' regeneration bounds it; notes: the lane's cost).  The truncation-",
@@ -595,7 +595,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "end",
         "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
         + " ".join(f"v(d{i})" for i in range(8)) + " "
-        + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
+        + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd) i(vvtl)" + amps,
         ".endc",
         ".end",
     ]

@@ -43,7 +43,8 @@ beyond the network below.
    against about 3 s a draw alone (tt, by hand; the homotopy grows with the deck).
 2. Bank (bank_deck, 4 x NDRAW instances in NSESSION ngspice processes of whole draws): each
    instance is one (draw, slicer): the strongarm with the draw's four offsets and its own
-   trim lines (each a source behind R_TRIM, 10 kohm, into the line's wire), its thr_dac at
+   14 trim lines (each a source behind the logic output's R_LINE, 2 kohm, scripts/unmurk/
+   trimlines.py; the cell holds no decoder since the logic decodes the code), its thr_dac at
    code zero with the sense pins on its inputs, its clk_buf from the one bench clock (the
    lane's smooth 6.25 GHz source, 15 ps 20-80 %) through its own 50 ohm, q_p loaded by the
    deserialiser's input stage (its two input inverters with their wire) and the clk_buf by
@@ -201,8 +202,9 @@ beyond the network below.
      xs_2.di_gp2, ...) and then 'timestep too small', with rshunt = 1e9 as without it and
      with Gear integration as with trapezoidal.
    - no rshunt: with the NMOS trim capacitors every run at 1 to 4 ps ran without it.
-   - trim lines behind R_TRIM: a code change applied straight to the t pins met a singular
-     matrix at a select line (xs_2.di_gp2) in the first offset_cal step at 4 ps.
+   - trim lines behind a driver resistance: a code change applied straight to the cell's
+     trim pins (the cell then held a decoder) met a singular matrix at a select line
+     (xs_2.di_gp2) in the first offset_cal step at 4 ps.
    - KLU (`.options klu`), as scripts/unmurk/slicerbank.py measured it.
    - the harness built as one fast and one slow file (scripts/unmurk/offset.py
      build_harness): 18.0 CPU s in the run of 59c12a6 at tt against 31.6 on c9e5d74.
@@ -272,6 +274,7 @@ from unmurk import ngspice  # noqa: E402
 from unmurk import offset as off  # noqa: E402
 from unmurk import slicerbank  # noqa: E402
 from unmurk import stepsched  # noqa: E402  (the step schedule's device, timing and windows)
+from unmurk import trimlines  # noqa: E402
 from unmurk import ctle  # noqa: E402
 from unmurk import ctleout  # noqa: E402
 from unmurk.ctle import IREF_A  # noqa: E402
@@ -303,7 +306,6 @@ TRIM_RES = 0.5e-3           # the chosen code is the window's tested end, one tr
                             # ff) to the side that decision points to, to this resolution (4 halvings)
 LIMIT = 0.3                 # no trip point is sought beyond -+ this (V, at the slicer's inputs)
 # The CTLE's output as each bank instance sees it: the network of scripts/unmurk/ctleout.py.
-R_TRIM = "10k"              # each trim line's driver: a source behind this, into the line's wire and gates
 # offset_cal's counts: a bisection step takes one noise-free decision (NDEC, CAL_CFG), each of
 # the last bracket's two codes NDEC2 (CAL_CFG2's reset value) with the seeded noise
 NDEC = 1
@@ -489,15 +491,12 @@ def instance_lines(c, row, s, thr_ports, x0, cm, trim, vdd):
          f"Vip{p} isp{p} 0 dc {cm + x0 * source_gain() / 2:.8f}",
          f"Vin{p} isn{p} 0 dc {cm - x0 * source_gain() / 2:.8f}"]
     L += ctleout.network_lines(p)
-    trims = " ".join(f"t{i}{p}" for i in range(6))
     L += [f"Xth{p} {thr_dac_nodes(thr_ports, f'inp{p}', f'inn{p}', f'rp{p}', f'rn{p}')} thr_dac",
           f"Rck{p} ck ckin{p} 50",
           f"Xcb{p} ckin{p} ck{p} vdd 0 clk_buf",
-          f"Xs{p} inp{p} inn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trims} vdd 0 strongarm "
+          f"Xs{p} inp{p} inn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trimlines.nets(f't{p}_')} vdd 0 strongarm "
           f"{params_text(off.slicer_params(row, s))}",
-          *[f"Vt{i}{p} ts{i}{p} 0 dc {vdd if b else 0}" for i, b in enumerate(off.sign_mag_bits(trim))],
-          *[f"Rt{i}{p} ts{i}{p} t{i}{p} {R_TRIM}" for i in range(6)],
-          *[f"Cw_t{i}{p} t{i}{p} 0 {{cwire}}" for i in range(6)],
+          *trimlines.source_lines(f"t{p}_", trim, vdd),
           "* the deserialiser's input stage on q_p, and its clock input inverter on ck",
           f"Nl1n{p} l1{p} qp{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl1p{p} l1{p} qp{p} vdd vdd pmos_lvt l=20n nfin=1",
           f"Nl2n{p} l2{p} l1{p} 0 0 nmos_lvt l=20n nfin=1", f"Nl2p{p} l2{p} l1{p} vdd vdd pmos_lvt l=20n nfin=1",
@@ -826,9 +825,7 @@ class Bank:
                 if trims[c] != self.trim[c]:
                     if self.k == 0:
                         raise BenchError("bank cycle: the first cycle runs at trim zero")
-                    new, old = off.sign_mag_bits(trims[c]), off.sign_mag_bits(self.trim[c])
-                    cmds[j] += [f"alter vt{i}_{c} dc = {self.vdd if new[i] else 0.0}"
-                                for i in range(6) if new[i] != old[i]]
+                    cmds[j] += trimlines.alter_lines(f"t_{c}_", self.trim[c], trims[c], self.vdd)
         if self.scheduled:
             # the step schedule's coarse limit: T_STEP_CHANGE in a session where a code changes
             for j, (lo, hi) in enumerate(self.ranges):

@@ -63,6 +63,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from unmurk import tools  # noqa: E402  (the programs it needs, checked first)
 from unmurk import ctle, ctleout  # noqa: E402
 from unmurk import ngspice as ng  # noqa: E402
+from unmurk import trimlines  # noqa: E402
 from unmurk.wave import crossings  # noqa: E402
 
 PER = 160e-12        # 6.25 GHz half-rate clock period
@@ -154,26 +155,27 @@ def clk_buf_available():
 
 
 def trim_sources(trim, ncycles, v, t0=None):
-    """The trim code sources t0..t5: static levels for one code, or, for a list of one
+    """The sources of the strongarm's 14 trim lines (scripts/unmurk/trimlines.py), each
+    behind the logic output's R_LINE: static levels for one code, or, for a list of one
     code a clock cycle, PWL levels that change with the input at each falling clock edge
-    (5 ps ramps), so that the select lines settle while ck is low.  t0: the first rising
-    clock edge (default T0)."""
+    (5 ps ramps), so that the lines settle while ck is low.  t0: the first rising clock
+    edge (default T0)."""
     t0 = T0 if t0 is None else t0
     if isinstance(trim, (int, np.integer)):
-        tb, ts = bits_of(trim, 5)
-        return "\n".join(f"Vt{i} t{i} 0 {x * v}" for i, x in enumerate(tb + [ts]))
+        return "\n".join(trimlines.source_lines("", int(trim), v))
     trim = [int(c) for c in trim]
     if len(trim) != ncycles:
         raise BenchError(f"{len(trim)} trim codes for {ncycles} clock cycles")
-    levels = [bits_of(c, 5)[0] + [bits_of(c, 5)[1]] for c in trim]
+    levels = [trimlines.levels(c) for c in trim]
     lines = []
-    for i in range(6):
+    for i, name in enumerate(trimlines.LINES):
         pts = [(0.0, levels[0][i] * v)]
         for k in range(1, ncycles):
             if levels[k][i] != levels[k - 1][i]:
                 tc = t0 + PER / 2 + (k - 1) * PER
                 pts += [(tc, levels[k - 1][i] * v), (tc + 5e-12, levels[k][i] * v)]
-        lines.append(f"Vt{i} t{i} 0 PWL(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")")
+        lines += [f"Vtl_{name} {name}_s 0 PWL(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")",
+                  f"Rtl_{name} {name}_s {name} {trimlines.R_LINE:g}"]
     return "\n".join(lines)
 
 
@@ -245,7 +247,7 @@ Vsg sg 0 {hs * v}
 {dac_instance("Xdac", dnets)}
 .ic v(ref_p)={rp:.6f} v(ref_n)={rn:.6f}
 {dac_ic_lines(thr_code, vcm)}
-Xsa in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdds 0 strongarm
+Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} vdds 0 strongarm
 * output loads: 1 fF and a 1-fin inverter each (a flip-flop input)
 Clp q_p 0 1f
 Cln q_n 0 1f
@@ -517,8 +519,8 @@ Vip in_p 0 {step(base_in) if pin == "in_p" else base_in}
 Vin in_n 0 {VCM_MID}
 Vrp ref_p 0 {rp}
 Vrn ref_n 0 {rn}
-""" + "\n".join(f"Vt{i} t{i} 0 0" for i in range(6)) + f"""
-Xsa in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd 0 strongarm
+""" + trim_sources(0, 1, v) + f"""
+Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} vdd 0 strongarm
 .control
 tran 0.2p 460p 0 0.5p uic
 meas tran q_before integ i({'Vip' if pin == 'in_p' else 'Vck'}) from=140p to=290p

@@ -64,6 +64,7 @@ module tb_reset;
   logic [3:0]  boost;
   logic [2:0]  pw;
   logic [5:0]  trim_de, trim_do, trim_ea, trim_eb;
+  logic [13:0] tl_de, tl_do, tl_ea, tl_eb;
   logic [5:0]  thr_a, thr_b;
   logic        thr_a_sg, thr_b_sg;
   logic [6:0]  ph_a, ph_b;
@@ -93,6 +94,10 @@ module tb_reset;
     .trim_do_o  (trim_do),
     .trim_ea_o  (trim_ea),
     .trim_eb_o  (trim_eb),
+    .tl_de_o    (tl_de),
+    .tl_do_o    (tl_do),
+    .tl_ea_o    (tl_ea),
+    .tl_eb_o    (tl_eb),
     .thr_a_o    (thr_a),
     .thr_b_o    (thr_b),
     .thr_a_sg_o (thr_a_sg),
@@ -107,7 +112,8 @@ module tb_reset;
   );
 
   // Every output, in port order.
-  wire [102:0] outs = {prdata, pready, pslverr, boost, pw, trim_de, trim_do, trim_ea, trim_eb,
+  wire [158:0] outs = {prdata, pready, pslverr, boost, pw, trim_de, trim_do, trim_ea, trim_eb,
+                       tl_de, tl_do, tl_ea, tl_eb,
                        thr_a, thr_b, thr_a_sg, thr_b_sg, ph_a, ph_b, cal, state, status, lock,
                        done};
 
@@ -171,7 +177,7 @@ module tb_reset;
   int   edges = 0;            // rising edges of clk_i so far
   int   edges_reset = 0;      // checked with rst_n = 0
   int   edges_run = 0;        // checked after release
-  logic [102:0] seen = '0;    // bits seen x or z
+  logic [158:0] seen = '0;    // bits seen x or z
 
   always @(posedge clk) begin : p_check
     #1;

@@ -27,17 +27,19 @@
 *                      (slicer_char, 0.525 V common mode, around the code-zero trip point; 2 to 4 %
 *                      slower than the figures before the steered trim, whose a halves load both
 *                      integrating nodes at code 0, and the thr_dac whose common mode follows)
-*         t0..t5       offset trim, CMOS levels: t0..t4 magnitude, t5 sign (0 = trip point up);
-*                      every code -31..+31 measured, no step back at any corner: step 4.68 mV
-*                      average, 3.50..5.50 mV, range +-145.1 mV (tt); 3.88 mV, 2.83..4.83 mV,
-*                      +-120.3 mV (ss); 6.12 mV, 4.67..7.90 mV, +-189.6 mV (ff); the largest steps
-*                      at -1/0 (tt, ss) and -30/-29 (ff); hysteresis (rising less falling
-*                      staircase) at codes 0 / +31: 0.00 / 0.00 mV at every corner, at 0.53 mV
-*                      resolution (slicer_char --trim-only by hand on fe46110's tree: the inputs
-*                      at the CTLE's own output common mode, 0.5272 / 0.4742 / 0.5831 V, behind
-*                      the network that stands for its output impedance; threshold code 0 from
-*                      the thr_dac whose common mode follows the input's; trip points at 0.5 mV
-*                      resolution; see the trim note)
+*         tn0b tp0b tn1 tn1b tp1 tp1b tn2 tn2b tp2 tp2b tn3 tp3 tn4 tp4   offset trim lines,
+*                      CMOS levels, logic outputs: the logic decodes the sign-and-magnitude code
+*                      (rtl/trim_lines.sv; docs/interfaces.md, "Trim lines"), so the cell holds
+*                      no decoder.  tn0b / tp0b: bit 0's capacitor on di_n / di_p, on while low;
+*                      tnK = 1 / tpK = 1: bit K set toward side n / p; for K = 1, 2 tnKb / tpKb
+*                      their complements (each of these lines carries one capacitor), for K = 3,
+*                      4 the complements are made here by local drivers.  Side n (a code >= 0)
+*                      slows the in_p side: trip point up.  Driver: each line is a standard
+*                      cell's output, which the benches stand for by 2 kohm from its rail
+*                      (scripts/unmurk/trimlines.py, R_LINE: about an ASAP7 BUFx2's pull-up at
+*                      ss, 2.09 kohm; 0.75 to 1.38 kohm pulling down).  Every code -31..+31
+*                      measured, no step back at any corner:
+*                      TRIM_FIGURES
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
 *         vdd vss      0.665..0.735 V; 33.0 (tt), 29.5 (ss), 38.4 (ff) uA at 6.25 GHz
@@ -49,14 +51,17 @@
 *         o_n, o_p, di_n, di_p while ck is low -> isolation inverters (both low in reset, so the
 *         StrongARM load does not depend on the held decision) -> NOR set-reset latch -> output
 *         inverters. Trim: NMOS capacitors (gate on the integrating node, source and drain on a
-*         line driven low to turn one on) of one unit, steered between the sides: bit 0 turns on
-*         1 fin on the selected side; bits 1-4 have halves a and b of 1, 2, 4, 8 fins on each
-*         side, a on unless the bit is set for the other side, b on while it is set for this
-*         side, so a set bit moves its a half across and turns its b half on (an imbalance of
-*         2, 4, 8, 16 fins) and the two sides' sum stays the same; t5 picks the side (t5 = 0:
-*         di_n, which slows the in_p side and moves the trip point up). Each select is
-*         NAND(t_k, side), then two inverters of the same size at both sides (the first
-*         output is the select, the second its complement).
+*         line from the logic, on while the line is low) of one unit, steered between the
+*         sides: bit 0 turns on 1 fin on the selected side; bits 1-4 have halves a and b of
+*         1, 2, 4, 8 fins on each side, a on unless the bit is set toward the other side, b on
+*         while it is set toward this side, so a set bit moves its a half across and turns its
+*         b half on (an imbalance of 2, 4, 8, 16 fins) and the two sides' sum stays the same.
+*         Side n's half b sits on tnKb and its half a on tpK; side p's half b on tpKb and its
+*         half a on tnK: each capacitor is on exactly when the decoder that this cell held
+*         before (a NAND of the bit and the side, then two inverters: 82 devices) put its line
+*         low.  Bits 0 to 2 hang on the logic's lines; bits 3 and 4 (4 and 8 fins a half) keep
+*         that decoder's two sized inverters a side, now driven by the logic's select: 16
+*         devices, the cell 63 in all against 129.
 *         The reference is subtracted at the input pairs, (in_p - in_n) - (ref_p - ref_n), as the
 *         difference amplifier of "Eye opening monitor for optimized self-adaptation of low-power
 *         equalizers in multi-gigabit serial links" (section 4.2.1) does; the trim unbalances
@@ -81,20 +86,30 @@
 *           driven low when on: a sum that does not change with the code keeps the step the
 *           same at every code (with the 1..16 fins on the selected side alone the sum grew
 *           with the code and the step fell from 6.1 to 3.7 mV, tt); the halves of bits 1-4 at
-*           code 0 add 15 fins of on-capacitance to each integrating node. The inverters of
-*           bit k are sized with its capacitors (1, 1, 2, 4, 8 fins): a capacitor on a line
-*           too weak for it is less effective (the line follows the integrating node), which
-*           with 1-fin drivers left bit 4 at 3.6 mV a code against 4.3 for bit 0 (tt). Bit 0 is
+*           code 0 add 15 fins of on-capacitance to each integrating node.  A capacitor on a
+*           line too weak for it is less effective (the line follows the integrating node):
+*           with the decoder's 1-fin inverters bit 4 had given 3.6 mV a code against 4.3 for
+*           bit 0 (tt), and with every line on the logic's 2 kohm, bit 3 and bit 4 fell short
+*           (the steps 7 to 8 and 15 to 16: 2.50 and -3.17 mV at tt, 2.33 and -10.83 mV at ff,
+*           slicer_char --trim-only by hand): so bits 3 and 4 keep local drivers of 4 and 8
+*           fins, the decoder's output stages, and bits 0 to 2 (1 and 2 fins) hang on the
+*           logic's lines, whose RC (2 kohm into the fins' gate charge and 0.15 fF of wire, a
+*           few ps) is short against the 80 ps evaluation.  Tried as well at tt / ff on codes 0,
+*           7, 8, 15, 16, 31 (notes: the strongarm's trim lines): a 500 ohm driver, and a
+*           capacitor on every line to vss of 1.25 to 5 fF a fin of its trim capacitor, which
+*           stiffen the lines as much but slow a code change to about 20 ps of RC.  Bit 0 is
 *           added, not steered (half a fin a side would be needed), so it weakens as the
 *           imbalance grows; its slvt fin (1.17..1.19 times an rvt one at ss and ff) sets it
-*           near the others' weight at mid codes. Step and range per corner above (slicer_char);
-*           at ss and ff they differ by 1.5 times at 0.525 V (the input pair's I/gm), so the
-*           5 mV largest step aimed at is not met at ff (7.62 mV) nor at tt (5.76 mV, bit 0's
-*           weight falling toward the ends): up to about 3.8 mV left after a bisection (see
-*           the trim note). The NMOS capacitors keep their bulk at vss.
+*           near the others' weight at mid codes.  Step and range per corner above
+*           (slicer_char): the 5 mV largest step aimed at is not met at every corner (see the
+*           trim note), up to about half a step left after the calibration's bisection.  The
+*           NMOS capacitors keep their bulk at vss.
+*         bits 3-4 local drivers lvt nfin=4 (bit 3) and 8 (bit 4), both inverters of a side:
+*           the old decoder's output stage sizes, the fins of the capacitors they drive
 *         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
 *           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
-.subckt strongarm in_p in_n ref_p ref_n ck q_p q_n t0 t1 t2 t3 t4 t5 vdd vss
+.subckt strongarm in_p in_n ref_p ref_n ck q_p q_n tn0b tp0b
++ tn1 tn1b tp1 tp1b tn2 tn2b tp2 tp2b tn3 tp3 tn4 tp4 vdd vss
 + dvt_in_p=0 dvt_in_n=0 dvt_ref_p=0 dvt_ref_n=0
 * clocked tail
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12
@@ -113,122 +128,53 @@ Nrs1 o_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs2 o_p ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs3 di_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs4 di_p ck vdd vdd pmos_lvt l=20n nfin=2
-* offset trim: sign t5 (0: the imbalance on di_n, trip point up; 1: on di_p, down)
-Ninv5n di_t5b t5 vss vss nmos_lvt l=20n nfin=1
-Ninv5p di_t5b t5 vdd vdd pmos_lvt l=20n nfin=1
-* bit 0, side n: select = t0 and not t5; di_en0 = select, di_gn0 = not select
-Ndn0a di_hn0 t0 vdd vdd pmos_lvt l=20n nfin=1
-Ndn0b di_hn0 di_t5b vdd vdd pmos_lvt l=20n nfin=1
-Ndn0c di_hn0 t0 di_xn0 vss nmos_lvt l=20n nfin=1
-Ndn0d di_xn0 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen0a di_en0 di_hn0 vdd vdd pmos_lvt l=20n nfin=1
-Nen0b di_en0 di_hn0 vss vss nmos_lvt l=20n nfin=1
-Nfn0a di_gn0 di_en0 vdd vdd pmos_lvt l=20n nfin=1
-Nfn0b di_gn0 di_en0 vss vss nmos_lvt l=20n nfin=1
-* bit 0, side p: select = t0 and t5; di_ep0 = select, di_gp0 = not select
-Ndp0a di_hp0 t0 vdd vdd pmos_lvt l=20n nfin=1
-Ndp0b di_hp0 t5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp0c di_hp0 t0 di_xp0 vss nmos_lvt l=20n nfin=1
-Ndp0d di_xp0 t5 vss vss nmos_lvt l=20n nfin=1
-Nep0a di_ep0 di_hp0 vdd vdd pmos_lvt l=20n nfin=1
-Nep0b di_ep0 di_hp0 vss vss nmos_lvt l=20n nfin=1
-Nfp0a di_gp0 di_ep0 vdd vdd pmos_lvt l=20n nfin=1
-Nfp0b di_gp0 di_ep0 vss vss nmos_lvt l=20n nfin=1
-* bit 0 capacitors: on while their side is selected
-Nmn0b di_gn0 di_n di_gn0 vss nmos_slvt l=20n nfin=1
-Nmp0b di_gp0 di_p di_gp0 vss nmos_slvt l=20n nfin=1
-* bit 1, side n: select = t1 and not t5; di_en1 = select, di_gn1 = not select
-Ndn1a di_hn1 t1 vdd vdd pmos_lvt l=20n nfin=1
-Ndn1b di_hn1 di_t5b vdd vdd pmos_lvt l=20n nfin=1
-Ndn1c di_hn1 t1 di_xn1 vss nmos_lvt l=20n nfin=1
-Ndn1d di_xn1 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen1a di_en1 di_hn1 vdd vdd pmos_lvt l=20n nfin=1
-Nen1b di_en1 di_hn1 vss vss nmos_lvt l=20n nfin=1
-Nfn1a di_gn1 di_en1 vdd vdd pmos_lvt l=20n nfin=1
-Nfn1b di_gn1 di_en1 vss vss nmos_lvt l=20n nfin=1
-* bit 1, side p: select = t1 and t5; di_ep1 = select, di_gp1 = not select
-Ndp1a di_hp1 t1 vdd vdd pmos_lvt l=20n nfin=1
-Ndp1b di_hp1 t5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp1c di_hp1 t1 di_xp1 vss nmos_lvt l=20n nfin=1
-Ndp1d di_xp1 t5 vss vss nmos_lvt l=20n nfin=1
-Nep1a di_ep1 di_hp1 vdd vdd pmos_lvt l=20n nfin=1
-Nep1b di_ep1 di_hp1 vss vss nmos_lvt l=20n nfin=1
-Nfp1a di_gp1 di_ep1 vdd vdd pmos_lvt l=20n nfin=1
-Nfp1b di_gp1 di_ep1 vss vss nmos_lvt l=20n nfin=1
-* bit 1 capacitors: half b on while its side is selected, half a on unless the other side is
-Nmn1b di_gn1 di_n di_gn1 vss nmos_rvt l=20n nfin=1
-Nmn1a di_ep1 di_n di_ep1 vss nmos_rvt l=20n nfin=1
-Nmp1b di_gp1 di_p di_gp1 vss nmos_rvt l=20n nfin=1
-Nmp1a di_en1 di_p di_en1 vss nmos_rvt l=20n nfin=1
-* bit 2, side n: select = t2 and not t5; di_en2 = select, di_gn2 = not select
-Ndn2a di_hn2 t2 vdd vdd pmos_lvt l=20n nfin=1
-Ndn2b di_hn2 di_t5b vdd vdd pmos_lvt l=20n nfin=1
-Ndn2c di_hn2 t2 di_xn2 vss nmos_lvt l=20n nfin=1
-Ndn2d di_xn2 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen2a di_en2 di_hn2 vdd vdd pmos_lvt l=20n nfin=2
-Nen2b di_en2 di_hn2 vss vss nmos_lvt l=20n nfin=2
-Nfn2a di_gn2 di_en2 vdd vdd pmos_lvt l=20n nfin=2
-Nfn2b di_gn2 di_en2 vss vss nmos_lvt l=20n nfin=2
-* bit 2, side p: select = t2 and t5; di_ep2 = select, di_gp2 = not select
-Ndp2a di_hp2 t2 vdd vdd pmos_lvt l=20n nfin=1
-Ndp2b di_hp2 t5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp2c di_hp2 t2 di_xp2 vss nmos_lvt l=20n nfin=1
-Ndp2d di_xp2 t5 vss vss nmos_lvt l=20n nfin=1
-Nep2a di_ep2 di_hp2 vdd vdd pmos_lvt l=20n nfin=2
-Nep2b di_ep2 di_hp2 vss vss nmos_lvt l=20n nfin=2
-Nfp2a di_gp2 di_ep2 vdd vdd pmos_lvt l=20n nfin=2
-Nfp2b di_gp2 di_ep2 vss vss nmos_lvt l=20n nfin=2
-* bit 2 capacitors: half b on while its side is selected, half a on unless the other side is
-Nmn2b di_gn2 di_n di_gn2 vss nmos_rvt l=20n nfin=2
-Nmn2a di_ep2 di_n di_ep2 vss nmos_rvt l=20n nfin=2
-Nmp2b di_gp2 di_p di_gp2 vss nmos_rvt l=20n nfin=2
-Nmp2a di_en2 di_p di_en2 vss nmos_rvt l=20n nfin=2
-* bit 3, side n: select = t3 and not t5; di_en3 = select, di_gn3 = not select
-Ndn3a di_hn3 t3 vdd vdd pmos_lvt l=20n nfin=1
-Ndn3b di_hn3 di_t5b vdd vdd pmos_lvt l=20n nfin=1
-Ndn3c di_hn3 t3 di_xn3 vss nmos_lvt l=20n nfin=1
-Ndn3d di_xn3 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen3a di_en3 di_hn3 vdd vdd pmos_lvt l=20n nfin=4
-Nen3b di_en3 di_hn3 vss vss nmos_lvt l=20n nfin=4
-Nfn3a di_gn3 di_en3 vdd vdd pmos_lvt l=20n nfin=4
-Nfn3b di_gn3 di_en3 vss vss nmos_lvt l=20n nfin=4
-* bit 3, side p: select = t3 and t5; di_ep3 = select, di_gp3 = not select
-Ndp3a di_hp3 t3 vdd vdd pmos_lvt l=20n nfin=1
-Ndp3b di_hp3 t5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp3c di_hp3 t3 di_xp3 vss nmos_lvt l=20n nfin=1
-Ndp3d di_xp3 t5 vss vss nmos_lvt l=20n nfin=1
-Nep3a di_ep3 di_hp3 vdd vdd pmos_lvt l=20n nfin=4
-Nep3b di_ep3 di_hp3 vss vss nmos_lvt l=20n nfin=4
-Nfp3a di_gp3 di_ep3 vdd vdd pmos_lvt l=20n nfin=4
-Nfp3b di_gp3 di_ep3 vss vss nmos_lvt l=20n nfin=4
-* bit 3 capacitors: half b on while its side is selected, half a on unless the other side is
-Nmn3b di_gn3 di_n di_gn3 vss nmos_rvt l=20n nfin=4
-Nmn3a di_ep3 di_n di_ep3 vss nmos_rvt l=20n nfin=4
-Nmp3b di_gp3 di_p di_gp3 vss nmos_rvt l=20n nfin=4
-Nmp3a di_en3 di_p di_en3 vss nmos_rvt l=20n nfin=4
-* bit 4, side n: select = t4 and not t5; di_en4 = select, di_gn4 = not select
-Ndn4a di_hn4 t4 vdd vdd pmos_lvt l=20n nfin=1
-Ndn4b di_hn4 di_t5b vdd vdd pmos_lvt l=20n nfin=1
-Ndn4c di_hn4 t4 di_xn4 vss nmos_lvt l=20n nfin=1
-Ndn4d di_xn4 di_t5b vss vss nmos_lvt l=20n nfin=1
-Nen4a di_en4 di_hn4 vdd vdd pmos_lvt l=20n nfin=8
-Nen4b di_en4 di_hn4 vss vss nmos_lvt l=20n nfin=8
-Nfn4a di_gn4 di_en4 vdd vdd pmos_lvt l=20n nfin=8
-Nfn4b di_gn4 di_en4 vss vss nmos_lvt l=20n nfin=8
-* bit 4, side p: select = t4 and t5; di_ep4 = select, di_gp4 = not select
-Ndp4a di_hp4 t4 vdd vdd pmos_lvt l=20n nfin=1
-Ndp4b di_hp4 t5 vdd vdd pmos_lvt l=20n nfin=1
-Ndp4c di_hp4 t4 di_xp4 vss nmos_lvt l=20n nfin=1
-Ndp4d di_xp4 t5 vss vss nmos_lvt l=20n nfin=1
-Nep4a di_ep4 di_hp4 vdd vdd pmos_lvt l=20n nfin=8
-Nep4b di_ep4 di_hp4 vss vss nmos_lvt l=20n nfin=8
-Nfp4a di_gp4 di_ep4 vdd vdd pmos_lvt l=20n nfin=8
-Nfp4b di_gp4 di_ep4 vss vss nmos_lvt l=20n nfin=8
-* bit 4 capacitors: half b on while its side is selected, half a on unless the other side is
-Nmn4b di_gn4 di_n di_gn4 vss nmos_rvt l=20n nfin=8
-Nmn4a di_ep4 di_n di_ep4 vss nmos_rvt l=20n nfin=8
-Nmp4b di_gp4 di_p di_gp4 vss nmos_rvt l=20n nfin=8
-Nmp4a di_en4 di_p di_en4 vss nmos_rvt l=20n nfin=8
+* offset trim: MOS capacitors (gate on the integrating node, source and drain on a line
+* from the logic, on while the line is low); the lines' truth table is rtl/trim_lines.sv's
+* bit 0: one slvt fin on the selected side
+Nmn0b tn0b di_n tn0b vss nmos_slvt l=20n nfin=1
+Nmp0b tp0b di_p tp0b vss nmos_slvt l=20n nfin=1
+* bit 1: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn1b tn1b di_n tn1b vss nmos_rvt l=20n nfin=1
+Nmn1a tp1 di_n tp1 vss nmos_rvt l=20n nfin=1
+Nmp1b tp1b di_p tp1b vss nmos_rvt l=20n nfin=1
+Nmp1a tn1 di_p tn1 vss nmos_rvt l=20n nfin=1
+* bit 2: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn2b tn2b di_n tn2b vss nmos_rvt l=20n nfin=2
+Nmn2a tp2 di_n tp2 vss nmos_rvt l=20n nfin=2
+Nmp2b tp2b di_p tp2b vss nmos_rvt l=20n nfin=2
+Nmp2a tn2 di_p tn2 vss nmos_rvt l=20n nfin=2
+* bit 3: its capacitors' lines from local drivers (two inverters a side, sized with the
+* capacitors: a line this heavy on the logic's output alone is not stiff enough), from the
+* logic's select tn3 (tp3): di_tn3b = not tn3, di_tn3 = tn3 (likewise p)
+Nd3na di_tn3b tn3 vdd vdd pmos_lvt l=20n nfin=4
+Nd3nb di_tn3b tn3 vss vss nmos_lvt l=20n nfin=4
+Nd3nc di_tn3 di_tn3b vdd vdd pmos_lvt l=20n nfin=4
+Nd3nd di_tn3 di_tn3b vss vss nmos_lvt l=20n nfin=4
+Nd3pa di_tp3b tp3 vdd vdd pmos_lvt l=20n nfin=4
+Nd3pb di_tp3b tp3 vss vss nmos_lvt l=20n nfin=4
+Nd3pc di_tp3 di_tp3b vdd vdd pmos_lvt l=20n nfin=4
+Nd3pd di_tp3 di_tp3b vss vss nmos_lvt l=20n nfin=4
+* bit 3's capacitors: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn3b di_tn3b di_n di_tn3b vss nmos_rvt l=20n nfin=4
+Nmn3a di_tp3 di_n di_tp3 vss nmos_rvt l=20n nfin=4
+Nmp3b di_tp3b di_p di_tp3b vss nmos_rvt l=20n nfin=4
+Nmp3a di_tn3 di_p di_tn3 vss nmos_rvt l=20n nfin=4
+* bit 4: its capacitors' lines from local drivers (two inverters a side, sized with the
+* capacitors: a line this heavy on the logic's output alone is not stiff enough), from the
+* logic's select tn4 (tp4): di_tn4b = not tn4, di_tn4 = tn4 (likewise p)
+Nd4na di_tn4b tn4 vdd vdd pmos_lvt l=20n nfin=8
+Nd4nb di_tn4b tn4 vss vss nmos_lvt l=20n nfin=8
+Nd4nc di_tn4 di_tn4b vdd vdd pmos_lvt l=20n nfin=8
+Nd4nd di_tn4 di_tn4b vss vss nmos_lvt l=20n nfin=8
+Nd4pa di_tp4b tp4 vdd vdd pmos_lvt l=20n nfin=8
+Nd4pb di_tp4b tp4 vss vss nmos_lvt l=20n nfin=8
+Nd4pc di_tp4 di_tp4b vdd vdd pmos_lvt l=20n nfin=8
+Nd4pd di_tp4 di_tp4b vss vss nmos_lvt l=20n nfin=8
+* bit 4's capacitors: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn4b di_tn4b di_n di_tn4b vss nmos_rvt l=20n nfin=8
+Nmn4a di_tp4 di_n di_tp4 vss nmos_rvt l=20n nfin=8
+Nmp4b di_tp4b di_p di_tp4b vss nmos_rvt l=20n nfin=8
+Nmp4a di_tn4 di_p di_tn4 vss nmos_rvt l=20n nfin=8
 * isolation inverters: both low in reset whatever the held decision
 Nis1 s_set o_n vdd vdd pmos_lvt l=20n nfin=2
 Nis2 s_set o_n vss vss nmos_lvt l=20n nfin=1
@@ -254,51 +200,32 @@ Cw_di_n di_n vss {cwire}
 Cw_di_p di_p vss {cwire}
 Cw_o_n o_n vss {cwire}
 Cw_o_p o_p vss {cwire}
-Cw_di_t5b di_t5b vss {cwire}
-Cw_di_hn0 di_hn0 vss {cwire}
-Cw_di_xn0 di_xn0 vss {cwire}
-Cw_di_en0 di_en0 vss {cwire}
-Cw_di_gn0 di_gn0 vss {cwire}
-Cw_di_hp0 di_hp0 vss {cwire}
-Cw_di_xp0 di_xp0 vss {cwire}
-Cw_di_ep0 di_ep0 vss {cwire}
-Cw_di_gp0 di_gp0 vss {cwire}
-Cw_di_hn1 di_hn1 vss {cwire}
-Cw_di_xn1 di_xn1 vss {cwire}
-Cw_di_en1 di_en1 vss {cwire}
-Cw_di_gn1 di_gn1 vss {cwire}
-Cw_di_hp1 di_hp1 vss {cwire}
-Cw_di_xp1 di_xp1 vss {cwire}
-Cw_di_ep1 di_ep1 vss {cwire}
-Cw_di_gp1 di_gp1 vss {cwire}
-Cw_di_hn2 di_hn2 vss {cwire}
-Cw_di_xn2 di_xn2 vss {cwire}
-Cw_di_en2 di_en2 vss {cwire}
-Cw_di_gn2 di_gn2 vss {cwire}
-Cw_di_hp2 di_hp2 vss {cwire}
-Cw_di_xp2 di_xp2 vss {cwire}
-Cw_di_ep2 di_ep2 vss {cwire}
-Cw_di_gp2 di_gp2 vss {cwire}
-Cw_di_hn3 di_hn3 vss {cwire}
-Cw_di_xn3 di_xn3 vss {cwire}
-Cw_di_en3 di_en3 vss {cwire}
-Cw_di_gn3 di_gn3 vss {cwire}
-Cw_di_hp3 di_hp3 vss {cwire}
-Cw_di_xp3 di_xp3 vss {cwire}
-Cw_di_ep3 di_ep3 vss {cwire}
-Cw_di_gp3 di_gp3 vss {cwire}
-Cw_di_hn4 di_hn4 vss {cwire}
-Cw_di_xn4 di_xn4 vss {cwire}
-Cw_di_en4 di_en4 vss {cwire}
-Cw_di_gn4 di_gn4 vss {cwire}
-Cw_di_hp4 di_hp4 vss {cwire}
-Cw_di_xp4 di_xp4 vss {cwire}
-Cw_di_ep4 di_ep4 vss {cwire}
-Cw_di_gp4 di_gp4 vss {cwire}
 Cw_s_set s_set vss {cwire}
 Cw_s_rst s_rst vss {cwire}
 Cw_na_x na_x vss {cwire}
 Cw_nb_x nb_x vss {cwire}
 Cw_lat_n lat_n vss {cwire}
 Cw_lat_p lat_p vss {cwire}
+Cw_tn0b tn0b vss {cwire}
+Cw_tp0b tp0b vss {cwire}
+Cw_tn1 tn1 vss {cwire}
+Cw_tn1b tn1b vss {cwire}
+Cw_tp1 tp1 vss {cwire}
+Cw_tp1b tp1b vss {cwire}
+Cw_tn2 tn2 vss {cwire}
+Cw_tn2b tn2b vss {cwire}
+Cw_tp2 tp2 vss {cwire}
+Cw_tp2b tp2b vss {cwire}
+Cw_di_tn3b di_tn3b vss {cwire}
+Cw_di_tn3 di_tn3 vss {cwire}
+Cw_di_tp3b di_tp3b vss {cwire}
+Cw_di_tp3 di_tp3 vss {cwire}
+Cw_di_tn4b di_tn4b vss {cwire}
+Cw_di_tn4 di_tn4 vss {cwire}
+Cw_di_tp4b di_tp4b vss {cwire}
+Cw_di_tp4 di_tp4 vss {cwire}
+Cw_tn3 tn3 vss {cwire}
+Cw_tp3 tp3 vss {cwire}
+Cw_tn4 tn4 vss {cwire}
+Cw_tp4 tp4 vss {cwire}
 .ends strongarm

@@ -158,6 +158,10 @@ module lane_model (
     .trim_do_o  (trim_do_o),
     .trim_ea_o  (trim_ea_o),
     .trim_eb_o  (trim_eb_o),
+    .tl_de_o    (tl_de),
+    .tl_do_o    (tl_do),
+    .tl_ea_o    (tl_ea),
+    .tl_eb_o    (tl_eb),
     .thr_a_o    (thr_a_o),
     .thr_b_o    (thr_b_o),
     .thr_a_sg_o (thr_a_sg_o),
@@ -170,6 +174,16 @@ module lane_model (
     .lock_o     (lock_o),
     .done_o     (done_o)
   );
+
+  // The trims as the slicers take them: each code's 14 trim lines (rtl/trim_lines.sv),
+  // from the logic, or from the override codes through the same decoder; the models read
+  // the lines back (slicer_model::trim_of_lines).
+  logic [13:0] tl_de, tl_do, tl_ea, tl_eb;               // the logic's
+  logic [13:0] otl_de, otl_do, otl_ea, otl_eb;           // the override codes'
+  trim_lines u_otl_de (.trim_i (ovr_trim_de_i), .lines_o (otl_de));
+  trim_lines u_otl_do (.trim_i (ovr_trim_do_i), .lines_o (otl_do));
+  trim_lines u_otl_ea (.trim_i (ovr_trim_ea_i), .lines_o (otl_ea));
+  trim_lines u_otl_eb (.trim_i (ovr_trim_eb_i), .lines_o (otl_eb));
 
   // ------------------------------------------------------------ the models
   transmitter tx;
@@ -227,10 +241,10 @@ module lane_model (
     int i = slot_index(j);
     if (ovr_en_i) begin
       s_code[i]        = int'(ovr_boost_i) * 8 + int'(ovr_pw_i);
-      s_trim[4 * i + DE] = trim_value(ovr_trim_de_i);
-      s_trim[4 * i + DO] = trim_value(ovr_trim_do_i);
-      s_trim[4 * i + EA] = trim_value(ovr_trim_ea_i);
-      s_trim[4 * i + EB] = trim_value(ovr_trim_eb_i);
+      s_trim[4 * i + DE] = trim_of_lines(otl_de);
+      s_trim[4 * i + DO] = trim_of_lines(otl_do);
+      s_trim[4 * i + EA] = trim_of_lines(otl_ea);
+      s_trim[4 * i + EB] = trim_of_lines(otl_eb);
       s_thr_a[i]       = eom_model::thr_value(ovr_thr_a_sg_i, ovr_thr_a_i);
       s_thr_b[i]       = eom_model::thr_value(ovr_thr_b_sg_i, ovr_thr_b_i);
       s_ph_a[i]        = eom_model::phase_value(ovr_ph_a_i);
@@ -238,10 +252,10 @@ module lane_model (
       s_cal[i]         = ovr_cal_i;
     end else begin
       s_code[i]        = int'(boost_o) * 8 + int'(pw_o);
-      s_trim[4 * i + DE] = trim_value(trim_de_o);
-      s_trim[4 * i + DO] = trim_value(trim_do_o);
-      s_trim[4 * i + EA] = trim_value(trim_ea_o);
-      s_trim[4 * i + EB] = trim_value(trim_eb_o);
+      s_trim[4 * i + DE] = trim_of_lines(tl_de);
+      s_trim[4 * i + DO] = trim_of_lines(tl_do);
+      s_trim[4 * i + EA] = trim_of_lines(tl_ea);
+      s_trim[4 * i + EB] = trim_of_lines(tl_eb);
       s_thr_a[i]       = eom_model::thr_value(thr_a_sg_o, thr_a_o);
       s_thr_b[i]       = eom_model::thr_value(thr_b_sg_o, thr_b_o);
       s_ph_a[i]        = eom_model::phase_value(ph_a_o);

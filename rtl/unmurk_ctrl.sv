@@ -21,10 +21,13 @@
 //                floor, the lock check without a PRBS7 error, and no more
 //                errors in a mission window than LOSS_CFG allows
 //   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
+//   trim_lines   each slicer's held trim code to its strongarm's 14 trim
+//                lines (tl_*_o); trim_*_o give the same codes
 //   regs         the APB-style register port
 // Everything but deser_1to2's word-clock registers runs on clk_i.  Every
 // output is a register output except prdata_o (a register), pready_o (the
-// constant 1) and pslverr_o (a register and the access phase).
+// constant 1), pslverr_o (a register and the access phase) and the trim lines
+// tl_*_o (trim_lines: gates from the held trim registers, static in mission).
 //
 // Latency of a code: the sequencer registers the code, mask_ctrl registers
 // the thresholds and phases one cycle later; the settling cycles of CAL_CFG
@@ -55,6 +58,10 @@ module unmurk_ctrl (
   output logic [5:0]       trim_do_o,
   output logic [5:0]       trim_ea_o,
   output logic [5:0]       trim_eb_o,
+  output logic [13:0]      tl_de_o,      // the slicers' trim lines (trim_lines): data_e,
+  output logic [13:0]      tl_do_o,      //   data_o,
+  output logic [13:0]      tl_ea_o,      //   err_a,
+  output logic [13:0]      tl_eb_o,      //   err_b
   output logic [5:0]       thr_a_o,
   output logic [5:0]       thr_b_o,
   output logic             thr_a_sg_o,
@@ -293,6 +300,12 @@ module unmurk_ctrl (
   assign trim_do_o = trims[11:6];
   assign trim_ea_o = trims[17:12];
   assign trim_eb_o = trims[23:18];
+
+  // ------------------------------------------------ the trims to the slicers' capacitor lines
+  trim_lines u_tl_de (.trim_i (trims[5:0]),   .lines_o (tl_de_o));
+  trim_lines u_tl_do (.trim_i (trims[11:6]),  .lines_o (tl_do_o));
+  trim_lines u_tl_ea (.trim_i (trims[17:12]), .lines_o (tl_ea_o));
+  trim_lines u_tl_eb (.trim_i (trims[23:18]), .lines_o (tl_eb_o));
   assign lock_o    = seq_lock;
 
   // ------------------------------------------------ mask

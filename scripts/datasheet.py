@@ -97,6 +97,7 @@ OTHER = [
     ("energy per bit: slicers (four)", "lane", "energy_slicers_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: deserialisers (four)", "lane", "energy_deser_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: the reference current into iref", "lane", "energy_iref_pj_bit", "pJ/bit", "the supply's energy less the five blocks'"),
+    ("energy per bit: the slicers' trim lines (their drivers, the logic's outputs)", "lane", "energy_trim_lines_pj_bit", "pJ/bit", "the drivers' own supply in the lane"),
 ]
 
 

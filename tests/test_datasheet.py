@@ -59,7 +59,8 @@ class Sheet(TempDirCase):
             self.write(f"run/spec/lane/{c}/x", "")
         blocks = ("energy_front_end_pj_bit = 0.02700\nenergy_thr_dac_pj_bit = 0.00100\n"
                   "energy_clocking_pj_bit = 0.01000\nenergy_slicers_pj_bit = 0.00600\n"
-                  "energy_deser_pj_bit = 0.00500\nenergy_iref_pj_bit = 0.00110\n")
+                  "energy_deser_pj_bit = 0.00500\nenergy_iref_pj_bit = 0.00110\n"
+                  "energy_trim_lines_pj_bit = 0.00020\n")
         lane = self.dir / "run/spec/lane/tt/command.log"
         lane.write_text(lane.read_text() + "latency_bits = 46\nenergy_pj_bit = 0.1114\n" + blocks)
         lane_ss = self.dir / "run/spec/lane/ss/command.log"

@@ -28,12 +28,17 @@ FOLD = re.compile(r"^N(fd|fe|es1|es2|mx0|mx1)_?")
 def subckt(name):
     """(ports, device lines, wire-load lines) of circuits/<name>.sp's subcircuit."""
     text = (ROOT / "circuits" / f"{name}.sp").read_text().splitlines()
-    head = [ln for ln in text if ln.lower().startswith(f".subckt {name} ")]
+    head = [i for i, ln in enumerate(text) if ln.lower().startswith(f".subckt {name} ")]
     if len(head) != 1:
         raise AssertionError(f"{name}: {len(head)} .subckt lines")
     if not any(ln.strip().lower() == f".ends {name}" for ln in text):
         raise AssertionError(f"{name}: no .ends line")
-    ports = head[0].split()[2:]
+    words = text[head[0]].split()[2:]
+    for ln in text[head[0] + 1:]:              # its continuation lines
+        if not ln.startswith("+"):
+            break
+        words += ln[1:].split()
+    ports = [w for w in words if "=" not in w]  # less the parameters' defaults
     return ports, [ln for ln in text if ln.startswith("N")], [ln for ln in text if ln.startswith("Cw_")]
 
 

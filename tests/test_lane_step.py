@@ -68,7 +68,7 @@ class StepLimits(unittest.TestCase):
                                -3e-12, 3e-12, slice_file="/nowhere/rx_slice_split.sp")
         self.assertIn(".include /nowhere/rx_slice_split.sp\n", deck)
         wr = [ln for ln in deck.split("\n") if ln.startswith("wrdata lane.dat")][0]
-        self.assertTrue(wr.endswith("i(vvdd) i(v.xrx.vsup_front_end) i(v.xrx.vsup_thr_dac) "
+        self.assertTrue(wr.endswith("i(vvdd) i(vvtl) i(v.xrx.vsup_front_end) i(v.xrx.vsup_thr_dac) "
                                     "i(v.xrx.vsup_clocking) i(v.xrx.vsup_slicers) i(v.xrx.vsup_deser)"))
         plain = lane.build_deck("* no cells\n", sent, lane.T_RESET, 1e-9, 14, 0, 37e-12, 0.7, (0, 0, 0, 0), 0,
                                 -3e-12, 3e-12)

@@ -434,7 +434,13 @@ class TripRecords(unittest.TestCase):
     def test_deck_ties_the_code_bits(self):
         deck = sb.bank_deck([(-5, 0), (0, 33)], 0.527, {0: (0.5, 0.5), 33: (0.56, 0.5)}, "* cells\n",
                             n_sar=2)
-        self.assertIn("Xsa0 inp0 inn0 rp0 rn0 ck0 qp0 qn0 vdd 0 vdd 0 0 vdd vdds 0 strongarm", deck)
+        self.assertIn("Xsa0 inp0 inn0 rp0 rn0 ck0 qp0 qn0 t0_tn0b t0_tp0b t0_tn1 ", deck)
+        # trim -5 (bits 0 and 2 toward side p): tp0b and tp2b low, tp2 high, the rest at code 0
+        self.assertIn("Rtl_t0_tp0b t0_tp0b 0 2000", deck)
+        self.assertIn("Rtl_t0_tn0b t0_tn0b vdd 2000", deck)
+        self.assertIn("Rtl_t0_tp2 t0_tp2 vdd 2000", deck)
+        self.assertIn("Rtl_t0_tp1 t0_tp1 0 2000", deck)
+        self.assertIn("Rtl_t1_tp0b t1_tp0b vdd 2000", deck)
         self.assertIn("Xdac1 vdd 0 0 0 0 vdd 0 inp1 inn1 rp1 rn1 vdda 0 thr_dac", deck)
         self.assertIn("v(rp1)=0.560000", deck)
         with self.assertRaises(sb.BankError):

@@ -110,13 +110,6 @@ class WorstTest(unittest.TestCase):
 
 
 class RangeAndCodesTest(unittest.TestCase):
-    def test_sign_mag(self):
-        self.assertEqual(off.sign_mag_bits(5), [1, 0, 1, 0, 0, 0])
-        self.assertEqual(off.sign_mag_bits(-5), [1, 0, 1, 0, 0, 1])
-        self.assertEqual(off.sign_mag_bits(-31), [1, 1, 1, 1, 1, 1])
-        with self.assertRaises(ValueError):
-            off.sign_mag_bits(32)
-
     def test_draws(self):
         a = off.draws(20, 0.010)
         b = off.draws(20, 0.020)

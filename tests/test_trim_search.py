@@ -193,18 +193,24 @@ class TrimFigures(unittest.TestCase):
 
 class TrimSources(unittest.TestCase):
     def test_static_and_pwl(self):
+        # -5: bits 0 and 2 toward side p, each line behind the driver's 2 kohm
         s = sc.trim_sources(-5, 4, 0.7)
-        self.assertIn("Vt0 t0 0 0.7", s)
-        self.assertIn("Vt5 t5 0 0.7", s)
-        self.assertIn("Vt1 t1 0 0.0", s)
+        self.assertIn("Vtl_tp0b tp0b_s 0 dc 0", s)
+        self.assertIn("Vtl_tn0b tn0b_s 0 dc 0.7", s)
+        self.assertIn("Vtl_tp2 tp2_s 0 dc 0.7", s)
+        self.assertIn("Vtl_tn2 tn2_s 0 dc 0", s)
+        self.assertIn("Rtl_tp2 tp2_s tp2 2000", s)
         p = sc.trim_sources([1, 1, -1, -1], 4, 0.7).splitlines()
-        self.assertEqual(p[0], "Vt0 t0 0 PWL(0.00000e+00 0.7000)")       # t0 high throughout
-        self.assertEqual(len(p[5].split()), 3 + 2 * 3)                     # t5 rises once: 3 points
+        # tn0b low while code +1 (bit 0 toward side n), high from the falling edge after rising edge 1
+        self.assertEqual(p[0], "Vtl_tn0b tn0b_s 0 PWL(0.00000e+00 0.0000 6.40000e-10 0.0000 6.45000e-10 0.7000)")
+        self.assertEqual(p[1], "Rtl_tn0b tn0b_s tn0b 2000")
+        self.assertEqual(p[4], "Vtl_tn1 tn1_s 0 PWL(0.00000e+00 0.0000)")   # bit 1 never set
+        self.assertEqual(len(p), 28)
 
     def test_wrong_count_or_code_raises(self):
         with self.assertRaises(sc.BenchError):
             sc.trim_sources([1, 2], 3, 0.7)
-        with self.assertRaises(sc.BenchError):
+        with self.assertRaises(ValueError):
             sc.trim_sources([32], 1, 0.7)
 
 

@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from . import trimlines
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -117,7 +118,8 @@ def front_lines(vdd, cal=0):
          f"Xthb {z} cp cn rbp rbn vdd 0 thr_dac",
          "Rck ck_s ck 50"]
     for s, r in enumerate(("r0", "r0", "ra", "rb")):
-        L.append(f"Xs{s} cp cn {r}p {r}n ck qp{s} qn{s} 0 0 0 0 0 0 vdd 0 strongarm")
+        L.append(f"Xs{s} cp cn {r}p {r}n ck qp{s} qn{s} {trimlines.nets(f't{s}_')} vdd 0 strongarm")
+        L += trimlines.tie_lines(f"t{s}_", 0)
     L += [f"Cw_{n} {n} 0 {{{w}}}" for n, w in
           (("vcm", "cw_vcm_in"), ("in_p", "cw_ctle_in"), ("in_n", "cw_ctle_in"), ("vbn", "cw_vbn"),
            ("cp", "cw_ctle_out"), ("cn", "cw_ctle_out"), ("r0p", "cw_ref"), ("r0n", "cw_ref"), ("rap", "cw_ref"),
@@ -149,7 +151,8 @@ def zout_deck(cells, vdd, cm, cal=0):
           f"Vipe ispe 0 dc {cm:.6f}", f"Vine isne 0 dc {cm:.6f}", *network_lines("e"),
           f"Xthe {z} inpe inne rpe rne vdd 0 thr_dac",
           "Rcke ck_s ckine 50", "Xcbe ckine cke vdd 0 clk_buf",
-          "Xse inpe inne rpe rne cke qpe qne 0 0 0 0 0 0 vdd 0 strongarm",
+          f"Xse inpe inne rpe rne cke qpe qne {trimlines.nets('te_')} vdd 0 strongarm",
+          *trimlines.tie_lines("te_", 0),
           "Nlpn lpe qpe 0 0 nmos_lvt l=20n nfin=1", "Nlpp lpe qpe vdd vdd pmos_lvt l=20n nfin=1",
           "Nlnn lne qne 0 0 nmos_lvt l=20n nfin=1", "Nlnp lne qne vdd vdd pmos_lvt l=20n nfin=1",
           *[f"Cw_{n}e {n}e 0 {{{w}}}" for n, w in

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from . import trimlines
 from .ctle import IREF_A  # noqa: F401  (the bench reference current, one value for every bench)
 
 T_CK = 160e-12
@@ -156,7 +157,8 @@ def clock_path_delay(folder, cells_text):
         "Xbuf ck_in ck vdd 0 clk_buf",
         "Vmid mid 0 {vdd/2}",
         "Vlo lo 0 0",
-        "Xsa mid mid mid mid ck qp qn lo lo lo lo lo lo vdd 0 strongarm",
+        f"Xsa mid mid mid mid ck qp qn {trimlines.nets('t_')} vdd 0 strongarm",
+        *trimlines.tie_lines("t_", 0),
         "Xds qp ck lo lo lo q0 q1 q2 q3 vdd 0 deser_1to4",
         ".control",
         f"tran 0.2p {(td + n_per * T_CK) * 1e12:.1f}p 0 0.5p",

@@ -364,15 +364,6 @@ def read_table(path):
 
 
 # ------------------------------------------------------------------ offset_cal harness
-def sign_mag_bits(code):
-    """A trim code -31..+31 as the slicers take it: [t0..t4 magnitude, t5 sign]."""
-    code = int(code)
-    if not -31 <= code <= 31:
-        raise ValueError(f"trim code {code} outside -31..+31")
-    m = abs(code)
-    return [(m >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
-
-
 class Harness:
     """The Verilator build of benches/tb_offset_cal.sv (ndraw offset_cal instances in
     lock-step), driven over its stdin/stdout.  Lines it prints:

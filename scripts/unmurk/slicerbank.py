@@ -10,8 +10,9 @@ puts one strongarm for each code in one deck and finds every trip point in
 the same transient by a successive-approximation search that ngspice itself
 runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
 
-- Deck (bank_deck): each instance is a circuits/strongarm.sp with its trim bits
-  t0..t5 tied off to vdd or vss, its ref_p/ref_n driven by its own
+- Deck (bank_deck): each instance is a circuits/strongarm.sp with its 14 trim
+  lines at its code, each through the logic output's R_LINE from vdd or vss
+  (scripts/unmurk/trimlines.py), its ref_p/ref_n driven by its own
   circuits/thr_dac.sp (threshold bits tied off likewise; the thr_dac outputs
   start at their DC operating point by `.ic`), its clock from its own
   circuits/clk_buf.sp driven by the bench clock (6.25 GHz, 15 ps 20-80 %
@@ -198,7 +199,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ctleout, ngspice, stepsched
+from . import ctleout, ngspice, stepsched, trimlines
 
 PER = 160e-12        # 6.25 GHz half-rate clock period
 T0 = 60e-12          # first rising edge (50 %) of the bench clock source (after the uic start; see the module notes)
@@ -355,14 +356,12 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
     g = ctleout.source_gain()
     ic = []
     for i, (trim, thr) in enumerate(slicers):
-        tb, ts = bits_of(trim, 5)
         hb, hs = bits_of(thr, 6)
         if thr not in dac_ic:
             raise BankError(f"no thr_dac operating point for code {thr}")
         rp, rn = dac_ic[thr][0], dac_ic[thr][1]
         inner = dac_ic[thr][2] if len(dac_ic[thr]) > 2 else {}
         x0 = first_level(kinds[0], wins[i]) / 2
-        t = " ".join(_bit_net(b) for b in tb + [ts])
         h = " ".join(_bit_net(b) for b in hb + [hs])
         lines += [
             f"* slicer {i}: trim {trim}, threshold {thr}, window {wins[i][0] * 1e3:.4f} .. "
@@ -374,7 +373,8 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
             f"Cw_ck{i} ck{i} 0 {{cw_ck_slicer}}",
             f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
-            f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {t} vdds 0 strongarm",
+            f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {trimlines.nets(f't{i}_')} vdds 0 strongarm",
+            *trimlines.tie_lines(f"t{i}_", trim),
             f"Clp{i} qp{i} 0 1f",
             f"Cln{i} qn{i} 0 1f",
             f"Nlpn{i} lp{i} qp{i} 0 0 nmos_lvt l=20n nfin=1",

@@ -118,7 +118,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, slicerbank, wave
+from . import ngspice, slicerbank, trimlines, wave
 
 PER = slicerbank.PER         # 6.25 GHz half-rate clock period
 TR = slicerbank.TR           # the clock's 0-100 % edge (15 ps 20-80 %)
@@ -213,7 +213,8 @@ def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=None, title="thr_dac settlin
                   f"Cw_{name} {name} 0 {{cwire}}"]
     lines += [
         "Xdac th0 th1 th2 th3 th4 th5 sg inp inn rp rn vdd 0 thr_dac",
-        "Xsa inp inn rp rn ck qp qn 0 0 0 0 0 0 vdd 0 strongarm",
+        f"Xsa inp inn rp rn ck qp qn {trimlines.nets('t_')} vdd 0 strongarm",
+        *trimlines.tie_lines("t_", 0),
         "* the deserialiser's input stage on q_p, and its clock input inverter on ck",
         "Nl1n l1 qp 0 0 nmos_lvt l=20n nfin=1",
         "Nl1p l1 qp vdd vdd pmos_lvt l=20n nfin=1",

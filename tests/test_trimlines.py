@@ -1,0 +1,104 @@
+"""The strongarm's trim lines: scripts/unmurk/trimlines.py against known answers, and
+against rtl/trim_lines.sv run in Icarus over every six-bit code."""
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from unmurk import trimlines as tl  # noqa: E402
+
+from tests.tempdir import TempDirCase  # noqa: E402
+
+TB = """`timescale 1ns/1ps
+module tb;
+  logic [5:0] t;
+  logic [13:0] l;
+  trim_lines dut (.trim_i (t), .lines_o (l));
+  initial begin
+    for (int c = 0; c < 64; c++) begin
+      t = 6'(c);
+      #1 $display("%0d %b", c, l);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+class Levels(unittest.TestCase):
+    def test_port_order(self):
+        self.assertEqual(tl.LINES[:6], ("tn0b", "tp0b", "tn1", "tn1b", "tp1", "tp1b"))
+        self.assertEqual(tl.LINES[-4:], ("tn3", "tp3", "tn4", "tp4"))
+        self.assertEqual(len(set(tl.LINES)), 14)
+
+    def test_code_zero_sets_no_bit(self):
+        # every capacitor of bit 0 off (lines high), every half a on, every half b off, no select
+        self.assertEqual(tl.levels(0), [1, 1] + [0, 1, 0, 1] * 2 + [0, 0, 0, 0])
+
+    def test_known_codes(self):
+        # +5: bits 0 and 2 toward side n (trip point up)
+        self.assertEqual(tl.levels(5), [0, 1] + [0, 1, 0, 1] + [1, 0, 0, 1] + [0, 0, 0, 0])
+        # -5: the same bits toward side p; a sign error would give +5's lines
+        self.assertEqual(tl.levels(-5), [1, 0] + [0, 1, 0, 1] + [0, 1, 1, 0] + [0, 0, 0, 0])
+        # +16: bit 4's select alone, not bit 3's (a factor of two)
+        self.assertEqual(tl.levels(16), [1, 1] + [0, 1, 0, 1] * 2 + [0, 0, 1, 0])
+        self.assertEqual(tl.levels(8), [1, 1] + [0, 1, 0, 1] * 2 + [1, 0, 0, 0])
+        self.assertEqual(tl.levels(-31), [1, 0] + [0, 1, 1, 0] * 2 + [0, 1, 0, 1])
+
+    def test_round_trip(self):
+        for c in range(-31, 32):
+            self.assertEqual(tl.code_of(tl.levels(c)), c)
+
+    def test_out_of_range_and_garbled(self):
+        for bad in (32, -32, 100):
+            with self.assertRaises(tl.TrimError):
+                tl.levels(bad)
+        lv = tl.levels(3)
+        with self.assertRaises(tl.TrimError):
+            tl.code_of(lv[:-1])                       # a line missing
+        bad = list(lv)
+        bad[3] = bad[2]                                # tn1b equal to tn1
+        with self.assertRaises(tl.TrimError):
+            tl.code_of(bad)
+        both = tl.levels(2)
+        both[11] = 1                                   # bit 1 toward n, bit 3 toward p
+        with self.assertRaises(tl.TrimError):
+            tl.code_of(both)
+        with self.assertRaises(tl.TrimError):
+            tl.code_of([2] + lv[1:])                   # not a logic level
+
+    def test_driver_lines(self):
+        lines = tl.tie_lines("x_", -1, hi="vdd", lo="0")
+        self.assertIn("Rtl_x_tp0b x_tp0b 0 2000", lines)
+        self.assertIn("Rtl_x_tn0b x_tn0b vdd 2000", lines)
+        self.assertEqual(len(lines), 14)
+        src = tl.source_lines("y_", 1, 0.7)
+        self.assertIn("Vtl_y_tn0b y_tn0b_s 0 dc 0", src)
+        self.assertIn("Rtl_y_tn0b y_tn0b_s y_tn0b 2000", src)
+        self.assertEqual(tl.alter_lines("y_", 1, 1, 0.7), [])
+        self.assertEqual(tl.alter_lines("y_", 0, 1, 0.7), ["alter vtl_y_tn0b dc = 0.0"])
+        self.assertEqual(len(tl.alter_lines("y_", 31, -31, 0.7)), 14)
+
+
+class AgainstTheLogic(TempDirCase):
+    def test_every_code_as_rtl_trim_lines_decodes_it(self):
+        # Icarus missing fails here (FileNotFoundError), as any check that can't run does
+        d = self.dir
+        (d / "tb.sv").write_text(TB)
+        subprocess.run(["iverilog", "-g2012", "-o", str(d / "tb.vvp"), str(d / "tb.sv"),
+                        str(ROOT / "rtl" / "trim_lines.sv")], check=True, capture_output=True)
+        out = subprocess.run(["vvp", "-n", str(d / "tb.vvp")], check=True, capture_output=True,
+                             text=True).stdout
+        rows = [ln.split() for ln in out.splitlines() if ln and ln[0].isdigit()]
+        self.assertEqual(len(rows), 64)
+        for c, bits in rows:
+            c = int(c)
+            signed = -(c & 31) if c & 32 else (c & 31)
+            got = [int(b) for b in reversed(bits)]      # lines_o[0] first
+            self.assertEqual(got, tl.levels(signed), f"code {c:06b}")
+
+
+if __name__ == "__main__":
+    unittest.main()
