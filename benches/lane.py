@@ -31,7 +31,11 @@ Steps, all at this corner and in this run:
      6.25 GHz, printed as channel_loss_db), then the transient of the lane, whose
      operating point starts from the node voltages of a DC run of the same deck less
      the transmitter and the channel (the clocks are 0 V at t = 0: notes, the lane's
-     operating point);
+     operating point); in that DC run only, each latch of the slicers, deserialisers and
+     divider is tied to a defined state (100 kohm on one node), plain Newton, gmin stepping
+     and source stepping are tried in turn (the one that converged said on stderr and
+     printed as dc_method, 1 to 3), and a latch node of its solution between 20 % and 80 %
+     of the supply fails the bench, named with its voltage;
   4. capture of d0..d7, ea0..ea3 and eb0..eb3 at each rising edge of ck_word
      plus the capture delay, the latency found once, every bit after settling
      compared; the error slicers' decisions against the data decisions of the
@@ -51,8 +55,9 @@ Steps, all at this corner and in this run:
 The bench makes everything it prints from its own runs, in its own run folder:
 it reads no other bench's results and leaves no cache.
 The transient's cost is printed in CPU seconds a bit.
-It exits non-zero, naming what failed, when ngspice fails or stops early, a
-measure is missing, or the captured bits can't be aligned with those sent.
+It exits non-zero, naming what failed, when ngspice fails or stops early, the DC run
+converges by none of its methods or leaves a latch node mid-rail, a listed latch node is not
+in the deck, a measure is missing, or the captured bits can't be aligned with those sent.
 """
 import argparse
 import json
@@ -320,7 +325,15 @@ def main():
                       e_early, e_late, step_ps=step_ps, slice_file=slice_file)
     # the transient's first point: Newton from the slice's own DC run, which leaves out the
     # transmitter and the channel (notes: the lane's operating point)
-    nodeset = lanepick.dc_nodeset(deck, work, DC_RUN_LEAVES_OUT, name="lane_dc")
+    # (its latches tied to a defined state in the DC run only, its methods tried in turn, and no
+    # latch node of its solution left between 20 % and 80 % of the supply; notes: the lane's
+    # operating point, the defined latch states)
+    latches = lanepick.slice_latches(left_out=standins)
+    lanepick.check_latch_list(deck, latches, set(lanepick.CELL_LATCHES) - set(standins))
+    dc = lanepick.dc_solve(deck, work, DC_RUN_LEAVES_OUT, name="lane_dc",
+                           ties=[(lt["tie"], lt["rail"]) for lt in latches], say=prog.say)
+    lanepick.check_latch_states(dc["voltages"], [n for lt in latches for n in lt["nodes"]], vdd)
+    nodeset = dc["nodeset"]
     deck = lanepick.with_nodeset(deck, nodeset)
     prog.end(f"latency window up to {latency_hi} bits, from {flight_what}, {flight * 1e9:.3f} ns")
     cpu_est = TRAN_CPU_S_PER_BIT_EST * n_bits
@@ -461,6 +474,8 @@ def main():
     print(f"ctle_delay_ps = {delay * 1e12:.2f}")
     print(f"bits_simulated = {n_bits}")
     print(f"cpu_s_training = {cpu1 - cpu0:.1f}")
+    print(f"dc_method = {dc['method']}")
+    print(f"dc_iterations = {dc['iterations'] if dc['iterations'] is not None else -1}")
     print(f"tran_step_ps = {step_ps:.1f}")
     print(f"tran_retries = {retries}")
     print(f"cpu_s_transient = {cpu_tran:.1f}")

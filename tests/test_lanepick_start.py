@@ -7,7 +7,14 @@ ngspice; a rise of no time fails.  The DC run and its nodeset (dc_run_deck, dc_n
 with_nodeset): the elements left out with their continuation lines, the control block and
 the klu word replaced, the known node voltages of a small deck back from ngspice; an
 element that is not in the deck, a deck with no control block, or a DC run that does not
-converge fails."""
+converge fails.  The DC run's methods in turn (dc_solve: plain Newton, then gmin stepping,
+then source stepping, the one that converged returned).  The defined latch states: the list of
+the slice's bistables (slice_latches) addresses every latch of the four slicers, the four
+deserialisers and the divider by hierarchical node, found in the lane's own deck
+(check_latch_list), the ties in the DC run only; a node or an instance that is not in the deck
+fails; a symmetric latch pair in ngspice is metastable without its tie and at a logic level with
+it; the mid-rail check (check_latch_states) passes a clean solution and fails one with a node
+at 0.38 V (naming it and its voltage) and one without a listed node."""
 import os
 import re
 import sys
@@ -216,6 +223,151 @@ class InNgspice(TempDirCase):
         bad = SMALL.replace("R2 b 0 3k", "R2 b 0 3k\nC9 f 0 1p\nR9 f g 1k")   # f, g float at DC
         with self.assertRaises(ngspice.SpiceError):
             lanepick.dc_nodeset(bad, self.dir, ("Vtx", "Rtx", "Cac"), name="bad_dc")
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def lane_deck():
+    os.environ.setdefault("UNMURK_CORNER", "tt")
+    import lane
+    sent = [1, 0, 1, 1, 0, 0, 1, 0] * 4
+    return lane, lane.build_deck(ngspice.cells_text(lane.CELLS), sent, lane.T_RESET, 1e-9, 15, 0, 37e-12, VDD,
+                                 (0, 0, 0, 0), 0, -3e-12, 3e-12)
+
+
+class LatchList(unittest.TestCase):
+    def test_every_bistable_instance_and_its_latches(self):
+        lat = lanepick.slice_latches()
+        insts = {lt["tie"].rsplit(".", 1)[0] for lt in lat}
+        self.assertEqual(insts, {f"xrx.{i}" for i in ("xsde", "xsdo", "xsea", "xseb", "xdse", "xdso", "xdsa", "xdsb",
+                                                     "xdiv")})
+        # 1 latch a slicer; 2 a flip-flop: 11 flip-flops in deser_1to4d, 13 in deser_1to4, 2 in clk_div
+        self.assertEqual(len(lat), 4 * 1 + 2 * 22 + 2 * 26 + 4)
+        for lt in lat:
+            if lt["cell"] == "strongarm":       # only the set-reset latch, never a trim port
+                self.assertEqual({n.rsplit(".", 1)[1] for n in lt["nodes"]}, {"lat_n", "lat_p"})
+            self.assertIn(lt["tie"], lt["nodes"])
+            self.assertIn(lt["rail"], ("vdd", "0"))
+        self.assertFalse(any(lt["cell"] == "strongarm" for lt in lanepick.slice_latches(left_out=("strongarm",))))
+
+    def test_found_in_the_lane_deck_and_tied_in_the_dc_run_only(self):
+        lane, deck = lane_deck()
+        lat = lanepick.slice_latches()
+        self.assertTrue(lanepick.check_latch_list(deck, lat, set(lanepick.CELL_LATCHES)))
+        ties = [(lt["tie"], lt["rail"]) for lt in lat]
+        dc = lanepick.dc_run_deck(deck, lane.DC_RUN_LEAVES_OUT, "nodes.txt", ties=ties)
+        tie_lines = [ln for ln in dc.splitlines() if ln.startswith("Rlatch_tie")]
+        self.assertEqual(len(tie_lines), len(lat))
+        self.assertIn("Rlatch_tie0 xrx.xsde.lat_n vdd 100000", tie_lines)
+        self.assertNotIn("Rlatch_tie", deck)                       # the transient deck has none
+        self.assertNotIn("optran", dc)                             # ngspice's own order unless a method is given
+        one = lanepick.dc_run_deck(deck, lane.DC_RUN_LEAVES_OUT, "n.txt", ties=ties, method=(0, 1, 0))
+        self.assertIn("optran 0 1 0 0 1n 0\nop\n", one)            # gmin stepping alone, no transient op
+
+    def test_a_missing_node_or_instance_fails(self):
+        lane, deck = lane_deck()
+        lat = lanepick.slice_latches()
+        for bad_node in ("xrx.xsde.lat_x", "xrx.xsdz.lat_n", "xrx.xdse.q0", "xrx.xdiv.f8_m"):
+            with self.assertRaises(ngspice.SpiceError) as e:
+                lanepick.dc_run_deck(deck, lane.DC_RUN_LEAVES_OUT, "n.txt", ties=[(bad_node, "0")])
+            self.assertIn(bad_node, str(e.exception))
+        # a slicer whose latch nodes were renamed: its listed nodes are not in the deck
+        renamed = deck.replace("lat_n", "latch_n")
+        with self.assertRaises(ngspice.SpiceError):
+            lanepick.check_latch_list(renamed, lat)
+        # a listed instance of another cell
+        wrong = [dict(lt, cell="deser_1to4") if lt["tie"] == "xrx.xdse.fa_m" else lt for lt in lat]
+        with self.assertRaises(ngspice.SpiceError):
+            lanepick.check_latch_list(deck, wrong)
+        # an instance of a bistable cell left out of the list
+        with self.assertRaises(ngspice.SpiceError) as e:
+            lanepick.check_latch_list(deck, [lt for lt in lat if not lt["tie"].startswith("xrx.xdiv.")],
+                                      set(lanepick.CELL_LATCHES))
+        self.assertIn("xrx.xdiv", str(e.exception))
+
+
+class LatchStates(unittest.TestCase):
+    NODES = ["xrx.xsde.lat_n", "xrx.xsde.lat_p", "xrx.xsdo.lat_n", "xrx.xsdo.lat_p", "xrx.xdse.fp0_m",
+             "xrx.xdse.fp0_mb", "xrx.xdse.fp0_mk", "xrx.xdse.fp0_s", "xrx.xdse.fp0_sk", "xrx.xdse.p0"]
+
+    def volts(self, name):
+        return lanepick.op_voltages((CASES / name).read_text())
+
+    def test_clean_passes(self):
+        v = self.volts("lane_dc_latches_clean.txt")
+        self.assertEqual(lanepick.latch_state_failures(v, self.NODES, VDD), [])
+        lanepick.check_latch_states(v, self.NODES, VDD)
+
+    def test_one_mid_rail_node_fails_and_is_named(self):
+        v = self.volts("lane_dc_latches_midrail.txt")
+        bad = lanepick.latch_state_failures(v, self.NODES, VDD)
+        self.assertEqual([n for n, _ in bad], ["xrx.xsdo.lat_n"])
+        self.assertAlmostEqual(bad[0][1], 0.380464812833, delta=1e-9)
+        with self.assertRaises(ngspice.SpiceError) as e:
+            lanepick.check_latch_states(v, self.NODES, VDD)
+        self.assertIn("xrx.xsdo.lat_n at 0.3805 V", str(e.exception))
+        self.assertNotIn("lat_p", str(e.exception))
+
+    def test_a_missing_node_fails(self):
+        v = self.volts("lane_dc_latches_clean.txt")
+        with self.assertRaises(ngspice.SpiceError) as e:
+            lanepick.check_latch_states(v, self.NODES + ["xrx.xsea.lat_n"], VDD)
+        self.assertIn("xrx.xsea.lat_n not in the solution", str(e.exception))
+
+    def test_the_band_ends(self):
+        nodes = ["a", "b", "c", "d"]
+        v = {"a": 0.2 * VDD, "b": 0.8 * VDD, "c": 0.2 * VDD + 1e-6, "d": 0.8 * VDD - 1e-6}
+        self.assertEqual([n for n, _ in lanepick.latch_state_failures(v, nodes, VDD)], ["c", "d"])
+
+
+class LatchInNgspice(TempDirCase):
+    """A symmetric pair of cross-coupled inverters: its DC run without a tie sits at the balance
+    point (both nodes mid-rail, the check fails); with a tie on one node, at a logic level (the
+    check passes), by the first method, plain Newton.  The methods in turn on small decks."""
+
+    def deck(self):
+        os.environ.setdefault("UNMURK_CORNER", "tt")
+        return "\n".join(["* latch pair", ngspice.header_text(), (CASES / "latch_pair.sp").read_text(),
+                          ".control", "op", ".endc", ".end"]) + "\n"
+
+    def test_tie_gives_a_logic_level(self):
+        nodes = ["xp.a", "xp.b"]
+        free = lanepick.dc_solve(self.deck(), self.dir, (), name="free")
+        self.assertTrue(all(0.2 * VDD < free["voltages"][n] < 0.8 * VDD for n in nodes))
+        with self.assertRaises(ngspice.SpiceError):
+            lanepick.check_latch_states(free["voltages"], nodes, VDD)
+        tied = lanepick.dc_solve(self.deck(), self.dir, (), name="tied", ties=[("xp.a", "0")])
+        self.assertEqual(tied["method"], 1)
+        self.assertEqual(tied["method_name"], "plain Newton")
+        self.assertGreater(tied["iterations"], 0)
+        # at a logic level, the two nodes apart (the tie biases the latch off its balance point;
+        # here Newton from 0 V ends with the tied node high, 49 mV below its supply against
+        # the tie: a 100 kohm tie decides that the latch leaves mid-rail, not always which way)
+        va, vb = tied["voltages"]["xp.a"], tied["voltages"]["xp.b"]
+        self.assertLess(min(va, vb), 0.05 * VDD)
+        self.assertGreater(max(va, vb), 0.85 * VDD)
+        lanepick.check_latch_states(tied["voltages"], nodes, VDD)
+        self.assertIn("Rlatch_tie0 xp.a 0 100000", (self.dir / "tied_try1.sp").read_text())
+
+    def test_methods_in_turn(self):
+        said = []
+        bad = SMALL.replace("R2 b 0 3k", "R2 b 0 3k\nC9 f 0 1p\nR9 f g 1k")   # f, g float at DC
+        with self.assertRaises(ngspice.SpiceError) as e:
+            lanepick.dc_solve(bad, self.dir, ("Vtx", "Rtx", "Cac"), name="bad", say=said.append)
+        self.assertIn("plain Newton, gmin stepping, source stepping", str(e.exception))
+        self.assertEqual(len(said), 3)
+        for k in (1, 2, 3):                                     # each try a run of its own
+            self.assertTrue((self.dir / f"bad_try{k}.log").exists())
+        ok = lanepick.dc_solve(SMALL, self.dir, ("Vtx", "Rtx", "Cac"), name="ok", say=said.append)
+        self.assertEqual((ok["method"], ok["method_name"]), (1, "plain Newton"))
+        self.assertEqual(said[-1], "the DC run converged by plain Newton")
+        self.assertFalse(any(ch.isdigit() for ch in said[-1]))    # a figure-free line
+        # gmin stepping alone, when it is the only method given
+        g = lanepick.dc_solve(SMALL, self.dir, ("Vtx", "Rtx", "Cac"), name="g", methods=lanepick.DC_METHODS[1:2])
+        self.assertEqual(g["method_name"], "gmin stepping")
+        self.assertIn("Dynamic gmin stepping completed", (self.dir / "g_try1.log").read_text())
+        self.assertAlmostEqual(g["voltages"]["b"], 0.75, delta=1e-9)
 
 
 if __name__ == "__main__":

@@ -138,3 +138,113 @@ The CTLE output differs by at most 75 uV from 1 ns on and 50 uV over the compare
 ck_word by 0.1 uV from 2 ns on. The quiet start alone gave the same figures (eye width
 within 1.2e-7 UI, 5552 time points, 418.7 CPU s of transient beside the first 'before' run's
 421.9).
+
+## The defined latch states
+
+**What was seen.** The slice's DC run (the source of the transient's `.nodeset`) converged
+only by ngspice's dynamic gmin stepping, after its plain Newton try failed, and had no
+fallback of its own. In its solution all four slicers' set-reset latches sat at their balance
+point, lat_n = lat_p = 0.3805 V at tt (0.3758 V at ss, 0.3933 V at ff), and the transient's
+first point, Newton from that `.nodeset`, kept them there (4 or 5 iterations, the same eight
+nodes mid-rail at t = 0): a start on a metastable latch. In the runs below the deserialisers'
+and the divider's nodes all sat at a rail in the DC solution (fp0 included: its master node
+at about 1 uV); the latches at mid-rail were the slicers' alone. At ff with codes 15/0 and
+trims 0 the DC run as it was failed outright: dynamic gmin, true gmin and source stepping
+failed, then ngspice's transient operating point stopped with 'timestep too small' (34,893
+iterations, about 11 minutes); the bench would have stopped there.
+
+**The change** (scripts/unmurk/lanepick.py, benches/lane.py).
+1. *A tie on one node of each bistable, in the DC run only.* SLICE_BISTABLES and
+   CELL_LATCHES list the slice's bistables in one place, with how each was found (the pairs
+   of gates that feed each other in strongarm.sp, deser_1to4d.sp, deser_1to4.sp and
+   clk_div.sp): each slicer's set-reset latch (lat_n / lat_p; nothing of the trim), both
+   latches of every master-slave flip-flop of the four deserialisers (fa, fb, fc, fp0..fp3,
+   fw0..fw3, and fd, fe in deser_1to4) and of the divider's f2, f4: 104 latches in nine
+   instances. dc_run_deck adds a 100 kohm resistor from one node of each (addressed from
+   the deck, e.g. xrx.xsde.lat_n) to a rail; the transient deck has none. The node of each
+   is checked against the deck before the run (its instance of the cell named, the node an
+   internal node of that cell, every instance of those cells in rx_slice listed), and a
+   node that is not there fails the bench, named. The rails agree with one another and with
+   what the DC run's levels (clocks low, reset asserted) make of them: every master node
+   low, a falling-edge flip-flop's slave node high (it follows its master), a rising-edge
+   flip-flop's slave node low, lat_n high, the divider's nodes high (as its reset sets them).
+   A first choice tied the rising-edge flip-flops' slave nodes high too: the DC run at
+   tt, ss and ff left those eight (fa in each deserialiser, fd and fe in the error ones) low
+   all the same, at 0.057 to 0.088 V against their ties. A 100 kohm tie biases a latch, it
+   does not overpower one; with the ties as they are no tie ended on the other side of its
+   node in any run below, and the DC solution is then the untied circuit's own up to the
+   ties' leakage.
+2. *The latch check.* check_latch_states fails the bench when a latch node of the DC
+   solution (every node of every listed latch, 232 nodes) lies between 20 % and 80 % of
+   the supply, naming each such node and its voltage, or when one is not in the solution.
+3. *The methods in turn.* dc_solve runs the DC run by plain Newton, then gmin stepping
+   (dynamic, then true gmin), then source stepping, each a run of its own (lane_dc_try1,
+   _try2, _try3) with ngspice's other ways switched off by its `optran` command, whose
+   step of 0 also deselects ngspice's transient operating point: that fallback's end is
+   not a DC solution, and a try that took one would be refused. Each try is said on
+   stderr (the converged one as a figure-free line, e.g. `lane tt: the DC run converged by
+   gmin stepping`), and the bench prints `dc_method` (1, 2 or 3) and `dc_iterations`.
+   ngspice's own limits are counts (100 Newton iterations a solve: itl1 and itl2 are
+   floored at 100); no try has a limit in seconds.
+
+**The checks.** Runs by hand (ngspice-45, one thread each, two at a time beside other
+runs on the machine), on the lane's own deck (build_deck, called from a small script outside
+the project with fixed codes, trims and mask, ck_i's delay fixed at 60 ps: every clock is
+0 V at t = 0, so the phase does not reach the DC run), 'before' the DC run as it was
+(ngspice's own order of methods, no ties), 'after' with this change. The DC run leaves the
+channel out, so its deck is the same on every channel; the transient's first point (a
+`tran` of 3 ps from the DC run's `.nodeset`, on the whole deck with its channel) was run on
+the 8, 12 and 16 dB channels and, at ss, on two longer variants of the 16 dB channel made
+for this check (the same RLGC ladder written by the channel bench's netlist writer with a
+438 mm and a 570 mm trace: 19.99 and 26.02 dB at 6.25 GHz; kept in /tmp, not project
+channels; marked * below). Codes: boost / peak width, then the four trims (data_e, data_o,
+err_a, err_b) and the mask's threshold code. "Worst latch node": the checked latch node
+nearest mid-rail and its distance from vdd/2 (vdd/2 = 350 mV at tt, 332.5 at ss, 367.5 at
+ff is a node at a rail); iterations are ngspice's total (`rusage totiter`) of the run that
+converged, less the transient's own for the first point.
+
+| corner | codes | before: DC run | before: worst latch node | after: DC run (tries, iterations) | after: worst latch node | first point (channels, dB): before / after |
+|---|---|---|---|---|---|---|
+| tt | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1249 | xrx.xsdo.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1446 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| tt | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1671 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1469 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| tt | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1583 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1560 | xrx.xdiv.f4_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1313 | xrx.xseb.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1006 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1573 | xrx.xsde.lat_p 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 630 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1562 | xrx.xsea.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 453 | xrx.xsea.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ff | 15/0; 0, 0, 0, 0; 0 | **failed** (every method and the transient op), 34893 | - | plain Newton failed 101, gmin stepping converged 1228 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: none (no DC solution) / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+| ff | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1551 | xrx.xsde.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+| ff | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 2654 | xrx.xsdo.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f4_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+
+(codes: boost/peak width; trims of data_e, data_o, err_a, err_b; mask threshold code. The
+first point's entries are the same on every channel of the row, the longer variants
+included: nothing of the channel reaches the start. The 'before' first point at ff with
+15/0 could not be run: its DC run has no solution to start from.)
+
+**What decided convergence.**
+- The DC run's own plain Newton try (from 0 V) failed in every run, before and after
+  (101 iterations, ngspice's floor of 100 a solve): the ties do not make it converge.
+- Gmin stepping (dynamic) converged in every run after, in 453 to 1560 iterations (14 to 34 s
+  of wall time on the loaded machine, the failed Newton try included). Before, dynamic gmin
+  converged in 1249 to 2654 iterations where it converged at all, always with the eight
+  set-reset latch nodes at mid-rail; at ff with 15/0 and trims 0 it and every later method
+  failed, and with the ties the same deck converged by gmin stepping in 1228 iterations.
+  Source stepping, the third method, was never reached in these runs.
+- The transient's first point from the new `.nodeset` is plain Newton in 4 (tt, ss) or 5
+  (ff) iterations, as before, on every channel, and now with every latch node at a rail at
+  t = 0 (before: the eight set-reset latch nodes stayed mid-rail at t = 0: the metastable
+  point carried into the transient).
+- The first choice of ties (the rising-edge flip-flops' slave nodes high, the rest as now)
+  converged by gmin stepping too (tt 15/0: 1446 iterations; ss 15/0: 1009; ff 11/1: 1325;
+  ff 15/0: 1226; ss 0/0: 632), with no latch node mid-rail, but with the eight slave nodes
+  against their ties (0.057 to 0.088 V) and 6 Newton iterations at the first point instead
+  of 4 or 5.
+- After, no node at all inside a slicer, deserialiser or the divider (not only the listed
+  latch nodes) lay between 20 % and 80 % of the supply in any DC solution above.
+
+**What was not run.** The DC run itself was run on the 16 dB deck only at each corner and
+set of codes: its deck leaves the channel out, and the decks on the other channels differ
+from it only in the channel's `.include`, which the DC run does not use. No whole lane run
+at ss or ff, no sign-off run, no run with the parallel change's trim lines (the list names
+only lat_n and lat_p inside the slicers, so it does not depend on the slicer's trim ports),
+no run with the wire loads changed. The source stepping try was not reached in the lane; the
+tests run the whole chain on a small deck that no method solves.
