@@ -199,21 +199,21 @@ for this check (the same RLGC ladder written by the channel bench's netlist writ
 438 mm and a 570 mm trace: 19.99 and 26.02 dB at 6.25 GHz; kept in /tmp, not project
 channels; marked * below). Codes: boost / peak width, then the four trims (data_e, data_o,
 err_a, err_b) and the mask's threshold code. "Worst latch node": the checked latch node
-nearest mid-rail and its distance from vdd/2 (vdd/2 = 350 mV at tt, 332.5 at ss, 367.5 at
-ff is a node at a rail); iterations are ngspice's total (`rusage totiter`) of the run that
+nearest mid-rail and its distance from vdd/2 (a distance of vdd/2, 350 mV at tt, 332.5 at ss
+and 367.5 at ff, is a node at a rail); iterations are ngspice's total (`rusage totiter`) of the run that
 converged, less the transient's own for the first point.
 
 | corner | codes | before: DC run | before: worst latch node | after: DC run (tries, iterations) | after: worst latch node | first point (channels, dB): before / after |
 |---|---|---|---|---|---|---|
-| tt | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1249 | xrx.xsdo.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1446 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| tt | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1671 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1469 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| tt | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1583 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1560 | xrx.xdiv.f4_m 0.7000 V, 350.0 mV (0 mid-rail) | 16, 8, 12: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| ss | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1313 | xrx.xseb.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1006 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| ss | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1573 | xrx.xsde.lat_p 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 630 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| ss | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1562 | xrx.xsea.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 453 | xrx.xsea.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 16, 8, 12, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
-| ff | 15/0; 0, 0, 0, 0; 0 | **failed** (every method and the transient op), 34893 | - | plain Newton failed 101, gmin stepping converged 1228 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: none (no DC solution) / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
-| ff | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1551 | xrx.xsde.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
-| ff | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 2654 | xrx.xsdo.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f4_m 0.7350 V, 367.5 mV (0 mid-rail) | 16, 8, 12: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+| tt | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1249 | xrx.xsdo.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1446 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 8, 12, 16: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| tt | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1671 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1469 | xrx.xdiv.f2_m 0.7000 V, 350.0 mV (0 mid-rail) | 8, 12, 16: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| tt | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1583 | xrx.xsde.lat_n 0.3805 V, 30.5 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1560 | xrx.xdiv.f4_m 0.7000 V, 350.0 mV (0 mid-rail) | 8, 12, 16: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 15/0; 0, 0, 0, 0; 0 | dynamic gmin, 1313 | xrx.xseb.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1006 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 8, 12, 16, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1573 | xrx.xsde.lat_p 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 630 | xrx.xsde.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 8, 12, 16, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ss | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 1562 | xrx.xsea.lat_n 0.3758 V, 43.3 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 453 | xrx.xsea.lat_p 0.0001 V, 332.4 mV (0 mid-rail) | 8, 12, 16, 20*, 26*: plain Newton, 4; 8 latch nodes mid-rail at t = 0 / plain Newton, 4; 0 latch nodes mid-rail at t = 0 |
+| ff | 15/0; 0, 0, 0, 0; 0 | **failed** (every method and the transient op), 34893 | - | plain Newton failed 101, gmin stepping converged 1228 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 8, 12, 16: none (no DC solution) / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+| ff | 11/1; 3, -2, 1, -4; 8 | dynamic gmin, 1551 | xrx.xsde.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f2_m 0.7350 V, 367.5 mV (0 mid-rail) | 8, 12, 16: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
+| ff | 0/0; -5, 5, 2, -2; 20 | dynamic gmin, 2654 | xrx.xsdo.lat_n 0.3933 V, 25.8 mV (8 mid-rail) | plain Newton failed 101, gmin stepping converged 1234 | xrx.xdiv.f4_m 0.7350 V, 367.5 mV (0 mid-rail) | 8, 12, 16: plain Newton, 5; 8 latch nodes mid-rail at t = 0 / plain Newton, 5; 0 latch nodes mid-rail at t = 0 |
 
 (codes: boost/peak width; trims of data_e, data_o, err_a, err_b; mask threshold code. The
 first point's entries are the same on every channel of the row, the longer variants
@@ -228,18 +228,37 @@ included: nothing of the channel reaches the start. The 'before' first point at 
   converged in 1249 to 2654 iterations where it converged at all, always with the eight
   set-reset latch nodes at mid-rail; at ff with 15/0 and trims 0 it and every later method
   failed, and with the ties the same deck converged by gmin stepping in 1228 iterations.
-  Source stepping, the third method, was never reached in these runs.
+  Source stepping, the third method, was never reached in these runs. Run alone on the
+  same DC decks (15/0, trims 0; by hand, the dc_solve of this change given that one method)
+  it converged with the ties in 76 (tt), 72 (ss) and 81 (ff) iterations, 2.2 to 2.6 s, to
+  the gmin stepping's solution (every latch node within 0.01 uV of it, every node within
+  0.33 mV), and without them in 221 iterations at tt with the eight set-reset latch nodes
+  mid-rail, and not at all at ff (449 iterations): it is the ties that decide it. The order
+  of the methods was left as it is (gmin stepping second); source stepping first would save
+  some 20 s of the DC run's 25 to 35 s.
 - The transient's first point from the new `.nodeset` is plain Newton in 4 (tt, ss) or 5
   (ff) iterations, as before, on every channel, and now with every latch node at a rail at
   t = 0 (before: the eight set-reset latch nodes stayed mid-rail at t = 0: the metastable
   point carried into the transient).
 - The first choice of ties (the rising-edge flip-flops' slave nodes high, the rest as now)
-  converged by gmin stepping too (tt 15/0: 1446 iterations; ss 15/0: 1009; ff 11/1: 1325;
+  converged by gmin stepping too (tt 15/0: 1446 iterations; tt 11/1: 1380; ss 15/0: 1009; ff 11/1: 1325;
   ff 15/0: 1226; ss 0/0: 632), with no latch node mid-rail, but with the eight slave nodes
   against their ties (0.057 to 0.088 V) and 6 Newton iterations at the first point instead
   of 4 or 5.
 - After, no node at all inside a slicer, deserialiser or the divider (not only the listed
   latch nodes) lay between 20 % and 80 % of the supply in any DC solution above.
+
+**The bench by hand, before and after.** `UNMURK_CORNER=tt python3 benches/lane.py --codes
+14,0 --compare 16` (103 bits simulated, 34 compared, the 16 dB channel), on this change and on
+a copy of the tree before it (084e07b), side by side: the same figures, 0 errors in 34 bits,
+eye width 0.8689 UI, energy 0.1115 pJ/bit, latency 46 bits, ck_i delay 125.82 ps, every line
+of stdout the same but the CPU seconds and the new dc_method = 2, dc_iterations = 1443
+(stderr: `lane tt: the DC run converged by gmin stepping`, after the plain Newton try's line).
+The same 3876 time points at the same times; the CTLE output differs by at most 1.4 uV from
+1 ns on and 0.3 uV from 2 ns on, ck_word by 0.5 uV from 2 ns on; of the received bits only
+bits 0 to 7 and 10 to 12 differ, decisions made before any data reaches the slicers; every
+received bit from bit 13 on, so every compared bit, is the same. CPU s of the transient 315.8 after, 336.0 before (the two runs
+side by side on a loaded machine: no figure of cost).
 
 **What was not run.** The DC run itself was run on the 16 dB deck only at each corner and
 set of codes: its deck leaves the channel out, and the decks on the other channels differ
