@@ -346,6 +346,7 @@ def main():
     prog.end(f"transient: {cpu_tran / n_bits:.2f} CPU s a bit")
     prog.start("capture, comparison, eye, energy and the model's eye")
     loss = ngspice.measures(log, ["channel_loss_raw_db"])["channel_loss_raw_db"]
+    counters = tran_counters(log)
 
     data = wave.read_table(work / "lane.dat", min_rows=100)
     t = data["time"]
@@ -463,6 +464,8 @@ def main():
     print(f"cpu_s_training = {cpu1 - cpu0:.1f}")
     print(f"tran_step_ps = {step_ps:.1f}")
     print(f"tran_retries = {retries}")
+    for k, v in counters.items():
+        print(f"{k} = {v}")
     print(f"cpu_s_transient = {cpu_tran:.1f}")
     print(f"cpu_s_per_bit = {cpu_tran / n_bits:.3f}")
     print(f"cpu_s_total = {cpu_all() - cpu0:.1f}")
@@ -475,6 +478,36 @@ def model_violations(fx, first_bit, nbits):
     k = np.arange(first_bit + (first_bit % 2), first_bit + nbits, 2)   # the even bits the error slicers see
     d = np.asarray(fx["d"])[k]
     return int(np.sum(np.asarray(fx["ea"])[k] != d)), int(np.sum(np.asarray(fx["eb"])[k] != d))
+
+
+# ngspice's counters that `rusage all` prints after the transient, and the names the bench
+# prints them under
+TRAN_COUNTERS = {"Transient timepoints": "tran_timepoints", "Accepted timepoints": "tran_accepted",
+                 "Rejected timepoints": "tran_rejected", "Transient iterations": "tran_iterations"}
+
+
+def tran_counters(log):
+    """ngspice's counters of the transient from the `rusage all` lines of its log: {name:
+    int} under the names of TRAN_COUNTERS (the last value of each, the lane's circuit being the
+    current one when the transient ends).  A missing counter, one that is not a whole number
+    >= 0, or counters out of order (not 0 < accepted <= time points <= iterations) raise
+    ngspice.SpiceError."""
+    import re
+    out = {}
+    for key, name in TRAN_COUNTERS.items():
+        m = re.findall(rf"^\s*{re.escape(key)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if not m:
+            raise ngspice.SpiceError(f"the log has no '{key}' (rusage all after the transient)")
+        try:
+            v = float(m[-1])
+        except ValueError:
+            raise ngspice.SpiceError(f"the log's '{key}' reads '{m[-1]}', not a number") from None
+        if not (v >= 0 and v == int(v)):
+            raise ngspice.SpiceError(f"the log's '{key}' reads {m[-1]}, not a whole number >= 0")
+        out[name] = int(v)
+    if not (0 < out["tran_accepted"] <= out["tran_timepoints"] <= out["tran_iterations"]):
+        raise ngspice.SpiceError(f"the log's transient counters are inconsistent: {out}")
+    return out
 
 
 def stopped_in_transient(log_path):
@@ -590,6 +623,9 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* starts from that iterate (the OSDI devices take the last one), and the run stops with",
         "* 'timestep too small' (the bench then runs the deck again at the ff limit)",
         f"tran 1p {t_stop * 1e12:.1f}p 0 {step:.1f}p",
+        "* ngspice's counters of the transient (its time points and Newton iterations) into the",
+        "* log, read back by tran_counters",
+        "rusage all",
         f"if time[length(time) - 1] ge {t_stop * 0.999:.6e}",
         "  echo UNMURK_TRAN_DONE",
         "end",

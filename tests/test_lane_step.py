@@ -76,5 +76,44 @@ class StepLimits(unittest.TestCase):
         self.assertNotIn("vsup", plain)
 
 
+# the lines that `rusage all` prints after a transient (ngspice 45), a small deck's
+RUSAGE = """Total iterations = 1133
+Transient iterations = 1130
+Circuit Equations = 4
+Transient timepoints = 566
+Accepted timepoints = 566
+Rejected timepoints = 0
+Total analysis time (seconds) = 0.00285091
+Transient iterations for the last time point = 0
+"""
+
+
+class TranCounters(unittest.TestCase):
+    def test_the_counters_read_back(self):
+        self.assertEqual(lane.tran_counters("Initial Transient Solution\n" + RUSAGE),
+                         dict(tran_timepoints=566, tran_accepted=566, tran_rejected=0, tran_iterations=1130))
+
+    def test_the_deck_asks_for_them_after_the_transient(self):
+        sent = [1, 0, 1, 1, 0, 0, 1, 0] * 4
+        lines = lane.build_deck("* no cells\n", sent, lane.T_RESET, 1e-9, 14, 0, 37e-12, 0.7, (0, 0, 0, 0), 0,
+                                -3e-12, 3e-12).split("\n")
+        i = [k for k, ln in enumerate(lines) if ln.startswith("tran ")][0]
+        self.assertIn("rusage all", lines[i:i + 4])
+
+    def test_a_missing_counter_fails(self):
+        with self.assertRaises(lane.ngspice.SpiceError):
+            lane.tran_counters(RUSAGE.replace("Rejected timepoints = 0\n", ""))
+        with self.assertRaises(lane.ngspice.SpiceError):
+            lane.tran_counters("")
+
+    def test_a_garbled_counter_fails(self):
+        for bad in ("Transient timepoints = 56x6", "Transient timepoints = -3", "Transient timepoints = 5.5"):
+            with self.assertRaises(lane.ngspice.SpiceError):
+                lane.tran_counters(RUSAGE.replace("Transient timepoints = 566", bad))
+        # more time points than Newton iterations: no transient gives that
+        with self.assertRaises(lane.ngspice.SpiceError):
+            lane.tran_counters(RUSAGE.replace("Transient iterations = 1130", "Transient iterations = 12"))
+
+
 if __name__ == "__main__":
     unittest.main()
