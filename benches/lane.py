@@ -76,6 +76,7 @@ from unmurk import eye as eyelib  # noqa: E402
 from unmurk import lanepick  # noqa: E402
 from unmurk import ngspice  # noqa: E402
 from unmurk import rnm  # noqa: E402
+from unmurk import stepsched  # noqa: E402  (the step schedule's device)
 from unmurk import supplysplit  # noqa: E402
 from unmurk import training  # noqa: E402
 from unmurk import wave  # noqa: E402
@@ -83,6 +84,7 @@ from unmurk import wave  # noqa: E402
 UI = 80e-12                 # 12.5 Gb/s
 T_CK = 2 * UI               # 6.25 GHz half-rate clock
 TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
+TX_EDGE_S = 25e-12          # the transmitter's edges, 0 to 100 % (15 ps 20-80 %)
 SETTLE_BITS = 24            # received bits left out, after the first bit arrives, while the lane settles
 # (40 before: at tt with 24 the eye 0.8206 UI, the model's 0.8528 UI (3.93 %), 0 errors in 274 bits,
 # every one as with 40; 16 bits (4.5 %) fewer simulated; notes: CI's time)
@@ -124,6 +126,47 @@ TRAN_CPU_S_PER_BIT_EST = 3.4
 # the bench runs the same deck again at TRAN_STEP_FALLBACK_PS and says so (tran_retries).
 TRAN_STEP_PS = {"tt": 2.4, "ss": 2.8, "ff": 1.9}
 TRAN_STEP_FALLBACK_PS = 1.9
+# The step schedule (step_windows; scripts/unmurk/stepsched.py's window_lines, one device a
+# window): the corner's step limit above (TRAN_STEP_PS) in windows that follow the clocks, and
+# SCHED_COARSE_PS elsewhere, the bound falling toward each window on a ramp (stepsched.py:
+# RAMP_SLOPE) so that ngspice rejects no step at a window's edge.  Each window's place is the
+# bench's own clock phase (ck_i's source delay plus the clock path's delay measured in this run:
+# the ck_i pin's 50 % point, t_pin, and ck_ea, ck_eb off it by the mask's H); its width comes
+# from the cells' timing at the corner:
+#   slicers  for each of the four slicer clocks (ck_i, ck_ib a UI later, ck_ea early and ck_eb
+#            late by H: 30 ps with the trained H of 24 at every corner), every 160 ps, from
+#            SCHED_LEAD_S before its pin clock's rising 50 % point (2 ps before its 10 % point:
+#            the buffered clock's 10-90 % edge is 10.6 / 15.7 / 7.9 ps at tt / ss / ff,
+#            circuits/clk_buf.sp) to SCHED_SLICER_S after it: the integration and the
+#            regeneration to the latch's outputs apart by 0.9 vdd.  Measured at tt in a lane by
+#            hand (--save-slicers, decision_times; codes 15, 0, mask 11, 24, 103 bits, the flat
+#            2.4 ps limit): 16.9 ps median and 18.7 ps at most over 102 decisions of the four
+#            slicers; the window 24 ps; ss's and ff's from tt's by the ratio of the slicer's
+#            clock-to-q at 0.5 mV (58.8 / 44.5 and 35.6 / 44.5, circuits/strongarm.sp): 31 and
+#            19 ps.  The clocks' falls (the precharge) are 80 ps after their rises;
+#   ck2      every 160 ps, SCHED_CK2_S after the ck_i pin edge (clk_div's ck2 changes 31..36 /
+#            41..47 / 25..29 ps after its rising ck, circuits/clk_div.sp), from SCHED_LEAD_S
+#            before to SCHED_DESER_TAIL_S after;
+#   ck_word  every 320 ps (ck4 toggles on the rising ck2; the first rising ck after the reset's
+#            release starts ck2), SCHED_CK4_S after ck2, as ck2 (in that run ck_word's edges fell
+#            62.3 to 68.3 ps after a ck_i pin edge, inside the window's 46.5 to 74 ps); every
+#            160 ps where the first ck edge after the release is too close to it to tell
+#            (SCHED_RESET_BAND_S).  The run prints how many ck_word edges fell outside
+#            (sched_ck_word_edges_outside).
+# Elsewhere the limit is 1.5 times the latch's regeneration time constant (2.28 / 3.13 /
+# 1.75 ps at tt / ss / ff, the slicer banks' timing run: scripts/unmurk/slicerbank.py), the
+# banks' own rule (stepsched.py: the trapezoidal rule turns a growing mode's sign at a step of
+# twice it), so that a slicer still near its balance point after its window (an error slicer
+# whose input is a fraction of a mV from its threshold) is integrated stably.  The
+# transmitter's corners are the PWL source's breakpoints, on which ngspice lands and after
+# which it starts small again, with or without the schedule.
+SCHED_LEAD_S = {"tt": 7.5e-12, "ss": 10e-12, "ff": 6e-12}
+SCHED_SLICER_S = {"tt": 24e-12, "ss": 31e-12, "ff": 19e-12}
+SCHED_CK2_S = {"tt": (31e-12, 36e-12), "ss": (41e-12, 47e-12), "ff": (25e-12, 29e-12)}
+SCHED_CK4_S = {"tt": (23e-12, 28e-12), "ss": (30e-12, 37e-12), "ff": (18e-12, 22e-12)}
+SCHED_DESER_TAIL_S = 10e-12
+SCHED_RESET_BAND_S = (-30e-12, 50e-12)   # about the reset's 50 % point, where ck2's start is not told
+SCHED_COARSE_PS = {"tt": 3.4, "ss": 4.7, "ff": 2.6}
 PROGRESS_EVERY_S = 60.0     # a progress line on stderr this often while the transient runs
 MASK_V = 0.025              # eye mask, +-25 mV differential
 CELLS = ["rx_term", "cal_sw", "bias_gen", "ctle_stage", "strongarm", "thr_dac", "clk_buf", "clk_div", "deser_1to4", "deser_1to4d"]
@@ -239,12 +282,19 @@ def main():
     ap.add_argument("--codes", default="", help="bring-up only: fixed boost,peak-width codes (no training)")
     ap.add_argument("--compare", type=int, default=COMPARE_BITS, help="bring-up only: fewer bits compared")
     ap.add_argument("--phase-ps", type=float, default=None, help="bring-up only: fixed ck_i delay")
+    ap.add_argument("--mask", default="", help="bring-up only, with --codes: the mask's V,H codes (0,0 without)")
+    ap.add_argument("--save-slicers", action="store_true",
+                    help="bring-up only: the four slicers' clock pins and latch nodes into slicers.dat, and "
+                         "their decisions' times (decision_times)")
+    ap.add_argument("--flat-step", action="store_true",
+                    help="the corner's flat step limit all through, no step schedule (a reference run)")
     args = ap.parse_args()
     standins = [s for s in args.standin.split(",") if s]
     bad = [s for s in standins if s not in CELLS]
     if bad:
         fail(f"no stand-in for {bad}")
-    if (standins or args.codes or args.phase_ps is not None or args.compare != COMPARE_BITS) \
+    if (standins or args.codes or args.mask or args.save_slicers or args.phase_ps is not None
+            or args.compare != COMPARE_BITS) \
             and os.environ.get("SIGNOFF_DIR"):
         fail("bring-up options are for runs by hand, never in a signoff run")
 
@@ -267,6 +317,8 @@ def main():
     if args.codes:
         boost, pw = (int(x) for x in args.codes.split(","))
         trims, mask_v, mask_h = (0, 0, 0, 0), 0, 0
+        if args.mask:
+            mask_v, mask_h = (int(x) for x in args.mask.split(","))
         tr = None
     else:
         prog.start("the block runs at this corner (two ngspice processes; about 4 minutes with two cores free), "
@@ -316,32 +368,48 @@ def main():
     e_late = mask_h * UI / 64
 
     step_ps = TRAN_STEP_PS[corner]
+    flat = dict(step_ps=step_ps, slice_file=slice_file, save_slicers=args.save_slicers)
     deck = build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v,
-                      e_early, e_late, step_ps=step_ps, slice_file=slice_file)
+                      e_early, e_late, **flat)
     # the transient's first point: Newton from the slice's own DC run, which leaves out the
     # transmitter and the channel (notes: the lane's operating point)
     nodeset = lanepick.dc_nodeset(deck, work, DC_RUN_LEAVES_OUT, name="lane_dc")
-    deck = lanepick.with_nodeset(deck, nodeset)
+    # The runs to try in turn: the step schedule (unless --flat-step), then the corner's flat
+    # limit, then the fallback's, each after the one before stopped with 'timestep too small'
+    # in the transient.
+    attempts, sched_wins, sched_coarse = [], None, None
+    if not args.flat_step:
+        if clk_path is None:
+            clk_path = lanepick.clock_path_delay(work, cells)
+        t_pin = ck_delay % T_CK + lanepick.EDGE_0_100 / 2 + clk_path
+        sched_wins, sched_coarse = step_windows(corner, t_pin, e_early, e_late, t_tx0, T_RESET - 100e-12 + 12.5e-12)
+        sched_lines = stepsched.window_lines(stepsched.build_ramp(work / "stepsched"), sched_wins, sched_coarse)
+        attempts.append(("the step schedule", dict(flat, sched=(sched_lines, sched_coarse))))
+    attempts.append((f"a flat {step_ps} ps limit", flat))
+    if step_ps > TRAN_STEP_FALLBACK_PS:
+        attempts.append((f"a flat {TRAN_STEP_FALLBACK_PS} ps limit",
+                         dict(flat, step_ps=TRAN_STEP_FALLBACK_PS)))
     prog.end(f"latency window up to {latency_hi} bits, from {flight_what}, {flight * 1e9:.3f} ns")
     cpu_est = TRAN_CPU_S_PER_BIT_EST * n_bits
     prog.start(f"the transient of {n_bits} bits (about {TRAN_CPU_S_PER_BIT_EST} CPU s a bit: about "
-               f"{cpu_est / 60:.0f} CPU minutes)")
+               f"{cpu_est / 60:.0f} CPU minutes), with {attempts[0][0]}")
     cpu_a = cpu_children()
     retries = 0
-    try:
-        log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
-                          progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
-    except ngspice.SpiceError:
-        if not (step_ps > TRAN_STEP_FALLBACK_PS and stopped_in_transient(work / "lane.log")):
-            raise
-        prog.say(f"the transient stopped with 'timestep too small' at a {step_ps} ps step limit; "
-                 f"the same deck again at {TRAN_STEP_FALLBACK_PS} ps")
-        retries, step_ps = 1, TRAN_STEP_FALLBACK_PS
+    for k, (what, kw) in enumerate(attempts):
         deck = lanepick.with_nodeset(build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims,
-                                                mask_v, e_early, e_late, step_ps=step_ps,
-                                                slice_file=slice_file), nodeset)
-        log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
-                          progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
+                                                mask_v, e_early, e_late, **kw), nodeset)
+        try:
+            log = ngspice.run(deck, work, name="lane", done_marker="UNMURK_TRAN_DONE",
+                              progress=prog.transient(cpu_est, t_stop), every=PROGRESS_EVERY_S)
+            break
+        except ngspice.SpiceError:
+            if k == len(attempts) - 1 or not stopped_in_transient(work / "lane.log"):
+                raise
+            prog.say(f"the transient stopped with 'timestep too small' with {what}; "
+                     f"the same deck again with {attempts[k + 1][0]}")
+            retries += 1
+    step_ps = kw["step_ps"]
+    scheduled = "sched" in kw
     cpu_tran = cpu_children() - cpu_a
     prog.end(f"transient: {cpu_tran / n_bits:.2f} CPU s a bit")
     prog.start("capture, comparison, eye, energy and the model's eye")
@@ -426,6 +494,17 @@ def main():
         model_width = eyelib.eye_scan(fx["t"], fx["y"], UI, settled, m_t0, MASK_V).width
         mv_a, mv_b = model_violations(fx, eom_first, eom_bits)
 
+    if args.save_slicers:
+        sd = wave.read_table(work / "slicers.dat", min_rows=100)
+        for inst, ck in SLICERS.items():
+            e, d = decision_times(sd["time"], sd[f"v(xrx.{ck})"], sd[f"v(xrx.{inst}.o_p)"],
+                                  sd[f"v(xrx.{inst}.o_n)"], vdd)
+            keep = e > t_tx0 + latency_hi * UI        # the decisions on the channel's bits
+            d = d[keep]
+            ph = (e[keep] - (ck_delay % T_CK + lanepick.EDGE_0_100 / 2)) % T_CK
+            print(f"decision_{inst}_ps = n {d.size} median {np.median(d) * 1e12:.2f} p99 "
+                  f"{np.percentile(d, 99) * 1e12:.2f} max {d.max() * 1e12:.2f}; pin edge at "
+                  f"{np.median(ph) * 1e12:.2f} ps of ck_i's source mid-edge")
     prog.end("measurements")
     if standins:
         print(f"standins = {len(standins)}")
@@ -463,6 +542,15 @@ def main():
     print(f"bits_simulated = {n_bits}")
     print(f"cpu_s_training = {cpu1 - cpu0:.1f}")
     print(f"tran_step_ps = {step_ps:.1f}")
+    print(f"tran_schedule = {1 if scheduled else 0}")
+    if scheduled:
+        fine_share, _ = stepsched.fine_share(sched_wins, sched_coarse, t_tx0, t_stop)
+        print(f"tran_coarse_ps = {sched_coarse * 1e12:.1f}")
+        print(f"sched_fine_share = {fine_share:.3f}")
+        # the schedule's check on its own run: every ck_word edge inside its window
+        falls = wave.crossings(t, ckw, vdd / 2, "f")
+        print(f"sched_ck_word_edges_outside = "
+              f"{edges_outside(np.r_[rises, falls[falls > rises[0]]], next(w for w in sched_wins if w[0] == 'ck_word'))}")
     print(f"tran_retries = {retries}")
     for k, v in counters.items():
         print(f"{k} = {v}")
@@ -478,6 +566,54 @@ def model_violations(fx, first_bit, nbits):
     k = np.arange(first_bit + (first_bit % 2), first_bit + nbits, 2)   # the even bits the error slicers see
     d = np.asarray(fx["d"])[k]
     return int(np.sum(np.asarray(fx["ea"])[k] != d)), int(np.sum(np.asarray(fx["eb"])[k] != d))
+
+
+def step_windows(corner, t_pin, e_early, e_late, t_tx0, t_rst):
+    """The lane's step schedule: ([(name, period, start, width, step)], coarse), in seconds,
+    for stepsched.window_lines.  t_pin: a 50 % point of the ck_i pin clock's rising edge
+    (its source's mid-edge plus the clock path's delay); e_early <= 0 <= e_late: ck_ea's and
+    ck_eb's offsets from ck_i; t_tx0: the transmitter's first bit; t_rst: the reset's 50 %
+    point at the bench source.  The windows as the constants' comment above says.  An unknown
+    corner, offsets of the wrong sign or a value not finite raise ValueError.  (t_tx0 is
+    checked, not used: the transmitter's corners are breakpoints of their own.)"""
+    if corner not in TRAN_STEP_PS:
+        raise ValueError(f"step windows: no corner {corner!r} (one of {sorted(TRAN_STEP_PS)})")
+    vals = [t_pin, e_early, e_late, t_tx0, t_rst]
+    if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in vals):
+        raise ValueError(f"step windows: a timing not finite in {vals}")
+    if not (e_early <= 0 <= e_late and e_late - e_early < UI):
+        raise ValueError(f"step windows: error clocks at {e_early * 1e12:.2f} / {e_late * 1e12:.2f} ps of ck_i")
+    fine, coarse = TRAN_STEP_PS[corner] * 1e-12, SCHED_COARSE_PS[corner] * 1e-12
+    lead, tail, w_sl = SCHED_LEAD_S[corner], SCHED_DESER_TAIL_S, SCHED_SLICER_S[corner]
+    (c2a, c2b), (c4a, c4b) = SCHED_CK2_S[corner], SCHED_CK4_S[corner]
+    # each slicer's rising pin edge: its decision; ck_i's fall is ck_ib's rise (the data
+    # slicers' precharge inside the other's window); the error slicers' falls lie 50 ps from
+    # ck_ib's and ck_i's rises
+    wins = [("data_e", T_CK, t_pin - lead, lead + w_sl, fine),
+            ("data_o", T_CK, t_pin + UI - lead, lead + w_sl, fine),
+            ("err_a", T_CK, t_pin + e_early - lead, lead + w_sl, fine),
+            ("err_b", T_CK, t_pin + e_late - lead, lead + w_sl, fine),
+            ("ck2", T_CK, t_pin + c2a - lead, c2b - c2a + lead + tail, fine)]
+    # ck2 starts at the first ck_i pin edge after the reset's release; ck4 toggles at each rising ck2
+    k0 = np.ceil((t_rst + SCHED_RESET_BAND_S[0] - t_pin) / T_CK)
+    first = t_pin + k0 * T_CK
+    if first < t_rst + SCHED_RESET_BAND_S[1]:
+        per4, start4 = T_CK, t_pin
+    else:
+        per4, start4 = 2 * T_CK, first
+    wins.append(("ck_word", per4, start4 + c2a + c4a - lead, c2b + c4b - c2a - c4a + lead + tail, fine))
+    return wins, coarse
+
+
+def edges_outside(times, win):
+    """How many of the edge times (s) fall outside the window win = (name, period, start,
+    width, step): the schedule's check on its own run (ck_word's edges against the ck_word
+    window).  Times not finite, or no times, raise ValueError."""
+    t = np.asarray(times, float)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)):
+        raise ValueError("edges_outside: no edge times, or times not finite")
+    _, period, start, width, _ = win
+    return int(np.sum((t - start) % period > width))
 
 
 # ngspice's counters that `rusage all` prints after the transient, and the names the bench
@@ -522,9 +658,13 @@ def stopped_in_transient(log_path):
 
 
 def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask_v, e_early, e_late,
-               step_ps=None, slice_file=None):
+               step_ps=None, slice_file=None, sched=None, save_slicers=False):
     """The lane's deck; slice_file: rx_slice's netlist to include (circuits/rx_slice.sp when None;
-    the bench passes the supply split's copy, whose ammeters' currents are then saved too)."""
+    the bench passes the supply split's copy, whose ammeters' currents are then saved too).
+    sched: (lines, coarse s), the step schedule's deck lines (stepsched.window_lines of
+    step_windows) and its coarse limit, which is then the transient's largest step; None: the
+    flat limit step_ps all through.  save_slicers: the four slicers' clock pins and latch nodes
+    (SLICER_NODES) written to slicers.dat as well (bring-up)."""
     amps = "" if slice_file is None else " " + " ".join(supplysplit.current_vectors("xrx").values())
     slice_file = ROOT / "circuits" / "rx_slice.sp" if slice_file is None else slice_file
     step = TRAN_STEP_PS[ngspice.corner_name()] if step_ps is None else step_ps
@@ -582,8 +722,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "* and the bias line's wire to the slice, about 20 fF",
         "Ciref iref 0 20f",
         "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",
-        bitlib.pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0"),
-        bitlib.pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0"),
+        bitlib.pwl_nrz(sent, t_tx0, TX_VPP_SE_OPEN, "Vtxp txp_s 0", edge=TX_EDGE_S),
+        bitlib.pwl_nrz([1 - b for b in sent], t_tx0, TX_VPP_SE_OPEN, "Vtxn txn_s 0", edge=TX_EDGE_S),
         "Rtxp txp_s txp 50", "Rtxn txn_s txn 50",
         "Cacp txp chin_p 100n", "Cacn txn chin_n 100n",
         "Xch chin_p chin_n pad_p pad_n 0 channel_16db",
@@ -602,6 +742,12 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         *[f"Cld{i} d{i} 0 1f" for i in range(8)],
         *[f"Clea{i} ea{i} 0 1f\nCleb{i} eb{i} 0 1f" for i in range(4)],
         "Clckw ck_word 0 2f",
+        *([] if sched is None else
+          ["* the step schedule (benches/lane.py, step_windows; scripts/unmurk/stepsched.py's device):",
+           f"* {step:.1f} ps in windows that follow the clocks and the transmitter's edges, "
+           f"{sched[1] * 1e12:.1f} ps elsewhere;",
+           "* each device sits on a node of its own, draws g x V there and bounds the step: no part of",
+           "* the circuit sees it"] + list(sched[0])),
         "* KLU, the sparse solver for a deck of this size (the same figures as the default one,",
         "* in a run by hand at tt, in 13 % less time)",
         ".options klu",
@@ -615,14 +761,15 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "save v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) " + " ".join(f"v(d{i})" for i in range(8))
         + " " + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
         f"* steps of at most {step:.1f} ps, the step limit of corner {ngspice.corner_name()}"
-        " (benches/lane.py, TRAN_STEP_PS:",
+        + ("" if sched is None else f" (in the schedule's windows; {sched[1] * 1e12:.1f} ps elsewhere)")
+        + " (benches/lane.py, TRAN_STEP_PS:",
         "* the StrongARM slicers' regeneration bounds it; notes: the lane's cost).  The truncation-",
         "* error control never shortens a step here (ngspice's charge tolerance, 1e-14 C, is some",
         "* 100 times a slicer node's charge), so most steps sit at the limit; with longer steps a",
         "* Newton iteration across a decision runs away to a singular matrix, every shorter retry",
         "* starts from that iterate (the OSDI devices take the last one), and the run stops with",
         "* 'timestep too small' (the bench then runs the deck again at the ff limit)",
-        f"tran 1p {t_stop * 1e12:.1f}p 0 {step:.1f}p",
+        f"tran 1p {t_stop * 1e12:.1f}p 0 {(step if sched is None else sched[1] * 1e12):.1f}p",
         "* ngspice's counters of the transient (its time points and Newton iterations) into the",
         "* log, read back by tran_counters",
         "rusage all",
@@ -632,10 +779,60 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         "wrdata lane.dat v(xrx.ctle_out_p) v(xrx.ctle_out_n) v(ck_word) "
         + " ".join(f"v(d{i})" for i in range(8)) + " "
         + " ".join(f"v(ea{i}) v(eb{i})" for i in range(4)) + " i(vvdd)" + amps,
+        *(["wrdata slicers.dat " + " ".join(f"v({n})" for n in slicer_vectors())] if save_slicers else []),
         ".endc",
         ".end",
     ]
+    if save_slicers:
+        k = next(i for i, ln in enumerate(lines) if ln.startswith("save v(xrx.ctle_out_p)"))
+        lines[k] += " " + " ".join(f"v({n})" for n in slicer_vectors())
     return "\n".join(lines) + "\n"
+
+
+# The four slicers of rx_slice: (instance, its buffered clock pin's net)
+SLICERS = {"xsde": "cke", "xsdo": "cko", "xsea": "cka", "xseb": "ckb"}
+
+
+def slicer_vectors():
+    """The nets saved for the slicers' decision times: each slicer's clock pin and latch nodes."""
+    out = []
+    for inst, ck in SLICERS.items():
+        out += [f"xrx.{ck}", f"xrx.{inst}.o_p", f"xrx.{inst}.o_n"]
+    return out
+
+
+def decision_times(t, ck, o_p, o_n, vdd, done=0.9):
+    """Each decision's time, from the slicer's pin clock's rising 50 % point to the latch's
+    outputs apart by `done` x vdd (the regeneration over), for every rising pin edge whose
+    decision ends before the clock falls again: (edge times, decision times) in s.  A decision
+    that never gets that far while the clock is high counts as the time to the fall (its
+    maximum).  Waveforms of unequal lengths, unordered or not finite, or no rising edge, raise
+    ValueError."""
+    t, ck, o_p, o_n = (np.asarray(x, float) for x in (t, ck, o_p, o_n))
+    if not (t.ndim == 1 and t.size > 2 and all(x.shape == t.shape for x in (ck, o_p, o_n))
+            and np.all(np.isfinite(np.c_[t, ck, o_p, o_n])) and np.all(np.diff(t) > 0)):
+        raise ValueError("decision_times: waveforms of unequal lengths, unordered or not finite")
+    rises = wave.crossings(t, ck, vdd / 2, "r")
+    falls = wave.crossings(t, ck, vdd / 2, "f")
+    if rises.size == 0:
+        raise ValueError("decision_times: no rising clock edge")
+    split = np.abs(o_p - o_n)
+    edges, times = [], []
+    for r in rises:
+        f = falls[falls > r]
+        if f.size == 0:
+            break
+        m = (t > r) & (t < f[0])
+        idx = np.nonzero(m & (split >= done * vdd))[0]
+        if idx.size:
+            j = idx[0]
+            # interpolated between the sample before and the first past the level
+            t_d = t[j] if j == 0 else t[j - 1] + (done * vdd - split[j - 1]) * (t[j] - t[j - 1]) / (split[j] - split[j - 1])
+            times.append(max(t_d, r) - r)
+        else:
+            times.append(f[0] - r)
+        edges.append(r)
+    return np.array(edges), np.array(times)
 
 
 if __name__ == "__main__":

@@ -182,3 +182,126 @@ def deck_lines(osdi, win, period, offset, tag="s"):
             f".model stepsched_m stepsched " + " ".join(f"{k}={v:.6e}" for k, v in ps.items()),
             f"Vmode_{tag} mode_{tag} 0 dc 0",
             f"Nstep_{tag} step_{tag} mode_{tag} stepsched_m"]
+
+
+
+# A periodic window's step bound whose approach is a ramp (window_lines): ngspice reads a
+# device's bound at each trial point and rejects the step when the bound there is below 0.9
+# times the step that reached it.  A bound that drops at a window's edge so rejects a step
+# (two, as ngspice then doubles its step out of the window and in again) at every entry; one
+# that falls toward the window by at most RAMP_SLOPE of the time left to it never does.
+RAMP_SLOPE = 0.08
+RAMP_VA = """`include "disciplines.vams"
+// A periodic step window (scripts/unmurk/stepsched.py, window_lines): the transient's step
+// bounded to `fine` in [offset, offset + width) + k period, to `coarse` elsewhere, and in
+// between to fine + slope x (the time to the next window's start), so that the bound falls
+// toward a window at a slope ngspice's step control takes without a rejected step.  Its
+// terminals p, n (n on ground) draw g * V(p, n) and nothing else: no part of the circuit sees it.
+module stepramp(p, n);
+  inout p, n;
+  electrical p, n;
+  parameter real period = 160e-12;
+  parameter real offset = 0;
+  parameter real width = 10e-12;
+  parameter real fine = 1e-12;
+  parameter real coarse = 4e-12;
+  parameter real slope = 0.08;
+  parameter real g = 1e-9;
+  real ph;
+  real h;
+  analog begin
+    ph = ($abstime - offset) - period * floor(($abstime - offset) / period);
+    if (ph < width)
+      h = fine;
+    else
+      h = min(coarse, fine + slope * (period - ph));
+    $bound_step(h);
+    I(p, n) <+ g * V(p, n);
+  end
+endmodule
+"""
+
+
+def build_ramp(folder):
+    """RAMP_VA compiled by OpenVAF into folder/stepramp.osdi; returns the file.  A missing
+    compiler or a failed build raises StepError."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    src, out = folder / "stepramp.va", folder / "stepramp.osdi"
+    src.write_text(RAMP_VA)
+    try:
+        r = subprocess.run(["openvaf", str(src), "-o", str(out)], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as e:
+        raise StepError(f"the step schedule needs OpenVAF (openvaf is not on PATH: {e})") from None
+    (folder / "stepramp.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not out.is_file():
+        raise StepError(f"openvaf failed on {src} (exit {r.returncode}); see {folder / 'stepramp.log'}")
+    return out
+
+
+def ramp_bound(t, wins, coarse, slope=RAMP_SLOPE):
+    """The step bound of the windows wins (window_lines') at the times t (an array): the
+    least over the windows of RAMP_VA's bound."""
+    t = np.asarray(t, float)
+    h = np.full(t.shape, coarse)
+    for _, period, start, width, step in wins:
+        start, width = start - step, width + step      # opened one step early, as window_lines does
+        ph = (t - start) % period
+        h = np.minimum(h, np.where(ph < width, step, np.minimum(coarse, step + slope * (period - ph))))
+    return h
+
+
+def window_lines(osdi, wins, coarse, tag="w", slope=RAMP_SLOPE):
+    """A deck's lines for a step schedule of periodic windows, one RAMP_VA device (osdi:
+    build_ramp's library) each: wins is a list of (name, period, start, width, step) in
+    seconds, the step bounded to `step` from `start` + k period for `width` (opened one step
+    early), to `coarse` elsewhere, and on the approach to each window to step + slope x the
+    time left to it.
+    The lines: the OSDI library, then a model and an instance for each window on a node of
+    its own (step_<tag><k>, to ground).  An empty list, a name used twice, or a window that is
+    empty, at least its period wide, or whose step is not positive and finite or above coarse's
+    raises StepError; so does a coarse limit or slope that is not a positive number."""
+    if not wins:
+        raise StepError("step windows: none given")
+    for what, v in (("coarse limit", coarse), ("slope", slope)):
+        if not (isinstance(v, float) and math.isfinite(v) and v > 0):
+            raise StepError(f"step windows: {what} {v!r} is not a positive number")
+    try:
+        names = [w[0] for w in wins]
+    except (TypeError, IndexError):
+        raise StepError(f"step windows: {wins!r} are not (name, period, start, width, step)") from None
+    if len(set(names)) != len(names):
+        raise StepError(f"step windows: a name used twice in {names}")
+    lines = [".control", f"pre_osdi {osdi}", ".endc"]
+    for k, w in enumerate(wins):
+        try:
+            name, period, start, width, step = w
+            vals = [float(period), float(start), float(width), float(step)]
+        except (TypeError, ValueError):
+            raise StepError(f"step windows: {w!r} is not (name, period, start, width, step)") from None
+        period, start, width, step = vals
+        if not all(math.isfinite(v) for v in vals):
+            raise StepError(f"step windows: {name}: not finite ({w!r})")
+        if not (period > 0 and 0 < step <= coarse and 0 < width < period):
+            raise StepError(f"step windows: {name}: width {width * 1e12:.2f} ps in a period of "
+                            f"{period * 1e12:.2f} ps at a step of {step * 1e12:.2f} ps (coarse "
+                            f"{coarse * 1e12:.2f} ps) is no window")
+        # opened one step early: the step that enters a window ends inside it at most 1 / (1 -
+        # slope) times its limit long, and it starts before `start`
+        ps = dict(period=period, offset=(start - step) % period, width=width + step, fine=step, coarse=coarse,
+                  slope=slope)
+        lines += [f"* step window {name}: {step * 1e12:.2f} ps from {start * 1e12:.2f} ps + k x {period * 1e12:.1f} ps "
+                  f"for {width * 1e12:.2f} ps",
+                  f".model stepramp_{tag}{k} stepramp " + " ".join(f"{p}={v:.6e}" for p, v in ps.items()),
+                  f"Nstep_{tag}{k} step_{tag}{k} 0 stepramp_{tag}{k}"]
+    return lines
+
+
+def fine_share(wins, coarse, t0, t1, grid=0.05e-12, slope=RAMP_SLOPE):
+    """The share of [t0, t1) where the windows wins (window_lines') bound the step below
+    `coarse`, ramps included, and the time points that steps at the bound would take, as
+    (share, points): the schedule's own count, before ngspice's breakpoints.  A sampled
+    estimate on a grid of `grid` seconds."""
+    t = np.arange(t0, t1, grid)
+    h = ramp_bound(t, wins, coarse, slope)
+    return float(np.mean(h < coarse * (1 - 1e-9))), float(np.sum(grid / h))
