@@ -31,7 +31,10 @@ Steps, all at this corner and in this run:
      6.25 GHz, printed as channel_loss_db), then the transient of the lane, whose
      operating point starts from the node voltages of a DC run of the same deck less
      the transmitter and the channel (the clocks are 0 V at t = 0: notes, the lane's
-     operating point);
+     operating point), its step bounded by the step schedule (step_windows, below: the
+     corner's limit over each slicer clock's decision and the deserialisers' clock edges,
+     1.5 tau elsewhere), or by the corner's flat limit after a stop with 'timestep too small'
+     or with --flat-step;
   4. capture of d0..d7, ea0..ea3 and eb0..eb3 at each rising edge of ck_word
      plus the capture delay, the latency found once, every bit after settling
      compared; the error slicers' decisions against the data decisions of the
@@ -122,8 +125,10 @@ TRAN_CPU_S_PER_BIT_EST = 3.4
 # ff's, so tt runs at 1.9 x 1.25 = 2.4 ps and ss at 2.8 ps, below 1.9 x 1.65 = 3.1.  No
 # whole number of 2.4 or 2.8 ps steps is an odd multiple of 5 ps, the spacing of the
 # transmitter's corners (a run of whole steps that lands a rounding error short of a corner
-# stops the run).  Should a run stop with 'timestep too small' in the transient all the same,
-# the bench runs the same deck again at TRAN_STEP_FALLBACK_PS and says so (tran_retries).
+# stops the run).  The step schedule below keeps these limits over the slicers' decisions and
+# the deserialisers' clock edges.  Should a run stop with 'timestep too small' in the transient
+# all the same, the bench runs the same deck again at the flat limit, then at
+# TRAN_STEP_FALLBACK_PS, and says so (tran_retries).
 TRAN_STEP_PS = {"tt": 2.4, "ss": 2.8, "ff": 1.9}
 TRAN_STEP_FALLBACK_PS = 1.9
 # The step schedule (step_windows; scripts/unmurk/stepsched.py's window_lines, one device a
@@ -153,6 +158,13 @@ TRAN_STEP_FALLBACK_PS = 1.9
 #            160 ps where the first ck edge after the release is too close to it to tell
 #            (SCHED_RESET_BAND_S).  The run prints how many ck_word edges fell outside
 #            (sched_ck_word_edges_outside).
+# Measured (notes: the lane's step schedule; runs by hand of 546db2c, flat, against 2f67904, the
+# schedule, the same codes at each corner): Newton iterations 52447 / 44794 / 65195 -> 51371 /
+# 44611 / 62382 at tt / ss / ff (time points 12512 / 10963 / 15580 -> 12148 / 10892 / 14763);
+# every captured bit the same; eye width 0.8405 / 0.8217 / 0.8334 -> 0.8406 / 0.8216 / 0.8335
+# UI; energy the same to 0.1 fJ a bit.  It saves little because the mask's H of 24 puts the
+# error slicers' decisions 30 ps either side of ck_i's: the four decisions' windows and the
+# deserialisers' leave the flat limit in force for 96.6 / 100 / 85.8 % of the time.
 # Elsewhere the limit is 1.5 times the latch's regeneration time constant (2.28 / 3.13 /
 # 1.75 ps at tt / ss / ff, the slicer banks' timing run: scripts/unmurk/slicerbank.py), the
 # banks' own rule (stepsched.py: the trapezoidal rule turns a growing mode's sign at a step of

@@ -390,3 +390,28 @@ flow and its fault (6571 CPU s against 4788, the same logic, settings and figure
 the flow's note records the same run's CPU seconds moving by up to 30 % with the machine's
 state; why they moved by more here was not looked into. No cut was tried in this change: the 200 CPU minutes and the 110 minutes on two cores
 stay unmet (at least 171 minutes on two cores from 20,533 CPU s).
+
+## The lane's step schedule
+
+**What was tried.** The lane transient's step limit follows its clocks. It keeps the corner's
+flat limit (2.4 / 2.8 / 1.9 ps) over each slicer clock's decision and the deserialisers' clock
+edges, and uses 1.5 tau (3.4 / 4.7 / 2.6 ps) elsewhere, ramped so that ngspice rejects no step
+(notes: the lane's step schedule, with how the windows are built and what was compared). Runs by
+hand, pinned to three cores on a machine that others' jobs also ran on, each corner trained from
+reset to the same codes. Before: 546db2c (flat), `UNMURK_CORNER=CORNER python3
+benches/lane.py`. After: 2f67904, `UNMURK_CORNER=CORNER python3 benches/lane.py --save-slicers`.
+
+| corner | run | CPU s transient | CPU s a bit | time points | Newton iterations | eye width (UI) | model agreement (%) | energy (pJ/bit) | bit errors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before, 546db2c | 998.9 | 2.929 | 12512 | 52447 | 0.8405 | 3.85 | 0.1115 | 0 / 274 |
+| tt | after, 2f67904 | 1034.3 | 3.033 | 12148 | 51371 | 0.8406 | 3.83 | 0.1115 | 0 / 274 |
+| ss | before, 546db2c | 844.7 | 2.477 | 10963 | 44794 | 0.8217 | 5.19 | 0.0994 | 0 / 274 |
+| ss | after, 2f67904 | 960.3 | 2.816 | 10892 | 44611 | 0.8216 | 5.20 | 0.0994 | 0 / 274 |
+| ff | before, 546db2c | 1265.8 | 3.712 | 15580 | 65195 | 0.8334 | 0.37 | 0.1249 | 0 / 274 |
+| ff | after, 2f67904 | 1175.0 | 3.446 | 14763 | 62382 | 0.8335 | 0.36 | 0.1249 | 0 / 274 |
+
+Newton iterations fell by 2.1 / 0.4 / 4.3 % at tt / ss / ff. The CPU seconds, which the load
+moves, went +3.5 / +13.7 / -7.2 %. Every captured bit and the eye to 0.0001 UI are the same.
+The mask's H of 24 puts the error slicers' decisions 30 ps either side of ck_i's, so the flat
+limit stays in force for 86 to 100 % of the time. This is not a cut toward the two-core
+bound: the 200 CPU minutes and the 110 minutes on two cores stay unmet. CI has not run it.
