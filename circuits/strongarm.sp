@@ -39,7 +39,17 @@
 *                      (scripts/unmurk/trimlines.py, R_LINE: about an ASAP7 BUFx2's pull-up at
 *                      ss, 2.09 kohm; 0.75 to 1.38 kohm pulling down).  Every code -31..+31
 *                      measured, no step back at any corner:
-*                      TRIM_FIGURES
+*                      step 4.68 mV average, 3.00..6.00 mV, range +-145.1 mV (tt); 3.88 mV,
+*                      2.67..5.17 mV, +-120.3 mV (ss); 6.13 mV, 4.17..7.90 mV, +-190.1 mV (ff);
+*                      hysteresis (rising less falling staircase) at codes 0 / +31: 0.00 / 0.00
+*                      mV at tt and ff, 0.00 / -0.53 mV at ss, at 0.53 mV resolution
+*                      (slicer_char --trim-only by hand at each corner on this cell: the inputs
+*                      at the CTLE's own output common mode, 0.5272 / 0.4742 / 0.5831 V, behind
+*                      the network that stands for its output impedance; threshold code 0 from
+*                      the thr_dac whose common mode follows the input's; trip points at 0.5 mV
+*                      resolution; see the trim note).  With the decoder in the cell the same
+*                      runs read 4.68 / 3.88 / 6.12 mV average, 3.50..5.50 / 2.83..4.83 /
+*                      4.67..7.90 mV, +-145.1 / +-120.3 / +-189.6 mV and 0.00 mV of hysteresis
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
 *         vdd vss      0.665..0.735 V; 33.0 (tt), 29.5 (ss), 38.4 (ff) uA at 6.25 GHz
