@@ -706,7 +706,7 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         static(f"b{i}", f"b{i}", b)
     for i, b in enumerate(code(pw, 3)):
         static(f"pw{i}", f"pw{i}", b)
-    # Each slicer's 14 trim lines, as the logic drives them (rtl/trim_lines.sv decodes its trim
+    # Each slicer's 10 trim lines, as the logic drives them (rtl/trim_lines.sv decodes its trim
     # code; scripts/unmurk/trimlines.py gives the same levels): each through R_LINE from the
     # logic's supply (vtl, its own source, whose energy is measured) or from vss.
     for s, trim in zip(("de", "do", "ea", "eb"), trims):

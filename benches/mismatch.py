@@ -43,7 +43,7 @@ beyond the network below.
    against about 3 s a draw alone (tt, by hand; the homotopy grows with the deck).
 2. Bank (bank_deck, 4 x NDRAW instances in NSESSION ngspice processes of whole draws): each
    instance is one (draw, slicer): the strongarm with the draw's four offsets and its own
-   14 trim lines (each a source behind the logic output's R_LINE, 2 kohm, scripts/unmurk/
+   10 trim lines (each a source behind the logic output's R_LINE, 2 kohm, scripts/unmurk/
    trimlines.py; the cell holds no decoder since the logic decodes the code), its thr_dac at
    code zero with the sense pins on its inputs, its clk_buf from the one bench clock (the
    lane's smooth 6.25 GHz source, 15 ps 20-80 %) through its own 50 ohm, q_p loaded by the
@@ -408,8 +408,9 @@ def front_lines(d, row, thr_ports, vdd, vcm_src):
          f"Rck{p} ck_s ck{p} 50"]
     refs = {0: "r0", 1: "r0", 2: "ra", 3: "rb"}
     for s in range(4):
-        L.append(f"Xs{s}{p} cp{p} cn{p} {refs[s]}p{p} {refs[s]}n{p} ck{p} qp{s}{p} qn{s}{p} 0 0 0 0 0 0 vdd 0 "
-                 f"strongarm {params_text(off.slicer_params(row, s))}")
+        L.append(f"Xs{s}{p} cp{p} cn{p} {refs[s]}p{p} {refs[s]}n{p} ck{p} qp{s}{p} qn{s}{p} "
+                 f"{trimlines.nets(f'tf{s}{p}_')} vdd 0 strongarm {params_text(off.slicer_params(row, s))}")
+        L += trimlines.tie_lines(f"tf{s}{p}_", 0)
     L += [f"Cw_{n}{p} {n}{p} 0 {{{w}}}" for n, w in
           (("vcm", "cw_vcm_in"), ("in_p", "cw_ctle_in"), ("in_n", "cw_ctle_in"), ("vbn", "cw_vbn"),
            ("cp", "cw_ctle_out"), ("cn", "cw_ctle_out"), ("r0p", "cw_ref"), ("r0n", "cw_ref"), ("rap", "cw_ref"),

@@ -155,7 +155,7 @@ def clk_buf_available():
 
 
 def trim_sources(trim, ncycles, v, t0=None):
-    """The sources of the strongarm's 14 trim lines (scripts/unmurk/trimlines.py), each
+    """The sources of the strongarm's 10 trim lines (scripts/unmurk/trimlines.py), each
     behind the logic output's R_LINE: static levels for one code, or, for a list of one
     code a clock cycle, PWL levels that change with the input at each falling clock edge
     (5 ps ramps), so that the lines settle while ck is low.  t0: the first rising clock

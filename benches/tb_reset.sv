@@ -64,7 +64,7 @@ module tb_reset;
   logic [3:0]  boost;
   logic [2:0]  pw;
   logic [5:0]  trim_de, trim_do, trim_ea, trim_eb;
-  logic [13:0] tl_de, tl_do, tl_ea, tl_eb;
+  logic [9:0] tl_de, tl_do, tl_ea, tl_eb;
   logic [5:0]  thr_a, thr_b;
   logic        thr_a_sg, thr_b_sg;
   logic [6:0]  ph_a, ph_b;
@@ -112,7 +112,7 @@ module tb_reset;
   );
 
   // Every output, in port order.
-  wire [158:0] outs = {prdata, pready, pslverr, boost, pw, trim_de, trim_do, trim_ea, trim_eb,
+  wire [142:0] outs = {prdata, pready, pslverr, boost, pw, trim_de, trim_do, trim_ea, trim_eb,
                        tl_de, tl_do, tl_ea, tl_eb,
                        thr_a, thr_b, thr_a_sg, thr_b_sg, ph_a, ph_b, cal, state, status, lock,
                        done};
@@ -177,7 +177,7 @@ module tb_reset;
   int   edges = 0;            // rising edges of clk_i so far
   int   edges_reset = 0;      // checked with rst_n = 0
   int   edges_run = 0;        // checked after release
-  logic [158:0] seen = '0;    // bits seen x or z
+  logic [142:0] seen = '0;    // bits seen x or z
 
   always @(posedge clk) begin : p_check
     #1;

@@ -10,7 +10,7 @@
 *                       the pads off the CTLE and ties its inputs to rx_term's common mode
 *         b0..b3 pw0..pw2               CTLE boost and peak-width codes (both stages)
 *         de_* do_* ea_* eb_*   the offset-trim lines of the slicers data_e, data_o, err_a,
-*                       err_b (14 each, the strongarm's tn0b .. tp4, prefixed): logic outputs,
+*                       err_b (10 each, the strongarm's tn0b .. tp4, prefixed): logic outputs,
 *                       CMOS levels, static in mission (rtl/trim_lines.sv decodes each slicer's
 *                       sign-and-magnitude code; docs/interfaces.md)
 *         tha0..tha5 sga thb0..thb5 sgb         threshold codes of err_a and err_b
@@ -34,10 +34,10 @@
 *         sketch estimates them.  ck_word carries none here.
 .subckt rx_slice pad_p pad_n ck_i ck_ib ck_ea ck_eb iref rst_n cal
 + b0 b1 b2 b3 pw0 pw1 pw2
-+ de_tn0b de_tp0b de_tn1 de_tn1b de_tp1 de_tp1b de_tn2 de_tn2b de_tp2 de_tp2b de_tn3 de_tp3 de_tn4 de_tp4
-+ do_tn0b do_tp0b do_tn1 do_tn1b do_tp1 do_tp1b do_tn2 do_tn2b do_tp2 do_tp2b do_tn3 do_tp3 do_tn4 do_tp4
-+ ea_tn0b ea_tp0b ea_tn1 ea_tn1b ea_tp1 ea_tp1b ea_tn2 ea_tn2b ea_tp2 ea_tp2b ea_tn3 ea_tp3 ea_tn4 ea_tp4
-+ eb_tn0b eb_tp0b eb_tn1 eb_tn1b eb_tp1 eb_tp1b eb_tn2 eb_tn2b eb_tp2 eb_tp2b eb_tn3 eb_tp3 eb_tn4 eb_tp4
++ de_tn0b de_tp0b de_tn1 de_tp1 de_tn2 de_tp2 de_tn3 de_tp3 de_tn4 de_tp4
++ do_tn0b do_tp0b do_tn1 do_tp1 do_tn2 do_tp2 do_tn3 do_tp3 do_tn4 do_tp4
++ ea_tn0b ea_tp0b ea_tn1 ea_tp1 ea_tn2 ea_tp2 ea_tn3 ea_tp3 ea_tn4 ea_tp4
++ eb_tn0b eb_tp0b eb_tn1 eb_tp1 eb_tn2 eb_tp2 eb_tn3 eb_tp3 eb_tn4 eb_tp4
 + tha0 tha1 tha2 tha3 tha4 tha5 sga thb0 thb1 thb2 thb3 thb4 thb5 sgb psa psb
 + d0 d1 d2 d3 d4 d5 d6 d7 ea0 ea1 ea2 ea3 eb0 eb1 eb2 eb3 ck_word vdd vss
 
@@ -80,10 +80,10 @@ Cw_ckb ckb vss {cw_ck_slicer}
 Cw_ck2 ck2 vss {cw_ck2}
 
 * slicers
-Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n de_tn0b de_tp0b de_tn1 de_tn1b de_tp1 de_tp1b de_tn2 de_tn2b de_tp2 de_tp2b de_tn3 de_tp3 de_tn4 de_tp4 vdd vss strongarm
-Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n do_tn0b do_tp0b do_tn1 do_tn1b do_tp1 do_tp1b do_tn2 do_tn2b do_tp2 do_tp2b do_tn3 do_tp3 do_tn4 do_tp4 vdd vss strongarm
-Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n ea_tn0b ea_tp0b ea_tn1 ea_tn1b ea_tp1 ea_tp1b ea_tn2 ea_tn2b ea_tp2 ea_tp2b ea_tn3 ea_tp3 ea_tn4 ea_tp4 vdd vss strongarm
-Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n eb_tn0b eb_tp0b eb_tn1 eb_tn1b eb_tp1 eb_tp1b eb_tn2 eb_tn2b eb_tp2 eb_tp2b eb_tn3 eb_tp3 eb_tn4 eb_tp4 vdd vss strongarm
+Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n de_tn0b de_tp0b de_tn1 de_tp1 de_tn2 de_tp2 de_tn3 de_tp3 de_tn4 de_tp4 vdd vss strongarm
+Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n do_tn0b do_tp0b do_tn1 do_tp1 do_tn2 do_tp2 do_tn3 do_tp3 do_tn4 do_tp4 vdd vss strongarm
+Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n ea_tn0b ea_tp0b ea_tn1 ea_tp1 ea_tn2 ea_tp2 ea_tn3 ea_tp3 ea_tn4 ea_tp4 vdd vss strongarm
+Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n eb_tn0b eb_tp0b eb_tn1 eb_tp1 eb_tn2 eb_tp2 eb_tn3 eb_tp3 eb_tn4 eb_tp4 vdd vss strongarm
 Cw_se_p se_p vss {cw_slicer_q}
 Cw_se_n se_n vss {cw_slicer_q}
 Cw_so_p so_p vss {cw_slicer_q}

@@ -27,17 +27,16 @@
 *                      (slicer_char, 0.525 V common mode, around the code-zero trip point; 2 to 4 %
 *                      slower than the figures before the steered trim, whose a halves load both
 *                      integrating nodes at code 0, and the thr_dac whose common mode follows)
-*         tn0b tp0b tn1 tn1b tp1 tp1b tn2 tn2b tp2 tp2b tn3 tp3 tn4 tp4   offset trim lines,
-*                      CMOS levels, logic outputs: the logic decodes the sign-and-magnitude code
-*                      (rtl/trim_lines.sv; docs/interfaces.md, "Trim lines"), so the cell holds
-*                      no decoder.  tn0b / tp0b: bit 0's capacitor on di_n / di_p, on while low;
-*                      tnK = 1 / tpK = 1: bit K set toward side n / p; for K = 1, 2 tnKb / tpKb
-*                      their complements (each of these lines carries one capacitor), for K = 3,
-*                      4 the complements are made here by local drivers.  Side n (a code >= 0)
-*                      slows the in_p side: trip point up.  Driver: each line is a standard
-*                      cell's output, which the benches stand for by 2 kohm from its rail
-*                      (scripts/unmurk/trimlines.py, R_LINE: about an ASAP7 BUFx2's pull-up at
-*                      ss, 2.09 kohm; 0.75 to 1.38 kohm pulling down).  Every code -31..+31
+*         tn0b tp0b tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4   offset trim lines, CMOS levels, logic
+*                      outputs: the logic decodes the sign-and-magnitude code (rtl/trim_lines.sv;
+*                      docs/interfaces.md, "Trim lines"), so the cell holds no decoder.  tn0b /
+*                      tp0b: bit 0's capacitor on di_n / di_p, on while low; tnK = 1 / tpK = 1
+*                      (K = 1..4): bit K set toward side n / p, into the local drivers here that
+*                      make the select and its complement for the bit's capacitors.  Side n (a
+*                      code >= 0) slows the in_p side: trip point up.  Driver: each line is a
+*                      standard cell's output, which the benches stand for by 2 kohm from its
+*                      rail (scripts/unmurk/trimlines.py, R_LINE: about an ASAP7 BUFx2's pull-up
+*                      at ss, 2.09 kohm; 0.75 to 1.38 kohm pulling down).  Every code -31..+31
 *                      measured, no step back at any corner:
 *                      step 4.68 mV average, 3.00..6.00 mV, range +-145.1 mV (tt); 3.88 mV,
 *                      2.67..5.17 mV, +-120.3 mV (ss); 6.13 mV, 4.17..7.90 mV, +-190.1 mV (ff);
@@ -66,12 +65,12 @@
 *         1, 2, 4, 8 fins on each side, a on unless the bit is set toward the other side, b on
 *         while it is set toward this side, so a set bit moves its a half across and turns its
 *         b half on (an imbalance of 2, 4, 8, 16 fins) and the two sides' sum stays the same.
-*         Side n's half b sits on tnKb and its half a on tpK; side p's half b on tpKb and its
-*         half a on tnK: each capacitor is on exactly when the decoder that this cell held
-*         before (a NAND of the bit and the side, then two inverters: 82 devices) put its line
-*         low.  Bits 0 to 2 hang on the logic's lines; bits 3 and 4 (4 and 8 fins a half) keep
-*         that decoder's two sized inverters a side, now driven by the logic's select: 16
-*         devices, the cell 63 in all against 129.
+*         Bits 1 to 4 keep the output stages of the decoder that this cell held before (a
+*         NAND of the bit and the side, then two inverters: 82 devices): from the logic's select
+*         of a side, two inverters give the select and its complement, side n's half b on the
+*         complement of tnK and its half a on tpK, side p's half b on the complement of tpK and
+*         its half a on tnK; bit 0's two capacitors hang on the logic's lines.  32 devices of
+*         drivers, the cell 79 in all against 129.
 *         The reference is subtracted at the input pairs, (in_p - in_n) - (ref_p - ref_n), as the
 *         difference amplifier of "Eye opening monitor for optimized self-adaptation of low-power
 *         equalizers in multi-gigabit serial links" (section 4.2.1) does; the trim unbalances
@@ -99,11 +98,13 @@
 *           code 0 add 15 fins of on-capacitance to each integrating node.  A capacitor on a
 *           line too weak for it is less effective (the line follows the integrating node):
 *           with the decoder's 1-fin inverters bit 4 had given 3.6 mV a code against 4.3 for
-*           bit 0 (tt), and with every line on the logic's 2 kohm, bit 3 and bit 4 fell short
-*           (the steps 7 to 8 and 15 to 16: 2.50 and -3.17 mV at tt, 2.33 and -10.83 mV at ff,
-*           slicer_char --trim-only by hand): so bits 3 and 4 keep local drivers of 4 and 8
-*           fins, the decoder's output stages, and bits 0 to 2 (1 and 2 fins) hang on the
-*           logic's lines, whose RC (2 kohm into the fins' gate charge and 0.15 fF of wire, a
+*           bit 0 (tt), and with every capacitor line on the logic's 2 kohm, bits 3 and 4 fell
+*           short (the steps 7 to 8 and 15 to 16: 2.50 and -3.17 mV at tt, 2.33 and -10.83 mV
+*           at ff, slicer_char --trim-only by hand): so bits 1 to 4 keep local drivers of 1, 2,
+*           4 and 8 fins, the decoder's output stages (a cell with bits 1 and 2 on the logic's
+*           lines too gave a monotonic trim but a slice of 107 ports, past what ngspice's
+*           subcircuit parameters handle: notes, the slice's ports), and bit 0 hangs on the
+*           logic's lines, whose RC (2 kohm into one fin's gate charge and 0.15 fF of wire, a
 *           few ps) is short against the 80 ps evaluation.  Tried as well at tt / ff on codes 0,
 *           7, 8, 15, 16, 31 (notes: the strongarm's trim lines): a 500 ohm driver, and a
 *           capacitor on every line to vss of 1.25 to 5 fF a fin of its trim capacitor, which
@@ -114,12 +115,12 @@
 *           (slicer_char): the 5 mV largest step aimed at is not met at every corner (see the
 *           trim note), up to about half a step left after the calibration's bisection.  The
 *           NMOS capacitors keep their bulk at vss.
-*         bits 3-4 local drivers lvt nfin=4 (bit 3) and 8 (bit 4), both inverters of a side:
-*           the old decoder's output stage sizes, the fins of the capacitors they drive
+*         bits 1-4 local drivers lvt nfin=1, 2, 4, 8 (bits 1, 2, 3, 4), both inverters of a
+*           side: the old decoder's output stage sizes, the fins of the capacitors they drive
 *         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
 *           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
 .subckt strongarm in_p in_n ref_p ref_n ck q_p q_n tn0b tp0b
-+ tn1 tn1b tp1 tp1b tn2 tn2b tp2 tp2b tn3 tp3 tn4 tp4 vdd vss
++ tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4 vdd vss
 + dvt_in_p=0 dvt_in_n=0 dvt_ref_p=0 dvt_ref_n=0
 * clocked tail
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12
@@ -143,16 +144,36 @@ Nrs4 di_p ck vdd vdd pmos_lvt l=20n nfin=2
 * bit 0: one slvt fin on the selected side
 Nmn0b tn0b di_n tn0b vss nmos_slvt l=20n nfin=1
 Nmp0b tp0b di_p tp0b vss nmos_slvt l=20n nfin=1
-* bit 1: half b on while the bit is set toward its side, half a on unless set toward the other
-Nmn1b tn1b di_n tn1b vss nmos_rvt l=20n nfin=1
-Nmn1a tp1 di_n tp1 vss nmos_rvt l=20n nfin=1
-Nmp1b tp1b di_p tp1b vss nmos_rvt l=20n nfin=1
-Nmp1a tn1 di_p tn1 vss nmos_rvt l=20n nfin=1
-* bit 2: half b on while the bit is set toward its side, half a on unless set toward the other
-Nmn2b tn2b di_n tn2b vss nmos_rvt l=20n nfin=2
-Nmn2a tp2 di_n tp2 vss nmos_rvt l=20n nfin=2
-Nmp2b tp2b di_p tp2b vss nmos_rvt l=20n nfin=2
-Nmp2a tn2 di_p tn2 vss nmos_rvt l=20n nfin=2
+* bit 1: its capacitors' lines from local drivers (two inverters a side, sized with the
+* capacitors), from the logic's select tn1 (tp1): di_tn1b = not tn1, di_tn1 = tn1 (likewise p)
+Nd1na di_tn1b tn1 vdd vdd pmos_lvt l=20n nfin=1
+Nd1nb di_tn1b tn1 vss vss nmos_lvt l=20n nfin=1
+Nd1nc di_tn1 di_tn1b vdd vdd pmos_lvt l=20n nfin=1
+Nd1nd di_tn1 di_tn1b vss vss nmos_lvt l=20n nfin=1
+Nd1pa di_tp1b tp1 vdd vdd pmos_lvt l=20n nfin=1
+Nd1pb di_tp1b tp1 vss vss nmos_lvt l=20n nfin=1
+Nd1pc di_tp1 di_tp1b vdd vdd pmos_lvt l=20n nfin=1
+Nd1pd di_tp1 di_tp1b vss vss nmos_lvt l=20n nfin=1
+* bit 1's capacitors: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn1b di_tn1b di_n di_tn1b vss nmos_rvt l=20n nfin=1
+Nmn1a di_tp1 di_n di_tp1 vss nmos_rvt l=20n nfin=1
+Nmp1b di_tp1b di_p di_tp1b vss nmos_rvt l=20n nfin=1
+Nmp1a di_tn1 di_p di_tn1 vss nmos_rvt l=20n nfin=1
+* bit 2: its capacitors' lines from local drivers (two inverters a side, sized with the
+* capacitors), from the logic's select tn2 (tp2): di_tn2b = not tn2, di_tn2 = tn2 (likewise p)
+Nd2na di_tn2b tn2 vdd vdd pmos_lvt l=20n nfin=2
+Nd2nb di_tn2b tn2 vss vss nmos_lvt l=20n nfin=2
+Nd2nc di_tn2 di_tn2b vdd vdd pmos_lvt l=20n nfin=2
+Nd2nd di_tn2 di_tn2b vss vss nmos_lvt l=20n nfin=2
+Nd2pa di_tp2b tp2 vdd vdd pmos_lvt l=20n nfin=2
+Nd2pb di_tp2b tp2 vss vss nmos_lvt l=20n nfin=2
+Nd2pc di_tp2 di_tp2b vdd vdd pmos_lvt l=20n nfin=2
+Nd2pd di_tp2 di_tp2b vss vss nmos_lvt l=20n nfin=2
+* bit 2's capacitors: half b on while the bit is set toward its side, half a on unless set toward the other
+Nmn2b di_tn2b di_n di_tn2b vss nmos_rvt l=20n nfin=2
+Nmn2a di_tp2 di_n di_tp2 vss nmos_rvt l=20n nfin=2
+Nmp2b di_tp2b di_p di_tp2b vss nmos_rvt l=20n nfin=2
+Nmp2a di_tn2 di_p di_tn2 vss nmos_rvt l=20n nfin=2
 * bit 3: its capacitors' lines from local drivers (two inverters a side, sized with the
 * capacitors: a line this heavy on the logic's output alone is not stiff enough), from the
 * logic's select tn3 (tp3): di_tn3b = not tn3, di_tn3 = tn3 (likewise p)
@@ -219,13 +240,17 @@ Cw_lat_p lat_p vss {cwire}
 Cw_tn0b tn0b vss {cwire}
 Cw_tp0b tp0b vss {cwire}
 Cw_tn1 tn1 vss {cwire}
-Cw_tn1b tn1b vss {cwire}
 Cw_tp1 tp1 vss {cwire}
-Cw_tp1b tp1b vss {cwire}
 Cw_tn2 tn2 vss {cwire}
-Cw_tn2b tn2b vss {cwire}
 Cw_tp2 tp2 vss {cwire}
-Cw_tp2b tp2b vss {cwire}
+Cw_di_tn1b di_tn1b vss {cwire}
+Cw_di_tn1 di_tn1 vss {cwire}
+Cw_di_tp1b di_tp1b vss {cwire}
+Cw_di_tp1 di_tp1 vss {cwire}
+Cw_di_tn2b di_tn2b vss {cwire}
+Cw_di_tn2 di_tn2 vss {cwire}
+Cw_di_tp2b di_tp2b vss {cwire}
+Cw_di_tp2 di_tp2 vss {cwire}
 Cw_di_tn3b di_tn3b vss {cwire}
 Cw_di_tn3 di_tn3 vss {cwire}
 Cw_di_tp3b di_tp3b vss {cwire}

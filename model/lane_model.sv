@@ -175,11 +175,11 @@ module lane_model (
     .done_o     (done_o)
   );
 
-  // The trims as the slicers take them: each code's 14 trim lines (rtl/trim_lines.sv),
+  // The trims as the slicers take them: each code's 10 trim lines (rtl/trim_lines.sv),
   // from the logic, or from the override codes through the same decoder; the models read
   // the lines back (slicer_model::trim_of_lines).
-  logic [13:0] tl_de, tl_do, tl_ea, tl_eb;               // the logic's
-  logic [13:0] otl_de, otl_do, otl_ea, otl_eb;           // the override codes'
+  logic [9:0] tl_de, tl_do, tl_ea, tl_eb;               // the logic's
+  logic [9:0] otl_de, otl_do, otl_ea, otl_eb;           // the override codes'
   trim_lines u_otl_de (.trim_i (ovr_trim_de_i), .lines_o (otl_de));
   trim_lines u_otl_do (.trim_i (ovr_trim_do_i), .lines_o (otl_do));
   trim_lines u_otl_ea (.trim_i (ovr_trim_ea_i), .lines_o (otl_ea));

@@ -37,28 +37,21 @@ package slicer_model;
     return t[5] ? -int'(t[4:0]) : int'(t[4:0]);
   endfunction
 
-  // The strongarm's 14 trim lines (rtl/trim_lines.sv's order: tn0b tp0b, tnK tnKb tpK tpKb
-  // for K = 1, 2, then tn3 tp3 tn4 tp4) to the signed trim they set, as the cell reads them:
-  // the bits set toward side n (tnK, or tn0b low) are a positive code, toward side p a
-  // negative one.  Lines that no code gives (an unknown line, a line equal to its
-  // complement, bits set toward both sides) stop the run: the transistors' trip point would
-  // then be no entry of the trim table.
-  function automatic int trim_of_lines(logic [13:0] l);
+  // The strongarm's 10 trim lines (rtl/trim_lines.sv's order: tn0b tp0b, then tnK tpK for
+  // K = 1..4) to the signed trim they set, as the cell reads them: the bits set toward side n
+  // (tnK, or tn0b low) are a positive code, toward side p a negative one.  Lines that no
+  // code gives (an unknown line, bits set toward both sides) stop the run: the transistors'
+  // trip point would then be no entry of the trim table.
+  function automatic int trim_of_lines(logic [9:0] l);
     logic [4:0] n, p;
     if ($isunknown(l))
       $fatal(1, "slicer_model: a trim line is unknown (%b)", l);
     n[0] = ~l[0];
     p[0] = ~l[1];
-    for (int k = 1; k < 3; k++) begin
-      if (l[2 + 4 * (k - 1)] == l[3 + 4 * (k - 1)] || l[4 + 4 * (k - 1)] == l[5 + 4 * (k - 1)])
-        $fatal(1, "slicer_model: trim bit %0d's line equals its complement (%b)", k, l);
-      n[k] = l[2 + 4 * (k - 1)];
-      p[k] = l[4 + 4 * (k - 1)];
+    for (int k = 1; k < 5; k++) begin
+      n[k] = l[2 * k];
+      p[k] = l[2 * k + 1];
     end
-    n[3] = l[10];
-    p[3] = l[11];
-    n[4] = l[12];
-    p[4] = l[13];
     if (n != 5'd0 && p != 5'd0)
       $fatal(1, "slicer_model: trim lines set toward both sides (%b)", l);
     return (p != 5'd0) ? -int'(p) : int'(n);

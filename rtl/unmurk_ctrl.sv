@@ -21,7 +21,7 @@
 //                floor, the lock check without a PRBS7 error, and no more
 //                errors in a mission window than LOSS_CFG allows
 //   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
-//   trim_lines   each slicer's held trim code to its strongarm's 14 trim
+//   trim_lines   each slicer's held trim code to its strongarm's 10 trim
 //                lines (tl_*_o); trim_*_o give the same codes
 //   regs         the APB-style register port
 // Everything but deser_1to2's word-clock registers runs on clk_i.  Every
@@ -58,10 +58,10 @@ module unmurk_ctrl (
   output logic [5:0]       trim_do_o,
   output logic [5:0]       trim_ea_o,
   output logic [5:0]       trim_eb_o,
-  output logic [13:0]      tl_de_o,      // the slicers' trim lines (trim_lines): data_e,
-  output logic [13:0]      tl_do_o,      //   data_o,
-  output logic [13:0]      tl_ea_o,      //   err_a,
-  output logic [13:0]      tl_eb_o,      //   err_b
+  output logic [9:0]      tl_de_o,      // the slicers' trim lines (trim_lines): data_e,
+  output logic [9:0]      tl_do_o,      //   data_o,
+  output logic [9:0]      tl_ea_o,      //   err_a,
+  output logic [9:0]      tl_eb_o,      //   err_b
   output logic [5:0]       thr_a_o,
   output logic [5:0]       thr_b_o,
   output logic             thr_a_sg_o,

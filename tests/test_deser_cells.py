@@ -203,5 +203,20 @@ class Cells(unittest.TestCase):
             deser.CELL.update(old)
 
 
+
+class PortLimit(unittest.TestCase):
+    """ngspice reads a subcircuit's ports past the 100th as references to a parameter of the
+    same name (the corner header's `.param vdd`), so a block's supply can come loose (notes:
+    the slice's ports): every subcircuit of circuits/ keeps to 100 ports or fewer."""
+
+    def test_every_cell_within_100_ports(self):
+        counts = {}
+        for path in sorted((ROOT / "circuits").glob("*.sp")):
+            counts[path.stem] = len(subckt(path.stem)[0])
+        self.assertIn("rx_slice", counts)
+        self.assertGreater(counts["rx_slice"], 80)          # the slice, read whole
+        for name, n in counts.items():
+            self.assertLessEqual(n, 100, f"{name} has {n} ports")
+
 if __name__ == "__main__":
     unittest.main()

@@ -440,6 +440,7 @@ class TripRecords(unittest.TestCase):
         self.assertIn("Rtl_t0_tn0b t0_tn0b vdd 2000", deck)
         self.assertIn("Rtl_t0_tp2 t0_tp2 vdd 2000", deck)
         self.assertIn("Rtl_t0_tp1 t0_tp1 0 2000", deck)
+        self.assertIn("Rtl_t0_tn2 t0_tn2 0 2000", deck)
         self.assertIn("Rtl_t1_tp0b t1_tp0b vdd 2000", deck)
         self.assertIn("Xdac1 vdd 0 0 0 0 vdd 0 inp1 inn1 rp1 rn1 vdda 0 thr_dac", deck)
         self.assertIn("v(rp1)=0.560000", deck)

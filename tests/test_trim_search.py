@@ -199,13 +199,14 @@ class TrimSources(unittest.TestCase):
         self.assertIn("Vtl_tn0b tn0b_s 0 dc 0.7", s)
         self.assertIn("Vtl_tp2 tp2_s 0 dc 0.7", s)
         self.assertIn("Vtl_tn2 tn2_s 0 dc 0", s)
+        self.assertIn("Vtl_tp1 tp1_s 0 dc 0", s)
         self.assertIn("Rtl_tp2 tp2_s tp2 2000", s)
         p = sc.trim_sources([1, 1, -1, -1], 4, 0.7).splitlines()
         # tn0b low while code +1 (bit 0 toward side n), high from the falling edge after rising edge 1
         self.assertEqual(p[0], "Vtl_tn0b tn0b_s 0 PWL(0.00000e+00 0.0000 6.40000e-10 0.0000 6.45000e-10 0.7000)")
         self.assertEqual(p[1], "Rtl_tn0b tn0b_s tn0b 2000")
         self.assertEqual(p[4], "Vtl_tn1 tn1_s 0 PWL(0.00000e+00 0.0000)")   # bit 1 never set
-        self.assertEqual(len(p), 28)
+        self.assertEqual(len(p), 20)
 
     def test_wrong_count_or_code_raises(self):
         with self.assertRaises(sc.BenchError):

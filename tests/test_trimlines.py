@@ -14,7 +14,7 @@ from tests.tempdir import TempDirCase  # noqa: E402
 TB = """`timescale 1ns/1ps
 module tb;
   logic [5:0] t;
-  logic [13:0] l;
+  logic [9:0] l;
   trim_lines dut (.trim_i (t), .lines_o (l));
   initial begin
     for (int c = 0; c < 64; c++) begin
@@ -29,23 +29,21 @@ endmodule
 
 class Levels(unittest.TestCase):
     def test_port_order(self):
-        self.assertEqual(tl.LINES[:6], ("tn0b", "tp0b", "tn1", "tn1b", "tp1", "tp1b"))
-        self.assertEqual(tl.LINES[-4:], ("tn3", "tp3", "tn4", "tp4"))
-        self.assertEqual(len(set(tl.LINES)), 14)
+        self.assertEqual(tl.LINES, ("tn0b", "tp0b", "tn1", "tp1", "tn2", "tp2", "tn3", "tp3", "tn4", "tp4"))
 
     def test_code_zero_sets_no_bit(self):
-        # every capacitor of bit 0 off (lines high), every half a on, every half b off, no select
-        self.assertEqual(tl.levels(0), [1, 1] + [0, 1, 0, 1] * 2 + [0, 0, 0, 0])
+        # bit 0's capacitors off (their lines high), no bit selected toward either side
+        self.assertEqual(tl.levels(0), [1, 1] + [0, 0] * 4)
 
     def test_known_codes(self):
         # +5: bits 0 and 2 toward side n (trip point up)
-        self.assertEqual(tl.levels(5), [0, 1] + [0, 1, 0, 1] + [1, 0, 0, 1] + [0, 0, 0, 0])
+        self.assertEqual(tl.levels(5), [0, 1, 0, 0, 1, 0, 0, 0, 0, 0])
         # -5: the same bits toward side p; a sign error would give +5's lines
-        self.assertEqual(tl.levels(-5), [1, 0] + [0, 1, 0, 1] + [0, 1, 1, 0] + [0, 0, 0, 0])
-        # +16: bit 4's select alone, not bit 3's (a factor of two)
-        self.assertEqual(tl.levels(16), [1, 1] + [0, 1, 0, 1] * 2 + [0, 0, 1, 0])
-        self.assertEqual(tl.levels(8), [1, 1] + [0, 1, 0, 1] * 2 + [1, 0, 0, 0])
-        self.assertEqual(tl.levels(-31), [1, 0] + [0, 1, 1, 0] * 2 + [0, 1, 0, 1])
+        self.assertEqual(tl.levels(-5), [1, 0, 0, 0, 0, 1, 0, 0, 0, 0])
+        # +16: bit 4 alone, not bit 3 (a factor of two)
+        self.assertEqual(tl.levels(16), [1, 1, 0, 0, 0, 0, 0, 0, 1, 0])
+        self.assertEqual(tl.levels(8), [1, 1, 0, 0, 0, 0, 1, 0, 0, 0])
+        self.assertEqual(tl.levels(-31), [1, 0, 0, 1, 0, 1, 0, 1, 0, 1])
 
     def test_round_trip(self):
         for c in range(-31, 32):
@@ -58,12 +56,8 @@ class Levels(unittest.TestCase):
         lv = tl.levels(3)
         with self.assertRaises(tl.TrimError):
             tl.code_of(lv[:-1])                       # a line missing
-        bad = list(lv)
-        bad[3] = bad[2]                                # tn1b equal to tn1
-        with self.assertRaises(tl.TrimError):
-            tl.code_of(bad)
         both = tl.levels(2)
-        both[11] = 1                                   # bit 1 toward n, bit 3 toward p
+        both[7] = 1                                    # bit 1 toward n, bit 3 toward p
         with self.assertRaises(tl.TrimError):
             tl.code_of(both)
         with self.assertRaises(tl.TrimError):
@@ -73,13 +67,13 @@ class Levels(unittest.TestCase):
         lines = tl.tie_lines("x_", -1, hi="vdd", lo="0")
         self.assertIn("Rtl_x_tp0b x_tp0b 0 2000", lines)
         self.assertIn("Rtl_x_tn0b x_tn0b vdd 2000", lines)
-        self.assertEqual(len(lines), 14)
+        self.assertEqual(len(lines), 10)
         src = tl.source_lines("y_", 1, 0.7)
         self.assertIn("Vtl_y_tn0b y_tn0b_s 0 dc 0", src)
         self.assertIn("Rtl_y_tn0b y_tn0b_s y_tn0b 2000", src)
         self.assertEqual(tl.alter_lines("y_", 1, 1, 0.7), [])
         self.assertEqual(tl.alter_lines("y_", 0, 1, 0.7), ["alter vtl_y_tn0b dc = 0.0"])
-        self.assertEqual(len(tl.alter_lines("y_", 31, -31, 0.7)), 14)
+        self.assertEqual(len(tl.alter_lines("y_", 31, -31, 0.7)), 10)
 
 
 class AgainstTheLogic(TempDirCase):

@@ -10,7 +10,7 @@ puts one strongarm for each code in one deck and finds every trip point in
 the same transient by a successive-approximation search that ngspice itself
 runs (12 cycles a code from the +-0.2 V window, 7 from a 12.5 mV one):
 
-- Deck (bank_deck): each instance is a circuits/strongarm.sp with its 14 trim
+- Deck (bank_deck): each instance is a circuits/strongarm.sp with its 10 trim
   lines at its code, each through the logic output's R_LINE from vdd or vss
   (scripts/unmurk/trimlines.py), its ref_p/ref_n driven by its own
   circuits/thr_dac.sp (threshold bits tied off likewise; the thr_dac outputs

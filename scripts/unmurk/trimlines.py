@@ -1,19 +1,17 @@
 """The strongarm's offset-trim lines, as the benches drive them.
 
 The strongarm holds no trim decoder: the logic decodes each slicer's six-bit
-sign-and-magnitude trim code (rtl/trim_lines.sv) into the cell's 14 trim lines,
+sign-and-magnitude trim code (rtl/trim_lines.sv) into the cell's 10 trim lines,
 and each line is a logic output.  This module gives the benches the same levels
 for a code and the one driver that every bench puts behind a line.
 
 The lines, in the cell's port order (LINES):
   tn0b tp0b                    bit 0: the 1-fin capacitor on di_n (tn0b) or di_p
                                (tp0b), on while its line is low
-  tnK tnKb tpK tpKb, K = 1, 2  bit K set toward side n (tnK = 1, tnKb = 0) or
-                               side p (tpK = 1, tpKb = 0); unset: tnK = tpK = 0;
-                               each line carries one of the bit's capacitors
-  tnK tpK, K = 3, 4            bit K's selects, into the cell's local drivers of
-                               its heavier capacitors (the complements are made
-                               there)
+  tnK tpK, K = 1..4            bit K set toward side n (tnK = 1) or side p
+                               (tpK = 1); unset: both 0; into the cell's local
+                               drivers of the bit's capacitors (the complements
+                               are made there)
 A code >= 0 (sign bit t5 = 0) sets its bits toward side n (the trip point moves
 up), a code < 0 toward side p; -0 is +0.  The truth table is rtl/trim_lines.sv's;
 tests/test_trimlines.py runs that module in Icarus over every code and compares.
@@ -27,8 +25,7 @@ from their rail, by hand).  Every bench that drives the lines takes R_LINE from
 here.
 """
 
-LINES = ("tn0b", "tp0b", "tn1", "tn1b", "tp1", "tp1b", "tn2", "tn2b", "tp2", "tp2b",
-         "tn3", "tp3", "tn4", "tp4")
+LINES = ("tn0b", "tp0b", "tn1", "tp1", "tn2", "tp2", "tn3", "tp3", "tn4", "tp4")
 R_LINE = 2000.0        # ohm: each line's driver (above)
 
 
@@ -37,7 +34,7 @@ class TrimError(ValueError):
 
 
 def levels(code):
-    """The 14 line levels (0 or 1, LINES's order) for a signed trim code -31..+31."""
+    """The 10 line levels (0 or 1, LINES's order) for a signed trim code -31..+31."""
     code = int(code)
     if not -31 <= code <= 31:
         raise TrimError(f"trim code {code} outside -31..+31")
@@ -46,31 +43,19 @@ def levels(code):
     p_side = code < 0
     bit = [(m >> k) & 1 for k in range(5)]
     out = [1 - (bit[0] & n_side), 1 - (bit[0] & p_side)]
-    for k in (1, 2):
-        tn, tp = bit[k] & n_side, bit[k] & p_side
-        out += [tn, 1 - tn, tp, 1 - tp]
-    for k in (3, 4):
+    for k in range(1, 5):
         out += [bit[k] & n_side, bit[k] & p_side]
     return out
 
 
 def code_of(lv):
-    """The signed trim code of 14 line levels: the inverse of levels(); lines that no code
-    gives (a complement that does not match, bits set toward both sides) raise TrimError."""
+    """The signed trim code of 10 line levels: the inverse of levels(); lines that no code
+    gives (bits set toward both sides, a level that is not 0 or 1) raise TrimError."""
     lv = [int(x) for x in lv]
     if len(lv) != len(LINES) or any(x not in (0, 1) for x in lv):
         raise TrimError(f"{len(lv)} line levels, {len(LINES)} of 0 or 1 expected")
-    n = [1 - lv[0]]
-    p = [1 - lv[1]]
-    for k in (1, 2):
-        tn, tnb, tp, tpb = lv[2 + 4 * (k - 1):6 + 4 * (k - 1)]
-        if tn == tnb or tp == tpb:
-            raise TrimError(f"bit {k}: a line and its complement are equal ({lv})")
-        n.append(tn)
-        p.append(tp)
-    for k in (3, 4):
-        n.append(lv[10 + 2 * (k - 3)])
-        p.append(lv[11 + 2 * (k - 3)])
+    n = [1 - lv[0]] + [lv[2 * k] for k in range(1, 5)]
+    p = [1 - lv[1]] + [lv[2 * k + 1] for k in range(1, 5)]
     if any(n) and any(p):
         raise TrimError(f"bits set toward both sides ({lv})")
     m = sum(b << k for k, b in enumerate(n if any(n) else p))
@@ -78,7 +63,7 @@ def code_of(lv):
 
 
 def nets(prefix):
-    """The 14 line nets of one instance: PREFIX + line name, in port order, one string."""
+    """The 10 line nets of one instance: PREFIX + line name, in port order, one string."""
     return " ".join(f"{prefix}{n}" for n in LINES)
 
 

@@ -25,19 +25,17 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
 - Slicer trim: a six-bit code in the logic, `t0..t4` magnitude and `t5` sign
   (trim code +m moves the input-referred trip point by about +m x (trim step),
   code -m by -m x step), decoded in the logic (rtl/trim_lines.sv) into the
-  strongarm's 14 trim lines, which are logic outputs ("Trim lines" below); the
+  strongarm's 10 trim lines, which are logic outputs ("Trim lines" below); the
   cell holds no decoder.
 - Trim lines (one set a slicer; in rx_slice prefixed `de_`, `do_`, `ea_`, `eb_`),
-  in the strongarm's port order: `tn0b tp0b`, `tnK tnKb tpK tpKb` for K = 1, 2,
-  then `tn3 tp3 tn4 tp4`.  Bits 0 to 2: each line drives the source and drain of
-  one MOS trim capacitor on an integrating node, on while the line is low; `tn0b`
-  (`tp0b`) is bit 0's capacitor on side n (p), low when bit 0 is set toward that
-  side; `tnK` = 1 (`tpK` = 1) when bit K is set toward side n (p), `tnKb` and
-  `tpKb` their complements.  Bits 3 and 4: `tnK` and `tpK` are the same selects,
-  into the cell's own drivers of those bits' heavier capacitors (a 2 kohm line
-  alone left bit 4 short of its weight, a step back of up to 10.8 mV at ff).  A
-  code >= 0 sets its bits toward side n (the trip point moves up), a code < 0
-  toward side p; -0 is +0.  At code 0: `tn0b tp0b` and every `tnKb tpKb` high,
+  in the strongarm's port order: `tn0b tp0b tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4`.
+  `tn0b` (`tp0b`) drives the source and drain of bit 0's MOS trim capacitor on
+  side n (p), on while the line is low: low when bit 0 is set toward that side.
+  `tnK` = 1 (`tpK` = 1), K = 1..4, when bit K is set toward side n (p); the cell's
+  own drivers make each select's complement for the bit's capacitors (a line on
+  the logic's driver alone left bits 3 and 4 short of their weight, a step back of
+  up to 10.8 mV at ff).  A code >= 0 sets its bits toward side n (the trip point
+  moves up), a code < 0 toward side p; -0 is +0.  At code 0: `tn0b tp0b` high,
   every `tnK tpK` low.  Each line's driver is a logic output, a standard cell: the
   benches drive it through 2 kohm from its rail, about an ASAP7 BUFx2's pull-up
   at ss (scripts/unmurk/trimlines.py, R_LINE).  The lines are static in mission;
@@ -131,7 +129,7 @@ by two, whose rising edges coincide with every other rising edge of
 | boost_o | out | 4 | CTLE boost `b0..b3` |
 | pw_o | out | 3 | CTLE peak width `pw0..pw2` |
 | trim_de_o, trim_do_o, trim_ea_o, trim_eb_o | out | 6 each | slicer trim code `{t5, t4..t0}`: t5 the sign (0: trip point up, +), t4..t0 the magnitude; value -31..+31 (the codes that the trim lines carry) |
-| tl_de_o, tl_do_o, tl_ea_o, tl_eb_o | out | 14 each | the slicers' trim lines, bit 0 `tn0b` ... bit 13 `tp4` ("Trim lines" above), decoded from the trim codes by `trim_lines`: gates from the held trim registers, not registers themselves |
+| tl_de_o, tl_do_o, tl_ea_o, tl_eb_o | out | 10 each | the slicers' trim lines, bit 0 `tn0b` ... bit 9 `tp4` ("Trim lines" above), decoded from the trim codes by `trim_lines`: gates from the held trim registers, not registers themselves |
 | thr_a_o, thr_b_o | out | 6 each | threshold magnitude `th0..th5` of err_a, err_b |
 | thr_a_sg_o, thr_b_sg_o | out | 1 each | threshold sign `sga`, `sgb` (0: +, 1: -); value -63..+63 |
 | ph_a_o, ph_b_o | out | 7 each | the bench interpolator's phase of `ck_ea`, `ck_eb` relative to the data clock `ck_i`, two's complement, in steps of UI/64 (1.25 ps); negative is early |
