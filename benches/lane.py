@@ -491,11 +491,13 @@ def main():
     energy = None
     by_block = {}
     if not standins:
+        energy = energylib.energy_pj_per_bit(t, [data["i(vvdd)"], data["i(vvtl)"]], [vdd, vdd], t_a,
+                                             t_a + compared * UI, compared)
         e_vdd = energylib.energy_pj_per_bit(t, [data["i(vvdd)"]], [vdd], t_a, t_a + compared * UI,
                                             compared)
-        e_tl = energylib.energy_pj_per_bit(t, [data["i(vvtl)"]], [vdd], t_a, t_a + compared * UI,
-                                           compared)
-        energy = e_vdd + e_tl
+        # the trim lines' drivers: the net energy they deliver, which the capacitors' kickback
+        # can leave a hair below zero (a static line gives back what the integrating node lent it)
+        e_tl = energylib.supply_energy(t, [data["i(vvtl)"]], [vdd], t_a, t_a + compared * UI) / compared * 1e12
         vec = supplysplit.current_vectors("xrx")
         missing = [v for v in vec.values() if v not in data]
         if missing:
@@ -542,7 +544,7 @@ def main():
     if energy is not None:
         print(f"energy_pj_bit = {energy:.4f}")
         for g, e in by_block.items():
-            print(f"energy_{g}_pj_bit = {e:.5f}")
+            print(f"energy_{g}_pj_bit = {round(e, 5) + 0.0:.5f}")  # no "-0.00000"
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
     print(f"trims = {','.join(str(x) for x in trims)}")

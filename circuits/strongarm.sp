@@ -39,7 +39,7 @@
 *                      at ss, 2.09 kohm; 0.75 to 1.38 kohm pulling down).  Every code -31..+31
 *                      measured, no step back at any corner:
 *                      step 4.68 mV average, 3.00..6.00 mV, range +-145.1 mV (tt); 3.88 mV,
-*                      2.67..5.17 mV, +-120.3 mV (ss); 6.13 mV, 4.17..7.90 mV, +-190.1 mV (ff);
+*                      2.83..4.83 mV, +-120.3 mV (ss); 6.12 mV, 4.67..7.90 mV, +-189.6 mV (ff);
 *                      hysteresis (rising less falling staircase) at codes 0 / +31: 0.00 / 0.00
 *                      mV at tt and ff, 0.00 / -0.53 mV at ss, at 0.53 mV resolution
 *                      (slicer_char --trim-only by hand at each corner on this cell: the inputs

@@ -575,15 +575,15 @@ class FewerCodes(unittest.TestCase):
         knots = {m: self._trim_curve(m) for m in mp.TRIM_KNOTS}
         good = {m: self._trim_curve(m) for m in mp.TRIM_INTERP_CHECKS}
         for off in (0.6e-3, -0.6e-3):
-            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 22 measures"):
-                mp.trim_interpolate(knots, {**good, 22: good[22] + off})
+            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 20 measures"):
+                mp.trim_interpolate(knots, {**good, 20: good[20] + off})
         for a, b in ((0.8e-3, 0.6e-3), (0.6e-3, 0.8e-3)):
-            checks = {**good, 2: good[2] + a, 27: good[27] - b}
-            worst = 2 if a > b else 27
+            checks = {**good, 4: good[4] + a, 27: good[27] - b}
+            worst = 4 if a > b else 27
             with self.assertRaisesRegex(mp.ParamsError, rf"trims: code {worst} measures"):
                 mp.trim_interpolate(knots, checks)
-        full, dev = mp.trim_interpolate(knots, {**good, 11: good[11] - 0.4e-3})  # within
-        self.assertAlmostEqual(dev[11], -0.4e-3, delta=1e-5)
+        full, dev = mp.trim_interpolate(knots, {**good, 13: good[13] - 0.4e-3})  # within
+        self.assertAlmostEqual(dev[13], -0.4e-3, delta=1e-5)
         for m in (0, 1, 30, 31):
             with self.assertRaisesRegex(mp.ParamsError, r"knots must include"):
                 mp.trim_interpolate({c: v for c, v in knots.items() if c != m}, good)
@@ -644,8 +644,8 @@ class FewerCodes(unittest.TestCase):
             main, vd = self._banks(thr_off=(24, off))
             with self.assertRaisesRegex(mp.ParamsError, r"thresholds: code 24 measures"):
                 mp.slicer_trips(main, vd)
-            main, vd = self._banks(trim_off=(11, off))
-            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 11 measures"):
+            main, vd = self._banks(trim_off=(13, off))
+            with self.assertRaisesRegex(mp.ParamsError, r"trims: code 13 measures"):
                 mp.slicer_trips(main, vd)
         main, vd = self._banks(trim_off=(-1, 0.4e-3))                     # within the limit
         trim, _, figs = mp.slicer_trips(main, vd)
@@ -703,7 +703,7 @@ class FewerCodes(unittest.TestCase):
                                 [(0, c) for c in mp.THR_KNOTS[1:] + mp.THR_MIRROR_CHECKS +
                                  mp.THR_INTERP_CHECKS]))
         self.assertEqual(len(every), len(set(every)))                     # no code in both banks
-        self.assertEqual((len(banks["main_trim"]), len(banks["main_thr"])), (25, 10))
+        self.assertEqual((len(banks["main_trim"]), len(banks["main_thr"])), (17, 10))
         for m in mp.TRIM_CHECKS:
             self.assertIn((m, 0), banks["main_trim"])
             self.assertIn((-m, 0), banks["main_trim"])

@@ -96,8 +96,7 @@ The runs (each an ngspice run of the project's circuits at the corner):
   largest step 1 ps at every corner, KLU), at the CTLE's output common mode
   from the same run's CTLE operating point.  Which codes are
   measured, and how the others are filled:
-  * Trims: measured at TRIM_KNOTS (0, 1, 4, 5, 8, 9, ... 28, 29, 30, 31: every
-    fourth code and the one above it, and 30, 31);
+  * Trims: measured at TRIM_KNOTS (0, 1, 8, 9, 16, 17, 24, 25, 30, 31);
     every other code 0..31 by a monotone piecewise-cubic (pchip, below) in
     the code, the even codes through the even knots and the odd codes
     through the odd ones (trim_interpolate).  Bits 1-4 steer 2, 4, 8, 16
@@ -113,15 +112,8 @@ The runs (each an ngspice run of the project's circuits at the corner):
     the codes it does not measure by at most 0.157 mV (tt) and 0.220 mV
     (ff); knots every 10 codes (0, 10, 20, 30 and 1, 11, 21, 31) by 0.19 /
     0.27 mV, and one curve through all the knots would miss by bit 0's
-    weight less the mean step.  Knots every 4 codes since the cell's bits 0
-    to 2 hang on the logic's lines and bits 3 and 4 on the cell's own drivers
-    (circuits/strongarm.sp): bit 2 weighs a little less than half of bit 3,
-    so a curve from 16 to 24 through its even knots missed code 20 by +0.599 mV
-    at ss (the block runs of this cell by hand, with the knots every 8 codes
-    that the cell with its decoder had met within 0.157 / 0.220 mV); every 4
-    codes the knots hold bits 2 to 4, and bits 0 and 1 weigh as bit 2 does.
-    The same bank measures TRIM_INTERP_CHECKS
-    (2, 11, 22, 27) and write() raises ParamsError naming the code if the
+    weight less the mean step.  The same bank measures TRIM_INTERP_CHECKS
+    (4, 13, 20, 27) and write() raises ParamsError naming the code if the
     interpolation misses one by more than CHECK_LIMIT_V (0.5 mV).  Every
     negative code comes from the symmetry, trip(-m) = 2 trip(0) - trip(m).
     The netlists are symmetric by construction (strongarm: the trim sign t5
@@ -191,7 +183,7 @@ The runs (each an ngspice run of the project's circuits at the corner):
     interpolation check from 0.024 to 0.134 mV (by hand).
   * Banks: `main_thr` holds the threshold knots and their checks (10
     instances, 4 cycles); `main_trim` holds trim 0, the zero of both tables,
-    the trim knots and their checks (25 instances, 5 cycles): each check is
+    the trim knots and their checks (17 instances, 5 cycles): each check is
     measured in the same bank as what it checks.  main_thr measured code 0
     again before (11 instances): both banks read it the same at tt, ss and
     ff (0.0977 mV at tt; by hand on commit 0868444), and its second
@@ -357,8 +349,8 @@ NL_DC_LIMIT_V = 10e-3
 NOISE_SEED = 1
 TRIM_CODES = list(range(-31, 32))
 THR_CODES = list(range(-63, 64))
-TRIM_KNOTS = [0, 1, 4, 5, 8, 9, 12, 13, 16, 17, 20, 21, 24, 25, 28, 29, 30, 31]  # trims measured: even
-TRIM_INTERP_CHECKS = [2, 11, 22, 27]         # and odd knots; the other codes 0..31 by pchip, checked at these
+TRIM_KNOTS = [0, 1, 8, 9, 16, 17, 24, 25, 30, 31]   # trims measured: even and odd knots ...
+TRIM_INTERP_CHECKS = [4, 13, 20, 27]         # ... the other codes 0..31 by pchip, checked at these
 TRIM_MEASURED = TRIM_KNOTS
 TRIM_CHECKS = [-31, -16, -1]                 # negative trims from the symmetry, checked at these
 THR_KNOTS = [0, 16, 32, 48, 63]

@@ -41,12 +41,20 @@ cell; step 7 to 8 and 15 to 16):
   code between two decisions a clock cycle apart (the mismatch bench's bank: 45 ps from the
   change to the next clock edge) would read as a trim not yet settled. Not kept.
 
-**Fix.** Bits 3 and 4 keep the decoder's output stages in the cell: from the logic's select
-of each side (tn3, tp3, tn4, tp4), two inverters of 4 (bit 3) or 8 (bit 4) fins make the
-select and its complement, which drive the capacitors as before; bits 0 to 2 hang on the
-logic's lines. The cell is 63 devices (129 with the decoder), the logic gives 14 lines a
-slicer. `slicer_char --trim-only` at tt / ss / ff on the kept cell: no step back, step
-4.68 / 3.88 / 6.13 mV average (3.00..6.00, 2.67..5.17, 4.17..7.90 mV), range +-145.1 /
-+-120.3 / +-190.1 mV, hysteresis at codes 0 / +31 0.00 / 0.00 mV at tt and ff, 0.00 / -0.53
-mV at ss, at 0.53 mV resolution (one resolution step at ss +31, where the decoder's cell
-read 0.00).
+**Fix.** Bits 3 and 4 kept the decoder's output stages in the cell first: from the logic's
+select of each side, two inverters of 4 (bit 3) or 8 (bit 4) fins make the select and its
+complement, which drive the capacitors as before; bits 0 to 2 hung on the logic's lines (14
+lines a slicer, 63 devices). Its trim, by the same runs: no step back at any corner, 4.68 /
+3.88 / 6.13 mV average, range +-145.1 / +-120.3 / +-190.1 mV. But with it the slice had 107
+ports, past what ngspice reads right (notes: the slice's ports), so bits 1 and 2 took their
+local drivers too (1 and 2 fins, the decoder's sizes): 10 lines a slicer, 79 devices (129 with
+the decoder), bit 0 alone on the logic's lines. `slicer_char --trim-only` at tt / ss / ff on the
+kept cell: no step back, step 4.68 / 3.88 / 6.12 mV average (3.00..6.00, 2.83..4.83, 4.67..7.90
+mV), range +-145.1 / +-120.3 / +-189.6 mV, hysteresis at codes 0 / +31 0.00 / 0.00 mV at tt
+and ff, 0.00 / -0.53 mV at ss, at 0.53 mV resolution (one resolution step at ss +31, where the
+decoder's cell read 0.00). With the decoder the same runs read 4.68 / 3.88 / 6.12 mV, 3.50..5.50
+/ 2.83..4.83 / 4.67..7.90 mV and +-145.1 / +-120.3 / +-189.6 mV: only tt's smallest step moved
+(code 0 to 1, bit 0 on the logic's line, 3.00 against 3.50 mV). The block runs' trim knots every
+8 codes (scripts/unmurk/modelparams.py) fit these tables within 0.33 / 0.46 / 0.30 mV at tt /
+ss / ff (tables at 0.5 mV resolution), so they stay as they were; with the 14-line cell a curve
+through them missed code 20 by +0.599 mV at ss in the block runs.
