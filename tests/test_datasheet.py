@@ -86,6 +86,29 @@ class Sheet(TempDirCase):
         with self.assertRaises(ds.SheetError):
             ds.sheet(TEMPLATE, self.dir / "run", limits=lim)
 
+    def test_row_not_built_yet_from_the_pending_list(self):
+        lim = self.setup_run()
+        extra = ('[[spec]]\nname = "dfe_tap_range"\nfigure = "dfe.tap_range_mv"\nmin = 60\nunit = "mV"\n'
+                 'about = "largest tap"\n[[spec]]\nname = "dfe_energy"\nfigure = "lane_dfe.energy_pj_bit"\n'
+                 'stretch = true\nunit = "pJ/bit"\ncorners = ["tt"]\nreason = "typical"\nabout = "energy"\n')
+        lim.write_text(lim.read_text() + extra)
+        pend = self.write("pending", "# rows\nunmurk:spec:dfe_tap_range  not built yet: no bench dfe\n"
+                                     "dfe_energy  not built yet: a stretch row\n"
+                                     "unmurk:spec:prbs_bits  3 mV over, a figure that ran\n")
+        text = ds.sheet(TEMPLATE, self.dir / "run", limits=lim, pending=pend)
+        self.assertIn("| dfe_tap_range | largest tap | min 60 mV | not built yet | not built yet | - | - |", text)
+        self.assertIn("| dfe_energy (stretch) | energy |", text)
+        self.assertIn("| prbs_bits | PRBS7 bits compared | min 254 bits | 274 |", text)   # a pending row that ran
+        readme = "# R\n" + ds.README_BEGIN + "\nold\n" + ds.README_END + "\n"
+        out = ds.readme(readme, self.dir / "run", limits=lim, pending=pend)
+        self.assertIn("| dfe_tap_range (mV) | min 60 | not built yet | not built yet | - |", out)
+        # not on the list (or on it for another reason): the missing figure fails
+        pend.write_text("unmurk:spec:dfe_tap_range  13 mV short at ss\n")
+        with self.assertRaises(ds.SheetError):
+            ds.sheet(TEMPLATE, self.dir / "run", limits=lim, pending=pend)
+        with self.assertRaises(ds.SheetError):
+            ds.sheet(TEMPLATE, self.dir / "run", limits=lim, pending=self.dir / "no_such_file")
+
     def test_garbled_value_fails(self):
         lim = self.setup_run(lane_tt="bits_compared = many\nbits_simulated = 341\ntrain_bits = 100\n")
         with self.assertRaises(ds.SheetError):
