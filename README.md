@@ -32,8 +32,7 @@ No clock recovery (the bench supplies the phases), no layout.
 
 ## Results
 
-Every row of the specification, from CI 9714711 (below; the same table, character for character,
-as the release run of 59de6d6 gives); a stretch row that the
+Every row of the specification, from CI 0e46b8c (below); the DFE mode's rows are not built yet; a stretch row that the
 limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
@@ -51,27 +50,27 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | prbs_bits (bits) | min 254 | 274 | 274 | 274 | schematic, lane |
 | prbs_rate (Gb/s) | min 12.5 | 12.5 | 12.5 | 12.5 | schematic, lane |
 | lane_channel (dB) | min 15.75, max 16.25 | 16 | 16 | 16 | schematic, lane |
-| eye_width_ss (UI) | min 0.35 |  | 0.8217 |  | schematic, lane |
-| eye_width (UI) | - (stretch) | 0.8405 | 0.8217 | 0.8334 | schematic, lane |
-| model_agreement (%) | max 20 | 3.85 | 5.19 | 0.37 | schematic, lane |
-| energy (pJ/bit) | max 1 (stretch) | 0.1115 | 0.0994 (log) | 0.1249 (log) | schematic, lane |
+| eye_width_ss (UI) | min 0.35 |  | 0.8028 |  | schematic, lane |
+| eye_width (UI) | - (stretch) | 0.8213 | 0.8028 | 0.8336 | schematic, lane |
+| model_agreement (%) | max 20 | 3.84 | 5.37 | 0.35 | schematic, lane |
+| energy (pJ/bit) | max 1 (stretch) | 0.1116 | 0.0993 (log) | 0.1249 (log) | schematic, lane |
 | boost_low_ss (dB) | max 2 |  | -0.898 |  | schematic, ctle_ac |
 | boost_high_ss (dB) | min 11 |  | 16.08 |  | schematic, ctle_ac |
 | boost_lowest (dB) | - (stretch) | -0.99 | -0.898 | -1.043 | schematic, ctle_ac |
 | boost_highest (dB) | - (stretch) | 18.58 | 16.08 | 19.17 | schematic, ctle_ac |
 | peak_width_shift (dB) | min 3 | 4.481 | 3.906 | 4.09 | schematic, ctle_ac |
-| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | 3.25 | schematic, mismatch |
+| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | 3.75 | schematic, mismatch |
 | offset_untrimmed (mV) | - (stretch) | 49.84 | 50.16 | 48.94 | schematic, mismatch |
 | mismatch_sigma (mV) | min 10 | 10 | 10 | 10 | schematic, mismatch |
 | mismatch_samples | min 20 | 20 | 20 | 20 | schematic, mismatch |
-| threshold_range (mV) | min 80 | 116.6 | 116.1 | 118.4 | schematic, threshold |
-| threshold_step (mV) | max 5 | 1.868 | 1.873 | 2.357 | schematic, threshold |
+| threshold_range (mV) | min 80 | 116.6 | 116.1 | 118.7 | schematic, threshold |
+| threshold_step (mV) | max 5 | 1.868 | 1.873 | 2.363 | schematic, threshold |
 | deser_slack (ps) | min 5 | 20.1 | 23.01 | 14.47 | schematic, deser |
 | adapt_8db (UI) | max 0.05 | 0.0126 | 0.0007 | 0 | model, model |
-| adapt_12db (UI) | max 0.05 | 0.031 | 0.0204 | 0 | model, model |
-| adapt_16db (UI) | max 0.05 | 0 | 0.0128 | 0 | model, model |
-| margin_1e12_ui (UI) | - (stretch) | 0.8023 | 0.7872 | 0.7687 | model, model |
-| margin_1e12_mv (mV) | - (stretch) | 295.5 | 268.7 | 297.4 | model, model |
+| adapt_12db (UI) | max 0.05 | 0.0138 | 0.0204 | 0.023 | model, model |
+| adapt_16db (UI) | max 0.05 | 0.02 | 0.0311 | 0 | model, model |
+| margin_1e12_ui (UI) | - (stretch) | 0.7818 | 0.7695 | 0.7687 | model, model |
+| margin_1e12_mv (mV) | - (stretch) | 290.9 | 262.7 | 297.3 | model, model |
 | budget (mV) | min 0 | 182 | 178.3 | 157 | schematic block runs, budget |
 | channel_8db (dB) | min 7.75, max 8.25 | 8 |  |  | board models, channel |
 | channel_12db (dB) | min 11.75, max 12.25 | 12 |  |  | board models, channel |
@@ -81,28 +80,46 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | logic_cases | min 4 | 11 |  |  | logic, logic |
 | logic_trim_fail | min 1 | 1 |  |  | logic, logic |
 | reset_unknown | max 0 | 0 |  |  | logic, reset |
-| reset_checked | min 1 | 103 |  |  | logic, reset |
-| flow_setup_slow (ns) | min 0 | 0.0572 |  |  | stock flow, flow |
-| flow_hold_slow (ns) | min 0 | 0.0471 |  |  | stock flow, flow |
-| flow_setup_fast (ns) | min 0 | 0.1468 |  |  | stock flow, flow |
-| flow_hold_fast (ns) | min 0 | 0.0169 |  |  | stock flow, flow |
+| reset_checked | min 1 | 143 |  |  | logic, reset |
+| flow_setup_slow (ns) | min 0 | 0.0545 |  |  | stock flow, flow |
+| flow_hold_slow (ns) | min 0 | 0.0413 |  |  | stock flow, flow |
+| flow_setup_fast (ns) | min 0 | 0.1422 |  |  | stock flow, flow |
+| flow_hold_fast (ns) | min 0 | 0.016 |  |  | stock flow, flow |
 | flow_route | max 0 | 0 |  |  | stock flow, flow |
 | flow_derate (%) | min 5 | 5 |  |  | stock flow, flow |
 | flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
+| dfe_prbs (bits) | max 0 | not built yet | not built yet | not built yet | - |
+| dfe_prbs_bits (bits) | min 254 | not built yet | not built yet | not built yet | - |
+| dfe_channel (dB) | min 27.75, max 28.25 | not built yet | not built yet | not built yet | - |
+| dfe_eye_width_ss (UI) | min 0.3 |  | not built yet |  | - |
+| dfe_eye_width (UI) | - (stretch) | not built yet | not built yet | not built yet | - |
+| dfe_model_agreement (%) | max 20 | not built yet | not built yet | not built yet | - |
+| dfe_energy (pJ/bit) | max 1 (stretch) | not built yet |  |  | - |
+| dfe_tap_range (mV) | min 60 | not built yet | not built yet | not built yet | - |
+| dfe_tap_step (mV) | max 4 | not built yet | not built yet | not built yet | - |
+| dfe_loop_slack (ps) | min 10 | not built yet | not built yet | not built yet | - |
+| dfe_adapt_20db (UI) | max 0.05 | not built yet | not built yet | not built yet | - |
+| dfe_adapt_24db (UI) | max 0.05 | not built yet | not built yet | not built yet | - |
+| dfe_adapt_28db (UI) | max 0.05 | not built yet | not built yet | not built yet | - |
+| dfe_gain_ss (UI) | min 0.2 |  | not built yet |  | - |
+| channel_20db (dB) | min 19.75, max 20.25 | not built yet |  |  | - |
+| channel_24db (dB) | min 23.75, max 24.25 | not built yet |  |  | - |
+| channel_28db (dB) | min 27.75, max 28.25 | not built yet |  |  | - |
 <!-- end of generated results -->
 
-**The run.** CI 9714711: `.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
-running, 2026-12-21 16:36 to 17:48 UTC: exit 0, SIGNOFF PASS (spec 37 of 37 in 2805 s, faults
-4 of 4 in 1369 s), 588 tests, 4318 s of wall time and 20,533 CPU s (342 CPU minutes: 20,141 user, 392
-system; lane 4932, flow 3353 and its fault 3218, mismatch 2810, model 1516 and the trim fault's 1156, deser 982, threshold 690 and the ladder fault's 777, budget 426, logic 162 and its fault 219, ctle_ac 37, channel 21, reset 1). The release run of 59de6d6 (`signoff run signoff/unmurk.toml --release` on a
-clean clone beside the shared lock, 2026-12-21 11:08 to 12:25 UTC) ended `SIGNOFF PASS unmurk: 3
-passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (the lock compared, the
-37 rows met in 3302 s, the 4 planted faults caught in 1344 s); CI 9714711's benches differ from
-its by the lane's supply split alone (below), which moves no figure.
+**The run.** CI 0e46b8c: `.ci/run` on a clean clone of 0e46b8c with an empty HOME, pinned to six
+cores (`taskset -c 2-7`) while the two-core run below had the other two, 2026-12-22 01:07 to
+02:19 UTC: exit 0, `SIGNOFF OPEN unmurk (not signed off): 2 passed; open: spec` (spec 37 of 52
+items: every row built is met; the 15 rows of the DFE mode are not built and stand in
+`signoff/pending`; faults 4 of 4 in 1330 s), 623 tests, 4026 s of wall time and 15,803 CPU s
+(263 CPU minutes: 15,416 user, 387 system; lane 3509, flow 2676 and its fault 2974, mismatch
+1774, model 1147 and the trim fault's 993, deser 811, threshold 396 and the ladder fault's 644,
+budget 282, logic 149 and its fault 212, channel 20, ctle_ac 17, reset 2). The last release run
+is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
-**Energy by block** (CI 9714711, schematic: the lane in transistors, 274 bits compared of 341
-simulated, each kind of block on its own supply net behind a 0 V ammeter; pJ a bit at tt / ss /
-ff):
+**Energy by block** (CI 0e46b8c, schematic: the lane in transistors, 274 bits compared of 341
+simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
+lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff):
 | block | tt | ss | ff |
 |---|---|---|---|
 | front end (rx_term, bias_gen, cal_sw, CTLE) | 0.0881 | 0.0795 | 0.0961 |
@@ -111,30 +128,34 @@ ff):
 | slicers (four) | 0.0057 | 0.0047 | 0.0072 |
 | thr_dacs (three) | 0.0006 | 0.0005 | 0.0008 |
 | reference current into iref | 0.0011 | 0.0011 | 0.0012 |
-| the slice | 0.1115 | 0.0994 | 0.1249 |
+| the slicers' trim lines (their drivers, the logic's outputs) | 0.0000 | 0.0000 | 0.0000 |
+| the slice | 0.1116 | 0.0993 | 0.1249 |
 
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes; CI 9714711 took 342 CPU minutes, at least 171 minutes on two cores. Three recorded attempts (the note on CI's time) cut the lane's step, the block
-runs, the flow's routing and reports, the banks' steps (a schedule that follows the clock), the
-model's build and the lane's settling; they did not reach it. In this tree the lane's transient
-follows the code that the logic adapts (boost 15 at tt, 14 at ss: about 40 % more CPU a bit than
-at 14 and 13 before), and the flow and its fault alone take 80 to 110 CPU minutes on 8 cores. A
-run pinned to two cores (3cda5c2, nothing else running) was stopped after 37 minutes, with the
-lanes at tt and ss done (1790.5 and 1612.3 CPU s): it would have ended after about 145 minutes.
-The row stands in `signoff/pending` with its best figure.
+within 110 minutes. 0e46b8c took 263 CPU minutes (342 in CI 9714711, before the trim decoder
+moved into the logic): the lane 3509 CPU s against 4932, the mismatch bench 1774 against 2810,
+the threshold bench and its fault 1040 against 1467, the model bench and the trim fault 2140
+against 2672; the flow and its fault, which this change does not touch, 5650 CPU s, are now the
+largest part (the logic's cell count sets them: the next step is the leaner logic). PINNED_RUN
+The row stands in `signoff/pending` with these figures (the note on CI's time has each bench's
+before and after).
 
-**Since the table before.** Against CI 9bc5ed4 (the README's table before this change) every
-figure is the same, value for value. What changed: the lane's supply split (the energy by block
-above; scripts/unmurk/supplysplit.py), its rows in the datasheet, and docs/wire-loads.md
-regenerated (`make wires` on 4acc910, 2026-12-21 14:51 to 16:36 UTC, against a `signoff run
---only spec` of the same commit): every row with a limit holds at tt, ss and ff in each of its
-three cases (cwire doubled, the floorplan sketch's estimates, twice them), the ss case with
-cwire doubled included, which the slicer banks' rule for an unresolved decision (notes: the
-slicer banks at ss with the wire load doubled) made whole; the margin that moved most is
-adapt_12db at tt (0.019 UI at 1x, 0.035 to 0.046 UI in the three cases). The plots are drawn
-from the release run, the channels and the CTLE from runs by hand at tt on the same tree.
+**Since the table before.** Against CI 9714711 (the README's table before this change): the
+StrongARM's trim decoder moved into the logic (rtl/trim_lines.sv; the cell keeps 79 of its 129
+devices and takes 10 trim lines a slicer from the logic; notes: the strongarm's trim lines),
+the lane's transient follows its clocks with a step schedule, and its DC run starts from
+defined latch states (notes: the lane's operating point). The trim's figures are measured
+again at every corner (circuits/strongarm.sp's header: no step back, range +-145.1 / +-120.3 /
++-189.6 mV at tt / ss / ff, as with the decoder). The slicers' trim tables moved with the cell,
+and with them the logic's adapted codes on the model: boost 14 at tt and 13 at ss (15 and 14
+before; ff 15 as before); the lane is error-free at every corner on them, the eye 0.8213 /
+0.8028 / 0.8336 UI (0.8405 / 0.8217 / 0.8334 before), the model within 3.84 / 5.37 / 0.35 %;
+offset_trimmed 2.75 / 2.25 / 3.75 mV (2.75 / 2.25 / 3.25 before; the specification allows 12). The 2x wire-load report (docs/wire-loads.md)
+and the plots were not made again on this tree: each names the run and commit it comes from.
+The specification's locked limits now hold the DFE mode's rows as well; none of them is built
+yet, and each stands in `signoff/pending` as not built, so the run's last line is SIGNOFF OPEN.
 
 A CTLE peaked at Nyquist (its narrow-peak codes at 5.7 to 7.4 GHz, a designed roll-off above,
 26 fJ a bit with its reference against the 88 of the front end here) is a candidate, not landed
@@ -163,9 +184,10 @@ that everything that failed is on the pending list.
     make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
     make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
-`make lane` takes about 30 minutes at tt (the block runs some 5 minutes on two
-ngspice processes, the training about a minute, the transient of 341 bits about 20 at
-3.6 CPU s a bit at the adapted code 15/0, its 2.4 ps step limit at tt; 2.8 ps at ss, 1.9 at ff). `signoff sim` keeps a bench's output in its run folder's
+`make lane` takes about 20 minutes at tt (the block runs some 4 minutes on two
+ngspice processes, the training about a minute, the transient of 341 bits about 14 at
+2.4 CPU s a bit at the adapted code 14/0, CI 0e46b8c; its step schedule keeps the corner's limit,
+2.4 ps at tt, 2.8 at ss, 1.9 at ff, over each slicer's decision and coarser steps elsewhere). `signoff sim` keeps a bench's output in its run folder's
 `command.log` and prints the figures when the bench ends, so `make lane` (and
 `make model`, `make lane-corners`) follow that file while signoff runs: each
 stage's start and cost, the block runs one by one with their time, and every

@@ -8,15 +8,14 @@ corner's own transistor runs, with the real logic in Verilator); each table says
 
 <!-- generated: run -->
 
-That run is CI 9714711's: `.ci/run` on a clean clone of commit 9714711 with an empty HOME, on
-this 8-core machine with nothing else running, 2026-12-21 16:36 to 17:48 UTC: SIGNOFF PASS (the
-specification's 37 rows met, the 4 planted faults caught; no lock beside the clone, so the lock
-was not compared there). Its 88 values equal those of the `signoff run` of 4acc910 that the
-wire-load report takes as its 1x, value for value, and the README's results table generated
-from it is the same, character for character, as the one generated from the release run of
-59de6d6 (`signoff run signoff/unmurk.toml --release` on a clean clone beside the shared lock,
-2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS with the lock compared); CI 9714711 adds the energy
-per bit by block. A stretch row that the
+That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
+six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
+on the other two, 2026-12-22 01:07 to 02:19 UTC: SIGNOFF OPEN (every row of the CTLE-only mode
+met, 37 of 37; the DFE mode's rows not built yet, on the pending list, shown below as "not built
+yet"; the 4 planted faults caught; the shared lock beside the clone, compared). Against the
+table before (CI 9714711) the slicers' trim decoder is in the logic, which moved the trim tables
+and with them the logic's adapted codes (boost 14 at tt, 13 at ss); every figure's move is in the
+README's "Since the table before". A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.

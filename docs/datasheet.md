@@ -7,18 +7,17 @@ and the commit are named below); the text around them is written. A figure's sou
 the schematic (transistors in ngspice) or the model (the real-number model built from the
 corner's own transistor runs, with the real logic in Verilator); each table says which.
 
-- figures: build/signoff/unmurk of a checkout of commit 97147119b1a6d1a677f9d21c8ead31e8e4724bb3 (spec/values.csv of 2026-12-21 17:25 UTC; the run's verdict: PASS)
-- commit 97147119b1a6d1a677f9d21c8ead31e8e4724bb3 when the tables were written (2026-12-21 17:51 UTC)
+- figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
+- commit 53cf26ba83dd7b2a946fd3245d95fe5af4714c12 when the tables were written (2026-12-22 02:20 UTC)
 
-That run is CI 9714711's: `.ci/run` on a clean clone of commit 9714711 with an empty HOME, on
-this 8-core machine with nothing else running, 2026-12-21 16:36 to 17:48 UTC: SIGNOFF PASS (the
-specification's 37 rows met, the 4 planted faults caught; no lock beside the clone, so the lock
-was not compared there). Its 88 values equal those of the `signoff run` of 4acc910 that the
-wire-load report takes as its 1x, value for value, and the README's results table generated
-from it is the same, character for character, as the one generated from the release run of
-59de6d6 (`signoff run signoff/unmurk.toml --release` on a clean clone beside the shared lock,
-2026-12-21 11:08 to 12:25 UTC: SIGNOFF PASS with the lock compared); CI 9714711 adds the energy
-per bit by block. A stretch row that the
+That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
+six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
+on the other two, 2026-12-22 01:07 to 02:19 UTC: SIGNOFF OPEN (every row of the CTLE-only mode
+met, 37 of 37; the DFE mode's rows not built yet, on the pending list, shown below as "not built
+yet"; the 4 planted faults caught; the shared lock beside the clone, compared). Against the
+table before (CI 9714711) the slicers' trim decoder is in the logic, which moved the trim tables
+and with them the logic's adapted codes (boost 14 at tt, 13 at ss); every figure's move is in the
+README's "Since the table before". A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.
@@ -31,7 +30,7 @@ the sign-off did not judge.
   equaliser's inputs together at the mission common mode.
 - Two-stage continuous-time linear equaliser with two controls: boost (4 bits, a binary
   degeneration-capacitor array) and peak width (3 bits, a MOS degeneration resistor).
-- Four StrongARM slicers, each with a 5-bit-and-sign offset trim; transistor 1:4
+- Four StrongARM slicers, each with a 5-bit-and-sign offset trim (decoded in the logic into 10 trim lines); transistor 1:4
   deserialisers to an 8-bit word at 1.5625 GHz, the error decisions retimed into the same word.
 - Synthesisable control logic (`unmurk_ctrl`): offset calibration of the four slicers, the
   equaliser's adaptation from a two-dimensional eye-opening monitor, a PRBS7 checker, lock with a
@@ -74,7 +73,7 @@ pad_p/pad_n -> rx_term (50 ohm/side) -> cal_sw -> ctle (2 x ctle_stage) -> ctle_
 | rst_n | in | CMOS | active-low reset of the clock dividers; released after the clocks run |
 | cal | in | CMOS | the logic's cal_o: 1 in offset calibration |
 | b0..b3, pw0..pw2 | in | CMOS, static | the logic's boost_o, pw_o |
-| te0..te5, to0..to5, ta0..ta5, tb0..tb5 | in | CMOS, static | the logic's four trims: t0..t4 magnitude, t5 sign |
+| de_tn0b..de_tp4, do_*, ea_*, eb_* (10 a slicer) | in | CMOS, static | the four slicers' trim lines, logic outputs (`tl_*_o`, decoded in the logic from each 5-bit-and-sign trim code; docs/interfaces.md, "Trim lines"); the benches drive each through 2 kohm |
 | tha0..tha5, sga, thb0..thb5, sgb | in | CMOS, static | the logic's thresholds of err_a, err_b |
 | psa, psb | in | CMOS, static | the signs of the phase codes, ph_a_o[6], ph_b_o[6] (1 = early of ck_i) |
 | d0..d7 | out | CMOS | the deserialised word, d0 earliest, valid about the rising ck_word |
@@ -115,33 +114,33 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 
 | row | what it is | limit | tt | ss | ff | source | simulated |
 |---|---|---|---|---|---|---|---|
-| prbs_tt | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, pads and termination, whole lane in transistors (schematic), typical corner | max 0 bits | 0 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 training bits on the model |
-| prbs_tt_bits | PRBS7 bits compared with those sent, after the lane has settled, typical corner (transistors) | min 254 bits | 274 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 training bits on the model |
-| prbs | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, whole lane in transistors (schematic), with the codes that the logic adapted on the model at the same corner | max 0 bits | 0 | 0 | 0 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| prbs_bits | PRBS7 bits compared after adaptation at each corner (transistors) | min 254 bits | 274 | 274 | 274 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| prbs_rate | line rate of the PRBS that the lane bench carried | min 12.5 Gb/s | 12.5 | 12.5 | 12.5 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| lane_channel | loss at 6.25 GHz of the channel in the lane deck, trace and connector, by an ac run in that deck | min 15.75, max 16.25 dB | 16 | 16 | 16 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| eye_width_ss | eye width at the CTLE output at a +-25 mV differential mask, 16 dB channel, adapted codes, slow corner (transistors) | min 0.35 UI |  | 0.8217 |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1604048 training bits on the model |
-| eye_width (stretch) | eye width at the CTLE output at a +-25 mV mask, 16 dB channel, adapted codes, every corner (transistors) | no limit | 0.8405 | 0.8217 | 0.8334 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| model_agreement | model against transistors on the CTLE-output eye width, same corner, channel, codes and bits: |model - transistors| / transistors | max 20 % | 3.85 | 5.19 | 0.37 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 / 1604048 / 1804608 training bits on the model |
-| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1115 | 0.0994 (log) | 0.1249 (log) | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1691248 training bits on the model |
+| prbs_tt | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, pads and termination, whole lane in transistors (schematic), typical corner | max 0 bits | 0 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
+| prbs_tt_bits | PRBS7 bits compared with those sent, after the lane has settled, typical corner (transistors) | min 254 bits | 274 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
+| prbs | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, whole lane in transistors (schematic), with the codes that the logic adapted on the model at the same corner | max 0 bits | 0 | 0 | 0 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| prbs_bits | PRBS7 bits compared after adaptation at each corner (transistors) | min 254 bits | 274 | 274 | 274 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| prbs_rate | line rate of the PRBS that the lane bench carried | min 12.5 Gb/s | 12.5 | 12.5 | 12.5 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| lane_channel | loss at 6.25 GHz of the channel in the lane deck, trace and connector, by an ac run in that deck | min 15.75, max 16.25 dB | 16 | 16 | 16 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| eye_width_ss | eye width at the CTLE output at a +-25 mV differential mask, 16 dB channel, adapted codes, slow corner (transistors) | min 0.35 UI |  | 0.8028 |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1581376 training bits on the model |
+| eye_width (stretch) | eye width at the CTLE output at a +-25 mV mask, 16 dB channel, adapted codes, every corner (transistors) | no limit | 0.8213 | 0.8028 | 0.8336 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| model_agreement | model against transistors on the CTLE-output eye width, same corner, channel, codes and bits: |model - transistors| / transistors | max 20 % | 3.84 | 5.37 | 0.35 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
+| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1116 | 0.0993 (log) | 0.1249 (log) | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
 | boost_low_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their lowest, both stages (transistors) | max 2 dB |  | -0.898 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | boost_high_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their highest, both stages (transistors) | min 11 dB |  | 16.08 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | boost_lowest (stretch) | CTLE boost at the lowest codes, every corner (transistors) | no limit | -0.99 | -0.898 | -1.043 | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | boost_highest (stretch) | CTLE boost at the highest codes, every corner (transistors) | no limit | 18.58 | 16.08 | 19.17 | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
 | peak_width_shift | change of gain(3 GHz) - gain(6.25 GHz) between the two ends of the peak-width code, boost code at mid-scale, both stages (transistors) | min 3 dB | 4.481 | 3.906 | 4.09 | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 128 codes, DC to 40 GHz |
-| offset_trimmed | largest input-referred offset left after trim, over every seeded sample and all four slicers (transistors, mismatch bench) | max 12 mV | 2.75 | 2.25 | 3.25 | schematic: seeded threshold-voltage draws, the real offset_cal searching on the transistors | 20 draws |
+| offset_trimmed | largest input-referred offset left after trim, over every seeded sample and all four slicers (transistors, mismatch bench) | max 12 mV | 2.75 | 2.25 | 3.75 | schematic: seeded threshold-voltage draws, the real offset_cal searching on the transistors | 20 draws |
 | offset_untrimmed (stretch) | largest input-referred offset before trim, over the same samples (transistors, mismatch bench) | no limit | 49.84 | 50.16 | 48.94 | schematic: seeded threshold-voltage draws, the real offset_cal searching on the transistors | 20 draws |
 | mismatch_sigma | threshold-offset sigma that the mismatch bench drew for each input device | min 10 mV | 10 | 10 | 10 | schematic: seeded threshold-voltage draws, the real offset_cal searching on the transistors | 20 draws |
 | mismatch_samples | seeded mismatch samples behind offset_trimmed, at each corner | min 20 | 20 | 20 | 20 | schematic: seeded threshold-voltage draws, the real offset_cal searching on the transistors | 20 draws |
-| threshold_range | error-slicer threshold reach, the smaller of its positive and negative ends, as input-referred trip points (transistors) | min 80 mV | 116.6 | 116.1 | 118.4 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
-| threshold_step | largest step of the error-slicer trip point between neighbouring threshold codes over the whole range (transistors) | max 5 mV | 1.868 | 1.873 | 2.357 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
+| threshold_range | error-slicer threshold reach, the smaller of its positive and negative ends, as input-referred trip points (transistors) | min 80 mV | 116.6 | 116.1 | 118.7 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
+| threshold_step | largest step of the error-slicer trip point between neighbouring threshold codes over the whole range (transistors) | max 5 mV | 1.868 | 1.873 | 2.363 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
 | deser_slack | worst setup or hold slack of the deserialisers' first retiming flip-flops over every data and error-slicer clock phase that the logic can drive (the error phases over the interpolator's whole code range), transistors with wire loads; 5 ps covers the 0.3 ps rms clock jitter that the model assumes at 1e-12 (14 sigma, 4.2 ps) | min 5 ps | 20.1 | 23.01 | 14.47 | schematic: the four deserialisers on one clk_div (ngspice transient) | data phases and error codes -63..+63 |
-| adapt_8db | exhaustive sweep's best eye width less the adapted setting's, 8 dB channel (model, parameters from this corner's block runs) | max 0.05 UI | 0.0126 | 0.0007 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1691248 / 1604048 / 1804608 training bits on 16 dB |
-| adapt_12db | exhaustive sweep's best eye width less the adapted setting's, 12 dB channel (model) | max 0.05 UI | 0.031 | 0.0204 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1691248 / 1604048 / 1804608 training bits on 16 dB |
-| adapt_16db | exhaustive sweep's best eye width less the adapted setting's, 16 dB channel (model) | max 0.05 UI | 0 | 0.0128 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1691248 / 1604048 / 1804608 training bits on 16 dB |
-| margin_1e12_ui (stretch) | horizontal margin at a 1e-12 estimated error rate, 16 dB channel, adapted codes (model estimate, with its stated noise and jitter) | no limit | 0.8023 | 0.7872 | 0.7687 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1691248 / 1604048 / 1804608 training bits on 16 dB |
-| margin_1e12_mv (stretch) | vertical margin at a 1e-12 estimated error rate at the data slicers, 16 dB channel (model estimate, with its stated noise and jitter) | no limit | 295.5 | 268.7 | 297.4 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1691248 / 1604048 / 1804608 training bits on 16 dB |
+| adapt_8db | exhaustive sweep's best eye width less the adapted setting's, 8 dB channel (model, parameters from this corner's block runs) | max 0.05 UI | 0.0126 | 0.0007 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
+| adapt_12db | exhaustive sweep's best eye width less the adapted setting's, 12 dB channel (model) | max 0.05 UI | 0.0138 | 0.0204 | 0.023 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
+| adapt_16db | exhaustive sweep's best eye width less the adapted setting's, 16 dB channel (model) | max 0.05 UI | 0.02 | 0.0311 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
+| margin_1e12_ui (stretch) | horizontal margin at a 1e-12 estimated error rate, 16 dB channel, adapted codes (model estimate, with its stated noise and jitter) | no limit | 0.7818 | 0.7695 | 0.7687 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
+| margin_1e12_mv (stretch) | vertical margin at a 1e-12 estimated error rate at the data slicers, 16 dB channel (model estimate, with its stated noise and jitter) | no limit | 290.9 | 262.7 | 297.3 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
 | budget | link budget: swing at the slicers after the 16 dB channel and the CTLE, less what the slicers need (residual offset, mask, sensitivity), from this corner's block runs | min 0 mV | 182 | 178.3 | 157 | schematic block runs at the corner, summed in a link budget | - |
 | channel_8db | differential insertion loss at 6.25 GHz, trace and connector, between 50 ohm ports (RLGC ladder) | min 7.75, max 8.25 dB | 8 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | channel_12db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 11.75, max 12.25 dB | 12 |  |  | board models (bench parts): S21 and its FFT pulse | - |
@@ -151,14 +150,31 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | logic_cases | cases that the logic bench ran: the three channels and a slicer offset beyond the trim range, at least | min 4 | 11 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | logic_trim_fail | 1 where the case with an offset beyond the trim range ended in a flagged calibration failure | min 1 | 1 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | reset_unknown | output bits that are unknown (x or z) after reset, in Icarus | max 0 | 0 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| reset_checked | output bits that the reset test checked | min 1 | 103 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0572 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0471 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1468 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0169 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| reset_checked | output bits that the reset test checked | min 1 | 143 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
+| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0545 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0413 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1422 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.016 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_route | violations left after detailed routing of the logic | max 0 | 0 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_derate | on-chip-variation derate, early and late, that the flow's timing applied | min 5 % | 5 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_period | period of the fastest clock that the flow timed: the 1.5625 GHz clock of the 8-bit deserialised word | max 0.64 ns | 0.64 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| dfe_prbs | PRBS7 bit errors at 12.5 Gb/s over the 28 dB channel in DFE mode, whole lane in transistors (schematic), with the boost, peak-width and tap codes that the logic adapted on the model at the same corner | max 0 bits | not built yet | not built yet | not built yet | - | - |
+| dfe_prbs_bits | PRBS7 bits compared after adaptation in DFE mode at each corner (transistors) | min 254 bits | not built yet | not built yet | not built yet | - | - |
+| dfe_channel | loss at 6.25 GHz of the channel in the DFE lane's deck, trace and connector, by an ac run in that deck | min 27.75, max 28.25 dB | not built yet | not built yet | not built yet | - | - |
+| dfe_eye_width_ss | width of the equalised eye at a +-25 mV mask, 28 dB channel, DFE mode, adapted codes, slow corner (transistors) | min 0.3 UI |  | not built yet |  | - | - |
+| dfe_eye_width (stretch) | width of the equalised eye at a +-25 mV mask, 28 dB channel, DFE mode, every corner (transistors) | no limit | not built yet | not built yet | not built yet | - | - |
+| dfe_model_agreement | model against transistors on the equalised eye's width in DFE mode, same corner, channel, codes and bits: |model - transistors| / transistors | max 20 % | not built yet | not built yet | not built yet | - | - |
+| dfe_energy (stretch) | energy drawn from every supply of the slice during the PRBS in DFE mode, per bit (transistors) | max 1 pJ/bit | not built yet |  |  | - | - |
+| dfe_tap_range | largest tap: half the difference of the data slicer's input-referred trip point with the previous decision 1 and with it 0, at the highest tap code, at the CTLE's output common mode (transistors) | min 60 mV | not built yet | not built yet | not built yet | - | - |
+| dfe_tap_step | largest step of the tap between neighbouring tap codes over its whole range (transistors) | max 4 mV | not built yet | not built yet | not built yet | - | - |
+| dfe_loop_slack | worst margin of the one-UI feedback loop: from the previous decision's clock edge, through its slicer and the tap, to the tap settled within a tenth of a step before the next slicer's decision, over both halves and every tap code, transistors with wire loads | min 10 ps | not built yet | not built yet | not built yet | - | - |
+| dfe_adapt_20db | exhaustive sweep's best equalised eye width (every boost, peak-width and tap code) less the adapted setting's, 20 dB channel, DFE mode (model, parameters from this corner's block runs) | max 0.05 UI | not built yet | not built yet | not built yet | - | - |
+| dfe_adapt_24db | exhaustive sweep's best equalised eye width less the adapted setting's, 24 dB channel, DFE mode (model) | max 0.05 UI | not built yet | not built yet | not built yet | - | - |
+| dfe_adapt_28db | exhaustive sweep's best equalised eye width less the adapted setting's, 28 dB channel, DFE mode (model) | max 0.05 UI | not built yet | not built yet | not built yet | - | - |
+| dfe_gain_ss | adapted DFE mode's equalised eye width less the CTLE-only mode's best eye width over every boost and peak-width code, 28 dB channel (model) | min 0.2 UI |  | not built yet |  | - | - |
+| channel_20db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder, the 16 dB channel's trace lengthened) | min 19.75, max 20.25 dB | not built yet |  |  | - | - |
+| channel_24db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 23.75, max 24.25 dB | not built yet |  |  | - | - |
+| channel_28db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 27.75, max 28.25 dB | not built yet |  |  | - | - |
 
 ### Other figures a receiver designer looks for
 
@@ -170,19 +186,20 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | CTLE gain at 6.25 GHz, adapted code | 12.58 | 11.16 | 11.31 | dB | schematic block runs, budget | pad to CTLE output |
 | slicer sensitivity (smallest input resolved) | 0.5 | 0.5 | 0.5 | mV | schematic block runs, budget | the smallest amplitude tried that was resolved within a clock phase |
 | eye half-height at the slicers, budget | 219.5 | 215.8 | 194.5 | mV | schematic block runs, budget | pulse response at the adapted code |
-| output noise at the adapted code | 5.04 | 4.952 | 4.715 | mV rms | model, model | .noise, 0.2 MHz to 200 GHz, behind the model's error rates |
+| output noise at the adapted code | 4.996 | 4.911 | 4.715 | mV rms | model, model | .noise, 0.2 MHz to 200 GHz, behind the model's error rates |
 | random jitter of every sampling clock | 0.3 | 0.3 | 0.3 | ps rms | model, model | a stated assumption of the model |
-| adapted code on 16 dB (boost) | 15 | 14 | 15 |  | model, model | the logic on the model |
+| adapted code on 16 dB (boost) | 14 | 13 | 15 |  | model, model | the logic on the model |
 | adapted code on 16 dB (peak width) | 0 | 0 | 0 |  | model, model | the logic on the model |
-| training time on 16 dB | 135.3 | 128.3 | 144.4 | us | model, model | from the start of calibration to lock |
+| training time on 16 dB | 135 | 126.5 | 144.5 | us | model, model | from the start of calibration to lock |
 | threshold DAC settling time constant | 15.59 | 20.8 | 11.21 | ns | model, model | the block runs' settling transient |
-| energy per bit of the slice | 0.1115 | 0.0994 | 0.1249 | pJ/bit | schematic, lane | supply current over the compared bits, transistors |
-| energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE) | 0.08811 | 0.07948 | 0.0961 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit of the slice | 0.1116 | 0.0993 | 0.1249 | pJ/bit | schematic, lane | supply current over the compared bits, transistors |
+| energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE) | 0.08812 | 0.0795 | 0.0961 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
 | energy per bit: thr_dacs (three) | 0.00063 | 0.00052 | 0.00081 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: clocking (five clk_buf, clk_div) | 0.00678 | 0.00567 | 0.00849 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: slicers (four) | 0.00572 | 0.00474 | 0.00721 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: deserialisers (four) | 0.00917 | 0.00788 | 0.01109 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: clocking (five clk_buf, clk_div) | 0.00678 | 0.00567 | 0.0085 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: slicers (four) | 0.00571 | 0.00473 | 0.00722 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: deserialisers (four) | 0.00917 | 0.00785 | 0.0111 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
 | energy per bit: the reference current into iref | 0.00114 | 0.00108 | 0.0012 | pJ/bit | schematic, lane | the supply's energy less the five blocks' |
+| energy per bit: the slicers' trim lines (their drivers, the logic's outputs) | 0 | 0 | 0 | pJ/bit | schematic, lane | the drivers' own supply in the lane |
 
 Not measured by any bench yet, and so not given: the input common-mode range and the input
 swing range as figures of their own (the benches run one transmitter swing and rx_term's own

@@ -415,3 +415,79 @@ moves, went +3.5 / +13.7 / -7.2 %. Every captured bit and the eye to 0.0001 UI a
 The mask's H of 24 puts the error slicers' decisions 30 ps either side of ck_i's, so the flat
 limit stays in force for 86 to 100 % of the time. This is not a cut toward the two-core
 bound: the 200 CPU minutes and the 110 minutes on two cores stay unmet. CI has not run it.
+
+## Cheaper by design: the trim decoded in the logic, the lane's steps, its start
+
+**What changed.** (1) The strongarm's trim decoder (82 of its 129 devices, static in every
+bench and evaluated at every Newton iteration) moved into the logic (rtl/trim_lines.sv): the
+cell takes 10 trim lines from the logic and keeps only the sized output stages of bits 1 to 4
+(79 devices; notes: the strongarm's trim lines, the slice's ports). A slicer-bank instance
+(strongarm, thr_dac, clk_buf and its loads) is 141 devices against 191. (2) The lane's step
+schedule (the section before this one). (3) The lane's DC run with defined latch states and
+its methods in turn (notes: the lane's operating point).
+
+**The banks, before and after** (the block runs' three slicer banks at tt: their decks from
+benches/model_params.py by hand on 084e07b and on this tree, each run again side by side by
+ngspice alone, one on each of two cores that CI runs also used; ngspice's own counters):
+
+| bank | Newton iterations before / after | analysis CPU s before / after | change |
+|---|---|---|---|
+| pilot (4 instances) | 2323 / 2309 | 15.77 / 11.57 | -27 % |
+| main_thr (10) | 1046 / 1038 | 17.78 / 12.78 | -28 % |
+| main_trim (17) | 1336 / 1326 | 35.52 / 27.93 | -21 % |
+
+The same decks with the cell of 14 lines and 63 devices (not kept) read -23 / -30 / -41 %,
+side by side on the machine while other runs used it. The trim and threshold tables the banks give moved by
+the cell's own change (its trim figures in its header and in the trim note); the block runs'
+interpolation checks of the trims are within 0.19 / 0.15 / 0.22 mV at tt / ss / ff.
+
+**The mismatch bench** (tt; before: `UNMURK_CORNER=tt python3 benches/mismatch.py` by hand on
+084e07b beside other runs; after: the bench in CI 0e46b8c): offset_untrimmed 49.84 / 49.84 mV,
+offset_trimmed 2.75 / 2.75 mV, bank Newton iterations 8879 / 8833, time points 2118 / 2118,
+the bank's CPU s 749.8 / 528.0 and the bench's 829.6 / 587.3 (-29 %; the two runs on machines
+loaded differently, so the iterations are the figure that compares). At ss in CI 0e46b8c: 50.16 and
+2.25 mV, 8463 iterations; at ff 48.94 and 3.75 mV (3.25 mV in CI 9714711), 626.7 CPU s.
+
+**The lane** (before: the step schedule's before run at tt, ss, ff on 546db2c, by hand; after:
+CI 0e46b8c; 341 bits simulated, 274 compared; the logic's codes, which moved with the slicers' trim
+tables: tt 14/0 against 15/0, ss 13/0 against 14/0, ff 15/0 both):
+
+| corner | Newton iterations before / after | accepted time points before / after | CPU s transient before / after | CPU s a bit after | eye width before / after (UI) | model agreement before / after (%) | energy before / after (pJ/bit) | bit errors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 52447 / 51148 | 12512 / 12134 | 998.9 / 829.2 | 2.432 | 0.8405 / 0.8213 | 3.85 / 3.84 | 0.1115 / 0.1116 | 0 / 274 both |
+| ss | 44794 / 44699 | 10963 / 10996 | 844.7 / 719.0 | 2.108 | 0.8217 / 0.8028 | 5.19 / 5.37 | 0.0994 / 0.0993 | 0 / 274 both |
+| ff | 65195 / 62186 | 15580 / 14790 | 1265.8 / 1004.1 | 2.944 | 0.8334 / 0.8336 | 0.37 / 0.35 | 0.1249 / 0.1249 | 0 / 274 both |
+
+At tt and ss the codes differ, so the eye and the iterations compare two codes as well as two
+cells (the before run's at 15/0 and 14/0); at ff, the same code, the iterations fell 4.6 % (the
+step schedule's 4.3 % of them) and the transient's CPU s 21 %. The whole lane bench in CI 0e46b8c:
+1146.1 / 1041.5 / 1321.1 CPU s at tt / ss / ff, against 1610 / 1471 / 1852 in CI 9714711.
+
+**The leaner deserialiser flip-flops** (the review's next lever, -25 to -28 % of the lane) were
+not tried in this change.
+
+**CI 0e46b8c** (`.ci/run` on a clean clone of 0e46b8c, empty HOME, pinned to six cores,
+`taskset -c 2-7`, beside the two-core run below on the other two, 2026-12-22 01:07 to 02:19
+UTC): exit 0, SIGNOFF OPEN (every row built met, 37 of 37; the DFE mode's 15 rows not built and
+pending; faults 4 of 4), 623 tests, 4026 s of wall time and 15,803 CPU s (263.4 CPU minutes:
+15,416 user, 387 system), against 20,533 (342.2) in CI 9714711. Each bench, this run against CI
+9714711 (CPU s, as `.ci/run` printed them):
+
+| bench | CI 9714711 | CI 0e46b8c | change |
+|---|---|---|---|
+| lane | 4932 | 3509 | -29 % |
+| flow / its fault | 3353 / 3218 | 2676 / 2974 | -20 / -8 % (not touched: the machine) |
+| mismatch | 2810 | 1774 | -37 % |
+| model / the trim fault's | 1516 / 1156 | 1147 / 993 | -24 / -14 % |
+| deser | 982 | 811 | -17 % (not touched) |
+| threshold / the ladder fault's | 690 / 777 | 396 / 644 | -43 / -17 % |
+| budget | 426 | 282 | -34 % |
+| logic / its fault | 162 / 219 | 149 / 212 | |
+| ctle_ac | 37 | 17 | |
+| channel, reset | 21, 1 | 20, 2 | |
+
+Part of each move is the machine: the flow and the deser bench, which this change leaves as
+they were, moved by -20 and -17 %. The 200 CPU minutes are not met: 263 CPU minutes, of which
+the flow and its fault are 94. What would go further: the leaner logic (the flow follows the
+logic's cell count), the deserialisers' flip-flops (976 of the slice's devices, a lane's
+largest part), and nine block runs a CI.

@@ -267,3 +267,32 @@ at ss or ff, no sign-off run, no run with the parallel change's trim lines (the 
 only lat_n and lat_p inside the slicers, so it does not depend on the slicer's trim ports),
 no run with the wire loads changed. The source stepping try was not reached in the lane; the
 tests run the whole chain on a small deck that no method solves.
+
+## The checks again, on the cell without its decoder
+
+The table above was run on the strongarm that still held its trim decoder. On the cell that
+takes its trim lines from the logic (circuits/strongarm.sp, 10 lines, 79 devices) the same
+checks were run again, by hand on this tree, each set of codes through the bench's own DC run
+(`lanepick.dc_solve` with the ties and the latch check, as benches/lane.py calls it), then
+the transient's first point (a `tran` of 3 ps from its .nodeset) on each channel: the 8, 12
+and 16 dB channels at every corner, and at ss also the two longer variants of about 20 and
+26 dB (kept apart from the project, as above). Before these, with a 14-line cell, no method
+converged at all: the slice then had 107 ports, past what ngspice reads right (notes: the
+slice's ports); that was the cause, not the latches.
+
+| corner | codes (boost/pw; trims; mask V) | method that converged | Newton iterations | worst latch node from mid-rail | first point: Newton iterations (every channel) |
+|---|---|---|---|---|---|
+| tt | 15/0; 0,0,0,0; 0 | gmin stepping | 1445 | 350.0 mV | 4 |
+| tt | 11/1; 3,-2,1,-4; 8 | gmin stepping | 1445 | 350.0 mV | 4 |
+| tt | 0/0; -5,5,2,-2; 20 | gmin stepping | 1361 | 350.0 mV | 4 |
+| ss | 15/0; 0,0,0,0; 0 | gmin stepping | 1321 | 332.4 mV | 4 (also on 20 and 26 dB) |
+| ss | 11/1; 3,-2,1,-4; 8 | gmin stepping | 1320 | 332.4 mV | 4 (also on 20 and 26 dB) |
+| ss | 0/0; -5,5,2,-2; 20 | gmin stepping | 1321 | 332.4 mV | 4 (also on 20 and 26 dB) |
+| ff | 15/0; 0,0,0,0; 0 | gmin stepping | 1156 | 367.5 mV | 5 |
+| ff | 11/1; 3,-2,1,-4; 8 | gmin stepping | 1242 | 295.3 mV | 6 |
+| ff | 0/0; -5,5,2,-2; 20 | gmin stepping | 1191 | 367.5 mV | 5 |
+
+In every solution each block's supply net behind the supply split's ammeters was within 1 mV
+of vdd (the check that would have caught the 107-port slice's loose supply). Plain Newton
+failed first in every set and source stepping was not reached. The lanes of a whole sign-off
+run (the logic's codes, 16 dB, tt / ss / ff) are in the note on CI's time.
