@@ -138,7 +138,9 @@ within 110 minutes. 0e46b8c took 263 CPU minutes (342 in CI 9714711, before the 
 moved into the logic): the lane 3509 CPU s against 4932, the mismatch bench 1774 against 2810,
 the threshold bench and its fault 1040 against 1467, the model bench and the trim fault 2140
 against 2672; the flow and its fault, which this change does not touch, 5650 CPU s, are now the
-largest part (the logic's cell count sets them: the next step is the leaner logic). PINNED_RUN
+largest part (the logic's cell count sets them: the next step is the leaner logic). A run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run` on a second clean
+clone, empty HOME, beside the run above on the other six) started at 01:07 UTC; its end is in
+the note on CI's time.
 The row stands in `signoff/pending` with these figures (the note on CI's time has each bench's
 before and after).
 
