@@ -154,7 +154,9 @@ again at every corner (circuits/strongarm.sp's header: no step back, range +-145
 and with them the logic's adapted codes on the model: boost 14 at tt and 13 at ss (15 and 14
 before; ff 15 as before); the lane is error-free at every corner on them, the eye 0.8213 /
 0.8028 / 0.8336 UI (0.8405 / 0.8217 / 0.8334 before), the model within 3.84 / 5.37 / 0.35 %;
-offset_trimmed 2.75 / 2.25 / 3.75 mV (2.75 / 2.25 / 3.25 before; the specification allows 12). The 2x wire-load report (docs/wire-loads.md)
+offset_trimmed 2.75 / 2.25 / 3.75 mV (2.75 / 2.25 / 3.25 before; the specification allows 12). The calibration path
+(`benches/cal_path.py` by hand at each corner on 4ef5668, schematic) leaves at most 0.0015 /
+0.082 / 0.00005 mV at the slicers with live data at the pads, the same figures as before. The 2x wire-load report (docs/wire-loads.md)
 and the plots were not made again on this tree: each names the run and commit it comes from.
 The specification's locked limits now hold the DFE mode's rows as well; none of them is built
 yet, and each stands in `signoff/pending` as not built, so the run's last line is SIGNOFF OPEN.
