@@ -80,21 +80,26 @@ endmodule
 """
 
 
-def build(folder):
-    """STEP_VA compiled by OpenVAF into folder/stepsched.osdi; returns the file.  A missing
-    compiler or a failed build raises StepError."""
+def _compile(folder, stem, text):
+    """Verilog-A `text` compiled by OpenVAF into folder/STEM.osdi (the source and the compiler's
+    log beside it); returns the file.  A missing compiler or a failed build raises StepError."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    src, out = folder / "stepsched.va", folder / "stepsched.osdi"
-    src.write_text(STEP_VA)
+    src, out = folder / f"{stem}.va", folder / f"{stem}.osdi"
+    src.write_text(text)
     try:
         r = subprocess.run(["openvaf", str(src), "-o", str(out)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as e:
         raise StepError(f"the step schedule needs OpenVAF (openvaf is not on PATH: {e})") from None
-    (folder / "stepsched.log").write_text(r.stdout + r.stderr)
+    (folder / f"{stem}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not out.is_file():
-        raise StepError(f"openvaf failed on {src} (exit {r.returncode}); see {folder / 'stepsched.log'}")
+        raise StepError(f"openvaf failed on {src} (exit {r.returncode}); see {folder / (stem + '.log')}")
     return out
+
+
+def build(folder):
+    """STEP_VA compiled by OpenVAF into folder/stepsched.osdi; returns the file (_compile)."""
+    return _compile(folder, "stepsched", STEP_VA)
 
 
 def timing_of(t, ck, di_n, di_p, o_n, o_p, vdd, k, t_edge1, period, t_read):
@@ -223,20 +228,8 @@ endmodule
 
 
 def build_ramp(folder):
-    """RAMP_VA compiled by OpenVAF into folder/stepramp.osdi; returns the file.  A missing
-    compiler or a failed build raises StepError."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    src, out = folder / "stepramp.va", folder / "stepramp.osdi"
-    src.write_text(RAMP_VA)
-    try:
-        r = subprocess.run(["openvaf", str(src), "-o", str(out)], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as e:
-        raise StepError(f"the step schedule needs OpenVAF (openvaf is not on PATH: {e})") from None
-    (folder / "stepramp.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not out.is_file():
-        raise StepError(f"openvaf failed on {src} (exit {r.returncode}); see {folder / 'stepramp.log'}")
-    return out
+    """RAMP_VA compiled by OpenVAF into folder/stepramp.osdi; returns the file (_compile)."""
+    return _compile(folder, "stepramp", RAMP_VA)
 
 
 def ramp_bound(t, wins, coarse, slope=RAMP_SLOPE):
