@@ -60,7 +60,7 @@
 *         o_n, o_p, di_n, di_p while ck is low -> isolation inverters (both low in reset, so the
 *         StrongARM load does not depend on the held decision) -> NOR set-reset latch -> output
 *         inverters. Trim: NMOS capacitors (gate on the integrating node, source and drain on a
-*         line from the logic, on while the line is low) of one unit, steered between the
+*         line, on while the line is low) of one unit, steered between the
 *         sides: bit 0 turns on 1 fin on the selected side; bits 1-4 have halves a and b of
 *         1, 2, 4, 8 fins on each side, a on unless the bit is set toward the other side, b on
 *         while it is set toward this side, so a set bit moves its a half across and turns its
@@ -139,8 +139,9 @@ Nrs1 o_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs2 o_p ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs3 di_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nrs4 di_p ck vdd vdd pmos_lvt l=20n nfin=2
-* offset trim: MOS capacitors (gate on the integrating node, source and drain on a line
-* from the logic, on while the line is low); the lines' truth table is rtl/trim_lines.sv's
+* offset trim: MOS capacitors (gate on the integrating node, source and drain on a line, on
+* while the line is low: bit 0's the logic's, bits 1 to 4's the local drivers'); the logic's
+* lines' truth table is rtl/trim_lines.sv's
 * bit 0: one slvt fin on the selected side
 Nmn0b tn0b di_n tn0b vss nmos_slvt l=20n nfin=1
 Nmp0b tp0b di_p tp0b vss nmos_slvt l=20n nfin=1
