@@ -1,5 +1,6 @@
-// trim_lines: one slicer's offset-trim code to the strongarm's 10 trim lines (circuits/strongarm.sp holds no decoder; the interfaces document,
-// section "Trim lines").
+// trim_lines: one slicer's offset-trim code to the strongarm's 10 trim lines
+// (circuits/strongarm.sp holds no decoder; the interfaces document, section
+// "Trim lines").
 //
 // trim_i is sign and magnitude as offset_cal and the registers hold it:
 // trim_i[4:0] the magnitude, trim_i[5] the sign (0: the bits act on the

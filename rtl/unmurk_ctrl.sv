@@ -58,10 +58,10 @@ module unmurk_ctrl (
   output logic [5:0]       trim_do_o,
   output logic [5:0]       trim_ea_o,
   output logic [5:0]       trim_eb_o,
-  output logic [9:0]      tl_de_o,      // the slicers' trim lines (trim_lines): data_e,
-  output logic [9:0]      tl_do_o,      //   data_o,
-  output logic [9:0]      tl_ea_o,      //   err_a,
-  output logic [9:0]      tl_eb_o,      //   err_b
+  output logic [9:0]       tl_de_o,      // the slicers' trim lines (trim_lines): data_e,
+  output logic [9:0]       tl_do_o,      //   data_o,
+  output logic [9:0]       tl_ea_o,      //   err_a,
+  output logic [9:0]       tl_eb_o,      //   err_b
   output logic [5:0]       thr_a_o,
   output logic [5:0]       thr_b_o,
   output logic             thr_a_sg_o,
@@ -300,13 +300,13 @@ module unmurk_ctrl (
   assign trim_do_o = trims[11:6];
   assign trim_ea_o = trims[17:12];
   assign trim_eb_o = trims[23:18];
+  assign lock_o    = seq_lock;
 
-  // ------------------------------------------------ the trims to the slicers' capacitor lines
+  // ------------------------------------------------ the trims to the slicers' trim lines
   trim_lines u_tl_de (.trim_i (trims[5:0]),   .lines_o (tl_de_o));
   trim_lines u_tl_do (.trim_i (trims[11:6]),  .lines_o (tl_do_o));
   trim_lines u_tl_ea (.trim_i (trims[17:12]), .lines_o (tl_ea_o));
   trim_lines u_tl_eb (.trim_i (trims[23:18]), .lines_o (tl_eb_o));
-  assign lock_o    = seq_lock;
 
   // ------------------------------------------------ mask
   mask_ctrl u_mask (
