@@ -3,7 +3,8 @@
 *    all four slicers have offset trim)
 * ports : in_p in_n   CTLE output, 0.45..0.60 V common mode, differential up to +-0.4 V;
 *                      0.18 / 0.39 fF each (ck low / ck high, tt), 0.19 / 0.33 fF (ss),
-*                      0.19 / 0.40 fF (ff) (slicer_char, 0.525 V common mode)
+*                      0.19 / 0.37 fF (ff) (slicer_char --no-trim by hand on this cell, 0.525 V
+*                      common mode; with the decoder in the cell ff read 0.19 / 0.40 fF)
 *         ref_p ref_n  thr_dac outputs, whose common mode follows the slicers' input common mode;
 *                      trip point of in_p-in_n = G x (ref_p-ref_n) with G = 1.025..1.029 (tt),
 *                      1.068..1.074 (ss), 0.974..0.990 (ff) over codes 8..63 of both signs, the
@@ -19,12 +20,14 @@
 *                      over 0.45..0.60 V of input common mode (notes: the slicer's threshold gain)
 *         ck           6.25 GHz half-rate clock, CMOS levels: evaluate while high (80 ps),
 *                      reset while low; 0.90 / 0.98 fF (ck low / high, tt), 0.84 / 0.83 fF (ss),
-*                      1.04 / 1.22 fF (ff) (slicer_char)
+*                      1.04 / 1.18 fF (ff) (slicer_char on this cell; 1.22 fF at ck high with the
+*                      decoder)
 *         q_p q_n      full-swing CMOS; q_p = 1 when in_p-in_n is above the trip point; valid a
 *                      clock-to-q after the rising ck edge and held until a clock-to-q after the
-*                      next one: 29.8 / 36.0 ps rising / falling q_p at +-50 mV, 44.5 ps at +-0.5 mV
-*                      (tt); 39.4 / 47.4 ps and 58.8 ps (ss); 24.1 / 29.2 ps and 35.6 ps (ff)
-*                      (slicer_char, 0.525 V common mode, around the code-zero trip point; 2 to 4 %
+*                      next one: 29.8 / 36.1 ps rising / falling q_p at +-50 mV, 44.5 ps at +-0.5 mV
+*                      (tt); 39.4 / 47.4 ps and 58.9 ps (ss); 24.1 / 29.2 ps and 35.6 ps (ff)
+*                      (slicer_char on this cell, within 0.1 ps of the cell with its decoder;
+*                      0.525 V common mode, around the code-zero trip point; 2 to 4 %
 *                      slower than the figures before the steered trim, whose a halves load both
 *                      integrating nodes at code 0, and the thr_dac whose common mode follows)
 *         tn0b tp0b tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4   offset trim lines, CMOS levels, logic
@@ -52,7 +55,7 @@
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
 *         vdd vss      0.665..0.735 V; 33.0 (tt), 29.5 (ss), 38.4 (ff) uA at 6.25 GHz
-*                      (slicer_char, alternating +-50 mV, 0.525 V common mode; 3.7 / 3.1 / 4.5 fJ
+*                      (slicer_char on this cell, as with the decoder; alternating +-50 mV, 0.525 V common mode; 3.7 / 3.1 / 4.5 fJ
 *                      a decision at tt / ss / ff; 7 to 10 % above the figures before the steered
 *                      trim, whose on capacitors at code 0 swing with the integrating nodes)
 * topology: clocked NMOS tail -> input pair (in_p on di_n) || threshold pair (ref_n on di_n,
