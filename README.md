@@ -139,8 +139,11 @@ moved into the logic): the lane 3509 CPU s against 4932, the mismatch bench 1774
 the threshold bench and its fault 1040 against 1467, the model bench and the trim fault 2140
 against 2672; the flow and its fault, which this change does not touch, 5650 CPU s, are now the
 largest part (the logic's cell count sets them: the next step is the leaner logic). A run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run` on a second clean
-clone, empty HOME, beside the run above on the other six) started at 01:07 UTC; its end is in
-the note on CI's time.
+clone, empty HOME, 2026-12-22 01:07 to 03:10 UTC, beside the run above on the other six cores
+until 02:19) ended exit 0 with the same verdict and every built row met in 7392 s (123.2
+minutes: the benches 93.3, the faults 28.0) and 14,105 CPU s (235.1 CPU minutes: 13,774 user,
+331 system): past the 110 minutes asked, and past CI's 120, so a two-core machine would not land
+it yet.
 The row stands in `signoff/pending` with these figures (the note on CI's time has each bench's
 before and after).
 

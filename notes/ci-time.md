@@ -491,3 +491,16 @@ they were, moved by -20 and -17 %. The 200 CPU minutes are not met: 263 CPU minu
 the flow and its fault are 94. What would go further: the leaner logic (the flow follows the
 logic's cell count), the deserialisers' flip-flops (976 of the slice's devices, a lane's
 largest part), and nine block runs a CI.
+
+**The run pinned to two cores** (`taskset -c 0,1 bash .ci/run` on a second clean clone of
+0e46b8c, empty HOME, 2026-12-22 01:07 to 03:10 UTC; the six-core run above used the other
+cores until 02:19, nothing else after): exit 0, SIGNOFF OPEN as above (37 of 37 built rows met,
+faults 4 of 4), 623 tests, 7392 s of wall time (123.2 minutes: the benches 5598 s, the faults
+1678 s) and 14,105 CPU s (235.1 CPU minutes: 13,774 user, 331 system). Each bench's CPU s: lane
+3526 (1126 / 1010 / 1390), flow 2441 and its fault 2007, mismatch 1870, model 1119 and the trim
+fault's 574, deser 923, threshold 577 and the ladder fault's 376, budget 225, logic 115 and its
+fault 129, ctle_ac 16, channel 15, reset 2. Against the two-core run of 084e07b at review
+(156.1 minutes, 299.8 CPU minutes) it is 33 minutes and 65 CPU minutes less, but still past the
+110 minutes asked and past CI's own 120: on a two-core machine this CI would not land. The
+faults' phase (28 minutes) is the flow's fault on one core with the three short faults on the
+other; the benches' phase is the flow (about 2441 CPU s on two threads) beside the rest.
