@@ -45,23 +45,16 @@ class Levels(unittest.TestCase):
         self.assertEqual(tl.levels(8), [1, 1, 0, 0, 0, 0, 1, 0, 0, 0])
         self.assertEqual(tl.levels(-31), [1, 0, 0, 1, 0, 1, 0, 1, 0, 1])
 
-    def test_round_trip(self):
-        for c in range(-31, 32):
-            self.assertEqual(tl.code_of(tl.levels(c)), c)
-
     def test_out_of_range_and_garbled(self):
         for bad in (32, -32, 100):
             with self.assertRaises(tl.TrimError):
                 tl.levels(bad)
-        lv = tl.levels(3)
-        with self.assertRaises(tl.TrimError):
-            tl.code_of(lv[:-1])                       # a line missing
-        both = tl.levels(2)
-        both[7] = 1                                    # bit 1 toward n, bit 3 toward p
-        with self.assertRaises(tl.TrimError):
-            tl.code_of(both)
-        with self.assertRaises(tl.TrimError):
-            tl.code_of([2] + lv[1:])                   # not a logic level
+        with self.assertRaises(ValueError):
+            tl.levels("three")
+
+    def test_every_code_its_own_lines(self):
+        seen = {tuple(tl.levels(c)) for c in range(-31, 32)}
+        self.assertEqual(len(seen), 63)
 
     def test_driver_lines(self):
         lines = tl.tie_lines("x_", -1, hi="vdd", lo="0")

@@ -30,7 +30,7 @@ R_LINE = 2000.0        # ohm: each line's driver (above)
 
 
 class TrimError(ValueError):
-    """A trim code outside -31..+31, or lines that no code gives."""
+    """A trim code outside -31..+31."""
 
 
 def levels(code):
@@ -46,20 +46,6 @@ def levels(code):
     for k in range(1, 5):
         out += [bit[k] & n_side, bit[k] & p_side]
     return out
-
-
-def code_of(lv):
-    """The signed trim code of 10 line levels: the inverse of levels(); lines that no code
-    gives (bits set toward both sides, a level that is not 0 or 1) raise TrimError."""
-    lv = [int(x) for x in lv]
-    if len(lv) != len(LINES) or any(x not in (0, 1) for x in lv):
-        raise TrimError(f"{len(lv)} line levels, {len(LINES)} of 0 or 1 expected")
-    n = [1 - lv[0]] + [lv[2 * k] for k in range(1, 5)]
-    p = [1 - lv[1]] + [lv[2 * k + 1] for k in range(1, 5)]
-    if any(n) and any(p):
-        raise TrimError(f"bits set toward both sides ({lv})")
-    m = sum(b << k for k, b in enumerate(n if any(n) else p))
-    return -m if any(p) else m
 
 
 def nets(prefix):
