@@ -49,8 +49,10 @@ Steps, all at this corner and in this run:
      as a copy in the run folder in which the front end (rx_term, bias_gen,
      cal_sw, ctle), the thr_dacs, the clocking (clk_buf, clk_div), the slicers
      and the deserialisers each draw from vdd through a 0 V ammeter of their
-     own (scripts/unmurk/supplysplit.py), the rest of the supply's energy being
-     the bench's reference current into iref (energy_iref_pj_bit);
+     own (scripts/unmurk/supplysplit.py), and the bench's reference current into
+     iref (energy_iref_pj_bit) through one of its own; what the supply delivers
+     beyond the metered parts is printed (energy_unmetered_pj_bit) and fails the
+     bench beyond a part in a thousand of the supply's energy;
   6. the model at the same corner, channel, codes, trims and mask, noise off,
      over the same bits: its eye width by the same measurement, against the
      transistors' (eye_width_model_error_pct), and its mask violations beside
@@ -502,10 +504,14 @@ def main():
         missing = [v for v in vec.values() if v not in data]
         if missing:
             fail(f"lane.dat has no {', '.join(missing)} (the supply split's ammeters)")
-        by_block = supplysplit.energy_by_group(t, {g: data[v] for g, v in vec.items()}, vdd, t_a,
-                                               t_a + compared * UI, compared)
-        # the rest of Vvdd's energy: the bench's reference current into iref (Iref, Riref)
-        by_block["iref"] = e_vdd - sum(by_block.values())
+        ref = supplysplit.reference_vector()
+        if ref not in data:
+            fail(f"lane.dat has no {ref} (the reference current's ammeter)")
+        # the five blocks' and the bench's reference current's (Iref, Riref) energy, each by its
+        # own ammeter; what Vvdd delivers beyond them (none but rounding) is printed and bounded
+        by_block, unmetered = supplysplit.energy_split(
+            t, {g: data[v] for g, v in vec.items()}, data[ref], vdd, t_a, t_a + compared * UI,
+            compared, e_vdd)
         by_block["trim_lines"] = e_tl
     delay = align.delay
 
@@ -545,6 +551,7 @@ def main():
         print(f"energy_pj_bit = {energy:.4f}")
         for g, e in by_block.items():
             print(f"energy_{g}_pj_bit = {round(e, 5) + 0.0:.5f}")  # no "-0.00000"
+        print(f"energy_unmetered_pj_bit = {round(unmetered, 5) + 0.0:.5f}")
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
     print(f"trims = {','.join(str(x) for x in trims)}")
@@ -692,7 +699,8 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
     step_windows) and its coarse limit, which is then the transient's largest step; None: the
     flat limit step_ps all through.  save_slicers: the four slicers' clock pins and latch nodes
     (SLICER_NODES) written to slicers.dat as well (bring-up)."""
-    amps = "" if slice_file is None else " " + " ".join(supplysplit.current_vectors("xrx").values())
+    amps = ("" if slice_file is None else " " + " ".join(supplysplit.current_vectors("xrx").values())
+            + " " + supplysplit.reference_vector())
     slice_file = ROOT / "circuits" / "rx_slice.sp" if slice_file is None else slice_file
     step = TRAN_STEP_PS[ngspice.corner_name()] if step_ps is None else step_ps
     ch = ROOT / "benches" / "channels"
@@ -742,12 +750,11 @@ def build_deck(cells, sent, t_tx0, t_stop, boost, pw, ck_delay, vdd, trims, mask
         f".include {ch / 'channel_16db.sp'}",
         f".include {ch / 'pad_esd.sp'}",
         "* the supply, and the reference current from it (the chip's bias: 1 Mohm of output",
-        "* resistance)",
+        "* resistance) behind a 0 V ammeter of its own (scripts/unmurk/supplysplit.py)",
         "Vvdd vdd 0 {vdd}",
         "* the logic's supply, as far as the slice sees it: the drivers of the slicers' trim lines",
         "Vvtl vtl 0 {vdd}",
-        f"Iref vdd iref {lanepick.IREF_A}",
-        "Riref vdd iref 1meg",
+        *supplysplit.reference_lines(lanepick.IREF_A),
         "* and the bias line's wire to the slice, about 20 fF",
         "Ciref iref 0 20f",
         "* bench transmitter: PRBS7, 50 ohm per side, AC-coupled by host-board capacitors",

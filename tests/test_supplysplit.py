@@ -104,5 +104,59 @@ class Split(unittest.TestCase):
             ss.energy_by_group(t, {g: -cur[g] for g in ss.GROUPS}, 0.5, 0.0, 1e-9, 10)
 
 
+class Reference(unittest.TestCase):
+    def test_lines(self):
+        self.assertEqual(ss.reference_lines(2e-5), ["Vsup_iref vdd vdd_iref 0", "Iref vdd_iref iref 2e-05",
+                                                    "Riref vdd_iref iref 1meg"])
+        self.assertEqual(ss.reference_vector(), "i(vsup_iref)")
+        with self.assertRaises(ss.SplitError):
+            ss.reference_lines(0)
+        with self.assertRaises(ss.SplitError):
+            ss.reference_lines(-2e-5)
+
+    def test_ngspice_reference_and_split(self):
+        # five groups of known resistors, and the reference (20 uA and 1 Mohm from 0.7 V) into
+        # 10 kohm: its node at (0.7 / 1M + 20 uA) / (1 / 1M + 1 / 10k) = 0.20495 V
+        deck = [".subckt rx_slice a vdd vss"]
+        loads = {"front_end": ("ctle", 1e3), "thr_dac": ("thr_dac", 2e3), "clocking": ("clk_buf", 4e3),
+                 "slicers": ("strongarm", 8e3), "deser": ("deser_1to4", 16e3)}
+        for g, (cell, r) in loads.items():
+            deck.append(f"X{g} a vdd vss {cell}")
+        deck.append(".ends rx_slice")
+        for g, (cell, r) in loads.items():
+            deck += [f".subckt {cell} a vdd vss", f"R1 vdd vss {r:g}", ".ends"]
+        split, _ = ss.split("\n".join(deck))
+        vec = ss.current_vectors("xrx")
+        names = " ".join(vec[g] for g in ss.GROUPS) + " " + ss.reference_vector()
+        with tempfile.TemporaryDirectory() as d:
+            Path(d, "t.sp").write_text("* split\n" + split + "\nVvdd vdd 0 0.7\nXrx a vdd 0 rx_slice\n"
+                                       + "\n".join(ss.reference_lines(2e-5)) + "\nRload iref 0 10k\n"
+                                       ".control\ntran 10p 1n\nwrdata o.txt i(vvdd) " + names
+                                       + "\n.endc\n.end\n")
+            subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)
+            a = np.loadtxt(Path(d, "o.txt"))
+        t = a[:, 0]
+        cur = {g: a[:, 3 + 2 * k] for k, g in enumerate(ss.GROUPS)}
+        ref = a[:, 3 + 2 * len(ss.GROUPS)]
+        v_ref = (0.7 / 1e6 + 2e-5) / (1 / 1e6 + 1 / 1e4)
+        i_ref = 2e-5 + (0.7 - v_ref) / 1e6                               # 20.495 uA from the supply
+        self.assertAlmostEqual(float(np.mean(ref)), i_ref, places=11)
+        e_vdd = float(np.mean(-a[:, 1])) * 0.7 * 1e-9 / 10 * 1e12
+        by, rest = ss.energy_split(t, cur, ref, 0.7, 0.0, 1e-9, 10, e_vdd)
+        self.assertAlmostEqual(by["iref"], 0.7 * i_ref * 1e-9 / 10 * 1e12, places=9)   # 1.4347e-3 pJ
+        for g, (cell, r) in loads.items():
+            self.assertAlmostEqual(by[g], 0.49 / r * 1e-9 / 10 * 1e12, places=9)
+        self.assertAlmostEqual(rest, 0.0, places=7)
+        # a current no ammeter holds (the supply's energy larger by 1 %) fails, in either direction
+        with self.assertRaises(ss.SplitError):
+            ss.energy_split(t, cur, ref, 0.7, 0.0, 1e-9, 10, e_vdd * 1.01)
+        with self.assertRaises(ss.SplitError):
+            ss.energy_split(t, cur, ref, 0.7, 0.0, 1e-9, 10, e_vdd * 0.99)
+        with self.assertRaises(ss.SplitError):                           # the reference's current missing
+            ss.energy_split(t, cur, None, 0.7, 0.0, 1e-9, 10, e_vdd)
+        with self.assertRaises(ValueError):                              # its sign swapped
+            ss.energy_split(t, cur, -ref, 0.7, 0.0, 1e-9, 10, e_vdd)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -19,6 +19,12 @@ ngspice writes it, flows from vdd through the source into the group's net, so it
 is positive while the group draws current (the opposite sign of the bench's
 Vvdd, which supplies).  energy_by_group gives each group's energy per bit from
 those currents.
+
+The bench's reference current (its source and the 1 Mohm beside it, from vdd into the
+slice's iref pin) has an ammeter of its own, Vsup_iref (reference_lines): the supply's
+energy is then the five groups', the reference's and nothing else, and energy_split
+raises SplitError when the supply's energy and the sum of the parts it metered differ
+by more than a part in a thousand (a current that no ammeter holds).
 """
 from . import energy as energylib
 
@@ -133,3 +139,40 @@ def energy_by_group(t, currents, vdd, t_start, t_stop, bits):
     return {g: energylib.energy_pj_per_bit(t, [-currents[g]], [vdd], t_start, t_stop, bits)
             for g in GROUPS}
 
+
+
+REFERENCE = "iref"
+REFERENCE_AMMETER = "Vsup_iref"
+
+
+def reference_lines(iref_a, supply="vdd", node="iref", r_parallel="1meg"):
+    """The bench's reference current from `supply` into `node` (a source of iref_a amperes and
+    r_parallel beside it, the chip's bias's output resistance), behind its own 0 V ammeter."""
+    if not float(iref_a) > 0:
+        raise SplitError(f"the reference current must be positive (got {iref_a})")
+    net = f"{supply}_{REFERENCE}"
+    return [f"{REFERENCE_AMMETER} {supply} {net} 0",
+            f"Iref {net} {node} {iref_a}",
+            f"Riref {net} {node} {r_parallel}"]
+
+
+def reference_vector():
+    """The ngspice vector name of the reference's ammeter's current (a top-level source)."""
+    return f"i({REFERENCE_AMMETER.lower()})"
+
+
+def energy_split(t, currents, ref_current, vdd, t_start, t_stop, bits, e_supply, rel_tol=1e-3):
+    """({group: pJ per bit, and REFERENCE: the reference's}, the unmetered rest in pJ per bit).
+
+    currents: as energy_by_group; ref_current: the reference's ammeter's current (ngspice's
+    sign); e_supply: the supply's own energy per bit (its source's current).  The rest,
+    e_supply less the metered parts, beyond rel_tol of e_supply raises SplitError."""
+    if ref_current is None:
+        raise SplitError("no current for the reference's ammeter")
+    by = energy_by_group(t, currents, vdd, t_start, t_stop, bits)
+    by[REFERENCE] = energylib.energy_pj_per_bit(t, [-ref_current], [vdd], t_start, t_stop, bits)
+    rest = float(e_supply) - sum(by.values())
+    if not abs(rest) <= rel_tol * abs(float(e_supply)):
+        raise SplitError(f"the supply's energy {e_supply:.6f} pJ/bit and its metered parts' "
+                         f"{sum(by.values()):.6f} pJ/bit differ by {rest:.6f} pJ/bit")
+    return by, rest
