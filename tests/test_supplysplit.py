@@ -106,8 +106,8 @@ class Split(unittest.TestCase):
 
 class Reference(unittest.TestCase):
     def test_lines(self):
-        self.assertEqual(ss.reference_lines(2e-5), ["Vsup_iref vdd vdd_iref 0", "Iref vdd_iref iref 2e-05",
-                                                    "Riref vdd_iref iref 1meg"])
+        self.assertEqual(ss.reference_lines(2e-5), ["Iref vdd iref_src 2e-05", "Riref vdd iref_src 1meg",
+                                                    "Vsup_iref iref_src iref 0"])
         self.assertEqual(ss.reference_vector(), "i(vsup_iref)")
         with self.assertRaises(ss.SplitError):
             ss.reference_lines(0)
@@ -131,6 +131,8 @@ class Reference(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             Path(d, "t.sp").write_text("* split\n" + split + "\nVvdd vdd 0 0.7\nXrx a vdd 0 rx_slice\n"
                                        + "\n".join(ss.reference_lines(2e-5)) + "\nRload iref 0 10k\n"
+                                       # as the lane: KLU, and a .nodeset on the supply node
+                                       ".nodeset v(vdd)=0.7 v(iref)=0.2\n.options klu\n"
                                        ".control\ntran 10p 1n\nwrdata o.txt i(vvdd) " + names
                                        + "\n.endc\n.end\n")
             subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)

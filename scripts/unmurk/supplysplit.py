@@ -21,7 +21,8 @@ Vvdd, which supplies).  energy_by_group gives each group's energy per bit from
 those currents.
 
 The bench's reference current (its source and the 1 Mohm beside it, from vdd into the
-slice's iref pin) has an ammeter of its own, Vsup_iref (reference_lines): the supply's
+slice's iref pin) has an ammeter of its own, Vsup_iref, between the two and the pin
+(reference_lines): the supply's
 energy is then the five groups', the reference's and nothing else, and energy_split
 raises SplitError when the supply's energy and the sum of the parts it metered differ
 by more than a part in a thousand (a current that no ammeter holds).
@@ -147,13 +148,16 @@ REFERENCE_AMMETER = "Vsup_iref"
 
 def reference_lines(iref_a, supply="vdd", node="iref", r_parallel="1meg"):
     """The bench's reference current from `supply` into `node` (a source of iref_a amperes and
-    r_parallel beside it, the chip's bias's output resistance), behind its own 0 V ammeter."""
+    r_parallel beside it, the chip's bias's output resistance), through its own 0 V ammeter
+    between the two and `node`.  The source and the resistor stay on `supply` itself: a supply
+    node that only voltage sources touch has no diagonal element in the matrix, and a .nodeset
+    on it stops a KLU run ('out of memory')."""
     if not float(iref_a) > 0:
         raise SplitError(f"the reference current must be positive (got {iref_a})")
-    net = f"{supply}_{REFERENCE}"
-    return [f"{REFERENCE_AMMETER} {supply} {net} 0",
-            f"Iref {net} {node} {iref_a}",
-            f"Riref {net} {node} {r_parallel}"]
+    net = f"{node}_src"
+    return [f"Iref {supply} {net} {iref_a}",
+            f"Riref {supply} {net} {r_parallel}",
+            f"{REFERENCE_AMMETER} {net} {node} 0"]
 
 
 def reference_vector():
