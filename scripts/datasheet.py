@@ -2,6 +2,10 @@
 
 Reads
   - docs/datasheet.in.md, the datasheet's written text, with placeholder lines
+        <!-- generated: key -->          the front page's key figures (KEY): at each corner, and
+                                         those that hold at every corner (the slice's outline
+                                         from the floorplan sketch's "Outline:" line, the logic's
+                                         routed die from the flow run's floorplan log)
         <!-- generated: run -->          the run and the commit the figures come from
         <!-- generated: electrical -->   every row of the specification: its limit, its figure at
                                          each corner, source, bench and what was simulated
@@ -37,7 +41,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import wire_report as wr  # noqa: E402  (the limits' and the run's readers)
 
 TEMPLATE = ROOT / "docs" / "datasheet.in.md"
-PLACES = ("run", "electrical", "other")
+PLACES = ("key", "run", "electrical", "other")
+FLOORPLAN = ROOT / "docs" / "floorplan.md"
 
 # Where each bench's figures come from.
 SOURCE = {
@@ -65,10 +70,10 @@ BITS = {
              ("{} training bits on the model", "train_bits")],
     "model": [("{} training bits on 16 dB", "train_bits_16db")],
     "mismatch": [("{} draws", "samples")],
+    "ctle_ac": [("{} codes", "codes_swept"), ("1 MHz to {} GHz", "f_stop_ghz")],
 }
 FIXED = {
     "model": "286 bits a code in the sweep of all 128 codes",
-    "ctle_ac": "128 codes, DC to 40 GHz",
     "threshold": "127 codes",
     "deser": "data phases and error codes -63..+63",
     "budget": "-",
@@ -78,36 +83,45 @@ FIXED = {
     "flow": "-",
 }
 
-# The other figures: (label, bench, key, unit, note).
+# The other figures: (label, bench, key, unit, note[, source]); the source is SHORT[bench]
+# unless given (a figure that a bench measures in its own transistor runs).
+BLOCK_RUNS = "schematic block runs"
 OTHER = [
     ("latency, pad to deserialised word", "lane", "latency_bits", "bits", "the lane's alignment of sent and received bits"),
     ("CTLE output common mode", "budget", "ctle_out_cm_v", "V", "at the adapted code's operating point"),
     ("CTLE gain at DC, adapted code", "budget", "ctle_dc_db", "dB", "pad to CTLE output"),
     ("CTLE gain at 6.25 GHz, adapted code", "budget", "ctle_nyq_db", "dB", "pad to CTLE output"),
-    ("slicer sensitivity (smallest input resolved)", "budget", "sensitivity_mv", "mV", "the smallest amplitude tried that was resolved within a clock phase"),
+    ("slicer sensitivity: the smallest input tried (of 5, 2, 1 and 0.5 mV) that the slicer resolved", "budget",
+     "sensitivity_mv", "mV", "resolved within a clock phase; 0.5 mV is the smallest amplitude tried, so a figure of 0.5 is an upper bound"),
     ("eye half-height at the slicers, budget", "budget", "eye_half_height_mv", "mV", "pulse response at the adapted code"),
-    ("output noise at the adapted code", "model", "noise_rms_mv", "mV rms", ".noise, 0.2 MHz to 200 GHz, behind the model's error rates"),
+    ("output noise at the adapted code", "model", "noise_rms_mv", "mV rms",
+     "the front end in transistors (50 ohm a side, rx_term, the CTLE loaded by the four slicers), ngspice .noise from 0.2 MHz to 200 GHz (the model bench's block runs); the model's error rates take it", BLOCK_RUNS),
     ("random jitter of every sampling clock", "model", "jitter_rms_ps", "ps rms", "a stated assumption of the model"),
     ("adapted code on 16 dB (boost)", "model", "boost_16db", "", "the logic on the model"),
     ("adapted code on 16 dB (peak width)", "model", "pw_16db", "", "the logic on the model"),
     ("training time on 16 dB", "model", "train_us_16db", "us", "from the start of calibration to lock"),
-    ("threshold DAC settling time constant", "model", "thr_tau_ns", "ns", "the block runs' settling transient"),
+    ("threshold DAC settling time constant", "model", "thr_tau_ns", "ns",
+     "a thr_dac and its slicer in transistors, an ngspice transient of a code step (the model bench's block runs)", BLOCK_RUNS),
     ("energy per bit of the slice", "lane", "energy_pj_bit", "pJ/bit", "supply current over the compared bits, transistors"),
     ("energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE)", "lane", "energy_front_end_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: thr_dacs (three)", "lane", "energy_thr_dac_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: clocking (five clk_buf, clk_div)", "lane", "energy_clocking_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: slicers (four)", "lane", "energy_slicers_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
     ("energy per bit: deserialisers (four)", "lane", "energy_deser_pj_bit", "pJ/bit", "its own supply net's ammeter in the lane"),
-    ("energy per bit: the reference current into iref", "lane", "energy_iref_pj_bit", "pJ/bit", "the supply's energy less the five blocks'"),
+    ("energy per bit: the bench's reference current into iref (20 uA and its 1 Mohm branch)", "lane", "energy_iref_pj_bit", "pJ/bit", None),
     ("energy per bit: the slicers' trim lines (their drivers, the logic's outputs)", "lane", "energy_trim_lines_pj_bit", "pJ/bit", "the drivers' own supply in the lane"),
 ]
-
+# How the reference's energy was found: by its own ammeter when the lane prints what no ammeter
+# holds (energy_unmetered_pj_bit, lane benches from the reference's ammeter on), else as the
+# supply's energy less the five blocks' (the lane benches before it).
+IREF_METERED = "its own ammeter in the lane (the supply's energy less every ammeter's: {} pJ/bit)"
+IREF_RESIDUAL = "the supply's energy less the five blocks' (a residual: this run's lane had no ammeter on it)"
 
 class SheetError(RuntimeError):
     pass
 
 
-_KV = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
+_KV = re.compile(r"^([a-z0-9_]+) = (\S+)(?:\s+#.*)?\s*$")
 
 
 def bench_log(run_dir, bench, corner):
@@ -177,6 +191,13 @@ def not_built(pending=PENDING):
     return out
 
 
+# What a row's own text leaves out and its figure needs: shown beside the row in both tables.
+ROW_NOTES = {
+    "offset_trimmed": "held at the calibration's own supply and temperature (the bench calibrates and reads "
+                      "at one corner; a change of either after calibration moves it, by an amount not measured)",
+}
+
+
 def electrical(rows, values, run_dir, corners, unbuilt=frozenset()):
     """The table of every row of the specification at the corners it holds."""
     L = ["| row | what it is | limit | " + " | ".join(corners) + " | source | simulated |",
@@ -187,7 +208,7 @@ def electrical(rows, values, run_dir, corners, unbuilt=frozenset()):
             unit = f" {row['unit']}" if row["unit"] and lim != "no limit" else ""
             tag = " (stretch)" if row["stretch"] else ""
             cells = [NOT_BUILT if c in row["corners"] else "" for c in corners]
-            L.append(f"| {name}{tag} | {row['about']} | {lim}{unit} | " + " | ".join(cells) + " | - | - |")
+            L.append(f"| {name}{tag} | {esc(row['about'])} | {lim}{unit} | " + " | ".join(cells) + " | - | - |")
             continue
         cells = row_cells(name, row, values, run_dir, corners)
         bench = row["bench"]
@@ -197,8 +218,9 @@ def electrical(rows, values, run_dir, corners, unbuilt=frozenset()):
         lim = wr.limit_text(row)
         unit = f" {row['unit']}" if row["unit"] and lim != "no limit" else ""
         tag = " (stretch)" if row["stretch"] else ""
-        L.append(f"| {name}{tag} | {row['about']} | {lim}{unit} | " + " | ".join(cells)
-                 + f" | {SOURCE[bench]} | {sim} |")
+        about = row["about"] + (f"; {ROW_NOTES[name]}" if name in ROW_NOTES else "")
+        L.append(f"| {name}{tag} | {esc(about)} | {lim}{unit} | " + " | ".join(cells)
+                 + f" | {SOURCE[bench]} | {esc(sim)} |")
     return L
 
 
@@ -235,12 +257,136 @@ def simulated(bench, run_dir, corners):
     return FIXED[bench]
 
 
+def esc(text):
+    """A table cell's text with its pipes escaped (a bare | would split the Markdown row)."""
+    return str(text).replace("\\|", "|").replace("|", "\\|")
+
+
 def other(run_dir, corners):
     L = ["| figure | " + " | ".join(corners) + " | unit | source | how |",
          "|---|" + "---|" * len(corners) + "---|---|---|"]
-    for label, bench, key, unit, note in OTHER:
+    for entry in OTHER:
+        label, bench, key, unit, note = entry[:5]
+        source = entry[5] if len(entry) > 5 else SHORT[bench]
         cells = log_values(run_dir, bench, key, corners)
-        L.append(f"| {label} | " + " | ".join(cells) + f" | {unit} | {SHORT[bench]}, {bench} | {note} |")
+        if key == "energy_iref_pj_bit":
+            rest = [bench_log(run_dir, bench, c).get("energy_unmetered_pj_bit") for c in corners]
+            if all(r is not None for r in rest):
+                vals = [fmt(number(r, f"{bench} {c} energy_unmetered_pj_bit")) for r, c in zip(rest, corners)]
+                note = IREF_METERED.format(vals[0] if len(set(vals)) == 1 else " / ".join(vals))
+            elif any(r is not None for r in rest):
+                raise SheetError("energy_unmetered_pj_bit in the lane's log at some corners and not at others")
+            else:
+                note = IREF_RESIDUAL
+        L.append(f"| {esc(label)} | " + " | ".join(cells) + f" | {unit} | {source}, {bench} | {esc(note)} |")
+    return L
+
+
+# The front page's key figures at each corner: (label, unit, how, source); how is a bench's key
+# ("bench.key"), or a function of {bench: its log at the corner} and the corner's conditions.
+def _energy(kv):
+    return number(kv["lane"]["energy_pj_bit"], "lane energy_pj_bit")
+
+
+def _rate(kv):
+    return number(kv["lane"]["rate_gbps"], "lane rate_gbps")
+
+
+KEY = [
+    ("data rate, NRZ (PRBS7)", "Gb/s", "lane.rate_gbps", "schematic, lane"),
+    ("bit errors / bits compared (PRBS7, noise-free transient)", "bits",
+     lambda kv, cond: f"{fmt(number(kv['lane']['bit_errors'], 'lane bit_errors'))} / "
+                      f"{fmt(number(kv['lane']['bits_compared'], 'lane bits_compared'))}", "schematic, lane"),
+    ("channel loss closed, at 6.25 GHz (the 16 dB board channel)", "dB", "lane.channel_loss_db", "schematic, lane"),
+    ("eye width at the CTLE output, +-25 mV mask", "UI", "lane.eye_width_ui", "schematic, lane"),
+    ("power of the slice (energy per bit x rate)", "mW", lambda kv, cond: fmt(round(_energy(kv) * _rate(kv), 3)),
+     "schematic, lane"),
+    ("energy per bit of the slice", "pJ/bit", "lane.energy_pj_bit", "schematic, lane"),
+    ("supply vdd", "V", lambda kv, cond: f"{cond['vdd']:.3f}", "the corner"),
+    ("junction temperature", "C", lambda kv, cond: fmt(cond["temp"]), "the corner"),
+    ("training time to lock on 16 dB (calibration, adaptation, lock check)", "us", "model.train_us_16db", "model, model"),
+    ("latency, pad to the deserialised word", "bits (ns)",
+     lambda kv, cond: (f"{fmt(number(kv['lane']['latency_bits'], 'lane latency_bits'))} "
+                       f"({number(kv['lane']['latency_bits'], 'lane latency_bits') / _rate(kv):.2f})"),
+     "schematic, lane"),
+]
+KEY_BENCHES = ("lane", "model")
+
+
+def corner_conditions(limits=wr.LIMITS):
+    """{corner: {vdd, temp}} from the limits' [[corner]] tables; SheetError when one lacks either."""
+    import tomllib
+    d = tomllib.loads(Path(limits).read_text())
+    out = {}
+    for c in d.get("corner", []):
+        if "vdd" not in c or "temp" not in c:
+            raise SheetError(f"{limits}: corner {c.get('name')} has no vdd or temp")
+        out[c["name"]] = dict(vdd=float(c["vdd"]), temp=float(c["temp"]))
+    return out
+
+
+_OUTLINE = re.compile(r"^Outline: ([\d.]+) x ([\d.]+) um\b", re.M)
+
+
+def slice_outline(floorplan=FLOORPLAN):
+    """(width, height) in um of the floorplan sketch's "Outline: W x H um" line."""
+    try:
+        m = _OUTLINE.search(Path(floorplan).read_text())
+    except OSError as e:
+        raise SheetError(f"{floorplan}: unreadable ({e})") from None
+    if not m:
+        raise SheetError(f"{floorplan}: no line 'Outline: W x H um'")
+    return float(m.group(1)), float(m.group(2))
+
+
+FLOW_FLOORPLAN_LOG = Path("spec/flow/tt/logs/asap7/unmurk_ctrl/base/2_1_floorplan.log")
+
+
+def logic_die(run_dir):
+    """(width, height) in um of the logic's die, from the flow run's floorplan log."""
+    from unmurk import flowreport as fr
+    try:
+        return fr.read_die_bbox_um(Path(run_dir) / FLOW_FLOORPLAN_LOG)
+    except fr.ReportError as e:
+        raise SheetError(str(e)) from None
+
+
+def key_figures(run_dir, corners, limits=wr.LIMITS, floorplan=FLOORPLAN):
+    """The front page: the key figures at each corner, then those that hold at every corner."""
+    cond = corner_conditions(limits)
+    L = ["| key figure | " + " | ".join(corners) + " | unit | source |",
+         "|---|" + "---|" * len(corners) + "---|---|"]
+    logs = {c: {b: bench_log(run_dir, b, c) for b in KEY_BENCHES} for c in corners}
+    for c in corners:
+        if c not in cond:
+            raise SheetError(f"corner {c}: not among the limits' corners")
+    for label, unit, how, source in KEY:
+        cells = []
+        for c in corners:
+            if callable(how):
+                try:
+                    cells.append(how(logs[c], cond[c]))
+                except KeyError as e:
+                    raise SheetError(f"key figure {label!r} at {c}: no {e} in a bench's log") from None
+            else:
+                bench, _, key = how.partition(".")
+                cells.append(log_values(run_dir, bench, key, [c])[0])
+        L.append(f"| {esc(label)} | " + " | ".join(cells) + f" | {unit} | {source} |")
+    w, h = slice_outline(floorplan)
+    dw, dh = logic_die(run_dir)
+    flow = bench_log(run_dir, "flow", "tt")
+    for key in ("design_area_um2", "utilisation_pct"):
+        if key not in flow:
+            raise SheetError(f"bench flow: no {key} in its log")
+    L += ["", "| at every corner | figure | source |", "|---|---|---|",
+          f"| area of the slice (analog), outline | {fmt(w)} x {fmt(h)} um ({fmt(round(w * h))} um2) | "
+          "an estimate before layout: the floorplan sketch (docs/floorplan.md) |",
+          f"| area of the logic (unmurk_ctrl), routed die | {dw:.1f} x {dh:.1f} um "
+          f"({fmt(number(flow['design_area_um2'], 'flow design_area_um2'))} um2 of cells, "
+          f"{fmt(number(flow['utilisation_pct'], 'flow utilisation_pct'))} % utilisation) | "
+          "stock flow, flow (its floorplan log and final report) |",
+          "| clock recovery | none: the bench supplies the four clock phases (no CDR, no phase detector) | - |",
+          "| layout | none: pre-layout, an estimated wire capacitance on every net; predictive models (ASAP7) | - |"]
     return L
 
 
@@ -268,23 +414,61 @@ def results_table(rows, values, run_dir, corners, unbuilt=frozenset()):
         lim = "-" if lim == "no limit" else lim
         lim += " (stretch)" if row["stretch"] else ""
         unit = f" ({row['unit']})" if row["unit"] else ""
+        note = f" ({esc(ROW_NOTES[name].split(' (')[0])})" if name in ROW_NOTES else ""
         L.append(f"| {name}{unit} | {lim} | " + " | ".join(row_cells(name, row, values, run_dir, corners))
-                 + f" | {SHORT[bench]}, {bench} |")
+                 + f" | {SHORT[bench]}, {bench}{note} |")
     return L
 
 
+# The README's energy by block lies between these two.
+ENERGY_BEGIN = "<!-- generated: energy by block (scripts/datasheet.py --readme; not edited by hand) -->"
+ENERGY_END = "<!-- end of generated energy by block -->"
+# (label, the lane's key), the slice's own last
+ENERGY_ROWS = [
+    ("front end (rx_term, bias_gen, cal_sw, CTLE)", "energy_front_end_pj_bit"),
+    ("deserialisers (four)", "energy_deser_pj_bit"),
+    ("clocking (five clk_buf, clk_div)", "energy_clocking_pj_bit"),
+    ("slicers (four)", "energy_slicers_pj_bit"),
+    ("thr_dacs (three)", "energy_thr_dac_pj_bit"),
+    ("the bench's reference current into iref (20 uA and its 1 Mohm branch)", "energy_iref_pj_bit"),
+    ("the slicers' trim lines (their drivers, the logic's outputs)", "energy_trim_lines_pj_bit"),
+    ("the slice", "energy_pj_bit"),
+]
+
+
+def energy_table(run_dir, corners):
+    """The README's energy by block: pJ a bit at each corner, four decimals, from the lane's logs."""
+    L = ["| block | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, key in ENERGY_ROWS:
+        vals = []
+        for c in corners:
+            kv = bench_log(run_dir, "lane", c)
+            if key not in kv:
+                raise SheetError(f"bench lane at {c}: no {key} in its log")
+            vals.append(f"{number(kv[key], f'lane {c} {key}') + 0.0:.4f}")
+        L.append(f"| {label} | " + " | ".join(vals) + " |")
+    return L
+
+
+def _between(lines, begin, end, body, what):
+    if lines.count(begin) != 1 or lines.count(end) != 1:
+        raise SheetError(f"README: needs one line each of the {what}'s begin and end markers")
+    i, j = lines.index(begin), lines.index(end)
+    if j < i:
+        raise SheetError(f"README: the {what}'s end marker comes before its begin marker")
+    return lines[:i + 1] + body + lines[j:]
+
+
 def readme(readme_text, run_dir, limits=wr.LIMITS, pending=PENDING):
-    """readme_text with the lines between README_BEGIN and README_END replaced by the table."""
+    """readme_text with the lines between README_BEGIN and README_END replaced by the results
+    table, and those between ENERGY_BEGIN and ENERGY_END by the energy by block."""
     rows, corners = wr.read_limits(limits)
     values, _, _ = wr.read_values(run_dir)
     lines = readme_text.splitlines()
-    if lines.count(README_BEGIN) != 1 or lines.count(README_END) != 1:
-        raise SheetError("README: needs one line each of the results table's begin and end markers")
-    i, j = lines.index(README_BEGIN), lines.index(README_END)
-    if j < i:
-        raise SheetError("README: the results table's end marker comes before its begin marker")
-    return "\n".join(lines[:i + 1] + results_table(rows, values, run_dir, corners, not_built(pending))
-                     + lines[j:]) + "\n"
+    lines = _between(lines, README_BEGIN, README_END,
+                     results_table(rows, values, run_dir, corners, not_built(pending)), "results table")
+    lines = _between(lines, ENERGY_BEGIN, ENERGY_END, energy_table(run_dir, corners), "energy by block")
+    return "\n".join(lines) + "\n"
 
 
 def run_lines(run_dir, values_date):
@@ -305,10 +489,10 @@ def run_lines(run_dir, values_date):
             f"- commit {head} when the tables were written ({dt.datetime.now(dt.timezone.utc):%Y-%m-%d %H:%M} UTC)"]
 
 
-def sheet(template_text, run_dir, limits=wr.LIMITS, pending=PENDING):
+def sheet(template_text, run_dir, limits=wr.LIMITS, pending=PENDING, floorplan=FLOORPLAN):
     rows, corners = wr.read_limits(limits)
     values, _, date = wr.read_values(run_dir)
-    parts = {"run": run_lines(run_dir, date), "electrical": electrical(rows, values, run_dir, corners, not_built(pending)),
+    parts = {"key": key_figures(run_dir, corners, limits, floorplan), "run": run_lines(run_dir, date), "electrical": electrical(rows, values, run_dir, corners, not_built(pending)),
              "other": other(run_dir, corners)}
     out, seen = [], set()
     for ln in template_text.splitlines():

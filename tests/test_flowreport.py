@@ -122,5 +122,23 @@ class Die(TempDirCase):
         with self.assertRaises(fr.ReportError):
             fr.read_die_um(self.write("no_diearea.def", []))
 
+    def test_die_bbox_from_the_floorplan_log(self):
+        log = self.dir / "2_1_floorplan.log"
+        log.write_text("[INFO IFP-0107] Defining die area using utilization: 35.00% and aspect ratio: 1.\n"
+                       "[INFO IFP-0100] Die BBox:  (  0.000  0.000 ) ( 58.881 29.440 ) um\n"
+                       "[INFO IFP-0101] Core BBox: (  2.052  2.160 ) ( 56.862 27.000 ) um\n")
+        w, h = fr.read_die_bbox_um(log)
+        self.assertAlmostEqual(w, 58.881, places=9)                 # the die's, not the core's
+        self.assertAlmostEqual(h, 29.44, places=9)                  # width and height not swapped
+        log.write_text("[INFO IFP-0100] Die BBox:  (  1.000  2.000 ) ( 11.000 7.000 ) um\n")
+        self.assertEqual(fr.read_die_bbox_um(log), (10.0, 5.0))     # an origin other than 0
+        for bad in ("[INFO IFP-0101] Core BBox: ( 2.0 2.1 ) ( 56.8 56.7 ) um\n",
+                    "[INFO IFP-0100] Die BBox:  ( 5.0 5.0 ) ( 5.0 9.0 ) um\n"):
+            log.write_text(bad)
+            with self.assertRaises(fr.ReportError):
+                fr.read_die_bbox_um(log)
+        with self.assertRaises(fr.ReportError):
+            fr.read_die_bbox_um(self.dir / "no_such.log")
+
 if __name__ == "__main__":
     unittest.main()

@@ -23,7 +23,9 @@ asap7 and prints, from what that flow wrote:
   period_ns} and `fastest_period_ns` the shortest.
 - area: the last "Design area A um^2 U% utilization." line of the flow's final report
   log (6_report.log); `read_design_area` returns (A, U); `read_die_um` the die's
-  width and height from the final DEF's DIEAREA.
+  width and height from the final DEF's DIEAREA, and `read_die_bbox_um` the same from the
+  floorplan step's log (2_1_floorplan.log: "[INFO IFP-0100] Die BBox: ( x0 y0 ) ( x1 y1 )
+  um", the one place where a run folder of the bench states the die in um).
 
 Every reader raises ReportError, naming the file and the line, when its report is
 missing, empty, or has a line that it can't parse; none returns a default.
@@ -206,3 +208,20 @@ def read_die_um(def_path):
     u = float(mu.group(1))
     x0, y0, x1, y1 = (float(v) for v in md.groups())
     return (x1 - x0) / u, (y1 - y0) / u
+
+
+_BBOX = re.compile(r"Die BBox:\s*\(\s*(-?[\d.]+)\s+(-?[\d.]+)\s*\)\s*\(\s*(-?[\d.]+)\s+(-?[\d.]+)\s*\)\s*um")
+
+
+def read_die_bbox_um(log_path):
+    """(width_um, height_um) of the die from the floorplan log's last "Die BBox: (x0 y0) (x1 y1) um"
+    line; ReportError when there is none or the box is empty."""
+    text = _text(log_path)
+    found = _BBOX.findall(text)
+    if not found:
+        raise ReportError(f"{log_path}: no 'Die BBox: ( x0 y0 ) ( x1 y1 ) um' line")
+    x0, y0, x1, y1 = (_number(v, log_path) for v in found[-1])
+    w, h = x1 - x0, y1 - y0
+    if not (w > 0 and h > 0):
+        raise ReportError(f"{log_path}: an empty die box ({w} x {h} um)")
+    return w, h

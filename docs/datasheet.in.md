@@ -1,10 +1,26 @@
 # Unmurk: 12.5 Gb/s NRZ receive slice, datasheet
 
-Pre-layout IP on ASAP7 (predictive 7 nm FinFET models) at 0.7 V. The tables of figures in this
-datasheet are generated from one `signoff run` of the project by scripts/datasheet.py (the run
-and the commit are named below); the text around them is written. A figure's source is either
-the schematic (transistors in ngspice) or the model (the real-number model built from the
-corner's own transistor runs, with the real logic in Verilator); each table says which.
+Pre-layout IP on ASAP7 (predictive 7 nm FinFET models) at 0.7 V: a receive slice with no clock
+recovery (the four clock phases come from the bench). The key figures, from one `signoff run`
+(named under "Provenance" below; "schematic" is transistors in ngspice, "model" the real-number
+model with the real logic):
+
+<!-- generated: key -->
+
+What the energy and the power count: every supply pin of the slice (rx_slice) and the bench's
+20 uA reference current with its 1 Mohm branch, both drawn from vdd, and the drivers of the
+slicers' trim lines. What they leave out: the logic (unmurk_ctrl, whose flow gives no power
+figure), what the bench's clock sources deliver into the clock buffers' inputs through their 50
+ohm (the four phases come from ideal sources), and the reference's own source (the chip's bias
+generator that would make the 20 uA). The energy by block is in section 5, "Other figures".
+
+## Provenance
+
+The tables of figures in this datasheet are generated from one `signoff run` of the project by
+scripts/datasheet.py (the run and the commit are named below); the text around them is written.
+A figure's source is either the schematic (transistors in ngspice) or the model (the real-number
+model built from the corner's own transistor runs, with the real logic in Verilator); each table
+says which.
 
 <!-- generated: run -->
 
@@ -22,8 +38,9 @@ the sign-off did not judge.
 
 ## 1. Features
 
-- 12.5 Gb/s NRZ, half-rate: two data slicers on quadrature 6.25 GHz clocks, two error slicers
-  with 6-bit-and-sign threshold DACs on interpolated phases (the eye-opening monitor).
+- 12.5 Gb/s NRZ, half-rate: two data slicers on complementary 6.25 GHz clocks (ck_i and ck_ib,
+  180 degrees apart), two error slicers with 6-bit-and-sign threshold DACs on interpolated phases
+  (the eye-opening monitor).
 - 50 ohm per side termination to an on-die common mode; a calibration state that ties the
   equaliser's inputs together at the mission common mode.
 - Two-stage continuous-time linear equaliser with two controls: boost (4 bits, a binary
@@ -34,7 +51,8 @@ the sign-off did not judge.
   equaliser's adaptation from a two-dimensional eye-opening monitor, a PRBS7 checker, lock with a
   mask floor and a lock check, loss of lock, an APB-style register port.
 - Trains itself: on the 8, 12 and 16 dB channels at every corner the logic finds the
-  equaliser code whose eye is within 0.05 UI of the widest of all 128 codes.
+  equaliser code whose eye is within 0.05 UI of the widest of all 128 (boost, peak-width) codes
+  (the model's sweep of every code).
 
 ## 2. Description
 
@@ -64,7 +82,7 @@ pad_p/pad_n -> rx_term (50 ohm/side) -> cal_sw -> ctle (2 x ctle_stage) -> ctle_
 
 | Pin | Dir | Level | What the benches assume |
 |---|---|---|---|
-| pad_p, pad_n | in | AC-coupled NRZ; DC level set by rx_term (0.714 vdd: 0.475 / 0.500 / 0.525 V at ss / tt / ff) | a 800 mVppd open-circuit transmitter (100 ohm differential) with 25 ps edges through the channel, AC-coupled by bench capacitors |
+| pad_p, pad_n | in | AC-coupled NRZ; DC level set by rx_term (0.714 vdd: 0.475 / 0.500 / 0.525 V at ss / tt / ff) | a transmitter of 1.6 Vppd open circuit, 800 mVppd into 100 ohm differential (50 ohm a side), with 25 ps linear edges 0 to 100 % (15 ps 20-80 %), through the channel, AC-coupled by bench capacitors |
 | ck_i, ck_ib | in | CMOS, 6.25 GHz, 80 ps high | rail-to-rail, 15 ps 20-80 % edges, through 50 ohm of source resistance; ck_ib the complement of ck_i |
 | ck_ea, ck_eb | in | CMOS, 6.25 GHz | as ck_i, each shifted by the logic's phase code (ph_a_o, ph_b_o: UI/64 = 1.25 ps a code, -63..+63) by the bench's interpolator |
 | iref | in | current | 20 uA reference from the chip's bias into bias_gen |
@@ -101,7 +119,7 @@ every static control of the slice.
 | process | ss | tt | ff | the kit's three corners; resistors and capacitors -15 % / 0 / +15 % (rscale, cscale) |
 | data rate | | 12.5 | | Gb/s NRZ (PRBS7 in every bench) |
 | channel loss at 6.25 GHz | | | 16 | dB; the benches' 8, 12 and 16 dB channels (board models) |
-| transmitter swing | | 800 | | mVppd open circuit into 100 ohm differential |
+| transmitter swing | | 800 | | mVppd into 100 ohm differential (1.6 Vppd open circuit, 50 ohm a side) |
 | clock phases | | | | see Pins: four phases from the bench |
 
 ## 5. Electrical characteristics
@@ -123,16 +141,19 @@ construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss).
 
 The energy per bit by block comes from the same lane transient as the slice's: the lane bench
 includes rx_slice with each kind of block on a supply net of its own behind a 0 V ammeter
-(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits; what is
-left of the supply's energy is the bench's 20 uA reference current into iref. Power in mW is the
-energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
+(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits. The
+bench's 20 uA reference current and its 1 Mohm branch have an ammeter of their own between them
+and the slice's iref pin in the lane benches from the reference's ammeter on (what the supply
+delivers beyond every ammeter is then printed, and fails the bench beyond a part in a thousand);
+before, that row was the supply's energy less the five blocks'. The table's "how" says which this
+run is. Power in mW is the energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
 
 ## 6. The noise and jitter behind every error rate
 
 A figure from the model that is an error rate or a margin at an error rate (margin_1e12_ui,
-margin_1e12_mv) is an estimate: the model adds the CTLE's output noise from the corner's own
-`.noise` run at the adapted code (0.2 MHz to 200 GHz, about 4.7 to 5.0 mV rms: see the table
-above) and a random jitter of every sampling clock of 0.3 ps rms, which is an assumption of the
+margin_1e12_mv) is an estimate: the model adds the CTLE's output noise from a transistor
+`.noise` run of the CTLE and its slicers at the corner and the adapted code (the model bench's
+block runs; 0.2 MHz to 200 GHz, about 4.7 to 5.0 mV rms: see the table above) and a random jitter of every sampling clock of 0.3 ps rms, which is an assumption of the
 model and not a measurement. It carries no supply noise, no crosstalk and no deterministic
 jitter of the clocks. ngspice's transients are noise-free: the lane's 274 compared bits with no
 error at every corner prove that the eye is open in transistors with the adapted codes, not any
@@ -151,9 +172,11 @@ start-up sequence, in one place:
 2. Start: CTRL.start, or at once after reset when CTRL's auto-start bit is set (its reset
    value).
 3. Calibration (state 1, cal_o = 1): cal_sw ties the CTLE's inputs to vcm; after CAL_CFG's
-   settling wait (16 core cycles at reset) offset_cal bisects each slicer's trim on counted
-   decisions (1024 a step), keeping the code of its last bracket whose share of ones is nearer a
-   half; a trim out of range ends in status 9; TIMEOUT_CAL bounds it (status 8).
+   settling wait (16 core cycles at reset) offset_cal bisects each slicer's trim in six steps on
+   counted decisions (CAL_CFG's count, 64 decisions a step at reset: rtl/regs.sv, CalNdecReset),
+   then counts CAL_CFG2's decisions (1024 at reset: CalNdec2Reset) at each of its last bracket's
+   two codes and keeps the one whose share of ones is nearer a half; a trim out of range ends in
+   status 9; TIMEOUT_CAL bounds it (status 8).
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
    the mask height V (11 codes), each side found by bisection on the error slicers' phase;
@@ -176,7 +199,10 @@ from one sign-off run; the channels and the CTLE come from runs of their benches
 
 - the channels' loss (plots/channel_loss.png): the board models, S21 at 6.25 GHz;
 - the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png): schematic
-  .ac at tt, loaded by the four slicers;
+  .ac at tt, loaded by the four slicers, the 38 codes that the bench sweeps;
+- the CTLE at tt, ss and ff side by side (plots/ctle_corners.png): the highest codes, the
+  lowest and the peak-width ends at each corner, each curve's peak frequency stated, and the
+  boost against the code with the specification's limits (the boost rows bind at ss);
 - the 16 dB channel's pulse before and after the CTLE at the adapted code
   (plots/pulse_16db_tt.png): schematic .ac of the channel and of the CTLE from the model bench's
   block runs at tt, an FFT pulse of one bit, with the model's taps at the same code overlaid;

@@ -59,6 +59,9 @@ edge. Not to scale.
     0         32 33  37   52 53  46.4      68   72.9 73                 99.5
 ```
 
+Outline: 99.5 x 65.1 um (x 0..99.5, y -12..53.1: the bounding box of the blocks below), 6477 um2,
+an estimate before layout.
+
 - rx_term x 0..32, y 0..32; cal_sw [cs] x 33..35.4 at the height of the CTLE's inputs.
 - CTLE X1 x 37..52 and X2 x 53..68, both y 14.6..29.6; the first stage's outputs face the
   second stage's inputs (mid_p/n), the second's outputs sit in its lower right quarter.
