@@ -45,9 +45,9 @@ help:
 	@echo "  make setup         the Python packages of requirements.txt, pinned (make test and make lane run it first)"
 	@echo "  make test          the measurement code's tests (eye width, bits, energy, FFT pulse, budget, CTLE curves, run rule;"
 	@echo "                     about 2 minutes)"
-	@echo "  make lane          the whole lane in transistors at typical, through signoff sim (about 20 minutes and"
-	@echo "                     30 CPU minutes), its progress on the console; results in"
-	@echo "                     build/signoff/unmurk.sim.lane/spec/lane/tt/"
+	@echo "  make lane          the whole lane in transistors at CORNER (tt|ss|ff, default tt), through signoff sim"
+	@echo "                     (about 20 minutes and 30 CPU minutes), its progress on the console; results in"
+	@echo "                     build/signoff/unmurk.sim.lane/spec/lane/CORNER/ (each run empties the last)"
 	@echo "  make lane-corners  the lane at ss and ff as well (about 20 minutes each); each corner's run is kept"
 	@echo "                     in build/lane-corners/CORNER/ (each signoff sim of the lane empties the last)"
 	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check (under a minute)"
@@ -58,9 +58,11 @@ help:
 	@echo "                     the 16 dB pulse before and after the CTLE, the margin scan, the 128-code sweep and"
 	@echo "                     the training from MODEL_DIRS (make model); the threshold DAC from THRESHOLD_DIRS"
 	@echo "                     (make threshold); the offsets from MISMATCH_DIRS (make mismatch); the layout from"
-	@echo "                     FLOW_DIR (make flow).  A plot without its folder is not drawn (one line names it and"
-	@echo "                     the command); fails only when a script fails.  RUN_DIR=build/signoff/unmurk reads a"
-	@echo "                     signoff run's folders; PLOT_RUN=\"CI abc1234\" names the run in the captions"
+	@echo "                     FLOW_DIR (make flow); the CTLE at tt, ss and ff side by side from the bench by hand"
+	@echo "                     at each corner.  A plot without its folder is not drawn (one line names it and"
+	@echo "                     the command); a plot of several corners with some missing goes to build/plots-partial/,"
+	@echo "                     never over the one in plots/; fails only when a script fails.  RUN_DIR=build/signoff/unmurk"
+	@echo "                     reads a signoff run's folders; PLOT_RUN=\"CI abc1234\" names the run in the captions"
 	@echo "  make lint          Verilator lint of the logic (rtl/; seconds)"
 	@echo "  make synth         Yosys synthesis of the logic (read_slang); fails on a latch"
 	@echo "  make reset         the logic from power-up in Icarus: outputs checked for x or z (seconds)"
@@ -97,9 +99,12 @@ test: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 lane: setup
-	$(FOLLOW) $(call SIM,lane,tt)/command.log -- $(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(CHECK_CORNER)
+	$(NEED) lane
+	$(FOLLOW) $(call SIM,lane,$(CORNER))/command.log -- $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
 lane-corners: setup
+	$(NEED) lane
 	@for c in ss ff; do \
 	  $(FOLLOW) $(call SIM,lane,$$c)/command.log -- $(SIGNOFF) sim $(CONFIG) lane --corner $$c || exit 1; \
 	  mkdir -p build/lane-corners && rm -rf build/lane-corners/$$c && \
@@ -107,18 +112,23 @@ lane-corners: setup
 	done
 
 channel:
+	$(NEED) channel
 	$(SIGNOFF) sim $(CONFIG) channel
 
 # A corner that the limits file does not hold fails here, before signoff empties the bench's
 # last run folder.
 CHECK_CORNER = @case "$(CORNER)" in tt|ss|ff) ;; *) echo "make: CORNER=$(CORNER) is not one of tt, ss, ff"; exit 1 ;; esac
+# So does a program that the bench needs and PATH lacks (scripts/unmurk/tools.py: one line names it).
+NEED = @$(PYTHON) scripts/unmurk/tools.py
 
 ctle:
 	$(CHECK_CORNER)
+	$(NEED) ctle_ac
 	$(SIGNOFF) sim $(CONFIG) ctle_ac --corner $(CORNER)
 
 budget:
 	$(CHECK_CORNER)
+	$(NEED) budget
 	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNER)
 
 plots: setup
@@ -166,14 +176,17 @@ logic:
 	$(PYTHON) benches/logic.py
 
 flow:
+	$(NEED) flow
 	$(SIGNOFF) sim $(CONFIG) flow
 
 model: setup
 	$(CHECK_CORNER)
+	$(NEED) model
 	$(FOLLOW) $(call SIM,model,$(CORNER))/command.log -- $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 threshold:
 	$(CHECK_CORNER)
+	$(NEED) threshold
 	$(SIGNOFF) sim $(CONFIG) threshold --corner $(CORNER)
 
 mismatch:

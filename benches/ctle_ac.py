@@ -13,7 +13,8 @@ the peak frequency and peak gain at boost 15 and boost 8 (peak width 0: the
 largest sample, refined by a parabola in log f; `_at_sweep_end = 1` when the
 curve still rises at 40 GHz) and their gain at 40 GHz, the operating point
 (common modes), the supply currents, and the bench's cost (CPU seconds of its
-ngspice run).
+ngspice run).  It leaves every code's gain curve in its run folder (curves.json),
+from which scripts/plot_ctle_corners.py draws the corners side by side.
 
 Deck (scripts/unmurk/ctle.py writes it): a 50 ohm per side source, ac 1
 differential, AC-coupled by bench capacitors, drives the pads; rx_term sets
@@ -60,6 +61,25 @@ PW_BOOST = 8
 def fail(msg):
     print(f"ctle_ac: FAILED: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+CURVES = "curves.json"
+
+
+def write_curves(path, res, corner, printed):
+    """The run's gain curves for scripts/plot_ctle_corners.py: {corner, f_hz (the sweep's grid,
+    the same for every code), codes: {"b,pw": gain in dB on f_hz}, printed: {key: the text the
+    bench printed}} (the plot recomputes those figures from the curves and fails unless they
+    agree)."""
+    import json
+    grids = {tuple(np.round(np.asarray(r["f"], dtype=float), 3)) for r in res.values()}
+    if len(grids) != 1:
+        fail("the codes' ac runs have different frequency grids")
+    f = np.asarray(next(iter(res.values()))["f"], dtype=float)
+    Path(path).write_text(json.dumps(dict(
+        corner=corner, f_hz=[float(x) for x in f],
+        codes={f"{b},{pw}": [float(x) for x in r["db"]] for (b, pw), r in sorted(res.items())},
+        printed=printed)) + "\n")
 
 
 def codes_swept():
@@ -186,9 +206,15 @@ def main():
     steps = [ctle.boost_db(res[(b + 1, pw)]) - ctle.boost_db(res[(b, pw)]) for pw in (0, 7) for b in range(15)]
     dcs = [r["dc_db"] for r in res.values()]
 
-    print(f"boost_lowest_db = {ctle.boost_db(lo):.3f}")
-    print(f"boost_highest_db = {ctle.boost_db(hi):.3f}")
-    print(f"peak_width_shift_db = {shift:.3f}")
+    printed = {}                      # the figures that the corners' plot checks, as printed
+
+    def show(key, text):
+        printed[key] = text
+        print(f"{key} = {text}")
+
+    show("boost_lowest_db", f"{ctle.boost_db(lo):.3f}")
+    show("boost_highest_db", f"{ctle.boost_db(hi):.3f}")
+    show("peak_width_shift_db", f"{shift:.3f}")
     print(f"dc_gain_lowest_db = {lo['dc_db']:.3f}")
     print(f"dc_gain_highest_db = {hi['dc_db']:.3f}")
     print(f"dc_gain_min_db = {min(dcs):.3f}")
@@ -201,9 +227,9 @@ def main():
             fp, gp, at_end = ctle.peak(r["f"], r["db"])
         except ngspice.SpiceError as e:
             fail(str(e))
-        print(f"peak_freq_b{b}_ghz = {fp / 1e9:.3f}")
-        print(f"peak_gain_b{b}_db = {gp:.3f}")
-        print(f"peak_at_sweep_end_b{b} = {int(at_end)}")
+        show(f"peak_freq_b{b}_ghz", f"{fp / 1e9:.3f}")
+        show(f"peak_gain_b{b}_db", f"{gp:.3f}")
+        show(f"peak_at_sweep_end_b{b}", f"{int(at_end)}")
         print(f"gain_40g_b{b}_db = {r['db'][-1]:.3f}")
     print(f"ctle_supply_ua = {op['ctle_ua']:.2f}")
     print(f"ctle_power_uw = {op['ctle_ua'] * vdd:.2f}")
@@ -218,6 +244,7 @@ def main():
     print(f"f_stop_ghz = {res[LOWEST]['f'][-1] / 1e9:.3f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cost_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+    write_curves(work / CURVES, res, corner, printed)
     if args.plot:
         plot(res, corner, work)
     return 0

@@ -30,6 +30,7 @@ fails (exit 1), so that no figure is left out in silence.
 """
 import argparse
 import datetime as dt
+import decimal
 import json
 import re
 import subprocess
@@ -445,7 +446,10 @@ def energy_table(run_dir, corners):
             kv = bench_log(run_dir, "lane", c)
             if key not in kv:
                 raise SheetError(f"bench lane at {c}: no {key} in its log")
-            vals.append(f"{number(kv[key], f'lane {c} {key}') + 0.0:.4f}")
+            number(kv[key], f"lane {c} {key}")
+            # rounded half up from the printed text (0.00785 is 0.0079, not the binary float's 0.0078)
+            vals.append(str(decimal.Decimal(kv[key]).quantize(decimal.Decimal("0.0001"), decimal.ROUND_HALF_UP)
+                            + 0).replace("-0.0000", "0.0000"))
         L.append(f"| {label} | " + " | ".join(vals) + " |")
     return L
 

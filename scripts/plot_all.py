@@ -5,7 +5,9 @@ Each plot is one step: a script of scripts/ (plot_*.py) that reads run folders, 
 that draws its own plot from a short run of its own by hand at tt (the channels and the
 CTLE, ngspice).  A step whose folders exist draws; a step whose folder is missing prints
 one line naming the plot, the folder and the command that makes it, and draws nothing; a
-plot of several corners draws from the corners whose folders exist and names the others.
+plot of several corners draws from the corners whose folders exist and names the others, into
+--partial-dir (build/plots-partial/ by default) and not --out-dir: a plot of fewer corners never
+replaces one of them all (the committed plots in plots/).
 The last line sums up: drawn, not drawn, failed.  Exits 0 when every step either drew or
 found no folder, and 1 when a script failed (a present folder that is garbled, a figure
 that disagrees with its bench's log, a crash).
@@ -13,13 +15,15 @@ that disagrees with its bench's log, a crash).
 Folders are given as CORNER=FOLDER (the Makefile gives them: by default those that the
 make targets write, with RUN_DIR a signoff run's):
 
-    python3 scripts/plot_all.py [--out-dir plots] [--run NAME] [--run-dir RUN_DIR]
+    python3 scripts/plot_all.py [--out-dir plots] [--partial-dir build/plots-partial] [--run NAME] [--run-dir RUN_DIR]
         [--skip STEP,...] --lane tt=DIR ... --model tt=DIR ... --threshold tt=DIR ...
         --mismatch tt=DIR ... --flow tt=DIR
 
 --skip leaves out steps by name (channel, ctle, pulse, eye, margin, sweep, threshold,
 training, offsets, layout): `--skip channel,ctle` draws from the folders alone, with no
-ngspice run.  The two bench steps write into plots/ whatever --out-dir says.
+ngspice run.  The two bench steps write into plots/ whatever --out-dir says; the CTLE step
+also runs the bench by hand at ss and ff and draws the three corners side by side
+(scripts/plot_ctle_corners.py, into --out-dir).
 """
 import argparse
 import os
@@ -73,6 +77,7 @@ class Plots:
     def __init__(self, args):
         self.a = args
         self.out = Path(args.out_dir)
+        self.partial = Path(args.partial_dir)
         self.drawn, self.missing, self.failed, self.skipped = [], [], [], []
         self.run_args = ["--run", args.run] if args.run else []
 
@@ -87,32 +92,46 @@ class Plots:
         lack = [c for c in corners if c not in have]
         if lack:
             where = together([dirs[c] for c in lack if c in dirs]) or "(no folder given)"
-            state = "not drawn" if not have else f"drawn without {', '.join(lack)}"
+            state = ("not drawn" if not have else
+                     f"drawn without {', '.join(lack)} into {shown(self.partial)}/ (not {shown(self.out)}/: "
+                     f"it does not replace a plot of every corner)")
             print(f"{name}: {state}, no {BENCH_OF[kind]} run at {', '.join(lack)} in {where} "
                   f"({self.hint(kind, lack)})", flush=True)
         if not have:
             self.missing.append(name)
         return have
 
-    def run(self, step, name, cmd, env=None):
+    def run(self, step, name, cmd, env=None, before=()):
+        """Run `cmd` (after each (command, env) of `before`, which must all pass) for plot `name`."""
         if step in self.a.skip:
             self.skipped.append(name)
             print(f"{name}: skipped (--skip {step})", flush=True)
             return
-        r = subprocess.run(cmd, cwd=ROOT, env=env)
-        if r.returncode == 0:
-            self.drawn.append(name)
-        else:
-            self.failed.append(name)
-            print(f"{name}: FAILED: {' '.join(str(c) for c in cmd[1:3])} exited {r.returncode}", flush=True)
+        for c, e in list(before) + [(cmd, env)]:
+            r = subprocess.run(c, cwd=ROOT, env=e)
+            if r.returncode != 0:
+                self.failed.append(name)
+                print(f"{name}: FAILED: {' '.join(str(x) for x in c[1:3])} exited {r.returncode}", flush=True)
+                return
+        self.drawn.append(name)
 
     def png(self, name):
         return str(self.out / name)
+
+    def dest(self, name, have, corners):
+        """Where a plot of `corners` drawn from `have` goes: --out-dir when it has every corner,
+        else --partial-dir (made when first needed)."""
+        if set(have) >= set(corners):
+            return name
+        self.partial.mkdir(parents=True, exist_ok=True)
+        return str(self.partial / Path(name).name)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out-dir", default=str(ROOT / "plots"))
+    ap.add_argument("--partial-dir", default=str(ROOT / "build" / "plots-partial"),
+                    help="where a plot of several corners goes when some corners' folders are missing")
     ap.add_argument("--run", default="", help="name of the run, for the captions")
     ap.add_argument("--run-dir", default="", help="the signoff run's folder the folders lie in (for the hints)")
     ap.add_argument("--skip", default="", help="steps left out, by name, comma-separated")
@@ -133,8 +152,15 @@ def main():
 
     # the benches that draw their own plots from runs of their own, by hand at tt (ngspice)
     P.run("channel", "plots/channel_loss.png", [py, str(ROOT / "benches" / "channel.py"), "--plot"])
-    P.run("ctle", "plots/ctle_boost.png, ctle_peak_width.png", [py, str(ROOT / "benches" / "ctle_ac.py"), "--plot"],
+    ctle_ac = str(ROOT / "benches" / "ctle_ac.py")
+    P.run("ctle", "plots/ctle_boost.png, ctle_peak_width.png", [py, ctle_ac, "--plot"],
           env=dict(os.environ, UNMURK_CORNER="tt"))
+    # the CTLE at every corner: the bench by hand at ss and ff too (build/ctle_ac/CORNER/, a few
+    # CPU seconds each; tt's run is the one above), then the three side by side
+    name = P.png("ctle_corners.png")
+    by_hand = [ROOT / "build" / "ctle_ac" / c for c in CORNERS]
+    P.run("ctle", name, [py, s("plot_ctle_corners.py")] + [str(d) for d in by_hand] + ["--out", name] + P.run_args,
+          before=[([py, ctle_ac], dict(os.environ, UNMURK_CORNER=c)) for c in CORNERS if c != "tt"])
 
     name = P.png("pulse_16db_tt.png")
     if P.present(name, "model", model, ["tt"]):
@@ -148,10 +174,12 @@ def main():
         name = P.png(png)
         have = P.present(name, "model", model, list(CORNERS))
         if have:
+            name = P.dest(name, have, CORNERS)
             P.run(step, name, [py, s(script)] + [str(model[c]) for c in have] + ["--out", name] + P.run_args)
     name = P.png("threshold_dac.png")
     have = P.present(name, "threshold", thr, list(CORNERS))
     if have:
+        name = P.dest(name, have, CORNERS)
         P.run("threshold", name, [py, s("plot_threshold.py")] + [str(thr[c]) for c in have] + ["--out", name]
               + P.run_args)
     name = P.png("training_16db_tt.png")
@@ -161,6 +189,7 @@ def main():
     name = P.png("offset_trim.png")
     have = P.present(name, "mismatch", mis, list(CORNERS))
     if have:
+        name = P.dest(name, have, CORNERS)
         P.run("offsets", name, [py, s("plot_offsets.py")] + [str(mis[c]) for c in have] + ["--out", name]
               + P.run_args)
     name = P.png("logic_layout.png")

@@ -286,6 +286,7 @@ class StretchAndReadme(Sheet):
         # the energy by block from the lane's logs, four decimals, the slicers unequal at tt and ss
         self.assertIn("| slicers (four) | 0.0060 | 0.0050 |", out)
         self.assertIn("| the slice | 0.1114 | 0.0999 |", out)
+        self.assertIn("| front end (rx_term, bias_gen, cal_sw, CTLE) | 0.0270 | 0.0270 |", out)
         self.assertIn("| Row | Limit | tt | ss | Source |", out)
         self.assertIn("| prbs_bits (bits) | min 254 | 274 | 275 | schematic, lane |", out)
         self.assertIn("| boost_high_ss (dB) | min 11 |  | 16.08 | schematic, ctle_ac |", out)

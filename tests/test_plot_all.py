@@ -1,7 +1,7 @@
 """Tests of `make plots`'s driver (scripts/plot_all.py): with no run folder every plot is named as
 not drawn with the command that makes its folder and the exit is 0; a present folder that is
 garbled fails the run (exit 1) and is named; a plot of several corners draws without the missing
-ones and names them; a folder given in another form than CORNER=FOLDER, or an unknown step to
+ones, names them, and goes into the partial folder, not the plots' own; a folder given in another form than CORNER=FOLDER, or an unknown step to
 skip, fails."""
 import subprocess
 import sys
@@ -16,7 +16,8 @@ KINDS = ("lane", "model", "threshold", "mismatch", "flow")
 
 class Driver(TempDirCase):
     def run_all(self, folders, *extra):
-        args = [sys.executable, str(SCRIPT), "--out-dir", str(self.dir / "out"), "--skip", "channel,ctle"]
+        args = [sys.executable, str(SCRIPT), "--out-dir", str(self.dir / "out"), "--partial-dir",
+                str(self.dir / "partial"), "--skip", "channel,ctle"]
         for kind, pairs in folders.items():
             for c, d in pairs.items():
                 args += [f"--{kind}", f"{c}={d}"]
@@ -30,7 +31,7 @@ class Driver(TempDirCase):
         r = self.run_all(self.nowhere())
         self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
         out = r.stdout
-        self.assertIn("plots: 0 drawn, 10 not drawn (no run folder), 0 failed, 2 skipped", out)
+        self.assertIn("plots: 0 drawn, 10 not drawn (no run folder), 0 failed, 3 skipped", out)
         self.assertIn("eye_ctle_ss.png: not drawn, no lane run at ss", out)
         self.assertIn("(make lane-corners)", out)
         self.assertIn("training_16db_tt.png: not drawn, no model run at tt", out)
@@ -63,7 +64,12 @@ class Driver(TempDirCase):
         thr.mkdir()                      # present but empty: the script runs and fails
         f["threshold"]["tt"] = thr
         r = self.run_all(f)
-        self.assertIn("threshold_dac.png: drawn without ss, ff, no threshold run at ss, ff", r.stdout)
+        self.assertIn(f"threshold_dac.png: drawn without ss, ff into {self.dir / 'partial'}/ (not "
+                      f"{self.dir / 'out'}/: it does not replace a plot of every corner), no threshold run at ss, ff",
+                      r.stdout)
+        # the script is given the partial folder, not the plots' own: a full plot there stays
+        self.assertIn(f"{self.dir / 'partial' / 'threshold_dac.png'}: FAILED", r.stdout)
+        self.assertFalse((self.dir / "out" / "threshold_dac.png").exists())
         self.assertEqual(r.returncode, 1)
 
     def test_bad_arguments_fail(self):

@@ -58,5 +58,44 @@ class Tools(unittest.TestCase):
         self.assertEqual(err.getvalue(), "")
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class BenchTable(unittest.TestCase):
+    def test_the_table_is_each_bench_own_list(self):
+        # every bench's need() call, as its source has it, against BENCH_TOOLS
+        import ast
+        seen = {}
+        for src in sorted((ROOT / "benches").glob("*.py")):
+            for node in ast.walk(ast.parse(src.read_text())):
+                if (isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute)
+                        and node.func.attr == "need" and getattr(node.func.value, "id", "") == "tools"):
+                    name = ast.literal_eval(node.args[0])
+                    seen[name] = (ast.literal_eval(node.args[1]) if not isinstance(node.args[1], ast.Subscript)
+                                  else tools.BENCH_TOOLS[name])
+        for b, want in tools.BENCH_TOOLS.items():
+            if b == "flow":
+                continue                                   # the flow bench checks its own programs
+            self.assertIn(b, seen, f"bench {b}: no tools.need call in benches/")
+            self.assertEqual(seen[b], want, f"bench {b}")
+
+    def test_main(self):
+        prog = Path(self.tmp.name) / "have"
+        with mock.patch.dict(tools.BENCH_TOOLS, {"small": ["have"], "big": ["have", "nokit_sim"]}):
+            self.assertEqual(tools.main(["small"]), 0)
+            err = io.StringIO()
+            with redirect_stderr(err), self.assertRaises(SystemExit) as cm:
+                tools.main(["small", "big"])
+            self.assertEqual(cm.exception.code, 2)
+            self.assertIn("big: needs nokit_sim", err.getvalue())
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(tools.main(["nokit_bench"]), 2)   # an unknown bench
+                self.assertEqual(tools.main([]), 2)                # none named
+        self.assertTrue(prog.exists())
+
+    setUp = Tools.setUp
+    tearDown = Tools.tearDown
+
+
 if __name__ == "__main__":
     unittest.main()

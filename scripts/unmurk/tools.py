@@ -9,6 +9,11 @@ and exit status 2, instead of a traceback from deep inside its first run (the la
 only after its model's Verilator build).  Each entry of `tools` is a program's name, or
 names separated by "|" where any one will do (a C++ compiler: "c++|g++|clang++").  The
 reason printed for each program is in WHAT.
+
+BENCH_TOOLS holds each bench's list, the same as its own call (tests/test_tools.py reads each
+bench's source and compares).  Run as a script, `python3 scripts/unmurk/tools.py BENCH...`
+checks those benches' programs and exits 2 naming a missing one: the Makefile runs it before
+`signoff sim`, which empties the bench's last run folder before the bench itself starts.
 """
 import shutil
 import sys
@@ -26,6 +31,23 @@ WHAT = {
     "vvp": "the reset test",
     "yosys": "the flow's synthesis",
     "openroad": "the flow",
+}
+
+
+# The programs of each bench, as its need() call names them (the flow bench checks its own:
+# make, yosys, openroad).
+CXX = "c++|g++|clang++"
+BENCH_TOOLS = {
+    "lane": ["ngspice", "openvaf", "verilator", "make", CXX],
+    "model": ["ngspice", "openvaf", "verilator", "make", CXX],
+    "mismatch": ["ngspice", "openvaf", "verilator", "make", CXX],
+    "budget": ["ngspice"],
+    "ctle_ac": ["ngspice"],
+    "channel": ["ngspice"],
+    "deser": ["ngspice"],
+    "threshold": ["ngspice", "openvaf"],
+    "logic": ["verilator", "make", CXX],
+    "flow": ["make", "yosys", "openroad"],
 }
 
 
@@ -60,3 +82,22 @@ def need(bench, tools):
             parts.append(f"{name}" + (f" ({what})" if what else ""))
         print(f"{bench}: needs {', '.join(parts)}, not found on PATH", file=sys.stderr, flush=True)
         sys.exit(2)
+
+
+def main(argv=None):
+    """Check the programs of each bench named in argv; exit 2 on an unknown bench or a missing
+    program (one line on stderr), 0 when every one is on PATH."""
+    benches = list(sys.argv[1:] if argv is None else argv)
+    if not benches:
+        print("tools: name one or more benches: " + ", ".join(BENCH_TOOLS), file=sys.stderr)
+        return 2
+    for b in benches:
+        if b not in BENCH_TOOLS:
+            print(f"tools: no bench {b!r} (the benches: {', '.join(BENCH_TOOLS)})", file=sys.stderr)
+            return 2
+        need(b, BENCH_TOOLS[b])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

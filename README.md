@@ -15,7 +15,8 @@ No clock recovery (the bench supplies the phases), no layout.
 ## The slice
 
 ```
- bench TX (PRBS7, 800 mVppd, 25 ps edges, 50 ohm/side, AC-coupled)
+ bench TX (PRBS7, 1.6 Vppd open circuit = 800 mVppd into 100 ohm, 50 ohm/side,
+           25 ps linear edges 0-100 % = 15 ps 20-80 %, AC-coupled)
    -> channel_16db (RLGC ladder + connector) -> pad_esd (150 fF/side)
    -> rx_term (50 ohm/side to vcm) -> cal_sw
    -> ctle: ctle_stage -> ctle_stage     (boost b0..b3, peak width pw0..pw2, both stages)
@@ -29,6 +30,54 @@ No clock recovery (the bench supplies the phases), no layout.
       -> boost, peak width, four trims, the error slicers' thresholds and interpolator phases
  clocks: clk_buf per bench phase; clk_div (/2, /4) on ck_i; bias_gen from iref (20 uA)
 ```
+
+## Set-up
+
+The project needs the sign-off command `signoff` (installed on this machine;
+read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
+Verilator 5, Icarus Verilog 13, Yosys (with `read_slang`), OpenROAD-flow-scripts
+with its asap7 platform in `$FLOW_HOME` (OpenROAD, Yosys and KLayout), and
+Python 3 whose pip may install packages (a virtual environment will do:
+`python3 -m venv .venv && . .venv/bin/activate`). The Python packages that the
+project imports (NumPy, Matplotlib and KLayout's module, for the layout plot)
+are pinned in `requirements.txt`; `make setup` installs them, and both commands
+below run it first, so on a fresh machine they do all the set-up. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
+
+    make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
+    make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
+
+`make lane` takes about 20 minutes at tt (the block runs some 4 minutes on two
+ngspice processes, the training about a minute, the transient of 341 bits about 14 at
+2.4 CPU s a bit at the adapted code 14/0, CI 0e46b8c; its step schedule keeps the corner's limit,
+2.4 ps at tt, 2.8 at ss, 1.9 at ff, over each slicer's decision and coarser steps elsewhere). `signoff sim` keeps a bench's output in its run folder's
+`command.log` and prints the figures when the bench ends, so `make lane` (and
+`make model`, `make lane-corners`) follow that file while signoff runs: each
+stage's start and cost, the block runs one by one with their time, and every
+minute of the transient its CPU seconds, the simulated time it has reached (from
+ngspice's own progress line) and the time left at the rate so far, each line
+marked `  |`. The bench's stdout carries its figures only;
+its progress goes to stderr.
+
+`.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
+`make synth`, then `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending`. `make` alone lists the other targets (`model`,
+`logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
+`signoff`).
+
+A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`) takes its corner
+from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
+them) and writes the corner header itself: it says so on stderr, and its
+figures are no sign-off figures. The make targets `mismatch`, `calpath`,
+`slicer-drive` and `slicer-trim` run their bench by hand at tt, ss and ff in
+turn, setting `UNMURK_CORNER` themselves (one set outside is not read); `ctle`,
+`budget`, `model` and `threshold` take `CORNER=tt|ss|ff` (default tt) and run
+through `signoff sim`, which writes signoff's own corner header; `lane` runs tt
+and `lane-corners` ss and ff; `logic`, `reset`, `channel` and `flow` have no
+corner. A bench by hand first checks that the programs it needs are on PATH
+(ngspice; openvaf, Verilator, make and a C++ compiler where it uses them) and
+names a missing one in one line.
 
 ## Results
 
@@ -59,7 +108,7 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | boost_lowest (dB) | - (stretch) | -0.99 | -0.898 | -1.043 | schematic, ctle_ac |
 | boost_highest (dB) | - (stretch) | 18.58 | 16.08 | 19.17 | schematic, ctle_ac |
 | peak_width_shift (dB) | min 3 | 4.481 | 3.906 | 4.09 | schematic, ctle_ac |
-| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | 3.75 | schematic, mismatch |
+| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | 3.75 | schematic, mismatch (held at the calibration's own supply and temperature) |
 | offset_untrimmed (mV) | - (stretch) | 49.84 | 50.16 | 48.94 | schematic, mismatch |
 | mismatch_sigma (mV) | min 10 | 10 | 10 | 10 | schematic, mismatch |
 | mismatch_samples | min 20 | 20 | 20 | 20 | schematic, mismatch |
@@ -120,6 +169,7 @@ is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `-
 **Energy by block** (CI 0e46b8c, schematic: the lane in transistors, 274 bits compared of 341
 simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
 lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff):
+<!-- generated: energy by block (scripts/datasheet.py --readme; not edited by hand) -->
 | block | tt | ss | ff |
 |---|---|---|---|
 | front end (rx_term, bias_gen, cal_sw, CTLE) | 0.0881 | 0.0795 | 0.0961 |
@@ -127,9 +177,10 @@ lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff):
 | clocking (five clk_buf, clk_div) | 0.0068 | 0.0057 | 0.0085 |
 | slicers (four) | 0.0057 | 0.0047 | 0.0072 |
 | thr_dacs (three) | 0.0006 | 0.0005 | 0.0008 |
-| reference current into iref | 0.0011 | 0.0011 | 0.0012 |
+| the bench's reference current into iref (20 uA and its 1 Mohm branch) | 0.0011 | 0.0011 | 0.0012 |
 | the slicers' trim lines (their drivers, the logic's outputs) | 0.0000 | 0.0000 | 0.0000 |
 | the slice | 0.1116 | 0.0993 | 0.1249 |
+<!-- end of generated energy by block -->
 
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
@@ -173,54 +224,6 @@ yet hold that CTLE's network.
 
 What is still open, with its reason, is in `signoff/pending`, which CI prints. Only a last line
 of `SIGNOFF PASS` from `signoff run` (the project's sign-off command; `signoff help`) is signed off.
-
-## Set-up
-
-The project needs the sign-off command `signoff` (installed on this machine;
-read `signoff help`), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`,
-Verilator 5, Icarus Verilog 13, Yosys (with `read_slang`), OpenROAD-flow-scripts
-with its asap7 platform in `$FLOW_HOME` (OpenROAD, Yosys and KLayout), and
-Python 3 whose pip may install packages (a virtual environment will do:
-`python3 -m venv .venv && . .venv/bin/activate`). The Python packages that the
-project imports (NumPy, Matplotlib and KLayout's module, for the layout plot)
-are pinned in `requirements.txt`; `make setup` installs them, and both commands
-below run it first, so on a fresh machine they do all the set-up. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
-that everything that failed is on the pending list.
-
-    make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
-    make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
-
-`make lane` takes about 20 minutes at tt (the block runs some 4 minutes on two
-ngspice processes, the training about a minute, the transient of 341 bits about 14 at
-2.4 CPU s a bit at the adapted code 14/0, CI 0e46b8c; its step schedule keeps the corner's limit,
-2.4 ps at tt, 2.8 at ss, 1.9 at ff, over each slicer's decision and coarser steps elsewhere). `signoff sim` keeps a bench's output in its run folder's
-`command.log` and prints the figures when the bench ends, so `make lane` (and
-`make model`, `make lane-corners`) follow that file while signoff runs: each
-stage's start and cost, the block runs one by one with their time, and every
-minute of the transient its CPU seconds, the simulated time it has reached (from
-ngspice's own progress line) and the time left at the rate so far, each line
-marked `  |`. The bench's stdout carries its figures only;
-its progress goes to stderr.
-
-`.ci/run` installs what the project uses (`requirements.txt`, the same file), runs `make test`, `make lint` and
-`make synth`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. `make` alone lists the other targets (`model`,
-`logic`, `reset`, `channel`, `ctle`, `budget`, `plots`, `lane-corners`,
-`signoff`).
-
-A bench run by hand (`UNMURK_CORNER=tt python3 benches/lane.py`) takes its corner
-from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
-them) and writes the corner header itself: it says so on stderr, and its
-figures are no sign-off figures. The make targets `mismatch`, `calpath`,
-`slicer-drive` and `slicer-trim` run their bench by hand at tt, ss and ff in
-turn, setting `UNMURK_CORNER` themselves (one set outside is not read); `ctle`,
-`budget`, `model` and `threshold` take `CORNER=tt|ss|ff` (default tt) and run
-through `signoff sim`, which writes signoff's own corner header; `lane` runs tt
-and `lane-corners` ss and ff; `logic`, `reset`, `channel` and `flow` have no
-corner. A bench by hand first checks that the programs it needs are on PATH
-(ngspice; openvaf, Verilator, make and a C++ compiler where it uses them) and
-names a missing one in one line.
 
 ## Where the results are
 
