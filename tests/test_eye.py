@@ -25,7 +25,7 @@ import unittest
 import numpy as np
 
 from unmurk.bits import prbs7
-from unmurk.eye import eye_scan, eye_width, find_t0
+from unmurk.eye import eye_scan, eye_width, find_t0, levels
 
 UI = 80e-12
 A = 0.05
@@ -315,6 +315,43 @@ class FindT0(unittest.TestCase):
         t, v = self.wave()
         with self.assertRaises(ValueError):
             find_t0(t, v, UI, ALL[:10], T_START, 0.0, 2 * UI)
+
+
+
+class Levels(unittest.TestCase):
+    """levels: a triangle of +60 / -40 mV peaks a UI (peaks at the UI's middle, 0 V at its ends),
+    over 4 UIs from t0 = 0: the extremes +60 and -40 mV, at the centres (40 ps into each UI) the
+    peaks themselves; 10 ps off the centre, 3/4 of them."""
+
+    def wave(self):
+        t = np.arange(0, 8 * UI + 1e-15, 1e-12)
+        k = np.floor(t / UI).astype(int)
+        frac = (t - k * UI) / UI
+        peak = np.where(k % 2 == 0, 0.060, -0.040)
+        return t, peak * (1 - np.abs(2 * frac - 1))
+
+    def test_known_answer(self):
+        t, v = self.wave()
+        lv = levels(t, v, UI, 4, 0.0, 40e-12)
+        self.assertAlmostEqual(lv.high, 0.060, places=9)
+        self.assertAlmostEqual(lv.low, -0.040, places=9)
+        self.assertAlmostEqual(lv.inner, 0.040, places=9)     # the smaller of the two peaks' sizes
+        self.assertAlmostEqual(lv.outer_high, 0.060, places=9)
+        self.assertAlmostEqual(lv.outer_low, -0.040, places=9)
+        off = levels(t, v, UI, 4, 0.0, 30e-12)                  # 10 ps early of the centre
+        self.assertAlmostEqual(off.inner, 0.030, places=9)
+        self.assertAlmostEqual(off.outer_high, 0.045, places=9)
+        one = levels(t, v, UI, 1, UI, 40e-12)                   # the second UI alone: its -40 mV
+        self.assertAlmostEqual(one.high, 0.0, places=9)
+        self.assertAlmostEqual(one.low, -0.040, places=9)
+
+    def test_bad_input_fails(self):
+        t, v = self.wave()
+        for args in ((t, v, UI, 0, 0.0, 40e-12), (t, v, UI, 9, 0.0, 40e-12), (t, v, -UI, 2, 0.0, 40e-12),
+                     (t, v, UI, 2.5, 0.0, 40e-12), (t[::-1], v, UI, 2, 0.0, 40e-12),
+                     (t, v, UI, 2, 0.0, float("nan")), (t, v[:-1], UI, 2, 0.0, 40e-12)):
+            with self.assertRaises(ValueError):
+                levels(*args)
 
 
 if __name__ == "__main__":

@@ -227,3 +227,35 @@ def find_t0(t, v, ui, bits, t_launch, delay_min, delay_max, step=None, min_score
             raise ValueError(f"{who}: ambiguous: delay {rival[k]:.4e} s ({shifts[k]:+d} UI) scores "
                              f"{sr[k]:.3f}, close to the best {best:.3f} at {dbest:.4e} s")
     return Alignment(float(t_launch + dbest), float(dbest), best)
+
+
+class Levels(NamedTuple):
+    high: float         # the largest v over the window, V
+    low: float          # the smallest v over the window, V
+    inner: float        # the smallest |v| at the eye centres (the inner eye's half-height), V
+    outer_high: float   # the largest v at the eye centres, V
+    outer_low: float    # the smallest v at the eye centres, V
+
+
+def levels(t, v, ui, n_bits, t0, centre):
+    """The swing of a waveform over n_bits UIs from t0 (the window [t0, t0 + n_bits ui]): its
+    extremes, and its values at each UI's eye centre t0 + k ui + centre (centre as Eye.centre
+    gives it, seconds after each UI's start), linearly interpolated.  Raises ValueError on a
+    garbled waveform, a window outside it, or no bits."""
+    who = "levels"
+    t, v = _check_wave(t, v, who)
+    ui = _check_pos(ui, "ui", who)
+    n = int(n_bits)
+    if n != n_bits or n < 1:
+        raise ValueError(f"{who}: n_bits must be a positive integer, got {n_bits}")
+    a, b = float(t0), float(t0) + n * ui
+    c = a + np.arange(n) * ui + float(centre)
+    if not (np.isfinite(a) and np.isfinite(float(centre))):
+        raise ValueError(f"{who}: t0 and centre must be finite")
+    if a < t[0] or b > t[-1] or c.min() < t[0] or c.max() > t[-1]:
+        raise ValueError(f"{who}: the window [{a:.4e}, {b:.4e}] s or its centres lie outside the "
+                         f"waveform [{t[0]:.4e}, {t[-1]:.4e}] s")
+    inside = (t >= a) & (t <= b)
+    w = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+    vc = np.interp(c, t, v)
+    return Levels(float(w.max()), float(w.min()), float(np.abs(vc).min()), float(vc.max()), float(vc.min()))
