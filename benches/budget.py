@@ -24,7 +24,7 @@ project's netlists:
      0.5 mV about it (slicer_char.min_input_resolved): the smallest amplitude that every
      decision follows, with its clock-to-q inside the 80 ps evaluation phase.  0.5 mV is the smallest tried, so a
      figure of 0.5 is an upper bound and the budget uses it as it is.
-The transmitter's swing (800 mVppd), the +-25 mV mask and the 12 mV residual offset
+The transmitter's swing (800 mVppd into matched 100 ohm, 1.6 Vppd open circuit), the +-25 mV mask and the 12 mV residual offset
 are the specification's figures; the offset is its limit after trim, which stands in
 the budget until a mismatch bench measures the offset.
 

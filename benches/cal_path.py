@@ -10,8 +10,8 @@ the switch costs the CTLE in mission mode.
 
 1. Calibration state, one transient deck at the corner with two copies of the
    slice's front end, identical but for the transmitter: in copy `live` the
-   bench transmitter (benches/lane.py's: PRBS7 at 12.5 Gb/s, 800 mVppd, 15 ps
-   20-80 % edges, 50 ohm per side, AC-coupled) drives the 8 dB channel (the
+   bench transmitter (benches/lane.py's: PRBS7 at 12.5 Gb/s, 800 mVppd into 100 ohm,
+   1.6 Vppd open circuit, 15 ps 20-80 % edges, 50 ohm per side, AC-coupled) drives the 8 dB channel (the
    least loss, so the largest swing at the pads), in copy `idle` the same
    transmitter is held at zero.  Each copy: channel_8db, pad_esd, rx_term,
    cal_sw (cal = vdd through a logic driver's 100 ohm), bias_gen from a
@@ -97,7 +97,7 @@ from unmurk import ngspice  # noqa: E402
 from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
-TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm (lane's transmitter)
+TX_VPP_SE_OPEN = 0.8        # each side's open-circuit swing, 0.8 Vpp: 1.6 Vppd open circuit, 800 mVppd into 100 ohm (lane's transmitter)
 T_TX0 = 0.1e-9              # the transmitter's first bit
 ARRIVAL_V = 0.1             # the data has arrived once |pad_p - pad_n| first exceeds 100 mV
 FLIGHT_BITS = 16            # the 8 dB channel's 1.2 ns of flight, and a little more

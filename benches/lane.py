@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Bench `lane`: the whole Unmurk receive slice in transistors, at one corner.
 
-PRBS7 at 12.5 Gb/s from the bench transmitter (800 mVppd, 15 ps 20-80 % edges,
-50 ohm per side, AC-coupled) through the 16 dB channel, the 150 fF pads and
+PRBS7 at 12.5 Gb/s from the bench transmitter (1.6 Vppd open circuit, 800 mVppd into
+100 ohm; 25 ps linear edges 0 to 100 %, 15 ps 20-80 %; 50 ohm per side, AC-coupled) through the 16 dB channel, the 150 fF pads and
 ESD, rx_term, the two-stage CTLE, the four StrongARM slicers and the four 1:4
 deserialisers, to the 8-bit word at 1.5625 GHz, which is captured and compared
 bit by bit with what was sent.
@@ -94,7 +94,7 @@ from unmurk import wave  # noqa: E402
 
 UI = 80e-12                 # 12.5 Gb/s
 T_CK = 2 * UI               # 6.25 GHz half-rate clock
-TX_VPP_SE_OPEN = 0.8        # open-circuit swing of each side: 800 mVppd into 100 ohm
+TX_VPP_SE_OPEN = 0.8        # each side's open-circuit swing, 0.8 Vpp: 1.6 Vppd open circuit, 800 mVppd into 100 ohm
 TX_EDGE_S = 25e-12          # the transmitter's edges, 0 to 100 % (15 ps 20-80 %)
 SETTLE_BITS = 24            # received bits left out, after the first bit arrives, while the lane settles
 # (40 before: at tt with 24 the eye 0.8206 UI, the model's 0.8528 UI (3.93 %), 0 errors in 274 bits,

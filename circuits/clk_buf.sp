@@ -1,5 +1,6 @@
 * clk_buf: non-inverting CMOS clock buffer, one bench clock phase to its slicer
-*   (specification: clocking is half rate from bench quadrature at 6.25 GHz)
+*   (specification: clocking is half rate from bench quadrature at 6.25 GHz; in the slice
+*   the data phases ck_i and ck_ib are 180 degrees apart, the error phases interpolated)
 * ports : ck_in  6.25 GHz rail-to-rail bench phase, 15 ps 20-80 % edges behind 50 ohm;
 *                input load 0.23 fF (deser_char, tt)
 *         ck_out same phase, delayed 21.1 ps (tt); drives one StrongARM ck (3 fF stand-in

@@ -1,8 +1,9 @@
 * rx_slice: the Unmurk receive slice, pads to deserialised word (parent; included by decks)
 * ports : pad_p pad_n   receiver ends of the channel (AC-coupled at the transmitter;
 *                       common mode set here by rx_term)
-*         ck_i ck_ib    6.25 GHz half-rate clocks from the bench quadrature source
-*                       (rail to rail); rising ck_i samples the even bits, ck_ib the odd
+*         ck_i ck_ib    6.25 GHz half-rate clocks from the bench (rail to rail), ck_ib the
+*                       complement of ck_i: 180 degrees apart, one UI (the specification's
+*                       "bench quadrature"); rising ck_i samples the even bits, ck_ib the odd
 *         ck_ea ck_eb   the bench interpolator's early and late phases for the error slicers
 *         iref          the one reference current (sunk from vdd by the chip's bias)
 *         rst_n         active-low reset of the clock divider

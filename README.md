@@ -46,6 +46,7 @@ line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
 
     make lane     # the set-up, then the main job: the lane trained by the logic, then in transistors at typical
+                  # (CORNER=ss or CORNER=ff for another corner)
     make test     # the set-up, then the tests of the project's own measurements, models and logic blocks
 
 `make lane` takes about 20 minutes at tt (the block runs some 4 minutes on two
@@ -71,13 +72,17 @@ from `UNMURK_CORNER` (tt, ss or ff; default tt; another name fails, naming
 them) and writes the corner header itself: it says so on stderr, and its
 figures are no sign-off figures. The make targets `mismatch`, `calpath`,
 `slicer-drive` and `slicer-trim` run their bench by hand at tt, ss and ff in
-turn, setting `UNMURK_CORNER` themselves (one set outside is not read); `ctle`,
-`budget`, `model` and `threshold` take `CORNER=tt|ss|ff` (default tt) and run
-through `signoff sim`, which writes signoff's own corner header; `lane` runs tt
-and `lane-corners` ss and ff; `logic`, `reset`, `channel` and `flow` have no
-corner. A bench by hand first checks that the programs it needs are on PATH
-(ngspice; openvaf, Verilator, make and a C++ compiler where it uses them) and
-names a missing one in one line.
+turn, setting `UNMURK_CORNER` themselves (one set outside is not read); `lane`,
+`ctle`, `budget`, `model` and `threshold` take `CORNER=tt|ss|ff` (default tt) and run
+through `signoff sim`, which writes signoff's own corner header; `lane-corners`
+runs ss and ff; `logic`, `reset`, `channel` and `flow` have no corner. A bench by
+hand first checks that the programs it needs are on PATH (ngspice; openvaf,
+Verilator, make and a C++ compiler where it uses them) and names a missing one in
+one line. A make target that runs a bench through `signoff sim` checks the same
+programs (`scripts/unmurk/tools.py`) and its CORNER before it starts `signoff sim`,
+which empties the bench's last run folder first: a missing program or a corner
+other than tt, ss, ff leaves the last run as it was. (`signoff sim` typed by hand
+empties the folder before it refuses a corner.)
 
 ## Results
 
@@ -236,7 +241,7 @@ figures against the rows.
 | Command | Results |
 |---|---|
 | `signoff run signoff/unmurk.toml` (`make signoff`, CI) | `build/signoff/unmurk/`: `report.json`, and each bench's run at each corner in `spec/BENCH/CORNER/` |
-| `make lane` | `build/signoff/unmurk.sim.lane/spec/lane/tt/`: `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
+| `make lane` (`CORNER=tt|ss|ff`) | `build/signoff/unmurk.sim.lane/spec/lane/CORNER/` (each run empties the last): `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
 | `make lane-corners` | `build/lane-corners/ss/` and `ff/`, copies of each corner's run folder (the sim folder keeps only ff's) |
 | `make model` | `build/signoff/unmurk.sim.model/spec/model/CORNER/`: `train_8db/`, `train_12db/`, `train_16db/`, `sweep_*`, `params/` |
 | `make ctle`, `make budget`, `make threshold` | `build/signoff/unmurk.sim.ctle_ac/spec/ctle_ac/CORNER/`, `.../unmurk.sim.budget/spec/budget/CORNER/`, `.../unmurk.sim.threshold/spec/threshold/CORNER/` |
@@ -247,7 +252,7 @@ figures against the rows.
 | `make synth` | `build/synth/`: `yosys.log`, `stat.txt`, `ltp.txt` |
 | `make test`, `make lint` | the console |
 | a bench by hand, `python3 benches/BENCH.py` | `build/BENCH/CORNER/` (the channels `build/channel/`); the figures on stdout |
-| `make plots` | `plots/*.png`, each drawn where its run folders exist (a line names each plot not drawn and the command that makes its folder): the eyes from `make lane` and `make lane-corners`, the pulse, margin scan, sweep and training from `make model`, the threshold DAC from `make threshold`, the offsets from `make mismatch`, the layout from `make flow`; a `signoff run`'s folders with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt; each caption names its run, its folder inside its checkout and the commits |
+| `make plots` | `plots/*.png`, each drawn where its run folders exist (a line names each plot not drawn and the command that makes its folder): the eyes from `make lane` and `make lane-corners`, the pulse, margin scan, sweep and training from `make model`, the threshold DAC from `make threshold`, the offsets from `make mismatch`, the layout from `make flow`; a `signoff run`'s folders with `RUN_DIR=build/signoff/unmurk` (and `PLOT_RUN="CI abc1234"` to name it); the channels and the CTLE from runs by hand at tt, and the CTLE at tt, ss and ff side by side (`plots/ctle_corners.png`) from the bench by hand at each corner (`build/ctle_ac/CORNER/`); a plot of several corners whose folders are not all there goes to `build/plots-partial/`, never over the one in `plots/`; each caption names its run, its folder inside its checkout and the commits |
 
 ## More
 

@@ -46,7 +46,8 @@ run folder (`scripts/unmurk/training.py`):
    out. The data clock sits on the cursor (peak) of each code's pulse response:
    the phase rule, a stand-in for a clock recovery that the slice does not have.
 3. **The logic** (`rtl/`) trains from reset with noise on: `offset_cal` trims
-   the four slicers by bisection on counted decisions while `cal` holds their
+   the four slicers by bisection on counted decisions (CAL_CFG, 64 a step at
+   reset) while `cal` holds their
    inputs at zero difference, and keeps, of its last bracket's two codes, the
    one whose share of ones is nearer a half (CAL_CFG2, 1024 decisions each;
    it flags a slicer whose trim runs out of range: status 9); `adapt_search` then scores every (boost, peak-width) code
@@ -229,20 +230,14 @@ cell, which spares the router's pin access most of its work; the bench gives
 the flow at most 3 threads (notes: the logic's flow and its cost). The fault: the word
 clock's create_clock copied from the core clock's with its 1.28 ns period
 (`tests/faults/flow_word_clock_period.patch`), caught by flow_period.
-CI 8a3a3c2 (the routed logic of 1,087 flip-flops, 6,340 generic cells after
-Yosys's own synthesis; 1134 um2 of cells on a 57.2 um square die, 40 %
-utilisation): setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3 ps at
-slow / fast (the slow corner's worst setup path runs from the register port's
-address to a time-out register), 0 violations, 5 % derates, 0.64 ns; 4264 CPU
-s and 18.1 minutes on 8 threads beside the other benches, before the cell
-padding and the 3 threads. By hand on d2f4fed (the padding; 3 threads on a
-loaded machine): setup slack 63.1 / 148.9 ps and hold slack 46.2 / 17.7 ps at
-slow / fast, 0 violations, 5 % derates, 0.64 ns, 1134 um2 on the same die;
-2251 CPU s and 21.3 minutes (the unchanged settings of 560c877 beside it, by
-hand on 3 threads: the figures of CI 8a3a3c2 to the tenth of a ps, in 2555
-CPU s). CI e6ba94b (the padding, 3 threads beside the other benches): the same
-slacks to the tenth of a ps, 0 violations, 2155 CPU s and 16.3 minutes; CI
-fe46110 the same slacks, 1969 CPU s and 14.5 minutes. Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
+CI 0e46b8c, the last run of the bench (the logic with the slicers' trim decoder,
+7,489 cells and 1,129 flip-flops after the flow's synthesis; 1207 um2 of cells on a
+58.9 um square die, 40 % utilisation): setup slack 54.5 / 142.2 ps and hold slack
+41.3 / 16.0 ps at slow / fast, 0 violations, 5 % derates, 0.64 ns; 2676 CPU s and
+20.2 minutes on 3 threads beside the other benches (the bench's log: flow_cpu_s,
+flow_wall_s; the flow's synth_stat.txt and floorplan log for the cells and the die).
+The flow's cost over its earlier runs is in the note on the logic's flow and its cost.
+Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 
 ## Measurements that the project writes
 

@@ -55,8 +55,12 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   common mode (`vcm`), chosen to suit the CTLE input pair. The CTLE's inputs
   sit behind `cal_sw` (series transmission gates, on in mission).
 - CTLE output `out_p`/`out_n`: common mode 0.45..0.60 V over corners, linear
-  for the equalised eye (about 0.3 Vppd); it drives the four slicers' `in_p`,
-  `in_n` gates and nothing else.
+  for the equalised eye; it drives the four slicers' `in_p`, `in_n` gates and
+  nothing else. Its swing on the 16 dB channel at the adapted codes, over the
+  lane's 274 compared bits: 516 / 494 / 447 mVppd at tt / ss / ff (+257 / -259,
+  +247 / -247, +223 / -224 mV), the inner eye at its centre at least 188 / 181
+  / 176 mV from zero (schematic: the lanes of CI 0e46b8c, read by
+  `python3 scripts/eye_levels.py` on their run folders).
 - Eye width is measured on the CTLE output, differential, at a +-25 mV mask.
 
 ## Slicers
@@ -80,9 +84,11 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   centre) moves them 3 to 6 % further out (benches/slicer_drive.py).
 
 ## Clocks
-- Bench clocks: `ck_i`, `ck_ib`, `ck_q`, `ck_qb` (6.25 GHz quadrature) and the
-  interpolated error-slicer phases `ck_ea`, `ck_eb`, each rail-to-rail with
-  15 ps 20-80 % edges through 50 ohm of source resistance.
+- Bench clocks: `ck_i` and its complement `ck_ib` (6.25 GHz, 180 degrees
+  apart: ck_ib is ck_i delayed by one UI, 80 ps) and the interpolated
+  error-slicer phases `ck_ea`, `ck_eb`, each rail-to-rail with 15 ps 20-80 %
+  edges through 50 ohm of source resistance. The slice has no quadrature
+  clock.
 - Each phase goes through its own `clk_buf` (non-inverting) to its slicer.
 - Rising `ck_i` samples the even bits (`data_e`), rising `ck_ib` the odd bits
   (`data_o`). The error slicers sample the even bits, `ck_ea` early and `ck_eb`
@@ -183,12 +189,15 @@ three things held, each with its own failure (state 5, `done_o` = 1, `lock_o`
 The reset values and what they are in millivolts, picoseconds and bits:
 
 - V floor 11 codes. A threshold code is the thr_dac's step times the
-  slicer's threshold gain: 116.65 / 115.81 / 118.08 mV over 63 codes at
-  tt / ss / ff (the threshold bench, the slicer behind the CTLE's output
-  network), 1.852 / 1.838 / 1.874 mV a code, so 11 codes are 20.4 / 20.2 /
-  20.6 mV (21.1 / 21.5 / 21.8 mV with the 3 to 6 % more of a second slicer
-  deciding on the same nodes in the slice; 25.3 mV on the synthetic sets'
-  2.3 mV step). That is 81 to 87 % of the specification's +-25 mV eye-width
+  slicer's threshold gain: the trip point at code +63 is 116.65 / 116.08 /
+  118.67 mV at tt / ss / ff (at -63: -116.65 / -116.35 / -118.67 mV), 1.852 /
+  1.845 / 1.884 mV a code on average over both ends (the threshold bench of
+  CI 0e46b8c, schematic: trip_p63_mv, trip_m63_mv, step_avg_mv; the slicer
+  behind the CTLE's output network; the datasheet's threshold_range row is
+  the smaller end, 116.6 / 116.1 / 118.7 mV), so 11 codes are 20.4 / 20.3 /
+  20.7 mV (3 to 6 % more with a second slicer deciding on the same nodes in
+  the slice, benches/slicer_drive.py by hand: about 21 to 22 mV; 25.3 mV on
+  the synthetic sets' 2.3 mV step). That is 81 to 87 % of the specification's +-25 mV eye-width
   mask; the floor cannot exceed MASK_CFG's V, where the adaptation starts
   (11 at reset, every lock of the benches at 8 to 16 dB ends there), and 11 is
   the largest that this start meets. The first halving of V (5 codes, 9.3

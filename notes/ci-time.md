@@ -180,8 +180,8 @@ CPU s a bit), mismatch 2307, flow 2155 (978 s on 3 threads), model 1457, thresho
 deser 410, budget 351, logic 77, ctle_ac 22, channel 11, reset 1; the faults: flow 1965,
 trim (model, the negative half measured at ss) 1178, ladder (threshold) 534, logic 92;
 15849 CPU s in the benches. The same work cost about a quarter more CPU seconds than in
-CI 02e116b (lane 3917 there): the machine's load moves CPU seconds, not the figures, which
-are the same value for value. Against the asked 350 CPU minutes and 70 minutes: met. On a
+CI 02e116b (lane 3917 there): the machine's load moves CPU seconds, not the figures: every
+row's figure at every corner of the two runs' tables (spec/values.csv) is the same. Against the asked 350 CPU minutes and 70 minutes: met. On a
 2-core machine 267 CPU minutes come to about 134 minutes at best, over CI's 120: not met
 there; the lane's transients (about 3,500 CPU s) and the flow's two runs (about 4,100) are
 what is left to cut.
@@ -384,7 +384,8 @@ system). Each bench's CPU seconds as `.ci/run` printed them: lane 4932 (1610 / 1
 tt / ss / ff), flow 3353 and its fault 3218, mismatch 2810, model 1516 and the trim fault's
 1156, deser 982, threshold 690 and the ladder fault's 777, budget 426, logic 162 and its fault
 219, ctle_ac 37, channel 21, reset 1. Every figure is CI 9bc5ed4's (its 88 values equal those of
-a `signoff run --only spec` of 4acc910, value for value); the ammeters cost nothing that the
+a `signoff run --only spec` of 4acc910: its spec/values.csv, every row at every corner, to the
+printed digits); the ammeters cost nothing that the
 lane's CPU seconds show (4932 against 4904). The 38 CPU minutes more than CI 9bc5ed4 are the
 flow and its fault (6571 CPU s against 4788, the same logic, settings and figures, 37 % more):
 the flow's note records the same run's CPU seconds moving by up to 30 % with the machine's

@@ -43,6 +43,14 @@ signoff sim by hand on 0868444 with the change below, at tt, ss and ff and at ss
 with `--at cwire=3e-16`; every clock within 0.016 ps of its plan over the whole
 run at every corner. No bit differed between the four instances in any run.
 
+These are the figures of 0868444, superseded since the data slicers moved to deser_1to4d
+(notes: the data slicers' deserialisers without the fold, 0ec6049). In CI 0e46b8c's deser
+bench (schematic, `signoff run`) the row deser_slack is 20.10 / 23.01 / 14.47 ps at tt / ss /
+ff: at ss fa's hold (23.01 ps), the crossing's worst there 29.43 ps (setup, err_b at +63,
+fp1); at tt and ff the crossing's setup at err_b +63 (fp1), with fa's hold at 23.04 and 18.08
+ps. That run's log names each path (its slack_*_min_ps lines); circuits/deser_1to4.sp's
+header ("margins") gives the same figures from signoff sim by hand on 0ec6049.
+
 ## The ck2 delay was balanced against the old readings
 The ck2 delay in front of the crossing's local phases (kd1..kd6 in deser_1to4)
 was chosen from this bench's hold readings at code -63 in the last segment:
@@ -56,7 +64,8 @@ setup-limited at the crossing (ck_ib's path, 18.03 ps at tt against a hold of
 a setup of 34.79 ps). A later instant would balance the nominal corners, and a
 longer ck2 delay would give it; the circuit was not resized, because every
 corrected figure meets the row's limit (deser_slack >= 5 ps) and the row's
-worst at ss is fa's hold (20.53 ps), which the ck2 delay does not move.
+worst at ss was fa's hold (20.53 ps on 0868444; 23.01 ps in CI 0e46b8c), which the ck2
+delay does not move.
 
 ## Fix
 - The softplus is written `tau*(max(x,0)+ln(1+exp(-abs(x))))`, which cannot

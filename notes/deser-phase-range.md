@@ -46,7 +46,15 @@ slicer clocks drifted off their plan"). With the clock ramps made overflow-safe 
 every clock checked on its plan (signoff sim by hand on 0868444 with that
 change) the crossing's worst is 18.03 ps (tt), 23.33 ps (ss), 16.67 ps (ff) and
 21.95 ps at ss with the wire load doubled, the row's (with fa) 18.03, 20.53,
-16.67 and 21.95 ps; the cell's header has each path.
+16.67 and 21.95 ps. Those figures are of 0868444 and superseded: the data slicers
+have since moved to deser_1to4d (notes: the data slicers' deserialisers without the
+fold, 0ec6049). In CI 0e46b8c's deser bench (schematic, `signoff run`) the row
+deser_slack is 20.10 / 23.01 / 14.47 ps at tt / ss / ff: at ss fa's hold (23.01 ps),
+the crossing's worst there 29.43 ps (setup, err_b at +63, fp1); at tt and ff the
+crossing's setup at err_b +63 (fp1), fa's hold 23.04 and 18.08 ps. That run's log
+names each path (its slack_*_min_ps lines); circuits/deser_1to4.sp's header
+("margins") gives the same figures from signoff sim by hand on 0ec6049, not the
+0868444 ones above.
 The lane at ss on 535116c (signoff sim, err_a at code -24 through the
 select): 0 errors in 274 bits, eye width 0.8203 UI, mask violations 0 and 0,
 energy 0.0999 pJ/bit, against 0, 0.8203 UI, 0 and 0, 0.097 pJ/bit before.

@@ -83,7 +83,8 @@ adapt_search 1,676 (244).
 sized to 183 of them; 6,340 generic cells): 4264 CPU s and 18.1 minutes on 8 threads
 beside the other benches, setup slack 24.4 / 149.7 ps and hold slack 44.1 / 17.3 ps at
 slow / fast, 0 violations. A run by hand on the same logic (`make flow`, beside three model
-benches) gave the same figures value for value, in 4438 CPU s. CI runs the flow twice (the
+benches) gave the same figures, the bench's printed slacks, violations, derate and period each
+equal to CI 8a3a3c2's to its printed digits, in 4438 CPU s. CI runs the flow twice (the
 bench and its fault): about 142 CPU minutes there; twice trial 4's 2251 CPU s is 75.
 
 ## Trials 7 to 11: global routing's layers, padding, the reports no row reads
