@@ -69,11 +69,16 @@ class StepLimits(unittest.TestCase):
         self.assertIn(".include /nowhere/rx_slice_split.sp\n", deck)
         wr = [ln for ln in deck.split("\n") if ln.startswith("wrdata lane.dat")][0]
         self.assertTrue(wr.endswith("i(vvdd) i(vvtl) i(v.xrx.vsup_front_end) i(v.xrx.vsup_thr_dac) "
-                                    "i(v.xrx.vsup_clocking) i(v.xrx.vsup_slicers) i(v.xrx.vsup_deser)"))
+                                    "i(v.xrx.vsup_clocking) i(v.xrx.vsup_slicers) i(v.xrx.vsup_deser) i(vsup_iref)"))
+        # the reference from vdd itself (vdd keeps a diagonal element for the .nodeset), its
+        # ammeter between it and the slice's iref pin
+        for ln in ("Iref vdd iref_src 2e-05", "Riref vdd iref_src 1meg", "Vsup_iref iref_src iref 0"):
+            self.assertIn(ln + "\n", deck)
         plain = lane.build_deck("* no cells\n", sent, lane.T_RESET, 1e-9, 14, 0, 37e-12, 0.7, (0, 0, 0, 0), 0,
                                 -3e-12, 3e-12)
         self.assertIn("circuits/rx_slice.sp\n", plain)
-        self.assertNotIn("vsup", plain)
+        self.assertNotIn("i(v.xrx.vsup", plain)
+        self.assertNotIn("i(vsup_iref)", plain)
 
 
 # the lines that `rusage all` prints after a transient (ngspice 45), a small deck's

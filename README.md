@@ -241,7 +241,7 @@ figures against the rows.
 | Command | Results |
 |---|---|
 | `signoff run signoff/unmurk.toml` (`make signoff`, CI) | `build/signoff/unmurk/`: `report.json`, and each bench's run at each corner in `spec/BENCH/CORNER/` |
-| `make lane` (`CORNER=tt|ss|ff`) | `build/signoff/unmurk.sim.lane/spec/lane/CORNER/` (each run empties the last): `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
+| `make lane` (`CORNER=tt\|ss\|ff`) | `build/signoff/unmurk.sim.lane/spec/lane/CORNER/` (each run empties the last): `lane.dat` (the transient), `eye.json`, `train_16db/` (the training), `params/` (the block runs) |
 | `make lane-corners` | `build/lane-corners/ss/` and `ff/`, copies of each corner's run folder (the sim folder keeps only ff's) |
 | `make model` | `build/signoff/unmurk.sim.model/spec/model/CORNER/`: `train_8db/`, `train_12db/`, `train_16db/`, `sweep_*`, `params/` |
 | `make ctle`, `make budget`, `make threshold` | `build/signoff/unmurk.sim.ctle_ac/spec/ctle_ac/CORNER/`, `.../unmurk.sim.budget/spec/budget/CORNER/`, `.../unmurk.sim.threshold/spec/threshold/CORNER/` |
