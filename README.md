@@ -173,7 +173,16 @@ is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `-
 
 **Energy by block** (CI 0e46b8c, schematic: the lane in transistors, 274 bits compared of 341
 simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
-lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff):
+lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff). In that run the
+reference's row is the supply's energy less the five blocks' ammeters; the lane now meters it
+by an ammeter of its own between the reference's source and the slice's iref pin, and fails
+when the supply delivers more than a part in a thousand beyond its ammeters (notes: the lane's
+reference current behind its own ammeter). `signoff sim signoff/unmurk.toml lane --corner tt`
+on 9782653 gave every energy figure at tt as below to its printed digits, the reference's
+0.00114 pJ/bit now from its ammeter and 0.00000 pJ/bit unmetered (every other printed figure
+the same too, but for the DC run's iterations, 3084 against 1378, and the transient's, 51149
+against 51148; 944 CPU s). What the energy leaves out: the logic's own supply, what the bench's
+clock sources deliver into the clock buffers' inputs, and the reference's own source.
 <!-- generated: energy by block (scripts/datasheet.py --readme; not edited by hand) -->
 | block | tt | ss | ff |
 |---|---|---|---|
