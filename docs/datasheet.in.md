@@ -195,7 +195,10 @@ Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held unt
 The plots in plots/, each naming in its caption its run, the folder it read (inside its
 checkout, with that checkout's commit), whether it comes from the model or the schematic, and
 what was simulated. `make plots RUN_DIR=<a signoff run's folder> PLOT_RUN="..."` draws them
-from one sign-off run; the channels and the CTLE come from runs of their benches at tt.
+from one sign-off run; the channels and the CTLE come from runs of their benches by hand at
+tt, and the CTLE's three corners side by side from the bench by hand at tt, ss and ff. A plot
+of several corners whose run folders are not all there is drawn into build/plots-partial/, and
+never replaces the one in plots/.
 
 - the channels' loss (plots/channel_loss.png): the board models, S21 at 6.25 GHz;
 - the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png): schematic

@@ -42,7 +42,7 @@ model built from the corner's own transistor runs, with the real logic in Verila
 says which.
 
 - figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
-- commit caca8ca046bd4870cca31e21503a7d96f47d9489 when the tables were written (2026-12-22 04:31 UTC)
+- commit 1101abde51cddf77b1c26f088ed08e88b04cff6c when the tables were written (2026-12-22 04:38 UTC)
 
 That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
 six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
@@ -298,7 +298,10 @@ Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held unt
 The plots in plots/, each naming in its caption its run, the folder it read (inside its
 checkout, with that checkout's commit), whether it comes from the model or the schematic, and
 what was simulated. `make plots RUN_DIR=<a signoff run's folder> PLOT_RUN="..."` draws them
-from one sign-off run; the channels and the CTLE come from runs of their benches at tt.
+from one sign-off run; the channels and the CTLE come from runs of their benches by hand at
+tt, and the CTLE's three corners side by side from the bench by hand at tt, ss and ff. A plot
+of several corners whose run folders are not all there is drawn into build/plots-partial/, and
+never replaces the one in plots/.
 
 - the channels' loss (plots/channel_loss.png): the board models, S21 at 6.25 GHz;
 - the CTLE's gain over its codes (plots/ctle_boost.png, plots/ctle_peak_width.png): schematic
