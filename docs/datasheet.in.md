@@ -141,12 +141,13 @@ construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss).
 
 The energy per bit by block comes from the same lane transient as the slice's: the lane bench
 includes rx_slice with each kind of block on a supply net of its own behind a 0 V ammeter
-(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits. The
-bench's 20 uA reference current and its 1 Mohm branch have an ammeter of their own between them
-and the slice's iref pin in the lane benches from the reference's ammeter on (what the supply
-delivers beyond every ammeter is then printed, and fails the bench beyond a part in a thousand);
-before, that row was the supply's energy less the five blocks'. The table's "how" says which this
-run is. Power in mW is the energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
+(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits. From
+commit 9782653 on, the bench's 20 uA reference current and its 1 Mohm branch have an ammeter of
+their own between them and the slice's iref pin, and what the supply delivers beyond every
+ammeter is printed (energy_unmetered_pj_bit) and fails the bench beyond a part in a thousand;
+in a run before that, the reference's row is the supply's energy less the five blocks'. The
+table's "how" says which this run is. Power in mW is the energy per bit times 12.5 Gb/s (0.1
+pJ/bit is 1.25 mW).
 
 ## 6. The noise and jitter behind every error rate
 

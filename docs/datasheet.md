@@ -42,7 +42,7 @@ model built from the corner's own transistor runs, with the real logic in Verila
 says which.
 
 - figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
-- commit 1101abde51cddf77b1c26f088ed08e88b04cff6c when the tables were written (2026-12-22 04:38 UTC)
+- commit 75e5efeb53cca6a45bc56e85e7286d97ef1b7fd0 when the tables were written (2026-12-22 04:38 UTC)
 
 That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
 six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
@@ -244,12 +244,13 @@ construction: 42.5 / 50 / 57.5 ohm at ff / tt / ss).
 
 The energy per bit by block comes from the same lane transient as the slice's: the lane bench
 includes rx_slice with each kind of block on a supply net of its own behind a 0 V ammeter
-(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits. The
-bench's 20 uA reference current and its 1 Mohm branch have an ammeter of their own between them
-and the slice's iref pin in the lane benches from the reference's ammeter on (what the supply
-delivers beyond every ammeter is then printed, and fails the bench beyond a part in a thousand);
-before, that row was the supply's energy less the five blocks'. The table's "how" says which this
-run is. Power in mW is the energy per bit times 12.5 Gb/s (0.1 pJ/bit is 1.25 mW).
+(scripts/unmurk/supplysplit.py), and integrates each net's power over the compared bits. From
+commit 9782653 on, the bench's 20 uA reference current and its 1 Mohm branch have an ammeter of
+their own between them and the slice's iref pin, and what the supply delivers beyond every
+ammeter is printed (energy_unmetered_pj_bit) and fails the bench beyond a part in a thousand;
+in a run before that, the reference's row is the supply's energy less the five blocks'. The
+table's "how" says which this run is. Power in mW is the energy per bit times 12.5 Gb/s (0.1
+pJ/bit is 1.25 mW).
 
 ## 6. The noise and jitter behind every error rate
 
