@@ -193,6 +193,23 @@ class Sheet(TempDirCase):
         self.assertIn("| offset_trimmed (mV) | max 12 | 2.75 | 2.25 | schematic, mismatch (held at the calibration's "
                       "own supply and temperature) |", out)
 
+    def test_rtl_reset_values_in_the_text(self):
+        lim = self.setup_run()
+        regs = self.write("regs.sv", "module regs;\n  localparam logic [15:0] CalNdecReset   = 16'd64;\n"
+                                     "  localparam logic [15:0] CalNdec2Reset  = 16'd1024;\n"
+                                     "  localparam logic [7:0] HexReset = 8'h1F;\n  localparam logic [3:0] BinReset = 4'b0101;\n"
+                                     "  localparam int Plain = 7;\nendmodule\n")
+        tpl = TEMPLATE + "\n{rtl:CalNdecReset} a step, {rtl:CalNdec2Reset} at the last bracket; {rtl:HexReset} {rtl:BinReset} {rtl:Plain}\n"
+        text = self.sheet(lim, tpl, regs=regs)
+        self.assertIn("\n64 a step, 1024 at the last bracket; 31 5 7\n", text)      # not swapped, each base read
+        with self.assertRaises(ds.SheetError):                                       # a name the file lacks
+            self.sheet(lim, tpl + "{rtl:NoSuchReset}\n", regs=regs)
+        with self.assertRaises(ds.SheetError):
+            self.sheet(lim, tpl, regs=self.dir / "no_regs.sv")
+        # the project's own: the start-up sequence's counts where the logic sets them
+        params = ds.rtl_params()
+        self.assertLess(params["CalNdecReset"], params["CalNdec2Reset"])
+
     def test_missing_figure_fails(self):
         lim = self.setup_run(values=[("prbs_bits", "tt", "274"), ("boost_high_ss", "ss", "16.08")])
         with self.assertRaises(ds.SheetError):

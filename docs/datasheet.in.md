@@ -173,21 +173,23 @@ start-up sequence, in one place:
 2. Start: CTRL.start, or at once after reset when CTRL's auto-start bit is set (its reset
    value).
 3. Calibration (state 1, cal_o = 1): cal_sw ties the CTLE's inputs to vcm; after CAL_CFG's
-   settling wait (16 core cycles at reset) offset_cal bisects each slicer's trim in six steps on
-   counted decisions (CAL_CFG's count, 64 decisions a step at reset: rtl/regs.sv, CalNdecReset),
-   then counts CAL_CFG2's decisions (1024 at reset: CalNdec2Reset) at each of its last bracket's
+   settling wait ({rtl:CalSettleReset} core cycles at reset) offset_cal bisects each slicer's trim in six steps on
+   counted decisions (CAL_CFG's count: {rtl:CalNdecReset} decisions a step at reset, rtl/regs.sv's CalNdecReset),
+   then counts CAL_CFG2's decisions ({rtl:CalNdec2Reset} at reset: CalNdec2Reset) at each of its last bracket's
    two codes and keeps the one whose share of ones is nearer a half; a trim out of range ends in
    status 9; TIMEOUT_CAL bounds it (status 8).
-4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
+4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait ({rtl:ThrSettleReset} core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
-   the mask height V (11 codes), each side found by bisection on the error slicers' phase;
+   the mask height V ({rtl:MaskVReset} codes at reset), each side found by bisection on the error slicers' phase;
    TIMEOUT_ADAPT bounds it (status 10).
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
-   LOCK_CFG's floor (V 11, H 12: else status 12), and the lock check (2^14 core cycles) must count
+   LOCK_CFG's floor (V {rtl:VminReset}, H {rtl:HminReset} at reset: else status 12), and the lock check (2^{rtl:ChkLogReset} core cycles) must count
    no bit error (else status 13).
-6. Mission (state 4, status 4, lock_o = 1): more than LOSS_CFG's 15 errors in a window of 2^16
+6. Mission (state 4, status 4, lock_o = 1): more than LOSS_CFG's {rtl:ErrMaxReset} errors in a window of 2^{rtl:WinLogReset}
    core cycles end it with status 14; a loss of the checker's own lock returns to state 3.
+
+The reset values in this sequence are read from rtl/regs.sv when the datasheet is generated.
 
 Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held until a new start.
 

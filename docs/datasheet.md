@@ -42,7 +42,7 @@ model built from the corner's own transistor runs, with the real logic in Verila
 says which.
 
 - figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
-- commit 75e5efeb53cca6a45bc56e85e7286d97ef1b7fd0 when the tables were written (2026-12-22 04:38 UTC)
+- commit 03cd30b52ea83ed2d57b1242da784f9987ead713 when the tables were written (2026-12-22 04:39 UTC)
 
 That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
 six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
@@ -277,20 +277,22 @@ start-up sequence, in one place:
    value).
 3. Calibration (state 1, cal_o = 1): cal_sw ties the CTLE's inputs to vcm; after CAL_CFG's
    settling wait (16 core cycles at reset) offset_cal bisects each slicer's trim in six steps on
-   counted decisions (CAL_CFG's count, 64 decisions a step at reset: rtl/regs.sv, CalNdecReset),
+   counted decisions (CAL_CFG's count: 64 decisions a step at reset, rtl/regs.sv's CalNdecReset),
    then counts CAL_CFG2's decisions (1024 at reset: CalNdec2Reset) at each of its last bracket's
    two codes and keeps the one whose share of ones is nearer a half; a trim out of range ends in
    status 9; TIMEOUT_CAL bounds it (status 8).
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
-   the mask height V (11 codes), each side found by bisection on the error slicers' phase;
+   the mask height V (11 codes at reset), each side found by bisection on the error slicers' phase;
    TIMEOUT_ADAPT bounds it (status 10).
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
-   LOCK_CFG's floor (V 11, H 12: else status 12), and the lock check (2^14 core cycles) must count
+   LOCK_CFG's floor (V 11, H 12 at reset: else status 12), and the lock check (2^14 core cycles) must count
    no bit error (else status 13).
 6. Mission (state 4, status 4, lock_o = 1): more than LOSS_CFG's 15 errors in a window of 2^16
    core cycles end it with status 14; a loss of the checker's own lock returns to state 3.
+
+The reset values in this sequence are read from rtl/regs.sv when the datasheet is generated.
 
 Every failure ends in state 5 with done_o = 1, lock_o = 0 and the codes held until a new start.
 
