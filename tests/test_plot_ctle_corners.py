@@ -13,7 +13,9 @@ from tests.tempdir import TempDirCase
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import plot_ctle_corners as pc  # noqa: E402
+import ctle_ac  # noqa: E402
 
 F = np.logspace(6, np.log10(40e9), 185)
 
@@ -100,3 +102,19 @@ class Corners(TempDirCase):
                                   "--out", str(out)]), 0)
         self.assertGreater(out.stat().st_size, 10000)
         self.assertEqual(pc.main([str(self.dir / "nothing"), "--out", str(out)]), 1)
+
+    def test_the_bench_writes_what_the_plot_reads(self):
+        # ctle_ac.write_curves on the bench's own result form, read back by the plot unchanged
+        codes = [(b, 0) for b in range(16)] + [(b, 7) for b in range(16)] + [(8, pw) for pw in range(1, 7)]
+        res = {c: dict(f=F, db=curve(*c)) for c in codes}
+        path = self.dir / "run" / "curves.json"
+        path.parent.mkdir()
+        ctle_ac.write_curves(path, res, "ss", {"boost_highest_db": "1.000"})
+        run = pc.read_curves(path.parent)
+        self.assertEqual(run["corner"], "ss")
+        self.assertEqual(run["printed"], {"boost_highest_db": "1.000"})
+        np.testing.assert_allclose(run["codes"][(15, 7)]["db"], curve(15, 7), rtol=0, atol=1e-12)
+        np.testing.assert_array_equal(run["f"], F)
+        res[(3, 0)] = dict(f=F * 1.01, db=curve(3, 0))            # one code on another grid
+        with self.assertRaises(SystemExit):
+            ctle_ac.write_curves(path, res, "ss", {})
