@@ -383,7 +383,7 @@ def key_figures(run_dir, corners, limits=wr.LIMITS, floorplan=FLOORPLAN):
             raise SheetError(f"bench flow: no {key} in its log")
     L += ["", "| at every corner | figure | source |", "|---|---|---|",
           f"| area of the slice (analog), outline | {fmt(w)} x {fmt(h)} um ({fmt(round(w * h))} um2) | "
-          "an estimate before layout: the floorplan sketch (docs/floorplan.md) |",
+          "an estimate before layout: \"Floorplan sketch of the receive slice\", Placement |",
           f"| area of the logic (unmurk_ctrl), routed die | {dw:.1f} x {dh:.1f} um "
           f"({fmt(number(flow['design_area_um2'], 'flow design_area_um2'))} um2 of cells, "
           f"{fmt(number(flow['utilisation_pct'], 'flow utilisation_pct'))} % utilisation) | "

@@ -89,7 +89,7 @@ pad_p/pad_n -> rx_term (50 ohm/side) -> cal_sw -> ctle (2 x ctle_stage) -> ctle_
 | rst_n | in | CMOS | active-low reset of the clock dividers; released after the clocks run |
 | cal | in | CMOS | the logic's cal_o: 1 in offset calibration |
 | b0..b3, pw0..pw2 | in | CMOS, static | the logic's boost_o, pw_o |
-| de_tn0b..de_tp4, do_*, ea_*, eb_* (10 a slicer) | in | CMOS, static | the four slicers' trim lines, logic outputs (`tl_*_o`, decoded in the logic from each 5-bit-and-sign trim code; docs/interfaces.md, "Trim lines"); the benches drive each through 2 kohm |
+| de_tn0b..de_tp4, do_*, ea_*, eb_* (10 a slicer) | in | CMOS, static | the four slicers' trim lines, logic outputs (`tl_*_o`, decoded in the logic from each 5-bit-and-sign trim code; "Unmurk: interfaces between the blocks", "Trim lines"); the benches drive each through 2 kohm |
 | tha0..tha5, sga, thb0..thb5, sgb | in | CMOS, static | the logic's thresholds of err_a, err_b |
 | psa, psb | in | CMOS, static | the signs of the phase codes, ph_a_o[6], ph_b_o[6] (1 = early of ck_i) |
 | d0..d7 | out | CMOS | the deserialised word, d0 earliest, valid about the rising ck_word |

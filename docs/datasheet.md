@@ -21,7 +21,7 @@ model with the real logic):
 
 | at every corner | figure | source |
 |---|---|---|
-| area of the slice (analog), outline | 99.5 x 65.1 um (6477 um2) | an estimate before layout: the floorplan sketch (docs/floorplan.md) |
+| area of the slice (analog), outline | 99.5 x 65.1 um (6477 um2) | an estimate before layout: "Floorplan sketch of the receive slice", Placement |
 | area of the logic (unmurk_ctrl), routed die | 58.9 x 58.9 um (1207 um2 of cells, 40 % utilisation) | stock flow, flow (its floorplan log and final report) |
 | clock recovery | none: the bench supplies the four clock phases (no CDR, no phase detector) | - |
 | layout | none: pre-layout, an estimated wire capacitance on every net; predictive models (ASAP7) | - |
@@ -42,7 +42,7 @@ model built from the corner's own transistor runs, with the real logic in Verila
 says which.
 
 - figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
-- commit 03cd30b52ea83ed2d57b1242da784f9987ead713 when the tables were written (2026-12-22 04:39 UTC)
+- commit 4b839c4a9f5f0f843a065558612df860ffa26ba1 when the tables were written (2026-12-22 04:42 UTC)
 
 That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
 six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
@@ -109,7 +109,7 @@ pad_p/pad_n -> rx_term (50 ohm/side) -> cal_sw -> ctle (2 x ctle_stage) -> ctle_
 | rst_n | in | CMOS | active-low reset of the clock dividers; released after the clocks run |
 | cal | in | CMOS | the logic's cal_o: 1 in offset calibration |
 | b0..b3, pw0..pw2 | in | CMOS, static | the logic's boost_o, pw_o |
-| de_tn0b..de_tp4, do_*, ea_*, eb_* (10 a slicer) | in | CMOS, static | the four slicers' trim lines, logic outputs (`tl_*_o`, decoded in the logic from each 5-bit-and-sign trim code; docs/interfaces.md, "Trim lines"); the benches drive each through 2 kohm |
+| de_tn0b..de_tp4, do_*, ea_*, eb_* (10 a slicer) | in | CMOS, static | the four slicers' trim lines, logic outputs (`tl_*_o`, decoded in the logic from each 5-bit-and-sign trim code; "Unmurk: interfaces between the blocks", "Trim lines"); the benches drive each through 2 kohm |
 | tha0..tha5, sga, thb0..thb5, sgb | in | CMOS, static | the logic's thresholds of err_a, err_b |
 | psa, psb | in | CMOS, static | the signs of the phase codes, ph_a_o[6], ph_b_o[6] (1 = early of ck_i) |
 | d0..d7 | out | CMOS | the deserialised word, d0 earliest, valid about the rising ck_word |
