@@ -182,9 +182,8 @@ made from it with seeded samples of the CTLE's output noise in the
 calibration state (3.07 / 3.36 / 2.82 mV rms at tt / ss / ff, the bench's own
 `.noise` run; the transistors are silent in transient, and on the chip this
 noise grades the counts); the offset after trim is the trip point at the
-code chosen. CI 0e46b8c (schematic, 20 draws x 4 slicers, the slicers' trim
-lines driven as the logic decodes them): before trim at worst 49.84 / 50.16 /
-48.94 mV, after trim at worst 2.75 / 2.25 / 3.75 mV (the specification's 12 mV),
+code chosen. CI 0e46b8c (schematic, 20 draws x 4 slicers): before trim at
+worst 49.84 / 50.16 / 48.94 mV, after trim at worst 2.75 / 2.25 / 3.75 mV (the specification's 12 mV),
 rms 1.47 / 1.27 / 1.79 mV, 30 / 47 / 39 of the 80 above zero and 50 / 33 / 41
 below, none flagged, 587 / 561 / 627 CPU s a corner in two ngspice processes. The trimmed figure is measured at the
 calibration's own supply and temperature (the bench calibrates and reads at
