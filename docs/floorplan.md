@@ -27,7 +27,7 @@ estimates and at twice them. When the blocks are laid out, extracted wiring repl
 | cal_sw | 14 | 388 | 1.82 | 0 | 0 | 1.8 | 2.4 x 0.81 |
 | bias_gen | 1 | 4 | 0.03 | 20 | 1000 | 500 | 22.5 x 22.5 |
 | ctle_stage (each of X1, X2) | 27 | 1008 | 4.65 | 3210 | 312.5 | 225 | 15 x 15 |
-| strongarm (each of 4) | 129 | 332 | 2.58 | 0 | 0 | 2.6 | 3.3 x 0.81 |
+| strongarm (each of 4) | 79 | 282 | 1.92 | 0 | 0 | 1.9 | 2.4 x 0.81 |
 | thr_dac (each of 3) | 50 | 174 | 1.20 | 24916 | 400 | 700 | 26.5 x 26.5 |
 | clk_buf (each of 5) | 8 | 36 | 0.23 | 0 | 0 | 0.23 | 0.6 x 0.54 |
 | clk_div | 60 | 92 | 0.93 | 0 | 0 | 0.93 | 1.8 x 0.54 |
@@ -36,7 +36,9 @@ estimates and at twice them. When the blocks are laid out, extracted wiring repl
 
 The passives set the size of the slice: rx_term's 2 pF, bias_gen's 1 pF and the thr_dacs'
 ladders are almost all of its area; the slicers, clock buffers, divider and deserialisers fit
-in a core of about 4.8 x 7.3 um.
+in a core of about 4.8 x 7.3 um (planned with the slicer at 129 devices, when it held its trim
+decoder; at 79 devices each slicer is 0.9 um narrower and the core is kept at that outline, so the
+route lengths below stand).
 
 ## Placement
 
