@@ -1,12 +1,20 @@
-// tb_offset_cal: the real rtl/offset_cal.sv, NDRAW instances in lock-step, its slicers'
-// decisions asked of the caller (the mismatch bench, which takes them from the
-// transistors, and tests/test_offset.py's known-answer cases) over stdin/stdout.
+// tb_offset_cal: the real trim search of the logic (rtl/offset_search.sv, the engine that
+// rtl/offset_cal.sv runs for each slicer in turn), 4 x NDRAW engines in lock-step, one for
+// each slicer of each draw, its slicers' decisions asked of the caller (the mismatch bench,
+// which takes them from the transistors, and tests/test_offset.py's known-answer cases)
+// over stdin/stdout.  offset_cal searches the four slicers of the chip one after the other
+// with this engine; each slicer's search depends on its own decisions only, so running the
+// four side by side here gives the codes and flags of the four searches one after the
+// other, in a quarter of the requests (tests/test_offset.py runs offset_cal itself for the
+// order, the held trims and the cycles).
 //
-// Each instance is one draw's four slicers (0 data_e, 1 data_o, 2 err_a, 3 err_b).  All
-// instances start together and, since offset_cal's step timing does not depend on its
-// data, run their measurements in the same cycles.  When a measurement begins (instance
-// 0's offset_cal enters its settling state; the harness reads its state and step through
-// hierarchical references, the only internals it reads), the harness prints
+// Each draw is four slicers (0 data_e, 1 data_o, 2 err_a, 3 err_b).  All engines start
+// together and, since the search's step timing does not depend on its data, run their
+// measurements in the same cycles.  Each engine's code is held in a register of the bench
+// (offset_cal's trim register in the logic), loaded when the engine's set_o is 1, and its
+// flag when pick_o is 1.  When a measurement begins (draw 0's data_e engine enters its
+// settling state; the harness reads its state and step through hierarchical references,
+// the only internals it reads), the harness prints
 //     REQ <k> <n> <code> ... (n decisions a slicer; 4 x NDRAW signed codes, draw-major,
 //                             slicer order as above)
 // and reads lines
@@ -14,18 +22,18 @@
 // until it has 4 x NDRAW x n digits (draw-major, then slicer, then decision in time order).
 // n is +ndec in the bisection steps (0..5) and +ndec2 at the last bracket's two codes
 // (steps 6, 7).  Every measurement is asked for, whether or not its codes changed (a
-// noisy slicer gives new decisions at the same code).  The decisions go to d_i / ea_i /
-// eb_i a word at a time, 8 decisions a slicer, in the cycles in which offset_cal takes
-// words (decision 8w + j of data_e on d_i[2j], of data_o on d_i[2j+1], of err_a on
-// ea_i[j], of err_b on eb_i[j] in its w-th word); outside them the inputs are 0.  When
-// done_o pulses it prints
-//     CYCLES <c>   (clock edges from the one that took start to the one that raised done_o)
+// noisy slicer gives new decisions at the same code).  The decisions go to each engine's
+// dec_i a word at a time, 8 decisions an engine, in the cycles in which the engines take
+// words (decision 8w + j on dec_i[j] in its w-th word); outside them the inputs are 0.
+// When done_o pulses it prints
+//     CYCLES <c>   (clock edges from the one that took start to the one that raised done_o:
+//                   one slicer's search)
 //     DONE <flag> ... | <code> ...
 // and finishes.  Plusargs: +ndec=N (CAL_CFG ndec, default 1), +ndec2=N (CAL_CFG2, default
 // 1), each 1..65535, +settle=N (settling cycles, default 1: the harness's decisions do not
 // travel through the deserialisers), +thr_settle=N (THR_CFG, added before the first step,
 // default 0: the harness's thresholds do not move).  A garbled DEC line, more than MAX_REQ requests,
-// MAX_CYCLES cycles or instances that leave lock-step stop it with $fatal (non-zero exit).
+// MAX_CYCLES cycles or engines that leave lock-step stop it with $fatal (non-zero exit).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -39,32 +47,42 @@ module tb_offset_cal #(
   logic start = 1'b0;
   logic [15:0] ndec, ndec2, settle, thr_settle;
 
-  logic [15:0] d_w  [NDRAW];
-  logic [7:0]  ea_w [NDRAW];
-  logic [7:0]  eb_w [NDRAW];
-  logic        busy [NDRAW];
-  logic        done [NDRAW];
+  logic [7:0]  dec_w [NDRAW][4];   // each engine's decisions of the word
+  logic        done  [NDRAW][4];
+  logic        e_set [NDRAW][4];
+  logic        e_pick[NDRAW][4];
+  logic        e_flag[NDRAW][4];
+  logic [5:0]  e_code[NDRAW][4];
   logic [3:0]  flags [NDRAW];
-  logic [5:0]  trim [NDRAW][4];
-  logic [2:0]  st [NDRAW];
+  logic [5:0]  trim  [NDRAW][4];
+  logic [2:0]  st    [NDRAW][4];
   logic [2:0]  stp;
 
   always #640 clk = ~clk;   // the core clock, 1.28 ns
 
-  for (genvar g = 0; g < NDRAW; g++) begin : g_cal
-    offset_cal u_cal (
-      .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
-      .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
-      .d_i (d_w[g]), .ea_i (ea_w[g]), .eb_i (eb_w[g]),
-      .busy_o (busy[g]), .done_o (done[g]), .flags_o (flags[g]),
-      .trim_de_o (trim[g][0]), .trim_do_o (trim[g][1]),
-      .trim_ea_o (trim[g][2]), .trim_eb_o (trim[g][3])
-    );
-    assign st[g] = u_cal.state_q;
+  for (genvar g = 0; g < NDRAW; g++) begin : g_draw
+    for (genvar s = 0; s < 4; s++) begin : g_sl
+      offset_search u_search (
+        .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
+        .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
+        .dec_i (dec_w[g][s]), .busy_o (), .done_o (done[g][s]), .set_o (e_set[g][s]),
+        .code_o (e_code[g][s]), .pick_o (e_pick[g][s]), .flag_o (e_flag[g][s])
+      );
+      assign st[g][s] = u_search.state_q;
+      // the trim register and flag of offset_cal, one for each engine here
+      always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+          trim[g][s]  <= '0;
+          flags[g][s] <= 1'b0;
+        end else begin
+          if (e_set[g][s])  trim[g][s]  <= e_code[g][s];
+          if (e_pick[g][s]) flags[g][s] <= e_flag[g][s];
+        end
+    end
   end
-  assign stp = g_cal[0].u_cal.step_q;
+  assign stp = g_draw[0].g_sl[0].u_search.step_q;
 
-  localparam logic [2:0] StSettle = 3'd1;   // offset_cal's state encoding
+  localparam logic [2:0] StSettle = 3'd1;   // offset_search's state encoding
   localparam logic [2:0] StCount  = 3'd2;
 
   function automatic int value_of(input logic [5:0] t);
@@ -87,9 +105,8 @@ module tb_offset_cal #(
     if (ndec2 < 1) $fatal(1, "tb_offset_cal: ndec2 %0d outside 1..65535", ndec2);
     fd = $fopen("/dev/stdin", "r");
     if (fd == 0) $fatal(1, "tb_offset_cal: cannot read stdin");
-    for (int g = 0; g < NDRAW; g++) begin
-      d_w[g] = '0; ea_w[g] = '0; eb_w[g] = '0;
-    end
+    for (int g = 0; g < NDRAW; g++)
+      for (int s = 0; s < 4; s++) dec_w[g][s] = '0;
     nreq = 0;
     ncyc = 0;
     n = 0;
@@ -105,12 +122,14 @@ module tb_offset_cal #(
     forever begin
       ncyc++;
       if (ncyc > MAX_CYCLES) $fatal(1, "tb_offset_cal: no done within %0d cycles", MAX_CYCLES);
-      for (int g = 1; g < NDRAW; g++)
-        if (st[g] != st[0]) $fatal(1, "tb_offset_cal: the instances left lock-step");
+      for (int g = 0; g < NDRAW; g++)
+        for (int s = 0; s < 4; s++)
+          if (st[g][s] != st[0][0]) $fatal(1, "tb_offset_cal: the engines left lock-step");
       all_done = 1'b1;
-      for (int g = 0; g < NDRAW; g++) all_done = all_done & done[g];
-      if (done[0]) begin
-        if (!all_done) $fatal(1, "tb_offset_cal: the instances left lock-step");
+      for (int g = 0; g < NDRAW; g++)
+        for (int s = 0; s < 4; s++) all_done = all_done & done[g][s];
+      if (done[0][0]) begin
+        if (!all_done) $fatal(1, "tb_offset_cal: the engines left lock-step");
         $write("CYCLES %0d\n", ncyc - 1);
         $write("DONE");
         for (int g = 0; g < NDRAW; g++)
@@ -122,7 +141,7 @@ module tb_offset_cal #(
         $fflush();
         $finish;
       end
-      if (st[0] == StSettle && st_prev != StSettle) begin
+      if (st[0][0] == StSettle && st_prev != StSettle) begin
         // a measurement begins: its codes are driven, its decisions are asked for
         nreq++;
         if (nreq > MAX_REQ) $fatal(1, "tb_offset_cal: more than %0d requests", MAX_REQ);
@@ -147,26 +166,19 @@ module tb_offset_cal #(
             $fatal(1, "tb_offset_cal: DEC digit '%s' is not 0 or 1", digits[j]);
         word = 0;
       end
-      // the word that the next rising edge takes, while offset_cal takes words
-      for (int g = 0; g < NDRAW; g++) begin
-        d_w[g] = '0; ea_w[g] = '0; eb_w[g] = '0;
-      end
-      if (st[0] == StCount) begin
+      // the word that the next rising edge takes, while the engines take words
+      for (int g = 0; g < NDRAW; g++)
+        for (int s = 0; s < 4; s++) dec_w[g][s] = '0;
+      if (st[0][0] == StCount) begin
         for (int g = 0; g < NDRAW; g++)
           for (int s = 0; s < 4; s++)
             for (int k = 0; k < 8; k++) begin
               automatic int i = 8 * word + k;
-              automatic logic b = (i < n) && (digits[(4 * g + s) * n + i] == "1");
-              case (s)
-                0: d_w[g][2*k]   = b;
-                1: d_w[g][2*k+1] = b;
-                2: ea_w[g][k]    = b;
-                default: eb_w[g][k] = b;
-              endcase
+              dec_w[g][s][k] = (i < n) && (digits[(4 * g + s) * n + i] == "1");
             end
         word++;
       end
-      st_prev = st[0];
+      st_prev = st[0][0];
       @(negedge clk);
     end
   end

@@ -281,5 +281,59 @@ class OffsetCalHarnessTest(TempDirCase):
             off.Harness(self.exe, 2, 0, self.dir)
 
 
+class OffsetCalSerialTest(TempDirCase):
+    """rtl/offset_cal.sv itself (Icarus, tests/cases/tb_offset_cal.sv): one engine searches
+    the four slicers one after the other.  Noise-free slicers with planted trip codes c0
+    (tenths of a code; a slicer decides 1 when its code lies below c0): the search ends on the
+    upper code of its last bracket, ceil(c0), +31 flagged beyond +31 and -31 flagged below
+    -31.  The four planted codes differ in value and sign, so that decisions taken from the
+    wrong slicer (even and odd data bits swapped, err_a for err_b) or a trim loaded into the
+    wrong register give other codes; the cycles are THR_CFG + 4 x (one slicer's search) + 3;
+    each slicer's code changes only between the end of the one before and the start of the
+    next."""
+
+    TB = ROOT / "tests" / "cases" / "tb_offset_cal.sv"
+    RTL = [ROOT / "rtl" / "offset_cal.sv", ROOT / "rtl" / "offset_search.sv"]
+
+    def run_tb(self, c0, **regs):
+        import shutil
+        import subprocess
+        for tool in ("iverilog", "vvp"):
+            self.assertIsNotNone(shutil.which(tool), f"{tool} is not on PATH")
+        exe = self.dir / "tb_offset_cal.vvp"
+        if not exe.is_file():
+            r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), "-s", "tb_offset_cal", str(self.TB)]
+                               + [str(f) for f in self.RTL], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+        args = [f"+c0_{s}={c}" for s, c in enumerate(c0)] + [f"+{k}={v}" for k, v in regs.items()]
+        r = subprocess.run(["vvp", "-n", str(exe)] + args, capture_output=True, text=True, timeout=120)
+        lines = [ln for ln in r.stdout.splitlines() if ln.startswith("RESULT ")]
+        self.assertEqual((r.returncode, len(lines)), (0, 1), r.stdout + r.stderr)
+        tok = lines[0].split()[1:]
+        return {k: int(v) for k, v in zip(tok[0::2], tok[1::2])}
+
+    def check(self, res, codes, flags, cycles):
+        self.assertEqual([res[f"t{s}"] for s in range(4)], codes)
+        self.assertEqual([res[f"f{s}"] for s in range(4)], flags)
+        self.assertEqual(res["cycles"], cycles)
+        self.assertEqual(res["overlap"], 0)
+        for s in range(3):
+            self.assertLess(res[f"last{s}"], res[f"first{s + 1}"], f"slicer {s} and {s + 1}")
+
+    def test_reset_values(self):
+        # THR_CFG 128, settle 16, 64 and 1024 decisions: one slicer's search 472 cycles
+        res = self.run_tb([54, -120, 330, -76])
+        self.check(res, [6, -12, 31, -7], [0, 0, 1, 0], 128 + 4 * 472 + 3)
+        self.assertEqual(res["cycles"], 2019)
+
+    def test_other_values(self):
+        w = lambda n: -(-n // 8)    # noqa: E731
+        one = 6 * (1 + w(9) + 5) + 2 * (1 + w(16) + 5)
+        res = self.run_tb([-400, 3, 175, 299], ndec=9, ndec2=16, settle=1, thr_settle=0)
+        self.check(res, [-31, 1, 18, 30], [1, 0, 0, 0], 4 * one + 3)
+        res = self.run_tb([299, 175, 3, -400], ndec=9, ndec2=16, settle=1, thr_settle=37)
+        self.check(res, [30, 18, 1, -31], [0, 0, 0, 1], 37 + 4 * one + 3)
+
+
 if __name__ == "__main__":
     unittest.main()

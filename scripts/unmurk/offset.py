@@ -461,7 +461,7 @@ class Harness:
 
 
 def build_harness(folder, ndraw):
-    """Build benches/tb_offset_cal.sv around rtl/offset_cal.sv with Verilator (--binary, at
+    """Build benches/tb_offset_cal.sv around rtl/offset_search.sv (offset_cal's engine) with Verilator (--binary, at
     most -j 2, never -march=native) into folder/obj_cal; returns the executable.  The C++ is
     compiled at -O0, not the -O2 of the project's other Verilator builds: the harness runs a
     few dozen cycles, and its build is part of the mismatch bench's cost (20 instances: 64 CPU
@@ -473,7 +473,7 @@ def build_harness(folder, ndraw):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     mdir = folder / "obj_cal"
-    srcs = [root / "rtl" / "offset_cal.sv", root / "benches" / "tb_offset_cal.sv"]
+    srcs = [root / "rtl" / "offset_search.sv", root / "benches" / "tb_offset_cal.sv"]
     for s in srcs:
         if not s.is_file():
             raise HarnessError(f"build_harness: {s} is missing")
