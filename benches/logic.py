@@ -67,6 +67,9 @@ CASES = [
     ("no_eye_v", "noeye", 12, "params_logic_long.txt", ("+floor=v",)),
     ("lock_check_errors", "lockerr", 8, "params_logic.txt", ()),
     ("errors_drop_lock", "errdrop", 8, "params_logic.txt", ()),
+    # the limit's worth of errors on each side of a window's end (counted from the entry into
+    # mission): within a window of the documented length, so the lock must drop
+    ("errors_straddle_window", "errstraddle", 8, "params_logic.txt", ()),
 ]
 # The loss of each channel record where it is not the record's name.
 LOSS_DB = {"params_logic_long.txt": dict(zip((8, 12, 16), caseparams.LONG_LOSSES_DB))}

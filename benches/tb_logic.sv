@@ -61,9 +61,18 @@
 //            every 1024 bits until the state leaves 4 (at most 64 flips):
 //            status 14, state 5, lock_o and STATUS[8] 0, STATUS[15] 1, the
 //            PRBS7 checker itself still locked (STATUS[16] 1), PRBS_ERR equal
-//            to the flips made, and those between LOSS_CFG's limit + 1 and
-//            twice that (one window, or two when a window's end falls
-//            between the flips).
+//            to the flips made, and those exactly LOSS_CFG's limit + 1 (the
+//            flips span far less than a window, wherever they fall).
+//   errstraddle as train to lock; then LOSS_CFG's limit of single-bit flips
+//            (1024 bits apart) ending 300 core cycles before the end of the
+//            first window of 2^LOSS_CFG[12:8] cycles counted from the entry
+//            into state 4, and from 300 cycles after that end as many again,
+//            until the state leaves 4: windows one after the other from the
+//            entry would hold the limit each and keep the lock; a window of
+//            the documented length that holds both clusters holds more, so
+//            the lock must drop: status 14, state 5, lock_o 0, STATUS[16:14]
+//            110, PRBS_ERR equal to the flips made, and those exactly the
+//            limit + 1 (the first flip after the window's end).
 // Prints one line a check, "CHECK case ok|FAIL: what", a line "INFO ..."
 // with the run's figures of interest, "RESULT case pass|fail", and the end
 // marker "tb_logic: end".  Assertions (below) stop the run with an error.
@@ -136,9 +145,11 @@ module tb_logic;
   bit     count_drops = 1'b0;
   logic   lock_q = 1'b0;
   bit     ever_locked = 1'b0; // lock_o or state 4 seen since time 0
+  longint mission_entry = -1; // cyc of the first cycle in state 4 (-1: none yet)
 
   always @(posedge clk) begin
     cyc <= cyc + 1;
+    if (state == 3'd4 && mission_entry < 0) mission_entry <= cyc;
     if (state == 3'd3) lock_cycles <= lock_cycles + 1;
     lock_q <= lock;
     if (count_drops && lock_q && !lock) lock_drops <= lock_drops + 1;
@@ -444,8 +455,62 @@ module tb_logic;
     check(st[16:14] == 3'b110, $sformatf("STATUS[16:14] %b (110: the checker still locked, PRBS7 errors)",
                                           st[16:14]));
     check(p0 == 0 && perr == 32'(flips), $sformatf("PRBS_ERR %0d, the flips made %0d (0 at lock)", perr, flips));
-    check(flips >= lim + 1 && flips <= 2 * (lim + 1),
-          $sformatf("the lock dropped at flip %0d (%0d..%0d)", flips, lim + 1, 2 * (lim + 1)));
+    check(flips == lim + 1,
+          $sformatf("the lock dropped at flip %0d (%0d: the limit + 1)", flips, lim + 1));
+  endtask
+
+  // Errors straddling the end of the first mission window (counted from the entry into
+  // state 4): the limit's worth on each side of it, within far less than a window.
+  task automatic case_errstraddle();
+    bit ok;
+    logic [31:0] st, perr, p0, loss;
+    int flips = 0, lim;
+    longint win, edge_cyc, t0;
+    release_reset();
+    wait_done(ok);
+    check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
+    if (!ok) return;
+    rd(A_STATUS, st);
+    check(st[7:4] == 4'd4 && st[8] && mission_entry >= 0,
+          $sformatf("locked first (status %0d, lock %0d)", st[7:4], st[8]));
+    if (st[7:4] != 4'd4 || mission_entry < 0) return;
+    rd(A_LOSSCFG, loss);
+    lim = int'(loss[7:0]);
+    win = longint'(1) << ((loss[12:8] > 5'd24) ? 24 : int'(loss[12:8]));
+    edge_cyc = mission_entry + win;            // the end of the first window from the entry
+    rd(A_PRBSERR, p0);
+    // the first cluster: lim flips 1024 bits (64 core cycles) apart, the last 300 cycles
+    // before the window's end
+    t0 = edge_cyc - 300 - longint'(lim - 1) * 64;
+    check(t0 > cyc + 64, $sformatf("the first flip (cycle %0d) after lock (cycle %0d)", t0, cyc));
+    if (t0 <= cyc + 64) return;
+    cycles(t0 - cyc);
+    while (flips < lim && state == 3'd4) begin
+      flip_bit();
+      flips++;
+      cycles(1024 / 16 - 2);
+    end
+    check(state == 3'd4, $sformatf("the lock held through the first %0d flips (state %0d)", flips, state));
+    // the second cluster from 300 cycles after the window's end
+    if (cyc < edge_cyc + 300) cycles(edge_cyc + 300 - cyc);
+    while (flips < 2 * lim + 2 && state == 3'd4) begin
+      flip_bit();
+      flips++;
+      cycles(1024 / 16 - 2);
+    end
+    cycles(8);
+    rd(A_STATUS, st);
+    rd(A_PRBSERR, perr);
+    $display("INFO %s flips %0d PRBS_ERR %0d (%0d at lock) limit %0d window %0d core cycles, entry cycle %0d, window end %0d, last cycle %0d",
+             case_name, flips, perr, p0, lim, win, mission_entry, edge_cyc, cyc);
+    check(st[7:4] == 4'd14 && st[2:0] == 3'd5 && !st[8] && st[9] && lock === 1'b0,
+          $sformatf("STATUS status %0d state %0d lock %0d (lock_o %0d) done %0d (14, 5, 0, 1)",
+                    st[7:4], st[2:0], st[8], lock, st[9]));
+    check(st[16:14] == 3'b110, $sformatf("STATUS[16:14] %b (110: the checker still locked, PRBS7 errors)",
+                                          st[16:14]));
+    check(p0 == 0 && perr == 32'(flips), $sformatf("PRBS_ERR %0d, the flips made %0d (0 at lock)", perr, flips));
+    check(flips == lim + 1,
+          $sformatf("the lock dropped at flip %0d (%0d: the first after the window's end)", flips, lim + 1));
   endtask
 
   task automatic case_offset();
@@ -615,7 +680,8 @@ module tb_logic;
     end
     else if (case_name == "lockerr") case_lockerr();
     else if (case_name == "errdrop") case_errdrop();
-    else $fatal(1, "tb_logic: +case=%s is not train, errors, offset, nolock, force, noeye, lockerr or errdrop",
+    else if (case_name == "errstraddle") case_errstraddle();
+    else $fatal(1, "tb_logic: +case=%s is not train, errors, offset, nolock, force, noeye, lockerr, errdrop or errstraddle",
                 case_name);
     $display("INFO %s bits launched %0d, core cycles %0d", case_name, tx_bits, cyc);
     if (nfail == 0) $display("RESULT %s pass", case_name);

@@ -189,12 +189,14 @@ module adapt_search #(
   localparam logic [2:0] PwStart    = 3'd4;
   localparam logic [7:0] MinW       = 8'(MIN_W);
   localparam logic [6:0] HBack      = 7'(H_MARGIN + 1);
+  // steps_q counts to MAX_STEPS + 1 (the confirming measurement after the limit)
+  localparam int unsigned StepsW    = $clog2(MAX_STEPS + 2);
 
   typedef enum logic [3:0] {
     Idle     = 4'd0,
     ScanInit = 4'd1,   // a scan from the first code at the present V
     CodeInit = 4'd2,   // brackets of the code idx_q
-    Sum      = 4'd3,   // bracket sums, widths and midpoints
+    Sum      = 4'd3,   // the bound, whether the brackets closed, the next probe
     Decide   = 4'd4,   // drop, score, or the next probe
     Launch   = 4'd5,   // begin a measurement, or stop at the step limit
     MSettle  = 4'd6,   // wait after a change
@@ -216,42 +218,54 @@ module adapt_search #(
   logic [3:0]       best_b_q;
   logic [2:0]       best_p_q;
   logic [7:0]       wb_q;       // Wbest, 0..128
-  logic [6:0]       bpl_q, bpr_q;   // the best code's openings
+  logic [6:0]       bmn_q;      // the best code's narrower opening, min(pL, pR)
   logic [6:0]       pl_q, pr_q;     // phases known to pass, 0..64
   logic [6:0]       fl_q, fr_q;     // first phase known to fail, 0..64
-  logic [7:0]       fsum_q, psum_q; // fL + fR, pL + pR
-  logic [6:0]       dl_q, dr_q;     // fL - pL, fR - pR
-  logic [5:0]       midl_q, midr_q; // (pX + fX - 1) / 2
+  logic [7:0]       fsum_q;     // fL + fR
+  logic             closed_q;   // fL = pL and fR = pR
+  logic [5:0]       mid_q;      // the middle of the wider bracket, (pX + fX - 1) / 2
   logic             first_q;    // the code's first probe is next
   logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
   logic             win_q;
   logic [16:0]      wait_q;     // settle_i, plus thr_settle_i after a change of V
-  logic             vnew_q;     // no measurement since the start: V may have moved
-  logic [5:0]       vlast_q;    // V of the last measurement
-  logic [SUM_W-1:0] early_q, late_q;
+  logic             vnew_q;     // V moved (start, halving) since the last measurement
+  logic [8:0]       early_q, late_q;  // the sides' counts, saturating at 511
   logic             final_q;
   logic             limit_q;    // the scan stopped at MAX_STEPS
   logic             conv_q;
   logic             done_q;
   logic             mdone_q;
-  logic [15:0]      steps_q;
-  logic [SUM_W-1:0] last_q;
-  logic [SUM_W-1:0] me_q;
-  logic [6:0]       mn_q;       // min(bpl_q, bpr_q)
+  logic [StepsW-1:0] steps_q;
+  logic [SUM_W-1:0] tot_q;      // the four counts of this measurement summed
+  logic [8:0]       me_q;
 
-  logic [SUM_W-1:0] thr_w;
-  logic [SUM_W-1:0] a_w, b_w;
   logic             pass_e, pass_l;
   logic             in_l, in_r;   // h_q inside the side's bracket
   logic [6:0]       h_w, h_inc;
   logic [5:0]       v_cur;
+  logic [6:0]       dl, dr;       // fL - pL, fR - pR
+  logic [5:0]       midl, midr;   // (pX + fX - 1) / 2
+  logic [6:0]       pmn;
+  logic [5:0]       bmn_back;      // the final H: min(pL, pR) - 1 - H_MARGIN, at least 0
 
-  assign thr_w  = {{(SUM_W - 8){1'b0}}, thr_i};
-  assign a_w    = {2'b00, eom_a_i};
-  assign b_w    = {2'b00, eom_b_i};
-  assign pass_e = (early_q <= thr_w);
-  assign pass_l = (late_q <= thr_w);
+  // A count added to a side, saturating at 511 (a side passes at or below
+  // thr_i, at most 255, so a saturated side fails as the whole count would).
+  function automatic logic [8:0] sat_add(input logic [8:0] s, input logic [COUNT_W-1:0] c);
+    logic [9:0] sum;
+    if (COUNT_W > 9 && (c >> 9) != '0) return 9'h1FF;
+    sum = {1'b0, s} + 10'(c[8:0]);
+    return sum[9] ? 9'h1FF : sum[8:0];
+  endfunction
+
+  assign pass_e = (early_q <= {1'b0, thr_i});
+  assign pass_l = (late_q <= {1'b0, thr_i});
+  assign dl     = fl_q - pl_q;
+  assign dr     = fr_q - pr_q;
+  assign midl   = 6'((pl_q + fl_q - 7'd1) >> 1);
+  assign midr   = 6'((pr_q + fr_q - 7'd1) >> 1);
+  assign pmn    = (pl_q < pr_q) ? pl_q : pr_q;
+  assign bmn_back = (bmn_q > HBack) ? 6'(bmn_q - HBack) : 6'd0;
   assign h_w    = {1'b0, h_q};
   assign h_inc  = h_w + 7'd1;
   assign in_l   = (pl_q <= h_w) && (h_w < fl_q);
@@ -268,25 +282,20 @@ module adapt_search #(
       best_b_q <= BoostStart;
       best_p_q <= PwStart;
       wb_q     <= '0;
-      bpl_q    <= '0;
-      bpr_q    <= '0;
+      bmn_q    <= '0;
       pl_q     <= '0;
       pr_q     <= '0;
       fl_q     <= '0;
       fr_q     <= '0;
       fsum_q   <= '0;
-      psum_q   <= '0;
-      dl_q     <= '0;
-      dr_q     <= '0;
-      midl_q   <= '0;
-      midr_q   <= '0;
+      closed_q <= 1'b0;
+      mid_q    <= '0;
       first_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
       win_q    <= 1'b0;
       wait_q   <= '0;
       vnew_q   <= 1'b1;
-      vlast_q  <= '0;
       early_q  <= '0;
       late_q   <= '0;
       final_q  <= 1'b0;
@@ -295,9 +304,8 @@ module adapt_search #(
       done_q   <= 1'b0;
       mdone_q  <= 1'b0;
       steps_q  <= '0;
-      last_q   <= '0;
+      tot_q    <= '0;
       me_q     <= '0;
-      mn_q     <= '0;
     end else begin
       done_q  <= 1'b0;
       mdone_q <= 1'b0;
@@ -309,7 +317,7 @@ module adapt_search #(
         limit_q <= 1'b0;
         conv_q  <= 1'b0;
         steps_q <= '0;
-        last_q  <= '0;
+        tot_q   <= '0;
         me_q    <= '0;
         vnew_q  <= 1'b1;
         state_q <= ScanInit;
@@ -324,8 +332,7 @@ module adapt_search #(
             wb_q     <= '0;
             best_b_q <= BoostStart;
             best_p_q <= PwStart;
-            bpl_q    <= '0;
-            bpr_q    <= '0;
+            bmn_q    <= '0;
             state_q  <= CodeInit;
           end
           CodeInit: begin
@@ -339,45 +346,40 @@ module adapt_search #(
             state_q  <= Sum;
           end
           Sum: begin
-            fsum_q  <= {1'b0, fl_q} + {1'b0, fr_q};
-            psum_q  <= {1'b0, pl_q} + {1'b0, pr_q};
-            dl_q    <= fl_q - pl_q;
-            dr_q    <= fr_q - pr_q;
-            midl_q  <= 6'((pl_q + fl_q - 7'd1) >> 1);
-            midr_q  <= 6'((pr_q + fr_q - 7'd1) >> 1);
-            state_q <= Decide;
+            fsum_q   <= {1'b0, fl_q} + {1'b0, fr_q};
+            closed_q <= (dl == 7'd0) && (dr == 7'd0);
+            mid_q    <= (dl >= dr) ? midl : midr;
+            state_q  <= Decide;
           end
           Decide: begin
             if (fsum_q <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
-            end else if (dl_q == 7'd0 && dr_q == 7'd0) begin
-              wb_q     <= psum_q;                  // psum = fsum > wb: the new best
+            end else if (closed_q) begin
+              wb_q     <= fsum_q;                  // pL + pR = fL + fR > wb: the new best
               best_b_q <= cand_b_q;
               best_p_q <= cand_p_q;
-              bpl_q    <= pl_q;
-              bpr_q    <= pr_q;
+              bmn_q    <= pmn;
               state_q  <= NextCode;
             end else begin
-              if (first_q)           h_q <= wb_q[6:1];
-              else if (dl_q >= dr_q) h_q <= midl_q;
-              else                   h_q <= midr_q;
+              if (first_q) h_q <= wb_q[6:1];
+              else         h_q <= mid_q;
               first_q <= 1'b0;
               state_q <= Launch;
             end
           end
           Launch: begin
-            if (!final_q && steps_q >= 16'(MAX_STEPS)) begin
+            if (!final_q && steps_q >= StepsW'(MAX_STEPS)) begin
               limit_q <= 1'b1;
               state_q <= FinalH;
             end else begin
               win_q   <= 1'b0;
               early_q <= '0;
               late_q  <= '0;
+              tot_q   <= '0;
               // a threshold change: the DAC's settling on top of the code's way there and back
-              if (vnew_q || v_cur != vlast_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
-              else                            wait_q <= {1'b0, settle_i};
+              if (vnew_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
+              else        wait_q <= {1'b0, settle_i};
               vnew_q  <= 1'b0;
-              vlast_q <= v_cur;
               state_q <= MSettle;
             end
           end
@@ -388,8 +390,9 @@ module adapt_search #(
           MStart: state_q <= MWait;
           MWait: begin
             if (eom_done_i) begin
-              early_q <= early_q + (win_q ? b_w : a_w);
-              late_q  <= late_q + (win_q ? a_w : b_w);
+              early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
+              late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
+              tot_q   <= tot_q + SUM_W'(eom_a_i) + SUM_W'(eom_b_i);
               if (!win_q) begin
                 win_q   <= 1'b1;
                 wait_q  <= {1'b0, settle_i};
@@ -400,8 +403,7 @@ module adapt_search #(
             end
           end
           MDone: begin
-            steps_q <= steps_q + 16'd1;
-            last_q  <= early_q + late_q;
+            steps_q <= steps_q + 1'b1;
             mdone_q <= 1'b1;
             if (final_q) state_q <= FinalChk;
             else         state_q <= Update;
@@ -428,19 +430,19 @@ module adapt_search #(
           ScanEnd: begin
             if (wb_q < MinW && v_cur != 6'd0) begin
               vsh_q   <= vsh_q + 3'd1;
+              vnew_q  <= 1'b1;                     // V halves (v_cur > 0: it changes)
               state_q <= ScanInit;
             end else begin
               state_q <= FinalH;
             end
           end
           FinalH: begin
-            mn_q    <= (bpl_q < bpr_q) ? bpl_q : bpr_q;
+            h_q     <= bmn_back;
             state_q <= FinalSet;
           end
           FinalSet: begin
             cand_b_q <= best_b_q;
             cand_p_q <= best_p_q;
-            h_q      <= (mn_q > HBack) ? 6'(mn_q - HBack) : 6'd0;
             final_q  <= 1'b1;
             state_q  <= Launch;
           end
@@ -468,9 +470,9 @@ module adapt_search #(
   assign converged_o  = conv_q;
   assign final_o      = final_q;
   assign meas_done_o  = mdone_q;
-  assign steps_o      = steps_q;
-  assign me_o         = me_q;
-  assign last_count_o = last_q;
+  assign steps_o      = 16'(steps_q);
+  assign me_o         = SUM_W'(me_q);
+  assign last_count_o = tot_q;
 
 `ifndef SYNTHESIS
   initial begin : p_params

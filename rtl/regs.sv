@@ -5,13 +5,13 @@
 // Protocol (clk_i): a setup phase (psel_i = 1, penable_i = 0) names the
 // address and direction; the access phase (psel_i = 1, penable_i = 1)
 // follows it and ends in the same cycle, since pready_o is 1 in every access
-// phase (no wait states).  At the setup phase the read data of paddr_i and the
-// error flag of the access are registered (rdata_q, err_q), so that prdata_o
-// comes from a register and holds the read data through the access phase
-// (and after it, until the next setup phase).  pslverr_o = 1 in the access
-// phase of a write to a read-only or unknown address, or a read of an unknown
-// one; such a write changes nothing.  A good write takes effect at the clock
-// edge that ends its access phase.
+// phase (no wait states).  prdata_o is the read data of paddr_i, gates from
+// the registers and the address (no register of its own: the access phase
+// holds the address of its setup phase, so prdata_o holds the read data
+// through the access phase).  pslverr_o = 1 in the access phase of a write to
+// a read-only or unknown address, or a read of an unknown one, decoded from
+// the access's own address and direction; such a write changes nothing.  A
+// good write takes effect at the clock edge that ends its access phase.
 //
 // Known addresses are the word-aligned ones of the map (0x00..0x50); any
 // other address (past 0x50 or with paddr_i[1:0] != 0) is unknown.  Bits of a
@@ -25,8 +25,9 @@
 // STATUS[16] is the PRBS7 checker's own lock, beside [8], the declared lock.
 //
 // Timing (1.28 ns): the read multiplexer (21 words of 32 bits, an 8-bit
-// address decode) ends in a register; a write is an address decode and an
-// enable.
+// address decode) lies between the address port and prdata_o, within the
+// ports' budgets (flow/unmurk_ctrl.sdc: 384 ps of the cycle at each port);
+// a write is an address decode and an enable.
 // No parameters: the map is the interfaces document's.
 `default_nettype none
 
@@ -164,13 +165,10 @@ module regs (
   logic [5:0]  vmin_q, hmin_q;
   logic [4:0]  chk_log_q, win_log_q;
   logic [7:0]  err_max_q;
-  logic [31:0] rdata_q;
-  logic        err_q;
 
   // ------------------------------------------------ decode
-  logic setup, access;
-  assign setup  = psel_i && !penable_i;
-  assign access = psel_i &&  penable_i;
+  logic access;
+  assign access = psel_i && penable_i;
 
   logic known, writable;   // of paddr_i
   always_comb begin : p_decode
@@ -264,15 +262,9 @@ module regs (
       chk_log_q    <= ChkLogReset;
       err_max_q    <= ErrMaxReset;
       win_log_q    <= WinLogReset;
-      rdata_q      <= '0;
-      err_q        <= 1'b0;
     end else begin
       start_q <= 1'b0;
       clear_q <= 1'b0;
-      if (setup) begin
-        rdata_q <= rmux;
-        err_q   <= pwrite_i ? !writable : !known;
-      end
       if (wr) begin
         unique case (paddr_i)
           AddrCtrl: begin
@@ -326,9 +318,9 @@ module regs (
   end
 
   // ------------------------------------------------ outputs
-  assign prdata_o  = rdata_q;
+  assign prdata_o  = rmux;
   assign pready_o  = 1'b1;
-  assign pslverr_o = access && err_q;
+  assign pslverr_o = access && (pwrite_i ? !writable : !known);
 
   assign start_o        = start_q;
   assign auto_start_o   = auto_start_q;
@@ -362,7 +354,7 @@ module regs (
 
 `ifndef SYNTHESIS
   // An access phase follows a setup phase of the same address and direction
-  // (the APB rule that err_q and rdata_q rely on).
+  // (the APB rule; prdata_o and pslverr_o are of the access phase's own address).
   logic       setup_q;
   logic [7:0] setup_addr_q;
   logic       setup_wr_q;
@@ -377,7 +369,7 @@ module regs (
           else $error("regs: access phase at 0x%02h without a setup phase of the same access",
                       paddr_i);
       end
-      setup_q      <= setup;
+      setup_q      <= psel_i && !penable_i;
       setup_addr_q <= paddr_i;
       setup_wr_q   <= pwrite_i;
     end

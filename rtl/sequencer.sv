@@ -184,13 +184,15 @@ module sequencer #(
   logic [31:0] eomc_q;
   logic        go;           // start the sequence
   logic        chk_q;        // Lock: the PRBS7 checker locked, the lock check runs
-  logic [7:0]  errc_q;       // Mission: bit errors of the present window, saturating
-  logic        over_q;       // errc_q above LOSS_CFG's limit (a cycle later)
+  // Mission: bit errors counted from the start of the bucket two before the present one
+  // (errx_q), of the one before (erry_q) and of the present one (errz_q), each saturating
+  // at 255; a bucket is half a window (see "Loss of lock" above)
+  logic [7:0]  errx_q, erry_q, errz_q;
+  logic        over_q;       // errx_q above LOSS_CFG's limit (a cycle later)
   logic        lock_q;       // state_q == Mission, as a register of its own
   logic        done_q;       // state_q == Mission or Failed, as a register of its own
-  logic        floor_ok_q;   // the mask driven (v_q, h_q) is at least the floor
-  logic [5:0]  v_q, h_q;     // the mask driven (p_codes)
-  logic [5:0]  v_d, h_d;     // their next values
+  logic        floor_ok_q;   // the mask driven the cycle before is at least the floor
+  logic [5:0]  v_d, h_d;     // the mask driven (gates from registers)
 
   assign go = start_i || (boot_q && auto_start_i);
 
@@ -217,6 +219,19 @@ module sequencer #(
   // 2^n - 1: the counter's load for a check or window of 2^n cycles.
   function automatic logic [23:0] span(input logic [4:0] n);
     return ~(24'hFF_FFFF << n);
+  endfunction
+  // A bucket of the mission count: half a window of 2^n cycles, 2^(min(n, 24) - 1)
+  // cycles (1 at n = 0), loaded as its length less 1.
+  function automatic logic [23:0] bucket(input logic [4:0] n);
+    logic [4:0] m;
+    m = (n > 5'd24) ? 5'd23 : (n == 5'd0) ? 5'd0 : n - 5'd1;
+    return ~(24'hFF_FFFF << m);
+  endfunction
+  // A count of the mission's errors with this cycle's added, saturating at 255.
+  function automatic logic [7:0] add_err(input logic [7:0] c, input logic [4:0] e);
+    logic [8:0] s;
+    s = {1'b0, c} + {4'd0, e};
+    return s[8] ? 8'd255 : s[7:0];
   endfunction
 
   always_comb begin : p_next
@@ -301,7 +316,9 @@ module sequencer #(
       status_q    <= StIdle;
       tmo_q       <= '0;
       chk_q       <= 1'b0;
-      errc_q      <= '0;
+      errx_q      <= '0;
+      erry_q      <= '0;
+      errz_q      <= '0;
       over_q      <= 1'b0;
       lock_q      <= 1'b0;
       done_q      <= 1'b0;
@@ -323,37 +340,45 @@ module sequencer #(
       ad_start_q  <= (state_d == Adapt) && (go || state_q != Adapt);
       clear_q     <= go;
       // Time-out of the phase entered; in Lock the check once the checker
-      // locks; in Mission one window after the other.
+      // locks; in Mission one bucket after the other.
       if (go || state_d != state_q) begin
         unique case (state_d)
           Cal:     tmo_q <= tmo_cal_i;
           Adapt:   tmo_q <= tmo_adapt_i;
           Lock:    tmo_q <= tmo_lock_i;
-          Mission: tmo_q <= span(win_log_i);
+          Mission: tmo_q <= bucket(win_log_i);
           default: tmo_q <= '0;
         endcase
       end else if (state_q == Lock && !chk_q && lock_i) begin
         tmo_q <= span(chk_log_i);
       end else if (state_q == Mission && tmo_zero) begin
-        tmo_q <= span(win_log_i);
+        tmo_q <= bucket(win_log_i);
       end else if (!tmo_zero) begin
         tmo_q <= tmo_q - 24'd1;
       end
       // The lock check runs from the checker's lock to the end of Lock.
       if (go || state_q != Lock || state_d != Lock) chk_q <= 1'b0;
       else if (lock_i)                              chk_q <= 1'b1;
-      // The window's errors: none on entry into Mission (the check saw none),
-      // the cycle's own at each new window.
+      // The mission's errors: none on entry into Mission (the check saw none);
+      // at the end of a bucket each count takes over the next younger one's
+      // (the oldest bucket drops out of errx_q), errz_q starts afresh, and
+      // each adds the cycle's own.
       if (go || state_q != Mission || state_d != Mission) begin
-        errc_q <= '0;
+        errx_q <= '0;
+        erry_q <= '0;
+        errz_q <= '0;
       end else if (tmo_zero) begin
-        errc_q <= {3'd0, err_bits_i};
+        errx_q <= add_err(erry_q, err_bits_i);
+        erry_q <= add_err(errz_q, err_bits_i);
+        errz_q <= {3'd0, err_bits_i};
       end else begin
-        errc_q <= (errc_q > 8'd255 - {3'd0, err_bits_i}) ? 8'd255 : errc_q + {3'd0, err_bits_i};
+        errx_q <= add_err(errx_q, err_bits_i);
+        erry_q <= add_err(erry_q, err_bits_i);
+        errz_q <= add_err(errz_q, err_bits_i);
       end
       // The limit's compare a cycle after the count (a register between the
       // count and the next state).
-      over_q <= (state_q == Mission) && (errc_q > err_max_i);
+      over_q <= (state_q == Mission) && (errx_q > err_max_i);
       // Calibration flags, kept for STATUS.
       if (go)                           flags_q <= '0;
       else if (state_q == Cal && cal_done_i) flags_q <= cal_flags_i;
@@ -412,45 +437,32 @@ module sequencer #(
   assign mon_start_o = mon_start_q;
 
   // ------------------------------------------------ driven codes
-  logic [3:0]  boost_q;
-  logic [2:0]  pw_q;
-  logic [23:0] trims_q;
-  logic        win_q, zero_q, cal_q;
+  // Each code is held once, where it is made (adapt_search's codes and mask,
+  // offset_cal's trims, the FORCE registers); the sequencer chooses between
+  // them with gates.  The state's choices (window, zero) are decodes of the
+  // state register.  cal_o is a register of its own, a cycle after the state.
+  logic cal_q;
 
   assign v_d = force_mask_i ? f_v_i : ad_v_i;
   assign h_d = force_mask_i ? f_h_i : ad_h_i;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_codes
     if (!rst_ni) begin
-      boost_q <= 4'd8;     // adapt_search's start codes
-      pw_q    <= 3'd4;
-      trims_q <= '0;
-      v_q     <= '0;
-      h_q     <= '0;
       floor_ok_q <= 1'b0;
-      win_q   <= 1'b0;
-      zero_q  <= 1'b0;
-      cal_q   <= 1'b0;
+      cal_q      <= 1'b0;
     end else begin
-      boost_q <= force_ctle_i ? f_boost_i : ad_boost_i;
-      pw_q    <= force_ctle_i ? f_pw_i    : ad_pw_i;
-      trims_q <= force_trim_i ? f_trims_i : cal_trims_i;
-      v_q     <= v_d;
-      h_q     <= h_d;
       floor_ok_q <= (v_d >= vmin_i) && (h_d >= hmin_i);
-      win_q   <= (state_q == Adapt) ? ad_win_i : 1'b0;
-      zero_q  <= (state_q == Cal) && !force_mask_i;
-      cal_q   <= (state_q == Cal);
+      cal_q      <= (state_q == Cal);
     end
   end
 
-  assign boost_o        = boost_q;
-  assign pw_o           = pw_q;
-  assign trims_o        = trims_q;
-  assign mask_v_o       = v_q;
-  assign mask_h_o       = h_q;
-  assign mask_win_o     = win_q;
-  assign mask_zero_o    = zero_q;
+  assign boost_o        = force_ctle_i ? f_boost_i : ad_boost_i;
+  assign pw_o           = force_ctle_i ? f_pw_i    : ad_pw_i;
+  assign trims_o        = force_trim_i ? f_trims_i : cal_trims_i;
+  assign mask_v_o       = v_d;
+  assign mask_h_o       = h_d;
+  assign mask_win_o     = (state_q == Adapt) && ad_win_i;
+  assign mask_zero_o    = (state_q == Cal) && !force_mask_i;
   assign cal_o          = cal_q;
   assign state_o        = state_q;
   assign status_o       = status_q;
