@@ -481,7 +481,7 @@ module tb_logic;
     rd(A_PRBSERR, p0);
     // the first cluster: lim flips 1024 bits (64 core cycles) apart, the last 300 cycles
     // before the window's end
-    t0 = edge_cyc - 300 - longint'(lim - 1) * 64;
+    t0 = edge_cyc - 64'(300) - 64'(64) * (64'(lim) - 64'(1));
     check(t0 > cyc + 64, $sformatf("the first flip (cycle %0d) after lock (cycle %0d)", t0, cyc));
     if (t0 <= cyc + 64) return;
     cycles(t0 - cyc);

@@ -211,7 +211,7 @@ module adapt_search #(
     FinalChk = 4'd15   // the confirming measurement's verdict, end
   } state_e;
 
-  state_e           state_q;
+  (* fsm_encoding = "none" *) state_e state_q;   // binary, as the enum (not one-hot)
   logic [6:0]       idx_q;      // code under scan: {boost, pw}
   logic [3:0]       cand_b_q;   // code driven
   logic [2:0]       cand_p_q;

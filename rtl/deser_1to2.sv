@@ -7,10 +7,12 @@
 // half-way between two clk_i edges are called "mid" edges here.
 //
 // Structure (all register to register, no logic between the domains):
-//   clk_word_i: in_q   <= {eb_i, ea_i, d_i}      every edge (the capture register)
-//               prev_q <= in_q                    every edge (the word before)
-//               hold_q <= {in_q, prev_q} words    at mid edges only
-//   clk_i:      out_q  <= hold_q                  every edge (the hand-over)
+//   clk_word_i: early_q <= {eb_i, ea_i, d_i}              at coincident edges only
+//               hold_q  <= {pins, early_q} words           at mid edges only
+//   clk_i:      out_q   <= hold_q                          every edge (the hand-over)
+// (a coincident edge is one that falls on a clk_i edge).  The pins are taken
+// straight into early_q and into hold_q's later half, each register loading
+// at every other word-clock edge.
 // hold_q changes only at mid edges, so it is stable for a whole word-clock
 // period (0.64 ns) before each clk_i edge samples it: the only paths between
 // the domains are hold_q -> out_q (fast to slow, one fast period) and the
@@ -33,8 +35,12 @@
 // 16-bit word is fixed after reset but not otherwise defined: the PRBS7
 // checker synchronises itself and the counters work per bit.
 //
-// Latency: a word captured at a coincident edge reaches out_q at the second
-// clk_i edge after it (1.5 to 2 core cycles from the pins).
+// Latency: a word taken at a coincident edge reaches out_q at the clk_i edge
+// after it, the word taken at the mid edge between them half a core cycle
+// later (0.5 to 1 core cycle from the pins).
+// Reset: only the phase detector (tgl_*) carries one; the word registers
+// load from the pins within a core cycle of the clocks' start and carry no
+// state (the reset test runs the clocks through reset).
 // No parameters.
 `default_nettype none
 
@@ -59,8 +65,7 @@ module deser_1to2 (
   end
 
   // ---------------------------------------------------------- word clock side
-  logic [15:0] in_q;     // {eb, ea, d} as captured from the pins
-  logic [15:0] prev_q;   // the capture before in_q
+  logic [15:0] early_q;  // {eb, ea, d} from the pins at a coincident edge
   logic [31:0] hold_q;   // {eb[7:0], ea[7:0], d[15:0]}, changed at mid edges only
   logic        tgl_s_q;  // tgl_q sampled at the word clock
   logic        tgl_d_q;  // tgl_s_q one word-clock period later
@@ -70,31 +75,30 @@ module deser_1to2 (
 
   always_ff @(posedge clk_word_i or negedge rst_ni) begin : p_fast
     if (!rst_ni) begin
-      in_q    <= '0;
-      prev_q  <= '0;
-      hold_q  <= '0;
       tgl_s_q <= 1'b0;
       tgl_d_q <= 1'b0;
     end else begin
-      in_q    <= {eb_i, ea_i, d_i};
-      prev_q  <= in_q;
       tgl_s_q <= tgl_q;
       tgl_d_q <= tgl_s_q;
-      if (mid) begin
-        // in_q is the later word, prev_q the earlier one.
-        hold_q <= {in_q[15:12], prev_q[15:12],   // eb: later, earlier
-                   in_q[11:8],  prev_q[11:8],    // ea: later, earlier
-                   in_q[7:0],   prev_q[7:0]};    // d:  later, earlier
-      end
+    end
+  end
+
+  always_ff @(posedge clk_word_i) begin : p_words
+    if (mid) begin
+      // the pins are the later word, early_q the earlier one
+      hold_q <= {eb_i, early_q[15:12],   // eb: later, earlier
+                 ea_i, early_q[11:8],    // ea: later, earlier
+                 d_i,  early_q[7:0]};    // d:  later, earlier
+    end else begin
+      early_q <= {eb_i, ea_i, d_i};
     end
   end
 
   // ---------------------------------------------------------- the hand-over
   logic [31:0] out_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : p_out
-    if (!rst_ni) out_q <= '0;
-    else         out_q <= hold_q;
+  always_ff @(posedge clk_i) begin : p_out
+    out_q <= hold_q;
   end
 
   assign d_o  = out_q[15:0];

@@ -21,10 +21,11 @@
 // (33 at N = 256): start_i and ceil(N / 8) cycles that take words (N > 0),
 // then one that adds the last word.
 //
-// Pipeline: the masked violation bits are registered (va_q, vb_q), and the
-// next cycle adds their population count (0..8) to the counter, saturating,
-// so no cycle holds more than an 8-bit mask from a 16-bit compare, or a
-// 4-bit population count into one COUNT_W-bit add.
+// Pipeline: none inside: the word comes from a register (deser_1to2's
+// hand-over), and a cycle of Run adds the population count (0..8) of its
+// masked violation bits to the counter, saturating: an XOR, the mask, an
+// 8-to-4 population count and one COUNT_W-bit add in a core cycle.  Drain is
+// a cycle of its own, kept so that done_o comes when it always did.
 //
 // Timing: clk_i (1.28 ns).
 //
@@ -58,7 +59,7 @@ module eom_count #(
 
   state_e       state_q;
   logic [15:0]  left_q;     // even bits still to take
-  logic [7:0]   va_q, vb_q; // masked violations of the word taken last cycle
+  logic [7:0]   va, vb;     // masked violations of this word
   logic         done_q;
   logic [COUNT_W-1:0] cnt_a_q, cnt_b_q;
 
@@ -85,11 +86,13 @@ module eom_count #(
   logic [3:0] pc_a, pc_b;
 
   always_comb begin : p_popcount
+    va   = (ea_i ^ even) & mask;
+    vb   = (eb_i ^ even) & mask;
     pc_a = '0;
     pc_b = '0;
     for (int k = 0; k < 8; k++) begin
-      pc_a = pc_a + {3'b000, va_q[k]};
-      pc_b = pc_b + {3'b000, vb_q[k]};
+      pc_a = pc_a + {3'b000, va[k]};
+      pc_b = pc_b + {3'b000, vb[k]};
     end
   end
 
@@ -102,18 +105,11 @@ module eom_count #(
     if (!rst_ni) begin
       state_q <= Idle;
       left_q  <= '0;
-      va_q    <= '0;
-      vb_q    <= '0;
       done_q  <= 1'b0;
       cnt_a_q <= '0;
       cnt_b_q <= '0;
     end else begin
       done_q <= 1'b0;
-      va_q   <= '0;
-      vb_q   <= '0;
-      // The counters add the word taken last cycle (zero when none was).
-      cnt_a_q <= sum_a[COUNT_W] ? {COUNT_W{1'b1}} : sum_a[COUNT_W-1:0];
-      cnt_b_q <= sum_b[COUNT_W] ? {COUNT_W{1'b1}} : sum_b[COUNT_W-1:0];
       if (start_i) begin
         state_q <= Run;
         left_q  <= nbits_i;
@@ -123,9 +119,10 @@ module eom_count #(
         unique case (state_q)
           Idle: ;
           Run: begin
-            va_q   <= (ea_i ^ even) & mask;
-            vb_q   <= (eb_i ^ even) & mask;
-            left_q <= left_q - {12'd0, take};
+            // the counters add this word's violations
+            cnt_a_q <= sum_a[COUNT_W] ? {COUNT_W{1'b1}} : sum_a[COUNT_W-1:0];
+            cnt_b_q <= sum_b[COUNT_W] ? {COUNT_W{1'b1}} : sum_b[COUNT_W-1:0];
+            left_q  <= left_q - {12'd0, take};
             if (last) state_q <= Drain;
           end
           Drain: begin

@@ -133,7 +133,7 @@ module offset_search (
     Pick   = 3'd7    // the nearer of the last bracket's codes, the flag
   } state_e;
 
-  state_e      state_q;
+  (* fsm_encoding = "none" *) state_e state_q;   // binary, as the enum (not one-hot)
   logic [2:0]  step_q;
   logic        done_q;
   // not reset: loaded before they are read

@@ -23,12 +23,12 @@
 //
 // Error counter: bit errors of the locked mode while count_en_i is 1,
 // saturating at all ones (CNT_W bits), cleared by clear_i.  Pipeline: the
-// error vector is registered (errv_q), then its population count (pc_q), then
-// the count is added, so no cycle holds more than the 16-bit compare with
-// XORs, a 16-to-5 population count, or one CNT_W-bit add with its carry.
-// err_cnt_o lags the word by 3 cycles; clear_i also clears the pipeline.
-// err_bits_o is the population-count register itself (pc_q): the bit errors
-// counted in one word, two cycles after it (0 for a word not counted), so
+// error vector's population count is registered (pc_q), then the count is
+// added, so no cycle holds more than the prediction's XORs with a 16-to-5
+// population count, or one CNT_W-bit add with its carry.  err_cnt_o lags the
+// word by 2 cycles; clear_i also clears the pipeline.  err_bits_o is the
+// population-count register itself (pc_q): the bit errors counted in one
+// word, a cycle after it (0 for a word not counted), so
 // that the sequencer can judge errors word by word (the lock check and the
 // mission window) without a counter of its own for PRBS_ERR's increments.
 //
@@ -56,7 +56,7 @@ module prbs7_check #(
   input  wire logic             clear_i,     // clear the error counter
   output logic                  lock_o,      // locked to PRBS7
   output logic      [CNT_W-1:0] err_cnt_o,   // saturating bit error count
-  output logic      [4:0]       err_bits_o   // bit errors of one counted word (0..16), 2 cycles late
+  output logic      [4:0]       err_bits_o   // bit errors of one counted word (0..16), a cycle late
 );
 
   // ------------------------------------------------------------ predictions
@@ -78,9 +78,13 @@ module prbs7_check #(
   end
 
   // ------------------------------------------------------------ lock control
-  logic       lock_q;
-  logic [7:0] good_q;    // good words in a row (search)
-  logic [7:0] bad_q;     // wrong words in a row (locked)
+  // the run counters, as wide as their parameters need
+  localparam int unsigned GoodW = (LOCK_WORDS > 1) ? $clog2(LOCK_WORDS) : 1;
+  localparam int unsigned BadW  = (UNLOCK_WORDS > 1) ? $clog2(UNLOCK_WORDS) : 1;
+
+  logic            lock_q;
+  logic [GoodW-1:0] good_q;    // good words in a row (search), 0..LOCK_WORDS - 1
+  logic [BadW-1:0]  bad_q;     // wrong words in a row (locked), 0..UNLOCK_WORDS - 1
   logic       word_ok_s; // search: every prediction holds and the word is not all zeros
   logic       word_ok_l; // locked: no bit error
 
@@ -100,23 +104,23 @@ module prbs7_check #(
         bad_q <= '0;
         if (!word_ok_s) begin
           good_q <= '0;
-        end else if (good_q == 8'(LOCK_WORDS - 1)) begin
+        end else if (good_q == GoodW'(LOCK_WORDS - 1)) begin
           good_q <= '0;
           lock_q <= 1'b1;
           ref_q  <= word_i[15:9];
         end else begin
-          good_q <= good_q + 8'd1;
+          good_q <= good_q + 1'b1;
         end
       end else begin
         good_q <= '0;
         ref_q  <= y[22:16];
         if (word_ok_l) begin
           bad_q <= '0;
-        end else if (bad_q == 8'(UNLOCK_WORDS - 1)) begin
+        end else if (bad_q == BadW'(UNLOCK_WORDS - 1)) begin
           bad_q  <= '0;
           lock_q <= 1'b0;
         end else begin
-          bad_q <= bad_q + 8'd1;
+          bad_q <= bad_q + 1'b1;
         end
       end
     end
@@ -125,30 +129,29 @@ module prbs7_check #(
   assign lock_o = lock_q;
 
   // ------------------------------------------------------------ error count
-  logic [15:0]      errv_q;  // bit errors of one word, when counted
+  logic [15:0]      errv;    // bit errors of this word, when counted
   logic [4:0]       pc_q;    // their number
   logic [CNT_W-1:0] cnt_q;
   logic [4:0]       pc_d;
   logic [CNT_W:0]   sum;
 
+  assign errv = (lock_q && count_en_i) ? err_l : 16'h0000;
+
   always_comb begin : p_popcount
     pc_d = '0;
-    for (int i = 0; i < 16; i++) pc_d = pc_d + {4'b0000, errv_q[i]};
+    for (int i = 0; i < 16; i++) pc_d = pc_d + {4'b0000, errv[i]};
   end
 
   assign sum = {1'b0, cnt_q} + {{(CNT_W - 4){1'b0}}, pc_q};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_count
     if (!rst_ni) begin
-      errv_q <= '0;
       pc_q   <= '0;
       cnt_q  <= '0;
     end else if (clear_i) begin
-      errv_q <= '0;
       pc_q   <= '0;
       cnt_q  <= '0;
     end else begin
-      errv_q <= (lock_q && count_en_i) ? err_l : 16'h0000;
       pc_q   <= pc_d;
       cnt_q  <= sum[CNT_W] ? {CNT_W{1'b1}} : sum[CNT_W-1:0];
     end
