@@ -217,7 +217,7 @@ module tb_lane;
                   int'(u_lane.u_ctrl.`UNMURK_ADAPT_INST.pw_o), int'(thr_a),
                   int'(u_lane.u_ctrl.`UNMURK_ADAPT_INST.h_o),
                   int'(u_lane.u_ctrl.`UNMURK_ADAPT_INST.win_o),
-                  longint'(u_lane.u_ctrl.`UNMURK_ADAPT_INST.last_count_o));
+                  longint'(u_lane.u_ctrl.eom_count_val));   // EOM_COUNT: the measurement's four counts
 `endif
       if (done && bits_done < 0) begin
         bits_done = longint'(tx_bits);

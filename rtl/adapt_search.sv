@@ -181,8 +181,7 @@ module adapt_search #(
   output logic                    final_o,      // in (or ended with) the confirming measurement
   output logic                    meas_done_o,  // a measurement ended (one-cycle pulse)
   output logic      [15:0]        steps_o,      // measurements so far
-  output logic      [SUM_W-1:0]   me_o,         // larger side count of the confirming measurement
-  output logic      [SUM_W-1:0]   last_count_o  // the last measurement's count (both sides)
+  output logic      [SUM_W-1:0]   me_o          // larger side count of the confirming measurement
 );
 
   localparam logic [3:0] BoostStart = 4'd8;
@@ -196,7 +195,6 @@ module adapt_search #(
     Idle     = 4'd0,
     ScanInit = 4'd1,   // a scan from the first code at the present V
     CodeInit = 4'd2,   // brackets of the code idx_q
-    Sum      = 4'd3,   // the bound, whether the brackets closed, the next probe
     Decide   = 4'd4,   // drop, score, or the next probe
     Launch   = 4'd5,   // begin a measurement, or stop at the step limit
     MSettle  = 4'd6,   // wait after a change
@@ -221,9 +219,6 @@ module adapt_search #(
   logic [6:0]       bmn_q;      // the best code's narrower opening, min(pL, pR)
   logic [6:0]       pl_q, pr_q;     // phases known to pass, 0..64
   logic [6:0]       fl_q, fr_q;     // first phase known to fail, 0..64
-  logic [7:0]       fsum_q;     // fL + fR
-  logic             closed_q;   // fL = pL and fR = pR
-  logic [5:0]       mid_q;      // the middle of the wider bracket, (pX + fX - 1) / 2
   logic             first_q;    // the code's first probe is next
   logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
@@ -237,7 +232,6 @@ module adapt_search #(
   logic             done_q;
   logic             mdone_q;
   logic [StepsW-1:0] steps_q;
-  logic [SUM_W-1:0] tot_q;      // the four counts of this measurement summed
   logic [8:0]       me_q;
 
   logic             pass_e, pass_l;
@@ -246,6 +240,7 @@ module adapt_search #(
   logic [5:0]       v_cur;
   logic [6:0]       dl, dr;       // fL - pL, fR - pR
   logic [5:0]       midl, midr;   // (pX + fX - 1) / 2
+  logic [7:0]       fsum;         // fL + fR: the most the code can score
   logic [6:0]       pmn;
   logic [5:0]       bmn_back;      // the final H: min(pL, pR) - 1 - H_MARGIN, at least 0
 
@@ -264,6 +259,7 @@ module adapt_search #(
   assign dr     = fr_q - pr_q;
   assign midl   = 6'((pl_q + fl_q - 7'd1) >> 1);
   assign midr   = 6'((pr_q + fr_q - 7'd1) >> 1);
+  assign fsum   = {1'b0, fl_q} + {1'b0, fr_q};
   assign pmn    = (pl_q < pr_q) ? pl_q : pr_q;
   assign bmn_back = (bmn_q > HBack) ? 6'(bmn_q - HBack) : 6'd0;
   assign h_w    = {1'b0, h_q};
@@ -287,9 +283,6 @@ module adapt_search #(
       pr_q     <= '0;
       fl_q     <= '0;
       fr_q     <= '0;
-      fsum_q   <= '0;
-      closed_q <= 1'b0;
-      mid_q    <= '0;
       first_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
@@ -304,7 +297,6 @@ module adapt_search #(
       done_q   <= 1'b0;
       mdone_q  <= 1'b0;
       steps_q  <= '0;
-      tot_q    <= '0;
       me_q     <= '0;
     end else begin
       done_q  <= 1'b0;
@@ -317,7 +309,6 @@ module adapt_search #(
         limit_q <= 1'b0;
         conv_q  <= 1'b0;
         steps_q <= '0;
-        tot_q   <= '0;
         me_q    <= '0;
         vnew_q  <= 1'b1;
         state_q <= ScanInit;
@@ -343,26 +334,21 @@ module adapt_search #(
             fl_q     <= {1'b0, hmax_i} + 7'd1;
             fr_q     <= {1'b0, hmax_i} + 7'd1;
             first_q  <= 1'b1;
-            state_q  <= Sum;
-          end
-          Sum: begin
-            fsum_q   <= {1'b0, fl_q} + {1'b0, fr_q};
-            closed_q <= (dl == 7'd0) && (dr == 7'd0);
-            mid_q    <= (dl >= dr) ? midl : midr;
             state_q  <= Decide;
           end
           Decide: begin
-            if (fsum_q <= wb_q) begin
+            if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
-            end else if (closed_q) begin
-              wb_q     <= fsum_q;                  // pL + pR = fL + fR > wb: the new best
+            end else if (dl == 7'd0 && dr == 7'd0) begin
+              wb_q     <= fsum;                    // pL + pR = fL + fR > wb: the new best
               best_b_q <= cand_b_q;
               best_p_q <= cand_p_q;
               bmn_q    <= pmn;
               state_q  <= NextCode;
             end else begin
-              if (first_q) h_q <= wb_q[6:1];
-              else         h_q <= mid_q;
+              if (first_q)        h_q <= wb_q[6:1];
+              else if (dl >= dr)  h_q <= midl;
+              else                h_q <= midr;
               first_q <= 1'b0;
               state_q <= Launch;
             end
@@ -375,7 +361,6 @@ module adapt_search #(
               win_q   <= 1'b0;
               early_q <= '0;
               late_q  <= '0;
-              tot_q   <= '0;
               // a threshold change: the DAC's settling on top of the code's way there and back
               if (vnew_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
               else        wait_q <= {1'b0, settle_i};
@@ -392,7 +377,6 @@ module adapt_search #(
             if (eom_done_i) begin
               early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
               late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
-              tot_q   <= tot_q + SUM_W'(eom_a_i) + SUM_W'(eom_b_i);
               if (!win_q) begin
                 win_q   <= 1'b1;
                 wait_q  <= {1'b0, settle_i};
@@ -417,7 +401,7 @@ module adapt_search #(
               if (pass_l) pr_q <= h_inc;
               else        fr_q <= h_w;
             end
-            state_q <= Sum;
+            state_q <= Decide;
           end
           NextCode: begin
             if (idx_q == 7'd127) begin
@@ -472,7 +456,6 @@ module adapt_search #(
   assign meas_done_o  = mdone_q;
   assign steps_o      = 16'(steps_q);
   assign me_o         = SUM_W'(me_q);
-  assign last_count_o = tot_q;
 
 `ifndef SYNTHESIS
   initial begin : p_params

@@ -14,15 +14,17 @@
 // both phases 0, so that the error slicers see the same zero input as the
 // data slicers.
 //
-// Timing: registered outputs on clk_i, one cycle after the inputs; the logic
-// before them is a 7-bit negation and a 2:1 choice.
+// Timing: gates only, a 7-bit negation and a 2:1 choice after the inputs,
+// which are registers (adapt_search's V and H, FORCE_MASK, the sequencer's
+// state) or a 2:1 choice of them: no register holds the mask twice.  An
+// output may glitch in the cycle in which the mask changes, which only moves
+// a threshold DAC or an interpolator while the settling waits of CAL_CFG and
+// THR_CFG run; the outputs are static in mission.
 // No parameters: the code widths are the slice's (threshold DAC 6 bits and
 // sign, interpolator 7 bits).
 `default_nettype none
 
 module mask_ctrl (
-  input  wire logic       clk_i,       // core clock
-  input  wire logic       rst_ni,      // active-low asynchronous reset
   input  wire logic [5:0] v_i,         // half-height, threshold codes
   input  wire logic [5:0] h_i,         // half-width, phase codes
   input  wire logic       win_i,       // 0: err_a early, err_b late; 1: swapped
@@ -40,28 +42,21 @@ module mask_ctrl (
   assign late  = {1'b0, h_i};
   assign early = 7'(-{1'b0, h_i});
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin : p_out
-    if (!rst_ni) begin
-      thr_a_o    <= '0;
-      thr_a_sg_o <= 1'b0;
-      thr_b_o    <= '0;
-      thr_b_sg_o <= 1'b0;
-      ph_a_o     <= '0;
-      ph_b_o     <= '0;
-    end else if (zero_i) begin
-      thr_a_o    <= '0;
-      thr_a_sg_o <= 1'b0;
-      thr_b_o    <= '0;
-      thr_b_sg_o <= 1'b0;
-      ph_a_o     <= '0;
-      ph_b_o     <= '0;
+  always_comb begin : p_out
+    if (zero_i) begin
+      thr_a_o    = '0;
+      thr_a_sg_o = 1'b0;
+      thr_b_o    = '0;
+      thr_b_sg_o = 1'b0;
+      ph_a_o     = '0;
+      ph_b_o     = '0;
     end else begin
-      thr_a_o    <= v_i;
-      thr_a_sg_o <= 1'b0;
-      thr_b_o    <= v_i;
-      thr_b_sg_o <= 1'b1;
-      ph_a_o     <= win_i ? late  : early;
-      ph_b_o     <= win_i ? early : late;
+      thr_a_o    = v_i;
+      thr_a_sg_o = 1'b0;
+      thr_b_o    = v_i;
+      thr_b_sg_o = 1'b1;
+      ph_a_o     = win_i ? late  : early;
+      ph_b_o     = win_i ? early : late;
     end
   end
 

@@ -114,8 +114,6 @@ module sequencer #(
   output logic                  ad_start_o,
   output logic                  ad_abort_o,
   input  wire logic             ad_done_i,
-  input  wire logic             ad_meas_done_i,
-  input  wire logic [SUM_W-1:0] ad_count_i,
   input  wire logic [3:0]       ad_boost_i,
   input  wire logic [2:0]       ad_pw_i,
   input  wire logic [5:0]       ad_v_i,
@@ -181,7 +179,7 @@ module sequencer #(
   logic [3:0]  flags_q;
   logic        cal_start_q, ad_start_q, clear_q;
   logic        mon_q;        // a monitor count was started and not yet taken
-  logic [31:0] eomc_q;
+  logic [SUM_W-1:0] eomc_q;  // EOM_COUNT (at most 4 x 65535: SUM_W bits)
   logic        go;           // start the sequence
   logic        chk_q;        // Lock: the PRBS7 checker locked, the lock check runs
   // Mission: bit errors counted from the start of the bucket two before the present one
@@ -401,13 +399,18 @@ module sequencer #(
   assign prbs_clear_o = clear_q;
 
   // ------------------------------------------------ the eye-opening monitor
-  // Adaptation: EOM_COUNT is adapt_search's last measurement (both windows).
+  // Adaptation: EOM_COUNT is the count of adapt_search's measurement, summed
+  // here as eom_count ends each window: err_a + err_b of its first window
+  // once that ends, the four counts of both windows once the second ends
+  // (when adapt_search's meas_done_o pulses), held until its next
+  // measurement's first window ends.
   // Mission: window 0 is counted again and again (a start whenever
   // eom_count is idle and no count of the monitor is in flight); EOM_COUNT
   // is a + b of the last count.
-  logic [SUM_W-1:0] mon_sum;
+  logic [SUM_W-1:0] eom_sum;   // this count's a + b, added to the first window's in the second
   logic             mon_start_q;
-  assign mon_sum = {2'b00, eom_a_i} + {2'b00, eom_b_i};
+  assign eom_sum = ((state_q == Adapt && ad_win_i) ? eomc_q : '0)
+                   + {2'b00, eom_a_i} + {2'b00, eom_b_i};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_monitor
     if (!rst_ni) begin
@@ -426,10 +429,10 @@ module sequencer #(
       end
       if (go) begin
         eomc_q <= '0;
-      end else if (state_q == Adapt && ad_meas_done_i) begin
-        eomc_q <= 32'(ad_count_i);
+      end else if (state_q == Adapt && eom_done_i) begin
+        eomc_q <= eom_sum;
       end else if (state_q == Mission && mon_q && eom_done_i) begin
-        eomc_q <= 32'(mon_sum);
+        eomc_q <= eom_sum;
       end
     end
   end
@@ -469,7 +472,7 @@ module sequencer #(
   assign lock_o         = lock_q;
   assign done_o         = done_q;
   assign flags_o        = flags_q;
-  assign eom_count_o    = eomc_q;
+  assign eom_count_o    = 32'(eomc_q);
   assign train_cycles_o = train_q;
 
 `ifndef SYNTHESIS

@@ -115,8 +115,7 @@ module unmurk_ctrl (
   logic              cal_start, cal_abort, cal_done;
   logic [3:0]        cal_flags;
   logic [5:0]        cal_de, cal_do, cal_ea, cal_eb;
-  logic              ad_start, ad_abort, ad_done, ad_meas_done;
-  logic [SumW-1:0]   ad_count;
+  logic              ad_start, ad_abort, ad_done;
   logic [3:0]        ad_boost;
   logic [2:0]        ad_pw;
   logic [5:0]        ad_v, ad_h;
@@ -138,6 +137,7 @@ module unmurk_ctrl (
   // Outputs of the engines that the top does not use (Verilator's lint passes
   // over nets named unused_*).
   logic              unused_cal_busy, unused_ad_busy, unused_ad_conv, unused_ad_final;
+  logic              unused_ad_meas_done;
   logic [15:0]       unused_ad_steps;
   logic [SumW-1:0]   unused_ad_me;
 
@@ -223,10 +223,9 @@ module unmurk_ctrl (
     .done_o       (ad_done),
     .converged_o  (unused_ad_conv),  // not in the register map (nor final, steps, me)
     .final_o      (unused_ad_final),
-    .meas_done_o  (ad_meas_done),
+    .meas_done_o  (unused_ad_meas_done),  // the training trace's (model/tb_lane.sv)
     .steps_o      (unused_ad_steps),
-    .me_o         (unused_ad_me),
-    .last_count_o (ad_count)
+    .me_o         (unused_ad_me)
   );
 
   // ------------------------------------------------ sequencer
@@ -263,8 +262,6 @@ module unmurk_ctrl (
     .ad_start_o     (ad_start),
     .ad_abort_o     (ad_abort),
     .ad_done_i      (ad_done),
-    .ad_meas_done_i (ad_meas_done),
-    .ad_count_i     (ad_count),
     .ad_boost_i     (ad_boost),
     .ad_pw_i        (ad_pw),
     .ad_v_i         (ad_v),
@@ -310,8 +307,6 @@ module unmurk_ctrl (
 
   // ------------------------------------------------ mask
   mask_ctrl u_mask (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
     .v_i        (mask_v),
     .h_i        (mask_h),
     .win_i      (mask_win),

@@ -28,7 +28,7 @@
 // than settle + thrsettle + 1 cycles after it.
 //
 // Prints, for each meas_done_o pulse:
-//   MEAS step S boost B pw P v V h H win W final F last C
+//   MEAS step S boost B pw P v V h H win W final F
 // and at the end (the first done_o, then 8 cycles more):
 //   RESULT boost B pw P v V h H steps S conv C me M final F busy Y
 //          done_cycles D held K min_age A counts N min_vage G vcounts Q
@@ -66,7 +66,7 @@ module tb_adapt_search #(
   logic [5:0]  v, h;
   logic        win, busy, done, conv, fin, mdone;
   logic [15:0] steps;
-  logic [17:0] me, last;
+  logic [17:0] me;
 
   adapt_search #(.COUNT_W(16), .MAX_STEPS(MAX_STEPS), .MIN_W(MIN_W), .H_MARGIN(H_MARGIN)) dut (
     .clk_i        (clk),
@@ -93,8 +93,7 @@ module tb_adapt_search #(
     .final_o      (fin),
     .meas_done_o  (mdone),
     .steps_o      (steps),
-    .me_o         (me),
-    .last_count_o (last)
+    .me_o         (me)
   );
 
   // ------------------------------------------------ the landscape
@@ -210,8 +209,8 @@ module tb_adapt_search #(
 
   always @(posedge clk)
     if (rst_n && mdone === 1'b1)
-      $display("MEAS step %0d boost %0d pw %0d v %0d h %0d win %0d final %0d last %0d",
-               steps, boost, pw, v, h, win, fin, last);
+      $display("MEAS step %0d boost %0d pw %0d v %0d h %0d win %0d final %0d",
+               steps, boost, pw, v, h, win, fin);
 
   int done_cycles = 0;
   always @(posedge clk) if (rst_n && done === 1'b1) done_cycles++;
