@@ -269,35 +269,20 @@ module adapt_search #(
   assign v_cur  = v0_i >> vsh_q;
 
   // ------------------------------------------------ state
-  always_ff @(posedge clk_i or negedge rst_ni) begin : p_state
+  // Two processes of the same states: p_ctrl holds what leaves the module
+  // (the state, the code and mask driven, the pulses) and carries the reset;
+  // p_data holds the search's own registers, each loaded before it is read
+  // (at start_i, ScanInit, CodeInit or Launch), with no reset.
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_ctrl
     if (!rst_ni) begin
       state_q  <= Idle;
-      idx_q    <= '0;
       cand_b_q <= BoostStart;
       cand_p_q <= PwStart;
-      best_b_q <= BoostStart;
-      best_p_q <= PwStart;
-      wb_q     <= '0;
-      bmn_q    <= '0;
-      pl_q     <= '0;
-      pr_q     <= '0;
-      fl_q     <= '0;
-      fr_q     <= '0;
-      first_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
       win_q    <= 1'b0;
-      wait_q   <= '0;
-      vnew_q   <= 1'b1;
-      early_q  <= '0;
-      late_q   <= '0;
-      final_q  <= 1'b0;
-      limit_q  <= 1'b0;
-      conv_q   <= 1'b0;
       done_q   <= 1'b0;
       mdone_q  <= 1'b0;
-      steps_q  <= '0;
-      me_q     <= '0;
     end else begin
       done_q  <= 1'b0;
       mdone_q <= 1'b0;
@@ -305,12 +290,6 @@ module adapt_search #(
         vsh_q   <= '0;
         h_q     <= '0;
         win_q   <= 1'b0;
-        final_q <= 1'b0;
-        limit_q <= 1'b0;
-        conv_q  <= 1'b0;
-        steps_q <= '0;
-        me_q    <= '0;
-        vnew_q  <= 1'b1;
         state_q <= ScanInit;
       end else if (abort_i) begin
         win_q   <= 1'b0;
@@ -318,68 +297,38 @@ module adapt_search #(
       end else begin
         unique case (state_q)
           Idle: ;
-          ScanInit: begin
-            idx_q    <= '0;
-            wb_q     <= '0;
-            best_b_q <= BoostStart;
-            best_p_q <= PwStart;
-            bmn_q    <= '0;
-            state_q  <= CodeInit;
-          end
+          ScanInit: state_q <= CodeInit;
           CodeInit: begin
             cand_b_q <= idx_q[6:3];
             cand_p_q <= idx_q[2:0];
-            pl_q     <= '0;
-            pr_q     <= '0;
-            fl_q     <= {1'b0, hmax_i} + 7'd1;
-            fr_q     <= {1'b0, hmax_i} + 7'd1;
-            first_q  <= 1'b1;
             state_q  <= Decide;
           end
           Decide: begin
             if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
             end else if (dl == 7'd0 && dr == 7'd0) begin
-              wb_q     <= fsum;                    // pL + pR = fL + fR > wb: the new best
-              best_b_q <= cand_b_q;
-              best_p_q <= cand_p_q;
-              bmn_q    <= pmn;
-              state_q  <= NextCode;
+              state_q <= NextCode;                 // the new best (p_data)
             end else begin
               if (first_q)        h_q <= wb_q[6:1];
               else if (dl >= dr)  h_q <= midl;
               else                h_q <= midr;
-              first_q <= 1'b0;
               state_q <= Launch;
             end
           end
           Launch: begin
             if (!final_q && steps_q >= StepsW'(MAX_STEPS)) begin
-              limit_q <= 1'b1;
               state_q <= FinalH;
             end else begin
               win_q   <= 1'b0;
-              early_q <= '0;
-              late_q  <= '0;
-              // a threshold change: the DAC's settling on top of the code's way there and back
-              if (vnew_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
-              else        wait_q <= {1'b0, settle_i};
-              vnew_q  <= 1'b0;
               state_q <= MSettle;
             end
           end
-          MSettle: begin
-            if (wait_q == 17'd0) state_q <= MStart;
-            else                 wait_q  <= wait_q - 17'd1;
-          end
-          MStart: state_q <= MWait;
+          MSettle: if (wait_q == 17'd0) state_q <= MStart;
+          MStart:  state_q <= MWait;
           MWait: begin
             if (eom_done_i) begin
-              early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
-              late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
               if (!win_q) begin
                 win_q   <= 1'b1;
-                wait_q  <= {1'b0, settle_i};
                 state_q <= MSettle;
               end else begin
                 state_q <= MDone;
@@ -387,34 +336,18 @@ module adapt_search #(
             end
           end
           MDone: begin
-            steps_q <= steps_q + 1'b1;
             mdone_q <= 1'b1;
             if (final_q) state_q <= FinalChk;
             else         state_q <= Update;
           end
-          Update: begin
-            if (in_l) begin
-              if (pass_e) pl_q <= h_inc;
-              else        fl_q <= h_w;
-            end
-            if (in_r) begin
-              if (pass_l) pr_q <= h_inc;
-              else        fr_q <= h_w;
-            end
-            state_q <= Decide;
-          end
+          Update:   state_q <= Decide;
           NextCode: begin
-            if (idx_q == 7'd127) begin
-              state_q <= ScanEnd;
-            end else begin
-              idx_q   <= idx_q + 7'd1;
-              state_q <= CodeInit;
-            end
+            if (idx_q == 7'd127) state_q <= ScanEnd;
+            else                 state_q <= CodeInit;
           end
           ScanEnd: begin
             if (wb_q < MinW && v_cur != 6'd0) begin
               vsh_q   <= vsh_q + 3'd1;
-              vnew_q  <= 1'b1;                     // V halves (v_cur > 0: it changes)
               state_q <= ScanInit;
             end else begin
               state_q <= FinalH;
@@ -427,12 +360,9 @@ module adapt_search #(
           FinalSet: begin
             cand_b_q <= best_b_q;
             cand_p_q <= best_p_q;
-            final_q  <= 1'b1;
             state_q  <= Launch;
           end
           FinalChk: begin
-            me_q    <= (early_q > late_q) ? early_q : late_q;
-            conv_q  <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
             win_q   <= 1'b0;
             done_q  <= 1'b1;
             state_q <= Idle;
@@ -440,6 +370,85 @@ module adapt_search #(
           default: state_q <= Idle;
         endcase
       end
+    end
+  end
+
+  always_ff @(posedge clk_i) begin : p_data
+    if (start_i) begin
+      final_q <= 1'b0;
+      limit_q <= 1'b0;
+      conv_q  <= 1'b0;
+      steps_q <= '0;
+      me_q    <= '0;
+      vnew_q  <= 1'b1;
+    end else if (!abort_i) begin
+      unique case (state_q)
+        ScanInit: begin
+          idx_q    <= '0;
+          wb_q     <= '0;
+          best_b_q <= BoostStart;
+          best_p_q <= PwStart;
+          bmn_q    <= '0;
+        end
+        CodeInit: begin
+          pl_q    <= '0;
+          pr_q    <= '0;
+          fl_q    <= {1'b0, hmax_i} + 7'd1;
+          fr_q    <= {1'b0, hmax_i} + 7'd1;
+          first_q <= 1'b1;
+        end
+        Decide: begin
+          if (fsum <= wb_q) begin
+            // dropped
+          end else if (dl == 7'd0 && dr == 7'd0) begin
+            wb_q     <= fsum;                      // pL + pR = fL + fR > wb: the new best
+            best_b_q <= cand_b_q;
+            best_p_q <= cand_p_q;
+            bmn_q    <= pmn;
+          end else begin
+            first_q <= 1'b0;
+          end
+        end
+        Launch: begin
+          if (!final_q && steps_q >= StepsW'(MAX_STEPS)) begin
+            limit_q <= 1'b1;
+          end else begin
+            early_q <= '0;
+            late_q  <= '0;
+            // a threshold change: the DAC's settling on top of the code's way there and back
+            if (vnew_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
+            else        wait_q <= {1'b0, settle_i};
+            vnew_q  <= 1'b0;
+          end
+        end
+        MSettle: if (wait_q != 17'd0) wait_q <= wait_q - 17'd1;
+        MWait: begin
+          if (eom_done_i) begin
+            early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
+            late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
+            if (!win_q) wait_q <= {1'b0, settle_i};
+          end
+        end
+        MDone:  steps_q <= steps_q + 1'b1;
+        Update: begin
+          if (in_l) begin
+            if (pass_e) pl_q <= h_inc;
+            else        fl_q <= h_w;
+          end
+          if (in_r) begin
+            if (pass_l) pr_q <= h_inc;
+            else        fr_q <= h_w;
+          end
+        end
+        NextCode: if (idx_q != 7'd127) idx_q <= idx_q + 7'd1;
+        ScanEnd:  if (wb_q < MinW && v_cur != 6'd0) vnew_q <= 1'b1;   // V halves (v_cur > 0: it changes)
+        FinalSet: final_q <= 1'b1;
+        FinalChk: begin
+          me_q   <= (early_q > late_q) ? early_q : late_q;
+          conv_q <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
+        end
+        default: ;
+      endcase
     end
   end
 

@@ -104,27 +104,15 @@ module eom_count #(
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_state
     if (!rst_ni) begin
       state_q <= Idle;
-      left_q  <= '0;
       done_q  <= 1'b0;
-      cnt_a_q <= '0;
-      cnt_b_q <= '0;
     end else begin
       done_q <= 1'b0;
       if (start_i) begin
         state_q <= Run;
-        left_q  <= nbits_i;
-        cnt_a_q <= '0;
-        cnt_b_q <= '0;
       end else begin
         unique case (state_q)
           Idle: ;
-          Run: begin
-            // the counters add this word's violations
-            cnt_a_q <= sum_a[COUNT_W] ? {COUNT_W{1'b1}} : sum_a[COUNT_W-1:0];
-            cnt_b_q <= sum_b[COUNT_W] ? {COUNT_W{1'b1}} : sum_b[COUNT_W-1:0];
-            left_q  <= left_q - {12'd0, take};
-            if (last) state_q <= Drain;
-          end
+          Run:  if (last) state_q <= Drain;
           Drain: begin
             state_q <= Idle;
             done_q  <= 1'b1;
@@ -132,6 +120,20 @@ module eom_count #(
           default: state_q <= Idle;
         endcase
       end
+    end
+  end
+
+  // The counts and the bits left: no reset (cleared or loaded at start_i).
+  always_ff @(posedge clk_i) begin : p_count
+    if (start_i) begin
+      left_q  <= nbits_i;
+      cnt_a_q <= '0;
+      cnt_b_q <= '0;
+    end else if (state_q == Run) begin
+      // the counters add this word's violations
+      cnt_a_q <= sum_a[COUNT_W] ? {COUNT_W{1'b1}} : sum_a[COUNT_W-1:0];
+      cnt_b_q <= sum_b[COUNT_W] ? {COUNT_W{1'b1}} : sum_b[COUNT_W-1:0];
+      left_q  <= left_q - {12'd0, take};
     end
   end
 

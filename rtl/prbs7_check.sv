@@ -60,16 +60,20 @@ module prbs7_check #(
 );
 
   // ------------------------------------------------------------ predictions
-  logic [6:0]  hist_q;   // received bits 9..15 of the previous word
-  logic [6:0]  ref_q;    // reference bits before the current word (locked)
+  // The 7 bits before the word: received bits 9..15 of the previous word in
+  // the search, the reference's in the locked mode (the two are never needed
+  // at once; at the lock they are the same bits).  After a loss of lock the
+  // first word is predicted from the reference's bits, not the received ones:
+  // a slip makes that word wrong, which delays the new lock by a word.
+  logic [6:0]  prev_q;
   logic [22:0] x;        // received stream: {word, hist}, x[0] earliest
   logic [22:0] y;        // reference stream: {generated word, ref}
   logic [15:0] err_s;    // search-mode prediction errors
   logic [15:0] err_l;    // locked-mode bit errors
 
   always_comb begin : p_predict
-    x = {word_i, hist_q};
-    y = {16'h0000, ref_q};
+    x = {word_i, prev_q};
+    y = {16'h0000, prev_q};
     for (int i = 0; i < 16; i++) begin
       err_s[i] = word_i[i] ^ x[i] ^ x[i+1];   // s[n] vs s[n-7] ^ s[n-6]
       y[i+7]   = y[i] ^ y[i+1];
@@ -93,13 +97,10 @@ module prbs7_check #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_lock
     if (!rst_ni) begin
-      hist_q <= '0;
-      ref_q  <= '0;
       lock_q <= 1'b0;
       good_q <= '0;
       bad_q  <= '0;
     end else begin
-      hist_q <= word_i[15:9];
       if (!lock_q) begin
         bad_q <= '0;
         if (!word_ok_s) begin
@@ -107,13 +108,11 @@ module prbs7_check #(
         end else if (good_q == GoodW'(LOCK_WORDS - 1)) begin
           good_q <= '0;
           lock_q <= 1'b1;
-          ref_q  <= word_i[15:9];
         end else begin
           good_q <= good_q + 1'b1;
         end
       end else begin
         good_q <= '0;
-        ref_q  <= y[22:16];
         if (word_ok_l) begin
           bad_q <= '0;
         end else if (bad_q == BadW'(UNLOCK_WORDS - 1)) begin
@@ -127,6 +126,11 @@ module prbs7_check #(
   end
 
   assign lock_o = lock_q;
+
+  // The bits before the next word: no reset (loaded every cycle).
+  always_ff @(posedge clk_i) begin : p_prev
+    prev_q <= lock_q ? y[22:16] : word_i[15:9];
+  end
 
   // ------------------------------------------------------------ error count
   logic [15:0]      errv;    // bit errors of this word, when counted
@@ -146,15 +150,17 @@ module prbs7_check #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_count
     if (!rst_ni) begin
-      pc_q   <= '0;
       cnt_q  <= '0;
     end else if (clear_i) begin
-      pc_q   <= '0;
       cnt_q  <= '0;
     end else begin
-      pc_q   <= pc_d;
       cnt_q  <= sum[CNT_W] ? {CNT_W{1'b1}} : sum[CNT_W-1:0];
     end
+  end
+
+  // The word's errors: no reset (0 while not locked, which reset sets).
+  always_ff @(posedge clk_i) begin : p_pc
+    pc_q <= clear_i ? 5'd0 : pc_d;
   end
 
   assign err_cnt_o  = cnt_q;

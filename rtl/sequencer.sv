@@ -312,11 +312,7 @@ module sequencer #(
     if (!rst_ni) begin
       state_q     <= Reset;
       status_q    <= StIdle;
-      tmo_q       <= '0;
       chk_q       <= 1'b0;
-      errx_q      <= '0;
-      erry_q      <= '0;
-      errz_q      <= '0;
       over_q      <= 1'b0;
       lock_q      <= 1'b0;
       done_q      <= 1'b0;
@@ -337,43 +333,9 @@ module sequencer #(
       cal_start_q <= (state_d == Cal)   && (go || state_q != Cal);
       ad_start_q  <= (state_d == Adapt) && (go || state_q != Adapt);
       clear_q     <= go;
-      // Time-out of the phase entered; in Lock the check once the checker
-      // locks; in Mission one bucket after the other.
-      if (go || state_d != state_q) begin
-        unique case (state_d)
-          Cal:     tmo_q <= tmo_cal_i;
-          Adapt:   tmo_q <= tmo_adapt_i;
-          Lock:    tmo_q <= tmo_lock_i;
-          Mission: tmo_q <= bucket(win_log_i);
-          default: tmo_q <= '0;
-        endcase
-      end else if (state_q == Lock && !chk_q && lock_i) begin
-        tmo_q <= span(chk_log_i);
-      end else if (state_q == Mission && tmo_zero) begin
-        tmo_q <= bucket(win_log_i);
-      end else if (!tmo_zero) begin
-        tmo_q <= tmo_q - 24'd1;
-      end
       // The lock check runs from the checker's lock to the end of Lock.
       if (go || state_q != Lock || state_d != Lock) chk_q <= 1'b0;
       else if (lock_i)                              chk_q <= 1'b1;
-      // The mission's errors: none on entry into Mission (the check saw none);
-      // at the end of a bucket each count takes over the next younger one's
-      // (the oldest bucket drops out of errx_q), errz_q starts afresh, and
-      // each adds the cycle's own.
-      if (go || state_q != Mission || state_d != Mission) begin
-        errx_q <= '0;
-        erry_q <= '0;
-        errz_q <= '0;
-      end else if (tmo_zero) begin
-        errx_q <= add_err(erry_q, err_bits_i);
-        erry_q <= add_err(errz_q, err_bits_i);
-        errz_q <= {3'd0, err_bits_i};
-      end else begin
-        errx_q <= add_err(errx_q, err_bits_i);
-        erry_q <= add_err(erry_q, err_bits_i);
-        errz_q <= add_err(errz_q, err_bits_i);
-      end
       // The limit's compare a cycle after the count (a register between the
       // count and the next state).
       over_q <= (state_q == Mission) && (errx_q > err_max_i);
@@ -388,6 +350,45 @@ module sequencer #(
         if (state_d == Mission || state_d == Failed) training_q <= 1'b0;
         if (train_q != 24'hFF_FFFF) train_q <= train_q + 24'd1;
       end
+    end
+  end
+
+  // The counters: no reset, each loaded before it is read (tmo_q on entry
+  // into every phase that reads it, the error counts on entry into Mission).
+  always_ff @(posedge clk_i) begin : p_count
+    // Time-out of the phase entered; in Lock the check once the checker
+    // locks; in Mission one bucket after the other.
+    if (go || state_d != state_q) begin
+      unique case (state_d)
+        Cal:     tmo_q <= tmo_cal_i;
+        Adapt:   tmo_q <= tmo_adapt_i;
+        Lock:    tmo_q <= tmo_lock_i;
+        Mission: tmo_q <= bucket(win_log_i);
+        default: tmo_q <= '0;
+      endcase
+    end else if (state_q == Lock && !chk_q && lock_i) begin
+      tmo_q <= span(chk_log_i);
+    end else if (state_q == Mission && tmo_zero) begin
+      tmo_q <= bucket(win_log_i);
+    end else if (!tmo_zero) begin
+      tmo_q <= tmo_q - 24'd1;
+    end
+    // The mission's errors: none on entry into Mission (the check saw none);
+    // at the end of a bucket each count takes over the next younger one's
+    // (the oldest bucket drops out of errx_q), errz_q starts afresh, and
+    // each adds the cycle's own.
+    if (go || state_q != Mission || state_d != Mission) begin
+      errx_q <= '0;
+      erry_q <= '0;
+      errz_q <= '0;
+    end else if (tmo_zero) begin
+      errx_q <= add_err(erry_q, err_bits_i);
+      erry_q <= add_err(errz_q, err_bits_i);
+      errz_q <= {3'd0, err_bits_i};
+    end else begin
+      errx_q <= add_err(errx_q, err_bits_i);
+      erry_q <= add_err(erry_q, err_bits_i);
+      errz_q <= add_err(errz_q, err_bits_i);
     end
   end
 
