@@ -1,6 +1,7 @@
 // tb_offset_cal: the real trim search of the logic (rtl/offset_search.sv, the engine that
-// rtl/offset_cal.sv runs for each slicer in turn), 4 x NDRAW engines in lock-step, one for
-// each slicer of each draw, its slicers' decisions asked of the caller (the mismatch bench,
+// rtl/offset_cal.sv runs for each slicer in turn, with rtl/eom_count.sv counting its
+// decisions), 4 x NDRAW engines in lock-step, one for each slicer of each draw, each with
+// its own eom_count in the calibration mode, its slicers' decisions asked of the caller (the mismatch bench,
 // which takes them from the transistors, and tests/test_offset.py's known-answer cases)
 // over stdin/stdout.  offset_cal searches the four slicers of the chip one after the other
 // with this engine; each slicer's search depends on its own decisions only, so running the
@@ -13,8 +14,8 @@
 // measurements in the same cycles.  Each engine's code is held in a register of the bench
 // (offset_cal's trim register in the logic), loaded when the engine's set_o is 1, and its
 // flag when pick_o is 1.  When a measurement begins (draw 0's data_e engine enters its
-// settling state; the harness reads its state and step through hierarchical references,
-// the only internals it reads), the harness prints
+// measuring state; the harness reads its state and step, and its eom_count's state, through
+// hierarchical references, the only internals it reads), the harness prints
 //     REQ <k> <n> <code> ... (n decisions a slicer; 4 x NDRAW signed codes, draw-major,
 //                             slicer order as above)
 // and reads lines
@@ -23,8 +24,9 @@
 // n is +ndec in the bisection steps (0..5) and +ndec2 at the last bracket's two codes
 // (steps 6, 7).  Every measurement is asked for, whether or not its codes changed (a
 // noisy slicer gives new decisions at the same code).  The decisions go to each engine's
-// dec_i a word at a time, 8 decisions an engine, in the cycles in which the engines take
-// words (decision 8w + j on dec_i[j] in its w-th word); outside them the inputs are 0.
+// eom_count (dec_i) a word at a time, 8 decisions an engine, in the cycles in which the
+// counts take words (decision 8w + j on dec_i[j] in its w-th word); outside them the inputs
+// are 0.
 // When done_o pulses it prints
 //     CYCLES <c>   (clock edges from the one that took start to the one that raised done_o:
 //                   one slicer's search)
@@ -56,19 +58,32 @@ module tb_offset_cal #(
   logic [3:0]  flags [NDRAW];
   logic [5:0]  trim  [NDRAW][4];
   logic [2:0]  st    [NDRAW][4];
+  logic [1:0]  est   [NDRAW][4];   // each eom_count's state
   logic [2:0]  stp;
 
   always #640 clk = ~clk;   // the core clock, 1.28 ns
 
   for (genvar g = 0; g < NDRAW; g++) begin : g_draw
     for (genvar s = 0; s < 4; s++) begin : g_sl
+      logic        c_start, c_keep, c_done;
+      logic [16:0] c_wait;
+      logic [15:0] c_nbits, c_a, c_b;
       offset_search u_search (
         .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
         .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
-        .dec_i (dec_w[g][s]), .busy_o (), .done_o (done[g][s]), .set_o (e_set[g][s]),
+        .eom_start_o (c_start), .eom_wait_o (c_wait), .eom_nbits_o (c_nbits),
+        .eom_keep_a_o (c_keep), .eom_done_i (c_done), .eom_a_i (c_a), .eom_b_i (c_b),
+        .busy_o (), .done_o (done[g][s]), .set_o (e_set[g][s]),
         .code_o (e_code[g][s]), .pick_o (e_pick[g][s]), .flag_o (e_flag[g][s])
       );
-      assign st[g][s] = u_search.state_q;
+      eom_count #(.COUNT_W (16)) u_eom (
+        .clk_i (clk), .rst_ni (rst_n), .start_i (c_start), .wait_i (c_wait),
+        .nbits_i (c_nbits), .cal_i (1'b1), .keep_a_i (c_keep), .d_i (16'd0), .ea_i (8'd0),
+        .eb_i (8'd0), .dec_i (dec_w[g][s]), .busy_o (), .done_o (c_done),
+        .count_a_o (c_a), .count_b_o (c_b)
+      );
+      assign st[g][s]  = u_search.state_q;
+      assign est[g][s] = u_eom.state_q;
       // the trim register and flag of offset_cal, one for each engine here
       always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -82,8 +97,8 @@ module tb_offset_cal #(
   end
   assign stp = g_draw[0].g_sl[0].u_search.step_q;
 
-  localparam logic [2:0] StSettle = 3'd1;   // offset_search's state encoding
-  localparam logic [2:0] StCount  = 3'd2;
+  localparam logic [2:0] StMeas = 3'd1;     // offset_search's state encoding
+  localparam logic [1:0] StRun  = 2'd1;     // eom_count's
 
   function automatic int value_of(input logic [5:0] t);
     return t[5] ? -int'(t[4:0]) : int'(t[4:0]);
@@ -124,7 +139,8 @@ module tb_offset_cal #(
       if (ncyc > MAX_CYCLES) $fatal(1, "tb_offset_cal: no done within %0d cycles", MAX_CYCLES);
       for (int g = 0; g < NDRAW; g++)
         for (int s = 0; s < 4; s++)
-          if (st[g][s] != st[0][0]) $fatal(1, "tb_offset_cal: the engines left lock-step");
+          if (st[g][s] != st[0][0] || est[g][s] != est[0][0])
+            $fatal(1, "tb_offset_cal: the engines left lock-step");
       all_done = 1'b1;
       for (int g = 0; g < NDRAW; g++)
         for (int s = 0; s < 4; s++) all_done = all_done & done[g][s];
@@ -141,7 +157,7 @@ module tb_offset_cal #(
         $fflush();
         $finish;
       end
-      if (st[0][0] == StSettle && st_prev != StSettle) begin
+      if (st[0][0] == StMeas && st_prev != StMeas) begin
         // a measurement begins: its codes are driven, its decisions are asked for
         nreq++;
         if (nreq > MAX_REQ) $fatal(1, "tb_offset_cal: more than %0d requests", MAX_REQ);
@@ -169,7 +185,7 @@ module tb_offset_cal #(
       // the word that the next rising edge takes, while the engines take words
       for (int g = 0; g < NDRAW; g++)
         for (int s = 0; s < 4; s++) dec_w[g][s] = '0;
-      if (st[0][0] == StCount) begin
+      if (est[0][0] == StRun) begin
         for (int g = 0; g < NDRAW; g++)
           for (int s = 0; s < 4; s++)
             for (int k = 0; k < 8; k++) begin

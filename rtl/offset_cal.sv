@@ -3,9 +3,12 @@
 // d[2k]), then 1 data_o (the odd bits d[2k+1]), 2 err_a (ea[k]) and 3 err_b
 // (eb[k]), each searched to its end before the next starts.  Each gives 8
 // decisions a core-clock word; the slicer under search's are picked out of
-// the word for the engine.  offset_search's header gives the search itself
-// (six bisection steps of ndec_i decisions, then ndec2_i decisions at each of
-// the last bracket's two codes, the pick and the out-of-range flag).
+// the word (dec_o) for eom_count, which counts them for the engine while it
+// runs (eom_own_o = 1: the top gives eom_count the engine's start, wait, bit
+// count and keep_a, and sets its cal_i).  offset_search's header gives the
+// search itself (six bisection steps of ndec_i decisions, then ndec2_i
+// decisions at each of the last bracket's two codes, the pick and the
+// out-of-range flag).
 //
 // While it runs, cal_o of the top is 1: the analog front end gives the
 // slicers zero input difference and the error slicers' thresholds are at
@@ -35,7 +38,7 @@
 // three).
 //
 // Registers: the four trims (24), the four flags, the slicer under search
-// (2 bits) and a run bit, besides the engine's.
+// (2 bits) and a run bit, besides the engine's (and eom_count's, shared).
 // No parameters: the code range (-31..+31) and the four slicers are the
 // slice's.
 `default_nettype none
@@ -52,6 +55,16 @@ module offset_cal (
   input  wire logic [15:0] d_i,        // data word: de = d[2k], do = d[2k+1]
   input  wire logic [7:0]  ea_i,       // err_a decisions
   input  wire logic [7:0]  eb_i,       // err_b decisions
+  // eom_count, shared: driven from here while eom_own_o is 1
+  output logic             eom_own_o,    // the search runs or starts: eom_count is the search's
+  output logic             eom_start_o,
+  output logic      [16:0] eom_wait_o,
+  output logic      [15:0] eom_nbits_o,
+  output logic             eom_keep_a_o,
+  output logic      [7:0]  dec_o,        // the decisions of the slicer under search
+  input  wire logic        eom_done_i,
+  input  wire logic [15:0] eom_a_i,
+  input  wire logic [15:0] eom_b_i,
   output logic             busy_o,     // searching
   output logic             done_o,     // search ended (one-cycle pulse)
   output logic      [3:0]  flags_o,    // trim out of range: [0] de, [1] do, [2] ea, [3] eb
@@ -98,7 +111,13 @@ module offset_cal (
     .ndec2_i      (ndec2_i),
     .settle_i     (settle_i),
     .thr_settle_i (e_thr),
-    .dec_i        (dec),
+    .eom_start_o  (eom_start_o),
+    .eom_wait_o   (eom_wait_o),
+    .eom_nbits_o  (eom_nbits_o),
+    .eom_keep_a_o (eom_keep_a_o),
+    .eom_done_i   (eom_done_i),
+    .eom_a_i      (eom_a_i),
+    .eom_b_i      (eom_b_i),
     .busy_o       (e_busy),
     .done_o       (e_done),
     .set_o        (e_set),
@@ -136,6 +155,8 @@ module offset_cal (
   end
 
   assign busy_o    = run_q;
+  assign eom_own_o = run_q || start_i;
+  assign dec_o     = dec;
   assign done_o    = run_q && e_done && (sel_q == 2'd3);
   assign flags_o   = flag_q;
   assign trim_de_o = trim_q[0];

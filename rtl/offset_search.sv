@@ -7,16 +7,16 @@
 // through the code that cancels its offset ("Eye opening monitor for
 // optimized self-adaptation of low-power equalizers in multi-gigabit serial
 // links", section 4.2.3.2, does the same with a toggling search; here it is a
-// bisection on counted decisions).  dec_i carries the 8 decisions of the
-// slicer under search in one core-clock word, bit 0 first (offset_cal picks
-// them out of the word).
+// bisection on counted decisions).  The decisions are counted by eom_count
+// (the eye-opening monitor's counter, idle while the search runs), which
+// offset_cal gives the slicer's 8 decisions a word (cal_i = 1).
 //
 // One measurement: the trim code changes, settle_i + 1 cycles pass (the code's
-// path to the slicer and the decisions' way back through the deserialisers),
-// then the ones among the next N decisions are counted (ceil(N / 8) words,
-// the last one masked to the first N mod 8 decisions, bit 0 first).  N is
-// ndec_i (CAL_CFG) in the bisection and ndec2_i (CAL_CFG2) at the last
-// bracket's two codes.
+// path to the slicer and the decisions' way back through the deserialisers:
+// eom_count's wait), then the ones among the next N decisions are counted
+// (ceil(N / 8) words, the last one masked to the first N mod 8 decisions,
+// bit 0 first).  N is ndec_i (CAL_CFG) in the bisection and ndec2_i
+// (CAL_CFG2) at the last bracket's two codes.
 //
 // Search, 8 measurements:
 //   steps 0..5: a bisection of the codes -32..+32 (a successive-approximation
@@ -28,7 +28,10 @@
 //           halvings the bracket is (lo, lo + 1), lo in -32..+31.
 //   steps 6, 7: the last bracket's two codes, a = max(lo, -31) and then
 //           b = min(lo + 1, +31), ndec2_i decisions each, their ones summed
-//           into one count S (a = b at an end: the same code twice).
+//           into one count S (a = b at an end: the same code twice): a's in
+//           eom_count's counter A, kept through step 7 (keep_a), b's in B.
+// Both counters count every step, so their sum is twice the ones of a
+// bisection step and S at the last: one sum, compared with N, serves both.
 //   end:    lo = +31 (mostly ones at +31 in the bisection): trim +31, flagged
 //           (trim out of range) when 2 ndec2_i decisions there are mostly
 //           ones, S > ndec2_i.  lo = -32 (not mostly ones at -31): trim -31,
@@ -81,18 +84,15 @@
 // zeroes them while cal_o is 1), and the threshold DACs settle with a time
 // constant of tens of ns (the interfaces document, THR_CFG).
 //
-// Registers, each as wide as what it holds: the count (17 bits: at most
-// 2 x 65535 ones, the two windows of the last bracket), the population count
-// of the word taken last cycle (4 bits), the bisection's register (6 bits),
-// two compare bits, the state, step, settle and decision counters.  No
-// register holds the bracket's ends, the code under test or a second count.
-// Only the state, the step and done carry a reset: every other register is
-// loaded before it is read (at start_i, in Settle, in Count).
+// Registers: the bisection's register (6 bits), two compare bits, the state
+// and the step.  No register holds the bracket's ends, the code under test,
+// a count or a wait (eom_count's).  Only the state, the step and done carry a
+// reset: the others are loaded before they are read (at start_i, at the end
+// of a count).
 //
-// Pipeline (clk_i, 1.28 ns): the masked decisions' population count is
-// registered, added to the count the next cycle, the compares with N are
-// registered before the bisection moves, and the next code is formed in a
-// cycle of its own: no cycle chains an adder into a comparator.
+// Timing (clk_i, 1.28 ns): the compares of the two counts' 17-bit sum with N
+// are registered before the bisection moves, and the next code is formed in
+// a cycle of its own.
 //
 // code_o: sign and magnitude as the slicers take it, {t5, t4..t0}, t5 = 1 for
 // a negative value; value -31..+31.
@@ -108,7 +108,14 @@ module offset_search (
   input  wire logic [15:0] ndec2_i,      // decisions counted at each code of the last bracket (CAL_CFG2[15:0])
   input  wire logic [15:0] settle_i,     // settling cycles after a code change (CAL_CFG[31:16])
   input  wire logic [15:0] thr_settle_i, // added before the first step (THR_CFG[15:0], or 0)
-  input  wire logic [7:0]  dec_i,        // the slicer's decisions of this word, bit 0 first
+  // eom_count, in its calibration mode (cal_i = 1)
+  output logic             eom_start_o,  // start a count (pulse)
+  output logic      [16:0] eom_wait_o,   // its wait: settle_i + 1 (and thr_settle_i at the first)
+  output logic      [15:0] eom_nbits_o,  // the decisions it counts
+  output logic             eom_keep_a_o, // keep count A (the last bracket's second code)
+  input  wire logic        eom_done_i,   // the counts are final (pulse)
+  input  wire logic [15:0] eom_a_i,      // ones counted (A: the first code of the last bracket at step 7)
+  input  wire logic [15:0] eom_b_i,
   output logic             busy_o,       // searching
   output logic             done_o,       // search ended (one-cycle pulse)
   output logic             set_o,        // the coming edge loads code_o into the trim
@@ -124,12 +131,9 @@ module offset_search (
 
   typedef enum logic [2:0] {
     Idle   = 3'd0,
-    Settle = 3'd1,   // wait after a code change
-    Count  = 3'd2,   // take words
-    Drain  = 3'd3,   // add the last word
-    Cmp    = 3'd4,   // compare the count with N
+    Meas   = 3'd1,   // eom_count waits and counts; its counts compared with N
     Upd    = 3'd5,   // move the bisection
-    Mid    = 3'd6,   // next code
+    Mid    = 3'd6,   // next code, the next count started
     Pick   = 3'd7    // the nearer of the last bracket's codes, the flag
   } state_e;
 
@@ -137,36 +141,12 @@ module offset_search (
   logic [2:0]  step_q;
   logic        done_q;
   // not reset: loaded before they are read
-  logic [16:0] wait_q;      // settle count-down (the first step's: settle + thr_settle_i)
-  logic [15:0] left_q;      // decisions still to take
   logic [5:0]  sar_q;       // the bisection's lower end lo, as lo + 32
-  logic [16:0] cnt_q;       // ones of this step (of both last codes at steps 6, 7)
-  logic [3:0]  pc_q;        // ones of the word taken last cycle
   logic        gt_q;        // count above N
   logic        lt_q;        // count below N
 
   logic last_pair;          // steps 6 and 7
   assign last_pair = (step_q == StepA) || (step_q == StepB);
-
-  // ------------------------------------------------ decisions of this word
-  logic [7:0] mask;
-  logic [3:0] take;
-  logic       last;
-  logic [3:0] pc;
-
-  always_comb begin : p_decisions
-    if (left_q[15:3] != 13'd0) begin
-      take = 4'd8;
-      mask = 8'hFF;
-      last = (left_q == 16'd8);
-    end else begin
-      take = {1'b0, left_q[2:0]};
-      mask = 8'((9'd1 << left_q[2:0]) - 9'd1);
-      last = 1'b1;
-    end
-    pc = '0;
-    for (int k = 0; k < 8; k++) pc = pc + {3'b000, dec_i[k] & mask[k]};
-  end
 
   // ------------------------------------------------ codes and compares
   // The code of a bisection register value v (0..63) is v - 32, as six bits
@@ -178,10 +158,11 @@ module offset_search (
   logic [5:0]        trial;   // the next step's register value, its bit set
   logic signed [5:0] nxt;     // the next measurement's code
   logic signed [5:0] pick;    // the code picked at the end
-  logic [16:0]       x;       // what is compared with N
+  logic [16:0]       x;       // what is compared with N: A + B
   logic [16:0]       n17;
 
   assign n17 = {1'b0, last_pair ? ndec2_i : ndec_i};
+  assign x   = {1'b0, eom_a_i} + {1'b0, eom_b_i};
 
   always_comb begin : p_next
     // step_q is the step just ended: its successor's bit is 4 - step_q
@@ -189,7 +170,6 @@ module offset_search (
     if (step_q < 3'd5)        nxt = code_of(trial);
     else if (step_q == 3'd5)  nxt = (sar_q == 6'd0)  ? TrimMin : code_of(sar_q);
     else                      nxt = (sar_q == 6'd63) ? TrimMax : code_of(sar_q + 6'd1);
-    x = last_pair ? cnt_q : {cnt_q[15:0], 1'b0};
     if (sar_q == 6'd63)      pick = TrimMax;
     else if (sar_q == 6'd0)  pick = TrimMin;
     else                     pick = lt_q ? code_of(sar_q) : code_of(sar_q + 6'd1);
@@ -204,24 +184,21 @@ module offset_search (
     end else begin
       done_q <= 1'b0;
       if (start_i) begin
-        state_q <= Settle;
+        state_q <= Meas;
         step_q  <= '0;
       end else if (abort_i) begin
         state_q <= Idle;
       end else begin
         unique case (state_q)
           Idle: ;
-          Settle: if (wait_q == 17'd0) state_q <= Count;
-          Count:  if (last) state_q <= Drain;
-          Drain:  state_q <= Cmp;
-          Cmp:    state_q <= Upd;
+          Meas:   if (eom_done_i) state_q <= Upd;
           Upd: begin
             if (step_q == StepB) state_q <= Pick;
             else                 state_q <= Mid;
           end
           Mid: begin
             step_q  <= step_q + 3'd1;
-            state_q <= Settle;
+            state_q <= Meas;
           end
           Pick: begin
             done_q  <= 1'b1;
@@ -234,36 +211,21 @@ module offset_search (
   end
 
   always_ff @(posedge clk_i) begin : p_data
-    pc_q  <= '0;
-    cnt_q <= cnt_q + {13'd0, pc_q};   // at most 2 x 65535: no overflow
     if (start_i) begin
-      wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
       sar_q  <= 6'd32;                // step 0's trial: mid = 0
-      cnt_q  <= '0;
     end else if (!abort_i) begin
       unique case (state_q)
-        Settle: begin
-          // a fresh count at every step but the last bracket's second code
-          if (step_q != StepB) cnt_q <= '0;
-          if (wait_q == 17'd0) left_q <= last_pair ? ndec2_i : ndec_i;
-          else                 wait_q <= wait_q - 17'd1;
-        end
-        Count: begin
-          pc_q   <= pc;
-          left_q <= left_q - {12'd0, take};
-        end
-        Cmp: begin
-          gt_q <= (x > n17);
-          lt_q <= (x < n17);
+        Meas: begin
+          if (eom_done_i) begin
+            gt_q <= (x > n17);
+            lt_q <= (x < n17);
+          end
         end
         Upd: begin
           // a bisection step: not mostly ones clears the bit it tried
           if (!last_pair && !gt_q) sar_q <= sar_q & ~(6'd32 >> step_q);
         end
-        Mid: begin
-          if (step_q < 3'd5) sar_q <= trial;
-          wait_q <= {1'b0, settle_i};
-        end
+        Mid: if (step_q < 3'd5) sar_q <= trial;
         default: ;
       endcase
     end
@@ -280,6 +242,13 @@ module offset_search (
 
   logic run;   // the state machine moves this cycle
   assign run    = !start_i && !abort_i;
+  // eom_count: a count at each code, started with the code (settle_i + 1
+  // cycles of wait, THR_CFG's added at the first); counter A kept from the
+  // last bracket's first code (step 6) through its second (step 7).
+  assign eom_start_o  = start_i || (run && state_q == Mid);
+  assign eom_wait_o   = {1'b0, settle_i} + (start_i ? {1'b0, thr_settle_i} : 17'd0) + 17'd1;
+  assign eom_nbits_o  = last_pair ? ndec2_i : ndec_i;
+  assign eom_keep_a_o = !start_i && ((step_q == StepB) || (state_q == Mid && step_q == StepA));
   assign pick_o = run && (state_q == Pick);
   assign set_o  = start_i || (run && (state_q == Mid || state_q == Pick));
   assign code_o = start_i ? 6'd0 : sign_mag((state_q == Pick) ? pick : nxt);

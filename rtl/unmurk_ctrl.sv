@@ -113,6 +113,10 @@ module unmurk_ctrl (
 
   // ------------------------------------------------ sequencer's nets
   logic              cal_start, cal_abort, cal_done;
+  logic              cal_eom_own, cal_eom_start, cal_eom_keep_a;
+  logic [16:0]       cal_eom_wait;
+  logic [15:0]       cal_eom_nbits;
+  logic [7:0]        cal_dec;
   logic [3:0]        cal_flags;
   logic [5:0]        cal_de, cal_do, cal_ea, cal_eb;
   logic              ad_start, ad_abort, ad_done;
@@ -158,16 +162,23 @@ module unmurk_ctrl (
   );
 
   // ------------------------------------------------ mask violation counter
+  // Shared: the trim search's decision counts while offset_cal owns it (the
+  // sequencer's calibration state), the adaptation's and the monitor's
+  // violation counts otherwise (no wait, EOM_BITS even bits).
   eom_count #(
     .COUNT_W (CountW)
   ) u_eom (
     .clk_i     (clk_i),
     .rst_ni    (rst_ni),
-    .start_i   (ad_eom_start || mon_start),
-    .nbits_i   (r_eom_bits),
+    .start_i   (cal_eom_start || ad_eom_start || mon_start),
+    .wait_i    (cal_eom_own ? cal_eom_wait : 17'd0),
+    .nbits_i   (cal_eom_own ? cal_eom_nbits : r_eom_bits),
+    .cal_i     (cal_eom_own),
+    .keep_a_i  (cal_eom_keep_a),
     .d_i       (dw),
     .ea_i      (eaw),
     .eb_i      (ebw),
+    .dec_i     (cal_dec),
     .busy_o    (eom_busy),
     .done_o    (eom_done),
     .count_a_o (eom_a),
@@ -187,6 +198,15 @@ module unmurk_ctrl (
     .d_i       (dw),
     .ea_i      (eaw),
     .eb_i      (ebw),
+    .eom_own_o    (cal_eom_own),
+    .eom_start_o  (cal_eom_start),
+    .eom_wait_o   (cal_eom_wait),
+    .eom_nbits_o  (cal_eom_nbits),
+    .eom_keep_a_o (cal_eom_keep_a),
+    .dec_o        (cal_dec),
+    .eom_done_i   (eom_done),
+    .eom_a_i      (eom_a),
+    .eom_b_i      (eom_b),
     .busy_o    (unused_cal_busy),  // the sequencer follows done and its own state
     .done_o    (cal_done),
     .flags_o   (cal_flags),

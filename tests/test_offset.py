@@ -282,8 +282,8 @@ class OffsetCalHarnessTest(TempDirCase):
 
 
 class OffsetCalSerialTest(TempDirCase):
-    """rtl/offset_cal.sv itself (Icarus, tests/cases/tb_offset_cal.sv): one engine searches
-    the four slicers one after the other.  Noise-free slicers with planted trip codes c0
+    """rtl/offset_cal.sv itself (Icarus, tests/cases/tb_offset_cal.sv, with rtl/eom_count.sv
+    counting for it): one engine searches the four slicers one after the other.  Noise-free slicers with planted trip codes c0
     (tenths of a code; a slicer decides 1 when its code lies below c0): the search ends on the
     upper code of its last bracket, ceil(c0), +31 flagged beyond +31 and -31 flagged below
     -31.  The four planted codes differ in value and sign, so that decisions taken from the
@@ -293,7 +293,7 @@ class OffsetCalSerialTest(TempDirCase):
     next."""
 
     TB = ROOT / "tests" / "cases" / "tb_offset_cal.sv"
-    RTL = [ROOT / "rtl" / "offset_cal.sv", ROOT / "rtl" / "offset_search.sv"]
+    RTL = [ROOT / "rtl" / "offset_cal.sv", ROOT / "rtl" / "offset_search.sv", ROOT / "rtl" / "eom_count.sv"]
 
     def run_tb(self, c0, **regs):
         import shutil

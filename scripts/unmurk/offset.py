@@ -461,8 +461,9 @@ class Harness:
 
 
 def build_harness(folder, ndraw):
-    """Build benches/tb_offset_cal.sv around rtl/offset_search.sv (offset_cal's engine) with Verilator (--binary, at
-    most -j 2, never -march=native) into folder/obj_cal; returns the executable.  The C++ is
+    """Build benches/tb_offset_cal.sv around rtl/offset_search.sv (offset_cal's engine) and
+    rtl/eom_count.sv (its counter) with Verilator (--binary, at most -j 2, never
+    -march=native) into folder/obj_cal; returns the executable.  The C++ is
     compiled at -O0, not the -O2 of the project's other Verilator builds: the harness runs a
     few dozen cycles, and its build is part of the mismatch bench's cost (20 instances: 64 CPU
     s at -O2, 36 s at -O0, measured by hand), and as one file for the model's fast code and
@@ -473,7 +474,8 @@ def build_harness(folder, ndraw):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     mdir = folder / "obj_cal"
-    srcs = [root / "rtl" / "offset_search.sv", root / "benches" / "tb_offset_cal.sv"]
+    srcs = [root / "rtl" / "offset_search.sv", root / "rtl" / "eom_count.sv",
+            root / "benches" / "tb_offset_cal.sv"]
     for s in srcs:
         if not s.is_file():
             raise HarnessError(f"build_harness: {s} is missing")

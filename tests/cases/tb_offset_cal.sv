@@ -1,6 +1,6 @@
 // tb_offset_cal (tests): rtl/offset_cal.sv, the four slicers searched one after the other
-// by one engine, on noise-free slicers with planted trip codes (Icarus, iverilog -g2012;
-// run by tests/test_offset.py).
+// by one engine, with rtl/eom_count.sv counting for it as in unmurk_ctrl, on noise-free
+// slicers with planted trip codes (Icarus, iverilog -g2012; run by tests/test_offset.py).
 //
 // Slicer s decides 1 when the value of its trim code (as offset_cal drives it) lies below
 // its planted trip code c0[s] (plusargs +c0_0..+c0_3, in tenths of a code), 0 otherwise,
@@ -28,11 +28,26 @@ module tb_offset_cal;
 
   always #640 clk = ~clk;
 
+  logic        own, e_start, keep, e_done;
+  logic [16:0] e_wait;
+  logic [15:0] e_nbits, e_a, e_b;
+  logic [7:0]  dec;
+
   offset_cal u_cal (
     .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
     .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
-    .d_i (d), .ea_i (ea), .eb_i (eb), .busy_o (busy), .done_o (done), .flags_o (flags),
+    .d_i (d), .ea_i (ea), .eb_i (eb),
+    .eom_own_o (own), .eom_start_o (e_start), .eom_wait_o (e_wait), .eom_nbits_o (e_nbits),
+    .eom_keep_a_o (keep), .dec_o (dec), .eom_done_i (e_done), .eom_a_i (e_a), .eom_b_i (e_b),
+    .busy_o (busy), .done_o (done), .flags_o (flags),
     .trim_de_o (t[0]), .trim_do_o (t[1]), .trim_ea_o (t[2]), .trim_eb_o (t[3])
+  );
+
+  // as in unmurk_ctrl: offset_cal's while it owns the counter (nothing else starts it here)
+  eom_count #(.COUNT_W (16)) u_eom (
+    .clk_i (clk), .rst_ni (rst_n), .start_i (e_start), .wait_i (own ? e_wait : 17'd0),
+    .nbits_i (own ? e_nbits : 16'd256), .cal_i (own), .keep_a_i (keep), .d_i (d), .ea_i (ea),
+    .eb_i (eb), .dec_i (dec), .busy_o (), .done_o (e_done), .count_a_o (e_a), .count_b_o (e_b)
   );
 
   function automatic int value_of(input logic [5:0] c);
