@@ -167,6 +167,7 @@ module adapt_search #(
   input  wire logic [15:0]        settle_i,     // cycles after a code or window change
   input  wire logic [15:0]        thr_settle_i, // cycles added after a change of V (THR_CFG)
   output logic                    eom_start_o,  // start a count (pulse)
+  output logic      [16:0]        eom_wait_o,   // its wait before the first word (eom_count's)
   input  wire logic               eom_done_i,   // count final (pulse)
   input  wire logic [COUNT_W-1:0] eom_a_i,      // err_a violations
   input  wire logic [COUNT_W-1:0] eom_b_i,      // err_b violations
@@ -197,8 +198,6 @@ module adapt_search #(
     CodeInit = 4'd2,   // brackets of the code idx_q
     Decide   = 4'd4,   // drop, score, or the next probe
     Launch   = 4'd5,   // begin a measurement, or stop at the step limit
-    MSettle  = 4'd6,   // wait after a change
-    MStart   = 4'd7,   // start the count
     MWait    = 4'd8,   // wait for it, add it to the sides
     MDone    = 4'd9,   // the measurement's result
     Update   = 4'd10,  // brackets from the side counts
@@ -223,7 +222,6 @@ module adapt_search #(
   logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
   logic             win_q;
-  logic [16:0]      wait_q;     // settle_i, plus thr_settle_i after a change of V
   logic             vnew_q;     // V moved (start, halving) since the last measurement
   logic [8:0]       early_q, late_q;  // the sides' counts, saturating at 511
   logic             final_q;
@@ -320,16 +318,13 @@ module adapt_search #(
               state_q <= FinalH;
             end else begin
               win_q   <= 1'b0;
-              state_q <= MSettle;
+              state_q <= MWait;                    // eom_count starts (eom_start_o)
             end
           end
-          MSettle: if (wait_q == 17'd0) state_q <= MStart;
-          MStart:  state_q <= MWait;
           MWait: begin
             if (eom_done_i) begin
               if (!win_q) begin
-                win_q   <= 1'b1;
-                state_q <= MSettle;
+                win_q   <= 1'b1;                   // the second window's count starts
               end else begin
                 state_q <= MDone;
               end
@@ -415,18 +410,13 @@ module adapt_search #(
           end else begin
             early_q <= '0;
             late_q  <= '0;
-            // a threshold change: the DAC's settling on top of the code's way there and back
-            if (vnew_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
-            else        wait_q <= {1'b0, settle_i};
             vnew_q  <= 1'b0;
           end
         end
-        MSettle: if (wait_q != 17'd0) wait_q <= wait_q - 17'd1;
         MWait: begin
           if (eom_done_i) begin
             early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
             late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
-            if (!win_q) wait_q <= {1'b0, settle_i};
           end
         end
         MDone:  steps_q <= steps_q + 1'b1;
@@ -452,7 +442,17 @@ module adapt_search #(
     end
   end
 
-  assign eom_start_o  = (state_q == MStart);
+  // A count starts with the code and mask it measures (Launch) and again with
+  // the second window (the first window's end in MWait); eom_count waits
+  // settle_i + 2 cycles before its first word (thr_settle_i more after a
+  // change of V: the first count after start_i or a halving), so that the
+  // words counted are those of settle_i + 1 cycles and more after the change.
+  logic launch_count;
+  assign launch_count = (state_q == Launch) && !(!final_q && steps_q >= StepsW'(MAX_STEPS));
+  assign eom_start_o  = !start_i && !abort_i &&
+                        (launch_count || (state_q == MWait && eom_done_i && !win_q));
+  assign eom_wait_o   = {1'b0, settle_i} + ((state_q == Launch && vnew_q) ? {1'b0, thr_settle_i} : 17'd0)
+                        + 17'd2;
   assign boost_o      = cand_b_q;
   assign pw_o         = cand_p_q;
   assign v_o          = v_cur;

@@ -125,6 +125,7 @@ module unmurk_ctrl (
   logic [5:0]        ad_v, ad_h;
   logic              ad_win;
   logic              ad_eom_start;
+  logic [16:0]       ad_eom_wait;
   logic              mon_start;
   logic              eom_busy, eom_done;
   logic [CountW-1:0] eom_a, eom_b;
@@ -171,7 +172,7 @@ module unmurk_ctrl (
     .clk_i     (clk_i),
     .rst_ni    (rst_ni),
     .start_i   (cal_eom_start || ad_eom_start || mon_start),
-    .wait_i    (cal_eom_own ? cal_eom_wait : 17'd0),
+    .wait_i    (cal_eom_own ? cal_eom_wait : ad_eom_start ? ad_eom_wait : 17'd0),
     .nbits_i   (cal_eom_own ? cal_eom_nbits : r_eom_bits),
     .cal_i     (cal_eom_own),
     .keep_a_i  (cal_eom_keep_a),
@@ -231,6 +232,7 @@ module unmurk_ctrl (
     .settle_i     (r_cal_settle),
     .thr_settle_i (r_thr_settle),
     .eom_start_o  (ad_eom_start),
+    .eom_wait_o   (ad_eom_wait),
     .eom_done_i   (eom_done),
     .eom_a_i      (eom_a),
     .eom_b_i      (eom_b),

@@ -4,7 +4,7 @@
 //
 // Plusargs: +land=FILE (required); +v0=N [11], +hmax=N [63], +thr=N [2],
 // +settle=N [2], +thrsettle=N [0] (thr_settle_i, the cycles added after a
-// change of V), +lat=N [3]: cycles from eom_start_o to eom_done_i;
+// change of V), +lat=N [3]: cycles from the count's start to eom_done_i;
 // +pa, +pb [0 0]: err_a's and err_b's count in one window on a side that
 // passes; +fa, +fb [100 60]: the same on a side that fails; +maxcyc=N
 // [1000000]: cycles before the run is given up (the runs of the test take
@@ -20,12 +20,15 @@
 // The monitor follows the mask conventions: in window 0 err_a is early and
 // err_b late, in window 1 the other way round; each slicer's count is that
 // of the side it is on (pa/pb when the side passes, fa/fb when it fails).
-// The counts are sampled from the codes, V, H and window driven at
-// eom_start_o; the bench stops with $fatal when any of them changes while a
-// count runs, when a second start comes during a count, when a start
-// comes fewer than settle + 1 cycles after a change of them, or when the
-// first start after the search's start or after a change of V comes fewer
-// than settle + thrsettle + 1 cycles after it.
+// A count starts as eom_count's does: eom_start_o with a wait of W =
+// eom_wait_o cycles begins the count W cycles later (at the clock edge before
+// the one at which eom_count takes its first word; with W = 0, at once).  The counts
+// are sampled from the codes, V, H and window driven then; the bench stops
+// with $fatal when any of them changes while a count waits or runs, when a
+// second start comes during one, when a count begins fewer than settle + 1
+// cycles after a change of them, or when the first count after the search's
+// start or after a change of V begins fewer than settle + thrsettle + 1
+// cycles after it.
 //
 // Prints, for each meas_done_o pulse:
 //   MEAS step S boost B pw P v V h H win W final F
@@ -59,6 +62,7 @@ module tb_adapt_search #(
   logic [15:0] settle = 16'd2;
   logic [15:0] thrsettle = 16'd0;
   logic        eom_start;
+  logic [16:0] eom_wait;
   logic        eom_done = 1'b0;
   logic [15:0] ea = '0, eb = '0;
   logic [3:0]  boost;
@@ -79,6 +83,7 @@ module tb_adapt_search #(
     .settle_i     (settle),
     .thr_settle_i (thrsettle),
     .eom_start_o  (eom_start),
+    .eom_wait_o   (eom_wait),
     .eom_done_i   (eom_done),
     .eom_a_i      (ea),
     .eom_b_i      (eb),
@@ -152,8 +157,10 @@ module tb_adapt_search #(
   int     nvcount = 0;
   logic [5:0] v_prev;
   int     cnt = -1;             // cycles left of the count running (-1: none)
+  int     wcnt = -1;            // cycles left of the wait before a count (-1: none)
   int     nmeas = 0;
   longint cyc = 0;
+  bit     count_begins;
 
   always @(posedge clk) begin : p_monitor
     bit e_ok, l_ok;
@@ -171,8 +178,23 @@ module tb_adapt_search #(
       vage = vage + 1;
     end
     eom_done <= 1'b0;
-    if (rst_n && eom_start === 1'b1) begin
-      if (cnt >= 0) $fatal(1, "tb_adapt_search: a start during a count");
+    begin : p_wait
+      bit begin_now;
+      begin_now = 1'b0;
+      if (rst_n && eom_start === 1'b1) begin
+        if (cnt >= 0 || wcnt >= 0) $fatal(1, "tb_adapt_search: a start during a count");
+        if (eom_wait == 17'd0) begin_now = 1'b1;
+        else        wcnt = int'(eom_wait);
+      end else if (wcnt > 0) begin
+        wcnt = wcnt - 1;
+      end
+      if (wcnt == 0) begin
+        wcnt = -1;
+        begin_now = 1'b1;
+      end
+      count_begins = begin_now;
+    end
+    if (count_begins) begin
       if (age < min_age) min_age = age;
       if (age < int'(settle) + 1)
         $fatal(1, "tb_adapt_search: a start %0d cycles after a change of the mask or code", age);
