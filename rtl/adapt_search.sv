@@ -209,9 +209,7 @@ module adapt_search #(
   } state_e;
 
   (* fsm_encoding = "none" *) state_e state_q;   // binary, as the enum (not one-hot)
-  logic [6:0]       idx_q;      // code under scan: {boost, pw}
-  logic [3:0]       cand_b_q;   // code driven
-  logic [2:0]       cand_p_q;
+  logic [6:0]       idx_q;      // code under scan: {boost, pw}, driven while final_q = 0
   logic [3:0]       best_b_q;
   logic [2:0]       best_p_q;
   logic [7:0]       wb_q;       // Wbest, 0..128
@@ -274,8 +272,8 @@ module adapt_search #(
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_ctrl
     if (!rst_ni) begin
       state_q  <= Idle;
-      cand_b_q <= BoostStart;
-      cand_p_q <= PwStart;
+      idx_q    <= {BoostStart, PwStart};   // the code driven out of reset
+      final_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
       win_q    <= 1'b0;
@@ -285,6 +283,8 @@ module adapt_search #(
       done_q  <= 1'b0;
       mdone_q <= 1'b0;
       if (start_i) begin
+        idx_q   <= '0;
+        final_q <= 1'b0;
         vsh_q   <= '0;
         h_q     <= '0;
         win_q   <= 1'b0;
@@ -295,12 +295,11 @@ module adapt_search #(
       end else begin
         unique case (state_q)
           Idle: ;
-          ScanInit: state_q <= CodeInit;
-          CodeInit: begin
-            cand_b_q <= idx_q[6:3];
-            cand_p_q <= idx_q[2:0];
-            state_q  <= Decide;
+          ScanInit: begin
+            idx_q   <= '0;
+            state_q <= CodeInit;
           end
+          CodeInit: state_q <= Decide;
           Decide: begin
             if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
@@ -337,8 +336,12 @@ module adapt_search #(
           end
           Update:   state_q <= Decide;
           NextCode: begin
-            if (idx_q == 7'd127) state_q <= ScanEnd;
-            else                 state_q <= CodeInit;
+            if (idx_q == 7'd127) begin
+              state_q <= ScanEnd;
+            end else begin
+              idx_q   <= idx_q + 7'd1;
+              state_q <= CodeInit;
+            end
           end
           ScanEnd: begin
             if (wb_q < MinW && v_cur != 6'd0) begin
@@ -353,9 +356,8 @@ module adapt_search #(
             state_q <= FinalSet;
           end
           FinalSet: begin
-            cand_b_q <= best_b_q;
-            cand_p_q <= best_p_q;
-            state_q  <= Launch;
+            final_q <= 1'b1;                       // the best code is driven
+            state_q <= Launch;
           end
           FinalChk: begin
             win_q   <= 1'b0;
@@ -370,7 +372,6 @@ module adapt_search #(
 
   always_ff @(posedge clk_i) begin : p_data
     if (start_i) begin
-      final_q <= 1'b0;
       limit_q <= 1'b0;
       conv_q  <= 1'b0;
       steps_q <= '0;
@@ -379,7 +380,6 @@ module adapt_search #(
     end else if (!abort_i) begin
       unique case (state_q)
         ScanInit: begin
-          idx_q    <= '0;
           wb_q     <= '0;
           best_b_q <= BoostStart;
           best_p_q <= PwStart;
@@ -397,8 +397,8 @@ module adapt_search #(
             // dropped
           end else if (dl == 7'd0 && dr == 7'd0) begin
             wb_q     <= fsum;                      // pL + pR = fL + fR > wb: the new best
-            best_b_q <= cand_b_q;
-            best_p_q <= cand_p_q;
+            best_b_q <= idx_q[6:3];
+            best_p_q <= idx_q[2:0];
             bmn_q    <= pmn;
           end else begin
             first_q <= 1'b0;
@@ -430,9 +430,7 @@ module adapt_search #(
             else        fr_q <= h_w;
           end
         end
-        NextCode: if (idx_q != 7'd127) idx_q <= idx_q + 7'd1;
         ScanEnd:  if (wb_q < MinW && v_cur != 6'd0) vnew_q <= 1'b1;   // V halves (v_cur > 0: it changes)
-        FinalSet: final_q <= 1'b1;
         FinalChk: begin
           me_q   <= (early_q > late_q) ? early_q : late_q;
           conv_q <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
@@ -453,8 +451,8 @@ module adapt_search #(
                         (launch_count || (state_q == MWait && eom_done_i && !win_q));
   assign eom_wait_o   = {1'b0, settle_i} + ((state_q == Launch && vnew_q) ? {1'b0, thr_settle_i} : 17'd0)
                         + 17'd2;
-  assign boost_o      = cand_b_q;
-  assign pw_o         = cand_p_q;
+  assign boost_o      = final_q ? best_b_q : idx_q[6:3];
+  assign pw_o         = final_q ? best_p_q : idx_q[2:0];
   assign v_o          = v_cur;
   assign h_o          = h_q;
   assign win_o        = win_q;

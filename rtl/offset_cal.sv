@@ -48,6 +48,7 @@ module offset_cal (
   input  wire logic        rst_ni,     // active-low asynchronous reset
   input  wire logic        start_i,    // start the search (pulse)
   input  wire logic        abort_i,    // stop and hold the trims
+  input  wire logic        clear_i,    // clear the flags (a start of the sequence)
   input  wire logic [15:0] ndec_i,     // decisions counted a bisection step (CAL_CFG[15:0])
   input  wire logic [15:0] ndec2_i,    // decisions counted at each code of the last bracket (CAL_CFG2[15:0])
   input  wire logic [15:0] settle_i,   // settling cycles after a code change (CAL_CFG[31:16])
@@ -141,7 +142,9 @@ module offset_cal (
         for (int s = 0; s < 4; s++) trim_q[s] <= '0;
       end else if (abort_i) begin
         run_q <= 1'b0;
+        if (clear_i) flag_q <= '0;
       end else begin
+        if (clear_i) flag_q <= '0;
         // (the engine's start for the next slicer loads code 0, which that slicer's trim
         // holds since start_i: sel_q still names the slicer just searched)
         if (e_set && !next) trim_q[sel_q] <= e_code;

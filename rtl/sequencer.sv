@@ -176,7 +176,6 @@ module sequencer #(
   logic        boot_q;       // the first cycle after reset
   logic        training_q;   // TRAIN_CYCLES counts
   logic [23:0] train_q;
-  logic [3:0]  flags_q;
   logic        cal_start_q, ad_start_q, clear_q;
   logic        mon_q;        // a monitor count was started and not yet taken
   logic [SUM_W-1:0] eomc_q;  // EOM_COUNT (at most 4 x 65535: SUM_W bits)
@@ -319,7 +318,6 @@ module sequencer #(
       boot_q      <= 1'b1;
       training_q  <= 1'b0;
       train_q     <= '0;
-      flags_q     <= '0;
       cal_start_q <= 1'b0;
       ad_start_q  <= 1'b0;
       clear_q     <= 1'b0;
@@ -340,8 +338,6 @@ module sequencer #(
       // count and the next state).
       over_q <= (state_q == Mission) && (errx_q > err_max_i);
       // Calibration flags, kept for STATUS.
-      if (go)                           flags_q <= '0;
-      else if (state_q == Cal && cal_done_i) flags_q <= cal_flags_i;
       // Training time.
       if (go) begin
         training_q <= 1'b1;
@@ -409,22 +405,19 @@ module sequencer #(
   // eom_count is idle and no count of the monitor is in flight); EOM_COUNT
   // is a + b of the last count.
   logic [SUM_W-1:0] eom_sum;   // this count's a + b, added to the first window's in the second
-  logic             mon_start_q;
+  logic             mon_start;
   assign eom_sum = ((state_q == Adapt && ad_win_i) ? eomc_q : '0)
                    + {2'b00, eom_a_i} + {2'b00, eom_b_i};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : p_monitor
     if (!rst_ni) begin
       mon_q       <= 1'b0;
-      mon_start_q <= 1'b0;
       eomc_q      <= '0;
     end else begin
-      mon_start_q <= 1'b0;
       if (state_q != Mission) begin
         mon_q <= 1'b0;
-      end else if (!mon_q && !eom_busy_i) begin
-        mon_q       <= 1'b1;
-        mon_start_q <= 1'b1;
+      end else if (mon_start) begin
+        mon_q <= 1'b1;
       end else if (mon_q && eom_done_i) begin
         mon_q <= 1'b0;
       end
@@ -438,7 +431,8 @@ module sequencer #(
     end
   end
 
-  assign mon_start_o = mon_start_q;
+  assign mon_start   = (state_q == Mission) && !mon_q && !eom_busy_i;
+  assign mon_start_o = mon_start;
 
   // ------------------------------------------------ driven codes
   // Each code is held once, where it is made (adapt_search's codes and mask,
@@ -472,7 +466,7 @@ module sequencer #(
   assign status_o       = status_q;
   assign lock_o         = lock_q;
   assign done_o         = done_q;
-  assign flags_o        = flags_q;
+  assign flags_o        = cal_flags_i;   // offset_cal's, cleared at each start (prbs_clear_o)
   assign eom_count_o    = 32'(eomc_q);
   assign train_cycles_o = train_q;
 

@@ -192,6 +192,7 @@ module unmurk_ctrl (
     .rst_ni    (rst_ni),
     .start_i   (cal_start),
     .abort_i   (cal_abort),
+    .clear_i   (prbs_clear),     // a start of the sequence (the sequencer's, a cycle late)
     .ndec_i    (r_cal_ndec),
     .ndec2_i   (r_cal_ndec2),
     .settle_i  (r_cal_settle),

@@ -34,7 +34,7 @@ module tb_offset_cal;
   logic [7:0]  dec;
 
   offset_cal u_cal (
-    .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0),
+    .clk_i (clk), .rst_ni (rst_n), .start_i (start), .abort_i (1'b0), .clear_i (1'b0),
     .ndec_i (ndec), .ndec2_i (ndec2), .settle_i (settle), .thr_settle_i (thr_settle),
     .d_i (d), .ea_i (ea), .eb_i (eb),
     .eom_own_o (own), .eom_start_o (e_start), .eom_wait_o (e_wait), .eom_nbits_o (e_nbits),
