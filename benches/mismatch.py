@@ -100,8 +100,10 @@ beyond the network below.
       (8 mV took a fourth cycle, about 60 CPU s); a trip point outside it widens the window
       past that end, doubling, and is searched again after offset_cal (never read
       unbracketed).
-   b. offset_cal (cycles 0 and 4..16): the real rtl/offset_cal.sv (benches/tb_offset_cal.sv
-      in Verilator, NDRAW instances in lock-step).  Its six bisection steps (cycles 0 and
+   b. offset_cal (cycles 0 and 4..16): the real trim search of rtl/offset_cal.sv, its engine
+      rtl/offset_search.sv with rtl/eom_count.sv counting for it (benches/tb_offset_cal.sv
+      in Verilator, one engine for each of the 4 x NDRAW slicers, in lock-step; on the chip
+      one engine searches the four slicers one after the other, each alone).  Its six bisection steps (cycles 0 and
       4..8) are one bank cycle each at the codes it asks for (the first asks for FIRST_CODE,
       0, of every slicer: that is the code and level of cycle 0, run before the harness
       starts, and any other first code fails the bench), every input at its draw's

@@ -24,8 +24,8 @@
 //   kind `state` or `meas`; bit = bits launched by then; v = the driven
 //   thr_a (err_a's threshold, the mask's V); for state rows h and window are
 //   read from ph_a (h = |ph_a|, window 0 when ph_a <= 0) and count is -1; for
-//   meas rows boost, pw, h, window are adapt_search's and count its
-//   last_count_o.
+//   meas rows boost, pw, h, window are adapt_search's and count the
+//   measurement's count (EOM_COUNT, the sequencer's sum of its four counts).
 //   The summary (+out) is read from the logic's registers over APB at the
 //   end: `key value...` lines: status, state, boost, pw, trims (de do ea eb,
 //   signed), v, h, train_cycles (TRAIN_CYCLES), train_bits (16 x

@@ -29,13 +29,18 @@
 // window 0, err_a early at +V and err_b late at -V; wait settle_i + 1 cycles,
 // or settle_i + thr_settle_i + 1 when V has changed, see below; count
 // EOM_BITS even bits with eom_count; then window 1, swapped; wait
-// settle_i + 1; count).  err_a at +V checks the ones (a one below +V is a violation) and
+// settle_i + 1; count).  The waits are eom_count's: each count is started
+// with the code and mask it measures and a wait (eom_wait_o) of those cycles
+// plus one, so that its first word is one of settle_i + 1 cycles or more after
+// the change, as when the wait was counted here.  err_a at +V checks the ones (a one below +V is a violation) and
 // err_b at -V the zeros, so the four counts split into the two sides of the
 // data clock, each checking ones and zeros there:
 //     early = a(window 0) + b(window 1)    phase -H, both rails
 //     late  = b(window 0) + a(window 1)    phase +H, both rails
 // A side passes at H when its count is at or below thr_i (MASK_CFG[23:16]).
-// last_count_o is early + late, the four counts summed (as EOM_COUNT shows).
+// Each side's count is held to 9 bits, saturating at 511: thr_i is at most
+// 255, so a saturated side fails as its whole count would.  The four counts'
+// sum (EOM_COUNT) is the sequencer's, added up as each window ends.
 //
 // The score of a code: the opening of each side, pL (pR) = the number of
 // phases 0, 1, .. H that pass on the early (late) side, found by bisection
@@ -90,8 +95,10 @@
 // other one settle_i: settle_i covers the way of a code to the slice and of
 // the decisions back through the deserialisers, thr_settle_i the thr_dac's
 // own settling, which starts once the code reaches its pins.  A change is
-// seen as V differing from the last measurement's V, or no measurement
-// since start_i; the 17-bit wait keeps the sum whole.
+// marked (vnew_q) at start_i and at each halving of V (v_o = v0_i >> the
+// halvings, which changes V whenever V > 0); a change of MASK_CFG V by
+// software while a search runs is not seen.  The 17-bit wait keeps the sum
+// whole.
 // Why a wait and not a faster DAC.  The thr_dac's outputs sit on 100 fF
 // behind about 150 kohm: a time constant of 15.6 ns at tt and 20.8 ns at ss
 // (scripts/unmurk/thrsettle.py, the thr_dac with its strongarm as in the
@@ -116,17 +123,23 @@
 // slower of the two steps measured), so 128 cycles are 1.76 times that.
 //
 // Handshake: start_i (pulse) starts from any state; abort_i returns to idle.
-// done_o is a one-cycle pulse; the codes, V, H, steps, me_o, the last count
-// and converged_o then hold until the next start.  meas_done_o pulses after
-// each measurement, with last_count_o, steps_o, the code measured (boost_o,
-// pw_o), h_o and win_o (1: the second window was the last): the training
-// trace.
+// done_o is a one-cycle pulse; the codes, V, H, steps, me_o and converged_o
+// then hold until the next start.  meas_done_o pulses after each
+// measurement, with steps_o, the code measured (boost_o, pw_o), h_o and win_o
+// (1: the second window was the last), and the sequencer's EOM_COUNT the
+// measurement's count: the training trace.
+//
+// Registers: the code driven is the scan's index (idx_q) while the scan runs
+// and the best code (best_*_q) from the confirming measurement on (final_q);
+// no register holds a copy of either.  p_ctrl's registers (the state, the
+// index, final_q, V's halvings, H, the window and the pulses) carry the
+// reset; p_data's are loaded before they are read and carry none.
 //
 // Timing (clk_i, 1.28 ns): one operation a state.  The widest paths are the
-// SUM_W-bit add of a count into a side's sum (after a 2:1 choice of a or b),
-// the SUM_W-bit compare of a side's count with thr_i, and the 8-bit compare
-// of fL + fR (registered) with Wbest; the bracket sums and midpoints are
-// 7-bit adds registered in their own state.
+// 10-bit saturating add of a count into a side's sum (after a 2:1 choice of
+// a or b), and in Decide the 8-bit compare of fL + fR (a 7-bit add) with
+// Wbest, and the brackets' widths (7-bit subtractions) compared with each
+// other to choose the next probe's midpoint (a 7-bit add).
 //
 // Parameters and the reason for each default:
 //   COUNT_W   = 16:   eom_count's counter width (one slicer, one window).

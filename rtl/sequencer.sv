@@ -22,27 +22,30 @@
 //             Mission.
 //   4 Mission locked; status 4, lock_o = 1, done_o = 1; the PRBS7 errors are
 //             counted and the eye-opening monitor counts window 0 again and
-//             again (eom_count_o).  tmo_q times windows of 2^LOSS_CFG[12:8]
-//             cycles, one after the other from the entry, and errc_q counts
-//             the bit errors of the present window (saturating at 255): more
-//             than LOSS_CFG[7:0] of them -> Failed, status 14 (the compare
-//             is registered: a cycle after the count passes the limit).  A mask below
-//             the floor -> Failed, status 12.  A loss of the checker's lock
-//             (with no more errors than that) returns to Lock with a fresh
-//             time-out, and lock is declared again only after a new check.
+//             again (eom_count_o).  Loss of lock (below): more than
+//             LOSS_CFG[7:0] bit errors within any 2^LOSS_CFG[12:8] cycles
+//             -> Failed, status 14 (the compare is registered: a cycle after
+//             the count passes the limit).  A mask below the floor -> Failed,
+//             status 12.  A loss of the checker's lock (with no more errors
+//             than that) returns to Lock with a fresh time-out, and lock is
+//             declared again only after a new check.
 //   5 Failed  status 8..14, done_o = 1, lock_o = 0; the codes hold.
 // lock_o is the declared lock (state Mission), not the checker's own lock,
 // which STATUS shows apart.  lock_o and done_o are registers of their own,
 // loaded from the next state, so they equal the state's decode each cycle.
 // skip_cal leaves Cal out (the trims hold), skip_adapt leaves Adapt out (the
 // CTLE codes and H hold).  A start from any state clears the PRBS7 error
-// counter and TRAIN_CYCLES and starts again; so does nothing else.
+// counter, offset_cal's trim flags (prbs_clear_o, a cycle later) and
+// TRAIN_CYCLES and starts again; so does nothing else.  flags_o (STATUS[13:10])
+// is offset_cal's own: each slicer's flag as its search ends.
 // TRAIN_CYCLES counts the core cycles from the start to the first entry into
 // Mission (or Failed), saturating.
 //
-// Codes at the outputs (registered): boost, peak width from adapt_search or,
-// with force_ctle, from FORCE_CTLE; the trims from offset_cal or, with
-// force_trim, FORCE_TRIM; the mask (V, H, window, zero) from the state
+// Codes at the outputs (a 2:1 choice of the registers that hold them, each
+// held once: adapt_search's, offset_cal's, the FORCE registers): boost, peak
+// width from adapt_search or, with force_ctle, from FORCE_CTLE; the trims from
+// offset_cal or, with force_trim, FORCE_TRIM; the mask (V, H, window, zero,
+// decoded from the state register) from the state
 // (Cal: zero; Adapt: adapt_search's V, H and window; otherwise
 // adapt_search's V and H, window 0) or, with force_mask, V and H from
 // FORCE_MASK with the state's window and no zeroing.  adapt_search's V is
@@ -55,27 +58,50 @@
 // is after limit + 1 cycles.  The counter's decrement and its zero test are of
 // the register itself, not chained.
 //
-// The lock check and the mission windows reuse the time-out's down-counter
-// (idle in both before); their lengths are 2^n cycles, n from a 5-bit field
-// (loaded as 2^n - 1, so a check or window spans 2^n cycles; n >= 24 gives
-// 2^24).  The errors come from prbs7_check's pipeline (err_bits_i, the bit
-// errors of one counted word, two cycles after the word): the checker counts
-// in Lock and Mission while it is locked, so PRBS_ERR shows the errors of a
-// failed lock check as well.
+// The lock check and the mission's buckets reuse the time-out's down-counter
+// (idle in both before).  The check spans 2^n cycles, n = LOCK_CFG[20:16]
+// (loaded as 2^n - 1; n >= 24 gives 2^24).  The errors come from
+// prbs7_check's pipeline (err_bits_i, the bit errors of one counted word, a
+// cycle after the word): the checker counts in Lock and Mission while it is
+// locked, so PRBS_ERR shows the errors of a failed lock check as well.
+//
+// Loss of lock over any window.  A window is T = 2^n cycles, n =
+// LOSS_CFG[12:8] (n >= 24: 2^24).  Mission time is cut into buckets of
+// B = T / 2 cycles (B = 1 at n = 0), one after the other from the entry into
+// Mission, timed by tmo_q.  Three saturating counts (0..255) run: errz_q the
+// errors of the present bucket, erry_q those of the bucket before and the
+// present one, errx_q those of the two buckets before and the present one;
+// at each bucket's end errx_q takes erry_q's count, erry_q errz_q's, errz_q
+// starts afresh (each with the cycle's own errors added).  All three are 0
+// on entry (the lock check saw no error).  errx_q spans at least 2B = T
+// cycles (the two whole buckets before the present one, with at least its
+// first cycle) and at most 3B = 1.5 T (3 cycles at n = 0), ending with the
+// present cycle, or all of Mission when that is shorter.  So:
+//   - any T consecutive cycles of Mission with more than LOSS_CFG[7:0]
+//     errors end the sequence (status 14): at the window's last cycle
+//     errx_q holds all of its errors;
+//   - the sequence is never ended unless some 1.5 T consecutive cycles (3 at
+//     n = 0) hold more than LOSS_CFG[7:0] errors.
+// With LOSS_CFG[7:0] = 255 it never ends (the counts saturate at 255).
 //
 // Widths: the time-outs and TRAIN_CYCLES are 24 bits (16.7 M core cycles,
 // 21.5 ms), four times the adaptation's reset limit of 4,194,304 cycles;
-// TRAIN_CYCLES saturates at 2^24 - 1; the window's error count 8 bits
+// TRAIN_CYCLES saturates at 2^24 - 1; the mission's error counts 8 bits
 // (LOSS_CFG[7:0]'s range; at 255 the limit can never be exceeded).
+// Registers without a reset: tmo_q and the three error counts, each loaded
+// before it is read (on entry into every phase that reads it).
 // Timing: clk_i (1.28 ns); the widest paths are the 24-bit decrement and the
-// 24-bit saturating increment of TRAIN_CYCLES; the check's and window's
+// 24-bit saturating increment of TRAIN_CYCLES; the check's and bucket's
 // lengths are a 24-bit mask from a 5-bit shift into the counter's load
-// multiplexer; the error count an 8-bit add of 5 bits, saturating.  The two
+// multiplexer; each error count an 8-bit add of 5 bits, saturating.  The two
 // compares that the next state reads are registered apart (floor_ok_q from
-// the mask's next value, over_q from the count), so that neither lies on the
-// path through the next state into the counter's load.
+// the mask driven, a cycle late; over_q from the count), so that neither
+// lies on the path through the next state into the counter's load.
+// EOM_COUNT (eom_count_o): in Adapt the sum of adapt_search's counts as
+// eom_count ends each window (err_a + err_b of the first window, then the four
+// counts of both), in Mission the monitor's a + b; SUM_W bits.
 // Parameters and the reason for the default:
-//   SUM_W = 18: adapt_search's count width (eom_count's 16 + 2).
+//   SUM_W = 18: a measurement's count width (eom_count's 16 + 2: four counts).
 `default_nettype none
 
 module sequencer #(
@@ -127,7 +153,7 @@ module sequencer #(
   input  wire logic [SUM_W-3:0] eom_b_i,
   // prbs7_check
   input  wire logic             lock_i,
-  input  wire logic [4:0]       err_bits_i,      // bit errors of one counted word (2 cycles late)
+  input  wire logic [4:0]       err_bits_i,      // bit errors of one counted word (a cycle late)
   output logic                  prbs_count_o,    // count PRBS7 errors
   output logic                  prbs_clear_o,    // clear the PRBS7 error count
   // outputs of the logic
@@ -206,9 +232,9 @@ module sequencer #(
   logic tmo_zero;
   assign tmo_zero = (tmo_q == 24'd0);
 
-  // The mask driven is at least the floor (floor_ok_q, registered with v_q
-  // and h_q from their next values, so that it is of the same cycle's mask);
-  // a word of the lock check or of mission mode held a bit error.
+  // The mask driven the cycle before is at least the floor (floor_ok_q, the
+  // compare registered); a word of the lock check or of mission mode held a
+  // bit error.
   logic floor_ok, err_seen;
   assign floor_ok = floor_ok_q;
   assign err_seen = (err_bits_i != 5'd0);

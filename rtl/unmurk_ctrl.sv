@@ -6,34 +6,49 @@
 //   prbs7_check  checks d; counts its bit errors in the lock and mission
 //                states once locked (PRBS_ERR), cleared by a start or
 //                CTRL.clear_errors; each word's count goes to the sequencer
-//   eom_count    counts the mask violations of ea and eb over EOM_BITS even
-//                bits; started by adapt_search (adaptation) or by the
-//                sequencer's monitor (mission mode)
-//   offset_cal   the trim search (CAL_CFG, CAL_CFG2), started and stopped by the sequencer
+//   eom_count    the one counter of the logic's measurements: the mask
+//                violations of ea and eb over EOM_BITS even bits, started by
+//                adapt_search (adaptation, with its settling wait) or by the
+//                sequencer's monitor (mission mode); in calibration the ones
+//                of the slicer that offset_cal searches (its wait and counts)
+//   offset_cal   the trim search (CAL_CFG, CAL_CFG2), one engine serving the
+//                four slicers in turn, started and stopped by the sequencer;
+//                it holds the four trims
 //   adapt_search the boost and peak-width search: a scan of every code, each
 //                scored by its eye's width at V measured on each side of the
 //                data clock (MASK_CFG V, largest H and threshold, settling
 //                cycles of CAL_CFG, and THR_CFG's cycles added after a change
-//                of V); it drives the mask's V and H
-//   sequencer    the phases, their time-outs and status, the driven codes
-//                (FORCE registers, skip_cal, skip_adapt, TRAIN_CYCLES), and
-//                the declared lock (lock_o): a mask at least LOCK_CFG's
-//                floor, the lock check without a PRBS7 error, and no more
-//                errors in a mission window than LOSS_CFG allows
-//   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
+//                of V); it holds the CTLE codes and the mask's V and H
+//   sequencer    the phases, their time-outs and status, the choice of the
+//                driven codes (FORCE registers, skip_cal, skip_adapt,
+//                TRAIN_CYCLES), EOM_COUNT, and the declared lock (lock_o): a
+//                mask at least LOCK_CFG's floor, the lock check without a
+//                PRBS7 error, and no more errors within any mission window of
+//                LOSS_CFG's length than it allows
+//   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases (gates)
 //   trim_lines   each slicer's held trim code to its strongarm's 10 trim
 //                lines (tl_*_o); trim_*_o give the same codes
 //   regs         the APB-style register port
-// Everything but deser_1to2's word-clock registers runs on clk_i.  Every
-// output is a register output except prdata_o (a register), pready_o (the
-// constant 1), pslverr_o (a register and the access phase) and the trim lines
-// tl_*_o (trim_lines: gates from the held trim registers, static in mission).
+// Everything but deser_1to2's word-clock registers runs on clk_i.  Each code
+// is held in one register, where it is made (offset_cal's trims,
+// adapt_search's CTLE codes and mask, the FORCE registers); the outputs are
+// registers or gates from registers: state_o, status_o, lock_o, done_o and
+// cal_o are registers; boost_o, pw_o, trim_*_o, thr_*_o and ph_*_o a 2:1
+// choice of held registers (FORCE or not) and, for the mask, a negation and
+// the state's decode; tl_*_o trim_lines' gates from the trims; prdata_o the
+// read multiplexer of the access's address; pslverr_o the access's decode;
+// pready_o the constant 1.  The codes are static in mission; a code may
+// glitch in the cycle in which it changes, inside the settling waits below.
 //
-// Latency of a code: the sequencer registers the code, mask_ctrl registers
-// the thresholds and phases one cycle later; the settling cycles of CAL_CFG
-// (16 at reset) cover this and the way back through the deserialisers.  A
-// new threshold also needs the thr_dac's own settling (tens of ns): after a
+// Latency of a code: a code or mask reaches the outputs in the cycle its
+// register changes; the settling cycles of CAL_CFG (16 at reset) cover the
+// slice's response and the way back through the deserialisers.  A new
+// threshold also needs the thr_dac's own settling (tens of ns): after a
 // change of V adapt_search waits THR_CFG's cycles on top (128 at reset).
+// Resets: only on the registers whose value leaves a block or steers it
+// (states, held codes, the register file, counts read by software); the
+// search, count, time-out and word registers load before they are read and
+// carry none (the reset bench checks every output for x or z).
 // No parameters: the counter widths are fixed by the register map.
 `default_nettype none
 

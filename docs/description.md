@@ -172,8 +172,10 @@ stand in one bank transient behind a network with the CTLE's output impedance
 at their draw's CTLE output (checked against the front end's own impedance in
 every run: within 1.15 / 3.18 / 0.96 % to 12.5 GHz at tt / ss / ff). A decision
 a clock cycle: the offset before trim (3 cycles about a prediction from the
-draw's values, 1 mV resolution), then 20 copies of the real `offset_cal`
-(Verilator, `benches/tb_offset_cal.sv`) in lock-step: its six bisection steps,
+draw's values, 1 mV resolution), then the real trim search of `offset_cal`
+(its engine `offset_search` with `eom_count` counting for it, one copy for each
+of the 80 slicers, Verilator, `benches/tb_offset_cal.sv`; on the chip one engine
+searches the four slicers one after the other) in lock-step: its six bisection steps,
 one cycle each on the transistors' decisions at the calibration state's
 output; at each of its last bracket's two codes the slicer's trip point
 measured in the transistors (4 cycles, 0.5 mV resolution) and 1024 decisions

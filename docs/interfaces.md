@@ -123,7 +123,7 @@ by two, whose rising edges coincide with every other rising edge of
 | psel_i, penable_i, pwrite_i | in | 1 each | APB-style port on `clk_i` (setup phase: psel; access phase: psel and penable) |
 | paddr_i | in | 8 | byte address, word-aligned |
 | pwdata_i | in | 32 | write data |
-| prdata_o | out | 32 | read data |
+| prdata_o | out | 32 | read data of paddr_i, valid in the access phase (the read multiplexer of the address, not a register) |
 | pready_o | out | 1 | 1 in every access phase (no wait states) |
 | pslverr_o | out | 1 | 1 in the access phase of a write to a read-only or unknown address, or a read of an unknown one; such a write changes nothing |
 | boost_o | out | 4 | CTLE boost `b0..b3` |
@@ -135,7 +135,7 @@ by two, whose rising edges coincide with every other rising edge of
 | ph_a_o, ph_b_o | out | 7 each | the bench interpolator's phase of `ck_ea`, `ck_eb` relative to the data clock `ck_i`, two's complement, in steps of UI/64 (1.25 ps); negative is early |
 | cal_o | out | 1 | 1 while the slicers' inputs must be at zero difference (offset calibration) |
 | state_o | out | 3 | sequencer state: 0 reset, 1 calibration, 2 adaptation, 3 lock (mission mode, waiting for PRBS7 lock, then the lock check), 4 mission (locked), 5 failed |
-| status_o | out | 4 | status code: 0 idle, 1 calibrating, 2 adapting, 3 waiting for lock, 4 locked; 8 calibration time-out, 9 a trim ran out of range, 10 adaptation time-out, 11 lock time-out, 12 no eye at the floor (the mask below LOCK_CFG's floor), 13 PRBS7 errors at the lock check, 14 PRBS7 errors in mission beyond LOSS_CFG's limit within a window (see "When the logic declares lock" below) |
+| status_o | out | 4 | status code: 0 idle, 1 calibrating, 2 adapting, 3 waiting for lock, 4 locked; 8 calibration time-out, 9 a trim ran out of range, 10 adaptation time-out, 11 lock time-out, 12 no eye at the floor (the mask below LOCK_CFG's floor), 13 PRBS7 errors at the lock check, 14 PRBS7 errors in mission beyond LOSS_CFG's limit within a window of its length, wherever the window falls (see "When the logic declares lock" below) |
 | lock_o | out | 1 | the declared lock: 1 in state 4 (status 4) only, so 0 in every failed state; the PRBS7 checker's own lock is STATUS[16] |
 | done_o | out | 1 | the sequence has ended: locked (status 4) or failed (status 8 to 14) |
 
@@ -153,7 +153,8 @@ scores every code by the width of its eye at V, each side's opening found
 apart (a side passes at H when its count is at or below the MASK_CFG
 threshold), and keeps the widest; it starts from MASK_CFG V and halves V when
 a whole scan finds no code open by UI/8. EOM_COUNT shows the sum of the four
-counts. In mission mode the mask stays at its last size (the adapted code's V
+counts (summed as each window ends: between the two windows of a
+measurement it shows the first window's two). In mission mode the mask stays at its last size (the adapted code's V
 and the widest centred H that both its sides passed, less one phase code)
 with err_a early and err_b late, as a monitor.
 
@@ -171,11 +172,20 @@ three things held, each with its own failure (state 5, `done_o` = 1, `lock_o`
    2^LOCK_CFG[20:16] core cycles; otherwise status 13, STATUS[15] = 1, and
    PRBS_ERR holds the errors counted. The check's end enters state 4.
    TIMEOUT_LOCK bounds the wait for the checker's lock only.
-3. In state 4, the errors of each window of 2^LOSS_CFG[12:8] core cycles
-   (windows one after the other from the entry into state 4) are counted
-   apart from PRBS_ERR (saturating at 255, not cleared by clear_errors):
-   more than LOSS_CFG[7:0] of them end the sequence with status 14,
-   STATUS[15] = 1; `lock_o` falls with the state. A loss of the checker's own
+3. In state 4, more than LOSS_CFG[7:0] PRBS7 bit errors within any
+   2^LOSS_CFG[12:8] consecutive core cycles (a window, T cycles) end the
+   sequence with status 14, STATUS[15] = 1; `lock_o` falls with the state.
+   The errors are counted apart from PRBS_ERR (saturating at 255, not
+   cleared by clear_errors) in buckets of T/2 cycles, one after the other
+   from the entry into state 4: the count compared with the limit holds the
+   errors of the present bucket and of the two before it (none before the
+   entry: the lock check saw none), so it spans at least T cycles and at most
+   1.5 T, ending with the present cycle. The exact guarantee: any window of T
+   cycles in state 4 with more than the limit ends the sequence (a cycle
+   after the window's last error, the compare being registered), wherever
+   it falls; and the sequence is never ended unless some 1.5 T consecutive
+   cycles hold more than the limit (n = 0: T = 1, buckets of 1 cycle, spans
+   of 2 to 3 cycles). A loss of the checker's own
    lock (four wrong words in a row) within the limit returns to state 3
    (status 3, `lock_o` = 0), where lock is declared again only after a new
    lock check.
@@ -214,12 +224,16 @@ The reset values and what they are in millivolts, picoseconds and bits:
   4e-5 (the rate that the logic had locked on at 28.6 dB at ss: 4 errors in
   100,336 bits), 7 % at 1e-5, and a lane at 1e-12 fails it with
   probability 2.6e-7.
-- Loss of lock: more than 15 bit errors within a window of 2^16 core cycles
-  (65,536 cycles, 1,048,576 bits, 83.9 us), a rate above 1.5e-5 held over
-  a window. At 4e-5 a window holds 42 errors on average (16 or more with
-  probability 1 - 2e-6); at 1e-6 it holds 1.05 (16 or more with probability
-  4e-14); single upsets and short bursts (the 8 flips of the logic
-  bench's errors case) stay within it, and PRBS_ERR counts them for a host.
+- Loss of lock: more than 15 bit errors within any 2^16 consecutive core
+  cycles (65,536 cycles, 1,048,576 bits, 83.9 us), a rate above 1.5e-5 held
+  over a window, wherever the window starts: 15 errors just before a
+  boundary of windows counted one after the other and 15 just after it no
+  longer keep the lock (the logic bench's errstraddle case). At 4e-5 every
+  window holds 42 errors on average (16 or more with probability 1 - 2e-6);
+  at 1e-6 the count's longest span (1.5 windows, 1,572,864 bits) holds 1.57
+  on average (16 or more with probability 1.5e-11; 4e-14 for one window);
+  single upsets and short bursts (the 8 flips of the logic bench's errors
+  case) stay within it, and PRBS_ERR counts them for a host.
   LOSS_CFG[7:0] = 255 turns the loss off (the count saturates at 255).
 
 Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in brackets):
@@ -227,7 +241,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | Addr | Name | Access | Fields |
 |---|---|---|---|
 | 0x00 | CTRL | RW | [0] start: writing 1 restarts the sequence (reads 0); [1] auto_start [1]: start after reset; [2] force_ctle; [3] force_trim; [4] force_mask: drive the outputs from the FORCE registers instead of the logic's own codes; [5] skip_cal; [6] skip_adapt; [7] clear_errors: writing 1 clears the PRBS7 error counter (reads 0). Start the sequence (reset with auto_start, or start) only once the pads' common mode has settled: time constant rx_term's 7.1 kohm times the two AC-coupling capacitors in parallel (142 us with 10 nF a side) |
-| 0x04 | STATUS | RO | [2:0] state, [7:4] status code, [8] lock (the declared lock, `lock_o`), [9] done, [13:10] trim out of range, one bit a slicer (de, do, ea, eb), [14] no eye at the floor (status 12), [15] PRBS7 errors ended the sequence (status 13 or 14), [16] the PRBS7 checker's own lock |
+| 0x04 | STATUS | RO | [2:0] state, [7:4] status code, [8] lock (the declared lock, `lock_o`), [9] done, [13:10] trim out of range, one bit a slicer (de, do, ea, eb; each set as that slicer's search ends, all cleared at a start), [14] no eye at the floor (status 12), [15] PRBS7 errors ended the sequence (status 13 or 14), [16] the PRBS7 checker's own lock |
 | 0x08 | CODES | RO | the driven codes: [3:0] boost, [6:4] peak width, [13:8] mask H, [21:16] mask V |
 | 0x0C | TRIMS | RO | driven trims: [5:0] de, [13:8] do, [21:16] ea, [29:24] eb |
 | 0x10 | FORCE_CTLE | RW | [3:0] boost [0], [6:4] peak width [0] |
@@ -240,26 +254,30 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x2C | TIMEOUT_ADAPT | RW | [23:0] core cycles [4194304] |
 | 0x30 | TIMEOUT_LOCK | RW | [23:0] core cycles [4096] |
 | 0x34 | PRBS_ERR | RO | saturating PRBS7 error count of states 3 and 4 while the checker is locked (the lock check's errors and mission mode's) |
-| 0x38 | EOM_COUNT | RO | last mask violation count |
+| 0x38 | EOM_COUNT | RO | last mask violation count: in adaptation the measurement's four counts, summed as each window ends (the first window's two between its windows); in mission the monitor's last count (err_a + err_b of window 0) |
 | 0x3C | TRAIN_CYCLES | RO | [23:0] core cycles from the start of calibration to the declared lock (the lock check's end) or a failure, saturating at 2^24 - 1 |
 | 0x40 | ID | RO | 0x554D0001 |
 | 0x44 | THR_CFG | RW | [15:0] core cycles added to CAL_CFG's settling after a change of the error slicers' thresholds [128] (see below) |
 | 0x48 | CAL_CFG2 | RW | [15:0] decisions counted at each of the two codes of the trim search's last bracket, whose counts pick the code nearer the trip point, 1 to 65535 [1024] |
 | 0x4C | LOCK_CFG | RW | [5:0] V floor, threshold codes [11]; [13:8] H floor, phase codes [12]; [20:16] n: the lock check spans 2^n core cycles (n >= 24: 2^24) [14] (see "When the logic declares lock") |
-| 0x50 | LOSS_CFG | RW | [7:0] bit errors allowed in one mission window; one more ends the sequence with status 14 (255: never) [15]; [12:8] n: a window spans 2^n core cycles (n >= 24: 2^24) [16] |
+| 0x50 | LOSS_CFG | RW | [7:0] bit errors allowed within any mission window; one more ends the sequence with status 14 (255: never) [15]; [12:8] n: a window spans 2^n core cycles (n >= 24: 2^24) [16] (the exact rule: "When the logic declares lock", 3) |
 
 Known addresses are the word-aligned ones from 0x00 to 0x50; any other is unknown.
 
-The trim search (`offset_cal`, while `cal_o` is 1) bisects the codes of all four
-slicers together in six steps of CAL_CFG's count each, then counts CAL_CFG2's number of
+The trim search (`offset_cal`, while `cal_o` is 1) searches the four slicers one after the
+other (data_e, data_o, err_a, err_b) with one engine, the others' trims held: for each it
+bisects the codes in six steps of CAL_CFG's count each, then counts CAL_CFG2's number of
 decisions at each of its last bracket's two codes and keeps the code whose share of ones
 is nearer a half; a slicer mostly ones at +31 or mostly zeros at -31 (by the last count)
-is left there and flagged (STATUS[13:10], status 9).  The counts tell the nearer code only
-through the noise on the slicers' inputs (the CTLE's and the slicers' own); without noise
-the pick is the upper code, up to one trim step above the trip point.  A run takes
-6 x (settle + ceil(CAL_CFG count / 8) + 5) + 2 x (settle + ceil(CAL_CFG2 count / 8) + 5)
-core cycles, plus THR_CFG's before the first step, 600 at the reset values, which
-TIMEOUT_CAL must cover.
+is left there and flagged (STATUS[13:10], status 9, once all four are searched).  The
+counts tell the nearer code only through the noise on the slicers' inputs (the CTLE's and
+the slicers' own); without noise the pick is the upper code, up to one trim step above the
+trip point.  One slicer's search takes C = 6 x (settle + ceil(CAL_CFG count / 8) + 5) +
+2 x (settle + ceil(CAL_CFG2 count / 8) + 5) core cycles; a run takes 4 x C + 3, plus
+THR_CFG's before the first step: 2019 at the reset values (C = 472), 1419 more than four
+searches side by side (1.82 us, 22,704 bits of link time), which TIMEOUT_CAL (65536 at
+reset) must cover.  The decisions are counted by eom_count, which the eye-opening monitor
+does not use in calibration.
 
 **What each wait covers.** Every count of mask violations (adapt_search) and
 every trim step's count (offset_cal) starts only after a wait, so that the
@@ -270,8 +288,8 @@ decisions it counts were all made with the codes under test:
   code or the mask's window and phases.  It does not cover a change of the
   error slicers' thresholds (the mask's V), which settle with the thr_dac's
   time constant, longer than this wait: THR_CFG below adds that.  It covers the logic's own latency
-  (the sequencer registers a code, mask_ctrl the thresholds and phases a
-  cycle later), the slice's response to a CTLE or trim code, and the
+  (a code reaches the outputs in the cycle its register changes: gates
+  from the held registers), the slice's response to a CTLE or trim code, and the
   decisions' way back through the transistor deserialisers and
   `deser_1to2` (the lane model's word latency).
 - THR_CFG [15:0] (128 at reset): after a change of the mask's half-height V
