@@ -269,7 +269,8 @@ other (data_e, data_o, err_a, err_b) with one engine, the others' trims held: fo
 bisects the codes in six steps of CAL_CFG's count each, then counts CAL_CFG2's number of
 decisions at each of its last bracket's two codes and keeps the code whose share of ones
 is nearer a half; a slicer mostly ones at +31 or mostly zeros at -31 (by the last count)
-is left there and flagged (STATUS[13:10], status 9, once all four are searched).  The
+is left there and flagged (its STATUS[13:10] bit as its search ends; status 9 once all four
+are searched).  The
 counts tell the nearer code only through the noise on the slicers' inputs (the CTLE's and
 the slicers' own); without noise the pick is the upper code, up to one trim step above the
 trip point.  One slicer's search takes C = 6 x (settle + ceil(CAL_CFG count / 8) + 5) +

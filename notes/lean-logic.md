@@ -113,6 +113,16 @@ not flow runs):
   cells, less area); not kept.
 - Registering prdata_o again would add 32 flip-flops and give the read path a cycle (the
   worst setup slack at slow is that path's).
+- Tried after the flow run and not kept, each through the flow's synthesis stage alone
+  (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk synth` in a run folder of
+  its own, on copies of 1b71c70): one shift for both of the time-out counter's 2^n loads
+  (the lock check's and the mission bucket's, bucket = check >> 1), 5,948 cells and 790
+  um2; no reset on PRBS_ERR's count (cleared by the start that CTRL.auto_start gives
+  after reset), 6,038 and 794 um2; both with TRAIN_CYCLES and EOM_COUNT also without a
+  reset, 6,082 and 797 um2; the read multiplexer selected by paddr_i[6:2] with the known
+  address decoded apart, 6,082 and 801 um2. Yosys's generic count fell with each of the
+  first three (5,197 to 5,028 for all), the flow's mapping did not: changes of this size
+  move its count by its own noise.
 
 ## The training time
 
