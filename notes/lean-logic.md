@@ -182,6 +182,8 @@ eom_count), was run once at tt (`signoff sim signoff/unmurk.toml mismatch --corn
 flagged). The unit tests (`python3 -m unittest discover -s tests -t .`, 627 tests), `make
 lint`, `make synth` and `python3 benches/reset.py` (0 unknown of 143 output bits) pass on
 2ef9e17. The planted fault of eom_count (tests/faults/eom_count_odd_bit.patch) was
-written again on the new file, the same slip. Not run on this branch: the lane bench (the
+written again on the new file, the same slip; applied by hand to an archive of 2ef9e17, the
+logic bench failed 9 of its 12 cases (the training cases among them), as the fault run
+expects of logic_failures. Not run on this branch: the lane bench (the
 logic's training in transistors), the model and mismatch benches at ss and ff, the
 calibration-path bench, a whole `signoff run` and CI.
