@@ -54,7 +54,7 @@ one counter a window.
   interfaces document, "When the logic declares lock", 3): any T consecutive cycles in
   mission with more than LOSS_CFG[7:0] errors end the sequence with status 14, wherever they
   fall; the sequence never ends unless some 1.5 T consecutive cycles hold more than the
-  limit. Cost: 16 flip-flops more than the one window count.
+  limit. Cost: 16 flip-flops more than one count a window.
 
 No register, field, range or status code of the map changed; the reset values are the
 same (MaskVReset, VminReset, HminReset untouched). Behaviour that software can see and that
@@ -102,11 +102,13 @@ not flow runs):
   with its reset value and the read multiplexer (about 400 data bits). It shrinks only by
   narrowing fields (the three 24-bit time-outs alone are 72 flip-flops and their read
   paths), which the map's ranges forbid.
-- The sequencer (about 1,200 generic cells): two 24-bit counters that run at once (the
+- The sequencer (1,221 generic cells, 108 flip-flops): two 24-bit counters that run at once (the
   time-out and TRAIN_CYCLES), their loads from a 5-bit shift, the three mission error
   counts (the loss rule over any window: about 16 flip-flops and their adders more than
   one count), EOM_COUNT's 18-bit adder.
-- adapt_search (about 1,270): the brackets, the bound and the probe, the side counts.
+- adapt_search (1,171 generic cells, 118 flip-flops): the brackets, the bound and the
+  probe, the side counts; offset_cal with its engine 618 (46 flip-flops); eom_count 547
+  (52), its calibration mode and wait included; prbs7_check 377 (50).
 - About 880 of the 5,929 cells are buffers and inverters that the flow's ABC script adds
   (493 BUFx2 and 383 INVx1, the inverters mostly after DFFASRHQNx1's inverted output).
   ABC_AREA = 1 was tried in the flow's synthesis stage alone: 6,046 cells, 755 um2 (more
@@ -173,7 +175,7 @@ flip 31, in the second window. On this branch it drops at flip 16, the first aft
 window's end, as every window of 2^16 cycles that holds both clusters requires. The
 errdrop case now checks the drop at the limit + 1 exactly.
 
-## Not run
+## Other checks, and what was not run
 
 The mismatch bench, whose harness now runs the search engine (offset_search with
 eom_count), was run once at tt (`signoff sim signoff/unmurk.toml mismatch --corner tt`, on
