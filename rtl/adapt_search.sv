@@ -29,13 +29,18 @@
 // window 0, err_a early at +V and err_b late at -V; wait settle_i + 1 cycles,
 // or settle_i + thr_settle_i + 1 when V has changed, see below; count
 // EOM_BITS even bits with eom_count; then window 1, swapped; wait
-// settle_i + 1; count).  err_a at +V checks the ones (a one below +V is a violation) and
+// settle_i + 1; count).  The waits are eom_count's: each count is started
+// with the code and mask it measures and a wait (eom_wait_o) of those cycles
+// plus one, so that its first word is one of settle_i + 1 cycles or more after
+// the change, as when the wait was counted here.  err_a at +V checks the ones (a one below +V is a violation) and
 // err_b at -V the zeros, so the four counts split into the two sides of the
 // data clock, each checking ones and zeros there:
 //     early = a(window 0) + b(window 1)    phase -H, both rails
 //     late  = b(window 0) + a(window 1)    phase +H, both rails
 // A side passes at H when its count is at or below thr_i (MASK_CFG[23:16]).
-// last_count_o is early + late, the four counts summed (as EOM_COUNT shows).
+// Each side's count is held to 9 bits, saturating at 511: thr_i is at most
+// 255, so a saturated side fails as its whole count would.  The four counts'
+// sum (EOM_COUNT) is the sequencer's, added up as each window ends.
 //
 // The score of a code: the opening of each side, pL (pR) = the number of
 // phases 0, 1, .. H that pass on the early (late) side, found by bisection
@@ -90,8 +95,10 @@
 // other one settle_i: settle_i covers the way of a code to the slice and of
 // the decisions back through the deserialisers, thr_settle_i the thr_dac's
 // own settling, which starts once the code reaches its pins.  A change is
-// seen as V differing from the last measurement's V, or no measurement
-// since start_i; the 17-bit wait keeps the sum whole.
+// marked (vnew_q) at start_i and at each halving of V (v_o = v0_i >> the
+// halvings, which changes V whenever V > 0); a change of MASK_CFG V by
+// software while a search runs is not seen.  The 17-bit wait keeps the sum
+// whole.
 // Why a wait and not a faster DAC.  The thr_dac's outputs sit on 100 fF
 // behind about 150 kohm: a time constant of 15.6 ns at tt and 20.8 ns at ss
 // (scripts/unmurk/thrsettle.py, the thr_dac with its strongarm as in the
@@ -116,17 +123,23 @@
 // slower of the two steps measured), so 128 cycles are 1.76 times that.
 //
 // Handshake: start_i (pulse) starts from any state; abort_i returns to idle.
-// done_o is a one-cycle pulse; the codes, V, H, steps, me_o, the last count
-// and converged_o then hold until the next start.  meas_done_o pulses after
-// each measurement, with last_count_o, steps_o, the code measured (boost_o,
-// pw_o), h_o and win_o (1: the second window was the last): the training
-// trace.
+// done_o is a one-cycle pulse; the codes, V, H, steps, me_o and converged_o
+// then hold until the next start.  meas_done_o pulses after each
+// measurement, with steps_o, the code measured (boost_o, pw_o), h_o and win_o
+// (1: the second window was the last), and the sequencer's EOM_COUNT the
+// measurement's count: the training trace.
+//
+// Registers: the code driven is the scan's index (idx_q) while the scan runs
+// and the best code (best_*_q) from the confirming measurement on (final_q);
+// no register holds a copy of either.  p_ctrl's registers (the state, the
+// index, final_q, V's halvings, H, the window and the pulses) carry the
+// reset; p_data's are loaded before they are read and carry none.
 //
 // Timing (clk_i, 1.28 ns): one operation a state.  The widest paths are the
-// SUM_W-bit add of a count into a side's sum (after a 2:1 choice of a or b),
-// the SUM_W-bit compare of a side's count with thr_i, and the 8-bit compare
-// of fL + fR (registered) with Wbest; the bracket sums and midpoints are
-// 7-bit adds registered in their own state.
+// 10-bit saturating add of a count into a side's sum (after a 2:1 choice of
+// a or b), and in Decide the 8-bit compare of fL + fR (a 7-bit add) with
+// Wbest, and the brackets' widths (7-bit subtractions) compared with each
+// other to choose the next probe's midpoint (a 7-bit add).
 //
 // Parameters and the reason for each default:
 //   COUNT_W   = 16:   eom_count's counter width (one slicer, one window).
@@ -167,6 +180,7 @@ module adapt_search #(
   input  wire logic [15:0]        settle_i,     // cycles after a code or window change
   input  wire logic [15:0]        thr_settle_i, // cycles added after a change of V (THR_CFG)
   output logic                    eom_start_o,  // start a count (pulse)
+  output logic      [16:0]        eom_wait_o,   // its wait before the first word (eom_count's)
   input  wire logic               eom_done_i,   // count final (pulse)
   input  wire logic [COUNT_W-1:0] eom_a_i,      // err_a violations
   input  wire logic [COUNT_W-1:0] eom_b_i,      // err_b violations
@@ -181,24 +195,22 @@ module adapt_search #(
   output logic                    final_o,      // in (or ended with) the confirming measurement
   output logic                    meas_done_o,  // a measurement ended (one-cycle pulse)
   output logic      [15:0]        steps_o,      // measurements so far
-  output logic      [SUM_W-1:0]   me_o,         // larger side count of the confirming measurement
-  output logic      [SUM_W-1:0]   last_count_o  // the last measurement's count (both sides)
+  output logic      [SUM_W-1:0]   me_o          // larger side count of the confirming measurement
 );
 
   localparam logic [3:0] BoostStart = 4'd8;
   localparam logic [2:0] PwStart    = 3'd4;
   localparam logic [7:0] MinW       = 8'(MIN_W);
   localparam logic [6:0] HBack      = 7'(H_MARGIN + 1);
+  // steps_q counts to MAX_STEPS + 1 (the confirming measurement after the limit)
+  localparam int unsigned StepsW    = $clog2(MAX_STEPS + 2);
 
   typedef enum logic [3:0] {
     Idle     = 4'd0,
     ScanInit = 4'd1,   // a scan from the first code at the present V
     CodeInit = 4'd2,   // brackets of the code idx_q
-    Sum      = 4'd3,   // bracket sums, widths and midpoints
     Decide   = 4'd4,   // drop, score, or the next probe
     Launch   = 4'd5,   // begin a measurement, or stop at the step limit
-    MSettle  = 4'd6,   // wait after a change
-    MStart   = 4'd7,   // start the count
     MWait    = 4'd8,   // wait for it, add it to the sides
     MDone    = 4'd9,   // the measurement's result
     Update   = 4'd10,  // brackets from the side counts
@@ -209,49 +221,56 @@ module adapt_search #(
     FinalChk = 4'd15   // the confirming measurement's verdict, end
   } state_e;
 
-  state_e           state_q;
-  logic [6:0]       idx_q;      // code under scan: {boost, pw}
-  logic [3:0]       cand_b_q;   // code driven
-  logic [2:0]       cand_p_q;
+  (* fsm_encoding = "none" *) state_e state_q;   // binary, as the enum (not one-hot)
+  logic [6:0]       idx_q;      // code under scan: {boost, pw}, driven while final_q = 0
   logic [3:0]       best_b_q;
   logic [2:0]       best_p_q;
   logic [7:0]       wb_q;       // Wbest, 0..128
-  logic [6:0]       bpl_q, bpr_q;   // the best code's openings
+  logic [6:0]       bmn_q;      // the best code's narrower opening, min(pL, pR)
   logic [6:0]       pl_q, pr_q;     // phases known to pass, 0..64
   logic [6:0]       fl_q, fr_q;     // first phase known to fail, 0..64
-  logic [7:0]       fsum_q, psum_q; // fL + fR, pL + pR
-  logic [6:0]       dl_q, dr_q;     // fL - pL, fR - pR
-  logic [5:0]       midl_q, midr_q; // (pX + fX - 1) / 2
   logic             first_q;    // the code's first probe is next
   logic [2:0]       vsh_q;      // V = v0_i >> vsh_q
   logic [5:0]       h_q;
   logic             win_q;
-  logic [16:0]      wait_q;     // settle_i, plus thr_settle_i after a change of V
-  logic             vnew_q;     // no measurement since the start: V may have moved
-  logic [5:0]       vlast_q;    // V of the last measurement
-  logic [SUM_W-1:0] early_q, late_q;
+  logic             vnew_q;     // V moved (start, halving) since the last measurement
+  logic [8:0]       early_q, late_q;  // the sides' counts, saturating at 511
   logic             final_q;
   logic             limit_q;    // the scan stopped at MAX_STEPS
   logic             conv_q;
   logic             done_q;
   logic             mdone_q;
-  logic [15:0]      steps_q;
-  logic [SUM_W-1:0] last_q;
-  logic [SUM_W-1:0] me_q;
-  logic [6:0]       mn_q;       // min(bpl_q, bpr_q)
+  logic [StepsW-1:0] steps_q;
+  logic [8:0]       me_q;
 
-  logic [SUM_W-1:0] thr_w;
-  logic [SUM_W-1:0] a_w, b_w;
   logic             pass_e, pass_l;
   logic             in_l, in_r;   // h_q inside the side's bracket
   logic [6:0]       h_w, h_inc;
   logic [5:0]       v_cur;
+  logic [6:0]       dl, dr;       // fL - pL, fR - pR
+  logic [5:0]       midl, midr;   // (pX + fX - 1) / 2
+  logic [7:0]       fsum;         // fL + fR: the most the code can score
+  logic [6:0]       pmn;
+  logic [5:0]       bmn_back;      // the final H: min(pL, pR) - 1 - H_MARGIN, at least 0
 
-  assign thr_w  = {{(SUM_W - 8){1'b0}}, thr_i};
-  assign a_w    = {2'b00, eom_a_i};
-  assign b_w    = {2'b00, eom_b_i};
-  assign pass_e = (early_q <= thr_w);
-  assign pass_l = (late_q <= thr_w);
+  // A count added to a side, saturating at 511 (a side passes at or below
+  // thr_i, at most 255, so a saturated side fails as the whole count would).
+  function automatic logic [8:0] sat_add(input logic [8:0] s, input logic [COUNT_W-1:0] c);
+    logic [9:0] sum;
+    if (COUNT_W > 9 && (c >> 9) != '0) return 9'h1FF;
+    sum = {1'b0, s} + 10'(c[8:0]);
+    return sum[9] ? 9'h1FF : sum[8:0];
+  endfunction
+
+  assign pass_e = (early_q <= {1'b0, thr_i});
+  assign pass_l = (late_q <= {1'b0, thr_i});
+  assign dl     = fl_q - pl_q;
+  assign dr     = fr_q - pr_q;
+  assign midl   = 6'((pl_q + fl_q - 7'd1) >> 1);
+  assign midr   = 6'((pr_q + fr_q - 7'd1) >> 1);
+  assign fsum   = {1'b0, fl_q} + {1'b0, fr_q};
+  assign pmn    = (pl_q < pr_q) ? pl_q : pr_q;
+  assign bmn_back = (bmn_q > HBack) ? 6'(bmn_q - HBack) : 6'd0;
   assign h_w    = {1'b0, h_q};
   assign h_inc  = h_w + 7'd1;
   assign in_l   = (pl_q <= h_w) && (h_w < fl_q);
@@ -259,59 +278,29 @@ module adapt_search #(
   assign v_cur  = v0_i >> vsh_q;
 
   // ------------------------------------------------ state
-  always_ff @(posedge clk_i or negedge rst_ni) begin : p_state
+  // Two processes of the same states: p_ctrl holds what leaves the module
+  // (the state, the code and mask driven, the pulses) and carries the reset;
+  // p_data holds the search's own registers, each loaded before it is read
+  // (at start_i, ScanInit, CodeInit or Launch), with no reset.
+  always_ff @(posedge clk_i or negedge rst_ni) begin : p_ctrl
     if (!rst_ni) begin
       state_q  <= Idle;
-      idx_q    <= '0;
-      cand_b_q <= BoostStart;
-      cand_p_q <= PwStart;
-      best_b_q <= BoostStart;
-      best_p_q <= PwStart;
-      wb_q     <= '0;
-      bpl_q    <= '0;
-      bpr_q    <= '0;
-      pl_q     <= '0;
-      pr_q     <= '0;
-      fl_q     <= '0;
-      fr_q     <= '0;
-      fsum_q   <= '0;
-      psum_q   <= '0;
-      dl_q     <= '0;
-      dr_q     <= '0;
-      midl_q   <= '0;
-      midr_q   <= '0;
-      first_q  <= 1'b0;
+      idx_q    <= {BoostStart, PwStart};   // the code driven out of reset
+      final_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
       win_q    <= 1'b0;
-      wait_q   <= '0;
-      vnew_q   <= 1'b1;
-      vlast_q  <= '0;
-      early_q  <= '0;
-      late_q   <= '0;
-      final_q  <= 1'b0;
-      limit_q  <= 1'b0;
-      conv_q   <= 1'b0;
       done_q   <= 1'b0;
       mdone_q  <= 1'b0;
-      steps_q  <= '0;
-      last_q   <= '0;
-      me_q     <= '0;
-      mn_q     <= '0;
     end else begin
       done_q  <= 1'b0;
       mdone_q <= 1'b0;
       if (start_i) begin
+        idx_q   <= '0;
+        final_q <= 1'b0;
         vsh_q   <= '0;
         h_q     <= '0;
         win_q   <= 1'b0;
-        final_q <= 1'b0;
-        limit_q <= 1'b0;
-        conv_q  <= 1'b0;
-        steps_q <= '0;
-        last_q  <= '0;
-        me_q    <= '0;
-        vnew_q  <= 1'b1;
         state_q <= ScanInit;
       end else if (abort_i) begin
         win_q   <= 1'b0;
@@ -320,103 +309,45 @@ module adapt_search #(
         unique case (state_q)
           Idle: ;
           ScanInit: begin
-            idx_q    <= '0;
-            wb_q     <= '0;
-            best_b_q <= BoostStart;
-            best_p_q <= PwStart;
-            bpl_q    <= '0;
-            bpr_q    <= '0;
-            state_q  <= CodeInit;
+            idx_q   <= '0;
+            state_q <= CodeInit;
           end
-          CodeInit: begin
-            cand_b_q <= idx_q[6:3];
-            cand_p_q <= idx_q[2:0];
-            pl_q     <= '0;
-            pr_q     <= '0;
-            fl_q     <= {1'b0, hmax_i} + 7'd1;
-            fr_q     <= {1'b0, hmax_i} + 7'd1;
-            first_q  <= 1'b1;
-            state_q  <= Sum;
-          end
-          Sum: begin
-            fsum_q  <= {1'b0, fl_q} + {1'b0, fr_q};
-            psum_q  <= {1'b0, pl_q} + {1'b0, pr_q};
-            dl_q    <= fl_q - pl_q;
-            dr_q    <= fr_q - pr_q;
-            midl_q  <= 6'((pl_q + fl_q - 7'd1) >> 1);
-            midr_q  <= 6'((pr_q + fr_q - 7'd1) >> 1);
-            state_q <= Decide;
-          end
+          CodeInit: state_q <= Decide;
           Decide: begin
-            if (fsum_q <= wb_q) begin
+            if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
-            end else if (dl_q == 7'd0 && dr_q == 7'd0) begin
-              wb_q     <= psum_q;                  // psum = fsum > wb: the new best
-              best_b_q <= cand_b_q;
-              best_p_q <= cand_p_q;
-              bpl_q    <= pl_q;
-              bpr_q    <= pr_q;
-              state_q  <= NextCode;
+            end else if (dl == 7'd0 && dr == 7'd0) begin
+              state_q <= NextCode;                 // the new best (p_data)
             end else begin
-              if (first_q)           h_q <= wb_q[6:1];
-              else if (dl_q >= dr_q) h_q <= midl_q;
-              else                   h_q <= midr_q;
-              first_q <= 1'b0;
+              if (first_q)        h_q <= wb_q[6:1];
+              else if (dl >= dr)  h_q <= midl;
+              else                h_q <= midr;
               state_q <= Launch;
             end
           end
           Launch: begin
-            if (!final_q && steps_q >= 16'(MAX_STEPS)) begin
-              limit_q <= 1'b1;
+            if (!final_q && steps_q >= StepsW'(MAX_STEPS)) begin
               state_q <= FinalH;
             end else begin
               win_q   <= 1'b0;
-              early_q <= '0;
-              late_q  <= '0;
-              // a threshold change: the DAC's settling on top of the code's way there and back
-              if (vnew_q || v_cur != vlast_q) wait_q <= {1'b0, settle_i} + {1'b0, thr_settle_i};
-              else                            wait_q <= {1'b0, settle_i};
-              vnew_q  <= 1'b0;
-              vlast_q <= v_cur;
-              state_q <= MSettle;
+              state_q <= MWait;                    // eom_count starts (eom_start_o)
             end
           end
-          MSettle: begin
-            if (wait_q == 17'd0) state_q <= MStart;
-            else                 wait_q  <= wait_q - 17'd1;
-          end
-          MStart: state_q <= MWait;
           MWait: begin
             if (eom_done_i) begin
-              early_q <= early_q + (win_q ? b_w : a_w);
-              late_q  <= late_q + (win_q ? a_w : b_w);
               if (!win_q) begin
-                win_q   <= 1'b1;
-                wait_q  <= {1'b0, settle_i};
-                state_q <= MSettle;
+                win_q   <= 1'b1;                   // the second window's count starts
               end else begin
                 state_q <= MDone;
               end
             end
           end
           MDone: begin
-            steps_q <= steps_q + 16'd1;
-            last_q  <= early_q + late_q;
             mdone_q <= 1'b1;
             if (final_q) state_q <= FinalChk;
             else         state_q <= Update;
           end
-          Update: begin
-            if (in_l) begin
-              if (pass_e) pl_q <= h_inc;
-              else        fl_q <= h_w;
-            end
-            if (in_r) begin
-              if (pass_l) pr_q <= h_inc;
-              else        fr_q <= h_w;
-            end
-            state_q <= Sum;
-          end
+          Update:   state_q <= Decide;
           NextCode: begin
             if (idx_q == 7'd127) begin
               state_q <= ScanEnd;
@@ -434,19 +365,14 @@ module adapt_search #(
             end
           end
           FinalH: begin
-            mn_q    <= (bpl_q < bpr_q) ? bpl_q : bpr_q;
+            h_q     <= bmn_back;
             state_q <= FinalSet;
           end
           FinalSet: begin
-            cand_b_q <= best_b_q;
-            cand_p_q <= best_p_q;
-            h_q      <= (mn_q > HBack) ? 6'(mn_q - HBack) : 6'd0;
-            final_q  <= 1'b1;
-            state_q  <= Launch;
+            final_q <= 1'b1;                       // the best code is driven
+            state_q <= Launch;
           end
           FinalChk: begin
-            me_q    <= (early_q > late_q) ? early_q : late_q;
-            conv_q  <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
             win_q   <= 1'b0;
             done_q  <= 1'b1;
             state_q <= Idle;
@@ -457,9 +383,89 @@ module adapt_search #(
     end
   end
 
-  assign eom_start_o  = (state_q == MStart);
-  assign boost_o      = cand_b_q;
-  assign pw_o         = cand_p_q;
+  always_ff @(posedge clk_i) begin : p_data
+    if (start_i) begin
+      limit_q <= 1'b0;
+      conv_q  <= 1'b0;
+      steps_q <= '0;
+      me_q    <= '0;
+      vnew_q  <= 1'b1;
+    end else if (!abort_i) begin
+      unique case (state_q)
+        ScanInit: begin
+          wb_q     <= '0;
+          best_b_q <= BoostStart;
+          best_p_q <= PwStart;
+          bmn_q    <= '0;
+        end
+        CodeInit: begin
+          pl_q    <= '0;
+          pr_q    <= '0;
+          fl_q    <= {1'b0, hmax_i} + 7'd1;
+          fr_q    <= {1'b0, hmax_i} + 7'd1;
+          first_q <= 1'b1;
+        end
+        Decide: begin
+          if (fsum <= wb_q) begin
+            // dropped
+          end else if (dl == 7'd0 && dr == 7'd0) begin
+            wb_q     <= fsum;                      // pL + pR = fL + fR > wb: the new best
+            best_b_q <= idx_q[6:3];
+            best_p_q <= idx_q[2:0];
+            bmn_q    <= pmn;
+          end else begin
+            first_q <= 1'b0;
+          end
+        end
+        Launch: begin
+          if (!final_q && steps_q >= StepsW'(MAX_STEPS)) begin
+            limit_q <= 1'b1;
+          end else begin
+            early_q <= '0;
+            late_q  <= '0;
+            vnew_q  <= 1'b0;
+          end
+        end
+        MWait: begin
+          if (eom_done_i) begin
+            early_q <= sat_add(early_q, win_q ? eom_b_i : eom_a_i);
+            late_q  <= sat_add(late_q, win_q ? eom_a_i : eom_b_i);
+          end
+        end
+        MDone:  steps_q <= steps_q + 1'b1;
+        Update: begin
+          if (in_l) begin
+            if (pass_e) pl_q <= h_inc;
+            else        fl_q <= h_w;
+          end
+          if (in_r) begin
+            if (pass_l) pr_q <= h_inc;
+            else        fr_q <= h_w;
+          end
+        end
+        ScanEnd:  if (wb_q < MinW && v_cur != 6'd0) vnew_q <= 1'b1;   // V halves (v_cur > 0: it changes)
+        FinalChk: begin
+          me_q   <= (early_q > late_q) ? early_q : late_q;
+          conv_q <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // A count starts with the code and mask it measures (Launch) and again with
+  // the second window (the first window's end in MWait); eom_count waits
+  // settle_i + 2 cycles before its first word (thr_settle_i more after a
+  // change of V: the first count after start_i or a halving), so that the
+  // words counted are those of settle_i + 1 cycles and more after the change.
+  logic launch_count;
+  assign launch_count = (state_q == Launch) && !(!final_q && steps_q >= StepsW'(MAX_STEPS));
+  assign eom_start_o  = !start_i && !abort_i &&
+                        (launch_count || (state_q == MWait && eom_done_i && !win_q));
+  assign eom_wait_o   = {1'b0, settle_i} + ((state_q == Launch && vnew_q) ? {1'b0, thr_settle_i} : 17'd0)
+                        + 17'd2;
+  assign boost_o      = final_q ? best_b_q : idx_q[6:3];
+  assign pw_o         = final_q ? best_p_q : idx_q[2:0];
   assign v_o          = v_cur;
   assign h_o          = h_q;
   assign win_o        = win_q;
@@ -468,9 +474,8 @@ module adapt_search #(
   assign converged_o  = conv_q;
   assign final_o      = final_q;
   assign meas_done_o  = mdone_q;
-  assign steps_o      = steps_q;
-  assign me_o         = me_q;
-  assign last_count_o = last_q;
+  assign steps_o      = 16'(steps_q);
+  assign me_o         = SUM_W'(me_q);
 
 `ifndef SYNTHESIS
   initial begin : p_params

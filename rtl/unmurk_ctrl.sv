@@ -6,34 +6,49 @@
 //   prbs7_check  checks d; counts its bit errors in the lock and mission
 //                states once locked (PRBS_ERR), cleared by a start or
 //                CTRL.clear_errors; each word's count goes to the sequencer
-//   eom_count    counts the mask violations of ea and eb over EOM_BITS even
-//                bits; started by adapt_search (adaptation) or by the
-//                sequencer's monitor (mission mode)
-//   offset_cal   the trim search (CAL_CFG, CAL_CFG2), started and stopped by the sequencer
+//   eom_count    the one counter of the logic's measurements: the mask
+//                violations of ea and eb over EOM_BITS even bits, started by
+//                adapt_search (adaptation, with its settling wait) or by the
+//                sequencer's monitor (mission mode); in calibration the ones
+//                of the slicer that offset_cal searches (its wait and counts)
+//   offset_cal   the trim search (CAL_CFG, CAL_CFG2), one engine serving the
+//                four slicers in turn, started and stopped by the sequencer;
+//                it holds the four trims
 //   adapt_search the boost and peak-width search: a scan of every code, each
 //                scored by its eye's width at V measured on each side of the
 //                data clock (MASK_CFG V, largest H and threshold, settling
 //                cycles of CAL_CFG, and THR_CFG's cycles added after a change
-//                of V); it drives the mask's V and H
-//   sequencer    the phases, their time-outs and status, the driven codes
-//                (FORCE registers, skip_cal, skip_adapt, TRAIN_CYCLES), and
-//                the declared lock (lock_o): a mask at least LOCK_CFG's
-//                floor, the lock check without a PRBS7 error, and no more
-//                errors in a mission window than LOSS_CFG allows
-//   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases
+//                of V); it holds the CTLE codes and the mask's V and H
+//   sequencer    the phases, their time-outs and status, the choice of the
+//                driven codes (FORCE registers, skip_cal, skip_adapt,
+//                TRAIN_CYCLES), EOM_COUNT, and the declared lock (lock_o): a
+//                mask at least LOCK_CFG's floor, the lock check without a
+//                PRBS7 error, and no more errors within any mission window of
+//                LOSS_CFG's length than it allows
+//   mask_ctrl    the mask (V, H, window, zero) to thresholds and phases (gates)
 //   trim_lines   each slicer's held trim code to its strongarm's 10 trim
 //                lines (tl_*_o); trim_*_o give the same codes
 //   regs         the APB-style register port
-// Everything but deser_1to2's word-clock registers runs on clk_i.  Every
-// output is a register output except prdata_o (a register), pready_o (the
-// constant 1), pslverr_o (a register and the access phase) and the trim lines
-// tl_*_o (trim_lines: gates from the held trim registers, static in mission).
+// Everything but deser_1to2's word-clock registers runs on clk_i.  Each code
+// is held in one register, where it is made (offset_cal's trims,
+// adapt_search's CTLE codes and mask, the FORCE registers); the outputs are
+// registers or gates from registers: state_o, status_o, lock_o, done_o and
+// cal_o are registers; boost_o, pw_o, trim_*_o, thr_*_o and ph_*_o a 2:1
+// choice of held registers (FORCE or not) and, for the mask, a negation and
+// the state's decode; tl_*_o trim_lines' gates from the trims; prdata_o the
+// read multiplexer of the access's address; pslverr_o the access's decode;
+// pready_o the constant 1.  The codes are static in mission; a code may
+// glitch in the cycle in which it changes, inside the settling waits below.
 //
-// Latency of a code: the sequencer registers the code, mask_ctrl registers
-// the thresholds and phases one cycle later; the settling cycles of CAL_CFG
-// (16 at reset) cover this and the way back through the deserialisers.  A
-// new threshold also needs the thr_dac's own settling (tens of ns): after a
+// Latency of a code: a code or mask reaches the outputs in the cycle its
+// register changes; the settling cycles of CAL_CFG (16 at reset) cover the
+// slice's response and the way back through the deserialisers.  A new
+// threshold also needs the thr_dac's own settling (tens of ns): after a
 // change of V adapt_search waits THR_CFG's cycles on top (128 at reset).
+// Resets: only on the registers whose value leaves a block or steers it
+// (states, held codes, the register file, counts read by software); the
+// search, count, time-out and word registers load before they are read and
+// carry none (the reset bench checks every output for x or z).
 // No parameters: the counter widths are fixed by the register map.
 `default_nettype none
 
@@ -113,15 +128,19 @@ module unmurk_ctrl (
 
   // ------------------------------------------------ sequencer's nets
   logic              cal_start, cal_abort, cal_done;
+  logic              cal_eom_own, cal_eom_start, cal_eom_keep_a;
+  logic [16:0]       cal_eom_wait;
+  logic [15:0]       cal_eom_nbits;
+  logic [7:0]        cal_dec;
   logic [3:0]        cal_flags;
   logic [5:0]        cal_de, cal_do, cal_ea, cal_eb;
-  logic              ad_start, ad_abort, ad_done, ad_meas_done;
-  logic [SumW-1:0]   ad_count;
+  logic              ad_start, ad_abort, ad_done;
   logic [3:0]        ad_boost;
   logic [2:0]        ad_pw;
   logic [5:0]        ad_v, ad_h;
   logic              ad_win;
   logic              ad_eom_start;
+  logic [16:0]       ad_eom_wait;
   logic              mon_start;
   logic              eom_busy, eom_done;
   logic [CountW-1:0] eom_a, eom_b;
@@ -138,6 +157,7 @@ module unmurk_ctrl (
   // Outputs of the engines that the top does not use (Verilator's lint passes
   // over nets named unused_*).
   logic              unused_cal_busy, unused_ad_busy, unused_ad_conv, unused_ad_final;
+  logic              unused_ad_meas_done;
   logic [15:0]       unused_ad_steps;
   logic [SumW-1:0]   unused_ad_me;
 
@@ -158,16 +178,23 @@ module unmurk_ctrl (
   );
 
   // ------------------------------------------------ mask violation counter
+  // Shared: the trim search's decision counts while offset_cal owns it (the
+  // sequencer's calibration state), the adaptation's and the monitor's
+  // violation counts otherwise (no wait, EOM_BITS even bits).
   eom_count #(
     .COUNT_W (CountW)
   ) u_eom (
     .clk_i     (clk_i),
     .rst_ni    (rst_ni),
-    .start_i   (ad_eom_start || mon_start),
-    .nbits_i   (r_eom_bits),
+    .start_i   (cal_eom_start || ad_eom_start || mon_start),
+    .wait_i    (cal_eom_own ? cal_eom_wait : ad_eom_start ? ad_eom_wait : 17'd0),
+    .nbits_i   (cal_eom_own ? cal_eom_nbits : r_eom_bits),
+    .cal_i     (cal_eom_own),
+    .keep_a_i  (cal_eom_keep_a),
     .d_i       (dw),
     .ea_i      (eaw),
     .eb_i      (ebw),
+    .dec_i     (cal_dec),
     .busy_o    (eom_busy),
     .done_o    (eom_done),
     .count_a_o (eom_a),
@@ -180,6 +207,7 @@ module unmurk_ctrl (
     .rst_ni    (rst_ni),
     .start_i   (cal_start),
     .abort_i   (cal_abort),
+    .clear_i   (prbs_clear),     // a start of the sequence (the sequencer's, a cycle late)
     .ndec_i    (r_cal_ndec),
     .ndec2_i   (r_cal_ndec2),
     .settle_i  (r_cal_settle),
@@ -187,6 +215,15 @@ module unmurk_ctrl (
     .d_i       (dw),
     .ea_i      (eaw),
     .eb_i      (ebw),
+    .eom_own_o    (cal_eom_own),
+    .eom_start_o  (cal_eom_start),
+    .eom_wait_o   (cal_eom_wait),
+    .eom_nbits_o  (cal_eom_nbits),
+    .eom_keep_a_o (cal_eom_keep_a),
+    .dec_o        (cal_dec),
+    .eom_done_i   (eom_done),
+    .eom_a_i      (eom_a),
+    .eom_b_i      (eom_b),
     .busy_o    (unused_cal_busy),  // the sequencer follows done and its own state
     .done_o    (cal_done),
     .flags_o   (cal_flags),
@@ -211,6 +248,7 @@ module unmurk_ctrl (
     .settle_i     (r_cal_settle),
     .thr_settle_i (r_thr_settle),
     .eom_start_o  (ad_eom_start),
+    .eom_wait_o   (ad_eom_wait),
     .eom_done_i   (eom_done),
     .eom_a_i      (eom_a),
     .eom_b_i      (eom_b),
@@ -223,10 +261,9 @@ module unmurk_ctrl (
     .done_o       (ad_done),
     .converged_o  (unused_ad_conv),  // not in the register map (nor final, steps, me)
     .final_o      (unused_ad_final),
-    .meas_done_o  (ad_meas_done),
+    .meas_done_o  (unused_ad_meas_done),  // the training trace's (model/tb_lane.sv)
     .steps_o      (unused_ad_steps),
-    .me_o         (unused_ad_me),
-    .last_count_o (ad_count)
+    .me_o         (unused_ad_me)
   );
 
   // ------------------------------------------------ sequencer
@@ -263,8 +300,6 @@ module unmurk_ctrl (
     .ad_start_o     (ad_start),
     .ad_abort_o     (ad_abort),
     .ad_done_i      (ad_done),
-    .ad_meas_done_i (ad_meas_done),
-    .ad_count_i     (ad_count),
     .ad_boost_i     (ad_boost),
     .ad_pw_i        (ad_pw),
     .ad_v_i         (ad_v),
@@ -310,8 +345,6 @@ module unmurk_ctrl (
 
   // ------------------------------------------------ mask
   mask_ctrl u_mask (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
     .v_i        (mask_v),
     .h_i        (mask_h),
     .win_i      (mask_win),
