@@ -281,11 +281,47 @@ def figures(trips, vd, res):
         nonmonotonic_steps=int(np.sum(steps <= 0)),
         resolution_mv=max(res[c] for c in CODES) * 1e3,
     )
+    out["mask_codes_25mv"] = mask_codes(trips, MASK_V)
+    for n in sorted({out["mask_codes_25mv"] or 63, *reset_mask_codes().values()}):
+        out[f"mask_{n}_mv"] = mask_mv(trips, n)
     g = {c: (trips[c] - trips[0]) / vd[c] for c in CODES if abs(c) >= 8}
     if any(not np.isfinite(v) for v in g.values()):
         raise BenchError("the DAC's output is zero at a code of 8 or more")
     out.update(gain_p63=trips[63] / vd[63], gain_m63=trips[-63] / vd[-63],
                gain_min=min(g.values()), gain_max=max(g.values()))
+    return out
+
+
+MASK_V = 25e-3          # the specification's eye-width mask, +-25 mV
+
+
+def mask_mv(trips, n):
+    """The mask that a threshold of n codes draws, mV: the smaller of trip(+n) and -trip(-n)
+    (err_a is set to +n, err_b to -n; a wrong sign reads negative)."""
+    if n not in trips or -n not in trips:
+        raise BenchError(f"no trip point for code +-{n}")
+    return min(trips[n], -trips[-n]) * 1e3
+
+
+def mask_codes(trips, mask_v=MASK_V):
+    """The fewest threshold codes n (1..63) whose mask (mask_mv) is at least mask_v: the code
+    count of a mask at least as tall as the specification's at this corner (None: no n does)."""
+    for n in range(1, 64):
+        if mask_mv(trips, n) >= mask_v * 1e3 - 1e-9:
+            return n
+    return None
+
+
+def reset_mask_codes(path=None):
+    """The logic's reset values that are threshold codes: {'MaskVReset': n, 'VminReset': n},
+    read from rtl/regs.sv (a missing or garbled line raises BenchError)."""
+    text = Path(path or ROOT / "rtl" / "regs.sv").read_text()
+    out = {}
+    for name in ("MaskVReset", "VminReset"):
+        m = re.search(rf"localparam\s+logic\s*\[5:0\]\s*{name}\s*=\s*6'd(\d+)\s*;", text)
+        if not m:
+            raise BenchError(f"rtl/regs.sv: no line `localparam logic [5:0] {name} = 6'dN;`")
+        out[name] = int(m.group(1))
     return out
 
 
@@ -773,6 +809,12 @@ def main():
     print(f"resolution_mv = {f['resolution_mv']:.3f}")
     print(f"range_mv = {f['range_mv']:.3f}")
     print(f"step_mv = {f['step_mv']:.3f}")
+    # The mask that the logic's threshold codes draw at this corner (err_a at +n, err_b at -n).
+    print(f"mask_codes_25mv = {f['mask_codes_25mv'] if f['mask_codes_25mv'] is not None else -1}")
+    for k, n in reset_mask_codes().items():
+        print(f"# {k} in rtl/regs.sv: {n} codes")
+    for k in sorted((k for k in f if re.fullmatch(r"mask_\d+_mv", k)), key=lambda k: int(k.split("_")[1])):
+        print(f"{k} = {f[k]:.3f}")
     print(f"cost_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     return 0
 

@@ -118,7 +118,7 @@ module regs (
 
   // Reset values of the RW fields.
   localparam logic [15:0] EomBitsReset   = 16'd256;
-  localparam logic [5:0]  MaskVReset     = 6'd11;
+  localparam logic [5:0]  MaskVReset     = 6'd14;
   localparam logic [5:0]  MaskHmaxReset  = 6'd63;
   localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
@@ -136,7 +136,7 @@ module regs (
   // specification's +-25 mV eye-width mask, so that no halving of V (to 5 codes, 9.3 mV) is
   // locked on; H 12 phase codes: the mission mask then spans 2 x 12 x UI/64 = 30 ps
   // (0.375 UI), at least the specification's 0.35 UI.
-  localparam logic [5:0]  VminReset      = 6'd11;
+  localparam logic [5:0]  VminReset      = 6'd14;
   localparam logic [5:0]  HminReset      = 6'd12;
   // The lock check: 2^14 core cycles (262,144 bits, 21.0 us) with no bit error after the
   // checker locks; a lane at 4e-5 passes it with probability exp(-10.5) = 3e-5.

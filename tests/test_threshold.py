@@ -11,6 +11,7 @@ and range and step must pick the worst end and the worst neighbour pair in
 either order.  The synthetic logs are in tests/cases/threshold_bank_*.log.
 """
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -249,6 +250,54 @@ class Figures(unittest.TestCase):
         t[5] = float("nan")
         with self.assertRaises(th.BenchError):
             th.figures(t, vd, res)
+
+
+class MaskCodes(unittest.TestCase):
+    def test_known_answer(self):
+        # 1.8 mV a code: 13 codes 23.4 mV, 14 codes 25.2 mV
+        t = table()[0]
+        self.assertEqual(th.mask_codes(t), 14)
+        self.assertAlmostEqual(th.mask_mv(t, 14), 25.2, places=6)
+        # 1.9 mV a code: 13 codes 24.7, 14 codes 26.6
+        self.assertEqual(th.mask_codes(table(step=1.9e-3)[0]), 14)
+        # 2.0 mV: 13 codes 26 mV
+        self.assertEqual(th.mask_codes(table(step=2.0e-3)[0]), 13)
+        # 0.9 mV a code: twice the codes
+        self.assertEqual(th.mask_codes(table(step=0.9e-3)[0]), 28)
+
+    def test_the_smaller_side_counts(self):
+        # +14 at 25.2 mV but -14 at -24.2: the lower side sets it, in both orders
+        t = table(planted={-14: 1.0e-3})[0]
+        self.assertEqual(th.mask_codes(t), 15)
+        self.assertAlmostEqual(th.mask_mv(t, 14), 24.2, places=6)
+        t = table(planted={14: -1.0e-3})[0]
+        self.assertEqual(th.mask_codes(t), 15)
+
+    def test_swapped_sign_finds_none(self):
+        self.assertIsNone(th.mask_codes(table(sign=-1)[0]))
+        self.assertLess(th.mask_mv(table(sign=-1)[0], 14), 0)
+
+    def test_missing_code_fails(self):
+        t = table()[0]
+        del t[-14]
+        with self.assertRaises(th.BenchError):
+            th.mask_mv(t, 14)
+
+    def test_reset_codes_from_the_rtl(self):
+        d = tempfile.mkdtemp()
+        p = Path(d) / "regs.sv"
+        p.write_text("  localparam logic [5:0]  MaskVReset     = 6'd14;\n"
+                     "  localparam logic [5:0]  VminReset      = 6'd13;\n")
+        self.assertEqual(th.reset_mask_codes(p), {"MaskVReset": 14, "VminReset": 13})
+        p.write_text("  localparam logic [5:0]  MaskVReset     = 6'd14;\n")
+        with self.assertRaises(th.BenchError):
+            th.reset_mask_codes(p)
+        self.assertEqual(set(th.reset_mask_codes()), {"MaskVReset", "VminReset"})
+
+    def test_figures_carry_the_mask(self):
+        f = th.figures(*table())
+        self.assertEqual(f["mask_codes_25mv"], 14)
+        self.assertAlmostEqual(f["mask_14_mv"], 25.2, places=6)
 
 
 def dac_table(cm_of=lambda c: 0.0, step=1.8e-3, cm0=0.49):
