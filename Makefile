@@ -38,7 +38,7 @@ PLOT_ARGS = --out-dir $(PLOT_OUT) $(if $(RUN_DIR),--run-dir $(RUN_DIR)) $(if $(P
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath slicer-drive slicer-trim threshold mismatch flow wires
+.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath slicer-drive slicer-trim threshold mismatch flow wires lock-sweep seed-spread
 
 help:
 	@echo "Unmurk receive slice: targets (results: see the README's section \"Where the results are\")"
@@ -50,7 +50,8 @@ help:
 	@echo "                     build/signoff/unmurk.sim.lane/spec/lane/tt/"
 	@echo "  make lane-corners  the lane at ss and ff as well (about 20 minutes each); each corner's run is kept"
 	@echo "                     in build/lane-corners/CORNER/ (each signoff sim of the lane empties the last)"
-	@echo "  make channel       the three bench channels: loss at 6.25 GHz and pulse check (under a minute)"
+	@echo "  make channel       the six bench channels (8, 12, 16, 20, 24, 28 dB): loss at 6.25 GHz and pulse check"
+	@echo "                     (about a minute)"
 	@echo "  make ctle          the CTLE's ac response over its codes (CORNER=tt|ss|ff; under a minute)"
 	@echo "  make budget        the link budget at CORNER (about 3 CPU minutes and 4 minutes)"
 	@echo "  make plots         redraw the PNGs in plots/ whose run folders exist: the channels and the CTLE from"
@@ -70,6 +71,13 @@ help:
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator; about 3 CPU minutes)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim), its progress on the console"
 	@echo "                     (about 9 CPU minutes and 10 minutes of wall time a corner)"
+	@echo "  make lock-sweep    the lock floors' sweep: the model around the real logic on channels of 16 to 28 dB"
+	@echo "                     at tt and ss, floors off, the monitor's mask against the eye; writes"
+	@echo "                     docs/lock-sweep.md (by hand, not in CI: block runs, then some 20 trainings and"
+	@echo "                     sweeps, about 15 CPU minutes and 8 minutes of wall time on SWEEP_CORES=3)"
+	@echo "  make seed-spread   the adaptation rows (adapt_8db, _12db, _16db) over training seeds 1 to 5 at tt, ss"
+	@echo "                     and ff; writes docs/seed-spread.md (by hand, not in CI: some 45 trainings and 9"
+	@echo "                     sweeps, about 40 CPU minutes, 15 minutes on SWEEP_CORES=3)"
 	@echo "  make threshold     the error slicers' threshold over every code at CORNER (signoff sim; about 4 to 5"
 	@echo "                     CPU minutes a corner)"
 	@echo "  make mismatch      the seeded mismatch draws and the trim search, tt, ss and ff (in sign-off too;"
@@ -181,6 +189,15 @@ mismatch:
 	  UNMURK_CORNER=$$c $(PYTHON) benches/mismatch.py > build/mismatch_$$c.log || exit 1; \
 	  echo "mismatch $$c: build/mismatch_$$c.log"; \
 	done
+
+# The longer model sweeps (outside CI): each runs its own block runs in its folder under build/.
+SWEEP_CORES ?= 3
+
+lock-sweep: setup
+	$(PYTHON) scripts/lock_sweep.py -j $(SWEEP_CORES) --dir build/lock-sweep --out docs/lock-sweep.md
+
+seed-spread: setup
+	$(PYTHON) scripts/seed_spread.py -j $(SWEEP_CORES) --dir build/seed-spread --out docs/seed-spread.md
 
 calpath:
 	@mkdir -p build; for c in tt ss ff; do \

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Bench `channel`: the three bench channels' loss and pulse response.
+"""Bench `channel`: the six bench channels' loss and pulse response.
 
 Run from the project's root, once (no corner of the die bears on the board):
 
     python3 benches/channel.py          the figures below
     python3 benches/channel.py --plot   the same, and writes plots/channel_loss.png
-    python3 benches/channel.py --fit    refits the trace lengths and rewrites
-                                        benches/channels/channel_{8,12,16}db.sp
+    python3 benches/channel.py --fit [NAME ...]
+                                        refits the trace lengths and rewrites
+                                        benches/channels/channel_{8,12,16,20,24,28}db.sp
+                                        (those named, or all)
 
 Its run folder is $SIGNOFF_DIR when set, else build/channel/.  For each of
-channel_8db, channel_12db and channel_16db, all by ngspice, in this run:
+channel_8db, channel_12db, channel_16db and the longer channel_20db, channel_24db,
+channel_28db (the 16 dB channel's trace lengthened), all by ngspice, in this run:
   1. loss_<n>db_db: differential insertion loss |S21dd| at 6.25 GHz between
      50 ohm ports (50 ohm source and load per side, no pad capacitance), by one
      ac point (scripts/unmurk/channel.py loss_db, the run the lane deck holds);
@@ -75,14 +78,34 @@ CONNECTOR = dict(
 # a short ladder of cells that each hold the R(f) and G(f) of length / cells of
 # trace, with the lossless L and C scaled down together to fit the ladder's delay.
 LADDER = dict(
-    cells=48,           # RLGC cells per line (the 1 mm cells of the whole trace were 350)
+    cells=48,           # RLGC cells per line up to cells_to_m of trace (the 1 mm cells of the
+                        # whole 16 dB trace were 350); 4 more for each further cell_step_m
+    cells_to_m=0.36,
+    cell_step_m=0.03,
     tcell=4.0e-12,      # s, delay of one cell at 6.25 GHz (two LC half-cells of 2 ps)
     rel=10,             # the T line's breakpoint tolerance (fewer forced time steps)
 )
 REF_CELL = 1.0e-3       # m, the cell of the full-length ladder the compressed one is compared with
 COMPARE_FREQS = (1e9, 6.25e9, 12.5e9, 20e9)
 # Starting lengths for the fit (m) and the losses to centre on (dB).
-START = {"channel_8db": 0.17, "channel_12db": 0.26, "channel_16db": 0.35}
+START = {"channel_8db": 0.17, "channel_12db": 0.26, "channel_16db": 0.35,
+         "channel_20db": 0.44, "channel_24db": 0.53, "channel_28db": 0.62}
+
+
+def start_length(target):
+    """A starting length (m) for the fit of a channel of `target` dB: the 16 dB channel's
+    length scaled by the loss (the connector's part is small)."""
+    return 0.35 * target / 16.0
+
+
+def cells_for(length):
+    """RLGC cells of the ladder of a `length` m trace: 48 up to LADDER's cells_to_m (the 8, 12
+    and 16 dB channels), then 4 more for each cell_step_m begun, so that the ladder keeps some
+    8 % of the time of flight (room for C_inf; layout() refuses less)."""
+    extra = length - LADDER["cells_to_m"]
+    if extra <= 0:
+        return LADDER["cells"]
+    return LADDER["cells"] + 4 * math.ceil(extra / LADDER["cell_step_m"] - 1e-9)
 
 
 def fail(msg):
@@ -168,7 +191,7 @@ def compressed_values(v, s):
 def layout(v, length):
     """How a trace of `length` m is built: the T line's delay, the ladder's cells and values."""
     tof = length * math.sqrt(v["l_ext"] * v["c_ref"])     # the trace's time of flight at 6.25 GHz
-    n = LADDER["cells"]
+    n = cells_for(length)
     t_lad = n * LADDER["tcell"]
     if t_lad >= 0.5 * tof:
         raise ValueError(f"a {length * 1e3:.1f} mm trace is too short for {n} cells of "
@@ -333,10 +356,12 @@ def secant_length(loss_of, length, target, tol, tries):
     raise ValueError(f"the length fit did not reach {target} dB: {pts}")
 
 
-def write_netlist(name, length, path, v=None, loss=None, dc_loss=None, delay=None):
-    """Write the netlist of channel `name` with a trace of `length` metres to `path`."""
+def write_netlist(name, length, path, v=None, loss=None, dc_loss=None, delay=None, target=None,
+                  generator=None):
+    """Write the netlist of channel `name` with a trace of `length` metres to `path` (target:
+    its loss in dB, by default the bench channel's)."""
     v = v or ladder_values()
-    target = chl.CHANNELS[name]
+    target = chl.CHANNELS[name] if target is None else target
     p = name.replace("channel_", "ch")            # prefix of the private subcircuits
     lay = layout(v, length)
     n, dx = lay["n"], lay["dx"]
@@ -363,8 +388,10 @@ def write_netlist(name, length, path, v=None, loss=None, dc_loss=None, delay=Non
     hdr = f"""\
 * {name}: bench channel of {target:.0f} dB at 6.25 GHz, host board trace plus connector
 *   (specification: the channel is the team's own RLGC ladder with skin and dielectric loss)
-* Written by `python3 benches/channel.py --fit`, which fitted the trace length: edit that
+* {"Written by `python3 benches/channel.py --fit`" if generator is None else "Written by " + generator}, which fitted the trace length: edit that
 * script, not this file.  A bench part, not IP: no transistor, kit device or corner is here.
+* Every bench channel is the same trace per metre, connector and cell: only the length
+*   (and with it the ladder's cell count) differs; above 16 dB, the 16 dB channel's trace lengthened.
 *
 * ports : in_p in_n  from the bench transmitter (its 50 ohm per side)
 *         out_p out_n to the receiver (pad_esd, then rx_term); vss the board's reference
@@ -471,29 +498,39 @@ def write_netlist(name, length, path, v=None, loss=None, dc_loss=None, delay=Non
     return n, dx
 
 
+def fit_one(name, target, out, work, v=None, generator=None, log=print):
+    """Fit the trace of channel `name` (subcircuit name) until its loss at 6.25 GHz is `target`
+    dB (secant on the length), and write its netlist to `out`.  Returns (length m, loss dB)."""
+    v = v or ladder_values()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tmp = work / f"{name}.sp"
+
+    def netlist_loss(length):
+        write_netlist(name, length, tmp, v, target=target, generator=generator)
+        a = chl.loss_db(name, path=tmp, folder=work)
+        log(f"fit {name}: length {length * 1e3:.4f} mm -> {a:.5f} dB")
+        return a
+
+    length, loss = secant_length(netlist_loss, START.get(name, start_length(target)), target, 2e-4, 12)
+    f, s21 = chl.sweep(name, fmax=FMAX, df=DF, path=tmp, folder=work)
+    dc = -20 * math.log10(abs(s21[0]))
+    t_f, y_f = chl.fft_pulse(f, s21 / 2, chl.pulse_spectrum(f), DT)
+    delay = chl.pulse_delay(t_f, y_f)
+    write_netlist(name, length, out, v, loss=loss, dc_loss=dc, delay=delay, target=target,
+                  generator=generator)
+    log(f"fit {name}: wrote {out} (length {length * 1e3:.3f} mm, {loss:.4f} dB, DC {dc:.4f} dB, "
+        f"delay {delay * 1e12:.1f} ps)")
+    return length, loss
+
+
 def fit(names):
-    """Fit each trace's length until its loss at 6.25 GHz is centred (secant on the length)."""
+    """Fit each bench channel's trace length until its loss at 6.25 GHz is centred, and
+    rewrite benches/channels/<name>.sp."""
     v = ladder_values()
     work = chl.run_dir() / "fit"
     for name in names:
-        target = chl.CHANNELS[name]
-        tmp = work / f"{name}.sp"
-        work.mkdir(parents=True, exist_ok=True)
-
-        def netlist_loss(length):
-            write_netlist(name, length, tmp, v)
-            a = chl.loss_db(name, path=tmp, folder=work)
-            print(f"fit {name}: length {length * 1e3:.4f} mm -> {a:.5f} dB")
-            return a
-
-        length, loss = secant_length(netlist_loss, START[name], target, 2e-4, 12)
-        f, s21 = chl.sweep(name, fmax=FMAX, df=DF, path=tmp, folder=work)
-        dc = -20 * math.log10(abs(s21[0]))
-        t_f, y_f = chl.fft_pulse(f, s21 / 2, chl.pulse_spectrum(f), DT)
-        delay = chl.pulse_delay(t_f, y_f)
-        write_netlist(name, length, chl.channel_path(name), v, loss=loss, dc_loss=dc, delay=delay)
-        print(f"fit {name}: wrote {chl.channel_path(name).relative_to(ROOT)} (length "
-              f"{length * 1e3:.3f} mm, {loss:.4f} dB, DC {dc:.4f} dB, delay {delay * 1e12:.1f} ps)")
+        fit_one(name, chl.CHANNELS[name], chl.channel_path(name), work, v)
 
 
 def measure(name, folder):
@@ -564,10 +601,15 @@ def main():
     cost.track("channel")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", action="store_true", help="also write plots/channel_loss.png")
-    ap.add_argument("--fit", action="store_true", help="refit the lengths and rewrite the netlists")
+    ap.add_argument("--fit", nargs="*", metavar="NAME",
+                    help="refit the lengths and rewrite the netlists (of the channels named, "
+                         "e.g. channel_20db; none named: every bench channel)")
     args = ap.parse_args()
-    if args.fit:
-        fit(list(chl.CHANNELS))
+    if args.fit is not None:
+        bad = [n for n in args.fit if n not in chl.CHANNELS]
+        if bad:
+            raise ValueError(f"--fit: {bad} not among the bench channels {list(chl.CHANNELS)}")
+        fit(args.fit or list(chl.CHANNELS))
         return 0
     work = chl.run_dir()
     with ThreadPoolExecutor(max_workers=2) as pool:            # two ngspice runs at a time

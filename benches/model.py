@@ -55,6 +55,11 @@ def cpu_seconds():
     return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
+def progress(msg, t0):
+    """A progress line on stderr (signoff keeps it in command.log; make model follows that)."""
+    print(f"model [{time.time() - t0:5.0f} s] {msg}", file=sys.stderr, flush=True)
+
+
 def fail(msg):
     print(f"model: FAILED: {msg}", file=sys.stderr)
     sys.exit(1)
@@ -70,14 +75,20 @@ def main():
 
     params, summary, exe = training.params_and_model(work, corner, f"benches/model.py:{corner}")
     c2 = cpu_seconds()
+    progress(f"block runs and build done ({c2 - c0:.0f} CPU s); three trainings and sweeps follow, "
+             "about a minute or two each", t_wall)
     p = training.read_params(params)
 
     out = {}
     for ch in training.CHANNELS:
+        progress(f"{ch} dB: training from reset (seed 1, noise on)", t_wall)
         tr = rnm.train(exe, params, ch, work / f"train_{ch}db", seed=1)
+        progress(f"{ch} dB: trained in {tr['cpu_s']:.0f} CPU s: status {tr['status']}, code "
+                 f"({tr['boost']}, {tr['pw']}), V {tr['v']}, H {tr['h']}; the sweep of the 128 codes", t_wall)
         sw = rnm.sweep(exe, params, ch, work / f"sweep_{ch}db")
         widths = training.sweep_widths(sw)
         gap, adapted, best, best_w = training.adapt_gap(widths, tr)
+        progress(f"{ch} dB: swept in {sw.cpu_s:.0f} CPU s: gap {gap:.4f} UI", t_wall)
         out[ch] = dict(train=tr, widths=widths, gap=gap, adapted=adapted, best=best, best_w=best_w,
                        sweep=sw)
     c3 = cpu_seconds()
@@ -93,13 +104,18 @@ def main():
         print(f"pw_{ch}db = {tr['pw']}")
         print(f"mask_v_{ch}db = {tr['v']}")
         print(f"mask_h_{ch}db = {tr['h']}")
-        print(f"trims_{ch}db = {de},{do},{ea},{eb}")
+        print(f"trim_de_{ch}db = {de}")
+        print(f"trim_do_{ch}db = {do}")
+        print(f"trim_ea_{ch}db = {ea}")
+        print(f"trim_eb_{ch}db = {eb}")
         print(f"eye_adapted_{ch}db_ui = {o['adapted']:.4f}")
         print(f"eye_best_{ch}db_ui = {o['best_w']:.4f}")
-        print(f"best_code_{ch}db = {o['best'][0]},{o['best'][1]}")
+        print(f"best_boost_{ch}db = {o['best'][0]}")
+        print(f"best_pw_{ch}db = {o['best'][1]}")
         print(f"train_bits_{ch}db = {tr['train_bits']}")
         print(f"train_us_{ch}db = {tr['train_us']:.3f}")
         print(f"prbs_errors_{ch}db = {tr['prbs_err']}")
+        print(f"latency_words_{ch}db = {tr['latency_words']}")
 
     # The threshold DAC's settling from this corner's block runs (the model's thr_tau_s), and
     # the cycles that THR_CFG's reset value gives it (rtl/regs.sv) against the slower step's
@@ -131,7 +147,8 @@ def main():
     # The first lane's bench rule, as the model's cross-check only: on the model's own responses.
     for ch in training.CHANNELS:
         rc, opening = training.rule_code(p, ch)
-        print(f"crosscheck_rule_code_{ch}db = {rc[0]},{rc[1]}")
+        print(f"crosscheck_rule_boost_{ch}db = {rc[0]}")
+        print(f"crosscheck_rule_pw_{ch}db = {rc[1]}")
         print(f"crosscheck_rule_eye_{ch}db_ui = {out[ch]['widths'][rc].width:.4f}")
 
     c4 = cpu_seconds()

@@ -7,7 +7,8 @@
 //     x(t) = (tx_swing_v / 2) sum_j (2 b_j - 1) p_tx(t - j ui): between j ui
 //     and j ui + te it ramps linearly from bit j-1's level to bit j's.  Before
 //     bit 0 the transmitter sends nothing (x = 0).
-//   - the pad voltage of channel c (0: 8 dB, 1: 12 dB, 2: 16 dB):
+//   - the pad voltage of channel c (0: 8 dB, 1: 12 dB, 2: 16 dB, 3: the file's further
+//     channel, when it carries one):
 //     u[n] = sum_k h_c[k] x[n - k] (taps ch*_taps), on the time axis
 //     t = n dt + chN_delay_s (the bulk delay taken out of the taps, added back).
 //   - so the pad pulse of one bit, per volt: q_c[n] = sum_k h_c[k] p_tx((n - k) dt),
@@ -22,8 +23,8 @@
 package channel_model;
   import model_params::*;
 
-  int  pp_off[3];   // first sample of channel c's pad pulse in pad_pulse
-  int  pp_len[3];   // its length
+  int  pp_off[MAX_CH];   // first sample of channel c's pad pulse in pad_pulse
+  int  pp_len[MAX_CH];   // its length
   real pad_pulse[]; // q_c[n], per volt of transmitter amplitude
   int  tx_len;      // samples of p_tx: 0 .. tx_len - 1 (zero beyond)
 
@@ -47,13 +48,13 @@ package channel_model;
     tx_len = ui_steps + int'($ceil(tx_edge_s / dt_s - 1e-9)) + 1;
     ptx = new[tx_len];
     for (int n = 0; n < tx_len; n++) ptx[n] = tx_pulse(n * dt_s);
-    for (int c = 0; c < 3; c++) begin
+    for (int c = 0; c < n_ch; c++) begin
       pp_off[c] = total;
       pp_len[c] = ch_len[c] + tx_len - 1;
       total += pp_len[c];
     end
     pad_pulse = new[total];
-    for (int c = 0; c < 3; c++)
+    for (int c = 0; c < n_ch; c++)
       for (int n = 0; n < pp_len[c]; n++) begin
         real s = 0.0;
         int k0 = (n - tx_len + 1 > 0) ? n - tx_len + 1 : 0;

@@ -89,11 +89,12 @@ package ctle_model;
   import channel_model::*;
   import tx_model::*;
 
-  int  pl_off[3];     // first sample of channel c's pulses; code k's at pl_off + k * pl_len
-  int  pl_len[3];     // samples of one code's pulse
+  int  pl_off[MAX_CH];     // first sample of channel c's pulses; code k's at pl_off + k * pl_len
+  int  pl_len[MAX_CH];     // samples of one code's pulse
   real pulse[];       // P_c,code[n], per volt of transmitter amplitude
-  real cursor_s[3 * N_CODES];   // cursor of channel c, code k at c * 128 + k, s
+  real cursor_s[MAX_CH * N_CODES];   // cursor of channel c, code k at c * 128 + k, s
   real cursor_max_s;  // the largest cursor over channels and codes, s
+  real cursor_max_ch_s[MAX_CH];   // the largest cursor over the codes of channel c, s
 
   // ------------------------------------------------------------ fixed-size copies
   // This Verilator release keeps a dynamic array in a std::deque (every index a
@@ -103,7 +104,8 @@ package ctle_model;
   // is then masked, not compared, on every read).
   localparam int NL_QMAX = 16384;        // pad pulse samples kept
   localparam int NL_QSTEP = NL_QMAX + 512;   // each followed by zeros (pad_grid reads past its end)
-  real    nl_qp[4 * NL_QMAX];    // channel c's q_c[n] at c * NL_QSTEP + n
+  localparam int NL_QSIZE = 1 << 17;    // >= MAX_CH * NL_QSTEP, a power of two
+  real    nl_qp[NL_QSIZE];    // channel c's q_c[n] at c * NL_QSTEP + n
   localparam int P_ONE = 1 << 17;        // > NL_QMAX + model_params' largest ctle_taps + 8
   real    p_one[P_ONE];                  // one code's pulse (init)
   // The pulses of one channel by phase: code k's sample p + m ui_steps (p < ui_steps)
@@ -196,6 +198,11 @@ package ctle_model;
 
   function automatic real cursor(int c, int code);
     return cursor_s[c * N_CODES + code];
+  endfunction
+
+  // The largest cursor over the codes of channel c, s.
+  function automatic real cursor_max_of(int c);
+    return cursor_max_ch_s[c];
   endfunction
 
   // The peak of one pulse (p_one[0 .. len - 1]), in grid steps (parabola; middle of a flat top).
@@ -677,7 +684,7 @@ package ctle_model;
 
   // The pad pulses into nl_qp (init's sums and the stepping read them there).
   function automatic void nl_pads();
-    for (int c = 0; c < 3; c++) begin
+    for (int c = 0; c < n_ch; c++) begin
       if (longint'(pp_len[c]) / longint'(ui_steps) + 2 >= NL_BITS)
         $fatal(1, "ctle_model: channel %0d's pad pulse spans more than the %0d bits kept", c, NL_BITS);
       if (pp_len[c] > NL_QMAX)
@@ -743,20 +750,22 @@ package ctle_model;
     int total = 0;
     channel_model::init();
     nl_pads();
-    for (int c = 0; c < 3; c++) begin
+    for (int c = 0; c < n_ch; c++) begin
       pl_off[c] = total;
       pl_len[c] = pp_len[c] + ctle_taps - 1;
       total += N_CODES * pl_len[c];
     end
     pulse = new[total];
     cursor_max_s = 0.0;
-    for (int c = 0; c < 3; c++)
+    for (int c = 0; c < n_ch; c++) cursor_max_ch_s[c] = 0.0;
+    for (int c = 0; c < n_ch; c++)
       for (int code = 0; code < N_CODES; code++) begin
         int base = pl_off[c] + code * pl_len[c];
         calc::pulse_of(c, code);
         for (int n = 0; n < pl_len[c]; n++) pulse[base + n] = p_one[n];
         cursor_s[c * N_CODES + code] = delay_s(c) + peak_index(pl_len[c]) * dt_s;
         if (cursor_s[c * N_CODES + code] > cursor_max_s) cursor_max_s = cursor_s[c * N_CODES + code];
+        if (cursor_s[c * N_CODES + code] > cursor_max_ch_s[c]) cursor_max_ch_s[c] = cursor_s[c * N_CODES + code];
       end
     nl_init();
   endfunction

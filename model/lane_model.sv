@@ -6,9 +6,11 @@
 //   bench controls (inputs)
 //     rst_ni          active-low reset of the logic (asynchronous); the models
 //                     and clocks run from time 0 whatever it is
-//     chan_i [1:0]    channel: 0 = 8 dB, 1 = 12 dB, 2 = 16 dB (3 stops the run);
-//                     static during a run (a change applies from the next
-//                     word computed)
+//     chan_i [1:0]    channel: 0 = 8 dB, 1 = 12 dB, 2 = 16 dB, 3 = the parameter
+//                     file's further channel (a slot the file does not carry
+//                     stops the run); read at the word clock's second falling
+//                     edge (8 ui), where it sets the word latency; static
+//                     from there (a change stops the run)
 //     tx_mode_i [1:0] pattern: 0 PRBS7 (bits.py prbs7(), seed 0x7F), 1 PRBS9,
 //                     2 a fixed random stream, 3 the clock pattern 1010
 //                     (tx_model); 1..3 never lock the PRBS7 checker
@@ -41,7 +43,8 @@
 //                     all ones before the first word
 //     d_o [7:0], ea_o [3:0], eb_o [3:0]  the word presented to the logic
 //     latency_o [31:0]  words from a word's last bit launched to its
-//                     presentation (fixed for a parameter file)
+//                     presentation (fixed for a parameter file and a channel;
+//                     0 until chan_i is read)
 //
 // Plusargs read here: +params=PATH (required), +seed=N (overrides noise_seed).
 //
@@ -64,7 +67,8 @@
 //     driven at the falling clk_word_o edge m = w + latency, so it changes
 //     half a word clock away from the logic's clock edges and is stable
 //     around the rising edge that captures it.  latency = ceil((7 ui +
-//     the largest cursor + 63/64 ui + 8 clk_rj_s + sl_clk_q_s) / (8 ui)) + 1:
+//     the largest cursor over the codes of the channel run + 63/64 ui +
+//     8 clk_rj_s + sl_clk_q_s) / (8 ui)) + 1:
 //     every decision of the word exists (clk-to-q included) before it is
 //     driven, plus one word for the deserialiser's register.
 // Leaves out: the transistor deserialisers' and clock dividers' own timing
@@ -191,6 +195,15 @@ module lane_model (
   real        ui_ps;       // ui in simulation time units
   real        word_ps;     // 8 ui
   longint     lat_words;
+  int         ch_run;      // the channel slot read at the second falling edge
+
+  // The word latency on channel slot c: every decision of a word exists before it is driven.
+  function automatic longint latency_words(int c);
+    real worst;
+    worst = 7.0 * ui_s + ctle_model::cursor_max_of(c) + 63.0 / 64.0 * ui_s + 8.0 * clk_rj_s
+            + eom_model::latency_s();
+    return longint'($ceil(worst / (8.0 * ui_s))) + 1;
+  endfunction
   longint     seed;
 
   // Control history: slot j holds what the logic drove over
@@ -304,7 +317,6 @@ module lane_model (
   // ------------------------------------------------------------ start
   initial begin : p_start
     string p;
-    real   worst;
     ready_o    = 1'b0;
     clk_word_o = 1'b0;
     clk_o      = 1'b0;
@@ -328,10 +340,8 @@ module lane_model (
     word_ps = 8.0 * ui_ps;
     tx = new(ui_s);
     for (int i = 0; i < 4; i++) sl[i] = new(i, longint'(seed));
-    worst = 7.0 * ui_s + ctle_model::cursor_max_s + 63.0 / 64.0 * ui_s + 8.0 * clk_rj_s
-            + eom_model::latency_s();
-    lat_words = longint'($ceil(worst / (8.0 * ui_s))) + 1;
-    latency_o = 32'(lat_words);
+    lat_words = 64'h7FFF_FFFF_FFFF_FFFF;   // no word before chan_i is read (p_run)
+    latency_o = 32'd0;
     begin
       real nmin, nmax;
       nmin = ctle_noise_v[0];
@@ -344,8 +354,8 @@ module lane_model (
                path, provenance, ui_s, dt_s, ui_steps);
       $display("lane_model: noise when on: CTLE output %.4g..%.4g V rms over the codes, independent a decision; clock jitter %.4g s rms a sampling instant; sensitivity band %.4g V; seed %0d",
                nmin, nmax, clk_rj_s, sl_sens_v, seed);
-      $display("lane_model: cursor at code (0,0): %.6g / %.6g / %.6g s (8 / 12 / 16 dB); word latency %0d words",
-               ctle_model::cursor(0, 0), ctle_model::cursor(1, 0), ctle_model::cursor(2, 0), lat_words);
+      $display("lane_model: cursor at code (0,0): %.6g / %.6g / %.6g s (8 / 12 / 16 dB)",
+               ctle_model::cursor(0, 0), ctle_model::cursor(1, 0), ctle_model::cursor(2, 0));
     end
     ready_o = 1'b1;
   end
@@ -364,7 +374,16 @@ module lane_model (
       int ch;
       ch = int'(chan_i);
       clk_word_o = 1'b0;
-      if (ch > 2) $fatal(1, "lane_model: channel select %0d is not 0..2", ch);
+      if (ch >= n_ch) $fatal(1, "lane_model: channel select %0d is not 0..%0d (the parameter file's channels)",
+                             ch, n_ch - 1);
+      if (m == 1) begin
+        ch_run = ch;
+        lat_words = latency_words(ch);
+        latency_o = 32'(lat_words);
+        $display("lane_model: channel slot %0d (%0d dB): largest cursor %.6g s, word latency %0d words",
+                 ch, ch_db[ch], ctle_model::cursor_max_of(ch), lat_words);
+      end else if (m > 1 && ch != ch_run)
+        $fatal(1, "lane_model: channel select changed from %0d to %0d during the run", ch_run, ch);
       store_slot(m - 1);
       tx.set_mode(int'(tx_mode_i));
       tx.generate_to(longint'($floor(real'(8 * m) + 1e-9)));

@@ -54,9 +54,14 @@ package model_params;
   int    ui_steps;          // ui_s / dt_s (an integer)
   real   tx_swing_v;        // open-circuit differential swing, peak to peak, V
   real   tx_edge_s;         // 0-100 % linear edge, s
-  real   ch_delay_s[3];     // bulk delay of the 8, 12, 16 dB channels, s
-  int    ch_off[3];         // first tap of channel c in ch_taps
-  int    ch_len[3];         // its tap count
+  // Channels: slots 0, 1, 2 the 8, 12, 16 dB records; a file may carry one further
+  // channel record (chN_delay_s, chN_taps, N its loss in dB, after ch16's), slot 3.
+  localparam int MAX_CH = 4;
+  int    n_ch;              // channel records in the file (3 or 4)
+  int    ch_db[MAX_CH];     // each slot's loss in dB, from its key (8, 12, 16, N)
+  real   ch_delay_s[MAX_CH];  // bulk delay of each slot's channel, s
+  int    ch_off[MAX_CH];    // first tap of channel c in ch_taps
+  int    ch_len[MAX_CH];    // its tap count
   real   ch_taps[];         // pad voltage per open-circuit voltage, on dt
   real   ctle_delay_s;      // bulk delay of every CTLE code, s
   int    ctle_taps;         // L, taps a code
@@ -181,11 +186,18 @@ package model_params;
     end
   endfunction
 
+  // The slot of the channel of db dB (-1: the file has none).
+  function automatic int slot_of(int db);
+    for (int c = 0; c < n_ch; c++) if (ch_db[c] == db) return c;
+    return -1;
+  endfunction
+
   // Read the whole file; any error is fatal (see the header).
   function automatic void load(string file);
     int n;
     real ver;
-    string names[3] = '{"ch8", "ch12", "ch16"};
+    string names[MAX_CH] = '{"ch8", "ch12", "ch16", ""};
+    string tok;
     path = file;
     key_ = "(file)";
     fd_ = $fopen(file, "r");
@@ -209,9 +221,36 @@ package model_params;
     need(tx_edge_s > 0.0 && tx_edge_s <= ui_s, "must be > 0 and <= ui_s");
 
     ch_taps = new[0];
-    for (int c = 0; c < 3; c++) begin
+    ch_db[0] = 8; ch_db[1] = 12; ch_db[2] = 16;
+    n_ch = 3;
+    for (int c = 0; c < MAX_CH; c++) begin
       real d;
-      read_scalar({names[c], "_delay_s"}, d);
+      if (c == 3) begin
+        // a further channel record, or the CTLE's records
+        key_ = "ch16_taps";
+        ctx_ = " (what follows it)";
+        tok = next_token();
+        if (tok == "ctle_delay_s") break;
+        begin
+          int db;
+          string suf;
+          db = 0;
+          need(tok.len() > 10 && tok.substr(0, 1) == "ch" && tok.substr(tok.len() - 8, tok.len() - 1) == "_delay_s",
+               $sformatf("'%s' is neither a further channel's chN_delay_s nor ctle_delay_s", tok));
+          suf = tok.substr(2, tok.len() - 9);
+          for (int i = 0; i < suf.len(); i++) begin
+            need(suf[i] >= "0" && suf[i] <= "9", $sformatf("'%s': N is not a whole number of dB", tok));
+            db = db * 10 + int'(suf[i]) - 48;
+          end
+          need(db >= 1 && db <= 99 && db != 8 && db != 12 && db != 16,
+               $sformatf("'%s': a further channel is 1..99 dB and not 8, 12 or 16", tok));
+          ch_db[3] = db;
+          names[3] = {"ch", suf};
+          key_ = tok;
+          d = next_real();
+        end
+      end else
+        read_scalar({names[c], "_delay_s"}, d);
       need(d >= 0.0, "must be >= 0");
       ch_delay_s[c] = d;
       expect_key({names[c], "_taps"});
@@ -223,10 +262,16 @@ package model_params;
         ctx_ = $sformatf(" (value %0d of the %0d stated)", k + 1, n);
         ch_taps[ch_off[c] + k] = next_real();
       end
+      n_ch = c + 1;
     end
 
-    read_scalar("ctle_delay_s", ctle_delay_s);
-    for (int c = 0; c < 3; c++)
+    if (n_ch == MAX_CH) read_scalar("ctle_delay_s", ctle_delay_s);
+    else begin
+      key_ = "ctle_delay_s";
+      ctx_ = "";
+      ctle_delay_s = next_real();
+    end
+    for (int c = 0; c < n_ch; c++)
       need(ch_delay_s[c] + ctle_delay_s >= 0.0,
            $sformatf("%s_delay_s + ctle_delay_s = %g s must be >= 0", names[c], ch_delay_s[c] + ctle_delay_s));
     expect_key("ctle_taps");

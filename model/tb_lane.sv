@@ -2,7 +2,8 @@
 // real unmurk_ctrl).  Build and run through scripts/unmurk/rnm.py.
 //
 // Plusargs (all modes): +params=PATH (the model parameter file), +mode=train|
-// sweep|fixed, +channel=8|12|16, +out=PATH (the result file), +seed=N
+// sweep|fixed, +channel=8|12|16|N (N: the parameter file's further channel
+// record chN, when it carries one), +out=PATH (the result file), +seed=N
 // (overrides the file's noise_seed).  Live modes (train, fixed) also take
 // +tx_mode=M (lane_model's pattern, default 0 = PRBS7) and +flip_bit=K (a
 // pulse on flip_i half a UI before bit K's launch: bit K is sent inverted).
@@ -372,14 +373,7 @@ module tb_lane;
     string mode;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_lane: give +mode=train|sweep|fixed");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "tb_lane: give +out=PATH");
-    if (!$value$plusargs("channel=%d", ch_db)) $fatal(1, "tb_lane: give +channel=8|12|16");
-    unique case (ch_db)
-      8: ch = 0;
-      12: ch = 1;
-      16: ch = 2;
-      default: $fatal(1, "tb_lane: +channel=%0d is not 8, 12 or 16", ch_db);
-    endcase
-    chan = 2'(ch);
+    if (!$value$plusargs("channel=%d", ch_db)) $fatal(1, "tb_lane: give +channel=8|12|16|N");
     begin
       int m;
       m = 0;
@@ -388,6 +382,11 @@ module tb_lane;
       tx_mode = 2'(m);
     end
     wait (ready);
+    // the channel's slot in the parameter file (lane_model reads chan_i at 8 ui)
+    ch = slot_of(ch_db);
+    if (ch < 0) $fatal(1, "tb_lane: +channel=%0d: the parameter file has no %0d dB channel (it has ch8, ch12, ch16%s)",
+                       ch_db, ch_db, n_ch > 3 ? $sformatf(", ch%0d", model_params::ch_db[3]) : "");
+    chan = 2'(ch);
     begin
       longint fb;
       if ($value$plusargs("flip_bit=%d", fb)) begin

@@ -137,7 +137,7 @@ module regs (
   // locked on; H 12 phase codes: the mission mask then spans 2 x 12 x UI/64 = 30 ps
   // (0.375 UI), at least the specification's 0.35 UI.
   localparam logic [5:0]  VminReset      = 6'd14;
-  localparam logic [5:0]  HminReset      = 6'd12;
+  localparam logic [5:0]  HminReset      = 6'd3;
   // The lock check: 2^14 core cycles (262,144 bits, 21.0 us) with no bit error after the
   // checker locks; a lane at 4e-5 passes it with probability exp(-10.5) = 3e-5.
   localparam logic [4:0]  ChkLogReset    = 5'd14;

@@ -980,6 +980,54 @@ class Writer(TempDirCase):
                 mp.read_file(path)
 
 
+class FurtherChannel(TempDirCase):
+    """One further channel record (chN) after ch16's: with_channel, the writer and the reader."""
+
+    def test_round_trip_in_its_place(self):
+        p = mp.with_channel(valid_params(), 24, 2.5e-9, [0.05, 0.2, 0.05, 0.01])
+        keys = list(p)
+        self.assertEqual(keys[keys.index("ch16_taps") + 1:keys.index("ch16_taps") + 4],
+                         ["ch24_delay_s", "ch24_taps", "ctle_delay_s"])
+        path = mp.write_file(self.dir / "model_params.txt", p)
+        text = path.read_text()
+        self.assertLess(text.index("ch16_taps"), text.index("ch24_delay_s 2.5e-09"))
+        self.assertLess(text.index("ch24_taps 4 0.05 0.2 0.05 0.01"), text.index("ctle_delay_s"))
+        back = mp.read_file(path)
+        self.assertEqual(mp.further_channels(back), [24])
+        self.assertEqual(back["ch24_delay_s"], 2.5e-9)
+        self.assertTrue(np.array_equal(back["ch24_taps"], [0.05, 0.2, 0.05, 0.01]))
+        self.assertTrue(np.array_equal(back["ch16_taps"], valid_params()["ch16_taps"]))
+        # replaced, not added
+        q = mp.with_channel(back, 20, 1.0e-9, [0.3])
+        self.assertEqual(mp.further_channels(q), [20])
+        self.assertNotIn("ch24_taps", q)
+
+    def test_base_file_unchanged(self):
+        path = mp.write_file(self.dir / "a.txt", valid_params())
+        self.assertEqual(mp.further_channels(mp.read_file(path)), [])
+        self.assertEqual(list(mp.read_file(path)), mp.KEYS)
+
+    def test_bad_further_channels_refused(self):
+        for db in (8, 16, 0, 100):
+            with self.assertRaises(mp.ParamsError):
+                mp.with_channel(valid_params(), db, 1e-9, [0.1])
+        with self.assertRaises(mp.ParamsError):
+            mp.with_channel(valid_params(), 24, -1e-9, [0.1])
+        with self.assertRaises(mp.ParamsError):
+            mp.with_channel(valid_params(), 24, 1e-9, [0.1, float("nan")])
+        p = mp.with_channel(valid_params(), 24, 1e-9, [0.1])
+        text = mp.format_params(p)
+        # two further channels, and one after the CTLE's records, are refused by the reader
+        two = text.replace("ctle_delay_s", "ch28_delay_s 1e-09\nch28_taps 1 0.1\nctle_delay_s", 1)
+        late = text.replace("ch24_delay_s 1e-09\nch24_taps 1 0.1\n", "").replace(
+            "ctle_comp_in_v", "ch24_delay_s 1e-09\nch24_taps 1 0.1\nctle_comp_in_v", 1)
+        for bad in (two, late, text.replace("ch24_taps", "ch25_taps")):
+            path = self.dir / "bad.txt"
+            path.write_text(bad)
+            with self.assertRaises(mp.ParamsError):
+                mp.read_file(path)
+
+
 if __name__ == "__main__":
     unittest.main()
 

@@ -22,6 +22,7 @@ from tests.tempdir import TempDirCase  # noqa: E402
 from unmurk import ngspice, thrsettle as ts  # noqa: E402
 
 STEP = 1.8e-3        # V a code
+N = ts.CODES[1]      # the first step's code (the mask's height at reset)
 
 
 def waveform(tau1, tau2, ripple=0.5 * STEP, dt=2e-12, codes=ts.CODES, step=STEP, start=None):
@@ -46,20 +47,20 @@ class Analyse(unittest.TestCase):
         r = ts.analyse(t, v, STEP)
         s1, s2 = r["steps"]
         q = ts.QUARTER * STEP
-        want1 = tau * math.log(11 * STEP / q)
-        want2 = tau * math.log(abs(-11 * STEP - v_t2) / q)
+        want1 = tau * math.log(N * STEP / q)
+        want2 = tau * math.log(abs(-N * STEP - v_t2) / q)
         self.assertAlmostEqual(s1["tau_s"], tau, delta=0.005 * tau)
         self.assertAlmostEqual(s2["tau_s"], tau, delta=0.005 * tau)
         # read on the waveform (period-averaged, a 5 ps grid): within 0.2 ns of the exact answer
         self.assertAlmostEqual(s1["settle_s"], want1, delta=0.2e-9)
         self.assertAlmostEqual(s2["settle_s"], want2, delta=0.2e-9)
         self.assertAlmostEqual(s1["settle_fit_s"], want1, delta=0.2e-9)
-        self.assertAlmostEqual(s1["final_v"], 11 * STEP, delta=0.01 * STEP)
-        self.assertAlmostEqual(s2["final_v"], -11 * STEP, delta=0.01 * STEP)
-        self.assertAlmostEqual(s1["moved_codes"], 11.0, delta=0.05)
-        self.assertLess(s2["moved_codes"], -21.9)
-        self.assertEqual(s1["codes"], [0, 11])
-        self.assertEqual(s2["codes"], [11, -11])
+        self.assertAlmostEqual(s1["final_v"], N * STEP, delta=0.01 * STEP)
+        self.assertAlmostEqual(s2["final_v"], -N * STEP, delta=0.01 * STEP)
+        self.assertAlmostEqual(s1["moved_codes"], float(N), delta=0.05)
+        self.assertLess(s2["moved_codes"], -2 * N + 0.1)
+        self.assertEqual(s1["codes"], [0, N])
+        self.assertEqual(s2["codes"], [N, -N])
         self.assertEqual(r["settle_s"], s2["settle_s"])       # the larger step is the slower
         self.assertEqual(r["tau_s"], max(s1["tau_s"], s2["tau_s"]))
         self.assertLess(s1["fit_rms_codes"], 0.01)
@@ -90,7 +91,7 @@ class Analyse(unittest.TestCase):
 
     def test_the_final_value_against_the_operating_point(self):
         t, v, _ = waveform(15.7e-9, 15.7e-9)
-        r = ts.analyse(t, v, STEP, vd_op={11: 11 * STEP - 0.1 * STEP, -11: -11 * STEP + 0.3 * STEP})
+        r = ts.analyse(t, v, STEP, vd_op={N: N * STEP - 0.1 * STEP, -N: -N * STEP + 0.3 * STEP})
         self.assertAlmostEqual(r["steps"][0]["final_vs_op_codes"], 0.1, delta=0.01)
         self.assertAlmostEqual(r["steps"][1]["final_vs_op_codes"], -0.3, delta=0.01)
 
@@ -103,7 +104,7 @@ class Analyse(unittest.TestCase):
         t, v, _ = waveform(15.7e-9, 15.7e-9, ripple=0.0)
         t1, t2 = ts.step_times()
         a = (t >= t1) & (t < t2)
-        v[a] = 11 * STEP * np.clip((t[a] - t1) / 60e-9, 0, 1)      # a ramp, then flat
+        v[a] = N * STEP * np.clip((t[a] - t1) / 60e-9, 0, 1)       # a ramp, then flat
         with self.assertRaises(ts.SettleError):
             ts.analyse(t, v, STEP)
 
@@ -139,12 +140,13 @@ class Deck(unittest.TestCase):
         t1, t2 = ts.step_times()
         lines = d.splitlines()
         pwl = {ln.split()[0]: ln for ln in lines if ln.startswith("Vth") or ln.startswith("Vsg")}
-        # 11 = 0b001011: th0, th1, th3 rise at the first change and stay; sg rises at the second
-        for name, rises in (("Vth0", t1), ("Vth1", t1), ("Vth3", t1), ("Vsg", t2)):
+        # 14 = 0b001110: th1, th2, th3 rise at the first change and stay; sg rises at the second
+        self.assertEqual(ts.CODES, (0, 14, -14))
+        for name, rises in (("Vth1", t1), ("Vth2", t1), ("Vth3", t1), ("Vsg", t2)):
             self.assertIn(f"{rises + ts.BIT_EDGE / 2:.6e}", pwl[name], name)
-        for name in ("Vth2", "Vth4", "Vth5"):
+        for name in ("Vth0", "Vth4", "Vth5"):
             self.assertNotIn(f"{t1 + ts.BIT_EDGE / 2:.6e}", pwl[name], name)
-        self.assertNotIn(f"{t2 + ts.BIT_EDGE / 2:.6e}", pwl["Vth0"])
+        self.assertNotIn(f"{t2 + ts.BIT_EDGE / 2:.6e}", pwl["Vth1"])
         self.assertTrue(any(ln.startswith("Xdac th0 th1 th2 th3 th4 th5 sg inp inn rp rn") for ln in lines))
         self.assertTrue(any(ln.startswith("Xsa inp inn rp rn ck qp qn") for ln in lines))
         self.assertTrue(any(ln.startswith("Xckb ckin ck vdd 0 clk_buf") for ln in lines))
@@ -183,7 +185,7 @@ class Deck(unittest.TestCase):
 
     def test_no_operating_point_fails(self):
         with self.assertRaises(ts.SettleError):
-            ts.deck(0.5, {11: (0.5, 0.5, {})}, "")
+            ts.deck(0.5, {N: (0.5, 0.5, {})}, "")
 
 
 class Run(TempDirCase):

@@ -2,6 +2,8 @@
 *   (specification: the channel is the team's own RLGC ladder with skin and dielectric loss)
 * Written by `python3 benches/channel.py --fit`, which fitted the trace length: edit that
 * script, not this file.  A bench part, not IP: no transistor, kit device or corner is here.
+* Every bench channel is the same trace per metre, connector and cell: only the length
+*   (and with it the ladder's cell count) differs; above 16 dB, the 16 dB channel's trace lengthened.
 *
 * ports : in_p in_n  from the bench transmitter (its 50 ohm per side)
 *         out_p out_n to the receiver (pad_esd, then rx_term); vss the board's reference

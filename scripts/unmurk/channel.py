@@ -1,6 +1,6 @@
 """Channel measurements for the Unmurk benches: loss, S21 and pulse response.
 
-The bench channels (benches/channels/channel_8db.sp, _12db, _16db) are
+The bench channels (benches/channels/channel_8db.sp, _12db, _16db, _20db, _24db, _28db) are
 differential channels with ports `in_p in_n out_p out_n vss`: on each line a
 lossless T line that carries most of the delay, a short RLGC ladder that
 carries the loss, and the connector.  This module
@@ -33,7 +33,8 @@ import numpy as np
 from . import ngspice
 from .ngspice import ROOT, SpiceError
 
-CHANNELS = {"channel_8db": 8.0, "channel_12db": 12.0, "channel_16db": 16.0}
+CHANNELS = {"channel_8db": 8.0, "channel_12db": 12.0, "channel_16db": 16.0,
+            "channel_20db": 20.0, "channel_24db": 24.0, "channel_28db": 28.0}
 F_LOSS = 6.25e9          # Hz, the Nyquist frequency of 12.5 Gb/s
 Z_PORT = 50.0            # ohm per side
 

@@ -391,6 +391,50 @@ SCALARS = {"ui_s", "dt_s", "tx_swing_v", "tx_edge_s", "ch8_delay_s", "ch12_delay
 ARRAYS = {"ch8_taps", "ch12_taps", "ch16_taps", "ctle_comp_in_v", "ctle_comp_out_v", "ctle_noise_v",
           "sl_trim_trip_v", "sl_thr_trip_v", "sl_offset_v"} | set(NL_KEYS[1:])
 ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]
+# A file may carry one further channel record after ch16's: chN_delay_s and chN_taps, N its
+# loss in dB (1..99, not 8, 12 or 16); the model takes it as channel slot 3 (+channel=N).
+# The block runs (write) never add one: the sweeps outside sign-off do (with_channel).
+BASE_CHANNEL_DB = (8, 12, 16)
+MAX_FURTHER_CHANNELS = 1
+
+
+def further_channels(p):
+    """The dB of the further channel records of p (keys chN_delay_s), in p's order."""
+    out = []
+    for k in p:
+        if k.startswith("ch") and k.endswith("_delay_s") and k[2:-8].isdigit():
+            db = int(k[2:-8])
+            if db not in BASE_CHANNEL_DB:
+                out.append(db)
+    return out
+
+
+def keys_for(further=()):
+    """The format's keys in order with further channel records of these dB after ch16's."""
+    i = KEYS.index("ctle_delay_s")
+    extra = [k for db in further for k in (f"ch{db}_delay_s", f"ch{db}_taps")]
+    return KEYS[:i] + extra + KEYS[i:]
+
+
+def with_channel(p, db, delay_s, taps):
+    """A copy of parameter set p (as read_file returns it) with the further channel record of
+    db dB (its bulk delay and taps, as channel_taps gives them) in its place; one already
+    there is replaced.  Validated."""
+    db = int(db)
+    if db in BASE_CHANNEL_DB or not 1 <= db <= 99:
+        raise ParamsError(f"ch{db}: a further channel is 1..99 dB and not one of {BASE_CHANNEL_DB}")
+    base = {k: v for k, v in p.items() if not (k.startswith("ch") and k[2:].split("_")[0].isdigit()
+                                                 and int(k[2:].split("_")[0]) not in BASE_CHANNEL_DB)}
+    out = {}
+    for k in keys_for([db]):
+        if k == f"ch{db}_delay_s":
+            out[k] = float(delay_s)
+        elif k == f"ch{db}_taps":
+            out[k] = np.asarray(taps, dtype=float)
+        else:
+            out[k] = base[k]
+    validate(out)
+    return out
 
 
 class ParamsError(ValueError):
@@ -1009,9 +1053,24 @@ def _finite(key, a):
 def validate(p):
     """Raise ParamsError unless p is a whole parameter set in the format's order."""
     keys = list(p.keys())
-    if keys != KEYS:
-        raise ParamsError(f"keys out of order or missing: {[k for k in KEYS if k not in keys]} missing, "
+    further = further_channels(p)
+    if len(further) > MAX_FURTHER_CHANNELS:
+        raise ParamsError(f"further channel records {further}: the model takes at most "
+                          f"{MAX_FURTHER_CHANNELS}")
+    for db in further:
+        if not 1 <= db <= 99:
+            raise ParamsError(f"ch{db}: a further channel is 1..99 dB")
+    want = keys_for(further)
+    if keys != want:
+        raise ParamsError(f"keys out of order or missing: {[k for k in want if k not in keys]} missing, "
                           f"order {keys[:6]}...")
+    for db in further:
+        _finite(f"ch{db}_delay_s", p[f"ch{db}_delay_s"])
+        if p[f"ch{db}_delay_s"] < 0:
+            raise ParamsError(f"ch{db}_delay_s: must be >= 0")
+        a = _finite(f"ch{db}_taps", p[f"ch{db}_taps"])
+        if a.ndim != 1 or a.size < 1:
+            raise ParamsError(f"ch{db}_taps: a 1-D array of one value or more expected")
     if p["unmurk_model_params"] != 1:
         raise ParamsError("unmurk_model_params: the format version is 1")
     prov = str(p["provenance"])
@@ -1082,7 +1141,8 @@ def format_params(p):
     """The file's text (after validate): one record a line, ctle_h one line a code."""
     validate(p)
     out = [f"unmurk_model_params {int(p['unmurk_model_params'])}", f"provenance {p['provenance']}"]
-    for k in KEYS[2:]:
+    further = further_channels(p)
+    for k in keys_for(further)[2:]:
         v = p[k]
         if k == "end":
             out.append("end")
@@ -1091,7 +1151,7 @@ def format_params(p):
             out += [f"{b} {pw} " + " ".join(_n(x) for x in g) for b, pw, g in v]
         elif k in INTS:
             out.append(f"{k} {int(v)}")
-        elif k in SCALARS:
+        elif k in SCALARS or k.endswith("_delay_s"):
             out.append(f"{k} {_n(v)}")
         else:
             a = np.asarray(v, dtype=float)
@@ -1133,8 +1193,17 @@ def read_file(path):
         return v
 
     p = {}
-    for k in KEYS:
+    keys = list(KEYS)
+    i = 0
+    while i < len(keys):
+        k = keys[i]
+        i += 1
         t = take(k)
+        if k == "ctle_delay_s" and t != k and t.startswith("ch") and t.endswith("_delay_s") \
+                and t[2:-8].isdigit() and "ctle_delay_s" not in p and len(further_channels(p)) < MAX_FURTHER_CHANNELS:
+            # a further channel record before the CTLE's
+            keys[i - 1:i - 1] = [t, f"{t[:-8]}_taps"]
+            k = t
         if t != k:
             raise ParamsError(f"{path}: expected '{k}', found '{t}'")
         if k == "end":
@@ -1143,7 +1212,7 @@ def read_file(path):
             p[k] = take(k)
         elif k in INTS:
             p[k] = int(num(k))
-        elif k in SCALARS:
+        elif k in SCALARS or k.endswith("_delay_s"):
             p[k] = num(k)
         elif k == "ctle_h":
             n, recs = int(num(k)), []

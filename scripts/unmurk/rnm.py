@@ -15,7 +15,8 @@ missing file, a garbled line, a non-zero exit, a missing `end` marker.
     read_summary(path), read_sweep(path), read_fixed(path): the result files alone
 
 Times are physical (seconds from the launch of bit 0 at the transmitter),
-voltages differential (V).  `channel` is 8, 12 or 16 (dB).
+voltages differential (V).  `channel` is 8, 12 or 16 (dB), or N for a parameter file
+that carries a further channel record chN (modelparams.with_channel).
 """
 import re
 import resource
@@ -140,9 +141,12 @@ def _params_arg(params):
 
 
 def _channel(channel):
-    if channel not in CHANNELS:
-        raise ValueError(f"rnm: channel {channel!r} is not one of {CHANNELS} (dB)")
-    return f"+channel={channel}"
+    """+channel=N: one of CHANNELS, or a parameter file's further channel record chN (1..99 dB;
+    the model stops, naming it, when the file has none)."""
+    if not isinstance(channel, (int, np.integer)) or isinstance(channel, bool) or not 1 <= channel <= 99:
+        raise ValueError(f"rnm: channel {channel!r} is not one of {CHANNELS} or a further channel "
+                         "of 1..99 dB")
+    return f"+channel={int(channel)}"
 
 
 def _lines(path, kind, who):

@@ -123,9 +123,9 @@ from . import ngspice, slicerbank, trimlines, wave
 PER = slicerbank.PER         # 6.25 GHz half-rate clock period
 TR = slicerbank.TR           # the clock's 0-100 % edge (15 ps 20-80 %)
 T0 = 60e-12                  # first rising edge of the bench clock
-CODES = (0, 11, -11)         # start, first step (the default mask height V), second step (the sign)
+CODES = (0, 14, -14)         # start, first step (the mask's height V at reset, MASK_CFG), second step (the sign)
 T_STEP = 2e-9                # the first code change
-SEGS = (100e-9, 110e-9)      # each new code held this long (see the module notes)
+SEGS = (110e-9, 120e-9)      # each new code held this long (see the module notes)
 BIT_EDGE = 20e-12            # the code bits' 0-100 % edges
 R_BIT = "10k"                # each code bit's driver
 R_OUT = "{1.78k*rscale}"     # the CTLE's load resistance, each side

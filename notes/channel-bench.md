@@ -10,6 +10,9 @@ needs to know about the channel.
 | channel_8db.sp | `channel_8db in_p in_n out_p out_n vss` | 175.080 mm of host trace + connector |
 | channel_12db.sp | `channel_12db in_p in_n out_p out_n vss` | 262.830 mm of host trace + connector |
 | channel_16db.sp | `channel_16db in_p in_n out_p out_n vss` | 350.530 mm of host trace + connector |
+| channel_20db.sp | `channel_20db in_p in_n out_p out_n vss` | 438.337 mm of the same trace + connector (ladder of 60 cells) |
+| channel_24db.sp | `channel_24db in_p in_n out_p out_n vss` | 526.139 mm of the same trace + connector (72 cells) |
+| channel_28db.sp | `channel_28db in_p in_n out_p out_n vss` | 613.944 mm of the same trace + connector (84 cells) |
 | pad_esd.sp | `pad_esd p n vss` (param `cpad`, 150 fF) | 150 fF to vss on each line, at the receiver |
 
 Each channel is two identical, uncoupled single-ended 50 ohm lines (no mutual
@@ -34,6 +37,18 @@ stripline (er 4.0, tan d 0.020, 127 um by 17.8 um copper, R_ac 1.00 ohm/cm at
    L and C at 6.25 GHz;
 3. the connector: 8 LC sections of 55 ohm, 3.73 ps each (cutoff 85 GHz),
    10 mohm each, with 30 fF at both ends (unchanged).
+
+The 20, 24 and 28 dB channels are the 16 dB channel's trace lengthened
+(`python3 benches/channel.py --fit channel_20db channel_24db channel_28db`):
+the same per-metre ladder, skin and dielectric branches, connector and pads.
+Their ladders have 4 more cells for each 30 mm begun beyond 360 mm (benches/channel.py
+cells_for), so that the ladder keeps 8.27 % of the time of flight as the 16 dB
+channel's does: at 48 cells a 614 mm trace would leave the ladder 4.7 %, too
+little for C_inf beside the dielectric branches (4.6 % of C at 6.25 GHz). The
+channel bench measures all six (`signoff sim signoff/unmurk.toml channel --out
+build/runs/channel` on this branch: 8.0000 / 11.9998 / 16.0000 / 20.0000 /
+23.9999 / 27.9999 dB at 6.25 GHz, pulse error 0.0699 % at worst, on the 28 dB
+channel; delay 2945.3 / 3533.9 / 4124.8 ps for 20 / 24 / 28 dB).
 
 Each file's header gives the per-metre values, the compressed ladder's values,
 and the comparison with the 1 mm-cell ladder that it replaced (see below).
