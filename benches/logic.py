@@ -62,8 +62,9 @@ CASES = [
     ("no_lock", "nolock", 8, "params_logic.txt", ()),
     ("forced", "force", 8, "params_logic.txt", ()),
     ("prbs_errors", "errors", 8, "params_logic.txt", ()),
-    # the eye shut at the lock floor: 20 dB (too narrow at V), 24 dB (V halved)
-    ("no_eye_h", "noeye", 8, "params_logic_long.txt", ("+floor=h",)),
+    # the eye shut at the lock floor: 20 dB (too narrow at V for a host's H floor of 12, written
+    # to LOCK_CFG: the reset floor of 1 takes it), 24 dB (V halved)
+    ("no_eye_h", "noeye", 8, "params_logic_long.txt", ("+floor=h", "+lock_cfg=000e0c0e")),
     ("no_eye_v", "noeye", 12, "params_logic_long.txt", ("+floor=v",)),
     ("lock_check_errors", "lockerr", 8, "params_logic.txt", ()),
     ("errors_drop_lock", "errdrop", 8, "params_logic.txt", ()),

@@ -8,7 +8,8 @@
 // (the models' noise seed, default the file's), +mission_bits=N (default
 // 1048576), +max_cycles=N (core cycles a case may take before it fails,
 // default 400000), +tol=N (trim tolerance in codes, default 1), +floor=v|h
-// (noeye: the floor the adapted mask must miss).
+// (noeye: the floor the adapted mask must miss), +lock_cfg=HEX (noeye: LOCK_CFG
+// written right after reset, a host's floors in place of the reset values).
 // Cases (noise and jitter on in all, PRBS7 unless stated):
 //   train    from reset with the registers at their reset values
 //            (auto_start): calibration, adaptation, lock.  Checks: done with
@@ -33,7 +34,7 @@
 //            three force bits, skip_cal, skip_adapt and start: the outputs
 //            (boost, pw, four trims, thresholds and signs, phases of window
 //            0) and CODES / TRIMS are the forced values; the forced V (9)
-//            is below LOCK_CFG's floor (11), so the sequence ends in status
+//            is below LOCK_CFG's floor (14), so the sequence ends in status
 //            12 with no lock; once done, writes
 //            to a read-only address (STATUS) and to unknown ones (past the
 //            map, aliases of mapped ones, unaligned) give pslverr, a read of
@@ -52,7 +53,8 @@
 //            STATUS[14] 1 and [15] 0, the driven mask (CODES) below the floor
 //            named by +floor (v: V < the V floor; h: V at or above its floor
 //            and H below the H floor), and the lock never declared (lock_o
-//            and state 4 never seen).
+//            and state 4 never seen).  With +lock_cfg, LOCK_CFG is written
+//            (and read back) right after reset: the floors compared are its.
 //   lockerr  from reset as train; once the state is 3 (waiting for lock),
 //            a single-bit flip at the transmitter every 1024 bits: the lock
 //            check sees an error, done with status 13, state 5, lock 0,
@@ -357,7 +359,13 @@ module tb_logic;
     bit ok;
     logic [31:0] st, codes, lcfg;
     int v, h, vmin, hmin;
+    logic [31:0] want_cfg;
     release_reset();
+    if ($value$plusargs("lock_cfg=%h", want_cfg)) begin
+      wr(A_LOCKCFG, want_cfg);
+      rd(A_LOCKCFG, lcfg);
+      check(lcfg == want_cfg, $sformatf("LOCK_CFG reads 0x%08h after a write of 0x%08h", lcfg, want_cfg));
+    end
     wait_done(ok);
     check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
     if (!ok) return;
@@ -569,8 +577,8 @@ module tb_logic;
     apb(1'b1, A_CALCFG2, 32'hABCD_0200, r, e);
     rd(A_CALCFG2, v);
     check(!e && v == 32'h0000_0200, $sformatf("CAL_CFG2 after a write of 0xabcd0200 reads 0x%08h (0x200)", v));
-    check(snap1[int'(A_LOCKCFG) / 4] == 32'h000E_0C0B,
-          $sformatf("LOCK_CFG 0x%08h (reset: check 14, H floor 12, V floor 11: 0x000e0c0b)",
+    check(snap1[int'(A_LOCKCFG) / 4] == 32'h000E_010E,
+          $sformatf("LOCK_CFG 0x%08h (reset: check 14, H floor 1, V floor 14: 0x000e010e)",
                     snap1[int'(A_LOCKCFG) / 4]));
     check(snap1[int'(A_LOSSCFG) / 4] == 32'h0000_100F,
           $sformatf("LOSS_CFG 0x%08h (reset: window 16, limit 15: 0x0000100f)", snap1[int'(A_LOSSCFG) / 4]));

@@ -123,21 +123,22 @@ module regs (
   localparam logic [7:0]  MaskThrReset   = 8'd2;
   localparam logic [15:0] CalNdecReset   = 16'd64;
   localparam logic [15:0] CalSettleReset = 16'd16;
-  // THR_CFG's wait: 1.76 times the thr_dac's settling to a quarter of a code after a step
-  // from +11 to -11 at ss (93.1 ns; the interfaces document, THR_CFG, says where it comes from).
+  // THR_CFG's wait: the thr_dac's settling to a quarter of a code after a step from +14 to
+  // -14 at ss, with margin (the interfaces document, THR_CFG, gives the figures).
   localparam logic [15:0] ThrSettleReset = 16'd128;
   localparam logic [15:0] CalNdec2Reset  = 16'd1024;
   localparam logic [23:0] TmoCalReset    = 24'd65536;
   localparam logic [23:0] TmoAdaptReset  = 24'd4194304;
   localparam logic [23:0] TmoLockReset   = 24'd4096;
   // LOCK_CFG and LOSS_CFG (the interfaces document, "When the logic declares lock", gives
-  // the reasons in full).  The floor: V 11 codes, the adaptation's start (MASK_CFG V),
-  // 20.2 to 20.6 mV at the slicers (1.84 to 1.87 mV a code), 81 to 82 % of the
-  // specification's +-25 mV eye-width mask, so that no halving of V (to 5 codes, 9.3 mV) is
-  // locked on; H 12 phase codes: the mission mask then spans 2 x 12 x UI/64 = 30 ps
-  // (0.375 UI), at least the specification's 0.35 UI.
+  // the reasons in full).  The floor: V 14 codes, the adaptation's start (MASK_CFG V),
+  // 25.8 to 26.2 mV at the slicers on the threshold bench at tt, ss, ff (13 codes are
+  // below 25 mV), at least the specification's +-25 mV eye-width mask, so that no halving
+  // of V (to 7 codes) is locked on; H 1 phase code: the monitor's centred mask reads the
+  // eye at +-25 mV up to 0.30 UI narrower near 0.35 UI (the lock floors' sweep, 16 to 28 dB
+  // at tt and ss), so that an eye of 0.35 UI may read H 1; H 0 (no mask width) is refused.
   localparam logic [5:0]  VminReset      = 6'd14;
-  localparam logic [5:0]  HminReset      = 6'd3;
+  localparam logic [5:0]  HminReset      = 6'd1;
   // The lock check: 2^14 core cycles (262,144 bits, 21.0 us) with no bit error after the
   // checker locks; a lane at 4e-5 passes it with probability exp(-10.5) = 3e-5.
   localparam logic [4:0]  ChkLogReset    = 5'd14;
