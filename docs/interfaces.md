@@ -319,6 +319,7 @@ the key.
 | ch8_delay_s, ch8_taps | 1; N and N values | the 8 dB channel: bulk delay taken out, and the impulse response h[k] on dt: pad voltage (differential) = sum over k of h[k] x[n-k], x the transmitter's open-circuit differential voltage |
 | ch12_delay_s, ch12_taps | as above | 12 dB channel |
 | ch16_delay_s, ch16_taps | as above | 16 dB channel |
+| chN_delay_s, chN_taps | as above; optional | one further channel of N dB (1..99, not 8, 12 or 16), the model's channel slot 3 (`+channel=N`). The block runs never write it; the longer sweeps outside sign-off (scripts/lock_sweep.py) add it to a copy of the block runs' file (modelparams.with_channel), the three records above kept as they are |
 | ctle_delay_s | 1 | bulk delay taken out of every code's response |
 | ctle_taps | 1 | L, taps a code |
 | ctle_h | 128 records: boost, peak width, then L values | CTLE output (differential) = sum over k of g[k] u[n-k], u the differential pad voltage; boost-major order (b = 0..15, each with pw = 0..7) |
