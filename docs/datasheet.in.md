@@ -156,11 +156,11 @@ start-up sequence, in one place:
    half; a trim out of range ends in status 9; TIMEOUT_CAL bounds it (status 8).
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
-   the mask height V (11 codes), each side found by bisection on the error slicers' phase;
+   the mask height V (14 codes, at least 25 mV), each side found by bisection on the error slicers' phase;
    TIMEOUT_ADAPT bounds it (status 10).
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
-   LOCK_CFG's floor (V 11, H 12: else status 12), and the lock check (2^14 core cycles) must count
+   LOCK_CFG's floor (V 14, H 1: else status 12), and the lock check (2^14 core cycles) must count
    no bit error (else status 13).
 6. Mission (state 4, status 4, lock_o = 1): more than LOSS_CFG's 15 errors in a window of 2^16
    core cycles end it with status 14; a loss of the checker's own lock returns to state 3.

@@ -56,7 +56,7 @@ run folder (`scripts/unmurk/training.py`):
    a bound that drops a code as soon as it can't beat the best; the best code
    is driven with the widest centred mask that both its sides passed, and the
    sequencer waits for PRBS7 lock. It declares lock (status 4) only on a mask at
-   least LOCK_CFG's floor (V 11 codes, about 20 mV; H 12 phase codes, 0.375 UI)
+   least LOCK_CFG's floor (V 14 codes, at least 25 mV at every corner; H 1 phase code)
    and after a lock check with no PRBS7 error (2^14 core cycles); otherwise it
    ends flagged (status 12, no eye at the floor; 13, errors at the lock check),
    and in mission more than LOSS_CFG's 15 errors in a window of 2^16 core cycles

@@ -144,3 +144,7 @@ lane.
 Not measured here: the model at ss and ff on the changed logic, and the
 held-out channels that showed the symptom (the cascaded channels above stand
 in for them at tt only).
+
+The reset floors of this note (V 11, H 12) were set again from the threshold
+bench's code size and the monitor's measured relation to the eye: V 14, H 1
+(notes: the lock floors against the specification's mask and the eye).

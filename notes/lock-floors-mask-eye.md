@@ -1,0 +1,75 @@
+# The lock floors against the specification's mask and the eye
+
+**What was seen.** The floors that the logic declares lock on (LOCK_CFG, the
+interfaces document, "When the logic declares lock") did not mean the
+specification's +-25 mV, 0.35 UI mask:
+
+- V: the floor and the adaptation's start (MASK_CFG V) were 11 threshold
+  codes, 20.2 to 20.6 mV at tt / ss / ff on the threshold bench (1.84 to 1.87
+  mV a code): a monitor's mask 18 to 19 % lower than the specification's.
+- H: the floor of 12 phase codes (a centred mask of 0.375 UI) was read as if
+  the monitor's mask were the eye. The monitor's centred mask H = min(pL, pR)
+  - 2 is counted with noise at V; at the same code it reads 0.14 to 0.20 UI
+  narrower than the noise-free sweep's eye at +-25 mV. With the start at 11
+  codes, the floor refused eyes of 0.39 to 0.54 UI from about 25.6 dB at tt
+  and 24 dB at ss.
+
+**Cause.** The V floor was capped by the adaptation's start of 11 codes, and
+the start had been set before the threshold bench measured the code's
+size at each corner. The H floor took the mask's own width for the eye's, and
+the two are not the same measurement: the monitor counts violations with the
+CTLE's and the slicers' noise on, so its sides close before the noise-free
+eye's do, and more so as the eye closes (a smaller eye, the same noise) and
+at ss.
+
+**Fix** (rtl/regs.sv, reset values only; LOCK_CFG and MASK_CFG keep their
+fields):
+
+1. V: MaskVReset and VminReset 11 -> 14 codes. The threshold bench now prints
+   the mask that n codes draw, min(trip(+n), -trip(-n)), and the fewest codes
+   for 25 mV (mask_codes_25mv; benches/threshold.py mask_codes, with its
+   tests): 14 at tt, ss and ff, 25.896 / 25.773 / 26.215 mV
+   (`signoff sim signoff/unmurk.toml threshold --corner C --out
+   build/runs/thr_C`, commit c47bc6d, schematic). The floor equals the start,
+   so any halving of V is refused.
+2. H: HminReset 12 -> 1 phase code, from the measured relation (below).
+3. The threshold DAC's settling run (scripts/unmurk/thrsettle.py) steps
+   0 -> +14 -> -14, the new start, with segments of 110 and 120 ns (they were
+   100 and 110 ns for the +-11 steps). THR_CFG's 128 cycles stay: 163.8 ns
+   are 1.67 times the slower step's 98.2 ns at ss (1.76 times 93.1 ns at 11).
+
+**The relation, and the choice.** `make lock-sweep` (scripts/lock_sweep.py;
+its result docs/lock-sweep.md names the commit and the command): the model
+around the real logic, V starting at 14, on the 16, 20, 24, 28 dB bench
+channels and variants of 18, 22, 23, 25, 26, 27 dB (the 16 dB trace
+lengthened, fitted into build/), at tt and ss, training seeds 1 to 5, with
+LOCK_CFG's floors written to 0 right after reset so that every adapted mask
+goes on to the lock check; each channel's noise-free sweep of every code for
+the eye at +-25 mV.
+
+- The eye at +-25 mV less the monitor's mask 2H/64, over the runs at V 14: 0.11
+  to 0.21 UI at tt, 0.12 to 0.30 UI at ss; it grows with the loss. The same
+  eye reads H over up to 5 codes from seed to seed (ss, 26 dB: 0.3906 UI, H 3
+  to 7).
+- No run failed the lock check (0 errors in 262,144 bits in all 100, and 0 in
+  the 100,336 mission bits after it), down to the V-halved runs at 28 dB at
+  ss whose eye at +-25 mV is 0 UI at every code: the V floor refuses those.
+- Criterion: no eye of 0.35 UI or more at +-25 mV refused; none that fails
+  the lock check accepted. The lowest H of an eye of at least 0.35 UI in the
+  runs is 3; an eye of 0.35 UI at the relation's widest offset (0.297 UI)
+  reads H 1. The floor is 1: it refuses only a mask of no width. Ten runs
+  lock with an eye below 0.35 UI and no error (28 dB at tt, 0.327 UI; 27 dB at
+  ss, 0.288 UI); a floor that refused them (7 or 4) would also refuse the
+  0.39 UI eye of 26 dB at ss, so they are left to the lock check.
+
+**Also changed with it.** The model takes one further channel record (chN
+after ch16's in the parameter file, slot 3, `+channel=N`; the block runs
+never write it, so the sign-off rows' files are as before), and its word
+latency comes from the channel trained (the largest cursor over that
+channel's codes; it was the largest over every record): 6 words at 16 dB, 7
+to 9 from 18 to 28 dB in the sweep.
+
+**Not run here:** the lane in transistors at the new floors (the model only),
+and channels between whole dB (the eye crosses 0.35 UI between 26 and 27 dB
+at ss and 27 and 28 dB at tt; the floor's margin is taken from the relation's
+widest offset instead).
