@@ -223,7 +223,8 @@ The reset values and what they are in millivolts, picoseconds and bits:
   at tt (0.3273 UI, H 4 to 6) and 27 dB at ss (0.2876 UI, H 1 to 3), ten
   runs; a floor high enough to refuse them (7 for the one, 4 for the other)
   also refuses the 0.3906 UI eye of 26 dB at ss (H 3 to 7). The benches' locks on 8 to 16 dB
-  end at H 19 to 27. The floor was 12 (0.375 UI read directly as the mask's
+  end at H 17 to 26 (the logic bench, synthetic sets) and 22 to 28 (the model
+  bench at tt, ss and ff, V 14, on this floor's commit). The floor was 12 (0.375 UI read directly as the mask's
   width), which refused eyes of 0.39 to 0.54 UI from about 25.6 dB at tt and
   24 dB at ss (notes: the lock floors against the specification's mask and the
   eye). A higher floor is a

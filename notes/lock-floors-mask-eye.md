@@ -69,6 +69,29 @@ latency comes from the channel trained (the largest cursor over that
 channel's codes; it was the largest over every record): 6 words at 16 dB, 7
 to 9 from 18 to 28 dB in the sweep.
 
+**The model bench on the new floors** (`signoff sim signoff/unmurk.toml model
+--corner C --out build/runs/model_C`, commits c83402f (tt, ss) and 75e5516 (ff),
+which differ in docs only; one core each; model,
+parameters from each corner's block runs):
+
+| corner | adapt 8 / 12 / 16 dB (UI) | codes 8 / 12 / 16 dB | H 8 / 12 / 16 dB | V | latency (words) | THR_CFG margin |
+|---|---|---|---|---|---|---|
+| tt | 0.0103 / 0.0039 / 0 | (7, 1) / (12, 0) / (15, 0) | 28 / 22 / 24 | 14 | 5 / 5 / 6 | 2.227 |
+| ss | 0.0007 / 0.0204 / 0 | (7, 1) / (10, 0) / (15, 0) | 28 / 25 / 24 | 14 | 5 / 5 / 6 | 1.669 |
+| ff | 0.0053 / 0.0027 / 0 | (12, 1) / (14, 0) / (15, 0) | 24 / 22 / 25 | 14 | 5 / 5 / 6 | 3.095 |
+
+Every row met (at most 0.05 UI), status 4 and 0 PRBS errors on all nine.
+The logic bench (`signoff sim signoff/unmurk.toml logic --out
+build/runs/logic`, commit eeeb420): 11 cases, 0 failures; its trainings lock
+at V 14, H 26 / 23 / 17 on the synthetic sets' 8 / 12 / 16 dB; the no-eye H
+case now writes a host's H floor of 12 to LOCK_CFG (the reset floor of 1
+takes its 20 dB eye, H 4), the no-eye V case ends at V 3.
+
+The rows over training seeds 1 to 5 at tt, ss and ff (docs/seed-spread.md,
+`make seed-spread`'s script on commit 75e5516): every gap at most 0.0230 UI
+(ff, 12 dB, seeds 2 and 4), spreads 0 to 0.0203 UI a row; seed 1's gaps are
+the model bench's above.
+
 **Not run here:** the lane in transistors at the new floors (the model only),
 and channels between whole dB (the eye crosses 0.35 UI between 26 and 27 dB
 at ss and 27 and 28 dB at tt; the floor's margin is taken from the relation's
