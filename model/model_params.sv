@@ -22,6 +22,9 @@
 //     signal records ctle_s1_* and ctle_s2_*: net 9, ca_f 16, cb_f 16,
 //     gpw_s 8, span_v 4, and four tables of ctle_nl_points values each, an
 //     odd count 5..100001);
+//   - after ch16's records, at most one further channel's chN_delay_s and
+//     chN_taps (N 1..99 dB, not 8, 12 or 16; its taps key the same N), then
+//     ctle_delay_s;
 //   - the file ends with `end` and nothing after it;
 //   - ui_s / dt_s is an integer (to 1e-6), 0 < tx_edge_s <= ui_s, the
 //     channels' delays are >= 0 and so is each channel's delay plus the
