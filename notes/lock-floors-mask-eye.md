@@ -92,7 +92,12 @@ The rows over training seeds 1 to 5 at tt, ss and ff (docs/seed-spread.md,
 (ff, 12 dB, seeds 2 and 4), spreads 0 to 0.0203 UI a row; seed 1's gaps are
 the model bench's above.
 
-**Not run here:** the lane in transistors at the new floors (the model only),
-and channels between whole dB (the eye crosses 0.35 UI between 26 and 27 dB
+The lane in transistors at tt (`signoff sim signoff/unmurk.toml lane --corner
+tt --out build/runs/lane_tt`, commit 75e5516, schematic): the logic trained on
+the model adapted (15, 0), V 14, H 24; in the transient 0 bit errors in 274
+bits, eye width 0.8406 UI (the model 0.8729 UI, 3.83 % apart), 0.1114 pJ/bit:
+every row met.
+
+**Not run here:** channels between whole dB (the eye crosses 0.35 UI between 26 and 27 dB
 at ss and 27 and 28 dB at tt; the floor's margin is taken from the relation's
 widest offset instead).
