@@ -96,7 +96,11 @@ The lane in transistors at tt (`signoff sim signoff/unmurk.toml lane --corner
 tt --out build/runs/lane_tt`, commit 75e5516, schematic): the logic trained on
 the model adapted (15, 0), V 14, H 24; in the transient 0 bit errors in 274
 bits, eye width 0.8406 UI (the model 0.8729 UI, 3.83 % apart), 0.1114 pJ/bit:
-every row met.
+every row met. The same at ss and ff (`--corner ss` / `ff`, `--out
+build/runs/lane_ss` / `lane_ff`, commit 14677bc, which differs from 75e5516
+in notes only): (15, 0), V 14, H 24 / 25; 0 bit errors in 274 bits; eye 0.8402
+/ 0.8335 UI (model 0.8735 / 0.8365, 3.96 / 0.35 % apart); 0.0992 / 0.1248
+pJ/bit; every row met.
 
 **Not run here:** channels between whole dB (the eye crosses 0.35 UI between 26 and 27 dB
 at ss and 27 and 28 dB at tt; the floor's margin is taken from the relation's
