@@ -98,7 +98,7 @@ the model adapted (15, 0), V 14, H 24; in the transient 0 bit errors in 274
 bits, eye width 0.8406 UI (the model 0.8729 UI, 3.83 % apart), 0.1114 pJ/bit:
 every row met. The same at ss and ff (`--corner ss` / `ff`, `--out
 build/runs/lane_ss` / `lane_ff`, commit 14677bc, which differs from 75e5516
-in notes only): (15, 0), V 14, H 24 / 25; 0 bit errors in 274 bits; eye 0.8402
+in docs, notes and a comment of model/model_params.sv): (15, 0), V 14, H 24 / 25; 0 bit errors in 274 bits; eye 0.8402
 / 0.8335 UI (model 0.8735 / 0.8365, 3.96 / 0.35 % apart); 0.0992 / 0.1248
 pJ/bit; every row met.
 
