@@ -39,7 +39,8 @@ fields):
    are 1.67 times the slower step's 98.2 ns at ss (1.76 times 93.1 ns at 11).
 
 **The relation, and the choice.** `make lock-sweep` (scripts/lock_sweep.py;
-its result docs/lock-sweep.md names the commit and the command): the model
+its generated result, "The lock floors' sweep: the monitor's mask against
+the eye", names the commit and the command): the model
 around the real logic, V starting at 14, on the 16, 20, 24, 28 dB bench
 channels and variants of 18, 22, 23, 25, 26, 27 dB (the 16 dB trace
 lengthened, fitted into build/), at tt and ss, training seeds 1 to 5, with
@@ -87,7 +88,7 @@ at V 14, H 26 / 23 / 17 on the synthetic sets' 8 / 12 / 16 dB; the no-eye H
 case now writes a host's H floor of 12 to LOCK_CFG (the reset floor of 1
 takes its 20 dB eye, H 4), the no-eye V case ends at V 3.
 
-The rows over training seeds 1 to 5 at tt, ss and ff (docs/seed-spread.md,
+The rows over training seeds 1 to 5 at tt, ss and ff ("The adaptation rows over the training noise seed",
 `make seed-spread`'s script on commit 75e5516): every gap at most 0.0230 UI
 (ff, 12 dB, seeds 2 and 4), spreads 0 to 0.0203 UI a row; seed 1's gaps are
 the model bench's above.
