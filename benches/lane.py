@@ -554,8 +554,8 @@ def main():
         print(f"energy_unmetered_pj_bit = {round(unmetered, 5) + 0.0:.5f}")
     print(f"boost_code = {boost}")
     print(f"peak_width_code = {pw}")
-    for name, t in zip(("de", "do", "ea", "eb"), trims):  # one number a figure
-        print(f"trim_{name}_code = {t}")
+    for name, code in zip(("de", "do", "ea", "eb"), trims):  # one number a figure
+        print(f"trim_{name}_code = {code}")
     print(f"mask_v_code = {mask_v}")
     print(f"mask_h_code = {mask_h}")
     print(f"eom_decisions = {n_dec}")
