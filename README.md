@@ -51,7 +51,8 @@ that everything that failed is on the pending list.
 
 `make lane` takes about 20 minutes at tt (the block runs some 4 minutes on two
 ngspice processes, the training about a minute, the transient of 341 bits about 14 at
-2.4 CPU s a bit at the adapted code 14/0, CI 0e46b8c; its step schedule keeps the corner's limit,
+2.4 CPU s a bit at the adapted code 14/0 in CI 0e46b8c, 3.4 in CI 50b5c26 on the same code and
+about the same iterations with all eight cores busy; its step schedule keeps the corner's limit,
 2.4 ps at tt, 2.8 at ss, 1.9 at ff, over each slicer's decision and coarser steps elsewhere). `signoff sim` keeps a bench's output in its run folder's
 `command.log` and prints the figures when the bench ends, so `make lane` (and
 `make model`, `make lane-corners`) follow that file while signoff runs: each
@@ -86,7 +87,7 @@ empties the folder before it refuses a corner.)
 
 ## Results
 
-Every row of the specification, from CI 0e46b8c (below); the DFE mode's rows are not built yet; a stretch row that the
+Every row of the specification, from CI 50b5c26 (below); the DFE mode's rows but its three channels are not built yet; a stretch row that the
 limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
@@ -104,10 +105,10 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | prbs_bits (bits) | min 254 | 274 | 274 | 274 | schematic, lane |
 | prbs_rate (Gb/s) | min 12.5 | 12.5 | 12.5 | 12.5 | schematic, lane |
 | lane_channel (dB) | min 15.75, max 16.25 | 16 | 16 | 16 | schematic, lane |
-| eye_width_ss (UI) | min 0.35 |  | 0.8028 |  | schematic, lane |
-| eye_width (UI) | - (stretch) | 0.8213 | 0.8028 | 0.8336 | schematic, lane |
-| model_agreement (%) | max 20 | 3.84 | 5.37 | 0.35 | schematic, lane |
-| energy (pJ/bit) | max 1 (stretch) | 0.1116 | 0.0993 (log) | 0.1249 (log) | schematic, lane |
+| eye_width_ss (UI) | min 0.35 |  | 0.8402 |  | schematic, lane |
+| eye_width (UI) | - (stretch) | 0.8204 | 0.8402 | 0.8334 | schematic, lane |
+| model_agreement (%) | max 20 | 3.95 | 3.96 | 0.36 | schematic, lane |
+| energy (pJ/bit) | max 1 (stretch) | 0.1115 | 0.0992 (log) | 0.1248 (log) | schematic, lane |
 | boost_low_ss (dB) | max 2 |  | -0.898 |  | schematic, ctle_ac |
 | boost_high_ss (dB) | min 11 |  | 16.08 |  | schematic, ctle_ac |
 | boost_lowest (dB) | - (stretch) | -0.99 | -0.898 | -1.043 | schematic, ctle_ac |
@@ -120,25 +121,25 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | threshold_range (mV) | min 80 | 116.6 | 116.1 | 118.7 | schematic, threshold |
 | threshold_step (mV) | max 5 | 1.868 | 1.873 | 2.363 | schematic, threshold |
 | deser_slack (ps) | min 5 | 20.1 | 23.01 | 14.47 | schematic, deser |
-| adapt_8db (UI) | max 0.05 | 0.0126 | 0.0007 | 0 | model, model |
-| adapt_12db (UI) | max 0.05 | 0.0138 | 0.0204 | 0.023 | model, model |
-| adapt_16db (UI) | max 0.05 | 0.02 | 0.0311 | 0 | model, model |
-| margin_1e12_ui (UI) | - (stretch) | 0.7818 | 0.7695 | 0.7687 | model, model |
-| margin_1e12_mv (mV) | - (stretch) | 290.9 | 262.7 | 297.3 | model, model |
+| adapt_8db (UI) | max 0.05 | 0.0223 | 0.0007 | 0.0025 | model, model |
+| adapt_12db (UI) | max 0.05 | 0.0039 | 0.0204 | 0.0027 | model, model |
+| adapt_16db (UI) | max 0.05 | 0.02 | 0 | 0 | model, model |
+| margin_1e12_ui (UI) | - (stretch) | 0.7818 | 0.7995 | 0.7687 | model, model |
+| margin_1e12_mv (mV) | - (stretch) | 290.9 | 272.7 | 297.3 | model, model |
 | budget (mV) | min 0 | 182 | 178.3 | 157 | schematic block runs, budget |
 | channel_8db (dB) | min 7.75, max 8.25 | 8 |  |  | board models, channel |
 | channel_12db (dB) | min 11.75, max 12.25 | 12 |  |  | board models, channel |
 | channel_16db (dB) | min 15.75, max 16.25 | 16 |  |  | board models, channel |
-| channel_pulse (%) | max 5 | 0.0358 |  |  | board models, channel |
+| channel_pulse (%) | max 5 | 0.0699 |  |  | board models, channel |
 | logic_failures | max 0 | 0 |  |  | logic, logic |
-| logic_cases | min 4 | 11 |  |  | logic, logic |
+| logic_cases | min 4 | 12 |  |  | logic, logic |
 | logic_trim_fail | min 1 | 1 |  |  | logic, logic |
 | reset_unknown | max 0 | 0 |  |  | logic, reset |
 | reset_checked | min 1 | 143 |  |  | logic, reset |
-| flow_setup_slow (ns) | min 0 | 0.0545 |  |  | stock flow, flow |
-| flow_hold_slow (ns) | min 0 | 0.0413 |  |  | stock flow, flow |
-| flow_setup_fast (ns) | min 0 | 0.1422 |  |  | stock flow, flow |
-| flow_hold_fast (ns) | min 0 | 0.016 |  |  | stock flow, flow |
+| flow_setup_slow (ns) | min 0 | 0.0188 |  |  | stock flow, flow |
+| flow_hold_slow (ns) | min 0 | 0.017 |  |  | stock flow, flow |
+| flow_setup_fast (ns) | min 0 | 0.1579 |  |  | stock flow, flow |
+| flow_hold_fast (ns) | min 0 | 0.0086 |  |  | stock flow, flow |
 | flow_route | max 0 | 0 |  |  | stock flow, flow |
 | flow_derate (%) | min 5 | 5 |  |  | stock flow, flow |
 | flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
@@ -156,32 +157,28 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | dfe_adapt_24db (UI) | max 0.05 | not built yet | not built yet | not built yet | - |
 | dfe_adapt_28db (UI) | max 0.05 | not built yet | not built yet | not built yet | - |
 | dfe_gain_ss (UI) | min 0.2 |  | not built yet |  | - |
-| channel_20db (dB) | min 19.75, max 20.25 | not built yet |  |  | - |
-| channel_24db (dB) | min 23.75, max 24.25 | not built yet |  |  | - |
-| channel_28db (dB) | min 27.75, max 28.25 | not built yet |  |  | - |
+| channel_20db (dB) | min 19.75, max 20.25 | 20 |  |  | board models, channel |
+| channel_24db (dB) | min 23.75, max 24.25 | 24 |  |  | board models, channel |
+| channel_28db (dB) | min 27.75, max 28.25 | 28 |  |  | board models, channel |
 <!-- end of generated results -->
 
-**The run.** CI 0e46b8c: `.ci/run` on a clean clone of 0e46b8c with an empty HOME, pinned to six
-cores (`taskset -c 2-7`) while the two-core run below had the other two, 2026-12-22 01:07 to
-02:19 UTC: exit 0, `SIGNOFF OPEN unmurk (not signed off): 2 passed; open: spec` (spec 37 of 52
-items: every row built is met; the 15 rows of the DFE mode are not built and stand in
-`signoff/pending`; faults 4 of 4 in 1330 s), 623 tests, 4026 s of wall time and 15,803 CPU s
-(263 CPU minutes: 15,416 user, 387 system; lane 3509, flow 2676 and its fault 2974, mismatch
-1774, model 1147 and the trim fault's 993, deser 811, threshold 396 and the ladder fault's 644,
-budget 282, logic 149 and its fault 212, channel 20, ctle_ac 17, reset 2). The last release run
+**The run.** CI 50b5c26: `.ci/run` on a clean clone of 50b5c26 with an empty HOME, on this
+8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: `SIGNOFF OPEN unmurk
+(not signed off): 2 passed; open: spec` (spec 40 of 52 items in 2299 s: every row built is met,
+the 20, 24 and 28 dB channels with them; the DFE mode's 12 other rows are not built and stand in
+`signoff/pending`; faults 4 of 4 in 664 s), 675 tests, 3104 s of wall time and 15,819 CPU s
+(263.7 CPU minutes: 15,496 user, 323 system; lane 4672, flow 2322 and its fault 1512, mismatch
+2371, model 1421 and the trim fault's 509, deser 1131, threshold 580 and the ladder fault's 324,
+budget 343, logic 202 and its fault 126, channel 99, ctle_ac 17, reset 2). The last release run
 is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
-**Energy by block** (CI 0e46b8c, schematic: the lane in transistors, 274 bits compared of 341
+**Energy by block** (CI 50b5c26, schematic: the lane in transistors, 274 bits compared of 341
 simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
-lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff). In that run the
-reference's row is the supply's energy less the five blocks' ammeters; the lane now meters it
-by an ammeter of its own between the reference's source and the slice's iref pin, and fails
-when the supply delivers more than a part in a thousand beyond its ammeters (notes: the lane's
-reference current behind its own ammeter). `signoff sim signoff/unmurk.toml lane --corner tt`
-on 9782653 gave every energy figure at tt as below to its printed digits, the reference's
-0.00114 pJ/bit now from its ammeter and 0.00000 pJ/bit unmetered (every other printed figure
-the same too, but for the DC run's iterations, 3084 against 1378, and the transient's, 51149
-against 51148; 944 CPU s). What the energy leaves out: the logic's own supply, what the bench's
+lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff). The reference's row
+is metered by an ammeter of its own between the reference's source and the slice's iref pin
+(notes: the lane's reference current behind its own ammeter), and the lane fails when the
+supply delivers more than a part in a thousand beyond its ammeters: in this run 0.00000 pJ/bit
+went unmetered at every corner. What the energy leaves out: the logic's own supply, what the bench's
 clock sources deliver into the clock buffers' inputs, and the reference's own source.
 <!-- generated: energy by block (scripts/datasheet.py --readme; not edited by hand) -->
 | block | tt | ss | ff |
@@ -190,44 +187,53 @@ clock sources deliver into the clock buffers' inputs, and the reference's own so
 | deserialisers (four) | 0.0092 | 0.0079 | 0.0111 |
 | clocking (five clk_buf, clk_div) | 0.0068 | 0.0057 | 0.0085 |
 | slicers (four) | 0.0057 | 0.0047 | 0.0072 |
-| thr_dacs (three) | 0.0006 | 0.0005 | 0.0008 |
+| thr_dacs (three) | 0.0005 | 0.0004 | 0.0007 |
 | the bench's reference current into iref (20 uA and its 1 Mohm branch) | 0.0011 | 0.0011 | 0.0012 |
 | the slicers' trim lines (their drivers, the logic's outputs) | 0.0000 | 0.0000 | 0.0000 |
-| the slice | 0.1116 | 0.0993 | 0.1249 |
+| the slice | 0.1115 | 0.0992 | 0.1248 |
 <!-- end of generated energy by block -->
 
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. 0e46b8c took 263 CPU minutes (342 in CI 9714711, before the trim decoder
-moved into the logic): the lane 3509 CPU s against 4932, the mismatch bench 1774 against 2810,
-the threshold bench and its fault 1040 against 1467, the model bench and the trim fault 2140
-against 2672; the flow and its fault, which this change does not touch, 5650 CPU s, are now the
-largest part (the logic's cell count sets them: the next step is the leaner logic). A run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run` on a second clean
-clone, empty HOME, 2026-12-22 01:07 to 03:10 UTC, beside the run above on the other six cores
-until 02:19) ended exit 0 with the same verdict and every built row met in 7392 s (123.2
-minutes: the benches 93.3, the faults 28.0) and 14,105 CPU s (235.1 CPU minutes: 13,774 user,
-331 system): past the 110 minutes asked, and past CI's 120, so a two-core machine would not land
-it yet.
-The row stands in `signoff/pending` with these figures (the note on CI's time has each bench's
-before and after).
+within 110 minutes. 50b5c26 took 263.7 CPU minutes, as 0e46b8c did (263.4): the flow and its
+fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
+flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the
+machine: the lane's transient at ff made 62,282 Newton iterations against 62,186 and took 1439
+CPU s against 1004 (all eight cores busy here, six pinned there); the deser bench, untouched,
+1131 against 811. No run pinned to two cores was made of this tree. The row stands in
+`signoff/pending` with these figures (the note on CI's time has each bench's before and after).
 
-**Since the table before.** Against CI 9714711 (the README's table before this change): the
-StrongARM's trim decoder moved into the logic (rtl/trim_lines.sv; the cell keeps 79 of its 129
-devices and takes 10 trim lines a slicer from the logic; notes: the strongarm's trim lines),
-the lane's transient follows its clocks with a step schedule, and its DC run starts from
-defined latch states (notes: the lane's operating point). The trim's figures are measured
-again at every corner (circuits/strongarm.sp's header: no step back, range +-145.1 / +-120.3 /
-+-189.6 mV at tt / ss / ff, as with the decoder). The slicers' trim tables moved with the cell,
-and with them the logic's adapted codes on the model: boost 14 at tt and 13 at ss (15 and 14
-before; ff 15 as before); the lane is error-free at every corner on them, the eye 0.8213 /
-0.8028 / 0.8336 UI (0.8405 / 0.8217 / 0.8334 before), the model within 3.84 / 5.37 / 0.35 %;
-offset_trimmed 2.75 / 2.25 / 3.75 mV (2.75 / 2.25 / 3.25 before; the specification allows 12). The calibration path
-(`benches/cal_path.py` by hand at each corner on 4ef5668, schematic) leaves at most 0.0015 /
-0.082 / 0.00005 mV at the slicers with live data at the pads, the same figures as before. The 2x wire-load report (docs/wire-loads.md)
-and the plots were not made again on this tree: each names the run and commit it comes from.
-The specification's locked limits now hold the DFE mode's rows as well; none of them is built
-yet, and each stands in `signoff/pending` as not built, so the run's last line is SIGNOFF OPEN.
+**Since the table before.** Against CI 0e46b8c (the README's table before this change):
+- The lock means the specification's mask: the adaptation's start and the lock's V floor are 14
+  threshold codes (25.90 / 25.77 / 26.22 mV at tt / ss / ff on the threshold bench; 11 codes were
+  20.2 to 20.6 mV), and the H floor is 1 phase code, from the lock floors' sweep on channels of
+  16 to 28 dB at tt and ss (docs/lock-sweep.md; notes: the lock floors against the
+  specification's mask and the eye): the monitor's centred mask reads 0.11 to 0.30 UI narrower
+  than the noise-free eye at +-25 mV, so a floor of 12 refused working eyes. Loss of lock counts
+  over any window of LOSS_CFG's length (a logic-bench case whose errors straddle a window's end).
+- A leaner logic (notes: the leaner logic): one trim search serving the four slicers in turn,
+  one copy of each held value, resets only where the reset test needs them; the flow's
+  synthesis 5,929 cells and 698 flip-flops (7,489 and 1,129), every flow row met (setup slack at
+  slow 18.8 ps, 54.5 before; its read data now decoded from the access, unregistered). Training
+  to lock on 16 dB at tt: 1,686,896 bits, 134.95 us (1,687,760 and 135.02 before; the serial
+  calibration costs 22,704 bits, 1.82 us, about what the adaptation's length moves with the noise).
+- The model's word latency is taken from the trained channel (6 words at 16 dB), and the model
+  takes a further channel for the sweeps; the adaptation rows over seeds 1 to 5 at every corner
+  are in docs/seed-spread.md (every gap at most 0.0230 UI).
+- The bench channels of 20, 24 and 28 dB (the 16 dB trace lengthened) are in the channel bench,
+  their rows met.
+- The lane adapts 14/0 at tt and 15/0 at ss and ff (14/0, 13/0, 15/0 before) and is error-free at
+  every corner: eye 0.8204 / 0.8402 / 0.8334 UI (0.8213 / 0.8028 / 0.8336), the model within 3.95
+  / 3.96 / 0.36 %; energy 0.1115 / 0.0992 / 0.1248 pJ/bit. The mismatch bench's figures are
+  unchanged (offset_trimmed 2.75 / 2.25 / 3.75 mV).
+- The datasheet opens with its key figures; the figures that disagreed between documents are
+  corrected; `make lane CORNER=ss` runs ss, make checks a bench's programs before signoff empties
+  its folder, and a plot of fewer corners than it shows goes to build/plots-partial/.
+The 2x wire-load report (docs/wire-loads.md) and the plots other than the CTLE's corners were not
+made again on this tree: each names the run and commit it comes from. The specification's locked
+limits hold the DFE mode's rows; but for its channels none is built yet, and each stands in
+`signoff/pending` as not built, so the run's last line is SIGNOFF OPEN.
 
 A CTLE peaked at Nyquist (its narrow-peak codes at 5.7 to 7.4 GHz, a designed roll-off above,
 26 fJ a bit with its reference against the 88 of the front end here) is a candidate, not landed

@@ -24,13 +24,15 @@ says which.
 
 <!-- generated: run -->
 
-That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
-six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
-on the other two, 2026-12-22 01:07 to 02:19 UTC: SIGNOFF OPEN (every row of the CTLE-only mode
-met, 37 of 37; the DFE mode's rows not built yet, on the pending list, shown below as "not built
-yet"; the 4 planted faults caught; the shared lock beside the clone, compared). Against the
-table before (CI 9714711) the slicers' trim decoder is in the logic, which moved the trim tables
-and with them the logic's adapted codes (boost 14 at tt, 13 at ss); every figure's move is in the
+That run is CI 50b5c26's: `.ci/run` on a clean clone of commit 50b5c26 with an empty HOME, on
+this 8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: SIGNOFF OPEN (every
+row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
+rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
+caught; the shared lock beside the clone, compared). Against the table before (CI 0e46b8c) the
+logic is leaner (one trim search serving the four slicers in turn, one copy of each held value),
+its loss of lock holds over any window, and the lock floors and the adaptation's start moved to
+the specification's mask (V 14 codes, at least 25 mV at every corner; H 1): the logic's adapted
+codes on the 16 dB channel are 14/0 at tt and 15/0 at ss and ff; every figure's move is in the
 README's "Since the table before". A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which

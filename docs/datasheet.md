@@ -11,18 +11,18 @@ model with the real logic):
 | data rate, NRZ (PRBS7) | 12.5 | 12.5 | 12.5 | Gb/s | schematic, lane |
 | bit errors / bits compared (PRBS7, noise-free transient) | 0 / 274 | 0 / 274 | 0 / 274 | bits | schematic, lane |
 | channel loss closed, at 6.25 GHz (the 16 dB board channel) | 16 | 16 | 16 | dB | schematic, lane |
-| eye width at the CTLE output, +-25 mV mask | 0.8213 | 0.8028 | 0.8336 | UI | schematic, lane |
-| power of the slice (energy per bit x rate) | 1.395 | 1.241 | 1.561 | mW | schematic, lane |
-| energy per bit of the slice | 0.1116 | 0.0993 | 0.1249 | pJ/bit | schematic, lane |
+| eye width at the CTLE output, +-25 mV mask | 0.8204 | 0.8402 | 0.8334 | UI | schematic, lane |
+| power of the slice (energy per bit x rate) | 1.394 | 1.24 | 1.56 | mW | schematic, lane |
+| energy per bit of the slice | 0.1115 | 0.0992 | 0.1248 | pJ/bit | schematic, lane |
 | supply vdd | 0.700 | 0.665 | 0.735 | V | the corner |
 | junction temperature | 25 | 105 | -10 | C | the corner |
-| training time to lock on 16 dB (calibration, adaptation, lock check) | 135 | 126.5 | 144.5 | us | model, model |
+| training time to lock on 16 dB (calibration, adaptation, lock check) | 135 | 130.3 | 138 | us | model, model |
 | latency, pad to the deserialised word | 46 (3.68) | 46 (3.68) | 46 (3.68) | bits (ns) | schematic, lane |
 
 | at every corner | figure | source |
 |---|---|---|
 | area of the slice (analog), outline | 99.5 x 65.1 um (6477 um2) | an estimate before layout: "Floorplan sketch of the receive slice", Placement |
-| area of the logic (unmurk_ctrl), routed die | 58.9 x 58.9 um (1207 um2 of cells, 40 % utilisation) | stock flow, flow (its floorplan log and final report) |
+| area of the logic (unmurk_ctrl), routed die | 51.2 x 51.2 um (876 um2 of cells, 40 % utilisation) | stock flow, flow (its floorplan log and final report) |
 | clock recovery | none: the bench supplies the four clock phases (no CDR, no phase detector) | - |
 | layout | none: pre-layout, an estimated wire capacitance on every net; predictive models (ASAP7) | - |
 
@@ -41,16 +41,18 @@ A figure's source is either the schematic (transistors in ngspice) or the model 
 model built from the corner's own transistor runs, with the real logic in Verilator); each table
 says which.
 
-- figures: build/signoff/unmurk of a checkout of commit 0e46b8cd61ef7b8038cd3fb07296298e81879f29 (spec/values.csv of 2026-12-22 01:52 UTC; the run's verdict: OPEN)
-- commit 4b839c4a9f5f0f843a065558612df860ffa26ba1 when the tables were written (2026-12-22 04:42 UTC)
+- figures: build/signoff/unmurk of a checkout of commit 50b5c266c3538b622815625d168bfbbd138a4940 (spec/values.csv of 2026-12-22 07:43 UTC; the run's verdict: OPEN)
+- commit 50b5c266c3538b622815625d168bfbbd138a4940 when the tables were written (2026-12-22 08:00 UTC)
 
-That run is CI 0e46b8c's: `.ci/run` on a clean clone of commit 0e46b8c with an empty HOME, on
-six cores of this 8-core machine (`taskset -c 2-7`) while a second clean clone's `.ci/run` ran
-on the other two, 2026-12-22 01:07 to 02:19 UTC: SIGNOFF OPEN (every row of the CTLE-only mode
-met, 37 of 37; the DFE mode's rows not built yet, on the pending list, shown below as "not built
-yet"; the 4 planted faults caught; the shared lock beside the clone, compared). Against the
-table before (CI 9714711) the slicers' trim decoder is in the logic, which moved the trim tables
-and with them the logic's adapted codes (boost 14 at tt, 13 at ss); every figure's move is in the
+That run is CI 50b5c26's: `.ci/run` on a clean clone of commit 50b5c26 with an empty HOME, on
+this 8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: SIGNOFF OPEN (every
+row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
+rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
+caught; the shared lock beside the clone, compared). Against the table before (CI 0e46b8c) the
+logic is leaner (one trim search serving the four slicers in turn, one copy of each held value),
+its loss of lock holds over any window, and the lock floors and the adaptation's start moved to
+the specification's mask (V 14 codes, at least 25 mV at every corner; H 1): the logic's adapted
+codes on the 16 dB channel are 14/0 at tt and 15/0 at ss and ff; every figure's move is in the
 README's "Since the table before". A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
@@ -150,16 +152,16 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 
 | row | what it is | limit | tt | ss | ff | source | simulated |
 |---|---|---|---|---|---|---|---|
-| prbs_tt | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, pads and termination, whole lane in transistors (schematic), typical corner | max 0 bits | 0 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
-| prbs_tt_bits | PRBS7 bits compared with those sent, after the lane has settled, typical corner (transistors) | min 254 bits | 274 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
-| prbs | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, whole lane in transistors (schematic), with the codes that the logic adapted on the model at the same corner | max 0 bits | 0 | 0 | 0 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| prbs_bits | PRBS7 bits compared after adaptation at each corner (transistors) | min 254 bits | 274 | 274 | 274 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| prbs_rate | line rate of the PRBS that the lane bench carried | min 12.5 Gb/s | 12.5 | 12.5 | 12.5 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| lane_channel | loss at 6.25 GHz of the channel in the lane deck, trace and connector, by an ac run in that deck | min 15.75, max 16.25 dB | 16 | 16 | 16 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| eye_width_ss | eye width at the CTLE output at a +-25 mV differential mask, 16 dB channel, adapted codes, slow corner (transistors) | min 0.35 UI |  | 0.8028 |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1581376 training bits on the model |
-| eye_width (stretch) | eye width at the CTLE output at a +-25 mV mask, 16 dB channel, adapted codes, every corner (transistors) | no limit | 0.8213 | 0.8028 | 0.8336 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| model_agreement | model against transistors on the CTLE-output eye width, same corner, channel, codes and bits: \|model - transistors\| / transistors | max 20 % | 3.84 | 5.37 | 0.35 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 / 1581376 / 1806352 training bits on the model |
-| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1116 | 0.0993 (log) | 0.1249 (log) | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1687760 training bits on the model |
+| prbs_tt | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, pads and termination, whole lane in transistors (schematic), typical corner | max 0 bits | 0 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 training bits on the model |
+| prbs_tt_bits | PRBS7 bits compared with those sent, after the lane has settled, typical corner (transistors) | min 254 bits | 274 |  |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 training bits on the model |
+| prbs | PRBS7 bit errors at 12.5 Gb/s over the 16 dB channel, whole lane in transistors (schematic), with the codes that the logic adapted on the model at the same corner | max 0 bits | 0 | 0 | 0 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| prbs_bits | PRBS7 bits compared after adaptation at each corner (transistors) | min 254 bits | 274 | 274 | 274 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| prbs_rate | line rate of the PRBS that the lane bench carried | min 12.5 Gb/s | 12.5 | 12.5 | 12.5 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| lane_channel | loss at 6.25 GHz of the channel in the lane deck, trace and connector, by an ac run in that deck | min 15.75, max 16.25 dB | 16 | 16 | 16 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| eye_width_ss | eye width at the CTLE output at a +-25 mV differential mask, 16 dB channel, adapted codes, slow corner (transistors) | min 0.35 UI |  | 0.8402 |  | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1628144 training bits on the model |
+| eye_width (stretch) | eye width at the CTLE output at a +-25 mV mask, 16 dB channel, adapted codes, every corner (transistors) | no limit | 0.8204 | 0.8402 | 0.8334 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| model_agreement | model against transistors on the CTLE-output eye width, same corner, channel, codes and bits: \|model - transistors\| / transistors | max 20 % | 3.95 | 3.96 | 0.36 | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 / 1628144 / 1724912 training bits on the model |
+| energy (stretch) | energy drawn from every supply of the slice during the PRBS, per bit (transistors) | max 1 pJ/bit | 0.1115 | 0.0992 (log) | 0.1248 (log) | schematic: the whole slice in transistors (ngspice), its codes from the logic trained on the model | 274 bits compared; 341 bits simulated; 1686896 training bits on the model |
 | boost_low_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their lowest, both stages (transistors) | max 2 dB |  | -0.898 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 38 codes; 1 MHz to 40 GHz |
 | boost_high_ss | CTLE gain at 6.25 GHz over DC, boost and peak-width codes at their highest, both stages (transistors) | min 11 dB |  | 16.08 |  | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 38 codes; 1 MHz to 40 GHz |
 | boost_lowest (stretch) | CTLE boost at the lowest codes, every corner (transistors) | no limit | -0.99 | -0.898 | -1.043 | schematic: the CTLE in transistors, loaded by the four slicers (ngspice .ac) | 38 codes; 1 MHz to 40 GHz |
@@ -172,25 +174,25 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | threshold_range | error-slicer threshold reach, the smaller of its positive and negative ends, as input-referred trip points (transistors) | min 80 mV | 116.6 | 116.1 | 118.7 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
 | threshold_step | largest step of the error-slicer trip point between neighbouring threshold codes over the whole range (transistors) | max 5 mV | 1.868 | 1.873 | 2.363 | schematic: each code through a strongarm fed by its thr_dac (ngspice transient) | 127 codes |
 | deser_slack | worst setup or hold slack of the deserialisers' first retiming flip-flops over every data and error-slicer clock phase that the logic can drive (the error phases over the interpolator's whole code range), transistors with wire loads; 5 ps covers the 0.3 ps rms clock jitter that the model assumes at 1e-12 (14 sigma, 4.2 ps) | min 5 ps | 20.1 | 23.01 | 14.47 | schematic: the four deserialisers on one clk_div (ngspice transient) | data phases and error codes -63..+63 |
-| adapt_8db | exhaustive sweep's best eye width less the adapted setting's, 8 dB channel (model, parameters from this corner's block runs) | max 0.05 UI | 0.0126 | 0.0007 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
-| adapt_12db | exhaustive sweep's best eye width less the adapted setting's, 12 dB channel (model) | max 0.05 UI | 0.0138 | 0.0204 | 0.023 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
-| adapt_16db | exhaustive sweep's best eye width less the adapted setting's, 16 dB channel (model) | max 0.05 UI | 0.02 | 0.0311 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
-| margin_1e12_ui (stretch) | horizontal margin at a 1e-12 estimated error rate, 16 dB channel, adapted codes (model estimate, with its stated noise and jitter) | no limit | 0.7818 | 0.7695 | 0.7687 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
-| margin_1e12_mv (stretch) | vertical margin at a 1e-12 estimated error rate at the data slicers, 16 dB channel (model estimate, with its stated noise and jitter) | no limit | 290.9 | 262.7 | 297.3 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1687760 / 1581376 / 1806352 training bits on 16 dB |
+| adapt_8db | exhaustive sweep's best eye width less the adapted setting's, 8 dB channel (model, parameters from this corner's block runs) | max 0.05 UI | 0.0223 | 0.0007 | 0.0025 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1686896 / 1628144 / 1724912 training bits on 16 dB |
+| adapt_12db | exhaustive sweep's best eye width less the adapted setting's, 12 dB channel (model) | max 0.05 UI | 0.0039 | 0.0204 | 0.0027 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1686896 / 1628144 / 1724912 training bits on 16 dB |
+| adapt_16db | exhaustive sweep's best eye width less the adapted setting's, 16 dB channel (model) | max 0.05 UI | 0.02 | 0 | 0 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1686896 / 1628144 / 1724912 training bits on 16 dB |
+| margin_1e12_ui (stretch) | horizontal margin at a 1e-12 estimated error rate, 16 dB channel, adapted codes (model estimate, with its stated noise and jitter) | no limit | 0.7818 | 0.7995 | 0.7687 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1686896 / 1628144 / 1724912 training bits on 16 dB |
+| margin_1e12_mv (stretch) | vertical margin at a 1e-12 estimated error rate at the data slicers, 16 dB channel (model estimate, with its stated noise and jitter) | no limit | 290.9 | 272.7 | 297.3 | model: the real-number model from the corner's block runs, the real logic (Verilator) | 1686896 / 1628144 / 1724912 training bits on 16 dB |
 | budget | link budget: swing at the slicers after the 16 dB channel and the CTLE, less what the slicers need (residual offset, mask, sensitivity), from this corner's block runs | min 0 mV | 182 | 178.3 | 157 | schematic block runs at the corner, summed in a link budget | - |
 | channel_8db | differential insertion loss at 6.25 GHz, trace and connector, between 50 ohm ports (RLGC ladder) | min 7.75, max 8.25 dB | 8 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | channel_12db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 11.75, max 12.25 dB | 12 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | channel_16db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 15.75, max 16.25 dB | 16 |  |  | board models (bench parts): S21 and its FFT pulse | - |
-| channel_pulse | largest difference between each channel's transient pulse response and the one from an FFT of its S21, of the pulse peak | max 5 % | 0.0358 |  |  | board models (bench parts): S21 and its FFT pulse | - |
+| channel_pulse | largest difference between each channel's transient pulse response and the one from an FFT of its S21, of the pulse peak | max 5 % | 0.0699 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | logic_failures | failed checks and assertions of the self-checking logic bench, loops closed around the model | max 0 | 0 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
-| logic_cases | cases that the logic bench ran: the three channels and a slicer offset beyond the trim range, at least | min 4 | 11 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
+| logic_cases | cases that the logic bench ran: the three channels and a slicer offset beyond the trim range, at least | min 4 | 12 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | logic_trim_fail | 1 where the case with an offset beyond the trim range ended in a flagged calibration failure | min 1 | 1 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | reset_unknown | output bits that are unknown (x or z) after reset, in Icarus | max 0 | 0 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
 | reset_checked | output bits that the reset test checked | min 1 | 143 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0545 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0413 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1422 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.016 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0188 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.017 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1579 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0086 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_route | violations left after detailed routing of the logic | max 0 | 0 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_derate | on-chip-variation derate, early and late, that the flow's timing applied | min 5 % | 5 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_period | period of the fastest clock that the flow timed: the 1.5625 GHz clock of the 8-bit deserialised word | max 0.64 ns | 0.64 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
@@ -208,9 +210,9 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | dfe_adapt_24db | exhaustive sweep's best equalised eye width less the adapted setting's, 24 dB channel, DFE mode (model) | max 0.05 UI | not built yet | not built yet | not built yet | - | - |
 | dfe_adapt_28db | exhaustive sweep's best equalised eye width less the adapted setting's, 28 dB channel, DFE mode (model) | max 0.05 UI | not built yet | not built yet | not built yet | - | - |
 | dfe_gain_ss | adapted DFE mode's equalised eye width less the CTLE-only mode's best eye width over every boost and peak-width code, 28 dB channel (model) | min 0.2 UI |  | not built yet |  | - | - |
-| channel_20db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder, the 16 dB channel's trace lengthened) | min 19.75, max 20.25 dB | not built yet |  |  | - | - |
-| channel_24db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 23.75, max 24.25 dB | not built yet |  |  | - | - |
-| channel_28db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 27.75, max 28.25 dB | not built yet |  |  | - | - |
+| channel_20db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder, the 16 dB channel's trace lengthened) | min 19.75, max 20.25 dB | 20 |  |  | board models (bench parts): S21 and its FFT pulse | - |
+| channel_24db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 23.75, max 24.25 dB | 24 |  |  | board models (bench parts): S21 and its FFT pulse | - |
+| channel_28db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 27.75, max 28.25 dB | 28 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 
 ### Other figures a receiver designer looks for
 
@@ -222,19 +224,19 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | CTLE gain at 6.25 GHz, adapted code | 12.58 | 11.16 | 11.31 | dB | schematic block runs, budget | pad to CTLE output |
 | slicer sensitivity: the smallest input tried (of 5, 2, 1 and 0.5 mV) that the slicer resolved | 0.5 | 0.5 | 0.5 | mV | schematic block runs, budget | resolved within a clock phase; 0.5 mV is the smallest amplitude tried, so a figure of 0.5 is an upper bound |
 | eye half-height at the slicers, budget | 219.5 | 215.8 | 194.5 | mV | schematic block runs, budget | pulse response at the adapted code |
-| output noise at the adapted code | 4.996 | 4.911 | 4.715 | mV rms | schematic block runs, model | the front end in transistors (50 ohm a side, rx_term, the CTLE loaded by the four slicers), ngspice .noise from 0.2 MHz to 200 GHz (the model bench's block runs); the model's error rates take it |
+| output noise at the adapted code | 4.996 | 4.988 | 4.715 | mV rms | schematic block runs, model | the front end in transistors (50 ohm a side, rx_term, the CTLE loaded by the four slicers), ngspice .noise from 0.2 MHz to 200 GHz (the model bench's block runs); the model's error rates take it |
 | random jitter of every sampling clock | 0.3 | 0.3 | 0.3 | ps rms | model, model | a stated assumption of the model |
-| adapted code on 16 dB (boost) | 14 | 13 | 15 |  | model, model | the logic on the model |
+| adapted code on 16 dB (boost) | 14 | 15 | 15 |  | model, model | the logic on the model |
 | adapted code on 16 dB (peak width) | 0 | 0 | 0 |  | model, model | the logic on the model |
-| training time on 16 dB | 135 | 126.5 | 144.5 | us | model, model | from the start of calibration to lock |
+| training time on 16 dB | 135 | 130.3 | 138 | us | model, model | from the start of calibration to lock |
 | threshold DAC settling time constant | 15.59 | 20.8 | 11.21 | ns | schematic block runs, model | a thr_dac and its slicer in transistors, an ngspice transient of a code step (the model bench's block runs) |
-| energy per bit of the slice | 0.1116 | 0.0993 | 0.1249 | pJ/bit | schematic, lane | supply current over the compared bits, transistors |
-| energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE) | 0.08812 | 0.0795 | 0.0961 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: thr_dacs (three) | 0.00063 | 0.00052 | 0.00081 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: clocking (five clk_buf, clk_div) | 0.00678 | 0.00567 | 0.0085 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: slicers (four) | 0.00571 | 0.00473 | 0.00722 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: deserialisers (four) | 0.00917 | 0.00785 | 0.0111 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
-| energy per bit: the bench's reference current into iref (20 uA and its 1 Mohm branch) | 0.00114 | 0.00108 | 0.0012 | pJ/bit | schematic, lane | the supply's energy less the five blocks' (a residual: this run's lane had no ammeter on it) |
+| energy per bit of the slice | 0.1115 | 0.0992 | 0.1248 | pJ/bit | schematic, lane | supply current over the compared bits, transistors |
+| energy per bit: front end (rx_term, bias_gen, cal_sw, CTLE) | 0.08812 | 0.07945 | 0.0961 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: thr_dacs (three) | 0.00053 | 0.00044 | 0.00068 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: clocking (five clk_buf, clk_div) | 0.00679 | 0.00567 | 0.0085 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: slicers (four) | 0.00572 | 0.00473 | 0.00722 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: deserialisers (four) | 0.00917 | 0.00788 | 0.01109 | pJ/bit | schematic, lane | its own supply net's ammeter in the lane |
+| energy per bit: the bench's reference current into iref (20 uA and its 1 Mohm branch) | 0.00114 | 0.00108 | 0.0012 | pJ/bit | schematic, lane | its own ammeter in the lane (the supply's energy less every ammeter's: 0 pJ/bit) |
 | energy per bit: the slicers' trim lines (their drivers, the logic's outputs) | 0 | 0 | 0 | pJ/bit | schematic, lane | the drivers' own supply in the lane |
 
 Not measured by any bench yet, and so not given: the input common-mode range and the input
@@ -283,11 +285,11 @@ start-up sequence, in one place:
    status 9; TIMEOUT_CAL bounds it (status 8).
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
-   the mask height V (11 codes at reset), each side found by bisection on the error slicers' phase;
+   the mask height V (14 codes at reset), each side found by bisection on the error slicers' phase;
    TIMEOUT_ADAPT bounds it (status 10).
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
-   LOCK_CFG's floor (V 11, H 12 at reset: else status 12), and the lock check (2^14 core cycles) must count
+   LOCK_CFG's floor (V 14, H 1 at reset: else status 12), and the lock check (2^14 core cycles) must count
    no bit error (else status 13).
 6. Mission (state 4, status 4, lock_o = 1): more than LOSS_CFG's 15 errors in a window of 2^16
    core cycles end it with status 14; a loss of the checker's own lock returns to state 3.

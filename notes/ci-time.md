@@ -505,3 +505,45 @@ fault 129, ctle_ac 16, channel 15, reset 2. Against the two-core run of 084e07b 
 110 minutes asked and past CI's own 120: on a two-core machine this CI would not land. The
 faults' phase (28 minutes) is the flow's fault on one core with the three short faults on the
 other; the benches' phase is the flow (about 2441 CPU s on two threads) beside the rest.
+
+## The leaner logic and the lock on the specification's mask: CI 50b5c26
+
+**What changed for the CPU.** The logic (notes: the leaner logic): one trim search serving the
+four slicers in turn, one copy of each held value, resets only where the reset test needs them,
+counters as wide as their ranges; the flow's synthesis 5,929 cells and 698 flip-flops against
+7,489 and 1,129 (tie cells 421 against 1,132). The lock floors and the adaptation's start moved
+to 14 threshold codes, the channel bench gained the 20, 24 and 28 dB channels, and the model
+bench and the lane print one number a figure; no analog bench's deck changed but the lane's
+reference ammeter (notes: the lane's reference current behind its own ammeter).
+
+**CI 50b5c26** (`.ci/run` on a clean clone of 50b5c26, empty HOME, all eight cores, nothing
+else running, 2026-12-22 07:02 to 07:54 UTC): SIGNOFF OPEN (40 of 52 spec items met: every row
+built, the three new channels with them; the DFE mode's 12 other rows not built and pending;
+faults 4 of 4 in 664 s), 675 tests, 3104 s of wall time and 15,819 CPU s (263.7 CPU minutes:
+15,496 user, 323 system). A first `.ci/run` of 0dea00d on a clean clone (06:24 to 07:01,
+stopped in its faults phase) ended its spec phase with every lane row unmeasured: the lane's
+new print loop of the four trims took `t` as its variable, the name of the bench's time
+vector, and the bench then failed reading the word clock's edges; fixed in 50b5c26 (the loop's
+variable renamed). Its other benches' figures and CPU s equal those below within the machine's
+spread (its flow: 2151 CPU s, the same 5,929 cells).
+
+| bench | CI 0e46b8c (six cores) | CI 50b5c26 (eight cores) | change |
+|---|---|---|---|
+| flow / its fault | 2676 / 2974 | 2322 / 1512 | -13 / -49 % (the leaner logic) |
+| lane | 3509 | 4672 | +33 % (the machine: below) |
+| mismatch | 1774 | 2371 | +34 % (deck unchanged) |
+| model / the trim fault's | 1147 / 993 | 1421 / 509 | +24 / -49 % |
+| deser | 811 | 1131 | +39 % (not touched) |
+| threshold / the ladder fault's | 396 / 644 | 580 / 324 | +46 / -50 % |
+| budget | 282 | 343 | +22 % |
+| logic / its fault | 149 / 212 | 202 / 126 | |
+| channel | 20 | 99 | six channels against three |
+| ctle_ac, reset | 17, 2 | 17, 2 | |
+
+The benches' CPU s rose by a quarter to two fifths with the machine, not with the work: the
+lane at ff ran the same code (15/0) with 62,282 Newton iterations against 62,186 and 14,763
+accepted time points against 14,790, and its transient took 1439 CPU s against 1004; the deser
+bench, whose deck did not change, took 39 % more. The benches ran on all eight logical cores
+at once here and on six there; the faults, which ran after the benches with fewer at a time,
+fell by half. So the total stands at 263.7 CPU minutes, the 200 not met; the flow and its fault
+are 64 CPU minutes of it (94 before). No run pinned to two cores was made of this tree.
