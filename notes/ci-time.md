@@ -544,6 +544,6 @@ The benches' CPU s rose by a quarter to two fifths with the machine, not with th
 lane at ff ran the same code (15/0) with 62,282 Newton iterations against 62,186 and 14,763
 accepted time points against 14,790, and its transient took 1439 CPU s against 1004; the deser
 bench, whose deck did not change, took 39 % more. The benches ran on all eight logical cores
-at once here and on six there; the faults, which ran after the benches with fewer at a time,
-fell by half. So the total stands at 263.7 CPU minutes, the 200 not met; the flow and its fault
+at once here and on six there; the faults ran after the benches, fewer at a time, and fell by half (the
+flow's fault routes the same logic as the flow bench, in 1512 CPU s against its 2322). So the total stands at 263.7 CPU minutes, the 200 not met; the flow and its fault
 are 64 CPU minutes of it (94 before). No run pinned to two cores was made of this tree.
