@@ -230,8 +230,9 @@ CPU s against 1004 (all eight cores busy here, six pinned there); the deser benc
 - The datasheet opens with its key figures; the figures that disagreed between documents are
   corrected; `make lane CORNER=ss` runs ss, make checks a bench's programs before signoff empties
   its folder, and a plot of fewer corners than it shows goes to build/plots-partial/.
-The 2x wire-load report (docs/wire-loads.md) and the plots other than the CTLE's corners were not
-made again on this tree: each names the run and commit it comes from. The specification's locked
+The plots were drawn again from this run's folders (`make plots RUN_DIR=... PLOT_SKIP=channel,ctle`;
+the channels' and the CTLE's come from runs by hand, each named in its caption); the 2x wire-load
+report (docs/wire-loads.md) was not made again on this tree: it names the run and commit it comes from. The specification's locked
 limits hold the DFE mode's rows; but for its channels none is built yet, and each stands in
 `signoff/pending` as not built, so the run's last line is SIGNOFF OPEN.
 
