@@ -126,6 +126,12 @@ not flow runs):
   first three (5,197 to 5,028 for all), the flow's mapping did not: changes of this size
   move its count by its own noise.
 
+In CI 50b5c26 (the merged tree; its flow bench beside every other bench on all eight cores):
+the same 5,929 cells and 698 flip-flops, setup slack 0.0188 / 0.1579 ns and hold slack 0.0170 /
+0.0086 ns at slow / fast, 0 route violations, flow_cpu_s 2322 (1512 in the planted clock-period
+fault's run of the same logic, after the benches); the first CI of 0dea00d, stopped in its
+faults, gave 2151 CPU s and the same four slacks.
+
 ## The training time
 
 The serial trim search takes 4 x C + 3 core cycles plus THR_CFG's, C = one slicer's
