@@ -35,6 +35,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import numpy as np  # noqa: E402
+
+from unmurk import modelparams as mp  # noqa: E402
 from unmurk import rnm, sweeps, training  # noqa: E402
 
 ADDR_LOCK_CFG = 0x4C
@@ -227,9 +230,8 @@ def main():
                 jobs.append(dict(kind="train", exe=str(exe), params=str(params), db=db, corner=c, seed=seed,
                                  folder=str(work / c / f"{db}db" / f"train_seed{seed}"), writes=writes))
     if 16 in a.losses:
-        from unmurk import modelparams as mp
         p = mp.read_file(base)
-        chans[16] = dict(loss=float(-20 * __import__("numpy").log10(2 * abs(mp.response_at(p["ch16_taps"], 6.25e9)))),
+        chans[16] = dict(loss=float(-20 * np.log10(2 * abs(mp.response_at(p["ch16_taps"], 6.25e9)))),
                          netlist="benches/channels/channel_16db.sp")
     rows = join(sweeps.pool_map(run_one, jobs, a.j))
     (work / "lock_sweep.json").write_text(json.dumps(rows, indent=1) + "\n")

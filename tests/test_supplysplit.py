@@ -27,6 +27,20 @@ Xo x vdd vss ctle
 """
 
 
+# Each group a known resistor from vdd to vss in a cell of its own: (cell, ohms) by group.
+LOADS = {"front_end": ("ctle", 1e3), "thr_dac": ("thr_dac", 2e3), "clocking": ("clk_buf", 4e3),
+         "slicers": ("strongarm", 8e3), "deser": ("deser_1to4", 16e3)}
+
+
+def five_groups():
+    """An rx_slice of one instance a group, each cell the group's known resistor."""
+    deck = [".subckt rx_slice a vdd vss"] + [f"X{g} a vdd vss {cell}" for g, (cell, _) in LOADS.items()]
+    deck.append(".ends rx_slice")
+    for cell, r in LOADS.values():
+        deck += [f".subckt {cell} a vdd vss", f"R1 vdd vss {r:g}", ".ends"]
+    return "\n".join(deck)
+
+
 class Split(unittest.TestCase):
     def test_small(self):
         text, groups = ss.split(SMALL)
@@ -73,15 +87,7 @@ class Split(unittest.TestCase):
 
     def test_ngspice_currents_and_energy(self):
         # each group a known resistor to ground: the ammeters' currents and the energy by group
-        deck = [".subckt rx_slice a vdd vss"]
-        loads = {"front_end": ("ctle", 1e3), "thr_dac": ("thr_dac", 2e3), "clocking": ("clk_buf", 4e3),
-                 "slicers": ("strongarm", 8e3), "deser": ("deser_1to4", 16e3)}
-        for g, (cell, r) in loads.items():
-            deck.append(f"X{g} a vdd vss {cell}")
-        deck.append(".ends rx_slice")
-        for g, (cell, r) in loads.items():
-            deck += [f".subckt {cell} a vdd vss", f"R1 vdd vss {r:g}", ".ends"]
-        split, _ = ss.split("\n".join(deck))
+        split, _ = ss.split(five_groups())
         vec = ss.current_vectors("xrx")
         names = " ".join(vec[g] for g in ss.GROUPS)
         with tempfile.TemporaryDirectory() as d:
@@ -92,9 +98,9 @@ class Split(unittest.TestCase):
             a = np.loadtxt(Path(d, "o.txt"))
         t = a[:, 0]
         cur = {g: a[:, 3 + 2 * k] for k, g in enumerate(ss.GROUPS)}
-        self.assertAlmostEqual(float(np.mean(-a[:, 1])), sum(0.5 / r for _, r in loads.values()), places=9)
+        self.assertAlmostEqual(float(np.mean(-a[:, 1])), sum(0.5 / r for _, r in LOADS.values()), places=9)
         e = ss.energy_by_group(t, cur, 0.5, 0.0, 1e-9, 10)
-        for g, (cell, r) in loads.items():
+        for g, (cell, r) in LOADS.items():
             # P = V^2 / R over 1 ns and 10 bits, in pJ: the front end 0.025 pJ, each next group half
             self.assertAlmostEqual(e[g], 0.25 / r * 1e-9 / 10 * 1e12, places=9)
         self.assertGreater(e["front_end"], e["thr_dac"])
@@ -117,15 +123,7 @@ class Reference(unittest.TestCase):
     def test_ngspice_reference_and_split(self):
         # five groups of known resistors, and the reference (20 uA and 1 Mohm from 0.7 V) into
         # 10 kohm: its node at (0.7 / 1M + 20 uA) / (1 / 1M + 1 / 10k) = 0.20495 V
-        deck = [".subckt rx_slice a vdd vss"]
-        loads = {"front_end": ("ctle", 1e3), "thr_dac": ("thr_dac", 2e3), "clocking": ("clk_buf", 4e3),
-                 "slicers": ("strongarm", 8e3), "deser": ("deser_1to4", 16e3)}
-        for g, (cell, r) in loads.items():
-            deck.append(f"X{g} a vdd vss {cell}")
-        deck.append(".ends rx_slice")
-        for g, (cell, r) in loads.items():
-            deck += [f".subckt {cell} a vdd vss", f"R1 vdd vss {r:g}", ".ends"]
-        split, _ = ss.split("\n".join(deck))
+        split, _ = ss.split(five_groups())
         vec = ss.current_vectors("xrx")
         names = " ".join(vec[g] for g in ss.GROUPS) + " " + ss.reference_vector()
         with tempfile.TemporaryDirectory() as d:
@@ -146,7 +144,7 @@ class Reference(unittest.TestCase):
         e_vdd = float(np.mean(-a[:, 1])) * 0.7 * 1e-9 / 10 * 1e12
         by, rest = ss.energy_split(t, cur, ref, 0.7, 0.0, 1e-9, 10, e_vdd)
         self.assertAlmostEqual(by["iref"], 0.7 * i_ref * 1e-9 / 10 * 1e12, places=9)   # 1.4347e-3 pJ
-        for g, (cell, r) in loads.items():
+        for g, (cell, r) in LOADS.items():
             self.assertAlmostEqual(by[g], 0.49 / r * 1e-9 / 10 * 1e12, places=9)
         self.assertAlmostEqual(rest, 0.0, places=7)
         # a current no ammeter holds (the supply's energy larger by 1 %) fails, in either direction
