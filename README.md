@@ -169,7 +169,9 @@ the 20, 24 and 28 dB channels with them; the DFE mode's 12 other rows are not bu
 `signoff/pending`; faults 4 of 4 in 664 s), 675 tests, 3104 s of wall time and 15,819 CPU s
 (263.7 CPU minutes: 15,496 user, 323 system; lane 4672, flow 2322 and its fault 1512, mismatch
 2371, model 1421 and the trim fault's 509, deser 1131, threshold 580 and the ladder fault's 324,
-budget 343, logic 202 and its fault 126, channel 99, ctle_ac 17, reset 2). The last release run
+budget 343, logic 202 and its fault 126, channel 99, ctle_ac 17, reset 2). CI e5c2e1d, of the final tree (after 50b5c26 only docs, plots and two small mends), on a clean
+clone the same way (08:05 to 08:54 UTC): the same verdict and the same spec values row for row, 2945 s
+of wall time and 13,803 CPU s (230.1 CPU minutes). The last release run
 is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
 **Energy by block** (CI 50b5c26, schematic: the lane in transistors, 274 bits compared of 341
@@ -196,7 +198,7 @@ clock sources deliver into the clock buffers' inputs, and the reference's own so
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. 50b5c26 took 263.7 CPU minutes, as 0e46b8c did (263.4): the flow and its
+within 110 minutes. 50b5c26 took 263.7 CPU minutes, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
 fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
 flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the
 machine: the lane's transient at ff made 62,282 Newton iterations against 62,186 and took 1439

@@ -547,3 +547,13 @@ bench, whose deck did not change, took 39 % more. The benches ran on all eight l
 at once here and on six there; the faults ran after the benches, fewer at a time, and fell by half (the
 flow's fault routes the same logic as the flow bench, in 1512 CPU s against its 2322). So the total stands at 263.7 CPU minutes, the 200 not met; the flow and its fault
 are 64 CPU minutes of it (94 before). No run pinned to two cores was made of this tree.
+
+**CI e5c2e1d** (the final tree: after 50b5c26 only docs, notes, plots, the lock sweep's imports
+and a test's deck written once; `.ci/run` on a clean clone, empty HOME, eight cores, nothing else
+running, 2026-12-22 08:05 to 08:54 UTC): SIGNOFF OPEN as above (spec 40 of 52 in 1847 s, faults
+4 of 4 in 983 s), 675 tests, 2945 s of wall time and 13,803 CPU s (230.1 CPU minutes: 13,491
+user, 312 system); its spec values equal CI 50b5c26's, row for row (values.csv of both runs
+compared sorted). Each bench's CPU s: lane 3449, flow 2169 and its fault 2252, mismatch 1671,
+model 1010 and the trim fault's 735, deser 786, threshold 409 and the ladder fault's 464,
+budget 244, logic 171 and its fault 169, channel 66, ctle_ac 16, reset 2. The same work as
+CI 50b5c26 took 33 CPU minutes less: the spread between two runs of one tree on this machine.
