@@ -41,6 +41,12 @@ def five_groups():
     return "\n".join(deck)
 
 
+def run_deck(d):
+    """ngspice on d/t.sp; the columns of the o.txt that it writes."""
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)
+    return np.loadtxt(Path(d, "o.txt"))
+
+
 class Split(unittest.TestCase):
     def test_small(self):
         text, groups = ss.split(SMALL)
@@ -94,8 +100,7 @@ class Split(unittest.TestCase):
             Path(d, "t.sp").write_text("* split\n" + split + "\nVvdd vdd 0 0.5\nXrx a vdd 0 rx_slice\n"
                                        ".control\ntran 10p 1n\nwrdata o.txt i(vvdd) " + names
                                        + "\n.endc\n.end\n")
-            subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)
-            a = np.loadtxt(Path(d, "o.txt"))
+            a = run_deck(d)
         t = a[:, 0]
         cur = {g: a[:, 3 + 2 * k] for k, g in enumerate(ss.GROUPS)}
         self.assertAlmostEqual(float(np.mean(-a[:, 1])), sum(0.5 / r for _, r in LOADS.values()), places=9)
@@ -133,8 +138,7 @@ class Reference(unittest.TestCase):
                                        ".nodeset v(vdd)=0.7 v(iref)=0.2\n.options klu\n"
                                        ".control\ntran 10p 1n\nwrdata o.txt i(vvdd) " + names
                                        + "\n.endc\n.end\n")
-            subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, check=True)
-            a = np.loadtxt(Path(d, "o.txt"))
+            a = run_deck(d)
         t = a[:, 0]
         cur = {g: a[:, 3 + 2 * k] for k, g in enumerate(ss.GROUPS)}
         ref = a[:, 3 + 2 * len(ss.GROUPS)]
