@@ -22,6 +22,14 @@ Conventions (the lane bench keeps them):
   two ends are then refined by bisection to 1e-4 of the step, so a
   piecewise-linear waveform gives its exact width; an opening or a closure
   narrower than one step can be missed.
+- The equalised eye (`eye_scan_dfe`, `eye_scan_dfe_taps`): the same search on
+  the waveform less a one-tap decision-feedback term, the tap's equivalent
+  input times the sign of the previous decision: bit k's sample at phase phi
+  is v(t0 + k*ui + phi) - tap_v * (2*decided[k-1] - 1), `decided` the decided
+  bits (the bits themselves unless given).  Bit 0 has no previous decision
+  and is left out.  The tap is applied at every phase searched, as a
+  speculative tap or a direct-feedback tap settled in time would apply it.
+  With tap_v = 0 it is eye_scan of bits[1:] from t0 + ui.
 """
 from typing import NamedTuple
 
@@ -259,3 +267,104 @@ def levels(t, v, ui, n_bits, t0, centre):
     w = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
     vc = np.interp(c, t, v)
     return Levels(float(w.max()), float(w.min()), float(np.abs(vc).min()), float(vc.max()), float(vc.min()))
+
+
+def _check_tap(tap_v, who):
+    x = float(tap_v)
+    if not np.isfinite(x):
+        raise ValueError(f"{who}: the tap must be a finite voltage, got {tap_v}")
+    return x
+
+
+def eye_scan_dfe(t, v, ui, bits, t0, mask, tap_v, step=None, decided=None):
+    """The equalised eye at the mask with one tap of tap_v volts, as Eye (see the module notes).
+
+    Raises ValueError as eye_scan does, and on a tap that is not a finite number or decided
+    bits that are not 0/1 or not as many as bits."""
+    return eye_scan_dfe_taps(t, v, ui, bits, t0, mask, [tap_v], step, decided)[0]
+
+
+def eye_scan_dfe_taps(t, v, ui, bits, t0, mask, taps, step=None, decided=None):
+    """eye_scan_dfe at each tap of `taps` (volts), the waveform sampled on the phase grid once:
+    a list of Eye, one a tap, each the same as eye_scan_dfe at that tap alone."""
+    who = "eye_scan_dfe"
+    t, v = _check_wave(t, v, who)
+    b = _check_bits(bits, who)
+    if b.size < 3:
+        raise ValueError(f"{who}: at least 3 bits are needed (bit 0 has no previous decision)")
+    if decided is None:
+        dec = b
+    else:
+        dec = np.asarray(decided)
+        if dec.ndim != 1 or dec.size != b.size:
+            raise ValueError(f"{who}: {dec.size} decided bits for {b.size} bits")
+        if dec.dtype.kind == "f" and not np.all(np.isfinite(dec)):
+            raise ValueError(f"{who}: the decided bits contain NaN or inf")
+        if not np.all((dec == 0) | (dec == 1)):
+            raise ValueError(f"{who}: the decided bits must be 0 or 1")
+        dec = dec.astype(np.int8)
+    bm = b[1:]
+    if bm.min() == bm.max():
+        raise ValueError(f"{who}: the bits after bit 0 are all {int(bm[0])}: no transition")
+    tap_list = [_check_tap(x, who) for x in np.atleast_1d(np.asarray(taps, dtype=float))]
+    if not tap_list:
+        raise ValueError(f"{who}: no tap given")
+    ui = _check_pos(ui, "ui", who)
+    mask = _check_pos(mask, "mask", who, zero_ok=True)
+    step = ui / 512 if step is None else _check_pos(step, "step", who)
+    t0 = float(t0)
+    if not np.isfinite(t0):
+        raise ValueError(f"{who}: t0 must be finite")
+    lo, hi = PHASE_SPAN
+    need_a, need_b = t0 + (1 + lo) * ui, t0 + (b.size - 1 + hi) * ui
+    tol = 1e-6 * ui
+    if t[0] > need_a + tol or t[-1] < need_b - tol:
+        raise ValueError(f"{who}: the waveform [{t[0]:.4e}, {t[-1]:.4e}] s does not cover "
+                         f"the {b.size - 1} UIs searched, [{need_a:.4e}, {need_b:.4e}] s")
+    sgn = 2.0 * bm - 1.0                          # bits 1.. : +1 for a 1, -1 for a 0
+    prev = 2.0 * dec[:-1] - 1.0                   # the previous decision's sign, bits 1..
+    starts = t0 + np.arange(1, b.size) * ui
+
+    def samples(phases):
+        ph = np.atleast_1d(np.asarray(phases, dtype=float))
+        tt = np.clip(starts[None, :] + ph[:, None], t[0], t[-1])
+        return np.interp(tt.ravel(), t, v).reshape(tt.shape)
+
+    def open_at(s, tap):
+        return np.all(sgn[None, :] * (s - tap * prev[None, :]) >= mask, axis=1)
+
+    n = int(np.ceil((hi - lo) * ui / step))
+    grid = lo * ui + step * np.arange(n)
+    s_grid = samples(grid)
+    out = []
+    for tap in tap_list:
+        ok = open_at(s_grid, tap)
+        if not ok.any():
+            out.append(Eye(0.0, float("nan"), float("nan"), float("nan")))
+            continue
+        d = np.diff(np.concatenate(([0], ok.astype(np.int8), [0])))
+        run_a = np.flatnonzero(d == 1)
+        run_b = np.flatnonzero(d == -1) - 1
+        r = int(np.argmax(run_b - run_a))
+        ia, ib = int(run_a[r]), int(run_b[r])
+        if ia == 0 or ib == n - 1:
+            raise ValueError(f"{who}: the eye at tap {tap:.4g} V reaches the edge of the phases "
+                             f"searched ({lo:+.1f}..{hi:+.1f} UI from each UI's start): t0 is off "
+                             "by about half a UI or more (find_t0 gives it)")
+
+        def edge(open_ph, closed_ph):
+            for _ in range(60):
+                if abs(open_ph - closed_ph) < 1e-4 * step:
+                    break
+                mid = 0.5 * (open_ph + closed_ph)
+                if open_at(samples(mid), tap)[0]:
+                    open_ph = mid
+                else:
+                    closed_ph = mid
+            return open_ph
+
+        left = edge(grid[ia], grid[ia - 1])
+        right = edge(grid[ib], grid[ib + 1])
+        width = min((right - left) / ui, 1.0)
+        out.append(Eye(float(width), float(left), float(right), float(0.5 * (left + right))))
+    return out
