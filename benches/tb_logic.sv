@@ -116,7 +116,7 @@ module tb_logic;
     .ovr_trim_de_i (6'd0), .ovr_trim_do_i (6'd0), .ovr_trim_ea_i (6'd0),
     .ovr_trim_eb_i (6'd0), .ovr_thr_a_i (6'd0), .ovr_thr_b_i (6'd0),
     .ovr_thr_a_sg_i (1'b0), .ovr_thr_b_sg_i (1'b0), .ovr_ph_a_i (7'd0),
-    .ovr_ph_b_i (7'd0), .ovr_cal_i (1'b0),
+    .ovr_ph_b_i (7'd0), .ovr_cal_i (1'b0), .ovr_tap_i (5'd0), .tap_o (),
     .psel_i (psel), .penable_i (penable), .pwrite_i (pwrite), .paddr_i (paddr),
     .pwdata_i (pwdata), .prdata_o (prdata), .pready_o (pready), .pslverr_o (pslverr),
     .clk_word_o (clk_word), .clk_o (clk),

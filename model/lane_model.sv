@@ -23,6 +23,8 @@
 //     ({t5 sign, t4..t0}), ovr_thr_a_i/ovr_thr_b_i [5:0], ovr_thr_a_sg_i,
 //     ovr_thr_b_sg_i, ovr_ph_a_i/ovr_ph_b_i [6:0], ovr_cal_i: as the logic's
 //                     outputs of the same names
+//     ovr_tap_i [4:0] the DFE tap code, as the logic's tap_o (taken with the
+//                     other ovr_* inputs when ovr_en_i is 1)
 //   the logic's APB port, passed through (on clk_o; drive it away from the
 //   edges of clk_o):
 //     psel_i, penable_i, pwrite_i, paddr_i [7:0], pwdata_i [31:0] (in),
@@ -35,7 +37,8 @@
 //                     rising edge of clk_word_o (first rising at 4 ui)
 //   the logic's outputs (out), as unmurk_ctrl's: boost_o, pw_o, trim_de_o,
 //     trim_do_o, trim_ea_o, trim_eb_o, thr_a_o, thr_b_o, thr_a_sg_o,
-//     thr_b_sg_o, ph_a_o, ph_b_o, cal_o, state_o, status_o, lock_o, done_o
+//     thr_b_sg_o, ph_a_o, ph_b_o, cal_o, state_o, status_o, lock_o, done_o,
+//     tap_o [4:0] (the DFE tap code: 0 when the logic's DFE mode is off)
 //   observation (out)
 //     ready_o         1 once the parameter file is read and the pulses computed
 //     tx_bits_o [63:0]  bits launched so far (at each falling clk_word_o edge)
@@ -71,9 +74,24 @@
 //     8 clk_rj_s + sl_clk_q_s) / (8 ui)) + 1:
 //     every decision of the word exists (clk-to-q included) before it is
 //     driven, plus one word for the deserialiser's register.
+//   - the DFE tap (the parameter file's optional DFE record): every slicer's
+//     trip point gets + dfe_tap_v[tap] (2 prev - 1), tap the code of the
+//     decision's instant (tap_o, or ovr_tap_i), prev the data decision of the
+//     previous bit (data_e's and data_o's of each other's bits, data_o's odd
+//     bit for err_a and err_b) as the data slicers made it, noise and all.
+//     The tap settles dfe_settle_s after the previous bit's data instant (its
+//     jittered instant): a decision earlier than that sees the tap of the
+//     decision before, two bits earlier (error slicers at early phases).
+//     A previous decision that does not exist (bit 0, or bit 1 before the
+//     tap has settled) stops the run while the tap code is nonzero, and adds
+//     nothing at code 0; a tap code that is unknown, or nonzero with a file
+//     that has no DFE record, stops the run.  Without the record the trip
+//     points are the CTLE-only mode's, unchanged.
 // Leaves out: the transistor deserialisers' and clock dividers' own timing
 // (a fixed latency stands for them), clock-tree skew between the four
-// slicers, the CDR (the cursor rule stands for it).
+// slicers, the CDR (the cursor rule stands for it), the DFE tap's settling
+// waveform (a step at dfe_settle_s: before it the tap of two bits earlier,
+// from it on the previous bit's) and its load on the CTLE's output.
 `default_nettype none
 
 module lane_model (
@@ -96,6 +114,7 @@ module lane_model (
   input  wire logic [6:0]  ovr_ph_a_i,
   input  wire logic [6:0]  ovr_ph_b_i,
   input  wire logic        ovr_cal_i,
+  input  wire logic [4:0]  ovr_tap_i,
   input  wire logic        psel_i,
   input  wire logic        penable_i,
   input  wire logic        pwrite_i,
@@ -123,6 +142,7 @@ module lane_model (
   output logic      [3:0]  status_o,
   output logic             lock_o,
   output logic             done_o,
+  output logic      [4:0]  tap_o,
   output logic             ready_o,
   output logic      [63:0] tx_bits_o,
   output logic      [63:0] word_o,
@@ -179,6 +199,11 @@ module lane_model (
     .done_o     (done_o)
   );
 
+  // The logic's DFE tap code: a stand-in of 0 until unmurk_ctrl drives tap_o.
+  logic [4:0] tap_logic;
+  assign tap_logic = 5'd0;
+  assign tap_o     = tap_logic;
+
   // The trims as the slicers take them: each code's 10 trim lines (rtl/trim_lines.sv),
   // from the logic, or from the override codes through the same decoder; the models read
   // the lines back (slicer_model::trim_of_lines).
@@ -213,6 +238,7 @@ module lane_model (
   int  s_thr_a[int'(NSLOT)], s_thr_b[int'(NSLOT)];   // signed thresholds
   int  s_ph_a [int'(NSLOT)], s_ph_b [int'(NSLOT)];   // signed phases
   bit  s_cal  [int'(NSLOT)];
+  int  s_tap  [int'(NSLOT)];     // DFE tap code
   bit  s_noise[int'(NSLOT)];
   // The threshold DACs (eom_model::thr_settled_v): each slot's trip offset of err_a and
   // err_b at the slot's start and the offset of its code, V; the state carried to the
@@ -250,6 +276,15 @@ module lane_model (
              : eom_model::thr_settled_v(s_vb0[i], s_tb[i], t - t0);
   endfunction
 
+  // The tap code as the slicers take it: unknown, or nonzero with no DFE record, stops the run.
+  function automatic int tap_code(logic [4:0] c);
+    if ($isunknown(c)) $fatal(1, "lane_model: the DFE tap code is unknown (%b)", c);
+    if (!dfe_on && c != 5'd0)
+      $fatal(1, "lane_model: DFE tap code %0d, but the parameter file %s has no DFE record (dfe_tap_v)",
+             c, path);
+    return int'(c);
+  endfunction
+
   function automatic void store_slot(longint j);
     int i = slot_index(j);
     if (ovr_en_i) begin
@@ -263,6 +298,7 @@ module lane_model (
       s_ph_a[i]        = eom_model::phase_value(ovr_ph_a_i);
       s_ph_b[i]        = eom_model::phase_value(ovr_ph_b_i);
       s_cal[i]         = ovr_cal_i;
+      s_tap[i]         = tap_code(ovr_tap_i);
     end else begin
       s_code[i]        = int'(boost_o) * 8 + int'(pw_o);
       s_trim[4 * i + DE] = trim_of_lines(tl_de);
@@ -274,6 +310,7 @@ module lane_model (
       s_ph_a[i]        = eom_model::phase_value(ph_a_o);
       s_ph_b[i]        = eom_model::phase_value(ph_b_o);
       s_cal[i]         = cal_o;
+      s_tap[i]         = tap_code(tap_logic);
     end
     s_noise[i] = noise_en_i;
     s_va0[i]   = dac_a;
@@ -285,14 +322,44 @@ module lane_model (
     slot_last  = j;
   endfunction
 
-  // One decision of slicer s, nominally at t_nom (s), with a threshold offset.
-  function automatic bit sample(int s, int ch, real t_nom, real thr_off_v);
+  // The data decisions made so far (bit k at k % NHIST) and their instants (jitter
+  // included), for the DFE tap.
+  localparam int NHIST = 64;
+  bit     h_d[NHIST];
+  real    h_t[NHIST];
+  longint h_last;          // the latest bit decided (-1: none)
+
+  function automatic bit decided(longint j);
+    return j >= 0 && j <= h_last && j > h_last - longint'(NHIST);
+  endfunction
+
+  // The tap's part of the trip point of a decision of bit k at instant t (s), tap code code.
+  function automatic real tap_feedback_v(int code, longint k, real t);
+    longint j = k - 1;     // the previous bit, once the tap has settled
+    if (code < 0 || code >= N_TAP)
+      $fatal(1, "lane_model: DFE tap code %0d is not 0..%0d", code, N_TAP - 1);
+    if (decided(j) && t < h_t[int'(j % longint'(NHIST))] + dfe_settle_s) j = k - 2;
+    if (!decided(j)) begin
+      if (code != 0)
+        $fatal(1, "lane_model: bit %0d: the DFE tap (code %0d) needs the decision of bit %0d, which does not exist",
+               k, code, j);
+      return 0.0;
+    end
+    return h_d[int'(j % longint'(NHIST))] ? dfe_tap_v[code] : -dfe_tap_v[code];
+  endfunction
+
+  // One decision of slicer s for bit k, nominally at t_nom (s), with a threshold offset;
+  // t_dec is its instant (jitter included).
+  function automatic bit sample(int s, int ch, real t_nom, real thr_off_v, longint k,
+                                output real t_dec);
     int  i0 = slot_at(t_nom);
     real t  = t_nom + sl[s].jitter(s_noise[i0]);
     int  i  = slot_at(t);
     int  code = s_code[i];
     real y  = s_cal[i] ? 0.0 : ctle_model::y_at(tx, ch, code, t);
     real trip = sl[s].trip_v(s_trim[4 * i + s], thr_off_v);
+    if (dfe_on) trip = trip + tap_feedback_v(s_tap[i], k, t);
+    t_dec = t;
     return sl[s].decide(y, trip, ctle_noise_v[code], s_noise[i]);
   endfunction
 
@@ -304,12 +371,16 @@ module lane_model (
       real tl = real'(k) * ui_s;                                   // launch of bit k
       int  ia = slot_at(tl + ctle_model::delay_s(ch));
       real tk = tl + ctle_model::cursor(ch, s_code[ia]);           // the data clock
-      d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0);
+      real td, te;
+      d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0, k, td);
+      h_d[int'(k % longint'(NHIST))] = d[b];
+      h_t[int'(k % longint'(NHIST))] = td;
+      h_last = k;
       if (b % 2 == 0) begin
         int ik = slot_at(tk);
         // the thresholds as the DACs have settled at the data clock's instant
-        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]), dac_offset(1'b1, tk));
-        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]), dac_offset(1'b0, tk));
+        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]), dac_offset(1'b1, tk), k, te);
+        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]), dac_offset(1'b0, tk), k, te);
       end
     end
   endfunction
@@ -327,6 +398,7 @@ module lane_model (
     eb_o       = '0;
     latency_o  = '0;
     slot_last  = -2;
+    h_last     = -1;
     dac_a      = 0.0;      // both DACs start at code 0 (its offset is 0 by thr_offset_v)
     dac_b      = 0.0;
     if (!$value$plusargs("params=%s", p))

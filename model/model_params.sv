@@ -25,6 +25,11 @@
 //   - after ch16's records, at most one further channel's chN_delay_s and
 //     chN_taps (N 1..99 dB, not 8, 12 or 16; its taps key the same N), then
 //     ctle_delay_s;
+//   - after noise_seed, either `end` or the optional DFE record: dfe_tap_v
+//     (32 values, the tap's equivalent input at tap codes 0..31, V) and
+//     dfe_settle_s (>= 0: from the previous decision's clock edge to the tap
+//     settled, s), then `end`; a file without it sets dfe_on = 0 (the
+//     CTLE-only mode: lane_model stops a run at a nonzero tap code);
 //   - the file ends with `end` and nothing after it;
 //   - ui_s / dt_s is an integer (to 1e-6), 0 < tx_edge_s <= ui_s, the
 //     channels' delays are >= 0 and so is each channel's delay plus the
@@ -47,6 +52,7 @@ package model_params;
   localparam int N_TRIM  = 63;   // trims -31..+31
   localparam int N_THR   = 127;  // thresholds -63..+63
   localparam int N_SL    = 4;    // slicers: data_e, data_o, err_a, err_b
+  localparam int N_TAP   = 32;   // DFE tap codes 0..31
   localparam int VERSION = 1;
 
   // ------------------------------------------------------------ the values
@@ -91,6 +97,10 @@ package model_params;
   real   sl_offset_v[N_SL]; // extra offsets of data_e, data_o, err_a, err_b, V
   real   clk_rj_s;          // rms random jitter of every sampling clock, s
   longint unsigned noise_seed;  // seed of noise and jitter
+  // the optional DFE record
+  bit    dfe_on = 1'b0;     // 1: the file carries it
+  real   dfe_tap_v[N_TAP];  // the tap's equivalent input at code 0..31, V (0 without the record)
+  real   dfe_settle_s;      // previous decision's clock edge to the tap settled, s
   bit    loaded = 1'b0;
 
   // ------------------------------------------------------------ the reader
@@ -401,7 +411,29 @@ package model_params;
       need(s >= 0, "must be >= 0");
       noise_seed = longint'(s);
     end
-    expect_key("end");
+    // the optional DFE record, or the end
+    dfe_on = 1'b0;
+    for (int i = 0; i < N_TAP; i++) dfe_tap_v[i] = 0.0;
+    dfe_settle_s = 0.0;
+    key_ = "end";
+    ctx_ = " (or the DFE record dfe_tap_v)";
+    begin
+      string tok2;
+      tok2 = next_token();
+      if (tok2 == "dfe_tap_v") begin
+        key_ = "dfe_tap_v";
+        void'(expect_count(N_TAP));
+        for (int i = 0; i < N_TAP; i++) begin
+          ctx_ = $sformatf(" (value %0d of the %0d stated)", i + 1, N_TAP);
+          dfe_tap_v[i] = next_real();
+        end
+        read_scalar("dfe_settle_s", dfe_settle_s);
+        need(dfe_settle_s >= 0.0, "must be >= 0");
+        dfe_on = 1'b1;
+        expect_key("end");
+      end else if (tok2 != "end")
+        fail($sformatf("out of order or missing: found '%s' in its place", tok2));
+    end
     begin
       string extra;
       key_ = "end";

@@ -6,6 +6,9 @@
 //              strongarm's trim lines as the logic drives them (trim_of_lines)
 //              (+ sl_thr_trip_v[thr + 63] - sl_thr_trip_v[63] for the error
 //              slicers: eom_model::thr_offset_v)
+//              (+ dfe_tap_v[tap] (2 prev - 1) with the parameter file's DFE
+//              record, prev the previous bit's data decision as the tap has
+//              settled at the decision's instant: lane_model's timing)
 //   n ~ N(0, ctle_noise_v[code]) and j ~ N(0, clk_rj_s), drawn afresh for each
 //   decision of each slicer (a conservative reading: the CTLE's whole-band
 //   noise, taken as independent from one decision to the next, and

@@ -14,7 +14,10 @@
 //   logic calibrates the slicers, adapts the CTLE and waits for lock, on the
 //   channel, noise on, PRBS7.  Optional +wrN=ADDR:DATA (hex, N = 0..7) are
 //   APB writes made in order right after reset (to restart with them, end
-//   with a CTRL write that sets start).  The run stops at done_o or after
+//   with a CTRL write that sets start).  +dfe=adapt or +dfe=forced:N (N the
+//   tap code 0..31) trains in DFE mode: DFE_CFG (0x54) is written right
+//   after reset, before the +wrN writes, with mode 1 (adapt) or mode 2 and
+//   the forced code N; without +dfe the logic keeps DFE_CFG's reset value.  The run stops at done_o or after
 //   +max_bits=N bits launched (default 4000000); after a lock it runs
 //   +mission_bits=N more bits (default 100000) before PRBS_ERR is read.
 //   +trace=PATH: one row per state change (from the logic's ports) and one per
@@ -34,7 +37,9 @@
 //   (PRBS_ERR), mission_bits (bits launched from done to that read), done,
 //   trim_flags (STATUS[13:10]), bits (launched in all), bits_at_done,
 //   eom_count (EOM_COUNT), id (ID), seed, max_bits, meas_rows (1 when the
-//   trace has its measurement rows), latency_words (lane_model's).
+//   trace has its measurement rows), latency_words (lane_model's), tap (the
+//   logic's tap_o at the end), dfe_mode (0 without +dfe, 1 adapt, 2 forced),
+//   dfe_cfg (DFE_CFG read back at the end; -1 without +dfe).
 // +mode=sweep   no live run: for every (boost, pw), applied directly to the
 //   CTLE model (not through FORCE_CTLE), noise off, the CTLE output y on the
 //   dt grid (physical times) over +bits=N bits (default 286 = 2 PRBS7
@@ -45,7 +50,11 @@
 //   (lane_model's ovr_* inputs; the logic runs but drives nothing that is
 //   used): +boost=B +pw=P +trims=DE,DO,EA,EB (signed) +v=V +h=H (err_a at +V,
 //   -H early; err_b at -V, +H late) +first_bit=K +nbits=N (default 1024,
-//   at most 65536) +noise=0|1.  Writes y over those bits, the bits, each bit's
+//   at most 65536) +noise=0|1 +tap=T (the DFE tap code 0..31, default 0;
+//   applied from word +tap_word=W on, default 1, so that bit 0, which has no
+//   previous decision, is decided with the tap at 0 (W = 0 applies it from
+//   the start: lane_model then stops at bit 0); a nonzero T needs +first_bit
+//   of 64 or more).  Writes y over those bits, the bits, each bit's
 //   launch and data-clock instants, the four slicers' decisions (the error
 //   slicers' for the even bits) as the words brought them, and the mask
 //   violation count: the even bits' error decisions that differ from their
@@ -72,6 +81,8 @@ module tb_lane;
   logic [5:0]  ovr_thr_a = '0, ovr_thr_b = '0;
   logic        ovr_thr_a_sg = 1'b0, ovr_thr_b_sg = 1'b0;
   logic [6:0]  ovr_ph_a = '0, ovr_ph_b = '0;
+  logic [4:0]  ovr_tap = '0;
+  logic [4:0]  tap;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
@@ -96,7 +107,7 @@ module tb_lane;
     .ovr_trim_de_i (ovr_trim[0]), .ovr_trim_do_i (ovr_trim[1]), .ovr_trim_ea_i (ovr_trim[2]),
     .ovr_trim_eb_i (ovr_trim[3]), .ovr_thr_a_i (ovr_thr_a), .ovr_thr_b_i (ovr_thr_b),
     .ovr_thr_a_sg_i (ovr_thr_a_sg), .ovr_thr_b_sg_i (ovr_thr_b_sg), .ovr_ph_a_i (ovr_ph_a),
-    .ovr_ph_b_i (ovr_ph_b), .ovr_cal_i (1'b0),
+    .ovr_ph_b_i (ovr_ph_b), .ovr_cal_i (1'b0), .ovr_tap_i (ovr_tap), .tap_o (tap),
     .psel_i (psel), .penable_i (penable), .pwrite_i (pwrite), .paddr_i (paddr),
     .pwdata_i (pwdata), .prdata_o (prdata), .pready_o (pready), .pslverr_o (pslverr),
     .clk_word_o (clk_word), .clk_o (clk),
@@ -176,8 +187,10 @@ module tb_lane;
     string  tpath, s;
     longint max_bits = 4000000, mission_bits = 100000, bits_done = -1;
     int     last_state = -1;
-    logic [31:0] r_status, r_codes, r_trims, r_cyc, r_err, r_eom, r_id;
+    logic [31:0] r_status, r_codes, r_trims, r_cyc, r_err, r_eom, r_id, r_dfe;
     bit     meas_peek = 1'b0;
+    int     dfe_mode = 0, dfe_code = 0;
+    string  dfe_arg;
     ft = 0;
     void'($value$plusargs("max_bits=%d", max_bits));
     void'($value$plusargs("mission_bits=%d", mission_bits));
@@ -191,9 +204,27 @@ module tb_lane;
     if (ft != 0)
       $fwrite(ft, "unmurk_trace 1\nparams %s\nchannel %0d\nmeas_rows %0d\n# kind bit state status boost pw v h window count\n",
               path, ch_db, meas_peek);
+    if ($value$plusargs("dfe=%s", dfe_arg)) begin
+      if (dfe_arg == "adapt") dfe_mode = 1;
+      else if (dfe_arg.len() > 7 && dfe_arg.substr(0, 6) == "forced:") begin
+        string num = dfe_arg.substr(7, dfe_arg.len() - 1);
+        dfe_mode = 2;
+        dfe_code = num.atoi();
+        for (int i = 0; i < num.len(); i++)
+          if (num[i] < "0" || num[i] > "9") dfe_mode = -1;
+        if (dfe_code < 0 || dfe_code > 31) dfe_mode = -1;
+      end else dfe_mode = -1;
+      if (dfe_mode < 0) $fatal(1, "tb_lane: +dfe=%s is not adapt or forced:N (N 0..31)", dfe_arg);
+    end
     noise_en = 1'b1;
     repeat (4) mid_cycle();
     rst_n = 1'b1;
+    if (dfe_mode != 0) begin
+      logic [31:0] cfg;
+      cfg = (dfe_mode == 1) ? 32'h1 : ((32'(dfe_code) << 8) | 32'h2);
+      apb_write(8'h54, cfg);
+      $display("tb_lane: wrote 0x%08h to DFE_CFG (0x54)", cfg);
+    end
     for (int n = 0; n < 8; n++) begin
       string key, w;
       logic [31:0] a, v;
@@ -234,6 +265,8 @@ module tb_lane;
     apb_read(8'h34, r_err);
     apb_read(8'h38, r_eom);
     apb_read(8'h40, r_id);
+    r_dfe = '1;
+    if (dfe_mode != 0) apb_read(8'h54, r_dfe);
     open_out("unmurk_train");
     $fwrite(fo, "seed %0d\nmax_bits %0d\n", u_lane.seed, max_bits);
     $fwrite(fo, "status %0d\nstate %0d\nlock %0d\ndone %0d\n", r_status[7:4], r_status[2:0],
@@ -248,6 +281,8 @@ module tb_lane;
             (bits_done >= 0 && r_status[7:4] == 4'd4) ? longint'(tx_bits) - bits_done : 0);
     $fwrite(fo, "bits_at_done %0d\nbits %0d\neom_count %0d\nid %0d\nmeas_rows %0d\nlatency_words %0d\n",
             bits_done, tx_bits, r_eom, r_id, meas_peek, latency);
+    $fwrite(fo, "tap %0d\ndfe_mode %0d\ndfe_cfg %0d\n", tap, dfe_mode,
+            (dfe_mode != 0) ? longint'(r_dfe) : -64'sd1);
     $fwrite(fo, "end\n");
     $fclose(fo);
     if (ft != 0) begin
@@ -286,8 +321,13 @@ module tb_lane;
   endtask
 
   // ------------------------------------------------------------ fixed
+  // The fixed mode's tap code, applied from word fx_tap_word on (by then bit 0 is decided).
+  int fx_tap = 0, fx_tap_word = 1;
+  always @(posedge clk_word)
+    if (fx_tap != 0 && word != '1 && word >= 64'(fx_tap_word)) ovr_tap = 5'(fx_tap);
+
   task automatic run_fixed();
-    int     b = 0, p = 0, v = 0, h = 0, noise = 0;
+    int     b = 0, p = 0, v = 0, h = 0, noise = 0, tap_code = 0, tap_word = 1;
     longint nbits = 1024;
     int     tr[4] = '{0, 0, 0, 0};
     longint k_first = 1000;
@@ -305,6 +345,12 @@ module tb_lane;
     void'($value$plusargs("noise=%d", noise));
     void'($value$plusargs("nbits=%d", nbits));
     void'($value$plusargs("first_bit=%d", k_first));
+    void'($value$plusargs("tap=%d", tap_code));
+    void'($value$plusargs("tap_word=%d", tap_word));
+    if (tap_word < 0 || tap_word > 7) $fatal(1, "tb_lane: +tap_word=%0d is not 0..7", tap_word);
+    if (tap_code < 0 || tap_code > 31) $fatal(1, "tb_lane: +tap=%0d is not 0..31", tap_code);
+    if (tap_code != 0 && k_first < 64)
+      $fatal(1, "tb_lane: +tap=%0d needs +first_bit of 64 or more (got %0d)", tap_code, k_first);
     if ($value$plusargs("trims=%s", s))
       if ($sscanf(s, "%d,%d,%d,%d", tr[0], tr[1], tr[2], tr[3]) != 4)
         $fatal(1, "tb_lane: +trims=%s is not four signed integers DE,DO,EA,EB", s);
@@ -321,6 +367,9 @@ module tb_lane;
     ovr_ph_b = 7'(h);                               // err_b late
     ovr_en = 1'b1;
     noise_en = noise[0];
+    if (tap_code != 0 && tap_word == 0) ovr_tap = 5'(tap_code);
+    fx_tap      = tap_code;
+    fx_tap_word = tap_word;
     dd = new[int'(nbits)]; de_a = new[int'(nbits)]; de_b = new[int'(nbits)]; got = new[int'(nbits)];
     // capture the words as the logic would (at the word clock's rising edge)
     forever begin
@@ -348,8 +397,8 @@ module tb_lane;
     n_a = longint'($floor((k_first * ui_s - ui_s) / dt_s));
     n_b = longint'($ceil(((k_first + nbits) * ui_s + cur + 2.0 * ui_s - dl) / dt_s));
     open_out("unmurk_fixed");
-    $fwrite(fo, "boost %0d\npw %0d\ntrims %0d %0d %0d %0d\nv %0d\nh %0d\nnoise %0d\nseed %0d\n",
-            b, p, tr[0], tr[1], tr[2], tr[3], v, h, noise, u_lane.seed);
+    $fwrite(fo, "boost %0d\npw %0d\ntrims %0d %0d %0d %0d\nv %0d\nh %0d\nnoise %0d\nseed %0d\ntap %0d\n",
+            b, p, tr[0], tr[1], tr[2], tr[3], v, h, noise, u_lane.seed, tap_code);
     $fwrite(fo, "cursor_s %.12e\nfirst_bit %0d\nnbits %0d\n", cur, k_first, nbits);
     $fwrite(fo, "t0_s %.12e\nnsamples %0d\ny", n_a * dt_s + dl, n_b - n_a + 1);
     for (longint n = n_a; n <= n_b; n++) $fwrite(fo, " %.6e", ctle_model::y_grid(u_lane.tx, ch, code, n));

@@ -431,7 +431,7 @@ class Readers(TempDirCase):
         good = ("unmurk_train 1\nstatus 4\nstate 4\nlock 1\ndone 1\nboost 8\npw 4\nh 20\nv 11\n"
                 "train_cycles 100\ntrain_bits 1600\nprbs_err 0\nmission_bits 5\nbits 9\n"
                 "bits_at_done 4\neom_count 0\nid 1431109633\nmeas_rows 1\ntrim_flags 0\nseed 1\n"
-                "latency_words 5\ntrims 1 -2 3 -4\nend\n")
+                "latency_words 5\ntap 0\ndfe_mode 0\ndfe_cfg -1\ntrims 1 -2 3 -4\nend\n")
         r = rnm.read_summary(self.write(good))
         self.assertEqual(r["trims"], [1, -2, 3, -4])
         self.assertAlmostEqual(r["train_us"], 0.128)

@@ -295,6 +295,13 @@ The runs (each an ngspice run of the project's circuits at the corner):
   thr_tau_s 15.58673 -> 15.58607 ns at tt, 1,095 time points against
   4,269); the fit without BLAS calls (6.4 -> 0.16 Python CPU s).
 - Stated assumptions: sl_offset_v 0 (four), clk_rj_s CLK_RJ_S, noise_seed 1.
+- The DFE record (optional, write(dfe=...)): dfe_tap_v, the one-tap DFE's
+  equivalent input at tap codes 0..31, and dfe_settle_s, from the previous
+  decision's clock edge to the tap settled, from the tap's own block run
+  (scripts/unmurk/dfetap.py block_record, at the corner, in the folder dfe/,
+  one more job of the same two processes), or a record given as a dict (a
+  test's synthetic record).  Without it (the default) the file is the
+  CTLE-only mode's, and the block runs do not pay for the tap's run.
 
 The file is written only after validate() has passed (every key in order,
 every count, every value finite), by way of a temporary file.
@@ -396,6 +403,11 @@ ALL_CODES = [(b, pw) for b in range(16) for pw in range(8)]
 # The block runs (write) never add one: the sweeps outside sign-off do (with_channel).
 BASE_CHANNEL_DB = (8, 12, 16)
 MAX_FURTHER_CHANNELS = 1
+# The optional DFE record, after noise_seed: the tap's equivalent input at codes 0..31 (V) and
+# its settling from the previous decision's clock edge (s).  A file without it is the
+# CTLE-only mode's.
+N_TAP = 32
+DFE_KEYS = ["dfe_tap_v", "dfe_settle_s"]
 
 
 def further_channels(p):
@@ -409,11 +421,84 @@ def further_channels(p):
     return out
 
 
-def keys_for(further=()):
-    """The format's keys in order with further channel records of these dB after ch16's."""
+def keys_for(further=(), dfe=False):
+    """The format's keys in order with further channel records of these dB after ch16's, and
+    with dfe the DFE record before `end`."""
     i = KEYS.index("ctle_delay_s")
     extra = [k for db in further for k in (f"ch{db}_delay_s", f"ch{db}_taps")]
-    return KEYS[:i] + extra + KEYS[i:]
+    keys = KEYS[:i] + extra + KEYS[i:]
+    return keys[:-1] + DFE_KEYS + keys[-1:] if dfe else keys
+
+
+def has_dfe(p):
+    """Whether parameter set p carries the DFE record."""
+    return "dfe_tap_v" in p
+
+
+def check_dfe_record(rec, who="DFE record"):
+    """A DFE record as dfetap.block_record gives it: {"dfe_tap_v": 32 finite volts,
+    "dfe_settle_s": finite >= 0, optionally "dfe_slack_s": finite}; returns (tap_v array,
+    settle_s).  Raises ParamsError naming what is missing or garbled."""
+    if not isinstance(rec, dict):
+        raise ParamsError(f"{who}: a dict expected, got {type(rec).__name__}")
+    for k in DFE_KEYS:
+        if k not in rec:
+            raise ParamsError(f"{who}: {k} is missing")
+    try:
+        taps = np.asarray(rec["dfe_tap_v"], dtype=float)
+        settle = float(rec["dfe_settle_s"])
+    except (TypeError, ValueError) as e:
+        raise ParamsError(f"{who}: a value is not a number ({e})") from None
+    if taps.ndim != 1 or taps.size != N_TAP:
+        raise ParamsError(f"{who}: dfe_tap_v has {taps.size} values, {N_TAP} expected (codes 0..31)")
+    if not np.all(np.isfinite(taps)):
+        raise ParamsError(f"{who}: dfe_tap_v holds a value that is not finite")
+    if not math.isfinite(settle) or settle < 0:
+        raise ParamsError(f"{who}: dfe_settle_s must be finite and >= 0, got {settle}")
+    if "dfe_slack_s" in rec:
+        try:
+            ok = math.isfinite(float(rec["dfe_slack_s"]))
+        except (TypeError, ValueError):
+            ok = False
+        if not ok:
+            raise ParamsError(f"{who}: dfe_slack_s is not a finite number")
+    return taps, settle
+
+
+def synthetic_dfe_record(step_v=2e-3, settle_s=55e-12, slack_s=15e-12):
+    """A synthetic DFE record (tests/cases/dfe_record_synthetic.json is this one, written by
+    json.dumps(..., indent=1)): step_v a code from 0 at code 0, round numbers of the size the
+    specification asks of the tap (a range of 60 mV or more, steps of 4 mV or less), not from
+    a circuit run."""
+    return {"about": "a synthetic DFE record in the format of scripts/unmurk/dfetap.py block_record: "
+                     f"{step_v * 1e3:g} mV a tap code from 0 at code 0, settling {settle_s * 1e12:g} ps, "
+                     f"slack {slack_s * 1e12:g} ps; round numbers, not from a circuit run; generator "
+                     "scripts/unmurk/modelparams.py synthetic_dfe_record()",
+            "dfe_tap_v": [round(step_v * c, 9) for c in range(N_TAP)],
+            "dfe_settle_s": settle_s, "dfe_slack_s": slack_s}
+
+
+def read_dfe_record(path):
+    """A DFE record from a JSON file (check_dfe_record); ParamsError naming the file."""
+    import json as _json
+    try:
+        rec = _json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise ParamsError(f"DFE record {path}: can't be read ({e})") from None
+    check_dfe_record(rec, f"DFE record {path}")
+    return rec
+
+
+def with_dfe(p, rec):
+    """A copy of parameter set p with the DFE record rec (check_dfe_record) before `end`; one
+    already there is replaced.  Validated."""
+    taps, settle = check_dfe_record(rec)
+    out = {k: v for k, v in p.items() if k not in DFE_KEYS and k != "end"}
+    out["dfe_tap_v"] = taps
+    out["dfe_settle_s"] = settle
+    out["end"] = None
+    validate(out)
+    return out
 
 
 def with_channel(p, db, delay_s, taps):
@@ -426,7 +511,7 @@ def with_channel(p, db, delay_s, taps):
     base = {k: v for k, v in p.items() if not (k.startswith("ch") and k[2:].split("_")[0].isdigit()
                                                  and int(k[2:].split("_")[0]) not in BASE_CHANNEL_DB)}
     out = {}
-    for k in keys_for([db]):
+    for k in keys_for([db], has_dfe(p)):
         if k == f"ch{db}_delay_s":
             out[k] = float(delay_s)
         elif k == f"ch{db}_taps":
@@ -1060,7 +1145,7 @@ def validate(p):
     for db in further:
         if not 1 <= db <= 99:
             raise ParamsError(f"ch{db}: a further channel is 1..99 dB")
-    want = keys_for(further)
+    want = keys_for(further, has_dfe(p))
     if keys != want:
         raise ParamsError(f"keys out of order or missing: {[k for k in want if k not in keys]} missing, "
                           f"order {keys[:6]}...")
@@ -1129,6 +1214,8 @@ def validate(p):
         raise ParamsError("thr_tau_s: the threshold DAC's time constant must be >= 0")
     if int(p["noise_seed"]) != p["noise_seed"]:
         raise ParamsError("noise_seed: a whole number expected")
+    if has_dfe(p):
+        check_dfe_record({k: p[k] for k in DFE_KEYS}, "the DFE record")
     if p["end"] is not None:
         raise ParamsError("end takes no values")
 
@@ -1142,10 +1229,12 @@ def format_params(p):
     validate(p)
     out = [f"unmurk_model_params {int(p['unmurk_model_params'])}", f"provenance {p['provenance']}"]
     further = further_channels(p)
-    for k in keys_for(further)[2:]:
+    for k in keys_for(further, has_dfe(p))[2:]:
         v = p[k]
         if k == "end":
             out.append("end")
+        elif k == "dfe_settle_s":
+            out.append(f"{k} {_n(v)}")
         elif k == "ctle_h":
             out.append(f"ctle_h {len(v)}")
             out += [f"{b} {pw} " + " ".join(_n(x) for x in g) for b, pw, g in v]
@@ -1204,10 +1293,16 @@ def read_file(path):
             # a further channel record before the CTLE's
             keys[i - 1:i - 1] = [t, f"{t[:-8]}_taps"]
             k = t
+        if k == "end" and t == "dfe_tap_v" and "dfe_tap_v" not in p:
+            # the optional DFE record before the end
+            keys[i - 1:i - 1] = list(DFE_KEYS)
+            k = t
         if t != k:
             raise ParamsError(f"{path}: expected '{k}', found '{t}'")
         if k == "end":
             p[k] = None
+        elif k == "dfe_settle_s":
+            p[k] = num(k)
         elif k == "provenance":
             p[k] = take(k)
         elif k in INTS:
@@ -1535,14 +1630,25 @@ def run_sens(folder, vcm, center):
     return dict(sens_v=vmin, tcq_at_sens_s=worst, sens_upper_bound=bool(vmin == sc.SENSE_AMPLITUDES[-1]))
 
 
-def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=print):
+def run_dfe(folder, corner):
+    """The DFE tap's block run at the corner (scripts/unmurk/dfetap.py block_record)."""
+    from . import dfetap
+    return dfetap.block_record(corner, Path(folder))
+
+
+def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=print, dfe=None):
     """Run every block run at the corner in `folder`; write model_params.txt there.
 
     Returns the path of the file; the summary (runs, CPU seconds, figures) is
     written beside it as model_params_summary.json and returned by summary().
     corner: sets UNMURK_CORNER (outside signoff) when given.  workers: ngspice
-    processes at once (at most 2 on the project's machine).
+    processes at once (at most 2 on the project's machine).  dfe: None (the
+    default) writes no DFE record; True runs the tap's block run
+    (scripts/unmurk/dfetap.py, one more job) and writes its record; a dict is
+    a record given (check_dfe_record), written as it is.
     """
+    if dfe is not None and dfe is not True:
+        check_dfe_record(dfe, "the DFE record given")
     if corner is not None and not os.environ.get("SIGNOFF_CORNER"):
         os.environ["UNMURK_CORNER"] = corner
     corner = ngspice.corner_name()
@@ -1581,6 +1687,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
              float(op["mid_cm"])),
             ("zout", ctleout.check, _cells(cells_text, ctleout.CELLS), ngspice.corner_value("vdd"),
              folder / "zout", vcm)]
+    if dfe is True:
+        jobs.insert(0, ("dfe", run_dfe, folder / "dfe", corner))
     results, main, misses, wins = {}, {}, {}, {}
     banks = main_banks()
     # The runs' order (see the module notes, Schedule): the chain pilot -> main_trim -> the
@@ -1734,6 +1842,14 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     p["sl_offset_v"] = np.zeros(4)
     p["clk_rj_s"] = CLK_RJ_S
     p["noise_seed"] = NOISE_SEED
+    dfe_fig = None
+    if dfe is not None:
+        rec = results["dfe"] if dfe is True else dfe
+        taps, settle = check_dfe_record(rec, "the DFE record" + (" of dfetap.block_record" if dfe is True else ""))
+        p["dfe_tap_v"], p["dfe_settle_s"] = taps, settle
+        dfe_fig = dict(source="dfetap.block_record" if dfe is True else "given",
+                       tap_v=[float(x) for x in taps], settle_s=settle,
+                       slack_s=float(rec["dfe_slack_s"]) if "dfe_slack_s" in rec else None)
     p["end"] = None
     write_file(out_file, p)
     read_file(out_file)              # the file reads back whole
@@ -1809,6 +1925,8 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
                         quarter_codes=thrsettle.QUARTER, strongarm_clock="held low (reset phase)"),
         assumptions=dict(clk_rj_s=CLK_RJ_S, sl_offset_v=[0.0] * 4, noise_seed=NOISE_SEED),
     )
+    if dfe_fig is not None:
+        summary["dfe"] = dfe_fig
     (folder / "model_params_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
     return out_file
 

@@ -8,9 +8,9 @@ missing file, a garbled line, a non-zero exit, a missing `end` marker.
 
     build(folder) -> path of the executable
     sources(top=True) -> the files build() compiles, in order
-    train(exe, params, channel, folder, seed=1, max_bits=4_000_000, ...) -> dict
+    train(exe, params, channel, folder, seed=1, max_bits=4_000_000, ..., dfe=None) -> dict
     sweep(exe, params, channel, folder, bits=286) -> {(boost, pw): (t, y, bits, t_first_bit, cursor_s)}
-    fixed(exe, params, channel, codes, trims, mask, first_bit, nbits, noise, folder) -> dict
+    fixed(exe, params, channel, codes, trims, mask, first_bit, nbits, noise, folder, ..., tap=0) -> dict
     read_trace(path) -> list of dicts
     read_summary(path), read_sweep(path), read_fixed(path): the result files alone
 
@@ -213,8 +213,18 @@ def read_trace(path):
     return rows
 
 
+def _dfe_arg(dfe, who):
+    """+dfe=...: "adapt", or ("forced", code 0..31)."""
+    if dfe == "adapt":
+        return "+dfe=adapt"
+    if isinstance(dfe, (tuple, list)) and len(dfe) == 2 and dfe[0] == "forced" \
+            and isinstance(dfe[1], (int, np.integer)) and not isinstance(dfe[1], bool) and 0 <= dfe[1] <= 31:
+        return f"+dfe=forced:{int(dfe[1])}"
+    raise ValueError(f"{who}: dfe={dfe!r} is not None, 'adapt' or ('forced', 0..31)")
+
+
 def train(exe, params, channel, folder, seed=1, max_bits=4_000_000, mission_bits=100_000,
-          writes=(), require_meas_trace=True, tx_mode=0, flip_bit=None):
+          writes=(), require_meas_trace=True, tx_mode=0, flip_bit=None, dfe=None):
     """Train from reset on a channel with noise on; returns a dict.
 
     Keys: status, state, boost, pw, trims (de, do, ea, eb, signed), v, h,
@@ -224,7 +234,11 @@ def train(exe, params, channel, folder, seed=1, max_bits=4_000_000, mission_bits
     trim_flags, eom_count, trace (path), rows (read_trace), cpu_s, wall_s.
     `writes` is a sequence of (address, data) APB writes made right after
     reset (see tb_lane); tx_mode the transmitter's pattern (0 PRBS7, 1 PRBS9,
-    2 a fixed random stream, 3 1010); flip_bit a bit index to send inverted.
+    2 a fixed random stream, 3 1010); flip_bit a bit index to send inverted;
+    dfe None (DFE_CFG left at reset), "adapt" or ("forced", code): DFE_CFG
+    written right after reset (tb_lane +dfe).  Keys tap (the logic's tap_o at
+    the end), dfe_mode (0, 1 adapt, 2 forced) and dfe_cfg (DFE_CFG read back,
+    -1 without dfe) come with the rest.
     Raises ModelError when the logic's ID register does not read 0x554D0001
     (no register file), and, with require_meas_trace, when the build could
     not find adapt_search inside unmurk_ctrl (the trace would lack its
@@ -241,6 +255,8 @@ def train(exe, params, channel, folder, seed=1, max_bits=4_000_000, mission_bits
             f"+mission_bits={int(mission_bits)}", f"+tx_mode={int(tx_mode)}"]
     if flip_bit is not None:
         args.append(f"+flip_bit={int(flip_bit)}")
+    if dfe is not None:
+        args.append(_dfe_arg(dfe, who))
     if len(writes) > 8:
         raise ValueError(f"{who}: at most 8 writes, got {len(writes)}")
     for i, (a, dat) in enumerate(writes):
@@ -269,7 +285,7 @@ def read_summary(out):
     r = {k: _num(d, k, out, who, int) for k in
          ("status", "state", "lock", "done", "boost", "pw", "h", "v", "train_cycles",
           "train_bits", "prbs_err", "mission_bits", "bits", "bits_at_done", "eom_count", "id",
-          "meas_rows", "trim_flags", "seed", "latency_words")}
+          "meas_rows", "trim_flags", "seed", "latency_words", "tap", "dfe_mode", "dfe_cfg")}
     if "trims" not in d or len(d["trims"]) != 4:
         raise ValueError(f"{who}: {out}: trims needs 4 values")
     try:
@@ -366,7 +382,7 @@ def read_sweep(out):
 
 
 def fixed(exe, params, channel, codes, trims, mask, first_bit, nbits, noise, folder, seed=None,
-          tx_mode=0, flip_bit=None):
+          tx_mode=0, flip_bit=None, tap=0, tap_word=1):
     """A live run at fixed codes: codes (boost, pw), trims (de, do, ea, eb signed), mask (V, H).
 
     err_a at +V and -H (early), err_b at -V and +H (late).  Returns a dict:
@@ -374,7 +390,9 @@ def fixed(exe, params, channel, codes, trims, mask, first_bit, nbits, noise, fol
     launch, s), sample (each bit's data-clock instant, s), cursor_s,
     d (data decisions of every bit), ea, eb (error decisions, -1 for the odd
     bits), violations (even bits' error decisions that differ from the data
-    decisions, err_a and err_b summed), cpu_s.  tx_mode and flip_bit as in train().
+    decisions, err_a and err_b summed), tap, cpu_s.  tx_mode and flip_bit as in train(); tap the DFE tap code
+    0..31 (ovr_tap_i, from word tap_word on (0: from the start, which the model refuses at
+    bit 0); a nonzero tap needs first_bit >= 64 and a parameter file with the DFE record).
     """
     who = "rnm.fixed"
     out = Path(folder).resolve() / "fixed.txt"
@@ -387,7 +405,7 @@ def fixed(exe, params, channel, codes, trims, mask, first_bit, nbits, noise, fol
     args = [_params_arg(params), "+mode=fixed", _channel(channel), f"+out={out}",
             f"+boost={int(b)}", f"+pw={int(p)}", "+trims=" + ",".join(str(int(x)) for x in trims),
             f"+v={int(v)}", f"+h={int(h)}", f"+first_bit={int(first_bit)}", f"+nbits={int(nbits)}",
-            f"+noise={1 if noise else 0}", f"+tx_mode={int(tx_mode)}"]
+            f"+noise={1 if noise else 0}", f"+tx_mode={int(tx_mode)}", f"+tap={int(tap)}", f"+tap_word={int(tap_word)}"]
     if flip_bit is not None:
         args.append(f"+flip_bit={int(flip_bit)}")
     if seed is not None:
@@ -420,7 +438,7 @@ def read_fixed(out):
             head[w[0]] = w[1]
         else:
             raise ValueError(f"{who}: {out}: line {i + 2} is garbled: {ln[:60]!r}")
-    for k in ("t0_s", "dt_s", "nsamples", "nbits", "first_bit", "cursor_s", "violations"):
+    for k in ("t0_s", "dt_s", "nsamples", "nbits", "first_bit", "cursor_s", "violations", "tap"):
         if k not in head:
             raise ValueError(f"{who}: {out}: key {k} is missing")
     n = int(head["nsamples"])
@@ -444,4 +462,5 @@ def read_fixed(out):
     if not np.array_equal(k, int(head["first_bit"]) + np.arange(nb)):
         raise ValueError(f"{who}: {out}: the bit rows are not bits first_bit .. first_bit + nbits - 1")
     return dict(t=t, y=y, bits=sent, launch=launch, sample=sample, cursor_s=float(head["cursor_s"]),
-                d=d, ea=ea, eb=eb, violations=int(head["violations"]), first_bit=int(head["first_bit"]))
+                d=d, ea=ea, eb=eb, violations=int(head["violations"]), first_bit=int(head["first_bit"]),
+                tap=int(head["tap"]))
