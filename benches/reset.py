@@ -7,7 +7,7 @@ vvp, and prints the bench's lines:
 
     unknown_outputs = N   output bits of unmurk_ctrl seen x or z at least once
     outputs_checked = M   distinct output bits checked (the sum of the output
-                          widths, 143)
+                          widths, 148)
     thr_cfg_reset = R     THR_CFG read after reset (the bench prints an ERROR
                           line, which fails this bench, unless it is its reset
                           value of the register map and the read gives no pslverr)

@@ -12,10 +12,11 @@
 // slicer's bits are those of a slicer with no offset and zero input: 1 for a
 // negative trim, 0 for a positive one, the PRBS7 bit at trim 0 (an unknown
 // trim gives the PRBS7 bit, so that the inputs stay known).  After release a
-// few register accesses run (reads of ID, THR_CFG and STATUS, a write to an
-// unknown and to a read-only address), so that prdata_o and pslverr_o move;
-// THR_CFG's read is checked against its reset value (ThrCfgReset, the
-// interfaces document's) and its error flag against 0.
+// few register accesses run (reads of ID, THR_CFG, DFE_CFG and STATUS, a
+// write to an unknown and to a read-only address), so that prdata_o and
+// pslverr_o move; THR_CFG's and DFE_CFG's reads are checked against their
+// reset values (ThrCfgReset, DfeCfgReset, the interfaces document's) and their
+// error flags against 0 (an "ERROR" line otherwise).
 // Check: 1 ps after every rising edge of clk_i, from the first one, through
 // the RESET_EDGES edges in reset and RUN_EDGES edges after release, every bit
 // of every output is tested for x or z; a bit seen x or z once counts once.
@@ -31,6 +32,7 @@ module tb_reset;
   localparam int ResetEdges = 8;      // rising edges of clk_i with rst_ni = 0
   localparam int RunEdges   = 2000;   // rising edges of clk_i checked after release
   localparam logic [31:0] ThrCfgReset = 32'd128;   // THR_CFG's reset value (the register map)
+  localparam logic [31:0] DfeCfgReset = 32'd0;     // DFE_CFG's (the DFE off)
 
   // ------------------------------------------------ clocks
   logic clk_word = 1'b0;
@@ -63,6 +65,7 @@ module tb_reset;
   logic        pready, pslverr;
   logic [3:0]  boost;
   logic [2:0]  pw;
+  logic [4:0]  tap;
   logic [5:0]  trim_de, trim_do, trim_ea, trim_eb;
   logic [9:0] tl_de, tl_do, tl_ea, tl_eb;
   logic [5:0]  thr_a, thr_b;
@@ -90,6 +93,7 @@ module tb_reset;
     .pslverr_o  (pslverr),
     .boost_o    (boost),
     .pw_o       (pw),
+    .tap_o      (tap),
     .trim_de_o  (trim_de),
     .trim_do_o  (trim_do),
     .trim_ea_o  (trim_ea),
@@ -112,7 +116,7 @@ module tb_reset;
   );
 
   // Every output, in port order.
-  wire [142:0] outs = {prdata, pready, pslverr, boost, pw, trim_de, trim_do, trim_ea, trim_eb,
+  wire [147:0] outs = {prdata, pready, pslverr, boost, pw, tap, trim_de, trim_do, trim_ea, trim_eb,
                        tl_de, tl_do, tl_ea, tl_eb,
                        thr_a, thr_b, thr_a_sg, thr_b_sg, ph_a, ph_b, cal, state, status, lock,
                        done};
@@ -177,7 +181,7 @@ module tb_reset;
   int   edges = 0;            // rising edges of clk_i so far
   int   edges_reset = 0;      // checked with rst_n = 0
   int   edges_run = 0;        // checked after release
-  logic [142:0] seen = '0;    // bits seen x or z
+  logic [147:0] seen = '0;    // bits seen x or z
 
   always @(posedge clk) begin : p_check
     #1;
@@ -201,7 +205,11 @@ module tb_reset;
     if (rd_data !== ThrCfgReset || rd_err !== 1'b0)
       $display("ERROR: THR_CFG reads 0x%08h with pslverr %b after reset (0x%08h, 0)", rd_data, rd_err,
                ThrCfgReset);
-    apb(1'b1, 8'h54, 32'hFFFF_FFFF);  // unknown address: pslverr (0x00..0x50 are the map's)
+    apb(1'b0, 8'h54, 32'h0);          // DFE_CFG: its reset value
+    if (rd_data !== DfeCfgReset || rd_err !== 1'b0)
+      $display("ERROR: DFE_CFG reads 0x%08h with pslverr %b after reset (0x%08h, 0)", rd_data, rd_err,
+               DfeCfgReset);
+    apb(1'b1, 8'h58, 32'hFFFF_FFFF);  // unknown address: pslverr (0x00..0x54 are the map's)
     apb(1'b0, 8'h04, 32'h0);          // STATUS
     apb(1'b1, 8'h04, 32'hFFFF_FFFF);  // read-only: pslverr
     wait (edges_run == RunEdges);

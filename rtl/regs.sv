@@ -13,8 +13,8 @@
 // the access's own address and direction; such a write changes nothing.  A
 // good write takes effect at the clock edge that ends its access phase.
 //
-// Known addresses are the word-aligned ones of the map (0x00..0x50); any
-// other address (past 0x50 or with paddr_i[1:0] != 0) is unknown.  Bits of a
+// Known addresses are the word-aligned ones of the map (0x00..0x54); any
+// other address (past 0x54 or with paddr_i[1:0] != 0) is unknown.  Bits of a
 // RW register outside its fields are not stored and read 0.
 //
 // Pulses: CTRL.start and CTRL.clear_errors are not stored: a write of 1 gives
@@ -24,7 +24,7 @@
 // STATUS[14] and [15] are decoded from the status code (12; 13 or 14), and
 // STATUS[16] is the PRBS7 checker's own lock, beside [8], the declared lock.
 //
-// Timing (1.28 ns): the read multiplexer (21 words of 32 bits, an 8-bit
+// Timing (1.28 ns): the read multiplexer (22 words of 32 bits, an 8-bit
 // address decode) lies between the address port and prdata_o, within the
 // ports' budgets (flow/unmurk_ctrl.sdc: 384 ps of the cycle at each port);
 // a write is an address decode and an enable.
@@ -75,6 +75,8 @@ module regs (
   output logic      [4:0]  chk_log_o,       // LOCK_CFG: the lock check, 2^n core cycles
   output logic      [7:0]  err_max_o,       // LOSS_CFG: errors allowed in a mission window
   output logic      [4:0]  win_log_o,       // LOSS_CFG: the mission window, 2^n core cycles
+  output logic      [1:0]  dfe_mode_o,      // DFE_CFG: 0 off, 1 adapt, 2 forced, 3 off
+  output logic      [4:0]  f_tap_o,         // DFE_CFG: the forced tap code
   // read-only values
   input  wire logic [2:0]  state_i,
   input  wire logic [3:0]  status_i,
@@ -87,6 +89,7 @@ module regs (
   input  wire logic [5:0]  mask_h_i,        // the mask the sequencer drives to mask_ctrl
   input  wire logic [5:0]  mask_v_i,        // (mask_ctrl zeroes it during calibration)
   input  wire logic [23:0] trims_i,         // driven trims {eb, ea, do, de}
+  input  wire logic [4:0]  tap_i,           // the tap code driven (tap_o)
   input  wire logic [31:0] prbs_err_i,
   input  wire logic [31:0] eom_count_i,
   input  wire logic [23:0] train_cycles_i
@@ -114,6 +117,7 @@ module regs (
   localparam logic [7:0] AddrCalCfg2   = 8'h48;
   localparam logic [7:0] AddrLockCfg   = 8'h4C;
   localparam logic [7:0] AddrLossCfg   = 8'h50;
+  localparam logic [7:0] AddrDfeCfg    = 8'h54;
 
   localparam logic [31:0] IdValue      = 32'h554D_0001;
 
@@ -166,6 +170,8 @@ module regs (
   logic [5:0]  vmin_q, hmin_q;
   logic [4:0]  chk_log_q, win_log_q;
   logic [7:0]  err_max_q;
+  logic [1:0]  dfe_mode_q;
+  logic [4:0]  f_tap_q;
 
   // ------------------------------------------------ decode
   logic access;
@@ -185,7 +191,7 @@ module regs (
         known = 1'b1;
       end
       AddrThrCfg: begin known = 1'b1; writable = 1'b1; end
-      AddrCalCfg2, AddrLockCfg, AddrLossCfg: begin
+      AddrCalCfg2, AddrLockCfg, AddrLossCfg, AddrDfeCfg: begin
         known    = 1'b1;
         writable = 1'b1;
       end
@@ -202,7 +208,7 @@ module regs (
                             force_ctle_q, auto_start_q, 1'b0};
       AddrStatus:   rmux = {15'd0, chk_lock_i, (status_i == 4'd13) || (status_i == 4'd14),
                             status_i == 4'd12, flags_i, done_i, lock_i, status_i, 1'b0, state_i};
-      AddrCodes:    rmux = {10'd0, mask_v_i, 2'd0, mask_h_i, 1'b0, pw_i, boost_i};
+      AddrCodes:    rmux = {3'd0, tap_i, 2'd0, mask_v_i, 2'd0, mask_h_i, 1'b0, pw_i, boost_i};
       AddrTrims:    rmux = {2'd0, trims_i[23:18], 2'd0, trims_i[17:12], 2'd0, trims_i[11:6],
                             2'd0, trims_i[5:0]};
       AddrFCtle:    rmux = {25'd0, f_pw_q, f_boost_q};
@@ -223,6 +229,7 @@ module regs (
       AddrCalCfg2:  rmux = {16'd0, cal_ndec2_q};
       AddrLockCfg:  rmux = {11'd0, chk_log_q, 2'd0, hmin_q, 2'd0, vmin_q};
       AddrLossCfg:  rmux = {19'd0, win_log_q, err_max_q};
+      AddrDfeCfg:   rmux = {19'd0, f_tap_q, 6'd0, dfe_mode_q};
       default:      rmux = '0;
     endcase
   end
@@ -263,6 +270,8 @@ module regs (
       chk_log_q    <= ChkLogReset;
       err_max_q    <= ErrMaxReset;
       win_log_q    <= WinLogReset;
+      dfe_mode_q   <= '0;
+      f_tap_q      <= '0;
     end else begin
       start_q <= 1'b0;
       clear_q <= 1'b0;
@@ -312,6 +321,10 @@ module regs (
             err_max_q <= pwdata_i[7:0];
             win_log_q <= pwdata_i[12:8];
           end
+          AddrDfeCfg: begin
+            dfe_mode_q <= pwdata_i[1:0];
+            f_tap_q    <= pwdata_i[12:8];
+          end
           default: ;   // not writable: wr is 0
         endcase
       end
@@ -352,6 +365,8 @@ module regs (
   assign chk_log_o      = chk_log_q;
   assign err_max_o      = err_max_q;
   assign win_log_o      = win_log_q;
+  assign dfe_mode_o     = dfe_mode_q;
+  assign f_tap_o        = f_tap_q;
 
 `ifndef SYNTHESIS
   // An access phase follows a setup phase of the same address and direction

@@ -130,6 +130,8 @@ module sequencer #(
   input  wire logic [4:0]       chk_log_i,       // LOCK_CFG: the lock check, 2^n cycles
   input  wire logic [7:0]       err_max_i,       // LOSS_CFG: errors allowed in a mission window
   input  wire logic [4:0]       win_log_i,       // LOSS_CFG: the mission window, 2^n cycles
+  input  wire logic [1:0]       dfe_mode_i,      // DFE_CFG: 0 off, 1 adapt, 2 forced, 3 off
+  input  wire logic [4:0]       f_tap_i,         // DFE_CFG: the forced tap code
   // offset_cal
   output logic                  cal_start_o,
   output logic                  cal_abort_o,
@@ -145,6 +147,7 @@ module sequencer #(
   input  wire logic [5:0]       ad_v_i,
   input  wire logic [5:0]       ad_h_i,
   input  wire logic             ad_win_i,
+  input  wire logic [4:0]       ad_tap_i,        // the search's tap code
   // eom_count (the mission-mode monitor)
   output logic                  mon_start_o,
   input  wire logic             eom_busy_i,
@@ -159,6 +162,7 @@ module sequencer #(
   // outputs of the logic
   output logic      [3:0]       boost_o,
   output logic      [2:0]       pw_o,
+  output logic      [4:0]       tap_o,           // the DFE tap code (0: no tap)
   output logic      [23:0]      trims_o,         // {eb, ea, do, de}
   output logic      [5:0]       mask_v_o,
   output logic      [5:0]       mask_h_o,
@@ -483,6 +487,13 @@ module sequencer #(
   assign boost_o        = force_ctle_i ? f_boost_i : ad_boost_i;
   assign pw_o           = force_ctle_i ? f_pw_i    : ad_pw_i;
   assign trims_o        = force_trim_i ? f_trims_i : cal_trims_i;
+  // The tap: DFE_CFG's forced code in mode 2, the search's in mode 1, none in
+  // modes 0 and 3; none in calibration in any mode (a tap would move each
+  // slicer's trip point by its size with the decision before, and the trim
+  // search would settle anywhere within that band).
+  assign tap_o          = (state_q == Cal)        ? 5'd0 :
+                          (dfe_mode_i == 2'd2)    ? f_tap_i :
+                          (dfe_mode_i == 2'd1)    ? ad_tap_i : 5'd0;
   assign mask_v_o       = v_d;
   assign mask_h_o       = h_d;
   assign mask_win_o     = (state_q == Adapt) && ad_win_i;

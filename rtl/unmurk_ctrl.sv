@@ -34,7 +34,8 @@
 // adapt_search's CTLE codes and mask, the FORCE registers); the outputs are
 // registers or gates from registers: state_o, status_o, lock_o, done_o and
 // cal_o are registers; boost_o, pw_o, trim_*_o, thr_*_o and ph_*_o a 2:1
-// choice of held registers (FORCE or not) and, for the mask, a negation and
+// choice of held registers (FORCE or not), tap_o a choice of DFE_CFG's forced
+// code, the search's and 0 by DFE_CFG's mode and the state, and, for the mask, a negation and
 // the state's decode; tl_*_o trim_lines' gates from the trims; prdata_o the
 // read multiplexer of the access's address; pslverr_o the access's decode;
 // pready_o the constant 1.  The codes are static in mission; a code may
@@ -69,6 +70,7 @@ module unmurk_ctrl (
   output logic             pslverr_o,
   output logic [3:0]       boost_o,
   output logic [2:0]       pw_o,
+  output logic [4:0]       tap_o,        // DFE tap magnitude code (0: off)
   output logic [5:0]       trim_de_o,
   output logic [5:0]       trim_do_o,
   output logic [5:0]       trim_ea_o,
@@ -125,6 +127,8 @@ module unmurk_ctrl (
   logic [5:0]  r_vmin, r_hmin;
   logic [4:0]  r_chk_log, r_win_log;
   logic [7:0]  r_err_max;
+  logic [1:0]  r_dfe_mode;
+  logic [4:0]  r_f_tap;
 
   // ------------------------------------------------ sequencer's nets
   logic              cal_start, cal_abort, cal_done;
@@ -139,6 +143,7 @@ module unmurk_ctrl (
   logic [2:0]        ad_pw;
   logic [5:0]        ad_v, ad_h;
   logic              ad_win;
+  logic [4:0]        ad_tap;
   logic              ad_eom_start;
   logic [16:0]       ad_eom_wait;
   logic              mon_start;
@@ -266,6 +271,9 @@ module unmurk_ctrl (
     .me_o         (unused_ad_me)
   );
 
+  // The tap search's code: 0 until the search is in place.
+  assign ad_tap = 5'd0;
+
   // ------------------------------------------------ sequencer
   sequencer #(
     .SUM_W (SumW)
@@ -292,6 +300,8 @@ module unmurk_ctrl (
     .chk_log_i      (r_chk_log),
     .err_max_i      (r_err_max),
     .win_log_i      (r_win_log),
+    .dfe_mode_i     (r_dfe_mode),
+    .f_tap_i        (r_f_tap),
     .cal_start_o    (cal_start),
     .cal_abort_o    (cal_abort),
     .cal_done_i     (cal_done),
@@ -305,6 +315,7 @@ module unmurk_ctrl (
     .ad_v_i         (ad_v),
     .ad_h_i         (ad_h),
     .ad_win_i       (ad_win),
+    .ad_tap_i       (ad_tap),
     .mon_start_o    (mon_start),
     .eom_busy_i     (eom_busy),
     .eom_done_i     (eom_done),
@@ -316,6 +327,7 @@ module unmurk_ctrl (
     .prbs_clear_o   (prbs_clear),
     .boost_o        (boost_o),
     .pw_o           (pw_o),
+    .tap_o          (tap_o),
     .trims_o        (trims),
     .mask_v_o       (mask_v),
     .mask_h_o       (mask_h),
@@ -398,6 +410,8 @@ module unmurk_ctrl (
     .chk_log_o      (r_chk_log),
     .err_max_o      (r_err_max),
     .win_log_o      (r_win_log),
+    .dfe_mode_o     (r_dfe_mode),
+    .f_tap_o        (r_f_tap),
     .state_i        (state_o),
     .status_i       (status_o),
     .lock_i         (seq_lock),
@@ -409,6 +423,7 @@ module unmurk_ctrl (
     .mask_h_i       (mask_h),
     .mask_v_i       (mask_v),
     .trims_i        (trims),
+    .tap_i          (tap_o),
     .prbs_err_i     (prbs_err),
     .eom_count_i    (eom_count_val),
     .train_cycles_i (train_cycles)

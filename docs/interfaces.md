@@ -134,6 +134,7 @@ by two, whose rising edges coincide with every other rising edge of
 | pslverr_o | out | 1 | 1 in the access phase of a write to a read-only or unknown address, or a read of an unknown one; such a write changes nothing |
 | boost_o | out | 4 | CTLE boost `b0..b3` |
 | pw_o | out | 3 | CTLE peak width `pw0..pw2` |
+| tap_o | out | 5 | the one-tap DFE's magnitude code, 0..31 (0: no tap), summed into all four slicers: DFE_CFG's forced code in mode 2, the tap search's code in mode 1, 0 in modes 0 and 3, and 0 in calibration (state 1) in every mode; a choice of held registers (gates), like boost_o |
 | trim_de_o, trim_do_o, trim_ea_o, trim_eb_o | out | 6 each | slicer trim code `{t5, t4..t0}`: t5 the sign (0: trip point up, +), t4..t0 the magnitude; value -31..+31 (the codes that the trim lines carry) |
 | tl_de_o, tl_do_o, tl_ea_o, tl_eb_o | out | 10 each | the slicers' trim lines, bit 0 `tn0b` ... bit 9 `tp4` ("Trim lines" above), decoded from the trim codes by `trim_lines`: gates from the held trim registers, not registers themselves |
 | thr_a_o, thr_b_o | out | 6 each | threshold magnitude `th0..th5` of err_a, err_b |
@@ -270,7 +271,7 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 |---|---|---|---|
 | 0x00 | CTRL | RW | [0] start: writing 1 restarts the sequence (reads 0); [1] auto_start [1]: start after reset; [2] force_ctle; [3] force_trim; [4] force_mask: drive the outputs from the FORCE registers instead of the logic's own codes; [5] skip_cal; [6] skip_adapt; [7] clear_errors: writing 1 clears the PRBS7 error counter (reads 0). Start the sequence (reset with auto_start, or start) only once the pads' common mode has settled: time constant rx_term's 7.1 kohm times the two AC-coupling capacitors in parallel (142 us with 10 nF a side) |
 | 0x04 | STATUS | RO | [2:0] state, [7:4] status code, [8] lock (the declared lock, `lock_o`), [9] done, [13:10] trim out of range, one bit a slicer (de, do, ea, eb; each set as that slicer's search ends, all cleared at a start), [14] no eye at the floor (status 12), [15] PRBS7 errors ended the sequence (status 13 or 14), [16] the PRBS7 checker's own lock |
-| 0x08 | CODES | RO | the driven codes: [3:0] boost, [6:4] peak width, [13:8] mask H, [21:16] mask V |
+| 0x08 | CODES | RO | the driven codes: [3:0] boost, [6:4] peak width, [13:8] mask H, [21:16] mask V, [28:24] the DFE tap (`tap_o`) |
 | 0x0C | TRIMS | RO | driven trims: [5:0] de, [13:8] do, [21:16] ea, [29:24] eb |
 | 0x10 | FORCE_CTLE | RW | [3:0] boost [0], [6:4] peak width [0] |
 | 0x14 | FORCE_TRIM | RW | as TRIMS [0] |
@@ -289,8 +290,9 @@ Registers (32-bit, byte addresses; RO read-only, RW read-write, reset values in 
 | 0x48 | CAL_CFG2 | RW | [15:0] decisions counted at each of the two codes of the trim search's last bracket, whose counts pick the code nearer the trip point, 1 to 65535 [1024] |
 | 0x4C | LOCK_CFG | RW | [5:0] V floor, threshold codes [14]; [13:8] H floor, phase codes [1]; [20:16] n: the lock check spans 2^n core cycles (n >= 24: 2^24) [14] (see "When the logic declares lock") |
 | 0x50 | LOSS_CFG | RW | [7:0] bit errors allowed within any mission window; one more ends the sequence with status 14 (255: never) [15]; [12:8] n: a window spans 2^n core cycles (n >= 24: 2^24) [16] (the exact rule: "When the logic declares lock", 3) |
+| 0x54 | DFE_CFG | RW | [1:0] mode [0]: 0 off, 1 adapt (the tap searched with the CTLE's codes), 2 forced (the tap at [12:8], no tap search), 3 off; [12:8] the forced tap code, 0..31 [0]. The tap driven reads back in CODES[28:24] |
 
-Known addresses are the word-aligned ones from 0x00 to 0x50; any other is unknown.
+Known addresses are the word-aligned ones from 0x00 to 0x54; any other is unknown.
 
 The trim search (`offset_cal`, while `cal_o` is 1) searches the four slicers one after the
 other (data_e, data_o, err_a, err_b) with one engine, the others' trims held: for each it
