@@ -158,6 +158,7 @@ module lane_model (
     .pslverr_o  (pslverr_o),
     .boost_o    (boost_o),
     .pw_o       (pw_o),
+    .tap_o      (sb_tap),
     .trim_de_o  (trim_de_o),
     .trim_do_o  (trim_do_o),
     .trim_ea_o  (trim_ea_o),
@@ -188,6 +189,16 @@ module lane_model (
   trim_lines u_otl_do (.trim_i (ovr_trim_do_i), .lines_o (otl_do));
   trim_lines u_otl_ea (.trim_i (ovr_trim_ea_i), .lines_o (otl_ea));
   trim_lines u_otl_eb (.trim_i (ovr_trim_eb_i), .lines_o (otl_eb));
+
+  // STAND-IN (removed when the model's own tap lands): the one-tap DFE as
+  // STANDIN_TAP_V a code, subtracting tap x sign(previous data decision) in all
+  // four slicers; an error slicer earlier than STANDIN_EARLY phase codes sees
+  // the tap of the decision before (unsettled).
+  logic [4:0] sb_tap;
+  localparam real STANDIN_TAP_V = 2.2e-3;
+  localparam int  STANDIN_EARLY = -17;
+  int  s_tap [int'(NSLOT)];
+  bit  sb_prev1 = 1'b0, sb_prev2 = 1'b0;   // the last two data decisions (latest first)
 
   // ------------------------------------------------------------ the models
   transmitter tx;
@@ -276,6 +287,7 @@ module lane_model (
       s_cal[i]         = cal_o;
     end
     s_noise[i] = noise_en_i;
+    s_tap[i]   = ovr_en_i ? 0 : int'(sb_tap);
     s_va0[i]   = dac_a;
     s_vb0[i]   = dac_b;
     s_ta[i]    = eom_model::thr_offset_v(s_thr_a[i]);
@@ -286,13 +298,13 @@ module lane_model (
   endfunction
 
   // One decision of slicer s, nominally at t_nom (s), with a threshold offset.
-  function automatic bit sample(int s, int ch, real t_nom, real thr_off_v);
+  function automatic bit sample(int s, int ch, real t_nom, real thr_off_v, real fb_v = 0.0);
     int  i0 = slot_at(t_nom);
     real t  = t_nom + sl[s].jitter(s_noise[i0]);
     int  i  = slot_at(t);
     int  code = s_code[i];
     real y  = s_cal[i] ? 0.0 : ctle_model::y_at(tx, ch, code, t);
-    real trip = sl[s].trip_v(s_trim[4 * i + s], thr_off_v);
+    real trip = sl[s].trip_v(s_trim[4 * i + s], thr_off_v) + fb_v;
     return sl[s].decide(y, trip, ctle_noise_v[code], s_noise[i]);
   endfunction
 
@@ -304,13 +316,21 @@ module lane_model (
       real tl = real'(k) * ui_s;                                   // launch of bit k
       int  ia = slot_at(tl + ctle_model::delay_s(ch));
       real tk = tl + ctle_model::cursor(ch, s_code[ia]);           // the data clock
-      d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0);
+      int  it = slot_at(tk);
+      real h1 = STANDIN_TAP_V * real'(s_tap[it]);
+      real f1 = sb_prev1 ? h1 : -h1;
+      real f2 = sb_prev2 ? h1 : -h1;
+      d[b] = sample((b % 2 == 0) ? DE : DO, ch, tk, 0.0, f1);
       if (b % 2 == 0) begin
         int ik = slot_at(tk);
         // the thresholds as the DACs have settled at the data clock's instant
-        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]), dac_offset(1'b1, tk));
-        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]), dac_offset(1'b0, tk));
+        ea[b / 2] = sample(EA, ch, tk + eom_model::phase_s(s_ph_a[ik]), dac_offset(1'b1, tk),
+                           (s_ph_a[ik] < STANDIN_EARLY) ? f2 : f1);
+        eb[b / 2] = sample(EB, ch, tk + eom_model::phase_s(s_ph_b[ik]), dac_offset(1'b0, tk),
+                           (s_ph_b[ik] < STANDIN_EARLY) ? f2 : f1);
       end
+      sb_prev2 = sb_prev1;
+      sb_prev1 = d[b];
     end
   endfunction
 
