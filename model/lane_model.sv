@@ -178,6 +178,7 @@ module lane_model (
     .pslverr_o  (pslverr_o),
     .boost_o    (boost_o),
     .pw_o       (pw_o),
+    .tap_o      (tap_logic),
     .trim_de_o  (trim_de_o),
     .trim_do_o  (trim_do_o),
     .trim_ea_o  (trim_ea_o),
@@ -199,10 +200,9 @@ module lane_model (
     .done_o     (done_o)
   );
 
-  // The logic's DFE tap code: a stand-in of 0 until unmurk_ctrl drives tap_o.
+  // The logic's DFE tap code (unmurk_ctrl's tap_o), passed out.
   logic [4:0] tap_logic;
-  assign tap_logic = 5'd0;
-  assign tap_o     = tap_logic;
+  assign tap_o = tap_logic;
 
   // The trims as the slicers take them: each code's 10 trim lines (rtl/trim_lines.sv),
   // from the logic, or from the override codes through the same decoder; the models read
