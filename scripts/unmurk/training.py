@@ -21,6 +21,17 @@ The gap of a channel (the specification's adaptation rows) is the sweep's best
 eye width less the adapted code's, both from the same sweep.  A training run
 that ends without lock has adapted nothing: its code's eye width is taken as
 0 UI, so its gap is the sweep's best width.
+
+The DFE mode (bench `model_dfe`): the parameter file carries the DFE record
+(block_params(dfe=...)); `dfe_sweep_widths` takes the same noise-free sweep
+(one y(t) a CTLE code) and measures the equalised eye (eye.py eye_scan_dfe:
+the waveform less the tap's equivalent input times the sign of the previous
+bit) at each of the 32 tap codes; the sweep being noise-free and its eyes
+measured where they are open, the decided bits are the bits sent.
+`dfe_adapt_gap` is the best equalised eye over every (boost, peak width, tap)
+less the adapted setting's; `dfe_gain` the adapted setting's equalised eye
+less the CTLE-only mode's best eye (eye_scan, no tap) over every (boost, peak
+width) of the same sweep.  A training without lock counts 0 UI as above.
 """
 from pathlib import Path
 
@@ -32,17 +43,20 @@ UI = 80e-12
 MASK_V = 0.025              # the specification's +-25 mV eye mask
 Q_1E12 = 7.034              # the Gaussian tail at 1e-12: Q with 0.5 erfc(Q / sqrt 2) = 1e-12
 CHANNELS = (8, 12, 16)
+DFE_CHANNELS = (20, 24, 28)  # the DFE mode's bench channels (benches/channels/)
 STATUS_LOCKED = 4
 
 
-def block_params(folder, corner, provenance):
+def block_params(folder, corner, provenance, dfe=None):
     """The model's parameter file from this corner's block runs: (path, summary dict).
 
     Every bench that needs the file runs the block runs itself, in its own run folder
     (scripts/unmurk/modelparams.py write()): no bench reads another's results, so a
     planted fault's rerun, a bench run by hand and a sign-off run make the file the
     same way.  The runs' progress lines go to stderr (the benches' stdout carries
-    their figures only), each with the block runs' wall time so far.
+    their figures only), each with the block runs' wall time so far.  dfe: as
+    modelparams.write takes it (None: no DFE record; True: the tap's block run;
+    a dict: a record given).
     """
     import sys
     import time
@@ -52,7 +66,7 @@ def block_params(folder, corner, provenance):
     t0 = time.time()
     log = lambda line: print(f"block runs {corner} [{time.time() - t0:5.0f} s] {line}",  # noqa: E731
                              file=sys.stderr, flush=True)
-    path = modelparams.write(folder, corner=corner, provenance=provenance, log=log)
+    path = modelparams.write(folder, corner=corner, provenance=provenance, log=log, dfe=dfe)
     return path, modelparams.summary(folder)
 
 
@@ -62,7 +76,7 @@ def build_model(folder):
     return rnm.build(folder)
 
 
-def params_and_model(work, corner, provenance):
+def params_and_model(work, corner, provenance, dfe=None):
     """block_params and build_model side by side (the build in a thread of its own, its
     compiler a process of its own): (params path, summary, executable).  The block runs
     wait for nothing, and the build's minutes leave the path to the first training."""
@@ -70,7 +84,7 @@ def params_and_model(work, corner, provenance):
     work = Path(work)
     with ThreadPoolExecutor(max_workers=1) as ex:
         fut = ex.submit(build_model, work / "obj")
-        params, summary = block_params(work / "params", corner, provenance)
+        params, summary = block_params(work / "params", corner, provenance, dfe=dfe)
         exe = fut.result()
     return params, summary, exe
 
@@ -107,6 +121,50 @@ def adapt_gap(widths, trained):
     else:
         adapted = widths[(trained["boost"], trained["pw"])].width
     return best - adapted, adapted, code, best
+
+
+def dfe_sweep_widths(sweep, tap_v, mask=MASK_V):
+    """{(boost, pw, tap): Eye}: the equalised eye of every CTLE code of a sweep at each tap code,
+    tap_v the DFE record's equivalent inputs of codes 0..31 (V)."""
+    taps = np.asarray(tap_v, dtype=float)
+    if taps.ndim != 1 or taps.size != 32 or not np.all(np.isfinite(taps)):
+        raise ValueError("dfe_sweep_widths: tap_v must be the 32 finite values of tap codes 0..31")
+    out = {}
+    for (b, pw), (t, y, bits, t_first, cursor) in sweep.items():
+        t0 = t_first + cursor - 0.5 * UI
+        for c, e in enumerate(eyelib.eye_scan_dfe_taps(t, y, UI, bits, t0, mask, taps)):
+            out[(b, pw, c)] = e
+    return out
+
+
+def dfe_best(widths):
+    """The widest (boost, pw, tap): (setting, width); a tie goes to the lower boost, then peak
+    width, then tap."""
+    top = max(e.width for e in widths.values())
+    code = min(c for c, e in widths.items() if e.width >= top - 1e-9)
+    return code, widths[code].width
+
+
+def dfe_adapted_width(widths, trained):
+    """The adapted setting's equalised eye width (0 without lock)."""
+    if trained["status"] != STATUS_LOCKED:
+        return 0.0
+    return widths[(trained["boost"], trained["pw"], trained["tap"])].width
+
+
+def dfe_adapt_gap(widths, trained):
+    """(gap in UI, adapted width, best setting, best width) of one channel in DFE mode."""
+    code, best = dfe_best(widths)
+    adapted = dfe_adapted_width(widths, trained)
+    return best - adapted, adapted, code, best
+
+
+def dfe_gain(widths, trained, ctle_widths):
+    """(gain in UI, adapted equalised width, CTLE-only best code, its width): the adapted DFE
+    setting's equalised eye less the CTLE-only mode's best eye (sweep_widths, no tap)."""
+    code, best = best_code(ctle_widths)
+    adapted = dfe_adapted_width(widths, trained)
+    return adapted - best, adapted, code, best
 
 
 def margins_1e12(entry, sigma_v, sigma_t, q=Q_1E12):
