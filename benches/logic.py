@@ -71,6 +71,12 @@ CASES = [
     # the limit's worth of errors on each side of a window's end (counted from the entry into
     # mission): within a window of the documented length, so the lock must drop
     ("errors_straddle_window", "errstraddle", 8, "params_logic.txt", ()),
+    # the one-tap DFE (DFE_CFG written right after reset): at 24 dB the CTLE alone halves V
+    # (no_eye_v), with the tap searched it locks; a forced tap skips the tap search; at 28 dB
+    # the eye does not open at the floor even with the tap
+    ("dfe_needs_tap", "train", 12, "params_logic_long.txt", ("+dfe_cfg=00000001",)),
+    ("dfe_forced", "train", 8, "params_logic.txt", ("+dfe_cfg=00000302",)),
+    ("dfe_no_eye", "noeye", 16, "params_logic_long.txt", ("+dfe_cfg=00000001", "+floor=v")),
 ]
 # The loss of each channel record where it is not the record's name.
 LOSS_DB = {"params_logic_long.txt": dict(zip((8, 12, 16), caseparams.LONG_LOSSES_DB))}

@@ -135,8 +135,9 @@ module tb_logic;
                          A_TMOADAPT = 8'h2C, A_TMOLOCK = 8'h30, A_PRBSERR = 8'h34,
                          A_EOMCOUNT = 8'h38, A_TRAINCYC = 8'h3C, A_ID = 8'h40,
                          A_THRCFG = 8'h44;
-  localparam logic [7:0] A_CALCFG2 = 8'h48, A_LOCKCFG = 8'h4C, A_LOSSCFG = 8'h50;
-  localparam int         NREGS = 21;    // 0x00 .. 0x50
+  localparam logic [7:0] A_CALCFG2 = 8'h48, A_LOCKCFG = 8'h4C, A_LOSSCFG = 8'h50,
+                         A_DFECFG = 8'h54;
+  localparam int         NREGS = 22;    // 0x00 .. 0x54
 
   // ------------------------------------------------------------ bookkeeping
   string  case_name = "none";
@@ -148,6 +149,12 @@ module tb_logic;
   logic   lock_q = 1'b0;
   bit     ever_locked = 1'b0; // lock_o or state 4 seen since time 0
   longint mission_entry = -1; // cyc of the first cycle in state 4 (-1: none yet)
+  // The DFE tap (the logic's tap_o, read at the instance: the lane's port list is the model's)
+  logic [4:0] tap;
+  assign tap = u_lane.u_ctrl.tap_o;
+  bit     tap_in_cal = 1'b0;  // a tap other than 0 driven while cal_o = 1
+  bit     seen_st5 = 1'b0;    // status 5 (the tap scan) seen
+  int     tap_max = 0;        // the largest tap driven in adaptation
 
   always @(posedge clk) begin
     cyc <= cyc + 1;
@@ -156,6 +163,9 @@ module tb_logic;
     lock_q <= lock;
     if (count_drops && lock_q && !lock) lock_drops <= lock_drops + 1;
     if (lock === 1'b1 || state == 3'd4) ever_locked <= 1'b1;
+    if (cal === 1'b1 && tap != 5'd0) tap_in_cal <= 1'b1;
+    if (status == 4'd5) seen_st5 <= 1'b1;
+    if (state == 3'd2 && int'(tap) > tap_max) tap_max <= int'(tap);
   end
 
   function automatic void check(bit ok, string what);
@@ -294,12 +304,52 @@ module tb_logic;
     end
   endtask
 
+  // DFE_CFG from +dfe_cfg=HEX, written (and read back) right after reset, while
+  // the calibration runs (the tap is 0 there in every mode; the adaptation takes
+  // the mode at its start); returns 0 when the plusarg is not given.
+  task automatic set_dfe(output logic [31:0] cfg);
+    logic [31:0] r;
+    cfg = '0;
+    if ($value$plusargs("dfe_cfg=%h", cfg)) begin
+      wr(A_DFECFG, cfg);
+      rd(A_DFECFG, r);
+      check(r == (cfg & 32'h0000_1F03) && state == 3'd1,
+            $sformatf("DFE_CFG reads 0x%08h after a write of 0x%08h, in state %0d (1)", r, cfg, state));
+    end
+  endtask
+
+  // The DFE's checks at the end of a training: mode 1 (adapt) a tap scan ran
+  // (status 5 seen) and the tap driven is the one CODES shows and not 0; mode
+  // 2 (forced) the tap driven is the forced code, no tap scan ran; either way
+  // no tap in calibration and H within the settled early side (the early
+  // side's opening counted to EARLY_MAX at most, the final H one code
+  // inside it less H_MARGIN's 1: EARLY_MAX - 1).
+  task automatic check_dfe(input logic [31:0] cfg, input logic [31:0] codes);
+    if (cfg[1:0] == 2'd1) begin
+      check(seen_st5, "status 5 (the tap scan) seen in adaptation");
+      check(tap == codes[28:24] && tap != 5'd0,
+            $sformatf("tap_o %0d, CODES[28:24] %0d (equal, not 0)", tap, codes[28:24]));
+    end else if (cfg[1:0] == 2'd2) begin
+      check(!seen_st5 && tap_max == int'(cfg[12:8]),
+            $sformatf("no tap scan (status 5 seen %0d), the largest tap in adaptation %0d (%0d)",
+                      seen_st5, tap_max, cfg[12:8]));
+      check(tap == cfg[12:8] && codes[28:24] == cfg[12:8],
+            $sformatf("tap_o %0d, CODES[28:24] %0d (the forced %0d)", tap, codes[28:24], cfg[12:8]));
+    end
+    if (cfg[1:0] == 2'd1 || cfg[1:0] == 2'd2)
+      check(int'(codes[13:8]) <= int'(u_lane.u_ctrl.u_adapt.EARLY_MAX) - 1,
+            $sformatf("H %0d within the settled early side (at most %0d)", codes[13:8],
+                      int'(u_lane.u_ctrl.u_adapt.EARLY_MAX) - 1));
+    check(!tap_in_cal, "tap_o 0 while cal_o is 1");
+  endtask
+
   // ------------------------------------------------------------ cases
   task automatic case_train(input bit errors_after);
     bit ok;
-    logic [31:0] st, codes, trims, mcfg, perr, eomc, tcyc, p0;
+    logic [31:0] st, codes, trims, mcfg, perr, eomc, tcyc, p0, dcfg;
     longint me, steps;
     release_reset();
+    set_dfe(dcfg);
     wait_done(ok);
     check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
     if (!ok) return;
@@ -323,6 +373,10 @@ module tb_logic;
     $display("INFO %s boost %0d pw %0d H %0d V %0d adapt_steps %0d converged %0d train_cycles %0d train_bits %0d",
              case_name, codes[3:0], codes[6:4], codes[13:8], codes[21:16], steps,
              u_lane.u_ctrl.u_adapt.conv_q, tcyc, 16 * tcyc);
+    if (dcfg[1:0] != 2'd0)
+      $display("INFO %s DFE_CFG 0x%08h tap %0d (CODES[28:24] %0d) scans %0d", case_name, dcfg, tap,
+               codes[28:24], u_lane.u_ctrl.u_adapt.nscan_q);
+    check_dfe(dcfg, codes);
     // mission
     lock_drops  = 0;
     count_drops = 1'b1;
@@ -368,10 +422,12 @@ module tb_logic;
   // The eye does not open at the floor: the sequence must end flagged, never locked.
   task automatic case_noeye(input string which);
     bit ok;
-    logic [31:0] st, codes, lcfg;
+    logic [31:0] st, codes, lcfg, dcfg;
     int v, h, vmin, hmin;
     logic [31:0] want_cfg;
+    bit flagged;
     release_reset();
+    set_dfe(dcfg);
     if ($value$plusargs("lock_cfg=%h", want_cfg)) begin
       wr(A_LOCKCFG, want_cfg);
       rd(A_LOCKCFG, lcfg);
@@ -398,6 +454,13 @@ module tb_logic;
       check(v >= vmin && h < hmin, $sformatf("mask V %0d at or above the V floor %0d, H %0d below the H floor %0d",
                                              v, vmin, h, hmin));
     check(!ever_locked, "lock never declared (no lock_o, no state 4)");
+    if (dcfg[1:0] != 2'd0) begin
+      $display("INFO %s DFE_CFG 0x%08h tap %0d (CODES[28:24] %0d) scans %0d", case_name, dcfg, tap,
+               codes[28:24], u_lane.u_ctrl.u_adapt.nscan_q);
+      check_dfe(dcfg, codes);
+    end
+    flagged = (st[7:4] == 4'd12 && st[2:0] == 3'd5 && st[15:14] == 2'b01 && !ever_locked);
+    $display("FLAG no_eye %0d", flagged);
   endtask
 
   // Errors at the lock check: from the wait for lock on, a flip every 1024 bits.
@@ -590,8 +653,8 @@ module tb_logic;
     bit ok;
     logic [31:0] v, snap0[NREGS], snap1[NREGS], r;
     logic        e;
-    logic [7:0]  bad_wr[8] = '{8'h04, 8'h54, 8'h58, 8'h60, 8'h9C, 8'hE0, 8'h11, 8'h22};
-    logic [7:0]  bad_rd[3] = '{8'h54, 8'h80, 8'h13};
+    logic [7:0]  bad_wr[8] = '{8'h04, 8'h58, 8'h5C, 8'h60, 8'h9C, 8'hE0, 8'h11, 8'h22};
+    logic [7:0]  bad_rd[3] = '{8'h58, 8'h80, 8'h13};
     release_reset();
     wr(A_FCTLE, 32'h0000_0025);           // boost 5, pw 2
     wr(A_FTRIM, 32'h2107_2403);           // de +3, do -4, ea +7, eb -1
@@ -653,6 +716,20 @@ module tb_logic;
     apb(1'b1, A_LOSSCFG, 32'hFFFF_FFFF, r, e);
     rd(A_LOSSCFG, v);
     check(!e && v == 32'h0000_1FFF, $sformatf("LOSS_CFG after a write of all ones reads 0x%08h (0x00001fff)", v));
+    check(snap1[int'(A_DFECFG) / 4] == 32'h0000_0000,
+          $sformatf("DFE_CFG 0x%08h (reset: off, forced tap 0)", snap1[int'(A_DFECFG) / 4]));
+    check(tap == 5'd0, $sformatf("tap_o %0d with DFE_CFG off (0)", tap));
+    apb(1'b1, A_DFECFG, 32'hFFFF_FFFF, r, e);
+    rd(A_DFECFG, v);
+    check(!e && v == 32'h0000_1F03, $sformatf("DFE_CFG after a write of all ones reads 0x%08h (0x00001f03)", v));
+    cycles(2);
+    rd(A_CODES, r);
+    check(tap == 5'd0 && r[28:24] == 5'd0, $sformatf("tap_o %0d, CODES[28:24] %0d in mode 3 (off: 0)", tap, r[28:24]));
+    wr(A_DFECFG, 32'h0000_1502);          // forced, tap 21
+    cycles(2);
+    rd(A_CODES, r);
+    check(tap == 5'd21 && r[28:24] == 5'd21,
+          $sformatf("tap_o %0d, CODES[28:24] %0d in mode 2 with the forced 21 (21)", tap, r[28:24]));
   endtask
 
   // ------------------------------------------------------------ main

@@ -168,6 +168,9 @@ module adapt_search #(
   parameter int unsigned MAX_STEPS = 4095,  // measurement limit (1..65535)
   parameter int unsigned MIN_W     = 8,     // smallest accepted best opening, UI/64 (1..127)
   parameter int unsigned H_MARGIN  = 1,     // phase codes off the final H (0..62)
+  parameter int unsigned TAP_START = 16,    // the DFE search's first tap (0..31)
+  parameter int unsigned EARLY_MAX = 14,    // DFE: the early side's largest phase probed (0..62)
+  parameter int unsigned MAX_SCANS = 6,     // DFE: scans at one V, CTLE and tap (2..15)
   localparam int unsigned SUM_W    = COUNT_W + 2  // four counts summed
 ) (
   input  wire logic               clk_i,        // core clock
@@ -179,6 +182,8 @@ module adapt_search #(
   input  wire logic [7:0]         thr_i,        // a side passes at or below this count
   input  wire logic [15:0]        settle_i,     // cycles after a code or window change
   input  wire logic [15:0]        thr_settle_i, // cycles added after a change of V (THR_CFG)
+  input  wire logic               dfe_i,        // search the tap as well (DFE_CFG mode 1; at start_i)
+  input  wire logic               cap_i,        // a tap is on: the early side capped (at start_i)
   output logic                    eom_start_o,  // start a count (pulse)
   output logic      [16:0]        eom_wait_o,   // its wait before the first word (eom_count's)
   input  wire logic               eom_done_i,   // count final (pulse)
@@ -186,6 +191,8 @@ module adapt_search #(
   input  wire logic [COUNT_W-1:0] eom_b_i,      // err_b violations
   output logic      [3:0]         boost_o,      // code under measurement, or the result
   output logic      [2:0]         pw_o,
+  output logic      [4:0]         tap_o,        // tap under measurement, or the result
+  output logic                    tscan_o,      // a scan of the tap runs
   output logic      [5:0]         v_o,          // mask half-height, threshold codes
   output logic      [5:0]         h_o,          // mask half-width
   output logic                    win_o,        // mask window
@@ -201,6 +208,9 @@ module adapt_search #(
   localparam logic [3:0] BoostStart = 4'd8;
   localparam logic [2:0] PwStart    = 3'd4;
   localparam logic [7:0] MinW       = 8'(MIN_W);
+  localparam logic [4:0] TapStart   = 5'(TAP_START);
+  localparam logic [6:0] EarlyMax   = 7'(EARLY_MAX);
+  localparam logic [3:0] MaxScans   = 4'(MAX_SCANS);
   localparam logic [6:0] HBack      = 7'(H_MARGIN + 1);
   // steps_q counts to MAX_STEPS + 1 (the confirming measurement after the limit)
   localparam int unsigned StepsW    = $clog2(MAX_STEPS + 2);
@@ -222,9 +232,17 @@ module adapt_search #(
   } state_e;
 
   (* fsm_encoding = "none" *) state_e state_q;   // binary, as the enum (not one-hot)
-  logic [6:0]       idx_q;      // code under scan: {boost, pw}, driven while final_q = 0
+  logic [6:0]       idx_q;      // code under scan: {boost, pw}, or the tap in [4:0] (tscan_q)
   logic [3:0]       best_b_q;
   logic [2:0]       best_p_q;
+  logic [4:0]       best_t_q;   // the tap: driven in a CTLE scan and from final_q on
+  logic             tscan_q;    // the scan is of the tap (DFE), at the best CTLE code
+  logic             dfe_q;      // the search of this start includes the tap
+  logic             cap_q;      // the early side is capped at EARLY_MAX (a tap is on)
+  logic             fresh_q;    // the next scan is the first at this V (the best starts anew)
+  logic             chg_q;      // the present scan found a new best
+  logic [3:0]       nscan_q;    // scans ended at this V (DFE)
+  logic             sbound_q;   // the DFE search stopped at MAX_SCANS
   logic [7:0]       wb_q;       // Wbest, 0..128
   logic [6:0]       bmn_q;      // the best code's narrower opening, min(pL, pR)
   logic [6:0]       pl_q, pr_q;     // phases known to pass, 0..64
@@ -252,6 +270,10 @@ module adapt_search #(
   logic [7:0]       fsum;         // fL + fR: the most the code can score
   logic [6:0]       pmn;
   logic [5:0]       bmn_back;      // the final H: min(pL, pR) - 1 - H_MARGIN, at least 0
+  logic [6:0]       fl_init;       // the early side's first failing phase: hmax + 1, capped
+  logic             last_code;     // the scan's last code (127, or tap 31)
+  // ScanEnd's choices in the DFE search: halve V, end (FinalH), or the next scan
+  logic             dfe_halve, dfe_end;
 
   // A count added to a side, saturating at 511 (a side passes at or below
   // thr_i, at most 255, so a saturated side fails as the whole count would).
@@ -276,6 +298,14 @@ module adapt_search #(
   assign in_l   = (pl_q <= h_w) && (h_w < fl_q);
   assign in_r   = (pr_q <= h_w) && (h_w < fr_q);
   assign v_cur  = v0_i >> vsh_q;
+  assign fl_init = (cap_q && hmax_i > 6'(EarlyMax)) ? EarlyMax + 7'd1 : {1'b0, hmax_i} + 7'd1;
+  assign last_code = tscan_q ? (idx_q[4:0] == 5'd31) : (idx_q == 7'd127);
+  // A CTLE scan is followed by a tap scan, except when it changed nothing
+  // after a tap scan (the pair agrees); a tap scan by a CTLE scan unless it
+  // changed nothing; no opening of MIN_W after a tap scan halves V (as the
+  // CTLE-only search does after its scan); MAX_SCANS scans end it.
+  assign dfe_halve = tscan_q && wb_q < MinW && v_cur != 6'd0;
+  assign dfe_end   = !dfe_halve && ((nscan_q != 4'd0 && !chg_q) || (nscan_q + 4'd1 >= MaxScans));
 
   // ------------------------------------------------ state
   // Two processes of the same states: p_ctrl holds what leaves the module
@@ -286,6 +316,8 @@ module adapt_search #(
     if (!rst_ni) begin
       state_q  <= Idle;
       idx_q    <= {BoostStart, PwStart};   // the code driven out of reset
+      best_t_q <= '0;
+      tscan_q  <= 1'b0;
       final_q  <= 1'b0;
       vsh_q    <= '0;
       h_q      <= '0;
@@ -297,6 +329,7 @@ module adapt_search #(
       mdone_q <= 1'b0;
       if (start_i) begin
         idx_q   <= '0;
+        tscan_q <= 1'b0;
         final_q <= 1'b0;
         vsh_q   <= '0;
         h_q     <= '0;
@@ -310,6 +343,7 @@ module adapt_search #(
           Idle: ;
           ScanInit: begin
             idx_q   <= '0;
+            if (fresh_q) best_t_q <= dfe_q ? TapStart : 5'd0;
             state_q <= CodeInit;
           end
           CodeInit: state_q <= Decide;
@@ -317,6 +351,7 @@ module adapt_search #(
             if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
             end else if (dl == 7'd0 && dr == 7'd0) begin
+              if (tscan_q) best_t_q <= idx_q[4:0];  // the new best tap (the rest in p_data)
               state_q <= NextCode;                 // the new best (p_data)
             end else begin
               if (first_q)        h_q <= wb_q[6:1];
@@ -349,7 +384,7 @@ module adapt_search #(
           end
           Update:   state_q <= Decide;
           NextCode: begin
-            if (idx_q == 7'd127) begin
+            if (last_code) begin
               state_q <= ScanEnd;
             end else begin
               idx_q   <= idx_q + 7'd1;
@@ -357,11 +392,23 @@ module adapt_search #(
             end
           end
           ScanEnd: begin
-            if (wb_q < MinW && v_cur != 6'd0) begin
+            if (!dfe_q) begin
+              if (wb_q < MinW && v_cur != 6'd0) begin
+                vsh_q   <= vsh_q + 3'd1;
+                state_q <= ScanInit;
+              end else begin
+                state_q <= FinalH;
+              end
+            end else if (dfe_halve) begin
               vsh_q   <= vsh_q + 3'd1;
+              tscan_q <= 1'b0;
               state_q <= ScanInit;
-            end else begin
+            end else if (dfe_end) begin
+              tscan_q <= 1'b0;
               state_q <= FinalH;
+            end else begin
+              tscan_q <= !tscan_q;                 // the other scan, the best kept
+              state_q <= ScanInit;
             end
           end
           FinalH: begin
@@ -385,23 +432,32 @@ module adapt_search #(
 
   always_ff @(posedge clk_i) begin : p_data
     if (start_i) begin
-      limit_q <= 1'b0;
-      conv_q  <= 1'b0;
-      steps_q <= '0;
-      me_q    <= '0;
-      vnew_q  <= 1'b1;
+      limit_q  <= 1'b0;
+      conv_q   <= 1'b0;
+      steps_q  <= '0;
+      me_q     <= '0;
+      vnew_q   <= 1'b1;
+      dfe_q    <= dfe_i;
+      cap_q    <= cap_i;
+      fresh_q  <= 1'b1;
+      nscan_q  <= '0;
+      sbound_q <= 1'b0;
     end else if (!abort_i) begin
       unique case (state_q)
         ScanInit: begin
-          wb_q     <= '0;
-          best_b_q <= BoostStart;
-          best_p_q <= PwStart;
-          bmn_q    <= '0;
+          if (fresh_q) begin
+            wb_q     <= '0;
+            best_b_q <= BoostStart;
+            best_p_q <= PwStart;
+            bmn_q    <= '0;
+          end
+          fresh_q <= 1'b0;
+          chg_q   <= 1'b0;
         end
         CodeInit: begin
           pl_q    <= '0;
           pr_q    <= '0;
-          fl_q    <= {1'b0, hmax_i} + 7'd1;
+          fl_q    <= fl_init;
           fr_q    <= {1'b0, hmax_i} + 7'd1;
           first_q <= 1'b1;
         end
@@ -410,9 +466,12 @@ module adapt_search #(
             // dropped
           end else if (dl == 7'd0 && dr == 7'd0) begin
             wb_q     <= fsum;                      // pL + pR = fL + fR > wb: the new best
-            best_b_q <= idx_q[6:3];
-            best_p_q <= idx_q[2:0];
+            if (!tscan_q) begin
+              best_b_q <= idx_q[6:3];
+              best_p_q <= idx_q[2:0];
+            end
             bmn_q    <= pmn;
+            chg_q    <= 1'b1;
           end else begin
             first_q <= 1'b0;
           end
@@ -443,10 +502,24 @@ module adapt_search #(
             else        fr_q <= h_w;
           end
         end
-        ScanEnd:  if (wb_q < MinW && v_cur != 6'd0) vnew_q <= 1'b1;   // V halves (v_cur > 0: it changes)
+        ScanEnd: begin
+          if (!dfe_q) begin
+            if (wb_q < MinW && v_cur != 6'd0) begin
+              vnew_q  <= 1'b1;                     // V halves (v_cur > 0: it changes)
+              fresh_q <= 1'b1;
+            end
+          end else if (dfe_halve) begin
+            vnew_q  <= 1'b1;
+            fresh_q <= 1'b1;
+            nscan_q <= '0;
+          end else begin
+            nscan_q <= nscan_q + 4'd1;
+            if (dfe_end && !(nscan_q != 4'd0 && !chg_q)) sbound_q <= 1'b1;
+          end
+        end
         FinalChk: begin
           me_q   <= (early_q > late_q) ? early_q : late_q;
-          conv_q <= !limit_q && (wb_q >= MinW) && pass_e && pass_l;
+          conv_q <= !limit_q && !sbound_q && (wb_q >= MinW) && pass_e && pass_l;
         end
         default: ;
       endcase
@@ -464,8 +537,10 @@ module adapt_search #(
                         (launch_count || (state_q == MWait && eom_done_i && !win_q));
   assign eom_wait_o   = {1'b0, settle_i} + ((state_q == Launch && vnew_q) ? {1'b0, thr_settle_i} : 17'd0)
                         + 17'd2;
-  assign boost_o      = final_q ? best_b_q : idx_q[6:3];
-  assign pw_o         = final_q ? best_p_q : idx_q[2:0];
+  assign boost_o      = (final_q || tscan_q) ? best_b_q : idx_q[6:3];
+  assign pw_o         = (final_q || tscan_q) ? best_p_q : idx_q[2:0];
+  assign tap_o        = (tscan_q && !final_q) ? idx_q[4:0] : best_t_q;
+  assign tscan_o      = tscan_q && !final_q && (state_q != Idle);
   assign v_o          = v_cur;
   assign h_o          = h_q;
   assign win_o        = win_q;
@@ -487,6 +562,12 @@ module adapt_search #(
       else $error("adapt_search: MIN_W = %0d is outside 1..127", MIN_W);
     HMarginRange: assert (H_MARGIN <= 62)
       else $error("adapt_search: H_MARGIN = %0d is outside 0..62", H_MARGIN);
+    TapStartRange: assert (TAP_START <= 31)
+      else $error("adapt_search: TAP_START = %0d is outside 0..31", TAP_START);
+    EarlyMaxRange: assert (EARLY_MAX <= 62)
+      else $error("adapt_search: EARLY_MAX = %0d is outside 0..62", EARLY_MAX);
+    MaxScansRange: assert (MAX_SCANS >= 2 && MAX_SCANS <= 15)
+      else $error("adapt_search: MAX_SCANS = %0d is outside 2..15", MAX_SCANS);
   end
   // The brackets stay ordered and inside 0 .. hmax + 1 while a code is scored.
   always @(posedge clk_i or negedge rst_ni) begin : p_check

@@ -148,6 +148,7 @@ module sequencer #(
   input  wire logic [5:0]       ad_h_i,
   input  wire logic             ad_win_i,
   input  wire logic [4:0]       ad_tap_i,        // the search's tap code
+  input  wire logic             ad_tscan_i,      // the search scans the tap (status 5)
   // eom_count (the mission-mode monitor)
   output logic                  mon_start_o,
   input  wire logic             eom_busy_i,
@@ -192,6 +193,7 @@ module sequencer #(
   localparam logic [3:0] StAdapt      = 4'd2;
   localparam logic [3:0] StLock       = 4'd3;
   localparam logic [3:0] StLocked     = 4'd4;
+  localparam logic [3:0] StAdaptTap   = 4'd5;
   localparam logic [3:0] StCalTmo     = 4'd8;
   localparam logic [3:0] StTrimRange  = 4'd9;
   localparam logic [3:0] StAdaptTmo   = 4'd10;
@@ -199,6 +201,7 @@ module sequencer #(
   localparam logic [3:0] StNoEye      = 4'd12;
   localparam logic [3:0] StLockErr    = 4'd13;
   localparam logic [3:0] StErrLoss    = 4'd14;
+  localparam logic [3:0] StTapTmo     = 4'd15;
 
   state_e      state_q, state_d;
   logic [3:0]  status_q, status_d;
@@ -287,7 +290,7 @@ module sequencer #(
             state_d = Lock;
           end else if (tmo_zero) begin
             state_d  = Failed;
-            status_d = StAdaptTmo;
+            status_d = (dfe_mode_i == 2'd1) ? StTapTmo : StAdaptTmo;
           end
         end
         Lock: begin
@@ -329,7 +332,7 @@ module sequencer #(
     unique case (state_d)
       Reset:   status_d = StIdle;
       Cal:     status_d = StCal;
-      Adapt:   status_d = StAdapt;
+      Adapt:   status_d = ad_tscan_i ? StAdaptTap : StAdapt;
       Lock:    status_d = StLock;
       Mission: status_d = StLocked;
       default: ;   // Failed keeps the code set above
@@ -488,10 +491,11 @@ module sequencer #(
   assign pw_o           = force_ctle_i ? f_pw_i    : ad_pw_i;
   assign trims_o        = force_trim_i ? f_trims_i : cal_trims_i;
   // The tap: DFE_CFG's forced code in mode 2, the search's in mode 1, none in
-  // modes 0 and 3; none in calibration in any mode (a tap would move each
+  // modes 0 and 3; none in calibration in any mode, from the state's entry to
+  // the cycle after it while cal_o lags it by a cycle (a tap would move each
   // slicer's trip point by its size with the decision before, and the trim
   // search would settle anywhere within that band).
-  assign tap_o          = (state_q == Cal)        ? 5'd0 :
+  assign tap_o          = (state_q == Cal || cal_q) ? 5'd0 :
                           (dfe_mode_i == 2'd2)    ? f_tap_i :
                           (dfe_mode_i == 2'd1)    ? ad_tap_i : 5'd0;
   assign mask_v_o       = v_d;

@@ -144,6 +144,7 @@ module unmurk_ctrl (
   logic [5:0]        ad_v, ad_h;
   logic              ad_win;
   logic [4:0]        ad_tap;
+  logic              ad_tscan;
   logic              ad_eom_start;
   logic [16:0]       ad_eom_wait;
   logic              mon_start;
@@ -252,6 +253,8 @@ module unmurk_ctrl (
     .thr_i        (r_cfg_thr),
     .settle_i     (r_cal_settle),
     .thr_settle_i (r_thr_settle),
+    .dfe_i        (r_dfe_mode == 2'd1),
+    .cap_i        (r_dfe_mode == 2'd1 || r_dfe_mode == 2'd2),
     .eom_start_o  (ad_eom_start),
     .eom_wait_o   (ad_eom_wait),
     .eom_done_i   (eom_done),
@@ -259,6 +262,8 @@ module unmurk_ctrl (
     .eom_b_i      (eom_b),
     .boost_o      (ad_boost),
     .pw_o         (ad_pw),
+    .tap_o        (ad_tap),
+    .tscan_o      (ad_tscan),
     .v_o          (ad_v),
     .h_o          (ad_h),
     .win_o        (ad_win),
@@ -270,9 +275,6 @@ module unmurk_ctrl (
     .steps_o      (unused_ad_steps),
     .me_o         (unused_ad_me)
   );
-
-  // The tap search's code: 0 until the search is in place.
-  assign ad_tap = 5'd0;
 
   // ------------------------------------------------ sequencer
   sequencer #(
@@ -316,6 +318,7 @@ module unmurk_ctrl (
     .ad_h_i         (ad_h),
     .ad_win_i       (ad_win),
     .ad_tap_i       (ad_tap),
+    .ad_tscan_i     (ad_tscan),
     .mon_start_o    (mon_start),
     .eom_busy_i     (eom_busy),
     .eom_done_i     (eom_done),
@@ -447,7 +450,7 @@ module unmurk_ctrl (
       chk_lock_prev_q <= prbs_lock;
       StateLegal: assert (state_o <= 3'd5)
         else $error("unmurk_ctrl: state %0d is not a state", state_o);
-      StatusLegal: assert (status_o <= 4'd4 || (status_o >= 4'd8 && status_o <= 4'd14))
+      StatusLegal: assert (status_o <= 4'd5 || status_o >= 4'd8)
         else $error("unmurk_ctrl: status %0d is not a status code", status_o);
       DoneStatus: assert (!done_o || status_o >= 4'd4)
         else $error("unmurk_ctrl: done with status %0d", status_o);
