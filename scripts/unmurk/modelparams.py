@@ -1845,10 +1845,10 @@ def write(folder, corner=None, cells_text=None, provenance=None, workers=2, log=
     dfe_fig = None
     if dfe is not None:
         rec = results["dfe"] if dfe is True else dfe
-        taps, settle = check_dfe_record(rec, "the DFE record" + (" of dfetap.block_record" if dfe is True else ""))
-        p["dfe_tap_v"], p["dfe_settle_s"] = taps, settle
+        dfe_taps, dfe_settle = check_dfe_record(rec, "the DFE record" + (" of dfetap.block_record" if dfe is True else ""))
+        p["dfe_tap_v"], p["dfe_settle_s"] = dfe_taps, dfe_settle
         dfe_fig = dict(source="dfetap.block_record" if dfe is True else "given",
-                       tap_v=[float(x) for x in taps], settle_s=settle,
+                       tap_v=[float(x) for x in dfe_taps], settle_s=dfe_settle,
                        slack_s=float(rec["dfe_slack_s"]) if "dfe_slack_s" in rec else None)
     p["end"] = None
     write_file(out_file, p)
