@@ -84,7 +84,7 @@ def dfe_source():
 
 
 def main():
-    tools.need(NAME, ['ngspice', 'openvaf', 'verilator', 'make', 'c++|g++|clang++'])
+    tools.need('model_dfe', ['ngspice', 'openvaf', 'verilator', 'make', 'c++|g++|clang++'])
     cost.track(NAME)
     work = ngspice.work_dir(NAME)
     corner = ngspice.corner_name()

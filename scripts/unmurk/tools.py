@@ -40,6 +40,7 @@ CXX = "c++|g++|clang++"
 BENCH_TOOLS = {
     "lane": ["ngspice", "openvaf", "verilator", "make", CXX],
     "model": ["ngspice", "openvaf", "verilator", "make", CXX],
+    "model_dfe": ["ngspice", "openvaf", "verilator", "make", CXX],
     "mismatch": ["ngspice", "openvaf", "verilator", "make", CXX],
     "budget": ["ngspice"],
     "ctle_ac": ["ngspice"],
