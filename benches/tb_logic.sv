@@ -109,6 +109,7 @@ module tb_logic;
   logic [7:0]  d;
   logic [3:0]  ea, eb;
   logic [31:0] latency;
+  logic [4:0]  tap;            // the DFE tap code (the logic's tap_o)
 
   lane_model u_lane (
     .rst_ni (rst_n), .chan_i (chan), .tx_mode_i (tx_mode), .flip_i (flip),
@@ -116,7 +117,7 @@ module tb_logic;
     .ovr_trim_de_i (6'd0), .ovr_trim_do_i (6'd0), .ovr_trim_ea_i (6'd0),
     .ovr_trim_eb_i (6'd0), .ovr_thr_a_i (6'd0), .ovr_thr_b_i (6'd0),
     .ovr_thr_a_sg_i (1'b0), .ovr_thr_b_sg_i (1'b0), .ovr_ph_a_i (7'd0),
-    .ovr_ph_b_i (7'd0), .ovr_cal_i (1'b0), .ovr_tap_i (5'd0), .tap_o (),
+    .ovr_ph_b_i (7'd0), .ovr_cal_i (1'b0), .ovr_tap_i (5'd0), .tap_o (tap),
     .psel_i (psel), .penable_i (penable), .pwrite_i (pwrite), .paddr_i (paddr),
     .pwdata_i (pwdata), .prdata_o (prdata), .pready_o (pready), .pslverr_o (pslverr),
     .clk_word_o (clk_word), .clk_o (clk),
@@ -149,9 +150,6 @@ module tb_logic;
   logic   lock_q = 1'b0;
   bit     ever_locked = 1'b0; // lock_o or state 4 seen since time 0
   longint mission_entry = -1; // cyc of the first cycle in state 4 (-1: none yet)
-  // The DFE tap (the logic's tap_o, read at the instance: the lane's port list is the model's)
-  logic [4:0] tap;
-  assign tap = u_lane.u_ctrl.tap_o;
   bit     tap_in_cal = 1'b0;  // a tap other than 0 driven while cal_o = 1
   bit     seen_st5 = 1'b0;    // status 5 (the tap scan) seen
   int     tap_max = 0;        // the largest tap driven in adaptation

@@ -15,6 +15,14 @@ keep that offset in mind where a limit is tested.  By default a side that
 fails counts 100 on err_a and 60 on err_b (unequal, so a mix-up of the two
 slicers or the two windows shows), and one that passes 0.
 
+The one-tap DFE's search (dfe_i, cap_i) has landscapes of its own, an
+opening pair for each code and tap (32 x code + tap), with known answers
+too: the CTLE scan at the start tap (TAP_START), the tap scan at its best
+code, again until a scan changes nothing, at most MAX_SCANS scans; the
+early side capped at EARLY_MAX with a tap on (an early phase beyond it is
+never trusted, whatever it reads); V halved when a tap scan ends with no
+opening of UI/8.
+
 A missing tool, a compile failure, a missing or garbled landscape, a
 protocol slip seen by the bench or no end of the search fail the test.
 """
@@ -32,6 +40,9 @@ TB = ROOT / "tests" / "cases" / "tb_adapt_search.sv"
 RTL = ROOT / "rtl" / "adapt_search.sv"
 
 START = (8, 4)          # the code kept when no code opens (the module's start code)
+TAP_START = 16          # the DFE search's first tap (the module's default)
+EARLY_MAX = 14          # the early side's largest phase trusted with a tap on (the default)
+MAX_SCANS = 6
 
 
 def idx(boost, pw):
@@ -87,7 +98,7 @@ def write_land(path, tables):
     """tables: [(V floor, L list, R list), ...], the first whose floor is <= V applies."""
     text = [f"{len(tables)}"]
     for vlo, L, R in tables:
-        assert len(L) == 128 and len(R) == 128
+        assert len(L) == len(R) and len(L) in (128, 128 * 32)
         text.append(f"{vlo}")
         text += [f"{a} {b}" for a, b in zip(L, R)]
     Path(path).write_text("\n".join(text) + "\n")
@@ -528,3 +539,125 @@ class BadInput(SearchCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def tidx(boost, pw, tap):
+    return 32 * idx(boost, pw) + tap
+
+
+def flat_taps(left=-1, right=-1):
+    """Openings of every code at every tap: two lists of 128 x 32."""
+    return [left] * 4096, [right] * 4096
+
+
+def per_tap(L, R):
+    """128-code openings the same at every tap."""
+    return [L[c] for c in range(128) for _ in range(32)], [R[c] for c in range(128) for _ in range(32)]
+
+
+class DfeSearch(SearchCase):
+    """adapt_search with the tap searched (dfe 1) and the early side capped (cap 1)."""
+
+    def dfe(self, tables, **plus):
+        args = {"dfe": 1, "cap": 1, "taps": 1}
+        args.update(plus)
+        return self.search(tables, **args)
+
+    def result(self, res):
+        return (res["boost"], res["pw"], res["tap"], res["v"], res["h"], res["conv"])
+
+    def test_joint_best_on_a_hill(self):
+        # openings 13 - |b - 6| - |p - 3| - |t - 22| on both sides: at the start tap 16 the
+        # CTLE scan finds (6, 3); the tap scan there 22; the CTLE scan at 22 changes nothing
+        L, R = flat_taps()
+        for b in range(16):
+            for p in range(8):
+                for t in range(32):
+                    L[tidx(b, p, t)] = R[tidx(b, p, t)] = max(-1, 13 - abs(b - 6) - abs(p - 3) - abs(t - 22))
+        res, meas = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res), (6, 3, 22, 11, 12, 1))
+        scans = [m for m in meas if m["final"] == 0]
+        first_t = next(i for i, m in enumerate(scans) if m["tscan"] == 1)
+        self.assertTrue(all(m["tap"] == TAP_START and m["tscan"] == 0 for m in scans[:first_t]))
+        # the tap scan holds the CTLE code found and visits the taps in order
+        tsc = [m for m in scans if m["tscan"] == 1]
+        self.assertTrue(all((m["boost"], m["pw"]) == (6, 3) for m in tsc))
+        self.assertEqual([m["tap"] for m in tsc], sorted(m["tap"] for m in tsc))
+        # three scans: CTLE at 16, taps at (6, 3), CTLE at 22 (after the tap scan)
+        after = scans[first_t + len(tsc):]
+        self.assertTrue(after and all(m["tscan"] == 0 and m["tap"] == 22 for m in after))
+        self.assertGreater(res["tscan_cycles"], 0)
+
+    def test_nothing_open_at_the_start_tap(self):
+        # only taps 26..31 open: (8, 4) (the code kept when nothing opens) to 10 - |t - 29|,
+        # (9, 1) to 12 - |t - 29|: the tap scan at (8, 4) finds 29, the CTLE scan there (9, 1)
+        L, R = flat_taps()
+        for t in range(26, 32):
+            L[tidx(8, 4, t)] = R[tidx(8, 4, t)] = 10 - abs(t - 29)
+            L[tidx(9, 1, t)] = R[tidx(9, 1, t)] = 12 - abs(t - 29)
+        res, meas = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res), (9, 1, 29, 11, 11, 1))
+        self.assertEqual({m["v"] for m in meas}, {11})
+
+    def test_early_side_capped(self):
+        # (3, 1) opens 30 early and 5 late, (10, 5) 14 and 18, the rest 2 and 2, at every tap:
+        # the early side counts at most EARLY_MAX + 1 phases, so (10, 5) wins (15 + 19 against
+        # 15 + 6); without the cap (3, 1) would (31 + 6 against 15 + 19)
+        L, R = flat(2, 2)
+        L[idx(3, 1)], R[idx(3, 1)] = 30, 5
+        L[idx(10, 5)], R[idx(10, 5)] = 14, 18
+        res, meas = self.dfe([(0, *per_tap(L, R))])
+        self.assertEqual(self.result(res), (10, 5, TAP_START, 11, 13, 1))
+        # no measurement judged the early side beyond EARLY_MAX: the same run with every early
+        # phase beyond it passing (an unsettled tap's reading) is the same, count for count
+        res_u, meas_u = self.dfe([(0, *per_tap(L, R))], unsettled=EARLY_MAX)
+        self.assertEqual((self.result(res_u), meas_u), (self.result(res), meas))
+        # and without the cap the unsettled reading moves the search (the test can tell)
+        res_n, meas_n = self.dfe([(0, *per_tap(L, R))], unsettled=EARLY_MAX, cap=0)
+        self.assertNotEqual(meas_n, meas)
+
+    def test_forced_tap_caps_without_a_tap_scan(self):
+        # DFE_CFG's forced mode: the CTLE scan alone (no tap scan, the search's tap 0), capped
+        L, R = flat(2, 2)
+        L[idx(3, 1)], R[idx(3, 1)] = 30, 5
+        L[idx(10, 5)], R[idx(10, 5)] = 14, 18
+        res, meas = self.search([(0, L, R)], dfe=0, cap=1)
+        self.assertEqual(self.result(res), (10, 5, 0, 11, 13, 1))
+        self.assertEqual(res["tscan_cycles"], 0)
+        self.assertTrue(all(m["tap"] == 0 and m["tscan"] == 0 for m in meas))
+        # the CTLE-only mode: no cap, (3, 1) wins; the tap 0 throughout
+        res0, meas0 = self.search([(0, L, R)])
+        self.assertEqual(self.result(res0), (3, 1, 0, 11, 4, 1))
+        self.assertEqual(res0["tscan_cycles"], 0)
+        self.assertTrue(all(m["tap"] == 0 for m in meas0))
+
+    def test_no_opening_halves_v_and_starts_again(self):
+        # closed at V >= 6 at every code and tap; at V = 5 (12, 2) opens 15 and 13 at every tap:
+        # at V 11 a CTLE scan at 16 and a tap scan at (8, 4), both empty, halve V; at 5 the
+        # search starts again at the start tap
+        La, Ra = flat_taps()
+        Lb, Rb = flat(4, 4)
+        Lb[idx(12, 2)], Rb[idx(12, 2)] = 15, 13
+        res, meas = self.dfe([(6, La, Ra), (0, *per_tap(Lb, Rb))])
+        self.assertEqual(self.result(res), (12, 2, TAP_START, 5, 12, 1))
+        self.assertEqual(sorted({m["v"] for m in meas}, reverse=True), [11, 5])
+        at11 = [m for m in meas if m["v"] == 11]
+        self.assertEqual(sum(1 for m in at11 if m["tscan"] == 1), 32)    # every tap, dropped at once
+        self.assertTrue(all((m["boost"], m["pw"]) == START for m in at11 if m["tscan"] == 1))
+        first5 = next(m for m in meas if m["v"] == 5)
+        self.assertEqual((first5["tscan"], first5["tap"]), (0, TAP_START))
+
+    def test_scan_bound(self):
+        # a chain: each scan finds a better setting one step on, so only MAX_SCANS (6) ends it,
+        # not converged: CTLE at 16 -> (1, 0); taps -> 18; CTLE -> (2, 0); taps -> 20;
+        # CTLE -> (3, 0); taps -> 22
+        L, R = flat_taps()
+        chain = [((1, 0), 16, 5), ((1, 0), 18, 6), ((2, 0), 18, 7), ((2, 0), 20, 8),
+                 ((3, 0), 20, 9), ((3, 0), 22, 10), ((4, 0), 22, 11), ((4, 0), 24, 12)]
+        for (b, p), t, o in chain:
+            L[tidx(b, p, t)] = R[tidx(b, p, t)] = o
+        res, meas = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res), (3, 0, 22, 11, 9, 0))
+        # six scans: the scan kind changes five times before the confirming measurement
+        kinds = [m["tscan"] for m in meas if m["final"] == 0]
+        self.assertEqual(sum(1 for a, b in zip(kinds, kinds[1:]) if a != b), MAX_SCANS - 1)

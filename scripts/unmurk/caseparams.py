@@ -85,6 +85,12 @@ F_NYQ = 6.25e9
 N_CODES = 128
 GENERATOR = "scripts/unmurk/caseparams.py"
 LONG_LOSSES_DB = (20.0, 24.0, 28.0)   # params_logic_long's channels (see logic_sets)
+# The logic bench's DFE record (see logic_sets): a tap of 2.2 mV a code (68.2 mV at code 31),
+# settled 60 ps after the previous decision's clock edge, so that an error slicer earlier than
+# -(80 - 60) / 80 x 64 = -16 phase codes sees the tap of the decision before.  Round numbers of
+# the size the specification asks of the tap, not from a circuit run.
+LOGIC_DFE_STEP_V = 2.2e-3
+LOGIC_DFE_SETTLE_S = 60e-12
 
 # The order of the records, as the format gives it.
 KEYS = ["unmurk_model_params", "provenance", "ui_s", "dt_s", "tx_swing_v", "tx_edge_s",
@@ -283,7 +289,8 @@ def write(path, p, short_tables=True):
     from unmurk import modelparams
     modelparams.validate(p)
     out = [f"unmurk_model_params {int(p['unmurk_model_params'])} provenance {p['provenance']}"]
-    for k in KEYS[2:]:
+    # KEYS, with the optional DFE record before `end` when p carries it
+    for k in modelparams.keys_for((), modelparams.has_dfe(p))[2:]:
         v = p[k]
         if k == "end":
             out.append("end")
@@ -313,14 +320,24 @@ def logic_sets():
     params_logic_long: the same, but the channels in the records named ch8,
     ch12 and ch16 have losses of 20, 24 and 28 dB at 6.25 GHz (channels past
     the specification's 16 dB, on which the eye does not open at the lock
-    floor of the register map's LOCK_CFG: at 20 dB the adapted mask is 11
-    codes high but 10 phase codes wide, at 24 dB no code opens UI/8 at 11
-    codes and V is halved, at 28 dB PRBS7 does not lock; logic bench, seed 1).
+    floor of the register map's LOCK_CFG in the CTLE-only mode: at 20 dB the
+    adapted mask is 14 codes high but 2 phase codes wide (within the reset H
+    floor of 1, not a host's 12), at 24 dB no code opens UI/8 at 14 codes and
+    V is halved, at 28 dB likewise; logic bench, seed 1).
+    params_logic and params_logic_long carry the DFE record (dfe_tap_v,
+    dfe_settle_s) of LOGIC_DFE_STEP_V and LOGIC_DFE_SETTLE_S, so that the
+    bench's DFE cases can drive a tap; at tap 0 it adds nothing, so the
+    CTLE-only cases run as on the sets without it.
     """
-    base = synthetic(provenance=f"{GENERATOR}:logic")
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from unmurk import modelparams
+    rec = {"dfe_tap_v": [round(LOGIC_DFE_STEP_V * c, 9) for c in range(modelparams.N_TAP)],
+           "dfe_settle_s": LOGIC_DFE_SETTLE_S}
+    base = modelparams.with_dfe(synthetic(provenance=f"{GENERATOR}:logic"), rec)
     off = synthetic(offsets=(4.0e-3, -6.0e-3, 150.0e-3, -3.0e-3),
                     provenance=f"{GENERATOR}:logic_offset")
-    long = synthetic(losses=LONG_LOSSES_DB, provenance=f"{GENERATOR}:logic_long")
+    long = modelparams.with_dfe(synthetic(losses=LONG_LOSSES_DB, provenance=f"{GENERATOR}:logic_long"),
+                                rec)
     return {"params_logic": base, "params_logic_offset": off, "params_logic_long": long}
 
 

@@ -9,6 +9,13 @@
 // passes; +fa, +fb [100 60]: the same on a side that fails; +maxcyc=N
 // [1000000]: cycles before the run is given up (the runs of the test take
 // at most about 20000).
+// The one-tap DFE: +dfe=1 (dfe_i: the tap searched), +cap=1 (cap_i: a tap
+// is on, the early side capped) [0 0]; +taps=1: each table holds 128 x 32
+// pairs, code-major with the tap minor (index 32 code + tap), the openings at
+// the tap driven (tap_o) [0: 128 pairs, the tap ignored]; +unsettled=N [-1:
+// off]: at a tap other than 0 the early side passes at every H > N, as an
+// error slicer earlier than the tap's settling might read (the search must
+// not trust it).
 //
 // FILE: the number of tables T (1..8), then T tables, each a V floor VLO and
 // 128 pairs "L R" (code {boost, pw}, boost-major), white-space separated.
@@ -31,17 +38,18 @@
 // cycles after it.
 //
 // Prints, for each meas_done_o pulse:
-//   MEAS step S boost B pw P v V h H win W final F
+//   MEAS step S boost B pw P tap T tscan Z v V h H win W final F
 // and at the end (the first done_o, then 8 cycles more):
-//   RESULT boost B pw P v V h H steps S conv C me M final F busy Y
+//   RESULT boost B pw P tap T v V h H steps S conv C me M final F busy Y
 //          done_cycles D held K min_age A counts N min_vage G vcounts Q
+//          tscan_cycles X
 // D: the cycles with done_o = 1 (a pulse: 1); K: 1 when the codes, V, H,
 // steps, me and converged were the same 8 cycles after done_o; A: the fewest
 // cycles between a change of the driven mask or codes and a start; N: the
 // counts (one a window, two a measurement) the bench answered; G: the
 // fewest cycles between the search's start or a change of V and the next
 // count's start; Q: the counts that were the first after the search's start
-// or after a change of V.
+// or after a change of V; X: the cycles with tscan_o = 1.
 // A missing or unreadable file, a garbled table, a protocol slip or no
 // done_o ends the run with $fatal (non-zero exit).
 `timescale 1ns / 1ps
@@ -68,6 +76,8 @@ module tb_adapt_search #(
   logic [3:0]  boost;
   logic [2:0]  pw;
   logic [5:0]  v, h;
+  logic [4:0]  tap;
+  logic        dfe = 1'b0, cap = 1'b0, tscan;
   logic        win, busy, done, conv, fin, mdone;
   logic [15:0] steps;
   logic [17:0] me;
@@ -82,6 +92,8 @@ module tb_adapt_search #(
     .thr_i        (thr),
     .settle_i     (settle),
     .thr_settle_i (thrsettle),
+    .dfe_i        (dfe),
+    .cap_i        (cap),
     .eom_start_o  (eom_start),
     .eom_wait_o   (eom_wait),
     .eom_done_i   (eom_done),
@@ -89,6 +101,8 @@ module tb_adapt_search #(
     .eom_b_i      (eb),
     .boost_o      (boost),
     .pw_o         (pw),
+    .tap_o        (tap),
+    .tscan_o      (tscan),
     .v_o          (v),
     .h_o          (h),
     .win_o        (win),
@@ -104,8 +118,10 @@ module tb_adapt_search #(
   // ------------------------------------------------ the landscape
   int ntab;
   int vlo [8];
-  int lo [8][128];
-  int ro [8][128];
+  int lo [8][4096];
+  int ro [8][4096];
+  int ncode = 128;              // pairs a table: 128, or 128 x 32 with +taps=1
+  int unsettled = -1;
   int pa = 0, pb = 0, fa = 100, fb = 60, lat = 3;
   longint maxcyc = 1000000;
 
@@ -123,7 +139,7 @@ module tb_adapt_search #(
       if (r != 1 || ^x === 1'bx || x < 0 || x > 63)
         $fatal(1, "tb_adapt_search: %s: table %0d has no V floor (0..63)", path, t);
       vlo[t] = x;
-      for (int c = 0; c < 128; c++) begin
+      for (int c = 0; c < ncode; c++) begin
         r = $fscanf(fd, "%d %d", x, y);
         if (r != 2 || ^x === 1'bx || ^y === 1'bx || x < -1 || x > 127 || y < -1 || y > 127)
           $fatal(1, "tb_adapt_search: %s: table %0d code %0d is missing or not two openings in -1..127",
@@ -138,17 +154,22 @@ module tb_adapt_search #(
   endtask
 
   // the two sides' verdicts at the driven code, V and H: {early passes, late passes}
-  function automatic logic [1:0] sides(input int c, input int vv, input int hh);
+  function automatic logic [1:0] sides(input int c, input int tp, input int vv, input int hh);
+    int i = (ncode == 128) ? c : 32 * c + tp;
+    logic e;
     for (int t = 0; t < ntab; t++)
-      if (vlo[t] <= vv) return {hh <= lo[t][c], hh <= ro[t][c]};
-    return 2'b00;
+      if (vlo[t] <= vv) begin
+        e = (hh <= lo[t][i]) || (unsettled >= 0 && tp != 0 && hh > unsettled);
+        return {e, hh <= ro[t][i]};
+      end
+    return {(unsettled >= 0 && tp != 0 && hh > unsettled), 1'b0};
   endfunction
 
   // ------------------------------------------------ the monitor
-  logic [17:0] snap_q;          // {boost, pw, v, h, win} at the start
-  logic [17:0] drv;
-  assign drv = {boost, pw, v, h, win};
-  logic [17:0] drv_prev;
+  logic [22:0] snap_q;          // {tap, boost, pw, v, h, win} at the start
+  logic [22:0] drv;
+  assign drv = {tap, boost, pw, v, h, win};
+  logic [22:0] drv_prev;
   int     age = 0;              // cycles since drv last changed
   int     min_age = 1 << 30;
   int     vage = 0;             // cycles since the search's start or V's last change
@@ -212,7 +233,7 @@ module tb_adapt_search #(
       cnt = cnt - 1;
     end else if (cnt == 0) begin
       if (drv !== snap_q) $fatal(1, "tb_adapt_search: the mask or code changed during a count");
-      {e_ok, l_ok} = sides(int'({boost, pw}), int'(v), int'(h));
+      {e_ok, l_ok} = sides(int'({boost, pw}), int'(tap), int'(v), int'(h));
       // window 0: a early, b late; window 1: a late, b early
       if (win === 1'b0) begin
         ca = e_ok ? pa : fa;
@@ -231,17 +252,20 @@ module tb_adapt_search #(
 
   always @(posedge clk)
     if (rst_n && mdone === 1'b1)
-      $display("MEAS step %0d boost %0d pw %0d v %0d h %0d win %0d final %0d",
-               steps, boost, pw, v, h, win, fin);
+      $display("MEAS step %0d boost %0d pw %0d tap %0d tscan %0d v %0d h %0d win %0d final %0d",
+               steps, boost, pw, tap, tscan, v, h, win, fin);
 
   int done_cycles = 0;
+  int tscan_cycles = 0;
   always @(posedge clk) if (rst_n && done === 1'b1) done_cycles++;
+  always @(posedge clk) if (rst_n && tscan === 1'b1) tscan_cycles++;
 
   initial begin : p_main
     string path;
     int x;
     logic [3:0]  b0;
     logic [2:0]  p0;
+    logic [4:0]  t0;
     logic [5:0]  v0_, h0;
     logic [15:0] s0;
     logic [17:0] m0;
@@ -258,6 +282,10 @@ module tb_adapt_search #(
     if ($value$plusargs("fa=%d", x)) fa = x;
     if ($value$plusargs("fb=%d", x)) fb = x;
     if ($value$plusargs("maxcyc=%d", x)) maxcyc = x;
+    if ($value$plusargs("dfe=%d", x)) dfe = (x != 0);
+    if ($value$plusargs("cap=%d", x)) cap = (x != 0);
+    if ($value$plusargs("taps=%d", x)) ncode = (x != 0) ? 4096 : 128;
+    if ($value$plusargs("unsettled=%d", x)) unsettled = x;
     load(path);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -268,13 +296,13 @@ module tb_adapt_search #(
     @(posedge clk);
     while (done !== 1'b1) @(posedge clk);
     #0.1;
-    {b0, p0, v0_, h0, s0, m0, c0} = {boost, pw, v, h, steps, me, conv};
+    {b0, p0, t0, v0_, h0, s0, m0, c0} = {boost, pw, tap, v, h, steps, me, conv};
     repeat (8) @(posedge clk);
     #0.1;
-    $display("RESULT boost %0d pw %0d v %0d h %0d steps %0d conv %0d me %0d final %0d busy %0d done_cycles %0d held %0d min_age %0d counts %0d min_vage %0d vcounts %0d",
-             b0, p0, v0_, h0, s0, c0, m0, fin, busy, done_cycles,
-             {boost, pw, v, h, steps, me, conv} === {b0, p0, v0_, h0, s0, m0, c0}, min_age, nmeas,
-             min_vage, nvcount);
+    $display("RESULT boost %0d pw %0d tap %0d v %0d h %0d steps %0d conv %0d me %0d final %0d busy %0d done_cycles %0d held %0d min_age %0d counts %0d min_vage %0d vcounts %0d tscan_cycles %0d",
+             b0, p0, t0, v0_, h0, s0, c0, m0, fin, busy, done_cycles,
+             {boost, pw, tap, v, h, steps, me, conv} === {b0, p0, t0, v0_, h0, s0, m0, c0}, min_age,
+             nmeas, min_vage, nvcount, tscan_cycles);
     $finish;
   end
 endmodule
