@@ -10,7 +10,9 @@ benches/tb_logic.sv).  The parameter sets are the committed synthetic ones
 noise and jitter are on, with the fixed seed SEED.  A case names the channel
 record it runs on (ch8, ch12 or ch16); in params_logic_long those records
 hold channels of 20, 24 and 28 dB (caseparams.LONG_LOSSES_DB), and the line
-of the case gives the loss.
+of the case gives the loss.  The DFE cases write DFE_CFG right after reset
+(+dfe_cfg); params_logic and params_logic_long carry the DFE record that the
+model needs for a tap (caseparams.LOGIC_DFE_STEP_V, LOGIC_DFE_SETTLE_S).
 
 Prints one line a case (its result and every check it made), then
 
@@ -20,6 +22,9 @@ Prints one line a case (its result and every check it made), then
     trim_fail_flagged = F  1 only when the offset case ended in status 9 with
                            the bit of the out-of-range slicer alone and the
                            other three trims found
+    dfe_no_eye_flagged = E 1 only when the DFE case whose eye does not open at
+                           the floor even with the tap (dfe_no_eye) passed and
+                           ended in status 12 with STATUS[14], never locked
     cpu_seconds = S        CPU seconds of the whole bench (build and runs)
 
 Exits non-zero, naming what failed, when Verilator is missing, a parameter
@@ -149,8 +154,9 @@ def run_case(exe, folder, name, tbcase, channel, params, extra=()):
     wall = time.monotonic() - t0
     checks = [ln[len("CHECK "):] for ln in r.stdout.splitlines() if ln.startswith("CHECK ")]
     info = [ln[len("INFO "):] for ln in r.stdout.splitlines() if ln.startswith("INFO ")]
-    flags = [ln.split() for ln in r.stdout.splitlines() if ln.startswith("FLAG trim_fail ")]
-    flag = int(flags[-1][2]) if flags and flags[-1][2] in ("0", "1") else None
+    flags = [ln.split() for ln in r.stdout.splitlines()
+             if ln.startswith("FLAG trim_fail ") or ln.startswith("FLAG no_eye ")]
+    flag = int(flags[-1][2]) if flags and len(flags[-1]) == 3 and flags[-1][2] in ("0", "1") else None
     results = [ln.split() for ln in r.stdout.splitlines() if ln.startswith("RESULT ")]
     if r.returncode != 0:
         tail = [ln for ln in out.splitlines() if "rror" in ln or "atal" in ln][-3:]
@@ -188,12 +194,15 @@ def main():
             results.append(f.result())
     failures = 0
     flagged = 0
+    dfe_flagged = 0
     for (name, tbcase, channel, params, _), (rname, passed, checks, info, flag, msg) in \
             zip(CASES, results):
         if not passed:
             failures += 1
         if tbcase == "offset" and passed and flag == 1:
             flagged = 1
+        if name == "dfe_no_eye" and passed and flag == 1:
+            dfe_flagged = 1
         what = "; ".join(c.split(" ", 1)[1] for c in checks) or "(no check)"
         loss = LOSS_DB.get(params, {}).get(channel, channel)
         print(f"case {name} ({tbcase}, ch{channel} record, {loss:g} dB, {params}): "
@@ -205,6 +214,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
     print(f"trim_fail_flagged = {flagged}")
+    print(f"dfe_no_eye_flagged = {dfe_flagged}")
     print(f"cpu_seconds = {cpu:.1f}")
     return 0
 

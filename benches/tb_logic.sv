@@ -9,7 +9,9 @@
 // 1048576), +max_cycles=N (core cycles a case may take before it fails,
 // default 400000), +tol=N (trim tolerance in codes, default 1), +floor=v|h
 // (noeye: the floor the adapted mask must miss), +lock_cfg=HEX (noeye: LOCK_CFG
-// written right after reset, a host's floors in place of the reset values).
+// written right after reset, a host's floors in place of the reset values),
+// +dfe_cfg=HEX (train, errors, noeye: DFE_CFG written right after reset, while
+// the calibration runs, and read back; the checks of the DFE below).
 // Cases (noise and jitter on in all, PRBS7 unless stated):
 //   train    from reset with the registers at their reset values
 //            (auto_start): calibration, adaptation, lock.  Checks: done with
@@ -21,6 +23,14 @@
 //            its two side counts (adapt_search's me_q) at or below the
 //            MASK_CFG threshold; then mission_bits more bits: PRBS_ERR 0, no
 //            loss of lock, the monitor's EOM_COUNT at or below the threshold.
+//            With +dfe_cfg (DFE_CFG read back as written, in state 1): mode 1
+//            (adapt) a tap scan ran (status 5 seen) and tap_o equals
+//            CODES[28:24] and is not 0; mode 2 (forced) tap_o and
+//            CODES[28:24] are the forced code, the tap in adaptation never
+//            above it and no tap scan (status 5 never seen); in both the
+//            final H at most adapt_search's EARLY_MAX - 1 (the monitor's
+//            early phase within the settled tap), and tap_o 0 whenever cal_o
+//            is 1.
 //   offset   as train, on a set with an offset beyond the trim range on one
 //            slicer (err_a): done with status 9, state 5, STATUS[13:10] with
 //            that slicer's bit alone, and the other three trims found (within
@@ -42,7 +52,10 @@
 //            same before and after (EOM_COUNT, which the monitor rewrites,
 //            left out); pready 1 in every access phase; CAL_CFG2 reads its
 //            reset value 1024 and keeps bits 15:0 of a write; LOCK_CFG and
-//            LOSS_CFG read their reset values and keep only their fields.
+//            LOSS_CFG read their reset values and keep only their fields;
+//            DFE_CFG reads 0 (its reset value), keeps only [12:8] and [1:0]
+//            of a write of all ones, and tap_o and CODES[28:24] are 0 in its
+//            modes 0 and 3 and its forced code (21) in mode 2.
 //   errors   as train to lock; then 5 single-bit flips at the transmitter,
 //            1024 bits apart: PRBS_ERR reads 5 more than before; CTRL with
 //            clear_errors: PRBS_ERR 0 with the state still 4; 3 more flips:
@@ -55,6 +68,9 @@
 //            and H below the H floor), and the lock never declared (lock_o
 //            and state 4 never seen).  With +lock_cfg, LOCK_CFG is written
 //            (and read back) right after reset: the floors compared are its.
+//            With +dfe_cfg, the DFE's checks as in train.  Prints FLAG no_eye
+//            1 when it ended in status 12 with STATUS[15:14] 01, never
+//            locked, else 0.
 //   lockerr  from reset as train; once the state is 3 (waiting for lock),
 //            a single-bit flip at the transmitter every 1024 bits: the lock
 //            check sees an error, done with status 13, state 5, lock 0,

@@ -74,6 +74,55 @@
 // the trace outputs then hold until the next start; in mission mode the
 // sequencer keeps this mask as the monitor (window 0).
 //
+// The one-tap DFE (dfe_i: DFE_CFG mode 1, the tap searched; cap_i: mode 1
+// or 2, a tap on; both taken at start_i).  The tap (tap_o, 0..31) is summed
+// into all four slicers, the error slicers included, so every count measures
+// the eye as the tap equalises it, and the same score (W = pL + pR at V)
+// ranks a tap as it ranks a CTLE code.  What the search visits:
+//   1. a CTLE scan, as above, of the 128 codes at the tap TAP_START;
+//   2. a tap scan of the 32 taps, 0..31, at the best CTLE code so far
+//      (boost_o, pw_o held there; tscan_o = 1, the sequencer's status 5);
+//   3. a CTLE scan at the best tap, then a tap scan at the best code, and so
+//      on, until a scan after the first finds nothing better than the best
+//      it started from, or MAX_SCANS scans have run (then not converged).
+// Each scan after the first starts from the best so far and its score
+// (Wbest, min(pL, pR)): the setting it starts from is one of the settings it
+// visits, so it only moves to a strictly wider eye, and its bound drops
+// most settings after one count.  Why this finds the widest equalised eye:
+// each scan is exhaustive along its own axis (every CTLE code at a tap,
+// every tap at a code), and the search ends only where neither axis holds a
+// wider eye: a setting that no single change of the CTLE code or of the tap
+// improves.  That is the best over all 128 x 32 settings when the best tap
+// at each code and the best code at each tap move together smoothly (the
+// tap cancels the first post-cursor, the CTLE the rest); nothing promises
+// it in general, and a full scan of the 4096 settings (some 30 times the
+// CTLE-only scan's counts) was left out for its training time: the model
+// bench's DFE rows compare the adapted setting with the exhaustive best.  The start tap TAP_START = 16 (mid-range, 35 mV
+// on the logic bench's synthetic record): the tap that helps most is the
+// one that cancels the first post-cursor, which on a channel long enough to
+// need the tap is well above 0; at 28 dB the CTLE alone may open no code at
+// tap 0 (the V-halving fallback below).  When the first CTLE scan opens no
+// code, the tap scan runs at the code it kept (the mid-range (8, 4)).
+// V is halved only when a tap scan ends with Wbest below MIN_W (the CTLE
+// scan before it found nothing either, or the tap found nothing better);
+// the search then starts again at the halved V from the first step, the tap
+// back at TAP_START.  The lock floor then refuses the halved V, as in the
+// CTLE-only mode.
+// The early side with a tap on: an error slicer earlier than the tap's
+// settling (about -(loop slack)/UI x 64 phase codes, -15 to -20 expected)
+// decides before the previous decision's tap has settled, so it reads the
+// eye with the tap of the decision before: not the eye the data slicers see.
+// With cap_i the early side's bracket ends at EARLY_MAX (fL = min(hmax,
+// EARLY_MAX) + 1): its opening counts at most EARLY_MAX + 1 phases, no
+// verdict of the early side is taken beyond -EARLY_MAX, and the final H (at
+// most EARLY_MAX - H_MARGIN) keeps the mission monitor's early slicer within
+// the settled phases too.  A probe beyond EARLY_MAX chosen for the late side
+// still counts both sides; only the late side's verdict is used.  In mode 2
+// (a forced tap) the CTLE scan alone runs (no tap scan), capped the same
+// way; in modes 0 and 3 nothing is capped and the search is the CTLE-only
+// one above, state for state.  EARLY_MAX = 14 keeps a code or more inside
+// the earliest settling expected (-15 codes).
+//
 // Bounds: every measurement counts a step; a code takes at most
 // 2 x ceil(log2(hmax + 2)) + 1 of them (15 at hmax 63: the first probe, then
 // each one halves the wider bracket);
@@ -131,7 +180,9 @@
 //
 // Registers: the code driven is the scan's index (idx_q) while the scan runs
 // and the best code (best_*_q) from the confirming measurement on (final_q);
-// no register holds a copy of either.  p_ctrl's registers (the state, the
+// no register holds a copy of either.  In a tap scan the index's [4:0] is
+// the tap driven and the CTLE code is best_b_q, best_p_q; in a CTLE scan the
+// tap driven is best_t_q (TAP_START in the DFE search, 0 otherwise).  p_ctrl's registers (the state, the
 // index, final_q, V's halvings, H, the window and the pulses) carry the
 // reset; p_data's are loaded before they are read and carry none.
 //
@@ -153,6 +204,13 @@
 //                     scan accepts at V: below UI/8 the widths at V say little
 //                     about the widths at the specification's mask, and V is
 //                     halved.
+//   TAP_START = 16:   the DFE search's first tap (see the DFE above).
+//   EARLY_MAX = 14:   the early side's largest phase trusted with a tap on
+//                     (the settling expected at -15 to -20 codes, a code of
+//                     margin or more).
+//   MAX_SCANS = 6:    scans at one V in the DFE search (three CTLE and three
+//                     tap scans); the logic bench's DFE trainings ended after
+//                     3 (by agreement).
 //   H_MARGIN  = 1:    phase codes taken off the final H.  At the edge itself
 //                     the noise decides: in an emulation of the counts on the
 //                     model's noise-free sweeps (the tt set, one variant of

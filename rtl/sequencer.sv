@@ -8,8 +8,10 @@
 //   1 Cal     offset_cal runs, cal_o = 1; status 1.  Ends when it is done:
 //             a trim out of range -> Failed, status 9; else -> Adapt.
 //             More than TIMEOUT_CAL cycles -> Failed, status 8.
-//   2 Adapt   adapt_search runs; status 2.  Done -> Lock; more than
-//             TIMEOUT_ADAPT cycles -> Failed, status 10.
+//   2 Adapt   adapt_search runs; status 2, or 5 while it scans the DFE tap
+//             (DFE_CFG mode 1).  Done -> Lock; more than TIMEOUT_ADAPT
+//             cycles -> Failed, status 10, or 15 in DFE_CFG mode 1 (the
+//             search with the tap).
 //   3 Lock    mission mode, the mask at its last size with err_a early and
 //             err_b late, waiting for the PRBS7 lock; status 3.  A mask below
 //             the floor (V < LOCK_CFG V floor or H < LOCK_CFG H floor, the
@@ -29,7 +31,7 @@
 //             status 12.  A loss of the checker's lock (with no more errors
 //             than that) returns to Lock with a fresh time-out, and lock is
 //             declared again only after a new check.
-//   5 Failed  status 8..14, done_o = 1, lock_o = 0; the codes hold.
+//   5 Failed  status 8..15, done_o = 1, lock_o = 0; the codes hold.
 // lock_o is the declared lock (state Mission), not the checker's own lock,
 // which STATUS shows apart.  lock_o and done_o are registers of their own,
 // loaded from the next state, so they equal the state's decode each cycle.

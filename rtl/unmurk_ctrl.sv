@@ -18,9 +18,10 @@
 //                scored by its eye's width at V measured on each side of the
 //                data clock (MASK_CFG V, largest H and threshold, settling
 //                cycles of CAL_CFG, and THR_CFG's cycles added after a change
-//                of V); it holds the CTLE codes and the mask's V and H
+//                of V); with DFE_CFG mode 1 the tap too (CTLE and tap scans
+//                in turn); it holds the CTLE codes, the tap and the mask's V and H
 //   sequencer    the phases, their time-outs and status, the choice of the
-//                driven codes (FORCE registers, skip_cal, skip_adapt,
+//                driven codes (FORCE registers, DFE_CFG, skip_cal, skip_adapt,
 //                TRAIN_CYCLES), EOM_COUNT, and the declared lock (lock_o): a
 //                mask at least LOCK_CFG's floor, the lock check without a
 //                PRBS7 error, and no more errors within any mission window of
