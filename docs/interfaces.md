@@ -142,9 +142,9 @@ by two, whose rising edges coincide with every other rising edge of
 | ph_a_o, ph_b_o | out | 7 each | the bench interpolator's phase of `ck_ea`, `ck_eb` relative to the data clock `ck_i`, two's complement, in steps of UI/64 (1.25 ps); negative is early |
 | cal_o | out | 1 | 1 while the slicers' inputs must be at zero difference (offset calibration) |
 | state_o | out | 3 | sequencer state: 0 reset, 1 calibration, 2 adaptation, 3 lock (mission mode, waiting for PRBS7 lock, then the lock check), 4 mission (locked), 5 failed |
-| status_o | out | 4 | status code: 0 idle, 1 calibrating, 2 adapting, 3 waiting for lock, 4 locked; 8 calibration time-out, 9 a trim ran out of range, 10 adaptation time-out, 11 lock time-out, 12 no eye at the floor (the mask below LOCK_CFG's floor), 13 PRBS7 errors at the lock check, 14 PRBS7 errors in mission beyond LOSS_CFG's limit within a window of its length, wherever the window falls (see "When the logic declares lock" below) |
+| status_o | out | 4 | status code: 0 idle, 1 calibrating, 2 adapting, 3 waiting for lock, 4 locked, 5 adapting: the DFE tap scan (DFE_CFG mode 1); 8 calibration time-out, 9 a trim ran out of range, 10 adaptation time-out, 11 lock time-out, 12 no eye at the floor (the mask below LOCK_CFG's floor), 13 PRBS7 errors at the lock check, 14 PRBS7 errors in mission beyond LOSS_CFG's limit within a window of its length, wherever the window falls (see "When the logic declares lock" below), 15 adaptation time-out in DFE_CFG mode 1 (the search with the tap; status 10 is the time-out in the other modes) |
 | lock_o | out | 1 | the declared lock: 1 in state 4 (status 4) only, so 0 in every failed state; the PRBS7 checker's own lock is STATUS[16] |
-| done_o | out | 1 | the sequence has ended: locked (status 4) or failed (status 8 to 14) |
+| done_o | out | 1 | the sequence has ended: locked (status 4) or failed (status 8 to 15) |
 
 The EOM's mask is rectangular: a half-height of V threshold codes and a
 half-width of H phase codes about the data clock. err_a always takes +V
@@ -164,6 +164,58 @@ counts (summed as each window ends: between the two windows of a
 measurement it shows the first window's two). In mission mode the mask stays at its last size (the adapted code's V
 and the widest centred H that both its sides passed, less one phase code)
 with err_a early and err_b late, as a monitor.
+
+**The one-tap DFE (DFE_CFG).** A tap of magnitude code 0..31 (`tap_o`) is
+summed into each StrongARM: each slicer's decision takes its input less the
+tap times the sign of the previous data decision, the error slicers'
+included, so that the monitor's counts are those of the equalised eye.
+DFE_CFG[1:0] is the mode: 0 (reset) and 3 off, `tap_o` 0 and the logic as
+without the tap; 1 adapt, the tap searched with the CTLE's codes; 2 forced,
+`tap_o` = DFE_CFG[12:8] and no tap search (the CTLE scan runs at that tap).
+`tap_o` is 0 in calibration in every mode (state 1 and the cycle after it,
+while `cal_o` is 1): with a tap on, each slicer's trip point would move by the
+tap with the decision before, and the trim search would settle anywhere
+within that band. The tap driven reads back in CODES[28:24].
+
+- The search (adapt_search's header gives it in full): a scan of the 128
+  CTLE codes at a start tap of 16 (mid-range), then a scan of the 32 taps at
+  the best code, then the CTLE's again at the best tap, and so on until a
+  scan after the first finds no wider eye than the best it started from, or
+  six scans have run. Each scan scores as the CTLE-only scan does (the eye's
+  width at V, each side apart) and starts from the best so far, so it moves
+  only to a wider eye. Status 5 while a tap scan runs, 2 otherwise. When a
+  tap scan ends with no setting open by UI/8, V is halved and the search
+  starts again at the start tap (and the lock floor then refuses the halved
+  V: status 12, as in the CTLE-only mode).
+- The early side with a tap on (modes 1 and 2): an error slicer earlier than
+  the tap's settling (about -(loop slack)/UI x 64 phase codes, -15 to -20
+  expected) decides before the previous decision's tap has settled and sees
+  the tap of the decision before. The adaptation takes no verdict of the
+  early side beyond phase -14 (adapt_search's EARLY_MAX): the early side's
+  opening counts at most 15 phases, and the final H, at most 13, keeps the
+  mission monitor's early slicer within the settled phases too. The late side
+  is measured to MASK_CFG's largest H as in the CTLE-only mode.
+- Lock: as in the CTLE-only mode (the floors of LOCK_CFG, the lock check,
+  the loss of lock); TIMEOUT_ADAPT bounds the whole search (status 15 in mode
+  1). The search's measurements are bounded as the CTLE-only scan's (4096
+  at most, then the best so far).
+- Start-up: DFE_CFG resets to 0, so the sequence that auto_start begins
+  after reset is the CTLE-only one. For the DFE a host writes DFE_CFG and
+  then CTRL.start (calibration and adaptation again); a write while
+  calibration still runs serves as well, since the adaptation takes the mode
+  at its start (the logic bench writes it right after reset). A later write
+  moves `tap_o` at once (mode 2's code, or 0 in modes 0 and 3) but not the
+  adapted codes, which wait for the next start.
+- Training time, logic bench (synthetic sets, the model, seed 1, commit
+  0c82cbf; `python3 benches/logic.py`): the 24 dB channel with the tap
+  searched trained in 60,879 core cycles (974,064 bits, 384 measurements,
+  three scans: CTLE, tap, CTLE) and locked with tap 14, where the CTLE-only
+  mode halves V and fails at the floor; with a forced tap of 3 on the 8 dB
+  channel, 74,003 cycles (1,184,048 bits, CTLE scan only). The CTLE-only
+  trainings of the same bench take 38,147 to 57,803 cycles (610,352 to
+  924,848 bits, 8 to 16 dB), so the DFE search cost 1.05 to 1.6 times them
+  there. On the model with the corner's parameters (the DFE model bench) it
+  was not run here.
 
 **When the logic declares lock.** Status 4 (state 4, `lock_o` = 1) means that
 three things held, each with its own failure (state 5, `done_o` = 1, `lock_o`
