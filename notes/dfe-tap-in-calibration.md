@@ -3,8 +3,9 @@
 ## What failed
 The logic bench's case dfe_forced (DFE_CFG mode 2, forced tap 3, 8 dB synthetic
 channel) failed its check "tap_o 0 while cal_o is 1": `tap_o` was the forced code
-for one core cycle with `cal_o` still 1 (the bench run by hand on commit 0c82cbf's
-parent tree, `python3 benches/logic.py` cases dfe_needs_tap and dfe_forced).
+for one core cycle with `cal_o` still 1 (the bench's cases dfe_needs_tap and
+dfe_forced run by hand, benches/logic.py's build and run_case, on the uncommitted
+tree after commit af479af, with the model's stand-in tap of that commit).
 
 ## Cause
 `tap_o` was zeroed from the sequencer's state alone (state 1, calibration).
