@@ -185,6 +185,12 @@ class Record(unittest.TestCase):
             with self.subTest(name), self.assertRaises(modelparams.ParamsError):
                 modelparams.check_dfe_record(rec)
 
+    def test_block_runs_refuse_a_garbled_record_before_any_run(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(modelparams.ParamsError):
+                modelparams.write(Path(d) / "p", dfe=dict(record(), dfe_tap_v=[0.0] * 31))
+            self.assertFalse((Path(d) / "p").exists())
+
     def test_round_trip_and_further_channel(self):
         p = modelparams.with_dfe(modelparams.read_file(CASES / "params_ideal.txt"), record())
         q = modelparams.with_channel(p, 28, 1e-9, [0.5])
