@@ -411,7 +411,7 @@ def front_lines(d, row, thr_ports, vdd, vcm_src):
     refs = {0: "r0", 1: "r0", 2: "ra", 3: "rb"}
     for s in range(4):
         L.append(f"Xs{s}{p} cp{p} cn{p} {refs[s]}p{p} {refs[s]}n{p} ck{p} qp{s}{p} qn{s}{p} "
-                 f"{trimlines.nets(f'tf{s}{p}_')} vdd 0 strongarm {params_text(off.slicer_params(row, s))}")
+                 f"{trimlines.nets(f'tf{s}{p}_')} dn{s}{p} dp{s}{p} vdd 0 strongarm {params_text(off.slicer_params(row, s))}")
         L += trimlines.tie_lines(f"tf{s}{p}_", 0)
     L += [f"Cw_{n}{p} {n}{p} 0 {{{w}}}" for n, w in
           (("vcm", "cw_vcm_in"), ("in_p", "cw_ctle_in"), ("in_n", "cw_ctle_in"), ("vbn", "cw_vbn"),
@@ -497,7 +497,7 @@ def instance_lines(c, row, s, thr_ports, x0, cm, trim, vdd):
     L += [f"Xth{p} {thr_dac_nodes(thr_ports, f'inp{p}', f'inn{p}', f'rp{p}', f'rn{p}')} thr_dac",
           f"Rck{p} ck ckin{p} 50",
           f"Xcb{p} ckin{p} ck{p} vdd 0 clk_buf",
-          f"Xs{p} inp{p} inn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trimlines.nets(f't{p}_')} vdd 0 strongarm "
+          f"Xs{p} inp{p} inn{p} rp{p} rn{p} ck{p} qp{p} qn{p} {trimlines.nets(f't{p}_')} dn{p} dp{p} vdd 0 strongarm "
           f"{params_text(off.slicer_params(row, s))}",
           *trimlines.source_lines(f"t{p}_", trim, vdd),
           "* the deserialiser's input stage on q_p, and its clock input inverter on ck",

@@ -247,7 +247,7 @@ Vsg sg 0 {hs * v}
 {dac_instance("Xdac", dnets)}
 .ic v(ref_p)={rp:.6f} v(ref_n)={rn:.6f}
 {dac_ic_lines(thr_code, vcm)}
-Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} vdds 0 strongarm
+Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} di_n di_p vdds 0 strongarm
 * output loads: 1 fF and a 1-fin inverter each (a flip-flop input)
 Clp q_p 0 1f
 Cln q_n 0 1f
@@ -520,7 +520,7 @@ Vin in_n 0 {VCM_MID}
 Vrp ref_p 0 {rp}
 Vrn ref_n 0 {rn}
 """ + trim_sources(0, 1, v) + f"""
-Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} vdd 0 strongarm
+Xsa in_p in_n ref_p ref_n ck q_p q_n {trimlines.nets('')} di_n di_p vdd 0 strongarm
 .control
 tran 0.2p 460p 0 0.5p uic
 meas tran q_before integ i({'Vip' if pin == 'in_p' else 'Vck'}) from=140p to=290p

@@ -135,7 +135,7 @@ def deck(setup, end, vcm_out, dac_out, window, vdd, cells, early=0.0):
     for s in keep:
         r, ck = slicers[s]
         L += [f"Xcb{s} {ck} ck{s} vdd 0 clk_buf",
-              f"Xs{s} cp cn {r}p {r}n ck{s} q{s} qb{s} {trimlines.nets(f't{s}_')} vdd 0 strongarm",
+              f"Xs{s} cp cn {r}p {r}n ck{s} q{s} qb{s} {trimlines.nets(f't{s}_')} dn{s} dp{s} vdd 0 strongarm",
               *trimlines.tie_lines(f"t{s}_", 0),
               f"N{s}1n {s}l1 q{s} 0 0 nmos_lvt l=20n nfin=1", f"N{s}1p {s}l1 q{s} vdd vdd pmos_lvt l=20n nfin=1",
               f"N{s}2n {s}l2 {s}l1 0 0 nmos_lvt l=20n nfin=1", f"N{s}2p {s}l2 {s}l1 vdd vdd pmos_lvt l=20n nfin=1"]

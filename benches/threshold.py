@@ -513,7 +513,7 @@ def bank_deck(codes, plans, vcm, dac, cells, title, tmax=None, options=None, dri
         L += [f"Rck{i} cks ckin{i} 50", f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
               f"Cw_ckin{i} ckin{i} 0 {{cwire}}", f"Cw_ck{i} ck{i} 0 {{cw_ck_slicer}}",
               f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
-              f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {trimlines.nets(f't{i}_')} vdds 0 strongarm",
+              f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {trimlines.nets(f't{i}_')} dn{i} dp{i} vdds 0 strongarm",
               *trimlines.tie_lines(f"t{i}_", 0),
               f"Clp{i} qp{i} 0 1f", f"Cln{i} qn{i} 0 1f",
               f"Nlpn{i} lp{i} qp{i} 0 0 nmos_lvt l=20n nfin=1", f"Nlpp{i} lp{i} qp{i} vdd vdd pmos_lvt l=20n nfin=1",

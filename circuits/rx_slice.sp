@@ -81,10 +81,10 @@ Cw_ckb ckb vss {cw_ck_slicer}
 Cw_ck2 ck2 vss {cw_ck2}
 
 * slicers
-Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n de_tn0b de_tp0b de_tn1 de_tp1 de_tn2 de_tp2 de_tn3 de_tp3 de_tn4 de_tp4 vdd vss strongarm
-Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n do_tn0b do_tp0b do_tn1 do_tp1 do_tn2 do_tp2 do_tn3 do_tp3 do_tn4 do_tp4 vdd vss strongarm
-Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n ea_tn0b ea_tp0b ea_tn1 ea_tp1 ea_tn2 ea_tp2 ea_tn3 ea_tp3 ea_tn4 ea_tp4 vdd vss strongarm
-Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n eb_tn0b eb_tp0b eb_tn1 eb_tp1 eb_tn2 eb_tp2 eb_tn3 eb_tp3 eb_tn4 eb_tp4 vdd vss strongarm
+Xsde ctle_out_p ctle_out_n ref0_p ref0_n cke se_p se_n de_tn0b de_tp0b de_tn1 de_tp1 de_tn2 de_tp2 de_tn3 de_tp3 de_tn4 de_tp4 dde_n dde_p vdd vss strongarm
+Xsdo ctle_out_p ctle_out_n ref0_p ref0_n cko so_p so_n do_tn0b do_tp0b do_tn1 do_tp1 do_tn2 do_tp2 do_tn3 do_tp3 do_tn4 do_tp4 ddo_n ddo_p vdd vss strongarm
+Xsea ctle_out_p ctle_out_n refa_p refa_n cka sa_p sa_n ea_tn0b ea_tp0b ea_tn1 ea_tp1 ea_tn2 ea_tp2 ea_tn3 ea_tp3 ea_tn4 ea_tp4 dea_n dea_p vdd vss strongarm
+Xseb ctle_out_p ctle_out_n refb_p refb_n ckb sb_p sb_n eb_tn0b eb_tp0b eb_tn1 eb_tp1 eb_tn2 eb_tp2 eb_tn3 eb_tp3 eb_tn4 eb_tp4 deb_n deb_p vdd vss strongarm
 Cw_se_p se_p vss {cw_slicer_q}
 Cw_se_n se_n vss {cw_slicer_q}
 Cw_so_p so_p vss {cw_slicer_q}

@@ -52,6 +52,10 @@
 *                      resolution; see the trim note).  With the decoder in the cell the same
 *                      runs read 4.68 / 3.88 / 6.12 mV average, 3.50..5.50 / 2.83..4.83 /
 *                      4.67..7.90 mV, +-145.1 / +-120.3 / +-189.6 mV and 0.00 mV of hysteresis
+*         di_n di_p    the integrating nodes (the input pair's drains: in_p discharges di_n), brought
+*                      out for a decision-feedback tap (circuits/dfe_tap.sp) to sum its current into
+*                      the integration; where no tap hangs, a local net that goes nowhere, so that
+*                      the cell's circuit is the one without the ports
 *         dvt_in_p dvt_in_n dvt_ref_p dvt_ref_n   (parameters, default 0) each input device's
 *                      threshold offset (BSIM-CMG delvtrand, V): the mismatch bench's seeded draws
 *         vdd vss      0.665..0.735 V; 33.0 (tt), 29.5 (ss), 38.4 (ff) uA at 6.25 GHz
@@ -123,7 +127,7 @@
 *         NOR latch PMOS nfin=4 stacked, NMOS nfin=2/1, output inverters nfin=3: q_p/q_n drive a
 *           flip-flop input (1 fF and a 1-fin inverter in slicer_char)
 .subckt strongarm in_p in_n ref_p ref_n ck q_p q_n tn0b tp0b
-+ tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4 vdd vss
++ tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4 di_n di_p vdd vss
 + dvt_in_p=0 dvt_in_n=0 dvt_ref_p=0 dvt_ref_n=0
 * clocked tail
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12

@@ -18,7 +18,7 @@ Xf a m vdd vss ctle p=1
 Xt m b
 + vdd vss thr_dac
 Xk b vdd vss clk_buf
-Xs a b vdd vss strongarm
+Xs a b dn dp vdd vss strongarm
 Xd b a vdd vss deser_1to4
 .ends rx_slice
 .subckt other x vdd vss
@@ -89,7 +89,7 @@ class Split(unittest.TestCase):
         with self.assertRaises(ss.SplitError):
             ss.split("* nothing\n")
         with self.assertRaises(ss.SplitError):                           # an element on vdd, no block
-            ss.split(SMALL.replace("Xs a b vdd vss strongarm", "Xs a b vdd vss strongarm\nCx vdd vss 1f"))
+            ss.split(SMALL.replace("Xs a b dn dp vdd vss strongarm", "Xs a b dn dp vdd vss strongarm\nCx vdd vss 1f"))
 
     def test_ngspice_currents_and_energy(self):
         # each group a known resistor to ground: the ammeters' currents and the energy by group

@@ -43,9 +43,9 @@ Bn ref_n vss V = 0.5 - v(c)
 .ends thr_dac
 
 * strongarm: an ideal comparator sampled by a D flip-flop on the rising clock.
-* (its 10 trim lines are not read)
+* (its 10 trim lines and its integrating nodes di_n di_p are not read)
 .subckt strongarm in_p in_n ref_p ref_n ck q_p q_n tn0b tp0b
-+ tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4 vdd vss
++ tn1 tp1 tn2 tp2 tn3 tp3 tn4 tp4 di_n di_p vdd vss
 Bc c vss V = (v(in_p) - v(in_n) - (v(ref_p) - v(ref_n))) > 0 ? 0.7 : 0
 Aadc [c ck] [cd ckd] sa_adc
 Aff cd ckd NULL NULL qd qbd sa_dff

@@ -161,7 +161,7 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
         ]
         for k in range(4):
             lines.append(f"Xsb{k} s2out_p s2out_n refc2 refc2 ck r{k}_p r{k}_n {trimlines.nets(f'tb{k}_')} "
-                         "vdd_sa 0 strongarm")
+                         f"dbn{k} dbp{k} vdd_sa 0 strongarm")
             lines += trimlines.tie_lines(f"tb{k}_", 0)
         for n, w in (("s2in_p", "cw_ctle_mid"), ("s2in_n", "cw_ctle_mid"),
                      ("s2out_p", "cw_ctle_out"), ("s2out_n", "cw_ctle_out")):
@@ -201,7 +201,7 @@ def deck_text(codes, cells=None, f_stop=F_STOP, noise=None, dc=None, cal_sw=True
         "Rck ck_s ck 50",
     ]
     for k in range(4):
-        lines.append(f"Xsa{k} out_p out_n refc refc ck q{k}_p q{k}_n {trimlines.nets(f'ta{k}_')} vdd_sa 0 strongarm")
+        lines.append(f"Xsa{k} out_p out_n refc refc ck q{k}_p q{k}_n {trimlines.nets(f'ta{k}_')} dan{k} dap{k} vdd_sa 0 strongarm")
         lines += trimlines.tie_lines(f"ta{k}_", 0)
     # The first plain Newton step of some codes' operating point meets a singular
     # matrix (an off triode device of the peak-width array with zero Vds); gmin

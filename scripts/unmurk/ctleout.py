@@ -118,7 +118,7 @@ def front_lines(vdd, cal=0):
          f"Xthb {z} cp cn rbp rbn vdd 0 thr_dac",
          "Rck ck_s ck 50"]
     for s, r in enumerate(("r0", "r0", "ra", "rb")):
-        L.append(f"Xs{s} cp cn {r}p {r}n ck qp{s} qn{s} {trimlines.nets(f't{s}_')} vdd 0 strongarm")
+        L.append(f"Xs{s} cp cn {r}p {r}n ck qp{s} qn{s} {trimlines.nets(f't{s}_')} dn{s} dp{s} vdd 0 strongarm")
         L += trimlines.tie_lines(f"t{s}_", 0)
     L += [f"Cw_{n} {n} 0 {{{w}}}" for n, w in
           (("vcm", "cw_vcm_in"), ("in_p", "cw_ctle_in"), ("in_n", "cw_ctle_in"), ("vbn", "cw_vbn"),
@@ -151,7 +151,7 @@ def zout_deck(cells, vdd, cm, cal=0):
           f"Vipe ispe 0 dc {cm:.6f}", f"Vine isne 0 dc {cm:.6f}", *network_lines("e"),
           f"Xthe {z} inpe inne rpe rne vdd 0 thr_dac",
           "Rcke ck_s ckine 50", "Xcbe ckine cke vdd 0 clk_buf",
-          f"Xse inpe inne rpe rne cke qpe qne {trimlines.nets('te_')} vdd 0 strongarm",
+          f"Xse inpe inne rpe rne cke qpe qne {trimlines.nets('te_')} dne dpe vdd 0 strongarm",
           *trimlines.tie_lines("te_", 0),
           "Nlpn lpe qpe 0 0 nmos_lvt l=20n nfin=1", "Nlpp lpe qpe vdd vdd pmos_lvt l=20n nfin=1",
           "Nlnn lne qne 0 0 nmos_lvt l=20n nfin=1", "Nlnp lne qne vdd vdd pmos_lvt l=20n nfin=1",

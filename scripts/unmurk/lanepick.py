@@ -467,7 +467,7 @@ def clock_path_delay(folder, cells_text):
         "Xbuf ck_in ck vdd 0 clk_buf",
         "Vmid mid 0 {vdd/2}",
         "Vlo lo 0 0",
-        f"Xsa mid mid mid mid ck qp qn {trimlines.nets('t_')} vdd 0 strongarm",
+        f"Xsa mid mid mid mid ck qp qn {trimlines.nets('t_')} di_n di_p vdd 0 strongarm",
         *trimlines.tie_lines("t_", 0),
         "Xds qp ck lo lo lo q0 q1 q2 q3 vdd 0 deser_1to4",
         ".control",

@@ -373,7 +373,7 @@ def bank_deck(slicers, vcm, dac_ic, cells_text, window=WINDOW_V, n_sar=N_SAR, ap
             f"Xckb{i} ckin{i} ck{i} vdd 0 clk_buf",
             f"Cw_ck{i} ck{i} 0 {{cw_ck_slicer}}",
             f"Xdac{i} {h} inp{i} inn{i} rp{i} rn{i} vdda 0 thr_dac",
-            f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {trimlines.nets(f't{i}_')} vdds 0 strongarm",
+            f"Xsa{i} inp{i} inn{i} rp{i} rn{i} ck{i} qp{i} qn{i} {trimlines.nets(f't{i}_')} dn{i} dp{i} vdds 0 strongarm",
             *trimlines.tie_lines(f"t{i}_", trim),
             f"Clp{i} qp{i} 0 1f",
             f"Cln{i} qn{i} 0 1f",

@@ -213,7 +213,7 @@ def deck(vcm, dac_ic, cells_text, codes=CODES, tmax=None, title="thr_dac settlin
                   f"Cw_{name} {name} 0 {{cwire}}"]
     lines += [
         "Xdac th0 th1 th2 th3 th4 th5 sg inp inn rp rn vdd 0 thr_dac",
-        f"Xsa inp inn rp rn ck qp qn {trimlines.nets('t_')} vdd 0 strongarm",
+        f"Xsa inp inn rp rn ck qp qn {trimlines.nets('t_')} di_n di_p vdd 0 strongarm",
         *trimlines.tie_lines("t_", 0),
         "* the deserialiser's input stage on q_p, and its clock input inverter on ck",
         "Nl1n l1 qp 0 0 nmos_lvt l=20n nfin=1",
