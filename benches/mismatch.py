@@ -565,7 +565,7 @@ def timing_deck(cells, vdd, cm, ics):
     the strongarm."""
     dvt = np.zeros((1, off.N_COLUMNS))
     deck = bank_deck(cells, dvt, [0], np.array([TIMING_LEVEL]), np.array([cm]), [ics], vdd, ".options klu")
-    names = ["v(ck_0)", "v(xs_0.di_n)", "v(xs_0.di_p)", "v(xs_0.o_n)", "v(xs_0.o_p)"]
+    names = ["v(ck_0)", "v(dn_0)", "v(dp_0)", "v(xs_0.o_n)", "v(xs_0.o_p)"]   # dn_0 dp_0: the strongarm's di_n di_p
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
            f"tran {TIMING_STEP:.3e} {Bank.t_read(1):.6e} 0 {TIMING_STEP:.3e} uic",
            "wrdata timing.txt " + " ".join(names), f"echo {TIMING_DONE}", ".endc"]

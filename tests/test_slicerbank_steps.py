@@ -94,7 +94,7 @@ class BankDeckTest(unittest.TestCase):
         self.assertIn("Xsa0 ", d)
         self.assertNotIn("Xsa1 ", d)
         self.assertIn(f"tran {sb.TIMING_STEP:.3e} {sb.t_read(1):.6e} 0 {sb.TIMING_STEP:.3e} uic", d)
-        self.assertIn("wrdata timing.txt v(ck0) v(xsa0.di_n) v(xsa0.di_p) v(xsa0.o_n) v(xsa0.o_p)", d)
+        self.assertIn("wrdata timing.txt v(ck0) v(dn0) v(dp0) v(xsa0.o_n) v(xsa0.o_p)", d)
         self.assertIn(f"Vip0 isp0 cm dc {sb.TIMING_LEVEL / 2 * sb.ctleout.source_gain():.6g}", d)
         self.assertNotIn("REC", d)
 

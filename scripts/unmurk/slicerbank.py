@@ -551,7 +551,7 @@ def timing_deck(vcm, dac_ic, cells_text, t0=T0):
     deck = bank_deck([(0, 0)], vcm, dac_ic, cells_text, window=(TIMING_LEVEL, 2 * TIMING_LEVEL), n_sar=1,
                      tmax=TIMING_STEP, title="slicer timing", n_warm=1, t0=t0)
     head = deck.split("\n.control\n", 1)[0]
-    names = ["v(ck0)", "v(xsa0.di_n)", "v(xsa0.di_p)", "v(xsa0.o_n)", "v(xsa0.o_p)"]
+    names = ["v(ck0)", "v(dn0)", "v(dp0)", "v(xsa0.o_n)", "v(xsa0.o_p)"]   # dn0 dp0: the strongarm's di_n di_p
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
            f"tran {TIMING_STEP:.3e} {t_read(1, t0):.6e} 0 {TIMING_STEP:.3e} uic",
            "wrdata timing.txt " + " ".join(names), f"echo {TIMING_DONE}", ".endc", ".end", ""]
