@@ -56,6 +56,7 @@ WIRE_ESTIMATES = {
     "cw_ck2": 1.05e-15,
     "cw_ck_word": 1.05e-15,
     "cw_slicer_q": 1.13e-15,
+    "cw_dfe_fb": 0.76e-15,
 }
 TOP = 12            # rows listed under "moved most"
 

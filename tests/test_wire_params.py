@@ -38,7 +38,10 @@ class WireParams(unittest.TestCase):
     def test_defaults_are_cwire(self):
         p = params(ngspice.wire_param_lines(HEADER))
         self.assertEqual(sorted(p), sorted(ngspice.WIRE_PARAMS))
-        self.assertTrue(all(v == "{cwire}" for v in p.values()))
+        self.assertTrue(all(v == ngspice.WIRE_DEFAULTS.get(k, "{cwire}") for k, v in p.items()))
+        # the DFE's feedback net defaults to its floorplan estimate, every other net to cwire
+        self.assertEqual(p["cw_dfe_fb"], "7.6e-16")
+        self.assertEqual(sum(v != "{cwire}" for v in p.values()), 1)
 
     def test_a_value_in_the_header_wins(self):
         h = HEADER + ".param cw_ctle_out=2e-15\n.param cw_ctle_mid=3e-15\n"
@@ -81,7 +84,7 @@ class WireParams(unittest.TestCase):
             finally:
                 ngspice._told_by_hand = False
         for n in ngspice.WIRE_PARAMS:
-            self.assertIn(f".param {n}={{cwire}}\n", text)
+            self.assertIn(f".param {n}={ngspice.WIRE_DEFAULTS.get(n, '{cwire}')}\n", text)
         self.assertIn(".param cwire=1.5e-16\n", text)
 
     def test_every_parameter_is_used_and_every_use_is_known(self):

@@ -170,12 +170,19 @@ WIRE_PARAMS = (
     "cw_ck2",         # ck2: clk_div to the four deserialisers
     "cw_ck_word",     # ck_word (ck4): clk_div to the four deserialisers (the deser benches')
     "cw_slicer_q",    # se so sa sb _p/_n: each slicer to its deserialiser
+    "cw_dfe_fb",      # a data slicer's q_p/q_n on to the other half's tap (and data_o's to the
+                      # error slicers' taps): the DFE's feedback net, beside cw_slicer_q
 )
+
+# The defaults that are not cwire: the DFE's feedback net defaults to the floorplan sketch's
+# estimate (docs: the slice's floorplan sketch), since its wire is the loop's own delay.
+WIRE_DEFAULTS = {"cw_dfe_fb": "7.6e-16"}
 
 
 def wire_param_lines(header):
-    """The `.param NAME={cwire}` lines for the names of WIRE_PARAMS that the corner header
-    `header` does not set, in WIRE_PARAMS's order (none when it sets them all).  Every
+    """The `.param NAME={cwire}` lines (NAME=WIRE_DEFAULTS[NAME] where it holds one) for the names
+    of WIRE_PARAMS that the corner header `header` does not set, in WIRE_PARAMS's order (none
+    when it sets them all).  Every
     `.param` line of the header must read `.param NAME=VALUE`; a cw_ name that WIRE_PARAMS
     does not hold, a cw_ value that is no number of farads (finite, not negative), a header
     without cwire or one that sets a name twice raises SpiceError: a load that a deck would
@@ -204,7 +211,7 @@ def wire_param_lines(header):
                 raise SpiceError(f"the corner header sets {name}={value}: not a load in farads")
     if "cwire" not in seen:
         raise SpiceError("the corner header sets no cwire, the default of every wire load")
-    return [f".param {n}={{cwire}}" for n in WIRE_PARAMS if n not in seen]
+    return [f".param {n}={WIRE_DEFAULTS.get(n, '{cwire}')}" for n in WIRE_PARAMS if n not in seen]
 
 
 def cells_text(cells):

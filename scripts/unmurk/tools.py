@@ -46,6 +46,7 @@ BENCH_TOOLS = {
     "channel": ["ngspice"],
     "deser": ["ngspice"],
     "threshold": ["ngspice", "openvaf"],
+    "dfe": ["ngspice"],
     "logic": ["verilator", "make", CXX],
     "flow": ["make", "yosys", "openroad"],
 }

@@ -33,6 +33,7 @@ estimates and at twice them. When the blocks are laid out, extracted wiring repl
 | clk_div | 60 | 92 | 0.93 | 0 | 0 | 0.93 | 1.8 x 0.54 |
 | deser_1to4 (each of 2) | 268 | 306 | 3.68 | 0 | 0 | 3.7 | 4.6 x 0.81 |
 | deser_1to4d (each of 2) | 220 | 246 | 3.00 | 0 | 0 | 3.0 | 4.6 x 0.81 (drawn as wide as deser_1to4) |
+| dfe_tap (each of 4, the DFE lane) | 64 | 268 | 1.73 | 0 | 0 | 1.7 | 2.2 x 0.81 (not yet in the slice) |
 
 The passives set the size of the slice: rx_term's 2 pF, bias_gen's 1 pF and the thr_dacs'
 ladders are almost all of its area; the slicers, clock buffers, divider and deserialisers fit
@@ -108,13 +109,15 @@ designs (ground and coupling together); vias and a neighbour's switching are not
 | ck2 | clk_div -> the four deserialisers | 2.2 | 3.7 | up the deserialiser column (3.24 + 0.5), across to it (1) and into each (1.15) |
 | ck_word (ck4) | clk_div -> the four deserialisers | 2.2 | 3.7 | as ck2, within the slice; the route on to the logic is the logic's |
 | se so sa sb _p/n | each slicer -> its deserialiser | 2.0 | 4.4 | the longest: up past the clock row from the fourth slicer row to the fourth deserialiser row (4.4), reaches (0.8 + 1.15) |
+| so, se _p/n on to the DFE's taps | data_o's q -> the taps of data_e, err_b and err_a; data_e's q -> data_o's tap | 1.8 | 2.43 | the longest, data_o's: down one slicer row to data_e's tap and up two to err_a's (2.43), reaches into its slicer (0.6) and into each of three taps (3 x 0.4); each tap beside its slicer in the slicer's row (the DFE lane, later) |
 
 ## Estimates per parameter
 
 C = M4 length x 0.189434 fF/um + M5 length x 0.171593 fF/um, rounded to 0.01 fF; a parameter
 that groups nets takes its longest. These are the values of `make wires` case (b) (twice them
 in case (c)); scripts/wire_report.py holds the same figures, and its tests compare the two.
-Today every one of them is cwire, 0.15 fF.
+Today every one of them is cwire, 0.15 fF, but cw_dfe_fb, whose default is its estimate (the
+DFE loop's own wire, in the bench `dfe` alone until the DFE lane).
 
 | parameter | nets | M4 (um) | M5 (um) | estimate (fF) |
 |---|---|---|---|---|
@@ -129,6 +132,7 @@ Today every one of them is cwire, 0.15 fF.
 | cw_ck2 | ck2 | 2.2 | 3.7 | 1.05 |
 | cw_ck_word | ck_word (ck4 in the deserialiser benches) | 2.2 | 3.7 | 1.05 |
 | cw_slicer_q | se so sa sb _p/n | 2.0 | 4.4 | 1.13 |
+| cw_dfe_fb | so, se _p/n on to the DFE's taps, beside cw_slicer_q | 1.8 | 2.43 | 0.76 |
 
 ## Where the parameters apply
 

@@ -83,6 +83,28 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   the same nodes (an error slicer's clock on a data slicer's, at the mask's
   centre) moves them 3 to 6 % further out (benches/slicer_drive.py).
 
+## The DFE tap (`dfe_tap`; the DFE mode, not yet in the slice)
+- Ports, in order: `di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss`.
+- `di_n`, `di_p`: a strongarm's integrating nodes, the strongarm's ports of those names
+  (every strongarm instance carries them, before `vdd vss`; where no tap hangs, two local
+  nets that go nowhere).
+- `fb_p`, `fb_n`: the other half's decision, that strongarm's `q_p`, `q_n` (full-swing
+  CMOS), into the tap's own two inverters; the net from one slicer's q to the taps it
+  feeds carries `Cw_<net> <net> vss {cw_dfe_fb}` beside the slice's `{cw_slicer_q}`
+  (the floorplan sketch's estimate, 0.76 fF, is its default).  A previous decision 1
+  raises this slicer's trip point: the tap subtracts h x sign(previous decision).
+- `ck`: this slicer's clock (the tap's tail conducts while it is high).
+- `c0..c4`: the tap code, magnitude only, bit 0 the LSB, 0..31; code 0: no tail
+  current, the tap is off.  Static CMOS logic outputs, one set of five lines shared by
+  the four slicers' taps; each line into the tap's own two inverters (the benches drive
+  each line through trimlines.R_LINE from its rail, as the trim lines).
+- In the slice (the DFE lane, later): data_e's tap from data_o's decision, data_o's from
+  data_e's, err_a's and err_b's from data_o's (they decide the even bits, as data_e).
+- The bench `dfe` measures the tap's equivalent input h(code) (half the trip-point
+  difference with the previous decision 1 and 0) at every code on both data slicers, and
+  the loop's slack; the model takes h from the same block run
+  (scripts/unmurk/dfetap.py, block_record: `dfe_tap_v`, `dfe_settle_s`, `dfe_slack_s`).
+
 ## Clocks
 - Bench clocks: `ck_i` and its complement `ck_ib` (6.25 GHz, 180 degrees
   apart: ck_ib is ck_i delayed by one UI, 80 ps) and the interpolated
