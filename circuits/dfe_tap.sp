@@ -16,7 +16,7 @@ Ncn0 di_n cd0 xn0 vss nmos_rvt l=20n nfin=1
 Np0 xp0 gp s0 vss nmos_rvt l=20n nfin=1
 Nn0 xn0 gn s0 vss nmos_rvt l=20n nfin=1
 Nk0 s0 ck e0_0 vss nmos_rvt l=20n nfin=1
-Nb0_0 e0_0 cd0 vss vss nmos_rvt l=20n nfin=1
+Nb0_0 e0_0 cd0 vss vss nmos_lvt l=20n nfin=1
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp0 xp0 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn0 xn0 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -32,7 +32,7 @@ Ncn1 di_n cd1 xn1 vss nmos_rvt l=20n nfin=2
 Np1 xp1 gp s1 vss nmos_rvt l=20n nfin=2
 Nn1 xn1 gn s1 vss nmos_rvt l=20n nfin=2
 Nk1 s1 ck e1_0 vss nmos_rvt l=20n nfin=2
-Nb1_0 e1_0 cd1 vss vss nmos_rvt l=20n nfin=2
+Nb1_0 e1_0 cd1 vss vss nmos_lvt l=20n nfin=2
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp1 xp1 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn1 xn1 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -48,7 +48,7 @@ Ncn2 di_n cd2 xn2 vss nmos_rvt l=20n nfin=4
 Np2 xp2 gp s2 vss nmos_rvt l=20n nfin=4
 Nn2 xn2 gn s2 vss nmos_rvt l=20n nfin=4
 Nk2 s2 ck e2_0 vss nmos_rvt l=20n nfin=4
-Nb2_0 e2_0 cd2 vss vss nmos_rvt l=20n nfin=4
+Nb2_0 e2_0 cd2 vss vss nmos_lvt l=20n nfin=4
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp2 xp2 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn2 xn2 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -64,7 +64,7 @@ Ncn3 di_n cd3 xn3 vss nmos_rvt l=20n nfin=8
 Np3 xp3 gp s3 vss nmos_rvt l=20n nfin=8
 Nn3 xn3 gn s3 vss nmos_rvt l=20n nfin=8
 Nk3 s3 ck e3_0 vss nmos_rvt l=20n nfin=8
-Nb3_0 e3_0 cd3 vss vss nmos_rvt l=20n nfin=8
+Nb3_0 e3_0 cd3 vss vss nmos_lvt l=20n nfin=8
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp3 xp3 ck vdd vdd pmos_lvt l=20n nfin=2
 Nrn3 xn3 ck vdd vdd pmos_lvt l=20n nfin=2
@@ -80,7 +80,7 @@ Ncn4 di_n cd4 xn4 vss nmos_rvt l=20n nfin=16
 Np4 xp4 gp s4 vss nmos_rvt l=20n nfin=16
 Nn4 xn4 gn s4 vss nmos_rvt l=20n nfin=16
 Nk4 s4 ck e4_0 vss nmos_rvt l=20n nfin=16
-Nb4_0 e4_0 cd4 vss vss nmos_rvt l=20n nfin=16
+Nb4_0 e4_0 cd4 vss vss nmos_lvt l=20n nfin=16
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp4 xp4 ck vdd vdd pmos_lvt l=20n nfin=4
 Nrn4 xn4 ck vdd vdd pmos_lvt l=20n nfin=4
