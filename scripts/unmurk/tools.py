@@ -47,6 +47,7 @@ BENCH_TOOLS = {
     "channel": ["ngspice"],
     "deser": ["ngspice"],
     "threshold": ["ngspice", "openvaf"],
+    "dfe": ["ngspice"],
     "logic": ["verilator", "make", CXX],
     "flow": ["make", "yosys", "openroad"],
 }
