@@ -207,7 +207,7 @@ within that band. The tap driven reads back in CODES[28:24].
   moves `tap_o` at once (mode 2's code, or 0 in modes 0 and 3) but not the
   adapted codes, which wait for the next start.
 - Training time, logic bench (synthetic sets, the model, seed 1, commit
-  0c82cbf; `python3 benches/logic.py`): the 24 dB channel with the tap
+  0088dd4; `python3 benches/logic.py`): the 24 dB channel with the tap
   searched trained in 60,879 core cycles (974,064 bits, 384 measurements,
   three scans: CTLE, tap, CTLE) and locked with tap 14, where the CTLE-only
   mode halves V and fails at the floor; with a forced tap of 3 on the 8 dB
