@@ -17,6 +17,7 @@ unchanged. Before: the figures of the leaner logic (notes: the leaner logic, com
 
 Every flow row of the limits file is met. The worst setup path at slow is still the read
 multiplexer, paddr_i[2] to prdata_o[4] (13.1 ps), now of 22 words. Detailed routing took
-2,048 CPU s (1,976 user, 72 system, its log) against 1,320 before; the machine ran other
-helpers' model benches beside it, so the flow's CPU and wall time compare poorly. Generic
+2,048 CPU s (1,976 user, 72 system, its log) against 1,320 before; the machine carried other
+benches' runs beside it (the logic bench's among them), so the flow's CPU and wall time
+compare poorly. Generic
 cells (`make synth`): 5,333 and 719 flip-flops, against 5,197 and 698 before.
