@@ -84,30 +84,41 @@
 //      (boost_o, pw_o held there; tscan_o = 1, the sequencer's status 5);
 //   3. a CTLE scan at the best tap, then a tap scan at the best code, and so
 //      on, until a scan after the first finds nothing better than the best
-//      it started from, or MAX_SCANS scans have run (then not converged).
+//      it started from (the pair agrees), or a tap scan ends with no
+//      opening of MIN_W: the start is done;
+//   4. the same from a second start tap, 31 (the top), and then a third,
+//      TAP_START / 2 = 8: a CTLE scan at that tap, then on as in 3;
+//   at most MAX_SCANS scans at one V (then not converged).
 // Each scan after the first starts from the best so far and its score
 // (Wbest, min(pL, pR)): the setting it starts from is one of the settings it
 // visits, so it only moves to a strictly wider eye, and its bound drops
 // most settings after one count.  Why this finds the widest equalised eye:
 // each scan is exhaustive along its own axis (every CTLE code at a tap,
-// every tap at a code), and the search ends only where neither axis holds a
+// every tap at a code), and a start ends only where neither axis holds a
 // wider eye: a setting that no single change of the CTLE code or of the tap
 // improves.  That is the best over all 128 x 32 settings when the best tap
 // at each code and the best code at each tap move together smoothly (the
 // tap cancels the first post-cursor, the CTLE the rest); nothing promises
-// it in general, and a full scan of the 4096 settings (some 30 times the
-// CTLE-only scan's counts) was left out for its training time: the model
-// bench's DFE rows compare the adapted setting with the exhaustive best.  The start tap TAP_START = 16 (mid-range, 35 mV
-// on the logic bench's synthetic record): the tap that helps most is the
-// one that cancels the first post-cursor, which on a channel long enough to
-// need the tap is well above 0; at 28 dB the CTLE alone may open no code at
-// tap 0 (the V-halving fallback below).  When the first CTLE scan opens no
-// code, the tap scan runs at the code it kept (the mid-range (8, 4)).
-// V is halved only when a tap scan ends with Wbest below MIN_W (the CTLE
-// scan before it found nothing either, or the tap found nothing better);
-// the search then starts again at the halved V from the first step, the tap
-// back at TAP_START.  The lock floor then refuses the halved V, as in the
-// CTLE-only mode.
+// it in general.  On the model at ff (28 dB, a synthetic tap record) a
+// search from 16 alone settled at boost 15, peak width 0, tap 14 (0.385 UI)
+// where the sweep's best was peak width 1 at tap 31 (0.444 UI): the codes
+// of peak width 1 were shut at taps up to 20 (notes: the DFE mode's
+// 28 dB adaptation at ff).  The further starts look at the CTLE's codes at
+// the top tap and at a low one as well; each begins from the best so far,
+// so it moves only where some code at its start tap already beats the best
+// (a basin narrower than the best at the start tap is not entered).  A full
+// scan of the 4096 settings (some 30 times the CTLE-only scan's counts) was
+// left out for its training time: the model bench's DFE rows compare the
+// adapted setting with the exhaustive best.  The first start TAP_START = 16
+// (mid-range, 35 mV on the logic bench's synthetic record): the tap that
+// helps most is the one that cancels the first post-cursor, which on a
+// channel long enough to need the tap is well above 0; at 28 dB the CTLE
+// alone may open no code at tap 0 (the V-halving fallback below).  When the
+// first CTLE scan opens no code, the tap scan runs at the code it kept (the
+// mid-range (8, 4)).  V is halved only when all three starts are done (or
+// MAX_SCANS scans have run) with Wbest below MIN_W; the search then starts
+// again at the halved V from the first step, the tap back at TAP_START.
+// The lock floor then refuses the halved V, as in the CTLE-only mode.
 // The early side with a tap on: an error slicer earlier than the tap's
 // settling (about -(loop slack)/UI x 64 phase codes, -15 to -20 expected)
 // decides before the previous decision's tap has settled, so it reads the
@@ -182,7 +193,8 @@
 // and the best code (best_*_q) from the confirming measurement on (final_q);
 // no register holds a copy of either.  In a tap scan the index's [4:0] is
 // the tap driven and the CTLE code is best_b_q, best_p_q; in a CTLE scan the
-// tap driven is best_t_q (TAP_START in the DFE search, 0 otherwise).  p_ctrl's registers (the state, the
+// tap driven is scan_t_q (the start tap, or the best tap after a tap scan;
+// 0 outside the DFE search), and best_t_q from final_q on.  p_ctrl's registers (the state, the
 // index, final_q, V's halvings, H, the window and the pulses) carry the
 // reset; p_data's are loaded before they are read and carry none.
 //
@@ -208,9 +220,10 @@
 //   EARLY_MAX = 14:   the early side's largest phase trusted with a tap on
 //                     (the settling expected at -15 to -20 codes, a code of
 //                     margin or more).
-//   MAX_SCANS = 6:    scans at one V in the DFE search (three CTLE and three
-//                     tap scans); the logic bench's DFE trainings ended after
-//                     3 (by agreement).
+//   MAX_SCANS = 12:   scans at one V in the DFE search, over the three
+//                     starts; a start that agrees at once takes three (CTLE,
+//                     tap, CTLE) and each further start one or more, so the
+//                     bound leaves room for some six moves of the best.
 //   H_MARGIN  = 1:    phase codes taken off the final H.  At the edge itself
 //                     the noise decides: in an emulation of the counts on the
 //                     model's noise-free sweeps (the tt set, one variant of
@@ -228,7 +241,7 @@ module adapt_search #(
   parameter int unsigned H_MARGIN  = 1,     // phase codes off the final H (0..62)
   parameter int unsigned TAP_START = 16,    // the DFE search's first tap (0..31)
   parameter int unsigned EARLY_MAX = 14,    // DFE: the early side's largest phase probed (0..62)
-  parameter int unsigned MAX_SCANS = 6,     // DFE: scans at one V, CTLE and tap (2..15)
+  parameter int unsigned MAX_SCANS = 12,    // DFE: scans at one V, CTLE and tap (2..15)
   localparam int unsigned SUM_W    = COUNT_W + 2  // four counts summed
 ) (
   input  wire logic               clk_i,        // core clock
@@ -267,6 +280,8 @@ module adapt_search #(
   localparam logic [2:0] PwStart    = 3'd4;
   localparam logic [7:0] MinW       = 8'(MIN_W);
   localparam logic [4:0] TapStart   = 5'(TAP_START);
+  localparam logic [4:0] TapHigh    = 5'd31;               // the second start: the top tap
+  localparam logic [4:0] TapLow     = 5'(TAP_START / 2);   // the third: half the first
   localparam logic [6:0] EarlyMax   = 7'(EARLY_MAX);
   localparam logic [3:0] MaxScans   = 4'(MAX_SCANS);
   localparam logic [6:0] HBack      = 7'(H_MARGIN + 1);
@@ -293,7 +308,9 @@ module adapt_search #(
   logic [6:0]       idx_q;      // code under scan: {boost, pw}, or the tap in [4:0] (tscan_q)
   logic [3:0]       best_b_q;
   logic [2:0]       best_p_q;
-  logic [4:0]       best_t_q;   // the tap: driven in a CTLE scan and from final_q on
+  logic [4:0]       best_t_q;   // the best tap: driven from final_q on
+  logic [4:0]       scan_t_q;   // the tap driven in a CTLE scan
+  logic [1:0]       nstart_q;   // DFE: the start tap in use (0: TAP_START, 1: 31, 2: TAP_START / 2)
   logic             tscan_q;    // the scan is of the tap (DFE), at the best CTLE code
   logic             dfe_q;      // the search of this start includes the tap
   logic             cap_q;      // the early side is capped at EARLY_MAX (a tap is on)
@@ -330,8 +347,11 @@ module adapt_search #(
   logic [5:0]       bmn_back;      // the final H: min(pL, pR) - 1 - H_MARGIN, at least 0
   logic [6:0]       fl_init;       // the early side's first failing phase: hmax + 1, capped
   logic             last_code;     // the scan's last code (127, or tap 31)
-  // ScanEnd's choices in the DFE search: halve V, end (FinalH), or the next scan
-  logic             dfe_halve, dfe_end;
+  // ScanEnd's choices in the DFE search: halve V, the next start tap, end (FinalH), or
+  // the other scan
+  logic             dfe_agree, dfe_shut, dfe_bound, dfe_sdone, dfe_more, dfe_vlow;
+  logic             dfe_halve, dfe_next, dfe_end;
+  logic [4:0]       next_start;   // the next start's tap
 
   // A count added to a side, saturating at 511 (a side passes at or below
   // thr_i, at most 255, so a saturated side fails as the whole count would).
@@ -358,12 +378,22 @@ module adapt_search #(
   assign v_cur  = v0_i >> vsh_q;
   assign fl_init = (cap_q && hmax_i > 6'(EarlyMax)) ? EarlyMax + 7'd1 : {1'b0, hmax_i} + 7'd1;
   assign last_code = tscan_q ? (idx_q[4:0] == 5'd31) : (idx_q == 7'd127);
-  // A CTLE scan is followed by a tap scan, except when it changed nothing
-  // after a tap scan (the pair agrees); a tap scan by a CTLE scan unless it
-  // changed nothing; no opening of MIN_W after a tap scan halves V (as the
-  // CTLE-only search does after its scan); MAX_SCANS scans end it.
-  assign dfe_halve = tscan_q && wb_q < MinW && v_cur != 6'd0;
-  assign dfe_end   = !dfe_halve && ((nscan_q != 4'd0 && !chg_q) || (nscan_q + 4'd1 >= MaxScans));
+  // A CTLE scan is followed by a tap scan, a tap scan by a CTLE scan, until a
+  // scan after the first changes nothing (the pair agrees) or a tap scan ends
+  // with no opening of MIN_W: then the start is done, and the next start tap's
+  // CTLE scan follows (from the best so far).  After the last start (or at
+  // MAX_SCANS scans at this V) the search ends, or halves V when no opening of
+  // MIN_W was found (as the CTLE-only search does after its scan).
+  assign dfe_agree  = (nscan_q != 4'd0) && !chg_q;
+  assign dfe_shut   = tscan_q && (wb_q < MinW);
+  assign dfe_bound  = (nscan_q + 4'd1 >= MaxScans);
+  assign dfe_sdone  = dfe_agree || dfe_shut;
+  assign dfe_more   = (nstart_q != 2'd2);
+  assign dfe_vlow   = (wb_q < MinW) && (v_cur != 6'd0);
+  assign dfe_halve  = (dfe_bound || (dfe_sdone && !dfe_more)) && dfe_vlow;
+  assign dfe_next   = !dfe_bound && dfe_sdone && dfe_more;
+  assign dfe_end    = (dfe_bound || dfe_sdone) && !dfe_halve && !dfe_next;
+  assign next_start = (nstart_q == 2'd0) ? TapHigh : TapLow;
 
   // ------------------------------------------------ state
   // Two processes of the same states: p_ctrl holds what leaves the module
@@ -375,6 +405,7 @@ module adapt_search #(
       state_q  <= Idle;
       idx_q    <= {BoostStart, PwStart};   // the code driven out of reset
       best_t_q <= '0;
+      scan_t_q <= '0;
       tscan_q  <= 1'b0;
       final_q  <= 1'b0;
       vsh_q    <= '0;
@@ -401,7 +432,10 @@ module adapt_search #(
           Idle: ;
           ScanInit: begin
             idx_q   <= '0;
-            if (fresh_q) best_t_q <= dfe_q ? TapStart : 5'd0;
+            if (fresh_q) begin
+              best_t_q <= dfe_q ? TapStart : 5'd0;
+              scan_t_q <= dfe_q ? TapStart : 5'd0;
+            end
             state_q <= CodeInit;
           end
           CodeInit: state_q <= Decide;
@@ -409,7 +443,7 @@ module adapt_search #(
             if (fsum <= wb_q) begin
               state_q <= NextCode;                 // cannot beat the best
             end else if (dl == 7'd0 && dr == 7'd0) begin
-              if (tscan_q) best_t_q <= idx_q[4:0];  // the new best tap (the rest in p_data)
+              best_t_q <= tscan_q ? idx_q[4:0] : scan_t_q;  // the new best's tap (the rest in p_data)
               state_q <= NextCode;                 // the new best (p_data)
             end else begin
               if (first_q)        h_q <= wb_q[6:1];
@@ -461,10 +495,15 @@ module adapt_search #(
               vsh_q   <= vsh_q + 3'd1;
               tscan_q <= 1'b0;
               state_q <= ScanInit;
+            end else if (dfe_next) begin
+              tscan_q  <= 1'b0;                    // a CTLE scan at the next start tap
+              scan_t_q <= next_start;
+              state_q  <= ScanInit;
             end else if (dfe_end) begin
               tscan_q <= 1'b0;
               state_q <= FinalH;
             end else begin
+              if (tscan_q) scan_t_q <= best_t_q;   // the CTLE scan at the best tap
               tscan_q <= !tscan_q;                 // the other scan, the best kept
               state_q <= ScanInit;
             end
@@ -499,6 +538,7 @@ module adapt_search #(
       cap_q    <= cap_i;
       fresh_q  <= 1'b1;
       nscan_q  <= '0;
+      nstart_q <= '0;
       sbound_q <= 1'b0;
     end else if (!abort_i) begin
       unique case (state_q)
@@ -567,12 +607,15 @@ module adapt_search #(
               fresh_q <= 1'b1;
             end
           end else if (dfe_halve) begin
-            vnew_q  <= 1'b1;
-            fresh_q <= 1'b1;
-            nscan_q <= '0;
+            vnew_q   <= 1'b1;
+            fresh_q  <= 1'b1;
+            nscan_q  <= '0;
+            nstart_q <= '0;
           end else begin
             nscan_q <= nscan_q + 4'd1;
-            if (dfe_end && !(nscan_q != 4'd0 && !chg_q)) sbound_q <= 1'b1;
+            if (dfe_next) nstart_q <= nstart_q + 2'd1;
+            // ended at the bound before the last start was done: not converged
+            if (dfe_end && dfe_bound && !(dfe_sdone && !dfe_more)) sbound_q <= 1'b1;
           end
         end
         FinalChk: begin
@@ -597,7 +640,7 @@ module adapt_search #(
                         + 17'd2;
   assign boost_o      = (final_q || tscan_q) ? best_b_q : idx_q[6:3];
   assign pw_o         = (final_q || tscan_q) ? best_p_q : idx_q[2:0];
-  assign tap_o        = (tscan_q && !final_q) ? idx_q[4:0] : best_t_q;
+  assign tap_o        = final_q ? best_t_q : tscan_q ? idx_q[4:0] : scan_t_q;
   assign tscan_o      = tscan_q && !final_q && (state_q != Idle);
   assign v_o          = v_cur;
   assign h_o          = h_q;

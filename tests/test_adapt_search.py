@@ -18,7 +18,9 @@ slicers or the two windows shows), and one that passes 0.
 The one-tap DFE's search (dfe_i, cap_i) has landscapes of its own, an
 opening pair for each code and tap (32 x code + tap), with known answers
 too: the CTLE scan at the start tap (TAP_START), the tap scan at its best
-code, again until a scan changes nothing, at most MAX_SCANS scans; the
+code, again until a scan changes nothing; then the same from the further
+start taps 31 and TAP_START / 2, each from the best so far; at most
+MAX_SCANS scans at one V; the
 early side capped at EARLY_MAX with a tap on (an early phase beyond it is
 never trusted, whatever it reads); V halved when a tap scan ends with no
 opening of UI/8.
@@ -42,7 +44,8 @@ RTL = ROOT / "rtl" / "adapt_search.sv"
 START = (8, 4)          # the code kept when no code opens (the module's start code)
 TAP_START = 16          # the DFE search's first tap (the module's default)
 EARLY_MAX = 14          # the early side's largest phase trusted with a tap on (the default)
-MAX_SCANS = 6
+MAX_SCANS = 12
+START_TAPS = (16, 31, 8)   # TAP_START, the top tap, TAP_START / 2
 
 
 def idx(boost, pw):
@@ -583,9 +586,11 @@ class DfeSearch(SearchCase):
         tsc = [m for m in scans if m["tscan"] == 1]
         self.assertTrue(all((m["boost"], m["pw"]) == (6, 3) for m in tsc))
         self.assertEqual([m["tap"] for m in tsc], sorted(m["tap"] for m in tsc))
-        # three scans: CTLE at 16, taps at (6, 3), CTLE at 22 (after the tap scan)
+        # then CTLE scans alone: at 22 (the pair agrees), at the further starts 31 and 8
         after = scans[first_t + len(tsc):]
-        self.assertTrue(after and all(m["tscan"] == 0 and m["tap"] == 22 for m in after))
+        self.assertTrue(after and all(m["tscan"] == 0 for m in after))
+        taps = [m["tap"] for m in after]
+        self.assertEqual([t for i, t in enumerate(taps) if i == 0 or taps[i - 1] != t], [22, 31, 8])
         self.assertGreater(res["tscan_cycles"], 0)
 
     def test_nothing_open_at_the_start_tap(self):
@@ -648,16 +653,56 @@ class DfeSearch(SearchCase):
         self.assertEqual((first5["tscan"], first5["tap"]), (0, TAP_START))
 
     def test_scan_bound(self):
-        # a chain: each scan finds a better setting one step on, so only MAX_SCANS (6) ends it,
-        # not converged: CTLE at 16 -> (1, 0); taps -> 18; CTLE -> (2, 0); taps -> 20;
-        # CTLE -> (3, 0); taps -> 22
+        # a chain: each scan finds a better setting one step on, so only MAX_SCANS (12) ends
+        # it, not converged: CTLE at 16 -> (1, 0); taps -> 18; CTLE -> (2, 0); taps -> 20;
+        # ... CTLE -> (6, 0); taps -> 28 (openings 3 .. 14, the early cap not reached)
         L, R = flat_taps()
-        chain = [((1, 0), 16, 5), ((1, 0), 18, 6), ((2, 0), 18, 7), ((2, 0), 20, 8),
-                 ((3, 0), 20, 9), ((3, 0), 22, 10), ((4, 0), 22, 11), ((4, 0), 24, 12)]
-        for (b, p), t, o in chain:
-            L[tidx(b, p, t)] = R[tidx(b, p, t)] = o
+        o = 3
+        for k in range(6):
+            for t in (16 + 2 * k, 18 + 2 * k):
+                L[tidx(k + 1, 0, t)] = R[tidx(k + 1, 0, t)] = o
+                o += 1
+        L[tidx(7, 0, 28)], R[tidx(7, 0, 28)] = 14, 20      # one more step, past the bound
         res, meas = self.dfe([(0, L, R)])
-        self.assertEqual(self.result(res), (3, 0, 22, 11, 9, 0))
-        # six scans: the scan kind changes five times before the confirming measurement
+        self.assertEqual(self.result(res), (6, 0, 28, 11, 13, 0))
+        # twelve scans: the scan kind changes eleven times before the confirming measurement
         kinds = [m["tscan"] for m in meas if m["final"] == 0]
         self.assertEqual(sum(1 for a, b in zip(kinds, kinds[1:]) if a != b), MAX_SCANS - 1)
+
+    def test_second_start_at_the_top_tap(self):
+        # two basins: (15, 0) opens 8 - |t - 12| (taps 4..20), (15, 1) only from tap 24 on,
+        # 6 + (t - 24): from 16 the pair settles at (15, 0), tap 12 (18 phases); the CTLE scan
+        # at the top tap 31 finds (15, 1) wider (28); the tap scan there keeps 31
+        L, R = flat_taps()
+        for t in range(4, 21):
+            L[tidx(15, 0, t)] = R[tidx(15, 0, t)] = 8 - abs(t - 12)
+        for t in range(24, 32):
+            L[tidx(15, 1, t)] = R[tidx(15, 1, t)] = 6 + (t - 24)
+        res, meas = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res), (15, 1, 31, 11, 12, 1))
+        ctle_taps = [m["tap"] for m in meas if m["final"] == 0 and m["tscan"] == 0]
+        self.assertEqual([t for i, t in enumerate(ctle_taps) if i == 0 or ctle_taps[i - 1] != t],
+                         [16, 12, 31, 8])
+
+    def test_third_start_at_half_the_first(self):
+        # (15, 0) opens 5 at taps 14..18 only; (2, 0) opens 8 at tap 8 and 10 at tap 6: the
+        # starts 16 and 31 keep (15, 0); the CTLE scan at 8 finds (2, 0), the tap scan 6
+        L, R = flat_taps()
+        for t in range(14, 19):
+            L[tidx(15, 0, t)] = R[tidx(15, 0, t)] = 5
+        L[tidx(2, 0, 8)] = R[tidx(2, 0, 8)] = 8
+        L[tidx(2, 0, 6)] = R[tidx(2, 0, 6)] = 10
+        res, _ = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res), (2, 0, 6, 11, 9, 1))
+
+    def test_a_later_start_keeps_a_narrower_basin_out(self):
+        # the later starts begin from the best so far: (2, 0) opens 3 at tap 8 (narrower than
+        # the best, 5 + 5 at (15, 0)) and 14 at tap 6, but its scan at 8 cannot beat the best,
+        # so tap 6 is never tried there: the stated limit of the search
+        L, R = flat_taps()
+        for t in range(14, 19):
+            L[tidx(15, 0, t)] = R[tidx(15, 0, t)] = 5
+        L[tidx(2, 0, 8)] = R[tidx(2, 0, 8)] = 3
+        L[tidx(2, 0, 6)] = R[tidx(2, 0, 6)] = 14
+        res, _ = self.dfe([(0, L, R)])
+        self.assertEqual(self.result(res)[:3], (15, 0, 16))

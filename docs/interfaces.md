@@ -180,13 +180,15 @@ within that band. The tap driven reads back in CODES[28:24].
 - The search (adapt_search's header gives it in full): a scan of the 128
   CTLE codes at a start tap of 16 (mid-range), then a scan of the 32 taps at
   the best code, then the CTLE's again at the best tap, and so on until a
-  scan after the first finds no wider eye than the best it started from, or
-  six scans have run. Each scan scores as the CTLE-only scan does (the eye's
-  width at V, each side apart) and starts from the best so far, so it moves
-  only to a wider eye. Status 5 while a tap scan runs, 2 otherwise. When a
-  tap scan ends with no setting open by UI/8, V is halved and the search
-  starts again at the start tap (and the lock floor then refuses the halved
-  V: status 12, as in the CTLE-only mode).
+  scan after the first finds no wider eye than the best it started from;
+  then the same from the start taps 31 and 8, each beginning with a CTLE
+  scan at its tap; at most twelve scans at one V. Each scan scores as the
+  CTLE-only scan does (the eye's width at V, each side apart) and starts from
+  the best so far, so it moves only to a wider eye. Status 5 while a tap scan
+  runs, 2 otherwise. When the three starts end with no setting open by UI/8,
+  V is halved and the search starts again at the first start tap (and the
+  lock floor then refuses the halved V: status 12, as in the CTLE-only
+  mode).
 - The early side with a tap on (modes 1 and 2): an error slicer earlier than
   the tap's settling (about -(loop slack)/UI x 64 phase codes, -15 to -20
   expected) decides before the previous decision's tap has settled and sees
