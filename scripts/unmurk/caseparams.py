@@ -325,7 +325,8 @@ def logic_sets():
     floor of 1, not a host's 12), at 24 dB no code opens UI/8 at 14 codes and
     V is halved to 3, at 28 dB likewise; with the tap searched, 24 dB locks
     (tap 14, V 14, H 10) and 28 dB still halves V (to 7); logic bench, seed 1,
-    commit 0088dd4, the 28 dB CTLE-only run by hand with the bench's build).
+    commits 0088dd4 and b2a0a4b, the 28 dB CTLE-only run by hand with the
+    bench's build of 0088dd4).
     params_logic and params_logic_long carry the DFE record (dfe_tap_v,
     dfe_settle_s) of LOGIC_DFE_STEP_V and LOGIC_DFE_SETTLE_S, so that the
     bench's DFE cases can drive a tap; at tap 0 it adds nothing, so the

@@ -209,15 +209,17 @@ within that band. The tap driven reads back in CODES[28:24].
   moves `tap_o` at once (mode 2's code, or 0 in modes 0 and 3) but not the
   adapted codes, which wait for the next start.
 - Training time, logic bench (synthetic sets, the model, seed 1, commit
-  0088dd4; `python3 benches/logic.py`): the 24 dB channel with the tap
-  searched trained in 60,879 core cycles (974,064 bits, 384 measurements,
-  three scans: CTLE, tap, CTLE) and locked with tap 14, where the CTLE-only
-  mode halves V and fails at the floor; with a forced tap of 3 on the 8 dB
-  channel, 74,003 cycles (1,184,048 bits, CTLE scan only). The CTLE-only
-  trainings of the same bench take 38,147 to 57,803 cycles (610,352 to
-  924,848 bits, 8 to 16 dB), so the DFE search cost 1.05 to 1.6 times them
-  there. On the model with the corner's parameters (the DFE model bench) it
-  was not run here.
+  b2a0a4b; `python3 benches/logic.py`): the 24 dB channel with the tap
+  searched trained in 89,407 core cycles (1,430,512 bits, 641 measurements,
+  five scans: CTLE, tap and CTLE from the first start, a CTLE scan at each
+  further start) and locked with tap 14, where the CTLE-only mode halves V
+  and fails at the floor; with a forced tap of 3 on the 8 dB channel, 74,003
+  cycles (1,184,048 bits, CTLE scan only). The CTLE-only trainings of the
+  same bench take 38,147 to 57,803 cycles (610,352 to 924,848 bits, 8 to
+  16 dB): the DFE search cost 1.5 to 2.3 times them there. The bound is the
+  CTLE-only scan's: 4096 measurements (about 430,000 cycles at the reset
+  values), well inside TIMEOUT_ADAPT. On the model with a corner's
+  parameters (the DFE model bench) it was not run here.
 
 **When the logic declares lock.** Status 4 (state 4, `lock_o` = 1) means that
 three things held, each with its own failure (state 5, `done_o` = 1, `lock_o`
