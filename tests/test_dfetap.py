@@ -258,9 +258,9 @@ class Probe(unittest.TestCase):
                 self.assertNotIn(w[1].lower(), ("gp", "gn"), ln)
         with self.assertRaises(dt.TapError):
             dt.probe_cell("* nothing\n")
-        # a cell whose inverters were renamed away: no pair gates to drive
+        # a cell whose inverters drive other nets: the pair's gates would not be driven
         with self.assertRaises(dt.TapError):
-            dt.probe_cell(cells.replace(" gp ", " gq ").replace(" gn ", " gm "))
+            dt.probe_cell(cells.replace("Ngp_n gp ", "Ngp_n gq ").replace("Ngp_p gp ", "Ngp_p gq "))
 
     def test_read_probe(self):
         log = "P 0 1e-6\nP 1 -1e-6\nP 2 5e-7\n"
@@ -272,3 +272,43 @@ class Probe(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Decks(unittest.TestCase):
+    DAC = (0.35, 0.35, {"di_cm": 0.35})
+
+    def cells(self):
+        import os
+        from unittest import mock
+        from unmurk import ngspice
+        env = {k: v for k, v in os.environ.items() if not k.startswith(("SIGNOFF_", "UNMURK_"))}
+        env["UNMURK_CORNER"] = "tt"
+        old = ngspice._told_by_hand
+        ngspice._told_by_hand = True          # no by-hand notice on stderr from the decks' header
+        self.addCleanup(setattr, ngspice, "_told_by_hand", old)
+        with mock.patch.dict(os.environ, env, clear=True):
+            return ngspice.cells_text(dt.CELLS), env
+
+    def test_each_tap_takes_the_other_halfs_decision(self):
+        import os
+        from unittest import mock
+        cells, env = self.cells()
+        with mock.patch.dict(os.environ, env, clear=True):
+            deck, n = dt.bank_deck(cells, [(0, 5, "e", {1: (0.0, 0.02), 0: (-0.02, 0.0)})], 0.53, self.DAC, "t", 2)
+            loop = dt.loop_deck(cells, [31], {"e": ({31: 0.07}, {31: -0.07}), "o": ({31: 0.07}, {31: -0.07})},
+                                0.53, self.DAC)
+        self.assertEqual(n, 5)
+        self.assertIn("Xte0 dne0 dpe0 qpo0 qno0 cke0 c0_0 c0_1 c0_2 c0_3 c0_4 vdds 0 dfe_tap", deck)
+        self.assertIn("Xto0 dno0 dpo0 qpe0 qne0 cko0 c0_0 c0_1 c0_2 c0_3 c0_4 vdds 0 dfe_tap", deck)
+        self.assertIn("dne0 dpe0 vdds 0 strongarm", deck)
+        # code 5: bits 0 and 2 high, through the logic output's R_LINE
+        self.assertIn("Rcl0_0 c0_0 vdd 2000", deck)
+        self.assertIn("Rcl0_1 c0_1 0 2000", deck)
+        self.assertIn("Rcl0_2 c0_2 vdd 2000", deck)
+        # the feedback nets carry their own wire beside the slice's q wire
+        self.assertIn("Cf_qpo0 qpo0 0 {cw_dfe_fb}", deck)
+        self.assertIn("Cw_qpo0 qpo0 0 {cw_slicer_q}", deck)
+        # the loop run: the error slicers' taps on data_o's decision
+        self.assertIn("Xtra0 vdds vdds qpo0 qno0 cka0", loop)
+        self.assertIn("Xtrb0 vdds vdds qpo0 qno0 cka0", loop)
+        self.assertNotIn("Xtra0", deck)

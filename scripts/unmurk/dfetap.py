@@ -254,11 +254,14 @@ def code_bits(code):
     return [(c >> k) & 1 for k in range(N_BITS)]
 
 
+GATES = ("gp", "gn")     # the pair's gates in the cell: gp on di_p's side, gn on di_n's
+
+
 def probe_cell(cells):
-    """The tap without its two input inverters, as `dfe_tap_probe di_n di_p gp gn ck c0..c4 vdd
-    vss`: every device of dfe_tap whose drain is gp or gn left out, the nets gp / gn made
-    ports (the pair's gates, which the probe drives).  No dfe_tap, or a cell without exactly
-    those two inverters' four devices, raises TapError."""
+    """The tap without the two inverters that drive its pair, as `dfe_tap_probe di_n di_p gp gn ck
+    c0..c4 vdd vss`: every device of dfe_tap whose drain is gp or gn left out, and those two
+    nets made ports (the probe drives them).  No dfe_tap, or a cell in which gp and gn are not
+    each driven and each on a device of the pair, raises TapError."""
     m = re.search(r"^\s*\.subckt\s+dfe_tap\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\s*\.ends", cells,
                   re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not m:
@@ -266,19 +269,19 @@ def probe_cell(cells):
     ports = m.group(1).replace("\n+", " ").split()
     if ports[:4] != ["di_n", "di_p", "fb_p", "fb_n"]:
         raise TapError(f"dfe_tap's ports begin {ports[:4]}, not di_n di_p fb_p fb_n")
-    body, dropped = [], 0
+    body, dropped, gates = [], set(), set()
     for ln in m.group(2).splitlines():
         w = ln.split()
-        if w and w[0][0] in "Nn" and w[1].lower() in ("gp", "gn"):
-            dropped += 1
+        if w and w[0][0] in "Nn" and len(w) > 2 and w[1].lower() in GATES:
+            dropped.add(w[1].lower())
             continue
-        if w and w[0].lower() in ("cw_gp", "cw_gn"):
-            body.append(ln)
-            continue
+        if w and w[0][0] in "Nn" and len(w) > 2 and w[2].lower() in GATES:
+            gates.add(w[2].lower())
         body.append(ln)
-    if dropped != 4:
-        raise TapError(f"dfe_tap: {dropped} devices drive gp / gn, 4 (two inverters) expected")
-    return "\n".join([".subckt dfe_tap_probe di_n di_p gp gn " + " ".join(ports[4:])] + body
+    if dropped != set(GATES) or gates != set(GATES):
+        raise TapError(f"dfe_tap: the pair's gates {GATES} are not each driven in the cell and on a "
+                       f"device of the pair (driven: {sorted(dropped)}, on a gate: {sorted(gates)})")
+    return "\n".join([".subckt dfe_tap_probe di_n di_p " + " ".join(GATES) + " " + " ".join(ports[4:])] + body
                      + [".ends dfe_tap_probe", ""])
 
 
@@ -575,7 +578,8 @@ def _pwl(h, levels, cm, sign, g):
     return "PWL(" + " ".join(f"{a:.5e} {b:.6f}" for a, b in pts) + ")"
 
 
-LOOP_VECTORS = ("cke", "cko", "qpe", "qpo", "xte.gp", "xte.gn", "xto.gp", "xto.gn", "xtra.gp", "xtra.gn")
+LOOP_TAPS = ("xte", "xto", "xtra")
+LOOP_VECTORS = ("cke", "cko", "qpe", "qpo") + tuple(f"{t}.{g}" for t in LOOP_TAPS for g in GATES)
 
 
 def loop_names(j):
@@ -609,19 +613,24 @@ def loop_deck(cells, codes, trips, vcm, dac):
 
 def probe_deck(cells, code, samples):
     """The probe: dfe_tap_probe (probe_cell) at `code`, tail on (ck at vdd), drains at vdd, its
-    pair's gates at each (gp, gn) of samples in turn (an .op each): echoes "P i D", D the
+    pair's gates at each sample of GATES's levels in turn (an .op each): echoes "P i D", D the
     differential drain current (di_p's less di_n's)."""
     b = code_bits(code)
     L = [f"* dfe bench: the tap's probe at code {code}, corner {ng.corner_name()} (deck written by "
          "scripts/unmurk/dfetap.py)", ng.header_text(), cells, probe_cell(cells),
          "Vdd vdd 0 {vdd}", "Vdp dp 0 {vdd}", "Vdn dn 0 {vdd}", "Vck ck vdd 0",
-         "Vgp gp 0 0", "Vgn gn 0 0",
+         *[f"V{g} {g} 0 0" for g in GATES],
          *[f"Rcl{k} c{k} {'vdd' if b[k] else 0} {trimlines.R_LINE:g}" for k in range(N_BITS)],
-         "Xp dn dp gp gn ck " + " ".join(f"c{k}" for k in range(N_BITS)) + " vdd 0 dfe_tap_probe",
+         "Xp dn dp " + " ".join(GATES) + " ck " + " ".join(f"c{k}" for k in range(N_BITS)) + " vdd 0 dfe_tap_probe",
          ".control", "set numdgt=10"]
-    for i, (a, c) in enumerate(samples):
-        L += [f"alter vgp dc = {a:.6f}", f"alter vgn dc = {c:.6f}", "op",
-              "let dd = -i(vdp) + i(vdn)", f'echo "P {i} $&dd"', "destroy all"]
+    last = None
+    for i, lv in enumerate(samples):
+        if len(lv) != len(GATES):
+            raise TapError(f"probe sample {i}: {len(lv)} gate levels, {len(GATES)} expected")
+        L += [f"alter v{g} dc = {x:.6f}" for j, (g, x) in enumerate(zip(GATES, lv))
+              if last is None or abs(last[j] - x) > 1e-7]
+        L += ["op", "let dd = -i(vdp) + i(vdn)", f'echo "P {i} $&dd"', "destroy all"]
+        last = lv
     L += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -672,15 +681,16 @@ def loop_timing(cells, tables, trips, vcm, dac, folder, log=print):
         taps = (("o", "xto", "e", "o"), ("e", "xte", "o", "e"), ("a", "xtra", "o", "e"))
         jobs = []
         for tap_half, tap, src, nxt in taps:
-            gp, gn = col(f"v({tap}{j}.gp)"), col(f"v({tap}{j}.gn)")
+            g = np.array([col(f"v({tap}{j}.{n})") for n in GATES])
             for k in range(LOOP_SKIP, LOOP_CYCLES - 2):
                 tp = next_edge(edges[src], t_edge(src, k))
                 tn = next_edge(edges[nxt], tp)
                 ts = np.arange(tp, min(tp + PER, t[-1]), PROBE_DT)
-                jobs.append((tap_half, tap, k, tp, tn, ts, np.interp(ts, t, gp), np.interp(ts, t, gn)))
+                jobs.append((tap_half, tap, k, tp, tn, ts, np.array([np.interp(ts, t, x) for x in g]).T))
+        # the gates at their rails: the previous decision 1 (gp high) and 0 (gn high)
         samples = [(v, 0.0), (0.0, v)]
         for job in jobs:
-            samples += list(zip(job[6], job[7]))
+            samples += [tuple(r) for r in job[6]]
         plog = ng.run(probe_deck(cells, code, samples), folder / f"probe_{code}", name="probe", done_marker=DONE)
         d = read_probe(plog, len(samples))
         d_up, d_dn = d[0], d[1]
@@ -688,10 +698,10 @@ def loop_timing(cells, tables, trips, vcm, dac, folder, log=print):
             raise TapError(f"probe, code {code}: the pair's current does not follow its gates "
                            f"({d_up:.3g} A with gp high, {d_dn:.3g} A with gn high)")
         pos = 2
-        for tap_half, tap, k, tp, tn, ts, a, c in jobs:
+        for tap_half, tap, k, tp, tn, ts, gl in jobs:
             dd = d[pos:pos + len(ts)]
             pos += len(ts)
-            prev = 1 if a[-1] > c[-1] else 0
+            prev = 1 if gl[-1, 0] > gl[-1, 1] else 0
             fin = d_up if prev else d_dn
             h_tab = tables["o" if tap_half == "o" else "e"] if tap_half != "a" else tables["e"]
             step = (h_tab[-1] - h_tab[0]) / (len(CODES) - 1)
