@@ -82,6 +82,11 @@ CASES = [
     ("dfe_needs_tap", "train", 12, "params_logic_long.txt", ("+dfe_cfg=00000001",)),
     ("dfe_forced", "train", 8, "params_logic.txt", ("+dfe_cfg=00000302",)),
     ("dfe_no_eye", "noeye", 16, "params_logic_long.txt", ("+dfe_cfg=00000001", "+floor=v")),
+    # the adaptation's time-out (1000 cycles; 30000 in DFE mode, past the first CTLE scan):
+    # status 10 in the CTLE-only mode, 15 with the tap searched
+    ("adapt_timeout", "adapttmo", 8, "params_logic.txt", ("+tmo_adapt=1000", "+status=10")),
+    ("dfe_adapt_timeout", "adapttmo", 12, "params_logic_long.txt",
+     ("+tmo_adapt=30000", "+status=15", "+dfe_cfg=00000001")),
 ]
 # The loss of each channel record where it is not the record's name.
 LOSS_DB = {"params_logic_long.txt": dict(zip((8, 12, 16), caseparams.LONG_LOSSES_DB))}

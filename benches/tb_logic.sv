@@ -91,6 +91,11 @@
 //            the lock must drop: status 14, state 5, lock_o 0, STATUS[16:14]
 //            110, PRBS_ERR equal to the flips made, and those exactly the
 //            limit + 1 (the first flip after the window's end).
+//   adapttmo from reset as train; TIMEOUT_ADAPT written right after reset
+//            (+tmo_adapt, default 1000; read back, in state 1) and DFE_CFG
+//            with +dfe_cfg: done with status +status (default 10; 15 with
+//            DFE_CFG mode 1), state 5, lock 0, exactly the limit + 1 core
+//            cycles in state 2, and the lock never declared.
 // Prints one line a check, "CHECK case ok|FAIL: what", a line "INFO ..."
 // with the run's figures of interest, "RESULT case pass|fail", and the end
 // marker "tb_logic: end".  Assertions (below) stop the run with an error.
@@ -161,6 +166,7 @@ module tb_logic;
   int     nfail = 0;
   longint cyc = 0;            // core cycles since time 0
   longint lock_cycles = 0;    // core cycles in state 3 since the counter was cleared
+  longint adapt_cycles = 0;   // core cycles in state 2 since time 0
   longint lock_drops = 0;     // falls of lock_o while counted
   bit     count_drops = 1'b0;
   logic   lock_q = 1'b0;
@@ -174,6 +180,7 @@ module tb_logic;
     cyc <= cyc + 1;
     if (state == 3'd4 && mission_entry < 0) mission_entry <= cyc;
     if (state == 3'd3) lock_cycles <= lock_cycles + 1;
+    if (state == 3'd2) adapt_cycles <= adapt_cycles + 1;
     lock_q <= lock;
     if (count_drops && lock_q && !lock) lock_drops <= lock_drops + 1;
     if (lock === 1'b1 || state == 3'd4) ever_locked <= 1'b1;
@@ -663,6 +670,35 @@ module tb_logic;
     check(lock_cycles == 301, $sformatf("%0d core cycles waiting for lock (301)", lock_cycles));
   endtask
 
+  // The adaptation's time-out: TIMEOUT_ADAPT written right after reset (during
+  // calibration), DFE_CFG too with +dfe_cfg; the status expected is +status.
+  task automatic case_adapttmo();
+    bit ok;
+    logic [31:0] v, st, dcfg;
+    int want = 10, tmo = 1000;
+    void'($value$plusargs("status=%d", want));
+    void'($value$plusargs("tmo_adapt=%d", tmo));
+    release_reset();
+    wr(A_TMOADAPT, 32'(tmo));
+    rd(A_TMOADAPT, v);
+    check(v == 32'(tmo) && state == 3'd1,
+          $sformatf("TIMEOUT_ADAPT reads %0d (%0d), in state %0d (1)", v, tmo, state));
+    set_dfe(dcfg);
+    wait_done(ok);
+    check(ok, $sformatf("done within %0d core cycles of reset", max_cycles));
+    if (!ok) return;
+    cycles(4);
+    rd(A_STATUS, st);
+    $display("INFO %s DFE_CFG 0x%08h status %0d, %0d core cycles in state 2, status 5 seen %0d",
+             case_name, dcfg, st[7:4], adapt_cycles, seen_st5);
+    check(st[7:4] == 4'(want) && st[2:0] == 3'd5 && !st[8] && st[9],
+          $sformatf("STATUS status %0d state %0d lock %0d done %0d (%0d, 5, 0, 1)", st[7:4], st[2:0],
+                    st[8], st[9], want));
+    check(adapt_cycles == longint'(tmo) + 1,
+          $sformatf("%0d core cycles in adaptation (%0d: the time-out's limit + 1)", adapt_cycles, tmo + 1));
+    check(!ever_locked, "lock never declared (no lock_o, no state 4)");
+  endtask
+
   task automatic case_force();
     bit ok;
     logic [31:0] v, snap0[NREGS], snap1[NREGS], r;
@@ -780,7 +816,8 @@ module tb_logic;
     else if (case_name == "lockerr") case_lockerr();
     else if (case_name == "errdrop") case_errdrop();
     else if (case_name == "errstraddle") case_errstraddle();
-    else $fatal(1, "tb_logic: +case=%s is not train, errors, offset, nolock, force, noeye, lockerr, errdrop or errstraddle",
+    else if (case_name == "adapttmo") case_adapttmo();
+    else $fatal(1, "tb_logic: +case=%s is not train, errors, offset, nolock, force, noeye, lockerr, errdrop, errstraddle or adapttmo",
                 case_name);
     $display("INFO %s bits launched %0d, core cycles %0d", case_name, tx_bits, cyc);
     if (nfail == 0) $display("RESULT %s pass", case_name);
