@@ -106,7 +106,9 @@
 // 28 dB adaptation at ff).  The further starts look at the CTLE's codes at
 // the top tap and at a low one as well; each begins from the best so far,
 // so it moves only where some code at its start tap already beats the best
-// (a basin narrower than the best at the start tap is not entered).  A full
+// (a basin narrower than the best at the start tap is not entered).  At ff
+// they brought the 24 dB gap to 0.0012 UI and left the 28 dB one at 0.0594
+// (notes: the tap search's further starts and the 28 dB channel at ff).  A full
 // scan of the 4096 settings (some 30 times the CTLE-only scan's counts) was
 // left out for its training time: the model bench's DFE rows compare the
 // adapted setting with the exhaustive best.  The first start TAP_START = 16
