@@ -40,10 +40,12 @@
 *         no tail current, and by symmetry no trip-point shift (h(0) below).  The cost: the
 *         code switches' drains on both integrating nodes at every code (2 x 31 fins, the same
 *         on both sides), a load the strongarm's own figures do not include.
-* sizes : the unit cell: rvt 1 fin for the code switches, the pair and the clocked device, lvt 2
-*           fins for the code device below it; one unit weighs some 2.4 mV (ss) to 3.1 mV (ff),
-*           so that 31 of them reach the 70 mV aimed at the weakest corner with a step near
-*           the 3.5 mV aimed at the strongest (the bench's table below).  Design runs by hand
+* sizes : the unit cell: rvt 1 fin for the code switches, the pair and the clocked device, lvt 3
+*           fins for the code device below it, so that 31 units reach past the specification's
+*           60 mV at the weakest corner with a step under its 4 mV at the strongest (the bench's
+*           table below).  With 2 fins below, the bench read 59.2 mV at ss for code 31 (its
+*           pilot, by hand on da0935d) against 70.4 mV in the static design run below: the
+*           bench's other half deciding every cycle, on the same thr_dac, costs some 18 %.  Design runs by hand
 *           (a static previous decision through 1 kohm, the code lines on 2 kohm; notes: the DFE
 *           tap's unit strength): one rvt fin in a stack of three weighed 9 to 13 mV; without the
 *           code device below, 132 mV at ss with steps of 5.6 mV; one rvt fin below, 65.3 / 72.4 /
@@ -91,7 +93,7 @@ Ncn0 di_n cd0 xn0 vss nmos_rvt l=20n nfin=1
 Np0 xp0 gp s0 vss nmos_rvt l=20n nfin=1
 Nn0 xn0 gn s0 vss nmos_rvt l=20n nfin=1
 Nk0 s0 ck e0_0 vss nmos_rvt l=20n nfin=1
-Nb0_0 e0_0 cd0 vss vss nmos_lvt l=20n nfin=2
+Nb0_0 e0_0 cd0 vss vss nmos_lvt l=20n nfin=3
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp0 xp0 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn0 xn0 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -107,7 +109,7 @@ Ncn1 di_n cd1 xn1 vss nmos_rvt l=20n nfin=2
 Np1 xp1 gp s1 vss nmos_rvt l=20n nfin=2
 Nn1 xn1 gn s1 vss nmos_rvt l=20n nfin=2
 Nk1 s1 ck e1_0 vss nmos_rvt l=20n nfin=2
-Nb1_0 e1_0 cd1 vss vss nmos_lvt l=20n nfin=4
+Nb1_0 e1_0 cd1 vss vss nmos_lvt l=20n nfin=6
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp1 xp1 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn1 xn1 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -123,7 +125,7 @@ Ncn2 di_n cd2 xn2 vss nmos_rvt l=20n nfin=4
 Np2 xp2 gp s2 vss nmos_rvt l=20n nfin=4
 Nn2 xn2 gn s2 vss nmos_rvt l=20n nfin=4
 Nk2 s2 ck e2_0 vss nmos_rvt l=20n nfin=4
-Nb2_0 e2_0 cd2 vss vss nmos_lvt l=20n nfin=8
+Nb2_0 e2_0 cd2 vss vss nmos_lvt l=20n nfin=12
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp2 xp2 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn2 xn2 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -139,7 +141,7 @@ Ncn3 di_n cd3 xn3 vss nmos_rvt l=20n nfin=8
 Np3 xp3 gp s3 vss nmos_rvt l=20n nfin=8
 Nn3 xn3 gn s3 vss nmos_rvt l=20n nfin=8
 Nk3 s3 ck e3_0 vss nmos_rvt l=20n nfin=8
-Nb3_0 e3_0 cd3 vss vss nmos_lvt l=20n nfin=16
+Nb3_0 e3_0 cd3 vss vss nmos_lvt l=20n nfin=24
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp3 xp3 ck vdd vdd pmos_lvt l=20n nfin=2
 Nrn3 xn3 ck vdd vdd pmos_lvt l=20n nfin=2
@@ -155,7 +157,7 @@ Ncn4 di_n cd4 xn4 vss nmos_rvt l=20n nfin=16
 Np4 xp4 gp s4 vss nmos_rvt l=20n nfin=16
 Nn4 xn4 gn s4 vss nmos_rvt l=20n nfin=16
 Nk4 s4 ck e4_0 vss nmos_rvt l=20n nfin=16
-Nb4_0 e4_0 cd4 vss vss nmos_lvt l=20n nfin=32
+Nb4_0 e4_0 cd4 vss vss nmos_lvt l=20n nfin=48
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp4 xp4 ck vdd vdd pmos_lvt l=20n nfin=4
 Nrn4 xn4 ck vdd vdd pmos_lvt l=20n nfin=4
