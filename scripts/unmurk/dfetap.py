@@ -622,6 +622,8 @@ def probe_deck(cells, code, samples):
          *[f"V{g} {g} 0 0" for g in GATES],
          *[f"Rcl{k} c{k} {'vdd' if b[k] else 0} {trimlines.R_LINE:g}" for k in range(N_BITS)],
          "Xp dn dp " + " ".join(GATES) + " ck " + " ".join(f"c{k}" for k in range(N_BITS)) + " vdd 0 dfe_tap_probe",
+         "* the unset bits' nodes float in an .op (their switches off): a shunt to hold them",
+         ".option rshunt=1e12",
          ".control", "set numdgt=10"]
     last = None
     for i, lv in enumerate(samples):
@@ -658,11 +660,14 @@ def read_probe(log, n):
     return d
 
 
-def loop_timing(cells, tables, trips, vcm, dac, folder, log=print):
+def loop_timing(cells, tables, trips, vcm, dac, folder, log=print, rerun=True):
     """The loop run and its probe: {case: (settle, slack)} for every tap, direction and cycle judged,
-    and the error slicers' taps' slack against data_e's edge (phase code 0)."""
+    and the error slicers' taps' slack against data_e's edge (phase code 0).  A tap not settled
+    by the next slicer's clock edge raises TapError.  rerun False: the loop run's table already
+    in folder/loop is read again (by hand)."""
     folder = Path(folder)
-    ng.run(loop_deck(cells, LOOP_CODES, trips, vcm, dac), folder / "loop", name="loop", done_marker=DONE)
+    if rerun:
+        ng.run(loop_deck(cells, LOOP_CODES, trips, vcm, dac), folder / "loop", name="loop", done_marker=DONE)
     w = read_table(folder / "loop" / "loop.txt")
     t = w["time"]
     v = ng.corner_value("vdd")
@@ -685,7 +690,9 @@ def loop_timing(cells, tables, trips, vcm, dac, folder, log=print):
             for k in range(LOOP_SKIP, LOOP_CYCLES - 2):
                 tp = next_edge(edges[src], t_edge(src, k))
                 tn = next_edge(edges[nxt], tp)
-                ts = np.arange(tp, min(tp + PER, t[-1]), PROBE_DT)
+                # up to the next slicer's clock edge: after it, its own tail's pull on the gates
+                # is the tap at work, not the tap settling
+                ts = np.append(np.arange(tp, tn, PROBE_DT), tn)
                 jobs.append((tap_half, tap, k, tp, tn, ts, np.array([np.interp(ts, t, x) for x in g]).T))
         # the gates at their rails: the previous decision 1 (gp high) and 0 (gn high)
         samples = [(v, 0.0), (0.0, v)]
