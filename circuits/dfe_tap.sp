@@ -74,7 +74,20 @@
 *           (about 1.4 fF with the wire); the other half's q sees 8 fins a tap, so that data_o's q
 *           with three taps, the deserialiser's input and its wires (cw_slicer_q + cw_dfe_fb)
 *           turns in a few ps behind the strongarm's 3-fin output inverter
-* figures: FIGURES_PENDING
+* figures (schematic): h(code) = half the trip-point difference with the previous decision 1
+*         and 0, both data slicers, the inputs at the CTLE's own output common mode behind its
+*         output network, thr_dac at code 0, the tap lines on R_LINE, 0.25 mV brackets:
+*           corner  h(1)    h(16)   h(31) (weaker half)  largest step (codes)  steps back  h(0)
+*           tt      2.36    39.29   72.17 mV             2.99 mV (3 to 4)      0           -0.07 mV
+*           ss      2.13    35.48   65.31 mV             2.60 mV (3 to 4)      0           +0.19 mV
+*           ff      2.98    48.43   87.15 mV             3.61 mV (3 to 4)      0           -0.07 mV
+*         from the bench dfe's trip banks on 9834fa2 (`signoff sim signoff/unmurk.toml dfe
+*         --corner tt`; `UNMURK_CORNER=ss|ff python3 benches/dfe.py` by hand), whose loop timing
+*         then stopped (the probe's tolerance band judged past the next clock edge; at ff a
+*         floating node in the probe's .op): the tables read again from those banks' records
+*         with dfetap.read_bank, by hand.  The 3.5 mV step aimed at ff is missed by 0.11 mV;
+*         the 70 mV aimed at ss by 4.7 mV (the specification's 4 mV and 60 mV are met).
+*         Loop timing: LOOP_FIGURES
 .subckt dfe_tap di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss
 * input inverters: gp = not fb_n (the pair's gate on di_p's side), gn = not fb_p
 Ngp_n gp fb_n vss vss nmos_lvt l=20n nfin=4
