@@ -34,8 +34,10 @@
 *         strongarm (79) a half, each with a threshold of its own, and a selection after them;
 *         energy, a current only while ck is high and the reset of its own nodes, against a
 *         second slicer's decision every cycle (3.7 fJ at tt, the strongarm's header) and its
-*         threshold (not measured here: the DFE lane's energy row will); the loop, within one
-*         UI at ss with margin and at twice the floorplan's feedback wire (figures below);
+*         threshold (not measured here: the DFE lane's energy row will); the loop, which a
+*         direct-feedback tap must close within one UI where an unrolled pair has a UI for
+*         its selection alone: this cell does not yet close it with the specification's
+*         10 ps of margin (figures below; not run at twice the feedback wire);
 *         and the CTLE-only mode, which keeps its slicers unchanged with the tap at code 0:
 *         no tail current, and by symmetry no trip-point shift (h(0) below).  The cost: the
 *         code switches' drains on both integrating nodes at every code (2 x 31 fins, the same
@@ -87,7 +89,13 @@
 *         floating node in the probe's .op): the tables read again from those banks' records
 *         with dfetap.read_bank, by hand.  The 3.5 mV step aimed at ff is missed by 0.11 mV;
 *         the 70 mV aimed at ss by 4.7 mV (the specification's 4 mV and 60 mV are met).
-*         Loop timing: LOOP_FIGURES
+*         Loop timing (the same runs' loop runs, judged again by hand with ef7e77c's probe up to
+*         the next clock edge): NOT MET.  tt: the smallest slack 0.57 ps (code 31, data_o's tap
+*         fed by data_e: settled 79.4 ps after data_e's clock edge; code 16 9.0 ps, code 1 7.1 ps;
+*         the error slicers' taps 4.9 ps before ck_i's edge, so phase codes from -3 on);
+*         ss: at code 16 a tap not settled within a tenth of a step by the next clock edge (a
+*         negative slack); FF_LOOP.  The specification's 10 ps is not met (notes: the DFE tap's
+*         loop slack); twice the feedback wire was not run.
 .subckt dfe_tap di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss
 * input inverters: gp = not fb_n (the pair's gate on di_p's side), gn = not fb_p
 Ngp_n gp fb_n vss vss nmos_lvt l=20n nfin=4
