@@ -94,7 +94,8 @@
 *         fed by data_e: settled 79.4 ps after data_e's clock edge; code 16 9.0 ps, code 1 7.1 ps;
 *         the error slicers' taps 4.9 ps before ck_i's edge, so phase codes from -3 on);
 *         ss: at code 16 a tap not settled within a tenth of a step by the next clock edge (a
-*         negative slack); FF_LOOP.  The specification's 10 ps is not met (notes: the DFE tap's
+*         negative slack); ff: not measured (the probe's .op did not converge at a sample of
+*         code 16: "Dynamic gmin stepping failed").  The specification's 10 ps is not met (notes: the DFE tap's
 *         loop slack); twice the feedback wire was not run.
 .subckt dfe_tap di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss
 * input inverters: gp = not fb_n (the pair's gate on di_p's side), gn = not fb_p

@@ -9,7 +9,9 @@ from their trip points; its loop timing judged again on those loop runs with ef7
 **What failed.** At tt the smallest slack is 0.57 ps (code 31, data_o's tap fed by data_e's
 decision: settled 79.4 ps after data_e's clock edge); code 16 reads 9.0 to 16.1 ps, code 1 7.1 to
 26.2 ps. At ss data_o's or data_e's tap at code 16 had not settled within a tenth of a step
-(0.59 % of its swing) by the next slicer's clock edge: no slack figure, a negative one. The
+(0.59 % of its swing) by the next slicer's clock edge: no slack figure, a negative one. At ff
+the probe's .op did not converge at a sample of code 16 ("Dynamic gmin stepping failed"), so ff
+has no loop figure at all. The
 specification's floor is 10 ps at every corner.
 
 **Cause (in part).** A tenth of a step is 1 / (10 code) of the tap's swing: at code 31 its
