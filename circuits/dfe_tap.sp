@@ -95,7 +95,8 @@
 *         the error slicers' taps 4.9 ps before ck_i's edge, so phase codes from -3 on);
 *         ss: at code 16 a tap not settled within a tenth of a step by the next clock edge (a
 *         negative slack); ff: not measured (the probe's .op did not converge at a sample of
-*         code 16: "Dynamic gmin stepping failed").  The specification's 10 ps is not met (notes: the DFE tap's
+*         code 16: "Dynamic gmin stepping failed").  The specification's 10 ps is not met
+*         (notes: the DFE tap's
 *         loop slack); twice the feedback wire was not run.
 .subckt dfe_tap di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss
 * input inverters: gp = not fb_n (the pair's gate on di_p's side), gn = not fb_p
