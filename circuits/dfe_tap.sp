@@ -34,16 +34,20 @@
 *         strongarm (79) a half, each with a threshold of its own, and a selection after them;
 *         energy, a current only while ck is high and the reset of its own nodes, against a
 *         second slicer's decision every cycle (3.7 fJ at tt, the strongarm's header) and its
-*         threshold (not measured here: the DFE lane's energy row will); the loop, within one
-*         UI at ss with margin and at twice the floorplan's feedback wire (figures below);
+*         threshold (not measured here: the DFE lane's energy row will); the loop, which a
+*         direct-feedback tap must close within one UI where an unrolled pair has a UI for
+*         its selection alone: this cell does not yet close it with the specification's
+*         10 ps of margin (figures below; not run at twice the feedback wire);
 *         and the CTLE-only mode, which keeps its slicers unchanged with the tap at code 0:
 *         no tail current, and by symmetry no trip-point shift (h(0) below).  The cost: the
 *         code switches' drains on both integrating nodes at every code (2 x 31 fins, the same
 *         on both sides), a load the strongarm's own figures do not include.
-* sizes : the unit cell: rvt 1 fin for the code switches, the pair and the clocked device, lvt 2
-*           fins for the code device below it; one unit weighs some 2.4 mV (ss) to 3.1 mV (ff),
-*           so that 31 of them reach the 70 mV aimed at the weakest corner with a step near
-*           the 3.5 mV aimed at the strongest (the bench's table below).  Design runs by hand
+* sizes : the unit cell: rvt 1 fin for the code switches, the pair and the clocked device, lvt 3
+*           fins for the code device below it, so that 31 units reach past the specification's
+*           60 mV at the weakest corner with a step under its 4 mV at the strongest (the bench's
+*           table below).  With 2 fins below, the bench read 59.2 mV at ss for code 31 (its
+*           pilot, by hand on da0935d) against 70.4 mV in the static design run below: the
+*           bench's other half deciding every cycle, on the same thr_dac, costs some 18 %.  Design runs by hand
 *           (a static previous decision through 1 kohm, the code lines on 2 kohm; notes: the DFE
 *           tap's unit strength): one rvt fin in a stack of three weighed 9 to 13 mV; without the
 *           code device below, 132 mV at ss with steps of 5.6 mV; one rvt fin below, 65.3 / 72.4 /
@@ -72,7 +76,28 @@
 *           (about 1.4 fF with the wire); the other half's q sees 8 fins a tap, so that data_o's q
 *           with three taps, the deserialiser's input and its wires (cw_slicer_q + cw_dfe_fb)
 *           turns in a few ps behind the strongarm's 3-fin output inverter
-* figures: FIGURES_PENDING
+* figures (schematic): h(code) = half the trip-point difference with the previous decision 1
+*         and 0, both data slicers, the inputs at the CTLE's own output common mode behind its
+*         output network, thr_dac at code 0, the tap lines on R_LINE, 0.25 mV brackets:
+*           corner  h(1)    h(16)   h(31) (weaker half)  largest step (codes)  steps back  h(0)
+*           tt      2.36    39.29   72.17 mV             2.99 mV (3 to 4)      0           -0.07 mV
+*           ss      2.13    35.48   65.31 mV             2.60 mV (3 to 4)      0           +0.19 mV
+*           ff      2.98    48.43   87.15 mV             3.61 mV (3 to 4)      0           -0.07 mV
+*         from the bench dfe's trip banks on 9834fa2 (`signoff sim signoff/unmurk.toml dfe
+*         --corner tt`; `UNMURK_CORNER=ss|ff python3 benches/dfe.py` by hand), whose loop timing
+*         then stopped (the probe's tolerance band judged past the next clock edge; at ff a
+*         floating node in the probe's .op): the tables read again from those banks' records
+*         with dfetap.read_bank, by hand.  The 3.5 mV step aimed at ff is missed by 0.11 mV;
+*         the 70 mV aimed at ss by 4.7 mV (the specification's 4 mV and 60 mV are met).
+*         Loop timing (the same runs' loop runs, judged again by hand with ef7e77c's probe up to
+*         the next clock edge): NOT MET.  tt: the smallest slack 0.57 ps (code 31, data_o's tap
+*         fed by data_e: settled 79.4 ps after data_e's clock edge; code 16 9.0 ps, code 1 7.1 ps;
+*         the error slicers' taps 4.9 ps before ck_i's edge, so phase codes from -3 on);
+*         ss: at code 16 a tap not settled within a tenth of a step by the next clock edge (a
+*         negative slack); ff: not measured (the probe's .op did not converge at a sample of
+*         code 16: "Dynamic gmin stepping failed").  The specification's 10 ps is not met
+*         (notes: the DFE tap's
+*         loop slack); twice the feedback wire was not run.
 .subckt dfe_tap di_n di_p fb_p fb_n ck c0 c1 c2 c3 c4 vdd vss
 * input inverters: gp = not fb_n (the pair's gate on di_p's side), gn = not fb_p
 Ngp_n gp fb_n vss vss nmos_lvt l=20n nfin=4
@@ -91,7 +116,7 @@ Ncn0 di_n cd0 xn0 vss nmos_rvt l=20n nfin=1
 Np0 xp0 gp s0 vss nmos_rvt l=20n nfin=1
 Nn0 xn0 gn s0 vss nmos_rvt l=20n nfin=1
 Nk0 s0 ck e0_0 vss nmos_rvt l=20n nfin=1
-Nb0_0 e0_0 cd0 vss vss nmos_lvt l=20n nfin=2
+Nb0_0 e0_0 cd0 vss vss nmos_lvt l=20n nfin=3
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp0 xp0 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn0 xn0 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -107,7 +132,7 @@ Ncn1 di_n cd1 xn1 vss nmos_rvt l=20n nfin=2
 Np1 xp1 gp s1 vss nmos_rvt l=20n nfin=2
 Nn1 xn1 gn s1 vss nmos_rvt l=20n nfin=2
 Nk1 s1 ck e1_0 vss nmos_rvt l=20n nfin=2
-Nb1_0 e1_0 cd1 vss vss nmos_lvt l=20n nfin=4
+Nb1_0 e1_0 cd1 vss vss nmos_lvt l=20n nfin=6
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp1 xp1 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn1 xn1 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -123,7 +148,7 @@ Ncn2 di_n cd2 xn2 vss nmos_rvt l=20n nfin=4
 Np2 xp2 gp s2 vss nmos_rvt l=20n nfin=4
 Nn2 xn2 gn s2 vss nmos_rvt l=20n nfin=4
 Nk2 s2 ck e2_0 vss nmos_rvt l=20n nfin=4
-Nb2_0 e2_0 cd2 vss vss nmos_lvt l=20n nfin=8
+Nb2_0 e2_0 cd2 vss vss nmos_lvt l=20n nfin=12
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp2 xp2 ck vdd vdd pmos_lvt l=20n nfin=1
 Nrn2 xn2 ck vdd vdd pmos_lvt l=20n nfin=1
@@ -139,7 +164,7 @@ Ncn3 di_n cd3 xn3 vss nmos_rvt l=20n nfin=8
 Np3 xp3 gp s3 vss nmos_rvt l=20n nfin=8
 Nn3 xn3 gn s3 vss nmos_rvt l=20n nfin=8
 Nk3 s3 ck e3_0 vss nmos_rvt l=20n nfin=8
-Nb3_0 e3_0 cd3 vss vss nmos_lvt l=20n nfin=16
+Nb3_0 e3_0 cd3 vss vss nmos_lvt l=20n nfin=24
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp3 xp3 ck vdd vdd pmos_lvt l=20n nfin=2
 Nrn3 xn3 ck vdd vdd pmos_lvt l=20n nfin=2
@@ -155,7 +180,7 @@ Ncn4 di_n cd4 xn4 vss nmos_rvt l=20n nfin=16
 Np4 xp4 gp s4 vss nmos_rvt l=20n nfin=16
 Nn4 xn4 gn s4 vss nmos_rvt l=20n nfin=16
 Nk4 s4 ck e4_0 vss nmos_rvt l=20n nfin=16
-Nb4_0 e4_0 cd4 vss vss nmos_lvt l=20n nfin=32
+Nb4_0 e4_0 cd4 vss vss nmos_lvt l=20n nfin=48
 * reset of the nodes between the code switches and the pair while ck is low
 Nrp4 xp4 ck vdd vdd pmos_lvt l=20n nfin=4
 Nrn4 xn4 ck vdd vdd pmos_lvt l=20n nfin=4
