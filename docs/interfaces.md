@@ -202,13 +202,15 @@ within that band. The tap driven reads back in CODES[28:24].
 - The search (adapt_search's header gives it in full): a scan of the 128
   CTLE codes at a start tap of 16 (mid-range), then a scan of the 32 taps at
   the best code, then the CTLE's again at the best tap, and so on until a
-  scan after the first finds no wider eye than the best it started from, or
-  six scans have run. Each scan scores as the CTLE-only scan does (the eye's
-  width at V, each side apart) and starts from the best so far, so it moves
-  only to a wider eye. Status 5 while a tap scan runs, 2 otherwise. When a
-  tap scan ends with no setting open by UI/8, V is halved and the search
-  starts again at the start tap (and the lock floor then refuses the halved
-  V: status 12, as in the CTLE-only mode).
+  scan after the first finds no wider eye than the best it started from;
+  then the same from the start taps 31 and 8, each beginning with a CTLE
+  scan at its tap; at most twelve scans at one V. Each scan scores as the
+  CTLE-only scan does (the eye's width at V, each side apart) and starts from
+  the best so far, so it moves only to a wider eye. Status 5 while a tap scan
+  runs, 2 otherwise. When the three starts end with no setting open by UI/8,
+  V is halved and the search starts again at the first start tap (and the
+  lock floor then refuses the halved V: status 12, as in the CTLE-only
+  mode).
 - The early side with a tap on (modes 1 and 2): an error slicer earlier than
   the tap's settling (about -(loop slack)/UI x 64 phase codes, -15 to -20
   expected) decides before the previous decision's tap has settled and sees
@@ -229,15 +231,17 @@ within that band. The tap driven reads back in CODES[28:24].
   moves `tap_o` at once (mode 2's code, or 0 in modes 0 and 3) but not the
   adapted codes, which wait for the next start.
 - Training time, logic bench (synthetic sets, the model, seed 1, commit
-  0c82cbf; `python3 benches/logic.py`): the 24 dB channel with the tap
-  searched trained in 60,879 core cycles (974,064 bits, 384 measurements,
-  three scans: CTLE, tap, CTLE) and locked with tap 14, where the CTLE-only
-  mode halves V and fails at the floor; with a forced tap of 3 on the 8 dB
-  channel, 74,003 cycles (1,184,048 bits, CTLE scan only). The CTLE-only
-  trainings of the same bench take 38,147 to 57,803 cycles (610,352 to
-  924,848 bits, 8 to 16 dB), so the DFE search cost 1.05 to 1.6 times them
-  there. On the model with the corner's parameters (the DFE model bench) it
-  was not run here.
+  b2a0a4b; `python3 benches/logic.py`): the 24 dB channel with the tap
+  searched trained in 89,407 core cycles (1,430,512 bits, 641 measurements,
+  five scans: CTLE, tap and CTLE from the first start, a CTLE scan at each
+  further start) and locked with tap 14, where the CTLE-only mode halves V
+  and fails at the floor; with a forced tap of 3 on the 8 dB channel, 74,003
+  cycles (1,184,048 bits, CTLE scan only). The CTLE-only trainings of the
+  same bench take 38,147 to 57,803 cycles (610,352 to 924,848 bits, 8 to
+  16 dB): the DFE search cost 1.5 to 2.3 times them there. The bound is the
+  CTLE-only scan's: 4096 measurements (about 430,000 cycles at the reset
+  values), well inside TIMEOUT_ADAPT. On the model with a corner's
+  parameters (the DFE model bench) it was not run here.
 
 **When the logic declares lock.** Status 4 (state 4, `lock_o` = 1) means that
 three things held, each with its own failure (state 5, `done_o` = 1, `lock_o`
