@@ -38,7 +38,7 @@ PLOT_ARGS = --out-dir $(PLOT_OUT) $(if $(RUN_DIR),--run-dir $(RUN_DIR)) $(if $(P
 
 RTL_SV := $(wildcard rtl/*.sv)
 
-.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath slicer-drive slicer-trim threshold mismatch flow wires lock-sweep seed-spread
+.PHONY: help setup test lane channel ctle budget plots signoff lane-corners clean lint synth reset logic model calpath slicer-drive slicer-trim threshold mismatch flow wires lock-sweep seed-spread dfe model-dfe
 
 help:
 	@echo "Unmurk receive slice: targets (results: see the README's section \"Where the results are\")"
@@ -73,6 +73,9 @@ help:
 	@echo "  make logic         the logic's self-checking bench around the model (Verilator; about 3 CPU minutes)"
 	@echo "  make model         the lane trains itself on the model at CORNER (signoff sim), its progress on the console"
 	@echo "                     (about 9 CPU minutes and 10 minutes of wall time a corner)"
+	@echo "  make dfe           the DFE tap's bench at CORNER by hand (not in sign-off yet; some 25 CPU minutes)"
+	@echo "  make model-dfe     the DFE mode on the model at CORNER by hand (not in sign-off yet; over 30 CPU minutes"
+	@echo "                     with the tap's block run)"
 	@echo "  make lock-sweep    the lock floors' sweep: the model around the real logic on channels of 16 to 28 dB"
 	@echo "                     at tt and ss, floors off, the monitor's mask against the eye; writes"
 	@echo "                     docs/lock-sweep.md (by hand, not in CI: block runs, then some 20 trainings and"
@@ -202,6 +205,21 @@ mismatch:
 	  UNMURK_CORNER=$$c $(PYTHON) benches/mismatch.py > build/mismatch_$$c.log || exit 1; \
 	  echo "mismatch $$c: build/mismatch_$$c.log"; \
 	done
+
+# The DFE mode's two benches, by hand at CORNER (outside the sign-off configuration until each fits
+# its CPU: notes, the DFE mode's benches outside sign-off); run folders build/dfe/CORNER and
+# build/model_dfe/CORNER, the printed figures in build/dfe_CORNER.txt and build/model_dfe_CORNER.txt.
+dfe:
+	$(CHECK_CORNER)
+	$(NEED) dfe
+	@mkdir -p build
+	UNMURK_CORNER=$(CORNER) $(PYTHON) benches/dfe.py > build/dfe_$(CORNER).txt && cat build/dfe_$(CORNER).txt
+
+model-dfe: setup
+	$(CHECK_CORNER)
+	$(NEED) model_dfe
+	@mkdir -p build
+	UNMURK_CORNER=$(CORNER) $(PYTHON) benches/model_dfe.py > build/model_dfe_$(CORNER).txt && cat build/model_dfe_$(CORNER).txt
 
 # The longer model sweeps (outside CI): each runs its own block runs in its folder under build/.
 SWEEP_CORES ?= 3
