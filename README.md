@@ -87,7 +87,7 @@ empties the folder before it refuses a corner.)
 
 ## Results
 
-Every row of the specification, from CI 50b5c26 (below); the DFE mode's rows but its three channels are not built yet; a stretch row that the
+Every row of the specification, from CI 1aaed1e (below); the DFE mode's rows but its three channels are not built yet (its tap, model and logic are: "The DFE mode, so far" below); a stretch row that the
 limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
@@ -132,14 +132,14 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | channel_16db (dB) | min 15.75, max 16.25 | 16 |  |  | board models, channel |
 | channel_pulse (%) | max 5 | 0.0699 |  |  | board models, channel |
 | logic_failures | max 0 | 0 |  |  | logic, logic |
-| logic_cases | min 4 | 12 |  |  | logic, logic |
+| logic_cases | min 4 | 17 |  |  | logic, logic |
 | logic_trim_fail | min 1 | 1 |  |  | logic, logic |
 | reset_unknown | max 0 | 0 |  |  | logic, reset |
-| reset_checked | min 1 | 143 |  |  | logic, reset |
-| flow_setup_slow (ns) | min 0 | 0.0188 |  |  | stock flow, flow |
-| flow_hold_slow (ns) | min 0 | 0.017 |  |  | stock flow, flow |
-| flow_setup_fast (ns) | min 0 | 0.1579 |  |  | stock flow, flow |
-| flow_hold_fast (ns) | min 0 | 0.0086 |  |  | stock flow, flow |
+| reset_checked | min 1 | 148 |  |  | logic, reset |
+| flow_setup_slow (ns) | min 0 | 0.0219 |  |  | stock flow, flow |
+| flow_hold_slow (ns) | min 0 | 0.0323 |  |  | stock flow, flow |
+| flow_setup_fast (ns) | min 0 | 0.1606 |  |  | stock flow, flow |
+| flow_hold_fast (ns) | min 0 | 0.0157 |  |  | stock flow, flow |
 | flow_route | max 0 | 0 |  |  | stock flow, flow |
 | flow_derate (%) | min 5 | 5 |  |  | stock flow, flow |
 | flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
@@ -162,19 +162,31 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | channel_28db (dB) | min 27.75, max 28.25 | 28 |  |  | board models, channel |
 <!-- end of generated results -->
 
-**The run.** CI 50b5c26: `.ci/run` on a clean clone of 50b5c26 with an empty HOME, on this
-8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: `SIGNOFF OPEN unmurk
-(not signed off): 2 passed; open: spec` (spec 40 of 52 items in 2299 s: every row built is met,
-the 20, 24 and 28 dB channels with them; the DFE mode's 12 other rows are not built and stand in
-`signoff/pending`; faults 4 of 4 in 664 s), 675 tests, 3104 s of wall time and 15,819 CPU s
-(263.7 CPU minutes: 15,496 user, 323 system; lane 4672, flow 2322 and its fault 1512, mismatch
-2371, model 1421 and the trim fault's 509, deser 1131, threshold 580 and the ladder fault's 324,
-budget 343, logic 202 and its fault 126, channel 99, ctle_ac 17, reset 2). CI e5c2e1d, of the final tree (after 50b5c26 only docs, plots and two small mends), on a clean
-clone the same way (08:05 to 08:54 UTC): the same verdict and the same spec values row for row, 2945 s
-of wall time and 13,803 CPU s (230.1 CPU minutes). The last release run
+**The run.** CI 1aaed1e: `.ci/run` on a clean clone of 1aaed1e with an empty HOME, on this
+8-core machine, 2026-12-22 12:18 to 13:13 UTC, with one single-core design run of the DFE tap
+beside it on one core: `SIGNOFF OPEN unmurk (not signed off): 2 passed; open: spec` (spec 40 of
+52 items in 2106 s: every row built is met, the 20, 24 and 28 dB channels with them; the DFE
+mode's 12 other rows are not built and stand in `signoff/pending`; faults 4 of 4 in 957 s), 739
+tests, 3261 s of wall time and 15,027 CPU s (250.5 CPU minutes: 14,699 user, 328 system; lane
+3992, flow 2105 and its fault 2189, mismatch 2083, model 1064 and the trim fault's 674, deser
+904, threshold 520 and the ladder fault's 417, budget 250, logic 188 and its fault 233, channel
+62, ctle_ac 21, reset 1). Regenerated from it, the results table changed against CI 50b5c26's
+only in the logic's rows (logic_cases 17, reset_checked 148) and the flow's (the logic's DFE mode). The last release run
 is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
-**Energy by block** (CI 50b5c26, schematic: the lane in transistors, 274 bits compared of 341
+**The DFE mode, so far** (not in sign-off yet; notes: the DFE mode's benches outside sign-off).
+The tap (circuits/dfe_tap.sp: a current summed into each strongarm's integration, a 5-bit
+magnitude code, fed by the other half's decision), its bench `dfe` (`make dfe`), the tap in the
+model with the equalised eye and the bench `model_dfe` (`make model-dfe`), and the logic's DFE
+mode (DFE_CFG at 0x54: off, adapt or a forced tap; the tap searched with the CTLE's codes by the
+eye-opening monitor; docs/interfaces.md) are built. The logic's DFE cases run in sign-off (the
+logic bench's 17 cases); the two DFE benches do not yet: by hand the tap reads a range of 72.17 /
+65.31 / 87.15 mV and a largest step of 2.99 / 2.60 / 3.61 mV at tt / ss / ff (schematic, the
+bench's trip banks on 9834fa2), but its loop closes with 0.57 ps of slack at tt and not at all at
+ss (the specification's 10 ps), and each bench costs some 25 to 30 CPU minutes a corner. The
+model's DFE rows have figures only on a synthetic tap record (`signoff/pending`).
+
+**Energy by block** (CI 1aaed1e, schematic: the lane in transistors, 274 bits compared of 341
 simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
 lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff). The reference's row
 is metered by an ammeter of its own between the reference's source and the slice's iref pin
@@ -198,7 +210,8 @@ clock sources deliver into the clock buffers' inputs, and the reference's own so
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. 50b5c26 took 263.7 CPU minutes, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
+within 110 minutes. 1aaed1e took 250.5 CPU minutes (with a single-core run beside it), 50b5c26
+263.7, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
 fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
 flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the
 machine: the lane's transient at ff made 62,282 Newton iterations against 62,186 and took 1439

@@ -24,16 +24,14 @@ says which.
 
 <!-- generated: run -->
 
-That run is CI 50b5c26's: `.ci/run` on a clean clone of commit 50b5c26 with an empty HOME, on
-this 8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: SIGNOFF OPEN (every
-row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
-rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
-caught; the shared lock beside the clone, compared). Against the table before (CI 0e46b8c) the
-logic is leaner (one trim search serving the four slicers in turn, one copy of each held value),
-its loss of lock holds over any window, and the lock floors and the adaptation's start moved to
-the specification's mask (V 14 codes, at least 25 mV at every corner; H 1): the logic's adapted
-codes on the 16 dB channel are 14/0 at tt and 15/0 at ss and ff; every figure's move is in the
-README's "Since the table before". A stretch row that the
+That run is CI 1aaed1e's: `.ci/run` on a clean clone of commit 1aaed1e with an empty HOME, on
+this 8-core machine, 2026-12-22 12:18 to 13:13 UTC (one single-core design run beside it):
+SIGNOFF OPEN (every row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52;
+the DFE mode's other rows not built yet, on the pending list, shown below as "not built yet";
+the 4 planted faults caught; the shared lock beside the clone, compared). Against CI 50b5c26's, only
+the logic's figures moved, with the logic's DFE mode (DFE_CFG; the logic bench's 17 cases,
+148 outputs checked after reset, the flow's slacks): the DFE mode's tap, model and benches are
+built but not yet in sign-off (the README's "The DFE mode, so far"). A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.
@@ -183,7 +181,12 @@ start-up sequence, in one place:
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait ({rtl:ThrSettleReset} core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
    the mask height V ({rtl:MaskVReset} codes at reset), each side found by bisection on the error slicers' phase;
-   TIMEOUT_ADAPT bounds it (status 10).
+   TIMEOUT_ADAPT bounds it (status 10). With DFE_CFG's mode at adapt (the DFE mode; off at
+   reset) the tap is searched with the CTLE's codes: CTLE scans at a start tap and tap scans at
+   the best code in turn, from start taps 16, 31 and 8 (status 5 while the tap is scanned;
+   status 15 for the time-out in this mode); with a forced tap, the CTLE scan alone at that tap
+   (docs/interfaces.md, the DFE mode). The DFE mode's rows are not yet in sign-off (the README's
+   "The DFE mode, so far").
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
    LOCK_CFG's floor (V {rtl:VminReset}, H {rtl:HminReset} at reset: else status 12), and the lock check (2^{rtl:ChkLogReset} core cycles) must count

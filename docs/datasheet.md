@@ -22,7 +22,7 @@ model with the real logic):
 | at every corner | figure | source |
 |---|---|---|
 | area of the slice (analog), outline | 99.5 x 65.1 um (6477 um2) | an estimate before layout: "Floorplan sketch of the receive slice", Placement |
-| area of the logic (unmurk_ctrl), routed die | 51.2 x 51.2 um (876 um2 of cells, 40 % utilisation) | stock flow, flow (its floorplan log and final report) |
+| area of the logic (unmurk_ctrl), routed die | 52.6 x 52.6 um (924 um2 of cells, 39 % utilisation) | stock flow, flow (its floorplan log and final report) |
 | clock recovery | none: the bench supplies the four clock phases (no CDR, no phase detector) | - |
 | layout | none: pre-layout, an estimated wire capacitance on every net; predictive models (ASAP7) | - |
 
@@ -41,19 +41,17 @@ A figure's source is either the schematic (transistors in ngspice) or the model 
 model built from the corner's own transistor runs, with the real logic in Verilator); each table
 says which.
 
-- figures: build/signoff/unmurk of a checkout of commit 50b5c266c3538b622815625d168bfbbd138a4940 (spec/values.csv of 2026-12-22 07:43 UTC; the run's verdict: OPEN)
-- commit 50b5c266c3538b622815625d168bfbbd138a4940 when the tables were written (2026-12-22 08:00 UTC)
+- figures: build/signoff/unmurk of a checkout of commit 1aaed1e69130c7e732366a716257afae4981a13d (spec/values.csv of 2026-12-22 12:57 UTC; the run's verdict: OPEN)
+- commit 1aaed1e69130c7e732366a716257afae4981a13d when the tables were written (2026-12-22 13:17 UTC)
 
-That run is CI 50b5c26's: `.ci/run` on a clean clone of commit 50b5c26 with an empty HOME, on
-this 8-core machine with nothing else running, 2026-12-22 07:02 to 07:54 UTC: SIGNOFF OPEN (every
-row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
-rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
-caught; the shared lock beside the clone, compared). Against the table before (CI 0e46b8c) the
-logic is leaner (one trim search serving the four slicers in turn, one copy of each held value),
-its loss of lock holds over any window, and the lock floors and the adaptation's start moved to
-the specification's mask (V 14 codes, at least 25 mV at every corner; H 1): the logic's adapted
-codes on the 16 dB channel are 14/0 at tt and 15/0 at ss and ff; every figure's move is in the
-README's "Since the table before". A stretch row that the
+That run is CI 1aaed1e's: `.ci/run` on a clean clone of commit 1aaed1e with an empty HOME, on
+this 8-core machine, 2026-12-22 12:18 to 13:13 UTC (one single-core design run beside it):
+SIGNOFF OPEN (every row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52;
+the DFE mode's other rows not built yet, on the pending list, shown below as "not built yet";
+the 4 planted faults caught; the shared lock beside the clone, compared). Against CI 50b5c26's, only
+the logic's figures moved, with the logic's DFE mode (DFE_CFG; the logic bench's 17 cases,
+148 outputs checked after reset, the flow's slacks): the DFE mode's tap, model and benches are
+built but not yet in sign-off (the README's "The DFE mode, so far"). A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.
@@ -185,14 +183,14 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | channel_16db | differential insertion loss at 6.25 GHz, trace and connector (RLGC ladder) | min 15.75, max 16.25 dB | 16 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | channel_pulse | largest difference between each channel's transient pulse response and the one from an FFT of its S21, of the pulse peak | max 5 % | 0.0699 |  |  | board models (bench parts): S21 and its FFT pulse | - |
 | logic_failures | failed checks and assertions of the self-checking logic bench, loops closed around the model | max 0 | 0 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
-| logic_cases | cases that the logic bench ran: the three channels and a slicer offset beyond the trim range, at least | min 4 | 12 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
+| logic_cases | cases that the logic bench ran: the three channels and a slicer offset beyond the trim range, at least | min 4 | 17 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | logic_trim_fail | 1 where the case with an offset beyond the trim range ended in a flagged calibration failure | min 1 | 1 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | reset_unknown | output bits that are unknown (x or z) after reset, in Icarus | max 0 | 0 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| reset_checked | output bits that the reset test checked | min 1 | 143 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0188 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.017 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1579 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0086 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| reset_checked | output bits that the reset test checked | min 1 | 148 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
+| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0219 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0323 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1606 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0157 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_route | violations left after detailed routing of the logic | max 0 | 0 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_derate | on-chip-variation derate, early and late, that the flow's timing applied | min 5 % | 5 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_period | period of the fastest clock that the flow timed: the 1.5625 GHz clock of the 8-bit deserialised word | max 0.64 ns | 0.64 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
@@ -286,7 +284,12 @@ start-up sequence, in one place:
 4. Adaptation (state 2): after a change of the mask's height, THR_CFG's wait (128 core cycles at
    reset) for the threshold DACs to settle; adapt_search scores every code by its eye width at
    the mask height V (14 codes at reset), each side found by bisection on the error slicers' phase;
-   TIMEOUT_ADAPT bounds it (status 10).
+   TIMEOUT_ADAPT bounds it (status 10). With DFE_CFG's mode at adapt (the DFE mode; off at
+   reset) the tap is searched with the CTLE's codes: CTLE scans at a start tap and tap scans at
+   the best code in turn, from start taps 16, 31 and 8 (status 5 while the tap is scanned;
+   status 15 for the time-out in this mode); with a forced tap, the CTLE scan alone at that tap
+   (docs/interfaces.md, the DFE mode). The DFE mode's rows are not yet in sign-off (the README's
+   "The DFE mode, so far").
 5. Lock (state 3): the best code and the widest centred mask that both sides passed are driven;
    the PRBS7 checker locks (TIMEOUT_LOCK bounds the wait: status 11); the mask must be at least
    LOCK_CFG's floor (V 14, H 1 at reset: else status 12), and the lock check (2^14 core cycles) must count

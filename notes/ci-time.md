@@ -557,3 +557,17 @@ compared sorted). Each bench's CPU s: lane 3449, flow 2169 and its fault 2252, m
 model 1010 and the trim fault's 735, deser 786, threshold 409 and the ladder fault's 464,
 budget 244, logic 171 and its fault 169, channel 66, ctle_ac 16, reset 2. The same work as
 CI 50b5c26 took 33 CPU minutes less: the spread between two runs of one tree on this machine.
+
+**CI 1aaed1e** (the logic's DFE mode, the tap's cell, the model's tap; the two DFE benches not in
+the configuration; `.ci/run` on a clean clone, empty HOME, eight cores, 2026-12-22 12:18 to 13:13
+UTC, with one single-core design run of the tap, pinned to one core, beside it for the whole run):
+SIGNOFF OPEN (spec 40 of 52 in 2106 s, faults 4 of 4 in 957 s), 739 tests, 3261 s of wall time
+and 15,027 CPU s (250.5 CPU minutes: 14,699 user, 328 system). Each bench's CPU s: lane 3992,
+flow 2105 and its fault 2189, mismatch 2083, model 1064 and the trim fault's 674, deser 904,
+threshold 520 and the ladder fault's 417, budget 250, logic 188 and its fault 233, channel 62,
+ctle_ac 21, reset 1. Against CI e5c2e1d the work of every bench but the logic's is the same
+(the strongarm's two new ports are nets that go nowhere in these decks; the CTLE-only values
+are the same row for row); the logic bench runs 17 cases against 12 (188 CPU s against 171),
+and the rest moved with the machine and the run beside it (the lane 3992 against 3449). The two
+DFE benches would add some 25 to 30 CPU minutes a corner each at today's cost (notes: the DFE
+mode's benches outside sign-off), which is why they wait outside the configuration.

@@ -29,6 +29,13 @@ at today's cost the two would add some 165 CPU minutes to a CI already over its 
 e5c2e1d: 230.1). Their rows stand in signoff/pending as not built, with the figures of the runs
 above; `make dfe` and `make model-dfe` run them by hand at CORNER.
 
+**A disagreement left open.** The logic caps the monitor's early side at 14 phase codes with a tap
+on (rtl/adapt_search.sv, EARLY_MAX), which assumes the error slicers' taps settle some 15 to 20
+codes (19 to 25 ps) before the data clock; the tap as it stands settles its error slicers' taps
+4.9 ps before ck_i's edge at tt (settled from phase code -3 on, the bench dfe's loop runs judged
+by hand) and not by the edge at ss. The cap is to be set from the tap's own figure once the loop
+closes.
+
 **Next.** The tap's loop first (a faster drive of the pair's gates, so that the slack row can be
 met and the settling window shortened); then the tap's block run cut to what the model needs
 (the trip table at every code from one staircase run, the settling from one code's loop run);
