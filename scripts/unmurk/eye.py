@@ -52,6 +52,18 @@ class Alignment(NamedTuple):
     score: float    # mean of sign(v) * (2*bit - 1) at mid-UI at that delay (1 = all agree)
 
 
+
+def _check_scan(ui, mask, step, t0, who):
+    """(ui, mask, step, t0) of an eye scan, checked: ui > 0, mask >= 0, step > 0 (ui/512 when
+    None), t0 finite."""
+    ui = _check_pos(ui, "ui", who)
+    mask = _check_pos(mask, "mask", who, zero_ok=True)
+    step = ui / 512 if step is None else _check_pos(step, "step", who)
+    t0 = float(t0)
+    if not np.isfinite(t0):
+        raise ValueError(f"{who}: t0 must be finite")
+    return ui, mask, step, t0
+
 def _check_wave(t, v, who):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -103,12 +115,7 @@ def eye_scan(t, v, ui, bits, t0, mask, step=None):
     who = "eye_width"
     t, v = _check_wave(t, v, who)
     b = _check_bits(bits, who)
-    ui = _check_pos(ui, "ui", who)
-    mask = _check_pos(mask, "mask", who, zero_ok=True)
-    step = ui / 512 if step is None else _check_pos(step, "step", who)
-    t0 = float(t0)
-    if not np.isfinite(t0):
-        raise ValueError(f"{who}: t0 must be finite")
+    ui, mask, step, t0 = _check_scan(ui, mask, step, t0, who)
     lo, hi = PHASE_SPAN
     need_a, need_b = t0 + lo * ui, t0 + (b.size - 1 + hi) * ui
     tol = 1e-6 * ui
@@ -309,12 +316,7 @@ def eye_scan_dfe_taps(t, v, ui, bits, t0, mask, taps, step=None, decided=None):
     tap_list = [_check_tap(x, who) for x in np.atleast_1d(np.asarray(taps, dtype=float))]
     if not tap_list:
         raise ValueError(f"{who}: no tap given")
-    ui = _check_pos(ui, "ui", who)
-    mask = _check_pos(mask, "mask", who, zero_ok=True)
-    step = ui / 512 if step is None else _check_pos(step, "step", who)
-    t0 = float(t0)
-    if not np.isfinite(t0):
-        raise ValueError(f"{who}: t0 must be finite")
+    ui, mask, step, t0 = _check_scan(ui, mask, step, t0, who)
     lo, hi = PHASE_SPAN
     need_a, need_b = t0 + (1 + lo) * ui, t0 + (b.size - 1 + hi) * ui
     tol = 1e-6 * ui
