@@ -80,18 +80,20 @@
 //     previous bit (data_e's and data_o's of each other's bits, data_o's odd
 //     bit for err_a and err_b) as the data slicers made it, noise and all.
 //     The tap settles dfe_settle_s after the previous bit's data instant (its
-//     jittered instant): a decision earlier than that sees the tap of the
-//     decision before, two bits earlier (error slicers at early phases).
-//     A previous decision that does not exist (bit 0, or bit 1 before the
-//     tap has settled) stops the run while the tap code is nonzero, and adds
+//     jittered instant): a decision earlier than that sees the tap that the
+//     other half's slicer still holds, its decision before the previous bit,
+//     i.e. of bit k - 3 (error slicers at early phases): the tap is fed by
+//     the other half's latch, which changes only when that half decides.
+//     A previous decision that does not exist (bit 0, or bits 1 and 2 before
+//     the tap has settled) stops the run while the tap code is nonzero, and adds
 //     nothing at code 0; a tap code that is unknown, or nonzero with a file
 //     that has no DFE record, stops the run.  Without the record the trip
 //     points are the CTLE-only mode's, unchanged.
 // Leaves out: the transistor deserialisers' and clock dividers' own timing
 // (a fixed latency stands for them), clock-tree skew between the four
 // slicers, the CDR (the cursor rule stands for it), the DFE tap's settling
-// waveform (a step at dfe_settle_s: before it the tap of two bits earlier,
-// from it on the previous bit's) and its load on the CTLE's output.
+// waveform (a step at dfe_settle_s: before it the tap of bit k - 3, from it
+// on the previous bit's) and its load on the CTLE's output.
 `default_nettype none
 
 module lane_model (
@@ -338,7 +340,7 @@ module lane_model (
     longint j = k - 1;     // the previous bit, once the tap has settled
     if (code < 0 || code >= N_TAP)
       $fatal(1, "lane_model: DFE tap code %0d is not 0..%0d", code, N_TAP - 1);
-    if (decided(j) && t < h_t[int'(j % longint'(NHIST))] + dfe_settle_s) j = k - 2;
+    if (decided(j) && t < h_t[int'(j % longint'(NHIST))] + dfe_settle_s) j = k - 3;
     if (!decided(j)) begin
       if (code != 0)
         $fatal(1, "lane_model: bit %0d: the DFE tap (code %0d) needs the decision of bit %0d, which does not exist",

@@ -15,7 +15,8 @@ Known answers (noise off):
   one before, whatever is sent.
 - Settling: err_a at H = 24 phase codes early (30 ps before the data clock, 50 ps after the
   previous bit's data instant), V = 0, tap code 18 (0.36 V): with dfe_settle_s = 60 ps it
-  sees the tap of the decision two bits earlier, with 40 ps that of the previous bit; the
+  sees the tap that the other half still holds, of bit k - 3, with 40 ps that of the previous
+  bit (k - 1); the
   sample of the ideal waveform there is 0.4 (0.1 s[k-1] + 0.9 s[k]) (s = 2 b - 1), +-0.32 V
   after a change, which the tap's sign decides.
 - Tap code 0 (0 V) with the record: the decisions of a run with noise on are those of the
@@ -99,7 +100,7 @@ class Settling(DfeCase):
         b = prbs7(400 + 512 + 4)
         k = np.arange(400, 912, 2)
         got = {}
-        for settle, back in ((60e-12, 2), (40e-12, 1)):
+        for settle, back in ((60e-12, 3), (40e-12, 1)):
             r = self.fixed(self.params(settle_s=settle), (0, 24), 18)
             np.testing.assert_array_equal(r["d"], r["bits"])
             ev = r["ea"] >= 0

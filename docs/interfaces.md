@@ -473,7 +473,7 @@ the key.
 | clk_rj_s | 1 | rms random jitter of every sampling clock (a stated assumption) |
 | noise_seed | 1 | seed of the model's noise and jitter |
 | dfe_tap_v | 32 values; optional, with dfe_settle_s | the one-tap DFE's equivalent input at tap codes 0..31, V: half the difference of a data slicer's input-referred trip point with the previous decision 1 and with it 0 (the bench `dfe`'s block record, scripts/unmurk/dfetap.py); each slicer's trip point gets + dfe_tap_v[code] (2 prev - 1). The block runs write it only when asked (modelparams.write(dfe=...)); a file without it runs the CTLE-only mode, and a nonzero tap code then stops the model |
-| dfe_settle_s | 1; only after dfe_tap_v | from the previous decision's clock edge to the tap settled within a tenth of a step, s (>= 0); a decision earlier than the previous bit's data instant plus this sees the tap of the decision before |
+| dfe_settle_s | 1; only after dfe_tap_v | from the previous decision's clock edge to the tap settled within a tenth of a step, s (>= 0); a decision earlier than the previous bit's data instant plus this sees the tap that the other half's latch still holds (bit k - 3) |
 | end | 0 | end of the file |
 
 The large-signal records are the CTLE's circuit model, one a stage, each of two
