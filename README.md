@@ -171,8 +171,12 @@ tests, 3261 s of wall time and 15,027 CPU s (250.5 CPU minutes: 14,699 user, 328
 3992, flow 2105 and its fault 2189, mismatch 2083, model 1064 and the trim fault's 674, deser
 904, threshold 520 and the ladder fault's 417, budget 250, logic 188 and its fault 233, channel
 62, ctle_ac 21, reset 1). Regenerated from it, the results table changed against CI 50b5c26's
-only in the logic's rows (logic_cases 17, reset_checked 148) and the flow's (the logic's DFE mode). The last release run
-is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
+only in the logic's rows (logic_cases 17, reset_checked 148) and the flow's (the logic's DFE mode). CI 0c1cbfa, of the final tree (after 1aaed1e docs, the eye scan's argument checks written once
+and the model's stale-tap mend in the DFE mode), on a clean clone the same way (13:22 to 14:08
+UTC, the same single-core run beside it for its first 37 minutes): the same verdict and the same
+spec values row for row (values.csv of both compared sorted), 2767 s of wall time and 12,371 CPU
+s (206.2 CPU minutes: 12,072 user, 299 system). The last release run is that of 59de6d6
+(SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
 **The DFE mode, so far** (not in sign-off yet; notes: the DFE mode's benches outside sign-off).
 The tap (circuits/dfe_tap.sp: a current summed into each strongarm's integration, a 5-bit
@@ -210,7 +214,8 @@ clock sources deliver into the clock buffers' inputs, and the reference's own so
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. 1aaed1e took 250.5 CPU minutes (with a single-core run beside it), 50b5c26
+within 110 minutes. 0c1cbfa took 206.2 CPU minutes and 1aaed1e 250.5 (the same work; a single-core
+run beside each), 50b5c26
 263.7, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
 fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
 flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the

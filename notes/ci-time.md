@@ -571,3 +571,13 @@ are the same row for row); the logic bench runs 17 cases against 12 (188 CPU s a
 and the rest moved with the machine and the run beside it (the lane 3992 against 3449). The two
 DFE benches would add some 25 to 30 CPU minutes a corner each at today's cost (notes: the DFE
 mode's benches outside sign-off), which is why they wait outside the configuration.
+
+**CI 0c1cbfa** (the final tree: after 1aaed1e docs, the eye scan's checks written once and a mend
+of the model's DFE mode; `.ci/run` on a clean clone, empty HOME, eight cores, 2026-12-22 13:22 to
+14:08 UTC, the single-core design run beside it for its first 37 minutes): SIGNOFF OPEN (spec 40
+of 52 in 1710 s, faults 4 of 4 in 936 s), 739 tests, its spec values equal CI 1aaed1e's row for
+row, 2767 s of wall time and 12,371 CPU s (206.2 CPU minutes: 12,072 user, 299 system). Each
+bench's CPU s: lane 2897, flow 1874 and its fault 2185, mismatch 1469, model 938 and the trim
+fault's 649, deser 700, threshold 347 and the ladder fault's 403, budget 226, logic 174 and its
+fault 235, channel 56, ctle_ac 13, reset 1. The same work took 44 CPU minutes less than in CI
+1aaed1e: the spread of this machine again (the lane 2897 against 3992). Still over the 200.
