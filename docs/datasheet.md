@@ -125,8 +125,10 @@ lane bench: clocks from 0 V at t = 0 to full swing by 200 ps, rst_n from 400 ps)
 ### The logic (`unmurk_ctrl`)
 
 The ports are listed with their meaning in "Unmurk: interfaces between the blocks", section
-"The logic": two clocks from the slice (clk_word_i, the word clock; clk_i, the core clock at
-781.25 MHz, ck_word divided by two), an active-low asynchronous reset, the word and the error
+"The logic": two clocks (clk_word_i, the slice's word clock ck_word; clk_i, the core clock at
+781.25 MHz, which the slice does not make: ck_word divided by two outside the slice, each of
+its rising edges on a rising edge of ck_word within the 30 ps that the logic's constraints
+allow between the two clocks), an active-low asynchronous reset, the word and the error
 bits from the slice, the APB-style port (8-bit byte address, 32-bit data, no wait states), and
 every static control of the slice.
 

@@ -119,8 +119,9 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   is the word clock `ck_word` at 1.5625 GHz.
 
 ## Deserialised word
-- `d0..d7` change once per `ck_word` period and are stable around its rising
-  edge; `d0` is the earliest bit of the word in time, even bits on
+- `d0..d7` change once per `ck_word` period, after its falling edge (the
+  deserialisers' output flip-flops take the falling `ck4`), and are stable
+  around its rising edge; `d0` is the earliest bit of the word in time, even bits on
   `d0 d2 d4 d6`, odd bits on `d1 d3 d5 d7`.
 - The error-slicer decisions are deserialised the same way into `ea0..ea3` and
   `eb0..eb3`, each of the same even bit as `d0 d2 d4 d6`, at every interpolator
@@ -135,16 +136,19 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
   (`deser_1to4d`'s header); the data word's timing is the error words'.
 
 ## The logic: `unmurk_ctrl` (rtl/)
-Two clocks from the slice: `clk_word_i`, the 1.5625 GHz word clock `ck_word`
-(0.64 ns), and `clk_i`, the 781.25 MHz core clock (1.28 ns), `ck_word` divided
-by two, whose rising edges coincide with every other rising edge of
-`clk_word_i`. Active-low asynchronous reset `rst_ni`. Everything but
+Two clocks: `clk_word_i`, the slice's 1.5625 GHz word clock `ck_word`
+(0.64 ns), and `clk_i`, the 781.25 MHz core clock (1.28 ns). The slice does
+not make `clk_i` (its only clock output is `ck_word`; `clk_div` makes `ck2`
+and `ck4` = `ck_word` and nothing slower): it is `ck_word` divided by two
+outside the slice, each of its rising edges on a rising edge of `ck_word`
+(every other one) within the 30 ps that the logic's constraints allow between
+the two clocks. Active-low asynchronous reset `rst_ni`. Everything but
 `deser_1to2`'s input register runs on `clk_i`.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
-| clk_word_i | in | 1 | word clock, 1.5625 GHz |
-| clk_i | in | 1 | core clock, 781.25 MHz |
+| clk_word_i | in | 1 | word clock, 1.5625 GHz: the slice's `ck_word` |
+| clk_i | in | 1 | core clock, 781.25 MHz: `ck_word` divided by two outside the slice |
 | rst_ni | in | 1 | active-low asynchronous reset |
 | d_i | in | 8 | `d0..d7` of the slice at `clk_word_i`, bit 0 earliest, even bits on 0, 2, 4, 6 |
 | ea_i, eb_i | in | 4 each | `ea0..ea3`, `eb0..eb3`: the error slicers' decisions of the data bits `d_i[0]`, `d_i[2]`, `d_i[4]`, `d_i[6]` |
