@@ -87,7 +87,7 @@ empties the folder before it refuses a corner.)
 
 ## Results
 
-Every row of the specification, from CI 1aaed1e (below); the DFE mode's rows but its three channels are not built yet (its tap, model and logic are: "The DFE mode, so far" below); a stretch row that the
+Every row of the specification, from CI fef5862 (below); the DFE mode's rows but its three channels are not built yet (its tap, model and logic are: "The DFE mode, so far" below); a stretch row that the
 limits hold at tt alone (energy) is given at ss and ff from its bench's log in the same run, "(log)". Source: "schematic" is the project's transistor
 netlists in ngspice at the corner (pre-layout, 0.15 fF of wire on every net); "model" the
 real-number model with the real logic in Verilator, its parameters from the corner's own block
@@ -136,10 +136,10 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | logic_trim_fail | min 1 | 1 |  |  | logic, logic |
 | reset_unknown | max 0 | 0 |  |  | logic, reset |
 | reset_checked | min 1 | 148 |  |  | logic, reset |
-| flow_setup_slow (ns) | min 0 | 0.0219 |  |  | stock flow, flow |
-| flow_hold_slow (ns) | min 0 | 0.0323 |  |  | stock flow, flow |
-| flow_setup_fast (ns) | min 0 | 0.1606 |  |  | stock flow, flow |
-| flow_hold_fast (ns) | min 0 | 0.0157 |  |  | stock flow, flow |
+| flow_setup_slow (ns) | min 0 | 0.0163 |  |  | stock flow, flow |
+| flow_hold_slow (ns) | min 0 | 0.0555 |  |  | stock flow, flow |
+| flow_setup_fast (ns) | min 0 | 0.1694 |  |  | stock flow, flow |
+| flow_hold_fast (ns) | min 0 | 0.0171 |  |  | stock flow, flow |
 | flow_route | max 0 | 0 |  |  | stock flow, flow |
 | flow_derate (%) | min 5 | 5 |  |  | stock flow, flow |
 | flow_period (ns) | max 0.64 | 0.64 |  |  | stock flow, flow |
@@ -162,21 +162,18 @@ the lane's 274 bits without error prove the eye open, not a low error rate.
 | channel_28db (dB) | min 27.75, max 28.25 | 28 |  |  | board models, channel |
 <!-- end of generated results -->
 
-**The run.** CI 1aaed1e: `.ci/run` on a clean clone of 1aaed1e with an empty HOME, on this
-8-core machine, 2026-12-22 12:18 to 13:13 UTC, with one single-core design run of the DFE tap
-beside it on one core: `SIGNOFF OPEN unmurk (not signed off): 2 passed; open: spec` (spec 40 of
-52 items in 2106 s: every row built is met, the 20, 24 and 28 dB channels with them; the DFE
-mode's 12 other rows are not built and stand in `signoff/pending`; faults 4 of 4 in 957 s), 739
-tests, 3261 s of wall time and 15,027 CPU s (250.5 CPU minutes: 14,699 user, 328 system; lane
-3992, flow 2105 and its fault 2189, mismatch 2083, model 1064 and the trim fault's 674, deser
-904, threshold 520 and the ladder fault's 417, budget 250, logic 188 and its fault 233, channel
-62, ctle_ac 21, reset 1). Regenerated from it, the results table changed against CI 50b5c26's
-only in the logic's rows (logic_cases 17, reset_checked 148) and the flow's (the logic's DFE mode). CI 0c1cbfa, of the final tree (after 1aaed1e docs, the eye scan's argument checks written once
-and the model's stale-tap mend in the DFE mode), on a clean clone the same way (13:22 to 14:08
-UTC, the same single-core run beside it for its first 37 minutes): the same verdict and the same
-spec values row for row (values.csv of both compared sorted), 2767 s of wall time and 12,371 CPU
-s (206.2 CPU minutes: 12,072 user, 299 system). The last release run is that of 59de6d6
-(SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
+**The run.** CI fef5862: `.ci/run` on a clean clone of fef5862 (the shared lock beside it)
+with an empty HOME, on this 8-core machine, 2026-12-23 00:18 to 00:59 UTC, nothing else running:
+`SIGNOFF OPEN unmurk (not signed off): 2 passed; open: spec` (spec 40 of 52 items in 1555 s:
+every row built is met, the 20, 24 and 28 dB channels with them; the DFE mode's 12 other rows
+are not built and stand in `signoff/pending`; faults 4 of 4 in 805 s), 739 tests, 2467 s of
+wall time and 11,787 CPU s (196.5 CPU minutes: 11,542 user, 245 system; lane 2990, flow 1778
+and its fault 1832, mismatch 1418, model 944 and the trim fault's 550, deser 707, threshold 367
+and the ladder fault's 360, budget 215, logic 166 and its fault 199, channel 64, ctle_ac 13,
+reset 2). Regenerated from it, the results table changed against CI 1aaed1e's only in the
+flow's rows: its constraints now take the word inputs from the falling edge of the word clock
+(notes: the logic's word inputs timed against the wrong clock edge). The last release run is
+that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
 **The DFE mode, so far** (not in sign-off yet; notes: the DFE mode's benches outside sign-off).
 The tap (circuits/dfe_tap.sp: a current summed into each strongarm's integration, a 5-bit
@@ -190,7 +187,7 @@ bench's trip banks on 9834fa2), but its loop closes with 0.57 ps of slack at tt 
 ss (the specification's 10 ps), and each bench costs some 25 to 30 CPU minutes a corner. The
 model's DFE rows have figures only on a synthetic tap record (`signoff/pending`).
 
-**Energy by block** (CI 1aaed1e, schematic: the lane in transistors, 274 bits compared of 341
+**Energy by block** (CI fef5862, schematic: the lane in transistors, 274 bits compared of 341
 simulated, each kind of block on its own supply net behind a 0 V ammeter, the slicers' trim
 lines on a supply of their own, the logic's; pJ a bit at tt / ss / ff). The reference's row
 is metered by an ammeter of its own between the reference's source and the slice's iref pin
@@ -214,14 +211,15 @@ clock sources deliver into the clock buffers' inputs, and the reference's own so
 The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
-within 110 minutes. 0c1cbfa took 206.2 CPU minutes and 1aaed1e 250.5 (the same work; a single-core
-run beside each), 50b5c26
+within 110 minutes. fef5862 took 196.5 CPU minutes with nothing else running, 3.5 under the
+bound, the same work as 0c1cbfa's 206.2 and 1aaed1e's 250.5 (a single-core run beside each), 50b5c26
 263.7, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
 fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
 flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the
 machine: the lane's transient at ff made 62,282 Newton iterations against 62,186 and took 1439
 CPU s against 1004 (all eight cores busy here, six pinned there); the deser bench, untouched,
-1131 against 811. No run pinned to two cores was made of this tree. The row stands in
+1131 against 811. The spread of the same work's runs is wider than fef5862's margin, and no run
+pinned to two cores was made of this tree. The row stands in
 `signoff/pending` with these figures (the note on CI's time has each bench's before and after).
 
 **Since the table before.** Against CI 0e46b8c (the README's table before this change):

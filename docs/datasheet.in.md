@@ -24,14 +24,14 @@ says which.
 
 <!-- generated: run -->
 
-That run is CI 1aaed1e's: `.ci/run` on a clean clone of commit 1aaed1e with an empty HOME, on
-this 8-core machine, 2026-12-22 12:18 to 13:13 UTC (one single-core design run beside it):
-SIGNOFF OPEN (every row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52;
-the DFE mode's other rows not built yet, on the pending list, shown below as "not built yet";
-the 4 planted faults caught; the shared lock beside the clone, compared). Against CI 50b5c26's, only
-the logic's figures moved, with the logic's DFE mode (DFE_CFG; the logic bench's 17 cases,
-148 outputs checked after reset, the flow's slacks): the DFE mode's tap, model and benches are
-built but not yet in sign-off (the README's "The DFE mode, so far"). A stretch row that the
+That run is CI fef5862's: `.ci/run` on a clean clone of commit fef5862 with an empty HOME, on
+this 8-core machine, 2026-12-23 00:18 to 00:59 UTC (nothing else running): SIGNOFF OPEN (every
+row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
+rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
+caught; the shared lock beside the clone, compared). Against CI 1aaed1e's, only the flow's
+figures moved: its constraints now take the word inputs from the falling edge of the word
+clock. The DFE mode's tap, model and benches are built but not yet in sign-off (the README's
+"The DFE mode, so far"). A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.

@@ -22,7 +22,7 @@ model with the real logic):
 | at every corner | figure | source |
 |---|---|---|
 | area of the slice (analog), outline | 99.5 x 65.1 um (6477 um2) | an estimate before layout: "Floorplan sketch of the receive slice", Placement |
-| area of the logic (unmurk_ctrl), routed die | 52.6 x 52.6 um (924 um2 of cells, 39 % utilisation) | stock flow, flow (its floorplan log and final report) |
+| area of the logic (unmurk_ctrl), routed die | 52.6 x 52.6 um (923 um2 of cells, 39 % utilisation) | stock flow, flow (its floorplan log and final report) |
 | clock recovery | none: the bench supplies the four clock phases (no CDR, no phase detector) | - |
 | layout | none: pre-layout, an estimated wire capacitance on every net; predictive models (ASAP7) | - |
 
@@ -41,17 +41,17 @@ A figure's source is either the schematic (transistors in ngspice) or the model 
 model built from the corner's own transistor runs, with the real logic in Verilator); each table
 says which.
 
-- figures: build/signoff/unmurk of a checkout of commit 1aaed1e69130c7e732366a716257afae4981a13d (spec/values.csv of 2026-12-22 12:57 UTC; the run's verdict: OPEN)
-- commit 1aaed1e69130c7e732366a716257afae4981a13d when the tables were written (2026-12-22 13:17 UTC)
+- figures: build/signoff/unmurk of a checkout of commit fef58622568bffe2c015f9c8ffd7511d60b93be0 (spec/values.csv of 2026-12-23 00:46 UTC; the run's verdict: OPEN)
+- commit fef58622568bffe2c015f9c8ffd7511d60b93be0 when the tables were written (2026-12-23 01:09 UTC)
 
-That run is CI 1aaed1e's: `.ci/run` on a clean clone of commit 1aaed1e with an empty HOME, on
-this 8-core machine, 2026-12-22 12:18 to 13:13 UTC (one single-core design run beside it):
-SIGNOFF OPEN (every row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52;
-the DFE mode's other rows not built yet, on the pending list, shown below as "not built yet";
-the 4 planted faults caught; the shared lock beside the clone, compared). Against CI 50b5c26's, only
-the logic's figures moved, with the logic's DFE mode (DFE_CFG; the logic bench's 17 cases,
-148 outputs checked after reset, the flow's slacks): the DFE mode's tap, model and benches are
-built but not yet in sign-off (the README's "The DFE mode, so far"). A stretch row that the
+That run is CI fef5862's: `.ci/run` on a clean clone of commit fef5862 with an empty HOME, on
+this 8-core machine, 2026-12-23 00:18 to 00:59 UTC (nothing else running): SIGNOFF OPEN (every
+row of the CTLE-only mode met, and the 20, 24 and 28 dB channels: 40 of 52; the DFE mode's other
+rows not built yet, on the pending list, shown below as "not built yet"; the 4 planted faults
+caught; the shared lock beside the clone, compared). Against CI 1aaed1e's, only the flow's
+figures moved: its constraints now take the word inputs from the falling edge of the word
+clock. The DFE mode's tap, model and benches are built but not yet in sign-off (the README's
+"The DFE mode, so far"). A stretch row that the
 specification's limits hold at fewer corners (energy, at tt) is given at the others too, from
 its bench's own log in the same run, marked "(log)": the figure the bench printed there, which
 the sign-off did not judge.
@@ -189,10 +189,10 @@ and simulated for the lane, draws for the mismatch bench, the training bits for 
 | logic_trim_fail | 1 where the case with an offset beyond the trim range ended in a flagged calibration failure | min 1 | 1 |  |  | logic (Verilator) around the model on synthetic parameter sets | 1 M mission bits a training case |
 | reset_unknown | output bits that are unknown (x or z) after reset, in Icarus | max 0 | 0 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
 | reset_checked | output bits that the reset test checked | min 1 | 148 |  |  | logic (Icarus) from power-up | 2000 core cycles after release |
-| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0219 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0323 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1606 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
-| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0157 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_slow | worst setup slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0163 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_slow | worst hold slack of the routed logic at the slow corner, 5 % derate | min 0 ns | 0.0555 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_setup_fast | worst setup slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.1694 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
+| flow_hold_fast | worst hold slack of the routed logic at the fast corner, 5 % derate | min 0 ns | 0.0171 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_route | violations left after detailed routing of the logic | max 0 | 0 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_derate | on-chip-variation derate, early and late, that the flow's timing applied | min 5 % | 5 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |
 | flow_period | period of the fastest clock that the flow timed: the 1.5625 GHz clock of the 8-bit deserialised word | max 0.64 ns | 0.64 |  |  | the stock OpenROAD flow on asap7 (its own reports) | - |

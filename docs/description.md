@@ -235,12 +235,12 @@ cell, which spares the router's pin access most of its work; the bench gives
 the flow at most 3 threads (notes: the logic's flow and its cost). The fault: the word
 clock's create_clock copied from the core clock's with its 1.28 ns period
 (`tests/faults/flow_word_clock_period.patch`), caught by flow_period.
-CI 0e46b8c, the last run of the bench (the logic with the slicers' trim decoder,
-7,489 cells and 1,129 flip-flops after the flow's synthesis; 1207 um2 of cells on a
-58.9 um square die, 40 % utilisation): setup slack 54.5 / 142.2 ps and hold slack
-41.3 / 16.0 ps at slow / fast, 0 violations, 5 % derates, 0.64 ns; 2676 CPU s and
-20.2 minutes on 3 threads beside the other benches (the bench's log: flow_cpu_s,
-flow_wall_s; the flow's synth_stat.txt and floorplan log for the cells and the die).
+CI fef5862, the last run of the bench (the logic with its DFE mode, 6,363 cells and
+726 flip-flops after the flow's synthesis; 923 um2 of cells on a 52.6 um square die,
+39 % utilisation): setup slack 16.3 / 169.4 ps and hold slack 55.5 / 17.1 ps at slow /
+fast, 0 violations, 5 % derates, 0.64 ns; 1778 CPU s and 12.7 minutes on 3 threads
+beside the other benches (the bench's log: flow_cpu_s, flow_wall_s; the flow's
+synth_stat.txt and floorplan log for the cells and the die).
 The flow's cost over its earlier runs is in the note on the logic's flow and its cost.
 Plot: `plots/logic_layout.png` (`scripts/plot_layout.py`).
 

@@ -581,3 +581,15 @@ bench's CPU s: lane 2897, flow 1874 and its fault 2185, mismatch 1469, model 938
 fault's 649, deser 700, threshold 347 and the ladder fault's 403, budget 226, logic 174 and its
 fault 235, channel 56, ctle_ac 13, reset 1. The same work took 44 CPU minutes less than in CI
 1aaed1e: the spread of this machine again (the lane 2897 against 3992). Still over the 200.
+
+**CI fef5862** (the word inputs' budget in the flow's constraints taken from the falling word
+clock edge, and documents; `.ci/run` on a clean clone with the shared lock beside it, empty
+HOME, eight cores, 2026-12-23 00:18 to 00:59 UTC, nothing else running): SIGNOFF OPEN (spec 40
+of 52 in 1555 s, faults 4 of 4 in 805 s), 739 tests, 2467 s of wall time and 11,787 CPU s (196.5
+CPU minutes: 11,542 user, 245 system). Each bench's CPU s: lane 2990, flow 1778 and its fault
+1832, mismatch 1418, model 944 and the trim fault's 550, deser 707, threshold 367 and the ladder
+fault's 360, budget 215, logic 166 and its fault 199, channel 64, ctle_ac 13, reset 2. Only the
+flow's work changed (its constraints); its figures moved (setup slack 16.3 / 169.4 ps, hold 55.5
+/ 17.1 ps at slow / fast) and its CPU s fell by 96 against CI 0c1cbfa. Under the 200 by 3.5
+minutes, less than the spread of the same work's runs here (196.5 to 250.5), and no run pinned to
+two cores was made: the row stays pending.
