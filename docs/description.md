@@ -217,12 +217,11 @@ word clock outside it), 10 ps of jitter on each and 30 ps between them (the
 divider's edge offset, a budget for the divider and its wiring); 5 % derates
 early and late on cells and nets; every input driven by a 2x buffer and every
 output loading 3 fF; the slice's 16 word inputs at 10 to 50 ps after the word
-clock's falling edge (the deserialisers' output flip-flops take the falling
-edge; the lane bench's runs by hand on 8d9d5be, schematic, at tt, ss and ff,
-put every change 338 to 355 ps after the rising edge, 18 to 35 ps after the
-waveform's falling edge at 320 ps), the register port's inputs and the reset's release at 20 to 384 ps after the
-core clock's (the reset's recovery and removal are timed), every output
-registered and given 384 ps of the core clock's period outside. The bench
+clock's falling edge, the edge that the deserialisers' output flip-flops take
+(the runs behind it in the constraints' comment), the register port's inputs
+and the reset's release at 20 to 384 ps after the core clock's (the reset's
+recovery and removal are timed), every output registered and given 384 ps of
+the core clock's period outside. The bench
 prints the four slacks (the worst of every path group at that corner:
 register paths of both clocks, the ports, recovery and removal), the
 violations after detailed routing (its DRC report, equal to the router's

@@ -121,8 +121,8 @@ All code bits are CMOS levels (0 or vdd), static during a run, bit 0 the LSB.
 ## Deserialised word
 - `d0..d7` change once per `ck_word` period, after its falling edge (the
   deserialisers' output flip-flops take the falling `ck4`), and are stable
-  around its rising edge; `d0` is the earliest bit of the word in time, even bits on
-  `d0 d2 d4 d6`, odd bits on `d1 d3 d5 d7`.
+  around its rising edge; `d0` is the earliest bit of the word in time, even
+  bits on `d0 d2 d4 d6`, odd bits on `d1 d3 d5 d7`.
 - The error-slicer decisions are deserialised the same way into `ea0..ea3` and
   `eb0..eb3`, each of the same even bit as `d0 d2 d4 d6`, at every interpolator
   code -63..+63. The slice takes the sign of each error slicer's code, `psa` =
@@ -147,8 +147,8 @@ the two clocks. Active-low asynchronous reset `rst_ni`. Everything but
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
-| clk_word_i | in | 1 | word clock, 1.5625 GHz: the slice's `ck_word` |
-| clk_i | in | 1 | core clock, 781.25 MHz: `ck_word` divided by two outside the slice |
+| clk_word_i | in | 1 | word clock, 1.5625 GHz |
+| clk_i | in | 1 | core clock, 781.25 MHz |
 | rst_ni | in | 1 | active-low asynchronous reset |
 | d_i | in | 8 | `d0..d7` of the slice at `clk_word_i`, bit 0 earliest, even bits on 0, 2, 4, 6 |
 | ea_i, eb_i | in | 4 each | `ea0..ea3`, `eb0..eb3`: the error slicers' decisions of the data bits `d_i[0]`, `d_i[2]`, `d_i[4]`, `d_i[6]` |
