@@ -172,8 +172,11 @@ and its fault 1832, mismatch 1418, model 944 and the trim fault's 550, deser 707
 and the ladder fault's 360, budget 215, logic 166 and its fault 199, channel 64, ctle_ac 13,
 reset 2). Regenerated from it, the results table changed against CI 1aaed1e's only in the
 flow's rows: its constraints now take the word inputs from the falling edge of the word clock
-(notes: the logic's word inputs timed against the wrong clock edge). The last release run is
-that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
+(notes: the logic's word inputs timed against the wrong clock edge). CI 49e7091, of the final
+tree (after fef5862 documents and two rows of the pending list), on a clean clone the same way
+(01:13 to 01:55 UTC, nothing else running): the same verdict, every figure of the datasheet and
+the results table the same (both regenerated from it and compared), 2489 s of wall time and
+12,176 CPU s (202.9 CPU minutes: 11,920 user, 256 system). The last release run is that of 59de6d6 (SIGNOFF PASS, 2026-12-21); this tree has not been through `--release`.
 
 **The DFE mode, so far** (not in sign-off yet; notes: the DFE mode's benches outside sign-off).
 The tap (circuits/dfe_tap.sp: a current summed into each strongarm's integration, a 5-bit
@@ -212,13 +215,14 @@ The front end is nearly all the CTLE (ctle_ac: 1.54 mA at tt).
 
 **CI on two cores: not met.** CI is to take at most 200 CPU minutes and, pinned to two cores, end
 within 110 minutes. fef5862 took 196.5 CPU minutes with nothing else running, 3.5 under the
-bound, the same work as 0c1cbfa's 206.2 and 1aaed1e's 250.5 (a single-core run beside each), 50b5c26
+bound, and the same tree's documents-only successor 49e7091 202.9, the same work as 0c1cbfa's
+206.2 and 1aaed1e's 250.5 (a single-core run beside each), 50b5c26
 263.7, as 0e46b8c did (263.4), and e5c2e1d 230.1: the flow and its
 fault fell from 5650 to 3834 CPU s with the leaner logic (5,929 cells and 698 flip-flops in the
 flow's synthesis, from 7,489 and 1,129), and every other bench rose by about as much with the
 machine: the lane's transient at ff made 62,282 Newton iterations against 62,186 and took 1439
 CPU s against 1004 (all eight cores busy here, six pinned there); the deser bench, untouched,
-1131 against 811. The spread of the same work's runs is wider than fef5862's margin, and no run
+1131 against 811. The spread of the same work's runs is wider than fef5862's margin, 49e7091 was over, and no run
 pinned to two cores was made of this tree. The row stands in
 `signoff/pending` with these figures (the note on CI's time has each bench's before and after).
 

@@ -593,3 +593,13 @@ flow's work changed (its constraints); its figures moved (setup slack 16.3 / 169
 / 17.1 ps at slow / fast) and its CPU s fell by 96 against CI 0c1cbfa. Under the 200 by 3.5
 minutes, less than the spread of the same work's runs here (196.5 to 250.5), and no run pinned to
 two cores was made: the row stays pending.
+
+**CI 49e7091** (the final tree: after fef5862 documents and two rows of the pending list;
+`.ci/run` on a clean clone the same way, 2026-12-23 01:13 to 01:55 UTC, nothing else running):
+SIGNOFF OPEN (spec 40 of 52 in 1590 s, faults 4 of 4 in 773 s), 739 tests, every figure of the
+datasheet and the README's table equal to CI fef5862's (both regenerated from it and compared),
+2489 s of wall time and 12,176 CPU s (202.9 CPU minutes: 11,920 user, 256 system). Each bench's
+CPU s: lane 3071, flow 1744 and its fault 1700, mismatch 1487, model 1002 and the trim fault's
+704, deser 715, threshold 395 and the ladder fault's 426, budget 232, logic 154 and its fault
+254, channel 60, ctle_ac 16, reset 2. The same work as fef5862's, 6.4 CPU minutes more: over the
+200 again.
